@@ -1,0 +1,154 @@
+// Synthetic wrdata waveforms with known answers for the tool tests
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+// Small fixed generator, so the files are the same on every host
+struct Steps {
+    std::uint64_t state = 0x9e3779b97f4a7c15ull;
+    double uniform()
+    {
+        state = state * 6364136223846793005ull + 1442695040888963407ull;
+        return double(state >> 11) / 9007199254740992.0;
+    }
+};
+
+// Times from 0 to stop with steps spread over 0.5 .. 1.5 of the mean, plus fixed breakpoints
+std::vector<double> time_grid(double stop, double mean_step, std::vector<double> breakpoints = {})
+{
+    Steps steps;
+    std::vector<double> time{0.0};
+    std::size_t next = 0;
+    while (time.back() < stop) {
+        double t = time.back() + mean_step * (0.5 + steps.uniform());
+        if (next < breakpoints.size() && t >= breakpoints[next]) {
+            if (breakpoints[next] > time.back())
+                t = breakpoints[next];
+            ++next;
+        }
+        time.push_back(std::min(t, stop));
+        if (t >= stop)
+            break;
+    }
+    return time;
+}
+
+using Signal = std::function<double(double)>;
+
+void write(const std::string& path, const std::vector<double>& time, const std::vector<std::string>& names,
+           const std::vector<Signal>& signals)
+{
+    FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::perror(path.c_str());
+        std::exit(1);
+    }
+    std::fprintf(file, " %-15s", "time");
+    for (const auto& name : names)
+        std::fprintf(file, " %-15s", name.c_str());
+    std::fprintf(file, "\n");
+    for (double t : time) {
+        std::fprintf(file, " %.10e", t);
+        for (const auto& signal : signals)
+            std::fprintf(file, " %.10e", signal(t));
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+}
+
+// 0 .. 1.8 V square wave of the phase in cycles, linear edges of rise_cycles, rising at whole cycles
+double trapezoid(double cycles, double rise_cycles)
+{
+    double x = cycles - std::floor(cycles) + 0.5 * rise_cycles;
+    x -= std::floor(x);
+    double high;
+    if (x < rise_cycles)
+        high = x / rise_cycles;
+    else if (x < 0.5)
+        high = 1;
+    else if (x < 0.5 + rise_cycles)
+        high = 1 - (x - 0.5) / rise_cycles;
+    else
+        high = 0;
+    return 1.8 * high;
+}
+
+// Three ring nodes and a 40 MHz reference whose rising edges sit at a known ring phase
+void ring(const std::string& path, double ratio, double phase_sixths)
+{
+    const double fref = 40e6, fring = ratio * fref, first_edge = 5e-9;
+    auto theta = [=](double t) { return 2 * pi * fring * (t - first_edge) + phase_sixths * pi / 3; };
+    write(path, time_grid(220e-9, 20e-12), {"v(xosc.a)", "v(xosc.b)", "v(xosc.c)", "v(xosc.d)", "v(ref)"},
+          {[=](double t) { return 0.9 + 0.9 * std::sin(theta(t)); },
+           [=](double t) { return 0.9 + 0.9 * std::sin(theta(t) - 2 * pi / 3); },
+           [=](double t) { return 0.9 + 0.9 * std::sin(theta(t) - 4 * pi / 3); },
+           [=](double t) { return 0.9 + 0.9 * std::sin(theta(t)); },
+           [=](double t) { return trapezoid(fref * (t - first_edge), 150e-12 * fref); }});
+}
+
+// Sine carrier with AM and PM at fm: sidebands (m + beta)/2 above and (m - beta)/2 below
+void modulated(const std::string& path, double upper_dbc, double lower_dbc)
+{
+    const double fc = 920.3e6, fm = 40e6;
+    double upper = std::pow(10, upper_dbc / 20), lower = std::pow(10, lower_dbc / 20);
+    double m = upper + lower, beta = upper - lower;
+    write(path, time_grid(1.02e-6, 20e-12), {"v(lo)"}, {[=](double t) {
+              return 0.9 + 0.9 * (1 + m * std::cos(2 * pi * fm * t)) *
+                                 std::cos(2 * pi * fc * t + beta * std::sin(2 * pi * fm * t));
+          }});
+}
+
+void run(const std::string& folder)
+{
+    // edges: 913.7 MHz sine, rising through 0.9 V where the phase is a whole cycle
+    const double fsine = 913.7e6, phase = 0.7;
+    write(folder + "/sine.txt", time_grid(200e-9, 20e-12), {"v(lo)"},
+          {[=](double t) { return 0.9 + 0.9 * std::sin(2 * pi * fsine * t + phase); }});
+
+    ring(folder + "/ring.txt", 22.5, 0.5);
+    ring(folder + "/ring_fraction.txt", 22.25, 0.25);
+
+    modulated(folder + "/spur_upper.txt", -30, -45);
+    modulated(folder + "/spur_lower.txt", -45, -30);
+
+    // square LO, 40 ps edges, edge times moved by 2 ps * sin(2 pi fref t)
+    const double fc = 920e6, shift = 2e-12;
+    write(folder + "/square_pm.txt", time_grid(1.02e-6, 4e-12), {"v(lo)"}, {[=](double t) {
+              return trapezoid(fc * t + fc * shift * std::sin(2 * pi * 40e6 * t), 40e-12 * fc);
+          }});
+
+    // supplies: steady pair, pair with correlated ripple, and a current step at 0.5 us
+    const double fripple = 10e6;
+    auto ripple = [=](double t) { return std::sin(2 * pi * fripple * t); };
+    write(folder + "/power.txt", time_grid(1e-6, 0.5e-9, {0.5e-6, 0.5e-6 + 1e-12}),
+          {"v(vdda)", "i(vdda)", "v(vddb)", "i(vddb)", "v(vddd)", "i(vddd)"},
+          {[=](double) { return 1.8; },
+           [=](double t) { return -1e-3 * (1 + 0.5 * ripple(t)); },
+           [=](double t) { return 1.8 + 0.1 * ripple(t); },
+           [=](double t) { return -2e-3 * (1 + 0.5 * ripple(t)); },
+           [=](double) { return 1.2; },
+           [=](double t) {
+               double fraction = std::min(1.0, std::max(0.0, (t - 0.5e-6) / 1e-12));
+               return -1e-3 - 2e-3 * fraction;
+           }});
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: make_waves FOLDER\n");
+        return 2;
+    }
+    run(argv[1]);
+    return 0;
+}

@@ -1,0 +1,227 @@
+#!/usr/bin/env bash
+# Measurement tool tests
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+build=${1:-$root/build/tools}
+cases=$root/tests/cases/tools
+work=$build/test_work
+passed=0
+failed=0
+
+pass() { passed=$((passed + 1)); echo "ok    $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL  $1: $2"; }
+
+finish() {
+    echo "$passed passed, $failed failed"
+    [ "$failed" -eq 0 ]
+    exit
+}
+
+rm -rf "$work"
+mkdir -p "$work"
+if ! "$build/make_waves" "$work"; then
+    fail make_waves "cannot write the test waveforms"
+    finish
+fi
+
+# check NAME "KEY:EXPECTED:TOL ..." COMMAND...
+# TOL is absolute, or relative with a % suffix. Every stdout line must read "name = number".
+check() {
+    local name=$1 spec=$2 out rc item key expected tolerance value
+    shift 2
+    out=$("$@" 2>"$work/stderr")
+    rc=$?
+    if [ $rc -ne 0 ]; then
+        fail "$name" "exit $rc: $(head -n 1 "$work/stderr")"
+        return
+    fi
+    if [ -z "$out" ] || grep -qvE '^[A-Za-z0-9_]+ = [-+0-9.eE]+$' <<<"$out"; then
+        fail "$name" "stdout is not all 'name = number' lines"
+        return
+    fi
+    for item in $spec; do
+        IFS=: read -r key expected tolerance <<<"$item"
+        value=$(awk -v k="$key" '$1 == k && $2 == "=" { print $3 }' <<<"$out")
+        if [ -z "$value" ]; then
+            fail "$name" "no $key in the output"
+            return
+        fi
+        if ! awk -v v="$value" -v e="$expected" -v t="$tolerance" 'BEGIN {
+                if (t ~ /%$/) { sub(/%$/, "", t); t = t / 100 * (e < 0 ? -e : e) }
+                d = v - e; if (d < 0) d = -d; exit !(d <= t) }'; then
+            fail "$name" "$key = $value, expected $expected within $tolerance"
+            return
+        fi
+    done
+    pass "$name"
+}
+
+# refuse NAME PATTERN COMMAND...: must exit non-zero with one stderr line matching PATTERN
+refuse() {
+    local name=$1 pattern=$2 out rc
+    shift 2
+    out=$("$@" 2>"$work/stderr")
+    rc=$?
+    if [ $rc -eq 0 ]; then
+        fail "$name" "exited 0"
+    elif [ -n "$out" ]; then
+        fail "$name" "wrote to stdout: $(head -n 1 <<<"$out")"
+    elif [ "$(wc -l <"$work/stderr")" -ne 1 ]; then
+        fail "$name" "expected one stderr line, got $(wc -l <"$work/stderr")"
+    elif ! grep -qE -- "$pattern" "$work/stderr"; then
+        fail "$name" "message '$(cat "$work/stderr")' lacks '$pattern'"
+    else
+        pass "$name"
+    fi
+}
+
+# same_file NAME FILE EXPECTED_TEXT
+same_file() {
+    if [ ! -f "$2" ]; then
+        fail "$1" "$2 not written"
+    elif [ "$(cat "$2")" != "$3" ]; then
+        fail "$1" "$2 holds '$(head -c 200 "$2")'"
+    else
+        pass "$1"
+    fi
+}
+
+edges=$build/edges
+spur=$build/spur
+power=$build/power
+ringfit=$build/ringfit
+ring_cols='v(xosc.a),v(xosc.b),v(xosc.c)'
+
+# edges on a 913.7 MHz sine, phase 0.7 rad: first rising edge 0.9725 ns, first falling 0.4253 ns
+check edges_rising "edges:182:0 freq_hz:913.7e6:0.01% t_first_s:9.725200e-10:1e-12 t_last_s:1.990681750e-7:1e-12" \
+    "$edges" "$work/sine.txt" --col 'v(lo)' --level 0.9 --out "$work/sine_edges.txt"
+check edges_falling "edges:183:0 freq_hz:913.7e6:0.01% t_first_s:4.252945e-10:1e-12" \
+    "$edges" "$work/sine.txt" --col lo --level 0.9 --falling
+check edges_window "edges:92:0 freq_hz:913.7e6:0.01% t_first_s:5.0222821e-8:1e-12 t_last_s:1.4981787e-7:1e-12" \
+    "$edges" "$work/sine.txt" --col 'v(lo)' --level 0.9 --from 50e-9 --to 150e-9
+check edges_list "edges:182:0 t_first_s:9.725200e-10:1e-12" \
+    "$edges" "$work/sine.txt" --col 'v(lo)' --level 0.9 --out "$work/sine_edges.txt"
+if [ "$(wc -l <"$work/sine_edges.txt")" -eq 182 ] &&
+    awk 'NR == 1 { d = $1 - 9.7252e-10; exit !(d < 1e-12 && d > -1e-12) }' "$work/sine_edges.txt"; then
+    pass edges_list_file
+else
+    fail edges_list_file "edge list does not hold 182 times from 0.9725 ns"
+fi
+
+# ring at 22.5 reference periods: 135 state changes in every reference interval
+check ring_reference "edges:9:0 freq_hz:40e6:0.001% t_first_s:5e-9:1e-13" \
+    "$edges" "$work/ring.txt" --col 'v(ref)' --level 0.9 --out "$work/ref_edges.txt"
+check ring_whole "intervals:8:0 ring_steps_min:135:0 ring_steps_max:135:0 ring_steps_mean:135:0 invalid_states:0:0" \
+    "$edges" "$work/ring.txt" --ring "$ring_cols" --level 0.9 --ref "$work/ref_edges.txt" --out "$work/counts.txt"
+same_file ring_whole_file "$work/counts.txt" "$(printf '135\n%.0s' 1 2 3 4 5 6 7 8)"
+
+# ring at 22.25: 133 and 134 in turn
+"$edges" "$work/ring_fraction.txt" --col 'v(ref)' --level 0.9 --out "$work/ref_fraction.txt" >/dev/null 2>&1
+check ring_fraction "intervals:8:0 ring_steps_min:133:0 ring_steps_max:134:0 ring_steps_mean:133.5:0" \
+    "$edges" "$work/ring_fraction.txt" --ring "$ring_cols" --level 0.9 --ref "$work/ref_fraction.txt" \
+    --out "$work/counts_fraction.txt"
+same_file ring_fraction_file "$work/counts_fraction.txt" "$(printf '133\n134\n%.0s' 1 2 3 4)"
+
+# node d copies a, so the states pass through 000 and 111 twice a ring cycle
+check ring_invalid "ring_steps_min:135:0 invalid_states:360:0" \
+    "$edges" "$work/ring.txt" --ring 'v(xosc.a),v(xosc.b),v(xosc.d)' --level 0.9 --ref "$work/ref_edges.txt" \
+    --out "$work/counts_invalid.txt"
+
+# spur: AM plus PM sidebands of -30 and -45 dBc, in both orders
+check spur_upper_worse "carrier_hz:920.3e6:50e3 carrier_dbfs:-0.915:0.1 spur_upper_dbc:-30:0.3 spur_lower_dbc:-45:0.3 ref_spur_dbc:-30:0.3 ref_periods:40:0" \
+    "$spur" "$work/spur_upper.txt" --col 'v(lo)' --from 10e-9 --to 1.01e-6
+check spur_lower_worse "carrier_hz:920.3e6:50e3 spur_upper_dbc:-45:0.3 spur_lower_dbc:-30:0.3 ref_spur_dbc:-30:0.3" \
+    "$spur" "$work/spur_lower.txt" --col 'v(lo)' --from 10e-9 --to 1.01e-6
+check spur_short_window "spur_upper_dbc:-30:0.3 spur_lower_dbc:-45:0.3 ref_periods:8:0.001" \
+    "$spur" "$work/spur_upper.txt" --col 'v(lo)' --from 10e-9 --to 210e-9
+
+# spur: square LO with 2 ps of edge modulation, sidebands 20 log10(pi fc dt) = -44.76 dBc
+check spur_square_pm "carrier_hz:920e6:50e3 carrier_dbfs:1.163:0.1 spur_upper_dbc:-44.76:0.3 spur_lower_dbc:-44.76:0.3 ref_spur_dbc:-44.76:0.3" \
+    "$spur" "$work/square_pm.txt" --col 'v(lo)' --from 10e-9 --to 1.01e-6
+
+# power: 1.8 V * 1 mA, and (1.8 + 0.1 s) * 2 mA (1 + 0.5 s) averaging 3.65 mW
+check power_deliver "power_w_0:1.8e-3:0.01% power_w_1:3.65e-3:0.01% power_w_total:5.45e-3:0.01%" \
+    "$power" "$work/power.txt" --pair 'v(vdda),i(vdda)' --pair 'v(vddb),i(vddb)' --deliver
+check power_plain "power_w_0:-1.8e-3:0.01% power_w_1:-3.65e-3:0.01% power_w_total:-5.45e-3:0.01%" \
+    "$power" "$work/power.txt" --pair 'v(vdda),i(vdda)' --pair 'v(vddb),i(vddb)' --from 0.25e-6 --to 0.75e-6
+# 1.2 V with 1 mA for 0.1 us then 3 mA for 0.3 us
+check power_step_window "power_w_0:3.0e-3:0.01% power_w_total:3.0e-3:0.01%" \
+    "$power" "$work/power.txt" --pair 'v(vddd),i(vddd)' --deliver --from 0.4e-6 --to 0.8e-6
+
+# ringfit bands: worst overlap in the first pair, then in the last pair
+check bands_worst_first "bands:5:0 f_low_mhz:850:1e-9 f_high_mhz:1060:1e-9 band_overlap_pct:10:1e-9 band_overlap_band:0:0 gain_max_hz_per_a:1e13:1e-3 gain_max_band:2:0 fine_codes:8:0 fine_step_min_na:8:1e-6 fine_step_max_na:15:1e-6 fine_step_khz:150:1e-6" \
+    "$ringfit" bands "$cases/bands_worst_first.txt" --steps "$cases/fine_steps.txt" --codes 8
+check bands_worst_last "bands:5:0 f_low_mhz:780:1e-9 f_high_mhz:990:1e-9 band_overlap_pct:-10:1e-9 band_overlap_band:3:0 gain_max_hz_per_a:1.25e13:1e-3 gain_max_band:1:0 fine_step_khz:187.5:1e-6" \
+    "$ringfit" bands "$cases/bands_worst_last.txt" --steps "$cases/fine_steps.txt" --codes 8
+check bands_no_steps "band_overlap_pct:10:1e-9 gain_max_hz_per_a:1e13:1e-3" \
+    "$ringfit" bands "$cases/bands_worst_first.txt"
+
+# ringfit find: the better-centred band first, then second
+check find_first "band:1:0 fine:716:0 f_est_mhz:929.9951124:1e-6" \
+    "$ringfit" find "$cases/bands_worst_first.txt" --target 930e6
+check find_second "band:3:0 fine:205:0 f_est_mhz:970.0195503:1e-6" \
+    "$ringfit" find "$cases/bands_worst_first.txt" --target 970e6
+
+# ringfit fit: leave-one-out errors -0.694, -0.632 and -0.144 percent
+check fit_points "fit_points:5:0 kvco_hz_per_v:1.8e9:1e-3 fit_rms_err_pct:0.5482755:1e-6 beta:0.4161176:1e-6" \
+    "$ringfit" fit "$cases/ring_points.txt" --out "$work/ring"
+same_file fit_osc_file "$work/ring.osc" "$(printf 'cntl_array = [1.1 1.2 1.28 1.35 1.41]\nfreq_array = [600000000 800000000 950000000 1.07e+09 1.17e+09]')"
+same_file fit_load_file "$work/ring.load" "1.1, 5e-05, 1.2, 0.0001, 1.28, 0.00015, 1.35, 0.0002, 1.41, 0.00025"
+
+# bad input to every waveform tool
+for tool in edges spur power; do
+    case $tool in
+    edges) run=("$edges" --level 0.9 --col) column='v(lo)' missing='v(hi)' ;;
+    spur) run=("$spur" --col) column='v(lo)' missing='v(hi)' ;;
+    power) run=("$power" --pair) column='v(lo),v(lo)' missing='v(lo),v(hi)' ;;
+    esac
+    refuse "${tool}_missing_file" "nothing.txt: cannot open file" \
+        "${run[@]}" "$column" "$work/nothing.txt"
+    refuse "${tool}_missing_column" "sine.txt: no column 'v\(hi\)'" \
+        "${run[@]}" "$missing" "$work/sine.txt"
+    refuse "${tool}_garbled_row" "wave_garbled.txt: line 4: not a number: '9.2000x000e-01'" \
+        "${run[@]}" "$column" "$cases/wave_garbled.txt"
+    refuse "${tool}_short_row" "wave_short_row.txt: line 4: 2 values, expected 3" \
+        "${run[@]}" "$column" "$cases/wave_short_row.txt"
+    refuse "${tool}_time_back" "wave_time_back.txt: line 4: time 2e-11 does not increase" \
+        "${run[@]}" "$column" "$cases/wave_time_back.txt"
+    refuse "${tool}_no_names" "wave_no_names.txt: first line holds numbers" \
+        "${run[@]}" "$column" "$cases/wave_no_names.txt"
+    refuse "${tool}_repeated_scale" "wave_repeated_scale.txt: scale column 'time' repeats" \
+        "${run[@]}" "$column" "$cases/wave_repeated_scale.txt"
+    refuse "${tool}_window_outside" "sine.txt: window 1e-07 .. 3e-07 s lies outside the data" \
+        "${run[@]}" "$column" "$work/sine.txt" --from 100e-9 --to 300e-9
+    refuse "${tool}_window_few_points" "sine.txt: window 1e-07 .. 1.00005e-07 s holds 0 points, need at least 2" \
+        "${run[@]}" "$column" "$work/sine.txt" --from 100e-9 --to 100.005e-9
+done
+
+# short windows
+refuse edges_too_few_edges "sine.txt: 1 rising edges of v\(lo\) in the window, need at least 2" \
+    "$edges" "$work/sine.txt" --col 'v(lo)' --level 0.9 --from 1e-9 --to 2.5e-9
+refuse spur_three_periods "spur_upper.txt: window 7.5e-08 s holds 3 reference periods, need at least 8" \
+    "$spur" "$work/spur_upper.txt" --col 'v(lo)' --from 10e-9 --to 85e-9
+refuse spur_seven_periods "holds 7.6 reference periods, need at least 8" \
+    "$spur" "$work/spur_upper.txt" --col 'v(lo)' --to 190e-9
+refuse ring_reference_back "reference_back.txt: reference times do not increase at entry 3" \
+    "$edges" "$work/ring.txt" --ring "$ring_cols" --level 0.9 --ref "$cases/reference_back.txt" --out "$work/x.txt"
+refuse ring_reference_outside "ring.txt: data does not cover the reference times" \
+    "$edges" "$work/ring.txt" --ring "$ring_cols" --level 0.9 --ref "$cases/reference_late.txt" --out "$work/x.txt"
+refuse ring_missing_column "ring.txt: no column 'v\(xosc.e\)'" \
+    "$edges" "$work/ring.txt" --ring 'v(xosc.a),v(xosc.b),v(xosc.e)' --level 0.9 --ref "$work/ref_edges.txt" --out "$work/x.txt"
+
+# bad ringfit tables
+refuse ringfit_missing_file "nothing.txt: cannot open file" "$ringfit" bands "$work/nothing.txt"
+refuse ringfit_short_row "bands_short_row.txt: line 2: 4 values, expected 5" "$ringfit" bands "$cases/bands_short_row.txt"
+refuse ringfit_garbled_row "ring_points_garbled.txt: line 3: not a number: '8OOe6'" \
+    "$ringfit" fit "$cases/ring_points_garbled.txt" --out "$work/x"
+refuse ringfit_band_gap "bands_gap.txt: bands 0 and 2 are not adjacent" "$ringfit" bands "$cases/bands_gap.txt"
+refuse ringfit_step_count "fine_steps.txt: 8 fine codes, expected 1024" \
+    "$ringfit" bands "$cases/bands_worst_first.txt" --steps "$cases/fine_steps.txt"
+refuse ringfit_no_band "bands_worst_first.txt: no band holds 8.4e\+08 Hz" \
+    "$ringfit" find "$cases/bands_worst_first.txt" --target 840e6
+refuse ringfit_fit_falling "ring_points_falling.txt: vring does not rise at row 3" \
+    "$ringfit" fit "$cases/ring_points_falling.txt" --out "$work/x"
+
+finish

@@ -1,0 +1,35 @@
+# Measurement tools
+
+These are small C++17 programs that the benches run on waveforms written by ngspice `wrdata` (with `set wr_singlescale` and `set wr_vecnames`) and on the tables that the benches write. Each prints its results as `name = number` lines on stdout and nothing else. On a missing or garbled input, a missing column, time that does not increase, or a window with too few points, edges or reference periods, it prints one line naming the file and the problem on stderr and exits with 1 (2 for a wrong command line). Every tool explains its options and results with `--help`.
+
+## Building and testing
+
+The tools need g++ and FFTW3 (Debian package `libfftw3-dev`).
+
+```
+make -C tools                 # binaries in build/tools
+make -C tools BUILD=/some/dir # elsewhere
+make -C tools test            # build, then tests/run.sh
+```
+
+The tests build `make_waves`, which writes synthetic waveforms with known answers into `build/tools/test_work`. The small hand-made tables and broken files that they also read are kept in the project's `tests/cases/tools`. The test script prints one line per case and ends with `N passed, N failed`.
+
+## Tools
+
+| Tool | Example | Results |
+|---|---|---|
+| `edges` | `edges tran.txt --col v(lo) --level 0.9 --from 2e-6 --out lo_edges.txt` | `edges`, `freq_hz`, `t_first_s`, `t_last_s` |
+| `edges` (ring) | `edges tran.txt --ring v(xosc.a),v(xosc.b),v(xosc.c) --level 0.75 --ref ref_edges.txt --out steps.txt` | `intervals`, `ring_steps_min`, `ring_steps_max`, `ring_steps_mean`, `invalid_states` |
+| `spur` | `spur tran.txt --col v(lo) --from 2e-6 --to 4e-6 --fmin 700e6 --fmax 1.2e9` | `carrier_hz`, `carrier_dbfs`, `spur_upper_dbc`, `spur_lower_dbc`, `ref_spur_dbc`, `ref_periods`, `bin_hz` |
+| `power` | `power tran.txt --pair v(vdda),i(vdda) --pair v(vddb),i(vddb) --deliver --from 2e-6` | `power_w_0`, `power_w_1`, ..., `power_w_total` |
+| `ringfit bands` | `ringfit bands bands.txt --steps fine_sweep.txt` | `f_low_mhz`, `f_high_mhz`, `band_overlap_pct`, `band_overlap_band`, `gain_max_hz_per_a`, `gain_max_band`, `fine_codes`, `fine_step_min_na`, `fine_step_max_na`, `fine_step_khz` |
+| `ringfit find` | `ringfit find bands.txt --target 921.25e6` | `band`, `fine`, `f_est_mhz` |
+| `ringfit fit` | `ringfit fit ring_points.txt --out ring` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, and the files `ring.osc` and `ring.load` |
+
+The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
+
+`spur` resamples at 20 GHz by default. Each sample is the mean of the piecewise-linear waveform over its sample period, because point sampling lets the edge harmonics of a square LO alias near the carrier. With the default resampling, a 920 MHz trapezoid LO whose edges move by 2 ps at 40 MHz reads -44.77 dBc against the expected -44.76 dBc, and point sampling reads -44.88 dBc. The window must hold at least 8 reference periods. Below about 6 the sideband lobes lose their inner bins to the carrier's lobe and a -30 dBc sideband reads 1 to 6 dB low.
+
+The sign of `power` follows ngspice. The branch current of a voltage source is positive into its positive node through the source, so a supply shows a negative current, and `--deliver` reports -v·i as the power that it delivers.
+
+`ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out.
