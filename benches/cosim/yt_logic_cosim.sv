@@ -1,0 +1,48 @@
+// d_cosim wrapper for yt_logic
+`timescale 1ns / 1ps
+
+// The ngspice Verilator shim handles ports of at most 32 bits, and sorts
+// ports by width class and then declaration order, so the codes are split
+// over two output words and the static settings come in on a second input.
+module yt_logic_cosim (
+    // din = {rst_n, clk, state[2:0], count[4:0]}
+    input  logic [9:0]  din,
+    // cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[5:0], preset_fine[9:0]}
+    input  logic [31:0] cfg,
+    // dout = {update, locked, count_en, ring_en, bias_en, mode[2:0], fine[9:0], lsb[4:0], coarse[5:0]}
+    output logic [28:0] dout,
+    // therm = therm[30:0]
+    output logic [30:0] therm
+);
+
+  logic [5:0] coarse;
+  logic [4:0] lsb;
+  logic [9:0] fine;
+  logic [2:0] mode;
+  logic       bias_en, ring_en, count_en, locked, update;
+
+  yt_logic logic_core (
+      .clk          (din[8]),
+      .rst_n        (din[9]),
+      .state        (din[7:5]),
+      .count        (din[4:0]),
+      .ratio        (cfg[31:19]),
+      .preset_en    (cfg[18]),
+      .preset_mode  (cfg[17:16]),
+      .preset_coarse(cfg[15:10]),
+      .preset_fine  (cfg[9:0]),
+      .coarse       (coarse),
+      .therm        (therm),
+      .lsb          (lsb),
+      .fine         (fine),
+      .mode         (mode),
+      .bias_en      (bias_en),
+      .ring_en      (ring_en),
+      .count_en     (count_en),
+      .locked       (locked),
+      .update       (update)
+  );
+
+  assign dout = {update, locked, count_en, ring_en, bias_en, mode, fine, lsb, coarse};
+
+endmodule

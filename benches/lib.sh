@@ -1,0 +1,265 @@
+# Shared pieces of the command benches: run folder, deck includes, supplies, clocks and codes.
+# Sourced by benches/*.sh; every function writes SPICE text to stdout or runs ngspice.
+
+set -euo pipefail
+
+fail() {
+    echo "error: $*" >&2
+    exit 1
+}
+
+# run folder and tools
+yt_setup() {
+    ROOT=$(pwd)
+    [ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set; run this bench through signoff"
+    [ -n "${SIGNOFF_HEADER:-}" ] && [ -f "$SIGNOFF_HEADER" ] || fail "SIGNOFF_HEADER is missing"
+    [ -n "${SIGNOFF_NETLIST:-}" ] && [ -f "$SIGNOFF_NETLIST" ] || fail "SIGNOFF_NETLIST is missing"
+    TOOLS=$ROOT/build/tools
+    COSIM=$ROOT/build/cosim
+    CELLS=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    [ -f "$CELLS" ] || fail "kit standard cells not found at $CELLS"
+    for tool in edges spur power ringfit; do
+        [ -x "$TOOLS/$tool" ] || fail "$TOOLS/$tool is not built; run make first"
+    done
+    VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+    JOBS=${YT_JOBS:-2}
+    cd "$SIGNOFF_DIR"
+    cat > .spiceinit <<'INIT'
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+INIT
+}
+
+# models, leaf cells, top level and kit cells
+yt_includes() {
+    cat <<DECK
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/ip/analog.spice
+.include $CELLS
+DECK
+}
+
+# One ngspice batch run; a log with an error voids the run.
+yt_spice() {
+    local deck=$1 log=${1%.sp}.log
+    if ! ngspice -b "$deck" > "$log" 2>&1; then
+        tail -n 20 "$log" >&2
+        fail "ngspice failed on $deck"
+    fi
+    if grep -q -E "^Error|Simulation interrupted|Timestep too small|singular matrix|could not find" "$log"; then
+        grep -E "^Error|Simulation interrupted|Timestep too small|singular matrix|could not find" "$log" | head -5 >&2
+        fail "ngspice reported an error in $deck"
+    fi
+}
+
+# Static enables and DAC code as logic levels into the kit drivers of the fixture
+yt_levels() {
+    local band=$1 fine=$2 dac_en=${3:-1} count_en=${4:-0} i level
+    echo "Vden_bias den_bias 0 {vdd}"
+    echo "Vden_dac den_dac 0 $([ "$dac_en" = 1 ] && echo "{vdd}" || echo 0)"
+    echo "Vden_count den_count 0 $([ "$count_en" = 1 ] && echo "{vdd}" || echo 0)"
+    for i in 0 1 2 3 4 5; do
+        level=$(( (band >> i) & 1 ))
+        echo "Vcoarse$i dcoarse$i 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
+    done
+    for i in $(seq 0 30); do
+        level=$(( (fine >> 5) > i ))
+        echo "Vtherm$i dtherm$i 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
+    done
+    for i in 0 1 2 3 4; do
+        level=$(( (fine >> i) & 1 ))
+        echo "Vlsb$i dlsb$i 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
+    done
+}
+
+# arithmetic on numbers in any notation that ngspice prints
+calc() {
+    awk "BEGIN { printf \"%.10g\\n\", $* }"
+}
+
+# read "name = value" from a file
+yt_value() {
+    local file=$1 name=$2 value
+    value=$(awk -v n="$name" '$1 == n && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$file") \
+        || fail "no $name in $file"
+    echo "$value"
+}
+
+# Supplies, reference clock, code drivers, IP and mixer load.
+# The code and enable inputs are logic levels on nodes dcoarse*, dtherm*, dlsb*, den_*; kit buffers on
+# vddd drive the DAC switches from them, as the logic's own output cells will.
+yt_fixture() {
+    local i
+    cat <<'DECK'
+* supplies through their source resistance
+Vdda_src vdda_src 0 {vdd}
+Rdda vdda_src vdda 1
+Vddb_src vddb_src 0 {vdd}
+Rddb vddb_src vddb 1
+Vddd_src vddd_src 0 {vdd}
+Rddd vddd_src vddd 1
+
+* reference clock, 40 MHz crystal oscillator output through 50 ohm into a kit clock buffer
+.param ref_delay=0
+Vref_src ref_src 0 PULSE(0 {vdd} {ref_delay} 150p 150p 12.35n 25n)
+Rref ref_src ref_in 50
+Xref_buffer ref_in 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_2
+
+* enables
+Xen_bias den_bias 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_1
+Xen_dac den_dac 0 0 vddd vddd en_dac sky130_fd_sc_hd__buf_1
+Xen_count den_count 0 0 vddd vddd en_count sky130_fd_sc_hd__buf_1
+DECK
+    echo "* code drivers"
+    for i in 0 1 2 3 4 5; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
+    for i in $(seq 0 30); do echo "Xd_therm$i dtherm$i 0 0 vddd vddd therm$i sky130_fd_sc_hd__buf_1"; done
+    for i in 0 1 2 3 4; do echo "Xd_lsb$i dlsb$i 0 0 vddd vddd lsb$i sky130_fd_sc_hd__buf_1"; done
+    echo
+    echo "* IP"
+    echo -n "Xana vdda vddb 0 en_bias en_dac en_count ref"
+    for i in 0 1 2 3 4 5; do echo -n " coarse$i"; done
+    for i in $(seq 0 30); do echo -n " therm$i"; done
+    for i in 0 1 2 3 4; do echo -n " lsb$i"; done
+    echo " state0 state1 state2 count0 count1 count2 count3 count4 lo vring vbp yt_analog"
+    cat <<'DECK'
+
+* mixer switch gate as the LO load, with its channel at the mixer's ground-referenced bias
+Xmixer mix_rf lo mix_if 0 sky130_fd_pr__nfet_01v8 w=MIXER_W l=0.15 ad=MIXER_AD as=MIXER_AD pd=MIXER_PD ps=MIXER_PD
+Rmix_rf mix_rf 0 50
+Rmix_if mix_if 0 1k
+DECK
+}
+
+# One transient of the whole IP at a static code; prints "band fine current vring freq".
+# IBIAS (bias current with the DAC off) must be set.
+yt_ring_point() {
+    local band=$1 fine=$2 name=ring_b${1}_f${2}
+    {
+        echo "* ring at band $band fine $fine"
+        yt_includes
+        yt_fixture
+        yt_levels "$band" "$fine"
+        cat <<DECK
+.ic v(xana.xosc.n1)=0
+.control
+tran 5p 30n 0 15p
+meas tran vring_avg avg v(vring) from=10n to=30n
+meas tran idd_avg avg i(vdda_src) from=10n to=30n
+echo "vring_v = \$&vring_avg" > $name.meas
+echo "idda_a = \$&idd_avg" >> $name.meas
+wrdata $name.wave v(lo)
+.endc
+.end
+DECK
+    } > $name.sp
+    yt_spice $name.sp
+    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 10e-9 --to 30e-9 > $name.freq
+    local vring idda freq
+    vring=$(yt_value $name.meas vring_v)
+    idda=$(yt_value $name.meas idda_a)
+    freq=$(yt_value $name.freq freq_hz)
+    # supply current is negative into the source's positive node
+    echo "$band $fine $(calc "-1 * ($idda) - ($IBIAS)") $vring $freq"
+}
+# bias current with every DAC cell off, into IBIAS
+yt_bias_current() {
+    {
+        echo "* bias current"
+        yt_includes
+        yt_fixture
+        yt_levels 0 0 0
+        cat <<'DECK'
+.control
+op
+let ibias = -1 * i(vdda_src)
+echo "ibias_a = $&ibias" > bias.meas
+.endc
+.end
+DECK
+    } > bias.sp
+    yt_spice bias.sp
+    IBIAS=$(yt_value bias.meas ibias_a)
+    export IBIAS
+}
+
+# Band and fine code for a target frequency: bisection over bands at mid-scale fine,
+# then two secant steps on the fine code. Sets BAND, FINE and FREQ.
+yt_find_codes() {
+    local target=$1 low=0 high=63 mid f f0 f1 code step
+    while [ $((high - low)) -gt 1 ]; do
+        mid=$(( (low + high) / 2 ))
+        f=$(yt_ring_point $mid 512 | awk '{ print $5 }')
+        if [ "$(calc "$f < $target")" = 1 ]; then low=$mid; else high=$mid; fi
+    done
+    # of the two bands left, the one whose mid-scale lies nearer the target
+    f0=$(yt_ring_point $low 512 | awk '{ print $5 }')
+    f1=$(yt_ring_point $high 512 | awk '{ print $5 }')
+    if [ "$(calc "($f0 - $target)^2 <= ($f1 - $target)^2")" = 1 ]; then
+        BAND=$low; f=$f0
+    else
+        BAND=$high; f=$f1
+    fi
+    f0=$(yt_ring_point $BAND 0 | awk '{ print $5 }')
+    f1=$(yt_ring_point $BAND 1023 | awk '{ print $5 }')
+    code=$(awk -v t="$target" -v a="$f0" -v b="$f1" 'BEGIN { c = int(1023 * (t - a) / (b - a) + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
+    f=$(yt_ring_point $BAND $code | awk '{ print $5 }')
+    # one secant step from the measured point, on the band's mean gain
+    step=$(awk -v t="$target" -v f="$f" -v a="$f0" -v b="$f1" 'BEGIN { s = (t - f) * 1023 / (b - a); print (s < 0 ? -int(-s + 0.5) : int(s + 0.5)) }')
+    if [ "$step" != 0 ]; then
+        code=$(( code + step )); [ $code -lt 0 ] && code=0; [ $code -gt 1023 ] && code=1023
+        f=$(yt_ring_point $BAND $code | awk '{ print $5 }')
+    fi
+    FINE=$code
+    FREQ=$f
+}
+
+# Loop logic cosimulated by d_cosim: inputs through adc_bridges from the IP's nets, outputs through
+# dac_bridges onto the code levels d*, the counter enable and probe nodes p*.
+# Arguments: ratio word, preset mode (1 acquire, 2 track), preset band, preset fine code.
+yt_logic_cosim() {
+    local ratio=$1 mode=$2 band=$3 fine=$4 i word cfg="" half
+    [ -f "$COSIM/yt_logic_cosim.so" ] || fail "$COSIM/yt_logic_cosim.so is not built; run make first"
+    half=$(calc "$VDD / 2")
+    # cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[5:0], preset_fine[9:0]}, MSB first
+    word=$(( (ratio << 19) | (1 << 18) | (mode << 16) | (band << 10) | fine ))
+    for i in $(seq 31 -1 0); do cfg+=" d$(( (word >> i) & 1 ))"; done
+    cat <<DECK
+* loop logic
+Vrst rst_level 0 PULSE(0 {vdd} 10n 150p 150p 1 2)
+Vlogic_high logic_high 0 {vdd}
+Vlogic_low logic_low 0 0
+Alogic_in [rst_level ref state2 state1 state0 count4 count3 count2 count1 count0 logic_high logic_low]
++ [lrst lref ls2 ls1 ls0 lc4 lc3 lc2 lc1 lc0 d1 d0] logic_in
+.model logic_in adc_bridge in_low=$half in_high=$half rise_delay=10p fall_delay=10p
+Alogic [lrst lref ls2 ls1 ls0 lc4 lc3 lc2 lc1 lc0$cfg]
+DECK
+    echo -n "+ [oupdate olocked ocount_en oring_en obias_en omode2 omode1 omode0"
+    for i in $(seq 9 -1 0); do echo -n " ofine$i"; done
+    for i in $(seq 4 -1 0); do echo -n " olsb$i"; done
+    for i in $(seq 5 -1 0); do echo -n " ocoarse$i"; done
+    echo
+    echo -n "+ "
+    for i in $(seq 30 -1 0); do echo -n " otherm$i"; done
+    echo " ] logic"
+    echo ".model logic d_cosim simulation=\"$COSIM/yt_logic_cosim.so\""
+    echo -n "Alogic_out [ocount_en olocked oupdate"
+    for i in $(seq 0 5); do echo -n " ocoarse$i"; done
+    for i in $(seq 0 30); do echo -n " otherm$i"; done
+    for i in $(seq 0 4); do echo -n " olsb$i"; done
+    for i in $(seq 0 9); do echo -n " ofine$i"; done
+    echo "]"
+    echo -n "+ [den_count plocked pupdate"
+    for i in $(seq 0 5); do echo -n " dcoarse$i"; done
+    for i in $(seq 0 30); do echo -n " dtherm$i"; done
+    for i in $(seq 0 4); do echo -n " dlsb$i"; done
+    for i in $(seq 0 9); do echo -n " pfine$i"; done
+    echo "] logic_out"
+    echo ".model logic_out dac_bridge out_low=0 out_high=$VDD out_undef=$half t_rise=100p t_fall=100p"
+    echo "Vden_bias den_bias 0 {vdd}"
+    echo "Vden_dac den_dac 0 {vdd}"
+}

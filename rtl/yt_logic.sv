@@ -1,0 +1,246 @@
+// Yamtick loop logic
+//
+// The sequencer starts the bias and the ring, runs the fine loop with the
+// acquisition gain, and hands over to tracking once the averaged error has
+// stayed below a quarter sixth for four updates and the ring counter has
+// confirmed floor(N) on 16 consecutive usable samples. While the count is
+// still unconfirmed after settling, we freeze the loop and raise the fine code
+// by CHECK_OFFSET, so the phase slides out of the counter's ripple window. At
+// the hand-off the offset is removed, the counter is switched off, the
+// detector windows restart and the fine code carries on with the tracking gain.
+`timescale 1ns / 1ps
+
+module yt_logic #(
+    parameter int BIAS_CYCLES      = 200,
+    parameter int RING_CYCLES      = 200,
+    parameter int FRACTION_BITS    = 10,
+    parameter int ACQ_GAIN_NUM     = 1,
+    parameter int ACQ_GAIN_SHIFT   = 4,
+    parameter int TRACK_GAIN_NUM   = 3,
+    parameter int TRACK_GAIN_SHIFT = 11,
+    parameter int SETTLE_LIMIT     = 256,
+    parameter int LOCK_ENTER       = 691,
+    parameter int LOCK_EXIT        = 1843,
+    parameter int COUNT_EDGE       = 0,
+    parameter int RIPPLE_WINDOW    = 3,
+    parameter int EDGE_GUARD       = 1,
+    parameter int CHECK_OFFSET     = 8,
+    parameter int CHECK_CYCLES     = 256
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [2:0]  state,
+    input  logic [4:0]  count,
+    input  logic [12:0] ratio,
+    input  logic        preset_en,
+    input  logic [1:0]  preset_mode,
+    input  logic [5:0]  preset_coarse,
+    input  logic [9:0]  preset_fine,
+
+    output logic [5:0]  coarse,
+    output logic [30:0] therm,
+    output logic [4:0]  lsb,
+    output logic [9:0]  fine,
+    output logic [2:0]  mode,
+    output logic        bias_en,
+    output logic        ring_en,
+    output logic        count_en,
+    output logic        locked,
+    output logic        update
+);
+
+  localparam logic [2:0] MODE_RESET   = 3'd0;
+  localparam logic [2:0] MODE_START   = 3'd1;
+  localparam logic [2:0] MODE_SEARCH  = 3'd2;
+  localparam logic [2:0] MODE_ACQUIRE = 3'd3;
+  localparam logic [2:0] MODE_TRACK   = 3'd4;
+
+  localparam logic [9:0] FINE_MID = 10'd512;
+
+  logic reset_n;
+
+  yt_reset_sync reset_sync (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .rst_n_sync(reset_n)
+  );
+
+  // Sampler capture
+  logic [2:0] state_q;
+  logic [4:0] count_q;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state_q <= '0;
+      count_q <= '0;
+    end else begin
+      state_q <= state;
+      count_q <= count;
+    end
+  end
+
+  // Sequencer
+  localparam int TIMER_WIDTH = $clog2(BIAS_CYCLES + RING_CYCLES + 1);
+
+  logic [2:0]             next_mode;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic                   settled, confirmed, clear, restart;
+  logic                   checking, next_checking, check_timeout;
+  logic                   load;
+  logic [9:0]             load_code;
+
+  always_comb begin
+    next_mode = mode;
+    unique case (mode)
+      MODE_RESET:
+        if (preset_en && preset_mode == 2'd1)      next_mode = MODE_ACQUIRE;
+        else if (preset_en && preset_mode == 2'd2) next_mode = MODE_TRACK;
+        else                                       next_mode = MODE_START;
+      // Search is encoded but not entered yet, so Start hands over to
+      // Acquire at preset_coarse.
+      MODE_START:
+        if (timer == TIMER_WIDTH'(BIAS_CYCLES + RING_CYCLES)) next_mode = MODE_ACQUIRE;
+      MODE_ACQUIRE:
+        if (settled && confirmed) next_mode = MODE_TRACK;
+      default: ;
+    endcase
+  end
+
+  // The clear is held one cycle past a mode change, so no difference taken
+  // across the change or under the old code reaches the new windows.
+  assign clear     = (next_mode != mode) || restart || check_timeout ||
+                     !(mode == MODE_ACQUIRE || mode == MODE_TRACK);
+  assign load      = (mode == MODE_RESET);
+  assign load_code = preset_en ? preset_fine : FINE_MID;
+
+  // Integer check. A timeout restarts acquisition from the present code.
+  localparam int CHECK_WIDTH = $clog2(CHECK_CYCLES + 1);
+  logic [CHECK_WIDTH-1:0] check_timer;
+
+  assign check_timeout = checking && (check_timer == CHECK_WIDTH'(CHECK_CYCLES));
+  assign next_checking = (next_mode == MODE_ACQUIRE) && !check_timeout &&
+                         (checking || (settled && !confirmed));
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      checking    <= 1'b0;
+      check_timer <= '0;
+    end else begin
+      checking    <= next_checking;
+      check_timer <= next_checking ? check_timer + 1'b1 : '0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      mode     <= MODE_RESET;
+      restart  <= 1'b0;
+      timer    <= '0;
+      coarse   <= '0;
+      bias_en  <= 1'b0;
+      ring_en  <= 1'b0;
+      count_en <= 1'b0;
+    end else begin
+      mode     <= next_mode;
+      restart  <= (next_mode != mode);
+      timer    <= (next_mode == MODE_START) ? timer + 1'b1 : '0;
+      if (mode == MODE_RESET) coarse <= preset_coarse;
+      bias_en  <= (next_mode != MODE_RESET);
+      ring_en  <= (next_mode == MODE_ACQUIRE) || (next_mode == MODE_TRACK) ||
+                  (next_mode == MODE_SEARCH) ||
+                  (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
+      count_en <= (next_mode == MODE_START) || (next_mode == MODE_SEARCH) ||
+                  (next_mode == MODE_ACQUIRE);
+    end
+  end
+
+  // Detector
+  logic [2:0]         sextant;
+  logic               sextant_valid, pair_valid;
+  logic signed [1:0]  wrap;
+  logic               acq_done, track_done;
+  logic signed [12:0] acq_sum;
+  logic signed [18:0] window_sum;
+
+  yt_phase_detector detector (
+      .clk          (clk),
+      .rst_n        (reset_n),
+      .clear        (clear),
+      .state        (state_q),
+      .ratio_frac   (ratio[7:0]),
+      .sextant      (sextant),
+      .sextant_valid(sextant_valid),
+      .pair_valid   (pair_valid),
+      .wrap         (wrap),
+      .acq_done     (acq_done),
+      .acq_sum      (acq_sum),
+      .track_done   (track_done),
+      .window_sum   (window_sum)
+  );
+
+  yt_count_check #(
+      .COUNT_EDGE   (COUNT_EDGE),
+      .RIPPLE_WINDOW(RIPPLE_WINDOW),
+      .EDGE_GUARD   (EDGE_GUARD)
+  ) count_check (
+      .clk          (clk),
+      .rst_n        (reset_n),
+      .clear        (clear || mode != MODE_ACQUIRE),
+      .count        (count_q),
+      .ratio_integer(ratio[12:8]),
+      .sextant      (sextant),
+      .sextant_valid(sextant_valid),
+      .pair_valid   (pair_valid),
+      .wrap         (wrap),
+      .confirmed    (confirmed)
+  );
+
+  // Loop filter and monitors
+  logic acq_update, track_update;
+  assign acq_update   = (mode == MODE_ACQUIRE) && acq_done && !checking;
+  assign track_update = (mode == MODE_TRACK) && track_done;
+
+  yt_loop_filter #(
+      .FRACTION_BITS   (FRACTION_BITS),
+      .ACQ_GAIN_NUM    (ACQ_GAIN_NUM),
+      .ACQ_GAIN_SHIFT  (ACQ_GAIN_SHIFT),
+      .TRACK_GAIN_NUM  (TRACK_GAIN_NUM),
+      .TRACK_GAIN_SHIFT(TRACK_GAIN_SHIFT),
+      .CHECK_OFFSET    (CHECK_OFFSET)
+  ) loop_filter (
+      .clk          (clk),
+      .rst_n        (reset_n),
+      .load         (load),
+      .load_code    (load_code),
+      .acq_update   (acq_update),
+      .acq_sum      (acq_sum),
+      .track_update (track_update),
+      .window_sum   (window_sum),
+      .offset_enable(next_checking),
+      .fine         (fine),
+      .therm        (therm),
+      .lsb          (lsb)
+  );
+
+  yt_lock_monitor #(
+      .SETTLE_LIMIT(SETTLE_LIMIT),
+      .LOCK_ENTER  (LOCK_ENTER),
+      .LOCK_EXIT   (LOCK_EXIT)
+  ) lock_monitor (
+      .clk         (clk),
+      .rst_n       (reset_n),
+      .clear       (clear),
+      .acq_update  (acq_update),
+      .acq_sum     (acq_sum),
+      .track_update(track_update),
+      .window_sum  (window_sum),
+      .settled     (settled),
+      .locked      (locked)
+  );
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) update <= 1'b0;
+    else          update <= acq_update || track_update;
+  end
+
+endmodule

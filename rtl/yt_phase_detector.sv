@@ -1,0 +1,152 @@
+// Sextant phase detector
+//
+// Each pair of consecutive valid samples gives one wrapped difference e in
+// sixths with 8 fraction bits, with the expected advance 6*frac(N) removed.
+// Acquisition sums groups of 4 differences and tracking sums the last 120
+// (three blocks of 40). A sample of 000 or 111 makes no difference, and the
+// valid sample after it only becomes the new reference, so every difference
+// spans exactly one ref cycle.
+`timescale 1ns / 1ps
+
+module yt_phase_detector #(
+    parameter int ACQ_LENGTH   = 4,
+    parameter int BLOCK_LENGTH = 40
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               clear,
+    input  logic [2:0]         state,
+    input  logic [7:0]         ratio_frac,
+
+    output logic [2:0]         sextant,
+    output logic               sextant_valid,
+    output logic               pair_valid,
+    output logic signed [1:0]  wrap,
+
+    output logic               acq_done,
+    output logic signed [12:0] acq_sum,
+    output logic               track_done,
+    output logic signed [18:0] window_sum
+);
+
+  // State decode
+  always_comb begin
+    sextant_valid = 1'b1;
+    unique case (state)
+      3'b100:  sextant = 3'd0;
+      3'b110:  sextant = 3'd1;
+      3'b010:  sextant = 3'd2;
+      3'b011:  sextant = 3'd3;
+      3'b001:  sextant = 3'd4;
+      3'b101:  sextant = 3'd5;
+      default: begin
+        sextant       = 3'd0;
+        sextant_valid = 1'b0;
+      end
+    endcase
+  end
+
+  logic [2:0] previous;
+  logic       previous_valid;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      previous       <= 3'd0;
+      previous_valid <= 1'b0;
+    end else begin
+      previous       <= sextant;
+      previous_valid <= sextant_valid && !clear;
+    end
+  end
+
+  assign pair_valid = sextant_valid && previous_valid;
+
+  // Wrapped difference
+  logic [2:0]         advance;
+  logic [10:0]        expected;
+  logic signed [12:0] raw;
+  logic signed [10:0] error;
+
+  assign advance  = (sextant >= previous) ? sextant - previous : sextant + 3'd6 - previous;
+  assign expected = 11'(ratio_frac) * 11'd6;
+  assign raw      = $signed({2'b00, advance, 8'h00}) - $signed({2'b00, expected});
+
+  always_comb begin
+    if (raw >= 13'sd768) begin
+      error = 11'(raw - 13'sd1536);
+      wrap  = -2'sd1;
+    end else if (raw < -13'sd768) begin
+      error = 11'(raw + 13'sd1536);
+      wrap  = 2'sd1;
+    end else begin
+      error = 11'(raw);
+      wrap  = 2'sd0;
+    end
+  end
+
+  // Acquisition groups
+  logic signed [12:0] acq_total;
+  logic [1:0]         acq_count;
+
+  assign acq_sum  = acq_total + 13'(error);
+  assign acq_done = pair_valid && !clear && (acq_count == 2'(ACQ_LENGTH - 1));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acq_total <= '0;
+      acq_count <= '0;
+    end else if (clear || acq_done) begin
+      acq_total <= '0;
+      acq_count <= '0;
+    end else if (pair_valid) begin
+      acq_total <= acq_sum;
+      acq_count <= acq_count + 2'd1;
+    end
+  end
+
+  // Tracking window of three blocks
+  logic signed [15:0] block_total, block_sum, block_1, block_2;
+  logic [5:0]         block_count;
+  logic [1:0]         fill;
+  logic signed [17:0] window_raw;
+
+  assign block_sum  = block_total + 16'(error);
+  assign track_done = pair_valid && !clear && (block_count == 6'(BLOCK_LENGTH - 1));
+  assign window_raw = 18'(block_sum) + 18'(block_1) + 18'(block_2);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      block_total <= '0;
+      block_count <= '0;
+      block_1     <= '0;
+      block_2     <= '0;
+      fill        <= '0;
+    end else if (clear) begin
+      block_total <= '0;
+      block_count <= '0;
+      block_1     <= '0;
+      block_2     <= '0;
+      fill        <= '0;
+    end else if (track_done) begin
+      block_total <= '0;
+      block_count <= '0;
+      block_1     <= block_sum;
+      block_2     <= block_1;
+      if (fill != 2'd2) fill <= fill + 2'd1;
+    end else if (pair_valid) begin
+      block_total <= block_sum;
+      block_count <= block_count + 6'd1;
+    end
+  end
+
+  // Scale a partly filled window to 120 differences, so the first updates
+  // after entering tracking see the full loop gain.
+  always_comb begin
+    unique case (fill)
+      2'd0:    window_sum = 19'(window_raw) + (19'(window_raw) <<< 1);
+      2'd1:    window_sum = 19'(window_raw) + (19'(window_raw) >>> 1);
+      default: window_sum = 19'(window_raw);
+    endcase
+  end
+
+endmodule
