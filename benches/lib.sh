@@ -18,7 +18,7 @@ yt_setup() {
     COSIM=$ROOT/build/cosim
     CELLS=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     [ -f "$CELLS" ] || fail "kit standard cells not found at $CELLS"
-    for tool in edges spur power ringfit; do
+    for tool in edges spur power ringfit cycles; do
         [ -x "$TOOLS/$tool" ] || fail "$TOOLS/$tool is not built; run make first"
     done
     VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}

@@ -321,6 +321,39 @@ std::vector<std::string> Options::all(const std::string& name) const
     return list;
 }
 
+void find_crossings(const Waveform& wave, std::size_t column, double level, double hysteresis,
+                    std::vector<Crossing>& out)
+{
+    const auto& t = wave.time;
+    const auto& y = wave.columns[column];
+    bool armed_rise = y[0] < level - hysteresis;
+    bool armed_fall = y[0] > level + hysteresis;
+    if (hysteresis == 0) {
+        armed_rise = y[0] < level;
+        armed_fall = y[0] >= level;
+    }
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double y0 = y[i - 1], y1 = y[i];
+        if (y0 < level && y1 >= level && armed_rise) {
+            out.push_back({t[i - 1] + (level - y0) / (y1 - y0) * (t[i] - t[i - 1]), int(column), true});
+            armed_rise = false;
+            if (hysteresis == 0)
+                armed_fall = true;
+        } else if (y0 >= level && y1 < level && armed_fall) {
+            out.push_back({t[i - 1] + (level - y0) / (y1 - y0) * (t[i] - t[i - 1]), int(column), false});
+            armed_fall = false;
+            if (hysteresis == 0)
+                armed_rise = true;
+        }
+        if (hysteresis > 0) {
+            if (y1 < level - hysteresis)
+                armed_rise = true;
+            if (y1 > level + hysteresis)
+                armed_fall = true;
+        }
+    }
+}
+
 void print_value(const std::string& name, double value)
 {
     std::printf("%s = %.10g\n", name.c_str(), value);

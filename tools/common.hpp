@@ -69,6 +69,16 @@ std::string format_number(double value);
 void print_value(const std::string& name, double value);
 void print_count(const std::string& name, long long value);
 
+struct Crossing {
+    double time;
+    int column;
+    bool rising;
+};
+
+// All crossings of one column through level; rising and falling kept apart by flag
+void find_crossings(const Waveform& wave, std::size_t column, double level, double hysteresis,
+                    std::vector<Crossing>& out);
+
 int run_tool(const char* tool, const char* help, int argc, char** argv, void (*body)(const Options&),
              const std::vector<std::string>& valued, const std::vector<std::string>& flags);
 

@@ -33,46 +33,6 @@ const char* help_text =
     "the other side, which rejects ringing around the threshold (default 0).\n"
     "Columns are chosen by name as written by wrdata (v(lo) or lo).\n";
 
-struct Crossing {
-    double time;
-    int column;
-    bool rising;
-};
-
-// All crossings of one column through level; rising and falling kept apart by flag
-void find_crossings(const yt::Waveform& wave, std::size_t column, double level, double hysteresis,
-                    std::vector<Crossing>& out)
-{
-    const auto& t = wave.time;
-    const auto& y = wave.columns[column];
-    bool armed_rise = y[0] < level - hysteresis;
-    bool armed_fall = y[0] > level + hysteresis;
-    if (hysteresis == 0) {
-        armed_rise = y[0] < level;
-        armed_fall = y[0] >= level;
-    }
-    for (std::size_t i = 1; i < t.size(); ++i) {
-        double y0 = y[i - 1], y1 = y[i];
-        if (y0 < level && y1 >= level && armed_rise) {
-            out.push_back({t[i - 1] + (level - y0) / (y1 - y0) * (t[i] - t[i - 1]), int(column), true});
-            armed_rise = false;
-            if (hysteresis == 0)
-                armed_fall = true;
-        } else if (y0 >= level && y1 < level && armed_fall) {
-            out.push_back({t[i - 1] + (level - y0) / (y1 - y0) * (t[i] - t[i - 1]), int(column), false});
-            armed_fall = false;
-            if (hysteresis == 0)
-                armed_rise = true;
-        }
-        if (hysteresis > 0) {
-            if (y1 < level - hysteresis)
-                armed_rise = true;
-            if (y1 > level + hysteresis)
-                armed_fall = true;
-        }
-    }
-}
-
 FILE* open_output(const std::string& path)
 {
     FILE* file = std::fopen(path.c_str(), "w");
@@ -98,8 +58,8 @@ void edge_mode(const yt::Options& options, const std::string& path)
     yt::Waveform wave = yt::read_waveform(path, {name});
     yt::Window window = yt::resolve_window(wave, options, 2);
 
-    std::vector<Crossing> all;
-    find_crossings(wave, 0, level, hysteresis, all);
+    std::vector<yt::Crossing> all;
+    yt::find_crossings(wave, 0, level, hysteresis, all);
     std::vector<double> edges;
     for (const auto& crossing : all)
         if (crossing.rising == rising && crossing.time >= window.from && crossing.time <= window.to)
@@ -159,11 +119,11 @@ void ring_mode(const yt::Options& options, const std::string& path)
         throw yt::Failure(path + ": " + std::to_string(inside) + " points between the reference times, need at least " +
                           std::to_string(2 * (reference.size() - 1)));
 
-    std::vector<Crossing> crossings;
+    std::vector<yt::Crossing> crossings;
     for (std::size_t c = 0; c < 3; ++c)
-        find_crossings(wave, c, level, hysteresis, crossings);
+        yt::find_crossings(wave, c, level, hysteresis, crossings);
     std::sort(crossings.begin(), crossings.end(),
-              [](const Crossing& a, const Crossing& b) { return a.time < b.time; });
+              [](const yt::Crossing& a, const yt::Crossing& b) { return a.time < b.time; });
 
     // ring state at the first reference time
     int state = 0;

@@ -106,6 +106,89 @@ void modulated(const std::string& path, double upper_dbc, double lower_dbc)
           }});
 }
 
+// Ring taps at 23.05 reference periods, the sampler flip-flop outputs and a fine code
+void sampled_ring(const std::string& folder)
+{
+    const double fref = 40e6, fring = 23.05 * fref, first = 5e-9, stop = 260e-9;
+    const double rise = 10e-12 * fring, latency = 2e-9, flop_edge = 50e-12;
+    // Instants sit 0.05 sextant or more from every tap edge, the closest 9 ps away.
+    const double start_cycles = 0.05 / 6;
+    const double offsets[3] = {0, 1.0 / 3, 2.0 / 3};
+    auto cycles = [=](double t) { return fring * (t - first) + start_cycles; };
+    auto instant = [=](int k) { return first + k / fref; };
+
+    // tap edges on breakpoints, so the crossings interpolate exactly
+    std::vector<double> breakpoints;
+    for (double offset : offsets)
+        for (double edge = std::ceil(cycles(0)) + offset; edge < cycles(stop) + 1; edge += 0.5)
+            for (double corner : {edge - 0.5 * rise, edge + 0.5 * rise}) {
+                double t = first + (corner - start_cycles) / fring;
+                if (t > 0 && t < stop)
+                    breakpoints.push_back(t);
+            }
+    std::sort(breakpoints.begin(), breakpoints.end());
+
+    auto tap = [=](int column) {
+        return [=](double t) { return trapezoid(cycles(t) - offsets[column], rise); };
+    };
+    auto ring_bit = [=](int k, int column) {
+        double x = cycles(instant(k)) - offsets[column];
+        return x - std::floor(x) < 0.5 ? 1 : 0;
+    };
+    // Flip-flop output: the value for instant k appears latency after it, with a short edge
+    auto held = [=](std::function<int(int)> bit) {
+        return [=](double t) {
+            int k = int(std::floor((t - first - latency) * fref));
+            double fraction = std::min(1.0, std::max(0.0, (t - instant(k) - latency) / flop_edge));
+            return 1.8 * (bit(k - 1) + (bit(k) - bit(k - 1)) * fraction);
+        };
+    };
+    auto code_bit = [](int (*code)(int), int bit) { return [=](int k) { return (code(k) >> bit) & 1; }; };
+    int (*stepped)(int) = [](int k) { return k < 5 ? 500 : 519; };
+    int (*preset)(int) = [](int) { return 500; };
+
+    std::vector<std::string> names{"v(tap.a)", "v(tap.b)", "v(tap.c)"};
+    std::vector<Signal> signals{tap(0), tap(1), tap(2)};
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(s" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return ring_bit(k, column); }));
+    }
+    // complements, as behind inverting taps, which visit the other three sextants
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(n" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return 1 - ring_bit(k, column); }));
+    }
+    // sample 4 forced to 000
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(bad" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return k == 4 ? 0 : ring_bit(k, column); }));
+    }
+    for (int bit = 9; bit >= 0; --bit) {
+        names.push_back("v(fine" + std::to_string(bit) + ")");
+        signals.push_back(held(code_bit(stepped, bit)));
+    }
+    for (int bit = 9; bit >= 0; --bit) {
+        names.push_back("v(hold" + std::to_string(bit) + ")");
+        signals.push_back(held(code_bit(preset, bit)));
+    }
+    write(folder + "/cycles.txt", time_grid(stop, 20e-12, breakpoints), names, signals);
+
+    // ten instants, and eleven plus one past the data, whose last two read beyond its end
+    for (int count : {10, 11}) {
+        std::string path = folder + (count == 10 ? "/cycles_ref.txt" : "/cycles_ref_late.txt");
+        FILE* file = std::fopen(path.c_str(), "w");
+        if (!file) {
+            std::perror(path.c_str());
+            std::exit(1);
+        }
+        for (int k = 0; k < count; ++k)
+            std::fprintf(file, "%.15e\n", instant(k));
+        if (count == 11)
+            std::fprintf(file, "%.15e\n", 280e-9);
+        std::fclose(file);
+    }
+}
+
 void run(const std::string& folder)
 {
     // edges: 913.7 MHz sine, rising through 0.9 V where the phase is a whole cycle
@@ -115,6 +198,7 @@ void run(const std::string& folder)
 
     ring(folder + "/ring.txt", 22.5, 0.5);
     ring(folder + "/ring_fraction.txt", 22.25, 0.25);
+    sampled_ring(folder);
 
     modulated(folder + "/spur_upper.txt", -30, -45);
     modulated(folder + "/spur_lower.txt", -45, -30);

@@ -92,6 +92,7 @@ edges=$build/edges
 spur=$build/spur
 power=$build/power
 ringfit=$build/ringfit
+cycles=$build/cycles
 ring_cols='v(xosc.a),v(xosc.b),v(xosc.c)'
 
 # edges on a 913.7 MHz sine, phase 0.7 rad: first rising edge 0.9725 ns, first falling 0.4253 ns
@@ -223,5 +224,72 @@ refuse ringfit_no_band "bands_worst_first.txt: no band holds 8.4e\+08 Hz" \
     "$ringfit" find "$cases/bands_worst_first.txt" --target 840e6
 refuse ringfit_fit_falling "ring_points_falling.txt: vring does not rise at row 3" \
     "$ringfit" fit "$cases/ring_points_falling.txt" --out "$work/x"
+
+
+# cycles: ring at 23.05 reference periods, 138 state changes an interval and 139 in intervals 4 and 7
+tap_cols='v(tap.a),v(tap.b),v(tap.c)'
+fine_cols='v(fine9),v(fine8),v(fine7),v(fine6),v(fine5),v(fine4),v(fine3),v(fine2),v(fine1),v(fine0)'
+hold_cols='v(hold9),v(hold8),v(hold7),v(hold6),v(hold5),v(hold4),v(hold3),v(hold2),v(hold1),v(hold0)'
+sampled=("$cycles" "$work/cycles.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9)
+# k, ring count, sampled advance and ok, without the times
+intervals() { awk '{ print $1, $3, $4, $5 }' "$1" >"$1.columns"; echo "$1.columns"; }
+
+check cycles_locked "cycles:9:0 count_errors:0:0 invalid_samples:0:0 dropped_instants:0:0" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --out "$work/cycles_locked.txt"
+same_file cycles_locked_file "$(intervals "$work/cycles_locked.txt")" \
+    "$(printf '1 138 0 1\n2 138 0 1\n3 138 0 1\n4 139 1 1\n5 138 0 1\n6 138 0 1\n7 139 1 1\n8 138 0 1\n9 138 0 1')"
+# the complemented samples cover sextants 3 to 5, the others 0 to 2
+check cycles_complement "cycles:9:0 count_errors:0:0 invalid_samples:0:0" \
+    "${sampled[@]}" --state 'v(n2),v(n1),v(n0)'
+
+# S2 and S0 swapped: the sampled ring runs backwards, so the one-sextant advances read 5
+check cycles_swapped_bits "cycles:9:0 count_errors:2:0 invalid_samples:0:0" \
+    "${sampled[@]}" --state 'v(s0),v(s1),v(s2)' --out "$work/cycles_swapped.txt"
+same_file cycles_swapped_file "$(intervals "$work/cycles_swapped.txt")" \
+    "$(printf '1 138 0 1\n2 138 0 1\n3 138 0 1\n4 139 5 0\n5 138 0 1\n6 138 0 1\n7 139 5 0\n8 138 0 1\n9 138 0 1')"
+check cycles_swapped_low_bits "count_errors:2:0" "${sampled[@]}" --state 'v(s2),v(s0),v(s1)'
+
+# sample 4 forced to 000 spoils intervals 4 and 5
+check cycles_invalid "cycles:9:0 count_errors:2:0 invalid_samples:1:0" \
+    "${sampled[@]}" --state 'v(bad2),v(bad1),v(bad0)' --out "$work/cycles_invalid.txt"
+same_file cycles_invalid_file "$(intervals "$work/cycles_invalid.txt")" \
+    "$(printf '1 138 0 1\n2 138 0 1\n3 138 0 1\n4 139 -1 0\n5 138 -1 0\n6 138 0 1\n7 139 1 1\n8 138 0 1\n9 138 0 1')"
+
+# fine code 500 until instant 4, 519 from instant 5
+check cycles_fine_up "first_correction_lsb:19:0 correction_sign:1:0 correction_instant:5:0 count_errors:0:0" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --target up --preset 500
+check cycles_fine_down "first_correction_lsb:19:0 correction_sign:0:0 correction_instant:5:0" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --target down --preset 500
+check cycles_fine_from_519 "first_correction_lsb:-19:0 correction_sign:1:0 correction_instant:0:0" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --target down --preset 519
+refuse cycles_fine_none "cycles.txt: the fine code stays at the preset 500 over all 10 instants" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$hold_cols" --target up --preset 500
+
+# instant 10 reads past the end of the data and the last lies beyond it
+check cycles_dropped "cycles:9:0 count_errors:0:0 dropped_instants:2:0" \
+    "$cycles" "$work/cycles.txt" --ref "$work/cycles_ref_late.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
+    --state 'v(s2),v(s1),v(s0)'
+refuse cycles_too_few "cycles.txt: 2 instants of .*cycles_ref_short.txt are read inside the data .*need at least 3" \
+    "$cycles" "$work/cycles.txt" --ref "$cases/cycles_ref_short.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
+    --state 'v(s2),v(s1),v(s0)'
+refuse cycles_early "cycles.txt: data starts at 0 s, after the first instant -1e-08 s" \
+    "$cycles" "$work/cycles.txt" --ref "$cases/cycles_ref_early.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
+    --state 'v(s2),v(s1),v(s0)'
+refuse cycles_reference_back "reference_back.txt: instants do not increase at entry 3" \
+    "$cycles" "$work/cycles.txt" --ref "$cases/reference_back.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
+    --state 'v(s2),v(s1),v(s0)'
+refuse cycles_long_delay "cycles_ref.txt: --delay 3e-08 s is not shorter than the interval ending at entry 2" \
+    "$cycles" "$work/cycles.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 30e-9 \
+    --state 'v(s2),v(s1),v(s0)'
+refuse cycles_missing_column "cycles.txt: no column 'v\(s3\)'" \
+    "${sampled[@]}" --state 'v(s3),v(s1),v(s0)'
+refuse cycles_garbled_row "wave_garbled.txt: line 4: not a number: '9.2000x000e-01'" \
+    "$cycles" "$cases/wave_garbled.txt" --ref "$work/cycles_ref.txt" --ring 'lo,lo,lo' --state 'lo,lo,lo' \
+    --level 0.9 --delay 10e-9
+refuse cycles_bad_target "cycles: --target must be up or down, not 'sideways'" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --target sideways --preset 500
+"${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --preset 500 >/dev/null 2>&1
+rc=$?
+if [ $rc -eq 2 ]; then pass cycles_usage_exit; else fail cycles_usage_exit "exit $rc for a missing --target, expected 2"; fi
 
 finish

@@ -1,0 +1,232 @@
+// Sampled ring state against the ring's own count, and the first fine-code correction
+#include "common.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* help_text =
+    "usage: cycles FILE --ref REFFILE --ring A,B,C --state S2,S1,S0 --level V --delay D\n"
+    "              [--hyst V] [--out FILE]\n"
+    "              [--fine F9,F8,F7,F6,F5,F4,F3,F2,F1,F0 --target up|down --preset CODE]\n"
+    "\n"
+    "REFFILE lists the sampling instants, one time per line (e.g. the --out of an edges\n"
+    "run on the sampler clock). Interval k runs from instant k-1 to instant k.\n"
+    "\n"
+    "The ring count of an interval is the number of crossings of the tap columns A, B\n"
+    "and C through V in either direction, counted as edges --ring counts them. The\n"
+    "sampled state of instant k is (S2,S1,S0) read at instant k + D, each bit high\n"
+    "above V, and maps to a sextant by 100 0, 110 1, 010 2, 011 3, 001 4, 101 5; 000\n"
+    "and 111 are invalid. An interval is a count error when either of its samples is\n"
+    "invalid, or when the sampled advance (index_k - index_k-1) mod 6 differs from the\n"
+    "ring count mod 6. It prints\n"
+    "  cycles, count_errors, invalid_samples, dropped_instants\n"
+    "and with --out writes one line per interval:\n"
+    "  k t_k ring_count sampled_advance ok\n"
+    "with sampled_advance -1 and ok 0 when a sample is invalid.\n"
+    "\n"
+    "Instants whose read time instant + D lies beyond the end of the data are dropped\n"
+    "and counted in dropped_instants. It fails when fewer than 3 instants remain, when\n"
+    "an instant lies before the data, or when D is not shorter than every interval.\n"
+    "\n"
+    "With --fine the ten columns, MSB first and high above V, give the fine code at\n"
+    "each instant + D. The first instant whose code differs from the preset CODE is\n"
+    "the first correction, and it prints\n"
+    "  first_correction_lsb (code - CODE), correction_sign (1 when the code moved in\n"
+    "  the --target direction, up meaning a rising code, else 0), correction_instant\n"
+    "It fails when the code never leaves CODE.\n"
+    "\n"
+    "--hyst V arms a tap crossing only after the tap has been V beyond the level on\n"
+    "the other side (default 0). Columns are chosen by name as written by wrdata.\n";
+
+FILE* open_output(const std::string& path)
+{
+    FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw yt::Failure(path + ": cannot write file");
+    return file;
+}
+
+void close_output(FILE* file, const std::string& path)
+{
+    if (std::ferror(file) || std::fclose(file) != 0)
+        throw yt::Failure(path + ": write failed");
+}
+
+std::vector<std::string> column_list(const yt::Options& options, const std::string& name, std::size_t count,
+                                     const std::string& shape)
+{
+    auto names = yt::split(options.required(name), ',');
+    if (names.size() != count)
+        throw yt::UsageError("--" + name + " needs " + shape);
+    return names;
+}
+
+// Sextant index of (S2,S1,S0), -1 for 000 and 111
+int sextant(int bits)
+{
+    static const int index[8] = {-1, 4, 2, 3, 0, 5, 1, -1};
+    return index[bits & 7];
+}
+
+void run(const yt::Options& options)
+{
+    if (options.positional.size() != 1)
+        throw yt::UsageError("expected exactly one waveform file");
+    const std::string path = options.positional[0];
+    auto ring = column_list(options, "ring", 3, "three column names separated by commas");
+    auto state = column_list(options, "state", 3, "three column names separated by commas, S2 first");
+    double level = options.required_number("level");
+    double delay = options.required_number("delay");
+    if (delay < 0)
+        throw yt::UsageError("--delay must not be negative");
+    double hysteresis = options.number("hyst", 0);
+    if (hysteresis < 0)
+        throw yt::UsageError("--hyst must not be negative");
+    std::string reference_path = options.required("ref");
+
+    // fine-code options
+    bool fine = options.has("fine");
+    std::vector<std::string> fine_names;
+    bool target_up = true;
+    long preset = 0;
+    if (fine) {
+        fine_names = column_list(options, "fine", 10, "ten column names separated by commas, MSB first");
+        std::string target = options.required("target");
+        if (target != "up" && target != "down")
+            throw yt::UsageError("--target must be up or down, not '" + target + "'");
+        target_up = target == "up";
+        double code = options.required_number("preset");
+        if (code != std::floor(code) || code < 0 || code > 1023)
+            throw yt::UsageError("--preset must be a whole code from 0 to 1023");
+        preset = long(code);
+    } else if (options.has("target") || options.has("preset")) {
+        throw yt::UsageError("--target and --preset need --fine");
+    }
+
+    std::vector<std::string> names = ring;
+    names.insert(names.end(), state.begin(), state.end());
+    names.insert(names.end(), fine_names.begin(), fine_names.end());
+    yt::Waveform wave = yt::read_waveform(path, names);
+    const std::size_t state_column = 3, fine_column = 6;
+
+    // instants
+    auto rows = yt::read_table(reference_path, 1);
+    for (std::size_t k = 1; k < rows.size(); ++k)
+        if (!(rows[k][0] > rows[k - 1][0]))
+            throw yt::Failure(reference_path + ": instants do not increase at entry " + std::to_string(k + 1));
+    if (!rows.empty() && rows.front()[0] < wave.time.front())
+        throw yt::Failure(path + ": data starts at " + yt::format_number(wave.time.front()) +
+                          " s, after the first instant " + yt::format_number(rows.front()[0]) + " s");
+    std::vector<double> instant;
+    for (const auto& row : rows)
+        if (row[0] + delay <= wave.time.back())
+            instant.push_back(row[0]);
+    long long dropped = static_cast<long long>(rows.size() - instant.size());
+    if (instant.size() < 3)
+        throw yt::Failure(path + ": " + std::to_string(instant.size()) + " instants of " + reference_path +
+                          " are read inside the data (instant + " + yt::format_number(delay) + " s before " +
+                          yt::format_number(wave.time.back()) + " s), need at least 3");
+    for (std::size_t k = 1; k < instant.size(); ++k)
+        if (!(delay < instant[k] - instant[k - 1]))
+            throw yt::Failure(reference_path + ": --delay " + yt::format_number(delay) +
+                              " s is not shorter than the interval ending at entry " + std::to_string(k + 1));
+    std::size_t inside = wave.lower(instant.back()) - wave.lower(instant.front());
+    if (inside < 2 * (instant.size() - 1))
+        throw yt::Failure(path + ": " + std::to_string(inside) + " points between the instants, need at least " +
+                          std::to_string(2 * (instant.size() - 1)));
+
+    // ring count per interval
+    std::vector<yt::Crossing> crossings;
+    for (std::size_t c = 0; c < 3; ++c)
+        yt::find_crossings(wave, c, level, hysteresis, crossings);
+    std::sort(crossings.begin(), crossings.end(),
+              [](const yt::Crossing& a, const yt::Crossing& b) { return a.time < b.time; });
+    std::vector<long long> counts(instant.size() - 1, 0);
+    std::size_t interval = 0;
+    for (const auto& crossing : crossings) {
+        if (crossing.time < instant.front())
+            continue;
+        if (crossing.time >= instant.back())
+            break;
+        while (crossing.time >= instant[interval + 1])
+            ++interval;
+        ++counts[interval];
+    }
+
+    // sampled states
+    auto read_bits = [&](std::size_t first, std::size_t count, double time) {
+        long value = 0;
+        for (std::size_t c = 0; c < count; ++c)
+            value = (value << 1) | (wave.at(first + c, time) > level ? 1 : 0);
+        return value;
+    };
+    std::vector<int> index;
+    long long invalid = 0;
+    for (double time : instant) {
+        index.push_back(sextant(int(read_bits(state_column, 3, time + delay))));
+        if (index.back() < 0)
+            ++invalid;
+    }
+
+    long long errors = 0;
+    std::vector<int> advance(counts.size(), -1);
+    std::vector<bool> ok(counts.size(), false);
+    for (std::size_t k = 1; k < instant.size(); ++k) {
+        if (index[k] >= 0 && index[k - 1] >= 0) {
+            advance[k - 1] = (index[k] - index[k - 1] + 6) % 6;
+            ok[k - 1] = advance[k - 1] == counts[k - 1] % 6;
+        }
+        if (!ok[k - 1])
+            ++errors;
+    }
+
+    // first correction
+    long correction = 0;
+    std::size_t correction_instant = 0;
+    if (fine) {
+        std::size_t k = 0;
+        for (; k < instant.size(); ++k) {
+            long code = read_bits(fine_column, 10, instant[k] + delay);
+            if (code != preset) {
+                correction = code - preset;
+                correction_instant = k;
+                break;
+            }
+        }
+        if (k == instant.size())
+            throw yt::Failure(path + ": the fine code stays at the preset " + std::to_string(preset) + " over all " +
+                              std::to_string(instant.size()) + " instants");
+    }
+
+    if (options.has("out")) {
+        std::string out_path = options.get("out");
+        FILE* out = open_output(out_path);
+        for (std::size_t k = 1; k < instant.size(); ++k)
+            std::fprintf(out, "%zu %.15e %lld %d %d\n", k, instant[k], counts[k - 1], advance[k - 1],
+                         ok[k - 1] ? 1 : 0);
+        close_output(out, out_path);
+    }
+
+    yt::print_count("cycles", static_cast<long long>(counts.size()));
+    yt::print_count("count_errors", errors);
+    yt::print_count("invalid_samples", invalid);
+    yt::print_count("dropped_instants", dropped);
+    if (fine) {
+        yt::print_count("first_correction_lsb", correction);
+        yt::print_count("correction_sign", (correction > 0) == target_up ? 1 : 0);
+        yt::print_count("correction_instant", static_cast<long long>(correction_instant));
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    return yt::run_tool("cycles", help_text, argc, argv, run,
+                        {"ref", "ring", "state", "level", "delay", "hyst", "out", "fine", "target", "preset"}, {});
+}
