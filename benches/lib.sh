@@ -128,8 +128,8 @@ DECK
     echo " state0 state1 state2 count0 count1 count2 count3 count4 lo vring vbp yt_analog"
     cat <<'DECK'
 
-* mixer switch gate as the LO load, with its channel at the mixer's ground-referenced bias
-Xmixer mix_rf lo mix_if 0 sky130_fd_pr__nfet_01v8 w=MIXER_W l=0.15 ad=MIXER_AD as=MIXER_AD pd=MIXER_PD ps=MIXER_PD
+* mixer switch as the LO load, about 30 fF of gate, its channel at the mixer's ground-referenced bias
+Xmixer mix_rf lo mix_if 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Rmix_rf mix_rf 0 50
 Rmix_if mix_if 0 1k
 DECK

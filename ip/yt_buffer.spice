@@ -1,0 +1,11 @@
+* Yamtick LO buffer
+.subckt yt_buffer vddb vss ph_buf lo
+* first stage
+Xb1p mid ph_buf vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xb1n mid ph_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwmid mid vss 1f
+* output stage into the mixer gates
+Xb2p lo mid vddb vddb sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+Xb2n lo mid vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+Cwlo lo vss 3f
+.ends yt_buffer
