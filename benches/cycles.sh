@@ -4,8 +4,6 @@
 # and the sign of the first DAC correction.
 source "$(dirname "$0")/lib.sh"
 yt_setup
-export -f calc yt_ring_point yt_includes yt_fixture yt_levels yt_spice yt_value fail
-export ROOT TOOLS CELLS VDD SIGNOFF_HEADER SIGNOFF_NETLIST
 
 yt_bias_current
 yt_find_codes 920e6
@@ -24,7 +22,7 @@ echo "target_offset_khz = $(calc "($ratio * 156250 - $FREQ) / 1e3")"
     yt_fixture
     yt_logic_cosim "$ratio" 1 "$BAND" "$FINE"
     cat <<DECK
-.ic v(xana.xosc.n1)=0
+.ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$BAND")
 .control
 tran 5p 420n 0 20p
 wrdata cycles.wave v(xana.xosc.refn) v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3)
@@ -38,7 +36,7 @@ yt_spice cycles.sp
 
 # sampling instants: the samplers' switches open on the falling edge of refn
 half=$(calc "$VDD / 2")
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$half" --falling --from 120e-9 --to 400e-9 \
+"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$half" --falling --from 140e-9 --to 400e-9 \
     --out instants.txt > instants.meas
 "$TOOLS/cycles" cycles.wave --ref instants.txt --level "$half" --delay 10e-9 \
     --ring "v(xana.xosc.sample1),v(xana.xosc.sample2),v(xana.xosc.sample3)" \

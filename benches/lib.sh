@@ -23,6 +23,7 @@ yt_setup() {
     done
     VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
     JOBS=${YT_JOBS:-2}
+    yt_export
     cd "$SIGNOFF_DIR"
     cat > .spiceinit <<'INIT'
 set ngbehavior=hsa
@@ -135,6 +136,13 @@ Rmix_if mix_if 0 1k
 DECK
 }
 
+# Starting value of vring for a band, from the ring's tuning curve at tt. The stacked fine cells
+# have internal nodes that settle in microseconds, so every transient must start with vring near
+# its operating point rather than where the operating point of a stopped ring puts it.
+yt_vring_estimate() {
+    awk -v b="$1" 'BEGIN { printf "%.3f", 1.24 + 0.0125 * b - 0.00008 * b * b }'
+}
+
 # One transient of the whole IP at a static code; prints "band fine current vring freq".
 # IBIAS (bias current with the DAC off) must be set.
 yt_ring_point() {
@@ -145,11 +153,11 @@ yt_ring_point() {
         yt_fixture
         yt_levels "$band" "$fine"
         cat <<DECK
-.ic v(xana.xosc.n1)=0
+.ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$band")
 .control
-tran 5p 30n 0 15p
-meas tran vring_avg avg v(vring) from=10n to=30n
-meas tran idd_avg avg i(vdda_src) from=10n to=30n
+tran 5p 30n 0 20p
+meas tran vring_avg avg v(vring) from=15n to=30n
+meas tran idd_avg avg i(vdda_src) from=15n to=30n
 echo "vring_v = \$&vring_avg" > $name.meas
 echo "idda_a = \$&idd_avg" >> $name.meas
 wrdata $name.wave v(lo)
@@ -158,7 +166,7 @@ wrdata $name.wave v(lo)
 DECK
     } > $name.sp
     yt_spice $name.sp
-    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 10e-9 --to 30e-9 > $name.freq
+    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 15e-9 --to 30e-9 > $name.freq
     local vring idda freq
     vring=$(yt_value $name.meas vring_v)
     idda=$(yt_value $name.meas idda_a)
@@ -262,4 +270,10 @@ DECK
     echo ".model logic_out dac_bridge out_low=0 out_high=$VDD out_undef=$half t_rise=100p t_fall=100p"
     echo "Vden_bias den_bias 0 {vdd}"
     echo "Vden_dac den_dac 0 {vdd}"
+}
+
+# functions and settings for the ring points that xargs runs in parallel shells
+yt_export() {
+    export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point
+    export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST
 }

@@ -4,8 +4,6 @@
 # twelve reference cycles of the whole IP on transistors in tracking for spur and power.
 source "$(dirname "$0")/lib.sh"
 yt_setup
-export -f calc yt_ring_point yt_includes yt_fixture yt_levels yt_spice yt_value fail
-export ROOT TOOLS CELLS VDD SIGNOFF_HEADER SIGNOFF_NETLIST
 
 RATIO=5888
 TARGET_HZ=$(calc "$RATIO * 156250")
@@ -35,7 +33,7 @@ lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $5 } $1 == b && $2 == 1023
     yt_fixture
     yt_logic_cosim "$RATIO" 2 "$BAND" "$FINE"
     cat <<DECK
-.ic v(xana.xosc.n1)=0
+.ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$BAND")
 .control
 tran 5p 400n 0 20p
 wrdata tracking.wave v(lo) v(vdda) i(vdda_src) v(vddb) i(vddb_src)

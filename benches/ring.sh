@@ -5,9 +5,6 @@ yt_setup
 
 TARGET_HZ=920e6
 
-export -f calc yt_ring_point yt_includes yt_fixture yt_levels yt_spice yt_value fail
-export ROOT TOOLS CELLS VDD SIGNOFF_HEADER SIGNOFF_NETLIST
-
 yt_bias_current
 
 # both fine ends of every band
@@ -25,31 +22,49 @@ band=$(yt_value target.txt band)
 vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.4f", sum / n }' bands.txt)
 {
     echo "* fine-code sweep at band $band, vring held at $vhold V"
-    yt_includes
-    yt_fixture
-    yt_levels "$band" 0
-    echo "Vhold vring 0 $vhold"
-    echo ".control"
-    echo "echo -n > steps.txt"
-    previous=0
-    for code in $(seq 0 1023); do
-        for i in $(seq 0 30); do
-            now=$(( (code >> 5) > i )); was=$(( (previous >> 5) > i ))
-            [ $code -eq 0 ] || [ $now != $was ] && echo "alter vtherm$i dc=$([ $now = 1 ] && echo "$VDD" || echo 0)"
-        done
-        for i in 0 1 2 3 4; do
-            now=$(( (code >> i) & 1 )); was=$(( (previous >> i) & 1 ))
-            [ $code -eq 0 ] || [ $now != $was ] && echo "alter vlsb$i dc=$([ $now = 1 ] && echo "$VDD" || echo 0)"
-        done
-        echo "op"
-        echo "let idac = i(vhold)"
-        echo "echo \"$code \$&idac\" >> steps.txt"
-        previous=$code
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $CELLS"
+    cat <<'DECK'
+Vdda_src vdda_src 0 {vdd}
+Rdda vdda_src vdda 1
+Vddd_src vddd_src 0 {vdd}
+Rddd vddd_src vddd 1
+Vden den 0 {vdd}
+Xen den 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
+
+* fine code as a swept voltage, decoded into logic levels for the kit drivers
+Vcode code 0 0
+DECK
+    for i in 0 1 2 3 4 5; do
+        echo "Vcoarse$i dcoarse$i 0 $([ $(( (band >> i) & 1 )) = 1 ] && echo "{vdd}" || echo 0)"
+        echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"
     done
-    echo ".endc"
-    echo ".end"
+    for i in $(seq 0 30); do
+        echo "Btherm$i dtherm$i 0 V = {vdd} * u(floor(v(code) / 32 + 1e-6) - $i - 0.5)"
+        echo "Xd_therm$i dtherm$i 0 0 vddd vddd therm$i sky130_fd_sc_hd__buf_1"
+    done
+    for i in 0 1 2 3 4; do
+        echo "Blsb$i dlsb$i 0 V = {vdd} * u(floor(v(code) / $((1 << i)) + 1e-6) - 2 * floor(v(code) / $((2 << i)) + 1e-6) - 0.5)"
+        echo "Xd_lsb$i dlsb$i 0 0 vddd vddd lsb$i sky130_fd_sc_hd__buf_1"
+    done
+    echo "Xbias vdda 0 en vbp yt_bias"
+    echo -n "Xdac vdda 0 vbp en"
+    for i in 0 1 2 3 4 5; do echo -n " coarse$i"; done
+    for i in $(seq 0 30); do echo -n " therm$i"; done
+    for i in 0 1 2 3 4; do echo -n " lsb$i"; done
+    echo " vring yt_dac"
+    echo "Vhold vring 0 $vhold"
+    cat <<'DECK'
+.control
+dc Vcode 0 1023 1
+wrdata steps.raw i(vhold)
+.endc
+.end
+DECK
 } > fine_sweep.sp
 yt_spice fine_sweep.sp
+awk 'NR > 1 { printf "%d %s\n", $1 + 0.5, $2 }' steps.raw > steps.txt
 [ "$(wc -l < steps.txt)" -eq 1024 ] || fail "fine sweep wrote $(wc -l < steps.txt) codes, expected 1024"
 
 "$TOOLS/ringfit" bands bands.txt --steps steps.txt

@@ -88,6 +88,9 @@ module yt_logic #(
   logic                   checking, next_checking, check_timeout;
   logic                   load;
   logic [9:0]             load_code;
+  logic [5:0]             coarse_q;
+  logic [9:0]             fine_q;
+  logic [30:0]            therm_q;
 
   always_comb begin
     next_mode = mode;
@@ -136,7 +139,7 @@ module yt_logic #(
       mode     <= MODE_RESET;
       restart  <= 1'b0;
       timer    <= '0;
-      coarse   <= '0;
+      coarse_q <= '0;
       bias_en  <= 1'b0;
       ring_en  <= 1'b0;
       count_en <= 1'b0;
@@ -144,7 +147,7 @@ module yt_logic #(
       mode     <= next_mode;
       restart  <= (next_mode != mode);
       timer    <= (next_mode == MODE_START) ? timer + 1'b1 : '0;
-      if (mode == MODE_RESET) coarse <= preset_coarse;
+      if (mode == MODE_RESET) coarse_q <= preset_coarse;
       bias_en  <= (next_mode != MODE_RESET);
       ring_en  <= (next_mode == MODE_ACQUIRE) || (next_mode == MODE_TRACK) ||
                   (next_mode == MODE_SEARCH) ||
@@ -217,10 +220,22 @@ module yt_logic #(
       .track_update (track_update),
       .window_sum   (window_sum),
       .offset_enable(next_checking),
-      .fine         (fine),
-      .therm        (therm),
-      .lsb          (lsb)
+      .fine         (fine_q),
+      .therm        (therm_q)
   );
+
+  // Codes while in reset
+  // The DAC gets the start codes from the first instant, not a cycle after reset, so the ring
+  // and the fine cells' slow internal nodes start at their operating point.
+  logic [30:0] therm_start;
+
+  always_comb
+    for (int i = 0; i < 31; i++) therm_start[i] = (load_code[9:5] > 5'(i));
+
+  assign coarse = (mode == MODE_RESET) ? preset_coarse : coarse_q;
+  assign fine   = (mode == MODE_RESET) ? load_code : fine_q;
+  assign therm  = (mode == MODE_RESET) ? therm_start : therm_q;
+  assign lsb    = fine[4:0];
 
   yt_lock_monitor #(
       .SETTLE_LIMIT(SETTLE_LIMIT),

@@ -19,8 +19,7 @@ module yt_loop_filter #(
     input  logic signed [18:0] window_sum,
     input  logic               offset_enable,
     output logic [9:0]         fine,
-    output logic [30:0]        therm,
-    output logic [4:0]         lsb
+    output logic [30:0]        therm
 );
 
   localparam int WIDTH = 10 + FRACTION_BITS;
@@ -67,7 +66,5 @@ module yt_loop_filter #(
       therm       <= next_therm;
     end
   end
-
-  assign lsb = fine[4:0];
 
 endmodule
