@@ -59,7 +59,8 @@ if [ "$(calc "$estimate_min <= 30")" = 1 ]; then
 fi
 
 # Settling run: bias and DAC on transistors, ring and counter behavioural, logic cosimulated,
-# started in tracking 2 MHz below the target.
+# started in tracking 2 MHz below the target. The behavioural ring draws the fitted current from
+# vring through the ring's own decoupling capacitor; its phase runs in the cosimulated library.
 offset=$(awk -v l="$lsb_hz" 'BEGIN { printf "%d", 2e6 / l + 0.5 }')
 start_fine=$(( FINE - offset ))
 [ $start_fine -ge 0 ] || fail "start code below zero: fine $FINE, offset $offset"
@@ -74,6 +75,7 @@ decap=$(awk '/^\.subckt yt_osc /, /^\.ends/' "$SIGNOFF_NETLIST" | grep -i '^X.* 
 [ -n "$decap" ] || fail "no vring capacitor found in yt_osc"
 {
     echo "* settling run from fine $start_fine at band $BAND, ratio word $RATIO"
+    echo ".options klu"
     echo ".include $SIGNOFF_HEADER"
     # the sign-off netlist without the ring, counter and buffer, which follow as models
     awk '/^\.subckt (yt_osc|yt_counter|yt_buffer) / { skip = 1 } !skip { print } /^\.ends/ { skip = 0 }' "$SIGNOFF_NETLIST"
@@ -84,17 +86,11 @@ decap=$(awk '/^\.subckt yt_osc /, /^\.ends/' "$SIGNOFF_NETLIST" | grep -i '^X.* 
 Bload vring vss I = pwl(v(vring), $load)
 $decap
 Bfrequency fmon vss V = pwl(v(vring), $monitor)
-Asextant vring sextant_clock sextant_oscillator
-.model sextant_oscillator d_osc cntl_array = [$cntl] freq_array = [$sextant_freq]
-+ duty_cycle = 0.5 init_phase = 0 rise_delay = 1e-13 fall_delay = 1e-13
-Aring_in [ref vss] [ref_logic count_off] ring_in
-.model ring_in adc_bridge in_low=$half in_high=$half rise_delay=10p fall_delay=10p
-Aring [count_off sextant_clock ref_logic] [c4 c3 c2 c1 c0 s2 s1 s0] ring_model
-.model ring_model d_cosim simulation="$COSIM/yt_ring_model.so"
-Aring_out [s2 s1 s0] [state2 state1 state0] ring_out
-.model ring_out dac_bridge out_low=0 out_high=$VDD t_rise=100p t_fall=100p
 Rph_buf ph_buf vss 1meg
 Rph_cnt ph_cnt vss 1meg
+Rstate0 state0 vss 1meg
+Rstate1 state1 vss 1meg
+Rstate2 state2 vss 1meg
 .ends yt_osc
 * The counter is off in tracking, so its model holds its outputs low.
 .subckt yt_counter vddb vss ph_cnt en ref count0 count1 count2 count3 count4
@@ -109,8 +105,15 @@ Rlo lo vss 1meg
 .ends yt_buffer
 DECK
     yt_fixture
-    yt_logic_cosim "$RATIO" 2 "$BAND" "$start_fine"
+    yt_logic_cosim "$RATIO" 2 "$BAND" "$start_fine" ring
     cat <<DECK
+
+* ring phase: one rising edge of the sextant clock for every sixth of a ring cycle
+Asextant vring sextant_clock sextant_oscillator
+.model sextant_oscillator d_osc cntl_array = [$cntl] freq_array = [$sextant_freq]
++ duty_cycle = 0.5 init_phase = 0 rise_delay = 1e-13 fall_delay = 1e-13
+.ic v(vring)=$(yt_vring_estimate "$BAND")
+
 .control
 tran 1n ${SETTLE_US}u 0 1n
 meas tran f_mean_mhz avg v(xana.xosc.fmon) from=$((SETTLE_US - HOLD_US))u to=${SETTLE_US}u

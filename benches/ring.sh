@@ -22,6 +22,7 @@ band=$(yt_value target.txt band)
 vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.4f", sum / n }' bands.txt)
 {
     echo "* fine-code sweep at band $band, vring held at $vhold V"
+    echo ".options klu"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $CELLS"

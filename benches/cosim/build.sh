@@ -46,6 +46,7 @@ build yt_logic_cosim \
   $'VL_DATA(,dout,28,0)\nVL_DATA(,therm,30,0)' \
   "$root"/rtl/*.sv
 
-build yt_ring_model \
-  $'VL_DATA(8,din,2,0)' \
-  $'VL_DATA(8,dout,7,0)'
+build yt_settling_cosim \
+  $'VL_DATA(8,din,2,0)\nVL_DATA(,cfg,31,0)' \
+  $'VL_DATA(,dout,28,0)\nVL_DATA(,therm,30,0)' \
+  "$here/yt_ring_model.sv" "$root"/rtl/*.sv
