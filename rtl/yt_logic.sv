@@ -152,8 +152,9 @@ module yt_logic #(
       ring_en  <= (next_mode == MODE_ACQUIRE) || (next_mode == MODE_TRACK) ||
                   (next_mode == MODE_SEARCH) ||
                   (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
-      count_en <= (next_mode == MODE_START) || (next_mode == MODE_SEARCH) ||
-                  (next_mode == MODE_ACQUIRE);
+      // The counter's dynamic nodes drift with a stopped ring, so it waits for ring_en.
+      count_en <= (next_mode == MODE_SEARCH) || (next_mode == MODE_ACQUIRE) ||
+                  (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
     end
   end
 

@@ -11,7 +11,7 @@ namespace {
 
 const char* help_text =
     "usage: cycles FILE --ref REFFILE --ring A,B,C --state S2,S1,S0 --level V --delay D\n"
-    "              [--hyst V] [--out FILE]\n"
+    "              [--ref-end ENDFILE] [--hyst V] [--out FILE]\n"
     "              [--fine F9,F8,F7,F6,F5,F4,F3,F2,F1,F0 --target up|down --preset CODE]\n"
     "\n"
     "REFFILE lists the sampling instants, one time per line (e.g. the --out of an edges\n"
@@ -28,6 +28,18 @@ const char* help_text =
     "and with --out writes one line per interval:\n"
     "  k t_k ring_count sampled_advance ok\n"
     "with sampled_advance -1 and ok 0 when a sample is invalid.\n"
+    "\n"
+    "ENDFILE lists the end of each sampler's aperture (e.g. edges --out on refp\n"
+    "rising), one per instant of REFFILE in the same order, each after its instant and\n"
+    "before the next. A sample is in flight when a tap crossing lies between its\n"
+    "instant and its aperture end, and it may then resolve to either side of that\n"
+    "edge. With ENDFILE an interval is a count error only when a sample is invalid or\n"
+    "when d = (sampled advance - ring count) mod 6, taken into -3 .. 2, exceeds in\n"
+    "size the number of in-flight samples at its two ends. It then prints\n"
+    "  cycles, count_mismatches (count errors by the plain comparison above),\n"
+    "  in_flight_samples, count_errors, invalid_samples, dropped_instants\n"
+    "and --out appends an in_flight column (in-flight samples at the interval's ends),\n"
+    "with ok following the aperture rule.\n"
     "\n"
     "Instants whose read time instant + D lies beyond the end of the data are dropped\n"
     "and counted in dropped_instants. It fails when fewer than 3 instants remain, when\n"
@@ -122,10 +134,34 @@ void run(const yt::Options& options)
     if (!rows.empty() && rows.front()[0] < wave.time.front())
         throw yt::Failure(path + ": data starts at " + yt::format_number(wave.time.front()) +
                           " s, after the first instant " + yt::format_number(rows.front()[0]) + " s");
-    std::vector<double> instant;
-    for (const auto& row : rows)
-        if (row[0] + delay <= wave.time.back())
-            instant.push_back(row[0]);
+    // aperture ends
+    bool aperture = options.has("ref-end");
+    std::vector<std::vector<double>> end_rows;
+    if (aperture) {
+        std::string end_path = options.get("ref-end");
+        end_rows = yt::read_table(end_path, 1);
+        if (end_rows.size() != rows.size())
+            throw yt::Failure(end_path + ": " + std::to_string(end_rows.size()) + " aperture ends for " +
+                              std::to_string(rows.size()) + " instants of " + reference_path);
+        for (std::size_t k = 0; k < rows.size(); ++k) {
+            if (!(end_rows[k][0] > rows[k][0]))
+                throw yt::Failure(end_path + ": aperture end " + std::to_string(k + 1) + " at " +
+                                  yt::format_number(end_rows[k][0]) + " s does not lie after its instant " +
+                                  yt::format_number(rows[k][0]) + " s");
+            if (k + 1 < rows.size() && !(end_rows[k][0] < rows[k + 1][0]))
+                throw yt::Failure(end_path + ": aperture end " + std::to_string(k + 1) + " at " +
+                                  yt::format_number(end_rows[k][0]) + " s does not lie before the next instant " +
+                                  yt::format_number(rows[k + 1][0]) + " s");
+        }
+    }
+
+    std::vector<double> instant, aperture_end;
+    for (std::size_t k = 0; k < rows.size(); ++k)
+        if (rows[k][0] + delay <= wave.time.back()) {
+            instant.push_back(rows[k][0]);
+            if (aperture)
+                aperture_end.push_back(end_rows[k][0]);
+        }
     long long dropped = static_cast<long long>(rows.size() - instant.size());
     if (instant.size() < 3)
         throw yt::Failure(path + ": " + std::to_string(instant.size()) + " instants of " + reference_path +
@@ -173,14 +209,37 @@ void run(const yt::Options& options)
             ++invalid;
     }
 
-    long long errors = 0;
-    std::vector<int> advance(counts.size(), -1);
+    // samples in flight
+    std::vector<int> in_flight(instant.size(), 0);
+    long long in_flight_samples = 0;
+    if (aperture)
+        for (std::size_t k = 0; k < instant.size(); ++k) {
+            auto first = std::lower_bound(
+                crossings.begin(), crossings.end(), instant[k],
+                [](const yt::Crossing& crossing, double time) { return crossing.time < time; });
+            if (first != crossings.end() && first->time <= aperture_end[k]) {
+                in_flight[k] = 1;
+                ++in_flight_samples;
+            }
+        }
+
+    // count errors
+    long long mismatches = 0, errors = 0;
+    std::vector<int> advance(counts.size(), -1), interval_in_flight(counts.size(), 0);
     std::vector<bool> ok(counts.size(), false);
     for (std::size_t k = 1; k < instant.size(); ++k) {
-        if (index[k] >= 0 && index[k - 1] >= 0) {
+        bool valid = index[k] >= 0 && index[k - 1] >= 0;
+        int difference = 0;
+        if (valid) {
             advance[k - 1] = (index[k] - index[k - 1] + 6) % 6;
-            ok[k - 1] = advance[k - 1] == counts[k - 1] % 6;
+            difference = int(((advance[k - 1] - counts[k - 1]) % 6 + 6) % 6);
+            if (difference >= 3)
+                difference -= 6;
         }
+        interval_in_flight[k - 1] = in_flight[k - 1] + in_flight[k];
+        if (!valid || difference != 0)
+            ++mismatches;
+        ok[k - 1] = valid && std::abs(difference) <= interval_in_flight[k - 1];
         if (!ok[k - 1])
             ++errors;
     }
@@ -206,13 +265,21 @@ void run(const yt::Options& options)
     if (options.has("out")) {
         std::string out_path = options.get("out");
         FILE* out = open_output(out_path);
-        for (std::size_t k = 1; k < instant.size(); ++k)
-            std::fprintf(out, "%zu %.15e %lld %d %d\n", k, instant[k], counts[k - 1], advance[k - 1],
+        for (std::size_t k = 1; k < instant.size(); ++k) {
+            std::fprintf(out, "%zu %.15e %lld %d %d", k, instant[k], counts[k - 1], advance[k - 1],
                          ok[k - 1] ? 1 : 0);
+            if (aperture)
+                std::fprintf(out, " %d", interval_in_flight[k - 1]);
+            std::fprintf(out, "\n");
+        }
         close_output(out, out_path);
     }
 
     yt::print_count("cycles", static_cast<long long>(counts.size()));
+    if (aperture) {
+        yt::print_count("count_mismatches", mismatches);
+        yt::print_count("in_flight_samples", in_flight_samples);
+    }
     yt::print_count("count_errors", errors);
     yt::print_count("invalid_samples", invalid);
     yt::print_count("dropped_instants", dropped);
@@ -228,5 +295,7 @@ void run(const yt::Options& options)
 int main(int argc, char** argv)
 {
     return yt::run_tool("cycles", help_text, argc, argv, run,
-                        {"ref", "ring", "state", "level", "delay", "hyst", "out", "fine", "target", "preset"}, {});
+                        {"ref", "ref-end", "ring", "state", "level", "delay", "hyst", "out", "fine", "target",
+                         "preset"},
+                        {});
 }

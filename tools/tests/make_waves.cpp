@@ -110,8 +110,9 @@ void modulated(const std::string& path, double upper_dbc, double lower_dbc)
 void sampled_ring(const std::string& folder)
 {
     const double fref = 40e6, fring = 23.05 * fref, first = 5e-9, stop = 260e-9;
-    const double rise = 10e-12 * fring, latency = 2e-9, flop_edge = 50e-12;
-    // Instants sit 0.05 sextant or more from every tap edge, the closest 9 ps away.
+    const double rise = 10e-12 * fring, latency = 2e-9, flop_edge = 50e-12, aperture = 60e-12;
+    // Instants sit 0.05 sextant or more from every tap edge, the closest 9 ps away. The 60 ps apertures
+    // of instants 3, 6 and 9 hold an edge (9, 27 and 45 ps in), and instant 2 has one 63 ps after it.
     const double start_cycles = 0.05 / 6;
     const double offsets[3] = {0, 1.0 / 3, 2.0 / 3};
     auto cycles = [=](double t) { return fring * (t - first) + start_cycles; };
@@ -133,6 +134,11 @@ void sampled_ring(const std::string& folder)
     };
     auto ring_bit = [=](int k, int column) {
         double x = cycles(instant(k)) - offsets[column];
+        return x - std::floor(x) < 0.5 ? 1 : 0;
+    };
+    // State half a sextant after instant k, past the next tap edge when that lies within half a sextant
+    auto later_bit = [=](int k, int column) {
+        double x = cycles(instant(k)) + 0.5 / 6 - offsets[column];
         return x - std::floor(x) < 0.5 ? 1 : 0;
     };
     // Flip-flop output: the value for instant k appears latency after it, with a short edge
@@ -163,6 +169,15 @@ void sampled_ring(const std::string& folder)
         names.push_back("v(bad" + std::to_string(2 - column) + ")");
         signals.push_back(held([=](int k) { return k == 4 ? 0 : ring_bit(k, column); }));
     }
+    // sample 3 resolved past the edge inside its aperture, sample 2 past the edge just outside
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(late" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return k == 3 ? later_bit(k, column) : ring_bit(k, column); }));
+    }
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(outside" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return k == 2 ? later_bit(k, column) : ring_bit(k, column); }));
+    }
     for (int bit = 9; bit >= 0; --bit) {
         names.push_back("v(fine" + std::to_string(bit) + ")");
         signals.push_back(held(code_bit(stepped, bit)));
@@ -187,6 +202,15 @@ void sampled_ring(const std::string& folder)
             std::fprintf(file, "%.15e\n", 280e-9);
         std::fclose(file);
     }
+    std::string path = folder + "/cycles_ref_end.txt";
+    FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::perror(path.c_str());
+        std::exit(1);
+    }
+    for (int k = 0; k < 10; ++k)
+        std::fprintf(file, "%.15e\n", instant(k) + aperture);
+    std::fclose(file);
 }
 
 void run(const std::string& folder)

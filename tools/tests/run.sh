@@ -255,6 +255,42 @@ check cycles_invalid "cycles:9:0 count_errors:2:0 invalid_samples:1:0" \
 same_file cycles_invalid_file "$(intervals "$work/cycles_invalid.txt")" \
     "$(printf '1 138 0 1\n2 138 0 1\n3 138 0 1\n4 139 -1 0\n5 138 -1 0\n6 138 0 1\n7 139 1 1\n8 138 0 1\n9 138 0 1')"
 
+# 60 ps apertures: instants 3, 6 and 9 hold a tap edge, instant 2 has one 3 ps past its end
+ends="$work/cycles_ref_end.txt"
+intervals_in_flight() { awk '{ print $1, $3, $4, $5, $6 }' "$1" >"$1.columns"; echo "$1.columns"; }
+check cycles_aperture_locked "cycles:9:0 count_mismatches:0:0 in_flight_samples:3:0 count_errors:0:0" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$ends"
+# sample 3 took the state after the edge 9 ps into its aperture
+check cycles_aperture_late "cycles:9:0 count_mismatches:2:0 in_flight_samples:3:0 count_errors:0:0 invalid_samples:0:0" \
+    "${sampled[@]}" --state 'v(late2),v(late1),v(late0)' --ref-end "$ends" --out "$work/cycles_late.txt"
+same_file cycles_aperture_late_file "$(intervals_in_flight "$work/cycles_late.txt")" \
+    "$(printf '1 138 0 1 0\n2 138 0 1 0\n3 138 1 1 1\n4 139 0 1 1\n5 138 0 1 0\n6 138 0 1 1\n7 139 1 1 1\n8 138 0 1 0\n9 138 0 1 1')"
+check cycles_late_plain "cycles:9:0 count_errors:2:0" \
+    "${sampled[@]}" --state 'v(late2),v(late1),v(late0)' --out "$work/cycles_late_plain.txt"
+if [ "$(awk '{ print NF }' "$work/cycles_late_plain.txt" | sort -u)" = 5 ]; then
+    pass cycles_late_plain_columns
+else
+    fail cycles_late_plain_columns "the --out file without --ref-end does not hold five columns"
+fi
+# reversed state order: interval 7 reads 5 against 139, two sextants off
+check cycles_aperture_reversed "count_mismatches:3:0 count_errors:1:0" \
+    "${sampled[@]}" --state 'v(late0),v(late1),v(late2)' --ref-end "$ends"
+check cycles_aperture_swapped_bits "count_mismatches:2:0 count_errors:2:0" \
+    "${sampled[@]}" --state 'v(s0),v(s1),v(s2)' --ref-end "$ends"
+# sample 2 took the state after the edge 63 ps after it: interval 2 has no in-flight end
+check cycles_aperture_outside "count_mismatches:2:0 in_flight_samples:3:0 count_errors:1:0" \
+    "${sampled[@]}" --state 'v(outside2),v(outside1),v(outside0)' --ref-end "$ends" --out "$work/cycles_outside.txt"
+same_file cycles_aperture_outside_file "$(intervals_in_flight "$work/cycles_outside.txt")" \
+    "$(printf '1 138 0 1 0\n2 138 1 0 0\n3 138 5 1 1\n4 139 1 1 1\n5 138 0 1 0\n6 138 0 1 1\n7 139 1 1 1\n8 138 0 1 0\n9 138 0 1 1')"
+check cycles_aperture_invalid "count_mismatches:2:0 count_errors:2:0 invalid_samples:1:0" \
+    "${sampled[@]}" --state 'v(bad2),v(bad1),v(bad0)' --ref-end "$ends"
+refuse cycles_end_short "cycles_end_short.txt: 9 aperture ends for 10 instants of .*cycles_ref.txt" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$cases/cycles_end_short.txt"
+refuse cycles_end_before "cycles_end_before.txt: aperture end 4 at 7.995e-08 s does not lie after its instant 8e-08 s" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$cases/cycles_end_before.txt"
+refuse cycles_end_late "cycles_end_late.txt: aperture end 5 at 1.3001e-07 s does not lie before the next instant 1.3e-07 s" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$cases/cycles_end_late.txt"
+
 # fine code 500 until instant 4, 519 from instant 5
 check cycles_fine_up "first_correction_lsb:19:0 correction_sign:1:0 correction_instant:5:0 count_errors:0:0" \
     "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --target up --preset 500

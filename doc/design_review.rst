@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed by reading it against the specification before any design work, and again
+by a second reading of the plan and the specification. Each finding below has a failing case that
+was worked through with numbers. The table keeps the case, how serious it is, what was changed,
+and the test or run that covers it. A test that is not built yet says so, and its item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The coarse search bisects from the middle of the band table. At a corner 1.5 times fast the
+       first probe runs near 1.8 GHz, the 5-bit counter aliases it to about 540 MHz, and the loop
+       can lock at N + 32 with the counter agreeing.
+     - serious
+     - Search walks up from band 0 in strides and bisects within the last stride, so no probe
+       before the target passes the counter's 1.28 GHz limit.
+     - Not built yet: the band search is not in the logic. Item ``yt_logic_search``.
+   * - DR2
+     - Once acquisition pins the phase, every sample can fall in the counter's ripple window and
+       the integer check never passes, most likely at integer and half ratios.
+     - serious
+     - Gray-coded Johnson low bits, rejection only inside the upper bits' ripple window, an 8 LSB
+       fine offset during the check so the phase slides, and a timeout.
+     - The offset and the rejection are in the RTL and were exercised in a scratch Icarus loop
+       (21.5, 23.0, 24.0, six start phases); the logic bench that keeps them is not built yet.
+       Item ``yamtick:spec:logic_bench``. The ripple window at ss was measured on the counter
+       (see ``doc/notes/counter-ripple-window.md``).
+   * - DR3
+     - A RATIO write across an integer while tracking leaves every difference at zero, so the loop
+       stays 40 MHz off with lock asserted.
+     - serious
+     - Any RATIO write clears lock and restarts the search.
+     - Not built yet: there is no register block. Item ``yt_logic_search``.
+   * - DR4
+     - A fine code near a rail lets drift walk the wrapped detector onto N +/- 1.
+     - serious
+     - Loss of lock when the fine code leaves the middle of its range or the error stays large,
+       returning to Search with the counter on.
+     - Not built yet. Item ``yt_logic_search``.
+   * - DR5
+     - 3 us tracking updates let the 10 us mean wander past 100 kHz, so lock time depended on
+       run length.
+     - serious
+     - Tracking keeps the 120-difference window but updates every 40 cycles, about 50 kHz of
+       bandwidth.
+     - Built in the RTL (gain 3/2048 per q8 sixth). The model's lock-time runs are not built
+       yet. Item ``yamtick:spec:lock_time``.
+   * - DR6
+     - Window-error margin was about 3.1 sigma with the old loop.
+     - serious
+     - Same loop change as DR5; at least 1 ms of lock for each ratio in the model.
+     - Not built yet. Item ``yamtick:spec:window_error``.
+   * - DR7
+     - A buffer sharing a tap with a sampler moves the LO edges by 16 to 26 ps every reference
+       cycle, a spur near -28 dBc.
+     - serious
+     - Six taps, two on each ring node. The taps were then made two-stage (see
+       ``doc/notes/tap-threshold.md``).
+     - ``ref_spur`` from the tracking-cycles run of the ``loop`` bench at every corner.
+   * - DR8
+     - The whole transistor loop to a held lock flag is over 30 minutes a corner.
+     - serious
+     - The split of runs: a settling run with a behavioural ring and counter fitted at the corner,
+       transistor cycles for spur and power, and the ``cycles`` bench for count and sign.
+     - The ``loop`` bench measures ngspice seconds per simulated microsecond at every run and
+       prints the estimate that decides the split; recorded in ``doc/notes/ngspice-speed.md``.
+   * - DR9
+     - A sublinear ring makes the fine step at a 1.5 times fast corner exceed 100 kHz with a
+       60 kHz typical LSB.
+     - serious
+     - 10-bit fine DAC, 45 kHz typical LSB, units sized for 1% matching.
+     - ``fine_step`` from the ``ring`` bench at every corner. The mismatch run of the ``dac`` bench
+       is not built yet. Item ``yamtick:spec:dac_monotonic_mismatch``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Walking up in strides of 8 bands, the probe that passes the target can itself run above
+       1.28 GHz at a fast corner and be read as slow.
+     - serious
+     - The stride must keep that probe under the limit: stride times the largest band step below
+       1.28 GHz minus 980 MHz. With the measured band steps this means a stride of 4.
+     - Not built yet (search). Item ``yt_logic_search``.
+   * - R2
+     - No bench starts the bias from off, so the start delay of the sequencer rests on an
+       assumption.
+     - serious
+     - A start-up transient of bias, DAC and ring from discharged nodes at each corner, fitted
+       into the model.
+     - Not built yet. Item ``bias_start``.
+   * - R3
+     - Bisection can keep a band whose fine code for the target lies outside the region that the
+       loss-of-lock rule accepts, so Search repeats for ever.
+     - serious
+     - Keep the band whose mid-scale is nearer the target, and set the loss-of-lock window from
+       the measured band step and fine range.
+     - The benches' own code search keeps the nearer band. The search and the rule are not built
+       yet. Item ``yt_logic_search``.
+   * - R4
+     - The reference spur is taken at one ring phase, although the loop leaves the phase free.
+     - serious
+     - Repeat the tracking cycles from at least six start phases and report the worst.
+     - Not built yet: one phase per corner. Item ``spur_phases``.
+   * - R5
+     - Nothing checks the drawn oscillator, and no bench runs its extracted netlist.
+     - serious
+     - A configuration of kind analog for ``yt_osc``, and the ring, pn, cycles, model and loop
+       benches on its extracted netlist.
+     - Not built yet: ``yt_osc`` is not drawn. Item ``yt_osc_layout``.
