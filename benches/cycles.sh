@@ -5,7 +5,6 @@
 source "$(dirname "$0")/lib.sh"
 yt_setup
 
-yt_bias_current
 yt_find_codes 920e6
 echo "band = $BAND"
 echo "fine_preset = $FINE"

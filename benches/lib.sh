@@ -144,8 +144,7 @@ yt_vring_estimate() {
     awk -v b="$1" 'BEGIN { printf "%.3f", 1.24 + 0.0125 * b - 0.00008 * b * b }'
 }
 
-# One transient of the whole IP at a static code; prints "band fine current vring freq".
-# IBIAS (bias current with the DAC off) must be set.
+# One transient of the whole IP at a static code; prints "band fine vring freq".
 yt_ring_point() {
     local band=$1 fine=$2 name=ring_b${1}_f${2}
     {
@@ -158,9 +157,7 @@ yt_ring_point() {
 .control
 tran 5p 30n 0 20p
 meas tran vring_avg avg v(vring) from=15n to=30n
-meas tran idd_avg avg i(vdda_src) from=15n to=30n
 echo "vring_v = \$&vring_avg" > $name.meas
-echo "idda_a = \$&idd_avg" >> $name.meas
 wrdata $name.wave v(lo)
 .endc
 .end
@@ -168,60 +165,34 @@ DECK
     } > $name.sp
     yt_spice $name.sp
     "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 15e-9 --to 30e-9 > $name.freq
-    local vring idda freq
-    vring=$(yt_value $name.meas vring_v)
-    idda=$(yt_value $name.meas idda_a)
-    freq=$(yt_value $name.freq freq_hz)
-    # supply current is negative into the source's positive node
-    echo "$band $fine $(calc "-1 * ($idda) - ($IBIAS)") $vring $freq"
+    echo "$band $fine $(yt_value $name.meas vring_v) $(yt_value $name.freq freq_hz)"
 }
-# bias current with every DAC cell off, into IBIAS
-yt_bias_current() {
-    {
-        echo "* bias current"
-        yt_includes
-        yt_fixture
-        yt_levels 0 0 0
-        cat <<'DECK'
-.control
-op
-let ibias = -1 * i(vdda_src)
-echo "ibias_a = $&ibias" > bias.meas
-.endc
-.end
-DECK
-    } > bias.sp
-    yt_spice bias.sp
-    IBIAS=$(yt_value bias.meas ibias_a)
-    export IBIAS
-}
-
 # Band and fine code for a target frequency: bisection over bands at mid-scale fine,
 # then two secant steps on the fine code. Sets BAND, FINE and FREQ.
 yt_find_codes() {
     local target=$1 low=0 high=63 mid f f0 f1 code step
     while [ $((high - low)) -gt 1 ]; do
         mid=$(( (low + high) / 2 ))
-        f=$(yt_ring_point $mid 512 | awk '{ print $5 }')
+        f=$(yt_ring_point $mid 512 | awk '{ print $4 }')
         if [ "$(calc "$f < $target")" = 1 ]; then low=$mid; else high=$mid; fi
     done
     # of the two bands left, the one whose mid-scale lies nearer the target
-    f0=$(yt_ring_point $low 512 | awk '{ print $5 }')
-    f1=$(yt_ring_point $high 512 | awk '{ print $5 }')
+    f0=$(yt_ring_point $low 512 | awk '{ print $4 }')
+    f1=$(yt_ring_point $high 512 | awk '{ print $4 }')
     if [ "$(calc "($f0 - $target)^2 <= ($f1 - $target)^2")" = 1 ]; then
         BAND=$low; f=$f0
     else
         BAND=$high; f=$f1
     fi
-    f0=$(yt_ring_point $BAND 0 | awk '{ print $5 }')
-    f1=$(yt_ring_point $BAND 1023 | awk '{ print $5 }')
+    f0=$(yt_ring_point $BAND 0 | awk '{ print $4 }')
+    f1=$(yt_ring_point $BAND 1023 | awk '{ print $4 }')
     code=$(awk -v t="$target" -v a="$f0" -v b="$f1" 'BEGIN { c = int(1023 * (t - a) / (b - a) + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
-    f=$(yt_ring_point $BAND $code | awk '{ print $5 }')
+    f=$(yt_ring_point $BAND $code | awk '{ print $4 }')
     # one secant step from the measured point, on the band's mean gain
     step=$(awk -v t="$target" -v f="$f" -v a="$f0" -v b="$f1" 'BEGIN { s = (t - f) * 1023 / (b - a); print (s < 0 ? -int(-s + 0.5) : int(s + 0.5)) }')
     if [ "$step" != 0 ]; then
         code=$(( code + step )); [ $code -lt 0 ] && code=0; [ $code -gt 1023 ] && code=1023
-        f=$(yt_ring_point $BAND $code | awk '{ print $5 }')
+        f=$(yt_ring_point $BAND $code | awk '{ print $4 }')
     fi
     FINE=$code
     FREQ=$f
@@ -297,8 +268,70 @@ DECK
     echo "Vden_dac den_dac 0 {vdd}"
 }
 
+# Bias and DAC alone with vring held by Vhold, the code levels on nodes d* driving kit buffers.
+yt_dac_deck() {
+    local i
+    cat <<DECK
+.options klu
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $CELLS
+Vdda_src vdda_src 0 {vdd}
+Rdda vdda_src vdda 1
+Vddd_src vddd_src 0 {vdd}
+Rddd vddd_src vddd 1
+Vden den 0 {vdd}
+Xen den 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
+Xbias vdda 0 en vbp yt_bias
+Vhold vring 0 1.4
+DECK
+    for i in 0 1 2 3 4 5; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
+    for i in $(seq 0 30); do echo "Xd_therm$i dtherm$i 0 0 vddd vddd therm$i sky130_fd_sc_hd__buf_1"; done
+    for i in 0 1 2 3 4; do echo "Xd_lsb$i dlsb$i 0 0 vddd vddd lsb$i sky130_fd_sc_hd__buf_1"; done
+    echo -n "Xdac vdda 0 vbp en"
+    for i in 0 1 2 3 4 5; do echo -n " coarse$i"; done
+    for i in $(seq 0 30); do echo -n " therm$i"; done
+    for i in 0 1 2 3 4; do echo -n " lsb$i"; done
+    echo " vring yt_dac"
+}
+
+yt_level() {
+    if [ "$1" = 1 ]; then echo "$VDD"; else echo 0; fi
+}
+
+# DAC output current at each "band fine vring" line of a file, from DC operating points with vring
+# held at the voltage that the ring settled to. The fine bank steers its unused current away from
+# vring, so the supply current does not show what the ring gets; this is the ring's mean current.
+# Prints "band fine current".
+yt_dac_currents() {
+    local points=$1 name=${2:-dac_points} band fine vring i
+    {
+        echo "* DAC output current at the ring's operating points"
+        yt_dac_deck
+        for i in 0 1 2 3 4 5; do echo "Vcoarse$i dcoarse$i 0 0"; done
+        for i in $(seq 0 30); do echo "Vtherm$i dtherm$i 0 0"; done
+        for i in 0 1 2 3 4; do echo "Vlsb$i dlsb$i 0 0"; done
+        echo ".control"
+        echo "echo -n > $name.txt"
+        while read -r band fine vring; do
+            for i in 0 1 2 3 4 5; do echo "alter vcoarse$i dc=$(yt_level $(( (band >> i) & 1 )))"; done
+            for i in $(seq 0 30); do echo "alter vtherm$i dc=$(yt_level $(( (fine >> 5) > i )))"; done
+            for i in 0 1 2 3 4; do echo "alter vlsb$i dc=$(yt_level $(( (fine >> i) & 1 )))"; done
+            echo "alter vhold dc=$vring"
+            echo "op"
+            echo "let idac = i(vhold)"
+            echo "echo \"$band $fine \$&idac\" >> $name.txt"
+        done < "$points"
+        echo ".endc"
+        echo ".end"
+    } > $name.sp
+    yt_spice $name.sp
+    [ "$(wc -l < $name.txt)" -eq "$(wc -l < "$points")" ] || fail "$name.sp wrote fewer currents than points"
+    cat $name.txt
+}
+
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
-    export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point
+    export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
     export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST
 }

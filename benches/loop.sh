@@ -11,7 +11,6 @@ SETTLE_US=30
 HOLD_US=3
 half=$(calc "$VDD / 2")
 
-yt_bias_current
 yt_find_codes "$TARGET_HZ"
 
 # ring against current around the target, for the behavioural ring
@@ -19,10 +18,13 @@ for point in "$((BAND - 1)) 0" "$((BAND - 1)) 1023" "$BAND 0" "$BAND 256" "$BAND
              "$BAND 1023" "$((BAND + 1)) 0" "$((BAND + 1)) 1023"; do
     set -- $point
     [ "$1" -ge 0 ] && [ "$1" -le 63 ] && echo "$1 $2"
-done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -g -k3,3 > fit_points.txt
-awk '{ print $3, $4, $5 }' fit_points.txt > fit_table.txt
+done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > fit_points.txt
+awk '{ print $1, $2, $3 }' fit_points.txt > fit_dac_in.txt
+yt_dac_currents fit_dac_in.txt fit_dac > fit_dac.out
+paste fit_dac.out fit_points.txt | awk '$1 == $4 && $2 == $5 { print $3, $6, $7; next } { exit 1 }' |
+    sort -g > fit_table.txt || fail "DAC currents and fit points do not line up"
 "$TOOLS/ringfit" fit fit_table.txt --out ring > fit.meas
-lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $5 } $1 == b && $2 == 1023 { high = $5 }
+lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023 { high = $4 }
     END { printf "%.6g", (high - low) / 1023 }' fit_points.txt)
 
 # Tracking cycles: the whole IP on transistors, started in lock at ratio 23.0, counter off.
