@@ -81,7 +81,7 @@ yt_levels() {
 
 # arithmetic on numbers in any notation that ngspice prints
 calc() {
-    awk "BEGIN { printf \"%.10g\\n\", $* }"
+    awk "BEGIN { printf \"%.10g\\n\", ($*) }"
 }
 
 # read "name = value" from a file
