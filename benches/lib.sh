@@ -155,8 +155,8 @@ yt_ring_point() {
         cat <<DECK
 .ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$band")
 .control
-tran 5p 30n 0 20p
-meas tran vring_avg avg v(vring) from=15n to=30n
+tran 5p 25n 0 20p
+meas tran vring_avg avg v(vring) from=15n to=25n
 echo "vring_v = \$&vring_avg" > $name.meas
 wrdata $name.wave v(lo)
 .endc
@@ -164,7 +164,7 @@ wrdata $name.wave v(lo)
 DECK
     } > $name.sp
     yt_spice $name.sp
-    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 15e-9 --to 30e-9 > $name.freq
+    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 15e-9 --to 25e-9 > $name.freq
     echo "$band $fine $(yt_value $name.meas vring_v) $(yt_value $name.freq freq_hz)"
 }
 # Band and fine code for a target frequency: bisection over bands at mid-scale fine,

@@ -11,7 +11,7 @@ namespace {
 
 const char* help_text =
     "usage: cycles FILE --ref REFFILE --ring A,B,C --state S2,S1,S0 --level V --delay D\n"
-    "              [--ref-end ENDFILE] [--hyst V] [--out FILE]\n"
+    "              [--ref-end ENDFILE [--hold H2,H1,H0]] [--hyst V] [--out FILE]\n"
     "              [--fine F9,F8,F7,F6,F5,F4,F3,F2,F1,F0 --target up|down --preset CODE]\n"
     "\n"
     "REFFILE lists the sampling instants, one time per line (e.g. the --out of an edges\n"
@@ -33,13 +33,31 @@ const char* help_text =
     "rising), one per instant of REFFILE in the same order, each after its instant and\n"
     "before the next. A sample is in flight when a tap crossing lies between its\n"
     "instant and its aperture end, and it may then resolve to either side of that\n"
-    "edge. With ENDFILE an interval is a count error only when a sample is invalid or\n"
-    "when d = (sampled advance - ring count) mod 6, taken into -3 .. 2, exceeds in\n"
+    "edge. With ENDFILE the i-th column of --ring must be the tap sampled into the\n"
+    "i-th column of --state (A into S2, B into S1, C into S0), and every bit is\n"
+    "checked on its own: a bit whose tap does not cross V inside its sample's\n"
+    "aperture must equal that tap's level at the instant (high above V), while a bit\n"
+    "whose tap does may read either way. A sample with a bit that fails this is wrong.\n"
+    "An interval is then a count error when a sample at its ends is invalid or wrong,\n"
+    "or when d = (sampled advance - ring count) mod 6, taken into -3 .. 2, exceeds in\n"
     "size the number of in-flight samples at its two ends. It then prints\n"
     "  cycles, count_mismatches (count errors by the plain comparison above),\n"
-    "  in_flight_samples, count_errors, invalid_samples, dropped_instants\n"
-    "and --out appends an in_flight column (in-flight samples at the interval's ends),\n"
-    "with ok following the aperture rule.\n"
+    "  in_flight_samples, wrong_samples, count_errors, invalid_samples,\n"
+    "  dropped_instants\n"
+    "and --out appends an in_flight column (in-flight samples at the interval's ends)\n"
+    "and a wrong_ends column (wrong samples at its ends), with ok following the\n"
+    "aperture rule.\n"
+    "\n"
+    "--hold names the sampler hold nodes, H2 behind A and S2, H1 behind B and S1, H0\n"
+    "behind C and S0. Each crossing of V by a hold node is paired with the latest\n"
+    "crossing of its tap in the same direction up to 250 ps before it, and the mean\n"
+    "of these differences is that sampler's tracking lag; crossings without such a\n"
+    "partner are left out. Every use of a tap then moves later by its lag: its\n"
+    "crossings for the ring count and the aperture test, and its level for the bit\n"
+    "check, read at instant - lag. It also prints\n"
+    "  tracking_lag_ps (the largest of the three lags), tracking_lag_pairs (the\n"
+    "  smallest pair count)\n"
+    "and fails when a sampler has fewer than 3 pairs.\n"
     "\n"
     "Instants whose read time instant + D lies beyond the end of the data are dropped\n"
     "and counted in dropped_instants. It fails when fewer than 3 instants remain, when\n"
@@ -119,12 +137,20 @@ void run(const yt::Options& options)
     } else if (options.has("target") || options.has("preset")) {
         throw yt::UsageError("--target and --preset need --fine");
     }
+    bool tracking = options.has("hold");
+    std::vector<std::string> hold;
+    if (tracking) {
+        hold = column_list(options, "hold", 3, "three column names separated by commas, H2 first");
+        if (!options.has("ref-end"))
+            throw yt::UsageError("--hold needs --ref-end");
+    }
 
     std::vector<std::string> names = ring;
     names.insert(names.end(), state.begin(), state.end());
     names.insert(names.end(), fine_names.begin(), fine_names.end());
+    names.insert(names.end(), hold.begin(), hold.end());
     yt::Waveform wave = yt::read_waveform(path, names);
-    const std::size_t state_column = 3, fine_column = 6;
+    const std::size_t state_column = 3, fine_column = 6, hold_column = 6 + fine_names.size();
 
     // instants
     auto rows = yt::read_table(reference_path, 1);
@@ -176,10 +202,44 @@ void run(const yt::Options& options)
         throw yt::Failure(path + ": " + std::to_string(inside) + " points between the instants, need at least " +
                           std::to_string(2 * (instant.size() - 1)));
 
-    // ring count per interval
+    // tracking lag of each sampler
+    const double pair_window = 250e-12;
+    double lag[3] = {0, 0, 0};
+    long long fewest_pairs = 0;
+    if (tracking)
+        for (std::size_t c = 0; c < 3; ++c) {
+            std::vector<yt::Crossing> taps, holds;
+            yt::find_crossings(wave, c, level, hysteresis, taps);
+            yt::find_crossings(wave, hold_column + c, level, hysteresis, holds);
+            double sum = 0;
+            long long pairs = 0;
+            for (const auto& held : holds) {
+                const yt::Crossing* partner = nullptr;
+                for (const auto& tap : taps) {
+                    if (tap.time > held.time)
+                        break;
+                    if (tap.rising == held.rising && held.time - tap.time <= pair_window)
+                        partner = &tap;
+                }
+                if (partner) {
+                    sum += held.time - partner->time;
+                    ++pairs;
+                }
+            }
+            if (pairs < 3)
+                throw yt::Failure(path + ": hold column '" + hold[c] + "' has " + std::to_string(pairs) +
+                                  " crossings within 250 ps after a like crossing of '" + ring[c] +
+                                  "', need at least 3");
+            lag[c] = sum / double(pairs);
+            fewest_pairs = c == 0 ? pairs : std::min(fewest_pairs, pairs);
+        }
+
+    // ring count per interval, tap crossings as the hold nodes see them
     std::vector<yt::Crossing> crossings;
     for (std::size_t c = 0; c < 3; ++c)
         yt::find_crossings(wave, c, level, hysteresis, crossings);
+    for (auto& crossing : crossings)
+        crossing.time += lag[crossing.column];
     std::sort(crossings.begin(), crossings.end(),
               [](const yt::Crossing& a, const yt::Crossing& b) { return a.time < b.time; });
     std::vector<long long> counts(instant.size() - 1, 0);
@@ -209,23 +269,34 @@ void run(const yt::Options& options)
             ++invalid;
     }
 
-    // samples in flight
-    std::vector<int> in_flight(instant.size(), 0);
-    long long in_flight_samples = 0;
+    // samples in flight, bits against their taps
+    std::vector<int> in_flight(instant.size(), 0), wrong(instant.size(), 0);
+    long long in_flight_samples = 0, wrong_samples = 0;
     if (aperture)
         for (std::size_t k = 0; k < instant.size(); ++k) {
-            auto first = std::lower_bound(
+            bool moving[3] = {false, false, false};
+            auto crossing = std::lower_bound(
                 crossings.begin(), crossings.end(), instant[k],
                 [](const yt::Crossing& crossing, double time) { return crossing.time < time; });
-            if (first != crossings.end() && first->time <= aperture_end[k]) {
+            for (; crossing != crossings.end() && crossing->time <= aperture_end[k]; ++crossing)
+                moving[crossing->column] = true;
+            if (moving[0] || moving[1] || moving[2]) {
                 in_flight[k] = 1;
                 ++in_flight_samples;
             }
+            long bits = read_bits(state_column, 3, instant[k] + delay);
+            for (std::size_t c = 0; c < 3; ++c) {
+                long tap = wave.at(c, instant[k] - lag[c]) > level ? 1 : 0;
+                if (!moving[c] && ((bits >> (2 - c)) & 1) != tap)
+                    wrong[k] = 1;
+            }
+            wrong_samples += wrong[k];
         }
 
     // count errors
     long long mismatches = 0, errors = 0;
     std::vector<int> advance(counts.size(), -1), interval_in_flight(counts.size(), 0);
+    std::vector<int> wrong_ends(counts.size(), 0);
     std::vector<bool> ok(counts.size(), false);
     for (std::size_t k = 1; k < instant.size(); ++k) {
         bool valid = index[k] >= 0 && index[k - 1] >= 0;
@@ -237,9 +308,10 @@ void run(const yt::Options& options)
                 difference -= 6;
         }
         interval_in_flight[k - 1] = in_flight[k - 1] + in_flight[k];
+        wrong_ends[k - 1] = wrong[k - 1] + wrong[k];
         if (!valid || difference != 0)
             ++mismatches;
-        ok[k - 1] = valid && std::abs(difference) <= interval_in_flight[k - 1];
+        ok[k - 1] = valid && wrong_ends[k - 1] == 0 && std::abs(difference) <= interval_in_flight[k - 1];
         if (!ok[k - 1])
             ++errors;
     }
@@ -269,7 +341,7 @@ void run(const yt::Options& options)
             std::fprintf(out, "%zu %.15e %lld %d %d", k, instant[k], counts[k - 1], advance[k - 1],
                          ok[k - 1] ? 1 : 0);
             if (aperture)
-                std::fprintf(out, " %d", interval_in_flight[k - 1]);
+                std::fprintf(out, " %d %d", interval_in_flight[k - 1], wrong_ends[k - 1]);
             std::fprintf(out, "\n");
         }
         close_output(out, out_path);
@@ -279,6 +351,11 @@ void run(const yt::Options& options)
     if (aperture) {
         yt::print_count("count_mismatches", mismatches);
         yt::print_count("in_flight_samples", in_flight_samples);
+        yt::print_count("wrong_samples", wrong_samples);
+    }
+    if (tracking) {
+        yt::print_value("tracking_lag_ps", *std::max_element(lag, lag + 3) * 1e12);
+        yt::print_count("tracking_lag_pairs", fewest_pairs);
     }
     yt::print_count("count_errors", errors);
     yt::print_count("invalid_samples", invalid);
@@ -296,6 +373,6 @@ int main(int argc, char** argv)
 {
     return yt::run_tool("cycles", help_text, argc, argv, run,
                         {"ref", "ref-end", "ring", "state", "level", "delay", "hyst", "out", "fine", "target",
-                         "preset"},
+                         "preset", "hold"},
                         {});
 }

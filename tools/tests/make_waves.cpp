@@ -113,6 +113,9 @@ void sampled_ring(const std::string& folder)
     const double rise = 10e-12 * fring, latency = 2e-9, flop_edge = 50e-12, aperture = 60e-12;
     // Instants sit 0.05 sextant or more from every tap edge, the closest 9 ps away. The 60 ps apertures
     // of instants 3, 6 and 9 hold an edge (9, 27 and 45 ps in), and instant 2 has one 63 ps after it.
+    // The instants step 0.3 sextant and so meet every tenth of one, up to 172 ps (instant 0) before the
+    // next edge: only apertures of 175 ps, just under a sextant, hold exactly one edge each.
+    const double wide_aperture = 175e-12;
     const double start_cycles = 0.05 / 6;
     const double offsets[3] = {0, 1.0 / 3, 2.0 / 3};
     auto cycles = [=](double t) { return fring * (t - first) + start_cycles; };
@@ -132,15 +135,13 @@ void sampled_ring(const std::string& folder)
     auto tap = [=](int column) {
         return [=](double t) { return trapezoid(cycles(t) - offsets[column], rise); };
     };
-    auto ring_bit = [=](int k, int column) {
-        double x = cycles(instant(k)) - offsets[column];
+    auto tap_bit = [=](double t, int column) {
+        double x = cycles(t) - offsets[column];
         return x - std::floor(x) < 0.5 ? 1 : 0;
     };
+    auto ring_bit = [=](int k, int column) { return tap_bit(instant(k), column); };
     // State half a sextant after instant k, past the next tap edge when that lies within half a sextant
-    auto later_bit = [=](int k, int column) {
-        double x = cycles(instant(k)) + 0.5 / 6 - offsets[column];
-        return x - std::floor(x) < 0.5 ? 1 : 0;
-    };
+    auto later_bit = [=](int k, int column) { return tap_bit(instant(k) + 0.5 / 6 / fring, column); };
     // Flip-flop output: the value for instant k appears latency after it, with a short edge
     auto held = [=](std::function<int(int)> bit) {
         return [=](double t) {
@@ -178,6 +179,19 @@ void sampled_ring(const std::string& folder)
         names.push_back("v(outside" + std::to_string(2 - column) + ")");
         signals.push_back(held([=](int k) { return k == 2 ? later_bit(k, column) : ring_bit(k, column); }));
     }
+    // every sample resolved past the edge inside its wide aperture
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(end" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return tap_bit(instant(k) + wide_aperture, column); }));
+    }
+    // sample 5 with S0 flipped, reading the sextant before while tap B moves in its wide aperture
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(stray" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) {
+            bool flipped = k == 5 && column == 2;
+            return flipped ? 1 - ring_bit(k, column) : ring_bit(k, column);
+        }));
+    }
     for (int bit = 9; bit >= 0; --bit) {
         names.push_back("v(fine" + std::to_string(bit) + ")");
         signals.push_back(held(code_bit(stepped, bit)));
@@ -187,6 +201,33 @@ void sampled_ring(const std::string& folder)
         signals.push_back(held(code_bit(preset, bit)));
     }
     write(folder + "/cycles.txt", time_grid(stop, 20e-12, breakpoints), names, signals);
+
+    // Hold nodes trailing their taps by 80 ps, and states taking the hold level at the instant. The
+    // delayed edges sit 1.4 ps or more from every instant; v(hold.slow) trails tap C by 300 ps.
+    const double lag = 80e-12, slow_lag = 300e-12;
+    std::vector<double> hold_breakpoints;
+    for (double offset : offsets)
+        for (double edge = std::floor(cycles(-slow_lag)) + offset; edge < cycles(stop) + 1; edge += 0.5)
+            for (double corner : {edge - 0.5 * rise, edge + 0.5 * rise})
+                for (double shift : {0.0, lag, slow_lag}) {
+                    double t = first + (corner - start_cycles) / fring + shift;
+                    if (t > 0 && t < stop)
+                        hold_breakpoints.push_back(t);
+                }
+    std::sort(hold_breakpoints.begin(), hold_breakpoints.end());
+    std::vector<std::string> hold_names{"v(tap.a)", "v(tap.b)", "v(tap.c)"};
+    std::vector<Signal> hold_signals{tap(0), tap(1), tap(2)};
+    for (int column = 0; column < 3; ++column) {
+        hold_names.push_back(std::string("v(hold.") + char('a' + column) + ")");
+        hold_signals.push_back([=](double t) { return tap(column)(t - lag); });
+    }
+    hold_names.push_back("v(hold.slow)");
+    hold_signals.push_back([=](double t) { return tap(2)(t - slow_lag); });
+    for (int column = 0; column < 3; ++column) {
+        hold_names.push_back("v(h" + std::to_string(2 - column) + ")");
+        hold_signals.push_back(held([=](int k) { return tap_bit(instant(k) - lag, column); }));
+    }
+    write(folder + "/cycles_hold.txt", time_grid(stop, 20e-12, hold_breakpoints), hold_names, hold_signals);
 
     // ten instants, and eleven plus one past the data, whose last two read beyond its end
     for (int count : {10, 11}) {
@@ -202,15 +243,17 @@ void sampled_ring(const std::string& folder)
             std::fprintf(file, "%.15e\n", 280e-9);
         std::fclose(file);
     }
-    std::string path = folder + "/cycles_ref_end.txt";
-    FILE* file = std::fopen(path.c_str(), "w");
-    if (!file) {
-        std::perror(path.c_str());
-        std::exit(1);
+    for (double width : {aperture, wide_aperture}) {
+        std::string path = folder + (width == aperture ? "/cycles_ref_end.txt" : "/cycles_ref_end_wide.txt");
+        FILE* file = std::fopen(path.c_str(), "w");
+        if (!file) {
+            std::perror(path.c_str());
+            std::exit(1);
+        }
+        for (int k = 0; k < 10; ++k)
+            std::fprintf(file, "%.15e\n", instant(k) + width);
+        std::fclose(file);
     }
-    for (int k = 0; k < 10; ++k)
-        std::fprintf(file, "%.15e\n", instant(k) + aperture);
-    std::fclose(file);
 }
 
 void run(const std::string& folder)

@@ -263,6 +263,9 @@ check cycles_aperture_locked "cycles:9:0 count_mismatches:0:0 in_flight_samples:
 # sample 3 took the state after the edge 9 ps into its aperture
 check cycles_aperture_late "cycles:9:0 count_mismatches:2:0 in_flight_samples:3:0 count_errors:0:0 invalid_samples:0:0" \
     "${sampled[@]}" --state 'v(late2),v(late1),v(late0)' --ref-end "$ends" --out "$work/cycles_late.txt"
+# its S0 follows tap C, whose edge lies inside the aperture, so the sample is not wrong
+check cycles_aperture_late_bits "wrong_samples:0:0" \
+    "${sampled[@]}" --state 'v(late2),v(late1),v(late0)' --ref-end "$ends"
 same_file cycles_aperture_late_file "$(intervals_in_flight "$work/cycles_late.txt")" \
     "$(printf '1 138 0 1 0\n2 138 0 1 0\n3 138 1 1 1\n4 139 0 1 1\n5 138 0 1 0\n6 138 0 1 1\n7 139 1 1 1\n8 138 0 1 0\n9 138 0 1 1')"
 check cycles_late_plain "cycles:9:0 count_errors:2:0" \
@@ -272,16 +275,43 @@ if [ "$(awk '{ print NF }' "$work/cycles_late_plain.txt" | sort -u)" = 5 ]; then
 else
     fail cycles_late_plain_columns "the --out file without --ref-end does not hold five columns"
 fi
-# reversed state order: interval 7 reads 5 against 139, two sextants off
-check cycles_aperture_reversed "count_mismatches:3:0 count_errors:1:0" \
+# reversed state order: S2 and S0 read taps C and A, which agree only in sextants 2 and 5, so every
+# sample from 3 on (sample 3 resolved into sextant 0) has a wrong bit on a tap that does not move
+check cycles_aperture_reversed "count_mismatches:3:0 wrong_samples:7:0 count_errors:7:0" \
     "${sampled[@]}" --state 'v(late0),v(late1),v(late2)' --ref-end "$ends"
-check cycles_aperture_swapped_bits "count_mismatches:2:0 count_errors:2:0" \
+check cycles_aperture_swapped_bits "count_mismatches:2:0 wrong_samples:6:0 count_errors:6:0" \
     "${sampled[@]}" --state 'v(s0),v(s1),v(s2)' --ref-end "$ends"
-# sample 2 took the state after the edge 63 ps after it: interval 2 has no in-flight end
-check cycles_aperture_outside "count_mismatches:2:0 in_flight_samples:3:0 count_errors:1:0" \
+# sample 2 took the state after the edge 63 ps after it: its S0 differs from tap C, which does not
+# move inside its aperture, so intervals 2 and 3 fail although interval 3 is one in-flight sextant off
+check cycles_aperture_outside "count_mismatches:2:0 in_flight_samples:3:0 wrong_samples:1:0 count_errors:2:0" \
     "${sampled[@]}" --state 'v(outside2),v(outside1),v(outside0)' --ref-end "$ends" --out "$work/cycles_outside.txt"
 same_file cycles_aperture_outside_file "$(intervals_in_flight "$work/cycles_outside.txt")" \
-    "$(printf '1 138 0 1 0\n2 138 1 0 0\n3 138 5 1 1\n4 139 1 1 1\n5 138 0 1 0\n6 138 0 1 1\n7 139 1 1 1\n8 138 0 1 0\n9 138 0 1 1')"
+    "$(printf '1 138 0 1 0\n2 138 1 0 0\n3 138 5 0 1\n4 139 1 1 1\n5 138 0 1 0\n6 138 0 1 1\n7 139 1 1 1\n8 138 0 1 0\n9 138 0 1 1')"
+
+# 175 ps apertures: every sample holds one tap edge, so the difference rule alone passes up to two
+# sextants on every interval
+wide_ends="$work/cycles_ref_end_wide.txt"
+intervals_checked() { awk '{ print $1, $3, $4, $5, $6, $7 }' "$1" >"$1.columns"; echo "$1.columns"; }
+check cycles_wide_locked "cycles:9:0 count_mismatches:0:0 in_flight_samples:10:0 wrong_samples:0:0 count_errors:0:0" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$wide_ends"
+# every sample resolved past the edge inside its aperture
+check cycles_wide_resolved "count_mismatches:0:0 in_flight_samples:10:0 wrong_samples:0:0 count_errors:0:0" \
+    "${sampled[@]}" --state 'v(end2),v(end1),v(end0)' --ref-end "$wide_ends"
+# reversed state order: intervals 4 and 7 are two sextants off with two in-flight ends, and only
+# the wrong bits fail them
+check cycles_wide_reversed "count_mismatches:2:0 in_flight_samples:10:0 wrong_samples:6:0 count_errors:6:0" \
+    "${sampled[@]}" --state 'v(s0),v(s1),v(s2)' --ref-end "$wide_ends" --out "$work/cycles_wide_reversed.txt"
+same_file cycles_wide_reversed_file "$(intervals_checked "$work/cycles_wide_reversed.txt")" \
+    "$(printf '1 138 0 1 2 0\n2 138 0 1 2 0\n3 138 0 1 2 0\n4 139 5 0 2 1\n5 138 0 0 2 2\n6 138 0 0 2 2\n7 139 5 0 2 2\n8 138 0 0 2 2\n9 138 0 0 2 2')"
+# sample 5 reads the sextant before with S0 flipped while only tap B moves in its aperture
+check cycles_wide_stray "count_mismatches:2:0 in_flight_samples:10:0 wrong_samples:1:0 count_errors:2:0" \
+    "${sampled[@]}" --state 'v(stray2),v(stray1),v(stray0)' --ref-end "$wide_ends" --out "$work/cycles_wide_stray.txt"
+same_file cycles_wide_stray_file "$(intervals_checked "$work/cycles_wide_stray.txt")" \
+    "$(printf '1 138 0 1 2 0\n2 138 0 1 2 0\n3 138 0 1 2 0\n4 139 1 1 2 0\n5 138 5 0 2 1\n6 138 1 0 2 1\n7 139 1 1 2 0\n8 138 0 1 2 0\n9 138 0 1 2 0')"
+# without --ref-end the bits go unchecked and the output keeps its four lines
+"${sampled[@]}" --state 'v(stray2),v(stray1),v(stray0)' >"$work/cycles_stray_plain.txt" 2>&1
+same_file cycles_stray_plain "$work/cycles_stray_plain.txt" \
+    "$(printf 'cycles = 9\ncount_errors = 2\ninvalid_samples = 0\ndropped_instants = 0')"
 check cycles_aperture_invalid "count_mismatches:2:0 count_errors:2:0 invalid_samples:1:0" \
     "${sampled[@]}" --state 'v(bad2),v(bad1),v(bad0)' --ref-end "$ends"
 refuse cycles_end_short "cycles_end_short.txt: 9 aperture ends for 10 instants of .*cycles_ref.txt" \
@@ -290,6 +320,22 @@ refuse cycles_end_before "cycles_end_before.txt: aperture end 4 at 7.995e-08 s d
     "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$cases/cycles_end_before.txt"
 refuse cycles_end_late "cycles_end_late.txt: aperture end 5 at 1.3001e-07 s does not lie before the next instant 1.3e-07 s" \
     "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$cases/cycles_end_late.txt"
+
+# hold nodes 80 ps behind their taps, states taking the hold level at the instant
+hold_node_cols='v(hold.a),v(hold.b),v(hold.c)'
+tracked=("$cycles" "$work/cycles_hold.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9
+    --ref-end "$ends")
+check cycles_hold_locked "tracking_lag_ps:80:1 count_mismatches:0:0 in_flight_samples:3:0 wrong_samples:0:0 count_errors:0:0" \
+    "${tracked[@]}" --state 'v(h2),v(h1),v(h0)' --hold "$hold_node_cols"
+# the tap edges 9 to 63 ps before instants 0, 1, 4 and 7 have not reached the hold nodes
+check cycles_hold_unused "wrong_samples:4:0 count_errors:6:0" "${tracked[@]}" --state 'v(h2),v(h1),v(h0)'
+check cycles_hold_swapped_bits "wrong_samples:7:0 count_errors:7:0" \
+    "${tracked[@]}" --state 'v(h0),v(h1),v(h2)' --hold "$hold_node_cols"
+refuse cycles_hold_no_partner "cycles_hold.txt: hold column 'v\(hold.slow\)' has 0 crossings within 250 ps" \
+    "${tracked[@]}" --state 'v(h2),v(h1),v(h0)' --hold 'v(hold.a),v(hold.b),v(hold.slow)'
+refuse cycles_hold_no_ends "cycles: --hold needs --ref-end" \
+    "$cycles" "$work/cycles_hold.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
+    --state 'v(h2),v(h1),v(h0)' --hold "$hold_node_cols"
 
 # fine code 500 until instant 4, 519 from instant 5
 check cycles_fine_up "first_correction_lsb:19:0 correction_sign:1:0 correction_instant:5:0 count_errors:0:0" \
