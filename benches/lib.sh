@@ -144,7 +144,8 @@ yt_vring_estimate() {
     awk -v b="$1" 'BEGIN { printf "%.3f", 1.24 + 0.0125 * b - 0.00008 * b * b }'
 }
 
-# One transient of the whole IP at a static code; prints "band fine vring freq".
+# One transient of the whole IP at a static code; prints "band fine vring freq". It stops short of
+# a reference edge, because ngspice aborts a transient whose stop time falls on a source's corner.
 yt_ring_point() {
     local band=$1 fine=$2 name=ring_b${1}_f${2}
     {
@@ -155,8 +156,8 @@ yt_ring_point() {
         cat <<DECK
 .ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$band")
 .control
-tran 5p 25n 0 20p
-meas tran vring_avg avg v(vring) from=15n to=25n
+tran 5p 26n 0 20p
+meas tran vring_avg avg v(vring) from=16n to=26n
 echo "vring_v = \$&vring_avg" > $name.meas
 wrdata $name.wave v(lo)
 .endc
@@ -164,7 +165,7 @@ wrdata $name.wave v(lo)
 DECK
     } > $name.sp
     yt_spice $name.sp
-    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 15e-9 --to 25e-9 > $name.freq
+    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 16e-9 --to 26e-9 > $name.freq
     echo "$band $fine $(yt_value $name.meas vring_v) $(yt_value $name.freq freq_hz)"
 }
 # Band and fine code for a target frequency: bisection over bands at mid-scale fine,

@@ -1,9 +1,8 @@
 # ngspice speed and the run split
 
 The `loop` bench times its own tracking-cycles transient, 0.4 us of the whole IP on transistors
-(about 900 BSIM4 devices with the kit's logic buffers, counter flip-flops and retiming cells), and
-prints the wall seconds per simulated microsecond with the estimate for a whole-transistor settling
-run. The first run at tt, one ngspice thread, with other benches sharing the machine, gave
+with the kit's logic buffers in front of the DAC, and prints the wall seconds per simulated
+microsecond with the estimate for a whole-transistor settling run. The first run at tt, one ngspice thread, with other benches sharing the machine, gave
 
 | Figure | Value |
 |---|---|
