@@ -389,4 +389,18 @@ int run_tool(const char* tool, const char* help, int argc, char** argv, void (*b
     }
 }
 
+FILE* open_output(const std::string& path)
+{
+    FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw Failure(path + ": cannot write file");
+    return file;
+}
+
+void close_output(FILE* file, const std::string& path)
+{
+    if (std::ferror(file) || std::fclose(file) != 0)
+        throw Failure(path + ": write failed");
+}
+
 }  // namespace yt

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstddef>
+#include <cstdio>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -68,6 +69,10 @@ std::string format_number(double value);
 
 void print_value(const std::string& name, double value);
 void print_count(const std::string& name, long long value);
+
+// Output files that fail with the file's name
+FILE* open_output(const std::string& path);
+void close_output(FILE* file, const std::string& path);
 
 struct Crossing {
     double time;

@@ -73,20 +73,6 @@ const char* help_text =
     "--hyst V arms a tap crossing only after the tap has been V beyond the level on\n"
     "the other side (default 0). Columns are chosen by name as written by wrdata.\n";
 
-FILE* open_output(const std::string& path)
-{
-    FILE* file = std::fopen(path.c_str(), "w");
-    if (!file)
-        throw yt::Failure(path + ": cannot write file");
-    return file;
-}
-
-void close_output(FILE* file, const std::string& path)
-{
-    if (std::ferror(file) || std::fclose(file) != 0)
-        throw yt::Failure(path + ": write failed");
-}
-
 std::vector<std::string> column_list(const yt::Options& options, const std::string& name, std::size_t count,
                                      const std::string& shape)
 {
@@ -336,7 +322,7 @@ void run(const yt::Options& options)
 
     if (options.has("out")) {
         std::string out_path = options.get("out");
-        FILE* out = open_output(out_path);
+        FILE* out = yt::open_output(out_path);
         for (std::size_t k = 1; k < instant.size(); ++k) {
             std::fprintf(out, "%zu %.15e %lld %d %d", k, instant[k], counts[k - 1], advance[k - 1],
                          ok[k - 1] ? 1 : 0);
@@ -344,7 +330,7 @@ void run(const yt::Options& options)
                 std::fprintf(out, " %d %d", interval_in_flight[k - 1], wrong_ends[k - 1]);
             std::fprintf(out, "\n");
         }
-        close_output(out, out_path);
+        yt::close_output(out, out_path);
     }
 
     yt::print_count("cycles", static_cast<long long>(counts.size()));

@@ -33,20 +33,6 @@ const char* help_text =
     "the other side, which rejects ringing around the threshold (default 0).\n"
     "Columns are chosen by name as written by wrdata (v(lo) or lo).\n";
 
-FILE* open_output(const std::string& path)
-{
-    FILE* file = std::fopen(path.c_str(), "w");
-    if (!file)
-        throw yt::Failure(path + ": cannot write file");
-    return file;
-}
-
-void close_output(FILE* file, const std::string& path)
-{
-    if (std::ferror(file) || std::fclose(file) != 0)
-        throw yt::Failure(path + ": write failed");
-}
-
 void edge_mode(const yt::Options& options, const std::string& path)
 {
     std::string name = options.required("col");
@@ -72,10 +58,10 @@ void edge_mode(const yt::Options& options, const std::string& path)
 
     if (options.has("out")) {
         std::string out_path = options.get("out");
-        FILE* out = open_output(out_path);
+        FILE* out = yt::open_output(out_path);
         for (double time : edges)
             std::fprintf(out, "%.15e\n", time);
-        close_output(out, out_path);
+        yt::close_output(out, out_path);
     }
 
     double span = edges.back() - edges.front();
@@ -148,10 +134,10 @@ void ring_mode(const yt::Options& options, const std::string& path)
             ++invalid;
     }
 
-    FILE* out = open_output(out_path);
+    FILE* out = yt::open_output(out_path);
     for (long long count : counts)
         std::fprintf(out, "%lld\n", count);
-    close_output(out, out_path);
+    yt::close_output(out, out_path);
 
     long long total = 0;
     for (long long count : counts)

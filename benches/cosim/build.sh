@@ -49,4 +49,4 @@ build yt_logic_cosim \
 build yt_settling_cosim \
   $'VL_DATA(8,din,2,0)\nVL_DATA(,cfg,31,0)' \
   $'VL_DATA(,dout,28,0)\nVL_DATA(,therm,30,0)' \
-  "$here/yt_ring_model.sv" "$root"/rtl/*.sv
+  "$here/yt_ring_model.sv" "$here/yt_logic_cosim.sv" "$root"/rtl/*.sv

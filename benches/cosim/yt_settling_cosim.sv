@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 // Two Verilated libraries in one ngspice process clash, so the ring model and the logic share
-// this one. Port widths and order follow yt_logic_cosim.
+// this one. The ports follow yt_logic_cosim, whose din is made here from the ring model.
 module yt_settling_cosim (
     // din = {rst_n, clk, sextant_clock}
     input  logic [2:0]  din,
@@ -14,40 +14,19 @@ module yt_settling_cosim (
     output logic [30:0] therm
 );
 
+  // ring = {count[4:0], state[2:0]}
   logic [7:0] ring;
-  logic [5:0] coarse;
-  logic [4:0] lsb;
-  logic [9:0] fine;
-  logic [2:0] mode;
-  logic       bias_en, ring_en, count_en, locked, update;
 
   yt_ring_model ring_model (
-      .din ({count_en, din[0], din[1]}),
+      .din ({dout[26], din[0], din[1]}),
       .dout(ring)
   );
 
-  yt_logic logic_core (
-      .clk          (din[1]),
-      .rst_n        (din[2]),
-      .state        (ring[2:0]),
-      .count        (ring[7:3]),
-      .ratio        (cfg[31:19]),
-      .preset_en    (cfg[18]),
-      .preset_mode  (cfg[17:16]),
-      .preset_coarse(cfg[15:10]),
-      .preset_fine  (cfg[9:0]),
-      .coarse       (coarse),
-      .therm        (therm),
-      .lsb          (lsb),
-      .fine         (fine),
-      .mode         (mode),
-      .bias_en      (bias_en),
-      .ring_en      (ring_en),
-      .count_en     (count_en),
-      .locked       (locked),
-      .update       (update)
+  yt_logic_cosim logic_cosim (
+      .din  ({din[2], din[1], ring[2:0], ring[7:3]}),
+      .cfg  (cfg),
+      .dout (dout),
+      .therm(therm)
   );
-
-  assign dout = {update, locked, count_en, ring_en, bias_en, mode, fine, lsb, coarse};
 
 endmodule
