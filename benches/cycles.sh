@@ -16,12 +16,8 @@ echo "ratio_word = $ratio"
 echo "target_offset_khz = $(calc "($ratio * 156250 - $FREQ) / 1e3")"
 
 {
-    echo "* acquisition cycles at band $BAND fine $FINE, ratio word $ratio"
-    yt_includes
-    yt_fixture
-    yt_logic_cosim "$ratio" 1 "$BAND" "$FINE"
+    yt_whole_ip_deck "acquisition cycles at band $BAND fine $FINE, ratio word $ratio" "$ratio" 1 "$BAND" "$FINE"
     cat <<DECK
-.ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$BAND")
 .control
 tran 5p 420n 0 20p
 wrdata cycles.wave v(xana.xosc.refn) v(xana.xosc.refp) v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3)

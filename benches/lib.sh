@@ -331,6 +331,17 @@ yt_dac_currents() {
     cat $name.txt
 }
 
+# The whole IP on transistors with the logic cosimulated, started at the given codes with the ring
+# running and vring near its operating point; the caller adds the control section.
+# Arguments: title, ratio word, preset mode, band, fine code.
+yt_whole_ip_deck() {
+    echo "* $1"
+    yt_includes
+    yt_fixture
+    yt_logic_cosim "$2" "$3" "$4" "$5"
+    echo ".ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$4")"
+}
+
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
     export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level

@@ -30,12 +30,8 @@ lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023
 # Tracking cycles: the whole IP on transistors, started in lock at ratio 23.0, counter off.
 # Its wall time per simulated microsecond decides whether the settling run can be on transistors too.
 {
-    echo "* tracking cycles at band $BAND fine $FINE, ratio word $RATIO"
-    yt_includes
-    yt_fixture
-    yt_logic_cosim "$RATIO" 2 "$BAND" "$FINE"
+    yt_whole_ip_deck "tracking cycles at band $BAND fine $FINE, ratio word $RATIO" "$RATIO" 2 "$BAND" "$FINE"
     cat <<DECK
-.ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$BAND")
 .control
 tran 5p 400n 0 20p
 wrdata tracking.wave v(lo) v(vdda) i(vdda_src) v(vddb) i(vddb_src)
