@@ -25,7 +25,32 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj�
                        └─ enables ──── logic (ref domain) ◄─► registers (not built yet)
 ```
 
-RESULTS_TABLE
+## Results
+
+The figures below come from `signoff run signoff/yamtick.toml` at commit 6e15106, in a fresh clone
+run through `.ci/run`, on the schematic netlists (no block is drawn yet). Each names its bench and corners. The loop's closed-loop figures come from the split
+of runs that the ngspice speed calls for (see `doc/notes/ngspice-speed.md`): the settling run uses
+a behavioural ring and counter fitted to the ring measured in the same bench run, with bias, DAC and
+logic as in the IP, and the tracking-cycles run is the whole IP on transistors.
+
+| Row | Limit | Design target | tt | ss | ff | Bench, run |
+|---|---|---|---|---|---|---|
+| Ring range, lowest frequency | at most 840 MHz | | 584.6 MHz | not measured | not measured | ring |
+| Ring range, highest frequency | at least 980 MHz | | 1723 MHz | not measured | not measured | ring |
+| Adjacent band overlap, least | at least 25 % | 35 % | -1052 % (bands 55 and 56); 36 % in bands 8 to 13 | not measured | not measured | ring |
+| Fine step | at most 100 kHz | 45 kHz | 45.3 kHz | not measured | not measured | ring |
+| Count errors in 10 reference cycles | 0 | | 0 | 0 | 0 | cycles, transistors |
+| First correction toward the target | 1 | | 1 | 1 | 1 | cycles, transistors |
+| Lock flag reached and held 3 us | 1 | | 1 | 1 | 1 | loop, settling run (behavioural ring) |
+| Mean error over the last 3 us | at most 100 kHz | | 14 kHz | 8 kHz | 8 kHz | loop, settling run (behavioural ring) |
+| Reference spur at the LO | at most -35 dBc | -41 dBc | -48.0 dBc | -43.7 dBc | -53.4 dBc | loop, tracking cycles (transistors) |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.5 mW | 0.498 mW | | | loop, tracking cycles (transistors) |
+
+Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
+test` prints that list after the verdict. Phase noise, the DAC's monotonicity under mismatch, lock
+time, the window error, the model agreement, the logic bench and the logic's flow are not built
+yet. The band overlap is missed above 1.45 GHz at tt, and the ring bench does not finish at ss
+and ff (see the list and `doc/notes/ring-bench-ss-ff.md`).
 
 ## Building and testing
 

@@ -14,7 +14,7 @@ so the whole loop on transistors is more than ten times the 30 minutes a corner 
 specification allows, and the bench uses the split: the settling run with the ring and counter
 behavioural and fitted to ring measurements made in the same bench run, and twelve reference
 cycles of the whole IP on transistors for spur and power. The `cycles` bench gives the count and
-the sign on transistors. The lock flag rose 13.5 us into the settling run at tt, so 30 us leaves it
+the sign on transistors. The lock flag rose 13.1 us into the settling run at tt, so 30 us leaves it
 held for more than the 3 us that the row asks for.
 
 The transient solver matters. A 30 ns ring transient of the whole IP (2024 time points, 3.8

@@ -1,0 +1,108 @@
+# Yamtick datasheet
+
+Yamtick locks a three-stage ring oscillator to N times a 40 MHz reference, with N from 21.5 to
+24.0 in steps of 1/256 (156.25 kHz), and drives the passive mixer of an on-off-keying wake-up
+receiver at 860 to 960 MHz. It is built on SKY130 at 1.8 V. This first release has every analog
+block as a first-cut transistor schematic and the logic's loop path in RTL. The band search, the
+flags and the register block are not built yet, so the loop is started from preset codes.
+
+Every figure below names the bench and corner that made it, and whether it comes from the
+schematic or from a behavioural run. No block is drawn yet, so no figure is from an extracted
+layout.
+
+## Operation
+
+The DAC feeds the ring's supply node vring. Its plain cell sets a floor of about 50 uA, the 6-bit
+coarse bank adds bands of about 3.4 uA (about 30 MHz), and the 10-bit fine bank adds up to about
+5.3 uA in steps of about 5.2 nA (about 45 kHz). Each ring node has two taps, and three of them
+feed the samplers. At each rising edge of ref the samplers hold the ring's state, a flip-flop on a
+delayed ref edge retimes it, and the logic takes the difference from the previous sample in
+sixths of a ring cycle against 6·frac(N). In acquisition the loop averages 4 differences and
+updates every reference cycle group of 4; in tracking it sums the last 120 differences and
+updates every 40 cycles (1 us), with about 50 kHz of loop bandwidth. The fine code integrates the
+error, so the mean frequency error goes to zero while the phase stays free. The counter counts
+ring cycles during acquisition so that the integer part of N can be confirmed, and is switched
+off in tracking.
+
+## Ports
+
+| Block | Port | Direction | Function |
+|---|---|---|---|
+| `yt_analog` | vdda | supply | 1.8 V for bias and DAC, and through vring the ring |
+| | vddb | supply | 1.8 V for taps, samplers, counter and buffer |
+| | vss | supply | ground |
+| | ref | in | 40 MHz reference, 0 to 1.8 V |
+| | en_bias, en_dac, en_count | in | enables, active high |
+| | coarse[5:0], therm[30:0], lsb[4:0] | in | DAC codes, active high, from the logic's output cells |
+| | state[2:0] | out | retimed sampler states, (state2, state1, state0) stepping 100, 110, 010, 011, 001, 101 |
+| | count[4:0] | out | retimed ring-cycle count, count[1:0] Gray coded |
+| | lo | out | LO to the mixer gates, about 30 fF |
+| | vring, vbp | observe | ring supply and DAC bias, for benches |
+| `yt_logic` | clk, rst_n | in | ref and asynchronous reset |
+| | state[2:0], count[4:0] | in | from `yt_analog` |
+| | ratio[12:0] | in | N times 256 |
+| | preset_en, preset_mode[1:0], preset_coarse[5:0], preset_fine[9:0] | in | start codes and mode (1 acquire, 2 track) |
+| | coarse, therm, lsb, fine | out | DAC codes, registered |
+| | mode[2:0], locked, update | out | sequencer state (0 reset, 1 start, 3 acquire, 4 track), lock flag, update strobe |
+| | bias_en, ring_en, count_en | out | enables |
+
+## Results
+
+All figures come from the `signoff run` of commit 6e15106 made before this release,
+on the schematic netlists with junction areas and estimated wire loads, unless the row says
+otherwise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V,
+-40 C, passives low).
+
+| Row | Limit | tt | ss | ff | Bench, run |
+|---|---|---|---|---|---|
+| Ring range, lowest frequency | at most 840 MHz | 584.6 MHz | not measured | not measured | ring |
+| Ring range, highest frequency | at least 980 MHz | 1723 MHz | not measured | not measured | ring |
+| Adjacent band overlap, least | at least 25 % | -1052 % (bands 55 and 56); 36 % in bands 8 to 13 | not measured | not measured | ring |
+| Fine step | at most 100 kHz | 45.3 kHz | not measured | not measured | ring |
+| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
+| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
+| Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
+| Mean error over the last 3 us | at most 100 kHz | 14 kHz | 8 kHz | 8 kHz | loop, settling run (behavioural ring) |
+| Reference spur at the LO | at most -35 dBc | -48.0 dBc | -43.7 dBc | -53.4 dBc | loop, tracking cycles (transistors) |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.498 mW | | | loop, tracking cycles (transistors) |
+| Sampler tracking lag (hold node behind its tap) | | 59.6 ps | 97.8 ps | 37.6 ps | cycles, transistors |
+| Target band and fine code for 920 MHz | | 11, 609 | 13, 221 | 11, 367 | cycles |
+| ngspice seconds per simulated us, whole IP | | 2142 | 1915 | 2199 | loop, with nine benches sharing eight cores |
+
+## Power at tt
+
+The tracking-cycles run of the `loop` bench (whole IP on transistors, ratio 23.0, tracking,
+counter off, buffer loaded by the mixer switch) draws 211 uW from vdda (bias, DAC and ring)
+and 287 uW from vddb (taps, samplers, retiming and buffer), 0.498 mW in all against
+the 0.7 mW limit and the 0.5 mW design target. The 0.4 mW stretch row is missed. The taps and
+samplers take more than their planned 100 uW, because each retiming flip-flop's input stage follows
+its hold node at the ring frequency for half of every reference cycle.
+
+## Closed loop
+
+![Settling run at tt](img/settling.png)
+
+The settling run at tt starts in tracking 2 MHz below 920 MHz. The loop updates every microsecond,
+reaches the target in about 5 us, and raises the lock flag at 13.1 us (13.1 us at ss, 10.1 us at ff). Each update shows a
+spike of a few nanoseconds on the frequency monitor, which follows vring through the fitted
+tuning curve: the steering switches inject charge into vring when a fine cell changes side. The
+plot was made by `doc/plots.py` from the run folder of `signoff sim signoff/yamtick.toml loop
+--corner tt` in the working tree, before release.
+
+## Tuning
+
+![Tuning range](img/tuning.png)
+
+The coarse bands step by 26 to 31 MHz below 1 GHz at tt and the fine range is about 40 to 48 MHz,
+so the bands that hold 840 to 980 MHz overlap by about 36 %. Above about 1.45 GHz at tt vring passes
+1.59 V, the fine cells and the dump amplifier run out of headroom, and the top bands compress and
+leave gaps, which is why the band overlap row is missed (see `notes/band-overlap.md`). The plot was
+made by `doc/plots.py` from the ring bench folders of the release run.
+
+## Known limits of this release
+
+- The band search, the failed-search and loss-of-lock flags and the register block are not built,
+  so the loop starts from preset codes.
+- No block is drawn, so every figure is from the schematic.
+- Phase noise, the DAC's mismatch run, lock time and the window error wait for their benches and the
+  model.
