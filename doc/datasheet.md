@@ -93,11 +93,12 @@ plot was made by `doc/plots.py` from the run folder of `signoff sim signoff/yamt
 
 ![Tuning range](img/tuning.png)
 
-The coarse bands step by 26 to 31 MHz below 1 GHz at tt and the fine range is about 40 to 48 MHz,
-so the bands that hold 840 to 980 MHz overlap by about 36 %. Above about 1.45 GHz at tt vring passes
+At tt the bands that hold 840 to 980 MHz (8 to 13) overlap by 36 %, with the fine step at
+45.3 kHz. Above about 1.45 GHz at tt vring passes
 1.59 V, the fine cells and the dump amplifier run out of headroom, and the top bands compress and
 leave gaps, which is why the band overlap row is missed (see `notes/band-overlap.md`). The plot was
-made by `doc/plots.py` from the ring bench folders of the release run.
+made by `doc/plots.py` from the tt folder of the ring bench in that run; the bench did not finish
+at ss and ff (see `notes/ring-bench-ss-ff.md`).
 
 ## Known limits of this release
 
