@@ -27,9 +27,9 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj√
 
 ## Results
 
-The figures below come from `signoff run signoff/yamtick.toml` at commit 6e15106, in a fresh clone
-run through `.ci/run`, on the schematic netlists (no block is drawn yet). Each names its bench and corners. The loop's closed-loop figures come from the split
-of runs that the ngspice speed calls for (see `doc/notes/ngspice-speed.md`): the settling run uses
+The figures below come from `signoff run signoff/yamtick.toml` at commit 6e15106, in a fresh
+clone run through `.ci/run`, on the schematic netlists (no block is drawn yet). Each names its
+bench. The loop's closed-loop figures come from the split of runs that the ngspice speed calls for (see `doc/notes/ngspice-speed.md`): the settling run uses
 a behavioural ring and counter fitted to the ring measured in the same bench run, with bias, DAC and
 logic as in the IP, and the tracking-cycles run is the whole IP on transistors.
 
@@ -45,6 +45,10 @@ logic as in the IP, and the tracking-cycles run is the whole IP on transistors.
 | Mean error over the last 3 us | at most 100 kHz | | 14 kHz | 8 kHz | 8 kHz | loop, settling run (behavioural ring) |
 | Reference spur at the LO | at most -35 dBc | -41 dBc | -48.0 dBc | -43.7 dBc | -53.4 dBc | loop, tracking cycles (transistors) |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.5 mW | 0.498 mW | | | loop, tracking cycles (transistors) |
+
+Against the other design targets at tt (ring bench): vring at the 920 MHz band is 1.376 V (target
+1.1 to 1.5 V), the band step is 26 to 31 MHz below 1 GHz (target about 30 MHz), and the largest
+fine step is 45.3 kHz (target about 45 kHz).
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
 test` prints that list after the verdict. Phase noise, the DAC's monotonicity under mismatch, lock
