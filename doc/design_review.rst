@@ -101,7 +101,7 @@ Second review
        1.28 GHz at a fast corner and be read as slow.
      - serious
      - The stride must keep that probe under the limit: stride times the largest band step must
-       stay below 1.28 GHz minus 980 MHz, 300 MHz. At tt the ring bench measures band steps of 26
+       stay below 1.28 GHz minus 980 MHz, 300 MHz. At tt the ring bench measures band steps of 25
        to 31 MHz up to 1 GHz, so a stride of 8 reaches about 1.22 GHz there, but a corner or a
        mismatch sample 1.3 times faster would not fit; a stride of 4 does.
      - Not built yet (search). Item ``yt_logic_search``.

@@ -47,7 +47,7 @@ logic as in the IP, and the tracking-cycles run is the whole IP on transistors.
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.5 mW | 0.498 mW | | | loop, tracking cycles (transistors) |
 
 Against the other design targets at tt (ring bench): vring at the 920 MHz band is 1.376 V (target
-1.1 to 1.5 V), the band step is 26 to 31 MHz below 1 GHz (target about 30 MHz), and the largest
+1.1 to 1.5 V), the band step is 25 to 31 MHz below 1 GHz (target about 30 MHz), and the largest
 fine step is 45.3 kHz (target about 45 kHz).
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
