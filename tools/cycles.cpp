@@ -56,8 +56,9 @@ const char* help_text =
     "crossings for the ring count and the aperture test, and its level for the bit\n"
     "check, read at instant - lag. It also prints\n"
     "  tracking_lag_ps (the largest of the three lags), tracking_lag_pairs (the\n"
-    "  smallest pair count)\n"
-    "and fails when a sampler has fewer than 3 pairs.\n"
+    "  smallest pair count), untracked_samplers\n"
+    "where a sampler with fewer than 3 pairs is untracked: its hold node does not\n"
+    "follow its tap, and every sample counts as wrong.\n"
     "\n"
     "Instants whose read time instant + D lies beyond the end of the data are dropped\n"
     "and counted in dropped_instants. It fails when fewer than 3 instants remain, when\n"
@@ -191,7 +192,8 @@ void run(const yt::Options& options)
     // tracking lag of each sampler
     const double pair_window = 250e-12;
     double lag[3] = {0, 0, 0};
-    long long fewest_pairs = 0;
+    bool untracked[3] = {false, false, false};
+    long long fewest_pairs = 0, untracked_samplers = 0;
     if (tracking)
         for (std::size_t c = 0; c < 3; ++c) {
             std::vector<yt::Crossing> taps, holds;
@@ -212,11 +214,14 @@ void run(const yt::Options& options)
                     ++pairs;
                 }
             }
-            if (pairs < 3)
-                throw yt::Failure(path + ": hold column '" + hold[c] + "' has " + std::to_string(pairs) +
-                                  " crossings within 250 ps after a like crossing of '" + ring[c] +
-                                  "', need at least 3");
-            lag[c] = sum / double(pairs);
+            // A hold node that does not follow its own tap is a sampler on the wrong tap or
+            // none: every one of its samples counts as wrong.
+            if (pairs < 3) {
+                untracked[c] = true;
+                ++untracked_samplers;
+            } else {
+                lag[c] = sum / double(pairs);
+            }
             fewest_pairs = c == 0 ? pairs : std::min(fewest_pairs, pairs);
         }
 
@@ -273,7 +278,7 @@ void run(const yt::Options& options)
             long bits = read_bits(state_column, 3, instant[k] + delay);
             for (std::size_t c = 0; c < 3; ++c) {
                 long tap = wave.at(c, instant[k] - lag[c]) > level ? 1 : 0;
-                if (!moving[c] && ((bits >> (2 - c)) & 1) != tap)
+                if (untracked[c] || (!moving[c] && ((bits >> (2 - c)) & 1) != tap))
                     wrong[k] = 1;
             }
             wrong_samples += wrong[k];
@@ -342,6 +347,7 @@ void run(const yt::Options& options)
     if (tracking) {
         yt::print_value("tracking_lag_ps", *std::max_element(lag, lag + 3) * 1e12);
         yt::print_count("tracking_lag_pairs", fewest_pairs);
+        yt::print_count("untracked_samplers", untracked_samplers);
     }
     yt::print_count("count_errors", errors);
     yt::print_count("invalid_samples", invalid);

@@ -325,13 +325,14 @@ refuse cycles_end_late "cycles_end_late.txt: aperture end 5 at 1.3001e-07 s does
 hold_node_cols='v(hold.a),v(hold.b),v(hold.c)'
 tracked=("$cycles" "$work/cycles_hold.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9
     --ref-end "$ends")
-check cycles_hold_locked "tracking_lag_ps:80:1 count_mismatches:0:0 in_flight_samples:3:0 wrong_samples:0:0 count_errors:0:0" \
+check cycles_hold_locked "tracking_lag_ps:80:1 untracked_samplers:0:0 count_mismatches:0:0 in_flight_samples:3:0 wrong_samples:0:0 count_errors:0:0" \
     "${tracked[@]}" --state 'v(h2),v(h1),v(h0)' --hold "$hold_node_cols"
 # the tap edges 9 to 63 ps before instants 0, 1, 4 and 7 have not reached the hold nodes
 check cycles_hold_unused "wrong_samples:4:0 count_errors:6:0" "${tracked[@]}" --state 'v(h2),v(h1),v(h0)'
 check cycles_hold_swapped_bits "wrong_samples:7:0 count_errors:7:0" \
     "${tracked[@]}" --state 'v(h0),v(h1),v(h2)' --hold "$hold_node_cols"
-refuse cycles_hold_no_partner "cycles_hold.txt: hold column 'v\(hold.slow\)' has 0 crossings within 250 ps" \
+# a hold node 300 ps behind its tap has no partner: that sampler is untracked and every sample wrong
+check cycles_hold_no_partner "untracked_samplers:1:0 wrong_samples:10:0 count_errors:9:0" \
     "${tracked[@]}" --state 'v(h2),v(h1),v(h0)' --hold 'v(hold.a),v(hold.b),v(hold.slow)'
 refuse cycles_hold_no_ends "cycles: --hold needs --ref-end" \
     "$cycles" "$work/cycles_hold.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \

@@ -18,7 +18,11 @@ rising) and the hold nodes, from which the tool measures each sampler's tracking
 tap has no edge in the aperture, as the hold node sees it, must equal the tap. Only a bit whose tap
 edge is in flight may go either way, and an interval may then differ from the ring's count by one
 sextant for each such end. A swapped pair of samplers still fails, because its bits disagree with
-taps that are not moving.
+taps that are not moving, and a hold node that does not follow its own tap at all marks its
+sampler as untracked, so every sample counts as wrong. The first version of the lag measurement
+stopped with an error in that case, which the planted swap of two samplers turned into a crash
+instead of a count error (`signoff run` of commit 6e15106); rerun on that fault's waveforms, the
+tool now reports 9 count errors at tt, and 0 on the clean waveforms at tt, ss and ff.
 
 A narrower aperture would make the detector's quantisation cleaner: driving refp and refn with
 matched delays would remove most of the 57 ps skew between the two gates.
