@@ -65,7 +65,7 @@ yt_levels() {
     echo "Vden_bias den_bias 0 {vdd}"
     echo "Vden_dac den_dac 0 $([ "$dac_en" = 1 ] && echo "{vdd}" || echo 0)"
     echo "Vden_count den_count 0 $([ "$count_en" = 1 ] && echo "{vdd}" || echo 0)"
-    for i in 0 1 2 3 4 5; do
+    for i in 0 1 2 3 4; do
         level=$(( (band >> i) & 1 ))
         echo "Vcoarse$i dcoarse$i 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
     done
@@ -118,13 +118,13 @@ Xen_dac den_dac 0 0 vddd vddd en_dac sky130_fd_sc_hd__buf_1
 Xen_count den_count 0 0 vddd vddd en_count sky130_fd_sc_hd__buf_1
 DECK
     echo "* code drivers"
-    for i in 0 1 2 3 4 5; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
+    for i in 0 1 2 3 4; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
     for i in $(seq 0 30); do echo "Xd_therm$i dtherm$i 0 0 vddd vddd therm$i sky130_fd_sc_hd__buf_1"; done
     for i in 0 1 2 3 4; do echo "Xd_lsb$i dlsb$i 0 0 vddd vddd lsb$i sky130_fd_sc_hd__buf_1"; done
     echo
     echo "* IP"
     echo -n "Xana vdda vddb 0 en_bias en_dac en_count ref"
-    for i in 0 1 2 3 4 5; do echo -n " coarse$i"; done
+    for i in 0 1 2 3 4; do echo -n " coarse$i"; done
     for i in $(seq 0 30); do echo -n " therm$i"; done
     for i in 0 1 2 3 4; do echo -n " lsb$i"; done
     echo " state0 state1 state2 count0 count1 count2 count3 count4 lo vring vbp yt_analog"
@@ -171,7 +171,7 @@ DECK
 # Band and fine code for a target frequency: bisection over bands at mid-scale fine,
 # then two secant steps on the fine code. Sets BAND, FINE and FREQ.
 yt_find_codes() {
-    local target=$1 low=0 high=63 mid f f0 f1 code step
+    local target=$1 low=0 high=31 mid f f0 f1 code step
     while [ $((high - low)) -gt 1 ]; do
         mid=$(( (low + high) / 2 ))
         f=$(yt_ring_point $mid 512 | awk '{ print $4 }')
@@ -217,9 +217,9 @@ yt_logic_cosim() {
         inputs="lrst lref ls2 ls1 ls0 lc4 lc3 lc2 lc1 lc0"
     fi
     [ -f "$library" ] || fail "$library is not built; run make first"
-    # cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[5:0], preset_fine[9:0]}, MSB first
-    word=$(( (ratio << 19) | (1 << 18) | (mode << 16) | (band << 10) | fine ))
-    for i in $(seq 31 -1 0); do cfg+=" d$(( (word >> i) & 1 ))"; done
+    # cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0]}, MSB first
+    word=$(( (ratio << 18) | (1 << 17) | (mode << 15) | (band << 10) | fine ))
+    for i in $(seq 30 -1 0); do cfg+=" d$(( (word >> i) & 1 ))"; done
     cat <<DECK
 * loop logic
 Vrst rst_level 0 PULSE(0 {vdd} 10n 150p 150p 1 2)
@@ -233,20 +233,20 @@ DECK
     echo -n "+ [oupdate olocked ocount_en oring_en obias_en omode2 omode1 omode0"
     for i in $(seq 9 -1 0); do echo -n " ofine$i"; done
     for i in $(seq 4 -1 0); do echo -n " olsb$i"; done
-    for i in $(seq 5 -1 0); do echo -n " ocoarse$i"; done
+    for i in $(seq 4 -1 0); do echo -n " ocoarse$i"; done
     echo
     echo -n "+ "
     for i in $(seq 30 -1 0); do echo -n " otherm$i"; done
     echo " ] logic"
     echo ".model logic d_cosim simulation=\"$library\""
     echo -n "Alogic_out [ocount_en olocked oupdate"
-    for i in $(seq 0 5); do echo -n " ocoarse$i"; done
+    for i in $(seq 0 4); do echo -n " ocoarse$i"; done
     for i in $(seq 0 30); do echo -n " otherm$i"; done
     for i in $(seq 0 4); do echo -n " olsb$i"; done
     for i in $(seq 0 9); do echo -n " ofine$i"; done
     echo "]"
     echo -n "+ [den_count plocked pupdate"
-    for i in $(seq 0 5); do echo -n " bcoarse$i"; done
+    for i in $(seq 0 4); do echo -n " bcoarse$i"; done
     for i in $(seq 0 30); do echo -n " btherm$i"; done
     for i in $(seq 0 4); do echo -n " blsb$i"; done
     for i in $(seq 0 9); do echo -n " pfine$i"; done
@@ -256,7 +256,7 @@ DECK
     # preset codes from the start of reset; the codes take the preset levels for the first 2 ns
     # so that the operating point and the first nanoseconds see them too.
     echo "* codes in reset"
-    for i in $(seq 0 5); do
+    for i in $(seq 0 4); do
         echo "Bcoarse$i dcoarse$i 0 V = time < 2n ? $(( (band >> i) & 1 )) * $VDD : v(bcoarse$i)"
     done
     for i in $(seq 0 30); do
@@ -286,11 +286,11 @@ Xen den 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
 Xbias vdda 0 en vbp yt_bias
 Vhold vring 0 1.4
 DECK
-    for i in 0 1 2 3 4 5; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
+    for i in 0 1 2 3 4; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
     for i in $(seq 0 30); do echo "Xd_therm$i dtherm$i 0 0 vddd vddd therm$i sky130_fd_sc_hd__buf_1"; done
     for i in 0 1 2 3 4; do echo "Xd_lsb$i dlsb$i 0 0 vddd vddd lsb$i sky130_fd_sc_hd__buf_1"; done
     echo -n "Xdac vdda 0 vbp en"
-    for i in 0 1 2 3 4 5; do echo -n " coarse$i"; done
+    for i in 0 1 2 3 4; do echo -n " coarse$i"; done
     for i in $(seq 0 30); do echo -n " therm$i"; done
     for i in 0 1 2 3 4; do echo -n " lsb$i"; done
     echo " vring yt_dac"
@@ -309,13 +309,13 @@ yt_dac_currents() {
     {
         echo "* DAC output current at the ring's operating points"
         yt_dac_deck
-        for i in 0 1 2 3 4 5; do echo "Vcoarse$i dcoarse$i 0 0"; done
+        for i in 0 1 2 3 4; do echo "Vcoarse$i dcoarse$i 0 0"; done
         for i in $(seq 0 30); do echo "Vtherm$i dtherm$i 0 0"; done
         for i in 0 1 2 3 4; do echo "Vlsb$i dlsb$i 0 0"; done
         echo ".control"
         echo "echo -n > $name.txt"
         while read -r band fine vring; do
-            for i in 0 1 2 3 4 5; do echo "alter vcoarse$i dc=$(yt_level $(( (band >> i) & 1 )))"; done
+            for i in 0 1 2 3 4; do echo "alter vcoarse$i dc=$(yt_level $(( (band >> i) & 1 )))"; done
             for i in $(seq 0 30); do echo "alter vtherm$i dc=$(yt_level $(( (fine >> 5) > i )))"; done
             for i in 0 1 2 3 4; do echo "alter vlsb$i dc=$(yt_level $(( (fine >> i) & 1 )))"; done
             echo "alter vhold dc=$vring"

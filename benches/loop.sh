@@ -17,7 +17,7 @@ yt_find_codes "$TARGET_HZ"
 for point in "$((BAND - 1)) 0" "$((BAND - 1)) 1023" "$BAND 0" "$BAND 256" "$BAND 512" "$BAND 768" \
              "$BAND 1023" "$((BAND + 1)) 0" "$((BAND + 1)) 1023"; do
     set -- $point
-    [ "$1" -ge 0 ] && [ "$1" -le 63 ] && echo "$1 $2"
+    [ "$1" -ge 0 ] && [ "$1" -le 31 ] && echo "$1 $2"
 done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > fit_points.txt
 awk '{ print $1, $2, $3 }' fit_points.txt > fit_dac_in.txt
 yt_dac_currents fit_dac_in.txt fit_dac > fit_dac.out

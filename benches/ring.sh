@@ -6,13 +6,13 @@ yt_setup
 TARGET_HZ=920e6
 
 # both fine ends of every band
-for band in $(seq 0 63); do
+for band in $(seq 0 31); do
     for fine in 0 1023; do
         echo "$band $fine"
     done
 done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' > ring_points.txt
 sort -n -k1,1 -k2,2 ring_points.txt -o ring_points.txt
-[ "$(wc -l < ring_points.txt)" -eq 128 ] || fail "expected 128 band points, got $(wc -l < ring_points.txt)"
+[ "$(wc -l < ring_points.txt)" -eq 64 ] || fail "expected 64 band points, got $(wc -l < ring_points.txt)"
 
 # the ring's mean current at each point, from the DAC at the vring it settled to
 awk '{ print $1, $2, $3 }' ring_points.txt > dac_points_in.txt
@@ -27,7 +27,7 @@ vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.4f", sum / 
 {
     echo "* fine-code sweep at band $band, vring held at $vhold V"
     yt_dac_deck | sed "s/^Vhold vring 0 .*/Vhold vring 0 $vhold/"
-    for i in 0 1 2 3 4 5; do echo "Vcoarse$i dcoarse$i 0 $(yt_level $(( (band >> i) & 1 )))"; done
+    for i in 0 1 2 3 4; do echo "Vcoarse$i dcoarse$i 0 $(yt_level $(( (band >> i) & 1 )))"; done
     # fine code as a swept voltage, decoded into logic levels
     echo "Vcode code 0 0"
     for i in $(seq 0 30); do

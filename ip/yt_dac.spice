@@ -1,6 +1,6 @@
 * yt_dac PMOS current DAC into the ring supply
 
-.subckt yt_dac vdda vss vbp en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 therm0 therm1 therm2
+.subckt yt_dac vdda vss vbp en coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2
 + therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27
 + therm28 therm29 therm30 lsb0 lsb1 lsb2 lsb3 lsb4 vring
@@ -40,10 +40,6 @@ Xcinvp4 cg4 coarse4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 Xcinvn4 cg4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xcsw4 cs4 cg4 vdac vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=16 ad=14.5 as=16.312 pd=54.64 ps=67.72
 Xcsrc4 vring vbp cs4 vdda sky130_fd_pr__pfet_01v8 w=180 l=1 nf=16 ad=26.1 as=29.362 pd=94.64 ps=117.72
-Xcinvp5 cg5 coarse5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcinvn5 cg5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcsw5 cs5 cg5 vdac vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=32 ad=29.0 as=30.812 pd=109.28 ps=122.36
-Xcsrc5 vring vbp cs5 vdda sky130_fd_pr__pfet_01v8 w=360 l=1 nf=32 ad=52.2 as=55.462 pd=189.28 ps=212.36
 
 * dump hold amplifier
 * Fine cells steer their current either into vring or into vdump, which this loop

@@ -34,10 +34,10 @@ module yt_logic #(
     input  logic [12:0] ratio,
     input  logic        preset_en,
     input  logic [1:0]  preset_mode,
-    input  logic [5:0]  preset_coarse,
+    input  logic [4:0]  preset_coarse,
     input  logic [9:0]  preset_fine,
 
-    output logic [5:0]  coarse,
+    output logic [4:0]  coarse,
     output logic [30:0] therm,
     output logic [4:0]  lsb,
     output logic [9:0]  fine,
@@ -88,7 +88,7 @@ module yt_logic #(
   logic                   checking, next_checking, check_timeout;
   logic                   load;
   logic [9:0]             load_code;
-  logic [5:0]             coarse_q;
+  logic [4:0]             coarse_q;
   logic [9:0]             fine_q;
   logic [30:0]            therm_q;
 

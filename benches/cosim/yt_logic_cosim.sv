@@ -7,15 +7,15 @@
 module yt_logic_cosim (
     // din = {rst_n, clk, state[2:0], count[4:0]}
     input  logic [9:0]  din,
-    // cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[5:0], preset_fine[9:0]}
-    input  logic [31:0] cfg,
-    // dout = {update, locked, count_en, ring_en, bias_en, mode[2:0], fine[9:0], lsb[4:0], coarse[5:0]}
-    output logic [28:0] dout,
+    // cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0]}
+    input  logic [30:0] cfg,
+    // dout = {update, locked, count_en, ring_en, bias_en, mode[2:0], fine[9:0], lsb[4:0], coarse[4:0]}
+    output logic [27:0] dout,
     // therm = therm[30:0]
     output logic [30:0] therm
 );
 
-  logic [5:0] coarse;
+  logic [4:0] coarse;
   logic [4:0] lsb;
   logic [9:0] fine;
   logic [2:0] mode;
@@ -26,10 +26,10 @@ module yt_logic_cosim (
       .rst_n        (din[9]),
       .state        (din[7:5]),
       .count        (din[4:0]),
-      .ratio        (cfg[31:19]),
-      .preset_en    (cfg[18]),
-      .preset_mode  (cfg[17:16]),
-      .preset_coarse(cfg[15:10]),
+      .ratio        (cfg[30:18]),
+      .preset_en    (cfg[17]),
+      .preset_mode  (cfg[16:15]),
+      .preset_coarse(cfg[14:10]),
       .preset_fine  (cfg[9:0]),
       .coarse       (coarse),
       .therm        (therm),

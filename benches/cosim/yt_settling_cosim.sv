@@ -6,10 +6,10 @@
 module yt_settling_cosim (
     // din = {rst_n, clk, sextant_clock}
     input  logic [2:0]  din,
-    // cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[5:0], preset_fine[9:0]}
-    input  logic [31:0] cfg,
-    // dout = {update, locked, count_en, ring_en, bias_en, mode[2:0], fine[9:0], lsb[4:0], coarse[5:0]}
-    output logic [28:0] dout,
+    // cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0]}
+    input  logic [30:0] cfg,
+    // dout = {update, locked, count_en, ring_en, bias_en, mode[2:0], fine[9:0], lsb[4:0], coarse[4:0]}
+    output logic [27:0] dout,
     // therm = therm[30:0]
     output logic [30:0] therm
 );
@@ -18,7 +18,7 @@ module yt_settling_cosim (
   logic [7:0] ring;
 
   yt_ring_model ring_model (
-      .din ({dout[26], din[0], din[1]}),
+      .din ({dout[25], din[0], din[1]}),
       .dout(ring)
   );
 
