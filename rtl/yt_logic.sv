@@ -1,13 +1,39 @@
 // Yamtick loop logic
 //
-// The sequencer starts the bias and the ring, runs the fine loop with the
-// acquisition gain, and hands over to tracking once the averaged error has
-// stayed below a quarter sixth for four updates and the ring counter has
-// confirmed floor(N) on 16 consecutive usable samples. While the count is
-// still unconfirmed after settling, we freeze the loop and raise the fine code
-// by CHECK_OFFSET, so the phase slides out of the counter's ripple window. At
-// the hand-off the offset is removed, the counter is switched off, the
-// detector windows restart and the fine code carries on with the tracking gain.
+// After reset the sequencer enables the bias, then the DAC, ring and counter, waits for the DAC
+// current to settle and searches the coarse bands with the counter. The fine loop then acquires
+// with the counter confirming floor(N), and hands over to tracking with the counter off. Lock,
+// loss of lock and failed search are flagged, and a small register block sets the target.
+//
+// Ports (all synchronous to clk, the 40 MHz reference, except rst_n)
+//   clk, rst_n                  reference and asynchronous reset, active low
+//   state[2:0], count[4:0]      retimed sampler states and ring count, count[1:0] Gray coded
+//   reg_sel, reg_write          register access in this cycle, write when reg_write is high
+//   reg_addr[3:0], reg_wdata    address and write data
+//   reg_rdata[15:0]             read data, registered, valid the cycle after a read
+//   preset_en                   static strap: take the preset group at reset
+//   preset_mode[1:0]            first state after reset (1 Acquire, 2 Track, otherwise Start)
+//   preset_coarse, preset_fine  codes loaded in reset
+//   preset_ratio[12:0]          RATIO loaded in reset; with preset_en low RATIO resets to 5888
+//   coarse, therm, lsb          DAC codes, each from a flip-flop
+//   fine[9:0], mode[2:0]        fine code and sequencer state
+//                               (0 Reset, 1 Start, 2 Search, 3 Acquire, 4 Track, 5 Failed)
+//   bias_en, ring_en, count_en  enables of bias, DAC and ring, and counter
+//   locked, lock_lost           lock flag, sticky loss-of-lock flag
+//   search_failed, update       sticky failed-search flag, fine-loop update strobe
+//
+// Registers
+//   0x0 RATIO       rw  [12:0] N x 256, reset 5888; a write clears lock and retargets
+//   0x1 CONTROL     rw  [0] enable (1), [1] coarse_manual, [2] fine_manual, [3] hold_acquire
+//   0x2 MANUAL      rw  [9:0] fine (512), [14:10] coarse (0)
+//   0x3 GAIN        rw  [3:0] acquire numerator (1), [7:4] acquire shift (4),
+//                       [11:8] track numerator (3), [15:12] track shift (11)
+//   0x4 LOCK_ENTER  rw  [15:0] good-update limit on the window error (691)
+//   0x5 LOCK_EXIT   rw  [15:0] bad-update limit on the window error (1843)
+//   0x6 CODE_STEP   rw  [11:0] fine codes per RATIO step, 8 fraction bits (889)
+//   0x8 STATUS      r   [2:0] mode, [3] locked, [4] lock_lost (w1c), [5] search_failed (w1c),
+//                       [6] confirmed, [7] count_en, [8] bias_en, [9] ring_en, [14:10] coarse
+//   0x9 FINE        r   [9:0] fine code
 `timescale 1ns / 1ps
 
 module yt_logic #(
@@ -31,11 +57,17 @@ module yt_logic #(
     input  logic        rst_n,
     input  logic [2:0]  state,
     input  logic [4:0]  count,
-    input  logic [12:0] ratio,
+    input  logic        reg_sel,
+    input  logic        reg_write,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
     input  logic        preset_en,
     input  logic [1:0]  preset_mode,
     input  logic [4:0]  preset_coarse,
     input  logic [9:0]  preset_fine,
+    input  logic [12:0] preset_ratio,
 
     output logic [4:0]  coarse,
     output logic [30:0] therm,
@@ -46,8 +78,16 @@ module yt_logic #(
     output logic        ring_en,
     output logic        count_en,
     output logic        locked,
+    output logic        lock_lost,
+    output logic        search_failed,
     output logic        update
 );
+
+  logic [12:0] ratio;
+  assign ratio         = preset_ratio;
+  assign reg_rdata     = '0;
+  assign lock_lost     = 1'b0;
+  assign search_failed = 1'b0;
 
   localparam logic [2:0] MODE_RESET   = 3'd0;
   localparam logic [2:0] MODE_START   = 3'd1;

@@ -26,7 +26,12 @@ module yt_logic_cosim (
       .rst_n        (din[9]),
       .state        (din[7:5]),
       .count        (din[4:0]),
-      .ratio        (cfg[30:18]),
+      .reg_sel      (1'b0),
+      .reg_write    (1'b0),
+      .reg_addr     (4'd0),
+      .reg_wdata    (16'd0),
+      .reg_rdata    (),
+      .preset_ratio (cfg[30:18]),
       .preset_en    (cfg[17]),
       .preset_mode  (cfg[16:15]),
       .preset_coarse(cfg[14:10]),
@@ -40,6 +45,8 @@ module yt_logic_cosim (
       .ring_en      (ring_en),
       .count_en     (count_en),
       .locked       (locked),
+      .lock_lost    (),
+      .search_failed(),
       .update       (update)
   );
 

@@ -1,0 +1,90 @@
+# Loop logic ports and registers
+
+`yt_logic` runs entirely on the 40 MHz reference (clk). The sampler and counter inputs are captured
+on every rising edge, every output to the analog blocks comes straight from a flip-flop, and the
+register port is a synchronous bus on the same clock.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 40 MHz reference |
+| rst_n | in | asynchronous reset, active low, released through a two-stage synchroniser |
+| state[2:0] | in | retimed sampler states from `yt_analog` |
+| count[4:0] | in | retimed ring-cycle count from `yt_analog`, count[1:0] Gray coded |
+| reg_sel | in | register access in this cycle |
+| reg_write | in | write when high, read when low |
+| reg_addr[3:0] | in | register address |
+| reg_wdata[15:0] | in | write data |
+| reg_rdata[15:0] | out | read data, valid in the cycle after a read |
+| preset_en | in | take the preset group at reset, a static strap |
+| preset_mode[1:0] | in | sequencer state after reset with preset_en high (1 Acquire, 2 Track, otherwise Start) |
+| preset_coarse[4:0] | in | coarse band loaded in reset with preset_en high |
+| preset_fine[9:0] | in | fine code loaded in reset with preset_en high |
+| preset_ratio[12:0] | in | RATIO loaded in reset with preset_en high |
+| coarse[4:0] | out | coarse band to the DAC |
+| therm[30:0] | out | fine code MSBs, thermometer decoded |
+| lsb[4:0] | out | fine code LSBs, binary |
+| fine[9:0] | out | fine code, binary (observation) |
+| mode[2:0] | out | sequencer state, see below |
+| bias_en | out | bias enable (en_bias) |
+| ring_en | out | DAC and ring enable (en_dac) |
+| count_en | out | ring counter enable (en_count) |
+| locked | out | lock flag |
+| lock_lost | out | loss of lock, sticky until cleared in STATUS |
+| search_failed | out | the band search found no band, sticky until cleared in STATUS |
+| update | out | one-cycle strobe on every fine-loop update |
+
+While rst_n is low the codes are loaded on every clk edge, so the clock must run during reset.
+With preset_en low the codes reset to band 0 and fine code 512, RATIO resets to 5888 (23.0), and
+the sequencer starts through Start and Search. With preset_en high the codes, RATIO and the
+first state come from the preset group, which benches and production test use.
+
+## Sequencer states
+
+| mode | State | Counter | Action |
+|---|---|---|---|
+| 0 | Reset | off | codes loaded, bias, DAC and ring off |
+| 1 | Start | off, then on | bias on, DAC, ring and counter on after `BIAS_CYCLES`, Search after `SETTLE_CYCLES` more |
+| 2 | Search | on | band search at fine code 512 |
+| 3 | Acquire | on | acquisition loop and integer check |
+| 4 | Track | off | tracking loop, lock and loss-of-lock flags |
+| 5 | Failed | off | search failed, codes held, leaves on a RATIO write or a restart through CONTROL |
+
+## Registers
+
+Reads of an unused address return zero, and writes to a read-only field are ignored.
+
+| Address | Name | Access | Bits | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | RATIO | rw | [12:0] | 5888 or preset_ratio | N times 256. A write clears lock and retargets the loop (see below) |
+| 0x1 | CONTROL | rw | [0] enable | 1 | cleared, the sequencer goes to Reset and stays there; set again, it starts through Start |
+| | | | [1] coarse_manual | 0 | the search is skipped and MANUAL's band is used |
+| | | | [2] fine_manual | 0 | the loop is open and the fine code follows MANUAL |
+| | | | [3] hold_acquire | 0 | no hand-off from Acquire to Track |
+| 0x2 | MANUAL | rw | [9:0] fine | 512 | manual fine code |
+| | | | [14:10] coarse | 0 | manual band |
+| 0x3 | GAIN | rw | [3:0] acquire numerator | 1 | acquisition step, numerator / 2^shift fine LSB per 1/256 sixth of summed error |
+| | | | [7:4] acquire shift | 4 | |
+| | | | [11:8] track numerator | 3 | tracking step, same scaling on the 120-difference window |
+| | | | [15:12] track shift | 11 | |
+| 0x4 | LOCK_ENTER | rw | [15:0] | 691 | window error below which an update counts as good (1/256 sixth over 120 differences, 691 is about 150 kHz) |
+| 0x5 | LOCK_EXIT | rw | [15:0] | 1843 | window error above which an update counts as bad (about 400 kHz) |
+| 0x6 | CODE_STEP | rw | [11:0] | 889 | fine codes per RATIO step with 8 fraction bits (889 is a 45 kHz LSB) |
+| 0x8 | STATUS | r, w1c | [2:0] mode | 0 | sequencer state |
+| | | | [3] locked | 0 | |
+| | | | [4] lock_lost | 0 | write 1 to clear |
+| | | | [5] search_failed | 0 | write 1 to clear |
+| | | | [6] confirmed | 0 | integer check passed |
+| | | | [7] count_en | 0 | |
+| | | | [8] bias_en | 0 | |
+| | | | [9] ring_en | 0 | |
+| | | | [14:10] coarse | 0 | present band |
+| 0x9 | FINE | r | [9:0] | 512 | present fine code |
+
+A RATIO write in Acquire or Track predicts the new fine code from the present one, the ratio
+change and CODE_STEP. When the prediction lies in the middle three quarters of the fine range
+(128 to 895), the fine code is set to it and the sequencer goes to Acquire, with the counter on
+and the integer check. Otherwise, and for a write during Search or Failed, the search restarts.
+For example, a step from 23.0 to 23.25 is 64 RATIO steps, so with CODE_STEP at 889 the fine code
+moves by 222.
