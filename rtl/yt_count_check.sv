@@ -24,7 +24,9 @@ module yt_count_check #(
     input  logic              sextant_valid,
     input  logic              pair_valid,
     input  logic signed [1:0] wrap,
-    output logic              confirmed
+    output logic              confirmed,
+    output logic              pair_usable,
+    output logic signed [8:0] advance
 );
 
   // Gray to binary on the Johnson pair
@@ -64,6 +66,11 @@ module yt_count_check #(
   assign delta    = value - previous;
   assign check    = pair_valid && usable && previous_usable && !clear;
   assign pass     = (delta == expected);
+
+  // Ring advance over the pair in whole sixths, for the band search
+  assign pair_usable = check;
+  assign advance     = $signed({4'd0, delta}) * 9'sd6 +
+                       $signed({6'd0, edge_distance}) - $signed({6'd0, previous_distance});
 
   localparam int RUN_WIDTH = $clog2(CONFIRM_RUN + 1);
   logic [RUN_WIDTH-1:0] run;

@@ -3,9 +3,8 @@
 
 module yt_lock_monitor #(
     parameter int SETTLE_LIMIT = 256,
-    parameter int LOCK_ENTER   = 691,
-    parameter int LOCK_EXIT    = 1843,
-    parameter int RUN_LENGTH   = 4
+    parameter int RUN_LENGTH   = 4,
+    parameter int LOSS_RUN     = 16
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -14,8 +13,11 @@ module yt_lock_monitor #(
     input  logic signed [12:0] acq_sum,
     input  logic               track_update,
     input  logic signed [18:0] window_sum,
+    input  logic [15:0]        lock_enter,
+    input  logic [15:0]        lock_exit,
     output logic               settled,
-    output logic               locked
+    output logic               locked,
+    output logic               lost
 );
 
   localparam int RUN_WIDTH = $clog2(RUN_LENGTH + 1);
@@ -47,11 +49,11 @@ module yt_lock_monitor #(
 
       // Between the two limits both runs restart, which gives the hysteresis.
       if (track_update) begin
-        if (window_magnitude < 19'(LOCK_ENTER)) begin
+        if (window_magnitude < 19'(lock_enter)) begin
           bad_run <= '0;
           if (good_run != RUN_FULL) good_run <= good_run + 1'b1;
           if (good_run == RUN_FULL - 1'b1) locked <= 1'b1;
-        end else if (window_magnitude > 19'(LOCK_EXIT)) begin
+        end else if (window_magnitude > 19'(lock_exit)) begin
           good_run <= '0;
           if (bad_run != RUN_FULL) bad_run <= bad_run + 1'b1;
           if (bad_run == RUN_FULL - 1'b1) locked <= 1'b0;
@@ -64,5 +66,30 @@ module yt_lock_monitor #(
   end
 
   assign settled = (settle_run == RUN_FULL);
+
+  // Loss of lock once the error has stayed above the exit limit for LOSS_RUN updates
+  localparam int LOSS_WIDTH = $clog2(LOSS_RUN + 1);
+  logic [LOSS_WIDTH-1:0] excess_run;
+  logic                  excess;
+  assign excess = window_magnitude > 19'(lock_exit);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      excess_run <= '0;
+      lost       <= 1'b0;
+    end else begin
+      lost <= 1'b0;
+      if (clear) begin
+        excess_run <= '0;
+      end else if (track_update && !excess) begin
+        excess_run <= '0;
+      end else if (track_update && excess_run == LOSS_WIDTH'(LOSS_RUN - 1)) begin
+        excess_run <= '0;
+        lost       <= 1'b1;
+      end else if (track_update) begin
+        excess_run <= excess_run + 1'b1;
+      end
+    end
+  end
 
 endmodule

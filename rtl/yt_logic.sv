@@ -37,26 +37,26 @@
 `timescale 1ns / 1ps
 
 module yt_logic #(
-    parameter int BIAS_CYCLES      = 200,
-    parameter int RING_CYCLES      = 200,
-    parameter int FRACTION_BITS    = 10,
-    parameter int ACQ_GAIN_NUM     = 1,
-    parameter int ACQ_GAIN_SHIFT   = 4,
-    parameter int TRACK_GAIN_NUM   = 3,
-    parameter int TRACK_GAIN_SHIFT = 11,
-    parameter int SETTLE_LIMIT     = 256,
-    parameter int LOCK_ENTER       = 691,
-    parameter int LOCK_EXIT        = 1843,
-    parameter int COUNT_EDGE       = 0,
-    parameter int RIPPLE_WINDOW    = 3,
-    parameter int EDGE_GUARD       = 1,
-    parameter int CHECK_OFFSET     = 8,
-    parameter int CHECK_CYCLES     = 256
+    parameter int BIAS_CYCLES   = 200,
+    parameter int SETTLE_CYCLES = 400,
+    parameter int COARSE_CYCLES = 64,
+    parameter int PROBE_LIMIT   = 256,
+    parameter int FRACTION_BITS = 10,
+    parameter int SETTLE_LIMIT  = 256,
+    parameter int COUNT_EDGE    = 0,
+    parameter int RIPPLE_WINDOW = 4,
+    parameter int EDGE_GUARD    = 1,
+    parameter int CHECK_OFFSET  = 8,
+    parameter int CHECK_CYCLES  = 512,
+    parameter int NUDGE_OFFSET  = 64,
+    parameter int NUDGE_IDLE    = 32,
+    parameter int LOSS_RUN      = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [2:0]  state,
     input  logic [4:0]  count,
+
     input  logic        reg_sel,
     input  logic        reg_write,
     input  logic [3:0]  reg_addr,
@@ -83,19 +83,16 @@ module yt_logic #(
     output logic        update
 );
 
-  logic [12:0] ratio;
-  assign ratio         = preset_ratio;
-  assign reg_rdata     = '0;
-  assign lock_lost     = 1'b0;
-  assign search_failed = 1'b0;
-
   localparam logic [2:0] MODE_RESET   = 3'd0;
   localparam logic [2:0] MODE_START   = 3'd1;
   localparam logic [2:0] MODE_SEARCH  = 3'd2;
   localparam logic [2:0] MODE_ACQUIRE = 3'd3;
   localparam logic [2:0] MODE_TRACK   = 3'd4;
+  localparam logic [2:0] MODE_FAILED  = 3'd5;
 
-  localparam logic [9:0] FINE_MID = 10'd512;
+  localparam logic [9:0] FINE_MID  = 10'd512;
+  localparam logic [9:0] FINE_LOW  = 10'd128;
+  localparam logic [9:0] FINE_HIGH = 10'd895;
 
   logic reset_n;
 
@@ -119,49 +116,146 @@ module yt_logic #(
     end
   end
 
+  // Registers
+  logic [12:0]        ratio;
+  logic               ratio_written;
+  logic signed [13:0] ratio_step;
+  logic               enable, coarse_manual, fine_manual, hold_acquire;
+  logic [4:0]         manual_coarse;
+  logic [9:0]         manual_fine;
+  logic [3:0]         acq_gain_num, acq_gain_shift, track_gain_num, track_gain_shift;
+  logic [15:0]        lock_enter, lock_exit;
+  logic [11:0]        code_step;
+  logic               clear_lock_lost, clear_search_failed;
+  logic               confirmed, preset_pending;
+
+  yt_registers registers (
+      .clk                (clk),
+      .rst_n              (reset_n),
+      .reg_sel            (reg_sel),
+      .reg_write          (reg_write),
+      .reg_addr           (reg_addr),
+      .reg_wdata          (reg_wdata),
+      .reg_rdata          (reg_rdata),
+      .load_preset        (preset_pending && mode == MODE_RESET),
+      .preset_en          (preset_en),
+      .preset_ratio       (preset_ratio),
+      .mode               (mode),
+      .locked             (locked),
+      .lock_lost          (lock_lost),
+      .search_failed      (search_failed),
+      .confirmed          (confirmed),
+      .count_en           (count_en),
+      .bias_en            (bias_en),
+      .ring_en            (ring_en),
+      .coarse             (coarse),
+      .fine               (fine),
+      .ratio              (ratio),
+      .ratio_written      (ratio_written),
+      .ratio_step         (ratio_step),
+      .enable             (enable),
+      .coarse_manual      (coarse_manual),
+      .fine_manual        (fine_manual),
+      .hold_acquire       (hold_acquire),
+      .manual_coarse      (manual_coarse),
+      .manual_fine        (manual_fine),
+      .acq_gain_num       (acq_gain_num),
+      .acq_gain_shift     (acq_gain_shift),
+      .track_gain_num     (track_gain_num),
+      .track_gain_shift   (track_gain_shift),
+      .lock_enter         (lock_enter),
+      .lock_exit          (lock_exit),
+      .code_step          (code_step),
+      .clear_lock_lost    (clear_lock_lost),
+      .clear_search_failed(clear_search_failed)
+  );
+
+  // Fine code for a new RATIO
+  // The product is registered before the sequencer acts on it, to keep the multiplier out of the
+  // sequencer's path.
+  logic signed [25:0] step_product;
+  logic signed [18:0] prediction;
+  logic               retarget_pending, retarget_fits;
+  logic [9:0]         retarget_code;
+
+  assign step_product = ratio_step * $signed({1'b0, code_step});
+  assign prediction   = $signed({9'd0, fine}) + 19'(step_product >>> 8);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      retarget_pending <= 1'b0;
+      retarget_fits    <= 1'b0;
+      retarget_code    <= FINE_MID;
+    end else begin
+      retarget_pending <= ratio_written;
+      retarget_fits    <= prediction >= $signed({9'd0, FINE_LOW}) &&
+                          prediction <= $signed({9'd0, FINE_HIGH});
+      retarget_code    <= prediction[9:0];
+    end
+  end
+
   // Sequencer
-  localparam int TIMER_WIDTH = $clog2(BIAS_CYCLES + RING_CYCLES + 1);
+  localparam int START_CYCLES = BIAS_CYCLES + SETTLE_CYCLES;
+  localparam int TIMER_WIDTH  = $clog2(START_CYCLES + 1);
 
   logic [2:0]             next_mode;
   logic [TIMER_WIDTH-1:0] timer;
-  logic                   settled, confirmed, clear, restart;
+  logic                   go_search, retarget_acquire, change, restart, clear;
+  logic                   settled, lost, out_of_range, loss;
   logic                   checking, next_checking, check_timeout;
-  logic                   load;
-  logic [9:0]             load_code;
-  logic [4:0]             coarse_q;
-  logic [9:0]             fine_q;
-  logic [30:0]            therm_q;
+  logic                   search_start, search_done, search_fail, search_measuring;
+  logic [4:0]             search_band;
+
+  assign out_of_range = update && (fine < FINE_LOW || fine > FINE_HIGH);
+  assign loss         = (mode == MODE_TRACK) && (lost || out_of_range);
 
   always_comb begin
-    next_mode = mode;
+    next_mode        = mode;
+    go_search        = 1'b0;
+    retarget_acquire = 1'b0;
     unique case (mode)
       MODE_RESET:
-        if (preset_en && preset_mode == 2'd1)      next_mode = MODE_ACQUIRE;
-        else if (preset_en && preset_mode == 2'd2) next_mode = MODE_TRACK;
-        else                                       next_mode = MODE_START;
-      // Search is encoded but not entered yet, so Start hands over to
-      // Acquire at preset_coarse.
+        if (preset_pending && preset_en && preset_mode == 2'd1)      next_mode = MODE_ACQUIRE;
+        else if (preset_pending && preset_en && preset_mode == 2'd2) next_mode = MODE_TRACK;
+        else                                                         next_mode = MODE_START;
       MODE_START:
-        if (timer == TIMER_WIDTH'(BIAS_CYCLES + RING_CYCLES)) next_mode = MODE_ACQUIRE;
-      MODE_ACQUIRE:
-        if (settled && confirmed) next_mode = MODE_TRACK;
-      default: ;
+        go_search = (timer == TIMER_WIDTH'(START_CYCLES));
+      MODE_SEARCH:
+        if (retarget_pending)  go_search = 1'b1;
+        else if (search_done)  next_mode = MODE_ACQUIRE;
+        else if (search_fail)  next_mode = MODE_FAILED;
+      MODE_ACQUIRE, MODE_TRACK:
+        if (retarget_pending) begin
+          retarget_acquire = retarget_fits;
+          go_search        = !retarget_fits;
+        end else if (check_timeout || loss) begin
+          go_search = 1'b1;
+        end else if (mode == MODE_ACQUIRE && settled && confirmed && !hold_acquire) begin
+          next_mode = MODE_TRACK;
+        end
+      MODE_FAILED:
+        go_search = retarget_pending;
+      default:
+        next_mode = MODE_RESET;
     endcase
+    if (go_search)        next_mode = coarse_manual ? MODE_ACQUIRE : MODE_SEARCH;
+    if (retarget_acquire) next_mode = MODE_ACQUIRE;
+    if (!enable)          next_mode = MODE_RESET;
   end
 
-  // The clear is held one cycle past a mode change, so no difference taken
-  // across the change or under the old code reaches the new windows.
-  assign clear     = (next_mode != mode) || restart || check_timeout ||
-                     !(mode == MODE_ACQUIRE || mode == MODE_TRACK);
-  assign load      = (mode == MODE_RESET);
-  assign load_code = preset_en ? preset_fine : FINE_MID;
+  // The clear is held one cycle past a mode change or restart, so no difference taken across
+  // the change or under the old code reaches the new windows.
+  assign change       = (next_mode != mode) || go_search || retarget_acquire;
+  assign clear        = change || restart ||
+                        !(mode == MODE_SEARCH || mode == MODE_ACQUIRE || mode == MODE_TRACK);
+  assign search_start = enable && go_search && !coarse_manual;
 
-  // Integer check. A timeout restarts acquisition from the present code.
+  // Integer check. A timeout means the loop settled on the wrong integer, so the search restarts.
   localparam int CHECK_WIDTH = $clog2(CHECK_CYCLES + 1);
   logic [CHECK_WIDTH-1:0] check_timer;
 
   assign check_timeout = checking && (check_timer == CHECK_WIDTH'(CHECK_CYCLES));
-  assign next_checking = (next_mode == MODE_ACQUIRE) && !check_timeout &&
+  assign next_checking = (next_mode == MODE_ACQUIRE) && !change && !check_timeout &&
                          (checking || (settled && !confirmed));
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -176,25 +270,32 @@ module yt_logic #(
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      mode     <= MODE_RESET;
-      restart  <= 1'b0;
-      timer    <= '0;
-      coarse_q <= '0;
-      bias_en  <= 1'b0;
-      ring_en  <= 1'b0;
-      count_en <= 1'b0;
+      mode           <= MODE_RESET;
+      preset_pending <= 1'b1;
+      restart        <= 1'b0;
+      timer          <= '0;
+      bias_en        <= 1'b0;
+      ring_en        <= 1'b0;
+      count_en       <= 1'b0;
+      lock_lost      <= 1'b0;
+      search_failed  <= 1'b0;
     end else begin
-      mode     <= next_mode;
-      restart  <= (next_mode != mode);
-      timer    <= (next_mode == MODE_START) ? timer + 1'b1 : '0;
-      if (mode == MODE_RESET) coarse_q <= preset_coarse;
-      bias_en  <= (next_mode != MODE_RESET);
-      ring_en  <= (next_mode == MODE_ACQUIRE) || (next_mode == MODE_TRACK) ||
-                  (next_mode == MODE_SEARCH) ||
-                  (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
+      mode           <= next_mode;
+      preset_pending <= preset_pending && mode == MODE_RESET;
+      restart        <= change;
+      timer          <= (next_mode == MODE_START) ? timer + 1'b1 : '0;
+      bias_en        <= (next_mode != MODE_RESET);
+      ring_en        <= (next_mode == MODE_SEARCH) || (next_mode == MODE_ACQUIRE) ||
+                        (next_mode == MODE_TRACK) || (next_mode == MODE_FAILED) ||
+                        (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
       // The counter's dynamic nodes drift with a stopped ring, so it waits for ring_en.
-      count_en <= (next_mode == MODE_SEARCH) || (next_mode == MODE_ACQUIRE) ||
-                  (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
+      count_en       <= (next_mode == MODE_SEARCH) || (next_mode == MODE_ACQUIRE) ||
+                        (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
+
+      if (loss)                    lock_lost <= 1'b1;
+      else if (clear_lock_lost)    lock_lost <= 1'b0;
+      if (mode == MODE_SEARCH && search_fail) search_failed <= 1'b1;
+      else if (clear_search_failed)           search_failed <= 1'b0;
     end
   end
 
@@ -205,6 +306,8 @@ module yt_logic #(
   logic               acq_done, track_done;
   logic signed [12:0] acq_sum;
   logic signed [18:0] window_sum;
+  logic               pair_usable;
+  logic signed [8:0]  advance;
 
   yt_phase_detector detector (
       .clk          (clk),
@@ -229,59 +332,111 @@ module yt_logic #(
   ) count_check (
       .clk          (clk),
       .rst_n        (reset_n),
-      .clear        (clear || mode != MODE_ACQUIRE),
+      .clear        (clear || !(mode == MODE_SEARCH || mode == MODE_ACQUIRE)),
       .count        (count_q),
       .ratio_integer(ratio[12:8]),
       .sextant      (sextant),
       .sextant_valid(sextant_valid),
       .pair_valid   (pair_valid),
       .wrap         (wrap),
-      .confirmed    (confirmed)
+      .confirmed    (confirmed),
+      .pair_usable  (pair_usable),
+      .advance      (advance)
+  );
+
+  // Band search and phase nudge
+  logic       nudge;
+  logic [2:0] nudge_tail;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) nudge_tail <= '0;
+    else          nudge_tail <= {nudge_tail[1:0], nudge};
+  end
+
+  yt_phase_nudge #(
+      .IDLE_LIMIT(NUDGE_IDLE)
+  ) phase_nudge (
+      .clk          (clk),
+      .rst_n        (reset_n),
+      .active       ((mode == MODE_SEARCH && search_measuring) || checking),
+      .pair_usable  (pair_usable),
+      .sextant      (sextant),
+      .sextant_valid(sextant_valid),
+      .nudge        (nudge)
+  );
+
+  // Samples reach the logic two edges after the code, so pairs stay skipped for three cycles
+  // after a nudge.
+  yt_band_search #(
+      .SETTLE_CYCLES(COARSE_CYCLES),
+      .PROBE_LIMIT  (PROBE_LIMIT)
+  ) band_search (
+      .clk        (clk),
+      .rst_n      (reset_n),
+      .start      (search_start),
+      .abort      (mode != MODE_SEARCH && !search_start),
+      .ratio      (ratio),
+      .pair_usable(pair_usable),
+      .advance    (advance),
+      .hold       (nudge || nudge_tail != 3'b000),
+      .band       (search_band),
+      .measuring  (search_measuring),
+      .done       (search_done),
+      .failed     (search_fail)
   );
 
   // Loop filter and monitors
-  logic acq_update, track_update;
-  assign acq_update   = (mode == MODE_ACQUIRE) && acq_done && !checking;
-  assign track_update = (mode == MODE_TRACK) && track_done;
+  logic       acq_update, track_update;
+  logic       load;
+  logic [9:0] load_code;
+
+  assign acq_update   = (mode == MODE_ACQUIRE) && acq_done && !checking && !fine_manual;
+  assign track_update = (mode == MODE_TRACK) && track_done && !fine_manual;
+
+  always_comb begin
+    load      = 1'b1;
+    load_code = FINE_MID;
+    if (mode == MODE_RESET)                       load_code = (preset_pending && preset_en) ? preset_fine : FINE_MID;
+    else if (fine_manual)                         load_code = manual_fine;
+    else if (retarget_acquire)                    load_code = retarget_code;
+    else if (go_search || mode == MODE_SEARCH)    load_code = FINE_MID;
+    else                                          load      = 1'b0;
+  end
 
   yt_loop_filter #(
-      .FRACTION_BITS   (FRACTION_BITS),
-      .ACQ_GAIN_NUM    (ACQ_GAIN_NUM),
-      .ACQ_GAIN_SHIFT  (ACQ_GAIN_SHIFT),
-      .TRACK_GAIN_NUM  (TRACK_GAIN_NUM),
-      .TRACK_GAIN_SHIFT(TRACK_GAIN_SHIFT),
-      .CHECK_OFFSET    (CHECK_OFFSET)
+      .FRACTION_BITS(FRACTION_BITS),
+      .CHECK_OFFSET (CHECK_OFFSET),
+      .NUDGE_OFFSET (NUDGE_OFFSET)
   ) loop_filter (
-      .clk          (clk),
-      .rst_n        (reset_n),
-      .load         (load),
-      .load_code    (load_code),
-      .acq_update   (acq_update),
-      .acq_sum      (acq_sum),
-      .track_update (track_update),
-      .window_sum   (window_sum),
-      .offset_enable(next_checking),
-      .fine         (fine_q),
-      .therm        (therm_q)
+      .clk             (clk),
+      .load            (load),
+      .load_code       (load_code),
+      .acq_update      (acq_update),
+      .acq_sum         (acq_sum),
+      .track_update    (track_update),
+      .window_sum      (window_sum),
+      .acq_gain_num    (acq_gain_num),
+      .acq_gain_shift  (acq_gain_shift),
+      .track_gain_num  (track_gain_num),
+      .track_gain_shift(track_gain_shift),
+      .check_offset    (next_checking),
+      .nudge_offset    (nudge),
+      .fine            (fine),
+      .therm           (therm)
   );
 
-  // Codes while in reset
-  // The DAC gets the start codes from the first instant, not a cycle after reset, so the ring
-  // and the fine cells' slow internal nodes start at their operating point.
-  logic [30:0] therm_start;
+  assign lsb = fine[4:0];
 
-  always_comb
-    for (int i = 0; i < 31; i++) therm_start[i] = (load_code[9:5] > 5'(i));
-
-  assign coarse = (mode == MODE_RESET) ? preset_coarse : coarse_q;
-  assign fine   = (mode == MODE_RESET) ? load_code : fine_q;
-  assign therm  = (mode == MODE_RESET) ? therm_start : therm_q;
-  assign lsb    = fine[4:0];
+  // Coarse code. It is loaded on every edge in reset, like the fine code.
+  always_ff @(posedge clk) begin
+    if (mode == MODE_RESET)      coarse <= (preset_pending && preset_en) ? preset_coarse : 5'd0;
+    else if (coarse_manual)      coarse <= manual_coarse;
+    else if (mode == MODE_SEARCH) coarse <= search_band;
+  end
 
   yt_lock_monitor #(
       .SETTLE_LIMIT(SETTLE_LIMIT),
-      .LOCK_ENTER  (LOCK_ENTER),
-      .LOCK_EXIT   (LOCK_EXIT)
+      .LOSS_RUN    (LOSS_RUN)
   ) lock_monitor (
       .clk         (clk),
       .rst_n       (reset_n),
@@ -290,8 +445,11 @@ module yt_logic #(
       .acq_sum     (acq_sum),
       .track_update(track_update),
       .window_sum  (window_sum),
+      .lock_enter  (lock_enter),
+      .lock_exit   (lock_exit),
       .settled     (settled),
-      .locked      (locked)
+      .locked      (locked),
+      .lost        (lost)
   );
 
   always_ff @(posedge clk or negedge reset_n) begin

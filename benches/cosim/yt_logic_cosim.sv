@@ -21,6 +21,12 @@ module yt_logic_cosim (
   logic [2:0] mode;
   logic       bias_en, ring_en, count_en, locked, update;
 
+  // The register port is tied off and the sticky flags are not in dout.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] reg_rdata;
+  logic        lock_lost, search_failed;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   yt_logic logic_core (
       .clk          (din[8]),
       .rst_n        (din[9]),
@@ -30,7 +36,7 @@ module yt_logic_cosim (
       .reg_write    (1'b0),
       .reg_addr     (4'd0),
       .reg_wdata    (16'd0),
-      .reg_rdata    (),
+      .reg_rdata    (reg_rdata),
       .preset_ratio (cfg[30:18]),
       .preset_en    (cfg[17]),
       .preset_mode  (cfg[16:15]),
@@ -45,8 +51,8 @@ module yt_logic_cosim (
       .ring_en      (ring_en),
       .count_en     (count_en),
       .locked       (locked),
-      .lock_lost    (),
-      .search_failed(),
+      .lock_lost    (lock_lost),
+      .search_failed(search_failed),
       .update       (update)
   );
 

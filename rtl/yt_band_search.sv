@@ -1,0 +1,178 @@
+// Coarse band search with the ring counter
+//
+// Each probe sets a band with the fine code at mid-scale, waits SETTLE_CYCLES for the DAC, and
+// sums the ring advance over four usable count pairs against 6N, giving the probe's frequency
+// error with 1.7 MHz resolution. Bands are probed upwards from 0 in strides of 4, so no probe
+// before the target has been passed runs beyond the counter's range, and the last stride is then
+// bisected. The band whose mid-scale lies nearer the target wins. Band 0 already fast, band 31
+// still slow, or a probe that never reads the counter ends the search as failed.
+`timescale 1ns / 1ps
+
+module yt_band_search #(
+    parameter int SETTLE_CYCLES = 64,
+    parameter int PROBE_LIMIT   = 256,
+    parameter int STRIDE        = 4
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              start,
+    input  logic              abort,
+    input  logic [12:0]       ratio,
+    input  logic              pair_usable,
+    input  logic signed [8:0] advance,
+    input  logic              hold,
+    output logic [4:0]        band,
+    output logic              measuring,
+    output logic              done,
+    output logic              failed
+);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SETTLE,
+    MEASURE,
+    DECIDE,
+    NEXT
+  } phase_t;
+
+  localparam int TIMER_WIDTH = $clog2(((SETTLE_CYCLES > PROBE_LIMIT) ? SETTLE_CYCLES : PROBE_LIMIT) + 1);
+
+  phase_t                 phase;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic                   bisecting, choosing;
+  logic [1:0]             pairs;
+  logic signed [19:0]     sum;
+  logic [4:0]             low, high;
+  logic signed [19:0]     low_error, high_error;
+
+  // Error of one pair in 1/256 sixth: 256 times the advance less 6N
+  logic signed [19:0] pair_error, next_sum;
+  assign pair_error = $signed({{3{advance[8]}}, advance, 8'h00}) -
+                      $signed({4'd0, ratio, 2'b00}) - $signed({5'd0, ratio, 1'b0});
+  assign next_sum   = sum + pair_error;
+
+  // Decision of a finished probe
+  logic               fast, exact;
+  logic [4:0]         stride_band, middle, chosen;
+  logic [19:0]        low_magnitude;
+  assign fast          = (sum > 0);
+  assign exact         = (sum == 0);
+  assign stride_band   = (band > 5'(31 - STRIDE)) ? 5'd31 : band + 5'(STRIDE);
+  assign middle        = 5'((6'(low) + 6'(high)) >> 1);
+  assign low_magnitude = 20'(-low_error);
+  assign chosen        = (low_magnitude <= 20'(high_error)) ? low : high;
+
+  assign measuring = (phase == MEASURE);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      timer      <= '0;
+      bisecting  <= 1'b0;
+      choosing   <= 1'b0;
+      pairs      <= '0;
+      sum        <= '0;
+      band       <= '0;
+      low        <= '0;
+      high       <= '0;
+      low_error  <= '0;
+      high_error <= '0;
+      done       <= 1'b0;
+      failed     <= 1'b0;
+    end else begin
+      done   <= 1'b0;
+      failed <= 1'b0;
+
+      if (abort) begin
+        phase <= IDLE;
+      end else if (start) begin
+        phase     <= SETTLE;
+        timer     <= '0;
+        bisecting <= 1'b0;
+        choosing  <= 1'b0;
+        band      <= '0;
+      end else begin
+        unique case (phase)
+          IDLE: ;
+
+          SETTLE: begin
+            timer <= timer + 1'b1;
+            if (timer == TIMER_WIDTH'(SETTLE_CYCLES - 1)) begin
+              phase <= choosing ? IDLE : MEASURE;
+              done  <= choosing;
+              timer <= '0;
+              pairs <= '0;
+              sum   <= '0;
+            end
+          end
+
+          // Pairs taken while the phase is nudged see the offset code, so they are skipped.
+          MEASURE: begin
+            timer <= timer + 1'b1;
+            if (pair_usable && !hold) begin
+              sum   <= next_sum;
+              pairs <= pairs + 1'b1;
+              if (pairs == 2'd3) phase <= DECIDE;
+            end else if (timer == TIMER_WIDTH'(PROBE_LIMIT - 1)) begin
+              phase  <= IDLE;
+              failed <= 1'b1;
+            end
+          end
+
+          DECIDE: begin
+            timer <= '0;
+            if (exact) begin
+              phase <= IDLE;
+              done  <= 1'b1;
+            end else if (!bisecting) begin
+              if (fast && band == 5'd0) begin
+                phase  <= IDLE;
+                failed <= 1'b1;
+              end else if (!fast && band == 5'd31) begin
+                phase  <= IDLE;
+                failed <= 1'b1;
+              end else if (fast) begin
+                bisecting  <= 1'b1;
+                high       <= band;
+                high_error <= sum;
+                phase      <= NEXT;
+              end else begin
+                low       <= band;
+                low_error <= sum;
+                band      <= stride_band;
+                phase     <= SETTLE;
+              end
+            end else begin
+              if (fast) begin
+                high       <= band;
+                high_error <= sum;
+              end else begin
+                low       <= band;
+                low_error <= sum;
+              end
+              phase <= NEXT;
+            end
+          end
+
+          // Next bisection probe, or the choice once the interval is one band wide
+          NEXT: begin
+            if (high - low > 5'd1) begin
+              band  <= middle;
+              phase <= SETTLE;
+            end else if (chosen != band) begin
+              band     <= chosen;
+              choosing <= 1'b1;
+              phase    <= SETTLE;
+            end else begin
+              phase <= IDLE;
+              done  <= 1'b1;
+            end
+          end
+
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule
