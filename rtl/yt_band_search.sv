@@ -98,7 +98,8 @@ module yt_band_search #(
           SETTLE: begin
             timer <= timer + 1'b1;
             if (timer == TIMER_WIDTH'(SETTLE_CYCLES - 1)) begin
-              phase <= choosing ? IDLE : MEASURE;
+              if (choosing) phase <= IDLE;
+              else          phase <= MEASURE;
               done  <= choosing;
               timer <= '0;
               pairs <= '0;

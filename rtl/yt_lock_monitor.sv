@@ -43,7 +43,7 @@ module yt_lock_monitor #(
       locked     <= 1'b0;
     end else begin
       if (acq_update) begin
-        if (acq_magnitude >= 13'(SETTLE_LIMIT)) settle_run <= '0;
+        if (acq_magnitude > 13'(SETTLE_LIMIT)) settle_run <= '0;
         else if (settle_run != RUN_FULL)        settle_run <= settle_run + 1'b1;
       end
 

@@ -48,7 +48,7 @@ module yt_logic #(
     parameter int EDGE_GUARD    = 1,
     parameter int CHECK_OFFSET  = 8,
     parameter int CHECK_CYCLES  = 512,
-    parameter int NUDGE_OFFSET  = 64,
+    parameter int NUDGE_OFFSET  = 16,
     parameter int NUDGE_IDLE    = 32,
     parameter int LOSS_RUN      = 16
 ) (
@@ -360,8 +360,6 @@ module yt_logic #(
       .rst_n        (reset_n),
       .active       ((mode == MODE_SEARCH && search_measuring) || checking),
       .pair_usable  (pair_usable),
-      .sextant      (sextant),
-      .sextant_valid(sextant_valid),
       .nudge        (nudge)
   );
 

@@ -4,7 +4,7 @@
 module yt_loop_filter #(
     parameter int FRACTION_BITS = 10,
     parameter int CHECK_OFFSET  = 8,
-    parameter int NUDGE_OFFSET  = 64
+    parameter int NUDGE_OFFSET  = 16
 ) (
     input  logic               clk,
     input  logic               load,

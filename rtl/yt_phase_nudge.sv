@@ -1,22 +1,21 @@
-// Phase nudge for a counter read that stays in the ripple window
+// Phase nudge for a counter read that stays unusable
 //
 // While a probe or the integer check runs, IDLE_LIMIT cycles without a usable count pair mean
-// that the ring phase sits where the counter cannot be read. We then raise the fine code until
-// the sampled sextant has moved by three, which puts the phase on the far side of the ring cycle,
-// or until NUDGE_LIMIT cycles have passed when the samples give no sextant at all.
+// that the ring phase sits where the counter cannot be read. We then raise the fine code until a
+// usable pair comes, or for NUDGE_LIMIT cycles when the samples give none at all. A fixed move of
+// three sixths is not enough, because near a half-integer ratio the samples alternate between two
+// sextants three apart, and such a move lands on the same pair.
 `timescale 1ns / 1ps
 
 module yt_phase_nudge #(
     parameter int IDLE_LIMIT  = 32,
-    parameter int NUDGE_LIMIT = 32
+    parameter int NUDGE_LIMIT = 64
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       active,
-    input  logic       pair_usable,
-    input  logic [2:0] sextant,
-    input  logic       sextant_valid,
-    output logic       nudge
+    input  logic clk,
+    input  logic rst_n,
+    input  logic active,
+    input  logic pair_usable,
+    output logic nudge
 );
 
   localparam int IDLE_WIDTH  = $clog2(IDLE_LIMIT + 1);
@@ -24,33 +23,27 @@ module yt_phase_nudge #(
 
   logic [IDLE_WIDTH-1:0]  idle;
   logic [NUDGE_WIDTH-1:0] length;
-  logic [2:0]             opposite;
-  logic                   arrived;
-
-  assign arrived = sextant_valid && sextant == opposite;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      idle     <= '0;
-      length   <= '0;
-      opposite <= '0;
-      nudge    <= 1'b0;
+      idle   <= '0;
+      length <= '0;
+      nudge  <= 1'b0;
     end else if (!active) begin
       idle   <= '0;
       length <= '0;
       nudge  <= 1'b0;
     end else if (nudge) begin
       length <= length + 1'b1;
-      if (arrived || length == NUDGE_WIDTH'(NUDGE_LIMIT - 1)) begin
+      if (pair_usable || length == NUDGE_WIDTH'(NUDGE_LIMIT - 1)) begin
         nudge <= 1'b0;
         idle  <= '0;
       end
     end else if (pair_usable) begin
       idle <= '0;
     end else if (idle == IDLE_WIDTH'(IDLE_LIMIT - 1)) begin
-      nudge    <= 1'b1;
-      length   <= '0;
-      opposite <= (sextant >= 3'd3) ? sextant - 3'd3 : sextant + 3'd3;
+      nudge  <= 1'b1;
+      length <= '0;
     end else begin
       idle <= idle + 1'b1;
     end

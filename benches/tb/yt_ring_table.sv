@@ -1,0 +1,81 @@
+// Behavioural ring, samplers and counter for logic testbenches
+//
+// The ring frequency is a linear band table plus the fine code times the LSB, and the coarse part
+// follows a band change with a first-order lag to stand in for the DAC's settling. At each ref
+// edge the phase is sampled into the six-state code and the Gray-coded ring count, and a count
+// taken position the ripple window after the upper bits are clocked reads their stale value.
+`timescale 1ns / 1ps
+
+module yt_ring_table (
+    input  logic        clk,
+    input  logic        ring_en,
+    input  logic        count_en,
+    input  logic [4:0]  coarse,
+    input  logic [9:0]  fine,
+    output logic [2:0]  state,
+    output logic [4:0]  count
+);
+
+  real band_low   = 780.0e6;
+  real band_step  = 15.0e6;
+  real fine_lsb   = 45.0e3;
+  real coarse_tau = 0.4e-6;
+  real ripple     = 2.9;
+  real drift      = 0.0;
+  real start_phase = 0.37;
+  real period     = 25.0e-9;
+
+  real phase, coarse_frequency, frequency;
+  int  cycles;
+
+  function automatic logic [2:0] encode(input int sextant);
+    unique case (sextant)
+      0: encode = 3'b100;
+      1: encode = 3'b110;
+      2: encode = 3'b010;
+      3: encode = 3'b011;
+      4: encode = 3'b001;
+      default: encode = 3'b101;
+    endcase
+  endfunction
+
+  task automatic restart();
+    phase            = start_phase;
+    cycles           = 0;
+    coarse_frequency = band_low + band_step * coarse;
+    drift            = 0.0;
+  endtask
+
+  initial begin
+    restart();
+    frequency = coarse_frequency;
+    state     = 3'b100;
+    count     = 5'd0;
+  end
+
+  // Phase advance and retimed samples
+  always @(posedge clk) begin
+    real target, earlier, position;
+    int  whole_before, whole_after, sextant, counted, upper;
+    target           = band_low + band_step * coarse + drift;
+    coarse_frequency = coarse_frequency + (target - coarse_frequency) * (1.0 - $exp(-period / coarse_tau));
+    frequency        = coarse_frequency + fine_lsb * (real'(fine) - 512.0);
+    if (ring_en) begin
+      earlier       = phase;
+      phase        = phase + frequency * period;
+      whole_before = int'($floor(earlier));
+      whole_after  = int'($floor(phase));
+      if (count_en) cycles = cycles + whole_after - whole_before;
+      if (phase > 1.0e6) phase = phase - 1.0e6;
+    end
+    position  = 6.0 * (phase - $floor(phase));
+    sextant = int'($floor(position));
+    counted = cycles % 32;
+    upper   = counted >> 2;
+    if (counted % 4 == 0 && position < ripple) upper = ((counted + 31) % 32) >> 2;
+    #2;
+    state = encode(sextant);
+    count = {3'(upper), 1'(counted >> 1), 1'((counted >> 1) ^ counted)};
+  end
+
+endmodule

@@ -1,0 +1,209 @@
+// Band search and sequencer cases of yt_logic around the behavioural ring table
+`timescale 1ns / 1ps
+
+module yt_search_tb;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic [2:0]  state;
+  logic [4:0]  count;
+  logic        reg_sel, reg_write;
+  logic [3:0]  reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  logic        preset_en;
+  logic [1:0]  preset_mode;
+  logic [4:0]  preset_coarse;
+  logic [9:0]  preset_fine;
+  logic [12:0] preset_ratio;
+  logic [4:0]  coarse, lsb;
+  logic [30:0] therm;
+  logic [9:0]  fine;
+  logic [2:0]  mode;
+  logic        bias_en, ring_en, count_en, locked, lock_lost, search_failed, update;
+
+  always #12.5 clk = !clk;
+
+  yt_logic dut (.*);
+
+  yt_ring_table ring (
+      .clk     (clk),
+      .ring_en (ring_en),
+      .count_en(count_en),
+      .coarse  (coarse),
+      .fine    (fine),
+      .state   (state),
+      .count   (count)
+  );
+
+  int failures = 0;
+  int cases    = 0;
+
+  // Probe and lock records of one case
+  int  probes, max_probe_band, searches, lock_cycle, cycle;
+  real max_probe_frequency, error_sum;
+  int  error_count;
+  logic [4:0] last_coarse;
+  logic       ever_locked, locked_before, nudge_before;
+  int         nudges = 0, search_nudges = 0;
+
+  always @(posedge clk) begin
+    cycle = cycle + 1;
+    if (mode == 3'd2 && coarse != last_coarse) begin
+      probes = probes + 1;
+      if (ring.band_low + ring.band_step * coarse > max_probe_frequency)
+        max_probe_frequency = ring.band_low + ring.band_step * coarse;
+    end
+    last_coarse = coarse;
+    if (locked && !locked_before) lock_cycle = cycle;
+    if (locked) ever_locked = 1'b1;
+    locked_before = locked;
+    if (dut.nudge && !nudge_before) begin
+      nudges = nudges + 1;
+      if (mode == 3'd2) search_nudges = search_nudges + 1;
+    end
+    nudge_before = dut.nudge;
+  end
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+    @(negedge clk);
+    reg_sel   = 1'b1;
+    reg_write = 1'b1;
+    reg_addr  = address;
+    reg_wdata = value;
+    @(negedge clk);
+    reg_sel   = 1'b0;
+    reg_write = 1'b0;
+  endtask
+
+  task automatic start(input real low, input real step, input real lsb_hz, input logic [12:0] ratio);
+    ring.band_low  = low;
+    ring.band_step = step;
+    ring.fine_lsb  = lsb_hz;
+    preset_en      = 1'b1;
+    preset_mode    = 2'd0;
+    preset_coarse  = 5'd0;
+    preset_fine    = 10'd512;
+    preset_ratio   = ratio;
+    rst_n          = 1'b0;
+    ring.restart();
+    repeat (4) @(posedge clk);
+    probes = 0; searches = 0; lock_cycle = 0; cycle = 0; ever_locked = 1'b0;
+    max_probe_frequency = 0.0;
+    @(negedge clk);
+    rst_n = 1'b1;
+  endtask
+
+  // Mean frequency error over the last cycles of a run
+  task automatic run(input int total, input int window, input logic [12:0] ratio);
+    real target;
+    target      = 40.0e6 * real'(ratio) / 256.0;
+    error_sum   = 0.0;
+    error_count = 0;
+    repeat (total - window) @(posedge clk);
+    repeat (window) begin
+      @(posedge clk);
+      error_sum   = error_sum + ring.frequency - target;
+      error_count = error_count + 1;
+    end
+  endtask
+
+  task automatic expect_lock(input string name, input logic [12:0] ratio);
+    real mean_error;
+    cases      = cases + 1;
+    mean_error = error_sum / error_count;
+    $display("%-34s ratio %5d band %2d fine %4d probes %2d top probe %7.1f MHz lock at %6.2f us error %8.1f kHz mode %0d locked %0d failed %0d",
+             name, ratio, coarse, fine, probes, max_probe_frequency / 1e6, lock_cycle * 0.025,
+             mean_error / 1e3, mode, locked, search_failed);
+    if (!locked || search_failed || mean_error > 100.0e3 || mean_error < -100.0e3) begin
+      failures = failures + 1;
+      $display("  FAIL %s", name);
+    end
+  endtask
+
+  task automatic expect_failed(input string name);
+    cases = cases + 1;
+    $display("%-34s band %2d probes %2d mode %0d ever locked %0d failed %0d",
+             name, coarse, probes, mode, ever_locked, search_failed);
+    if (!search_failed || ever_locked || mode != 3'd5) begin
+      failures = failures + 1;
+      $display("  FAIL %s", name);
+    end
+  endtask
+
+  initial begin
+    logic [12:0] ratios [3];
+    ratios = '{13'd5504, 13'd5888, 13'd6144};
+    reg_sel = 1'b0; reg_write = 1'b0; reg_addr = '0; reg_wdata = '0;
+
+    // Start-up through the search at three band tables: typical, 1.5 times fast, 0.7 times slow
+    foreach (ratios[i]) begin
+      start(780.0e6, 15.0e6, 45.0e3, ratios[i]);
+      run(8000, 400, ratios[i]);
+      expect_lock("start, typical table", ratios[i]);
+
+      start(1.5 * 560.0e6, 1.5 * 15.0e6, 1.5 * 45.0e3, ratios[i]);
+      run(8000, 400, ratios[i]);
+      expect_lock("start, 1.5 times fast table", ratios[i]);
+
+      start(0.7 * 1150.0e6, 0.7 * 30.0e6, 0.7 * 45.0e3, ratios[i]);
+      run(8000, 400, ratios[i]);
+      expect_lock("start, 0.7 times slow table", ratios[i]);
+    end
+
+    // Integer ratios with the ss ripple window, from six start phases a sextant apart
+    ring.ripple = 3.9;
+    for (int k = 0; k < 6; k++) begin
+      ring.start_phase = (real'(k) + 0.5) / 6.0;
+      start(780.0e6, 15.0e6, 45.0e3, 13'd6144);
+      run(8000, 400, 13'd6144);
+      expect_lock($sformatf("ripple 3.9, start sextant %0d", k), 13'd6144);
+      start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
+      run(8000, 400, 13'd5888);
+      expect_lock($sformatf("ripple 3.9, start sextant %0d", k), 13'd5888);
+    end
+    ring.ripple      = 2.9;
+    ring.start_phase = 0.37;
+
+    // No band reaches the target, or band 0 is already above it
+    start(600.0e6, 10.0e6, 45.0e3, 13'd6144);
+    run(8000, 10, 13'd6144);
+    expect_failed("highest band short of 24.0");
+    start(1000.0e6, 15.0e6, 45.0e3, 13'd5504);
+    run(8000, 10, 13'd5504);
+    expect_failed("band 0 above 21.5");
+
+    // RATIO writes while locked: inside the band's fine range, then across it
+    start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
+    run(8000, 10, 13'd5888);
+    probes = 0; ever_locked = 1'b0; cycle = 0; lock_cycle = 0;
+    write_register(4'h0, 16'd5952);
+    run(4000, 400, 13'd5952);
+    expect_lock("RATIO 23.0 to 23.25 while locked", 13'd5952);
+    if (probes != 0) begin
+      failures = failures + 1;
+      $display("  FAIL the step to 23.25 searched (%0d probes)", probes);
+    end
+    probes = 0; ever_locked = 1'b0; cycle = 0; lock_cycle = 0;
+    write_register(4'h0, 16'd6144);
+    run(8000, 400, 13'd6144);
+    expect_lock("RATIO 23.25 to 24.0 while locked", 13'd6144);
+
+    // Drift of the whole table while locked, 30 MHz over 300 us
+    start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
+    run(8000, 10, 13'd5888);
+    ever_locked = 1'b0; cycle = 0; lock_cycle = 0; probes = 0;
+    repeat (12000) begin
+      @(posedge clk);
+      ring.drift = ring.drift - 30.0e6 / 12000.0;
+    end
+    run(4000, 400, 13'd5888);
+    expect_lock("table drifting down 30 MHz", 13'd5888);
+    $display("  lock_lost %0d, probes after the drift began %0d", lock_lost, probes);
+
+    $display("nudges = %0d, in search %0d", nudges, search_nudges);
+    $display("search_cases = %0d", cases);
+    $display("search_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
