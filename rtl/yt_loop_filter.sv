@@ -29,12 +29,14 @@ module yt_loop_filter #(
   logic [WIDTH-1:0] accumulator;
 
   // Step is -K*sum in accumulator units, K = NUM / 2^SHIFT fine LSB per q8 sixth
-  logic signed [31:0] acq_product, track_product, acq_step, track_step, next_value;
+  logic signed [17:0] acq_product;
+  logic signed [23:0] track_product;
+  logic signed [31:0] acq_step, track_step, next_value;
 
-  assign acq_product   = 32'(acq_sum) * $signed({28'd0, acq_gain_num});
-  assign track_product = 32'(window_sum) * $signed({28'd0, track_gain_num});
-  assign acq_step      = (acq_product <<< FRACTION_BITS) >>> acq_gain_shift;
-  assign track_step    = (track_product <<< FRACTION_BITS) >>> track_gain_shift;
+  assign acq_product   = 18'(acq_sum) * $signed({1'b0, acq_gain_num});
+  assign track_product = 24'(window_sum) * $signed({1'b0, track_gain_num});
+  assign acq_step      = (32'(acq_product) <<< FRACTION_BITS) >>> acq_gain_shift;
+  assign track_step    = (32'(track_product) <<< FRACTION_BITS) >>> track_gain_shift;
 
   always_comb begin
     next_value = $signed({{(32 - WIDTH){1'b0}}, accumulator});

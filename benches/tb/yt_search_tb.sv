@@ -164,6 +164,23 @@ module yt_search_tb;
     ring.ripple      = 2.9;
     ring.start_phase = 0.37;
 
+    // Preset into tracking 2 MHz below 23.0, as the settling run starts
+    start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
+    preset_mode = 2'd2;
+    preset_coarse = 5'd9;
+    preset_fine = 10'd579;
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk);
+    probes = 0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    run(1200, 400, 13'd5888);
+    expect_lock("preset into tracking, 2 MHz low", 13'd5888);
+    if (lock_lost || probes != 0) begin
+      failures = failures + 1;
+      $display("  FAIL the preset tracking start lost lock or searched");
+    end
+
     // No band reaches the target, or band 0 is already above it
     start(600.0e6, 10.0e6, 45.0e3, 13'd6144);
     run(8000, 10, 13'd6144);
