@@ -26,29 +26,40 @@ First review
      - serious
      - Search walks up from band 0 in strides and bisects within the last stride, so no probe
        before the target passes the counter's 1.28 GHz limit.
-     - Not built yet: the band search is not in the logic. Item ``yt_logic_search``.
+     - Built in the RTL. The Icarus search testbench (``benches/logic_search.sh``) starts from
+       reset at 21.5, 23.0 and 24.0 with a typical, a 1.5 times fast and a 0.7 times slow band
+       table and locks at the right frequency in all nine cases. The logic bench around the model
+       is not built yet. Item ``yamtick:spec:logic_bench``.
    * - DR2
      - Once acquisition pins the phase, every sample can fall in the counter's ripple window and
        the integer check never passes, most likely at integer and half ratios.
      - serious
      - Gray-coded Johnson low bits, rejection only inside the upper bits' ripple window, an 8 LSB
-       fine offset during the check so the phase slides, and a timeout.
-     - The offset and the rejection are in the RTL and were exercised in a scratch Icarus loop
-       (21.5, 23.0, 24.0, six start phases); the logic bench that keeps them is not built yet.
+       fine offset during the check so the phase slides, a nudge when no count pair is usable for
+       32 cycles, and a timeout that restarts the search.
+     - The offset, the rejection and the nudge are in the RTL. The Icarus search testbench runs
+       23.0 and 24.0 with a ripple window of 3.9 sextants from six start phases and locks in all
+       twelve; the nudge that ends at the first usable pair is described in
+       ``doc/notes/phase-nudge.md``. The logic bench that keeps these cases is not built yet.
        Item ``yamtick:spec:logic_bench``. The ripple window at ss was measured on the counter
        (see ``doc/notes/counter-ripple-window.md``).
    * - DR3
      - A RATIO write across an integer while tracking leaves every difference at zero, so the loop
        stays 40 MHz off with lock asserted.
      - serious
-     - Any RATIO write clears lock and restarts the search.
-     - Not built yet: there is no register block. Item ``yt_logic_search``.
+     - Any RATIO write clears lock. A target outside the present band's fine range restarts the
+       search, and one inside it goes to Acquire with the counter on (see R6).
+     - Built in the RTL. In the Icarus search testbench a write from 23.25 to 24.0 while locked
+       searches and relocks at 24.0. The logic bench is not built yet.
    * - DR4
      - A fine code near a rail lets drift walk the wrapped detector onto N +/- 1.
      - serious
      - Loss of lock when the fine code leaves the middle of its range or the error stays large,
        returning to Search with the counter on.
-     - Not built yet. Item ``yt_logic_search``.
+     - Built in the RTL (fine code outside 128 to 895 after a tracking update, or 16 updates in a
+       row above LOCK_EXIT). In the Icarus search testbench a 30 MHz downward drift of the band
+       table over 300 us while locked at 23.0 raises lock_lost, searches again and relocks 3 kHz
+       from the target. The logic bench and the model's drift run are not built yet.
    * - DR5
      - 3 us tracking updates let the 10 us mean wander past 100 kHz, so lock time depended on
        run length.
@@ -104,7 +115,8 @@ Second review
        stay below 1.28 GHz minus 980 MHz, 300 MHz. At tt the ring bench measures band steps of 25
        to 31 MHz up to 1 GHz, so a stride of 8 reaches about 1.22 GHz there, but a corner or a
        mismatch sample 1.3 times faster would not fit; a stride of 4 does.
-     - Not built yet (search). Item ``yt_logic_search``.
+     - Built in the RTL with a stride of 4. In the 1.5 times fast table of the search testbench
+       (840 MHz plus 22.5 MHz a band) no probe ran above 1020 MHz.
    * - R2
      - No bench starts the bias from off, so the start delay of the sequencer rests on an
        assumption.
@@ -118,8 +130,9 @@ Second review
      - serious
      - Keep the band whose mid-scale is nearer the target, and set the loss-of-lock window from
        the measured band step and fine range.
-     - The benches' own code search keeps the nearer band. The search and the rule are not built
-       yet. Item ``yt_logic_search``.
+     - The logic keeps the nearer band, and loss of lock uses the middle three quarters of the
+       fine range (codes 128 to 895), which holds the nearer band's code while the band step stays
+       below 0.75 of the fine range. The window is fixed, not set from the measured band step.
    * - R4
      - The reference spur is taken at one ring phase, although the loop leaves the phase free.
      - serious
@@ -131,3 +144,13 @@ Second review
      - A configuration of kind analog for ``yt_osc``, and the ring, pn, cycles, model and loop
        benches on its extracted netlist.
      - Not built yet: ``yt_osc`` is not drawn. Item ``yt_osc_layout``.
+   * - R6
+     - A RATIO write sends the sequencer to Search at band 0 and mid-scale, so a ratio step of
+       0.25 in acquisition becomes a band walk.
+     - serious
+     - The logic predicts the new fine code from the present one, the ratio change and the
+       CODE_STEP register. A prediction inside codes 128 to 895 goes to Acquire at that code with
+       the counter on and the integer check; only one outside restarts the search.
+     - Built in the RTL. In the Icarus search testbench a write from 23.0 to 23.25 while locked
+       relocks without a probe. The ratio-step run of the ``loop`` bench is not built yet. Item
+       ``yamtick:spec:model_agreement``.

@@ -3,8 +3,8 @@
 Yamtick locks a three-stage ring oscillator to N times a 40 MHz reference, with N from 21.5 to
 24.0 in steps of 1/256 (156.25 kHz), and drives the passive mixer of an on-off-keying wake-up
 receiver at 860 to 960 MHz. It is built on SKY130 at 1.8 V. This first release has every analog
-block as a first-cut transistor schematic and the logic's loop path in RTL. The band search, the
-flags and the register block are not built yet, so the loop is started from preset codes.
+block as a first-cut transistor schematic and the loop logic in RTL. The closed-loop runs start
+from preset codes.
 
 Every figure below names the bench and corner that made it, and whether it comes from the
 schematic or from a behavioural run. No block is drawn yet, so no figure is from an extracted
@@ -40,10 +40,11 @@ off in tracking.
 | | vring, vbp | observe | ring supply and DAC bias, for benches |
 | `yt_logic` | clk, rst_n | in | ref and asynchronous reset |
 | | state[2:0], count[4:0] | in | from `yt_analog` |
-| | ratio[12:0] | in | N times 256 |
-| | preset_en, preset_mode[1:0], preset_coarse[5:0], preset_fine[9:0] | in | start codes and mode (1 acquire, 2 track) |
+| | reg_sel, reg_write, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0] | in, out | synchronous register port (see `registers.md`) |
+| | preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0], preset_ratio[12:0] | in | codes, RATIO and first state taken in reset when preset_en is high (mode 1 acquire, 2 track) |
 | | coarse, therm, lsb, fine | out | DAC codes, registered |
-| | mode[2:0], locked, update | out | sequencer state (0 reset, 1 start, 3 acquire, 4 track), lock flag, update strobe |
+| | mode[2:0] | out | sequencer state (0 reset, 1 start, 2 search, 3 acquire, 4 track, 5 failed) |
+| | locked, lock_lost, search_failed, update | out | lock flag, sticky loss-of-lock and failed-search flags, update strobe |
 | | bias_en, ring_en, count_en | out | enables |
 
 ## Results
@@ -102,8 +103,9 @@ at ss and ff (see `notes/ring-bench-ss-ff.md`).
 
 ## Known limits of this release
 
-- The band search, the failed-search and loss-of-lock flags and the register block are not built,
-  so the loop starts from preset codes.
+- The band search, the start-up sequencer, the flags and the register block are in the RTL and
+  run in an Icarus testbench around a behavioural ring table, but the closed-loop runs above
+  still start from preset codes, and the logic bench around the model is not built yet.
 - No block is drawn, so every figure is from the schematic.
 - Phase noise, the DAC's mismatch run, lock time and the window error wait for their benches and the
   model.

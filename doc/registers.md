@@ -51,6 +51,42 @@ first state come from the preset group, which benches and production test use.
 | 4 | Track | off | tracking loop, lock and loss-of-lock flags |
 | 5 | Failed | off | search failed, codes held, leaves on a RATIO write or a restart through CONTROL |
 
+## Search and acquisition
+
+Each search probe sets a band with the fine code at 512, waits `COARSE_CYCLES` for the DAC and
+sums the ring advance of four usable count pairs against 6N, which resolves 1.7 MHz. Bands are
+probed from 0 upwards in strides of 4 (0, 4, ... 28, then 31), the last stride is bisected, and
+the band whose mid-scale lies nearer the target is kept. Band 0 already fast, band 31 still slow,
+or a probe without four usable pairs in `PROBE_LIMIT` cycles ends in Failed with search_failed
+set, and lock is never flagged then.
+
+Acquisition settles once four groups of four differences in a row each sum to at most one sixth.
+The integer check then freezes the loop, offsets the fine code by `CHECK_OFFSET` so that the
+phase slides, and waits for 16 passing count pairs. When no pair is usable for 32 cycles, the
+fine code is raised by a further `NUDGE_OFFSET` until one is. A check that has not passed in
+`CHECK_CYCLES` restarts the search. Tracking flags lock after four updates below LOCK_ENTER and
+clears it after four above LOCK_EXIT. Loss of lock (a fine code outside 128 to 895 after an
+update, or 16 updates in a row above LOCK_EXIT) sets lock_lost and restarts the search.
+
+## Parameters
+
+| Parameter | Default | Function |
+|---|---|---|
+| BIAS_CYCLES | 200 (5 us) | bias alone before DAC, ring and counter are enabled |
+| SETTLE_CYCLES | 400 (10 us) | DAC settling to 0.2% before the search, set from the start-up transient |
+| COARSE_CYCLES | 64 (1.6 us) | DAC settling after each band change in the search |
+| PROBE_LIMIT | 256 | cycles a probe may take to find four usable count pairs |
+| COUNT_EDGE | 0 | sextant whose entry clocks the counter |
+| RIPPLE_WINDOW | 4 | sextants after the counter edge in which a count with low bits 00 is rejected |
+| EDGE_GUARD | 1 | sextants each side of the counter edge in which every count is rejected |
+| FRACTION_BITS | 10 | fraction bits of the loop accumulator below the fine LSB |
+| SETTLE_LIMIT | 256 | largest summed error of an acquisition group that counts as settled (1/256 sixth) |
+| CHECK_OFFSET | 8 | fine LSB added during the integer check |
+| CHECK_CYCLES | 512 | integer check limit before the search restarts |
+| NUDGE_IDLE | 32 | cycles without a usable count pair before a nudge |
+| NUDGE_OFFSET | 16 | fine LSB added while the phase is nudged |
+| LOSS_RUN | 16 | tracking updates above LOCK_EXIT that count as loss of lock |
+
 ## Registers
 
 Reads of an unused address return zero, and writes to a read-only field are ignored.

@@ -12,3 +12,6 @@ crossing of the counting edge (`COUNT_EDGE`), and drops samples within one sexta
 (`EDGE_GUARD`). With that rule all 18 runs started 40 MHz off stayed in acquisition, and the 99
 closed-loop cases at 21.5, 23.0 and 24.0 handed off and locked. `COUNT_EDGE` must match where the
 counter steps relative to the sampled sextant, which the counter bench does not measure yet.
+
+A check that has not confirmed the count within `CHECK_CYCLES` (512 cycles) now restarts the band
+search, because the fine detector alone cannot leave a wrong integer.
