@@ -75,6 +75,16 @@ module yt_search_tb;
     reg_write = 1'b0;
   endtask
 
+  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+    @(negedge clk);
+    reg_sel   = 1'b1;
+    reg_write = 1'b0;
+    reg_addr  = address;
+    @(negedge clk);
+    reg_sel   = 1'b0;
+    value     = reg_rdata;
+  endtask
+
   task automatic start(input real low, input real step, input real lsb_hz, input logic [12:0] ratio);
     ring.band_low  = low;
     ring.band_step = step;
@@ -188,6 +198,25 @@ module yt_search_tb;
     start(1000.0e6, 15.0e6, 45.0e3, 13'd5504);
     run(8000, 10, 13'd5504);
     expect_failed("band 0 above 21.5");
+
+    // Status read, flag clear and the enable
+    begin
+      logic [15:0] status, after, control;
+      cases = cases + 1;
+      read_register(4'h8, status);
+      write_register(4'h8, 16'h0020);
+      read_register(4'h8, after);
+      write_register(4'h1, 16'h0000);
+      repeat (4) @(posedge clk);
+      read_register(4'h1, control);
+      $display("%-34s status %h, after clear %h, control %h, mode %0d, bias_en %0d",
+               "registers", status, after, control, mode, bias_en);
+      if (status[2:0] != 3'd5 || !status[5] || after[5] || search_failed || control != 16'h0000 ||
+          mode != 3'd0 || bias_en) begin
+        failures = failures + 1;
+        $display("  FAIL registers");
+      end
+    end
 
     // RATIO writes while locked: inside the band's fine range, then across it
     start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
