@@ -252,18 +252,18 @@ DECK
     for i in $(seq 0 9); do echo -n " pfine$i"; done
     echo "] logic_out"
     echo ".model logic_out dac_bridge out_low=0 out_high=$VDD out_undef=$half t_rise=100p t_fall=100p"
-    # d_cosim holds every output at zero until its first step, although the logic drives the
-    # preset codes from the start of reset; the codes take the preset levels for the first 2 ns
-    # so that the operating point and the first nanoseconds see them too.
+    # The logic loads the preset codes on the ref edges in reset, but d_cosim holds every output
+    # at zero until its first step, about 1 ns in, and so misses the ref edge at time zero. The
+    # codes therefore take the preset levels until 30 ns, past the logic's load at the 25 ns edge.
     echo "* codes in reset"
     for i in $(seq 0 4); do
-        echo "Bcoarse$i dcoarse$i 0 V = time < 2n ? $(( (band >> i) & 1 )) * $VDD : v(bcoarse$i)"
+        echo "Bcoarse$i dcoarse$i 0 V = time < 30n ? $(( (band >> i) & 1 )) * $VDD : v(bcoarse$i)"
     done
     for i in $(seq 0 30); do
-        echo "Btherm$i dtherm$i 0 V = time < 2n ? $(( (fine >> 5) > i )) * $VDD : v(btherm$i)"
+        echo "Btherm$i dtherm$i 0 V = time < 30n ? $(( (fine >> 5) > i )) * $VDD : v(btherm$i)"
     done
     for i in $(seq 0 4); do
-        echo "Blsb$i dlsb$i 0 V = time < 2n ? $(( (fine >> i) & 1 )) * $VDD : v(blsb$i)"
+        echo "Blsb$i dlsb$i 0 V = time < 30n ? $(( (fine >> i) & 1 )) * $VDD : v(blsb$i)"
     done
     echo "Vden_bias den_bias 0 {vdd}"
     echo "Vden_dac den_dac 0 {vdd}"

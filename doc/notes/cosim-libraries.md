@@ -13,3 +13,10 @@ disturbed the DAC's bias for microseconds. The benches hold each code line at it
 the first 2 ns, which is what the logic drives in reset, and then follow the logic. The logic was
 changed at the same time to output the preset codes combinationally while in reset, so that the
 DAC sees them from the first instant on silicon too.
+
+The codes now come from flip-flops, which load the preset group on every ref edge in reset, so
+that every output to the analog blocks is registered. In a d_cosim run of `yt_logic_cosim` alone
+(ref from time zero, reset released at 10 ns, preset band 11 and fine code 609) the codes stayed
+at zero until 26.2 ns: d_cosim's first step comes after the ref edge at time zero, so the first
+edge the logic sees is the one at 25 ns. The benches now hold the preset levels for the first
+30 ns. That run was a scratch deck, which was not kept.
