@@ -292,8 +292,8 @@ module yt_logic #(
       count_en       <= (next_mode == MODE_SEARCH) || (next_mode == MODE_ACQUIRE) ||
                         (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
 
-      if (loss)                    lock_lost <= 1'b1;
-      else if (clear_lock_lost)    lock_lost <= 1'b0;
+      if (loss && !retarget_pending) lock_lost <= 1'b1;
+      else if (clear_lock_lost)      lock_lost <= 1'b0;
       if (mode == MODE_SEARCH && search_fail) search_failed <= 1'b1;
       else if (clear_search_failed)           search_failed <= 1'b0;
     end
