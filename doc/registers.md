@@ -121,6 +121,7 @@ Reads of an unused address return zero, and writes to a read-only field are igno
 A RATIO write in Acquire or Track predicts the new fine code from the present one, the ratio
 change and CODE_STEP. When the prediction lies in the middle three quarters of the fine range
 (128 to 895), the fine code is set to it and the sequencer goes to Acquire, with the counter on
-and the integer check. Otherwise, and for a write during Search or Failed, the search restarts.
+and the integer check. Otherwise, and for a write during Search or Failed, the search restarts. A write during Reset or
+Start only sets the target of the coming search.
 For example, a step from 23.0 to 23.25 is 64 RATIO steps, so with CODE_STEP at 889 the fine code
 moves by 222.
