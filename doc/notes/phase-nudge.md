@@ -13,6 +13,6 @@ maps each pair onto itself, so the nudge changed nothing, and the probe needed 4
 The nudge now raises the fine code by 16 LSB until the first usable pair comes, or for 64 cycles
 when the samples give none. The smaller offset keeps the overshoot after the usable pair below
 one sextant, because the samples reach the logic about three cycles after the code changes.
-With this rule the same testbench needs one nudge for each stuck probe (22 in 27 cases) and
+With this rule the same testbench needs one nudge for each stuck probe (22 in 28 cases) and
 every case passes. Pairs taken while the code is nudged, and for three cycles after, are left out
 of the probe's sum.
