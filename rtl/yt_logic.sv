@@ -171,23 +171,26 @@ module yt_logic #(
   );
 
   // Fine code for a new RATIO
-  // The product is registered before the sequencer acts on it, to keep the multiplier out of the
-  // sequencer's path.
+  // The product and the prediction are registered in turn before the sequencer acts, to keep
+  // the multiplier out of the sequencer's paths.
   logic signed [25:0] step_product;
   logic signed [18:0] prediction;
-  logic               retarget_pending, retarget_fits;
+  logic               product_ready, retarget_pending, retarget_fits;
   logic [9:0]         retarget_code;
 
-  assign step_product = ratio_step * $signed({1'b0, code_step});
-  assign prediction   = $signed({9'd0, fine}) + 19'(step_product >>> 8);
+  assign prediction = $signed({9'd0, fine}) + 19'(step_product >>> 8);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
+      step_product     <= '0;
+      product_ready    <= 1'b0;
       retarget_pending <= 1'b0;
       retarget_fits    <= 1'b0;
       retarget_code    <= FINE_MID;
     end else begin
-      retarget_pending <= ratio_written;
+      step_product     <= ratio_step * $signed({1'b0, code_step});
+      product_ready    <= ratio_written;
+      retarget_pending <= product_ready;
       retarget_fits    <= prediction >= $signed({9'd0, FINE_LOW}) &&
                           prediction <= $signed({9'd0, FINE_HIGH});
       retarget_code    <= prediction[9:0];
@@ -206,7 +209,15 @@ module yt_logic #(
   logic                   search_start, search_done, search_fail, search_measuring;
   logic [4:0]             search_band;
 
-  assign out_of_range = update && (fine < FINE_LOW || fine > FINE_HIGH);
+  // The fine code shows an update three cycles after the update strobe.
+  logic [2:0] update_delay;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) update_delay <= '0;
+    else          update_delay <= {update_delay[1:0], update};
+  end
+
+  assign out_of_range = update_delay[2] && (fine < FINE_LOW || fine > FINE_HIGH);
   assign loss         = (mode == MODE_TRACK) && (lost || out_of_range);
 
   always_comb begin
@@ -417,7 +428,7 @@ module yt_logic #(
       .acq_gain_shift  (acq_gain_shift),
       .track_gain_num  (track_gain_num),
       .track_gain_shift(track_gain_shift),
-      .check_offset    (next_checking),
+      .check_offset    (checking),
       .nudge_offset    (nudge),
       .fine            (fine),
       .therm           (therm)

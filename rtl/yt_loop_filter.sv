@@ -1,4 +1,10 @@
 // Integrating loop filter and fine DAC code
+//
+// The filter runs in four registered stages: the detector sums, the gain step of an update, the
+// accumulator, and the DAC code with the check and nudge offsets. The stages keep the detector,
+// the multiplier and the accumulator's adder out of one another's timing paths, and delay each
+// update by three cycles, which the acquisition loop (an update every 4 cycles) and the tracking
+// loop (every 40) can take.
 `timescale 1ns / 1ps
 
 module yt_loop_filter #(
@@ -23,28 +29,41 @@ module yt_loop_filter #(
     output logic [30:0]        therm
 );
 
-  localparam int WIDTH = 10 + FRACTION_BITS;
-  localparam logic signed [31:0] TOP = (32'sd1 <<< WIDTH) - 32'sd1;
+  localparam int WIDTH      = 10 + FRACTION_BITS;
+  localparam int STEP_WIDTH = 24 + FRACTION_BITS;
+  localparam logic signed [STEP_WIDTH:0] TOP = (STEP_WIDTH + 1)'((1 << WIDTH) - 1);
 
-  logic [WIDTH-1:0] accumulator;
+  // Detector sums
+  logic               acq_ready, track_ready;
+  logic signed [12:0] acq_held;
+  logic signed [18:0] window_held;
 
-  // Step is -K*sum in accumulator units, K = NUM / 2^SHIFT fine LSB per q8 sixth
-  logic signed [17:0] acq_product;
-  logic signed [23:0] track_product;
-  logic signed [31:0] acq_step, track_step, next_value;
-
-  assign acq_product   = 18'(acq_sum) * $signed({1'b0, acq_gain_num});
-  assign track_product = 24'(window_sum) * $signed({1'b0, track_gain_num});
-  assign acq_step      = (32'(acq_product) <<< FRACTION_BITS) >>> acq_gain_shift;
-  assign track_step    = (32'(track_product) <<< FRACTION_BITS) >>> track_gain_shift;
-
-  always_comb begin
-    next_value = $signed({{(32 - WIDTH){1'b0}}, accumulator});
-    if (acq_update)        next_value = next_value - acq_step;
-    else if (track_update) next_value = next_value - track_step;
-    if (next_value < 0)    next_value = 0;
-    else if (next_value > TOP) next_value = TOP;
+  always_ff @(posedge clk) begin
+    acq_ready   <= !load && acq_update;
+    track_ready <= !load && track_update;
+    acq_held    <= acq_sum;
+    window_held <= window_sum;
   end
+
+  // Gain step, K*sum in accumulator units, K = NUM / 2^SHIFT fine LSB per q8 sixth
+  logic signed [17:0]           acq_product;
+  logic signed [23:0]           track_product;
+  logic signed [STEP_WIDTH-1:0] acq_step, track_step, step;
+  logic                         step_valid;
+
+  assign acq_product   = 18'(acq_held) * $signed({1'b0, acq_gain_num});
+  assign track_product = 24'(window_held) * $signed({1'b0, track_gain_num});
+  assign acq_step      = (STEP_WIDTH'(acq_product) <<< FRACTION_BITS) >>> acq_gain_shift;
+  assign track_step    = (STEP_WIDTH'(track_product) <<< FRACTION_BITS) >>> track_gain_shift;
+
+  // Accumulator, saturated at both ends
+  logic [WIDTH-1:0]           accumulator, difference;
+  logic signed [STEP_WIDTH:0] wide_difference;
+
+  assign wide_difference = $signed({{(STEP_WIDTH + 1 - WIDTH){1'b0}}, accumulator}) - (STEP_WIDTH + 1)'(step);
+  assign difference      = (wide_difference < 0)   ? '0 :
+                           (wide_difference > TOP) ? '1 :
+                           wide_difference[WIDTH-1:0];
 
   // DAC code with the check and nudge offsets
   logic [10:0] offset_code;
@@ -52,7 +71,7 @@ module yt_loop_filter #(
   logic [30:0] next_therm;
 
   always_comb begin
-    offset_code = load ? 11'(load_code) : 11'(next_value[WIDTH-1 -: 10]);
+    offset_code = load ? 11'(load_code) : 11'(accumulator[WIDTH-1 -: 10]);
     if (check_offset) offset_code = offset_code + 11'(CHECK_OFFSET);
     if (nudge_offset) offset_code = offset_code + 11'(NUDGE_OFFSET);
     next_code = offset_code[10] ? 10'h3ff : offset_code[9:0];
@@ -62,9 +81,12 @@ module yt_loop_filter #(
   // The thermometer code is registered with the fine code, so the DAC never sees a decode glitch.
   // These flops have no reset, because load carries the reset codes on every edge in reset.
   always_ff @(posedge clk) begin
-    accumulator <= load ? {load_code, {FRACTION_BITS{1'b0}}} : next_value[WIDTH-1:0];
-    fine        <= next_code;
-    therm       <= next_therm;
+    step_valid <= !load && (acq_ready || track_ready);
+    step       <= acq_ready ? acq_step : track_step;
+    if (load)            accumulator <= {load_code, {FRACTION_BITS{1'b0}}};
+    else if (step_valid) accumulator <= difference;
+    fine  <= next_code;
+    therm <= next_therm;
   end
 
 endmodule
