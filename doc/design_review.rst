@@ -58,7 +58,7 @@ First review
        returning to Search with the counter on.
      - Built in the RTL (fine code outside 128 to 895 after a tracking update, or 16 updates in a
        row above LOCK_EXIT). In the Icarus search testbench a 30 MHz downward drift of the band
-       table over 300 us while locked at 23.0 raises lock_lost, searches again and relocks 3 kHz
+       table over 300 us while locked at 23.0 raises lock_lost, searches again and relocks 5 kHz
        from the target. The logic bench and the model's drift run are not built yet.
    * - DR5
      - 3 us tracking updates let the 10 us mean wander past 100 kHz, so lock time depended on

@@ -138,13 +138,13 @@ figures of one run are:
 
 | Case | Result |
 |---|---|
-| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB), 1.5 times fast and 0.7 times slow | 9 of 9 locked, lock flag 29.1 to 33.6 us after reset, mean error over the last 10 us at most 6.0 kHz |
+| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB), 1.5 times fast and 0.7 times slow | 9 of 9 locked, lock flag 29.9 to 38.6 us after reset, mean error over the last 10 us at most 8.5 kHz |
 | 23.0 and 24.0 with a 3.9-sextant ripple window, six start phases | 12 of 12 locked |
 | Preset into tracking 2 MHz below 23.0 | locked at 14.25 us, no search |
 | Highest band short of 24.0, band 0 above 21.5 | both end in Failed with search_failed and no lock |
 | STATUS read, search_failed cleared, enable cleared | as in the register table |
-| RATIO 23.0 to 23.25 while locked | relocked in Acquire without a probe, mean error 1.5 kHz |
+| RATIO 23.0 to 23.25 while locked | relocked in Acquire without a probe, mean error 3.0 kHz |
 | RATIO 23.25 to 24.0 while locked | searched and relocked |
-| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 3.2 kHz from the target |
+| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 5.0 kHz from the target |
 
 These are behavioural runs of the logic, not the logic bench around the fitted model.

@@ -11,5 +11,5 @@ slip moves the code by about 0.7 MHz and the runs settled.
 Settling now accepts a summed error of at most one sextant (256) in each of the four groups, which
 bounds the mean error near 1.7 MHz before the integer check and the hand-off. The tracking loop
 removes the rest. After the change all nine start-up cases of the testbench lock, with lock flags
-29.1 to 33.6 us after reset and a mean error of at most 6.0 kHz over the last 10 us
+29.9 to 38.6 us after reset and a mean error of at most 8.5 kHz over the last 10 us
 (`benches/logic_search.sh`).
