@@ -22,7 +22,7 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj�
                        │                  │     │ counter   │◄┘
                        │                  │     └────┬──────┘
                        │ coarse, fine,    ▼          ▼ count[4:0]
-                       └─ enables ──── logic (ref domain) ◄─► registers (not built yet)
+                       └─ enables ──── logic (ref domain) ◄─► registers
 ```
 
 ## Results
@@ -77,8 +77,8 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 |---|---|
 | `ip/` | One SPICE subcircuit per block: `yt_bias`, `yt_dac`, `yt_osc`, `yt_counter`, `yt_buffer`, and `analog.spice`, which wires them together |
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
-| `benches/` | The command benches `ring`, `cycles` and `loop`, their shared deck pieces, and the d_cosim wrappers |
+| `benches/` | The command benches `ring`, `cycles` and `loop`, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`logic_reset.sh`, `logic_search.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check) with their tests |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review table, notes on design failures, plots and their script |
+| `doc/` | Datasheet, the logic's ports and registers, design review table, notes on design failures, plots and their script |
 | `tests/` | Test inputs written by the project, and the planted faults |
