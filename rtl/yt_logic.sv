@@ -405,11 +405,11 @@ module yt_logic #(
   always_comb begin
     load      = 1'b1;
     load_code = FINE_MID;
-    if (mode == MODE_RESET)                       load_code = (preset_pending && preset_en) ? preset_fine : FINE_MID;
-    else if (fine_manual)                         load_code = manual_fine;
-    else if (retarget_acquire)                    load_code = retarget_code;
-    else if (go_search || mode == MODE_SEARCH)    load_code = FINE_MID;
-    else                                          load      = 1'b0;
+    if (mode == MODE_RESET)                    load_code = preset_pending && preset_en ? preset_fine : FINE_MID;
+    else if (fine_manual)                      load_code = manual_fine;
+    else if (retarget_acquire)                 load_code = retarget_code;
+    else if (go_search || mode == MODE_SEARCH) load_code = FINE_MID;
+    else                                       load      = 1'b0;
   end
 
   yt_loop_filter #(
@@ -438,8 +438,8 @@ module yt_logic #(
 
   // Coarse code. It is loaded on every edge in reset, like the fine code.
   always_ff @(posedge clk) begin
-    if (mode == MODE_RESET)      coarse <= (preset_pending && preset_en) ? preset_coarse : 5'd0;
-    else if (coarse_manual)      coarse <= manual_coarse;
+    if (mode == MODE_RESET)       coarse <= preset_pending && preset_en ? preset_coarse : 5'd0;
+    else if (coarse_manual)       coarse <= manual_coarse;
     else if (mode == MODE_SEARCH) coarse <= search_band;
   end
 
