@@ -20,3 +20,8 @@ that every output to the analog blocks is registered. In a d_cosim run of `yt_lo
 at zero until 26.2 ns: d_cosim's first step comes after the ref edge at time zero, so the first
 edge the logic sees is the one at 25 ns. The benches now hold the preset levels for the first
 30 ns. That run was a scratch deck, which was not kept.
+
+With the registered codes, the 30 ns hold and the present logic, `signoff sim` of the `cycles`
+bench at tt gave no count error and a first correction of +19 LSB toward the target at the sixth
+reference instant, and the `loop` bench at tt locked in its settling run (lock flag at 9.1 us,
+mean error 1 kHz over the last 3 us), on the schematic.
