@@ -62,7 +62,7 @@ set, and lock is never flagged then.
 
 Acquisition settles once four groups of four differences in a row each sum to at most one sixth.
 The integer check then freezes the loop, offsets the fine code by `CHECK_OFFSET` so that the
-phase slides, and waits for 16 passing count pairs. When no pair is usable for 32 cycles, the
+phase slides, and waits for 16 count pairs in a row that pass. When no pair is usable for 32 cycles, the
 fine code is raised by a further `NUDGE_OFFSET` until one is. A check that has not passed in
 `CHECK_CYCLES` restarts the search. Tracking flags lock after four updates below LOCK_ENTER and
 clears it after four above LOCK_EXIT. Loss of lock (a fine code outside 128 to 895 after an
