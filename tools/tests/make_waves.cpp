@@ -256,6 +256,8 @@ void sampled_ring(const std::string& folder)
     }
 }
 
+void kick_waves(const std::string& folder, const std::string& name, double sign);
+
 void run(const std::string& folder)
 {
     // edges: 913.7 MHz sine, rising through 0.9 V where the phase is a whole cycle
@@ -290,6 +292,53 @@ void run(const std::string& folder)
                double fraction = std::min(1.0, std::max(0.0, (t - 0.5e-6) / 1e-12));
                return -1e-3 - 2e-3 * fraction;
            }});
+
+    kick_waves(folder, "kicks_plus", 1);
+    kick_waves(folder, "kicks_minus", -1);
+}
+
+// Reference and kicked ring nodes at 900 MHz with known phase steps, and their kick list.
+// A kick at cycle phase x moves the phase by h(x) q, 60 % at once and the rest with a
+// 0.4 ns tail; node kicks follow h(x) = h0 + sign h1 sin(2 pi x), the last node kick of
+// twice the charge takes 0.9 of its linear step, and the supply kick 0.05 rad/fC.
+void kick_waves(const std::string& folder, const std::string& name, double sign)
+{
+    const double f = 900e6, period = 1 / f, charge = 2e-15, tail = 0.4e-9;
+    const double h0 = 0.02e15, h1 = sign * 0.06e15, supply = 0.05e15;
+    const int node_kicks = 16;
+    const double start = 5 * period, slot = (6 + 1.0 / node_kicks) * period;
+    struct Step {
+        double time, shift;
+    };
+    std::vector<Step> steps;
+    auto phase_at = [&](double t) {
+        double phase = 0;
+        for (const auto& step : steps)
+            if (t > step.time)
+                phase += step.shift * (1 - 0.4 * std::exp(-(t - step.time) / tail));
+        return phase;
+    };
+    FILE* list = std::fopen((folder + "/" + name + ".kicks").c_str(), "w");
+    std::vector<double> breakpoints;
+    for (int k = 0; k < node_kicks + 2; ++k) {
+        double t = start + k * slot;
+        double x = f * t + phase_at(t) / (2 * pi);
+        x -= std::floor(x);
+        double q = k == node_kicks ? 2 * charge : charge;
+        double shift = (h0 + h1 * std::sin(2 * pi * x)) * q;
+        if (k == node_kicks)
+            shift *= 0.9;
+        if (k == node_kicks + 1)
+            shift = supply * q;
+        steps.push_back({t, shift});
+        breakpoints.push_back(t);
+        std::fprintf(list, "%.12e %.6e %d\n", t, q, k == node_kicks + 1 ? 1 : 0);
+    }
+    std::fclose(list);
+    double stop = start + (node_kicks + 2) * slot;
+    write(folder + "/" + name + ".txt", time_grid(stop, 10e-12, breakpoints), {"v(ref)", "v(kicked)"},
+          {[=](double t) { return 0.9 + 0.9 * std::sin(2 * pi * f * t); },
+           [=](double t) { return 0.9 + 0.9 * std::sin(2 * pi * f * t + phase_at(t)); }});
 }
 
 }  // namespace

@@ -375,4 +375,72 @@ refuse cycles_bad_target "cycles: --target must be up or down, not 'sideways'" \
 rc=$?
 if [ $rc -eq 2 ]; then pass cycles_usage_exit; else fail cycles_usage_exit "exit $rc for a missing --target, expected 2"; fi
 
+# isf: 16 kicks on h(x) = 0.02 + 0.06 sin(2 pi x) rad/fC (rms 0.0469, of which the linear
+# interpolation of 16 samples keeps 0.0462), a kick of twice the charge at 0.9 of its
+# linear step and a supply kick of 0.05 rad/fC
+isf=$build/isf
+kick_args() { echo "$work/$1.txt" --ref 'v(ref)' --kicked 'v(kicked)' --kicks "$work/$1.kicks" --out "$work/$1.isf"; }
+check isf_kicks_plus "kicks:18:0 freq_hz:900e6:0.01% isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1% linearity_ratio:0.9:0.06 settle_pct:0:0.5" \
+    "$isf" kicks $(kick_args kicks_plus)
+check isf_kicks_minus "kicks:18:0 isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1%" \
+    "$isf" kicks $(kick_args kicks_minus)
+# the sine term's sign shows at a quarter cycle: +0.08 rad/fC one way, -0.04 the other
+quarter() { awk '{ d = $1 - 0.25; if (d < 0) d = -d; if (NR == 1 || d < best) { best = d; v = $2 } } END { print v }' "$1"; }
+if awk -v a="$(quarter "$work/kicks_plus.isf")" -v b="$(quarter "$work/kicks_minus.isf")" \
+    'BEGIN { exit !(a > 7.5e13 && b < -3.5e13 && b > -4.5e13) }'; then
+    pass isf_kicks_quarter
+else
+    fail isf_kicks_quarter "ISF near a quarter cycle is $(quarter "$work/kicks_plus.isf") and $(quarter "$work/kicks_minus.isf")"
+fi
+refuse isf_kicks_crowded "kick at .* is followed by less than 8.5 cycles" \
+    "$isf" kicks $(kick_args kicks_plus) --settle 4
+refuse isf_kicks_missing "no_such.kicks: cannot open file" \
+    "$isf" kicks "$work/kicks_plus.txt" --ref 'v(ref)' --kicked 'v(kicked)' --kicks "$work/no_such.kicks" --out "$work/x.isf"
+refuse isf_kicks_garbled "isf_kicks_garbled.txt: line 2: not a number: 'x'" \
+    "$isf" kicks "$work/kicks_plus.txt" --ref 'v(ref)' --kicked 'v(kicked)' --kicks "$cases/isf_kicks_garbled.txt" --out "$work/x.isf"
+refuse isf_kicks_column "kicks_plus.txt: no column 'v\(other\)'" \
+    "$isf" kicks "$work/kicks_plus.txt" --ref 'v(ref)' --kicked 'v(other)' --kicks "$work/kicks_plus.kicks" --out "$work/x.isf"
+
+# isf sample: the last whole cycle of the reference at 8 phases
+check isf_sample "period_s:1.11111e-9:0.01% swing_v:1.8:0.5% lag_1:0:0.001" \
+    "$isf" sample "$work/kicks_plus.txt" --ref 'v(ref)' --cols 'v(ref)' --points 8 --lag 'v(ref)' --out "$work/sample.txt"
+if awk 'NR == 3 { exit !($1 == 0.25 && $2 > 1.79 && $2 < 1.81) }' "$work/sample.txt"; then
+    pass isf_sample_file
+else
+    fail isf_sample_file "the third point of sample.txt is not 1.8 V at phase 0.25"
+fi
+
+# isf noise on hand-made spectra: ISF 0.01 + 0.03 sin(2 pi x) rad/fC, df/dI 1 MHz/uA,
+# a white source on n1, one between n1 and vring, a flicker source on n1 at a quarter cycle,
+# a resistor on vring and the supply noise (expected values worked out by hand)
+noise_args=(--isf "$cases/isf_table.txt" --gain 1e12 --supply "$cases/isf_supply_raw.txt" --fm 1e7 --fit-low 1e6)
+check isf_noise "pn_dbc:-124.917:0.01 ring_white_dbc:-125.162:0.01 ring_flicker_dbc:-138.974:0.01 supply_dbc:-143.010:0.01 pn_low_dbc:-103.221:0.01 white_dbc_at_1mhz:-105.154:0.01 flicker_corner_hz:560607:0.1% gamma_rms:0.44992:0.1% gamma_dc:0.2:0.1%" \
+    "$isf" noise "${noise_args[@]}" --points "$cases/isf_points.txt" --sense n1:0 --sense vring:supply --qmax 2e-14 \
+    --out "$work/pn_parts.txt"
+check isf_noise_swapped "pn_dbc:-124.917:0.01 ring_white_dbc:-125.162:0.01 ring_flicker_dbc:-138.974:0.01" \
+    "$isf" noise "${noise_args[@]}" --points "$cases/isf_points_swapped.txt" --sense vring:supply --sense n1:0
+# the same sources a quarter cycle later on the ISF: n1 lags by 0.25
+check isf_noise_lag "ring_flicker_dbc:-151.015:0.01" \
+    "$isf" noise "${noise_args[@]}" --points "$cases/isf_points.txt" --sense n1:0.25 --sense vring:supply
+if [ "$(wc -l <"$work/pn_parts.txt")" -eq 32 ] &&
+    awk '$1 == "1.000000e+07" { found = 1; d = $5 + 124.917; exit !(d < 0.01 && d > -0.01) } END { exit !found }' "$work/pn_parts.txt"; then
+    pass isf_noise_table
+else
+    fail isf_noise_table "pn_parts.txt lacks 31 offsets with the total at 10 MHz"
+fi
+refuse isf_noise_garbled "isf_noise_garbled_raw.txt: point 0: not a number" \
+    "$isf" noise "${noise_args[@]}" --points "$cases/isf_points_garbled.txt" --sense n1:0 --sense vring:supply
+refuse isf_noise_short "generator onoise.m.xb.id is missing at point 1" \
+    "$isf" noise "${noise_args[@]}" --points "$cases/isf_points_short.txt" --sense n1:0 --sense vring:supply
+refuse isf_noise_uneven "bias point 1 at phase 0.2 is not uniform" \
+    "$isf" noise "${noise_args[@]}" --points "$cases/isf_points_uneven.txt" --sense n1:0 --sense vring:supply
+refuse isf_noise_senses "names 2 rawfiles for 3 senses" \
+    "$isf" noise "${noise_args[@]}" --points "$cases/isf_points.txt" --sense n1:0 --sense n2:0.5 --sense vring:supply
+refuse isf_noise_complex "isf_supply_complex_raw.txt: complex data" \
+    "$isf" noise --isf "$cases/isf_table.txt" --gain 1e12 --supply "$cases/isf_supply_complex_raw.txt" --fm 1e7 \
+    --fit-low 1e6 --points "$cases/isf_points.txt" --sense n1:0 --sense vring:supply
+refuse isf_noise_offset "the rawfiles hold no point at 2e\+07 Hz" \
+    "$isf" noise --isf "$cases/isf_table.txt" --gain 1e12 --supply "$cases/isf_supply_raw.txt" --fm 2e7 \
+    --fit-low 1e6 --points "$cases/isf_points.txt" --sense n1:0 --sense vring:supply
+
 finish
