@@ -123,8 +123,9 @@ alter vhold dc=$(calc "$vring + 0.05")
 op
 echo "dac_current_up = \$&i(vsense)" >> dac.txt
 alter vhold dc=$vring
-noise v(dac_noise) iprobe dec 1 $FIT_LOW_HZ $OFFSET_HZ 1
-setplot noise1
+destroy all
+noise v(dac_noise) iprobe dec 1 100k 100meg 1
+setplot previous
 write dac.raw
 destroy all
 alter lhold 1k
@@ -200,7 +201,7 @@ pn_frozen_points() {
             echo "alter vhold3 dc=$v3"
             echo "alter vhold_ring dc=$vr"
             for sense in 1 2 3 _ring; do
-                echo "noise v(sense$sense) vhold1 dec 1 $FIT_LOW_HZ $OFFSET_HZ 1"
+                echo "noise v(sense$sense) vhold1 dec 1 100k 100meg 1"
                 echo "setplot previous"
                 echo "write noise_${index}_$sense.raw"
                 echo "destroy all"

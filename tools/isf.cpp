@@ -17,7 +17,7 @@ namespace {
 const double pi = 3.14159265358979323846;
 
 const char* help_text =
-    "usage: isf kicks FILE --ref COL --kicked COL --kicks KICKFILE --out ISFFILE [--settle N]\n"
+    "usage: isf kicks FILE --ref COL --kicked COL --kicks KICKFILE --out ISFFILE\n"
     "       isf sample FILE --ref COL --cols A,B,... --points N --out POINTFILE [--lag COL]...\n"
     "       isf noise --isf ISFFILE --points POINTFILE --sense NAME:LAG ... --gain HZ_PER_A\n"
     "             --supply RAWFILE --fm HZ --fit-low HZ [--qmax C] [--out TABLE]\n"
@@ -25,15 +25,18 @@ const char* help_text =
     "kicks: FILE holds an unkicked reference ring node (--ref) and the same node of an\n"
     "identical copy that took charge kicks (--kicked), simulated side by side. KICKFILE\n"
     "lists one kick a line: time (s), charge (C) and target (0 for the ring node, 1 for\n"
-    "the ring supply). The settled phase shift of each kick is the mean difference of the\n"
-    "crossing times (both directions, at the reference's mid level) over the last N\n"
-    "cycles before the next kick (default 2), less that before the kick itself. Its phase\n"
+    "the ring supply). The delay of the kicked node's crossings (both directions, at the\n"
+    "reference's mid level) is averaged over each whole cycle between a kick and the next,\n"
+    "leaving out the first. These means approach the settled delay geometrically, as the\n"
+    "ring supply recovers, with one ratio a cycle fitted over all kicks; the settled delay\n"
+    "is the last mean plus the rest of that series, and a kick's phase shift is its\n"
+    "settled delay less the one before it, in radians of the reference period. Its phase\n"
     "is the kick time after the kicked node's last rising crossing, in cycles. ISFFILE gets\n"
     "'phase rad_per_coulomb' for the ring node kicks of the most common charge, sorted by\n"
     "phase. It prints\n"
     "  kicks, freq_hz, isf_rms_rad_per_fc, isf_dc_rad_per_fc, isf_max_rad_per_fc,\n"
-    "  isf_min_rad_per_fc, settle_pct (largest change between the last two cycles of a\n"
-    "  window, against the largest shift), and, when there are such kicks,\n"
+    "  isf_min_rad_per_fc, tail_ratio (the fitted ratio a cycle), tail_pct (the largest\n"
+    "  rest of a tail against the largest shift), and, when there are such kicks,\n"
     "  supply_rad_per_fc (mean of the supply kicks) and linearity_ratio (shift of a ring\n"
     "  node kick of another charge over the shift that the ISF predicts for it; 1 is linear).\n"
     "\n"
@@ -57,7 +60,7 @@ const char* help_text =
     "  white_dbc_at_1mhz and flicker_corner_hz of the fit a/f^2 + b/f^3 through the two,\n"
     "  and with --qmax gamma_rms and gamma_dc (ISF times qmax). --out writes 'offset\n"
     "  ring_white ring_flicker supply total' in dBc/Hz from 100 kHz to 100 MHz, each\n"
-    "  part on the power law through its two values.\n";
+    "  part straight on log scales between the rawfiles' frequencies.\n";
 
 struct Kick {
     double time;
@@ -150,9 +153,7 @@ void kicks_mode(const yt::Options& options, const std::string& path)
 {
     std::string ref_name = options.required("ref"), kicked_name = options.required("kicked");
     std::string kick_path = options.required("kicks"), out_path = options.required("out");
-    double settle_cycles = options.number("settle", 2);
-    if (!(settle_cycles >= 1))
-        throw yt::UsageError("--settle must be at least 1");
+    const double settle_cycles = 2;
 
     std::vector<Kick> kicks;
     for (const auto& row : yt::read_table(kick_path, 3)) {
@@ -214,30 +215,56 @@ void kicks_mode(const yt::Options& options, const std::string& path)
         return sum / count;
     };
 
+    // Mean delay in each whole cycle after each kick. The first cycle holds the kick's
+    // fast response; the rest decay towards the settled delay as the ring supply recovers.
     double end = wave.time.back();
-    double before = window_mean(kicks.front().time - settle_cycles * period, kicks.front().time,
-                                "before the first kick");
-    double largest = 0, settle_change = 0;
+    double baseline = window_mean(kicks.front().time - settle_cycles * period, kicks.front().time,
+                                  "before the first kick");
+    std::vector<std::vector<double>> cycle_means(kicks.size());
     for (std::size_t k = 0; k < kicks.size(); ++k) {
         double next = k + 1 < kicks.size() ? kicks[k + 1].time : end;
-        std::string what = "after the kick at " + yt::format_number(kicks[k].time) + " s";
-        if (next - kicks[k].time < 2 * settle_cycles * period + 0.5 * period)
+        // pairs of crossings, so that each mean spans one whole cycle
+        std::vector<double> inside;
+        for (std::size_t i = 0; i < at.size(); ++i)
+            if (at[i] > kicks[k].time + period && at[i] < next)
+                inside.push_back(delay[i]);
+        for (std::size_t i = 0; i + 1 < inside.size(); i += 2)
+            cycle_means[k].push_back(0.5 * (inside[i] + inside[i + 1]));
+        if (cycle_means[k].size() < 3)
             throw yt::Failure(kick_path + ": kick at " + yt::format_number(kicks[k].time) +
-                              " s is followed by less than " + yt::format_number(2 * settle_cycles + 0.5) +
-                              " cycles");
-        double settled = window_mean(next - settle_cycles * period, next, what);
-        double earlier = window_mean(next - 2 * settle_cycles * period, next - settle_cycles * period, what);
-        double shift = settled - before;
-        kicks[k].shift_rad = -2 * pi * shift / period;
-        largest = std::max(largest, std::fabs(shift));
-        settle_change = std::max(settle_change, std::fabs(settled - earlier));
-        before = settled;
+                              " s is followed by less than 4 cycles");
 
         auto it = std::upper_bound(kicked_rising.begin(), kicked_rising.end(), kicks[k].time);
         if (it == kicked_rising.begin())
             throw yt::Failure(path + ": no rising crossing of " + kicked_name + " before the kick at " +
                               yt::format_number(kicks[k].time) + " s");
         kicks[k].phase = wrap((kicks[k].time - *(it - 1)) / period);
+    }
+
+    // one decay ratio a cycle for every slot, from successive steps of the cycle means
+    double cross = 0, square = 0;
+    for (const auto& means : cycle_means)
+        for (std::size_t c = 2; c < means.size(); ++c) {
+            double step = means[c - 1] - means[c - 2], later = means[c] - means[c - 1];
+            cross += step * later;
+            square += step * step;
+        }
+    double ratio = square > 0 ? cross / square : 0;
+    if (!(ratio >= 0 && ratio < 0.9))
+        throw yt::Failure(path + ": the delay after a kick does not decay (ratio " + yt::format_number(ratio) +
+                          " a cycle)");
+
+    // settled delay after each kick: the last cycle mean plus the rest of its geometric tail
+    double before = baseline, largest = 0, largest_tail = 0;
+    for (std::size_t k = 0; k < kicks.size(); ++k) {
+        const auto& means = cycle_means[k];
+        double rest = (means.back() - means[means.size() - 2]) * ratio / (1 - ratio);
+        double settled = means.back() + rest;
+        double shift = settled - before;
+        kicks[k].shift_rad = -2 * pi * shift / period;
+        largest = std::max(largest, std::fabs(shift));
+        largest_tail = std::max(largest_tail, std::fabs(rest));
+        before = settled;
     }
 
     // the ISF from the ring node kicks of the usual charge
@@ -279,11 +306,12 @@ void kicks_mode(const yt::Options& options, const std::string& path)
     yt::print_value("isf_dc_rad_per_fc", isf.mean([](double h) { return h; }) * per_fc);
     yt::print_value("isf_max_rad_per_fc", *std::max_element(isf.value.begin(), isf.value.end()) * per_fc);
     yt::print_value("isf_min_rad_per_fc", *std::min_element(isf.value.begin(), isf.value.end()) * per_fc);
-    yt::print_value("settle_pct", largest > 0 ? 100 * settle_change / largest : 0);
+    yt::print_value("tail_ratio", ratio);
+    yt::print_value("tail_pct", largest > 0 ? 100 * largest_tail / largest : 0);
 
     double supply_sum = 0;
     int supply_count = 0;
-    double ratio = 0;
+    double linearity = 0;
     int odd = 0;
     for (const auto& kick : kicks) {
         if (kick.target == 1) {
@@ -294,14 +322,14 @@ void kicks_mode(const yt::Options& options, const std::string& path)
             if (predicted == 0)
                 throw yt::Failure(path + ": the ISF is zero at the phase of the kick at " +
                                   yt::format_number(kick.time) + " s");
-            ratio += kick.shift_rad / predicted;
+            linearity += kick.shift_rad / predicted;
             ++odd;
         }
     }
     if (supply_count > 0)
         yt::print_value("supply_rad_per_fc", supply_sum / supply_count * per_fc);
     if (odd > 0)
-        yt::print_value("linearity_ratio", ratio / odd);
+        yt::print_value("linearity_ratio", linearity / odd);
 }
 
 void sample_mode(const yt::Options& options, const std::string& path)
@@ -603,20 +631,27 @@ void noise_mode(const yt::Options& options)
     }
 
     if (options.has("out")) {
+        // every part at each analysed offset, log-log between them and beyond the ends
+        std::vector<Parts> parts;
+        for (std::size_t i = 0; i < nf; ++i)
+            parts.push_back(parts_at(i, frequency[i]));
+        auto interpolate = [&](double Parts::*part, double f) {
+            std::size_t i = 1;
+            while (i + 1 < nf && frequency[i] < f)
+                ++i;
+            double v0 = parts[i - 1].*part, v1 = parts[i].*part;
+            if (!(v0 > 0) || !(v1 > 0))
+                return 0.0;
+            double slope = std::log(v1 / v0) / std::log(frequency[i] / frequency[i - 1]);
+            return v1 * std::pow(f / frequency[i], slope);
+        };
         std::string out_path = options.get("out");
         FILE* out = yt::open_output(out_path);
         std::fprintf(out, "# offset_hz ring_white ring_flicker supply total (dBc/Hz)\n");
-        auto power_law = [&](double v1, double v2, double f) {
-            if (!(v1 > 0) || !(v2 > 0))
-                return 0.0;
-            double slope = std::log(v2 / v1) / std::log(fm / low);
-            return v2 * std::pow(f / fm, slope);
-        };
         for (int k = 0; k <= 30; ++k) {
             double f = 1e5 * std::pow(10, k / 10.0);
-            double w = power_law(at_fit.white, at_offset.white, f);
-            double fl = power_law(at_fit.flicker, at_offset.flicker, f);
-            double s = power_law(at_fit.supply, at_offset.supply, f);
+            double w = interpolate(&Parts::white, f), fl = interpolate(&Parts::flicker, f);
+            double s = interpolate(&Parts::supply, f);
             std::fprintf(out, "%.6e %.3f %.3f %.3f %.3f\n", f, db(w), fl > 0 ? db(fl) : -400.0, db(s),
                          db(w + fl + s));
         }
@@ -650,7 +685,7 @@ void run(const yt::Options& options)
 int main(int argc, char** argv)
 {
     return yt::run_tool("isf", help_text, argc, argv, run,
-                        {"ref", "kicked", "kicks", "out", "settle", "cols", "points", "lag", "isf", "sense",
+                        {"ref", "kicked", "kicks", "out", "cols", "points", "lag", "isf", "sense",
                          "gain", "supply", "fm", "fit-low", "qmax"},
                         {});
 }

@@ -299,11 +299,12 @@ void run(const std::string& folder)
 
 // Reference and kicked ring nodes at 900 MHz with known phase steps, and their kick list.
 // A kick at cycle phase x moves the phase by h(x) q, 60 % at once and the rest with a
-// 0.4 ns tail; node kicks follow h(x) = h0 + sign h1 sin(2 pi x), the last node kick of
-// twice the charge takes 0.9 of its linear step, and the supply kick 0.05 rad/fC.
+// 3 ns tail, which a slot of 6 cycles leaves 4 % short. Node kicks follow
+// h(x) = h0 + sign h1 sin(2 pi x), the last node kick of twice the charge takes 0.9 of its
+// linear step, and the supply kick 0.05 rad/fC.
 void kick_waves(const std::string& folder, const std::string& name, double sign)
 {
-    const double f = 900e6, period = 1 / f, charge = 2e-15, tail = 0.4e-9;
+    const double f = 900e6, period = 1 / f, charge = 2e-15, tail = 3e-9;
     const double h0 = 0.02e15, h1 = sign * 0.06e15, supply = 0.05e15;
     const int node_kicks = 16;
     const double start = 5 * period, slot = (6 + 1.0 / node_kicks) * period;

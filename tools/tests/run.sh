@@ -380,7 +380,7 @@ if [ $rc -eq 2 ]; then pass cycles_usage_exit; else fail cycles_usage_exit "exit
 # linear step and a supply kick of 0.05 rad/fC
 isf=$build/isf
 kick_args() { echo "$work/$1.txt" --ref 'v(ref)' --kicked 'v(kicked)' --kicks "$work/$1.kicks" --out "$work/$1.isf"; }
-check isf_kicks_plus "kicks:18:0 freq_hz:900e6:0.01% isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1% linearity_ratio:0.9:0.06 settle_pct:0:0.5" \
+check isf_kicks_plus "kicks:18:0 freq_hz:900e6:0.01% isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1% linearity_ratio:0.9:0.06 tail_ratio:0.6905:0.01" \
     "$isf" kicks $(kick_args kicks_plus)
 check isf_kicks_minus "kicks:18:0 isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1%" \
     "$isf" kicks $(kick_args kicks_minus)
@@ -392,8 +392,10 @@ if awk -v a="$(quarter "$work/kicks_plus.isf")" -v b="$(quarter "$work/kicks_min
 else
     fail isf_kicks_quarter "ISF near a quarter cycle is $(quarter "$work/kicks_plus.isf") and $(quarter "$work/kicks_minus.isf")"
 fi
-refuse isf_kicks_crowded "kick at .* is followed by less than 8.5 cycles" \
-    "$isf" kicks $(kick_args kicks_plus) --settle 4
+# an extra kick 2 ns after the fifth
+awk 'NR == 5 { print; printf "%.12e 2e-15 0\n", $1 + 2e-9; next } { print }' "$work/kicks_plus.kicks" >"$work/crowded.kicks"
+refuse isf_kicks_crowded "kick at .* is followed by less than 4 cycles" \
+    "$isf" kicks "$work/kicks_plus.txt" --ref 'v(ref)' --kicked 'v(kicked)' --kicks "$work/crowded.kicks" --out "$work/x.isf"
 refuse isf_kicks_missing "no_such.kicks: cannot open file" \
     "$isf" kicks "$work/kicks_plus.txt" --ref 'v(ref)' --kicked 'v(kicked)' --kicks "$work/no_such.kicks" --out "$work/x.isf"
 refuse isf_kicks_garbled "isf_kicks_garbled.txt: line 2: not a number: 'x'" \

@@ -25,6 +25,9 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `ringfit bands` | `ringfit bands bands.txt --steps fine_sweep.txt` | `f_low_mhz`, `f_high_mhz`, `band_overlap_pct`, `band_overlap_band`, `gain_max_hz_per_a`, `gain_max_band`, `fine_codes`, `fine_step_min_na`, `fine_step_max_na`, `fine_step_khz` |
 | `ringfit find` | `ringfit find bands.txt --target 921.25e6` | `band`, `fine`, `f_est_mhz` |
 | `ringfit fit` | `ringfit fit ring_points.txt --out ring` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, and the files `ring.osc` and `ring.load` |
+| `isf kicks` | `isf kicks isf.wave --ref v(xref.xosc.n1) --kicked v(xkick.xosc.n1) --kicks kicks.txt --out isf.txt` | `kicks`, `freq_hz`, `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`, `isf_max_rad_per_fc`, `isf_min_rad_per_fc`, `tail_ratio`, `tail_pct`, `supply_rad_per_fc`, `linearity_ratio`, and the file `isf.txt` |
+| `isf sample` | `isf sample point.wave --ref v(xp.xosc.n1) --cols v(xp.xosc.n1),v(vring) --points 24 --lag v(xp.xosc.n2) --out bias_points.txt` | `period_s`, `swing_v`, `lag_1`, ... |
+| `isf noise` | `isf noise --isf isf.txt --points noise_points.txt --sense n1:0 --sense vring:supply --gain 7.8e12 --supply dac.raw --fm 1e7 --fit-low 1e6 --out pn_parts.txt` | `pn_dbc`, `ring_white_dbc`, `ring_flicker_dbc`, `supply_dbc`, `pn_low_dbc`, `white_dbc_at_1mhz`, `flicker_corner_hz`, with `--qmax` `gamma_rms`, `gamma_dc` |
 | `cycles` | `cycles tran.txt --ref instants.txt --ref-end aperture_ends.txt --ring v(xosc.sample3),v(xosc.sample2),v(xosc.sample1) --state v(state2),v(state1),v(state0) --level 0.9 --delay 10e-9 --fine v(pfine9),...,v(pfine0) --target up --preset 500 --out cycles.txt` | `cycles`, `count_errors`, `invalid_samples`, `dropped_instants`, with `--ref-end` also `count_mismatches`, `in_flight_samples` and `wrong_samples`, with `--hold` `tracking_lag_ps` and `tracking_lag_pairs`, and with `--fine` `first_correction_lsb`, `correction_sign`, `correction_instant` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
@@ -38,3 +41,5 @@ Each sampler is a transmission gate that opens over a window: its NMOS turns off
 The sign of `power` follows ngspice. The branch current of a voltage source is positive into its positive node through the source, so a supply shows a negative current, and `--deliver` reports -v·i as the power that it delivers.
 
 `ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out.
+
+`isf` turns a kick run and frozen-ring noise spectra into a phase-noise estimate (the method is in `doc/notes/phase-noise.md`). A kick's phase shift is the settled change of the kicked copy's crossing delay against the reference copy. The delay approaches its settled value geometrically while vring recovers, so the tool fits one decay ratio a cycle over all kicks and adds the rest of each tail to the last whole cycle before the next kick. The synthetic test waveform has a 3 ns tail that a slot of 6 cycles leaves 4% short, and the test holds the ISF rms within 1% of that of its 16 exact samples. `isf noise` reads ngspice ASCII rawfiles (`set filetype=ascii`, `write` of the noise spectrum plot), one for each held node at each bias point, and the bias points must lie uniformly over the cycle.
