@@ -50,7 +50,7 @@ pn_point() {
 }
 export -f pn_point pn_includes pn_spice
 
-# DAC and bias at a code with vring held; prints the current, writes dac.raw and dac.admittance.
+# DAC and bias at a code, with vring held by the sources of pn_dac.spice
 pn_dac_deck() {
     local band=$1 fine=$2 vring=$3 i
     echo "* DAC at band $band fine $fine, vring held at $vring V"
@@ -151,16 +151,20 @@ echo "dac_error_pct = $(calc "100 * ($dac_current / $current - 1)")"
 echo "dac_cap_ff = $(calc "$dac_cap * 1e15")"
 echo "dac_res_mohm = $(calc "$dac_res / 1e6")"
 
-# kick schedule: each slot a little over whole cycles, so the kicks walk through the cycle
+# Kick schedule: each slot is a little over whole cycles, so the kicks walk through the cycle.
+# The kick of twice the charge is followed after whole cycles by one of the usual charge,
+# which lands next to it, so that the ISF is sampled where the linearity is checked.
 period=$(calc "1 / $TARGET_HZ")
 slot=$(calc "($SLOT_CYCLES + 1 / $NODE_KICKS) * $period")
 start=$(calc "8 * $period")
-awk -v n="$NODE_KICKS" -v s="$start" -v slot="$slot" -v q="$KICK_CHARGE" 'BEGIN {
+awk -v n="$NODE_KICKS" -v s="$start" -v slot="$slot" -v whole="$(calc "$SLOT_CYCLES * $period")" \
+    -v q="$KICK_CHARGE" 'BEGIN {
     for (k = 0; k < n; k++) printf "%.6e %.6e 0\n", s + k * slot, q
     printf "%.6e %.6e 0\n", s + n * slot, 2 * q
-    printf "%.6e %.6e 1\n", s + (n + 1) * slot, q
+    printf "%.6e %.6e 0\n", s + n * slot + whole, q
+    printf "%.6e %.6e 1\n", s + (n + 1) * slot + whole, q
 }' > kicks.txt
-stop=$(calc "$start + ($NODE_KICKS + 2) * $slot")
+stop=$(calc "$start + ($NODE_KICKS + 2) * $slot + $SLOT_CYCLES * $period")
 pn_pulses() {
     awk -v target="$1" -v w="$KICK_WIDTH" '$3 == target {
         printf " %.6e 0 %.6e %.6e %.6e 0", $1 - w / 2, $1, 2 * $2 / w, $1 + w / 2 }' kicks.txt

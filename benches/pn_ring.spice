@@ -2,8 +2,9 @@
 
 * The DAC is a current source: an ideal current in parallel with the DAC's output
 * capacitance and conductance, measured at the target code at the corner.
-* ref is held low, so the samplers track and load the taps as between edges.
-.subckt pn_ring vring vddb ring_current=90u dac_cap=400f dac_res=1g
+* ref is held low, so the samplers track and load the taps as between edges. The decks
+* load lo with the mixer switch.
+.subckt pn_ring vring vddb lo ring_current=90u dac_cap=400f dac_res=1g
 Iring 0 vring {ring_current}
 Cdac vring 0 {dac_cap}
 Rdac vring 0 {dac_res} noisy=0
@@ -18,10 +19,6 @@ Cw_vring vring 0 15f
 Cw_ph_buf ph_buf 0 3f
 Cw_ph_cnt ph_cnt 0 5f
 
-* mixer switch as the LO load
-Xmixer mix_rf lo mix_if 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Rmix_rf mix_rf 0 50
-Rmix_if mix_if 0 1k
 .ends pn_ring
 
 * buffer and counter supply through its source resistance

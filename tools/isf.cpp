@@ -37,8 +37,9 @@ const char* help_text =
     "  kicks, freq_hz, isf_rms_rad_per_fc, isf_dc_rad_per_fc, isf_max_rad_per_fc,\n"
     "  isf_min_rad_per_fc, tail_ratio (the fitted ratio a cycle), tail_pct (the largest\n"
     "  rest of a tail against the largest shift), and, when there are such kicks,\n"
-    "  supply_rad_per_fc (mean of the supply kicks) and linearity_ratio (shift of a ring\n"
-    "  node kick of another charge over the shift that the ISF predicts for it; 1 is linear).\n"
+    "  supply_rad_per_fc (mean of the supply kicks) and linearity_error_pct (the phase shift\n"
+    "  per charge of a ring node kick of another charge less the ISF at its phase, against\n"
+    "  the ISF's peak; the largest of such kicks, with its sign).\n"
     "\n"
     "sample: the last whole cycle of --ref, rising crossing to rising crossing, at N\n"
     "uniform phases. POINTFILE gets 'phase vA vB ...'. It prints period_s and swing_v\n"
@@ -309,27 +310,27 @@ void kicks_mode(const yt::Options& options, const std::string& path)
     yt::print_value("tail_ratio", ratio);
     yt::print_value("tail_pct", largest > 0 ? 100 * largest_tail / largest : 0);
 
-    double supply_sum = 0;
+    double supply_sum = 0, peak = 0;
     int supply_count = 0;
-    double linearity = 0;
-    int odd = 0;
+    for (double value : isf.value)
+        peak = std::max(peak, std::fabs(value));
+    double linearity = 0, worst = -1;
     for (const auto& kick : kicks) {
         if (kick.target == 1) {
             supply_sum += kick.shift_rad / kick.charge;
             ++supply_count;
         } else if (kick.charge != usual) {
-            double predicted = isf.at(kick.phase) * kick.charge;
-            if (predicted == 0)
-                throw yt::Failure(path + ": the ISF is zero at the phase of the kick at " +
-                                  yt::format_number(kick.time) + " s");
-            linearity += kick.shift_rad / predicted;
-            ++odd;
+            double error = (kick.shift_rad / kick.charge - isf.at(kick.phase)) / peak;
+            if (std::fabs(error) > worst) {
+                worst = std::fabs(error);
+                linearity = error;
+            }
         }
     }
     if (supply_count > 0)
         yt::print_value("supply_rad_per_fc", supply_sum / supply_count * per_fc);
-    if (odd > 0)
-        yt::print_value("linearity_ratio", linearity / odd);
+    if (worst >= 0)
+        yt::print_value("linearity_error_pct", 100 * linearity);
 }
 
 void sample_mode(const yt::Options& options, const std::string& path)

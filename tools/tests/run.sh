@@ -377,12 +377,12 @@ if [ $rc -eq 2 ]; then pass cycles_usage_exit; else fail cycles_usage_exit "exit
 
 # isf: 16 kicks on h(x) = 0.02 + 0.06 sin(2 pi x) rad/fC (rms 0.0469, of which the linear
 # interpolation of 16 samples keeps 0.0462), a kick of twice the charge at 0.9 of its
-# linear step and a supply kick of 0.05 rad/fC
+# linear step (5.3 % of the peak below the ISF where it lands) and a supply kick of 0.05 rad/fC
 isf=$build/isf
 kick_args() { echo "$work/$1.txt" --ref 'v(ref)' --kicked 'v(kicked)' --kicks "$work/$1.kicks" --out "$work/$1.isf"; }
-check isf_kicks_plus "kicks:18:0 freq_hz:900e6:0.01% isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1% linearity_ratio:0.9:0.06 tail_ratio:0.6905:0.01" \
+check isf_kicks_plus "kicks:18:0 freq_hz:900e6:0.01% isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1% linearity_error_pct:-5.32:0.3 tail_ratio:0.6905:0.01" \
     "$isf" kicks $(kick_args kicks_plus)
-check isf_kicks_minus "kicks:18:0 isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1%" \
+check isf_kicks_minus "kicks:18:0 isf_rms_rad_per_fc:0.0462:1% isf_dc_rad_per_fc:0.02:3% isf_max_rad_per_fc:0.08:2% isf_min_rad_per_fc:-0.04:3% supply_rad_per_fc:0.05:0.1% linearity_error_pct:0.35:0.3" \
     "$isf" kicks $(kick_args kicks_minus)
 # the sine term's sign shows at a quarter cycle: +0.08 rad/fC one way, -0.04 the other
 quarter() { awk '{ d = $1 - 0.25; if (d < 0) d = -d; if (NR == 1 || d < best) { best = d; v = $2 } } END { print v }' "$1"; }
