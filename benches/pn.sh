@@ -242,11 +242,11 @@ echo "supply_isf_model_rad_per_fc = $(calc "2 * 3.14159265358979 * $gain * 1e-15
 "$TOOLS/isf" noise --isf isf.txt --points noise_points.txt --gain "$gain" --supply dac.raw \
     --sense "n1:0" --sense "n2:$(yt_value bias.txt lag_1)" --sense "n3:$(yt_value bias.txt lag_2)" \
     --sense "vring:supply" --fm "$OFFSET_HZ" --fit-low "$FIT_LOW_HZ" --qmax "$qmax" --out pn_parts.txt > pn.out
-echo "pn_10m_dbc = $(yt_value pn.out pn_dbc)"
+yt_value pn.out pn_10m_dbc > /dev/null
+grep "^pn_" pn.out
 echo "pn_ring_white_10m_dbc = $(yt_value pn.out ring_white_dbc)"
 echo "pn_ring_flicker_10m_dbc = $(yt_value pn.out ring_flicker_dbc)"
 echo "pn_supply_10m_dbc = $(yt_value pn.out supply_dbc)"
-echo "pn_1m_dbc = $(yt_value pn.out pn_low_dbc)"
 echo "pn_white_dbc_1mhz_equiv = $(yt_value pn.out white_dbc_at_1mhz)"
 echo "pn_flicker_corner_hz = $(yt_value pn.out flicker_corner_hz)"
 echo "gamma_rms = $(yt_value pn.out gamma_rms)"

@@ -56,9 +56,10 @@ const char* help_text =
     "sense weighs by its ISF. White generators add ISF^2 S averaged over the cycle, and\n"
     "each flicker generator (suffix 1overf) adds the square of its mean ISF sqrt(S).\n"
     "--supply is the .noise rawfile of the supply current noise of DAC and bias\n"
-    "(onoise_spectrum, A/sqrt(Hz)), which acts through --gain. It prints, at --fm,\n"
-    "  pn_dbc, ring_white_dbc, ring_flicker_dbc, supply_dbc, pn_low_dbc (at --fit-low),\n"
-    "  white_dbc_at_1mhz and flicker_corner_hz of the fit a/f^2 + b/f^3 through the two,\n"
+    "(onoise_spectrum, A/sqrt(Hz)), which acts through --gain. It prints the total at\n"
+    "  each frequency of the rawfiles, named by it (pn_100k_dbc, pn_1m_dbc, ...), the parts\n"
+    "  at --fm as ring_white_dbc, ring_flicker_dbc and supply_dbc, and white_dbc_at_1mhz\n"
+    "  and flicker_corner_hz of the fit a/f^2 + b/f^3 through the totals at --fit-low and --fm,\n"
     "  and with --qmax gamma_rms and gamma_dc (ISF times qmax). --out writes 'offset\n"
     "  ring_white ring_flicker supply total' in dBc/Hz from 100 kHz to 100 MHz, each\n"
     "  part straight on log scales between the rawfiles' frequencies.\n";
@@ -618,11 +619,18 @@ void noise_mode(const yt::Options& options)
         throw yt::Failure(point_path + ": the total falls faster than 1/f^3 between " + yt::format_number(low) +
                           " and " + yt::format_number(fm) + " Hz");
 
-    yt::print_value("pn_dbc", db(at_offset.total()));
+    // the total at every analysed offset, named by it (pn_100k_dbc, pn_10m_dbc)
+    for (std::size_t i = 0; i < nf; ++i) {
+        char name[40];
+        if (frequency[i] >= 1e6)
+            std::snprintf(name, sizeof name, "pn_%gm_dbc", frequency[i] / 1e6);
+        else
+            std::snprintf(name, sizeof name, "pn_%gk_dbc", frequency[i] / 1e3);
+        yt::print_value(name, db(parts_at(i, frequency[i]).total()));
+    }
     yt::print_value("ring_white_dbc", db(at_offset.white));
     yt::print_value("ring_flicker_dbc", at_offset.flicker > 0 ? db(at_offset.flicker) : -400);
     yt::print_value("supply_dbc", db(at_offset.supply));
-    yt::print_value("pn_low_dbc", db(at_fit.total()));
     yt::print_value("white_dbc_at_1mhz", db(a / 1e12));
     yt::print_value("flicker_corner_hz", b > 0 ? b / a : 0);
     if (options.has("qmax")) {

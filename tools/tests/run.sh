@@ -416,10 +416,10 @@ fi
 # a white source on n1, one between n1 and vring, a flicker source on n1 at a quarter cycle,
 # a resistor on vring and the supply noise (expected values worked out by hand)
 noise_args=(--isf "$cases/isf_table.txt" --gain 1e12 --supply "$cases/isf_supply_raw.txt" --fm 1e7 --fit-low 1e6)
-check isf_noise "pn_dbc:-124.917:0.01 ring_white_dbc:-125.162:0.01 ring_flicker_dbc:-138.974:0.01 supply_dbc:-143.010:0.01 pn_low_dbc:-103.221:0.01 white_dbc_at_1mhz:-105.154:0.01 flicker_corner_hz:560607:0.1% gamma_rms:0.44992:0.1% gamma_dc:0.2:0.1%" \
+check isf_noise "pn_10m_dbc:-124.917:0.01 ring_white_dbc:-125.162:0.01 ring_flicker_dbc:-138.974:0.01 supply_dbc:-143.010:0.01 pn_1m_dbc:-103.221:0.01 white_dbc_at_1mhz:-105.154:0.01 flicker_corner_hz:560607:0.1% gamma_rms:0.44992:0.1% gamma_dc:0.2:0.1%" \
     "$isf" noise "${noise_args[@]}" --points "$cases/isf_points.txt" --sense n1:0 --sense vring:supply --qmax 2e-14 \
     --out "$work/pn_parts.txt"
-check isf_noise_swapped "pn_dbc:-124.917:0.01 ring_white_dbc:-125.162:0.01 ring_flicker_dbc:-138.974:0.01" \
+check isf_noise_swapped "pn_10m_dbc:-124.917:0.01 ring_white_dbc:-125.162:0.01 ring_flicker_dbc:-138.974:0.01" \
     "$isf" noise "${noise_args[@]}" --points "$cases/isf_points_swapped.txt" --sense vring:supply --sense n1:0
 # the same sources a quarter cycle later on the ISF: n1 lags by 0.25
 check isf_noise_lag "ring_flicker_dbc:-151.015:0.01" \

@@ -27,7 +27,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `ringfit fit` | `ringfit fit ring_points.txt --out ring` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, and the files `ring.osc` and `ring.load` |
 | `isf kicks` | `isf kicks isf.wave --ref v(xref.xosc.n1) --kicked v(xkick.xosc.n1) --kicks kicks.txt --out isf.txt` | `kicks`, `freq_hz`, `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`, `isf_max_rad_per_fc`, `isf_min_rad_per_fc`, `tail_ratio`, `tail_pct`, `supply_rad_per_fc`, `linearity_error_pct`, and the file `isf.txt` |
 | `isf sample` | `isf sample point.wave --ref v(xp.xosc.n1) --cols v(xp.xosc.n1),v(vring) --points 24 --lag v(xp.xosc.n2) --out bias_points.txt` | `period_s`, `swing_v`, `lag_1`, ... |
-| `isf noise` | `isf noise --isf isf.txt --points noise_points.txt --sense n1:0 --sense vring:supply --gain 7.8e12 --supply dac.raw --fm 1e7 --fit-low 1e6 --out pn_parts.txt` | `pn_dbc`, `ring_white_dbc`, `ring_flicker_dbc`, `supply_dbc`, `pn_low_dbc`, `white_dbc_at_1mhz`, `flicker_corner_hz`, with `--qmax` `gamma_rms`, `gamma_dc` |
+| `isf noise` | `isf noise --isf isf.txt --points noise_points.txt --sense n1:0 --sense vring:supply --gain 7.8e12 --supply dac.raw --fm 1e7 --fit-low 1e6 --out pn_parts.txt` | `pn_100k_dbc`, `pn_1m_dbc`, ... (the total at each analysed offset), `ring_white_dbc`, `ring_flicker_dbc`, `supply_dbc`, `white_dbc_at_1mhz`, `flicker_corner_hz`, with `--qmax` `gamma_rms`, `gamma_dc` |
 | `cycles` | `cycles tran.txt --ref instants.txt --ref-end aperture_ends.txt --ring v(xosc.sample3),v(xosc.sample2),v(xosc.sample1) --state v(state2),v(state1),v(state0) --level 0.9 --delay 10e-9 --fine v(pfine9),...,v(pfine0) --target up --preset 500 --out cycles.txt` | `cycles`, `count_errors`, `invalid_samples`, `dropped_instants`, with `--ref-end` also `count_mismatches`, `in_flight_samples` and `wrong_samples`, with `--hold` `tracking_lag_ps` and `tracking_lag_pairs`, and with `--fine` `first_correction_lsb`, `correction_sign`, `correction_instant` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.

@@ -5,7 +5,8 @@ phase noise is an estimate from simulated sensitivities and device noise, never 
 spectrum. We measure the impulse sensitivity function (ISF) of a ring node with small charge
 kicks in one transient, take every device's noise current from `.noise` with the ring frozen at
 points of its cycle, and combine the two with the linear time-variant model of "A General Theory
-of Phase Noise in Electrical Oscillators" (Hajimiri and Lee, sections III and IV). The DAC and
+of Phase Noise in Electrical Oscillators" (its sections on the impulse sensitivity function and
+on cyclostationary noise sources). The DAC and
 bias act through the ring's gain df/dI. The `pn` bench (`benches/pn.sh`) does all of this at one
 corner and reads whatever `ip/yt_osc.spice` holds, so a new ring is measured as it lands.
 
