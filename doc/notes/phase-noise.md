@@ -89,11 +89,78 @@ specification's phase-noise row judges. For the loop model, `pn_white_dbc_1mhz_e
 
 ## Results
 
-RESULTS
+All figures below come from `signoff sim signoff/yamtick.toml pn --corner CORNER` on the
+schematic (estimated wire loads), with the bench as of the commit that adds this table. They are
+estimates, as explained above.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ring current for 920 MHz (uA) | 90.2 | 92.5 | 88.4 |
+| df/dI (MHz/uA) | 7.77 | 7.32 | 8.28 |
+| ring point at that current (MHz) | 922.5 | 922.2 | 923.1 |
+| DAC code (band, fine) | 11, 692 | 13, 370 | 11, 470 |
+| DAC output capacitance (fF) | 462 | 879 | 303 |
+| DAC output resistance (MOhm) | 0.18 | 0.12 | 0.21 |
+| ISF rms, dc (rad/fC) | 0.0411, 0.0253 | 0.0383, 0.0231 | 0.0415, 0.0266 |
+| ISF peak, trough (rad/fC) | 0.081, -0.013 | 0.073, -0.016 | 0.077, -0.012 |
+| tail ratio a cycle, rest of tail (%) | 0.61, 5.5 | 0.77, 16.7 | 0.32, 1.8 |
+| vring kick against 2 pi df/dI (rad/fC) | 0.0496, 0.0488 | 0.0450, 0.0460 | 0.0462, 0.0520 |
+| linearity error of the 4 fC kick (% of peak) | -2.5 | 2.9 | -2.4 |
+| gamma_rms, gamma_dc (qmax 26 to 27 fC) | 1.10, 0.68 | 1.04, 0.63 | 1.09, 0.70 |
+
+| Phase noise (dBc/Hz) | tt | ss | ff |
+|---|---|---|---|
+| total at 10 MHz (`pn_10m_dbc`) | -110.5 | -110.9 | -109.8 |
+| ring devices, white, at 10 MHz | -121.4 | -121.1 | -121.0 |
+| ring devices, flicker, at 10 MHz | -132.7 | -129.5 | -135.3 |
+| DAC and bias at 10 MHz | -110.9 | -111.4 | -110.2 |
+| total at 100 kHz | -49.2 | -49.8 | -48.5 |
+| total at 1 MHz | -82.2 | -82.8 | -81.2 |
+| total at 100 MHz | -131.8 | -132.0 | -131.5 |
+| 1/f^2 part at 1 MHz of the fit (`pn_white_dbc_1mhz_equiv`) | -94.9 | -94.9 | -94.9 |
+| 1/f^3 corner of the fit (MHz) | 17.6 | 15.3 | 22.4 |
+
+The worst corner is ff at -109.8 dBc/Hz, 24.8 dB inside the specification's -85 dBc/Hz and 19.8
+dB inside the stretch row's -90 dBc/Hz. It also meets the -100 dBc/Hz design target, but not the
+budget split: the ring devices are well inside their -103 dBc/Hz, while the DAC and bias take
+-110 dBc/Hz, which is inside their -105 dBc/Hz. `doc/img/phase_noise.png` shows the parts against
+offset and the ISF at ff. It is made by `doc/plots.py --pn ff FOLDER` from the bench's run folder.
+
+One run of the bench took 4.0 minutes of wall time at tt (4.6 minutes of CPU over its two
+ngspice processes), 3.3 (3.9) at ss and 5.5 (6.6) at ff, on a machine that other benches shared
+(load 7 to 13 on 8 cores). The kick run takes most of it (4.5 minutes of wall time at ff, from
+the file times of the run folder), and the bench is over its 5 core minutes at ff.
 
 ## What sets the figure
 
-NOTES
+The DAC and bias set the figure at every offset and corner, about 10 dB above the ring's own
+devices at 10 MHz. At 10 MHz their noise current into vring is mostly the thermal noise of the
+DAC's plain and coarse cells (86% of the power at tt). Below a few MHz the constant-gm
+reference's noise takes over (99% at 100 kHz, thermal and flicker in about equal parts at tt),
+because the mirror multiplies it by about ten and the vbp decoupling filters it only above the
+vbp pole. That is why the DAC and bias part falls by about 30 dB a decade between 100 kHz and
+10 MHz, and why the 1/f^3 corner of the fit lies near 20 MHz. It is not a device flicker corner,
+and the fit through 1 and 10 MHz reads about 3 dB low at 100 kHz. The loop model should take the
+totals at the four offsets rather than the fit. A quieter vbp (more decoupling or an RC filter
+between bias and DAC) would lower the low-offset noise. That is outside this bench.
+
+Within the ring the NMOS of the three stages give most of both parts (at ss, -128.1 dBc/Hz white
+for each NMOS against -129.8 for each PMOS, and -134.5 flicker for each NMOS against -148.7,
+summed per device from the run folder's spectra with the bench's weights). A
+ring PMOS carries noise current from vring into its node, so the charge that it puts on the node
+is taken from vring, and its weight is the difference of the two ISFs, which is small while the
+node is high. The rising edges, driven by the starved PMOS from vring, are slow and carry the
+ISF's peak, and the falling edges are fast. The ring devices come out about 4 dB below
+7.33 kT/P (-117 dBc/Hz at 10 MHz for 124 uW at 920 MHz), the figure usually quoted as the bound
+for a ring between voltage rails. A ring fed from a current source need not obey it, because
+charge that circulates between vring and a node does not move the phase, but we have not checked
+the ring parts against a transient with injected noise.
+
+The linearity errors of 2 to 3% of the ISF's peak include the ISF's interpolation between
+neighbouring kicks. The vring kick agrees with 2 pi df/dI within 3% at tt and ss, but reads 11%
+lower at ff, which we have not explained. The DAC and bias part uses 2 pi df/dI, so at ff it may
+read up to 1 dB high. At ss the rest of the vring tail is 17% of the largest shift, so the
+extrapolation matters there. The vring kick checks it, since its shift is almost all tail.
 
 ## Pitfalls met while building the bench
 
