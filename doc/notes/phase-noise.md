@@ -6,16 +6,17 @@ spectrum. We measure the impulse sensitivity function (ISF) of a ring node with 
 kicks in one transient, take every device's noise current from `.noise` with the ring frozen at
 points of its cycle, and combine the two with the linear time-variant model of "A General Theory
 of Phase Noise in Electrical Oscillators" (its sections on the impulse sensitivity function and
-on cyclostationary noise sources). The DAC and
-bias act through the ring's gain df/dI. The `pn` bench (`benches/pn.sh`) does all of this at one
-corner and reads whatever `ip/yt_osc.spice` holds, so a new ring is measured as it lands.
+on cyclostationary noise sources). The DAC and bias act through the ring's gain df/dI. The `pn`
+bench (`benches/pn.sh`) does all of this at one corner and reads whatever `ip/yt_osc.spice` holds,
+so a new ring is measured as it lands.
 
 ## Operating point
 
 The ring runs as the whole `yt_osc` with its real loads: the taps, the samplers tracking (ref is
 held low, as between reference edges), the counter switched off as in tracking, and the buffer
 driving the mixer switch. It is fed by a DC current through the DAC's output impedance rather than
-by the DAC itself, because the DAC's 400 devices would make the kick run three times dearer.
+by the DAC itself, because the DAC's nearly 400 devices would triple the device count of the kick
+run.
 
 1. Two ring transients at 80 and 100 uA give f(I) and vring(I). The current for 920 MHz and the
    gain df/dI come from the line through them (`ring_current_ua`, `ring_gain_mhz_per_ua`).
@@ -39,14 +40,15 @@ reference gives each kick's phase shift (`isf kicks`). A kick of 2 fC is about 8
 that a ring node swings (qmax below).
 
 A kick has a fast part, within the first cycle, and a slow part. Charge that ends on vring
-changes the ring frequency until vring recovers, with a time constant of two to four cycles (the
-ring's dynamic resistance against the 0.7 to 1.1 pF on vring, most of it the DAC's output
-capacitance). That tail is a real part of the node's sensitivity. It is integrated at every offset
-below the vring pole (near 50 MHz), so it counts fully at 10 MHz. Six cycles do not quite let it
+changes the ring frequency until vring recovers, with a time constant of one to four cycles (the
+ring's dynamic resistance against the 0.5 to 1.1 pF on vring, of which the DAC's output
+capacitance is the larger part). That tail is a real part of the node's sensitivity. It is
+integrated at every offset below the vring pole (40 to 170 MHz over the corners, from the tail
+ratios below), so it counts nearly fully at 10 MHz. Six cycles do not quite let it
 settle, so the tool fits one geometric decay ratio a cycle over all kicks (`tail_ratio`) and adds
 the rest of each tail to the last cycle's delay. `tail_pct` is the largest such rest against the
-largest shift. On a synthetic waveform whose tail is left 4% short, the tool recovers the ISF
-within 1% in rms.
+largest shift. On a synthetic waveform whose tail a slot leaves 4% short, the tool test holds the
+ISF's rms within 1% of that of its exact samples.
 
 The vring kick checks the supply sensitivity 2 pi df/dI that the combination uses for vring
 (`supply_rad_per_fc` against `supply_isf_model_rad_per_fc`). For the kick of twice the charge,
@@ -121,9 +123,9 @@ estimates, as explained above.
 | 1/f^3 corner of the fit (MHz) | 17.6 | 15.3 | 22.4 |
 
 The worst corner is ff at -109.8 dBc/Hz, 24.8 dB inside the specification's -85 dBc/Hz and 19.8
-dB inside the stretch row's -90 dBc/Hz. It also meets the -100 dBc/Hz design target, but not the
-budget split: the ring devices are well inside their -103 dBc/Hz, while the DAC and bias take
--110 dBc/Hz, which is inside their -105 dBc/Hz. `doc/img/phase_noise.png` shows the parts against
+dB inside the stretch row's -90 dBc/Hz. It also meets the -100 dBc/Hz design target and both
+parts of its split: the ring devices (-121 dBc/Hz white, -130 to -135 flicker) are well inside
+their -103 dBc/Hz, and the DAC and bias (-110 dBc/Hz) are inside their -105 dBc/Hz. `doc/img/phase_noise.png` shows the parts against
 offset and the ISF at ff. It is made by `doc/plots.py --pn ff FOLDER` from the bench's run folder.
 
 One run of the bench took 4.0 minutes of wall time at tt (4.6 minutes of CPU over its two
@@ -146,8 +148,7 @@ between bias and DAC) would lower the low-offset noise. That is outside this ben
 
 Within the ring the NMOS of the three stages give most of both parts (at ss, -128.1 dBc/Hz white
 for each NMOS against -129.8 for each PMOS, and -134.5 flicker for each NMOS against -148.7,
-summed per device from the run folder's spectra with the bench's weights). A
-ring PMOS carries noise current from vring into its node, so the charge that it puts on the node
+summed per device from the run folder's spectra with the bench's weights). A ring PMOS carries noise current from vring into its node, so the charge that it puts on the node
 is taken from vring, and its weight is the difference of the two ISFs, which is small while the
 node is high. The rising edges, driven by the starved PMOS from vring, are slow and carry the
 ISF's peak, and the falling edges are fast. The ring devices come out about 4 dB below
@@ -182,6 +183,6 @@ extrapolation matters there. The vring kick checks it, since its shift is almost
   weighting comes from the 24 points, not from a periodic analysis.
 - Correlation between generators is ignored, and gate and junction currents into the held gates
   count only where `.noise` gives them a generator that reaches a held node.
-- The vring pole filters DAC and bias noise above about 50 MHz. It is ignored, which overstates
-  that part at 10 MHz by a few tenths of a dB.
+- The vring pole filters DAC and bias noise above 40 to 170 MHz. It is ignored, which overstates
+  that part at 10 MHz by at most 0.3 dB (at ss).
 - The schematic is simulated with its estimated wire loads. The drawn ring is not yet extracted.
