@@ -62,7 +62,7 @@ pn_dac_deck() {
     for i in 0 1 2 3 4; do echo "Vlsb$i dlsb$i 0 $(yt_level $(( (fine >> i) & 1 )))"; done
 }
 
-# ring points: two currents, moved until they bracket the target
+# ring points: two currents, moved until the target lies between or near them
 current_a=80e-6
 current_b=100e-6
 for round in 1 2 3; do
@@ -145,9 +145,12 @@ dac_res=$(calc "0.05 / $dac_drop")
 # The ring sees the DAC's output conductance to ground, so the ideal source carries what
 # that conductance takes at vring as well.
 source_current=$(calc "$current + $vring / $dac_res")
+dac_error=$(calc "100 * ($dac_current / $current - 1)")
+[ "$(calc "$dac_error < 5 && $dac_error > -5")" = 1 ] ||
+    fail "the DAC gives $dac_current A at band $band fine $fine, $dac_error % off the ring's $current A"
 echo "dac_band = $band"
 echo "dac_fine = $fine"
-echo "dac_error_pct = $(calc "100 * ($dac_current / $current - 1)")"
+echo "dac_error_pct = $dac_error"
 echo "dac_cap_ff = $(calc "$dac_cap * 1e15")"
 echo "dac_res_mohm = $(calc "$dac_res / 1e6")"
 
