@@ -92,8 +92,8 @@ specification's phase-noise row judges. For the loop model, `pn_white_dbc_1mhz_e
 ## Results
 
 All figures below come from `signoff sim signoff/yamtick.toml pn --corner CORNER` on the
-schematic (estimated wire loads), with the bench as of the commit that adds this table. They are
-estimates, as explained above.
+schematic (estimated wire loads). They are estimates, as explained above. The tt run was repeated
+after the last change to the bench (a check on the DAC code) and gave the same figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -129,7 +129,7 @@ their -103 dBc/Hz, and the DAC and bias (-110 dBc/Hz) are inside their -105 dBc/
 offset and the ISF at ff. It is made by `doc/plots.py --pn ff FOLDER` from the bench's run folder.
 
 One run of the bench took 4.0 minutes of wall time at tt (4.6 minutes of CPU over its two
-ngspice processes), 3.3 (3.9) at ss and 5.5 (6.6) at ff, on a machine that other benches shared
+ngspice processes, 3.8 in the repeated run), 3.3 (3.9) at ss and 5.5 (6.6) at ff, on a machine that other benches shared
 (load 7 to 13 on 8 cores). The kick run takes most of it (4.5 minutes of wall time at ff, from
 the file times of the run folder), and the bench is over its 5 core minutes at ff.
 
