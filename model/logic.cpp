@@ -1,0 +1,110 @@
+#include "logic.hpp"
+
+#include "Vyt_logic.h"
+#include "verilated.h"
+
+namespace yt {
+
+Logic::Logic(int ratio, const Preset& preset)
+    : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vyt_logic>(context_.get()))
+{
+    top_->clk = 0;
+    top_->rst_n = 0;
+    top_->state = 0b100;
+    top_->count = 0;
+    top_->preset_en = preset.enable;
+    top_->preset_mode = preset.mode;
+    top_->preset_coarse = preset.coarse;
+    top_->preset_fine = preset.fine;
+#ifdef YT_REGISTER_PORT
+    top_->reg_sel = 0;
+    top_->reg_write = 0;
+    top_->reg_addr = 0;
+    top_->reg_wdata = 0;
+    top_->preset_ratio = ratio;
+#else
+    top_->ratio = ratio;
+#endif
+    settle();
+}
+
+Logic::~Logic()
+{
+    top_->final();
+}
+
+void Logic::settle()
+{
+    top_->eval();
+}
+
+void Logic::reset(bool asserted)
+{
+    top_->rst_n = asserted ? 0 : 1;
+    settle();
+}
+
+void Logic::write_ratio(int ratio)
+{
+#ifdef YT_REGISTER_PORT
+    pending_ratio_ = ratio;
+#else
+    top_->ratio = ratio;
+#endif
+}
+
+LogicOutputs Logic::clock(int state, int count)
+{
+    top_->state = state;
+    top_->count = count;
+#ifdef YT_REGISTER_PORT
+    bool writing = pending_ratio_ >= 0;
+    top_->reg_sel = writing;
+    top_->reg_write = writing;
+    top_->reg_addr = YT_RATIO_ADDRESS;
+    top_->reg_wdata = writing ? pending_ratio_ : 0;
+#endif
+    top_->clk = 0;
+    settle();
+    top_->clk = 1;
+    settle();
+#ifdef YT_REGISTER_PORT
+    if (pending_ratio_ >= 0) {
+        pending_ratio_ = -1;
+        top_->reg_sel = 0;
+        top_->reg_write = 0;
+        settle();
+    }
+#endif
+    context_->timeInc(25);
+    return outputs();
+}
+
+LogicOutputs Logic::outputs() const
+{
+    LogicOutputs out;
+    out.coarse = top_->coarse;
+    out.fine = top_->fine;
+    out.mode = top_->mode;
+    out.bias_en = top_->bias_en;
+    out.ring_en = top_->ring_en;
+    out.count_en = top_->count_en;
+    out.locked = top_->locked;
+    out.update = top_->update;
+#ifdef YT_REGISTER_PORT
+    out.lock_lost = top_->lock_lost;
+    out.search_failed = top_->search_failed;
+#endif
+    return out;
+}
+
+bool Logic::has_flags()
+{
+#ifdef YT_REGISTER_PORT
+    return true;
+#else
+    return false;
+#endif
+}
+
+}  // namespace yt

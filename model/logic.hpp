@@ -1,0 +1,47 @@
+// The Verilated loop logic behind one small interface, so the loop does not see its port names
+#pragma once
+
+#include <cstdint>
+#include <memory>
+
+class VerilatedContext;
+class Vyt_logic;
+
+namespace yt {
+
+struct LogicOutputs {
+    int coarse = 0, fine = 0, mode = 0;
+    bool bias_en = false, ring_en = false, count_en = false;
+    bool locked = false, lock_lost = false, search_failed = false, update = false;
+};
+
+struct Preset {
+    bool enable = false;
+    int mode = 1;  // 1 acquire, 2 track
+    int coarse = 0, fine = 512;
+};
+
+class Logic {
+public:
+    Logic(int ratio, const Preset& preset);
+    ~Logic();
+
+    void reset(bool asserted);
+    // Ratio word; where the logic takes it through its register port, the write goes out with
+    // the next clock edge.
+    void write_ratio(int ratio);
+    // One rising edge of ref with the retimed sampler state and count in front of it
+    LogicOutputs clock(int state, int count);
+    LogicOutputs outputs() const;
+
+    static bool has_flags();
+
+private:
+    void settle();
+
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vyt_logic> top_;
+    int pending_ratio_ = -1;
+};
+
+}  // namespace yt

@@ -1,0 +1,77 @@
+// Event-driven loop: ring phase, samplers and counter around the Verilated logic
+#pragma once
+
+#include "analog.hpp"
+#include "logic.hpp"
+#include "noise.hpp"
+#include "ring.hpp"
+
+#include <functional>
+#include <random>
+#include <vector>
+
+namespace yt {
+
+constexpr double REFERENCE_HZ = 40e6;
+constexpr double RATIO_STEP_HZ = REFERENCE_HZ / 256;
+
+struct LoopSettings {
+    BandTable bands;
+    NoiseProfile noise;
+    unsigned seed = 1;
+
+    double aperture = 0;         // s, sampler gate closing window
+    double sampler_delay = 0;    // s, hold instant after the ref edge
+    double code_delay = 2e-9;    // s, logic output to DAC current
+    int counter_edge = 0;        // sextant whose entry clocks the counter
+    double count_delay = 0;      // sextants from that edge to the Gray bits changing
+    double ripple_end = 0;       // sextants from that edge to the top counter bit settling
+    double start_delay = 0;      // s from bias_en to the first DAC current
+    double start_tau = 0;        // s, DAC current settling after that
+    double beta = 0.7;           // f against I exponent, for the start-up ramp
+    double initial_phase = 0;    // sextants
+    double supply_sensitivity = 0;  // fractional frequency per volt
+    double supply_error = 0;        // V from nominal
+
+    // fractional frequency drift, linear from drift_start to drift_stop
+    double drift = 0, drift_start = 0, drift_stop = 0;
+
+    Preset preset;
+    int ratio = 5888;
+    struct Write {
+        double time;
+        int ratio;
+    };
+    std::vector<Write> writes;
+};
+
+struct Trace {
+    std::vector<double> cycles;  // ring cycles in each reference period
+    std::vector<int> target;     // ratio word in force in each period
+    std::vector<LogicOutputs> logic;
+};
+
+class Loop {
+public:
+    explicit Loop(const LoopSettings& settings);
+    Trace run(double seconds);
+
+    // ring frequency for the given codes at time t, without noise
+    double frequency(int coarse, int fine, double t) const;
+
+private:
+    double running_frequency(double t) const;
+    void advance(double to);
+
+    LoopSettings settings_;
+    Logic logic_;
+    Analog analog_;
+    PhaseNoise noise_;
+    double noise_offset_ = 0;
+
+    int coarse_ = 0, fine_ = 0;
+    bool bias_ = false, ring_ = false;
+    double bias_time_ = 0;
+};
+
+}  // namespace yt

@@ -1,0 +1,66 @@
+#include "settings.hpp"
+
+#include <cmath>
+#include <cstdio>
+
+namespace yt {
+
+const std::vector<std::string> LOOP_OPTIONS = {
+    "aperture-ps", "delay-ps", "counter-edge", "count-delay", "ripple-end", "start-delay-us",
+    "start-tau-us", "beta", "pn-dbc", "flicker-corner", "supply-sensitivity", "supply-error"};
+
+void apply_options(const Options& options, LoopSettings& settings)
+{
+    settings.aperture = options.number("aperture-ps", 0) * 1e-12;
+    settings.sampler_delay = options.number("delay-ps", 0) * 1e-12;
+    settings.counter_edge = int(options.number("counter-edge", 0));
+    settings.count_delay = options.number("count-delay", 0);
+    settings.ripple_end = options.number("ripple-end", settings.count_delay);
+    settings.start_delay = options.number("start-delay-us", 0) * 1e-6;
+    settings.start_tau = options.number("start-tau-us", 0) * 1e-6;
+    settings.beta = options.number("beta", 0.7);
+    settings.noise.level_dbc = options.number("pn-dbc", -200);
+    settings.noise.flicker_corner = options.number("flicker-corner", 0);
+    settings.supply_sensitivity = options.number("supply-sensitivity", 0);
+    settings.supply_error = options.number("supply-error", 0);
+    if (settings.aperture < 0 || settings.sampler_delay < 0 || settings.start_delay < 0 || settings.start_tau < 0 ||
+        settings.noise.flicker_corner < 0 || !(settings.beta > 0))
+        throw UsageError("aperture, delays, time constants and flicker corner must not be negative, beta positive");
+}
+
+std::vector<int> parse_list(const std::string& text, const std::string& what)
+{
+    std::vector<int> list;
+    for (const auto& item : split(text, ',')) {
+        double value = parse_number(item, what);
+        if (value != std::floor(value) || value < 0)
+            throw UsageError(what + ": '" + item + "' is not a whole number");
+        list.push_back(int(value));
+    }
+    if (list.empty())
+        throw UsageError(what + " is empty");
+    return list;
+}
+
+int nearest_band(const BandTable& bands, double target_hz)
+{
+    int best = 0;
+    for (int band = 1; band < BANDS; ++band)
+        if (std::fabs(bands.frequency(band, 512) - target_hz) < std::fabs(bands.frequency(best, 512) - target_hz))
+            best = band;
+    return best;
+}
+
+std::string describe(const LoopSettings& s)
+{
+    char text[512];
+    std::snprintf(text, sizeof text,
+                  "aperture %.0f ps, sampler delay %.1f ps, counter edge %d, count delay %.2f and ripple end %.2f "
+                  "sextants, start %.2f us + tau %.2f us, beta %.3f, noise %.1f dBc/Hz at 10 MHz with flicker "
+                  "corner %.3g Hz",
+                  s.aperture * 1e12, s.sampler_delay * 1e12, s.counter_edge, s.count_delay, s.ripple_end,
+                  s.start_delay * 1e6, s.start_tau * 1e6, s.beta, s.noise.level_dbc, s.noise.flicker_corner);
+    return text;
+}
+
+}  // namespace yt

@@ -1,0 +1,221 @@
+// Known-answer tests of the loop model's parts
+#include "../analog.hpp"
+#include "../measure.hpp"
+#include "../noise.hpp"
+#include "../ring.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+using namespace yt;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(const std::string& name, double value, double expected, double tolerance)
+{
+    if (std::fabs(value - expected) <= tolerance) {
+        ++passed;
+        std::printf("ok    %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL  %s: %.9g, expected %.9g within %.3g\n", name.c_str(), value, expected, tolerance);
+    }
+}
+
+constexpr int SEXTANT_OF_STATE[8] = {-1, 4, 2, 3, 0, 5, 1, -1};
+
+// A noiseless ring at 23.5 reference periods advances 141 sextants a period, so from phase
+// 0.25 sextant the samples read sextants 0, 3, 0, 3 ... (advance 3 mod 6 every period)
+void sampled_advance()
+{
+    AnalogSettings settings;
+    settings.initial_phase = 0.25;
+    Analog ring(settings);
+    double f = 23.5 * 40e6, period = 25e-9;
+    int wrong = 0, previous = -1;
+    for (int k = 0; k < 400; ++k) {
+        ring.advance(k * period, f);
+        int sextant = SEXTANT_OF_STATE[ring.sample(f).state];
+        int expected = int(std::floor(std::fmod(0.25 + 141.0 * k, 6.0)));
+        if (sextant != expected)
+            ++wrong;
+        if (k > 0 && (sextant - previous + 6) % 6 != 3)
+            ++wrong;
+        previous = sextant;
+    }
+    check("analog_state_advance_23_5", wrong, 0, 0);
+
+    // 23.2 periods: advance 139.2 sextants, so 1 or 2 mod 6, 1.2 on average
+    Analog slow(settings);
+    f = 23.2 * 40e6;
+    long long total = 0;
+    previous = SEXTANT_OF_STATE[slow.sample(f).state];
+    for (int k = 1; k <= 1000; ++k) {
+        slow.advance(k * period, f);
+        int sextant = SEXTANT_OF_STATE[slow.sample(f).state];
+        total += (sextant - previous + 6) % 6;
+        previous = sextant;
+    }
+    check("analog_state_advance_23_2_mean", double(total) / 1000, 1.2, 0.002);
+}
+
+int gray_to_binary(int gray)
+{
+    return (gray & 0b11100) | (gray & 0b10) | (((gray >> 1) ^ gray) & 1);
+}
+
+// Counter: 23 ring cycles a period, so the count advances by 23 mod 32. With the ripple window,
+// a sample within it reads the upper bits stale after a carry into bit 2.
+void counter()
+{
+    AnalogSettings settings;
+    settings.initial_phase = 3;
+    Analog ring(settings);
+    double f = 23 * 40e6, period = 25e-9;
+    ring.count(true);
+    int wrong = 0, previous = gray_to_binary(ring.sample(f).count);
+    for (int k = 1; k <= 64; ++k) {
+        ring.advance(k * period, f);
+        int value = gray_to_binary(ring.sample(f).count);
+        if (((value - previous) & 31) != 23)
+            ++wrong;
+        previous = value;
+    }
+    check("counter_advance_23", wrong, 0, 0);
+
+    // from 5.5 sextants, 3.25 cycles on lie 1.0 sextant after the 4th counter edge (count 4, a carry
+    // into bit 2), inside the ripple window, so bit 2 still reads the old count 3
+    settings.initial_phase = 5.5;
+    settings.count_delay = 0.8;
+    settings.ripple_end = 2.9;
+    Analog rippling(settings);
+    rippling.count(true);
+    f = 920e6;
+    rippling.advance(3.25 / f, f);
+    check("counter_ripple_stale", gray_to_binary(rippling.sample(f).count), 0, 0);
+    rippling.advance(3.25 / f + 2.5 / (6 * f), f);
+    check("counter_ripple_settled", gray_to_binary(rippling.sample(f).count), 4, 0);
+}
+
+// Band table: band 3 from 850 to 896.5 MHz, fine 512 lies 512/1023 of the way
+void bands()
+{
+    BandTable table;
+    for (int band = 0; band < BANDS; ++band) {
+        table.low.push_back(800e6 + 15e6 * band);
+        table.high.push_back(800e6 + 15e6 * band + 46.5e6);
+    }
+    table.low[3] = 850e6;
+    table.high[3] = 896.5e6;
+    check("bands_code_512", table.frequency(3, 512), 850e6 + 46.5e6 * 512 / 1023, 1e-3);
+    check("bands_code_0", table.frequency(3, 0), 850e6, 1e-3);
+    check("bands_code_1023", table.frequency(3, 1023), 896.5e6, 1e-3);
+}
+
+// f = 1 GHz (I / 100 uA)^0.7 is a power law, which the log-log interpolation passes exactly
+void current_fit()
+{
+    CurrentFit fit;
+    for (double amps : {50e-6, 80e-6, 120e-6, 200e-6}) {
+        fit.current.push_back(amps);
+        fit.frequency.push_back(1e9 * std::pow(amps / 100e-6, 0.7));
+        fit.vring.push_back(1.0 + 1000 * amps);
+    }
+    check("fit_power_law", fit.frequency_at(150e-6), 1e9 * std::pow(1.5, 0.7), 1);
+    check("fit_beyond_top", fit.frequency_at(300e-6), 1e9 * std::pow(3.0, 0.7), 1);
+    check("fit_beta", fit.beta(), 0.7, 1e-9);
+    check("fit_leave_one_out", fit.leave_one_out_pct(), 0, 1e-9);
+}
+
+// White FM of L = -100 dBc/Hz at 10 MHz: S_f = 2e4 Hz^2/Hz, Allan deviation sqrt(S_f / (2 tau)),
+// 100 kHz at 1 us and 31.6 kHz at 10 us
+void white_fm()
+{
+    NoiseProfile profile;
+    profile.level_dbc = -100;
+    PhaseNoise noise(profile, 25e-9, 5);
+    std::vector<double> f(400000);
+    for (auto& value : f)
+        value = noise.next();
+    check("white_fm_allan_1us", allan_deviation(f, 40), 100e3, 3e3);
+    check("white_fm_allan_10us", allan_deviation(f, 400), 31.62e3, 1.5e3);
+
+    profile.level_dbc = -90;
+    PhaseNoise louder(profile, 25e-9, 6);
+    for (auto& value : f)
+        value = louder.next();
+    check("white_fm_allan_1us_minus_90", allan_deviation(f, 40), 316.2e3, 10e3);
+}
+
+// Flicker FM with a 1 MHz corner on -110 dBc/Hz: h = 2e3 * 1e6 = 2e9 Hz^2, Allan deviation
+// sqrt(2 ln2 h) = 52.7 kHz at any tau, with the white part's 10 kHz at 10 us beside it
+void flicker_fm()
+{
+    NoiseProfile profile;
+    profile.level_dbc = -110;
+    profile.flicker_corner = 1e6;
+    PhaseNoise noise(profile, 25e-9, 7);
+    std::vector<double> f(2000000);
+    for (auto& value : f)
+        value = noise.next();
+    double expected = std::sqrt(2 * std::log(2.0) * 2e9 + 2e3 / (2 * 10e-6));
+    check("flicker_fm_allan_10us", allan_deviation(f, 400), expected, 0.1 * expected);
+    expected = std::sqrt(2 * std::log(2.0) * 2e9 + 2e3 / (2 * 100e-6));
+    check("flicker_fm_allan_100us", allan_deviation(f, 4000), expected, 0.15 * expected);
+    check("raised_profile", profile.raised_to(-85).level_dbc, -85, 0);
+    check("raised_profile_keeps_higher", profile.raised_to(-120).level_dbc, -110, 0);
+}
+
+// lock time and window error on hand-made cycle counts at 40 MHz, target 920 MHz (23 a period)
+void measures()
+{
+    std::vector<double> cycles(8000, 23.0);
+    // 250 kHz high over periods 1000 to 1399: a 10 us window is out while it holds more than 160
+    // of those periods, so the last window out ends at 1639
+    for (int k = 1000; k < 1400; ++k)
+        cycles[k] = 23.0 + 0.25e6 / 40e6;
+    auto lock = lock_time(cycles, 40e6, 920e6, 400, 100e3, 4000);
+    check("lock_after_excursion", lock.time, 1640 / 40e6, 1e-12);
+    check("lock_windows", double(lock.windows), 8000 - 1640 + 1, 0);
+
+    // two excursions of opposite sign, larger one first and then last
+    std::vector<double> first(cycles.size(), 23.0), last(cycles.size(), 23.0);
+    for (int k = 2000; k < 2400; ++k) {
+        first[k] = 23.0 - 0.09e6 / 40e6;
+        last[k + 4000] = 23.0 - 0.09e6 / 40e6;
+    }
+    for (int k = 4000; k < 4400; ++k) {
+        first[k] = 23.0 + 0.05e6 / 40e6;
+        last[k - 2000] = 23.0 + 0.05e6 / 40e6;
+    }
+    check("window_worst_first", window_error(first, 40e6, 920e6, 400, 0).worst, -90e3, 1e-3);
+    check("window_worst_last", window_error(last, 40e6, 920e6, 400, 0).worst, -90e3, 1e-3);
+    check("window_count", double(window_error(first, 40e6, 920e6, 2000, 100).windows), 8000 - 100 - 2000 + 1, 0);
+
+    // still off at the end of the run: no lock
+    std::vector<double> drifting(8000, 23.0);
+    for (int k = 7000; k < 8000; ++k)
+        drifting[k] = 23.01;
+    check("lock_lost_at_end", lock_time(drifting, 40e6, 920e6, 400, 100e3, 100).locked, 0, 0);
+    // inside from the start but held too briefly to show it
+    check("lock_hold_too_short", lock_time(cycles, 40e6, 920e6, 400, 100e3, 7000).locked, 0, 0);
+}
+
+}  // namespace
+
+int main()
+{
+    sampled_advance();
+    counter();
+    bands();
+    current_fit();
+    white_fm();
+    flicker_fm();
+    measures();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

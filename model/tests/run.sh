@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# Model command-line tests: known answers from the hand-made band table, and refusals of bad input
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+build=${1:-$root/build/model}
+cases=$root/tests/cases/model
+model=$build/yt_model
+work=$build/test_work
+passed=0
+failed=0
+rm -rf "$work"
+mkdir -p "$work"
+
+pass() { passed=$((passed + 1)); echo "ok    $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL  $1: $2"; }
+
+# refuse NAME PATTERN COMMAND...: must exit non-zero with one stderr line matching PATTERN
+refuse() {
+    local name=$1 pattern=$2 out rc
+    shift 2
+    out=$("$@" 2>"$work/stderr")
+    rc=$?
+    if [ $rc -eq 0 ]; then
+        fail "$name" "exited 0"
+    elif [ -n "$out" ] && grep -qv '^#' <<<"$out"; then
+        fail "$name" "printed figures: $(head -n 1 <<<"$out")"
+    elif [ "$(wc -l <"$work/stderr")" -ne 1 ]; then
+        fail "$name" "expected one stderr line, got $(wc -l <"$work/stderr")"
+    elif ! grep -qE -- "$pattern" "$work/stderr"; then
+        fail "$name" "message '$(cat "$work/stderr")' lacks '$pattern'"
+    else
+        pass "$name"
+    fi
+}
+
+# a noiseless loop on the even table locks at every ratio, well inside the limit
+out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 2>&1)
+if awk '$1 == "lock_time_us" { found = 1; exit !($3 > 5 && $3 < 80) } END { if (!found) exit 1 }' <<<"$out"; then
+    pass lock_noiseless
+else
+    fail lock_noiseless "$(grep -v '^#' <<<"$out" | head -n 2)"
+fi
+
+refuse bands_missing "nothing.txt: cannot open file" "$model" lock "$work/nothing.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse bands_missing_end "bands_missing_end.txt: band 5 lacks a fine end" \
+    "$model" lock "$cases/bands_missing_end.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse bands_garbled "bands_garbled.txt: line [0-9]+: not a number: '9O5000000.0'" \
+    "$model" lock "$cases/bands_garbled.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse bands_falling "bands_falling.txt: band 9 does not rise with the fine code" \
+    "$model" lock "$cases/bands_falling.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse points_same_current "points_same_current.txt: two ring points share the current" \
+    "$model" fit "$cases/points_same_current.txt" "$cases/bands_even.txt" --out "$work/x"
+refuse points_short_row "points_short_row.txt: line 2: 4 values, expected 5" \
+    "$model" fit "$cases/points_short_row.txt" "$cases/bands_even.txt" --out "$work/x"
+refuse ratios_garbled "--ratios: 'x5' is not a whole number|not a number" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888,x5 --seeds 1 --run-us 10
+refuse window_no_lock "ratio 5888 seed 1: no lock within 300 us" \
+    "$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 --pn-dbc -60
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,231 @@
+// Loop model runs for the model bench: fit, lock time and window error
+#include "../tools/common.hpp"
+#include "measure.hpp"
+#include "settings.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+using namespace yt;
+
+namespace {
+
+const char* HELP = R"(yt_model COMMAND ...
+
+  yt_model vring POINTS CURRENTS
+      POINTS rows "band fine vring current freq" (ring bench points with their DAC current),
+      CURRENTS rows "band fine current". Prints "band fine vring" with vring read off the ring
+      points at each current, for a second DAC pass.
+  yt_model fit POINTS CURRENTS --out BANDS
+      Fits f(I) through the ring points and writes the band table "band fine freq_hz" at both
+      fine ends of every band. Prints fit_points, beta, fit_rms_err_pct, f_low_mhz, f_high_mhz.
+  yt_model lock BANDS --ratios 5504,5888,6144 --seeds 1,2 --run-us 300 [loop options]
+      From reset, the time until the 10 us mean frequency stays within 100 kHz, worst over the
+      runs: lock_time_us, lock_ratio, lock_seed, lock_runs, lock_windows, lock_err_rms_khz.
+  yt_model trace BANDS --ratios R --seeds S --run-us T [loop options]
+      One run, printed every microsecond: mode, codes, flags and mean frequency.
+  yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
+      Worst mean error of every 50 us window over at least lock-us of lock, after the lock time:
+      window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us.
+
+Loop options: --aperture-ps --delay-ps --counter-edge --count-delay --ripple-end (sextants)
+  --start-delay-us --start-tau-us --beta --pn-dbc (1/f^2 part at 10 MHz) --flicker-corner (Hz)
+  --supply-sensitivity (per V) --supply-error (V)
+A run that does not lock prints the run length as its lock time; the window command fails then.
+)";
+
+constexpr std::size_t LOCK_WINDOW = 400;     // 10 us
+constexpr double TOLERANCE_HZ = 100e3;
+constexpr std::size_t LOCK_HOLD = 4000;      // 100 us shown inside after the lock time
+
+LoopSettings base_settings(const Options& options, const BandTable& bands)
+{
+    LoopSettings settings;
+    settings.bands = bands;
+    apply_options(options, settings);
+    return settings;
+}
+
+Trace run_from_reset(LoopSettings settings, int ratio, unsigned seed, double seconds)
+{
+    settings.ratio = ratio;
+    settings.seed = seed;
+    // without a band search in the logic the run starts at the band that the search would pick
+    settings.preset.coarse = nearest_band(settings.bands, ratio * RATIO_STEP_HZ);
+    Loop loop(settings);
+    return loop.run(seconds);
+}
+
+void print_start(const LoopSettings& settings)
+{
+    std::printf("# model: %s\n", describe(settings).c_str());
+    if (!Logic::has_flags())
+        std::printf("# start: the logic has no band search, so each run starts at the band whose mid-scale "
+                    "lies nearest the target\n");
+}
+
+void command_vring(const Options& options)
+{
+    if (options.positional.size() != 3)
+        throw UsageError("vring takes POINTS and CURRENTS");
+    auto fit = read_ring_points(options.positional[1]);
+    auto currents = read_band_currents(options.positional[2]);
+    for (const auto& point : currents)
+        std::printf("%d %d %.4f\n", point.band, point.fine, fit.vring_at(point.current));
+}
+
+void command_fit(const Options& options)
+{
+    if (options.positional.size() != 3)
+        throw UsageError("fit takes POINTS and CURRENTS");
+    auto fit = read_ring_points(options.positional[1]);
+    auto currents = read_band_currents(options.positional[2]);
+    auto bands = bands_from_currents(fit, currents);
+    bands.write(options.required("out"));
+    print_count("fit_points", (long long)fit.current.size());
+    print_value("beta", fit.beta());
+    print_value("fit_rms_err_pct", fit.leave_one_out_pct());
+    print_value("f_low_mhz", *std::min_element(bands.low.begin(), bands.low.end()) / 1e6);
+    print_value("f_high_mhz", *std::max_element(bands.high.begin(), bands.high.end()) / 1e6);
+}
+
+void command_lock(const Options& options)
+{
+    if (options.positional.size() != 2)
+        throw UsageError("lock takes BANDS");
+    auto settings = base_settings(options, read_bands(options.positional[1]));
+    auto ratios = parse_list(options.required("ratios"), "--ratios");
+    auto seeds = parse_list(options.required("seeds"), "--seeds");
+    double run = options.required_number("run-us") * 1e-6;
+    print_start(settings);
+
+    double worst = -1;
+    int worst_ratio = 0, worst_seed = 0, runs = 0;
+    LockResult worst_result;
+    for (int ratio : ratios)
+        for (int seed : seeds) {
+            auto trace = run_from_reset(settings, ratio, unsigned(seed), run);
+            auto result = lock_time(trace.cycles, REFERENCE_HZ, ratio * RATIO_STEP_HZ, LOCK_WINDOW, TOLERANCE_HZ,
+                                    LOCK_HOLD);
+            double time = result.locked ? result.time : run;
+            if (result.locked)
+                std::printf("# run ratio %d seed %d: lock %.2f us, then %zu windows of 10 us, %.1f kHz rms\n", ratio,
+                            seed, time * 1e6, result.windows, result.rms / 1e3);
+            else
+                std::printf("# run ratio %d seed %d: no lock that holds 100 us within %.0f us\n", ratio, seed,
+                            run * 1e6);
+            ++runs;
+            if (time > worst) {
+                worst = time;
+                worst_ratio = ratio;
+                worst_seed = seed;
+                worst_result = result;
+            }
+        }
+    print_value("lock_time_us", worst * 1e6);
+    print_count("lock_ratio", worst_ratio);
+    print_count("lock_seed", worst_seed);
+    print_count("lock_runs", runs);
+    print_count("lock_windows", (long long)worst_result.windows);
+    print_value("lock_err_rms_khz", worst_result.rms / 1e3);
+}
+
+void command_window(const Options& options)
+{
+    if (options.positional.size() != 2)
+        throw UsageError("window takes BANDS");
+    auto settings = base_settings(options, read_bands(options.positional[1]));
+    auto ratios = parse_list(options.required("ratios"), "--ratios");
+    auto seeds = parse_list(options.required("seeds"), "--seeds");
+    double lock_span = options.required_number("lock-us") * 1e-6;
+    auto window = std::size_t(std::llround(options.required_number("window-us") * 1e-6 * REFERENCE_HZ));
+    if (window == 0)
+        throw UsageError("--window-us is shorter than a reference period");
+    const double settle = 300e-6;
+    print_start(settings);
+
+    WindowResult worst;
+    int worst_ratio = 0, worst_seed = 0;
+    std::size_t count = 0;
+    double total_square = 0, shortest_lock = 1e9;
+    for (int ratio : ratios)
+        for (int seed : seeds) {
+            auto trace = run_from_reset(settings, ratio, unsigned(seed), settle + lock_span);
+            double target = ratio * RATIO_STEP_HZ;
+            auto lock = lock_time(trace.cycles, REFERENCE_HZ, target, LOCK_WINDOW, TOLERANCE_HZ, LOCK_HOLD);
+            if (!lock.locked || lock.time > settle)
+                throw Failure("ratio " + std::to_string(ratio) + " seed " + std::to_string(seed) +
+                              ": no lock within " + format_number(settle * 1e6) + " us, so no window can be judged");
+            auto first = std::size_t(std::llround(lock.time * REFERENCE_HZ));
+            auto result = window_error(trace.cycles, REFERENCE_HZ, target, window, first);
+            double locked_span = double(trace.cycles.size() - first) / REFERENCE_HZ;
+            std::printf("# run ratio %d seed %d: lock %.2f us, %.0f us of lock, %zu windows, worst %.1f kHz, "
+                        "%.1f kHz rms\n",
+                        ratio, seed, lock.time * 1e6, locked_span * 1e6, result.windows, result.worst / 1e3,
+                        result.rms / 1e3);
+            shortest_lock = std::min(shortest_lock, locked_span);
+            count += result.windows;
+            total_square += result.rms * result.rms * double(result.windows);
+            if (std::fabs(result.worst) >= std::fabs(worst.worst)) {
+                worst = result;
+                worst_ratio = ratio;
+                worst_seed = seed;
+            }
+        }
+    print_value("window_err_khz", std::fabs(worst.worst) / 1e3);
+    print_count("window_ratio", worst_ratio);
+    print_count("window_seed", worst_seed);
+    print_count("window_count", (long long)count);
+    print_value("window_rms_khz", std::sqrt(total_square / double(count)) / 1e3);
+    print_value("window_lock_us", shortest_lock * 1e6);
+}
+
+void command_trace(const Options& options)
+{
+    if (options.positional.size() != 2)
+        throw UsageError("trace takes BANDS");
+    auto settings = base_settings(options, read_bands(options.positional[1]));
+    int ratio = parse_list(options.required("ratios"), "--ratios").front();
+    int seed = parse_list(options.required("seeds"), "--seeds").front();
+    double run = options.required_number("run-us") * 1e-6;
+    auto trace = run_from_reset(settings, ratio, unsigned(seed), run);
+    std::printf("# time_us mode coarse fine locked lock_lost search_failed freq_mhz\n");
+    for (std::size_t k = 0; k + 40 <= trace.cycles.size(); k += 40) {
+        double cycles = 0;
+        for (std::size_t i = k; i < k + 40; ++i)
+            cycles += trace.cycles[i];
+        const auto& out = trace.logic[k + 39];
+        std::printf("%.2f %d %d %d %d %d %d %.4f\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode, out.coarse,
+                    out.fine, out.locked, out.lock_lost, out.search_failed, cycles / 40 * REFERENCE_HZ / 1e6);
+    }
+}
+
+void body(const Options& options)
+{
+    if (options.positional.empty())
+        throw UsageError("no command");
+    const std::string& command = options.positional[0];
+    if (command == "vring")
+        command_vring(options);
+    else if (command == "fit")
+        command_fit(options);
+    else if (command == "lock")
+        command_lock(options);
+    else if (command == "window")
+        command_window(options);
+    else if (command == "trace")
+        command_trace(options);
+    else
+        throw UsageError("unknown command '" + command + "'");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> valued = LOOP_OPTIONS;
+    for (const char* name : {"out", "ratios", "seeds", "run-us", "lock-us", "window-us"})
+        valued.push_back(name);
+    return run_tool("yt_model", HELP, argc, argv, body, valued, {});
+}
