@@ -10,7 +10,7 @@ LOGIC := $(BUILD)/logic
 # The register port replaced the ratio input; the model writes RATIO through it where it exists.
 REGISTER_PORT := $(shell grep -q 'reg_sel' ../rtl/yt_logic.sv && echo 1)
 ifeq ($(REGISTER_PORT),1)
-PORT_FLAGS := -DYT_REGISTER_PORT -DYT_RATIO_ADDRESS=$(shell sed -n 's/.*RATIO_ADDRESS *= *[0-9]*'"'"'[hd]\{0,1\}\([0-9a-fA-F]*\).*/\1/p' ../rtl/yt_logic.sv | head -n 1)
+PORT_FLAGS := -DYT_REGISTER_PORT
 endif
 
 INCLUDES = -I$(LOGIC) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd

@@ -5,6 +5,17 @@
 
 namespace yt {
 
+namespace {
+
+#ifdef YT_REGISTER_PORT
+// doc/registers.md
+constexpr int RATIO_ADDRESS = 0x0;
+constexpr int RATIO_RESET = 5888;
+constexpr int SYNCHRONISER_CYCLES = 3;
+#endif
+
+}  // namespace
+
 Logic::Logic(int ratio, const Preset& preset)
     : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vyt_logic>(context_.get()))
 {
@@ -22,6 +33,9 @@ Logic::Logic(int ratio, const Preset& preset)
     top_->reg_addr = 0;
     top_->reg_wdata = 0;
     top_->preset_ratio = ratio;
+    // without the preset strap RATIO resets to 23.0, and the ratio is written once reset is over
+    if (!preset.enable && ratio != RATIO_RESET)
+        pending_ratio_ = ratio;
 #else
     top_->ratio = ratio;
 #endif
@@ -41,6 +55,7 @@ void Logic::settle()
 void Logic::reset(bool asserted)
 {
     top_->rst_n = asserted ? 0 : 1;
+    cycles_in_run_ = asserted ? -1 : 0;
     settle();
 }
 
@@ -58,18 +73,20 @@ LogicOutputs Logic::clock(int state, int count)
     top_->state = state;
     top_->count = count;
 #ifdef YT_REGISTER_PORT
-    bool writing = pending_ratio_ >= 0;
+    bool writing = pending_ratio_ >= 0 && cycles_in_run_ >= SYNCHRONISER_CYCLES;
     top_->reg_sel = writing;
     top_->reg_write = writing;
-    top_->reg_addr = YT_RATIO_ADDRESS;
+    top_->reg_addr = RATIO_ADDRESS;
     top_->reg_wdata = writing ? pending_ratio_ : 0;
 #endif
     top_->clk = 0;
     settle();
     top_->clk = 1;
     settle();
+    if (cycles_in_run_ >= 0)
+        ++cycles_in_run_;
 #ifdef YT_REGISTER_PORT
-    if (pending_ratio_ >= 0) {
+    if (writing) {
         pending_ratio_ = -1;
         top_->reg_sel = 0;
         top_->reg_write = 0;

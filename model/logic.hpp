@@ -27,8 +27,8 @@ public:
     ~Logic();
 
     void reset(bool asserted);
-    // Ratio word; where the logic takes it through its register port, the write goes out with
-    // the next clock edge.
+    // Ratio word through the RATIO register. A write waits until the reset synchroniser has let
+    // the register block go, then goes out with the next clock edge.
     void write_ratio(int ratio);
     // One rising edge of ref with the retimed sampler state and count in front of it
     LogicOutputs clock(int state, int count);
@@ -42,6 +42,7 @@ private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vyt_logic> top_;
     int pending_ratio_ = -1;
+    int cycles_in_run_ = -1;
 };
 
 }  // namespace yt

@@ -95,11 +95,6 @@ double CurrentFit::frequency_at(double amps) const
     return interpolate_log_log(current, frequency, amps);
 }
 
-double CurrentFit::vring_at(double amps) const
-{
-    return interpolate_log(current, vring, amps);
-}
-
 double CurrentFit::beta() const
 {
     double n = double(current.size()), sx = 0, sy = 0, sxx = 0, sxy = 0;

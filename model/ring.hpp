@@ -22,13 +22,12 @@ struct BandTable {
 BandTable read_bands(const std::string& path);
 
 // Measured ring points: current into the ring against frequency and vring.
-// Between points f and vring are interpolated linearly in log I, and beyond the end points the
-// end segments carry on, so a table that brackets every band end never extrapolates.
+// Between points log f is interpolated linearly in log I, and beyond the end points the end
+// segments carry on, so a table that brackets every band end never extrapolates.
 struct CurrentFit {
     std::vector<double> current, frequency, vring;
 
     double frequency_at(double amps) const;
-    double vring_at(double amps) const;
     // Power law exponent of a least-squares line through log f against log I
     double beta() const;
     // rms of the leave-one-out interpolation error at the inner points, percent

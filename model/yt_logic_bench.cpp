@@ -1,1 +1,261 @@
-int main(){return 0;}
+// Self-checking logic bench: the Verilated logic closed around the loop model, case by case
+#include "../tools/common.hpp"
+#include "measure.hpp"
+#include "settings.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+using namespace yt;
+
+namespace {
+
+const char* HELP = R"(yt_logic_bench CASES [loop options]
+
+CASES holds one case a line: a name, then key=value words.
+  table=FILE          band table "band fine freq_hz", relative to the case file
+  scale=S shift_mhz=M the table's frequencies become S * f + M
+  ratio=R             ratio word at reset
+  run_us=T            run length
+  seed=N              noise and sampler seed (default 1)
+  pn_dbc=L            1/f^2 noise at 10 MHz (default from --pn-dbc)
+  phase=P             initial ring phase in sextants
+  preset=acquire      start in Acquire at the band and fine code nearest the target
+  write=T:R           RATIO write of word R at T us (repeatable)
+  drift=D@T0:T1       frequency drifts by the fraction D from T0 to T1 us
+  expect=lock         lock flag high at the end, 10 us mean within 100 kHz of the target
+  expect=failed       failed-search flag at the end and the lock flag never high
+  lost=1              the lock flag must also fall during the run (loss of lock)
+  no_search=1         the band search must not run again once lock has been flagged
+Every case also fails on a false lock: the lock flag high while the 1 us mean frequency lies more
+than 1 MHz from the target, outside the 4 periods after a RATIO write, and on a lock flag that
+stays high for 8 periods after a RATIO write.
+Prints a line for each case, then cases and failures.
+)";
+
+struct Case {
+    std::string name;
+    std::map<std::string, std::vector<std::string>> values;
+
+    std::string get(const std::string& key, const std::string& fallback = "") const
+    {
+        auto it = values.find(key);
+        return it == values.end() ? fallback : it->second.back();
+    }
+};
+
+std::vector<Case> read_cases(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Failure(path + ": cannot open file");
+    std::vector<Case> cases;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream words(line);
+        Case entry;
+        if (!(words >> entry.name) || entry.name[0] == '#')
+            continue;
+        std::string word;
+        while (words >> word) {
+            auto equals = word.find('=');
+            if (equals == std::string::npos || equals == 0)
+                throw Failure(path + ": line " + std::to_string(number) + ": '" + word + "' is not key=value");
+            entry.values[word.substr(0, equals)].push_back(word.substr(equals + 1));
+        }
+        for (const char* key : {"table", "ratio", "run_us", "expect"})
+            if (entry.get(key).empty())
+                throw Failure(path + ": line " + std::to_string(number) + ": case " + entry.name + " has no " + key);
+        cases.push_back(entry);
+    }
+    if (cases.empty())
+        throw Failure(path + ": no cases");
+    return cases;
+}
+
+std::string directory_of(const std::string& path)
+{
+    auto slash = path.rfind('/');
+    return slash == std::string::npos ? "." : path.substr(0, slash);
+}
+
+struct Verdict {
+    bool pass = true;
+    std::string reason;
+    void fail(const std::string& why)
+    {
+        if (pass)
+            reason = why;
+        else
+            reason += "; " + why;
+        pass = false;
+    }
+};
+
+std::string format(const char* pattern, double a, double b = 0)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, pattern, a, b);
+    return text;
+}
+
+Verdict run_case(const Case& entry, const std::string& base, const LoopSettings& defaults, std::string& summary)
+{
+    static const std::vector<std::string> known = {"table", "scale", "shift_mhz", "ratio", "run_us", "seed",
+                                                   "pn_dbc", "phase", "preset", "write", "drift", "expect", "lost",
+                                                   "no_search"};
+    for (const auto& [key, list] : entry.values)
+        if (std::find(known.begin(), known.end(), key) == known.end())
+            throw Failure("case " + entry.name + ": unknown key '" + key + "'");
+
+    LoopSettings settings = defaults;
+    settings.bands = read_bands(base + "/" + entry.get("table"));
+    double scale = parse_number(entry.get("scale", "1"), "scale"), shift = parse_number(entry.get("shift_mhz", "0"), "shift_mhz") * 1e6;
+    for (int band = 0; band < BANDS; ++band) {
+        settings.bands.low[band] = settings.bands.low[band] * scale + shift;
+        settings.bands.high[band] = settings.bands.high[band] * scale + shift;
+    }
+    settings.ratio = parse_list(entry.get("ratio"), "ratio").front();
+    settings.seed = unsigned(parse_number(entry.get("seed", "1"), "seed"));
+    if (!entry.get("pn_dbc").empty())
+        settings.noise.level_dbc = parse_number(entry.get("pn_dbc"), "pn_dbc");
+    settings.initial_phase = parse_number(entry.get("phase", "0"), "phase");
+    double target = settings.ratio * RATIO_STEP_HZ;
+    settings.preset.coarse = nearest_band(settings.bands, target);
+    if (entry.get("preset") == "acquire") {
+        int band = settings.preset.coarse;
+        double low = settings.bands.frequency(band, 0), high = settings.bands.frequency(band, FINE_TOP);
+        settings.preset.enable = true;
+        settings.preset.mode = 1;
+        settings.preset.fine = std::clamp(int(std::lround((target - low) / (high - low) * FINE_TOP)), 0, FINE_TOP);
+    } else if (!entry.get("preset").empty()) {
+        throw Failure("case " + entry.name + ": preset must be acquire");
+    }
+    auto found = entry.values.find("write");
+    if (found != entry.values.end())
+        for (const auto& item : found->second) {
+            auto parts = split(item, ':');
+            if (parts.size() != 2)
+                throw Failure("case " + entry.name + ": write '" + item + "' is not T:R");
+            settings.writes.push_back({parse_number(parts[0], "write time") * 1e-6,
+                                       parse_list(parts[1], "write ratio").front()});
+        }
+    std::string drift = entry.get("drift");
+    if (!drift.empty()) {
+        auto at = drift.find('@');
+        auto span = split(at == std::string::npos ? "" : drift.substr(at + 1), ':');
+        if (at == std::string::npos || span.size() != 2)
+            throw Failure("case " + entry.name + ": drift '" + drift + "' is not D@T0:T1");
+        settings.drift = parse_number(drift.substr(0, at), "drift");
+        settings.drift_start = parse_number(span[0], "drift start") * 1e-6;
+        settings.drift_stop = parse_number(span[1], "drift stop") * 1e-6;
+    }
+    double run = parse_number(entry.get("run_us"), "run_us") * 1e-6;
+    std::string expect = entry.get("expect");
+    if (expect != "lock" && expect != "failed")
+        throw Failure("case " + entry.name + ": expect must be lock or failed");
+
+    Loop loop(settings);
+    Trace trace = loop.run(run);
+    std::size_t n = trace.cycles.size();
+    Verdict verdict;
+
+    // false lock: flag high with the 1 us mean frequency more than 1 MHz from the target
+    std::size_t false_periods = 0, since_write = 1000, writes_kept_lock = 0, searches_after_lock = 0;
+    bool ever_locked = false, fell = false, flagged_lost = false, cleared = true;
+    double false_worst = 0;
+    double window = 0;
+    for (std::size_t k = 0; k < n; ++k) {
+        window += trace.cycles[k];
+        if (k >= 40)
+            window -= trace.cycles[k - 40];
+        since_write = (k > 0 && trace.target[k] != trace.target[k - 1]) ? 0 : since_write + 1;
+        const auto& out = trace.logic[k];
+        if (since_write == 0)
+            cleared = false;
+        if (!out.locked)
+            cleared = true;
+        if (since_write == 8 && !cleared)
+            ++writes_kept_lock;
+        if (ever_locked && out.mode == 2)
+            ++searches_after_lock;
+        ever_locked = ever_locked || out.locked;
+        fell = fell || (k > 0 && trace.logic[k - 1].locked && !out.locked && since_write > 0);
+        flagged_lost = flagged_lost || out.lock_lost;
+        if (out.locked && k >= 40 && since_write > 4) {
+            double error = window / 40 * REFERENCE_HZ - trace.target[k] * RATIO_STEP_HZ;
+            if (std::fabs(error) > 1e6) {
+                ++false_periods;
+                false_worst = std::max(false_worst, std::fabs(error));
+            }
+        }
+    }
+    if (writes_kept_lock)
+        verdict.fail("the lock flag stayed high through a RATIO write");
+    if (entry.get("no_search") == "1" && searches_after_lock)
+        verdict.fail("the band search ran again after lock");
+    if (false_periods)
+        verdict.fail(format("false lock over %.0f periods, %.2f MHz off", double(false_periods), false_worst / 1e6));
+
+    const auto& last = trace.logic.back();
+    double final_target = trace.target.back() * RATIO_STEP_HZ;
+    auto tail = window_error(trace.cycles, REFERENCE_HZ, final_target, 400, n - 400);
+    summary = format("final error %.1f kHz, band %.0f", tail.worst / 1e3, last.coarse) +
+              format(" fine %.0f mode %.0f", last.fine, last.mode);
+    if (expect == "lock") {
+        if (!last.locked)
+            verdict.fail("no lock flag at the end");
+        if (std::fabs(tail.worst) > 100e3)
+            verdict.fail(format("last 10 us mean %.1f kHz from the target", tail.worst / 1e3));
+        auto lock = lock_time(trace.cycles, REFERENCE_HZ, final_target, 400, 100e3, 400);
+        if (lock.locked && settings.writes.empty() && drift.empty())
+            summary += format(", lock %.1f us", lock.time * 1e6);
+    } else {
+        if (!Logic::has_flags())
+            verdict.fail("the logic has no failed-search flag");
+        else if (!last.search_failed)
+            verdict.fail("no failed-search flag at the end");
+        if (ever_locked)
+            verdict.fail("the lock flag rose");
+    }
+    if (entry.get("lost") == "1" && !fell && !flagged_lost)
+        verdict.fail("the lock flag never fell");
+    return verdict;
+}
+
+void body(const Options& options)
+{
+    if (options.positional.size() != 1)
+        throw UsageError("one case file expected");
+    LoopSettings defaults;
+    apply_options(options, defaults);
+    const std::string& path = options.positional[0];
+    auto cases = read_cases(path);
+    std::string base = directory_of(path);
+
+    std::printf("# model: %s\n", describe(defaults).c_str());
+    int failures = 0;
+    for (const auto& entry : cases) {
+        std::string summary;
+        Verdict verdict = run_case(entry, base, defaults, summary);
+        if (!verdict.pass)
+            ++failures;
+        std::printf("# %-4s %s: %s%s%s\n", verdict.pass ? "pass" : "FAIL", entry.name.c_str(), summary.c_str(),
+                    verdict.pass ? "" : ": ", verdict.reason.c_str());
+    }
+    print_count("cases", (long long)cases.size());
+    print_count("failures", failures);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    return run_tool("yt_logic_bench", HELP, argc, argv, body, LOOP_OPTIONS, {});
+}

@@ -13,26 +13,24 @@ namespace {
 
 const char* HELP = R"(yt_model COMMAND ...
 
-  yt_model vring POINTS CURRENTS
-      POINTS rows "band fine vring current freq" (ring bench points with their DAC current),
-      CURRENTS rows "band fine current". Prints "band fine vring" with vring read off the ring
-      points at each current, for a second DAC pass.
   yt_model fit POINTS CURRENTS --out BANDS
-      Fits f(I) through the ring points and writes the band table "band fine freq_hz" at both
-      fine ends of every band. Prints fit_points, beta, fit_rms_err_pct, f_low_mhz, f_high_mhz.
+      POINTS rows "band fine vring current freq" (ring points with their DAC current), CURRENTS
+      rows "band fine current" at both fine ends of every band. Fits f(I) through the ring
+      points and writes the band table "band fine freq_hz" at both fine ends of every band. Prints fit_points, beta, fit_rms_err_pct, f_low_mhz, f_high_mhz.
   yt_model lock BANDS --ratios 5504,5888,6144 --seeds 1,2 --run-us 300 [loop options]
       From reset, the time until the 10 us mean frequency stays within 100 kHz, worst over the
       runs: lock_time_us, lock_ratio, lock_seed, lock_runs, lock_windows, lock_err_rms_khz.
   yt_model trace BANDS --ratios R --seeds S --run-us T [loop options]
       One run, printed every microsecond: mode, codes, flags and mean frequency.
   yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
-      Worst mean error of every 50 us window over at least lock-us of lock, after the lock time:
+      Worst mean error of every 50 us window from the lock flag's first rise, over at least lock-us:
       window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us.
 
 Loop options: --aperture-ps --delay-ps --counter-edge --count-delay --ripple-end (sextants)
   --start-delay-us --start-tau-us --beta --pn-dbc (1/f^2 part at 10 MHz) --flicker-corner (Hz)
   --supply-sensitivity (per V) --supply-error (V)
-A run that does not lock prints the run length as its lock time; the window command fails then.
+A run that does not lock prints the run length as its lock time. The window command fails when
+the lock flag has not risen within 300 us.
 )";
 
 constexpr std::size_t LOCK_WINDOW = 400;     // 10 us
@@ -52,7 +50,8 @@ Trace run_from_reset(LoopSettings settings, int ratio, unsigned seed, double sec
     settings.ratio = ratio;
     settings.seed = seed;
     // without a band search in the logic the run starts at the band that the search would pick
-    settings.preset.coarse = nearest_band(settings.bands, ratio * RATIO_STEP_HZ);
+    if (!Logic::has_flags())
+        settings.preset.coarse = nearest_band(settings.bands, ratio * RATIO_STEP_HZ);
     Loop loop(settings);
     return loop.run(seconds);
 }
@@ -63,16 +62,6 @@ void print_start(const LoopSettings& settings)
     if (!Logic::has_flags())
         std::printf("# start: the logic has no band search, so each run starts at the band whose mid-scale "
                     "lies nearest the target\n");
-}
-
-void command_vring(const Options& options)
-{
-    if (options.positional.size() != 3)
-        throw UsageError("vring takes POINTS and CURRENTS");
-    auto fit = read_ring_points(options.positional[1]);
-    auto currents = read_band_currents(options.positional[2]);
-    for (const auto& point : currents)
-        std::printf("%d %d %.4f\n", point.band, point.fine, fit.vring_at(point.current));
 }
 
 void command_fit(const Options& options)
@@ -153,17 +142,20 @@ void command_window(const Options& options)
         for (int seed : seeds) {
             auto trace = run_from_reset(settings, ratio, unsigned(seed), settle + lock_span);
             double target = ratio * RATIO_STEP_HZ;
-            auto lock = lock_time(trace.cycles, REFERENCE_HZ, target, LOCK_WINDOW, TOLERANCE_HZ, LOCK_HOLD);
-            if (!lock.locked || lock.time > settle)
+            // windows start where the lock flag first rises
+            std::size_t first = 0;
+            while (first < trace.logic.size() && !trace.logic[first].locked)
+                ++first;
+            if (double(first) / REFERENCE_HZ > settle)
                 throw Failure("ratio " + std::to_string(ratio) + " seed " + std::to_string(seed) +
-                              ": no lock within " + format_number(settle * 1e6) + " us, so no window can be judged");
-            auto first = std::size_t(std::llround(lock.time * REFERENCE_HZ));
+                              ": no lock flag within " + format_number(settle * 1e6) +
+                              " us, so no window can be judged");
             auto result = window_error(trace.cycles, REFERENCE_HZ, target, window, first);
             double locked_span = double(trace.cycles.size() - first) / REFERENCE_HZ;
-            std::printf("# run ratio %d seed %d: lock %.2f us, %.0f us of lock, %zu windows, worst %.1f kHz, "
+            std::printf("# run ratio %d seed %d: lock flag at %.2f us, %.0f us of lock, %zu windows, worst %.1f kHz, "
                         "%.1f kHz rms\n",
-                        ratio, seed, lock.time * 1e6, locked_span * 1e6, result.windows, result.worst / 1e3,
-                        result.rms / 1e3);
+                        ratio, seed, double(first) / REFERENCE_HZ * 1e6, locked_span * 1e6, result.windows,
+                        result.worst / 1e3, result.rms / 1e3);
             shortest_lock = std::min(shortest_lock, locked_span);
             count += result.windows;
             total_square += result.rms * result.rms * double(result.windows);
@@ -206,9 +198,7 @@ void body(const Options& options)
     if (options.positional.empty())
         throw UsageError("no command");
     const std::string& command = options.positional[0];
-    if (command == "vring")
-        command_vring(options);
-    else if (command == "fit")
+    if (command == "fit")
         command_fit(options);
     else if (command == "lock")
         command_lock(options);

@@ -56,7 +56,7 @@ refuse points_short_row "points_short_row.txt: line 2: 4 values, expected 5" \
     "$model" fit "$cases/points_short_row.txt" "$cases/bands_even.txt" --out "$work/x"
 refuse ratios_garbled "--ratios: 'x5' is not a whole number|not a number" \
     "$model" lock "$cases/bands_even.txt" --ratios 5888,x5 --seeds 1 --run-us 10
-refuse window_no_lock "ratio 5888 seed 1: no lock within 300 us" \
+refuse window_no_lock "ratio 5888 seed 1: no lock flag within 300 us" \
     "$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 --pn-dbc -60
 
 echo "$passed passed, $failed failed"

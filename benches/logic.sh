@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Self-checking logic bench: the logic closed around the loop model over the cases in tests/cases/logic.
+source "$(dirname "$0")/lib.sh"
+
+ROOT=$(pwd)
+BENCH=$ROOT/build/model/yt_logic_bench
+CASES=$ROOT/tests/cases/logic/cases.txt
+[ -x "$BENCH" ] || fail "$BENCH is not built; run make model first"
+[ -f "$CASES" ] || fail "$CASES is missing"
+cd "${SIGNOFF_DIR:?SIGNOFF_DIR is not set; run this bench through signoff}"
+
+# The sampler, counter and start-up take the figures that the model bench uses until their own
+# benches feed them; the counter's ripple window is the ss figure, the widest measured.
+echo "# sampler aperture 134 ps (doc/notes/sampler-aperture.md, tt) and delay 97.8 ps (cycles bench, ss)"
+echo "# counter low bits 1.2 and upper bits 3.9 sextants after the clocking edge (doc/notes/counter-ripple-window.md, ss)"
+echo "# start-up 2 us and 0.5 us time constant, fixed; noise -100 dBc/Hz at 10 MHz unless a case sets it"
+"$BENCH" "$CASES" --aperture-ps 134 --delay-ps 97.8 --count-delay 1.2 --ripple-end 3.9 \
+    --start-delay-us 2 --start-tau-us 0.5 --pn-dbc -100 | tee logic.out
+
+# Icarus reset test of the logic
+"$ROOT/benches/logic_reset.sh" | tee reset.out

@@ -1,0 +1,67 @@
+# Loop model
+
+The loop model is a C++17 event-driven simulator (`model/`) built around the logic as Verilator
+compiles it from `rtl/`. The logic is clocked on every reference edge exactly as on the chip, and
+everything analog between two edges is reduced to the ring phase, which is integrated from the
+frequency that the DAC codes, the start-up state, the supply and the noise source give. Two
+programs use it: `yt_model` for the model bench (lock time and window error at a corner) and
+`yt_logic_bench` for the self-checking logic bench.
+
+## Equations
+
+Within each reference period the events are the logic's clock edge, the DAC taking the new codes
+(2 ns later) and the samplers' hold instant (the sampler delay after the edge). Between events the
+frequency is constant and the phase in ring cycles advances by f·Δt.
+
+| Part | Model |
+|---|---|
+| Ring against code | f(band, fine) = f_low(band) + (f_high(band) − f_low(band))·fine/1023, from a table of both fine ends of every band |
+| Band table at a corner | f(I) interpolated in log f against log I through six ring points, applied to the DAC current at both fine ends of every band |
+| Start-up | no current until `start-delay` after bias_en, then 1 − exp(−t/τ), and f follows I^β with β from the fit |
+| Supply | f·(1 + k·ΔV), with k and ΔV given |
+| Phase noise | white FM and flicker FM, constant over one reference period |
+| Samplers | state = sextant of the phase at the hold instant. A tap edge within half the aperture of it resolves either way, by a seeded coin |
+| Counter | counts entries into sextant `counter-edge`. The Gray pair reads the new count `count-delay` sextants after the edge, and bits 2, 3 and 4 take it in turn until `ripple-end` |
+
+The logic sees the sample of the previous edge, as the retiming flip-flops give it.
+
+White FM of level L at 10 MHz has the one-sided density S = 2·10^(L/10)·(10 MHz)² in Hz²/Hz, so
+-100 dBc/Hz is 2·10⁴ Hz²/Hz and the mean frequency over a window τ has an rms of √(S/2τ), 31.6 kHz
+over 10 µs when the loop is open. Flicker FM with its 1/f³ corner at f_c has the density S·f_c/f.
+We make it from Ornstein-Uhlenbeck processes with corners two to a decade from 100 Hz to 10 MHz,
+each of variance S·f_c·ln √10, which sum to a 1/f density between those corners.
+
+## Figures
+
+Lock time is the end of the first 10 µs window (sliding by one reference period) after which every
+window up to the end of the run has its mean frequency within 100 kHz of the target, and the run
+must go on for at least 100 µs past it. A run that does not get there reports its own length. The
+model bench runs 300 µs from reset for each ratio and seed and prints the worst.
+
+The window error is the largest mean error of any 50 µs window (sliding by one reference period)
+that starts after the lock flag first rises, over at least 1 ms, with the noise raised to
+-85 dBc/Hz at 10 MHz where the fitted noise is lower.
+
+## Parameters that the blocks do not give yet
+
+The ring and DAC are measured at every corner. The other blocks' benches do not feed the model yet,
+so the model bench takes the figures below and prints them with their source.
+
+| Parameter | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Sampler aperture | 134 ps | 134 ps | 134 ps | first-cut sampler at tt (`notes/sampler-aperture.md`) |
+| Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the cycles bench (datasheet) |
+| Count delay, ripple end | 0.8, 2.9 sextants | 1.2, 3.9 sextants | 0.8, 2.9 sextants | counter scratch decks at tt and ss (`notes/counter-ripple-window.md`) |
+| Start-up | 2 µs, 0.5 µs | same | same | fixed, no start-up bench yet |
+| Phase noise | -100 dBc/Hz, white FM | same | same | the design target, no pn bench yet |
+
+## Tests
+
+`make model-tests` runs `model/tests/model_tests.cpp` and `model/tests/run.sh`. The known answers
+are: a noiseless ring at 23.5 reference periods gives a sampled advance of exactly 3 sextants every
+period and at 23.2 a mean advance of 1.2; the counter advances by 23 at N = 23 and reads its upper
+bits stale inside the ripple window; a band table and code give the interpolated frequency; a power
+law passes the f(I) fit exactly; white FM at -100 and -90 dBc/Hz gives an Allan deviation of
+100 kHz and 316 kHz at 1 µs; flicker FM gives √(2 ln 2·h); and lock time and window error come out
+right on hand-made cycle counts, with the worse excursion first and last. Missing, garbled and
+inconsistent band tables and ring points must fail.
