@@ -35,7 +35,7 @@ Logic::Logic(int ratio, const Preset& preset)
     top_->preset_ratio = ratio;
     // without the preset strap RATIO resets to 23.0, and the ratio is written once reset is over
     if (!preset.enable && ratio != RATIO_RESET)
-        pending_ratio_ = ratio;
+        write_ratio(ratio);
 #else
     top_->ratio = ratio;
 #endif
@@ -59,10 +59,15 @@ void Logic::reset(bool asserted)
     settle();
 }
 
+void Logic::write_register(int address, int data)
+{
+    pending_.emplace_back(address, data);
+}
+
 void Logic::write_ratio(int ratio)
 {
 #ifdef YT_REGISTER_PORT
-    pending_ratio_ = ratio;
+    write_register(RATIO_ADDRESS, ratio);
 #else
     top_->ratio = ratio;
 #endif
@@ -73,11 +78,11 @@ LogicOutputs Logic::clock(int state, int count)
     top_->state = state;
     top_->count = count;
 #ifdef YT_REGISTER_PORT
-    bool writing = pending_ratio_ >= 0 && cycles_in_run_ >= SYNCHRONISER_CYCLES;
+    bool writing = !pending_.empty() && cycles_in_run_ >= SYNCHRONISER_CYCLES;
     top_->reg_sel = writing;
     top_->reg_write = writing;
-    top_->reg_addr = RATIO_ADDRESS;
-    top_->reg_wdata = writing ? pending_ratio_ : 0;
+    top_->reg_addr = writing ? pending_.front().first : 0;
+    top_->reg_wdata = writing ? pending_.front().second : 0;
 #endif
     top_->clk = 0;
     settle();
@@ -87,7 +92,7 @@ LogicOutputs Logic::clock(int state, int count)
         ++cycles_in_run_;
 #ifdef YT_REGISTER_PORT
     if (writing) {
-        pending_ratio_ = -1;
+        pending_.pop_front();
         top_->reg_sel = 0;
         top_->reg_write = 0;
         settle();

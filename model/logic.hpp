@@ -2,7 +2,9 @@
 #pragma once
 
 #include <cstdint>
+#include <deque>
 #include <memory>
+#include <utility>
 
 class VerilatedContext;
 class Vyt_logic;
@@ -27,8 +29,9 @@ public:
     ~Logic();
 
     void reset(bool asserted);
-    // Ratio word through the RATIO register. A write waits until the reset synchroniser has let
-    // the register block go, then goes out with the next clock edge.
+    // Register writes wait until the reset synchroniser has let the register block go, then go
+    // out one a clock edge in the order given.
+    void write_register(int address, int data);
     void write_ratio(int ratio);
     // One rising edge of ref with the retimed sampler state and count in front of it
     LogicOutputs clock(int state, int count);
@@ -41,7 +44,7 @@ private:
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vyt_logic> top_;
-    int pending_ratio_ = -1;
+    std::deque<std::pair<int, int>> pending_;
     int cycles_in_run_ = -1;
 };
 

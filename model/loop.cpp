@@ -36,6 +36,8 @@ Loop::Loop(const LoopSettings& settings)
       analog_(analog_settings(settings)),
       noise_(settings.noise, 1 / REFERENCE_HZ, settings.seed)
 {
+    for (const auto& [address, data] : settings.registers)
+        logic_.write_register(address, data);
     if (settings.sampler_delay < 0 || settings.sampler_delay >= 0.5 / REFERENCE_HZ || settings.code_delay < 0 ||
         settings.code_delay >= 0.5 / REFERENCE_HZ)
         throw std::invalid_argument("sampler and code delays must lie inside half a reference period");

@@ -43,6 +43,8 @@ struct LoopSettings {
         int ratio;
     };
     std::vector<Write> writes;
+    // register address and data written once reset is over
+    std::vector<std::pair<int, int>> registers;
 };
 
 struct Trace {

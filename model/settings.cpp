@@ -7,7 +7,7 @@ namespace yt {
 
 const std::vector<std::string> LOOP_OPTIONS = {
     "aperture-ps", "delay-ps", "counter-edge", "count-delay", "ripple-end", "start-delay-us",
-    "start-tau-us", "beta", "pn-dbc", "flicker-corner", "supply-sensitivity", "supply-error"};
+    "start-tau-us", "beta", "pn-dbc", "flicker-corner", "supply-sensitivity", "supply-error", "register"};
 
 void apply_options(const Options& options, LoopSettings& settings)
 {
@@ -23,6 +23,12 @@ void apply_options(const Options& options, LoopSettings& settings)
     settings.noise.flicker_corner = options.number("flicker-corner", 0);
     settings.supply_sensitivity = options.number("supply-sensitivity", 0);
     settings.supply_error = options.number("supply-error", 0);
+    for (const auto& item : options.all("register")) {
+        auto parts = split(item, '=');
+        if (parts.size() != 2)
+            throw UsageError("--register '" + item + "' is not ADDRESS=DATA");
+        settings.registers.emplace_back(int(std::stol(parts[0], nullptr, 0)), int(std::stol(parts[1], nullptr, 0)));
+    }
     if (settings.aperture < 0 || settings.sampler_delay < 0 || settings.start_delay < 0 || settings.start_tau < 0 ||
         settings.noise.flicker_corner < 0 || !(settings.beta > 0))
         throw UsageError("aperture, delays, time constants and flicker corner must not be negative, beta positive");

@@ -19,7 +19,8 @@ const char* HELP = R"(yt_model COMMAND ...
       points and writes the band table "band fine freq_hz" at both fine ends of every band. Prints fit_points, beta, fit_rms_err_pct, f_low_mhz, f_high_mhz.
   yt_model lock BANDS --ratios 5504,5888,6144 --seeds 1,2 --run-us 300 [loop options]
       From reset, the time until the 10 us mean frequency stays within 100 kHz, worst over the
-      runs: lock_time_us, lock_ratio, lock_seed, lock_runs, lock_windows, lock_err_rms_khz.
+      runs: lock_time_us, lock_ratio, lock_seed, lock_runs, lock_unheld_runs, and over the runs
+      that hold their lock lock_windows (10 us windows judged) and lock_err_rms_khz (largest rms).
   yt_model trace BANDS --ratios R --seeds S --run-us T [loop options]
       One run, printed every microsecond: mode, codes, flags and mean frequency.
   yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
@@ -28,7 +29,8 @@ const char* HELP = R"(yt_model COMMAND ...
 
 Loop options: --aperture-ps --delay-ps --counter-edge --count-delay --ripple-end (sextants)
   --start-delay-us --start-tau-us --beta --pn-dbc (1/f^2 part at 10 MHz) --flicker-corner (Hz)
-  --supply-sensitivity (per V) --supply-error (V)
+  --supply-sensitivity (per V) --supply-error (V) --register ADDRESS=DATA (written after reset,
+  repeatable, e.g. --register 0x3=0x6b41 for GAIN)
 A run that does not lock prints the run length as its lock time. The window command fails when
 the lock flag has not risen within 300 us.
 )";
@@ -89,35 +91,44 @@ void command_lock(const Options& options)
     double run = options.required_number("run-us") * 1e-6;
     print_start(settings);
 
-    double worst = -1;
-    int worst_ratio = 0, worst_seed = 0, runs = 0;
-    LockResult worst_result;
+    double worst = -1, worst_rms = 0;
+    int worst_ratio = 0, worst_seed = 0, runs = 0, unheld = 0;
+    std::size_t windows = 0;
     for (int ratio : ratios)
         for (int seed : seeds) {
             auto trace = run_from_reset(settings, ratio, unsigned(seed), run);
             auto result = lock_time(trace.cycles, REFERENCE_HZ, ratio * RATIO_STEP_HZ, LOCK_WINDOW, TOLERANCE_HZ,
                                     LOCK_HOLD);
             double time = result.locked ? result.time : run;
-            if (result.locked)
+            if (result.locked) {
                 std::printf("# run ratio %d seed %d: lock %.2f us, then %zu windows of 10 us, %.1f kHz rms\n", ratio,
                             seed, time * 1e6, result.windows, result.rms / 1e3);
-            else
+                windows += result.windows;
+                worst_rms = std::max(worst_rms, result.rms);
+            } else {
                 std::printf("# run ratio %d seed %d: no lock that holds 100 us within %.0f us\n", ratio, seed,
                             run * 1e6);
+                ++unheld;
+            }
             ++runs;
             if (time > worst) {
                 worst = time;
                 worst_ratio = ratio;
                 worst_seed = seed;
-                worst_result = result;
             }
         }
+    if (unheld)
+        std::printf("# lock_time_us is the run length: %d of %d runs have no lock that holds\n", unheld, runs);
     print_value("lock_time_us", worst * 1e6);
     print_count("lock_ratio", worst_ratio);
     print_count("lock_seed", worst_seed);
     print_count("lock_runs", runs);
-    print_count("lock_windows", (long long)worst_result.windows);
-    print_value("lock_err_rms_khz", worst_result.rms / 1e3);
+    print_count("lock_unheld_runs", unheld);
+    // the 10 us error distribution of the runs that hold their lock
+    if (windows) {
+        print_count("lock_windows", (long long)windows);
+        print_value("lock_err_rms_khz", worst_rms / 1e3);
+    }
 }
 
 void command_window(const Options& options)

@@ -61,6 +61,7 @@ and ff (see the list and `doc/notes/ring-bench-ss-ff.md`).
 ```
 make          # builds the tools and the cosimulation libraries, then runs the loop bench at tt
 make test     # builds everything, runs the tool tests and the whole sign-off, and prints signoff/pending
+make model-tests  # builds the loop model and runs its known-answer tests
 ```
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and
@@ -79,6 +80,7 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
 | `benches/` | The command benches `ring`, `cycles` and `loop`, their shared deck pieces, and the d_cosim wrappers |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check) with their tests |
+| `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review table, notes on design failures, plots and their script |
 | `tests/` | Test inputs written by the project, and the planted faults |

@@ -1,0 +1,14 @@
+# Integer check and the counter's own delay
+
+The logic assumes that the count steps as the ring enters sextant `COUNT_EDGE` and rejects every
+count within `EDGE_GUARD` sextants of it. The counter's Gray bits, seen at the reference pin, change
+0.8 sextants after its clocking edge at tt and 1.2 at ss (`counter-ripple-window.md`), so samples
+up to 1.2 sextants after the edge are accepted while the count has not stepped yet.
+
+In the model at tt without noise, with the ss figures (count delay 1.2, ripple end 3.9 sextants),
+4 of 12 runs from reset needed 62 to 89 us to lock because the integer check timed out and the
+search ran again. With the tt figures (0.8 and 2.9) all 12 locked in 37 to 46 us, and with no
+delay in 36 to 43 us. The logic bench (ss figures) shows the same at 21.5: from a parked phase in
+sextants 2 to 4 or in the ripple window the check takes 100 to 156 us before lock, against 14.7 us
+at 23.0 and 24.0. The logic should take the count delay into `COUNT_EDGE` or widen the guard on
+the late side, so that the check passes at ss as quickly as at tt.
