@@ -59,5 +59,19 @@ refuse ratios_garbled "--ratios: 'x5' is not a whole number|not a number" \
 refuse window_no_lock "ratio 5888 seed 1: no lock flag within 300 us" \
     "$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 --pn-dbc -60
 
+# logic bench: two cases pass and a wrong expectation is counted as a failure
+bench=$build/yt_logic_bench
+out=$("$bench" "$cases/logic_cases.txt" 2>&1)
+if grep -qx "cases = 3" <<<"$out" && grep -qx "failures = 1" <<<"$out" &&
+    grep -q "^# FAIL wrong_expectation: .*no failed-search flag at the end; the lock flag rose" <<<"$out"; then
+    pass logic_bench_counts
+else
+    fail logic_bench_counts "$(grep -v '^# pass' <<<"$out" | head -n 3 | tr '\n' ' ')"
+fi
+refuse logic_missing_file "nothing.txt: cannot open file" "$bench" "$work/nothing.txt"
+refuse logic_no_expect "logic_no_expect.txt: line 1: case no_expect has no expect" "$bench" "$cases/logic_no_expect.txt"
+refuse logic_bad_key "case bad_key: unknown key 'colour'" "$bench" "$cases/logic_bad_key.txt"
+refuse logic_no_table "nothing.txt: cannot open file" "$bench" "$cases/logic_no_table.txt"
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
