@@ -6,8 +6,7 @@
 #include "noise.hpp"
 #include "ring.hpp"
 
-#include <functional>
-#include <random>
+#include <utility>
 #include <vector>
 
 namespace yt {

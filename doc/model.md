@@ -54,6 +54,7 @@ so the model bench takes the figures below and prints them with their source.
 | Count delay, ripple end | 0.8, 2.9 sextants | 1.2, 3.9 sextants | 0.8, 2.9 sextants | counter scratch decks at tt and ss (`notes/counter-ripple-window.md`) |
 | Start-up | 2 µs, 0.5 µs | same | same | fixed, no start-up bench yet |
 | Phase noise | -100 dBc/Hz, white FM | same | same | the design target, no pn bench yet |
+| Supply sensitivity | none | none | none | the ring points run at the corner's own supply only, and no bench disturbs it |
 
 ## Tests
 

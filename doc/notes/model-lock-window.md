@@ -18,6 +18,16 @@ takes a window past 100 kHz. At -85 dBc/Hz the 50 us windows show 31 to 42 kHz r
 loop of 50 kHz bandwidth would give about 23 kHz rms there, so the tracking loop behaves as one of
 about 20 kHz, below the 50 kHz that the review expected of it (DR5, DR6).
 
+The sampler aperture adds to it, because a tap edge inside the aperture resolves either way. With
+the tt band table of that run and both noise levels as above (ratios 21.5, 23.0 and 24.0, lock
+seeds 1 to 4, window seeds 11 and 12):
+
+| Aperture | Lock runs that do not hold | Window error, rms over all windows |
+|---|---|---|
+| 0 ps | 3 of 12 | 116 kHz, 26.8 kHz |
+| 40 ps | 2 of 12 | 135 kHz, 27.0 kHz |
+| 134 ps | 2 of 12 | 163 kHz, 36.3 kHz |
+
 The tracking gain can be raised through GAIN without a change to the RTL, so we ran the same lock
 runs with other gains (yt_model lock with `--register`, tt band table of that bench run):
 
