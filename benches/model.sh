@@ -53,7 +53,7 @@ cat fit.meas
 common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"
     --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)")
 
-# lock time from reset with the fitted noise, three ratios, four seeds each
+# lock time from reset with the noise above, three ratios, four seeds each
 "$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
     --run-us 300 > lock.meas
 cat lock.meas

@@ -1,14 +1,22 @@
 # Lock time and window error in the loop model
 
-The first runs of the model bench (`signoff sim signoff/yamtick.toml model --corner tt`, schematic,
-logic with band search and register block) miss both rows at tt. The ring and DAC are measured at
-the corner; the phase noise is the design target of -100 dBc/Hz at 10 MHz as white FM, because the
-pn bench does not feed the model yet.
+The model bench (`signoff sim signoff/yamtick.toml model --corner C`, schematic, logic with band
+search and register block) misses both rows at every corner. The ring and DAC are measured at the
+corner; the phase noise is the design target of -100 dBc/Hz at 10 MHz as white FM, because the pn
+bench does not feed the model yet. Each lock figure comes from 12 runs of 300 us (ratios 21.5, 23.0
+and 24.0, seeds 1 to 4), and each window figure from 6 runs (seeds 11 and 12) at -85 dBc/Hz with at
+least 1044 us of lock after the lock flag.
 
-| Row | Figure at tt | Runs |
-|---|---|---|
-| lock_time | 300 us (no lock that holds) | 12 runs of 300 us, ratios 21.5, 23.0 and 24.0, seeds 1 to 4. Nine lock in 36.8 to 45.6 us; in three the 10 us mean leaves 100 kHz again later |
-| window_error | 144 kHz | ratios 21.5, 23.0 and 24.0, seed 11, -85 dBc/Hz, 1.1 to 1.26 ms of lock each, 138923 windows, 35.6 kHz rms |
+| Corner | lock_time | Runs that lock and hold | window_error | Windows, rms |
+|---|---|---|---|---|
+| tt, first run (seed 11 only) | 300 us | 9 of 12, 36.8 to 45.6 us | 144 kHz | 138923, 35.6 kHz |
+| tt | 300 us | 10 of 12, 36.3 to 44.6 us | 161 kHz | 272369, 37.0 kHz |
+| ss | 300 us | 9 of 12, 40.0 to 122.6 us | 157 kHz | 255403, 34.5 kHz |
+| ff | 300 us | 10 of 12, 36.6 to 55.3 us | 147 kHz | 274778, 36.4 kHz |
+
+A run that does not hold does lock near 40 us, but its 10 us mean leaves 100 kHz again later in
+the 300 us, so its lock time is the run length. At -85 dBc/Hz the lock flag rises between 45 and
+256 us.
 
 Without noise every run locks in 36 to 46 us with the tt counter figures, and the 10 us mean stays
 within 4 to 7 kHz rms, which is the detector's quantisation. The noise is therefore what misses
