@@ -34,7 +34,8 @@ CASES holds one case a line: a name, then key=value words.
 Every case also fails on a false lock: the lock flag high while the 1 us mean frequency lies more
 than 1 MHz from the target, outside the 4 periods after a RATIO write, and on a lock flag that
 stays high for 8 periods after a RATIO write.
-Prints a line for each case, then cases and failures.
+Prints a line for each case, then cases and failures. --trace NAME writes NAME.trace, that case's
+mode, codes, flags, ratio and mean frequency every microsecond.
 )";
 
 struct Case {
@@ -105,7 +106,22 @@ std::string format(const char* pattern, double a, double b = 0)
     return text;
 }
 
-Verdict run_case(const Case& entry, const std::string& base, const LoopSettings& defaults, std::string& summary)
+void print_trace(const Trace& trace, FILE* file)
+{
+    std::fprintf(file, "# time_us mode coarse fine locked lock_lost search_failed ratio freq_mhz\n");
+    for (std::size_t k = 0; k + 40 <= trace.cycles.size(); k += 40) {
+        double cycles = 0;
+        for (std::size_t i = k; i < k + 40; ++i)
+            cycles += trace.cycles[i];
+        const auto& out = trace.logic[k + 39];
+        std::fprintf(file, "%.2f %d %d %d %d %d %d %d %.4f\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode,
+                     out.coarse, out.fine, out.locked, out.lock_lost, out.search_failed, trace.target[k + 39],
+                     cycles / 40 * REFERENCE_HZ / 1e6);
+    }
+}
+
+Verdict run_case(const Case& entry, const std::string& base, const LoopSettings& defaults, std::string& summary,
+                 const std::string& trace_path)
 {
     static const std::vector<std::string> known = {"table", "scale", "shift_mhz", "ratio", "run_us", "seed",
                                                    "pn_dbc", "phase", "preset", "write", "drift", "expect", "lost",
@@ -164,6 +180,11 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     Loop loop(settings);
     Trace trace = loop.run(run);
     std::size_t n = trace.cycles.size();
+    if (!trace_path.empty()) {
+        FILE* file = open_output(trace_path);
+        print_trace(trace, file);
+        close_output(file, trace_path);
+    }
     Verdict verdict;
 
     // false lock: flag high with the 1 us mean frequency more than 1 MHz from the target
@@ -241,9 +262,10 @@ void body(const Options& options)
 
     std::printf("# model: %s\n", describe(defaults).c_str());
     int failures = 0;
+    std::string traced = options.get("trace");
     for (const auto& entry : cases) {
         std::string summary;
-        Verdict verdict = run_case(entry, base, defaults, summary);
+        Verdict verdict = run_case(entry, base, defaults, summary, entry.name == traced ? entry.name + ".trace" : "");
         if (!verdict.pass)
             ++failures;
         std::printf("# %-4s %s: %s%s%s\n", verdict.pass ? "pass" : "FAIL", entry.name.c_str(), summary.c_str(),
@@ -257,5 +279,7 @@ void body(const Options& options)
 
 int main(int argc, char** argv)
 {
-    return run_tool("yt_logic_bench", HELP, argc, argv, body, LOOP_OPTIONS, {});
+    std::vector<std::string> valued = LOOP_OPTIONS;
+    valued.push_back("trace");
+    return run_tool("yt_logic_bench", HELP, argc, argv, body, valued, {});
 }

@@ -12,3 +12,11 @@ delay in 36 to 43 us. The logic bench (ss figures) shows the same at 21.5: from 
 sextants 2 to 4 or in the ripple window the check takes 100 to 156 us before lock, against 14.7 us
 at 23.0 and 24.0. The logic should take the count delay into `COUNT_EDGE` or widen the guard on
 the late side, so that the check passes at ss as quickly as at tt.
+
+With the four-stage loop filter (logic merged at commit 0b5fdbd), the logic bench misses one case,
+`write_step_and_back`. After the write from 23.0 to 23.25 at 150 us the loop acquires at band 11,
+fine code 872, 0.7 MHz above the target, the integer check times out twice and the search runs
+again (166 and 193 us) before lock at band 12 in 217 us. The write back to 23.0 then lies outside
+band 12's middle range and searches legitimately. The case passes with the tt counter figures
+(0.8 and 2.9 sextants) and with no count delay, and misses with the ss figures (1.2 and 3.9), so
+it is the same late count edge. It stays in the bench as a listed miss.
