@@ -14,9 +14,19 @@ least 1044 us of lock after the lock flag.
 | ss | 300 us | 9 of 12, 40.0 to 122.6 us | 157 kHz | 255403, 34.5 kHz |
 | ff | 300 us | 10 of 12, 36.6 to 55.3 us | 147 kHz | 274778, 36.4 kHz |
 
+The logic's loop filter then went to four registered stages (logic commit 0b5fdbd). The tt row
+below is a new bench run, and the ss and ff rows rerun the model on the band tables that the runs
+above fitted, with the same options, since the ring and DAC had not changed.
+
+| Corner | lock_time | Runs that lock and hold | window_error | Windows, rms |
+|---|---|---|---|---|
+| tt | 300 us | 10 of 12, 36.3 to 47.5 us | 197 kHz | 263770, 37.2 kHz |
+| ss | 300 us | 7 of 12, 41.1 to 74.0 us | 188 kHz | 275780, 37.8 kHz |
+| ff | 300 us | 10 of 12, 36.6 to 58.6 us | 155 kHz | 276530, 37.2 kHz |
+
 A run that does not hold does lock near 40 us, but its 10 us mean leaves 100 kHz again later in
-the 300 us, so its lock time is the run length. At -85 dBc/Hz the lock flag rises between 45 and
-256 us.
+the 300 us, so its lock time is the run length. At -85 dBc/Hz the lock flag rises between 44 and
+288 us.
 
 Without noise every run locks in 36 to 46 us with the tt counter figures, and the 10 us mean stays
 within 4 to 7 kHz rms, which is the detector's quantisation. The noise is therefore what misses
