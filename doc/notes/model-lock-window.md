@@ -46,18 +46,19 @@ seeds 1 to 4, window seeds 11 and 12):
 | 40 ps | 2 of 12 | 135 kHz, 27.0 kHz |
 | 134 ps | 2 of 12 | 163 kHz, 36.3 kHz |
 
-The tracking gain can be raised through GAIN without a change to the RTL, so we ran the same lock
-runs with other gains (yt_model lock with `--register`, tt band table of that bench run):
+The tracking gain can be raised through GAIN without a change to the RTL, so we ran the same runs
+with other gains (yt_model lock and window with `--register`, on the tt band table of the run after
+the staged loop filter):
 
-| GAIN | Track gain | Lock time, worst of 12 | 10 us rms |
-|---|---|---|---|
-| 0xB341 (reset) | 3/2048 | 2 runs do not hold | 25 to 30 kHz |
-| 0xB441 | 4/2048 | 42.1 us | 23 to 28 kHz |
-| 0xB641 | 6/2048 | 41.3 us | 22 to 26 kHz |
-| 0xB841 | 8/2048 | 41.1 us | 21 to 27 kHz |
-| 0xAC41 | 12/1024 | no run locks | |
+| GAIN | Track gain | Lock time, worst of 12 | 10 us rms, worst run | Window error, rms |
+|---|---|---|---|---|
+| 0xB341 (reset) | 3/2048 | 300 us, 2 runs do not hold | 32.0 kHz | 197 kHz, 37.2 kHz |
+| 0xB441 | 4/2048 | 46.5 us | 26.9 kHz | 150 kHz, 33.9 kHz |
+| 0xB641 | 6/2048 | 45.5 us | 24.4 kHz | 148 kHz, 32.1 kHz |
+| 0xB841 | 8/2048 | 48.6 us | 25.9 kHz | no lock flag within 300 us at 21.5, seed 11 |
 
-At 4/2048 and above every tt run holds its lock, but at -85 dBc/Hz the lock flag then fails to rise
-within 300 us in some runs (LOCK_ENTER is about 150 kHz over the 3 us window), so the window error
-cannot be judged. The rows stay missed until the pn bench gives the fitted noise, and the tracking
-gain and lock thresholds are for the logic to set from these figures.
+From 4/2048 every tt lock run holds, so the lock-time row would be met at tt with the placeholder
+noise, but the window error stays near 150 kHz, and at 8/2048 the lock flag (LOCK_ENTER is about
+150 kHz over the 3 us window) no longer rises in every run at -85 dBc/Hz. The rows stay missed
+until the pn bench gives the fitted noise, and the tracking gain, its bandwidth and the lock
+thresholds are for the logic to set from these figures.
