@@ -51,9 +51,9 @@ Against the other design targets at tt (ring bench): vring at the 920 MHz band i
 fine step is 45.3 kHz (target about 45 kHz).
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
-test` prints that list after the verdict. Phase noise, the DAC's monotonicity under mismatch, lock
-time, the window error, the model agreement, the logic bench and the logic's flow are not built
-yet. The band overlap is missed above 1.45 GHz at tt, and the ring bench does not finish at ss
+test` prints that list after the verdict. Phase noise, the DAC's monotonicity under mismatch, the
+model agreement and the logic's flow are not built yet. The loop model misses lock time and window
+error at every corner with the placeholder noise of -100 dBc/Hz (see `doc/notes/model-lock-window.md`). The band overlap is missed above 1.45 GHz at tt, and the ring bench does not finish at ss
 and ff (see the list and `doc/notes/ring-bench-ss-ff.md`).
 
 ## Building and testing
@@ -78,7 +78,7 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 |---|---|
 | `ip/` | One SPICE subcircuit per block: `yt_bias`, `yt_dac`, `yt_osc`, `yt_counter`, `yt_buffer`, and `analog.spice`, which wires them together |
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
-| `benches/` | The command benches `ring`, `cycles` and `loop`, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`logic_reset.sh`, `logic_search.sh`, sources in `tb/`) |
+| `benches/` | The command benches `ring`, `cycles`, `model`, `logic` and `loop`, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`logic_reset.sh`, `logic_search.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check) with their tests |
 | `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
