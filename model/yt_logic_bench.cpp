@@ -132,7 +132,10 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
 
     LoopSettings settings = defaults;
     settings.bands = read_bands(base + "/" + entry.get("table"));
-    double scale = parse_number(entry.get("scale", "1"), "scale"), shift = parse_number(entry.get("shift_mhz", "0"), "shift_mhz") * 1e6;
+    double scale = parse_number(entry.get("scale", "1"), "scale");
+    double shift = parse_number(entry.get("shift_mhz", "0"), "shift_mhz") * 1e6;
+    if (!(scale > 0))
+        throw Failure("case " + entry.name + ": scale must be positive");
     for (int band = 0; band < BANDS; ++band) {
         settings.bands.low[band] = settings.bands.low[band] * scale + shift;
         settings.bands.high[band] = settings.bands.high[band] * scale + shift;
@@ -162,6 +165,8 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
             settings.writes.push_back({parse_number(parts[0], "write time") * 1e-6,
                                        parse_list(parts[1], "write ratio").front()});
         }
+    std::sort(settings.writes.begin(), settings.writes.end(),
+              [](const auto& a, const auto& b) { return a.time < b.time; });
     std::string drift = entry.get("drift");
     if (!drift.empty()) {
         auto at = drift.find('@');
