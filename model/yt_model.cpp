@@ -23,6 +23,10 @@ const char* HELP = R"(yt_model COMMAND ...
       that hold their lock lock_windows (10 us windows judged) and lock_err_rms_khz (largest rms).
   yt_model trace BANDS --ratios R --seeds S --run-us T [loop options]
       One run, printed every microsecond: mode, codes, flags and mean frequency.
+  yt_model step BANDS --ratios R --band B --fine F --write-cycle K --to R2 --cycles N --out FILE
+      Starts in Acquire at band B and fine code F with the ring running, writes RATIO R2 at cycle K
+      and runs N more cycles. FILE gets "cycle fine freq_hz" for the period after each update;
+      prints step_updates and step_final_mhz.
   yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
       Worst mean error of every 50 us window from the lock flag's first rise, over at least lock-us:
       window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us.
@@ -204,6 +208,44 @@ void command_trace(const Options& options)
     }
 }
 
+// Preset in Acquire at given codes with the ring running, a RATIO write at a given cycle, and the
+// ring frequency over each period after every fine-loop update, for the comparison with transistors
+void command_step(const Options& options)
+{
+    if (options.positional.size() != 2)
+        throw UsageError("step takes BANDS");
+    auto settings = base_settings(options, read_bands(options.positional[1]));
+    settings.ratio = parse_list(options.required("ratios"), "--ratios").front();
+    settings.seed = unsigned(parse_list(options.get("seeds", "1"), "--seeds").front());
+    settings.preset.enable = true;
+    settings.preset.mode = 1;
+    settings.preset.coarse = int(options.required_number("band"));
+    settings.preset.fine = int(options.required_number("fine"));
+    if (settings.preset.coarse < 0 || settings.preset.coarse >= BANDS || settings.preset.fine < 0 ||
+        settings.preset.fine > FINE_TOP)
+        throw UsageError("--band or --fine lies outside the codes");
+    settings.start_delay = 0;
+    settings.start_tau = 0;
+    double write_time = options.required_number("write-cycle") / REFERENCE_HZ;
+    settings.writes.push_back({write_time, parse_list(options.required("to"), "--to").front()});
+    auto cycles = std::size_t(options.required_number("cycles"));
+    Loop loop(settings);
+    auto trace = loop.run(write_time + double(cycles) / REFERENCE_HZ);
+
+    auto first = std::size_t(std::llround(write_time * REFERENCE_HZ));
+    std::size_t updates = 0;
+    FILE* file = open_output(options.required("out"));
+    std::fprintf(file, "# cycle fine freq_hz, the period after each update from the write on\n");
+    for (std::size_t k = first; k + 1 < trace.cycles.size(); ++k)
+        if (trace.logic[k].update) {
+            std::fprintf(file, "%zu %d %.3f\n", k - first, trace.logic[k].fine, trace.cycles[k + 1] * REFERENCE_HZ);
+            ++updates;
+        }
+    close_output(file, options.required("out"));
+    print_count("step_updates", (long long)updates);
+    print_value("step_final_mhz", trace.cycles.back() * REFERENCE_HZ / 1e6);
+}
+
 void body(const Options& options)
 {
     if (options.positional.empty())
@@ -217,6 +259,8 @@ void body(const Options& options)
         command_window(options);
     else if (command == "trace")
         command_trace(options);
+    else if (command == "step")
+        command_step(options);
     else
         throw UsageError("unknown command '" + command + "'");
 }
@@ -226,7 +270,8 @@ void body(const Options& options)
 int main(int argc, char** argv)
 {
     std::vector<std::string> valued = LOOP_OPTIONS;
-    for (const char* name : {"out", "ratios", "seeds", "run-us", "lock-us", "window-us"})
+    for (const char* name : {"out", "ratios", "seeds", "run-us", "lock-us", "window-us", "band", "fine", "write-cycle",
+                             "to", "cycles"})
         valued.push_back(name);
     return run_tool("yt_model", HELP, argc, argv, body, valued, {});
 }

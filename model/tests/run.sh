@@ -59,6 +59,19 @@ refuse ratios_garbled "--ratios: 'x5' is not a whole number|not a number" \
 refuse window_no_lock "ratio 5888 seed 1: no lock flag within 300 us" \
     "$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 --pn-dbc -60
 
+# ratio step from 920 to 930 MHz at band 7 (15 MHz bands, 46 MHz fine range): the retarget moves the
+# fine code from 334 by about 222 before the first update
+out=$("$model" step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --write-cycle 100 --to 5952 --cycles 40 \
+    --out "$work/step.txt" 2>&1)
+if grep -qE '^step_updates = [1-9]' <<<"$out" && awk '!/^#/ { n++; if (n == 1) exit !($2 > 500) } END { if (n == 0) exit 1 }' "$work/step.txt"; then
+    pass step_retarget
+else
+    fail step_retarget "$(head -n 2 <<<"$out" | tr '\n' ' ') $(head -n 3 "$work/step.txt" 2>/dev/null | tr '\n' ' ')"
+fi
+refuse step_bad_band "--band or --fine lies outside the codes" \
+    "$model" step "$cases/bands_even.txt" --ratios 5888 --band 32 --fine 300 --write-cycle 100 --to 5952 --cycles 40 \
+    --out "$work/step.txt"
+
 # logic bench: two cases pass and a wrong expectation is counted as a failure
 bench=$build/yt_logic_bench
 out=$("$bench" "$cases/logic_cases.txt" 2>&1)

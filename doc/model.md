@@ -42,6 +42,10 @@ The window error is the largest mean error of any 50 µs window (sliding by one 
 that starts after the lock flag first rises, over at least 1 ms, with the noise raised to
 -85 dBc/Hz at 10 MHz where the fitted noise is lower.
 
+For the comparison with transistors on a ratio step, `yt_model step` starts in Acquire at given
+codes with the ring running, writes RATIO at a given cycle and lists the fine code and the ring
+frequency over the period after every update.
+
 ## Parameters that the blocks do not give yet
 
 The ring and DAC are measured at every corner. The other blocks' benches do not feed the model yet,
