@@ -36,6 +36,14 @@ void Analog::advance(double to, double f)
     time_ = to;
 }
 
+void Analog::shift(double sextants)
+{
+    fraction_ += sextants / 6;
+    double carry = std::floor(fraction_);
+    whole_ += (long long)carry;
+    fraction_ -= carry;
+}
+
 // counter tap edges since phase zero; the tap rises on entry into sextant counter_edge
 long long Analog::edges() const
 {

@@ -28,6 +28,8 @@ public:
     // samplers and counter read at the present time, the ring running at f
     Sample sample(double f);
     void count(bool enable);
+    // the ring phase jumps by the given sextants
+    void shift(double sextants);
 
     double phase() const { return double(whole_) + fraction_; }
     double time() const { return time_; }

@@ -88,13 +88,17 @@ Trace Loop::run(double seconds)
 
     std::priority_queue<Event, std::vector<Event>, std::greater<Event>> queue;
     Sample next = analog_.sample(0);
-    std::size_t write = 0;
+    std::size_t write = 0, jump = 0;
     int ratio = settings_.ratio;
     logic_.reset(true);
 
     for (std::size_t k = 0; k < periods; ++k) {
         double start = double(k) * period;
         advance(start);
+        while (jump < settings_.phase_steps.size() && settings_.phase_steps[jump].time <= start) {
+            analog_.shift(settings_.phase_steps[jump].sextants);
+            ++jump;
+        }
         double phase_start = analog_.phase();
 
         // ref edge: the sample retimed after the previous edge goes in

@@ -42,6 +42,11 @@ struct LoopSettings {
         int ratio;
     };
     std::vector<Write> writes;
+    struct PhaseStep {
+        double time;
+        double sextants;
+    };
+    std::vector<PhaseStep> phase_steps;
     // register address and data written once reset is over
     std::vector<std::pair<int, int>> registers;
 };

@@ -27,6 +27,12 @@ const char* HELP = R"(yt_model COMMAND ...
       Starts in Acquire at band B and fine code F with the ring running, writes RATIO R2 at cycle K
       and runs N more cycles. FILE gets "cycle fine freq_hz" for the period after each update;
       prints step_updates and step_final_mhz.
+  yt_model phase-step BANDS --ratios R --band B --fine F --sextants S --step-us T --run-us U --out FILE
+      Starts in Track at band B and fine code F with the ring running, shifts the ring phase by S
+      sextants at T us and runs to U us. FILE gets "time_us phase_error_sextants fine" at every
+      microsecond from T - 5 us, the error taken against the ideal phase and the mean of the 5 us
+      before the step. Prints phase_left_1us, _2us, _3us, _5us and _10us, the error as a fraction of
+      the step at those times after it.
   yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
       Worst mean error of every 50 us window from the lock flag's first rise, over at least lock-us:
       window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us.
@@ -246,6 +252,61 @@ void command_step(const Options& options)
     print_value("step_final_mhz", trace.cycles.back() * REFERENCE_HZ / 1e6);
 }
 
+// A phase step in Track with the ring running, for the loop's step response
+void command_phase_step(const Options& options)
+{
+    if (options.positional.size() != 2)
+        throw UsageError("phase-step takes BANDS");
+    auto settings = base_settings(options, read_bands(options.positional[1]));
+    settings.ratio = parse_list(options.required("ratios"), "--ratios").front();
+    settings.seed = unsigned(parse_list(options.get("seeds", "1"), "--seeds").front());
+    settings.preset.enable = true;
+    settings.preset.mode = 2;
+    settings.preset.coarse = int(options.required_number("band"));
+    settings.preset.fine = int(options.required_number("fine"));
+    if (settings.preset.coarse < 0 || settings.preset.coarse >= BANDS || settings.preset.fine < 0 ||
+        settings.preset.fine > FINE_TOP)
+        throw UsageError("--band or --fine lies outside the codes");
+    settings.start_delay = 0;
+    settings.start_tau = 0;
+    double sextants = options.required_number("sextants");
+    double step_time = options.required_number("step-us") * 1e-6;
+    double run = options.required_number("run-us") * 1e-6;
+    if (sextants == 0 || std::fabs(sextants) >= 3)
+        throw UsageError("--sextants must be non-zero and smaller than 3, the detector's range");
+    if (step_time < 10e-6 || run < step_time + 20e-6)
+        throw UsageError("--step-us must be at least 10 and --run-us at least 20 more");
+    settings.phase_steps.push_back({step_time, sextants});
+    Loop loop(settings);
+    auto trace = loop.run(run);
+
+    // error in sextants against the ideal phase, the step included from its period on
+    auto first = std::size_t(std::llround(step_time * REFERENCE_HZ));
+    const double ideal = settings.ratio / 256.0;
+    std::vector<double> error(trace.cycles.size());
+    double phase = 0;
+    for (std::size_t k = 0; k < trace.cycles.size(); ++k) {
+        phase += (trace.cycles[k] - ideal) * 6;
+        error[k] = phase + (k >= first ? sextants : 0);
+    }
+    const std::size_t before = 200;  // 5 us
+    double baseline = 0;
+    for (std::size_t k = first - before; k < first; ++k)
+        baseline += error[k];
+    baseline /= double(before);
+
+    FILE* file = open_output(options.required("out"));
+    std::fprintf(file, "# time_us phase_error_sextants fine, the step of %g sextants at %g us\n", sextants,
+                 step_time * 1e6);
+    for (std::size_t k = first - before; k < error.size(); k += 40)
+        std::fprintf(file, "%.3f %.4f %d\n", double(k) / REFERENCE_HZ * 1e6, error[k] - baseline, trace.logic[k].fine);
+    close_output(file, options.required("out"));
+
+    for (int after : {1, 2, 3, 5, 10})
+        print_value("phase_left_" + std::to_string(after) + "us",
+                    (error[first + std::size_t(after) * 40] - baseline) / sextants);
+}
+
 void body(const Options& options)
 {
     if (options.positional.empty())
@@ -261,6 +322,8 @@ void body(const Options& options)
         command_trace(options);
     else if (command == "step")
         command_step(options);
+    else if (command == "phase-step")
+        command_phase_step(options);
     else
         throw UsageError("unknown command '" + command + "'");
 }
@@ -271,7 +334,7 @@ int main(int argc, char** argv)
 {
     std::vector<std::string> valued = LOOP_OPTIONS;
     for (const char* name : {"out", "ratios", "seeds", "run-us", "lock-us", "window-us", "band", "fine", "write-cycle",
-                             "to", "cycles"})
+                             "to", "cycles", "sextants", "step-us"})
         valued.push_back(name);
     return run_tool("yt_model", HELP, argc, argv, body, valued, {});
 }

@@ -27,9 +27,9 @@
 //   0x1 CONTROL     rw  [0] enable (1), [1] coarse_manual, [2] fine_manual, [3] hold_acquire
 //   0x2 MANUAL      rw  [9:0] fine (512), [14:10] coarse (0)
 //   0x3 GAIN        rw  [3:0] acquire numerator (1), [7:4] acquire shift (4),
-//                       [11:8] track numerator (3), [15:12] track shift (11)
-//   0x4 LOCK_ENTER  rw  [15:0] good-update limit on the window error (691)
-//   0x5 LOCK_EXIT   rw  [15:0] bad-update limit on the window error (1843)
+//                       [11:8] track numerator (5), [15:12] track shift (9)
+//   0x4 LOCK_ENTER  rw  [15:0] good-update limit on the window error (921)
+//   0x5 LOCK_EXIT   rw  [15:0] bad-update limit on the window error (2765)
 //   0x6 CODE_STEP   rw  [11:0] fine codes per RATIO step, 8 fraction bits (889)
 //   0x8 STATUS      r   [2:0] mode, [3] locked, [4] lock_lost (w1c), [5] search_failed (w1c),
 //                       [6] confirmed, [7] count_en, [8] bias_en, [9] ring_en, [14:10] coarse
@@ -43,7 +43,7 @@ module yt_logic #(
     parameter int PROBE_LIMIT   = 256,
     parameter int FRACTION_BITS = 10,
     parameter int SETTLE_LIMIT  = 256,
-    parameter int COUNT_EDGE    = 0,
+    parameter int COUNT_EDGE    = 1,
     parameter int RIPPLE_WINDOW = 4,
     parameter int EDGE_GUARD    = 1,
     parameter int CHECK_OFFSET  = 8,
@@ -316,6 +316,7 @@ module yt_logic #(
   logic signed [1:0]  wrap;
   logic               acq_done, track_done;
   logic signed [12:0] acq_sum;
+  logic signed [15:0] block_sum;
   logic signed [18:0] window_sum;
   logic               pair_usable;
   logic signed [8:0]  advance;
@@ -333,6 +334,7 @@ module yt_logic #(
       .acq_done     (acq_done),
       .acq_sum      (acq_sum),
       .track_done   (track_done),
+      .block_sum    (block_sum),
       .window_sum   (window_sum)
   );
 
@@ -423,7 +425,7 @@ module yt_logic #(
       .acq_update      (acq_update),
       .acq_sum         (acq_sum),
       .track_update    (track_update),
-      .window_sum      (window_sum),
+      .block_sum       (block_sum),
       .acq_gain_num    (acq_gain_num),
       .acq_gain_shift  (acq_gain_shift),
       .track_gain_num  (track_gain_num),

@@ -5,6 +5,11 @@
 // the multiplier and the accumulator's adder out of one another's timing paths, and delay each
 // update by three cycles, which the acquisition loop (an update every 4 cycles) and the tracking
 // loop (every 40) can take.
+//
+// Tracking integrates the latest block of 40 differences, which is the ring's phase change since
+// the last update, so the fine code follows the phase error itself. We don't feed the 120-difference
+// window here, because its three-block average delays the loop by one update and cuts its noise
+// suppression to that of a first-order loop of about 28 kHz.
 `timescale 1ns / 1ps
 
 module yt_loop_filter #(
@@ -18,7 +23,7 @@ module yt_loop_filter #(
     input  logic               acq_update,
     input  logic signed [12:0] acq_sum,
     input  logic               track_update,
-    input  logic signed [18:0] window_sum,
+    input  logic signed [15:0] block_sum,
     input  logic [3:0]         acq_gain_num,
     input  logic [3:0]         acq_gain_shift,
     input  logic [3:0]         track_gain_num,
@@ -36,13 +41,13 @@ module yt_loop_filter #(
   // Detector sums
   logic               acq_ready, track_ready;
   logic signed [12:0] acq_held;
-  logic signed [18:0] window_held;
+  logic signed [15:0] block_held;
 
   always_ff @(posedge clk) begin
     acq_ready   <= !load && acq_update;
     track_ready <= !load && track_update;
     acq_held    <= acq_sum;
-    window_held <= window_sum;
+    block_held  <= block_sum;
   end
 
   // Gain step, K*sum in accumulator units, K = NUM / 2^SHIFT fine LSB per q8 sixth
@@ -52,7 +57,7 @@ module yt_loop_filter #(
   logic                         step_valid;
 
   assign acq_product   = 18'(acq_held) * $signed({1'b0, acq_gain_num});
-  assign track_product = 24'(window_held) * $signed({1'b0, track_gain_num});
+  assign track_product = 24'(block_held) * $signed({1'b0, track_gain_num});
   assign acq_step      = (STEP_WIDTH'(acq_product) <<< FRACTION_BITS) >>> acq_gain_shift;
   assign track_step    = (STEP_WIDTH'(track_product) <<< FRACTION_BITS) >>> track_gain_shift;
 

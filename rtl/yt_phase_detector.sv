@@ -2,8 +2,9 @@
 //
 // Each pair of consecutive valid samples gives one wrapped difference e in
 // sixths with 8 fraction bits, with the expected advance 6*frac(N) removed.
-// Acquisition sums groups of 4 differences and tracking sums the last 120
-// (three blocks of 40). A sample of 000 or 111 makes no difference, and the
+// Acquisition sums groups of 4 differences. Tracking gives the sum of the
+// latest block of 40 for the loop and the sum of the last 120 (three blocks)
+// for the lock monitor. A sample of 000 or 111 makes no difference, and the
 // valid sample after it only becomes the new reference, so every difference
 // spans exactly one ref cycle.
 `timescale 1ns / 1ps
@@ -26,6 +27,7 @@ module yt_phase_detector #(
     output logic               acq_done,
     output logic signed [12:0] acq_sum,
     output logic               track_done,
+    output logic signed [15:0] block_sum,
     output logic signed [18:0] window_sum
 );
 
@@ -105,7 +107,7 @@ module yt_phase_detector #(
   end
 
   // Tracking window of three blocks
-  logic signed [15:0] block_total, block_sum, block_1, block_2;
+  logic signed [15:0] block_total, block_1, block_2;
   logic [5:0]         block_count;
   logic [1:0]         fill;
   logic signed [17:0] window_raw;

@@ -87,10 +87,10 @@ module yt_registers #(
       manual_fine         <= 10'd512;
       acq_gain_num        <= 4'd1;
       acq_gain_shift      <= 4'd4;
-      track_gain_num      <= 4'd3;
-      track_gain_shift    <= 4'd11;
-      lock_enter          <= 16'd691;
-      lock_exit           <= 16'd1843;
+      track_gain_num      <= 4'd5;
+      track_gain_shift    <= 4'd9;
+      lock_enter          <= 16'd921;
+      lock_exit           <= 16'd2765;
       code_step           <= 12'd889;
       clear_lock_lost     <= 1'b0;
       clear_search_failed <= 1'b0;

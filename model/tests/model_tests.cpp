@@ -63,6 +63,21 @@ void sampled_advance()
     check("analog_state_advance_23_2_mean", double(total) / 1000, 1.2, 0.002);
 }
 
+// A phase shift of 1.5 sextants from 0.25 reads sextant 1, and 2 back lands in the last
+// sextant of the cycle before
+void phase_shift()
+{
+    AnalogSettings settings;
+    settings.initial_phase = 0.25;
+    Analog ring(settings);
+    ring.shift(1.5);
+    check("analog_shift_phase", ring.phase(), 1.75 / 6, 1e-12);
+    check("analog_shift_sextant", SEXTANT_OF_STATE[ring.sample(920e6).state], 1, 0);
+    ring.shift(-2);
+    check("analog_shift_back_phase", ring.phase(), -0.25 / 6, 1e-12);
+    check("analog_shift_back_sextant", SEXTANT_OF_STATE[ring.sample(920e6).state], 5, 0);
+}
+
 int gray_to_binary(int gray)
 {
     return (gray & 0b11100) | (gray & 0b10) | (((gray >> 1) ^ gray) & 1);
@@ -210,6 +225,7 @@ void measures()
 int main()
 {
     sampled_advance();
+    phase_shift();
     counter();
     bands();
     current_fit();

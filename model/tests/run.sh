@@ -72,6 +72,24 @@ refuse step_bad_band "--band or --fine lies outside the codes" \
     "$model" step "$cases/bands_even.txt" --ratios 5888 --band 32 --fine 300 --write-cycle 100 --to 5952 --cycles 40 \
     --out "$work/step.txt"
 
+# phase step of 2 sextants in Track on the even table (45 kHz LSB): most of it is left after 1 us
+# and almost none after 3 and 10 us
+out=$("$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --sextants 2 --step-us 40 \
+    --run-us 70 --out "$work/phase_step.txt" 2>&1)
+if awk '$1 == "phase_left_1us" { a = $3 } $1 == "phase_left_3us" { b = $3 } $1 == "phase_left_10us" { c = $3 }
+    END { exit !(a != "" && b != "" && c != "" && a > 0.3 && a < 0.95 && b > -0.15 && b < 0.15 && c > -0.2 && c < 0.2) }' \
+    <<<"$out" && [ "$(grep -vc '^#' "$work/phase_step.txt")" -ge 30 ]; then
+    pass phase_step_settles
+else
+    fail phase_step_settles "$(tr '\n' ' ' <<<"$out")"
+fi
+refuse phase_step_too_large "--sextants must be non-zero and smaller than 3" \
+    "$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --sextants 3.5 --step-us 40 \
+    --run-us 70 --out "$work/phase_step.txt"
+refuse phase_step_no_size "sextants" \
+    "$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --step-us 40 --run-us 70 \
+    --out "$work/phase_step.txt"
+
 # logic bench: two cases pass and a wrong expectation is counted as a failure
 bench=$build/yt_logic_bench
 out=$("$bench" "$cases/logic_cases.txt" 2>&1)
