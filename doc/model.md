@@ -46,6 +46,10 @@ For the comparison with transistors on a ratio step, `yt_model step` starts in A
 codes with the ring running, writes RATIO at a given cycle and lists the fine code and the ring
 frequency over the period after every update.
 
+For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
+ring phase by a given number of sextants and lists the phase error against the ideal phase every
+microsecond. It prints the part of the step still left 1, 2, 3, 5 and 10 us after it.
+
 ## Parameters that the blocks do not give yet
 
 The ring and DAC are measured at every corner. The other blocks' benches do not feed the model yet,
@@ -68,5 +72,7 @@ period and at 23.2 a mean advance of 1.2; the counter advances by 23 at N = 23 a
 bits stale inside the ripple window; a band table and code give the interpolated frequency; a power
 law passes the f(I) fit exactly; white FM at -100 and -90 dBc/Hz gives an Allan deviation of
 100 kHz and 316 kHz at 1 µs; flicker FM gives √(2 ln 2·h); and lock time and window error come out
-right on hand-made cycle counts, with the worse excursion first and last. Missing, garbled and
-inconsistent band tables and ring points must fail.
+right on hand-made cycle counts, with the worse excursion first and last. A phase shift of 1.5
+sextants moves the sampled sextant by one, and a phase step of 2 sextants in Track is mostly left
+after 1 us and gone after 3 us. Missing, garbled and inconsistent band tables and ring points, and
+a phase step outside the detector's range, must fail.

@@ -64,9 +64,33 @@ Acquisition settles once four groups of four differences in a row each sum to at
 The integer check then freezes the loop, offsets the fine code by `CHECK_OFFSET` so that the
 phase slides, and waits for 16 passing count pairs. When no pair is usable for 32 cycles, the
 fine code is raised by a further `NUDGE_OFFSET` until one is. A check that has not passed in
-`CHECK_CYCLES` restarts the search. Tracking flags lock after four updates below LOCK_ENTER and
-clears it after four above LOCK_EXIT. Loss of lock (a fine code outside 128 to 895 after an
-update, or 16 updates in a row above LOCK_EXIT) sets lock_lost and restarts the search.
+`CHECK_CYCLES` restarts the search. A count pair is used only when both samples lie in sextants
+`COUNT_EDGE` + 1 to `COUNT_EDGE` + 4, and one whose low bits read 00 only in the last of them.
+The counter is clocked on entry into sextant 0, but its Gray bits reach the reference pin 0.8
+sextants later at tt and 1.2 at ss, and its upper bits settle 2.9 and 3.9 sextants after that
+edge (`notes/counter-ripple-window.md`). With `COUNT_EDGE` at 1 the used sextants start 2 sextants
+after the clocking edge, and 00 counts are read from 5 on. A sample can read one sextant off
+within half the sampler aperture of a tap edge (0.37 sextant for 134 ps at 920 MHz), and both
+figures keep at least 0.4 sextant beyond that at tt and ss.
+
+## Tracking
+
+In Track the loop updates every 40 cycles (1 us). Each update adds the sum of the latest 40
+wrapped differences, which is the ring's phase change since the previous update, times the
+tracking gain to the accumulator, so the fine code follows the phase error and the mean frequency
+error goes to zero. The loop gain per update is G = K x 1536 x LSB x 1 us, with K the GAIN
+fraction (fine LSB per 1/256 sixth) and LSB the fine step in Hz. The reset gain of 5/512 gives
+G = 0.61 with the 40.4 kHz LSB of the tt band table near 920 MHz, 0.56 at ss (37.1 kHz) and 0.65
+at ff (43.1 kHz). At tt that puts the open-loop crossover at 96 kHz with 68 degrees of phase
+margin (`notes/model-lock-window.md`). A part whose LSB differs should keep G between about 0.4
+and 0.9 through the numerator and shift.
+
+The lock monitor judges the 120-difference window. Lock is flagged after four updates below
+LOCK_ENTER and cleared after four above LOCK_EXIT. Loss of lock (a fine code outside 128 to 895
+after an update, or 16 updates in a row above LOCK_EXIT) sets lock_lost and restarts the search.
+At the -85 dBc/Hz noise limit the window has about 270 kHz rms of error with this loop
+(`notes/model-lock-window.md`), so the limits of 200 and 600 kHz let the flag rise and then hold
+there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four sigma.
 
 ## Parameters
 
@@ -76,9 +100,9 @@ update, or 16 updates in a row above LOCK_EXIT) sets lock_lost and restarts the 
 | SETTLE_CYCLES | 400 (10 us) | DAC settling to 0.2% before the search, set from the start-up transient |
 | COARSE_CYCLES | 64 (1.6 us) | DAC settling after each band change in the search |
 | PROBE_LIMIT | 256 | cycles a probe may take to find four usable count pairs |
-| COUNT_EDGE | 0 | sextant whose entry clocks the counter |
-| RIPPLE_WINDOW | 4 | sextants after the counter edge in which a count with low bits 00 is rejected |
-| EDGE_GUARD | 1 | sextants each side of the counter edge in which every count is rejected |
+| COUNT_EDGE | 1 | sextant at whose entry the count is taken to step, one after the counter's clocking edge |
+| RIPPLE_WINDOW | 4 | sextants after COUNT_EDGE in which a count with low bits 00 is rejected |
+| EDGE_GUARD | 1 | sextants each side of COUNT_EDGE in which every count is rejected |
 | FRACTION_BITS | 10 | fraction bits of the loop accumulator below the fine LSB |
 | SETTLE_LIMIT | 256 | largest summed error of an acquisition group that counts as settled (1/256 sixth) |
 | CHECK_OFFSET | 8 | fine LSB added during the integer check |
@@ -102,10 +126,10 @@ Reads of an unused address return zero, and writes to a read-only field are igno
 | | | | [14:10] coarse | 0 | manual band |
 | 0x3 | GAIN | rw | [3:0] acquire numerator | 1 | acquisition step, numerator / 2^shift fine LSB per 1/256 sixth of summed error |
 | | | | [7:4] acquire shift | 4 | |
-| | | | [11:8] track numerator | 3 | tracking step, same scaling on the 120-difference window |
-| | | | [15:12] track shift | 11 | |
-| 0x4 | LOCK_ENTER | rw | [15:0] | 691 | window error below which an update counts as good (1/256 sixth over 120 differences, 691 is about 150 kHz) |
-| 0x5 | LOCK_EXIT | rw | [15:0] | 1843 | window error above which an update counts as bad (about 400 kHz) |
+| | | | [11:8] track numerator | 5 | tracking step, same scaling on the latest block of 40 differences |
+| | | | [15:12] track shift | 9 | |
+| 0x4 | LOCK_ENTER | rw | [15:0] | 921 | window error below which an update counts as good (1/256 sixth over 120 differences, 921 is about 200 kHz) |
+| 0x5 | LOCK_EXIT | rw | [15:0] | 2765 | window error above which an update counts as bad (about 600 kHz) |
 | 0x6 | CODE_STEP | rw | [11:0] | 889 | fine codes per RATIO step with 8 fraction bits (889 is a 45 kHz LSB) |
 | 0x8 | STATUS | r, w1c | [2:0] mode | 0 | sequencer state |
 | | | | [3] locked | 0 | |
@@ -138,13 +162,13 @@ figures of one run are:
 
 | Case | Result |
 |---|---|
-| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB), 1.5 times fast and 0.7 times slow | 9 of 9 locked, lock flag 29.9 to 38.6 us after reset, mean error over the last 10 us at most 8.5 kHz |
+| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB), 1.5 times fast and 0.7 times slow | 9 of 9 locked, lock flag 28.9 to 33.6 us after reset, mean error over the last 10 us at most 10.9 kHz |
 | 23.0 and 24.0 with a 3.9-sextant ripple window, six start phases | 12 of 12 locked |
-| Preset into tracking 2 MHz below 23.0 | locked at 14.25 us, no search |
+| Preset into tracking 2 MHz below 23.0 | locked at 10.25 us, no search |
 | Highest band short of 24.0, band 0 above 21.5 | both end in Failed with search_failed and no lock |
 | STATUS read, search_failed cleared, enable cleared | as in the register table |
-| RATIO 23.0 to 23.25 while locked | relocked in Acquire without a probe, mean error 3.0 kHz |
+| RATIO 23.0 to 23.25 while locked | relocked in Acquire without a probe, mean error 9.3 kHz |
 | RATIO 23.25 to 24.0 while locked | searched and relocked |
-| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 5.0 kHz from the target |
+| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 0.9 kHz from the target |
 
 These are behavioural runs of the logic, not the logic bench around the fitted model.

@@ -20,3 +20,14 @@ again (166 and 193 us) before lock at band 12 in 217 us. The write back to 23.0 
 band 12's middle range and searches legitimately. The case passes with the tt counter figures
 (0.8 and 2.9 sextants) and with no count delay, and misses with the ss figures (1.2 and 3.9), so
 it is the same late count edge. It stays in the bench as a listed miss.
+
+The logic now takes the count delay into `COUNT_EDGE`, which is 1, with `EDGE_GUARD` at 1 and
+`RIPPLE_WINDOW` at 4. A pair is used only from samples in sextants 2 to 5 after the clocking edge,
+and a count whose low bits read 00 only from sextant 5. The worst measured figures are those at ss
+seen at the reference pin, 1.2 sextants for the Gray bits and 3.9 for the upper bits. A sample can
+read one sextant off within half the 134 ps aperture (0.37 sextant at 920 MHz), so the used
+samples lie at least 1.63 and 4.63 sextants after the edge, 0.43 and 0.73 sextant beyond the ss
+figures. On the early side a sample read in sextant 5 lies at most 0.37 sextant past the edge, 0.43
+sextant ahead of the tt count delay of 0.8. The logic bench then passes every case, with
+`write_step_and_back` among them, at the ss counter figures (61 cases, no failure, scratch run of
+benches/logic.sh with the tracking loop of `model-lock-window.md`).

@@ -13,8 +13,8 @@ are stale runs from 266 to 560 ps after the ring-clock edge at tt (1.63 sextants
 the retiming flip-flops' aperture, it spans 0.8 to 2.9 sextants at tt and 1.2 to 3.9 sextants at
 ss. The logic rejects a count sample whose sextant lies in a window of 3 sextants after the
 clocking Gray transition (`RIPPLE_WINDOW`), which covers tt but is one sextant short of the ss
-figure. The window is a parameter, and its default is now 4 sextants so that it covers the ss
-figure until the logic bench sets it from this measurement.
+figure. The logic now counts the window from one sextant after the clocking edge
+(`COUNT_EDGE` 1, `RIPPLE_WINDOW` 4), which covers the ss figure with margin (`count-edge-delay.md`).
 
 With en high and the ring stopped, the dynamic nodes drift to mid-rail within about 2 us at ss
 and the block draws 14 to 21 uA. The first logic raised count_en at the start of the Start state,

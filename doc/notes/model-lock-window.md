@@ -62,3 +62,99 @@ noise, but the window error stays near 150 kHz, and at 8/2048 the lock flag (LOC
 150 kHz over the 3 us window) no longer rises in every run at -85 dBc/Hz. The rows stay missed
 until the pn bench gives the fitted noise, and the tracking gain, its bandwidth and the lock
 thresholds are for the logic to set from these figures.
+
+## Why the tracking loop behaved as a slow one
+
+We wrote the tracking loop's transfer function from the RTL as it stood. With the ring phase φ
+in cycles at each update (every 40 reference cycles, T = 1 us), the window is
+W = 1536·(φ_k − φ_(k−3)) in 1/256 sixth, and the accumulator takes K·W off the fine code at every
+update, so the code is −1536·K·(φ_k + φ_(k−1) + φ_(k−2)). The new code reaches the DAC six
+reference cycles after the sample (the retiming flop, the capture flop and the four filter stages),
+a fraction δ = 0.15 of an update. The open loop is then
+
+L(z) = G·(1 + z⁻¹ + z⁻²)·((1 − δ) + δ·z⁻¹) / (z − 1), with G = 1536·K·LSB·T.
+
+The LSB near 920 MHz is 40.4 kHz in the tt band table (37.1 kHz at ss, 43.1 kHz at ff). The
+figures below come from this expression, and the noise-equivalent bandwidth is that of the
+first-order loop that leaves the same phase error from white FM.
+
+| Track gain K | G at tt | Crossover | Phase margin | Noise-equivalent bandwidth |
+|---|---|---|---|---|
+| 3/2048 (reset) | 0.091 | 42 kHz | 65° | 28 kHz |
+| 4/2048 | 0.121 | 55 kHz | 57° | 32 kHz |
+| 6/2048 | 0.182 | 79 kHz | 43° | 36 kHz |
+| 8/2048 | 0.242 | 100 kHz | 31° | 34 kHz |
+
+The gain was not mis-scaled, since the crossover sat near the planned 50 kHz. The three-block
+window in the loop path averages the phase over three updates, which delays the correction by one
+update. The loop therefore suppressed noise like a first-order loop of 28 kHz, and a higher gain
+spent phase margin instead of bandwidth. With white FM at -85 dBc/Hz this predicts 26.8 kHz rms
+for the 50 us mean, which is what the model gave with the aperture at 0 ps (table above).
+
+The model agrees with this response. `yt_model phase-step` (tt band table, 23.0, band 11, fine
+code 609, noise off, aperture 0 ps, sampler delay 59.6 ps) shifted the phase by 2 and −2 sextants
+at ten points 0.1 us apart within an update. The mean part of the step left after the step, with
+the same mean from the difference equations above:
+
+| Loop | 1 us | 2 us | 3 us | 5 us | 10 us |
+|---|---|---|---|---|---|
+| window, K = 3/2048, model | 0.96 | 0.85 | 0.65 | 0.27 | −0.05 |
+| window, K = 3/2048, equations | 0.96 | 0.84 | 0.63 | 0.23 | −0.02 |
+| latest block, K = 5/512, model | 0.73 | 0.25 | 0.03 | 0.04 | 0.05 |
+| latest block, K = 5/512, equations | 0.74 | 0.27 | 0.07 | 0.00 | 0.00 |
+
+The few hundredths left at 5 and 10 us with the new loop are the fine code's limit cycle of one
+LSB, about ±0.2 sextant.
+
+The rest of the window error comes with the sampler aperture. A tap edge within half the aperture
+(0.37 sextant for 134 ps at 920 MHz) resolves either way, so a difference can read one sextant off
+at each end. At -85 dBc/Hz the ring's own phase moves by 0.53 sextant rms in one reference period,
+and together these push some differences past ±3 sextants, where the detector wraps them by a
+whole ring cycle. The loop then follows a phase that is a cycle off, which shifts the mean over a
+50 us window by 20 kHz. A simulation of the loop equations (scratch, G = 0.61, 1.3 ms at -85 dBc/Hz)
+gave no wraps and 16.5 kHz rms (62 kHz worst) with a 0 ps aperture, and 17 to 22 wraps with
+21 to 25 kHz rms (90 to 98 kHz worst) with 134 ps. The detector arithmetic stays as it is, so no
+loop gain removes this part.
+
+## Tracking on the latest block
+
+The loop now integrates the sum of the latest block of 40 differences, which is the ring's phase
+change since the previous update, so the code follows φ_k itself and L(z) = G·((1 − δ) + δ·z⁻¹) /
+(z − 1). The window still feeds the lock monitor. With K = 5/512 (GAIN 0x9541):
+
+| Corner, LSB | G | Crossover | Phase margin | Noise-equivalent bandwidth |
+|---|---|---|---|---|
+| tt, 40.4 kHz | 0.61 | 96 kHz | 68° | 63 kHz |
+| ss, 37.1 kHz | 0.56 | 88 kHz | 70° | 60 kHz |
+| ff, 43.1 kHz | 0.65 | 102 kHz | 66° | 66 kHz |
+
+We chose a loop wider than 50 kHz on purpose. At a 50 kHz crossover (G = 0.3) the loop equations
+give 22 kHz rms and about 85 kHz worst over 1.3 ms at -85 dBc/Hz even with an ideal sampler, while
+G of 0.6 to 0.8 gives 16 to 17 kHz rms, close to the floor that a 1 us update leaves.
+
+Runs of the model on the tt band table (yt_model lock and window with the model bench's options,
+GAIN written with `--register`). The first three rows still had `COUNT_EDGE` at 0 and the lock
+limits at 150 and 400 kHz.
+
+| Track gain K | Lock time, worst of 12 | 10 us rms, worst run | Window error, rms |
+|---|---|---|---|
+| 5/512 | 58.7 us | 19.4 kHz | 133 kHz, 31.3 kHz |
+| 7/512 | 60.7 us | 19.6 kHz | 121 kHz, 30.8 kHz |
+| 9/1024 | 58.7 us | 21.4 kHz | 122 kHz, 31.9 kHz |
+| 5/512, aperture 0 ps | | | 74.5 kHz, 17.5 kHz |
+| 7/512, `COUNT_EDGE` 1 | | | 133 kHz, 31.1 kHz |
+| 9/512, `COUNT_EDGE` 1 | | | 137 kHz, 33.4 kHz |
+| 11/512, `COUNT_EDGE` 1 | | | 166 kHz, 32.5 kHz |
+| 5/512, `COUNT_EDGE` 1, limits 200 and 600 kHz | 41.9 us | 21.2 kHz | 171 kHz, 36.2 kHz |
+
+The 58.7 us runs chose band 12 for 24.0, whose fine code then left the middle range, so loss of
+lock sent them back to the search. With `COUNT_EDGE` at 1 the same run chose band 13 at once, and
+every tt run locked in 37.2 to 41.9 us. Above G of about 0.6 the window error no
+longer falls, because the wraps set it, and the spread between seeds (worst 110 to 171 kHz at
+the same gain) is larger than the gain's effect.
+
+The lock monitor still judges the 3 us window. With the new loop that window carries about
+270 kHz rms at -85 dBc/Hz and 56 kHz at -100 dBc/Hz (loop equations, 2 ms). At 150 kHz the lock
+flag took up to 187 us to rise at -85 dBc/Hz, close to the 300 us that the window command allows,
+so LOCK_ENTER is now 921 (200 kHz) and LOCK_EXIT 2765 (600 kHz). In the tt run above the flag rose
+42 to 72 us after reset at -85 dBc/Hz.
