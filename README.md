@@ -52,8 +52,9 @@ fine step is 45.3 kHz (target about 45 kHz).
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
 test` prints that list after the verdict. Phase noise, the DAC's monotonicity under mismatch, the
-model agreement and the logic's flow are not built yet. The loop model misses lock time and window
-error at every corner with the placeholder noise of -100 dBc/Hz (see `doc/notes/model-lock-window.md`). The band overlap is missed above 1.45 GHz at tt, and the ring bench does not finish at ss
+model agreement and the logic's flow are not built yet. The loop model meets lock time at every
+corner with the placeholder noise of -100 dBc/Hz and misses window error with the placeholder
+sampler aperture of 134 ps (see `doc/notes/model-lock-window.md`). The band overlap is missed above 1.45 GHz at tt, and the ring bench does not finish at ss
 and ff (see the list and `doc/notes/ring-bench-ss-ff.md`).
 
 ## Building and testing

@@ -29,5 +29,5 @@ read one sextant off within half the 134 ps aperture (0.37 sextant at 920 MHz), 
 samples lie at least 1.63 and 4.63 sextants after the edge, 0.43 and 0.73 sextant beyond the ss
 figures. On the early side a sample read in sextant 5 lies at most 0.37 sextant past the edge, 0.43
 sextant ahead of the tt count delay of 0.8. The logic bench then passes every case, with
-`write_step_and_back` among them, at the ss counter figures (61 cases, no failure, scratch run of
-benches/logic.sh with the tracking loop of `model-lock-window.md`).
+`write_step_and_back` among them, at the ss counter figures (`signoff sim` of the logic bench: 61
+cases, no failure, reset_unknowns 0, with the tracking loop of `model-lock-window.md`).

@@ -158,3 +158,32 @@ The lock monitor still judges the 3 us window. With the new loop that window car
 flag took up to 187 us to rise at -85 dBc/Hz, close to the 300 us that the window command allows,
 so LOCK_ENTER is now 921 (200 kHz) and LOCK_EXIT 2765 (600 kHz). In the tt run above the flag rose
 42 to 72 us after reset at -85 dBc/Hz.
+
+## Model bench after the change
+
+`signoff sim signoff/yamtick.toml model --corner C` (schematic, the bench's own ring and DAC runs,
+placeholders as printed: aperture 134 ps, phase noise -100 dBc/Hz, start-up 2 us and 0.5 us),
+with the latest-block loop at K = 5/512, lock limits of 200 and 600 kHz and `COUNT_EDGE` at 1:
+
+| Corner | lock_time | Runs that lock and hold | 10 us rms, worst run | window_error | Windows, rms | Lock flag at -85 dBc/Hz |
+|---|---|---|---|---|---|---|
+| tt | 46.2 us | 12 of 12, 36.9 to 46.2 us | 19.1 kHz | 131 kHz | 285943, 30.5 kHz | 39 to 103 us |
+| ss | 42.8 us | 12 of 12, 37.1 to 42.8 us | 20.2 kHz | 148 kHz | 285545, 31.5 kHz | 42 to 72 us |
+| ff | 41.3 us | 12 of 12, 36.3 to 41.3 us | 19.2 kHz | 128 kHz | 286860, 30.1 kHz | 37 to 81 us |
+
+Lock time is met at every corner with about 34 us of margin. The window error stays missed,
+because of the detector's wraps with the 134 ps placeholder aperture. On the tt band table of that
+run with the same options, only the aperture changed:
+
+| Aperture | Window error | rms |
+|---|---|---|
+| 0 ps | 78 kHz | 17.5 kHz |
+| 40 ps | 84 kHz | 17.9 kHz |
+| 80 ps | 94 kHz | 20.1 kHz |
+| 134 ps (bench) | 131 kHz | 30.5 kHz |
+
+A sampler whose aperture is a small fraction of the 181 ps sextant, as the architecture plans,
+brings the row under 100 kHz. Under 70 kHz would take more than the loop can give at a 1 us
+update. With a 0 ps aperture, K = 7/512 (G = 0.85) gave 74 kHz (16.1 kHz rms) and 15/1024
+(G = 0.91) gave 75 kHz (15.8 kHz rms), against 78 kHz at 5/512, so we kept 5/512 for its phase
+margin and its quieter lock window.
