@@ -182,8 +182,9 @@ run with the same options, only the aperture changed:
 | 80 ps | 94 kHz | 20.1 kHz |
 | 134 ps (bench) | 131 kHz | 30.5 kHz |
 
-A sampler whose aperture is a small fraction of the 181 ps sextant, as the architecture plans,
-brings the row under 100 kHz. Under 70 kHz would take more than the loop can give at a 1 us
+The samples are known only modulo a ring cycle, so no arithmetic after the samplers can undo a
+wrap. A sampler whose aperture is a small fraction of the 181 ps sextant, as the architecture
+plans, brought the row under 100 kHz at tt in these runs (80 ps and less). Under 70 kHz would take more than the loop can give at a 1 us
 update. With a 0 ps aperture, K = 7/512 (G = 0.85) gave 74 kHz (16.1 kHz rms) and 15/1024
 (G = 0.91) gave 75 kHz (15.8 kHz rms), against 78 kHz at 5/512, so we kept 5/512 for its phase
 margin and its quieter lock window.
