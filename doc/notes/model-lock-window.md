@@ -1,7 +1,9 @@
 # Lock time and window error in the loop model
 
 The model bench (`signoff sim signoff/yamtick.toml model --corner C`, schematic, logic with band
-search and register block) misses both rows at every corner. The ring and DAC are measured at the
+search and register block) missed both rows at every corner with the first tracking loop. Since
+the loop tracks on the latest block (below), lock time is met at every corner and window error is
+still missed with the placeholder sampler aperture. The ring and DAC are measured at the
 corner; the phase noise is the design target of -100 dBc/Hz at 10 MHz as white FM, because the pn
 bench does not feed the model yet. Each lock figure comes from 12 runs of 300 us (ratios 21.5, 23.0
 and 24.0, seeds 1 to 4), and each window figure from 6 runs (seeds 11 and 12) at -85 dBc/Hz with at
