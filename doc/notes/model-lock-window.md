@@ -190,3 +190,13 @@ plans, brought the row under 100 kHz at tt in these runs (80 ps and less). Under
 update. With a 0 ps aperture, K = 7/512 (G = 0.85) gave 74 kHz (16.1 kHz rms) and 15/1024
 (G = 0.91) gave 75 kHz (15.8 kHz rms), against 78 kHz at 5/512, so we kept 5/512 for its phase
 margin and its quieter lock window.
+
+With more seeds on the same band tables and options (lock seeds 1 to 20, window seeds 11 to 30,
+three ratios each), lock time is 48.3 us at tt, 42.8 us at ss and 43.8 us at ff, and every run
+holds its lock. At -85 dBc/Hz the lock flag rises by 170 us in every run, and the worst window is
+171 kHz at tt and 165 kHz at ff. At ss one run (23.0, seed 15) searched band 12, whose fine code
+then settled near 885, ten codes inside the loss-of-lock limit. The noise took it out of range 13 us
+after the lock flag, and the search relocked at band 13, so that run's windows reach 21.7 MHz. Band
+12's mid-scale lies 14.2 MHz below the target and band 13's 8.5 MHz above, so the search's choice
+between the two is a close call at -85 dBc/Hz. The next worst ss run gave 221 kHz. The bench's
+seeds 11 and 12 do not meet that case.
