@@ -1,0 +1,108 @@
+#!/usr/bin/env bash
+# Model command-line tests: known answers from the hand-made band table, and refusals of bad input
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+build=${1:-$root/build/model}
+cases=$root/tests/cases/model
+model=$build/yt_model
+work=$build/test_work
+passed=0
+failed=0
+rm -rf "$work"
+mkdir -p "$work"
+
+pass() { passed=$((passed + 1)); echo "ok    $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL  $1: $2"; }
+
+# refuse NAME PATTERN COMMAND...: must exit non-zero with one stderr line matching PATTERN
+refuse() {
+    local name=$1 pattern=$2 out rc
+    shift 2
+    out=$("$@" 2>"$work/stderr")
+    rc=$?
+    if [ $rc -eq 0 ]; then
+        fail "$name" "exited 0"
+    elif [ -n "$out" ] && grep -qv '^#' <<<"$out"; then
+        fail "$name" "printed figures: $(head -n 1 <<<"$out")"
+    elif [ "$(wc -l <"$work/stderr")" -ne 1 ]; then
+        fail "$name" "expected one stderr line, got $(wc -l <"$work/stderr")"
+    elif ! grep -qE -- "$pattern" "$work/stderr"; then
+        fail "$name" "message '$(cat "$work/stderr")' lacks '$pattern'"
+    else
+        pass "$name"
+    fi
+}
+
+# a noiseless loop on the even table locks at every ratio, well inside the limit
+out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 2>&1)
+if awk '$1 == "lock_time_us" { found = 1; exit !($3 > 5 && $3 < 80) } END { if (!found) exit 1 }' <<<"$out"; then
+    pass lock_noiseless
+else
+    fail lock_noiseless "$(grep -v '^#' <<<"$out" | head -n 2)"
+fi
+
+refuse bands_missing "nothing.txt: cannot open file" "$model" lock "$work/nothing.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse bands_missing_end "bands_missing_end.txt: band 5 lacks a fine end" \
+    "$model" lock "$cases/bands_missing_end.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse bands_garbled "bands_garbled.txt: line [0-9]+: not a number: '9O5000000.0'" \
+    "$model" lock "$cases/bands_garbled.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse bands_falling "bands_falling.txt: band 9 does not rise with the fine code" \
+    "$model" lock "$cases/bands_falling.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse points_same_current "points_same_current.txt: two ring points share the current" \
+    "$model" fit "$cases/points_same_current.txt" "$cases/bands_even.txt" --out "$work/x"
+refuse points_short_row "points_short_row.txt: line 2: 4 values, expected 5" \
+    "$model" fit "$cases/points_short_row.txt" "$cases/bands_even.txt" --out "$work/x"
+refuse ratios_garbled "--ratios: 'x5' is not a whole number|not a number" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888,x5 --seeds 1 --run-us 10
+refuse window_no_lock "ratio 5888 seed 1: no lock flag within 300 us" \
+    "$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 --pn-dbc -60
+
+# ratio step from 920 to 930 MHz at band 7 (15 MHz bands, 46 MHz fine range): the retarget moves the
+# fine code from 334 by about 222 before the first update
+out=$("$model" step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --write-cycle 100 --to 5952 --cycles 40 \
+    --out "$work/step.txt" 2>&1)
+if grep -qE '^step_updates = [1-9]' <<<"$out" && awk '!/^#/ { n++; if (n == 1) exit !($2 > 500) } END { if (n == 0) exit 1 }' "$work/step.txt"; then
+    pass step_retarget
+else
+    fail step_retarget "$(head -n 2 <<<"$out" | tr '\n' ' ') $(head -n 3 "$work/step.txt" 2>/dev/null | tr '\n' ' ')"
+fi
+refuse step_bad_band "--band or --fine lies outside the codes" \
+    "$model" step "$cases/bands_even.txt" --ratios 5888 --band 32 --fine 300 --write-cycle 100 --to 5952 --cycles 40 \
+    --out "$work/step.txt"
+
+# phase step of 2 sextants in Track on the even table (45 kHz LSB): most of it is left after 1 us
+# and almost none after 3 and 10 us
+out=$("$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --sextants 2 --step-us 40 \
+    --run-us 70 --out "$work/phase_step.txt" 2>&1)
+if awk '$1 == "phase_left_1us" { a = $3 } $1 == "phase_left_3us" { b = $3 } $1 == "phase_left_10us" { c = $3 }
+    END { exit !(a != "" && b != "" && c != "" && a > 0.3 && a < 0.95 && b > -0.15 && b < 0.15 && c > -0.2 && c < 0.2) }' \
+    <<<"$out" && [ "$(grep -vc '^#' "$work/phase_step.txt")" -ge 30 ]; then
+    pass phase_step_settles
+else
+    fail phase_step_settles "$(tr '\n' ' ' <<<"$out")"
+fi
+refuse phase_step_too_large "--sextants must be non-zero and smaller than 3" \
+    "$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --sextants 3.5 --step-us 40 \
+    --run-us 70 --out "$work/phase_step.txt"
+refuse phase_step_no_size "sextants" \
+    "$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --step-us 40 --run-us 70 \
+    --out "$work/phase_step.txt"
+
+# logic bench: two cases pass and a wrong expectation is counted as a failure
+bench=$build/yt_logic_bench
+out=$("$bench" "$cases/logic_cases.txt" 2>&1)
+if grep -qx "cases = 3" <<<"$out" && grep -qx "failures = 1" <<<"$out" &&
+    grep -q "^# FAIL wrong_expectation: .*no failed-search flag at the end; the lock flag rose" <<<"$out"; then
+    pass logic_bench_counts
+else
+    fail logic_bench_counts "$(grep -v '^# pass' <<<"$out" | head -n 3 | tr '\n' ' ')"
+fi
+refuse logic_missing_file "nothing.txt: cannot open file" "$bench" "$work/nothing.txt"
+refuse logic_no_expect "logic_no_expect.txt: line 1: case no_expect has no expect" "$bench" "$cases/logic_no_expect.txt"
+refuse logic_bad_key "case bad_key: unknown key 'colour'" "$bench" "$cases/logic_bad_key.txt"
+refuse logic_no_table "nothing.txt: cannot open file" "$bench" "$cases/logic_no_table.txt"
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
