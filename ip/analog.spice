@@ -16,9 +16,11 @@ Xosc vring vddb vss ref ph_buf ph_cnt state0 state1 state2 yt_osc
 Xcounter vddb vss ph_cnt en_count ref count0 count1 count2 count3 count4 yt_counter
 Xbuffer vddb vss ph_buf lo yt_buffer
 
-* wire loads, estimated
-Cw_vbp vbp vss 20f
-Cw_vring vring vss 15f
-Cw_ph_buf ph_buf vss 3f
-Cw_ph_cnt ph_cnt vss 5f
+* wire loads, floorplan estimate
+* Bias, DAC and oscillator side by side, the counter and buffer beside their taps. Wires are
+* costed at about 0.1 fF/um (nominal area and fringe values of the kit's magic extraction rules).
+Cw_vbp vbp vss 4f $ 40 um of met2, bias to DAC
+Cw_vring vring vss 4f $ 40 um of 1 um wide met3, DAC to the ring
+Cw_ph_buf ph_buf vss 1f $ 10 um of met1 to the buffer input
+Cw_ph_cnt ph_cnt vss 2f $ 20 um of met1 to the counter's clock gate
 .ends yt_analog

@@ -12,34 +12,37 @@ Xenvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 Xenvn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhead vdac enb vdda vdda sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=87.0 as=89.9 pd=317.4 ps=337.98
 
-* plain cell, 50 uA at tt
+* plain cell, 62.5 uA at tt
+* Sets band 0 near 650 MHz, so the lowest band stays under 800 MHz at ff and the top band, 31
+* steps and the fine range higher, ends near 130 uA, inside 1.45 V of vring at ss.
 * Coarse and plain cells use l=1 like the bias reference, where their ratio to the
 * series l=9 fine cells holds within 3% over corners.
-Xplain vring vbp vdac vdda sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=84.64 ps=105.22
+Xplain vring vbp vdac vdda sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=105.8 ps=126.38
 
-* coarse bank, 3.36 uA a step at tt
+* coarse bank, 2.0 uA a step at tt
+* A step of 0.37 of the fine range leaves about 63% overlap between adjacent bands.
 * The coarse code moves only during the band search, so these cells keep the switch on
 * top. Each switch is sized for about 2 mV drop at its own current.
 Xcinvp0 cg0 coarse0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xcinvn0 cg0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcsw0 cs0 cg0 vdac vdda sky130_fd_pr__pfet_01v8 w=6.25 l=0.15 ad=1.812 as=1.812 pd=13.08 ps=13.08
-Xcsrc0 vring vbp cs0 vdda sky130_fd_pr__pfet_01v8 w=11.25 l=1 ad=3.262 as=3.262 pd=23.08 ps=23.08
+Xcsw0 cs0 cg0 vdac vdda sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.088 as=1.088 pd=8.08 ps=8.08
+Xcsrc0 vring vbp cs0 vdda sky130_fd_pr__pfet_01v8 w=6.7 l=1 ad=1.943 as=1.943 pd=13.98 ps=13.98
 Xcinvp1 cg1 coarse1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xcinvn1 cg1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcsw1 cs1 cg1 vdac vdda sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=2 ad=1.812 as=3.625 pd=6.83 ps=19.91
-Xcsrc1 vring vbp cs1 vdda sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=2 ad=3.262 as=6.525 pd=11.83 ps=34.91
+Xcsw1 cs1 cg1 vdac vdda sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.088 as=2.175 pd=4.33 ps=12.41
+Xcsrc1 vring vbp cs1 vdda sky130_fd_pr__pfet_01v8 w=13.4 l=1 nf=2 ad=1.943 as=3.886 pd=7.28 ps=21.26
 Xcinvp2 cg2 coarse2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xcinvn2 cg2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcsw2 cs2 cg2 vdac vdda sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=4 ad=3.625 as=5.438 pd=13.66 ps=26.74
-Xcsrc2 vring vbp cs2 vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=4 ad=6.525 as=9.787 pd=23.66 ps=46.74
+Xcsw2 cs2 cg2 vdac vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.263 pd=8.66 ps=16.74
+Xcsrc2 vring vbp cs2 vdda sky130_fd_pr__pfet_01v8 w=26.8 l=1 nf=4 ad=3.886 as=5.829 pd=14.56 ps=28.54
 Xcinvp3 cg3 coarse3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xcinvn3 cg3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcsw3 cs3 cg3 vdac vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=8 ad=7.25 as=9.062 pd=27.32 ps=40.4
-Xcsrc3 vring vbp cs3 vdda sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=13.05 as=16.312 pd=47.32 ps=70.4
+Xcsw3 cs3 cg3 vdac vdda sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.438 pd=17.32 ps=25.4
+Xcsrc3 vring vbp cs3 vdda sky130_fd_pr__pfet_01v8 w=53.6 l=1 nf=8 ad=7.772 as=9.715 pd=29.12 ps=43.1
 Xcinvp4 cg4 coarse4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xcinvn4 cg4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcsw4 cs4 cg4 vdac vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=16 ad=14.5 as=16.312 pd=54.64 ps=67.72
-Xcsrc4 vring vbp cs4 vdda sky130_fd_pr__pfet_01v8 w=180 l=1 nf=16 ad=26.1 as=29.362 pd=94.64 ps=117.72
+Xcsw4 cs4 cg4 vdac vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=9.788 pd=34.64 ps=42.72
+Xcsrc4 vring vbp cs4 vdda sky130_fd_pr__pfet_01v8 w=107.2 l=1 nf=16 ad=15.544 as=17.487 pd=58.24 ps=72.22
 
 * dump hold amplifier
 * Fine cells steer their current either into vring or into vdump, which this loop

@@ -2,20 +2,30 @@
 .subckt yt_osc vring vddb vss ref ph_buf ph_cnt state0 state1 state2
 
 * ring on vring
-* L twice minimum for flicker noise; W sets about 920 MHz near 90 uA
-Xrp1 n2 n1 vring vring sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 ad=1.02 as=1.02 pd=7.58 ps=7.58
-Xrn1 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.51 as=0.51 pd=4.08 ps=4.08
-Xrp2 n3 n2 vring vring sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 ad=1.02 as=1.02 pd=7.58 ps=7.58
-Xrn2 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.51 as=0.51 pd=4.08 ps=4.08
-Xrp3 n1 n3 vring vring sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 ad=1.02 as=1.02 pd=7.58 ps=7.58
-Xrn3 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.51 as=0.51 pd=4.08 ps=4.08
-Cwn1 n1 vss 2f
-Cwn2 n2 vss 2f
-Cwn3 n3 vss 2f
+* Standard-Vt PMOS, because the kit's low-Vt PMOS loses 90 mV more threshold at ss and then needs
+* about 1.58 V for 1080 MHz. The wide PMOS and the low-Vt NMOS set 1080 MHz near 1.42 V at ss.
+* L is twice minimum for flicker noise.
+Xrp1 n2 n1 vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=3.08 ps=6.16
+Xrn1 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xrp2 n3 n2 vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=3.08 ps=6.16
+Xrn2 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xrp3 n1 n3 vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=3.08 ps=6.16
+Xrn3 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ring-node wires, floorplan estimate
+* Stages at 3 um pitch over the vring capacitor and six taps in a 15 um row below them. Each node
+* runs the whole row on a shielded met2 track, so the three are equal: 15 um at about 0.2 fF/um
+* (met2 fringe and sidewall to the shields, area to the met3 plate above) and 7 um of met1 drops
+* at about 0.1 fF/um, from the nominal values of the kit's magic extraction rules.
+Cwn1 n1 vss 4f
+Cwn2 n2 vss 4f
+Cwn3 n3 vss 4f
 
 * vring decoupling
 * Keeps vring steady within a cycle; the DAC is a current source and holds nothing.
 Xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* met1 rails along the ring and tap rows, about 30 um at 0.1 fF/um
+Cwvring vring vss 3f
 
 * taps, six identical so the ring nodes load equally
 * First stage on vring so its threshold follows the ring's midpoint at every corner and the
@@ -45,12 +55,13 @@ Xtadp early_d n3 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 Xtadn early_d n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtbdp dummy early_d vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
 Xtbdn dummy early_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cwe1 early_s1 vss 0.5f
-Cwe2 early_s2 vss 0.5f
-Cwe3 early_s3 vss 0.5f
-Cweb early_b vss 0.5f
-Cwec early_c vss 0.5f
-Cwed early_d vss 0.5f
+* first-stage outputs, about 3 um of met1 inside the tap cell
+Cwe1 early_s1 vss 0.3f
+Cwe2 early_s2 vss 0.3f
+Cwe3 early_s3 vss 0.3f
+Cweb early_b vss 0.3f
+Cwec early_c vss 0.3f
+Cwed early_d vss 0.3f
 Cws1 sample1 vss 1f
 Cws2 sample2 vss 1f
 Cws3 sample3 vss 1f
