@@ -13,14 +13,14 @@ Xenvn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 Xhead vdac enb vdda vdda sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=87.0 as=89.9 pd=317.4 ps=337.98
 
 * plain cell, 62.5 uA at tt
-* Sets band 0 near 650 MHz, so the lowest band stays under 800 MHz at ff and the top band, 31
+* Sets band 0 near 660 MHz at tt, so the lowest band stays under 800 MHz at ff and the top band, 31
 * steps and the fine range higher, ends near 130 uA, inside 1.45 V of vring at ss.
 * Coarse and plain cells use l=1 like the bias reference, where their ratio to the
 * series l=9 fine cells holds within 3% over corners.
 Xplain vring vbp vdac vdda sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=105.8 ps=126.38
 
 * coarse bank, 2.0 uA a step at tt
-* A step of 0.37 of the fine range leaves about 63% overlap between adjacent bands.
+* A step of 0.38 of the fine range leaves about 61% overlap between adjacent bands.
 * The coarse code moves only during the band search, so these cells keep the switch on
 * top. Each switch is sized for about 2 mV drop at its own current.
 Xcinvp0 cg0 coarse0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

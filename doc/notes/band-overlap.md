@@ -8,10 +8,18 @@ but the top of the coarse range does not, because there vring climbs into the DA
 |---|---|---|---|
 | 1 | First DAC, fine cells with a switch on top | 24.0 % at bands 62 and 63; 31 to 35 % at bands 0 to 33 | vring reaches 1.72 V at band 63, where every cell leaves saturation and the bands compress unevenly |
 | 2 | Fine bank steering into a dump held at vring (see `dac-vbp-kick.md`) | -1052 % at bands 55 and 56; 36 % at bands 8 to 13, under 25 % from band 35 (1.45 GHz, vring 1.59 V), gaps from band 42 | the fine cells now also need headroom for the steering switch and the dump amplifier, so the fine range collapses to 0.6 MHz under a 6.7 MHz band step |
+| 3 | Ring of standard-Vt PMOS (w=5 l=0.3) and low-Vt NMOS (w=1.5 l=0.3) with floorplan wire loads (see `ring-choice.md`); 32 bands; plain cell 62.5 uA and coarse step 2.0 uA at tt | 60.7 % at band 0; 61 to 66 % over every band; band 31 at full fine code reaches 1164.9 MHz at 1.425 V | the band step is 0.38 of the fine range (2.1 uA against 5.4 uA), and the range ends near 132 uA, so the top band stays inside the headroom at ss |
 
 Attempt 1 comes from the second ring bench run in the working tree with the first DAC, and attempt 2
 from the `signoff run` made before the first landing. Neither top region is reachable in use: the
-target bands sit at 8 to 13 at tt and the counter is good only to 1.28 GHz. The next attempt keeps
-the whole coarse range inside the DAC's headroom at ss (vring under about 1.45 V at 1.71 V), which
-means a smaller coarse step and a range that ends near 1.2 GHz. That also keeps every search probe
-under the counter's limit. The row stays in the pending list until then.
+target bands sat at 8 to 13 at tt and the counter is good only to 1.28 GHz.
+
+Attempt 3 keeps the whole coarse range inside the DAC's headroom at ss. The ring was chosen first,
+and the banks were sized from its measured f(I) and from DC currents of the DAC at each corner
+(scratch decks). The bias is a constant-gm reference, so the plain, coarse and fine currents move
+by under 5% between corners, and in current terms the ring moves by under 3.5%. The range therefore
+needs little spread between corners. The lowest band's current (62.5 uA) sets about 660 MHz, well
+under 800 MHz at ff, and the top band's current (132 uA at tt, about 129 uA at ss) lies inside the
+window that ss allows (126.5 uA for 1080 MHz, 135.7 uA for 1.45 V). The figures of attempt 3 come from the ring bench at
+tt on the schematic (`signoff sim`, the bench's present script with two jobs), with band 15 holding
+920 MHz at vring 1.327 V, a fine step of 43.8 kHz and a band step of 15.0 MHz there.
