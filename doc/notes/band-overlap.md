@@ -23,3 +23,15 @@ under 800 MHz at ff, and the top band's current (132 uA at tt, about 129 uA at s
 window that ss allows (126.5 uA for 1080 MHz, 135.7 uA for 1.45 V). The figures of attempt 3 come from the ring bench at
 tt on the schematic (`signoff sim`, the bench's present script with two jobs), with band 15 holding
 920 MHz at vring 1.327 V, a fine step of 43.8 kHz and a band step of 15.0 MHz there.
+
+The same bench at ss gives the following, with one job.
+
+| Corner | Lowest band, fine 0 | Top band, full fine | vring at the top | Least overlap | Fine step |
+|---|---|---|---|---|---|
+| tt | 659.8 MHz | 1164.9 MHz | 1.425 V | 60.7 % (band 0) | 43.8 kHz |
+| ss | 642.5 MHz | 1120.1 MHz | 1.443 V | 61.7 % (band 3) | 42.6 kHz |
+
+At ss the top band ends 7 mV under the 1.45 V rule while it has 40 MHz over 1080 MHz. The whole-IP
+transients of the bench run about 2% faster and 10 mV higher in vring at a given current than the
+scratch decks of `ring-choice.md`, which predicted 1.428 V there. Taking 2 uA off the plain cell
+would trade about 20 MHz of the top for 11 mV more headroom.

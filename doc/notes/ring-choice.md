@@ -46,11 +46,11 @@ the buffer output over 8 cycles after 9 ns.
 The low-Vt rings with both devices at the first cut's width run from too little vring. Below
 about 1.15 V at these frequencies the taps no longer follow: the first tap stage reaches only 0.7
 to 1.1 V, the second stage's NMOS cannot pull against its PMOS, and the buffer sees no edges.
-The narrow low-Vt ring (2/0.45 and 1/0.4) was good at tt, 83 uA for 920 MHz, but the kit moves the
+The narrow low-Vt ring (2/0.45 and 1/0.4) was good at tt, 76 uA for 920 MHz with 4 fF, but the kit moves the
 low-Vt PMOS threshold 90 mV further at ss than the standard one (10 mV), so at ss it needed about
 1.58 V for 1080 MHz. The PMOS therefore stays standard-Vt, and the NMOS is low-Vt, whose ss shift
-is small (19 mV). The wide PMOS sets the top of range at ss; 4 um left only 10 mV of margin and
-6 um costs about 12 uA more at every frequency.
+is small (19 mV). The wide PMOS sets the top of range at ss; 4 um left only about 13 mV of margin
+and 6 um costs about 11 uA more at every frequency.
 
 ## The chosen ring at three corners
 
