@@ -31,7 +31,8 @@ The same bench at ss gives the following, with one job.
 | tt | 659.8 MHz | 1164.9 MHz | 1.425 V | 60.7 % (band 0) | 43.8 kHz |
 | ss | 642.5 MHz | 1120.1 MHz | 1.443 V | 61.7 % (band 3) | 42.6 kHz |
 
-At ss the top band ends 7 mV under the 1.45 V rule while it has 40 MHz over 1080 MHz. The whole-IP
-transients of the bench run about 2% faster and 10 mV higher in vring at a given current than the
-scratch decks of `ring-choice.md`, which predicted 1.428 V there. Taking 2 uA off the plain cell
+At ss the top band ends 7 mV under the 1.45 V rule while it has 40 MHz over 1080 MHz. At ss the
+whole-IP transients of the bench run about 3% faster and 15 mV higher in vring at a given current
+than the scratch decks of `ring-choice.md`, which predicted 1.428 V there (at tt the two agree
+within 0.5% and 1 mV). Taking 2 uA off the plain cell
 would trade about 20 MHz of the top for 11 mV more headroom.
