@@ -24,12 +24,15 @@ window that ss allows (126.5 uA for 1080 MHz, 135.7 uA for 1.45 V). The figures 
 tt on the schematic (`signoff sim`, the bench's present script with two jobs), with band 15 holding
 920 MHz at vring 1.327 V, a fine step of 43.8 kHz and a band step of 15.0 MHz there.
 
-The same bench at ss gives the following, with one job.
+The same bench at ss and ff gives the following, with one job. The ff row is taken from the
+bench's 64 ring points with the overlap rule of `ringfit`, because its fine-code sweep had not
+finished when this was written, so it has no fine step yet.
 
 | Corner | Lowest band, fine 0 | Top band, full fine | vring at the top | Least overlap | Fine step |
 |---|---|---|---|---|---|
 | tt | 659.8 MHz | 1164.9 MHz | 1.425 V | 60.7 % (band 0) | 43.8 kHz |
 | ss | 642.5 MHz | 1120.1 MHz | 1.443 V | 61.7 % (band 3) | 42.6 kHz |
+| ff | 656.2 MHz | 1198.7 MHz | 1.422 V | 59.9 % (band 0) | |
 
 At ss the top band ends 7 mV under the 1.45 V rule while it has 40 MHz over 1080 MHz. At ss the
 whole-IP transients of the bench run about 3% faster and 15 mV higher in vring at a given current
