@@ -14,8 +14,8 @@ between vss shields, so the three nodes carry equal loads. That is 15 um of met2
 0.2 fF/um and 7 um of met1 drops at about 0.1 fF/um, or 4 fF a node. The per-um figures come from
 the nominal values in the kit's magic extraction rules (`sky130A.tech`): met1 has 25.8 aF/um2 of
 area and 40.6 aF/um of fringe a side, and met2 has 17.5 aF/um2, 37.8 aF/um of fringe, 86 aF/um2
-to the met3 plate above and 50 aF/um of sidewall to a shield. The first estimate, 6 fF, assumed
-unshielded tracks. Every figure below with 4 fF uses the final loads of `ip/analog.spice` too.
+to the met3 plate above and 50 aF/um of sidewall to a shield. The first estimates, 6 fF and then
+5 fF, assumed unshielded tracks. Every figure below with 4 fF uses the final loads of `ip/analog.spice` too.
 
 ## Rings tried
 
