@@ -1,14 +1,18 @@
 #!/usr/bin/env bash
-# Ten reference cycles of the whole IP on transistors in acquisition, started at the codes for
-# ratio 23.0 with the target 2 MHz above: sampled state advance against the ring's own count,
-# and the sign of the first DAC correction.
+# Ten reference cycles of the whole IP on transistors in acquisition, started with the ring a
+# little above 23 times the reference and the target 2 MHz above the ring: sampled state advance
+# against the ring's own count, and the sign of the first DAC correction.
 source "$(dirname "$0")/lib.sh"
 yt_setup
 
-yt_find_codes 920e6
+# The ring starts 3.75 MHz above 23 times the reference, so its phase slides by about 0.56
+# sextant a cycle and the samples meet every sextant and tap edges in flight within the ten
+# cycles. Near an integer ratio every sample would meet the ring at one phase.
+yt_find_codes 923.75e6
 echo "band = $BAND"
 echo "fine_preset = $FINE"
 echo "f_preset_mhz = $(calc "$FREQ / 1e6")"
+echo "slide_sextants_per_cycle = $(calc "6 * ($FREQ / 40e6 - 23)")"
 
 # target 2 MHz above the measured frequency, in ratio steps of 156.25 kHz
 ratio=$(awk -v f="$FREQ" 'BEGIN { printf "%d", (f + 2e6) / 156250 + 0.5 }')
@@ -30,18 +34,24 @@ DECK
 } > cycles.sp
 yt_spice cycles.sp
 
-# Sampling apertures: each sampler's transmission gate turns off from the moment refn starts to
-# fall, which begins to turn off its NMOS, until refp has risen, which turns off its PMOS last, so
-# the aperture runs from refn at 90 % falling to refp at 90 % rising. A tap edge inside it is caught
-# mid-swing and may resolve either way, which the count allows as one sextant at that end. The
-# hold nodes show how late each sampler follows its tap, and the tool takes that lag from them.
+# Sampling apertures: each sampler's transmission gate starts to turn off when the first of its
+# gates leaves the rail (refn 90 % falling or refp 10 % rising) and is off when the last one
+# reaches the other rail (refn 10 % falling or refp 90 % rising). A tap edge inside that window is
+# caught mid-swing and may resolve either way, which the count allows as one sextant at that end.
+# The hold nodes show how late each sampler follows its tap, and the tool takes that lag from them.
 half=$(calc "$VDD / 2")
 high=$(calc "0.9 * $VDD")
+low=$(calc "0.1 * $VDD")
 "$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$high" --falling --from 140e-9 --to 390e-9 \
-    --out instants.txt > instants.meas
+    --out starts_refn.txt > starts_refn.meas
+"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$low" --from 140e-9 --to 390e-9 \
+    --out starts_refp.txt > starts_refp.meas
+"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$low" --falling --from 140e-9 --to 395e-9 \
+    --out ends_refn.txt > ends_refn.meas
 "$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$high" --from 140e-9 --to 395e-9 \
-    --out aperture_ends.txt > aperture_ends.meas
-"$TOOLS/cycles" cycles.wave --ref instants.txt --ref-end aperture_ends.txt --level "$half" --delay 10e-9 \
+    --out ends_refp.txt > ends_refp.meas
+"$TOOLS/cycles" cycles.wave --ref starts_refn.txt,starts_refp.txt --ref-end ends_refn.txt,ends_refp.txt \
+    --level "$half" --delay 10e-9 \
     --ring "v(xana.xosc.sample3),v(xana.xosc.sample2),v(xana.xosc.sample1)" \
     --state "v(state2),v(state1),v(state0)" \
     --hold "v(xana.xosc.hold3),v(xana.xosc.hold2),v(xana.xosc.hold1)" \

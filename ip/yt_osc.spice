@@ -63,18 +63,30 @@ Xdln vss dummy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 Xdlp vddb dummy vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ref buffer
-* refp drives only the PMOS gates so the NMOS and PMOS turn off within one short inverter delay
-Xrip refn ref vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrin refn ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-Xrbp refp refn vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrbn refp refn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* refn and refp each come from refb through two stages of equal depth, an inverter and a pass
+* gate against two inverters, so the NMOS and PMOS gates cross mid-rail within a few ps and
+* the sampler turns off over one fast edge. Only the hold edge (refn falling, refp rising) is
+* sized for speed; the other edge has the whole low half of the ref cycle to settle.
+Xrbp refb ref vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one stage on ref keeps its edge near 60 ps
+Xrbn refb ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ falling refb starts the hold
+Xrgn refpass vddb refb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ always on, passes the falling edge
+Xrgp refpass vss refb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ restores the high level only
+Xrpp refp refpass vddb vddb sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rising refp into 3 PMOS gates and wire
+Xrpn refp refpass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ track edge only
+Xrmp refmid refb vddb vddb sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the pass gate's delay
+Xrmn refmid refb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ track edge only
+Xrnp refn refmid vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ track edge only
+Xrnn refn refmid vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling refn as fast as rising refp
+Cwrefb refb vss 1f
+Cwrefpass refpass vss 0.5f
+Cwrefmid refmid vss 0.5f
 Cwrefn refn vss 3f
 Cwrefp refp vss 3f
 
 * retiming delay
 * Long channels give a few hundred ps so the hold capacitors are isolated before the flip-flops clock.
-Xd1p delay1 refn vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xd1n delay1 refn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd1p delay1 refb vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd1n delay1 refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xd2p delay2 delay1 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xd3p clock delay2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

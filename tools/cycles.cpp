@@ -15,7 +15,10 @@ const char* help_text =
     "              [--fine F9,F8,F7,F6,F5,F4,F3,F2,F1,F0 --target up|down --preset CODE]\n"
     "\n"
     "REFFILE lists the sampling instants, one time per line (e.g. the --out of an edges\n"
-    "run on the sampler clock). Interval k runs from instant k-1 to instant k.\n"
+    "run on the sampler clock). Interval k runs from instant k-1 to instant k. REFFILE\n"
+    "may be a list of files separated by commas, one time per instant in each, and\n"
+    "instant k is then the earliest of their k-th times (the first sampler gate to\n"
+    "start turning off).\n"
     "\n"
     "The ring count of an interval is the number of crossings of the tap columns A, B\n"
     "and C through V in either direction, counted as edges --ring counts them. The\n"
@@ -31,7 +34,8 @@ const char* help_text =
     "\n"
     "ENDFILE lists the end of each sampler's aperture (e.g. edges --out on refp\n"
     "rising), one per instant of REFFILE in the same order, each after its instant and\n"
-    "before the next. A sample is in flight when a tap crossing lies between its\n"
+    "before the next. It may be a list of files like REFFILE, and the end is then the\n"
+    "latest of their k-th times (the last gate off). A sample is in flight when a tap crossing lies between its\n"
     "instant and its aperture end, and it may then resolve to either side of that\n"
     "edge. With ENDFILE the i-th column of --ring must be the tap sampled into the\n"
     "i-th column of --state (A into S2, B into S1, C into S0), and every bit is\n"
@@ -41,7 +45,8 @@ const char* help_text =
     "An interval is then a count error when a sample at its ends is invalid or wrong,\n"
     "or when d = (sampled advance - ring count) mod 6, taken into -3 .. 2, exceeds in\n"
     "size the number of in-flight samples at its two ends. It then prints\n"
-    "  cycles, count_mismatches (count errors by the plain comparison above),\n"
+    "  cycles, aperture_ps (the widest aperture, end - instant, over the instants\n"
+    "  read), count_mismatches (count errors by the plain comparison above),\n"
     "  in_flight_samples, wrong_samples, count_errors, invalid_samples,\n"
     "  dropped_instants\n"
     "and --out appends an in_flight column (in-flight samples at the interval's ends)\n"
@@ -60,6 +65,9 @@ const char* help_text =
     "where a sampler with fewer than 3 pairs is untracked: its hold node does not\n"
     "follow its tap, and every sample counts as wrong.\n"
     "\n"
+    "sextants_sampled counts the distinct valid sextants read at the instants, so a\n"
+    "run whose ring phase slides shows that every sextant was met.\n"
+    "\n"
     "Instants whose read time instant + D lies beyond the end of the data are dropped\n"
     "and counted in dropped_instants. It fails when fewer than 3 instants remain, when\n"
     "an instant lies before the data, or when D is not shorter than every interval.\n"
@@ -71,6 +79,22 @@ const char* help_text =
     "  the --target direction, up meaning a rising code, else 0), correction_instant\n"
     "It fails when the code never leaves CODE.\n"
     "\n"
+    "With --count K4,K3,K2,K1,K0 the five columns, MSB first and high above V, are\n"
+    "the retimed counter bits read at each instant + D, K1,K0 in Gray order (value\n"
+    "K1, K1 xor K0). The sampled sextants are unwrapped into a running position P\n"
+    "with the ring count, and each value is compared with floor((P - E) / 6) plus a\n"
+    "constant: the low two bits for every E from 0 to 5, and E is taken where they\n"
+    "agree best. count_edge is the sextant in which the low bits step, the one whose\n"
+    "samples disagree when they do. A sample is stale when its low bits read 00 and\n"
+    "match while its upper bits do not, which the upper bits' ripple causes, and its\n"
+    "distance is its sextant minus count_edge, modulo 6. It prints\n"
+    "  count_samples, count_edge, count_edge_split (1 when samples in the edge\n"
+    "  sextant read both sides), stale_samples, ripple_last (the largest distance\n"
+    "  of a stale sample, -1 without one), ripple_window (ripple_last + 1, the\n"
+    "  smallest window that rejects every stale sample), count_misreads (samples\n"
+    "  wrong in any other way, outside the edge sextant)\n"
+    "It fails when a sample is invalid, since P cannot then be unwrapped.\n"
+    "\n"
     "--hyst V arms a tap crossing only after the tap has been V beyond the level on\n"
     "the other side (default 0). Columns are chosen by name as written by wrdata.\n";
 
@@ -81,6 +105,27 @@ std::vector<std::string> column_list(const yt::Options& options, const std::stri
     if (names.size() != count)
         throw yt::UsageError("--" + name + " needs " + shape);
     return names;
+}
+
+// One time per instant from each file of a comma-separated list, the earliest or the latest of each entry
+std::vector<double> read_instants(const std::string& list, bool earliest)
+{
+    auto paths = yt::split(list, ',');
+    std::vector<double> times;
+    for (std::size_t f = 0; f < paths.size(); ++f) {
+        auto rows = yt::read_table(paths[f], 1);
+        if (f == 0) {
+            for (const auto& row : rows)
+                times.push_back(row[0]);
+            continue;
+        }
+        if (rows.size() != times.size())
+            throw yt::Failure(paths[f] + ": " + std::to_string(rows.size()) + " times for " +
+                              std::to_string(times.size()) + " of " + paths[0]);
+        for (std::size_t k = 0; k < rows.size(); ++k)
+            times[k] = earliest ? std::min(times[k], rows[k][0]) : std::max(times[k], rows[k][0]);
+    }
+    return times;
 }
 
 // Sextant index of (S2,S1,S0), -1 for 000 and 111
@@ -124,6 +169,10 @@ void run(const yt::Options& options)
     } else if (options.has("target") || options.has("preset")) {
         throw yt::UsageError("--target and --preset need --fine");
     }
+    bool counting = options.has("count");
+    std::vector<std::string> count_names;
+    if (counting)
+        count_names = column_list(options, "count", 5, "five column names separated by commas, MSB first");
     bool tracking = options.has("hold");
     std::vector<std::string> hold;
     if (tracking) {
@@ -136,44 +185,46 @@ void run(const yt::Options& options)
     names.insert(names.end(), state.begin(), state.end());
     names.insert(names.end(), fine_names.begin(), fine_names.end());
     names.insert(names.end(), hold.begin(), hold.end());
+    names.insert(names.end(), count_names.begin(), count_names.end());
     yt::Waveform wave = yt::read_waveform(path, names);
     const std::size_t state_column = 3, fine_column = 6, hold_column = 6 + fine_names.size();
+    const std::size_t count_column = hold_column + hold.size();
 
     // instants
-    auto rows = yt::read_table(reference_path, 1);
+    auto rows = read_instants(reference_path, true);
     for (std::size_t k = 1; k < rows.size(); ++k)
-        if (!(rows[k][0] > rows[k - 1][0]))
+        if (!(rows[k] > rows[k - 1]))
             throw yt::Failure(reference_path + ": instants do not increase at entry " + std::to_string(k + 1));
-    if (!rows.empty() && rows.front()[0] < wave.time.front())
+    if (!rows.empty() && rows.front() < wave.time.front())
         throw yt::Failure(path + ": data starts at " + yt::format_number(wave.time.front()) +
-                          " s, after the first instant " + yt::format_number(rows.front()[0]) + " s");
+                          " s, after the first instant " + yt::format_number(rows.front()) + " s");
     // aperture ends
     bool aperture = options.has("ref-end");
-    std::vector<std::vector<double>> end_rows;
+    std::vector<double> end_rows;
     if (aperture) {
         std::string end_path = options.get("ref-end");
-        end_rows = yt::read_table(end_path, 1);
+        end_rows = read_instants(end_path, false);
         if (end_rows.size() != rows.size())
             throw yt::Failure(end_path + ": " + std::to_string(end_rows.size()) + " aperture ends for " +
                               std::to_string(rows.size()) + " instants of " + reference_path);
         for (std::size_t k = 0; k < rows.size(); ++k) {
-            if (!(end_rows[k][0] > rows[k][0]))
+            if (!(end_rows[k] > rows[k]))
                 throw yt::Failure(end_path + ": aperture end " + std::to_string(k + 1) + " at " +
-                                  yt::format_number(end_rows[k][0]) + " s does not lie after its instant " +
-                                  yt::format_number(rows[k][0]) + " s");
-            if (k + 1 < rows.size() && !(end_rows[k][0] < rows[k + 1][0]))
+                                  yt::format_number(end_rows[k]) + " s does not lie after its instant " +
+                                  yt::format_number(rows[k]) + " s");
+            if (k + 1 < rows.size() && !(end_rows[k] < rows[k + 1]))
                 throw yt::Failure(end_path + ": aperture end " + std::to_string(k + 1) + " at " +
-                                  yt::format_number(end_rows[k][0]) + " s does not lie before the next instant " +
-                                  yt::format_number(rows[k + 1][0]) + " s");
+                                  yt::format_number(end_rows[k]) + " s does not lie before the next instant " +
+                                  yt::format_number(rows[k + 1]) + " s");
         }
     }
 
     std::vector<double> instant, aperture_end;
     for (std::size_t k = 0; k < rows.size(); ++k)
-        if (rows[k][0] + delay <= wave.time.back()) {
-            instant.push_back(rows[k][0]);
+        if (rows[k] + delay <= wave.time.back()) {
+            instant.push_back(rows[k]);
             if (aperture)
-                aperture_end.push_back(end_rows[k][0]);
+                aperture_end.push_back(end_rows[k]);
         }
     long long dropped = static_cast<long long>(rows.size() - instant.size());
     if (instant.size() < 3)
@@ -254,11 +305,18 @@ void run(const yt::Options& options)
     };
     std::vector<int> index;
     long long invalid = 0;
+    bool seen[6] = {false, false, false, false, false, false};
     for (double time : instant) {
         index.push_back(sextant(int(read_bits(state_column, 3, time + delay))));
         if (index.back() < 0)
             ++invalid;
+        else
+            seen[index.back()] = true;
     }
+    long long sextants_sampled = std::count(seen, seen + 6, true);
+    double widest = 0;
+    for (std::size_t k = 0; k < aperture_end.size(); ++k)
+        widest = std::max(widest, aperture_end[k] - instant[k]);
 
     // samples in flight, bits against their taps
     std::vector<int> in_flight(instant.size(), 0), wrong(instant.size(), 0);
@@ -325,6 +383,81 @@ void run(const yt::Options& options)
                               std::to_string(instant.size()) + " instants");
     }
 
+    // counter against the sampled position
+    long long count_edge = 0, edge_split = 0, stale = 0, ripple_last = -1, misreads = 0;
+    if (counting) {
+        std::vector<long long> position(instant.size(), 0);
+        for (std::size_t k = 0; k < instant.size(); ++k) {
+            if (index[k] < 0)
+                throw yt::Failure(path + ": sample " + std::to_string(k) +
+                                  " is invalid, so the counter cannot be placed against the ring");
+            if (k == 0) {
+                position[k] = index[k];
+                continue;
+            }
+            long long difference = ((advance[k - 1] - counts[k - 1]) % 6 + 6) % 6;
+            if (difference >= 3)
+                difference -= 6;
+            position[k] = position[k - 1] + counts[k - 1] + difference;
+        }
+        auto floor_div = [](long long a, long long b) { return a >= 0 ? a / b : -((-a + b - 1) / b); };
+        std::vector<long long> value;
+        for (double time : instant) {
+            long bits = read_bits(count_column, 5, time + delay);
+            long gray = bits & 3;
+            value.push_back((bits & ~3L) | ((gray >> 1) << 1) | (((gray >> 1) ^ gray) & 1));
+        }
+
+        // edge from the low bits: fewest disagreements over E and the constant
+        long long best = -1, best_edge = 0, best_constant = 0;
+        for (long long edge = 0; edge < 6; ++edge)
+            for (long long constant = 0; constant < 4; ++constant) {
+                long long wrong_low = 0;
+                for (std::size_t k = 0; k < instant.size(); ++k)
+                    if (((value[k] - floor_div(position[k] - edge, 6) - constant) % 4 + 4) % 4 != 0)
+                        ++wrong_low;
+                if (best < 0 || wrong_low < best) {
+                    best = wrong_low;
+                    best_edge = edge;
+                    best_constant = constant;
+                }
+            }
+        // Disagreements in the sextant before E mean the low bits step inside that one.
+        long long before = 0, at = 0;
+        for (std::size_t k = 0; k < instant.size(); ++k)
+            if (((value[k] - floor_div(position[k] - best_edge, 6) - best_constant) % 4 + 4) % 4 != 0) {
+                if (index[k] == (best_edge + 5) % 6)
+                    ++before;
+                else if (index[k] == best_edge)
+                    ++at;
+            }
+        count_edge = before > at ? (best_edge + 5) % 6 : best_edge;
+        edge_split = before + at > 0 ? 1 : 0;
+
+        // whole value against the position, with the constant that most samples share
+        std::vector<long long> offset(instant.size());
+        long long tally[32] = {0};
+        for (std::size_t k = 0; k < instant.size(); ++k) {
+            offset[k] = ((value[k] - floor_div(position[k] - count_edge, 6)) % 32 + 32) % 32;
+            if (index[k] != count_edge)
+                ++tally[offset[k]];
+        }
+        long long constant = std::max_element(tally, tally + 32) - tally;
+        for (std::size_t k = 0; k < instant.size(); ++k) {
+            if (offset[k] == constant)
+                continue;
+            long long expected = ((floor_div(position[k] - count_edge, 6) + constant) % 32 + 32) % 32;
+            bool low_match = (value[k] & 3) == (expected & 3);
+            long long distance = ((index[k] - count_edge) % 6 + 6) % 6;
+            if (low_match && (value[k] & 3) == 0) {
+                ++stale;
+                ripple_last = std::max(ripple_last, distance);
+            } else if (index[k] != count_edge) {
+                ++misreads;
+            }
+        }
+    }
+
     if (options.has("out")) {
         std::string out_path = options.get("out");
         FILE* out = yt::open_output(out_path);
@@ -340,6 +473,7 @@ void run(const yt::Options& options)
 
     yt::print_count("cycles", static_cast<long long>(counts.size()));
     if (aperture) {
+        yt::print_value("aperture_ps", widest * 1e12);
         yt::print_count("count_mismatches", mismatches);
         yt::print_count("in_flight_samples", in_flight_samples);
         yt::print_count("wrong_samples", wrong_samples);
@@ -352,6 +486,16 @@ void run(const yt::Options& options)
     yt::print_count("count_errors", errors);
     yt::print_count("invalid_samples", invalid);
     yt::print_count("dropped_instants", dropped);
+    yt::print_count("sextants_sampled", sextants_sampled);
+    if (counting) {
+        yt::print_count("count_samples", static_cast<long long>(instant.size()));
+        yt::print_count("count_edge", count_edge);
+        yt::print_count("count_edge_split", edge_split);
+        yt::print_count("stale_samples", stale);
+        yt::print_count("ripple_last", ripple_last);
+        yt::print_count("ripple_window", ripple_last + 1);
+        yt::print_count("count_misreads", misreads);
+    }
     if (fine) {
         yt::print_count("first_correction_lsb", correction);
         yt::print_count("correction_sign", (correction > 0) == target_up ? 1 : 0);
@@ -365,6 +509,6 @@ int main(int argc, char** argv)
 {
     return yt::run_tool("cycles", help_text, argc, argv, run,
                         {"ref", "ref-end", "ring", "state", "level", "delay", "hyst", "out", "fine", "target",
-                         "preset", "hold"},
+                         "preset", "hold", "count"},
                         {});
 }

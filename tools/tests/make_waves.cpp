@@ -256,6 +256,118 @@ void sampled_ring(const std::string& folder)
     }
 }
 
+// Ring at 4 1/15 reference periods with a counter beside it: over 60 instants the sampled position
+// steps 0.4 sextant through the counter's four-cycle pattern, meeting each of its 24 sextants.
+// The counter value is floor((P - 2) / 6) + 7 for the sampled position P, so its low bits step
+// at the entry into sextant 2.
+void counted_ring(const std::string& folder)
+{
+    const double fref = 160e6, fring = (4 + 1.0 / 15) * fref, first = 5e-9, stop = 390e-9;
+    const double rise = 10e-12 * fring, latency = 2e-9, flop_edge = 50e-12;
+    const double start_cycles = 0.1 / 6;
+    const double offsets[3] = {0, 1.0 / 3, 2.0 / 3};
+    const int instants = 60, edge = 2, constant = 7;
+    auto cycles = [=](double t) { return fring * (t - first) + start_cycles; };
+    auto instant = [=](int k) { return first + k / fref; };
+    // position in sextants, whole at every tap edge, and the sampled sextant index
+    auto position = [=](int k) { return 6 * cycles(instant(k)); };
+    auto whole = [=](int k) { return long(std::floor(position(k))) + 5; };
+    auto fraction = [=](int k) { return position(k) - std::floor(position(k)); };
+    auto index = [=](int k) { return int(whole(k) % 6); };
+    auto ideal = [=](int k) {
+        long shifted = whole(k) - edge;
+        return long(shifted >= 0 ? shifted / 6 : -((-shifted + 5) / 6)) + constant;
+    };
+    auto distance = [=](int k) { return ((index(k) - edge) % 6 + 6) % 6; };
+
+    std::vector<double> breakpoints;
+    for (double offset : offsets)
+        for (double tap_edge = std::ceil(cycles(0)) + offset; tap_edge < cycles(stop) + 1; tap_edge += 0.5)
+            for (double corner : {tap_edge - 0.5 * rise, tap_edge + 0.5 * rise}) {
+                double t = first + (corner - start_cycles) / fring;
+                if (t > 0 && t < stop)
+                    breakpoints.push_back(t);
+            }
+    std::sort(breakpoints.begin(), breakpoints.end());
+    auto tap = [=](int column) {
+        return [=](double t) { return trapezoid(cycles(t) - offsets[column], rise); };
+    };
+    auto tap_bit = [=](int k, int column) {
+        double x = cycles(instant(k)) - offsets[column];
+        return x - std::floor(x) < 0.5 ? 1 : 0;
+    };
+    auto held = [=](std::function<int(int)> bit) {
+        return [=](double t) {
+            int k = int(std::floor((t - first - latency) * fref));
+            double step = std::min(1.0, std::max(0.0, (t - instant(k) - latency) / flop_edge));
+            return 1.8 * (bit(k - 1) + (bit(k) - bit(k - 1)) * step);
+        };
+    };
+    // counter bits of a value, K1 and K0 in Gray order
+    auto counter_bit = [](long value, int bit) {
+        value = ((value % 32) + 32) % 32;
+        long low = value & 3;
+        if (bit == 1)
+            return int(low >> 1);
+        if (bit == 0)
+            return int((low >> 1) ^ (low & 1));
+        return int((value >> bit) & 1);
+    };
+
+    std::vector<std::string> names{"v(tap.a)", "v(tap.b)", "v(tap.c)"};
+    std::vector<Signal> signals{tap(0), tap(1), tap(2)};
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(s" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return tap_bit(k, column); }));
+    }
+    for (int column = 0; column < 3; ++column) {
+        names.push_back("v(bad" + std::to_string(2 - column) + ")");
+        signals.push_back(held([=](int k) { return k == 7 ? 0 : tap_bit(k, column); }));
+    }
+    // exact; low bits stepping 0.6 into sextant 2; stepping 0.6 into sextant 1; upper bits stale
+    // in the three sextants from the edge after an entry into 00; one sample at distance 3 off by one
+    int misread = 0;
+    while (distance(misread) != 3)
+        ++misread;
+    int stale = 0;
+    for (int k = 0; k < instants; ++k)
+        if ((ideal(k) & 3) == 0 && distance(k) <= 2)
+            ++stale;
+    std::vector<std::pair<std::string, std::function<long(int)>>> counters{
+        {"exact", ideal},
+        {"late", [=](int k) { return ideal(k) - (index(k) == edge && fraction(k) < 0.6 ? 1 : 0); }},
+        {"early", [=](int k) { return ideal(k) + (index(k) == (edge + 5) % 6 && fraction(k) >= 0.6 ? 1 : 0); }},
+        {"stale", [=](int k) {
+             long value = ideal(k);
+             return (value & 3) == 0 && distance(k) <= 2 ? value - 4 : value;
+         }},
+        {"misread", [=](int k) { return ideal(k) + (k == misread ? 1 : 0); }},
+    };
+    for (const auto& counter : counters)
+        for (int bit = 4; bit >= 0; --bit) {
+            names.push_back("v(" + counter.first + std::to_string(bit) + ")");
+            auto value = counter.second;
+            signals.push_back(held([=](int k) { return counter_bit(value(k), bit); }));
+        }
+    write(folder + "/counted.txt", time_grid(stop, 20e-12, breakpoints), names, signals);
+
+    FILE* file = std::fopen((folder + "/counted_ref.txt").c_str(), "w");
+    if (!file) {
+        std::perror("counted_ref.txt");
+        std::exit(1);
+    }
+    for (int k = 0; k < instants; ++k)
+        std::fprintf(file, "%.15e\n", instant(k));
+    std::fclose(file);
+    file = std::fopen((folder + "/counted_stale.txt").c_str(), "w");
+    if (!file) {
+        std::perror("counted_stale.txt");
+        std::exit(1);
+    }
+    std::fprintf(file, "%d\n", stale);
+    std::fclose(file);
+}
+
 void run(const std::string& folder)
 {
     // edges: 913.7 MHz sine, rising through 0.9 V where the phase is a whole cycle
@@ -266,6 +378,7 @@ void run(const std::string& folder)
     ring(folder + "/ring.txt", 22.5, 0.5);
     ring(folder + "/ring_fraction.txt", 22.25, 0.25);
     sampled_ring(folder);
+    counted_ring(folder);
 
     modulated(folder + "/spur_upper.txt", -30, -45);
     modulated(folder + "/spur_lower.txt", -45, -30);

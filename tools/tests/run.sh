@@ -311,7 +311,38 @@ same_file cycles_wide_stray_file "$(intervals_checked "$work/cycles_wide_stray.t
 # without --ref-end the bits go unchecked and the output keeps its four lines
 "${sampled[@]}" --state 'v(stray2),v(stray1),v(stray0)' >"$work/cycles_stray_plain.txt" 2>&1
 same_file cycles_stray_plain "$work/cycles_stray_plain.txt" \
-    "$(printf 'cycles = 9\ncount_errors = 2\ninvalid_samples = 0\ndropped_instants = 0')"
+    "$(printf 'cycles = 9\ncount_errors = 2\ninvalid_samples = 0\ndropped_instants = 0\nsextants_sampled = 3')"
+check cycles_aperture_width "aperture_ps:60:0.01" "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$ends"
+check cycles_aperture_width_wide "aperture_ps:175:0.01" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$wide_ends"
+
+# Aperture starts and ends from two files each: the second start file is 20 ps late except at
+# instant 4, 15 ps early, and the second end file ends 30 ps in except at instant 7, 85 ps in, so
+# the earliest starts and latest ends give apertures of 60 ps, 75 ps at instant 4 and 85 ps at 7.
+awk '{ printf "%.15e\n", $1 + (NR == 5 ? -15e-12 : 20e-12) }' "$work/cycles_ref.txt" >"$work/cycles_start_b.txt"
+awk '{ printf "%.15e\n", $1 + (NR == 8 ? 85e-12 : 30e-12) }' "$work/cycles_ref.txt" >"$work/cycles_end_b.txt"
+starts=("$work/cycles_ref.txt,$work/cycles_start_b.txt" "$work/cycles_start_b.txt,$work/cycles_ref.txt")
+end_lists=("$ends,$work/cycles_end_b.txt" "$work/cycles_end_b.txt,$ends")
+for order in 0 1; do
+    check "cycles_aperture_lists_$order" \
+        "aperture_ps:85:0.01 in_flight_samples:3:0 wrong_samples:0:0 count_errors:0:0" \
+        "$cycles" "$work/cycles.txt" --ref "${starts[$order]}" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
+        --state 'v(s2),v(s1),v(s0)' --ref-end "${end_lists[$order]}"
+done
+check cycles_aperture_list_first "aperture_ps:75:0.01" \
+    "$cycles" "$work/cycles.txt" --ref "${starts[0]}" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
+    --state 'v(s2),v(s1),v(s0)' --ref-end "$ends"
+refuse cycles_ref_list_short "cycles_end_short.txt: 9 times for 10 of .*cycles_ref.txt" \
+    "$cycles" "$work/cycles.txt" --ref "$work/cycles_ref.txt,$cases/cycles_end_short.txt" --ring "$tap_cols" \
+    --level 0.9 --delay 10e-9 --state 'v(s2),v(s1),v(s0)' --ref-end "$ends"
+refuse cycles_end_list_missing "cycles_end_none.txt" \
+    "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --ref-end "$ends,$work/cycles_end_none.txt"
+
+# the taps sampled cover sextants 0 to 2, their complements 3 to 5
+check cycles_sextants "sextants_sampled:3:0" "${sampled[@]}" --state 'v(s2),v(s1),v(s0)'
+check cycles_sextants_invalid "sextants_sampled:3:0 invalid_samples:1:0" \
+    "${sampled[@]}" --state 'v(bad2),v(bad1),v(bad0)'
+
 check cycles_aperture_invalid "count_mismatches:2:0 count_errors:2:0 invalid_samples:1:0" \
     "${sampled[@]}" --state 'v(bad2),v(bad1),v(bad0)' --ref-end "$ends"
 refuse cycles_end_short "cycles_end_short.txt: 9 aperture ends for 10 instants of .*cycles_ref.txt" \
@@ -347,6 +378,24 @@ check cycles_fine_from_519 "first_correction_lsb:-19:0 correction_sign:1:0 corre
     "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --target down --preset 519
 refuse cycles_fine_none "cycles.txt: the fine code stays at the preset 500 over all 10 instants" \
     "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$hold_cols" --target up --preset 500
+
+# counter beside a ring at 4 1/15 reference periods, low bits stepping at the entry into sextant 2
+counted=("$cycles" "$work/counted.txt" --ref "$work/counted_ref.txt" --ring "$tap_cols" --level 0.9 --delay 4e-9)
+counter_cols() { echo "v(${1}4),v(${1}3),v(${1}2),v(${1}1),v(${1}0)"; }
+check counter_exact "count_samples:60:0 sextants_sampled:6:0 count_errors:0:0 count_edge:2:0 count_edge_split:0:0 stale_samples:0:0 ripple_last:-1:0 ripple_window:0:0 count_misreads:0:0" \
+    "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols exact)"
+check counter_late_edge "count_edge:2:0 count_edge_split:1:0 stale_samples:0:0 count_misreads:0:0" \
+    "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols late)"
+check counter_early_edge "count_edge:1:0 count_edge_split:1:0 stale_samples:0:0 count_misreads:0:0" \
+    "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols early)"
+check counter_stale "count_edge:2:0 stale_samples:$(cat "$work/counted_stale.txt"):0 ripple_last:2:0 ripple_window:3:0 count_misreads:0:0" \
+    "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols stale)"
+check counter_misread "count_edge:2:0 stale_samples:0:0 count_misreads:1:0" \
+    "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols misread)"
+refuse counter_invalid "counted.txt: sample 7 is invalid" \
+    "${counted[@]}" --state 'v(bad2),v(bad1),v(bad0)' --count "$(counter_cols exact)"
+refuse counter_four_columns "cycles: --count needs five column names" \
+    "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count 'v(exact4),v(exact3),v(exact2),v(exact1)'
 
 # instant 10 reads past the end of the data and the last lies beyond it
 check cycles_dropped "cycles:9:0 count_errors:0:0 dropped_instants:2:0" \
