@@ -81,3 +81,11 @@ ring 3.75 MHz above 23 times the reference, so the sampled phase slides by about
 cycle and the ten samples meet every sextant. The target stays 2 MHz above the ring, so the first
 correction must still move the code up. The bench prints `aperture_ps` (the widest aperture of the
 ten samples), `in_flight_samples` and `sextants_sampled`.
+
+| Corner | Ring preset | Aperture | In-flight samples | Sextants sampled | Tracking lag | count_errors | correction_sign |
+|---|---|---|---|---|---|---|---|
+| tt | 923.73 MHz, band 11, fine 695 | 25.3 ps | 2 of 10 | 6 | 58.6 ps | 0 | 1 (+23 LSB at instant 3) |
+
+These figures come from bench `cycles` (`signoff sim`, schematic, commit 9972819) at each corner.
+The planted fault `tests/faults/sampler_inputs_swapped.patch`, applied to a copy of the same
+commit, gives 9 count errors at tt (10 wrong samples, one sampler untracked).
