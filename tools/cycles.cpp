@@ -59,7 +59,9 @@ const char* help_text =
     "of these differences is that sampler's tracking lag; crossings without such a\n"
     "partner are left out. Every use of a tap then moves later by its lag: its\n"
     "crossings for the ring count and the aperture test, and its level for the bit\n"
-    "check, read at instant - lag. It also prints\n"
+    "check, read at instant - lag. A hold node that lies between 0.6 V and 1.4 V at\n"
+    "its sample's aperture end was caught mid-swing, and its bit may then read\n"
+    "either way too, with the sample in flight. It also prints\n"
     "  tracking_lag_ps (the largest of the three lags), tracking_lag_pairs (the\n"
     "  smallest pair count), untracked_samplers\n"
     "where a sampler with fewer than 3 pairs is untracked: its hold node does not\n"
@@ -241,7 +243,7 @@ void run(const yt::Options& options)
                           std::to_string(2 * (instant.size() - 1)));
 
     // tracking lag of each sampler
-    const double pair_window = 250e-12;
+    const double pair_window = 250e-12, mid_band = 0.4;
     double lag[3] = {0, 0, 0};
     bool untracked[3] = {false, false, false};
     long long fewest_pairs = 0, untracked_samplers = 0;
@@ -329,6 +331,12 @@ void run(const yt::Options& options)
                 [](const yt::Crossing& crossing, double time) { return crossing.time < time; });
             for (; crossing != crossings.end() && crossing->time <= aperture_end[k]; ++crossing)
                 moving[crossing->column] = true;
+            // A slow tap edge can leave its hold node mid-swing when the gate turns off although
+            // its crossing lies just outside the aperture; the flip-flop then resolves it either way.
+            if (tracking)
+                for (std::size_t c = 0; c < 3; ++c)
+                    if (std::fabs(wave.at(hold_column + c, aperture_end[k]) - level) < mid_band * level)
+                        moving[c] = true;
             if (moving[0] || moving[1] || moving[2]) {
                 in_flight[k] = 1;
                 ++in_flight_samples;

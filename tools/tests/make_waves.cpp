@@ -223,10 +223,19 @@ void sampled_ring(const std::string& folder)
     }
     hold_names.push_back("v(hold.slow)");
     hold_signals.push_back([=](double t) { return tap(2)(t - slow_lag); });
+    // hold node C left at 0.8 V over the end of instant 5's 60 ps aperture
+    hold_names.push_back("v(hold.mid)");
+    hold_signals.push_back([=](double t) {
+        double end = instant(5) + 60e-12;
+        return std::fabs(t - end) < 30e-12 ? 0.8 : tap(2)(t - lag);
+    });
     for (int column = 0; column < 3; ++column) {
         hold_names.push_back("v(h" + std::to_string(2 - column) + ")");
         hold_signals.push_back(held([=](int k) { return tap_bit(instant(k) - lag, column); }));
     }
+    // S0 of sample 5 resolved the other way
+    hold_names.push_back("v(hx0)");
+    hold_signals.push_back(held([=](int k) { return k == 5 ? 1 - tap_bit(instant(k) - lag, 2) : tap_bit(instant(k) - lag, 2); }));
     write(folder + "/cycles_hold.txt", time_grid(stop, 20e-12, hold_breakpoints), hold_names, hold_signals);
 
     // ten instants, and eleven plus one past the data, whose last two read beyond its end

@@ -365,6 +365,11 @@ check cycles_hold_swapped_bits "wrong_samples:7:0 count_errors:7:0" \
 # a hold node 300 ps behind its tap has no partner: that sampler is untracked and every sample wrong
 check cycles_hold_no_partner "untracked_samplers:1:0 wrong_samples:10:0 count_errors:9:0" \
     "${tracked[@]}" --state 'v(h2),v(h1),v(h0)' --hold 'v(hold.a),v(hold.b),v(hold.slow)'
+# hold node C at 0.8 V when instant 5's gate turns off: its S0 may read either way
+check cycles_hold_mid "wrong_samples:0:0 in_flight_samples:4:0" \
+    "${tracked[@]}" --state 'v(h2),v(h1),v(hx0)' --hold 'v(hold.a),v(hold.b),v(hold.mid)'
+check cycles_hold_mid_settled "wrong_samples:1:0 in_flight_samples:3:0" \
+    "${tracked[@]}" --state 'v(h2),v(h1),v(hx0)' --hold "$hold_node_cols"
 refuse cycles_hold_no_ends "cycles: --hold needs --ref-end" \
     "$cycles" "$work/cycles_hold.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
     --state 'v(h2),v(h1),v(h0)' --hold "$hold_node_cols"
