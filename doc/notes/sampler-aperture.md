@@ -94,11 +94,10 @@ commit, gives 9 count errors at tt (10 wrong samples, one sampler untracked).
 ## Hold node caught mid-swing at ss
 
 At ss the run above counted sample 2 as wrong, and so its two intervals as count errors. The
-tap C edge crossed half the supply 200.20 ns into the run, and with the mean tracking lag of that
-sampler its hold node crossed just before the aperture began (200.28 ns), so the tool took the
-bit as settled low. The hold node was in fact still falling and was left at 0.54 V when the gate
+tap C edge crossed half the supply 200.15 ns into the run and its hold node 200.25 ns, 26 ps
+before the aperture began (200.28 ns), so the tool took the bit as settled low. The hold node was in fact still falling and was left at 0.54 V when the gate
 turned off, and the flip-flop (`sky130_fd_sc_hd__dfxtp_1` at 1.71 V and 85 C) read it as high. The
-taps' edges are slow at ss (about 150 ps from 90 % to 10 %), and a held level that far from
+taps' edges are slow at ss (about 200 ps from 90 % to 10 % on that edge), and a held level that far from
 either rail is a sample caught in flight, which may resolve either way. The tool now also counts
 a bit as in flight when its hold node lies between 30 % and 70 % of the swing at the aperture end.
 Rerun on the saved waveforms with that rule (tool of commit 73967b6), the runs above give
