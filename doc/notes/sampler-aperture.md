@@ -86,14 +86,16 @@ ten samples), `in_flight_samples` and `sextants_sampled`.
 |---|---|---|---|---|---|---|---|
 | tt | 923.73 MHz, band 11, fine 695 | 25.3 ps | 2 of 10 | 6 | 58.6 ps | 0 | 1 (+23 LSB at instant 3) |
 | ss | 923.77 MHz, band 13, fine 365 | 32.0 ps | 1 of 10 | 6 | 97.2 ps | 2 | 1 (+23 LSB at instant 3) |
+| ff | 923.77 MHz, band 11, fine 452 | 19.5 ps | 1 of 10 | 6 | 36.6 ps | 2 | 1 (+23 LSB at instant 3) |
 
 These figures come from bench `cycles` (`signoff sim`, schematic, commit 9972819) at each corner.
 The planted fault `tests/faults/sampler_inputs_swapped.patch`, applied to a copy of the same
 commit, gives 9 count errors at tt (10 wrong samples, one sampler untracked).
 
-## Hold node caught mid-swing at ss
+## Hold node caught mid-swing at ss and ff
 
-At ss the run above counted sample 2 as wrong, and so its two intervals as count errors. The
+At ss and ff the runs above counted one sample each as wrong, and so its two intervals as count
+errors. At ss it was sample 2. The
 tap C edge crossed half the supply 200.15 ns into the run and its hold node 200.25 ns, 26 ps
 before the aperture began (200.28 ns), so the tool took the bit as settled low. The hold node was in fact still falling and was left at 0.54 V when the gate
 turned off, and the flip-flop (`sky130_fd_sc_hd__dfxtp_1` at 1.71 V and 85 C) read it as high. The
@@ -101,8 +103,8 @@ taps' edges are slow at ss (about 200 ps from 90 % to 10 % on that edge), and a 
 either rail is a sample caught in flight, which may resolve either way. The tool now also counts
 a bit as in flight when its hold node lies between 30 % and 70 % of the swing at the aperture end.
 Rerun on the saved waveforms with that rule (tool of commit 73967b6), the runs above give
-count_errors 0 with 4 samples in flight at tt and 0 with 7 in flight at ss, and the planted fault
-still gives 9 count errors at tt.
+count_errors 0 with 4 samples in flight at tt, 0 with 7 in flight at ss and 0 with 5 in flight at
+ff, and the planted fault still gives 9 count errors at tt (10 wrong samples).
 
 Seven of ten samples left mid-swing at ss is a weakness of the sampler, not of the count. The
 hold node approaches the tap's level slowly through the 0.42 um transmission gate, and the tap's
