@@ -46,7 +46,7 @@ samples count as in flight under the new rule, against 16 of 64 at tt.
 At tt and ss the low bits step inside sextant 2: samples there read both the old and the new
 count, and every other sextant reads one side only. With `COUNT_EDGE` = 2 and `EDGE_GUARD` = 1 the
 check drops sextants 1 and 2, which holds that edge at both corners. Stale upper bits were seen
-in sextants 2 and 3 only (distances 0 and 1), so a window of 2 rejects them all, and we keep a
+no further than sextant 3 (distance 1), so a window of 2 rejects them all, and we keep a
 sextant of margin for the 0.4 sextant steps of the run and for a sampler edge in flight.
 
 | Parameter | Present | Measured need | Value for the logic |
@@ -55,7 +55,9 @@ sextant of margin for the 0.4 sextant steps of the run and for a sampler edge in
 | `RIPPLE_WINDOW` | 3 | 2 at tt and ss | 3 |
 | `EDGE_GUARD` | 1 | 1 | 1 |
 
-The earlier figures of 1.2 to 3.9 sextants at ss came from scratch decks of `yt_counter` alone,
+A first 10-cycle transient at ss with a 917 MHz ring clock had one sample 351 ps after the
+clocking edge with the low bits at 00 and stale upper bits, so two count differences read 19 and
+27 instead of 23. The earlier window figures of 1.2 to 3.9 sextants at ss came from scratch decks of `yt_counter` alone,
 driven through a kit inverter and measured from the Gray transition in time rather than in the
 sampled sextants, and were not kept. They are replaced by the runs above.
 
