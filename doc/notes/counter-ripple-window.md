@@ -30,6 +30,7 @@ that edge, in sextants, of a sample whose low bits read 00 while its upper bits 
 |---|---|---|---|---|---|---|---|
 | tt | 919.99 MHz, band 11, fine 601 | 2 | yes | 3 | 1 | 0 | 0 |
 | ss | 920.02 MHz, band 13, fine 259 | 2 | yes | 2 | 1 | 0 | 0 |
+| ff | 920.06 MHz, band 11, fine 365 | 2 | yes | 2 | 0 | 0 | 0 |
 
 These figures come from `benches/counter.sh` run at each corner on the schematic of commit
 a2294b8 (ff: commit 73967b6, whose change is in the tool's in-flight rule only), with the kit's combined models and signoff's corner headers, outside `signoff sim`
@@ -39,20 +40,21 @@ machine (about 9 of them in the code search).
 The count_errors column is the sampled state check of the same run with the in-flight rule of
 commit 73967b6, rerun on the saved waveforms. With the rule of commit a2294b8 the ss run gave 14,
 from samples whose hold node was left mid-swing (see `sampler-aperture.md`); 44 of the 64 ss
-samples count as in flight under the new rule, against 16 of 64 at tt.
+samples count as in flight under the new rule, against 16 of 64 at tt and 26 of 64 at ff.
 
 ## Values for the logic
 
-At tt and ss the low bits step inside sextant 2: samples there read both the old and the new
+At every corner the low bits step inside sextant 2: samples there read both the old and the new
 count, and every other sextant reads one side only. With `COUNT_EDGE` = 2 and `EDGE_GUARD` = 1 the
-check drops sextants 1 and 2, which holds that edge at both corners. Stale upper bits were seen
-no further than sextant 3 (distance 1), so a window of 2 rejects them all, and we keep a
+check drops sextants 1 and 2, which holds that edge at every corner. Stale upper bits were seen
+no further than sextant 3 (distance 1) at tt and ss and only in sextant 2 at ff, so a window of 2
+rejects them all, and we keep a
 sextant of margin for the 0.4 sextant steps of the run and for a sampler edge in flight.
 
 | Parameter | Present | Measured need | Value for the logic |
 |---|---|---|---|
-| `COUNT_EDGE` | 0 (not measured) | 2 at tt and ss | 2 |
-| `RIPPLE_WINDOW` | 3 | 2 at tt and ss | 3 |
+| `COUNT_EDGE` | 0 (not measured) | 2 at tt, ss and ff | 2 |
+| `RIPPLE_WINDOW` | 3 | 2 (tt, ss), 1 (ff) | 3 |
 | `EDGE_GUARD` | 1 | 1 | 1 |
 
 A first 10-cycle transient at ss with a 917 MHz ring clock had one sample 351 ps after the
