@@ -33,12 +33,13 @@ that edge, in sextants, of a sample whose low bits read 00 while its upper bits 
 | ff | 920.06 MHz, band 11, fine 365 | 2 | yes | 2 | 0 | 0 | 0 |
 
 These figures come from `benches/counter.sh` run at each corner on the schematic of commit
-a2294b8 (ff: commit 73967b6, whose change is in the tool's in-flight rule only), with the kit's combined models and signoff's corner headers, outside `signoff sim`
-because the configuration has no counter bench yet. One run takes about 18 minutes on a shared
+a2294b8 (ff: commit 73967b6, which changes only the tool's in-flight rule), with the kit's
+combined models and signoff's corner headers, outside `signoff sim` because the configuration has
+no counter bench yet. One run takes about 18 minutes on a shared
 machine (about 9 of them in the code search).
 
 The count_errors column is the sampled state check of the same run with the in-flight rule of
-commit 73967b6, rerun on the saved waveforms. With the rule of commit a2294b8 the ss run gave 14,
+commit 73967b6, rerun on the saved waveforms at tt and ss. With the rule of commit a2294b8 the ss run gave 14,
 from samples whose hold node was left mid-swing (see `sampler-aperture.md`); 44 of the 64 ss
 samples count as in flight under the new rule, against 16 of 64 at tt and 26 of 64 at ff.
 
@@ -48,8 +49,8 @@ At every corner the low bits step inside sextant 2: samples there read both the 
 count, and every other sextant reads one side only. With `COUNT_EDGE` = 2 and `EDGE_GUARD` = 1 the
 check drops sextants 1 and 2, which holds that edge at every corner. Stale upper bits were seen
 no further than sextant 3 (distance 1) at tt and ss and only in sextant 2 at ff, so a window of 2
-rejects them all, and we keep a
-sextant of margin for the 0.4 sextant steps of the run and for a sampler edge in flight.
+rejects them all, and we keep a sextant of margin for the 0.4 sextant steps of the run and for a
+sampler edge in flight.
 
 | Parameter | Present | Measured need | Value for the logic |
 |---|---|---|---|
@@ -59,9 +60,9 @@ sextant of margin for the 0.4 sextant steps of the run and for a sampler edge in
 
 A first 10-cycle transient at ss with a 917 MHz ring clock had one sample 351 ps after the
 clocking edge with the low bits at 00 and stale upper bits, so two count differences read 19 and
-27 instead of 23. The earlier window figures of 1.2 to 3.9 sextants at ss came from scratch decks of `yt_counter` alone,
-driven through a kit inverter and measured from the Gray transition in time rather than in the
-sampled sextants, and were not kept. They are replaced by the runs above.
+27 instead of 23. The earlier window figures of 1.2 to 3.9 sextants at ss came from scratch decks
+of `yt_counter` alone, driven through a kit inverter and measured from the Gray transition in time
+rather than in the sampled sextants, and were not kept. They are replaced by the runs above.
 
 With en high and the ring stopped, the dynamic nodes drift to mid-rail within about 2 us at ss
 and the block draws 14 to 21 uA. The first logic raised count_en at the start of the Start state,
