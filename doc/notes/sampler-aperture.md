@@ -106,6 +106,10 @@ Rerun on the saved waveforms with that rule (tool of commit 73967b6), the runs a
 count_errors 0 with 4 samples in flight at tt, 0 with 7 in flight at ss and 0 with 5 in flight at
 ff, and the planted fault still gives 9 count errors at tt (10 wrong samples).
 
+| Corner | Run | Aperture | In-flight samples | count_errors | correction_sign |
+|---|---|---|---|---|---|
+| ss | bench `cycles`, `signoff sim`, commit 73967b6 | 32.0 ps | 7 of 10 | 0 | 1 (+23 LSB at instant 3) |
+
 Seven of ten samples in flight at ss is a weakness of the sampler, not of the count. The hold
 node approaches the tap's level slowly through the 0.42 um transmission gate, and the tap's own edge
 is slow, so the held level often lies between 0.5 and 1.35 V. A wider PMOS in the transmission gate,
