@@ -67,7 +67,7 @@ Xdlp vddb dummy vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 * gate against two inverters, so the NMOS and PMOS gates cross mid-rail within a few ps and
 * the sampler turns off over one fast edge. Only the hold edge (refn falling, refp rising) is
 * sized for speed; the other edge has the whole low half of the ref cycle to settle.
-Xrbp refb ref vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one stage on ref keeps its edge near 60 ps
+Xrbp refb ref vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one stage on ref keeps its edge near 70 ps at tt
 Xrbn refb ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ falling refb starts the hold
 Xrgn refpass vddb refb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ always on, passes the falling edge
 Xrgp refpass vss refb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ restores the high level only
