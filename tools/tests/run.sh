@@ -375,4 +375,38 @@ refuse cycles_bad_target "cycles: --target must be up or down, not 'sideways'" \
 rc=$?
 if [ $rc -eq 2 ]; then pass cycles_usage_exit; else fail cycles_usage_exit "exit $rc for a missing --target, expected 2"; fi
 
+# dacsteps: the lower carry first, then last; a non-monotonic step inside a unit
+dacsteps=$build/dacsteps
+check dacsteps_low_first "fine_codes:12:0 fine_lsb_na:0.9090909:0.1% fine_range_ua:0.01:0.1% fine_step_min_na:-0.5:1e-6 fine_step_min_code:6:0 fine_step_max_na:2:1e-6 carries:2:0 carry_step_min_lsb:0.55:0.1% carry_step_min_code:4:0 carry_step_max_lsb:2.2:0.1%" \
+    "$dacsteps" "$cases/dac_carry_low_first.txt" --codes 12 --unit 4
+check dacsteps_low_last "fine_lsb_na:1.0454545:0.1% fine_step_min_na:0.5:1e-6 fine_step_min_code:8:0 carry_step_min_lsb:0.4782609:0.1% carry_step_min_code:8:0 carry_step_max_lsb:1.9130435:0.1%" \
+    "$dacsteps" "$cases/dac_carry_low_last.txt" --codes 12 --unit 4
+refuse dacsteps_count "dac_carry_low_first.txt: 12 codes, expected 16" \
+    "$dacsteps" "$cases/dac_carry_low_first.txt" --codes 16 --unit 4
+refuse dacsteps_flat "dac_flat.txt: current does not rise from code 0 to code 7" \
+    "$dacsteps" "$cases/dac_flat.txt" --codes 8 --unit 4
+refuse dacsteps_gap "dac_gap.txt: row 4 holds code 4, expected 3" \
+    "$dacsteps" "$cases/dac_gap.txt" --codes 8 --unit 4
+refuse dacsteps_garbled "wave_garbled.txt: line 1: 2 values, expected|not a number" \
+    "$dacsteps" "$cases/wave_garbled.txt" --codes 8 --unit 4
+refuse dacsteps_missing "no_such_file.txt" \
+    "$dacsteps" "$cases/no_such_file.txt"
+
+# settle: rising and falling approach, an offset start, and a column that never settles
+settle=$build/settle
+check settle_rise "settle_s:6.2146e-6:0.2% settle_final:1:1e-6" \
+    "$settle" "$cases/settle_rise.txt" --col 'v(x)' --target 1 --tol 0.002
+check settle_rise_from "settle_s:5.2146e-6:0.3%" \
+    "$settle" "$cases/settle_rise.txt" --col 'v(x)' --target 1 --tol 0.002 --from 1e-6
+check settle_fall "settle_s:12.429e-6:0.2% settle_error_pct:0.0045:0.001" \
+    "$settle" "$cases/settle_fall.txt" --col 'v(x)' --target 0.5 --tol 0.002
+refuse settle_never "settle_slow.txt: v\(x\) ends at .*never settles in the data" \
+    "$settle" "$cases/settle_slow.txt" --col 'v(x)' --target 1 --tol 0.002
+refuse settle_wrong_target "settle_rise.txt: v\(x\) ends at .*never settles" \
+    "$settle" "$cases/settle_rise.txt" --col 'v(x)' --target 2 --tol 0.002
+refuse settle_missing_column "settle_rise.txt: no column 'v\(y\)'" \
+    "$settle" "$cases/settle_rise.txt" --col 'v(y)' --target 1
+refuse settle_garbled "wave_garbled.txt: line 4: not a number" \
+    "$settle" "$cases/wave_garbled.txt" --col lo --target 1
+
 finish
