@@ -12,19 +12,49 @@ case $SIGNOFF_CORNER in
     *)  VRING=${YT_DAC_VRING:-1.30} ;;
 esac
 
-{
-    echo "* every fine code at band $BAND, vring held at $VRING V"
+GUESSES="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
+
+# deck head: models, cells, fixture, band, vring and the operating-point guesses
+dac_deck() {
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/benches/dac_fixture.spice"
     echo ".param vring=$VRING band=$BAND"
-    # Bypass reuses the devices whose terminals have not moved since the previous code, which is
-    # most of them, and halves the sweep.
+    echo ".param $1"
+    echo ".options klu"
+}
+
+# operating point at mid-code, from guesses taken at tt
+{
+    echo "* operating point at fine code 512, band $BAND, vring $VRING V"
+    dac_deck "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.73 guess_ns=0.084 guess_st=0.02
++ guess_vdiv=$(calc "$VRING + 0.06") guess_vgdiv=$(calc "$VRING - 0.83") guess_holdout=$(calc "$VRING - 0.23")
++ guess_holdtail=$(calc "$VRING - 0.83") guess_holdbn=0.726 guess_divbn=0.5 guess_divm=$(calc "$VDD - 0.04")
++ guess_tm=$(calc "$VDD - 0.033")"
+    echo ".control"
+    echo "alter vcode dc=512"
+    echo "op"
+    echo "echo -n > dac_op.meas"
+    for node in $GUESSES; do
+        echo "echo \"$node = \$&v($node)\" >> dac_op.meas"
+    done
+    echo ".endc"
+    echo ".end"
+} > dac_op.sp
+yt_spice dac_op.sp
+
+guess() { yt_value dac_op.meas "$1"; }
+{
+    echo "* every fine code at band $BAND, vring held at $VRING V"
+    dac_deck "guess_vbp=$(guess vbp) guess_vbn=$(guess xbias.vbn) guess_ns=$(guess xbias.ns) guess_st=$(guess xbias.st)
++ guess_vdiv=$(guess xdac.vdiv) guess_vgdiv=$(guess xdac.vgdiv) guess_holdout=$(guess xdac.holdout)
++ guess_holdtail=$(guess xdac.holdtail) guess_holdbn=$(guess xdac.holdbn) guess_divbn=$(guess xdac.divbn)
++ guess_divm=$(guess xdac.divm) guess_tm=$(guess xdac.tm16)"
     cat <<'DECK'
-.options klu bypass=1
 .control
 dc Vcode 0 1023 1
 wrdata dac_codes.raw i(vhold)
+rusage totiter
 .endc
 .end
 DECK
@@ -35,5 +65,5 @@ awk 'NR > 1 { printf "%d %s\n", $1 + 0.5, $2 }' dac_codes.raw > dac_codes.txt
 "$TOOLS/dacsteps" dac_codes.txt --codes 1024 --unit 32
 echo "band = $BAND"
 echo "vring_hold_v = $VRING"
-# codes whose operating point needed gmin or source stepping after the sweep's own continuation
+# codes whose operating point needed gmin or source stepping
 echo "dc_stepped_codes = $(grep -c -E 'Starting (dynamic|true) gmin|Starting source stepping' dac_sweep.log || true)"

@@ -104,18 +104,18 @@ Xdac vdda 0 vbp en coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2 
 
 * Starting point of every code's operating point. In HSPICE compatibility, which the kit needs,
 * ngspice solves each point of a DC sweep from scratch rather than from the previous code, and
-* the dump amplifier's loop then often needs gmin stepping; these values (from a tt operating
-* point, as offsets from vdd and vring) let plain Newton converge at every code.
-.nodeset v(vbp)={vdd - 1.08} v(xbias.vbn)=0.73 v(xbias.ns)=0.084 v(xbias.st)=0.02
-.nodeset v(xdac.vdac)={vdd} v(xdac.vdump)={vring} v(xdac.vdiv)={vring + 0.065} v(xdac.vgdiv)={vring - 0.83}
-.nodeset v(xdac.holdout)={vring - 0.23} v(xdac.holdtail)={vring - 0.83} v(xdac.holdbn)=0.726
-.nodeset v(xdac.divbn)=0.5 v(xdac.divm)={vdd - 0.04}
+* the dump amplifier's loop then often needs gmin stepping. The deck passes these values from an
+* operating point at mid-code, so that plain Newton converges at every code.
+.nodeset v(vbp)={guess_vbp} v(xbias.vbn)={guess_vbn} v(xbias.ns)={guess_ns} v(xbias.st)={guess_st}
+.nodeset v(xdac.vdac)={vdd} v(xdac.vdump)={vring} v(xdac.vdiv)={guess_vdiv} v(xdac.vgdiv)={guess_vgdiv}
+.nodeset v(xdac.holdout)={guess_holdout} v(xdac.holdtail)={guess_holdtail} v(xdac.holdbn)={guess_holdbn}
+.nodeset v(xdac.divbn)={guess_divbn} v(xdac.divm)={guess_divm}
 .nodeset v(xdac.ld0)={vring} v(xdac.ld1)={vring} v(xdac.ld2)={vring} v(xdac.ld3)={vring} v(xdac.ld4)={vring}
 .nodeset v(xdac.td0)={vring} v(xdac.td1)={vring} v(xdac.td2)={vring} v(xdac.td3)={vring} v(xdac.td4)={vring} v(xdac.td5)={vring} v(xdac.td6)={vring} v(xdac.td7)={vring}
 .nodeset v(xdac.td8)={vring} v(xdac.td9)={vring} v(xdac.td10)={vring} v(xdac.td11)={vring} v(xdac.td12)={vring} v(xdac.td13)={vring} v(xdac.td14)={vring} v(xdac.td15)={vring}
 .nodeset v(xdac.td16)={vring} v(xdac.td17)={vring} v(xdac.td18)={vring} v(xdac.td19)={vring} v(xdac.td20)={vring} v(xdac.td21)={vring} v(xdac.td22)={vring} v(xdac.td23)={vring}
 .nodeset v(xdac.td24)={vring} v(xdac.td25)={vring} v(xdac.td26)={vring} v(xdac.td27)={vring} v(xdac.td28)={vring} v(xdac.td29)={vring} v(xdac.td30)={vring} v(xdac.td31)={vring}
-.nodeset v(xdac.tm0)={vdd - 0.033} v(xdac.tm1)={vdd - 0.033} v(xdac.tm2)={vdd - 0.033} v(xdac.tm3)={vdd - 0.033} v(xdac.tm4)={vdd - 0.033} v(xdac.tm5)={vdd - 0.033} v(xdac.tm6)={vdd - 0.033} v(xdac.tm7)={vdd - 0.033}
-.nodeset v(xdac.tm8)={vdd - 0.033} v(xdac.tm9)={vdd - 0.033} v(xdac.tm10)={vdd - 0.033} v(xdac.tm11)={vdd - 0.033} v(xdac.tm12)={vdd - 0.033} v(xdac.tm13)={vdd - 0.033} v(xdac.tm14)={vdd - 0.033} v(xdac.tm15)={vdd - 0.033}
-.nodeset v(xdac.tm16)={vdd - 0.033} v(xdac.tm17)={vdd - 0.033} v(xdac.tm18)={vdd - 0.033} v(xdac.tm19)={vdd - 0.033} v(xdac.tm20)={vdd - 0.033} v(xdac.tm21)={vdd - 0.033} v(xdac.tm22)={vdd - 0.033} v(xdac.tm23)={vdd - 0.033}
-.nodeset v(xdac.tm24)={vdd - 0.033} v(xdac.tm25)={vdd - 0.033} v(xdac.tm26)={vdd - 0.033} v(xdac.tm27)={vdd - 0.033} v(xdac.tm28)={vdd - 0.033} v(xdac.tm29)={vdd - 0.033} v(xdac.tm30)={vdd - 0.033} v(xdac.tm31)={vdd - 0.033}
+.nodeset v(xdac.tm0)={guess_tm} v(xdac.tm1)={guess_tm} v(xdac.tm2)={guess_tm} v(xdac.tm3)={guess_tm} v(xdac.tm4)={guess_tm} v(xdac.tm5)={guess_tm} v(xdac.tm6)={guess_tm} v(xdac.tm7)={guess_tm}
+.nodeset v(xdac.tm8)={guess_tm} v(xdac.tm9)={guess_tm} v(xdac.tm10)={guess_tm} v(xdac.tm11)={guess_tm} v(xdac.tm12)={guess_tm} v(xdac.tm13)={guess_tm} v(xdac.tm14)={guess_tm} v(xdac.tm15)={guess_tm}
+.nodeset v(xdac.tm16)={guess_tm} v(xdac.tm17)={guess_tm} v(xdac.tm18)={guess_tm} v(xdac.tm19)={guess_tm} v(xdac.tm20)={guess_tm} v(xdac.tm21)={guess_tm} v(xdac.tm22)={guess_tm} v(xdac.tm23)={guess_tm}
+.nodeset v(xdac.tm24)={guess_tm} v(xdac.tm25)={guess_tm} v(xdac.tm26)={guess_tm} v(xdac.tm27)={guess_tm} v(xdac.tm28)={guess_tm} v(xdac.tm29)={guess_tm} v(xdac.tm30)={guess_tm} v(xdac.tm31)={guess_tm}

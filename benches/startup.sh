@@ -43,6 +43,13 @@ DECK
 yt_spice startup_op.sp
 vbp_final=$(yt_value startup_op.meas vbp_settled_v)
 ring_final=$(yt_value startup_op.meas ring_settled_a)
+# A bias that has not started holds vbp within a threshold of vdda, and the operating point can
+# land there too, so that state fails here rather than settle at once.
+if [ "$(calc "$VDD - $vbp_final > 0.5")" != 1 ]; then
+    echo "startup_bias_us = failed"
+    echo "startup_dac_us = failed"
+    fail "vbp is $vbp_final V at the operating point, within 0.5 V of vdda: the bias carries no current"
+fi
 
 # start-up transient from discharged nodes
 {

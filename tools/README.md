@@ -25,6 +25,8 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `ringfit bands` | `ringfit bands bands.txt --steps fine_sweep.txt` | `f_low_mhz`, `f_high_mhz`, `band_overlap_pct`, `band_overlap_band`, `gain_max_hz_per_a`, `gain_max_band`, `fine_codes`, `fine_step_min_na`, `fine_step_max_na`, `fine_step_khz` |
 | `ringfit find` | `ringfit find bands.txt --target 921.25e6` | `band`, `fine`, `f_est_mhz` |
 | `ringfit fit` | `ringfit fit ring_points.txt --out ring` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, and the files `ring.osc` and `ring.load` |
+| `dacsteps` | `dacsteps dac_codes.txt --codes 1024 --unit 32` | `fine_codes`, `fine_lsb_na`, `fine_range_ua`, `fine_step_min_na`, `fine_step_min_code`, `fine_step_max_na`, `carries`, `carry_step_min_lsb`, `carry_step_min_code`, `carry_step_max_lsb` |
+| `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
 | `cycles` | `cycles tran.txt --ref instants.txt --ref-end aperture_ends.txt --ring v(xosc.sample3),v(xosc.sample2),v(xosc.sample1) --state v(state2),v(state1),v(state0) --level 0.9 --delay 10e-9 --fine v(pfine9),...,v(pfine0) --target up --preset 500 --out cycles.txt` | `cycles`, `count_errors`, `invalid_samples`, `dropped_instants`, with `--ref-end` also `count_mismatches`, `in_flight_samples` and `wrong_samples`, with `--hold` `tracking_lag_ps` and `tracking_lag_pairs`, and with `--fine` `first_correction_lsb`, `correction_sign`, `correction_instant` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
@@ -38,3 +40,7 @@ Each sampler is a transmission gate that opens over a window: its NMOS turns off
 The sign of `power` follows ngspice. The branch current of a voltage source is positive into its positive node through the source, so a supply shows a negative current, and `--deliver` reports -v·i as the power that it delivers.
 
 `ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out.
+
+`dacsteps` reads the current into vring at consecutive fine codes. A carry is the step into a multiple of `--unit`, where a thermometer unit takes over from the binary LSBs, and carry steps are given in units of the mean step over the whole range. A table whose current does not rise from the first code to the last fails, because it has no LSB to measure in.
+
+`settle` finds the instant after which a column stays within `--tol` of `--target` to the end of the data, with the band edge interpolated between samples. A column outside the band at the last sample fails rather than print a time.
