@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # Start-up of bias and DAC on transistors from discharged nodes into the behavioural ring load:
 # time for vbp and for the ring current to come within 0.2 % of their settled values.
-source "$(dirname "$0")/lib.sh"
+# Another bench may call this from its run folder, so it starts from the project root.
+cd "$(dirname "$0")/.."
+source benches/lib.sh
 yt_setup
 [ -x "$TOOLS/settle" ] || fail "$TOOLS/settle is not built; run make first"
 

@@ -40,8 +40,12 @@ was not monotonic at ff even without mismatch.
 |---|---|---|---|---|---|---|
 | `dac` bench, tt, schematic | 5.288 | 5.410 | 5.095 | 5.419 | 1.021 | 1.025 |
 | `dac` bench, ss, schematic | 5.294 | 5.416 | 5.204 | 5.590 | 1.051 | 1.056 |
+| `dac` bench, ff, schematic | 5.179 | 5.298 | 4.774 | 5.430 | 1.044 | 1.048 |
 
-Both runs hold vring at the corner's value in `benches/dac.sh` (1.30 V at tt, 1.40 V at ss), band 16.
+The runs hold vring at the corner's value in `benches/dac.sh` (1.30 V at tt, 1.40 V at ss, 1.22 V
+at ff), band 16. The ss run predates the lvt drivers' change to l=0.25, which moves no DC current.
+The smallest step lies at code 1008 (tt and ff), the 15 to 16 step of the last segment, where the
+divider's 16 against its 8, 4, 2 and 1 decide.
 
 ## Not yet run
 
