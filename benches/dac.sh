@@ -50,6 +50,9 @@ guess() { yt_value dac_op.meas "$1"; }
 + guess_vdiv=$(guess xdac.vdiv) guess_vgdiv=$(guess xdac.vgdiv) guess_holdout=$(guess xdac.holdout)
 + guess_holdtail=$(guess xdac.holdtail) guess_holdbn=$(guess xdac.holdbn) guess_divbn=$(guess xdac.divbn)
 + guess_divm=$(guess xdac.divm) guess_tm=$(guess xdac.tm16)"
+    # Newton's default tolerance is 1e-3 of the branch current, about 100 nA of the 100 uA in vring,
+    # and some mismatch samples stopped 7 nA off at some codes, so the sweep tightens it.
+    echo ".options reltol=1e-5"
     cat <<'DECK'
 .control
 dc Vcode 0 1023 1

@@ -47,6 +47,24 @@ at ff), band 16. The ss run predates the lvt drivers' change to l=0.25, which mo
 The smallest step lies at code 1008 (tt and ff), the 15 to 16 step of the last segment, where the
 divider's 16 against its 8, 4, 2 and 1 decide.
 
+## Mismatch
+
+signoff runs a row with `samples = 30` at tt with the kit's `tt_mm` section and one seed a sample
+(`.option seed`). There every MOSFET's threshold moves by its `sw_mm_vth0` (5.856 mV um for
+`pfet_01v8`) times a unit gaussian over sqrt(l w mult), and each MIM capacitor's area moves too;
+the kit models no beta mismatch.
+
+The first 30-sample run of the `dac` bench (`signoff sim signoff/yamtick.toml dac --corner tt
+--samples 30 -j 2`, schematic, before the tolerance change below) finished 28 samples in time.
+24 were monotonic, with the smallest step of any of them 3.66 nA (sample 11) and a mean LSB of
+5.27 nA. Samples 8, 23, 26 and 27 showed carry steps of -1.0 to -2.4 nA (down to -0.46 LSB), each
+paired with one step of 11 to 13 nA at a random code inside the same segment, the mark of an
+operating point that stopped short rather than of the circuit. Newton's default tolerance of
+1e-3 of a branch current allows about 100 nA in the 110 uA through the vring source. Sample 8
+rerun over codes 440 to 704 with `reltol=1e-5` (its own deck and seed) gave steps of 5.013 to
+5.984 nA, against -2.072 to 13.404 nA before, and took 25.5 iterations a code. The bench now sets
+`reltol=1e-5`; the 30 samples have not been rerun with it.
+
 ## Not yet run
 
 The switching of a unit between vring, vdiv and vdump has not been run in a transient. A unit that

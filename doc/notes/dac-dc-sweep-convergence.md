@@ -41,6 +41,13 @@ instead: a short load (w=1.75 l=0.5) let its current exceed the tail, which latc
 | ss | 0 of 1024 | 5.204 | `benches/dac.sh` at ss through signoff, schematic, with the lvt drivers at l=0.18 and tt-offset nodesets |
 | ff | 0 of 1024 | 4.774 | `benches/dac.sh` at ff outside signoff (signoff's ff header), schematic |
 
+## Tolerance
+
+Converged is not the same as exact here. With ngspice's default reltol of 1e-3 the current
+through the vring source (about 110 uA) may stop within about 100 nA, and in 4 of 28 mismatch
+samples some codes stopped about 7 nA off, which read as negative carries. The sweep runs with
+`reltol=1e-5`, which removed them in the one sample rerun (see `dac-binary-divider.md`).
+
 ## Cost
 
 A cold operating point at every code is the cost of the HSPICE mode, and the bench pays it 1024
