@@ -4,7 +4,7 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 LDLIBS_FFT = -lfftw3 -lm
 
-TOOLS = edges spur power ringfit cycles isf
+TOOLS = edges spur power ringfit cycles isf dacsteps settle
 BINARIES = $(addprefix $(BUILD)/,$(TOOLS))
 
 .PHONY: all test clean

@@ -29,6 +29,8 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `isf sample` | `isf sample point.wave --ref v(xp.xosc.n1) --cols v(xp.xosc.n1),v(vring) --points 24 --lag v(xp.xosc.n2) --out bias_points.txt` | `period_s`, `swing_v`, `lag_1`, ... |
 | `isf noise` | `isf noise --isf isf.txt --points noise_points.txt --sense n1:0 --sense vring:supply --gain 7.8e12 --supply dac.raw --fm 1e7 --fit-low 1e6 --out pn_parts.txt` | `pn_100k_dbc`, `pn_1m_dbc`, ... (the total at each analysed offset), `ring_white_dbc`, `ring_flicker_dbc`, `supply_dbc`, `white_dbc_at_1mhz`, `flicker_corner_hz`, with `--qmax` `gamma_rms`, `gamma_dc` |
 | `cycles` | `cycles tran.txt --ref instants.txt --ref-end aperture_ends.txt --ring v(xosc.sample3),v(xosc.sample2),v(xosc.sample1) --state v(state2),v(state1),v(state0) --level 0.9 --delay 10e-9 --fine v(pfine9),...,v(pfine0) --target up --preset 500 --out cycles.txt` | `cycles`, `count_errors`, `invalid_samples`, `dropped_instants`, `sextants_sampled`, with `--ref-end` also `aperture_ps`, `count_mismatches`, `in_flight_samples` and `wrong_samples`, with `--hold` `tracking_lag_ps` and `tracking_lag_pairs`, with `--fine` `first_correction_lsb`, `correction_sign`, `correction_instant`, and with `--count` `count_samples`, `count_edge`, `count_edge_split`, `stale_samples`, `ripple_last`, `ripple_window`, `count_misreads` |
+| `dacsteps` | `dacsteps dac_codes.txt --codes 1024 --unit 32` | `fine_codes`, `fine_lsb_na`, `fine_range_ua`, `fine_step_min_na`, `fine_step_min_code`, `fine_step_max_na`, `carries`, `carry_step_min_lsb`, `carry_step_min_code`, `carry_step_max_lsb` |
+| `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
 
@@ -45,3 +47,6 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 `ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out.
 
 `isf` turns a kick run and frozen-ring noise spectra into a phase-noise estimate (the method is in `doc/notes/phase-noise.md`). A kick's phase shift is the settled change of the kicked copy's crossing delay against the reference copy. The delay approaches its settled value geometrically while vring recovers, so the tool fits one decay ratio a cycle over all kicks and adds the rest of each tail to the last whole cycle before the next kick. The synthetic test waveform has a 3 ns tail that a slot of 6 cycles leaves 4% short, and the test holds the ISF rms within 1% of that of its 16 exact samples. `isf noise` reads ngspice ASCII rawfiles (`set filetype=ascii`, `write` of the noise spectrum plot), one for each held node at each bias point, and the bias points must lie uniformly over the cycle.
+`dacsteps` reads the current into vring at consecutive fine codes. A carry is the step into a multiple of `--unit`, where a thermometer unit takes over from the binary LSBs, and carry steps are given in units of the mean step over the whole range. A table whose current does not rise from the first code to the last fails, because it has no LSB to measure in.
+
+`settle` finds the instant after which a column stays within `--tol` of `--target` to the end of the data, with the band edge interpolated between samples. A column outside the band at the last sample fails rather than print a time.
