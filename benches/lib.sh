@@ -59,24 +59,10 @@ yt_spice() {
     fi
 }
 
-# Static enables and DAC code as logic levels into the kit drivers of the fixture
+# Static enables and codes, decoded by the fixture's code file
 yt_levels() {
-    local band=$1 fine=$2 dac_en=${3:-1} count_en=${4:-0} i level
-    echo "Vden_bias den_bias 0 {vdd}"
-    echo "Vden_dac den_dac 0 $([ "$dac_en" = 1 ] && echo "{vdd}" || echo 0)"
-    echo "Vden_count den_count 0 $([ "$count_en" = 1 ] && echo "{vdd}" || echo 0)"
-    for i in 0 1 2 3 4; do
-        level=$(( (band >> i) & 1 ))
-        echo "Vcoarse$i dcoarse$i 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
-    done
-    for i in $(seq 0 30); do
-        level=$(( (fine >> 5) > i ))
-        echo "Vtherm$i dtherm$i 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
-    done
-    for i in 0 1 2 3 4; do
-        level=$(( (fine >> i) & 1 ))
-        echo "Vlsb$i dlsb$i 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
-    done
+    echo ".param band=$1 fine=$2 dac_en=${3:-1} count_en=${4:-0}"
+    echo ".include $ROOT/benches/codes.spice"
 }
 
 # arithmetic on numbers in any notation that ngspice prints
@@ -92,49 +78,11 @@ yt_value() {
     echo "$value"
 }
 
-# Supplies, reference clock, code drivers, IP and mixer load.
-# The code and enable inputs are logic levels on nodes dcoarse*, dtherm*, dlsb*, den_*; kit buffers on
-# vddd drive the DAC switches from them, as the logic's own output cells will.
+# Supplies, reference clock, enable and code drivers, IP and mixer load; the optional argument
+# delays the reference clock
 yt_fixture() {
-    local i
-    cat <<'DECK'
-* supplies through their source resistance
-Vdda_src vdda_src 0 {vdd}
-Rdda vdda_src vdda 1
-Vddb_src vddb_src 0 {vdd}
-Rddb vddb_src vddb 1
-Vddd_src vddd_src 0 {vdd}
-Rddd vddd_src vddd 1
-
-* reference clock, 40 MHz crystal oscillator output through 50 ohm into a kit clock buffer
-.param ref_delay=0
-Vref_src ref_src 0 PULSE(0 {vdd} {ref_delay} 150p 150p 12.35n 25n)
-Rref ref_src ref_in 50
-Xref_buffer ref_in 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_2
-
-* enables
-Xen_bias den_bias 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_1
-Xen_dac den_dac 0 0 vddd vddd en_dac sky130_fd_sc_hd__buf_1
-Xen_count den_count 0 0 vddd vddd en_count sky130_fd_sc_hd__buf_1
-DECK
-    echo "* code drivers"
-    for i in 0 1 2 3 4; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
-    for i in $(seq 0 30); do echo "Xd_therm$i dtherm$i 0 0 vddd vddd therm$i sky130_fd_sc_hd__buf_1"; done
-    for i in 0 1 2 3 4; do echo "Xd_lsb$i dlsb$i 0 0 vddd vddd lsb$i sky130_fd_sc_hd__buf_1"; done
-    echo
-    echo "* IP"
-    echo -n "Xana vdda vddb 0 en_bias en_dac en_count ref"
-    for i in 0 1 2 3 4; do echo -n " coarse$i"; done
-    for i in $(seq 0 30); do echo -n " therm$i"; done
-    for i in 0 1 2 3 4; do echo -n " lsb$i"; done
-    echo " state0 state1 state2 count0 count1 count2 count3 count4 lo vring vbp yt_analog"
-    cat <<'DECK'
-
-* mixer switch as the LO load, about 30 fF of gate, its channel at the mixer's ground-referenced bias
-Xmixer mix_rf lo mix_if 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Rmix_rf mix_rf 0 50
-Rmix_if mix_if 0 1k
-DECK
+    echo ".param ref_delay=${1:-0}"
+    echo ".include $ROOT/benches/fixture.spice"
 }
 
 # Starting value of vring for a band, from the ring's tuning curve at tt. The stacked fine cells
@@ -144,17 +92,18 @@ yt_vring_estimate() {
     awk -v b="$1" 'BEGIN { printf "%.3f", 1.24 + 0.0125 * b - 0.00008 * b * b }'
 }
 
-# One transient of the whole IP at a static code; prints "band fine vring freq". It stops short of
-# a reference edge, because ngspice aborts a transient whose stop time falls on a source's corner.
+# One transient of the whole IP at a static code, with vring started at the optional third
+# argument; prints "band fine vring freq". It stops short of a reference edge, because ngspice
+# aborts a transient whose stop time falls on a source's corner.
 yt_ring_point() {
-    local band=$1 fine=$2 name=ring_b${1}_f${2}
+    local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_b${1}_f${2}
     {
         echo "* ring at band $band fine $fine"
         yt_includes
         yt_fixture
         yt_levels "$band" "$fine"
         cat <<DECK
-.ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$band")
+.ic v(xana.xosc.n1)=0 v(vring)=$start
 .control
 tran 5p 26n 0 20p
 meas tran vring_avg avg v(vring) from=16n to=26n
@@ -168,8 +117,10 @@ DECK
     "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 16e-9 --to 26e-9 > $name.freq
     echo "$band $fine $(yt_value $name.meas vring_v) $(yt_value $name.freq freq_hz)"
 }
-# Band and fine code for a target frequency: bisection over bands at mid-scale fine,
-# then two secant steps on the fine code. Sets BAND, FINE and FREQ.
+
+# Band and fine code for a target frequency: bisection over bands at mid-scale fine, then one
+# interpolation between the band's fine ends and one secant step on the fine code.
+# Sets BAND, FINE and FREQ.
 yt_find_codes() {
     local target=$1 low=0 high=31 mid f f0 f1 code step
     while [ $((high - low)) -gt 1 ]; do
@@ -269,31 +220,23 @@ DECK
     echo "Vden_dac den_dac 0 {vdd}"
 }
 
-# Bias and DAC alone with vring held by Vhold, the code levels on nodes d* driving kit buffers.
+# Bias and DAC alone with vring held by Vhold, the code levels on nodes d* driving kit buffers
 yt_dac_deck() {
-    local i
+    yt_includes_dac
+    echo ".include $ROOT/benches/dac_fixture.spice"
+    echo "Vden_bias den_bias 0 {vdd}"
+    echo "Vden_dac den_dac 0 {vdd}"
+    echo "Vhold vring 0 1.4"
+}
+
+# models, leaf cells and kit cells for the decks of bias and DAC alone
+yt_includes_dac() {
     cat <<DECK
 .options klu
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $CELLS
-Vdda_src vdda_src 0 {vdd}
-Rdda vdda_src vdda 1
-Vddd_src vddd_src 0 {vdd}
-Rddd vddd_src vddd 1
-Vden den 0 {vdd}
-Xen den 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
-Xbias vdda 0 en vbp yt_bias
-Vhold vring 0 1.4
 DECK
-    for i in 0 1 2 3 4; do echo "Xd_coarse$i dcoarse$i 0 0 vddd vddd coarse$i sky130_fd_sc_hd__buf_1"; done
-    for i in $(seq 0 30); do echo "Xd_therm$i dtherm$i 0 0 vddd vddd therm$i sky130_fd_sc_hd__buf_1"; done
-    for i in 0 1 2 3 4; do echo "Xd_lsb$i dlsb$i 0 0 vddd vddd lsb$i sky130_fd_sc_hd__buf_1"; done
-    echo -n "Xdac vdda 0 vbp en"
-    for i in 0 1 2 3 4; do echo -n " coarse$i"; done
-    for i in $(seq 0 30); do echo -n " therm$i"; done
-    for i in 0 1 2 3 4; do echo -n " lsb$i"; done
-    echo " vring yt_dac"
 }
 
 yt_level() {
@@ -305,19 +248,18 @@ yt_level() {
 # vring, so the supply current does not show what the ring gets; this is the ring's mean current.
 # Prints "band fine current".
 yt_dac_currents() {
-    local points=$1 name=${2:-dac_points} band fine vring i
+    local points=$1 name=${2:-dac_points} band fine vring
     {
         echo "* DAC output current at the ring's operating points"
-        yt_dac_deck
-        for i in 0 1 2 3 4; do echo "Vcoarse$i dcoarse$i 0 0"; done
-        for i in $(seq 0 30); do echo "Vtherm$i dtherm$i 0 0"; done
-        for i in 0 1 2 3 4; do echo "Vlsb$i dlsb$i 0 0"; done
+        yt_includes_dac
+        echo ".include $ROOT/benches/dac_fixture.spice"
+        yt_levels 0 0
+        echo "Vhold vring 0 1.4"
         echo ".control"
         echo "echo -n > $name.txt"
         while read -r band fine vring; do
-            for i in 0 1 2 3 4; do echo "alter vcoarse$i dc=$(yt_level $(( (band >> i) & 1 )))"; done
-            for i in $(seq 0 30); do echo "alter vtherm$i dc=$(yt_level $(( (fine >> 5) > i )))"; done
-            for i in 0 1 2 3 4; do echo "alter vlsb$i dc=$(yt_level $(( (fine >> i) & 1 )))"; done
+            echo "alter vband dc=$band"
+            echo "alter vfine dc=$fine"
             echo "alter vhold dc=$vring"
             echo "op"
             echo "let idac = i(vhold)"
@@ -331,15 +273,30 @@ yt_dac_currents() {
     cat $name.txt
 }
 
+# The ring points "band fine vring freq" on stdin, printed as "band fine current vring freq" with
+# the DAC current of yt_dac_currents; the argument names its files.
+yt_join_currents() {
+    local name=${1:-joined}
+    cat > $name.points
+    awk '{ print $1, $2, $3 }' $name.points > $name.in
+    yt_dac_currents $name.in ${name}_dac > $name.currents
+    paste $name.currents $name.points |
+        awk '$1 == $4 && $2 == $5 { print $1, $2, $3, $6, $7; next } { exit 1 }' > $name.out ||
+        fail "DAC currents and ring points do not line up in $name"
+    [ "$(wc -l < $name.out)" -eq "$(wc -l < $name.points)" ] || fail "$name: fewer currents than ring points"
+    cat $name.out
+}
+
 # The whole IP on transistors with the logic cosimulated, started at the given codes with the ring
 # running and vring near its operating point; the caller adds the control section.
-# Arguments: title, ratio word, preset mode, band, fine code.
+# Arguments: title, ratio word, preset mode, band, fine code, and optionally the starting vring
+# and the reference clock's delay.
 yt_whole_ip_deck() {
     echo "* $1"
     yt_includes
-    yt_fixture
+    yt_fixture "${7:-0}"
     yt_logic_cosim "$2" "$3" "$4" "$5"
-    echo ".ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$4")"
+    echo ".ic v(xana.xosc.n1)=0 v(vring)=${6:-$(yt_vring_estimate "$4")}"
 }
 
 # functions and settings for the ring points that xargs runs in parallel shells

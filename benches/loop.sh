@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Closed loop at one corner, in the split of runs that the transistor speed calls for:
-# a settling run with the ring and counter behavioural, fitted to the ring measured here, and
-# twelve reference cycles of the whole IP on transistors in tracking for spur and power.
+# Closed loop at one corner, in the split of runs that the transistor speed calls for: a settling
+# run with the ring and counter behavioural, fitted to the ring measured here, and six short runs
+# of the whole IP on transistors in tracking for spur and power. The runs after the fit are
+# independent and go side by side, each in its own folder.
 source "$(dirname "$0")/lib.sh"
 yt_setup
 
@@ -9,6 +10,9 @@ RATIO=5888
 TARGET_HZ=$(calc "$RATIO * 156250")
 SETTLE_US=30
 HOLD_US=3
+SPUR_PHASES_PS="0 30 60 90 120 150"
+SPUR_FROM_NS=91
+SPUR_TO_NS=241
 half=$(calc "$VDD / 2")
 
 yt_find_codes "$TARGET_HZ"
@@ -19,42 +23,20 @@ for point in "$((BAND - 1)) 0" "$((BAND - 1)) 1023" "$BAND 0" "$BAND 256" "$BAND
     set -- $point
     [ "$1" -ge 0 ] && [ "$1" -le 31 ] && echo "$1 $2"
 done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > fit_points.txt
-awk '{ print $1, $2, $3 }' fit_points.txt > fit_dac_in.txt
-yt_dac_currents fit_dac_in.txt fit_dac > fit_dac.out
-paste fit_dac.out fit_points.txt | awk '$1 == $4 && $2 == $5 { print $3, $6, $7; next } { exit 1 }' |
-    sort -g > fit_table.txt || fail "DAC currents and fit points do not line up"
+yt_join_currents fit < fit_points.txt | awk '{ print $3, $4, $5 }' | sort -g > fit_table.txt
 "$TOOLS/ringfit" fit fit_table.txt --out ring > fit.meas
 lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023 { high = $4 }
     END { printf "%.6g", (high - low) / 1023 }' fit_points.txt)
+vring_start=$(awk -v b="$BAND" -v c="$FINE" '$1 == b { code[n] = $2; v[n++] = $3 }
+    END { for (k = 1; k < n; k++) if (c <= code[k]) { printf "%.4f", v[k - 1] + (v[k] - v[k - 1]) * (c - code[k - 1]) / (code[k] - code[k - 1]); exit } }' \
+    fit_points.txt)
+[ -n "$vring_start" ] || fail "no vring for band $BAND fine $FINE in fit_points.txt"
 
-# Tracking cycles: the whole IP on transistors, started in lock at ratio 23.0, counter off.
-# Its wall time per simulated microsecond decides whether the settling run can be on transistors too.
-{
-    yt_whole_ip_deck "tracking cycles at band $BAND fine $FINE, ratio word $RATIO" "$RATIO" 2 "$BAND" "$FINE"
-    cat <<DECK
-.control
-tran 5p 400n 0 20p
-wrdata tracking.wave v(lo) v(vdda) i(vdda_src) v(vddb) i(vddb_src)
-.endc
-.end
-DECK
-} > tracking.sp
-start=$(date +%s.%N)
-yt_spice tracking.sp
-seconds=$(calc "$(date +%s.%N) - $start")
-"$TOOLS/spur" tracking.wave --col "v(lo)" --from 100e-9 --to 400e-9 --fmin 600e6 --fmax 1.4e9 > spur.meas
-"$TOOLS/power" tracking.wave --pair "v(vdda),i(vdda_src)" --pair "v(vddb),i(vddb_src)" --deliver \
-    --from 100e-9 --to 400e-9 > power.meas
-
-s_per_us=$(calc "$seconds / 0.4")
-estimate_min=$(calc "$s_per_us * ($SETTLE_US) / 60")
-echo "# speed: the tracking-cycles transient, 0.4 us of the whole IP on transistors"
-echo "ngspice_s_per_us = $s_per_us"
-echo "transistor_settling_estimate_min = $estimate_min"
-
-if [ "$(calc "$estimate_min <= 30")" = 1 ]; then
-    fail "a whole-transistor settling run fits in 30 minutes here; this bench has only the split"
-fi
+# one folder for each run of the whole loop
+new_run() {
+    mkdir -p "$1"
+    cp .spiceinit "$1/"
+}
 
 # Settling run: bias and DAC on transistors, ring and counter behavioural, logic cosimulated,
 # started in tracking 2 MHz below the target. The behavioural ring draws the fitted current from
@@ -68,9 +50,9 @@ freq=$(sed -n 's/^freq_array = \[\(.*\)\]$/\1/p' ring.osc)
 sextant_freq=$(echo "$freq" | awk '{ for (i = 1; i <= NF; i++) printf "%s%.9g", (i > 1 ? " " : ""), 6 * $i; print "" }')
 monitor=$(paste -d' ' <(echo "$cntl" | tr ' ' '\n') <(echo "$freq" | tr ' ' '\n') |
     awk '{ printf "%s%s, %.9g", (NR > 1 ? ", " : ""), $1, $2 / 1e6 } END { print "" }')
-load=$(cat ring.load)
 decap=$(awk '/^\.subckt yt_osc /, /^\.ends/' "$SIGNOFF_NETLIST" | grep -i '^X.* vring vss sky130_fd_pr__cap_mim' || true)
 [ -n "$decap" ] || fail "no vring capacitor found in yt_osc"
+new_run settling
 {
     echo "* settling run from fine $start_fine at band $BAND, ratio word $RATIO"
     echo ".options klu"
@@ -79,9 +61,10 @@ decap=$(awk '/^\.subckt yt_osc /, /^\.ends/' "$SIGNOFF_NETLIST" | grep -i '^X.* 
     awk '/^\.subckt (yt_osc|yt_counter|yt_buffer) / { skip = 1 } !skip { print } /^\.ends/ { skip = 0 }' "$SIGNOFF_NETLIST"
     echo ".include $ROOT/ip/analog.spice"
     echo ".include $CELLS"
+    echo ".include $ROOT/benches/ring_models.spice"
     cat <<DECK
 .subckt yt_osc vring vddb vss ref ph_buf ph_cnt state0 state1 state2
-Bload vring vss I = pwl(v(vring), $load)
+Bload vring vss I = pwl(v(vring), $(cat ring.load))
 $decap
 Bfrequency fmon vss V = pwl(v(vring), $monitor)
 Rph_buf ph_buf vss 1meg
@@ -90,17 +73,6 @@ Rstate0 state0 vss 1meg
 Rstate1 state1 vss 1meg
 Rstate2 state2 vss 1meg
 .ends yt_osc
-* The counter is off in tracking, so its model holds its outputs low.
-.subckt yt_counter vddb vss ph_cnt en ref count0 count1 count2 count3 count4
-R0 count0 vss 1meg
-R1 count1 vss 1meg
-R2 count2 vss 1meg
-R3 count3 vss 1meg
-R4 count4 vss 1meg
-.ends yt_counter
-.subckt yt_buffer vddb vss ph_buf lo
-Rlo lo vss 1meg
-.ends yt_buffer
 DECK
     yt_fixture
     yt_logic_cosim "$RATIO" 2 "$BAND" "$start_fine" ring
@@ -110,7 +82,7 @@ DECK
 Asextant vring sextant_clock sextant_oscillator
 .model sextant_oscillator d_osc cntl_array = [$cntl] freq_array = [$sextant_freq]
 + duty_cycle = 0.5 init_phase = 0 rise_delay = 1e-13 fall_delay = 1e-13
-.ic v(vring)=$(yt_vring_estimate "$BAND")
+.ic v(vring)=$vring_start
 
 .control
 tran 1n ${SETTLE_US}u 0 1n
@@ -122,25 +94,64 @@ wrdata settling.wave v(xana.xosc.fmon) v(plocked) v(vring)
 .endc
 .end
 DECK
-} > settling.sp
-yt_spice settling.sp
+} > settling/run.sp
 
-f_mean=$(yt_value settling.meas f_mean_mhz)
-lock_low=$(yt_value settling.meas lock_low_v)
-echo "# run: settling, behavioural ring and counter fitted at this corner, bias and DAC on transistors"
+# Tracking runs: the whole IP on transistors at ratio 23.0 with the counter off, started in lock
+# with the reference delayed by 0 to 150 ps. The three equal ring nodes repeat the sampling kick
+# every sextant (181 ps at 920 MHz), so these start phases cover every sampling point in one.
+for phase in $SPUR_PHASES_PS; do
+    new_run spur_$phase
+    {
+        yt_whole_ip_deck "tracking at band $BAND fine $FINE, ratio word $RATIO, reference $phase ps late" \
+            "$RATIO" 2 "$BAND" "$FINE" "$vring_start" "${phase}p"
+        cat <<DECK
+.control
+tran 5p ${SPUR_TO_NS}n 0 20p
+wrdata tracking.wave v(lo) v(vdda) i(vdda_src) v(vddb) i(vddb_src)
+rusage all
+.endc
+.end
+DECK
+    } > spur_$phase/run.sp
+done
+
+# A later ratio-step run (40 reference cycles of the whole IP after a ratio step of 0.25) is one
+# more folder with its run.sp here, and one more entry in the list below.
+runs="settling $(for phase in $SPUR_PHASES_PS; do echo -n "spur_$phase "; done)"
+export -f yt_spice
+echo $runs | tr ' ' '\n' | xargs -P "$JOBS" -I{} bash -c 'cd {} && yt_spice run.sp' ||
+    fail "a loop run failed; see the run.log in its folder"
+
+# spur and power of each tracking run
+for phase in $SPUR_PHASES_PS; do
+    "$TOOLS/spur" spur_$phase/tracking.wave --col "v(lo)" --from ${SPUR_FROM_NS}e-9 --to ${SPUR_TO_NS}e-9 \
+        --fmin 600e6 --fmax 1.4e9 --min-periods 6 > spur_$phase/spur.meas
+    seconds=$(awk '/Total analysis time/ { print $NF }' spur_$phase/run.log)
+    [ -n "$seconds" ] || fail "no analysis time in spur_$phase/run.log"
+    echo "$phase $(yt_value spur_$phase/spur.meas ref_spur_dbc) $(yt_value spur_$phase/spur.meas carrier_hz) $seconds"
+done > spur_phases.txt
+"$TOOLS/power" spur_0/tracking.wave --pair "v(vdda),i(vdda_src)" --pair "v(vddb),i(vddb_src)" --deliver \
+    --from ${SPUR_FROM_NS}e-9 --to ${SPUR_TO_NS}e-9 > power.meas
+
+f_mean=$(yt_value settling/settling.meas f_mean_mhz)
+lock_low=$(yt_value settling/settling.meas lock_low_v)
+echo "# fit of the behavioural ring, ring transients around band $BAND at this corner"
 echo "fit_points = $(yt_value fit.meas fit_points)"
 echo "fit_rms_err_pct = $(yt_value fit.meas fit_rms_err_pct)"
 echo "start_offset_khz = $(calc "-$offset * $lsb_hz / 1e3")"
-echo "# run: settling"
+echo "# run: settling, behavioural ring and counter fitted at this corner, bias and DAC on transistors"
 echo "locked = $([ "$(calc "$lock_low > $half")" = 1 ] && echo 1 || echo 0)"
-if "$TOOLS/edges" settling.wave --col "v(plocked)" --level "$half" --min-edges 1 > lock_edges.meas 2> /dev/null; then
-    echo "# run: settling"
+if "$TOOLS/edges" settling/settling.wave --col "v(plocked)" --level "$half" --min-edges 1 > lock_edges.meas 2> /dev/null; then
     echo "lock_first_us = $(calc "$(yt_value lock_edges.meas t_first_s) * 1e6")"
 fi
 echo "# run: settling, mean over the last $HOLD_US us"
 echo "lock_err_khz = $(calc "(($f_mean) * 1e6 - $TARGET_HZ) / 1e3" | awk '{ print ($1 < 0 ? -$1 : $1) }')"
-echo "# run: tracking cycles, whole IP on transistors, ratio 23.0, counter off"
-echo "ref_spur_dbc = $(yt_value spur.meas ref_spur_dbc)"
-echo "carrier_mhz = $(calc "$(yt_value spur.meas carrier_hz) / 1e6")"
-echo "# run: tracking cycles"
+echo "# runs: tracking, whole IP on transistors, ratio 23.0, counter off, six start phases 30 ps apart"
+awk '{ printf "ref_spur_%sps_dbc = %s\n", $1, $2 }' spur_phases.txt
+awk 'NR == 1 || $2 > worst { worst = $2 } NR == 1 || $2 < best { best = $2 }
+    END { printf "ref_spur_dbc = %s\nref_spur_spread_db = %.4g\n", worst, worst - best }' spur_phases.txt
+echo "carrier_mhz = $(calc "$(yt_value spur_0/spur.meas carrier_hz) / 1e6")"
+echo "# run: tracking, reference 0 ps late"
 echo "analog_power_mw = $(calc "$(yt_value power.meas power_w_total) * 1e3")"
+echo "# speed: ngspice analysis seconds per simulated us of the whole IP, mean of the tracking runs"
+awk -v us="$(calc "$SPUR_TO_NS / 1e3")" '{ sum += $4 } END { printf "ngspice_s_per_us = %.4g\n", sum / NR / us }' spur_phases.txt

@@ -4,41 +4,70 @@ source "$(dirname "$0")/lib.sh"
 yt_setup
 
 TARGET_HZ=920e6
+FIT_CODES="0:0 6:512 12:512 19:512 25:512 31:1023"
+CHECK_CODES="9:512 22:512"
 
-# both fine ends of every band
-for band in $(seq 0 31); do
-    for fine in 0 1023; do
-        echo "$band $fine"
-    done
-done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' > ring_points.txt
-sort -n -k1,1 -k2,2 ring_points.txt -o ring_points.txt
-[ "$(wc -l < ring_points.txt)" -eq 64 ] || fail "expected 64 band points, got $(wc -l < ring_points.txt)"
+# ring transients over the current range, two of them left out of the fit
+for code in $FIT_CODES $CHECK_CODES; do
+    echo "${code%:*} ${code#*:}"
+done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > ring_points.txt
+[ "$(wc -l < ring_points.txt)" -eq 8 ] || fail "expected 8 ring points, got $(wc -l < ring_points.txt)"
+yt_join_currents ring < ring_points.txt > ring_table.txt
 
-# the ring's mean current at each point, from the DAC at the vring it settled to
-awk '{ print $1, $2, $3 }' ring_points.txt > dac_points_in.txt
-yt_dac_currents dac_points_in.txt > dac_points.out
-paste dac_points.out ring_points.txt | awk '$1 == $4 && $2 == $5 { print $1, $2, $3, $6, $7; next }
-    { exit 1 }' > bands.txt || fail "DAC currents and ring points do not line up"
+# f(I) and vring(I), checked at the points left out
+for code in $FIT_CODES; do
+    awk -v b="${code%:*}" -v f="${code#*:}" '$1 == b && $2 == f { print $3, $4, $5 }' ring_table.txt
+done | sort -g > fit_table.txt
+for code in $CHECK_CODES; do
+    awk -v b="${code%:*}" -v f="${code#*:}" '$1 == b && $2 == f { print $3, $4, $5 }' ring_table.txt
+done > check_table.txt
+"$TOOLS/ringfit" fit fit_table.txt --out ring --check check_table.txt > fit.meas
+load=$(cat ring.load)
 
-# DAC fine-code currents with vring held at the operating point of the band that holds the target
+# DAC currents at both fine ends of every band, vring held at the fitted vring(I): a first pass
+# at a fixed vring, then one at the vring that the fit gives for the first pass's current
+dc_band_ends() {
+    local pass=$1 table=$2
+    {
+        echo "* DAC at both fine ends of every band, pass $pass"
+        yt_includes_dac
+        echo ".include $ROOT/benches/dac_fixture.spice"
+        yt_levels 0 0
+        echo "Vmeter vring vring_hold 0"
+        echo "Bhold vring_hold 0 V = pwl(2 * v(band_code) + u(v(fine_code) - 511.5), $table)"
+        cat <<DECK
+.control
+dc Vfine 0 1023 1023 Vband 0 31 1
+wrdata band_ends_$pass.raw i(vmeter) v(band_code) v(fine_code)
+.endc
+.end
+DECK
+    } > band_ends_$pass.sp
+    yt_spice band_ends_$pass.sp
+    awk 'NR > 1 { printf "%d %d %s\n", $3 + 0.5, $4 + 0.5, $2 }' band_ends_$pass.raw > band_currents_$pass.txt
+    [ "$(wc -l < band_currents_$pass.txt)" -eq 64 ] ||
+        fail "band_ends_$pass.sp wrote $(wc -l < band_currents_$pass.txt) points, expected 64"
+}
+dc_band_ends 1 "$(seq 0 63 | awk '{ printf "%s%d, 1.4", (NR > 1 ? ", " : ""), $1 }')"
+"$TOOLS/ringfit" apply fit_table.txt --currents band_currents_1.txt --out bands_1.txt > /dev/null
+dc_band_ends 2 "$(awk '{ printf "%s%d, %s", (NR > 1 ? ", " : ""), NR - 1, $4 }' bands_1.txt)"
+"$TOOLS/ringfit" apply fit_table.txt --currents band_currents_2.txt --out bands.txt > /dev/null
+
+# DC sweep of every fine code at the target band, vring held at the fitted vring of the band's
+# middle. Holding it at the fitted vring of each code moves it by under 20 mV over the band and
+# makes Newton's continuation fail at about twice as many codes.
 "$TOOLS/ringfit" find bands.txt --target $TARGET_HZ > target.txt
 band=$(yt_value target.txt band)
-vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.4f", sum / n }' bands.txt)
+vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.5f", sum / n }' bands.txt)
 {
     echo "* fine-code sweep at band $band, vring held at $vhold V"
-    yt_dac_deck | sed "s/^Vhold vring 0 .*/Vhold vring 0 $vhold/"
-    for i in 0 1 2 3 4; do echo "Vcoarse$i dcoarse$i 0 $(yt_level $(( (band >> i) & 1 )))"; done
-    # fine code as a swept voltage, decoded into logic levels
-    echo "Vcode code 0 0"
-    for i in $(seq 0 30); do
-        echo "Btherm$i dtherm$i 0 V = {vdd} * u(floor(v(code) / 32 + 1e-6) - $i - 0.5)"
-    done
-    for i in 0 1 2 3 4; do
-        echo "Blsb$i dlsb$i 0 V = {vdd} * u(floor(v(code) / $((1 << i)) + 1e-6) - 2 * floor(v(code) / $((2 << i)) + 1e-6) - 0.5)"
-    done
+    yt_includes_dac
+    echo ".include $ROOT/benches/dac_fixture.spice"
+    yt_levels "$band" 0
+    echo "Vhold vring 0 $vhold"
     cat <<'DECK'
 .control
-dc Vcode 0 1023 1
+dc Vfine 0 1023 1
 wrdata steps.raw i(vhold)
 .endc
 .end
@@ -48,6 +77,11 @@ yt_spice fine_sweep.sp
 awk 'NR > 1 { printf "%d %s\n", $1 + 0.5, $2 }' steps.raw > steps.txt
 [ "$(wc -l < steps.txt)" -eq 1024 ] || fail "fine sweep wrote $(wc -l < steps.txt) codes, expected 1024"
 
+echo "# ring transients at bands 0 to 31, DAC currents from DC operating points"
+cat fit.meas
+echo "# DC band ends and fine sweep through the fit"
 "$TOOLS/ringfit" bands bands.txt --steps steps.txt
 echo "target_band = $band"
-echo "vring_at_target_v = $vhold"
+echo "vring_target_band_v = $vhold"
+echo "vring_top_v = $(awk '$1 == 31 && $2 == 1023 { print $4 }' bands.txt)"
+echo "fine_sweep_gmin_codes = $(grep -c 'Starting dynamic gmin stepping' fine_sweep.log || true)"

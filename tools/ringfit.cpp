@@ -13,7 +13,8 @@ namespace {
 const char* help_text =
     "usage: ringfit bands BANDFILE [--steps STEPFILE] [--codes N] [--span-lo HZ] [--span-hi HZ]\n"
     "       ringfit find BANDFILE --target HZ\n"
-    "       ringfit fit FITFILE --out PREFIX\n"
+    "       ringfit fit FITFILE --out PREFIX [--check HELDFILE]\n"
+    "       ringfit apply FITFILE --currents FILE --out FILE [--margin PCT]\n"
     "\n"
     "BANDFILE rows are 'band fine current_a vring_v freq_hz', at least the lowest and\n"
     "highest fine code of every band, bands numbered without gaps. Lines starting\n"
@@ -39,7 +40,18 @@ const char* help_text =
     "B source. Both tables are piecewise linear through the points. It prints\n"
     "fit_points, kvco_hz_per_v (slope of f against vring around the middle point),\n"
     "fit_rms_err_pct (rms error of f at each inner point when the table is\n"
-    "interpolated without that point) and beta (f against current as I^beta).\n";
+    "interpolated without that point) and beta (f against current as I^beta).\n"
+    "With --check, whose rows are points left out of the fit in the same form, it\n"
+    "prints check_points, check_err_pct (the signed error of the frequency read\n"
+    "from the fit at the point's current, largest in size over the points) and\n"
+    "check_vring_err_mv (the same for vring).\n"
+    "\n"
+    "apply reads rows 'band fine current_a' and writes them to --out as band table\n"
+    "rows 'band fine current_a vring_v freq_hz', with vring and frequency read from\n"
+    "the fit at each current. The fit is piecewise linear in log f against log I\n"
+    "and in vring against I through the FITFILE points, and extends past the end\n"
+    "points by at most --margin percent of their current (default 3); a current\n"
+    "beyond that fails. It prints rows.\n";
 
 struct Band {
     int number = 0;
@@ -220,9 +232,13 @@ std::string number_text(double value)
     return buffer;
 }
 
-void fit_command(const yt::Options& options, const std::string& path)
+
+struct RingFit {
+    std::vector<double> current, vring, freq;
+};
+
+RingFit read_fit(const std::string& path)
 {
-    std::string prefix = options.required("out");
     auto rows = yt::read_table(path, 3);
     const std::size_t n = rows.size();
     if (n < 3)
@@ -235,12 +251,47 @@ void fit_command(const yt::Options& options, const std::string& path)
             if (!(rows[k][c] > rows[k - 1][c]))
                 throw yt::Failure(path + ": " + labels[c] + " does not rise at row " + std::to_string(k + 1));
     }
-    std::vector<double> current(n), vring(n), freq(n);
-    for (std::size_t k = 0; k < n; ++k) {
-        current[k] = rows[k][0];
-        vring[k] = rows[k][1];
-        freq[k] = rows[k][2];
+    RingFit fit;
+    for (const auto& row : rows) {
+        fit.current.push_back(row[0]);
+        fit.vring.push_back(row[1]);
+        fit.freq.push_back(row[2]);
     }
+    return fit;
+}
+
+// Segment of the fit for a current, the end segments extended; false beyond the margin
+bool segment(const RingFit& fit, double current, double margin, std::size_t& k)
+{
+    const std::size_t n = fit.current.size();
+    if (!(current >= fit.current.front() * (1 - margin)) || !(current <= fit.current.back() * (1 + margin)))
+        return false;
+    k = 0;
+    while (k + 2 < n && current > fit.current[k + 1])
+        ++k;
+    return true;
+}
+
+double fit_frequency(const RingFit& fit, std::size_t k, double current)
+{
+    double slope = std::log(fit.freq[k + 1] / fit.freq[k]) / std::log(fit.current[k + 1] / fit.current[k]);
+    return fit.freq[k] * std::exp(slope * std::log(current / fit.current[k]));
+}
+
+double fit_vring(const RingFit& fit, std::size_t k, double current)
+{
+    return fit.vring[k] + (fit.vring[k + 1] - fit.vring[k]) * (current - fit.current[k]) /
+                              (fit.current[k + 1] - fit.current[k]);
+}
+
+void fit_command(const yt::Options& options, const std::string& path)
+{
+    std::string prefix = options.required("out");
+    RingFit fit = read_fit(path);
+    const std::size_t n = fit.current.size();
+    const std::vector<double>& current = fit.current;
+    const std::vector<double>& vring = fit.vring;
+    const std::vector<double>& freq = fit.freq;
 
     // tables
     std::string control = "cntl_array = [", frequency = "freq_array = [", load;
@@ -278,16 +329,73 @@ void fit_command(const yt::Options& options, const std::string& path)
     }
     double beta = (n * sxy - sx * sy) / (n * sxx - sx * sx);
 
+    // points left out of the fit
+    double worst_freq = 0, worst_vring = 0;
+    std::size_t checked = 0;
+    if (options.has("check")) {
+        std::string check_path = options.get("check");
+        auto rows = yt::read_table(check_path, 3);
+        if (rows.empty())
+            throw yt::Failure(check_path + ": no points");
+        for (std::size_t k = 0; k < rows.size(); ++k) {
+            std::size_t seg = 0;
+            if (!(rows[k][2] > 0) || !segment(fit, rows[k][0], 0, seg))
+                throw yt::Failure(check_path + ": row " + std::to_string(k + 1) + ": current " +
+                                  yt::format_number(rows[k][0]) + " A lies outside the fit");
+            double error = (fit_frequency(fit, seg, rows[k][0]) - rows[k][2]) / rows[k][2] * 100;
+            double vring_error = (fit_vring(fit, seg, rows[k][0]) - rows[k][1]) * 1e3;
+            if (std::fabs(error) > std::fabs(worst_freq))
+                worst_freq = error;
+            if (std::fabs(vring_error) > std::fabs(worst_vring))
+                worst_vring = vring_error;
+        }
+        checked = rows.size();
+    }
+
     yt::print_count("fit_points", static_cast<long long>(n));
     yt::print_value("kvco_hz_per_v", kvco);
     yt::print_value("fit_rms_err_pct", std::sqrt(squares / double(n - 2)));
     yt::print_value("beta", beta);
+    if (checked) {
+        yt::print_count("check_points", static_cast<long long>(checked));
+        yt::print_value("check_err_pct", worst_freq);
+        yt::print_value("check_vring_err_mv", worst_vring);
+    }
+}
+
+void apply_command(const yt::Options& options, const std::string& path)
+{
+    RingFit fit = read_fit(path);
+    std::string currents_path = options.required("currents");
+    std::string out = options.required("out");
+    double margin = options.number("margin", 3);
+    if (!(margin >= 0 && margin < 50))
+        throw yt::UsageError("--margin must lie in 0 .. 50 percent");
+    auto rows = yt::read_table(currents_path, 3);
+    if (rows.empty())
+        throw yt::Failure(currents_path + ": no rows");
+    std::string text;
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        const auto& row = rows[k];
+        whole(row[0], currents_path, "band");
+        whole(row[1], currents_path, "fine code");
+        std::size_t seg = 0;
+        if (!segment(fit, row[2], margin / 100, seg))
+            throw yt::Failure(currents_path + ": row " + std::to_string(k + 1) + ": current " +
+                              yt::format_number(row[2]) + " A lies outside the fit " +
+                              yt::format_number(fit.current.front()) + " .. " +
+                              yt::format_number(fit.current.back()) + " A");
+        text += number_text(row[0]) + " " + number_text(row[1]) + " " + number_text(row[2]) + " " +
+                number_text(fit_vring(fit, seg, row[2])) + " " + number_text(fit_frequency(fit, seg, row[2])) + "\n";
+    }
+    write_file(out, text);
+    yt::print_count("rows", static_cast<long long>(rows.size()));
 }
 
 void run(const yt::Options& options)
 {
     if (options.positional.size() != 2)
-        throw yt::UsageError("expected a command (bands, find or fit) and one file");
+        throw yt::UsageError("expected a command (bands, find, fit or apply) and one file");
     const std::string& command = options.positional[0];
     const std::string& path = options.positional[1];
     if (command == "bands")
@@ -296,6 +404,8 @@ void run(const yt::Options& options)
         find_command(options, path);
     else if (command == "fit")
         fit_command(options, path);
+    else if (command == "apply")
+        apply_command(options, path);
     else
         throw yt::UsageError("unknown command '" + command + "'");
 }
@@ -305,5 +415,5 @@ void run(const yt::Options& options)
 int main(int argc, char** argv)
 {
     return yt::run_tool("ringfit", help_text, argc, argv, run,
-                        {"steps", "codes", "span-lo", "span-hi", "target", "out"}, {});
+                        {"steps", "codes", "span-lo", "span-hi", "target", "out", "check", "currents", "margin"}, {});
 }

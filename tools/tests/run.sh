@@ -171,6 +171,17 @@ check fit_points "fit_points:5:0 kvco_hz_per_v:1.8e9:1e-3 fit_rms_err_pct:0.5482
 same_file fit_osc_file "$work/ring.osc" "$(printf 'cntl_array = [1.1 1.2 1.28 1.35 1.41]\nfreq_array = [600000000 800000000 950000000 1.07e+09 1.17e+09]')"
 same_file fit_load_file "$work/ring.load" "1.1, 5e-05, 1.2, 0.0001, 1.28, 0.00015, 1.35, 0.0002, 1.41, 0.00025"
 
+# ringfit fit --check: errors +1.423 % and -2.464 %, vring -10 and +25 mV, worst in both orders
+check fit_check_worst_last "fit_points:5:0 check_points:2:0 check_err_pct:-2.4635273:1e-5 check_vring_err_mv:25:1e-6" \
+    "$ringfit" fit "$cases/ring_points.txt" --out "$work/ring" --check "$cases/ring_check_worst_last.txt"
+check fit_check_worst_first "check_points:2:0 check_err_pct:-2.4635273:1e-5 check_vring_err_mv:25:1e-6" \
+    "$ringfit" fit "$cases/ring_points.txt" --out "$work/ring" --check "$cases/ring_check_worst_first.txt"
+
+# ringfit apply: f in log-log segments, vring linear, a fit point exact, both ends extended within 3 %
+check apply_rows "rows:5:0" \
+    "$ringfit" apply "$cases/ring_points.txt" --currents "$cases/band_currents.txt" --out "$work/bands_applied.txt"
+same_file apply_file "$work/bands_applied.txt" "$(printf '0 0 5e-05 1.1 600000000\n0 1023 0.00012 1.232 864270643\n1 0 0.00024 1.398 1.15103198e+09\n1 1023 0.000257 1.4184 1.18300838e+09\n2 0 4.86e-05 1.0972 592969408')"
+
 # bad input to every waveform tool
 for tool in edges spur power; do
     case $tool in
@@ -222,6 +233,16 @@ refuse ringfit_step_count "fine_steps.txt: 8 fine codes, expected 1024" \
     "$ringfit" bands "$cases/bands_worst_first.txt" --steps "$cases/fine_steps.txt"
 refuse ringfit_no_band "bands_worst_first.txt: no band holds 8.4e\+08 Hz" \
     "$ringfit" find "$cases/bands_worst_first.txt" --target 840e6
+refuse ringfit_apply_outside "band_currents_outside.txt: row 2: current 0.00026 A lies outside the fit 5e-05 .. 0.00025 A" \
+    "$ringfit" apply "$cases/ring_points.txt" --currents "$cases/band_currents_outside.txt" --out "$work/x.txt"
+refuse ringfit_apply_garbled "band_currents_garbled.txt: line 3" \
+    "$ringfit" apply "$cases/ring_points.txt" --currents "$cases/band_currents_garbled.txt" --out "$work/x.txt"
+refuse ringfit_apply_missing "nothing.txt: cannot open file" \
+    "$ringfit" apply "$cases/ring_points.txt" --currents "$work/nothing.txt" --out "$work/x.txt"
+refuse ringfit_check_outside "ring_check_outside.txt: row 1: current 3e-05 A lies outside the fit" \
+    "$ringfit" fit "$cases/ring_points.txt" --out "$work/x" --check "$cases/ring_check_outside.txt"
+refuse ringfit_check_garbled "ring_points_garbled.txt: line 3: not a number: '8OOe6'" \
+    "$ringfit" fit "$cases/ring_points.txt" --out "$work/x" --check "$cases/ring_points_garbled.txt"
 refuse ringfit_fit_falling "ring_points_falling.txt: vring does not rise at row 3" \
     "$ringfit" fit "$cases/ring_points_falling.txt" --out "$work/x"
 
