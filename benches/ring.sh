@@ -22,19 +22,29 @@ for code in $CHECK_CODES; do
     awk -v b="${code%:*}" -v f="${code#*:}" '$1 == b && $2 == f { print $3, $4, $5 }' ring_table.txt
 done > check_table.txt
 "$TOOLS/ringfit" fit fit_table.txt --out ring --check check_table.txt > fit.meas
-load=$(cat ring.load)
+# At -40 C the kit's devices fail Newton's convergence test at every DC point, so every code needs
+# gmin stepping (see doc/notes/ring-bench-dc-sweep.md). A sweep that continues from the previous
+# code is then about six times cheaper than a fresh operating point at each code. Elsewhere a fresh
+# operating point converges directly, while a continued sweep falls back to gmin stepping at a
+# third or more of the codes.
+cold=$(calc "${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set} < -39.5")
 
 # DAC currents at both fine ends of every band, vring held at the fitted vring(I): a first pass
-# at a fixed vring, then one at the vring that the fit gives for the first pass's current
-dc_band_ends() {
-    local pass=$1 table=$2
+# at a fixed vring, then one at the vring that the fit gives for the first pass's current.
+# The argument lists "band fine vring" for the 64 band ends, band by band.
+band_ends() {
+    local pass=$1
+    if [ "$cold" = 0 ]; then
+        yt_dac_currents band_ends_$pass.in band_ends_$pass > band_currents_$pass.txt
+        return
+    fi
     {
         echo "* DAC at both fine ends of every band, pass $pass"
         yt_includes_dac
         echo ".include $ROOT/benches/dac_fixture.spice"
         yt_levels 0 0
         echo "Vmeter vring vring_hold 0"
-        echo "Bhold vring_hold 0 V = pwl(2 * v(band_code) + u(v(fine_code) - 511.5), $table)"
+        echo "Bhold vring_hold 0 V = pwl(2 * v(band_code) + u(v(fine_code) - 511.5), $(awk '{ printf "%s%d, %s", (NR > 1 ? ", " : ""), NR - 1, $3 }' band_ends_$pass.in))"
         cat <<DECK
 .control
 dc Vfine 0 1023 1023 Vband 0 31 1
@@ -45,36 +55,56 @@ DECK
     } > band_ends_$pass.sp
     yt_spice band_ends_$pass.sp
     awk 'NR > 1 { printf "%d %d %s\n", $3 + 0.5, $4 + 0.5, $2 }' band_ends_$pass.raw > band_currents_$pass.txt
-    [ "$(wc -l < band_currents_$pass.txt)" -eq 64 ] ||
-        fail "band_ends_$pass.sp wrote $(wc -l < band_currents_$pass.txt) points, expected 64"
 }
-dc_band_ends 1 "$(seq 0 63 | awk '{ printf "%s%d, 1.4", (NR > 1 ? ", " : ""), $1 }')"
+for band in $(seq 0 31); do echo "$band 0 1.4"; echo "$band 1023 1.4"; done > band_ends_1.in
+band_ends 1
+awk '{ print $1, $2 }' band_ends_1.in | diff -q - <(awk '{ print $1, $2 }' band_currents_1.txt) > /dev/null ||
+    fail "band_currents_1.txt does not hold the 64 band ends in order"
 "$TOOLS/ringfit" apply fit_table.txt --currents band_currents_1.txt --out bands_1.txt > /dev/null
-dc_band_ends 2 "$(awk '{ printf "%s%d, %s", (NR > 1 ? ", " : ""), NR - 1, $4 }' bands_1.txt)"
+awk '{ print $1, $2, $4 }' bands_1.txt > band_ends_2.in
+band_ends 2
+awk '{ print $1, $2 }' band_ends_2.in | diff -q - <(awk '{ print $1, $2 }' band_currents_2.txt) > /dev/null ||
+    fail "band_currents_2.txt does not hold the 64 band ends in order"
 "$TOOLS/ringfit" apply fit_table.txt --currents band_currents_2.txt --out bands.txt > /dev/null
 
-# DC sweep of every fine code at the target band, vring held at the fitted vring of the band's
-# middle. Holding it at the fitted vring of each code moves it by under 20 mV over the band and
-# makes Newton's continuation fail at about twice as many codes.
+# Every fine code at the target band, vring held at the fitted vring of the band's middle, which
+# is within 10 mV of each code's own
 "$TOOLS/ringfit" find bands.txt --target $TARGET_HZ > target.txt
 band=$(yt_value target.txt band)
 vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.5f", sum / n }' bands.txt)
+current_low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' bands.txt)
 {
     echo "* fine-code sweep at band $band, vring held at $vhold V"
     yt_includes_dac
     echo ".include $ROOT/benches/dac_fixture.spice"
     yt_levels "$band" 0
     echo "Vhold vring 0 $vhold"
-    cat <<'DECK'
-.control
-dc Vfine 0 1023 1
-wrdata steps.raw i(vhold)
-.endc
-.end
+    echo ".control"
+    if [ "$cold" = 1 ]; then
+        echo "dc Vfine 0 1023 1"
+        echo "wrdata steps.raw i(vhold)"
+    else
+        # echo prints six digits, so the current goes out in nA above the band's fine-0 current
+        echo "echo -n > steps.raw"
+        echo "foreach code $(seq -s ' ' 0 1023)"
+        cat <<DECK
+  alter vfine dc = \$code
+  op
+  let above = (i(vhold) - $current_low) * 1e9
+  echo "\$code \$&above" >> steps.raw
+  destroy all
+end
 DECK
+    fi
+    echo ".endc"
+    echo ".end"
 } > fine_sweep.sp
 yt_spice fine_sweep.sp
-awk 'NR > 1 { printf "%d %s\n", $1 + 0.5, $2 }' steps.raw > steps.txt
+if [ "$cold" = 1 ]; then
+    awk 'NR > 1 { printf "%d %s\n", $1 + 0.5, $2 }' steps.raw > steps.txt
+else
+    awk -v low="$current_low" '{ printf "%d %.10g\n", $1, low + $2 * 1e-9 }' steps.raw > steps.txt
+fi
 [ "$(wc -l < steps.txt)" -eq 1024 ] || fail "fine sweep wrote $(wc -l < steps.txt) codes, expected 1024"
 
 echo "# ring transients at bands 0 to 31, DAC currents from DC operating points"

@@ -24,7 +24,8 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `power` | `power tran.txt --pair v(vdda),i(vdda) --pair v(vddb),i(vddb) --deliver --from 2e-6` | `power_w_0`, `power_w_1`, ..., `power_w_total` |
 | `ringfit bands` | `ringfit bands bands.txt --steps fine_sweep.txt` | `f_low_mhz`, `f_high_mhz`, `band_overlap_pct`, `band_overlap_band`, `gain_max_hz_per_a`, `gain_max_band`, `fine_codes`, `fine_step_min_na`, `fine_step_max_na`, `fine_step_khz` |
 | `ringfit find` | `ringfit find bands.txt --target 921.25e6` | `band`, `fine`, `f_est_mhz` |
-| `ringfit fit` | `ringfit fit ring_points.txt --out ring` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, and the files `ring.osc` and `ring.load` |
+| `ringfit fit` | `ringfit fit ring_points.txt --out ring --check held_out.txt` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, with `--check` also `check_points`, `check_err_pct`, `check_vring_err_mv`, and the files `ring.osc` and `ring.load` |
+| `ringfit apply` | `ringfit apply ring_points.txt --currents band_currents.txt --out bands.txt` | `rows`, and the band table `bands.txt` |
 | `cycles` | `cycles tran.txt --ref instants.txt --ref-end aperture_ends.txt --ring v(xosc.sample3),v(xosc.sample2),v(xosc.sample1) --state v(state2),v(state1),v(state0) --level 0.9 --delay 10e-9 --fine v(pfine9),...,v(pfine0) --target up --preset 500 --out cycles.txt` | `cycles`, `count_errors`, `invalid_samples`, `dropped_instants`, with `--ref-end` also `count_mismatches`, `in_flight_samples` and `wrong_samples`, with `--hold` `tracking_lag_ps` and `tracking_lag_pairs`, and with `--fine` `first_correction_lsb`, `correction_sign`, `correction_instant` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
@@ -37,4 +38,4 @@ Each sampler is a transmission gate that opens over a window: its NMOS turns off
 
 The sign of `power` follows ngspice. The branch current of a voltage source is positive into its positive node through the source, so a supply shows a negative current, and `--deliver` reports -v·i as the power that it delivers.
 
-`ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out.
+`ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out. `--check` reads points that were left out of the fit, in the same form, and reads frequency and vring from the fit at each point's current. The frequency is piecewise linear in log f against log I, which is exact for a ring whose frequency goes as a power of its current, and vring is piecewise linear in I. `check_err_pct` and `check_vring_err_mv` are the signed errors largest in size. `ringfit apply` turns DC currents (`band fine current_a`) into band-table rows with vring and frequency read from the same fit. A current more than `--margin` percent (default 3) beyond the fitted range fails rather than extrapolate.

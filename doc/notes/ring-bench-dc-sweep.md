@@ -1,0 +1,31 @@
+# DC sweeps of the DAC that need gmin stepping
+
+The ring bench takes the DAC currents at both fine ends of every band and at every fine code of
+the target band from DC sweeps of the bias and DAC alone (`benches/dac_fixture.spice` with the
+codes of `benches/codes.spice` on swept sources). A sweep continues from the previous code's
+solution, which should make each code a few Newton iterations. It does not do that reliably.
+
+At -40 C, the temperature of the ff corner, the kit's devices fail Newton's convergence test in
+every DC point of any deck with a CMOS gate whose output sits low. A scratch deck of one inverter
+(w=1 l=0.15, input high) whose supply is stepped by 0.1 mV needs dynamic gmin stepping at every
+point with the tt and the ff models at -40 C, and at no point at -39.7 C or above, so the edge
+lies between -39.9 and -39.7 C. The inverter's NMOS alone, or its PMOS alone with a resistor,
+converges. None of these changed it: itl2 up to 5000, reltol from 1e-6 to 1e-2, abstol up to
+1e-9, vntol up to 1e-4, gmin from 0 to 1e-10, rshunt of 1e12, bypass on or off, and the sparse
+solver in place of KLU. Every code of the DAC at ff therefore falls back to gmin stepping. A fine
+sweep of band 8 with a ring load took about 0.7 s a code in a scratch run at ff with the machine's
+load near 10, so the whole sweep takes 10 to 15 minutes there.
+
+At tt and ss the continuation fails at part of the codes. In scratch sweeps of band 11 at tt over
+codes 60 to 90, 8 of 31 codes needed gmin stepping with vring held by a source, and 21 of 31 with
+vring moved along the fitted vring(I). At ss, band 8, codes 300 to 310, 2 of 11 failed with vring
+held and 6 to 8 of 11 with a resistive or fitted ring load. A sweep in quarter codes failed at
+points whose code had not changed since the previous point, so the size of the step is not the
+cause, and finer steps or code levels ramped between codes did not help.
+
+The bench therefore holds vring at the target band's fitted vring during the fine sweep, which
+moves the result by much less than an LSB, and prints the number of codes that needed gmin
+stepping (`fine_sweep_gmin_codes`). The sweep still does not converge by continuation alone, and
+at ff it costs more than the bench's share of core time. The next step is to narrow the
+one-inverter deck down to the model term that sets the edge near -40 C and to take it up against
+ngspice, since the simulator, not the circuit, fails there.
