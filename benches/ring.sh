@@ -30,7 +30,8 @@ done > check_table.txt
 cold=$(calc "${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set} < -39.5")
 
 # DAC currents at both fine ends of every band, vring held at the fitted vring(I): a first pass
-# at a fixed vring, then one at the vring that the fit gives for the first pass's current.
+# at the vring of the ring transients, interpolated over the codes, then one at the vring that
+# the fit gives for the first pass's current.
 # The argument lists "band fine vring" for the 64 band ends, band by band.
 band_ends() {
     local pass=$1
@@ -56,7 +57,11 @@ DECK
     yt_spice band_ends_$pass.sp
     awk 'NR > 1 { printf "%d %d %s\n", $3 + 0.5, $4 + 0.5, $2 }' band_ends_$pass.raw > band_currents_$pass.txt
 }
-for band in $(seq 0 31); do echo "$band 0 1.4"; echo "$band 1023 1.4"; done > band_ends_1.in
+for band in $(seq 0 31); do echo "$band 0"; echo "$band 1023"; done |
+    awk 'NR == FNR { index_of[n] = 1024 * $1 + $2; vring[n++] = $4; next }
+        { k = 1024 * $1 + $2; for (j = 1; j < n - 1 && index_of[j] < k; j++);
+          printf "%d %d %.5f\n", $1, $2, vring[j - 1] + (vring[j] - vring[j - 1]) * (k - index_of[j - 1]) / (index_of[j] - index_of[j - 1]) }' \
+    ring_table.txt - > band_ends_1.in
 band_ends 1
 awk '{ print $1, $2 }' band_ends_1.in | diff -q - <(awk '{ print $1, $2 }' band_currents_1.txt) > /dev/null ||
     fail "band_currents_1.txt does not hold the 64 band ends in order"

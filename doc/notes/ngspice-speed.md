@@ -1,21 +1,25 @@
 # ngspice speed and the run split
 
-The `loop` bench times its own tracking-cycles transient, 0.4 us of the whole IP on transistors
-with the kit's logic buffers in front of the DAC, and prints the wall seconds per simulated
-microsecond with the estimate for a whole-transistor settling run. The first run at tt, one ngspice thread, with other benches sharing the machine, gave
+The closed loop is judged by a split of runs, and the split is a design decision, not a fallback.
+Only what must run on transistors does so:
 
-| Figure | Value |
-|---|---|
-| `ngspice_s_per_us` | 745 s per simulated us |
-| whole-transistor settling run of 30 us | about 373 minutes |
-| settling run with the behavioural ring, 30 us | about 6.5 minutes |
+| Run | Blocks | Length | Figures |
+|---|---|---|---|
+| Settling | ring and counter behavioural, fitted to ring transients made in the same bench run; bias, DAC and logic as in the IP | 30 us from preset codes 2 MHz off | `locked`, `lock_err_khz` |
+| Tracking, six start phases | whole IP on transistors, ratio 23.0, counter off | 241 ns each, spur and power over the last 150 ns (6 reference cycles) | `ref_spur_dbc`, `analog_power_mw` |
+| Counting and sign | whole IP on transistors, acquisition (the `cycles` bench) | ten reference cycles | `count_errors`, `correction_sign` |
 
-so the whole loop on transistors is more than ten times the 30 minutes a corner that the
-specification allows, and the bench uses the split: the settling run with the ring and counter
-behavioural and fitted to ring measurements made in the same bench run, and twelve reference
-cycles of the whole IP on transistors for spur and power. The `cycles` bench gives the count and
-the sign on transistors. The lock flag rose 13.1 us into the settling run at tt, so 30 us leaves it
-held for more than the 3 us that the row asks for.
+The loop bench used to time its own tracking transient and stop when a settling run on transistors
+would have fitted into 30 minutes. A bench must not change its method or its verdict with the
+speed of the machine it runs on, so that switch is gone. The bench prints the speed as a figure
+instead: `ngspice_s_per_us` is ngspice's analysis time per simulated microsecond of the whole IP,
+the mean over the six tracking runs.
+
+The whole IP on transistors costs about 745 s of one core per simulated microsecond at tt (loop
+bench of the first loop, tt, schematic, one ngspice thread, other benches sharing the machine).
+A settling run of 30 us on transistors would then take about six hours of one core, against
+about 6.5 minutes with the behavioural ring, so the split holds on any machine that we expect
+to use.
 
 The transient solver matters. A 30 ns ring transient of the whole IP (2024 time points, 3.8
 Newton iterations a point, 21 of its 31 seconds in device evaluation) took 32.6 s with ngspice's

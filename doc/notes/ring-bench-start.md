@@ -10,6 +10,6 @@ DAC at band 20 with vring held at 1.46 V gave 5.24 uA of fine range, against 3.8
 transient.
 
 Every ring transient now starts with vring at an estimate of its operating point for the band
-(from the tt tuning curve), and the frequency is taken from 15 to 30 ns. With that change the
+(from the tt tuning curve), and the frequency is taken from 16 to 26 ns. With that change the
 least overlap at tt was 24.0 %, at band 62, and 31 to 35 % in the bands that hold 840 to
 980 MHz (ring bench, tt, schematic, second run, with the first DAC).
