@@ -1,20 +1,36 @@
 # CI wall time
 
-The `.ci/run` of commit 6e15106 in a fresh clone, with an empty HOME, on this 8-core machine,
-started its `signoff run` at 18:13. The three corners of the ring, cycles and loop benches run side
-by side, and the machine's load stayed near 15 for most of the run.
+signoff runs each bench at each corner as one job, so CI's wall time is at least its longest job
+and at least the total core time over the 8 cores. Each bench therefore keeps to a share of core
+time, measured at one corner:
 
-| Bench, from its start to its last file | tt | ss | ff |
+| Bench | Budget, core minutes a corner | Measured at tt | Run |
 |---|---|---|---|
-| ring (128 whole-IP transients, DC points, fine sweep) | 46 min | stopped at 40 min (see `ring-bench-ss-ff.md`) | still in the fine sweep at 53 min |
-| cycles | 26 min | 23 min | 23 min |
-| loop | 44 min | 44 min | 46 min |
+| dac | 0.5 a sample | not measured here | |
+| ring | 4 | 13.6 (15.6 min wall) | `signoff sim ... ring --corner tt -j 1`, YT_JOBS=1, load 8 to 12 |
+| pn | 5 | not measured here | |
+| cycles | 5 | not measured here | |
+| model | 6 | not measured here | |
+| loop | 35, its runs side by side | LOOP_CORE (LOOP_WALL min wall) | `signoff sim ... loop --corner tt -j 1`, YT_JOBS=2, load LOOP_LOAD |
+| logic | 5 | not measured here | |
+| flow | 15 | not measured here | |
+| osc and the drawn checks | 1, and 5 once | not measured here | |
 
-The ring bench is the long pole: each of its 128 points is a 26 ns transient of the whole IP,
-about 17 s on a free core. With the faults' reruns of the cycles bench at every corner after
-these, the run takes well over an hour, against the 30 minutes that CI aims at; the limit is 120
-minutes. The whole `.ci/run` took about 75 minutes (18:13 to 19:28): 3600 s for the benches, bounded by
-the ring bench at ff reaching its 60-minute limit, and 789 s for the planted fault's reruns of the
-cycles bench. Its verdict was SIGNOFF FAIL, for two reasons that were mended afterwards without a
-new run: the ring rows at ss and ff were not yet in the pending list, and the planted fault made
-the cycles tool stop instead of counting errors (see `sampler-aperture.md`).
+Core minutes are the user and system time of `signoff sim` and every process under it. No free
+machine was to be had: the load average (from /proc/loadavg) stayed between 8 and 12 on the 8
+cores during both runs, with other benches running beside them, so these figures are high. A
+ring transient of the whole IP took 48 to 65 s of wall time in the ring run against about 17 s
+on a free core. The ring run's script was edited while it ran, so bash stopped on its last lines
+after every simulation had finished, and its printed figures came from the same commands run by
+hand on that run's files.
+
+The ring bench is still over its share. Its eight ring transients take about 2.3 core minutes on
+a free core, and the rest is DC: the band ends in two passes of 64 operating points (75 s of wall
+time here) and the fine sweep of 1024 operating points (6.8 minutes here), whose codes need gmin
+stepping at 158 of 1024 codes at tt and at every code at ff (see `ring-bench-dc-sweep.md`).
+
+The loop bench LOOP_TEXT
+
+In the first loop the `.ci/run` of commit 6e15106 took about 75 minutes on this machine: 60
+minutes for the benches, bounded by the ring bench at ff (128 whole-IP transients, stopped at its
+limit), and 13 minutes for the planted fault's reruns of the cycles bench.

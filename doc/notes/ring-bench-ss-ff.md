@@ -1,21 +1,22 @@
 # Ring bench at ss and ff
 
-In the `signoff run` of commit 6e15106 the ring bench finished only at tt.
+The ring bench fits f(I) and vring(I) to eight ring transients spread from band 0, fine 0 to band
+31, fine 1023, and reads every band end and the fine sweep from DC operating points of the DAC
+through that fit. It replaced a bench that ran both fine ends of every band as whole-IP
+transients, which never finished at ss and ff in the `signoff run` of commit 6e15106: at ss the
+top bands of the 64-band bank left the DAC's headroom and their current fell with the fine code,
+and at ff the DC fine sweep needed gmin stepping at every code.
 
-At ss (1.71 V) the DAC current of bands 44 to 63 falls as the fine code rises, for example from
-165.8 uA at fine 0 to 150.7 uA at fine 1023 in band 63. Those bands push vring above about 1.6 V,
-where the steering switches and the dump amplifier have no headroom left, so the fine cells steer
-less current into vring as more of them are switched on. ringfit refuses a band table in which the
-current does not rise with the fine code, and the bench stops before it prints any figure. The
-bands that hold 840 to 980 MHz (12 to 16 at ss) behave normally.
+At ss the first run of the new bench (schematic, this bank) stopped in its own check. The first
+DC pass held vring at a fixed 1.4 V, where band 31 at full fine code draws 153.8 uA, 3.9 % more
+than the 148.1 uA that the ring transient of that code gives at its own vring of 1.564 V, so the
+current lay outside the fit. The DAC's output current falls by that much over the 164 mV, which
+is the DAC's output resistance (about 29 kOhm at 150 uA) and not the ring. The first pass now
+holds vring at the ring transients' vring, interpolated over the codes, and the second at the
+fitted vring(I). The fit itself was good at ss: 0.074 % rms leave-one-out error, and -0.087 %
+and -0.91 mV at the two points left out.
 
-At ff the DC sweep of the fine code, which the bench runs with vring held at the target band's
-operating point, needs gmin stepping at every code, and 265 codes took about 12 minutes in a
-scratch run with the same deck while other benches shared the machine. KLU was about four times
-faster than the sparse solver there, and a larger DC iteration limit did not help. The dump
-amplifier's high-gain loop is the likely cause, and an operating point per code that starts from
-the previous one, or a DAC-only sweep of the fine cells with vdump held by its own source, are the
-next things to try.
-
-Both cases are in the pending list under ring_low, ring_high and fine_step. The same fix as for the
-band overlap (a coarse range that ends inside the DAC headroom at ss) removes the first.
+At ff the DC points all fall back to gmin stepping because of the kit's models at -40 C (see
+`ring-bench-dc-sweep.md`), so the bench sweeps the fine code by continuation there, which is the
+cheaper of the two ways at that temperature. The new bench has not yet been run through at ss
+and ff.
