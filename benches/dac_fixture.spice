@@ -1,4 +1,4 @@
-* Bias and DAC alone, with code drivers; the bench adds what holds or loads vring
+* Bias and DAC alone with their code drivers, vring left to the bench
 
 Vdda_src vdda_src 0 {vdd}
 Rdda vdda_src vdda 1

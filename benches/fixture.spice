@@ -1,7 +1,5 @@
 * Yamtick bench fixture: supplies, reference clock, enable and code drivers, IP and mixer load
 
-.param ref_delay=0
-
 * supplies through their source resistance
 Vdda_src vdda_src 0 {vdd}
 Rdda vdda_src vdda 1
