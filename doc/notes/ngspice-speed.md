@@ -19,7 +19,9 @@ The whole IP on transistors costs about 745 s of one core per simulated microsec
 bench of the first loop, tt, schematic, one ngspice thread, other benches sharing the machine).
 A settling run of 30 us on transistors would then take about six hours of one core, against
 about 6.5 minutes with the behavioural ring, so the split holds on any machine that we expect
-to use.
+to use. The loop bench of this split at tt (schematic, two runs at a time, load average 5 to 8
+on the 8 cores) printed `ngspice_s_per_us` = 1695, and its settling run took 16.7 minutes of
+wall time.
 
 The transient solver matters. A 30 ns ring transient of the whole IP (2024 time points, 3.8
 Newton iterations a point, 21 of its 31 seconds in device evaluation) took 32.6 s with ngspice's
