@@ -23,9 +23,17 @@ held and 6 to 8 of 11 with a resistive or fitted ring load. A sweep in quarter c
 points whose code had not changed since the previous point, so the size of the step is not the
 cause, and finer steps or code levels ramped between codes did not help.
 
-The bench therefore holds vring at the target band's fitted vring during the fine sweep, which
-moves the result by much less than an LSB, and prints the number of codes that needed gmin
-stepping (`fine_sweep_gmin_codes`). The sweep still does not converge by continuation alone, and
-at ff it costs more than the bench's share of core time. The next step is to narrow the
-one-inverter deck down to the model term that sets the edge near -40 C and to take it up against
-ngspice, since the simulator, not the circuit, fails there.
+A fresh operating point at each code converges far more often than continuation. Over band 11,
+codes 60 to 90 at tt, no code needed gmin stepping. In the ring bench at tt (schematic, band 11,
+all 1024 codes, vring held) 158 codes still needed it and the sweep took about 0.4 s a code,
+against 119 of the first 290 codes and about 0.8 s a code by continuation in an earlier run of
+the same bench, both with the machine's load near 10. The bench therefore takes a fresh operating point at each code, except at
+-40 C, where every point falls back to gmin stepping and continuing from the previous code is
+the cheaper of the two, and it prints the number of codes that needed gmin stepping
+(`fine_sweep_gmin_codes`). The fine sweep holds vring at the target band's fitted vring, within
+10 mV of each code's own, because a vring that follows the code doubled the failures.
+
+The sweep still does not converge without gmin stepping at every code, and at ff it costs more
+than the bench's share of core time. The next step is to narrow the one-inverter deck down to
+the model term that sets the edge near -40 C and to take it up against ngspice, since the
+simulator, not the circuit, fails there.
