@@ -18,7 +18,7 @@ GUESSES="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.
 dac_deck() {
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    echo ".include $ROOT/benches/dac_fixture.spice"
+    echo ".include $ROOT/benches/dac_sweep_fixture.spice"
     echo ".param vring=$VRING band=$BAND"
     echo ".param $1"
     echo ".options klu"

@@ -24,7 +24,8 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `power` | `power tran.txt --pair v(vdda),i(vdda) --pair v(vddb),i(vddb) --deliver --from 2e-6` | `power_w_0`, `power_w_1`, ..., `power_w_total` |
 | `ringfit bands` | `ringfit bands bands.txt --steps fine_sweep.txt` | `f_low_mhz`, `f_high_mhz`, `band_overlap_pct`, `band_overlap_band`, `gain_max_hz_per_a`, `gain_max_band`, `fine_codes`, `fine_step_min_na`, `fine_step_max_na`, `fine_step_khz` |
 | `ringfit find` | `ringfit find bands.txt --target 921.25e6` | `band`, `fine`, `f_est_mhz` |
-| `ringfit fit` | `ringfit fit ring_points.txt --out ring` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, and the files `ring.osc` and `ring.load` |
+| `ringfit fit` | `ringfit fit ring_points.txt --out ring --check held_out.txt` | `fit_points`, `kvco_hz_per_v`, `fit_rms_err_pct`, `beta`, with `--check` also `check_points`, `check_err_pct`, `check_vring_err_mv`, and the files `ring.osc` and `ring.load` |
+| `ringfit apply` | `ringfit apply ring_points.txt --currents band_currents.txt --out bands.txt` | `rows`, and the band table `bands.txt` |
 | `isf kicks` | `isf kicks isf.wave --ref v(xref.xosc.n1) --kicked v(xkick.xosc.n1) --kicks kicks.txt --out isf.txt` | `kicks`, `freq_hz`, `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`, `isf_max_rad_per_fc`, `isf_min_rad_per_fc`, `tail_ratio`, `tail_pct`, `supply_rad_per_fc`, `linearity_error_pct`, and the file `isf.txt` |
 | `isf sample` | `isf sample point.wave --ref v(xp.xosc.n1) --cols v(xp.xosc.n1),v(vring) --points 24 --lag v(xp.xosc.n2) --out bias_points.txt` | `period_s`, `swing_v`, `lag_1`, ... |
 | `isf noise` | `isf noise --isf isf.txt --points noise_points.txt --sense n1:0 --sense vring:supply --gain 7.8e12 --supply dac.raw --fm 1e7 --fit-low 1e6 --out pn_parts.txt` | `pn_100k_dbc`, `pn_1m_dbc`, ... (the total at each analysed offset), `ring_white_dbc`, `ring_flicker_dbc`, `supply_dbc`, `white_dbc_at_1mhz`, `flicker_corner_hz`, with `--qmax` `gamma_rms`, `gamma_dc` |
@@ -44,7 +45,7 @@ With `--count` (five retimed counter bits, MSB first, the low two in Gray order)
 
 The sign of `power` follows ngspice. The branch current of a voltage source is positive into its positive node through the source, so a supply shows a negative current, and `--deliver` reports -v·i as the power that it delivers.
 
-`ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out.
+`ringfit fit` writes `PREFIX.osc` with the `cntl_array` and `freq_array` lines for an XSPICE `d_osc` model and `PREFIX.load` with one line of comma-separated vring, current pairs for `i = pwl(v(vring), ...)` in a B source. Both tables are piecewise linear through the points, and `fit_rms_err_pct` is the error of that interpolation at each inner point when the point is left out. `--check` reads points that were left out of the fit, in the same form, and reads frequency and vring from the fit at each point's current. The frequency is piecewise linear in log f against log I, which is exact for a ring whose frequency goes as a power of its current, and vring is piecewise linear in I. `check_err_pct` and `check_vring_err_mv` are the signed errors largest in size. `ringfit apply` turns DC currents (`band fine current_a`) into band-table rows with vring and frequency read from the same fit. A current more than `--margin` percent (default 3) beyond the fitted range fails rather than extrapolate.
 
 `isf` turns a kick run and frozen-ring noise spectra into a phase-noise estimate (the method is in `doc/notes/phase-noise.md`). A kick's phase shift is the settled change of the kicked copy's crossing delay against the reference copy. The delay approaches its settled value geometrically while vring recovers, so the tool fits one decay ratio a cycle over all kicks and adds the rest of each tail to the last whole cycle before the next kick. The synthetic test waveform has a 3 ns tail that a slot of 6 cycles leaves 4% short, and the test holds the ISF rms within 1% of that of its 16 exact samples. `isf noise` reads ngspice ASCII rawfiles (`set filetype=ascii`, `write` of the noise spectrum plot), one for each held node at each bias point, and the bias points must lie uniformly over the cycle.
 `dacsteps` reads the current into vring at consecutive fine codes. A carry is the step into a multiple of `--unit`, where a thermometer unit takes over from the binary LSBs, and carry steps are given in units of the mean step over the whole range. A table whose current does not rise from the first code to the last fails, because it has no LSB to measure in.

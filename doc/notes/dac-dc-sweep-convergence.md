@@ -29,7 +29,7 @@ converge directly, and 76 of 256 codes at tt needed dynamic gmin stepping (60 s 
 
 The bench therefore first solves an operating point at fine code 512, starting from guesses taken
 at tt, and passes its bias, amplifier, divider and stack voltages to the sweep as `.nodeset` values
-(`benches/dac_fixture.spice`). They start every code's operating point close to its solution. With
+(`benches/dac_sweep_fixture.spice`). They start every code's operating point close to its solution. With
 nodesets written as fixed offsets from a tt point, ff took 38 iterations a code; with the corner's
 own operating point, 13 (scratch sweeps of 32 codes). Lowering the amplifier's gain was tried
 instead: a short load (w=1.75 l=0.5) let its current exceed the tail, which latched vdump near
