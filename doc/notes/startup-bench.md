@@ -24,7 +24,10 @@ The settled values come from an operating point of the same deck with every supp
 its final level. vbp and the ring current each settle against their own value at the end of the
 60 us transient, which must agree with the operating point within 1 %. A bias whose operating
 point leaves vbp within 0.5 V of vdda carries no current and fails, as does a node still outside
-0.2 % at the end; the figure then reads `failed` and the script exits with 1.
+0.2 % at the end; the figure then reads `failed` and the script exits with 1. With the bias's
+start-up path (Xsup and Xkick) taken out, a scratch run at tt found the operating point at
+vbp = 0.7216 V while the transient held vbp at 1.80 V and the ring current at 0, and the bench
+printed `startup_bias_us = failed` and `startup_dac_us = failed` and exited with 1.
 
 ## Results
 
