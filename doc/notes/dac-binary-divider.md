@@ -55,9 +55,10 @@ signoff runs a row with `samples = 30` at tt with the kit's `tt_mm` section and 
 the kit models no beta mismatch.
 
 The first 30-sample run of the `dac` bench (`signoff sim signoff/yamtick.toml dac --corner tt
---samples 30 -j 2`, schematic, before the tolerance change below) finished 28 samples in time.
-24 were monotonic, with the smallest step of any of them 3.66 nA (sample 11) and a mean LSB of
-5.27 nA. Samples 8, 23, 26 and 27 showed carry steps of -1.0 to -2.4 nA (down to -0.46 LSB), each
+--samples 30 -j 2`, schematic, before the tolerance change below) gave figures for 29 samples;
+sample 30 stopped because the script was edited while it ran. 25 were monotonic, with the
+smallest step of any of them 3.66 nA (sample 11) and a mean LSB of 5.28 nA. Samples 8, 23, 26 and
+27 showed carry steps of -1.0 to -2.4 nA (down to -0.46 LSB), each
 paired with one step of 11 to 13 nA at a random code inside the same segment, the mark of an
 operating point that stopped short rather than of the circuit. Newton's default tolerance of
 1e-3 of a branch current allows about 100 nA in the 110 uA through the vring source. Sample 8

@@ -44,7 +44,7 @@ instead: a short load (w=1.75 l=0.5) let its current exceed the tail, which latc
 ## Tolerance
 
 Converged is not the same as exact here. With ngspice's default reltol of 1e-3 the current
-through the vring source (about 110 uA) may stop within about 100 nA, and in 4 of 28 mismatch
+through the vring source (about 110 uA) may stop within about 100 nA, and in 4 of 29 mismatch
 samples some codes stopped about 7 nA off, which read as negative carries. The sweep runs with
 `reltol=1e-5`, which removed them in the one sample rerun (see `dac-binary-divider.md`).
 
