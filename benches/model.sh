@@ -29,27 +29,72 @@ awk 'BEGIN { n = 0 } NR == FNR { x[n] = $1 + $2 / 1023; v[n] = $3; n++; next }
     ring_points.txt band_ends.txt > band_dac_in.txt
 yt_dac_currents band_dac_in.txt band_dac > band_currents.txt
 
+# Sampler aperture at this corner: one ref edge of the whole IP running near 920 MHz. A gate starts
+# to turn off when the first of refn and refp leaves its rail and is off when the last one reaches
+# the other rail.
+{
+    echo "* sampler aperture at band 15 fine 512"
+    yt_includes
+    yt_fixture
+    yt_levels 15 512
+    cat <<DECK
+.ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate 15)
+.control
+tran 5p 26n 0 20p
+wrdata aperture.wave v(xana.xosc.refn) v(xana.xosc.refp)
+.endc
+.end
+DECK
+} > aperture.sp
+yt_spice aperture.sp
+high=$(calc "0.9 * $VDD")
+low=$(calc "0.1 * $VDD")
+# The tool wants two edges, so the window takes the first ref edge too and the 25 ns one is the last.
+edge_at() {
+    "$TOOLS/edges" aperture.wave --col "$1" --level "$2" ${3:-} --to 26e-9 > edge.meas ||
+        fail "no $1 edges through $2 V at the ref edges of 0 and 25 ns"
+    yt_value edge.meas t_last_s
+}
+refn_start=$(edge_at "v(xana.xosc.refn)" "$high" --falling)
+refn_end=$(edge_at "v(xana.xosc.refn)" "$low" --falling)
+refp_start=$(edge_at "v(xana.xosc.refp)" "$low")
+refp_end=$(edge_at "v(xana.xosc.refp)" "$high")
+aperture_ps=$(calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))")
+echo "# run: aperture, whole IP on transistors at band 15 fine 512, one ref edge"
+echo "aperture_ps = $aperture_ps"
+
+# Start-up of bias and DAC from discharged nodes. The model's DAC current starts start_delay after
+# bias_en and settles with start_tau, so its 0.2 % point falls where the transient put it.
+"$ROOT/benches/startup.sh" > startup.meas || true
+cat startup.meas
+started=1
+grep -q "^startup_total_us = [0-9]" startup.meas || started=0
+if [ $started = 1 ]; then
+    start_delay_us=$(yt_value startup.meas dac_delay_us)
+    start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
+fi
+
 # Blocks whose benches do not feed the model yet take fixed values, printed with their source.
-# The counter figures are those seen at the reference pin at tt and ss; ff has none, so it takes tt's.
 case "$SIGNOFF_CORNER" in
     ss) lag_ps=97.8; count_delay=1.2; ripple_end=3.9 ;;
     ff) lag_ps=37.6; count_delay=0.8; ripple_end=2.9 ;;
     *) lag_ps=59.6; count_delay=0.8; ripple_end=2.9 ;;
 esac
-aperture_ps=134
-start_delay_us=2
-start_tau_us=0.5
 pn_dbc=-100
 
-echo "# sampler aperture $aperture_ps ps, the first cut's figure at tt (doc/notes/sampler-aperture.md), fixed at every corner"
-echo "# sampler delay $lag_ps ps, the tracking lag at $SIGNOFF_CORNER from the cycles bench (doc/datasheet.md)"
-echo "# counter low bits $count_delay and upper bits $ripple_end sextants after the clocking edge (doc/notes/counter-ripple-window.md)"
-echo "# start-up: fixed ${start_delay_us} us from bias_en to DAC current, then ${start_tau_us} us time constant; no start-up bench yet"
-echo "# phase noise: fixed $pn_dbc dBc/Hz at 10 MHz (the design target), white FM only; no pn bench yet"
+echo "# sampler delay $lag_ps ps, the tracking lag at $SIGNOFF_CORNER from the cycles bench of the first loop (doc/datasheet.md)"
+echo "# counter low bits $count_delay and upper bits $ripple_end sextants after the clocking edge (doc/notes/count-edge-delay.md)"
+echo "# phase noise: fixed $pn_dbc dBc/Hz at 10 MHz (the design target), white FM only; the pn bench's profile is not fed in"
 
 "$MODEL" fit ring_fit_points.txt band_currents.txt --out bands.txt > fit.meas
 cat fit.meas
 
+if [ $started = 0 ]; then
+    echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks"
+    echo "lock_time_us = 300"
+    exit 0
+fi
+echo "# start-up: DAC current from ${start_delay_us} us after bias_en with a ${start_tau_us} us time constant (start-up run)"
 common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"
     --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)")
 

@@ -144,13 +144,59 @@ Second review
      - A configuration of kind analog for ``yt_osc``, and the ring, pn, cycles, model and loop
        benches on its extracted netlist.
      - Not built yet: ``yt_osc`` is not drawn. Item ``yt_osc_layout``.
-   * - R6
-     - A RATIO write sends the sequencer to Search at band 0 and mid-scale, so a ratio step of
-       0.25 in acquisition becomes a band walk.
+
+Review of the revision after the first loop
+--------------------------------------------
+
+The revised plan (coarse range, search, start-up, bench cost, spur phases) was read once more
+against the specification and the first loop's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - Thermometer units of about 1% matching against separately sized binary cells give a
+       carry's step a sigma near 0.45 LSB, so about one mismatch sample in six is not monotonic
+       somewhere over its 31 carries.
+     - serious
+     - The binary LSBs take their current from the next thermometer unit through a divider, so
+       every carry is positive by construction (``doc/notes/dac-binary-divider.md``).
+     - ``dac_monotonic`` and ``dac_monotonic_mismatch`` (30 samples) from the ``dac`` bench.
+   * - DR11
+     - Six spur phases spread over a ring cycle all land on one point of a sextant, because the
+       three equal nodes repeat the kick pattern every sextant.
+     - serious
+     - Six tracking runs started about 30 ps apart over one sextant, the worst reported with the
+       spread.
+     - ``ref_spur`` from the ``loop`` bench at every corner, six phases side by side.
+   * - DR12
+     - The first-cut ring needs about 1.44 V of vring for 1080 MHz at tt and more at ss, above the
+       1.45 V headroom rule once wire loads are added.
+     - serious
+     - A ring of standard-Vt PMOS and low-Vt NMOS with wire loads from a floorplan, then a 5-bit
+       coarse bank of 2 uA steps sized from its measured f(I) (``doc/notes/ring-choice.md``,
+       ``doc/notes/band-overlap.md``).
+     - ``ring_low``, ``ring_high``, ``band_overlap`` and ``fine_step`` from the ``ring`` bench at
+       every corner, with vring at the top band printed.
+   * - DR13
+     - Six spur phases, the ratio step, the block measurements and the settling run in one job
+       would hold CI near 50 minutes by themselves.
+     - serious
+     - The loop bench runs its settling run and its six spur runs side by side, each in its own
+       folder, and block figures come from DC runs and a few transients.
+     - The per-bench core minutes and the CI wall time in ``doc/notes/ci-wall-time.md``.
+   * - DR14
+     - A RATIO write sends the sequencer to Search at band 0, so a ratio step of 0.25 in
+       acquisition becomes a band walk.
      - serious
      - The logic predicts the new fine code from the present one, the ratio change and the
-       CODE_STEP register. A prediction inside codes 128 to 895 goes to Acquire at that code with
-       the counter on and the integer check; only one outside restarts the search.
-     - Built in the RTL. In the Icarus search testbench a write from 23.0 to 23.25 while locked
-       relocks without a probe. The ratio-step run of the ``loop`` bench is not built yet. Item
-       ``yamtick:spec:model_agreement``.
+       CODE_STEP register. A prediction inside codes 128 to 895 goes to Acquire with the counter
+       on and the integer check; only one outside restarts the search.
+     - The logic bench's RATIO-write cases (inside a band, across bands, across an integer). The
+       ratio-step run of the ``loop`` bench is not built yet (``yamtick:spec:model_agreement``).
