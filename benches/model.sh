@@ -6,6 +6,21 @@ yt_setup
 MODEL=$ROOT/build/model/yt_model
 [ -x "$MODEL" ] || fail "$MODEL is not built; run make model first"
 
+# Start-up of bias and DAC from discharged nodes, first, because nothing else runs if the bias
+# does not start. The model's DAC current starts start_delay after bias_en and settles with
+# start_tau, so its 0.2 % point falls where the transient put it.
+"$ROOT/benches/startup.sh" > startup.meas || true
+cat startup.meas
+started=1
+grep -q "^startup_total_us = [0-9]" startup.meas || started=0
+if [ $started = 0 ]; then
+    echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks"
+    echo "lock_time_us = 300"
+    exit 0
+fi
+start_delay_us=$(yt_value startup.meas dac_delay_us)
+start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
+
 # Ring points spread from the bottom of band 0 to the top of band 31, so the fitted f(I) covers
 # every current that a band end can draw without extrapolation.
 for point in "0 0" "6 512" "12 512" "18 512" "25 512" "31 1023"; do
@@ -63,17 +78,6 @@ aperture_ps=$(calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($
 echo "# run: aperture, whole IP on transistors at band 15 fine 512, one ref edge"
 echo "aperture_ps = $aperture_ps"
 
-# Start-up of bias and DAC from discharged nodes. The model's DAC current starts start_delay after
-# bias_en and settles with start_tau, so its 0.2 % point falls where the transient put it.
-"$ROOT/benches/startup.sh" > startup.meas || true
-cat startup.meas
-started=1
-grep -q "^startup_total_us = [0-9]" startup.meas || started=0
-if [ $started = 1 ]; then
-    start_delay_us=$(yt_value startup.meas dac_delay_us)
-    start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
-fi
-
 # Blocks whose benches do not feed the model yet take fixed values, printed with their source.
 case "$SIGNOFF_CORNER" in
     ss) lag_ps=97.8; count_delay=1.2; ripple_end=3.9 ;;
@@ -89,11 +93,6 @@ echo "# phase noise: fixed $pn_dbc dBc/Hz at 10 MHz (the design target), white F
 "$MODEL" fit ring_fit_points.txt band_currents.txt --out bands.txt > fit.meas
 cat fit.meas
 
-if [ $started = 0 ]; then
-    echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks"
-    echo "lock_time_us = 300"
-    exit 0
-fi
 echo "# start-up: DAC current from ${start_delay_us} us after bias_en with a ${start_tau_us} us time constant (start-up run)"
 common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"
     --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)")

@@ -29,7 +29,9 @@ First review
      - Built in the RTL. The Icarus search testbench (``benches/logic_search.sh``) starts from
        reset at 21.5, 23.0 and 24.0 with a typical, a 1.5 times fast and a 0.7 times slow band
        table and locks at the right frequency in all nine cases. The logic bench around the model
-       is not built yet. Item ``yamtick:spec:logic_bench``.
+       keeps these cold starts with the band tables of tt, ss and ff and with tables 1.5 times
+       fast and 0.6 times slow, shifted so that probes land near the counter's limit
+       (``logic_bench``).
    * - DR2
      - Once acquisition pins the phase, every sample can fall in the counter's ripple window and
        the integer check never passes, most likely at integer and half ratios.
@@ -40,17 +42,16 @@ First review
      - The offset, the rejection and the nudge are in the RTL. The Icarus search testbench runs
        23.0 and 24.0 with a ripple window of 3.9 sextants from six start phases and locks in all
        twelve; the nudge that ends at the first usable pair is described in
-       ``doc/notes/phase-nudge.md``. The logic bench that keeps these cases is not built yet.
-       Item ``yamtick:spec:logic_bench``. The ripple window at ss was measured on the counter
-       (see ``doc/notes/counter-ripple-window.md``).
+       ``doc/notes/phase-nudge.md``. The logic bench keeps the six start phases and the ripple
+       window cases (``logic_bench``). The counter bench (``benches/counter.sh``, outside CI)
+       measured where the counter steps at every corner (``doc/notes/counter-ripple-window.md``).
    * - DR3
      - A RATIO write across an integer while tracking leaves every difference at zero, so the loop
        stays 40 MHz off with lock asserted.
      - serious
      - Any RATIO write clears lock. A target outside the present band's fine range restarts the
-       search, and one inside it goes to Acquire with the counter on (see R6).
-     - Built in the RTL. In the Icarus search testbench a write from 23.25 to 24.0 while locked
-       searches and relocks at 24.0. The logic bench is not built yet.
+       search, and one inside it goes to Acquire with the counter on (see DR14).
+     - The logic bench's RATIO writes across an integer while locked (``logic_bench``).
    * - DR4
      - A fine code near a rail lets drift walk the wrapped detector onto N +/- 1.
      - serious
@@ -59,20 +60,21 @@ First review
      - Built in the RTL (fine code outside 128 to 895 after a tracking update, or 16 updates in a
        row above LOCK_EXIT). In the Icarus search testbench a 30 MHz downward drift of the band
        table over 300 us while locked at 23.0 raises lock_lost, searches again and relocks 5 kHz
-       from the target. The logic bench and the model's drift run are not built yet.
+       from the target. The logic bench keeps the drift case around the model, ending in a relock
+       at the right N (``logic_bench``).
    * - DR5
      - 3 us tracking updates let the 10 us mean wander past 100 kHz, so lock time depended on
        run length.
      - serious
-     - Tracking keeps the 120-difference window but updates every 40 cycles, about 50 kHz of
-       bandwidth.
-     - Built in the RTL (gain 3/2048 per q8 sixth). The model's lock-time runs are not built
-       yet. Item ``yamtick:spec:lock_time``.
+     - Tracking updates every 40 cycles (1 us) and integrates the latest 40-difference block, for
+       a crossover near 96 kHz with 66 to 70 degrees of phase margin (``doc/notes/model-lock-window.md``).
+     - ``lock_time`` from the ``model`` bench at every corner, with the 10 us error printed.
    * - DR6
      - Window-error margin was about 3.1 sigma with the old loop.
      - serious
      - Same loop change as DR5; at least 1 ms of lock for each ratio in the model.
-     - Not built yet. Item ``yamtick:spec:window_error``.
+     - ``window_error`` from the ``model`` bench at every corner, with the rms and the number of
+       windows printed.
    * - DR7
      - A buffer sharing a tap with a sampler moves the LO edges by 16 to 26 ps every reference
        cycle, a spur near -28 dBc.
@@ -85,15 +87,15 @@ First review
      - serious
      - The split of runs: a settling run with a behavioural ring and counter fitted at the corner,
        transistor cycles for spur and power, and the ``cycles`` bench for count and sign.
-     - The ``loop`` bench measures ngspice seconds per simulated microsecond at every run and
-       prints the estimate that decides the split; recorded in ``doc/notes/ngspice-speed.md``.
+     - The ``loop`` bench prints ngspice seconds per simulated microsecond as a figure; the split
+       is recorded in ``doc/notes/ngspice-speed.md``.
    * - DR9
      - A sublinear ring makes the fine step at a 1.5 times fast corner exceed 100 kHz with a
        60 kHz typical LSB.
      - serious
      - 10-bit fine DAC, 45 kHz typical LSB, units sized for 1% matching.
      - ``fine_step`` from the ``ring`` bench at every corner. The mismatch run of the ``dac`` bench
-       is not built yet. Item ``yamtick:spec:dac_monotonic_mismatch``.
+       with 30 samples is ``dac_monotonic_mismatch`` (DR10).
 
 Second review
 -------------
@@ -123,7 +125,8 @@ Second review
      - serious
      - A start-up transient of bias, DAC and ring from discharged nodes at each corner, fitted
        into the model.
-     - Not built yet. Item ``bias_start``.
+     - ``benches/startup.sh``, run by the ``model`` bench at every corner, sets the model's
+       start-up; a bias that does not start ends the model's run without lock.
    * - R3
      - Bisection can keep a band whose fine code for the target lies outside the region that the
        loss-of-lock rule accepts, so Search repeats for ever.
@@ -137,7 +140,7 @@ Second review
      - The reference spur is taken at one ring phase, although the loop leaves the phase free.
      - serious
      - Repeat the tracking cycles from at least six start phases and report the worst.
-     - Not built yet: one phase per corner. Item ``spur_phases``.
+     - ``ref_spur`` from the ``loop`` bench, the worst of six phases about 30 ps apart (DR11).
    * - R5
      - Nothing checks the drawn oscillator, and no bench runs its extracted netlist.
      - serious

@@ -12,17 +12,26 @@ layout.
 
 ## Operation
 
-The DAC feeds the ring's supply node vring. Its plain cell sets a floor of about 50 uA, the 6-bit
-coarse bank adds bands of about 3.4 uA (about 30 MHz), and the 10-bit fine bank adds up to about
-5.3 uA in steps of about 5.2 nA (about 45 kHz). Each ring node has two taps, and three of them
-feed the samplers. At each rising edge of ref the samplers hold the ring's state, a flip-flop on a
-delayed ref edge retimes it, and the logic takes the difference from the previous sample in
-sixths of a ring cycle against 6·frac(N). In acquisition the loop averages 4 differences and
-updates every reference cycle group of 4; in tracking it sums the last 120 differences and
-updates every 40 cycles (1 us), with about 50 kHz of loop bandwidth. The fine code integrates the
-error, so the mean frequency error goes to zero while the phase stays free. The counter counts
-ring cycles during acquisition so that the integer part of N can be confirmed, and is switched
-off in tracking.
+The DAC feeds the ring's supply node vring. Its plain cell sets a floor of about 62.5 uA, the
+5-bit coarse bank adds 32 bands of about 2.0 uA (about 15 MHz at tt), and the 10-bit fine bank adds
+up to about 5.4 uA in steps of about 5.3 nA (about 44 kHz). The fine bank's binary LSBs take their
+current from the next thermometer unit through a divider, so every carry is monotonic by
+construction. The ring is three current-starved stages of standard-Vt PMOS and low-Vt NMOS. Each
+ring node has two taps, and three of them feed the samplers. The samplers' NMOS and PMOS gates are
+driven from matched complementary paths, so each sampler turns off within about 25 to 33 ps. At
+each rising edge of ref the samplers hold the ring's state, a flip-flop on a delayed ref edge
+retimes it, and the logic takes the difference from the previous sample in sixths of a ring cycle
+against 6·frac(N).
+
+From reset the sequencer enables the bias, then the DAC and ring, and searches the coarse bands
+with the counter: up from band 0 in strides of 4 at mid-scale fine code, then a bisection in the
+last stride, keeping the band whose mid-scale lies nearer the target. Acquisition averages 4
+differences and updates every 4 cycles until the counter confirms the integer part of N. Tracking
+updates every 40 cycles (1 us) and integrates the latest 40-difference block, a loop of about
+96 kHz crossover. The fine code integrates the error, so the mean frequency error goes to zero
+while the phase stays free. Loss of lock (fine code outside 128 to 895, or a large error that
+persists) returns to Search with the counter on. The register block is described in
+`registers.md`.
 
 ## Ports
 
@@ -33,7 +42,7 @@ off in tracking.
 | | vss | supply | ground |
 | | ref | in | 40 MHz reference, 0 to 1.8 V |
 | | en_bias, en_dac, en_count | in | enables, active high |
-| | coarse[5:0], therm[30:0], lsb[4:0] | in | DAC codes, active high, from the logic's output cells |
+| | coarse[4:0], therm[30:0], lsb[4:0] | in | DAC codes, active high, from the logic's output cells |
 | | state[2:0] | out | retimed sampler states, (state2, state1, state0) stepping 100, 110, 010, 011, 001, 101 |
 | | count[4:0] | out | retimed ring-cycle count, count[1:0] Gray coded |
 | | lo | out | LO to the mixer gates, about 30 fF |
