@@ -9,12 +9,12 @@ MODEL=$ROOT/build/model/yt_model
 # Start-up of bias and DAC from discharged nodes, first, because nothing else runs if the bias
 # does not start. The model's DAC current starts start_delay after bias_en and settles with
 # start_tau, so its 0.2 % point falls where the transient put it.
-"$ROOT/benches/startup.sh" > startup.meas || true
+"$ROOT/benches/startup.sh" > startup.meas 2> startup.err || true
 cat startup.meas
 started=1
 grep -q "^startup_total_us = [0-9]" startup.meas || started=0
 if [ $started = 0 ]; then
-    echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks"
+    echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks ($(head -n 1 startup.err))"
     echo "lock_time_us = 300"
     exit 0
 fi
