@@ -50,18 +50,23 @@ For the tracking loop's response, `yt_model phase-step` starts in Track at given
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
 microsecond. It prints the part of the step still left 1, 2, 3, 5 and 10 us after it.
 
-## Parameters that the blocks do not give yet
+## Parameters and their sources
 
-The ring and DAC are measured at every corner. The other blocks' benches do not feed the model yet,
-so the model bench takes the figures below and prints them with their source.
+The ring and DAC are measured at every corner, and so are the sampler aperture (one ref edge of the
+whole IP on transistors) and the start-up (`benches/startup.sh`, bias and DAC from discharged
+nodes into the behavioural ring load). The model's DAC current starts at the measured DAC enable
+delay after bias_en and settles with a time constant of the measured 0.2 % settling time over
+ln 500, so its 0.2 % point falls where the transient put it. A bias or DAC that never settles ends
+the bench with the run length as its lock time. The other figures are fixed and printed with their
+source.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Sampler aperture | 134 ps | 134 ps | 134 ps | first-cut sampler at tt (`notes/sampler-aperture.md`) |
-| Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the cycles bench (datasheet) |
-| Count delay, ripple end | 0.8, 2.9 sextants | 1.2, 3.9 sextants | 0.8, 2.9 sextants | counter scratch decks at tt and ss (`notes/counter-ripple-window.md`) |
-| Start-up | 2 µs, 0.5 µs | same | same | fixed, no start-up bench yet |
-| Phase noise | -100 dBc/Hz, white FM | same | same | the design target, no pn bench yet |
+| Sampler aperture | measured | measured | measured | whole IP, one ref edge, in the model bench |
+| Start-up | measured | measured | measured | `benches/startup.sh`, in the model bench |
+| Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the first loop's cycles bench (fixed) |
+| Count delay, ripple end | 0.8, 2.9 sextants | 1.2, 3.9 sextants | 0.8, 2.9 sextants | counter scratch decks at tt and ss (`notes/count-edge-delay.md`, fixed) |
+| Phase noise | -100 dBc/Hz, white FM | same | same | the design target (fixed); the pn bench's profile is not fed in |
 | Supply sensitivity | none | none | none | the ring points run at the corner's own supply only, and no bench disturbs it |
 
 ## Tests
