@@ -1,0 +1,12 @@
+# Memory in the whole sign-off run
+
+A whole-IP transient takes about 1.2 GB of memory in ngspice (the `cycles` deck 1.7 GB at its
+peak). The first `.ci/run` with the loop bench's runs side by side let each loop corner start seven
+of them (`YT_JOBS=7`), so 21 whole-IP runs met the three `cycles` runs and the other benches on a
+machine with 23 GB. The kernel ran out of memory and killed the `cycles` transients at tt and ff
+(dmesg: "Out of memory: Killed process ... (ngspice)"), and both corners of `count_errors` and
+`correction_sign` had no value.
+
+The loop bench now runs three of its seven runs at a time (`YT_JOBS=3` in the configuration), so
+the three corners hold at most nine whole-IP runs, about 11 GB, beside the three `cycles` runs. The
+settling run is the longest of the seven, so the bench's wall time grows little.
