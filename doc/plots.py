@@ -46,7 +46,7 @@ def tuning(runs, out):
 
 
 def settling(folder, target_mhz, out):
-    wave = read_wave(folder / "settling.wave")
+    wave = read_wave(folder / "settling" / "settling.wave")
     time_us = [t * 1e6 for t in wave["time"]]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(time_us, [f - target_mhz for f in wave["v(xana.xosc.fmon)"]], linewidth=0.8)

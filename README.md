@@ -27,35 +27,44 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj√
 
 ## Results
 
-The figures below come from `signoff run signoff/yamtick.toml` at commit 6e15106, in a fresh
-clone run through `.ci/run`, on the schematic netlists (no block is drawn yet). Each names its
-bench. The loop's closed-loop figures come from the split of runs that the ngspice speed calls for (see `doc/notes/ngspice-speed.md`): the settling run uses
-a behavioural ring and counter fitted to the ring measured in the same bench run, with bias, DAC and
-logic as in the IP, and the tracking-cycles run is the whole IP on transistors.
+The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 76e9809, on
+the schematic netlists with junction areas and floorplan wire loads (no block is drawn yet), except
+where the row names another run. In that run the kernel ran out of memory and killed the `cycles`
+transients at tt and ff (see `doc/notes/ci-memory.md`), so those two come from `signoff sim
+signoff/yamtick.toml cycles` at commit f3039fa, which also runs the loop bench three runs at a time. The
+closed loop is judged by the split of runs in `doc/notes/ngspice-speed.md`: the settling run has a
+behavioural ring and counter fitted in the same bench run, and the spur and power runs are the whole
+IP on transistors. The model rows come from the C++ loop model around the Verilated logic, fitted at
+each corner by the `model` bench. Phase noise is an estimate from simulated sensitivities and device
+noise (ngspice has no periodic noise analysis).
 
-| Row | Limit | Design target | tt | ss | ff | Bench, run |
-|---|---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | | 584.6 MHz | not measured | not measured | ring |
-| Ring range, highest frequency | at least 980 MHz | | 1723 MHz | not measured | not measured | ring |
-| Adjacent band overlap, least | at least 25 % | 35 % | -1052 % (bands 55 and 56); 36 % in bands 8 to 13 | not measured | not measured | ring |
-| Fine step | at most 100 kHz | 45 kHz | 45.3 kHz | not measured | not measured | ring |
-| Count errors in 10 reference cycles | 0 | | 0 | 0 | 0 | cycles, transistors |
-| First correction toward the target | 1 | | 1 | 1 | 1 | cycles, transistors |
-| Lock flag reached and held 3 us | 1 | | 1 | 1 | 1 | loop, settling run (behavioural ring) |
-| Mean error over the last 3 us | at most 100 kHz | | 14 kHz | 8 kHz | 8 kHz | loop, settling run (behavioural ring) |
-| Reference spur at the LO | at most -35 dBc | -41 dBc | -48.0 dBc | -43.7 dBc | -53.4 dBc | loop, tracking cycles (transistors) |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.5 mW | 0.498 mW | | | loop, tracking cycles (transistors) |
+| Row | Limit | tt | ss | ff | Bench, run |
+|---|---|---|---|---|---|
+| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.9 MHz | ring, schematic |
+| Ring range, highest frequency | at least 980 MHz | 1156.0 MHz | 1091.9 MHz | 1193.0 MHz | ring, schematic |
+| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 38.0 % | ring, schematic |
+| Fine step | at most 100 kHz | 40.6 kHz | 38.0 kHz | 43.4 kHz | ring, schematic |
+| Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
+| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.67 nA | | | dac, schematic, tt |
+| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -110.2 dBc/Hz | -110.7 dBc/Hz | -109.5 dBc/Hz | pn, schematic, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.5 dBc | -38.6 dBc | -51.2 dBc | loop, tracking runs (transistors) |
+| Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
+| Mean error over the last 3 us | at most 100 kHz | 1 kHz | 13 kHz | 22 kHz | loop, settling run (behavioural ring) |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.500 mW | | | loop, tracking run (transistors) |
+| Lock time from reset | at most 80 us | 69.5 us | 43.7 us | 42.1 us | model, 12 runs a corner |
+| Worst 50 us window error after lock | at most 100 kHz | 80.5 kHz | 80.4 kHz | 85.5 kHz | model, about 287000 windows a corner |
+| Count errors in 10 reference cycles | 0 | see below | 0 | see below | cycles, transistors |
+| First correction toward the target | 1 | see below | 1 | see below | cycles, transistors |
+| Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
+| Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+| Model against transistors after a ratio step | at most 20 % | not built | | | |
+| Setup and hold slack, route violations | | not built | | | |
 
-Against the other design targets at tt (ring bench): vring at the 920 MHz band is 1.376 V (target
-1.1 to 1.5 V), the band step is 25 to 31 MHz below 1 GHz (target about 30 MHz), and the largest
-fine step is 45.3 kHz (target about 45 kHz).
-
-Rows that are not met or not built yet stand in `signoff/pending` with their reasons, and `make
-test` prints that list after the verdict. Phase noise, the DAC's monotonicity under mismatch, the
-model agreement and the logic's flow are not built yet. The loop model meets lock time at every
-corner with the placeholder noise of -100 dBc/Hz and misses window error with the placeholder
-sampler aperture of 134 ps (see `doc/notes/model-lock-window.md`). The band overlap is missed above 1.45 GHz at tt, and the ring bench does not finish at ss
-and ff (see the list and `doc/notes/ring-bench-ss-ff.md`).
+The analog power at ss and ff is 0.466 and 0.531 mW. The model took the sampler aperture (32.7, 38.1
+and 33.2 ps) and the start-up (13.6, 12.8 and 20.3 us from bias enable to the DAC current within
+0.2 %) from its own runs at each corner, and the phase noise as white FM at the -100 dBc/Hz design
+target. The rows that are not met or not built stand in `signoff/pending` with their reasons, and
+`make test` prints that list after the verdict.
 
 ## Building and testing
 
@@ -79,8 +88,8 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 |---|---|
 | `ip/` | One SPICE subcircuit per block: `yt_bias`, `yt_dac`, `yt_osc`, `yt_counter`, `yt_buffer`, and `analog.spice`, which wires them together |
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
-| `benches/` | The command benches `ring`, `cycles`, `model`, `logic` and `loop`, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`logic_reset.sh`, `logic_search.sh`, sources in `tb/`) |
-| `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check) with their tests |
+| `benches/` | The command benches `ring`, `dac`, `pn`, `cycles`, `model`, `logic` and `loop`, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`logic_reset.sh`, `logic_search.sh`, sources in `tb/`) |
+| `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check, ISF and phase noise, DAC steps, settling time) with their tests |
 | `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, the logic's ports and registers, design review table, notes on design failures, plots and their script |

@@ -58,63 +58,86 @@ persists) returns to Search with the counter on. The register block is described
 
 ## Results
 
-All figures come from the `signoff run` of commit 6e15106 made before this release,
-on the schematic netlists with junction areas and estimated wire loads, unless the row says
-otherwise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V,
--40 C, passives low).
+The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 76e9809, on the
+schematic netlists with junction areas and floorplan wire loads, unless the row says otherwise. The
+corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives
+low). No block is drawn yet, so no figure is from an extracted layout. Phase noise is an estimate
+from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and
+its devices are silent in transient.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 584.6 MHz | not measured | not measured | ring |
-| Ring range, highest frequency | at least 980 MHz | 1723 MHz | not measured | not measured | ring |
-| Adjacent band overlap, least | at least 25 % | -1052 % (bands 55 and 56); 36 % in bands 8 to 13 | not measured | not measured | ring |
-| Fine step | at most 100 kHz | 45.3 kHz | not measured | not measured | ring |
-| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
-| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
+| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.9 MHz | ring, schematic |
+| Ring range, highest frequency | at least 980 MHz | 1156.0 MHz | 1091.9 MHz | 1193.0 MHz | ring, schematic |
+| Adjacent band overlap, least | at least 25 % | 60.4 % (band 6) | 61.6 % (band 7) | 38.0 % (band 11) | ring, schematic |
+| Fine step | at most 100 kHz | 40.6 kHz | 38.0 kHz | 43.4 kHz | ring, schematic |
+| vring at the top band | at most 1.45 V (design rule) | 1.422 V | 1.428 V | 1.420 V | ring, schematic |
+| Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
+| Fine-DAC carry step, least | | 1.020 LSB | 1.052 LSB | 1.044 LSB | dac, schematic |
+| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.67 nA (sample 11) | | | dac, schematic |
+| Phase noise at 10 MHz | at most -85 dBc/Hz | -110.2 dBc/Hz | -110.7 dBc/Hz | -109.5 dBc/Hz | pn, schematic, estimate |
+| Phase noise at 100 kHz and 1 MHz | | -48.9, -81.6 dBc/Hz | -49.6, -82.3 dBc/Hz | -48.2, -80.7 dBc/Hz | pn, schematic, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.5 dBc (spread 0.37 dB) | -38.6 dBc (0.09 dB) | -51.2 dBc (0.77 dB) | loop, tracking runs (transistors) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
-| Mean error over the last 3 us | at most 100 kHz | 14 kHz | 8 kHz | 8 kHz | loop, settling run (behavioural ring) |
-| Reference spur at the LO | at most -35 dBc | -48.0 dBc | -43.7 dBc | -53.4 dBc | loop, tracking cycles (transistors) |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.498 mW | | | loop, tracking cycles (transistors) |
-| Sampler tracking lag (hold node behind its tap) | | 59.6 ps | 97.8 ps | 37.6 ps | cycles, transistors |
-| Target band and fine code for 920 MHz | | 11, 609 | 13, 221 | 11, 367 | cycles |
-| ngspice seconds per simulated us, whole IP | | 2142 | 1915 | 2199 | loop, with nine benches sharing eight cores |
+| Mean error over the last 3 us | at most 100 kHz | 1 kHz | 13 kHz | 22 kHz | loop, settling run (behavioural ring) |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.500 mW | 0.466 mW | 0.531 mW | loop, tracking run (transistors) |
+| Lock time from reset | at most 80 us | 69.5 us | 43.7 us | 42.1 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4) |
+| Worst 50 us window error after lock | at most 100 kHz | 80.5 kHz (18.1 kHz rms) | 80.4 kHz (18.9 kHz rms) | 85.5 kHz (18.0 kHz rms) | model (seeds 11 and 12, -85 dBc/Hz) |
+| Sampler aperture | | 32.7 ps | 38.1 ps | 33.2 ps | model bench, one ref edge of the whole IP |
+| Start-up, bias enable to DAC current within 0.2 % | | 13.6 us | 12.8 us | 20.3 us | model bench, start-up run (transistors) |
+| Count errors in 10 reference cycles | 0 | CYCLES_TT | 0 | CYCLES_FF | cycles, transistors |
+| First correction toward the target | 1 | SIGN_TT | 1 | SIGN_FF | cycles, transistors |
+| Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
+| Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+| ngspice seconds per simulated us, whole IP | | 5157 | 4632 | 4454 | loop, with the whole sign-off sharing eight cores |
+
+The ratio-step agreement of model and transistors and the logic's flow are not built yet. At tt
+the cycles run of that sign-off was killed by the kernel for lack of memory, as was the one at ff
+(`notes/ci-memory.md`); their figures come from `signoff sim signoff/yamtick.toml cycles` at
+commit f3039fa. The reference spur at ss has 3.6 dB of margin, against the 6 dB that the design
+target of -41 dBc allows.
 
 ## Power at tt
 
-The tracking-cycles run of the `loop` bench (whole IP on transistors, ratio 23.0, tracking,
-counter off, buffer loaded by the mixer switch) draws 211 uW from vdda (bias, DAC and ring)
-and 287 uW from vddb (taps, samplers, retiming and buffer), 0.498 mW in all against
-the 0.7 mW limit and the 0.5 mW design target. The 0.4 mW stretch row is missed. The taps and
-samplers take more than their planned 100 uW, because each retiming flip-flop's input stage follows
-its hold node at the ring frequency for half of every reference cycle.
+The tracking run of the `loop` bench (whole IP on transistors, ratio 23.0, tracking, counter off,
+buffer loaded by the mixer switch) draws 0.500 mW from vdda and vddb at tt, against the 0.7 mW
+limit and the 0.5 mW design target. The 0.4 mW stretch row is missed. The ring now takes about
+97 uA at 920 MHz (about 175 uW from vdda), more than its planned 150 uW, and the taps and samplers
+take more than their planned 100 uW, because each retiming flip-flop's input stage follows its hold
+node at the ring frequency for half of every reference cycle.
 
 ## Closed loop
 
 ![Settling run at tt](img/settling.png)
 
-The settling run at tt starts in tracking 2 MHz below 920 MHz. The loop updates every microsecond,
-reaches the target in about 5 us, and raises the lock flag at 13.1 us (13.1 us at ss, 10.1 us at ff). Each update shows a
-spike of a few nanoseconds on the frequency monitor, which follows vring through the fitted
-tuning curve: the steering switches inject charge into vring when a fine cell changes side. The
-plot was made by `doc/plots.py` from the run folder of `signoff sim signoff/yamtick.toml loop
---corner tt` in the working tree, before release.
+The settling run at tt starts in tracking 2 MHz below 920 MHz, reaches the target within about
+5 us and raises the lock flag at about 9 us. The spikes at the updates are charge from the
+steering switches into vring, seen through the fitted tuning curve. The plot was made by
+`doc/plots.py` from the loop bench's tt folder of the run above.
 
 ## Tuning
 
 ![Tuning range](img/tuning.png)
 
-At tt the bands that hold 840 to 980 MHz (8 to 13) overlap by 36 %, with the fine step at
-45.3 kHz. Above about 1.45 GHz at tt vring passes
-1.59 V, the fine cells and the dump amplifier run out of headroom, and the top bands compress and
-leave gaps, which is why the band overlap row is missed (see `notes/band-overlap.md`). The plot was
-made by `doc/plots.py` from the tt folder of the ring bench in that run; the bench did not finish
-at ss and ff (see `notes/ring-bench-ss-ff.md`).
+At tt the 32 bands span 659.6 to 1156.0 MHz with adjacent bands overlapping by at least 60.4 %,
+and the fine step is at most 40.6 kHz (ring bench of the run above). The top band stays inside the
+DAC's headroom at every corner (vring 1.420 to 1.428 V at the top band). At ff the least overlap is
+38.0 % at band 11, against about 60 % at tt and ss, which is not explained yet. The ring choice and
+each sizing attempt are in `notes/ring-choice.md` and `notes/band-overlap.md`. The plot was made by
+`doc/plots.py` from the ring bench's folders of the run above.
+
+## Phase noise
+
+![Phase noise by source at ff](img/phase_noise.png)
+
+The estimate at ff, the worst corner, from the pn bench (`signoff sim signoff/yamtick.toml pn
+--corner ff` on the schematic, see `notes/phase-noise.md`). The DAC and bias dominate at every
+offset, about 10 dB above the ring devices at 10 MHz.
 
 ## Known limits of this release
 
-- The band search, the start-up sequencer, the flags and the register block are in the RTL and
-  run in an Icarus testbench around a behavioural ring table, but the closed-loop runs above
-  still start from preset codes, and the logic bench around the model is not built yet.
-- No block is drawn, so every figure is from the schematic.
-- Phase noise, the DAC's mismatch run, lock time and the window error wait for their benches and the
-  model.
+- No block is drawn, so every figure is from the schematic with floorplan wire loads.
+- The model's noise is white FM at the design target, not the pn bench's profile, whose 1/f^3 part
+  from the bias is about -49 dBc/Hz at 100 kHz.
+- The ratio-step comparison of model and transistors and the logic's OpenROAD flow are not built.
+- The whole sign-off takes well over the 45 minutes that CI is held to.

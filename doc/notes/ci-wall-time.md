@@ -6,15 +6,25 @@ time, measured at one corner:
 
 | Bench | Budget, core minutes a corner | Measured at tt | Run |
 |---|---|---|---|
-| dac | 0.5 a sample | not measured here | |
-| ring | 4 | 13.6 (15.6 min wall) | `signoff sim ... ring --corner tt -j 1`, YT_JOBS=1, load 8 to 14 |
-| pn | 5 | not measured here | |
-| cycles | 5 | not measured here | |
-| model | 6 | not measured here | |
-| loop | 35, its runs side by side | 70.9 (41.5 min wall) | `signoff sim ... loop --corner tt -j 1`, YT_JOBS=2, load 5 to 8 |
-| logic | 5 | not measured here | |
-| flow | 15 | not measured here | |
-| osc and the drawn checks | 1, and 5 once | not measured here | |
+| dac | 0.5 a sample | 5.4 min wall (samples 3 to 5 min) | `.ci/run` of 76e9809, load 8 to 27 |
+| ring | 4 | 14.5 min wall (ss 13.3, ff 52.2) | same |
+| pn | 5 | 3.3 min wall (ss 3.1, ff 4.7) | same |
+| cycles | 5 | 16.3 min wall (ss 34.8, ff 22.5) | same |
+| model | 6 | 4.0 min wall (ss 4.1, ff 5.0) | same |
+| loop | 35, its runs side by side | 44.9 min wall (ss 44.6, ff 46.5), seven runs at a time | same |
+| logic | 5 | under 10 s | same |
+| flow | 15 | not built | |
+| osc and the drawn checks | 1, and 5 once | not built | |
+| ring, earlier | 4 | 13.6 core minutes (15.6 min wall) | `signoff sim ... ring --corner tt -j 1`, YT_JOBS=1, load 8 to 14 |
+| loop, earlier | 35 | 70.9 core minutes (41.5 min wall) | `signoff sim ... loop --corner tt -j 1`, YT_JOBS=2, load 5 to 8 |
+
+The `.ci/run` of commit 76e9809 in a fresh clone started its benches at 00:46 and ended its
+`spec` check after 4166 s (69 minutes); the faults' reruns came after that. The wall times above
+run from each run folder's first file to its last, with the whole sign-off sharing the 8 cores (one-minute load
+average 8 to 27), so they are much longer than the core time on a free core. The dac samples held
+the first hour's job slots, so the loop and cycles benches started 22 to 26 minutes in. The ring
+bench at ff is the long pole of the benches: its fine sweep needs gmin stepping at every code at
+-40 C and took 28 minutes of the 52. That run also ran out of memory (`ci-memory.md`).
 
 Core minutes are the user and system time of `signoff sim` and every process under it. No free
 machine was to be had: the one-minute load average (from /proc/loadavg) stayed between 8 and 14
