@@ -53,8 +53,8 @@ noise (ngspice has no periodic noise analysis).
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.500 mW | | | loop, tracking run (transistors) |
 | Lock time from reset | at most 80 us | 69.5 us | 43.7 us | 42.1 us | model, 12 runs a corner |
 | Worst 50 us window error after lock | at most 100 kHz | 80.5 kHz | 80.4 kHz | 85.5 kHz | model, about 287000 windows a corner |
-| Count errors in 10 reference cycles | 0 | see below | 0 | see below | cycles, transistors |
-| First correction toward the target | 1 | see below | 1 | see below | cycles, transistors |
+| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
+| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Model against transistors after a ratio step | at most 20 % | not built | | | |

@@ -84,9 +84,11 @@ its devices are silent in transient.
 | Lock time from reset | at most 80 us | 69.5 us | 43.7 us | 42.1 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4) |
 | Worst 50 us window error after lock | at most 100 kHz | 80.5 kHz (18.1 kHz rms) | 80.4 kHz (18.9 kHz rms) | 85.5 kHz (18.0 kHz rms) | model (seeds 11 and 12, -85 dBc/Hz) |
 | Sampler aperture | | 32.7 ps | 38.1 ps | 33.2 ps | model bench, one ref edge of the whole IP |
+| Sampler aperture, worst of the ten cycles | | 25.3 ps | 31.1 ps | 19.5 ps | cycles, transistors (tt and ff: signoff sim at f3039fa) |
+| Samples with a tap in flight, of nine | | 5 | 7 | 4 | cycles, transistors |
 | Start-up, bias enable to DAC current within 0.2 % | | 13.6 us | 12.8 us | 20.3 us | model bench, start-up run (transistors) |
-| Count errors in 10 reference cycles | 0 | CYCLES_TT | 0 | CYCLES_FF | cycles, transistors |
-| First correction toward the target | 1 | SIGN_TT | 1 | SIGN_FF | cycles, transistors |
+| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
+| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | ngspice seconds per simulated us, whole IP | | 5157 | 4632 | 4454 | loop, with the whole sign-off sharing eight cores |
