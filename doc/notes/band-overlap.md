@@ -39,3 +39,10 @@ whole-IP transients of the bench run about 3% faster and 15 mV higher in vring a
 than the scratch decks of `ring-choice.md`, which predicted 1.428 V there (at tt the two agree
 within 0.5% and 1 mV). Taking 2 uA off the plain cell
 would trade about 20 MHz of the top for 11 mV more headroom.
+
+The ring bench of the `.ci/run` of commit 76e9809 (schematic, with the fine bank's divider LSBs)
+measured the least overlap at 60.4 % at tt (band 6), 61.6 % at ss (band 7) and 38.0 % at ff (band
+11), with the top band at 1156.0, 1091.9 and 1193.0 MHz and vring there at 1.422, 1.428 and
+1.420 V. Every row holds at every corner. The ff overlap is well below the other corners although
+the DAC's currents move little between corners, and its cause is not found yet; the tt tuning plot
+also shows small steps near bands 12 and 22.

@@ -200,3 +200,19 @@ after the lock flag, and the search relocked at band 13, so that run's windows r
 12's mid-scale lies 14.2 MHz below the target and band 13's 8.5 MHz above, so the search's choice
 between the two is a close call at -85 dBc/Hz. The next worst ss run gave 221 kHz. The bench's
 seeds 11 and 12 do not meet that case.
+
+## Model bench with the measured aperture and start-up
+
+The model bench now measures the sampler aperture on one ref edge of the whole IP and takes the
+start-up from `benches/startup.sh` at its corner. In the `.ci/run` of commit 76e9809 (schematic,
+lock seeds 1 to 4, window seeds 11 and 12) both rows were met at every corner:
+
+| Corner | Aperture | Start-up to 0.2 % | lock_time | window_error | Windows, rms |
+|---|---|---|---|---|---|
+| tt | 32.7 ps | 13.6 us | 69.5 us (24.0, seed 2) | 80.5 kHz | 287259, 18.1 kHz |
+| ss | 38.1 ps | 12.8 us | 43.7 us | 80.4 kHz | 287204, 18.9 kHz |
+| ff | 33.2 ps | 20.3 us | 42.1 us | 85.5 kHz | 288501, 18.0 kHz |
+
+The lock time at tt has 10.5 us of margin and the window error 14.5 to 19.6 kHz. Both still rest on
+white FM at the -100 dBc/Hz design target (raised to -85 dBc/Hz for the window row) rather than on
+the pn bench's profile, whose 1/f^3 part from the bias is not injected yet.
