@@ -214,17 +214,15 @@ void command_trace(const Options& options)
     }
 }
 
-// Preset in Acquire at given codes with the ring running, a RATIO write at a given cycle, and the
-// ring frequency over each period after every fine-loop update, for the comparison with transistors
-void command_step(const Options& options)
+// Settings for a run that starts at given codes with the ring already running, in a preset mode
+// (1 Acquire, 2 Track)
+LoopSettings preset_settings(const Options& options, int mode)
 {
-    if (options.positional.size() != 2)
-        throw UsageError("step takes BANDS");
     auto settings = base_settings(options, read_bands(options.positional[1]));
     settings.ratio = parse_list(options.required("ratios"), "--ratios").front();
     settings.seed = unsigned(parse_list(options.get("seeds", "1"), "--seeds").front());
     settings.preset.enable = true;
-    settings.preset.mode = 1;
+    settings.preset.mode = mode;
     settings.preset.coarse = int(options.required_number("band"));
     settings.preset.fine = int(options.required_number("fine"));
     if (settings.preset.coarse < 0 || settings.preset.coarse >= BANDS || settings.preset.fine < 0 ||
@@ -232,6 +230,16 @@ void command_step(const Options& options)
         throw UsageError("--band or --fine lies outside the codes");
     settings.start_delay = 0;
     settings.start_tau = 0;
+    return settings;
+}
+
+// Preset in Acquire at given codes with the ring running, a RATIO write at a given cycle, and the
+// ring frequency over each period after every fine-loop update, for the comparison with transistors
+void command_step(const Options& options)
+{
+    if (options.positional.size() != 2)
+        throw UsageError("step takes BANDS");
+    auto settings = preset_settings(options, 1);
     double write_time = options.required_number("write-cycle") / REFERENCE_HZ;
     settings.writes.push_back({write_time, parse_list(options.required("to"), "--to").front()});
     auto cycles = std::size_t(options.required_number("cycles"));
@@ -257,18 +265,7 @@ void command_phase_step(const Options& options)
 {
     if (options.positional.size() != 2)
         throw UsageError("phase-step takes BANDS");
-    auto settings = base_settings(options, read_bands(options.positional[1]));
-    settings.ratio = parse_list(options.required("ratios"), "--ratios").front();
-    settings.seed = unsigned(parse_list(options.get("seeds", "1"), "--seeds").front());
-    settings.preset.enable = true;
-    settings.preset.mode = 2;
-    settings.preset.coarse = int(options.required_number("band"));
-    settings.preset.fine = int(options.required_number("fine"));
-    if (settings.preset.coarse < 0 || settings.preset.coarse >= BANDS || settings.preset.fine < 0 ||
-        settings.preset.fine > FINE_TOP)
-        throw UsageError("--band or --fine lies outside the codes");
-    settings.start_delay = 0;
-    settings.start_tau = 0;
+    auto settings = preset_settings(options, 2);
     double sextants = options.required_number("sextants");
     double step_time = options.required_number("step-us") * 1e-6;
     double run = options.required_number("run-us") * 1e-6;
