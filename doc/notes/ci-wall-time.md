@@ -26,6 +26,15 @@ the first hour's job slots, so the loop and cycles benches started 22 to 26 minu
 bench at ff is the long pole of the benches: its fine sweep needs gmin stepping at every code at
 -40 C and took 28 minutes of the 52. That run also ran out of memory (`ci-memory.md`).
 
+After the benches the faults took 1622 s more (27 minutes), most of it the three `cycles` reruns of
+the planted sampler swap, so that `.ci/run` took about 98 minutes from its start at 00:43 to its
+verdict at 02:22. Its verdict was SIGNOFF FAIL: the kernel killed the `cycles` transients at tt and
+ff for lack of memory, so `count_errors` and `correction_sign` had no value there and the sampler
+fault could not be judged. The loop bench now runs three of its runs at a time, and the `cycles`
+bench at tt and ff then gave 0 count errors and the right sign (`signoff sim` at commit f3039fa).
+The 45 minutes that CI is held to are missed by about a factor of two, and the item `ci_wall_time`
+stands in `signoff/pending`.
+
 Core minutes are the user and system time of `signoff sim` and every process under it. No free
 machine was to be had: the one-minute load average (from /proc/loadavg) stayed between 8 and 14
 on the 8 cores during the ring run and between 5 and 8 during the loop run, with other benches
