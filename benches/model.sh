@@ -9,13 +9,12 @@ MODEL=$ROOT/build/model/yt_model
 # Start-up of bias and DAC from discharged nodes, first, because nothing else runs if the bias
 # does not start. The model's DAC current starts start_delay after bias_en and settles with
 # start_tau, so its 0.2 % point falls where the transient put it.
+RUN_US=300
 "$ROOT/benches/startup.sh" > startup.meas 2> startup.err || true
 cat startup.meas
-started=1
-grep -q "^startup_total_us = [0-9]" startup.meas || started=0
-if [ $started = 0 ]; then
+if ! grep -q "^startup_total_us = [0-9]" startup.meas; then
     echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks ($(head -n 1 startup.err))"
-    echo "lock_time_us = 300"
+    echo "lock_time_us = $RUN_US"
     exit 0
 fi
 start_delay_us=$(yt_value startup.meas dac_delay_us)
@@ -28,11 +27,9 @@ for point in "0 0" "6 512" "12 512" "18 512" "25 512" "31 1023"; do
 done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > ring_points.txt
 [ "$(wc -l < ring_points.txt)" -eq 6 ] || fail "expected 6 ring points, got $(wc -l < ring_points.txt)"
 
-# the ring's mean current at each point, from the DAC at the vring it settled to
-awk '{ print $1, $2, $3 }' ring_points.txt > ring_dac_in.txt
-yt_dac_currents ring_dac_in.txt ring_dac > ring_dac.out
-paste ring_dac.out ring_points.txt | awk '$1 == $4 && $2 == $5 { print $1, $2, $6, $3, $7; next } { exit 1 }' \
-    > ring_fit_points.txt || fail "DAC currents and ring points do not line up"
+# the ring's mean current at each point, from the DAC at the vring it settled to, as the model's
+# "band fine vring current freq"
+yt_join_currents ring_fit < ring_points.txt | awk '{ print $1, $2, $4, $3, $5 }' > ring_fit_points.txt
 
 # DAC current at both fine ends of every band, with vring read off the ring points by code. A second
 # pass with vring taken from the ring's vring against current moved no current by more than 0.06 %
@@ -99,7 +96,7 @@ common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_
 
 # lock time from reset with the noise above, three ratios, four seeds each
 "$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
-    --run-us 300 > lock.meas
+    --run-us "$RUN_US" > lock.meas
 cat lock.meas
 
 # window error with the noise raised to the specification's limit where the fitted one is lower
