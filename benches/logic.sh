@@ -9,12 +9,12 @@ CASES=$ROOT/tests/cases/logic/cases.txt
 [ -f "$CASES" ] || fail "$CASES is missing"
 cd "${SIGNOFF_DIR:?SIGNOFF_DIR is not set; run this bench through signoff}"
 
-# The sampler, counter and start-up take the figures that the model bench uses until their own
-# benches feed them; the counter's ripple window is the ss figure, the widest measured.
-echo "# sampler aperture 134 ps (doc/notes/sampler-aperture.md, tt) and delay 97.8 ps (cycles bench, ss)"
-echo "# counter low bits 1.2 and upper bits 3.9 sextants after the clocking edge (doc/notes/counter-ripple-window.md, ss)"
+# The sampler, counter and start-up take fixed figures. The counter bench puts the count's step
+# inside sampled sextant 2 at every corner, so the bench takes its late end.
+echo "# sampler aperture 134 ps (doc/notes/sampler-aperture.md, tt, before the matched gate drive) and delay 97.8 ps (cycles bench, ss)"
+echo "# counter low bits 2.9 and upper bits 4.5 sextants after entry into sextant 0, the late end of the counter bench's sextant 2 (doc/notes/counter-ripple-window.md)"
 echo "# start-up 2 us and 0.5 us time constant, fixed; noise -100 dBc/Hz at 10 MHz unless a case sets it"
-"$BENCH" "$CASES" --aperture-ps 134 --delay-ps 97.8 --count-delay 1.2 --ripple-end 3.9 \
+"$BENCH" "$CASES" --aperture-ps 134 --delay-ps 97.8 --count-delay 2.9 --ripple-end 4.5 \
     --start-delay-us 2 --start-tau-us 0.5 --pn-dbc -100 | tee logic.out
 
 # Icarus reset test of the logic

@@ -65,7 +65,7 @@ source.
 | Sampler aperture | measured | measured | measured | whole IP, one ref edge, in the model bench |
 | Start-up | measured | measured | measured | `benches/startup.sh`, in the model bench |
 | Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the first loop's cycles bench (fixed) |
-| Count delay, ripple end | 0.8, 2.9 sextants | 1.2, 3.9 sextants | 0.8, 2.9 sextants | counter scratch decks at tt and ss (`notes/count-edge-delay.md`, fixed) |
+| Count delay, ripple end | 2.5, 4.0 sextants | same | same | counter bench at tt, ss and ff, outside CI (`notes/counter-ripple-window.md`, fixed) |
 | Phase noise | -100 dBc/Hz, white FM | same | same | the design target (fixed); the pn bench's profile is not fed in |
 | Supply sensitivity | none | none | none | the ring points run at the corner's own supply only, and no bench disturbs it |
 

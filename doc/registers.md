@@ -65,13 +65,11 @@ The integer check then freezes the loop, offsets the fine code by `CHECK_OFFSET`
 phase slides, and waits for 16 count pairs in a row that pass. When no pair is usable for 32 cycles, the
 fine code is raised by a further `NUDGE_OFFSET` until one is. A check that has not passed in
 `CHECK_CYCLES` restarts the search. A count pair is used only when both samples lie in sextants
-`COUNT_EDGE` + 1 to `COUNT_EDGE` + 4, and one whose low bits read 00 only in the last of them.
-The counter is clocked on entry into sextant 0, but its Gray bits reach the reference pin 0.8
-sextants later at tt and 1.2 at ss, and its upper bits settle 2.9 and 3.9 sextants after that
-edge (`notes/counter-ripple-window.md`). With `COUNT_EDGE` at 1 the used sextants start 2 sextants
-after the clocking edge, and 00 counts are read from 5 on. A sample can read one sextant off
-within half the sampler aperture of a tap edge (0.37 sextant for 134 ps at 920 MHz), and both
-figures keep at least 0.4 sextant beyond that at tt and ss.
+`COUNT_EDGE` + 1 to `COUNT_EDGE` + 4, and one whose low bits read 00 only in the last two of them.
+The counter bench (`notes/counter-ripple-window.md`) finds the count stepping inside sampled
+sextant 2 at tt, ss and ff, with stale upper bits seen no later than sextant 3. With `COUNT_EDGE`
+at 2 the check drops sextants 1 and 2, uses 3 to 0, and reads 00 counts only in sextants 5 and 0,
+at least two sextants past the last stale read.
 
 ## Tracking
 
@@ -100,8 +98,8 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | SETTLE_CYCLES | 400 (10 us) | DAC settling to 0.2% before the search, set from the start-up transient |
 | COARSE_CYCLES | 64 (1.6 us) | DAC settling after each band change in the search |
 | PROBE_LIMIT | 256 | cycles a probe may take to find four usable count pairs |
-| COUNT_EDGE | 1 | sextant at whose entry the count is taken to step, one after the counter's clocking edge |
-| RIPPLE_WINDOW | 4 | sextants after COUNT_EDGE in which a count with low bits 00 is rejected |
+| COUNT_EDGE | 2 | sampled sextant at whose entry the count is taken to step |
+| RIPPLE_WINDOW | 3 | sextants after COUNT_EDGE in which a count with low bits 00 is rejected |
 | EDGE_GUARD | 1 | sextants each side of COUNT_EDGE in which every count is rejected |
 | FRACTION_BITS | 10 | fraction bits of the loop accumulator below the fine LSB |
 | SETTLE_LIMIT | 256 | largest summed error of an acquisition group that counts as settled (1/256 sixth) |

@@ -31,3 +31,7 @@ figures. On the early side a sample read in sextant 5 lies at most 0.37 sextant 
 sextant ahead of the tt count delay of 0.8. The logic bench then passes every case, with
 `write_step_and_back` among them, at the ss counter figures (`signoff sim` of the logic bench: 61
 cases, no failure, reset_unknowns 0, with the tracking loop of `model-lock-window.md`).
+
+The counter bench later put the count's step inside sampled sextant 2 at every corner, a sextant
+later than these scratch figures, and with it the values above failed up to 21 of the logic bench's
+61 cases. The logic now holds `COUNT_EDGE` at 2 and `RIPPLE_WINDOW` at 3 (`counter-ripple-window.md`).

@@ -47,14 +47,24 @@ At every corner the low bits step inside sextant 2: samples there read both the 
 count, and every other sextant reads one side only. With `COUNT_EDGE` = 2 and `EDGE_GUARD` = 1 the
 check drops sextants 1 and 2, which holds that edge at every corner. Stale upper bits were seen no
 further than sextant 3 (distance 1) at tt and ss and only in sextant 2 at ff, so a window of 2
-rejects them all, and we keep a sextant of margin for the 0.4 sextant steps of the run and for a
-sampler edge in flight.
+rejects them all, and a window of 3 keeps a sextant of margin for the 0.4 sextant steps of the run
+and for a sampler edge in flight.
 
-| Parameter | Present | Measured need | Value for the logic |
-|---|---|---|---|
-| `COUNT_EDGE` | 0 (not measured) | 2 at tt, ss and ff | 2 |
-| `RIPPLE_WINDOW` | 3 | 2 (tt, ss), 1 (ff) | 3 |
-| `EDGE_GUARD` | 1 | 1 | 1 |
+| Parameter | Measured need | Value in the logic |
+|---|---|---|
+| `COUNT_EDGE` | 2 at tt, ss and ff | 2 |
+| `RIPPLE_WINDOW` | 2 (tt, ss), 1 (ff) | 3 |
+| `EDGE_GUARD` | 1 | 1 |
+
+For a while the logic held `COUNT_EDGE` = 1 and `RIPPLE_WINDOW` = 4, set from the scratch-deck
+delays of 0.8 to 1.2 sextants (`count-edge-delay.md`), and the logic bench fed the model those same
+delays, so the two agreed with each other and not with this bench. The logic bench with the
+counter placed as measured here (the Gray bits 2.1, 2.5 and 2.9 sextants after entry into sextant
+0, the upper bits 3.5, 4.0 and 4.5) gave 1, 12 and 21 failures of 61 cases with the old values,
+most of them cold starts and phase cases at 21.5 that never passed the integer check, and none with
+the values above (`yt_logic_bench` on `tests/cases/logic/cases.txt`, aperture 134 ps, delay
+97.8 ps, start-up 2 us). The logic bench now runs at the late end (2.9 and 4.5) and the model bench
+at the middle (2.5 and 4.0) at every corner.
 
 A first 10-cycle transient at ss with a 917 MHz ring clock had one sample 351 ps after the clocking
 edge with the low bits at 00 and stale upper bits, so two count differences read 19 and 27 instead
