@@ -23,6 +23,10 @@ echo "target_offset_khz = $(calc "($ratio * 156250 - $FREQ) / 1e3")"
     yt_whole_ip_deck "acquisition cycles at band $BAND fine $FINE, ratio word $ratio" "$ratio" 1 "$BAND" "$FINE"
     cat <<DECK
 .control
+save v(xana.xosc.refn) v(xana.xosc.refp) v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3)
++ v(xana.xosc.hold1) v(xana.xosc.hold2) v(xana.xosc.hold3)
++ v(state2) v(state1) v(state0) v(pfine9) v(pfine8) v(pfine7) v(pfine6) v(pfine5) v(pfine4) v(pfine3)
++ v(pfine2) v(pfine1) v(pfine0) v(lo)
 tran 5p 420n 0 20p
 wrdata cycles.wave v(xana.xosc.refn) v(xana.xosc.refp) v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3)
 + v(xana.xosc.hold1) v(xana.xosc.hold2) v(xana.xosc.hold3)

@@ -95,17 +95,20 @@ yt_vring_estimate() {
 
 # One transient of the whole IP at a static code, with vring started at the optional third
 # argument; prints "band fine vring freq". It stops short of a reference edge, because ngspice
-# aborts a transient whose stop time falls on a source's corner.
+# aborts a transient whose stop time falls on a source's corner. A point already run in this
+# folder is printed again without a rerun.
 yt_ring_point() {
     local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_b${1}_f${2}
-    {
-        echo "* ring at band $band fine $fine"
-        yt_includes
-        yt_fixture
-        yt_levels "$band" "$fine"
-        cat <<DECK
+    if [ ! -s $name.freq ]; then
+        {
+            echo "* ring at band $band fine $fine"
+            yt_includes
+            yt_fixture
+            yt_levels "$band" "$fine"
+            cat <<DECK
 .ic v(xana.xosc.n1)=0 v(vring)=$start
 .control
+save v(lo) v(vring)
 tran 5p 26n 0 20p
 meas tran vring_avg avg v(vring) from=16n to=26n
 echo "vring_v = \$&vring_avg" > $name.meas
@@ -113,36 +116,51 @@ wrdata $name.wave v(lo)
 .endc
 .end
 DECK
-    } > $name.sp
-    yt_spice $name.sp
-    "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 16e-9 --to 26e-9 > $name.freq
+        } > $name.sp
+        yt_spice $name.sp
+        "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 16e-9 --to 26e-9 > $name.freq.part
+        mv $name.freq.part $name.freq
+    fi
     echo "$band $fine $(yt_value $name.meas vring_v) $(yt_value $name.freq freq_hz)"
 }
 
-# Band and fine code for a target frequency: bisection over bands at mid-scale fine, then one
-# interpolation between the band's fine ends and one secant step on the fine code.
+# ring points "band fine" on stdin, run $JOBS at a time; prints "band fine vring freq" sorted
+yt_ring_points() {
+    xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2
+}
+
+# Band and fine code for a target frequency, in rounds of ring points run side by side: mid-scale
+# at bands 0, 10, 21 and 31, interpolated to the band whose mid-scale should lie nearest the
+# target; the fine ends and mid-scale of that band (of its neighbour when the target lies outside
+# it), interpolated through the three; then the code's own point and at most one secant step.
 # Sets BAND, FINE and FREQ.
 yt_find_codes() {
-    local target=$1 low=0 high=31 mid f f0 f1 code step
-    while [ $((high - low)) -gt 1 ]; do
-        mid=$(( (low + high) / 2 ))
-        f=$(yt_ring_point $mid 512 | awk '{ print $4 }')
-        if [ "$(calc "$f < $target")" = 1 ]; then low=$mid; else high=$mid; fi
+    local target=$1 code step f row
+    printf '%s\n' "0 512" "10 512" "21 512" "31 512" | yt_ring_points > search_bands.txt
+    BAND=$(awk -v t="$target" '{ b[NR] = $1; f[NR] = $4 }
+        END { if (t <= f[1]) { print 0; exit } if (t >= f[NR]) { print 31; exit }
+              for (k = 2; k <= NR; k++) if (t <= f[k]) break
+              x = b[k - 1] + (b[k] - b[k - 1]) * (t - f[k - 1]) / (f[k] - f[k - 1]); print int(x + 0.5) }' \
+        search_bands.txt)
+    for step in 1 2 3; do
+        printf '%s\n' "$BAND 0" "$BAND 512" "$BAND 1023" | yt_ring_points > search_fine.txt
+        row=$(awk -v t="$target" 'NR == 1 && t < $4 { print "below" } NR == 3 && t > $4 { print "above" }' search_fine.txt)
+        if [ "$row" = below ] && [ "$BAND" -gt 0 ]; then BAND=$((BAND - 1))
+        elif [ "$row" = above ] && [ "$BAND" -lt 31 ]; then BAND=$((BAND + 1))
+        else break
+        fi
     done
-    # of the two bands left, the one whose mid-scale lies nearer the target
-    f0=$(yt_ring_point $low 512 | awk '{ print $4 }')
-    f1=$(yt_ring_point $high 512 | awk '{ print $4 }')
-    if [ "$(calc "($f0 - $target)^2 <= ($f1 - $target)^2")" = 1 ]; then
-        BAND=$low; f=$f0
-    else
-        BAND=$high; f=$f1
-    fi
-    f0=$(yt_ring_point $BAND 0 | awk '{ print $4 }')
-    f1=$(yt_ring_point $BAND 1023 | awk '{ print $4 }')
-    code=$(awk -v t="$target" -v a="$f0" -v b="$f1" 'BEGIN { c = int(1023 * (t - a) / (b - a) + 0.5); if (c < 0) c = 0; if (c > 1023) c = 1023; print c }')
+    # quadratic through the fine ends and mid-scale, solved for the code by bisection
+    code=$(awk -v t="$target" '{ c[NR] = $2; f[NR] = $4 }
+        function q(x) { return f[1] * (x - c[2]) * (x - c[3]) / ((c[1] - c[2]) * (c[1] - c[3])) \
+                             + f[2] * (x - c[1]) * (x - c[3]) / ((c[2] - c[1]) * (c[2] - c[3])) \
+                             + f[3] * (x - c[1]) * (x - c[2]) / ((c[3] - c[1]) * (c[3] - c[2])) }
+        END { lo = 0; hi = 1023; for (i = 0; i < 40; i++) { m = (lo + hi) / 2; if (q(m) < t) lo = m; else hi = m }
+              print int((lo + hi) / 2 + 0.5) }' search_fine.txt)
     f=$(yt_ring_point $BAND $code | awk '{ print $4 }')
     # one secant step from the measured point, on the band's mean gain
-    step=$(awk -v t="$target" -v f="$f" -v a="$f0" -v b="$f1" 'BEGIN { s = (t - f) * 1023 / (b - a); print (s < 0 ? -int(-s + 0.5) : int(s + 0.5)) }')
+    step=$(awk -v t="$target" -v f="$f" 'NR == 1 { a = $4 } NR == 3 { b = $4 }
+        END { s = (t - f) * 1023 / (b - a); print (s < 0 ? -int(-s + 0.5) : int(s + 0.5)) }' search_fine.txt)
     if [ "$step" != 0 ]; then
         code=$(( code + step )); [ $code -lt 0 ] && code=0; [ $code -gt 1023 ] && code=1023
         f=$(yt_ring_point $BAND $code | awk '{ print $4 }')

@@ -8,7 +8,7 @@ yt_setup
 
 RATIO=5888
 TARGET_HZ=$(calc "$RATIO * 156250")
-SETTLE_US=30
+SETTLE_US=18
 HOLD_US=3
 SPUR_PHASES_PS="0 30 60 90 120 150"
 SPUR_FROM_NS=91
@@ -17,26 +17,59 @@ half=$(calc "$VDD / 2")
 
 yt_find_codes "$TARGET_HZ"
 
-# ring against current around the target, for the behavioural ring
-for point in "$((BAND - 1)) 0" "$((BAND - 1)) 1023" "$BAND 0" "$BAND 256" "$BAND 512" "$BAND 768" \
-             "$BAND 1023" "$((BAND + 1)) 0" "$((BAND + 1)) 1023"; do
-    set -- $point
-    [ "$1" -ge 0 ] && [ "$1" -le 31 ] && echo "$1 $2"
-done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > fit_points.txt
-yt_join_currents fit < fit_points.txt | awk '{ print $3, $4, $5 }' | sort -g > fit_table.txt
-"$TOOLS/ringfit" fit fit_table.txt --out ring > fit.meas
-lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023 { high = $4 }
-    END { printf "%.6g", (high - low) / 1023 }' fit_points.txt)
-vring_start=$(awk -v b="$BAND" -v c="$FINE" '$1 == b { code[n] = $2; v[n++] = $3 }
-    END { for (k = 1; k < n; k++) if (c <= code[k]) { printf "%.4f", v[k - 1] + (v[k] - v[k - 1]) * (c - code[k - 1]) / (code[k] - code[k - 1]); exit } }' \
-    fit_points.txt)
-[ -n "$vring_start" ] || fail "no vring for band $BAND fine $FINE in fit_points.txt"
+# vring as the ring settled at the found codes, where every run starts
+vring_start=$(yt_value ring_b${BAND}_f${FINE}.meas vring_v)
 
 # one folder for each run of the whole loop
 new_run() {
     mkdir -p "$1"
     cp .spiceinit "$1/"
 }
+
+# Tracking runs: the whole IP on transistors at ratio 23.0 with the counter off, started in lock
+# with the reference delayed by 0 to 150 ps. The three equal ring nodes repeat the sampling kick
+# every sextant (181 ps at 920 MHz), so these start phases cover every sampling point in one.
+for phase in $SPUR_PHASES_PS; do
+    new_run spur_$phase
+    {
+        yt_whole_ip_deck "tracking at band $BAND fine $FINE, ratio word $RATIO, reference $phase ps late" \
+            "$RATIO" 2 "$BAND" "$FINE" "$vring_start" "${phase}p"
+        cat <<DECK
+.control
+save v(lo) v(vdda) i(vdda_src) v(vddb) i(vddb_src)
+tran 5p ${SPUR_TO_NS}n 0 20p
+wrdata tracking.wave v(lo) v(vdda) i(vdda_src) v(vddb) i(vddb_src)
+rusage all
+.endc
+.end
+DECK
+    } > spur_$phase/run.sp
+done
+
+# The whole-IP runs need only the codes, so they start now, side by side, while the behavioural
+# ring is fitted and the settling run goes.
+# A failure before they end must not leave them running.
+stop_runs() {
+    local child
+    for child in $(pgrep -P "$1"); do stop_runs "$child"; done
+    kill "$1" 2> /dev/null || true
+}
+trap '[ -z "${whole_ip:-}" ] || stop_runs "$whole_ip"' EXIT
+export -f yt_spice
+for phase in $SPUR_PHASES_PS; do echo "spur_$phase"; done |
+    xargs -P "$JOBS" -I{} bash -c 'cd {} && yt_spice run.sp' &
+whole_ip=$!
+
+# ring against current around the target, for the behavioural ring
+for point in "$((BAND - 1)) 0" "$((BAND - 1)) 1023" "$BAND 0" "$BAND 256" "$BAND 512" "$BAND 768" \
+             "$BAND 1023" "$((BAND + 1)) 0" "$((BAND + 1)) 1023"; do
+    set -- $point
+    [ "$1" -ge 0 ] && [ "$1" -le 31 ] && echo "$1 $2"
+done | JOBS=2 yt_ring_points > fit_points.txt
+yt_join_currents fit < fit_points.txt | awk '{ print $3, $4, $5 }' | sort -g > fit_table.txt
+"$TOOLS/ringfit" fit fit_table.txt --out ring > fit.meas
+lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023 { high = $4 }
+    END { printf "%.6g", (high - low) / 1023 }' fit_points.txt)
 
 # Settling run: bias and DAC on transistors, ring and counter behavioural, logic cosimulated,
 # started in tracking 2 MHz below the target. The behavioural ring draws the fitted current from
@@ -85,6 +118,7 @@ Asextant vring sextant_clock sextant_oscillator
 .ic v(vring)=$vring_start
 
 .control
+save v(xana.xosc.fmon) v(plocked) v(vring)
 tran 1n ${SETTLE_US}u 0 1n
 meas tran f_mean_mhz avg v(xana.xosc.fmon) from=$((SETTLE_US - HOLD_US))u to=${SETTLE_US}u
 meas tran lock_low min v(plocked) from=$((SETTLE_US - HOLD_US))u to=${SETTLE_US}u
@@ -96,31 +130,9 @@ wrdata settling.wave v(xana.xosc.fmon) v(plocked) v(vring)
 DECK
 } > settling/run.sp
 
-# Tracking runs: the whole IP on transistors at ratio 23.0 with the counter off, started in lock
-# with the reference delayed by 0 to 150 ps. The three equal ring nodes repeat the sampling kick
-# every sextant (181 ps at 920 MHz), so these start phases cover every sampling point in one.
-for phase in $SPUR_PHASES_PS; do
-    new_run spur_$phase
-    {
-        yt_whole_ip_deck "tracking at band $BAND fine $FINE, ratio word $RATIO, reference $phase ps late" \
-            "$RATIO" 2 "$BAND" "$FINE" "$vring_start" "${phase}p"
-        cat <<DECK
-.control
-tran 5p ${SPUR_TO_NS}n 0 20p
-wrdata tracking.wave v(lo) v(vdda) i(vdda_src) v(vddb) i(vddb_src)
-rusage all
-.endc
-.end
-DECK
-    } > spur_$phase/run.sp
-done
-
-# A later ratio-step run (40 reference cycles of the whole IP after a ratio step of 0.25) is one
-# more folder with its run.sp here, and one more entry in the list below.
-runs="settling $(for phase in $SPUR_PHASES_PS; do echo -n "spur_$phase "; done)"
-export -f yt_spice
-echo $runs | tr ' ' '\n' | xargs -P "$JOBS" -I{} bash -c 'cd {} && yt_spice run.sp' ||
-    fail "a loop run failed; see the run.log in its folder"
+(cd settling && yt_spice run.sp) || fail "the settling run failed; see settling/run.log"
+wait $whole_ip || fail "a whole-IP run failed; see the run.log in its folder"
+whole_ip=
 
 # spur and power of each tracking run
 for phase in $SPUR_PHASES_PS; do

@@ -181,6 +181,7 @@ pn_pulses() {
     echo "Ikick 0 xkick.xosc.n1 PWL(0 0$(pn_pulses 0))"
     echo "Isupply_kick 0 vkick_ring PWL(0 0$(pn_pulses 1))"
     echo ".control"
+    echo "save v(xref.xosc.n1) v(xkick.xosc.n1)"
     echo "tran 5p $stop 0 20p"
     echo "wrdata isf.wave v(xref.xosc.n1) v(xkick.xosc.n1)"
     echo ".endc"

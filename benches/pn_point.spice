@@ -8,6 +8,7 @@ Rmix_if mix_if 0 1k
 .ic v(xp.xosc.n1)=0 v(vring)={vring_start}
 
 .control
+save v(xp.xosc.n1) v(xp.xosc.n2) v(xp.xosc.n3) v(vring)
 tran 5p 24n 0 20p
 meas tran vring_avg avg v(vring) from=12n to=24n
 echo "vring_v = $&vring_avg" > point.meas

@@ -10,7 +10,7 @@ CHECK_CODES="9:512 22:512"
 # ring transients over the current range, two of them left out of the fit
 for code in $FIT_CODES $CHECK_CODES; do
     echo "${code%:*} ${code#*:}"
-done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > ring_points.txt
+done | yt_ring_points > ring_points.txt
 [ "$(wc -l < ring_points.txt)" -eq 8 ] || fail "expected 8 ring points, got $(wc -l < ring_points.txt)"
 yt_join_currents ring < ring_points.txt > ring_table.txt
 

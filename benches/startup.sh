@@ -62,6 +62,7 @@ fi
     echo ".param start=0 t_ramp=$T_RAMP t_bias=$T_BIAS t_dac=$T_DAC band=$BAND fine=$FINE $RING"
     echo ".options klu"
     echo ".control"
+    echo "save v(vbp) i(vring_sense) v(vring)"
     echo "tran 10n $T_STOP 0 50n uic"
     echo "wrdata startup.wave v(vbp) i(vring_sense) v(vring)"
     echo ".endc"
