@@ -24,7 +24,7 @@ start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
 # every current that a band end can draw without extrapolation.
 for point in "0 0" "6 512" "12 512" "18 512" "25 512" "31 1023"; do
     echo "$point"
-done | xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2 > ring_points.txt
+done | yt_ring_points > ring_points.txt
 [ "$(wc -l < ring_points.txt)" -eq 6 ] || fail "expected 6 ring points, got $(wc -l < ring_points.txt)"
 
 # the ring's mean current at each point, from the DAC at the vring it settled to, as the model's
@@ -52,6 +52,7 @@ yt_dac_currents band_dac_in.txt band_dac > band_currents.txt
     cat <<DECK
 .ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate 15)
 .control
+save v(xana.xosc.refn) v(xana.xosc.refp)
 tran 5p 26n 0 20p
 wrdata aperture.wave v(xana.xosc.refn) v(xana.xosc.refp)
 .endc
@@ -77,15 +78,26 @@ echo "aperture_ps = $aperture_ps"
 
 # Blocks whose benches do not feed the model yet take fixed values, printed with their source.
 case "$SIGNOFF_CORNER" in
-    ss) lag_ps=97.8; count_delay=1.2; ripple_end=3.9 ;;
-    ff) lag_ps=37.6; count_delay=0.8; ripple_end=2.9 ;;
-    *) lag_ps=59.6; count_delay=0.8; ripple_end=2.9 ;;
+    ss) lag_ps=97.8 ;;
+    ff) lag_ps=37.6 ;;
+    *) lag_ps=59.6 ;;
 esac
-pn_dbc=-100
+count_delay=2.5
+ripple_end=4.0
 
 echo "# sampler delay $lag_ps ps, the tracking lag at $SIGNOFF_CORNER from the cycles bench of the first loop (doc/datasheet.md)"
-echo "# counter low bits $count_delay and upper bits $ripple_end sextants after the clocking edge (doc/notes/count-edge-delay.md)"
-echo "# phase noise: fixed $pn_dbc dBc/Hz at 10 MHz (the design target), white FM only; the pn bench's profile is not fed in"
+echo "# counter low bits $count_delay and upper bits $ripple_end sextants after entry into sextant 0, the middle of the step and the end of the stale reads that the counter bench finds in sextants 2 and 3 at tt, ss and ff (doc/notes/counter-ripple-window.md)"
+
+# Phase noise profile at this corner from the pn bench's estimate, run in a folder of its own: the
+# 1/f^2 part at 10 MHz and the corner where the 1/f^3 part meets it
+mkdir -p pn
+(cd "$ROOT" && SIGNOFF_DIR="$SIGNOFF_DIR/pn" benches/pn.sh) > pn.meas 2> pn.err ||
+    fail "the phase-noise run failed: $(tail -n 1 pn.err)"
+pn_dbc=$(calc "$(yt_value pn.meas pn_white_dbc_1mhz_equiv) - 20")
+flicker_hz=$(yt_value pn.meas pn_flicker_corner_hz)
+echo "# run: phase noise, the pn bench's ISF and .noise estimate at this corner"
+echo "pn_white_10m_dbc = $pn_dbc"
+echo "pn_flicker_corner_hz = $flicker_hz"
 
 "$MODEL" fit ring_fit_points.txt band_currents.txt --out bands.txt > fit.meas
 cat fit.meas
@@ -95,12 +107,16 @@ common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_
     --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)")
 
 # lock time from reset with the noise above, three ratios, four seeds each
-"$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
+"$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
     --run-us "$RUN_US" > lock.meas
 cat lock.meas
 
 # window error with the noise raised to the specification's limit where the fitted one is lower
+# The 1/f^2 part is lifted to the limit and the fitted 1/f^3 part kept at its own level, so the
+# corner moves down by the same factor.
 window_dbc=$(calc "$pn_dbc > -85 ? $pn_dbc : -85")
-"$MODEL" window bands.txt "${common[@]}" --pn-dbc "$window_dbc" --ratios 5504,5888,6144 --seeds 11,12 \
+window_flicker_hz=$(calc "$flicker_hz * 10^(($pn_dbc - ($window_dbc)) / 10)")
+echo "# window runs: 1/f^2 part $window_dbc dBc/Hz at 10 MHz, flicker corner $window_flicker_hz Hz"
+"$MODEL" window bands.txt "${common[@]}" --pn-dbc "$window_dbc" --flicker-corner "$window_flicker_hz" --ratios 5504,5888,6144 --seeds 11,12 \
     --lock-us 1000 --window-us 50 > window.meas
 cat window.meas
