@@ -27,7 +27,7 @@ save v(xana.xosc.refn) v(xana.xosc.refp) v(xana.xosc.sample1) v(xana.xosc.sample
 + v(xana.xosc.hold1) v(xana.xosc.hold2) v(xana.xosc.hold3)
 + v(state2) v(state1) v(state0) v(pfine9) v(pfine8) v(pfine7) v(pfine6) v(pfine5) v(pfine4) v(pfine3)
 + v(pfine2) v(pfine1) v(pfine0) v(lo)
-tran 5p 420n 0 20p
+tran 5p 345n 0 20p
 wrdata cycles.wave v(xana.xosc.refn) v(xana.xosc.refp) v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3)
 + v(xana.xosc.hold1) v(xana.xosc.hold2) v(xana.xosc.hold3)
 + v(state2) v(state1) v(state0) v(pfine9) v(pfine8) v(pfine7) v(pfine6) v(pfine5) v(pfine4) v(pfine3)
@@ -46,13 +46,13 @@ yt_spice cycles.sp
 half=$(calc "$VDD / 2")
 high=$(calc "0.9 * $VDD")
 low=$(calc "0.1 * $VDD")
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$high" --falling --from 140e-9 --to 390e-9 \
+"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$high" --falling --from 65e-9 --to 315e-9 \
     --out starts_refn.txt > starts_refn.meas
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$low" --from 140e-9 --to 390e-9 \
+"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$low" --from 65e-9 --to 315e-9 \
     --out starts_refp.txt > starts_refp.meas
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$low" --falling --from 140e-9 --to 395e-9 \
+"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$low" --falling --from 65e-9 --to 320e-9 \
     --out ends_refn.txt > ends_refn.meas
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$high" --from 140e-9 --to 395e-9 \
+"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$high" --from 65e-9 --to 320e-9 \
     --out ends_refp.txt > ends_refp.meas
 "$TOOLS/cycles" cycles.wave --ref starts_refn.txt,starts_refp.txt --ref-end ends_refn.txt,ends_refp.txt \
     --level "$half" --delay 10e-9 \

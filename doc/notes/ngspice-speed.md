@@ -5,7 +5,7 @@ Only what must run on transistors does so:
 
 | Run | Blocks | Length | Figures |
 |---|---|---|---|
-| Settling | ring and counter behavioural, fitted to ring transients made in the same bench run; bias, DAC and logic as in the IP | 30 us from preset codes 2 MHz off | `locked`, `lock_err_khz` |
+| Settling | ring and counter behavioural, fitted to ring transients made in the same bench run; bias, DAC and logic as in the IP | 18 us from preset codes 2 MHz off | `locked`, `lock_err_khz` |
 | Tracking, six start phases | whole IP on transistors, ratio 23.0, counter off | 241 ns each, spur and power over the last 150 ns (6 reference cycles) | `ref_spur_dbc`, `analog_power_mw` |
 | Counting and sign | whole IP on transistors, acquisition (the `cycles` bench) | ten reference cycles | `count_errors`, `correction_sign` |
 
@@ -27,3 +27,24 @@ The transient solver matters. A 30 ns ring transient of the whole IP (2024 time 
 Newton iterations a point, 21 of its 31 seconds in device evaluation) took 32.6 s with ngspice's
 default sparse solver and 18.3 s with KLU, at the same result to 0.2 kHz, so every transient deck
 sets `.options klu`. KLU is not used for `.noise`.
+
+## The present IP
+
+The IP has grown since the first loop (the DAC's binary divider, its dump amplifier and a NAND
+driver at every unit), and a whole-IP transient now costs about three times the figure above. The
+six tracking runs of the loop bench at tt (`signoff sim` on the working tree that became commit
+e449337, load average about 7 on the 8 cores) took 510 to 551 s of analysis time each for 241 ns,
+2100 to 2300 s per simulated microsecond. A 26 ns ring point of the same IP has 5498 circuit
+equations, 1321 time points (every one held by the 20 ps step limit), 4.1 Newton iterations a
+point and 52 s of analysis, 41 s of it in device evaluation (`rusage all`). Three option changes
+were tried on that point, run side by side: `bypass=1` (50 to 56 s), `method=gear` (55 s) and
+`reltol=2e-3` (50 s). None gave a useful saving, and they moved the measured frequency by 0.003 %,
+0.06 % and 0.3 %, so the decks keep the defaults.
+
+The settling run of 18 us took 860 s of wall time beside the tracking runs. Its lock flag rose
+at 9.1, 9.1 and 8.1 us at tt, ss and ff in the CI run of 76e9809, so 18 us leaves the flag 9 us to
+hold before the last 3 us are judged.
+
+Every transient deck saves only the vectors that it writes or measures (`save`). Without it a
+whole-IP transient kept every node of the IP and took 1.2 to 1.7 GB, and with it about 0.75 GB,
+most of which is the kit's device data.
