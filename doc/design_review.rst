@@ -203,3 +203,36 @@ against the specification and the first loop's measured figures.
        on and the integer check; only one outside restarts the search.
      - The logic bench's RATIO-write cases (inside a band, across bands, across an integer). The
        ratio-step run of the ``loop`` bench is not built yet (``yamtick:spec:model_agreement``).
+
+Found while building the loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The logic placed the count's step at sextant 1 (``COUNT_EDGE`` = 1, ``RIPPLE_WINDOW`` =
+       4) from scratch-deck delays, and the logic bench fed the model the same delays, so the two
+       agreed with each other while the counter bench puts the step inside sampled sextant 2 at
+       every corner. With the counter placed as measured, the logic bench missed 12 of 61 cases
+       (count delay 2.5 sextants) and 21 (2.9), cold starts and phase cases at 21.5 that never
+       passed the integer check.
+     - serious
+     - ``COUNT_EDGE`` = 2 and ``RIPPLE_WINDOW`` = 3 (``doc/notes/counter-ripple-window.md``).
+     - The logic bench at the late end of the measured step (2.9 and 4.5 sextants), 0 of 61
+       failures. The counter bench itself runs outside CI.
+   * - L2
+     - The IP has grown since the plan's bench budget was set, and a whole-IP transient costs
+       2100 to 2600 s per simulated microsecond, not 745. The spur, ratio-step and cycles runs
+       that must run on transistors then need about 480 core minutes over the three corners.
+     - serious
+     - Transients save only the vectors they write, searches run their points side by side, the
+       loop starts its whole-IP runs straight after the code search, the settling run is 18 us
+       and the cycles run 345 ns. The 45 minute aim is still missed (``ci_wall_time``).
+     - ``doc/notes/ngspice-speed.md`` and ``doc/notes/ci-wall-time.md``.
