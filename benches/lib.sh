@@ -305,3 +305,90 @@ yt_export() {
     export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
     export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST
 }
+
+# Bias and DAC alone at a band with vring held by a source (benches/dac_sweep_fixture.spice): the
+# current into vring at every fine code, built by tools/dacbasis from operating points at its
+# basis codes and checked at the further codes given. Arguments: band, vring, run name, check
+# codes and the largest check error in LSB. Writes NAME.txt ("code current" at all 1024 codes)
+# and NAME.meas (the figures of dacbasis and stepped_codes).
+yt_dac_basis() {
+    local band=$1 vring=$2 name=$3 checks=$4 limit=$5 node codes
+    local guesses="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
+
+    # operating point at mid-code, from guesses taken at tt
+    {
+        echo "* operating point at fine code 512, band $band, vring $vring V"
+        yt_dac_basis_head "$band" "$vring" "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.73 guess_ns=0.084 guess_st=0.02
++ guess_vdiv=$(calc "$vring + 0.06") guess_vgdiv=$(calc "$vring - 0.83") guess_holdout=$(calc "$vring - 0.23")
++ guess_holdtail=$(calc "$vring - 0.83") guess_holdbn=0.726 guess_divbn=0.5 guess_divm=$(calc "$VDD - 0.04")
++ guess_tm=$(calc "$VDD - 0.033")"
+        echo ".control"
+        echo "alter vcode dc=512"
+        echo "op"
+        echo "echo -n > ${name}_op.meas"
+        for node in $guesses; do
+            echo "echo \"$node = \$&v($node)\" >> ${name}_op.meas"
+        done
+        echo ".endc"
+        echo ".end"
+    } > ${name}_op.sp
+    yt_spice ${name}_op.sp
+
+    # basis and check codes, each started from the mid-code operating point
+    guess() { yt_value ${name}_op.meas "$1"; }
+    codes="$("$TOOLS/dacbasis" codes --codes 1024 --unit 32 | tr '\n' ' ')$checks"
+    {
+        echo "* basis and check codes at band $band, vring held at $vring V"
+        yt_dac_basis_head "$band" "$vring" "guess_vbp=$(guess vbp) guess_vbn=$(guess xbias.vbn) guess_ns=$(guess xbias.ns)
++ guess_st=$(guess xbias.st) guess_vdiv=$(guess xdac.vdiv) guess_vgdiv=$(guess xdac.vgdiv)
++ guess_holdout=$(guess xdac.holdout) guess_holdtail=$(guess xdac.holdtail) guess_holdbn=$(guess xdac.holdbn)
++ guess_divbn=$(guess xdac.divbn) guess_divm=$(guess xdac.divm) guess_tm=$(guess xdac.tm16)"
+        # Newton's default tolerance is 1e-3 of the branch current, about 100 nA of the 100 uA in
+        # vring, and some mismatch samples stopped 7 nA off at some codes, so the run tightens it.
+        echo ".options reltol=1e-5"
+        yt_code_points vcode ${name}_points.raw "$codes"
+        echo ".end"
+    } > ${name}_points.sp
+    yt_spice ${name}_points.sp
+    awk '{ printf "%d %s\n", $(NF - 1) + 0.5, $NF }' ${name}_points.raw > ${name}_points.txt
+    [ "$(wc -l < ${name}_points.txt)" -eq "$(wc -w <<< "$codes")" ] ||
+        fail "${name}_points.sp wrote $(wc -l < ${name}_points.txt) codes, expected $(wc -w <<< "$codes")"
+
+    "$TOOLS/dacbasis" table ${name}_points.txt --codes 1024 --unit 32 --out $name.txt --limit "$limit" > $name.meas ||
+        { cat $name.meas; fail "the basis table of $name misses its check codes"; }
+    echo "stepped_codes = $(grep -c -E 'Starting (dynamic|true) gmin|Starting source stepping' ${name}_points.log || true)" >> $name.meas
+}
+
+# deck head of yt_dac_basis: models, cells, fixture, band, vring and the operating-point guesses
+yt_dac_basis_head() {
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $ROOT/benches/dac_sweep_fixture.spice"
+    echo ".param vring=$2 band=$1"
+    echo ".param $3"
+    echo ".options klu"
+}
+
+# Control section that solves an operating point at each of the codes in the third argument, a code
+# set on the named source, and writes "code current" lines of i(vhold) to the file. wrdata keeps
+# nine digits where echo keeps six. The scale and code columns come first, so readers take the
+# last two.
+yt_code_points() {
+    local source=$1 file=$2 codes=$3
+    cat <<DECK
+.control
+set appendwrite
+unset wr_vecnames
+shell rm -f $file
+foreach code $codes
+  alter $source dc = \$code
+  op
+  let code = \$code
+  let current = i(vhold)
+  wrdata $file code current
+  destroy all
+end
+rusage totiter
+.endc
+DECK
+}

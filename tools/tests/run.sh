@@ -536,6 +536,45 @@ refuse dacsteps_garbled "wave_garbled.txt: line 1: 2 values, expected|not a numb
 refuse dacsteps_missing "no_such_file.txt" \
     "$dacsteps" "$cases/no_such_file.txt"
 
+# dacbasis: units 40, 44, 40, 48 of a 4-code unit, shares 0.23, 0.48, 0.72 at unit 2 and a drift of
+# 0.1 at unit 0; the worst check first, then last
+dacbasis=$build/dacbasis
+"$dacbasis" codes --codes 16 --unit 4 > "$work/dac_basis_codes.txt"
+same_file dacbasis_codes_list "$work/dac_basis_codes.txt" "$(printf '0\n4\n8\n12\n9\n10\n11\n3\n15')"
+check dacbasis_worst_first "basis_codes:9:0 check_codes:3:0 share_all:0.72:1e-9 share_drift:0.1:1e-8 basis_check_err_lsb:0.04744548:1e-7 basis_check_err_code:7:0" \
+    "$dacbasis" table "$cases/dac_basis_worst_first.txt" --codes 16 --unit 4 --out "$work/dac_basis_table.txt"
+# predicted rows: 2 = 100 + 40 * (0.48 + 0.1 * 0.48 * 0.52), 6 = 140 + 44 * (0.48 + 0.05 * 0.48 * 0.52),
+# 13 = 224 + 48 * (0.23 - 0.05 * 0.23 * 0.77) (nA)
+if [ "$(wc -l <"$work/dac_basis_table.txt")" -eq 16 ] &&
+    awk '{ v[$1] = $2 } END { exit !(v[2] > 120.1983e-9 && v[2] < 120.1985e-9 && v[6] > 161.6690e-9 && v[6] < 161.6692e-9 &&
+        v[13] > 234.6149e-9 && v[13] < 234.6150e-9 && v[15] > 258.0761e-9 && v[15] < 258.0762e-9) }' "$work/dac_basis_table.txt"; then
+    pass dacbasis_table_file
+else
+    fail dacbasis_table_file "$work/dac_basis_table.txt does not hold the predicted codes"
+fi
+check dacbasis_worst_last "check_codes:2:0 basis_check_err_lsb:-0.04744548:1e-7 basis_check_err_code:14:0" \
+    "$dacbasis" table "$cases/dac_basis_worst_last.txt" --codes 16 --unit 4 --out "$work/dac_basis_table.txt" --limit 0.05
+if "$dacbasis" table "$cases/dac_basis_worst_last.txt" --codes 16 --unit 4 --out "$work/dac_basis_table.txt" \
+        --limit 0.04 >/dev/null 2>"$work/stderr"; then
+    fail dacbasis_limit "exited 0 with a check error beyond --limit"
+elif ! grep -q "prediction at code 14 is -0.0474455 LSB off, beyond the limit of 0.04" "$work/stderr"; then
+    fail dacbasis_limit "message '$(cat "$work/stderr")'"
+else
+    pass dacbasis_limit
+fi
+refuse dacbasis_no_share "dac_basis_no_share.txt: no current at basis code 10" \
+    "$dacbasis" table "$cases/dac_basis_no_share.txt" --codes 16 --unit 4 --out "$work/dac_basis_table.txt"
+refuse dacbasis_no_check "dac_basis_no_check.txt: no check code beside the basis" \
+    "$dacbasis" table "$cases/dac_basis_no_check.txt" --codes 16 --unit 4 --out "$work/dac_basis_table.txt"
+refuse dacbasis_repeated "dac_basis_repeated.txt: row 13 repeats code 5" \
+    "$dacbasis" table "$cases/dac_basis_repeated.txt" --codes 16 --unit 4 --out "$work/dac_basis_table.txt"
+refuse dacbasis_outside "dac_basis_worst_first.txt: row 3 holds code 8, outside 0 .. 7" \
+    "$dacbasis" table "$cases/dac_basis_worst_first.txt" --codes 8 --unit 2 --out "$work/dac_basis_table.txt"
+refuse dacbasis_garbled "wave_garbled.txt: line 1: 2 values, expected|not a number" \
+    "$dacbasis" table "$cases/wave_garbled.txt" --codes 16 --unit 4 --out "$work/dac_basis_table.txt"
+refuse dacbasis_missing "no_such_file.txt" \
+    "$dacbasis" table "$cases/no_such_file.txt" --out "$work/dac_basis_table.txt"
+
 # settle: rising and falling approach, an offset start, and a column that never settles
 settle=$build/settle
 check settle_rise "settle_s:6.2146e-6:0.2% settle_final:1:1e-6" \
