@@ -22,11 +22,11 @@ for code in $CHECK_CODES; do
     awk -v b="${code%:*}" -v f="${code#*:}" '$1 == b && $2 == f { print $3, $4, $5 }' ring_table.txt
 done > check_table.txt
 "$TOOLS/ringfit" fit fit_table.txt --out ring --check check_table.txt > fit.meas
-# At -40 C the kit's devices fail Newton's convergence test at every DC point, so every code needs
-# gmin stepping (see doc/notes/ring-bench-dc-sweep.md). A sweep that continues from the previous
-# code is then about six times cheaper than a fresh operating point at each code. Elsewhere a fresh
-# operating point converges directly, while a continued sweep falls back to gmin stepping at a
-# third or more of the codes.
+# At -40 C the kit's devices fail Newton's convergence test at every DC point of the band-end
+# decks, so every point needs gmin stepping (see doc/notes/ring-bench-dc-sweep.md). A sweep that
+# continues from the previous point is then about six times cheaper than a fresh operating point
+# at each. Elsewhere a fresh operating point converges directly, while a continued sweep falls
+# back to gmin stepping at a third or more of the points.
 cold=$(calc "${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set} < -39.5")
 
 # DAC currents at both fine ends of every band, vring held at the fitted vring(I): a first pass
@@ -73,44 +73,12 @@ awk '{ print $1, $2 }' band_ends_2.in | diff -q - <(awk '{ print $1, $2 }' band_
 "$TOOLS/ringfit" apply fit_table.txt --currents band_currents_2.txt --out bands.txt > /dev/null
 
 # Every fine code at the target band, vring held at the fitted vring of the band's middle, which
-# is within 10 mV of each code's own
+# is within 10 mV of each code's own, from the DAC's basis codes and checked at ten more
 "$TOOLS/ringfit" find bands.txt --target $TARGET_HZ > target.txt
 band=$(yt_value target.txt band)
 vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.5f", sum / n }' bands.txt)
-current_low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' bands.txt)
-{
-    echo "* fine-code sweep at band $band, vring held at $vhold V"
-    yt_includes_dac
-    echo ".include $ROOT/benches/dac_fixture.spice"
-    yt_levels "$band" 0
-    echo "Vhold vring 0 $vhold"
-    echo ".control"
-    if [ "$cold" = 1 ]; then
-        echo "dc Vfine 0 1023 1"
-        echo "wrdata steps.raw i(vhold)"
-    else
-        # echo prints six digits, so the current goes out in nA above the band's fine-0 current
-        echo "echo -n > steps.raw"
-        echo "foreach code $(seq -s ' ' 0 1023)"
-        cat <<DECK
-  alter vfine dc = \$code
-  op
-  let above = (i(vhold) - $current_low) * 1e9
-  echo "\$code \$&above" >> steps.raw
-  destroy all
-end
-DECK
-    fi
-    echo ".endc"
-    echo ".end"
-} > fine_sweep.sp
-yt_spice fine_sweep.sp
-if [ "$cold" = 1 ]; then
-    awk 'NR > 1 { printf "%d %s\n", $1 + 0.5, $2 }' steps.raw > steps.txt
-else
-    awk -v low="$current_low" '{ printf "%d %.10g\n", $1, low + $2 * 1e-9 }' steps.raw > steps.txt
-fi
-[ "$(wc -l < steps.txt)" -eq 1024 ] || fail "fine sweep wrote $(wc -l < steps.txt) codes, expected 1024"
+# same check codes and bound as the dac bench (doc/notes/dac-basis-sweep.md)
+yt_dac_basis "$band" "$vhold" steps "1 15 16 300 463 700 847 991 1007 1008" 0.25
 
 echo "# ring transients at bands 0 to 31, DAC currents from DC operating points"
 cat fit.meas
@@ -119,4 +87,5 @@ echo "# DC band ends and fine sweep through the fit"
 echo "target_band = $band"
 echo "vring_target_band_v = $vhold"
 echo "vring_top_v = $(awk '$1 == 31 && $2 == 1023 { print $4 }' bands.txt)"
-echo "fine_sweep_gmin_codes = $(grep -c 'Starting dynamic gmin stepping' fine_sweep.log || true)"
+echo "fine_sweep_gmin_codes = $(yt_value steps.meas stepped_codes)"
+grep basis_check steps.meas
