@@ -13,15 +13,7 @@ case $SIGNOFF_CORNER in
     *)  VRING=${YT_DAC_VRING:-1.30} ;;
 esac
 
-# Fine codes solved beside the basis, to check its table: both ends of the first and the last
-# segments, the carry at unit 30, and codes inside the segments between
-CHECK_CODES="1 15 16 300 463 700 847 991 1007 1008"
-# The largest check error in scratch runs at tt, ss, ff and four mismatch samples at tt was
-# 0.07 LSB (doc/notes/dac-basis-sweep.md), so 0.25 LSB leaves margin and still catches a
-# misplaced share, about 1 LSB at code 15.
-CHECK_LIMIT_LSB=0.25
-
-yt_dac_basis "$BAND" "$VRING" dac_codes "$CHECK_CODES" $CHECK_LIMIT_LSB
+yt_dac_basis "$BAND" "$VRING" dac_codes
 grep -v stepped_codes dac_codes.meas
 "$TOOLS/dacsteps" dac_codes.txt --codes 1024 --unit 32
 echo "band = $BAND"

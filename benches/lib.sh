@@ -308,11 +308,17 @@ yt_export() {
 
 # Bias and DAC alone at a band with vring held by a source (benches/dac_sweep_fixture.spice): the
 # current into vring at every fine code, built by tools/dacbasis from operating points at its
-# basis codes and checked at the further codes given. Arguments: band, vring, run name, check
-# codes and the largest check error in LSB. Writes NAME.txt ("code current" at all 1024 codes)
-# and NAME.meas (the figures of dacbasis and stepped_codes).
+# basis codes and checked at ten more. Arguments: band, vring and run name. Writes NAME.txt
+# ("code current" at all 1024 codes) and NAME.meas (the figures of dacbasis and stepped_codes).
 yt_dac_basis() {
-    local band=$1 vring=$2 name=$3 checks=$4 limit=$5 node codes
+    local band=$1 vring=$2 name=$3 node codes
+    # Check codes: both ends of the first and the last segments, the carry at unit 30, and codes
+    # inside the segments between.
+    local checks="1 15 16 300 463 700 847 991 1007 1008"
+    # The largest check error was 0.036 LSB over tt, ss, ff and 30 mismatch samples at tt, and
+    # the largest error at any code 0.074 LSB against full sweeps (doc/notes/dac-basis-sweep.md).
+    # A table whose shares are added bit by bit misses by 0.45 to 1 LSB.
+    local limit=0.1
     local guesses="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
 
     # operating point at mid-code, from guesses taken at tt

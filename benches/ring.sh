@@ -77,8 +77,7 @@ awk '{ print $1, $2 }' band_ends_2.in | diff -q - <(awk '{ print $1, $2 }' band_
 "$TOOLS/ringfit" find bands.txt --target $TARGET_HZ > target.txt
 band=$(yt_value target.txt band)
 vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.5f", sum / n }' bands.txt)
-# same check codes and bound as the dac bench (doc/notes/dac-basis-sweep.md)
-yt_dac_basis "$band" "$vhold" steps "1 15 16 300 463 700 847 991 1007 1008" 0.25
+yt_dac_basis "$band" "$vhold" steps
 
 echo "# ring transients at bands 0 to 31, DAC currents from DC operating points"
 cat fit.meas

@@ -1,7 +1,7 @@
 # DC sweep of the fine code: convergence and cost
 
-The `dac` bench solves the bias and the DAC at every fine code with vring held by a source. The
-first such sweep (the fine sweep of the `ring` bench) needed gmin stepping at every code at ff, and
+The `dac` bench solves the bias and the DAC with vring held by a source, once at every fine code
+and now at the 75 basis and check codes of `dac-basis-sweep.md`. The first such sweep (the fine sweep of the `ring` bench) needed gmin stepping at every code at ff, and
 a scratch copy of it took about 12 minutes for 265 codes. Three causes were found in scratch decks
 of bias and DAC with vring held near its operating point, band 16.
 
@@ -28,8 +28,9 @@ near 12000 at tt, 167 in the pair stage and 71 in the sink stage, at code 500) o
 converge directly, and 76 of 256 codes at tt needed dynamic gmin stepping (60 s for the 256 codes).
 
 The bench therefore first solves an operating point at fine code 512, starting from guesses taken
-at tt, and passes its bias, amplifier, divider and stack voltages to the sweep as `.nodeset` values
-(`benches/dac_sweep_fixture.spice`). They start every code's operating point close to its solution. With
+at tt, and passes its bias, amplifier, divider and stack voltages to the later operating points as
+`.nodeset` values (`benches/dac_sweep_fixture.spice`, through `yt_dac_basis` in `benches/lib.sh`,
+which the `ring` bench's fine sweep uses too). They start every code's operating point close to its solution. With
 nodesets written as fixed offsets from a tt point, ff took 38 iterations a code; with the corner's
 own operating point, 13 (scratch sweeps of 32 codes). Lowering the amplifier's gain was tried
 instead: a short load (w=1.75 l=0.5) let its current exceed the tail, which latched vdump near
@@ -41,18 +42,22 @@ instead: a short load (w=1.75 l=0.5) let its current exceed the tail, which latc
 | ss | 0 of 1024 | 5.204 | `benches/dac.sh` at ss through signoff, schematic, with the lvt drivers at l=0.18 and tt-offset nodesets |
 | ff | 0 of 1024 | 4.774 | `benches/dac.sh` at ff outside signoff (signoff's ff header), schematic |
 
+The basis runs, an `op` at each of 75 codes in a control loop from the same nodesets, needed no
+stepping at tt, ss, ff or in any of the 30 mismatch samples at tt (`dac-basis-sweep.md`).
+
 ## Tolerance
 
 Converged is not the same as exact here. With ngspice's default reltol of 1e-3 the current
 through the vring source (about 110 uA) may stop within about 100 nA, and in 4 of 29 mismatch
-samples some codes stopped about 7 nA off, which read as negative carries. The sweep runs with
-`reltol=1e-5`, which removed them in the one sample rerun (see `dac-binary-divider.md`).
+samples some codes stopped about 7 nA off, which read as negative carries. The sweep ran with
+`reltol=1e-5`, which removed them in the one sample rerun (see `dac-binary-divider.md`), and the
+basis runs keep it, since the table's shares come from differences of a few nA.
 
 ## Cost
 
-A cold operating point at every code is the cost of the HSPICE mode, and the bench pays it 1024
+A cold operating point at every code is the cost of the HSPICE mode. The full sweep paid it 1024
 times, about 15 Newton iterations each at tt. One tt run through signoff took 110 s of user time,
 and a rerun of its sweep deck spent 97.5 s in the DC analysis (about 6 ms an iteration), on a
-machine with a load of 8 to 12 on 8 cores. That is well over the bench's share of 30 s a sample.
-It has not been timed on a free core. A cheaper run needs either continuation from one code to the
-next, which `hsa` removes from `dc`, or fewer devices in the deck.
+machine with a load of 8 to 12 on 8 cores. The bench now pays it 75 times. An `op` in a control
+loop took about 31 iterations a code (mismatch sample 6 at tt), twice what a point of the `dc`
+sweep took, which we have not traced. A tt run takes 26.6 s of user time (`dac-basis-sweep.md`).
