@@ -66,6 +66,12 @@ rerun over codes 440 to 704 with `reltol=1e-5` (its own deck and seed) gave step
 5.984 nA, against -2.072 to 13.404 nA before, and took 25.5 iterations a code. The bench now sets
 `reltol=1e-5`; the 30 samples have not been rerun with it.
 
+The hold amplifier's offset does move the shares in mismatch samples. At tt vdump sat 3.0 to
+4.7 mV below vring over codes 0 to 1023, and in sample 1 15.6 to 17.3 mV below, with vdiv 51 to
+55 mV above vring, where the drain still sets a weak-inversion current (operating points of the
+`dac` bench's deck, band 16, vring 1.30 V). The shares then do not add
+bit by bit (`dac-basis-sweep.md`), though the transfer curve stays monotonic in every sample.
+
 ## Not yet run
 
 The switching of a unit between vring, vdiv and vdump has not been run in a transient. A unit that

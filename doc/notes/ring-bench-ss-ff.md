@@ -16,7 +16,9 @@ holds vring at the ring transients' vring, interpolated over the codes, and the 
 fitted vring(I). The fit itself was good at ss: 0.074 % rms leave-one-out error, and -0.087 %
 and -0.91 mV at the two points left out.
 
-At ff the DC points all fall back to gmin stepping because of the kit's models at -40 C (see
-`ring-bench-dc-sweep.md`), so the bench sweeps the fine code by continuation there, which is the
-cheaper of the two ways at that temperature. The new bench has not yet been run through at ss
+At ff the DC points of the band-end decks all fall back to gmin stepping because of the kit's
+models at -40 C (see `ring-bench-dc-sweep.md`), so the bench sweeps them by continuation there,
+which is the cheaper of the two ways at that temperature. The fine sweep, which took 28 minutes
+at ff in the `.ci/run` of 76e9809, now comes from the DAC basis (`dac-basis-sweep.md`), whose nodesets converge
+without stepping at ff. The new bench has not yet been run through at ss
 and ff.
