@@ -31,6 +31,8 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `isf noise` | `isf noise --isf isf.txt --points noise_points.txt --sense n1:0 --sense vring:supply --gain 7.8e12 --supply dac.raw --fm 1e7 --fit-low 1e6 --out pn_parts.txt` | `pn_100k_dbc`, `pn_1m_dbc`, ... (the total at each analysed offset), `ring_white_dbc`, `ring_flicker_dbc`, `supply_dbc`, `white_dbc_at_1mhz`, `flicker_corner_hz`, with `--qmax` `gamma_rms`, `gamma_dc` |
 | `cycles` | `cycles tran.txt --ref instants.txt --ref-end aperture_ends.txt --ring v(xosc.sample3),v(xosc.sample2),v(xosc.sample1) --state v(state2),v(state1),v(state0) --level 0.9 --delay 10e-9 --fine v(pfine9),...,v(pfine0) --target up --preset 500 --out cycles.txt` | `cycles`, `count_errors`, `invalid_samples`, `dropped_instants`, `sextants_sampled`, with `--ref-end` also `aperture_ps`, `count_mismatches`, `in_flight_samples` and `wrong_samples`, with `--hold` `tracking_lag_ps` and `tracking_lag_pairs`, with `--fine` `first_correction_lsb`, `correction_sign`, `correction_instant`, and with `--count` `count_samples`, `count_edge`, `count_edge_split`, `stale_samples`, `ripple_last`, `ripple_window`, `count_misreads` |
 | `dacsteps` | `dacsteps dac_codes.txt --codes 1024 --unit 32` | `fine_codes`, `fine_lsb_na`, `fine_range_ua`, `fine_step_min_na`, `fine_step_min_code`, `fine_step_max_na`, `carries`, `carry_step_min_lsb`, `carry_step_min_code`, `carry_step_max_lsb` |
+| `dacbasis codes` | `dacbasis codes --codes 1024 --unit 32` | the basis codes, one a line |
+| `dacbasis table` | `dacbasis table dac_points.txt --out dac_codes.txt --limit 0.1` | `basis_codes`, `check_codes`, `share_all`, `share_drift`, `basis_check_err_lsb`, `basis_check_err_code`, and the table `dac_codes.txt` |
 | `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
@@ -51,3 +53,5 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 `dacsteps` reads the current into vring at consecutive fine codes. A carry is the step into a multiple of `--unit`, where a thermometer unit takes over from the binary LSBs, and carry steps are given in units of the mean step over the whole range. A table whose current does not rise from the first code to the last fails, because it has no LSB to measure in.
 
 `settle` finds the instant after which a column stays within `--tol` of `--target` to the end of the data, with the band edge interpolated between samples. A column outside the band at the last sample fails rather than print a time.
+
+`dacbasis` builds the fine DAC's current at every code from operating points at a few: every unit's first code, every binary code of the middle unit, the last code of unit 0 and the top code (the model is in `doc/notes/dac-basis-sweep.md`). Every further code in the point file is a check against the built table, and `--limit` fails a run whose largest check error exceeds it, after the figures are printed.

@@ -75,6 +75,20 @@ vring 1.30, 1.40 and 1.22 V). The full sweeps at tt and samples 1 to 3 are the p
 and sample 4 its sweep deck run by hand on that sample's header. At tt the full sweep's two smallest steps, at codes 944 and
 1008, lie within 0.005 nA of each other, so the code of the smallest step differs.
 
+## Ring bench
+
+The `ring` bench's fine sweep at the target band uses the same function, basis and bound.
+
+| Run | Target band, vring | fine_step_khz | fine_step_min_na | basis_check_err_lsb | Fine sweep |
+|---|---|---|---|---|---|
+| tt, `signoff sim ... ring --corner tt` | 15, 1.3261 V | 40.576 (README 40.6) | 5.1103 | 0.0065 (1008) | 23 s wall |
+| ff, fine sweep by hand on that run's bands | 14, 1.3382 V | 43.400 (README 43.4) | 4.8221 | 0.0065 (1008) | 24 s wall, 22.5 s user |
+
+The ff row comes from the bench's last commands run by hand on the band table of a `signoff sim
+... ring --corner ff` run whose script was edited while it ran and which therefore stopped at
+its fine sweep. Neither sweep needed gmin or source stepping. The whole tt run took 7.8 core
+minutes (8.0 min wall, YT_JOBS=1). The README gives no ring `fine_step_min_na`.
+
 ## Cost
 
 | Run | Full sweep (122a676) | Basis |
