@@ -1,5 +1,5 @@
 * Bias and DAC alone: supply, enable and code levels behind source resistances, vring held by Vhold.
-* The deck sets vring, band and the swept node code (the fine code as a voltage).
+* The deck sets vring, band and the code on Vcode (the fine code as a voltage).
 
 * supply and enable
 Vdda_src vdda_src 0 {vdd}

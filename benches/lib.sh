@@ -316,8 +316,9 @@ yt_dac_basis() {
     # inside the segments between.
     local checks="1 15 16 300 463 700 847 991 1007 1008"
     # The largest check error was 0.036 LSB over tt, ss, ff and 30 mismatch samples at tt, and
-    # the largest error at any code 0.074 LSB against full sweeps (doc/notes/dac-basis-sweep.md).
-    # A table whose shares are added bit by bit misses by 0.45 to 1 LSB.
+    # the largest error at any code 0.074 LSB against full sweeps (doc/notes/dac-basis-sweep.md),
+    # so a bound of 0.1 LSB leaves a margin near 3 and still fails the two simpler tables tried
+    # first, 1.05 and 0.45 LSB off.
     local limit=0.1
     local guesses="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
 
