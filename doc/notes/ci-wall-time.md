@@ -49,8 +49,9 @@ a free core, and the rest is DC: the band ends in two passes of 64 operating poi
 time here) and the fine sweep of 1024 operating points (6.8 minutes here), whose codes need gmin
 stepping at 158 of 1024 codes at tt and at every code at ff (see `ring-bench-dc-sweep.md`).
 The fine sweep and the `dac` bench now solve 75 codes of the DAC basis instead
-(`dac-basis-sweep.md`), about 23 s of wall time at tt and 24 s at ff for the fine sweep, and 19 s
-of user time for a whole `dac` run at tt.
+(`dac-basis-sweep.md`), about 23 s of wall time at tt and 28 s at ff for the fine sweep, and 19 s
+of user time for a whole `dac` run at tt. The ring bench at ff then took 28.0 core minutes, 20 of
+them in the band-end passes (`signoff sim`, YT_JOBS=1).
 
 The loop bench is twice its share. Its whole-IP tracking runs took 1695 s of ngspice analysis
 time per simulated microsecond, against about 745 s in the first loop's bench, so a free core

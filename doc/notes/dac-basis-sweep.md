@@ -82,12 +82,13 @@ The `ring` bench's fine sweep at the target band uses the same function, basis a
 | Run | Target band, vring | fine_step_khz | fine_step_min_na | basis_check_err_lsb | Fine sweep |
 |---|---|---|---|---|---|
 | tt, `signoff sim ... ring --corner tt` | 15, 1.3261 V | 40.576 (README 40.6) | 5.1103 | 0.0065 (1008) | 23 s wall |
-| ff, fine sweep by hand on that run's bands | 14, 1.3382 V | 43.400 (README 43.4) | 4.8221 | 0.0065 (1008) | 24 s wall, 22.5 s user |
+| ff, `signoff sim ... ring --corner ff` | 14, 1.3382 V | 43.400 (README 43.4) | 4.8221 | 0.0065 (1008) | 28 s wall |
 
-The ff row comes from the bench's last commands run by hand on the band table of a `signoff sim
-... ring --corner ff` run whose script was edited while it ran and which therefore stopped at
-its fine sweep. Neither sweep needed gmin or source stepping. The whole tt run took 7.8 core
-minutes (8.0 min wall, YT_JOBS=1). The README gives no ring `fine_step_min_na`.
+Neither sweep needed gmin or source stepping. The fine sweep at ff took 28 minutes of the 52 in
+the `.ci/run` of 76e9809. The whole tt run took 7.8 core minutes (8.0 min wall) and the ff run
+28.0 core minutes (28.4 min wall), both with YT_JOBS=1 at a load near 10. At ff the eight ring
+transients took about 8 minutes and the two band-end passes, which still need gmin stepping at
+every point at -40 C, about 20. The README gives no ring `fine_step_min_na`.
 
 ## Cost
 
