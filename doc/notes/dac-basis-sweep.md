@@ -54,8 +54,9 @@ The bench also solves codes 1, 15, 16, 300, 463, 700, 847, 991, 1007 and 1008 (b
 first and last segments, the carry at unit 30, and codes between) and compares each with the
 table. `basis_check_err_lsb` is the error largest in size, in LSB of the table's mean step, and
 the run fails above 0.1 LSB. Over every run below, the check error stayed within 0.036 LSB. Six
-runs were compared at all 1024 codes with full sweeps of the same deck and seed, where the error
-at any code reached 0.074 LSB and the error of any step 0.010 LSB (sample 4). The levels' error
+runs were compared at all 1024 codes with full sweeps of the same deck and seed, building the
+table from the full sweep's own currents at the basis codes. There the error at any code reached
+0.074 LSB and the error of any step 0.010 LSB (sample 4). The levels' error
 is smooth over the codes, so the steps, which are what the figures read, err far less.
 
 | Run | basis_check_err_lsb (code) | Largest error at any code | fine_step_min_na, basis | fine_step_min_na, full sweep |
@@ -84,7 +85,7 @@ The `ring` bench's fine sweep at the target band uses the same function, basis a
 | tt, `signoff sim ... ring --corner tt` | 15, 1.3261 V | 40.576 (README 40.6) | 5.1103 | 0.0065 (1008) | 23 s wall |
 | ff, `signoff sim ... ring --corner ff` | 14, 1.3382 V | 43.400 (README 43.4) | 4.8221 | 0.0065 (1008) | 28 s wall |
 
-Neither sweep needed gmin or source stepping. The fine sweep at ff took 28 minutes of the 52 in
+Neither sweep needed gmin or source stepping. Before, the fine sweep at ff took 28 minutes of the 52 in
 the `.ci/run` of 76e9809. The whole tt run took 7.8 core minutes (8.0 min wall) and the ff run
 28.0 core minutes (28.4 min wall), both with YT_JOBS=1 at a load near 10. At ff the eight ring
 transients took about 8 minutes and the two band-end passes, which still need gmin stepping at
