@@ -324,23 +324,11 @@ yt_export() {
     export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST
 }
 
-# Bias and DAC alone at a band with vring held by a source (benches/dac_sweep_fixture.spice): the
-# current into vring at every fine code, built by tools/dacbasis from operating points at its
-# basis codes and checked at ten more. Arguments: band, vring and run name. Writes NAME.txt
-# ("code current" at all 1024 codes) and NAME.meas (the figures of dacbasis and stepped_codes).
-yt_dac_basis() {
-    local band=$1 vring=$2 name=$3 node codes
-    # Check codes: both ends of the first and the last segments, the carry at unit 30, and codes
-    # inside the segments between.
-    local checks="1 15 16 300 463 700 847 991 1007 1008"
-    # The largest check error was 0.036 LSB over tt, ss, ff and 30 mismatch samples at tt, and
-    # the largest error at any code 0.074 LSB against full sweeps (doc/notes/dac-basis-sweep.md),
-    # so a bound of 0.1 LSB leaves a margin near 3 and still fails the two simpler tables tried
-    # first, 1.05 and 0.45 LSB off.
-    local limit=0.1
-    local guesses="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
-
-    # operating point at mid-code, from guesses taken at tt
+# Operating point of bias and DAC at a band's mid-code with vring held (benches/dac_sweep_fixture.spice),
+# from guesses taken at tt; writes NAME_op.meas with the voltages that start later points.
+YT_DAC_GUESSES="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
+yt_dac_guesses() {
+    local band=$1 vring=$2 name=$3 node
     {
         echo "* operating point at fine code 512, band $band, vring $vring V"
         yt_dac_basis_head "$band" "$vring" "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.73 guess_ns=0.084 guess_st=0.02
@@ -351,23 +339,45 @@ yt_dac_basis() {
         echo "alter vcode dc=512"
         echo "op"
         echo "echo -n > ${name}_op.meas"
-        for node in $guesses; do
+        for node in $YT_DAC_GUESSES; do
             echo "echo \"$node = \$&v($node)\" >> ${name}_op.meas"
         done
         echo ".endc"
         echo ".end"
     } > ${name}_op.sp
     yt_spice ${name}_op.sp
+}
+
+# the guesses of yt_dac_guesses as deck parameters
+yt_dac_guess_params() {
+    local file=${1}_op.meas
+    echo "guess_vbp=$(yt_value $file vbp) guess_vbn=$(yt_value $file xbias.vbn) guess_ns=$(yt_value $file xbias.ns)
++ guess_st=$(yt_value $file xbias.st) guess_vdiv=$(yt_value $file xdac.vdiv) guess_vgdiv=$(yt_value $file xdac.vgdiv)
++ guess_holdout=$(yt_value $file xdac.holdout) guess_holdtail=$(yt_value $file xdac.holdtail) guess_holdbn=$(yt_value $file xdac.holdbn)
++ guess_divbn=$(yt_value $file xdac.divbn) guess_divm=$(yt_value $file xdac.divm) guess_tm=$(yt_value $file xdac.tm16)"
+}
+
+# Bias and DAC alone at a band with vring held by a source (benches/dac_sweep_fixture.spice): the
+# current into vring at every fine code, built by tools/dacbasis from operating points at its
+# basis codes and checked at ten more. Arguments: band, vring and run name. Writes NAME.txt
+# ("code current" at all 1024 codes) and NAME.meas (the figures of dacbasis and stepped_codes).
+yt_dac_basis() {
+    local band=$1 vring=$2 name=$3 codes
+    # Check codes: both ends of the first and the last segments, the carry at unit 30, and codes
+    # inside the segments between.
+    local checks="1 15 16 300 463 700 847 991 1007 1008"
+    # The largest check error was 0.036 LSB over tt, ss, ff and 30 mismatch samples at tt, and
+    # the largest error at any code 0.074 LSB against full sweeps (doc/notes/dac-basis-sweep.md),
+    # so a bound of 0.1 LSB leaves a margin near 3 and still fails the two simpler tables tried
+    # first, 1.05 and 0.45 LSB off.
+    local limit=0.1
 
     # basis and check codes, each started from the mid-code operating point
-    guess() { yt_value ${name}_op.meas "$1"; }
+    yt_dac_guesses "$band" "$vring" "$name"
     codes="$("$TOOLS/dacbasis" codes --codes 1024 --unit 32 | tr '\n' ' ')$checks"
     {
         echo "* basis and check codes at band $band, vring held at $vring V"
-        yt_dac_basis_head "$band" "$vring" "guess_vbp=$(guess vbp) guess_vbn=$(guess xbias.vbn) guess_ns=$(guess xbias.ns)
-+ guess_st=$(guess xbias.st) guess_vdiv=$(guess xdac.vdiv) guess_vgdiv=$(guess xdac.vgdiv)
-+ guess_holdout=$(guess xdac.holdout) guess_holdtail=$(guess xdac.holdtail) guess_holdbn=$(guess xdac.holdbn)
-+ guess_divbn=$(guess xdac.divbn) guess_divm=$(guess xdac.divm) guess_tm=$(guess xdac.tm16)"
+        yt_dac_basis_head "$band" "$vring" "$(yt_dac_guess_params "$name")"
         # Newton's default tolerance is 1e-3 of the branch current, about 100 nA of the 100 uA in
         # vring, and some mismatch samples stopped 7 nA off at some codes, so the run tightens it.
         echo ".options reltol=1e-5"
@@ -382,6 +392,37 @@ yt_dac_basis() {
     "$TOOLS/dacbasis" table ${name}_points.txt --codes 1024 --unit 32 --out $name.txt --limit "$limit" > $name.meas ||
         { cat $name.meas; fail "the basis table of $name misses its check codes"; }
     echo "stepped_codes = $(grep -c -E 'Starting (dynamic|true) gmin|Starting source stepping' ${name}_points.log || true)" >> $name.meas
+}
+
+# DAC current at each "band fine vring" line of a file, in the deck of yt_dac_basis with every point
+# started from the operating point at band 16 mid-code; prints "band fine current". At -40 C this
+# converges where the fixture with kit buffers needs gmin stepping at every point.
+yt_dac_points() {
+    local points=$1 name=$2 band fine vring bit
+    yt_dac_guesses 16 "$(awk 'NR == 1 { print $3 }' "$points")" "$name"
+    {
+        echo "* DAC current at the points of $points"
+        yt_dac_basis_head 0 "$(awk 'NR == 1 { print $3 }' "$points")" "$(yt_dac_guess_params "$name")"
+        echo ".options reltol=1e-5"
+        echo ".control"
+        echo "echo -n > ${name}_points.txt"
+        while read -r band fine vring; do
+            for bit in 0 1 2 3 4; do
+                echo "alter vcoarse$bit dc=$(yt_level $(( (band >> bit) & 1 )))"
+            done
+            echo "alter vcode dc=$fine"
+            echo "alter vhold dc=$vring"
+            echo "op"
+            echo "let current = i(vhold)"
+            echo "echo \"$band $fine \$&current\" >> ${name}_points.txt"
+            echo "destroy all"
+        done < "$points"
+        echo ".endc"
+        echo ".end"
+    } > ${name}_points.sp
+    yt_spice ${name}_points.sp
+    [ "$(wc -l < ${name}_points.txt)" -eq "$(wc -l < "$points")" ] || fail "${name}_points.sp wrote fewer currents than points"
+    cat ${name}_points.txt
 }
 
 # deck head of yt_dac_basis: models, cells, fixture, band, vring and the operating-point guesses

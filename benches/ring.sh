@@ -22,40 +22,12 @@ for code in $CHECK_CODES; do
     awk -v b="${code%:*}" -v f="${code#*:}" '$1 == b && $2 == f { print $3, $4, $5 }' ring_table.txt
 done > check_table.txt
 "$TOOLS/ringfit" fit fit_table.txt --out ring --check check_table.txt > fit.meas
-# At -40 C the kit's devices fail Newton's convergence test at every DC point of the band-end
-# decks, so every point needs gmin stepping (see doc/notes/ring-bench-dc-sweep.md). A sweep that
-# continues from the previous point is then about six times cheaper than a fresh operating point
-# at each. Elsewhere a fresh operating point converges directly, while a continued sweep falls
-# back to gmin stepping at a third or more of the points.
-cold=$(calc "${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set} < -39.5")
-
 # DAC currents at both fine ends of every band, vring held at the fitted vring(I): a first pass
 # at the vring of the ring transients, interpolated over the codes, then one at the vring that
 # the fit gives for the first pass's current.
 # The argument lists "band fine vring" for the 64 band ends, band by band.
 band_ends() {
-    local pass=$1
-    if [ "$cold" = 0 ]; then
-        yt_dac_currents band_ends_$pass.in band_ends_$pass > band_currents_$pass.txt
-        return
-    fi
-    {
-        echo "* DAC at both fine ends of every band, pass $pass"
-        yt_includes_dac
-        echo ".include $ROOT/benches/dac_fixture.spice"
-        yt_levels 0 0
-        echo "Vmeter vring vring_hold 0"
-        echo "Bhold vring_hold 0 V = pwl(2 * v(band_code) + u(v(fine_code) - 511.5), $(awk '{ printf "%s%d, %s", (NR > 1 ? ", " : ""), NR - 1, $3 }' band_ends_$pass.in))"
-        cat <<DECK
-.control
-dc Vfine 0 1023 1023 Vband 0 31 1
-wrdata band_ends_$pass.raw i(vmeter) v(band_code) v(fine_code)
-.endc
-.end
-DECK
-    } > band_ends_$pass.sp
-    yt_spice band_ends_$pass.sp
-    awk 'NR > 1 { printf "%d %d %s\n", $3 + 0.5, $4 + 0.5, $2 }' band_ends_$pass.raw > band_currents_$pass.txt
+    yt_dac_points band_ends_$1.in band_ends_$1 > band_currents_$1.txt
 }
 for band in $(seq 0 31); do echo "$band 0"; echo "$band 1023"; done |
     awk 'NR == FNR { index_of[n] = 1024 * $1 + $2; vring[n++] = $4; next }
@@ -88,3 +60,4 @@ echo "vring_target_band_v = $vhold"
 echo "vring_top_v = $(awk '$1 == 31 && $2 == 1023 { print $4 }' bands.txt)"
 echo "fine_sweep_gmin_codes = $(yt_value steps.meas stepped_codes)"
 grep basis_check steps.meas
+echo "band_end_gmin_points = $(cat band_ends_1_points.log band_ends_2_points.log | grep -c -E 'Starting (dynamic|true) gmin|Starting source stepping' || true)"
