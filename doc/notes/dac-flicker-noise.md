@@ -5,8 +5,8 @@
 Every current cell of `yt_dac` (plain, coarse and the 64 fine devices) now takes its gate from
 vbpf, which a 315 kOhm kit resistor (Xfilt, xhigh_po w=0.69 l=100) feeds from the bias's vbp.
 With the cells' own gate capacitance (about 40 pF, from vbpf's 13 us decay in a start-up run at
-tt) it puts a pole near 12 kHz between the bias and the cells. A small transmission gate (Xbypn and Xbypp, w=1) shorts Xfilt whenever tmr is
-low. tmr is low while the DAC is disabled and for a timer period after en rises (Xtmrsrc charges
+tt) it puts a pole near 12 kHz between the bias and the cells. A small transmission gate (Xbypn
+and Xbypp, w=1) shorts Xfilt whenever tmr is low. tmr is low while the DAC is disabled and for a timer period after en rises (Xtmrsrc charges
 an 8 x 8 um gate from vdac with a current set by vbp). A detector on each coarse bit empties tmr
 while the bit differs from its delayed copy, so the period starts again at every coarse step. tmr
 reaches 0.9 V 11.4, 14.8 and 22.1 us after a coarse step at ff, tt and ss. In that way
@@ -29,11 +29,11 @@ vectors of the noise plot, which the scratch script summed by group. Figures are
 | flicker parts of every device | 46.4 | 4.5 | 0.42 | 0.10 |
 
 At 100 kHz the bias gives 99% of the power, in the order Xn1 38%, Xref 35%, Xn2 13%, Xmir 13%, and
-a little over half of it is thermal noise. All of it reaches vring through vbp multiplied by the ratio of
-DAC to reference current (about 11 at this code) and by the bias loop's noise gain, and the
-40 pF of cell gates on vbp only filter it above a few hundred kHz (the bias's part falls 4.9
-times from 100 kHz to 1 MHz). So the "1/f" slope between
-100 kHz and 1 MHz was mostly the bias's white noise behind that pole, with its flicker on top.
+a little over half of it is thermal noise. All of it reaches vring through vbp multiplied by the
+ratio of DAC to reference current (about 11 at this code) and by the bias loop's noise gain, and
+the 40 pF of cell gates on vbp only filter it above a few hundred kHz (the bias's part falls 4.9
+times from 100 kHz to 1 MHz). So the "1/f" slope between 100 kHz and 1 MHz was mostly the bias's
+white noise behind that pole, with its flicker on top.
 The cells' own flicker was small (plain 0.4% and coarse 0.2% of the power at 100 kHz).
 The fine units add a band-pass part: the noise of each unit's lower device moves the node between
 its two series devices, which couples into the shared gate through the upper device's gate
@@ -46,15 +46,16 @@ capacitance, between the vbp pole and about 1 MHz.
 | 1 | Xfilt l=76 (240 kOhm), every cell on vbpf | 15.4, 7.6 (band 11, fine 692, vring 1.3787 V, against 63.7, 14.7) | kept as the direction |
 | 2 | as 1, coarse cells left on vbp | 22.1, 13.8 (band 11) | coarse cells carry bias noise unfiltered |
 | 3 | Xfilt l=40 and l=150 | 23.9, 7.75 and 10.8, 7.57 (band 11) | l=100 chosen between noise and settling |
-| 4 | Xfilt l=100, no bypass | start-up from en_dac to 0.2% takes 30 us at tt | bypass added |
-| 5 | bypass timed from en, w=1, timer 6.5 us | start-up 15.7 us at tt: the bias is still settling when the bypass opens | timer and switches enlarged |
-| 6 | a slow falling gate on one NMOS switch from holdbn | start-up 48 us at tt: the switch loses drive well before its gate falls | dropped |
+| 4 | Xfilt l=100, bypass timed from en (w=1 switches, 5 x 5 um timer gate, opens about 6.5 us after en_dac) | start-up from en_dac to 0.2 % 30.2 us at tt: the bias is still settling when the bypass opens, and vbpf's 0.9 mV left over decays with 13 us | timer lengthened |
+| 5 | timer gate 6 x 6 um | start-up 15.7 us at tt | switches widened |
+| 6 | switches w=3 | start-up 13.7, 8.1, 25.2 us at tt, ss, ff | timer lengthened |
+| 6a | one NMOS switch, its gate falling slowly from en with a current from holdbn | start-up 48.2 us at tt: the switch loses its drive well before its gate falls | dropped |
 | 7 | switches w=3, timer gate 8 x 8 um | start-up 11.3, 8.1, 18.9 us at tt, ss, ff, but a coarse 11 to 12 step leaves 149 nA 2 us later and 66 nA after 10 us, against 3.7 nA and 0.1 nA before | coarse step detector added |
 | 8 | as 7 with the coarse step detector | the coarse step recovers as before, but the bypass's opening leaves -71 nA | switches back to w=1 |
 | 9 (chosen) | as 8 with w=1 switches | see the results below | |
 | 10 | a PMOS gate capacitor of 2500 or 6000 um2 more on vbpf | 10.6, 6.5 and 8.4, 5.5 (band 15, fine 578) | not taken: the area is 35 to 85% of the fine bank's gate for 2 to 4 dB at 1 MHz |
 
-Attempts 4 to 8 were scratch runs of `benches/startup.sh` outside signoff with the kit's corner
+Attempts 4 to 8 used scratch runs of `benches/startup.sh` outside signoff with the kit's corner
 models, and of a scratch transient of bias and DAC (vring held at 1.38 V, fine 512, gear
 integration, because the trapezoidal rule rings on the held node).
 
@@ -104,10 +105,10 @@ Start-up (`benches/startup.sh`, from en_dac to the ring current within 0.2 %):
 | ss | 7.79 us | 8.80 us | scratch run outside signoff |
 | ff | 15.29 us | 14.16 us | scratch run outside signoff |
 
-The "before" column is scratch runs of the same script on the previous `yt_dac`. The bypass is
-still closed when the current comes within 0.2 %, so the 2.7 us more at tt come from the bypass's
-on-resistance between the bias and the cells, which has not been traced further. Both the old and the new runs ring from one time step to the next by up to 0.2 uA for some
-microseconds after en_dac (the trapezoidal rule at the bench's 50 ns step), which the 0.2 %
+The "before" column is scratch runs of the same script on the previous `yt_dac`. At tt the
+bypass is still closed when the current comes within 0.2 %, and where the 2.7 us more come from
+has not been traced. Both the old and the new runs ring from one time step to the next by up to
+0.2 uA for some microseconds after en_dac (the trapezoidal rule at the bench's 50 ns step), which the 0.2 %
 window sees.
 
 A coarse step from band 11 to 12 at fine code 512 (scratch transient, vring held at 1.38 V) leaves
@@ -130,7 +131,7 @@ start 5 us and tau 1.815 us, beta 0.75466, --pn-dbc -111.417 --flicker-corner 15
 
 | Profile | lock_time_us | lock_unheld_runs | Largest rms of the 10 us means |
 |---|---|---|---|
-| before: -115.5 dBc/Hz, corner 23.5 MHz (same bands) | 300 | 12 | |
+| before: -115.5 dBc/Hz, corner 23.5 MHz (same bands) | 300 | 12 | no run holds |
 | now: -111.4 dBc/Hz, corner 1.59 MHz | 198.7 (ratio 5504, seed 3) | 0 | 24.2 kHz |
 | now, white part alone | 300 (ratio 5504, seed 2) | 1 | 8.2 kHz |
 
