@@ -53,7 +53,7 @@ capacitance, between the vbp pole and about 1 MHz.
 | 7 | switches w=3, timer gate 8 x 8 um | start-up 11.3, 8.1, 18.9 us at tt, ss, ff, but a coarse 11 to 12 step leaves 149 nA 2 us later and 66 nA after 10 us, against 3.7 nA and 0.1 nA before | coarse step detector added |
 | 8 | as 7 with the coarse step detector | the coarse step recovers as before, but the bypass's opening leaves -71 nA | switches back to w=1 |
 | 9 (chosen) | as 8 with w=1 switches | see the results below | |
-| 10 | a PMOS gate capacitor of 2500 or 6000 um2 more on vbpf | 10.6, 6.5 and 8.4, 5.5 (band 15, fine 578) | not taken: the area is 35 to 85% of the fine bank's gate for 2 to 4 dB at 1 MHz |
+| 10 | a PMOS gate capacitor of 2500 or 6000 um2 more on vbpf | 10.6, 6.5 and 8.4, 5.5 (band 15, fine 578) | not taken: 36 and 87 % of the fine bank's gate area for 2.0 and 3.4 dB at 1 MHz |
 
 Attempts 4 to 8 used scratch runs of `benches/startup.sh` outside signoff with the kit's corner
 models, and of a scratch transient of bias and DAC (vring held at 1.38 V, fine 512, gear

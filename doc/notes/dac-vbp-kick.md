@@ -39,3 +39,8 @@ reference cycle after the first correction, and the settling run of the `loop` b
 The fix costs 116 more transistors (338 in all) and about 17 uW at mid-code. On a falling control
 the two switch drives cross near the switches' threshold, so the cell's drain is held only weakly
 for a few hundred picoseconds; a cross-coupled drive would fix that at about ten devices a cell.
+
+The current cells now take their gate from vbpf behind a 315 kOhm filter (`dac-flicker-noise.md`).
+Every coarse step closes the filter's bypass for one timer period, so the coarse kick still goes
+to the bias and settles as above (0.6 nA left 2 us after an 11 to 12 step at tt, scratch
+transient), and the bypass's opening afterwards leaves at most 34 nA, which decays with 13 us.
