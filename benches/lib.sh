@@ -155,11 +155,14 @@ yt_find_codes() {
 # dac_bridges onto the code levels d*, the counter enable and probe nodes p*.
 # Arguments: ratio word, preset mode (1 acquire, 2 track), preset band, preset fine code, and
 # "ring" when the logic is closed around the behavioural ring, whose sextant clock is the digital
-# node sextant_clock, in place of the samplers and counter.
+# node sextant_clock, in place of the samplers and counter. Without the ring, three more arguments
+# (register address, data word, reference cycle) make one register write on that cycle's ref edge.
 yt_logic_cosim() {
-    local ratio=$1 mode=$2 band=$3 fine=$4 model=${5:-} i word cfg="" half library inputs bridged
+    local ratio=$1 mode=$2 band=$3 fine=$4 model=${5:-} address=${6:-} data=${7:-} cycle=${8:-}
+    local i word cfg="" bus="" strobe="" half library inputs bridged
     half=$(calc "$VDD / 2")
     if [ "$model" = ring ]; then
+        [ -z "$address" ] || fail "no register writes in the run with the behavioural ring"
         library=$COSIM/yt_settling_cosim.so
         bridged="rst_level ref logic_high logic_low"
         inputs="lrst lref sextant_clock"
@@ -167,20 +170,35 @@ yt_logic_cosim() {
         library=$COSIM/yt_logic_cosim.so
         bridged="rst_level ref state2 state1 state0 count4 count3 count2 count1 count0 logic_high logic_low"
         inputs="lrst lref ls2 ls1 ls0 lc4 lc3 lc2 lc1 lc0"
+        # bus = {write, reg_addr[3:0], reg_wdata[15:0]}, MSB first, idle unless a write is asked for
+        if [ -n "$address" ]; then
+            [ -n "$data" ] && [ -n "$cycle" ] || fail "a register write takes an address, a word and a cycle"
+            bridged="write_level $bridged"
+            strobe="lwrite "
+            bus=" lwrite"
+        else
+            bus=" d0"
+        fi
+        word=$(( (${address:-0} << 16) | ${data:-0} ))
+        for i in $(seq 19 -1 0); do bus+=" d$(( (word >> i) & 1 ))"; done
     fi
     [ -f "$library" ] || fail "$library is not built; run make first"
     # cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0]}, MSB first
     word=$(( (ratio << 18) | (1 << 17) | (mode << 15) | (band << 10) | fine ))
     for i in $(seq 30 -1 0); do cfg+=" d$(( (word >> i) & 1 ))"; done
+    echo "* loop logic"
+    echo "Vrst rst_level 0 PULSE(0 {vdd} 10n 150p 150p 1 2)"
+    # The write strobe spans exactly one ref edge, from half a period before it to half a period after.
+    if [ -n "$address" ]; then
+        echo "Vwrite write_level 0 PULSE(0 {vdd} {ref_delay + $(calc "($cycle - 0.5) * 25")n} 150p 150p 24.7n 1)"
+    fi
     cat <<DECK
-* loop logic
-Vrst rst_level 0 PULSE(0 {vdd} 10n 150p 150p 1 2)
 Vlogic_high logic_high 0 {vdd}
 Vlogic_low logic_low 0 0
 Alogic_in [$bridged]
-+ [$(echo "$inputs" | sed 's/ sextant_clock//') d1 d0] logic_in
++ [$strobe$(echo "$inputs" | sed 's/ sextant_clock//') d1 d0] logic_in
 .model logic_in adc_bridge in_low=$half in_high=$half rise_delay=10p fall_delay=10p
-Alogic [$inputs$cfg]
+Alogic [$inputs$cfg$bus]
 DECK
     echo -n "+ [oupdate olocked ocount_en oring_en obias_en omode2 omode1 omode0"
     for i in $(seq 9 -1 0); do echo -n " ofine$i"; done
@@ -290,13 +308,13 @@ yt_join_currents() {
 
 # The whole IP on transistors with the logic cosimulated, started at the given codes with the ring
 # running and vring near its operating point; the caller adds the control section.
-# Arguments: title, ratio word, preset mode, band, fine code, and optionally the starting vring
-# and the reference clock's delay.
+# Arguments: title, ratio word, preset mode, band, fine code, and optionally the starting vring,
+# the reference clock's delay and one register write (address, word, reference cycle).
 yt_whole_ip_deck() {
     echo "* $1"
     yt_includes
     yt_fixture "${7:-0}"
-    yt_logic_cosim "$2" "$3" "$4" "$5"
+    yt_logic_cosim "$2" "$3" "$4" "$5" "" "${8:-}" "${9:-}" "${10:-}"
     echo ".ic v(xana.xosc.n1)=0 v(vring)=${6:-$(yt_vring_estimate "$4")}"
 }
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Closed loop at one corner, in the split of runs that the transistor speed calls for: a settling
-# run with the ring and counter behavioural, fitted to the ring measured here, and six short runs
-# of the whole IP on transistors in tracking for spur and power. The runs after the fit are
-# independent and go side by side, each in its own folder.
+# run with the ring and counter behavioural, fitted to the ring measured here, six short runs of
+# the whole IP on transistors in tracking for spur and power, and one of the whole IP through a
+# ratio step in acquisition, against the loop model. The runs after the fit are independent and
+# go side by side, each in its own folder.
 source "$(dirname "$0")/lib.sh"
 yt_setup
 
@@ -13,6 +14,11 @@ HOLD_US=3
 SPUR_PHASES_PS="0 30 60 90 120 150"
 SPUR_FROM_NS=91
 SPUR_TO_NS=241
+STEP_RATIO=5952
+STEP_WRITE_CYCLE=8
+STEP_CYCLES=40
+MODEL=$ROOT/build/model/yt_model
+[ -x "$MODEL" ] && [ -x "$TOOLS/stepcompare" ] || fail "the loop model or stepcompare is not built; run make first"
 half=$(calc "$VDD / 2")
 
 yt_find_codes "$TARGET_HZ"
@@ -115,9 +121,37 @@ DECK
     } > spur_$phase/run.sp
 done
 
-# A later ratio-step run (40 reference cycles of the whole IP after a ratio step of 0.25) is one
-# more folder with its run.sp here, and one more entry in the list below.
-runs="settling $(for phase in $SPUR_PHASES_PS; do echo -n "spur_$phase "; done)"
+# Ratio step: the whole IP on transistors preset in acquisition at the found codes, RATIO written
+# through the logic's register port on a ref edge a few cycles in, then STEP_CYCLES more cycles.
+# The run stops 2 ns past the last ref edge, because a stop time on a source's corner aborts it.
+new_run ratio_step
+{
+    yt_whole_ip_deck "acquisition at band $BAND fine $FINE, ratio word $RATIO, RATIO $STEP_RATIO written on cycle $STEP_WRITE_CYCLE" \
+        "$RATIO" 1 "$BAND" "$FINE" "$vring_start" 0 0 "$STEP_RATIO" "$STEP_WRITE_CYCLE"
+    echo ".control"
+    echo "tran 5p $(( (STEP_WRITE_CYCLE + STEP_CYCLES) * 25 + 2 ))n 0 20p"
+    echo -n "wrdata step.wave v(lo) v(ref) v(pupdate) v(xana.xosc.refn) v(xana.xosc.refp)"
+    for i in $(seq 9 -1 0); do echo -n " v(pfine$i)"; done
+    echo
+    cat <<DECK
+rusage all
+.endc
+.end
+DECK
+} > ratio_step/run.sp
+
+# Band-end currents for the model's band table. The three bands of the ring points take their
+# measured vring, and the others the start estimate, which only moves bands that the step never uses.
+for band in $(seq 0 31); do
+    for fine in 0 1023; do
+        awk -v b="$band" -v f="$fine" -v v="$(yt_vring_estimate "$band")" \
+            '$1 == b && $2 == f { v = $3 } END { printf "%d %d %s\n", b, f, v }' fit_points.txt
+    done
+done > band_dac_in.txt
+yt_dac_currents band_dac_in.txt band_dac > band_currents.txt
+
+# the longest run first
+runs="ratio_step settling $(for phase in $SPUR_PHASES_PS; do echo -n "spur_$phase "; done)"
 export -f yt_spice
 echo $runs | tr ' ' '\n' | xargs -P "$JOBS" -I{} bash -c 'cd {} && yt_spice run.sp' ||
     fail "a loop run failed; see the run.log in its folder"
@@ -132,6 +166,44 @@ for phase in $SPUR_PHASES_PS; do
 done > spur_phases.txt
 "$TOOLS/power" spur_0/tracking.wave --pair "v(vdda),i(vdda_src)" --pair "v(vddb),i(vddb_src)" --deliver \
     --from ${SPUR_FROM_NS}e-9 --to ${SPUR_TO_NS}e-9 > power.meas
+
+# Sampler aperture from the first two ref edges of the ratio-step run, as in the model bench: a
+# gate starts to turn off when the first of refn and refp leaves its rail and is off when the last
+# one reaches the other rail.
+edge_at() {
+    "$TOOLS/edges" ratio_step/step.wave --col "$1" --level "$2" ${3:-} --to 26e-9 > edge.meas ||
+        fail "no $1 edges through $2 V at the ref edges of 0 and 25 ns"
+    yt_value edge.meas t_last_s
+}
+high=$(calc "0.9 * $VDD")
+low=$(calc "0.1 * $VDD")
+refn_start=$(edge_at "v(xana.xosc.refn)" "$high" --falling)
+refn_end=$(edge_at "v(xana.xosc.refn)" "$low" --falling)
+refp_start=$(edge_at "v(xana.xosc.refp)" "$low")
+refp_end=$(edge_at "v(xana.xosc.refp)" "$high")
+aperture_ps=$(calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))")
+
+# The model at the same codes, its band table from the ring points and band-end currents of this
+# run. Sampler delay and counter timing are the model bench's fixed values (doc/model.md). The
+# model releases reset one ref edge later than the cosimulated logic, whose reset input is already
+# high at the 25 ns edge, so its write goes one cycle later to keep the same number of cycles
+# between reset and write.
+case "$SIGNOFF_CORNER" in
+    ss) lag_ps=97.8; count_delay=1.2; ripple_end=3.9 ;;
+    ff) lag_ps=37.6; count_delay=0.8; ripple_end=2.9 ;;
+    *) lag_ps=59.6; count_delay=0.8; ripple_end=2.9 ;;
+esac
+awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
+"$MODEL" fit model_points.txt band_currents.txt --out model_bands.txt > model_fit.meas
+"$MODEL" step model_bands.txt --ratios "$RATIO" --band "$BAND" --fine "$FINE" \
+    --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles "$STEP_CYCLES" --out model_step.txt \
+    --aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
+    --beta "$(yt_value model_fit.meas beta)" > model_step.meas
+"$TOOLS/stepcompare" ratio_step/step.wave --lo "v(lo)" --ref "v(ref)" --update "v(pupdate)" --level "$half" \
+    --write-after "$(calc "($STEP_WRITE_CYCLE - 0.5) * 25e-9")" --model model_step.txt \
+    --step-hz "$(calc "($STEP_RATIO - $RATIO) * 156250")" --out step_compare.txt > step.meas
+step_seconds=$(awk '/Total analysis time/ { print $NF }' ratio_step/run.log)
+[ -n "$step_seconds" ] || fail "no analysis time in ratio_step/run.log"
 
 f_mean=$(yt_value settling/settling.meas f_mean_mhz)
 lock_low=$(yt_value settling/settling.meas lock_low_v)
@@ -153,5 +225,14 @@ awk 'NR == 1 || $2 > worst { worst = $2 } NR == 1 || $2 < best { best = $2 }
 echo "carrier_mhz = $(calc "$(yt_value spur_0/spur.meas carrier_hz) / 1e6")"
 echo "# run: tracking, reference 0 ps late"
 echo "analog_power_mw = $(calc "$(yt_value power.meas power_w_total) * 1e3")"
+echo "# run: ratio step, whole IP on transistors in acquisition from band $BAND fine $FINE, RATIO $RATIO to $STEP_RATIO on cycle $STEP_WRITE_CYCLE, $STEP_CYCLES cycles after, against the loop model"
+echo "step_dev_pct = $(yt_value step.meas step_dev_pct)"
+echo "step_updates = $(yt_value step.meas step_updates)"
+echo "step_cycle_shifts = $(yt_value step.meas step_cycle_shifts)"
+echo "step_final_mhz = $(yt_value step.meas step_final_mhz)"
+echo "step_model_final_mhz = $(yt_value step.meas model_final_mhz)"
+echo "step_aperture_ps = $aperture_ps"
+echo "step_model_fit_rms_err_pct = $(yt_value model_fit.meas fit_rms_err_pct)"
+echo "step_ngspice_s_per_us = $(calc "$step_seconds / (($STEP_WRITE_CYCLE + $STEP_CYCLES) * 0.025 + 0.002)")"
 echo "# speed: ngspice analysis seconds per simulated us of the whole IP, mean of the tracking runs"
 awk -v us="$(calc "$SPUR_TO_NS / 1e3")" '{ sum += $4 } END { printf "ngspice_s_per_us = %.4g\n", sum / NR / us }' spur_phases.txt

@@ -42,7 +42,7 @@ build() {
 }
 
 build yt_logic_cosim \
-  $'VL_DATA(16,din,9,0)\nVL_DATA(,cfg,30,0)' \
+  $'VL_DATA(16,din,9,0)\nVL_DATA(,cfg,30,0)\nVL_DATA(,bus,20,0)' \
   $'VL_DATA(,dout,27,0)\nVL_DATA(,therm,30,0)' \
   "$root"/rtl/*.sv
 

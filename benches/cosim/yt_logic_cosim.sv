@@ -3,12 +3,15 @@
 
 // The ngspice Verilator shim handles ports of at most 32 bits, and sorts
 // ports by width class and then declaration order, so the codes are split
-// over two output words and the static settings come in on a second input.
+// over two output words, the static settings come in on a second input and
+// the register bus on a third, declared last so that it follows cfg.
 module yt_logic_cosim (
     // din = {rst_n, clk, state[2:0], count[4:0]}
     input  logic [9:0]  din,
     // cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0]}
     input  logic [30:0] cfg,
+    // bus = {write, reg_addr[3:0], reg_wdata[15:0]}, a register write on each clk edge with write high
+    input  logic [20:0] bus,
     // dout = {update, locked, count_en, ring_en, bias_en, mode[2:0], fine[9:0], lsb[4:0], coarse[4:0]}
     output logic [27:0] dout,
     // therm = therm[30:0]
@@ -21,7 +24,7 @@ module yt_logic_cosim (
   logic [2:0] mode;
   logic       bias_en, ring_en, count_en, locked, update;
 
-  // The register port is tied off and the sticky flags are not in dout.
+  // Reads are not bridged out, and the sticky flags are not in dout.
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0] reg_rdata;
   logic        lock_lost, search_failed;
@@ -32,10 +35,10 @@ module yt_logic_cosim (
       .rst_n        (din[9]),
       .state        (din[7:5]),
       .count        (din[4:0]),
-      .reg_sel      (1'b0),
-      .reg_write    (1'b0),
-      .reg_addr     (4'd0),
-      .reg_wdata    (16'd0),
+      .reg_sel      (bus[20]),
+      .reg_write    (bus[20]),
+      .reg_addr     (bus[19:16]),
+      .reg_wdata    (bus[15:0]),
       .reg_rdata    (reg_rdata),
       .preset_ratio (cfg[30:18]),
       .preset_en    (cfg[17]),

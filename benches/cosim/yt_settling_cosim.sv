@@ -25,6 +25,7 @@ module yt_settling_cosim (
   yt_logic_cosim logic_cosim (
       .din  ({din[2], din[1], ring[2:0], ring[7:3]}),
       .cfg  (cfg),
+      .bus  (21'd0),
       .dout (dout),
       .therm(therm)
   );

@@ -378,6 +378,38 @@ void counted_ring(const std::string& folder)
     std::fclose(file);
 }
 
+// Ratio step: LO at 920 + 0.5 k MHz in reference period k (edges 1 ns + k * 25 ns), with update
+// strobes raised 0.3 ns after edges 1, 3, 7, 11, 15 and 18, ending before edge 20
+void ratio_step(const std::string& path)
+{
+    const double period = 25e-9, first_edge = 1e-9, stop = first_edge + 19.5 * period;
+    auto frequency = [=](int k) { return 920e6 + 0.5e6 * std::max(k, 0); };
+    auto cycles = [=](double t) {
+        double phase = 0, from = 0;
+        int k = -1;
+        while (true) {
+            double to = first_edge + (k + 1) * period;
+            if (t <= to)
+                return phase + frequency(k) * (t - from);
+            phase += frequency(k) * (to - from);
+            from = to;
+            ++k;
+        }
+    };
+    const std::vector<int> strobes{1, 3, 7, 11, 15, 18};
+    auto update = [=](double t) {
+        for (int k : strobes) {
+            double rise = first_edge + k * period + 0.3e-9;
+            if (t >= rise && t < rise + period)
+                return 1.8 * std::min(1.0, (t - rise) / 100e-12);
+        }
+        return 0.0;
+    };
+    write(path, time_grid(stop, 10e-12), {"v(lo)", "v(ref)", "v(pupdate)"},
+          {[=](double t) { return trapezoid(cycles(t), 0.1); },
+           [=](double t) { return trapezoid(40e6 * (t - first_edge), 150e-12 * 40e6); }, update});
+}
+
 void run(const std::string& folder)
 {
     // edges: 913.7 MHz sine, rising through 0.9 V where the phase is a whole cycle
@@ -416,6 +448,8 @@ void run(const std::string& folder)
 
     kick_waves(folder, "kicks_plus", 1);
     kick_waves(folder, "kicks_minus", -1);
+
+    ratio_step(folder + "/ratio_step.txt");
 }
 
 // Reference and kicked ring nodes at 900 MHz with known phase steps, and their kick list.

@@ -553,4 +553,33 @@ refuse settle_missing_column "settle_rise.txt: no column 'v\(y\)'" \
 refuse settle_garbled "wave_garbled.txt: line 4: not a number" \
     "$settle" "$cases/wave_garbled.txt" --col lo --target 1
 
+# stepcompare: the worst update early and last, a cycle shift, an update on the write edge, and
+# runs that must fail
+stepcompare=$build/stepcompare
+step_wave=$work/ratio_step.txt
+step_args=(--lo 'v(lo)' --ref 'v(ref)' --update 'v(pupdate)' --level 0.9 --step-hz 10e6)
+check stepcompare_worst_early "step_dev_pct:15:0.05 step_worst_update:2:0 step_updates:4:0 step_cycle_shifts:0:0 step_final_mhz:928:0.001 model_final_mhz:928:0.001" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model.txt"
+check stepcompare_worst_last "step_dev_pct:17:0.05 step_worst_update:4:0 model_final_mhz:929.7:0.001" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_worst_last.txt"
+check stepcompare_shifted "step_dev_pct:0:0.05 step_cycle_shifts:2:0" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_shifted.txt"
+check stepcompare_write_edge "step_dev_pct:6:0.05 step_worst_update:1:0 step_updates:5:0 step_cycle_shifts:0:0" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 20e-9 --model "$cases/step_model_write_edge.txt"
+refuse stepcompare_count "has 4 updates after the write, .*step_model_short.txt has 3" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_short.txt"
+refuse stepcompare_no_update "ratio_step.txt: no update after the write" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 420e-9 --model "$cases/step_model.txt"
+refuse stepcompare_model_empty "step_model_empty.txt: no update after the write" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_empty.txt"
+refuse stepcompare_model_garbled "step_model_garbled.txt: line 2: not a number|step_model_garbled.txt" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_garbled.txt"
+refuse stepcompare_model_missing "no_such_file.txt" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/no_such_file.txt"
+refuse stepcompare_no_column "ratio_step.txt: no column 'v\(pfine0\)'" \
+    "$stepcompare" "$step_wave" --lo 'v(lo)' --ref 'v(ref)' --update 'v(pfine0)' --level 0.9 --step-hz 10e6 \
+    --write-after 40e-9 --model "$cases/step_model.txt"
+refuse stepcompare_wave_garbled "wave_garbled.txt" \
+    "$stepcompare" "$cases/wave_garbled.txt" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model.txt"
+
 finish
