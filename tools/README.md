@@ -32,6 +32,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `cycles` | `cycles tran.txt --ref instants.txt --ref-end aperture_ends.txt --ring v(xosc.sample3),v(xosc.sample2),v(xosc.sample1) --state v(state2),v(state1),v(state0) --level 0.9 --delay 10e-9 --fine v(pfine9),...,v(pfine0) --target up --preset 500 --out cycles.txt` | `cycles`, `count_errors`, `invalid_samples`, `dropped_instants`, `sextants_sampled`, with `--ref-end` also `aperture_ps`, `count_mismatches`, `in_flight_samples` and `wrong_samples`, with `--hold` `tracking_lag_ps` and `tracking_lag_pairs`, with `--fine` `first_correction_lsb`, `correction_sign`, `correction_instant`, and with `--count` `count_samples`, `count_edge`, `count_edge_split`, `stale_samples`, `ripple_last`, `ripple_window`, `count_misreads` |
 | `dacsteps` | `dacsteps dac_codes.txt --codes 1024 --unit 32` | `fine_codes`, `fine_lsb_na`, `fine_range_ua`, `fine_step_min_na`, `fine_step_min_code`, `fine_step_max_na`, `carries`, `carry_step_min_lsb`, `carry_step_min_code`, `carry_step_max_lsb` |
 | `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
+| `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --level 0.9 --write-after 187.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_update`, `step_updates`, `step_cycle_shifts`, `step_final_mhz`, `model_final_mhz` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
 
@@ -51,3 +52,5 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 `dacsteps` reads the current into vring at consecutive fine codes. A carry is the step into a multiple of `--unit`, where a thermometer unit takes over from the binary LSBs, and carry steps are given in units of the mean step over the whole range. A table whose current does not rise from the first code to the last fails, because it has no LSB to measure in.
 
 `settle` finds the instant after which a column stays within `--tol` of `--target` to the end of the data, with the band edge interpolated between samples. A column outside the band at the last sample fails rather than print a time.
+
+`stepcompare` compares a transistor run of a ratio step with the loop model's run of the same step (`yt_model step`). The write is taken on the first ref edge after `--write-after`, and an update strobe raised on ref edge k belongs to the period from edge k + 1 to k + 2, as in the model, so the ring frequency after an update is measured over one whole reference period with the code that the logic drives then. The i-th update after the write on transistors is paired with the i-th update of the model, and `step_dev_pct` is the largest difference between the two frequencies over all pairs, in percent of the frequency step (`--step-hz`, 10 MHz for a ratio step of 0.25 at 40 MHz). `step_cycle_shifts` counts the pairs whose updates fall on different cycles after the write. A run with no update after the write on either side, or with a different number of updates on the two sides, fails.
