@@ -44,7 +44,22 @@ that starts after the lock flag first rises, over at least 1 ms, with the noise 
 
 For the comparison with transistors on a ratio step, `yt_model step` starts in Acquire at given
 codes with the ring running, writes RATIO at a given cycle and lists the fine code and the ring
-frequency over the period after every update.
+frequency over the period after every update. The loop bench runs it at every corner against its
+ratio-step run of the whole IP on transistors, which starts in Acquire at the codes found for
+RATIO 5888, writes 5952 through the logic's register port on reference cycle 8 and runs 40 cycles
+past the write. The model takes the same codes and a band table fitted in the same bench run, from
+its nine ring points and the DAC currents at both fine ends of every band. The three bands of the
+ring points take their measured vring for those currents and the others the start estimate, which
+moves only bands that the step never reaches. The aperture is measured on the first two ref edges
+of the transistor run. The cosimulated logic sees its reset input high on its first ref edge,
+one edge earlier than the model's logic, so the model writes one cycle later and both count the
+same cycles between reset and write.
+
+`tools/stepcompare` pairs the updates after the write in order and measures the transistor ring
+over the same reference period as the model, the one after the period in which the update strobe
+rises. `step_dev_pct` is the largest difference between the two frequencies, as a percentage of
+the 10 MHz frequency step, and the run fails when either side has no update after the write or
+the two sides disagree on the number of updates.
 
 For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
@@ -62,7 +77,7 @@ source.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Sampler aperture | measured | measured | measured | whole IP, one ref edge, in the model bench |
+| Sampler aperture | measured | measured | measured | whole IP, one ref edge, in the model bench (the loop bench's step comparison takes it from its ratio-step run) |
 | Start-up | measured | measured | measured | `benches/startup.sh`, in the model bench |
 | Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the first loop's cycles bench (fixed) |
 | Count delay, ripple end | 0.8, 2.9 sextants | 1.2, 3.9 sextants | 0.8, 2.9 sextants | counter scratch decks at tt and ss (`notes/count-edge-delay.md`, fixed) |

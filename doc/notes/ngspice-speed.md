@@ -7,6 +7,7 @@ Only what must run on transistors does so:
 |---|---|---|---|
 | Settling | ring and counter behavioural, fitted to ring transients made in the same bench run; bias, DAC and logic as in the IP | 30 us from preset codes 2 MHz off | `locked`, `lock_err_khz` |
 | Tracking, six start phases | whole IP on transistors, ratio 23.0, counter off | 241 ns each, spur and power over the last 150 ns (6 reference cycles) | `ref_spur_dbc`, `analog_power_mw` |
+| Ratio step | whole IP on transistors, acquisition | 8 reference cycles, a RATIO write of 0.25, 40 cycles after it (1.202 us) | `step_dev_pct`, against the loop model |
 | Counting and sign | whole IP on transistors, acquisition (the `cycles` bench) | ten reference cycles | `count_errors`, `correction_sign` |
 
 The loop bench used to time its own tracking transient and stop when a settling run on transistors
