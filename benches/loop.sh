@@ -199,9 +199,13 @@ awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
     --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles "$STEP_CYCLES" --out model_step.txt \
     --aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
     --beta "$(yt_value model_fit.meas beta)" > model_step.meas
+# A comparison that cannot be made (no update after the write, or a different number of updates
+# on the two sides) leaves step_dev_pct out, so its row fails while the other rows are still judged.
+step_compared=1
 "$TOOLS/stepcompare" ratio_step/step.wave --lo "v(lo)" --ref "v(ref)" --update "v(pupdate)" --level "$half" \
     --write-after "$(calc "($STEP_WRITE_CYCLE - 0.5) * 25e-9")" --model model_step.txt \
-    --step-hz "$(calc "($STEP_RATIO - $RATIO) * 156250")" --out step_compare.txt > step.meas
+    --step-hz "$(calc "($STEP_RATIO - $RATIO) * 156250")" --out step_compare.txt > step.meas 2> step.err ||
+    step_compared=0
 step_seconds=$(awk '/Total analysis time/ { print $NF }' ratio_step/run.log)
 [ -n "$step_seconds" ] || fail "no analysis time in ratio_step/run.log"
 
@@ -226,11 +230,16 @@ echo "carrier_mhz = $(calc "$(yt_value spur_0/spur.meas carrier_hz) / 1e6")"
 echo "# run: tracking, reference 0 ps late"
 echo "analog_power_mw = $(calc "$(yt_value power.meas power_w_total) * 1e3")"
 echo "# run: ratio step, whole IP on transistors in acquisition from band $BAND fine $FINE, RATIO $RATIO to $STEP_RATIO on cycle $STEP_WRITE_CYCLE, $STEP_CYCLES cycles after, against the loop model"
-echo "step_dev_pct = $(yt_value step.meas step_dev_pct)"
-echo "step_updates = $(yt_value step.meas step_updates)"
-echo "step_cycle_shifts = $(yt_value step.meas step_cycle_shifts)"
-echo "step_final_mhz = $(yt_value step.meas step_final_mhz)"
-echo "step_model_final_mhz = $(yt_value step.meas model_final_mhz)"
+if [ $step_compared = 1 ]; then
+    echo "step_dev_pct = $(yt_value step.meas step_dev_pct)"
+    echo "step_updates = $(yt_value step.meas step_updates)"
+    echo "step_cycle_shifts = $(yt_value step.meas step_cycle_shifts)"
+    echo "step_final_mhz = $(yt_value step.meas step_final_mhz)"
+    echo "step_model_final_mhz = $(yt_value step.meas model_final_mhz)"
+else
+    echo "# no comparison: $(head -n 1 step.err)"
+fi
+echo "step_model_updates = $(yt_value model_step.meas step_updates)"
 echo "step_aperture_ps = $aperture_ps"
 echo "step_model_fit_rms_err_pct = $(yt_value model_fit.meas fit_rms_err_pct)"
 echo "step_ngspice_s_per_us = $(calc "$step_seconds / (($STEP_WRITE_CYCLE + $STEP_CYCLES) * 0.025 + 0.002)")"
