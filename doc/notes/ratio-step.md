@@ -36,7 +36,12 @@ between the two frequencies in percent of the 10 MHz frequency step.
 
 The run at tt is the loop bench at tt on the schematic, run as `benches/loop.sh` with YT_JOBS=2 and
 the tt header and netlist that `signoff sim` had written, because the bench at this length runs
-past the 45 minutes that `signoff sim` allows it (see Cost). The bench found band 15 fine 524, and
+past the 45 minutes that `signoff sim` allows it (see Cost). That bench version stopped with an
+error at the failed comparison, and the bench now prints its other figures without
+`step_dev_pct` instead, so its part after the runs was repeated on the same run folder with the
+present `benches/loop.sh`. It printed `step_model_updates` = 6, `step_aperture_ps` = 24.75 and
+`step_ngspice_s_per_us` = 2078, and with them the settling and tracking figures at tt (`locked`
+= 1, `lock_err_khz` = 1, `ref_spur_dbc` = -48.47, `analog_power_mw` = 0.50). The bench found band 15 fine 524, and
 the ring ran at 919.85 MHz there on transistors and at 919.83 MHz in the model.
 
 | Corner | step_dev_pct | Updates, transistors | Updates, model | Final, transistors | Final, model |
