@@ -77,13 +77,7 @@ echo "# run: aperture, whole IP on transistors at band 15 fine 512, one ref edge
 echo "aperture_ps = $aperture_ps"
 
 # Blocks whose benches do not feed the model yet take fixed values, printed with their source.
-case "$SIGNOFF_CORNER" in
-    ss) lag_ps=97.8 ;;
-    ff) lag_ps=37.6 ;;
-    *) lag_ps=59.6 ;;
-esac
-count_delay=2.5
-ripple_end=4.0
+yt_model_fixed
 
 echo "# sampler delay $lag_ps ps, the tracking lag at $SIGNOFF_CORNER from the cycles bench of the first loop (doc/datasheet.md)"
 echo "# counter low bits $count_delay and upper bits $ripple_end sextants after entry into sextant 0, the middle of the step and the end of the stale reads that the counter bench finds in sextants 2 and 3 at tt, ss and ff (doc/notes/counter-ripple-window.md)"

@@ -25,8 +25,9 @@ const char* HELP = R"(yt_model COMMAND ...
       One run, printed every microsecond: mode, codes, flags and mean frequency.
   yt_model step BANDS --ratios R --band B --fine F --write-cycle K --to R2 --cycles N --out FILE
       Starts in Acquire at band B and fine code F with the ring running, writes RATIO R2 at cycle K
-      and runs N more cycles. FILE gets "cycle fine freq_hz" for the period after each update;
-      prints step_updates and step_final_mhz.
+      and runs N more cycles. FILE gets "cycle update fine freq_hz" for the period after every
+      cycle from the write on, update 1 on the loop's update cycles; prints step_updates and
+      step_final_mhz.
   yt_model phase-step BANDS --ratios R --band B --fine F --sextants S --step-us T --run-us U --out FILE
       Starts in Track at band B and fine code F with the ring running, shifts the ring phase by S
       sextants at T us and runs to U us. FILE gets "time_us phase_error_sextants fine" at every
@@ -249,12 +250,12 @@ void command_step(const Options& options)
     auto first = std::size_t(std::llround(write_time * REFERENCE_HZ));
     std::size_t updates = 0;
     FILE* file = open_output(options.required("out"));
-    std::fprintf(file, "# cycle fine freq_hz, the period after each update from the write on\n");
-    for (std::size_t k = first; k + 1 < trace.cycles.size(); ++k)
-        if (trace.logic[k].update) {
-            std::fprintf(file, "%zu %d %.3f\n", k - first, trace.logic[k].fine, trace.cycles[k + 1] * REFERENCE_HZ);
-            ++updates;
-        }
+    std::fprintf(file, "# cycle update fine freq_hz, the period after every cycle from the write on\n");
+    for (std::size_t k = first; k + 1 < trace.cycles.size(); ++k) {
+        std::fprintf(file, "%zu %d %d %.3f\n", k - first, int(trace.logic[k].update), trace.logic[k].fine,
+                     trace.cycles[k + 1] * REFERENCE_HZ);
+        updates += trace.logic[k].update ? 1 : 0;
+    }
     close_output(file, options.required("out"));
     print_count("step_updates", (long long)updates);
     print_value("step_final_mhz", trace.cycles.back() * REFERENCE_HZ / 1e6);

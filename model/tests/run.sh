@@ -35,8 +35,10 @@ refuse() {
     fi
 }
 
-# a noiseless loop on the even table locks at every ratio, well inside the limit
-out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 2>&1)
+# a noiseless loop on the even table, with the counter stepping where the logic expects it
+# (sextant 2), locks at every ratio, well inside the limit
+out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 \
+    --count-delay 2.5 --ripple-end 4.0 2>&1)
 if awk '$1 == "lock_time_us" { found = 1; exit !($3 > 5 && $3 < 80) } END { if (!found) exit 1 }' <<<"$out"; then
     pass lock_noiseless
 else
@@ -63,7 +65,7 @@ refuse window_no_lock "ratio 5888 seed 1: no lock flag within 300 us" \
 # fine code from 334 by about 222 before the first update
 out=$("$model" step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --write-cycle 100 --to 5952 --cycles 40 \
     --out "$work/step.txt" 2>&1)
-if grep -qE '^step_updates = [1-9]' <<<"$out" && awk '!/^#/ { n++; if (n == 1) exit !($2 > 500) } END { if (n == 0) exit 1 }' "$work/step.txt"; then
+if grep -qE '^step_updates = [1-9]' <<<"$out" && awk '!/^#/ && $2 == 1 { n++; if (n == 1) exit !($3 > 500) } END { if (n == 0) exit 1 }' "$work/step.txt"; then
     pass step_retarget
 else
     fail step_retarget "$(head -n 2 <<<"$out" | tr '\n' ' ') $(head -n 3 "$work/step.txt" 2>/dev/null | tr '\n' ' ')"

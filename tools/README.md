@@ -34,6 +34,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `dacbasis codes` | `dacbasis codes --codes 1024 --unit 32` | the basis codes, one a line |
 | `dacbasis table` | `dacbasis table dac_points.txt --out dac_codes.txt --limit 0.1` | `basis_codes`, `check_codes`, `share_all`, `share_drift`, `basis_check_err_lsb`, `basis_check_err_code`, and the table `dac_codes.txt` |
 | `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
+| `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --level 0.9 --write-after 187.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_cycle`, `step_updates`, `step_model_updates`, `step_unmatched_updates`, `step_final_mhz`, `model_final_mhz` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
 
@@ -55,3 +56,5 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 `settle` finds the instant after which a column stays within `--tol` of `--target` to the end of the data, with the band edge interpolated between samples. A column outside the band at the last sample fails rather than print a time.
 
 `dacbasis` builds the fine DAC's current at every code from operating points at a few: every unit's first code, every binary code of the middle unit, the last code of unit 0 and the top code (the model is in `doc/notes/dac-basis-sweep.md`). Every further code in the point file is a check against the built table, and `--limit` fails a run whose largest check error exceeds it, after the figures are printed.
+
+`stepcompare` compares a transistor run of a ratio step with the loop model's run of the same step (`yt_model step`). The write is taken on the first ref edge after `--write-after`, and an update strobe raised on ref edge k belongs to the period from edge k + 1 to k + 2, as in the model, so the ring frequency after an update is measured over one whole reference period with the code that the logic drives then. The model lists every cycle after the write, so the two rings are compared in the period after every cycle on which either loop updates, and `step_dev_pct` is the largest difference between the two frequencies there, in percent of the frequency step (`--step-hz`, 10 MHz for a ratio step of 0.25 at 40 MHz). An update that one loop makes a cycle earlier or later than the other is compared on both cycles, and `step_unmatched_updates` counts the cycles on which only one loop updates. A run with no update after the write on either side fails.
