@@ -46,3 +46,12 @@ measured the least overlap at 60.4 % at tt (band 6), 61.6 % at ss (band 7) and 3
 1.420 V. Every row holds at every corner. The ff overlap is well below the other corners although
 the DAC's currents move little between corners, and its cause is not found yet; the tt tuning plot
 also shows small steps near bands 12 and 22.
+
+The ring bench now takes the band-end currents from operating points of bias and DAC alone, each
+started from the DAC's mid-code operating point, in place of a sweep continued from point to point
+with gmin stepping at every point at -40 C (`ring-bench-dc-sweep.md`). At ff it then gives a least
+overlap of 59.4 % (band 6), top band 1193.0 MHz at 1.420 V, and the fine step 43.4 kHz, with no
+point stepped (`signoff sim ... ring --corner ff` at commit 0b3a4a2, 5.5 minutes of wall time). The circuit was
+the same in both runs, so the 38 % came from the continued sweep's band-end currents, not from
+the ring or the DAC.
+

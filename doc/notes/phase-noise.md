@@ -137,14 +137,19 @@ the file times of the run folder), and the bench is over its 5 core minutes at f
 
 The DAC and bias set the figure at every offset and corner, about 10 dB above the ring's own
 devices at 10 MHz. At 10 MHz their noise current into vring is mostly the thermal noise of the
-DAC's plain and coarse cells (86% of the power at tt). Below a few MHz the constant-gm
-reference's noise takes over (99% at 100 kHz, thermal and flicker in about equal parts at tt),
-because the mirror multiplies it by about ten and the vbp decoupling filters it only above the
-vbp pole. That is why the DAC and bias part falls by about 30 dB a decade between 100 kHz and
-10 MHz, and why the 1/f^3 corner of the fit lies near 20 MHz. It is not a device flicker corner,
-and the fit through 1 and 10 MHz reads about 3 dB low at 100 kHz. The loop model should take the
-totals at the four offsets rather than the fit. A quieter vbp (more decoupling or an RC filter
-between bias and DAC) would lower the low-offset noise. That is outside this bench.
+DAC's plain and coarse cells. The tables above are for the DAC as it first stood, whose cells took
+their gate straight from the bias. Below a few MHz the constant-gm reference's noise then took
+over (99% at 100 kHz), because the mirror multiplies it by about ten and the cells' gate
+capacitance on vbp filters it only above a few hundred kHz, and the fit put the 1/f^3 corner near
+20 MHz. With that profile the loop model never held the lock-time criterion (10 us means with
+49 kHz rms).
+
+The cells now take their gate from vbpf, behind a 315 kOhm filter with a pole near 12 kHz, which
+is bypassed during start-up and after each coarse step (`dac-flicker-noise.md`). The pn bench then
+gives -62.5, -63.3 and -61.5 dBc/Hz at 100 kHz, -87.3, -87.5 and -87.0 at 1 MHz and -110.8,
+-111.1 and -110.1 at 10 MHz (tt, ss, ff), a fitted 1/f^2 part of -91.4 to -90.6 dBc/Hz at 1 MHz and
+a 1/f^3 corner of 1.3 to 1.7 MHz (`signoff sim ... pn` at each corner on that design). The model
+bench now takes that profile at its corner for the lock-time and window runs.
 
 Within the ring the NMOS of the three stages give most of both parts (at ss, -128.1 dBc/Hz white
 for each NMOS against -129.8 for each PMOS, and -134.5 flicker for each NMOS against -148.7,
