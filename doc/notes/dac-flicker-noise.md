@@ -159,3 +159,12 @@ deck at tt).
 - The model does not carry the coarse-step error or the bypass's reopening above, nor the slower
   start-up at tt.
 - The lock at ratio 5504 is slow with and without the DAC's noise, and lies with the loop.
+
+## The detector's pull-downs at -40 C
+
+The first loop bench at ff with this DAC stopped at its settling run: the transient gave up 0.7 ps
+in with a time step too small, and the same deck with the earlier `yt_dac` ran. The detector's
+stacked pull-downs and the bypass's NMOS switch were w=1 l=0.15, the size that the kit's NMOS
+model cannot solve at Vds = 0 with its gate high at -40 C (`dac-dc-sweep-convergence.md`), and one
+device of every pair sits in that state. They are now l=0.18 like the fine bank's drivers, and the
+settling deck at ff runs (its first 0.3 us, scratch rerun of that bench's deck).
