@@ -201,8 +201,9 @@ against the specification and the first loop's measured figures.
      - The logic predicts the new fine code from the present one, the ratio change and the
        CODE_STEP register. A prediction inside codes 128 to 895 goes to Acquire with the counter
        on and the integer check; only one outside restarts the search.
-     - The logic bench's RATIO-write cases (inside a band, across bands, across an integer). The
-       ratio-step run of the ``loop`` bench is not built yet (``yamtick:spec:model_agreement``).
+     - The logic bench's RATIO-write cases (inside a band, across bands, across an integer), and
+       the ratio-step run of the ``loop`` bench (``model_agreement``), which writes RATIO through
+       the logic's register port and stays in acquisition.
 
 Found while building the loop
 -----------------------------
@@ -236,3 +237,24 @@ Found while building the loop
        loop starts its whole-IP runs straight after the code search, the settling run is 18 us
        and the cycles run 345 ns. The 45 minute aim is still missed (``ci_wall_time``).
      - ``doc/notes/ngspice-speed.md`` and ``doc/notes/ci-wall-time.md``.
+   * - L3
+     - With the pn bench's profile in place of white FM, the loop model never held the lock-time
+       criterion: the bias's noise, multiplied by the DAC's mirror ratio of about 11 and filtered
+       only above a few hundred kHz, put -49 dBc/Hz at 100 kHz and a 1/f^3 corner near 20 MHz,
+       and the 10 us means had 49 kHz rms.
+     - serious
+     - The DAC's cells take their gate through a 315 kOhm filter with a pole near 12 kHz, bypassed
+       during start-up and after every coarse step (``doc/notes/dac-flicker-noise.md``). The model
+       bench now runs the pn estimate at its corner and feeds that profile to the lock and window
+       runs.
+     - ``lock_time`` and ``window_error`` from the ``model`` bench at every corner, and
+       ``phase_noise`` from the ``pn`` bench.
+   * - L4
+     - Paired in order, the ratio-step comparison failed at tt because one sample resolved a
+       sextant apart and the transistor loop made one update more than the model, although the
+       rings agreed within 4 % of the step wherever both updated.
+     - minor
+     - The model lists its ring frequency after every cycle, and the comparison is made after
+       every update of either loop (``doc/notes/ratio-step.md``).
+     - ``model_agreement`` from the ``loop`` bench at every corner.
+
