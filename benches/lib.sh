@@ -46,10 +46,12 @@ yt_includes() {
 DECK
 }
 
-# One ngspice batch run; a log with an error voids the run.
+# One ngspice batch run; a log with an error voids the run. It runs at the niceness YT_NICE
+# (default 5), so that the loop bench's longest runs, at 0, keep their cores while the sign-off's
+# other jobs share the rest.
 yt_spice() {
     local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" > "$log" 2>&1; then
+    if ! nice -n "${YT_NICE:-5}" ngspice -b "$deck" > "$log" 2>&1; then
         tail -n 20 "$log" >&2
         fail "ngspice failed on $deck"
     fi

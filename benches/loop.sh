@@ -21,6 +21,10 @@ MODEL=$ROOT/build/model/yt_model
 [ -x "$MODEL" ] && [ -x "$TOOLS/stepcompare" ] || fail "the loop model or stepcompare is not built; run make first"
 half=$(calc "$VDD / 2")
 
+# The code search, the ratio step and the settling run set the bench's wall time, so they run
+# ahead of the spur runs and of the other benches.
+export YT_NICE=0
+
 yt_find_codes "$TARGET_HZ"
 
 # vring as the ring settled at the found codes, where every run starts
@@ -83,7 +87,7 @@ trap '[ -z "${whole_ip:-}" ] || stop_runs "$whole_ip"' EXIT
 export -f yt_spice
 # the longest run first
 { echo ratio_step; for phase in $SPUR_PHASES_PS; do echo "spur_$phase"; done; } |
-    xargs -P "$JOBS" -I{} bash -c 'cd {} && yt_spice run.sp' &
+    xargs -P "$JOBS" -I{} bash -c 'cd {} && { [ {} = ratio_step ] || export YT_NICE=10; } && yt_spice run.sp' &
 whole_ip=$!
 
 # ring against current around the target, for the behavioural ring

@@ -89,8 +89,10 @@ samples), `in_flight_samples` and `sextants_sampled`.
 | ff | 923.77 MHz, band 11, fine 452 | 19.5 ps | 1 of 10 | 6 | 36.6 ps | 2 | 1 (+23 LSB at instant 3) |
 
 These figures come from bench `cycles` (`signoff sim`, schematic, commit 9972819) at each corner.
-The planted fault `tests/faults/sampler_inputs_swapped.patch`, applied to a copy of the same commit,
-gives 9 count errors at tt (10 wrong samples, one sampler untracked).
+A planted fault that swapped the first two samplers' taps, applied to a copy of the same commit,
+gave 9 count errors at tt (10 wrong samples, one sampler untracked). It was later replaced in the
+configuration by a fault aimed at the dac bench, because its three reruns of this bench came after
+every other bench and held CI's wall time by about 16 minutes.
 
 ## Hold node caught mid-swing at ss and ff
 
