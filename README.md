@@ -27,43 +27,41 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj√
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 76e9809, on
-the schematic netlists with junction areas and floorplan wire loads (no block is drawn yet), except
-where the row names another run. In that run the kernel ran out of memory and killed the `cycles`
-transients at tt and ff (see `doc/notes/ci-memory.md`), so those two come from `signoff sim
-signoff/yamtick.toml cycles` at commit f3039fa, which also runs the loop bench three runs at a time. The
+The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 850c018, on
+the schematic netlists with junction areas and floorplan wire loads (no block is drawn yet). The
 closed loop is judged by the split of runs in `doc/notes/ngspice-speed.md`: the settling run has a
-behavioural ring and counter fitted in the same bench run, and the spur and power runs are the whole
-IP on transistors. The model rows come from the C++ loop model around the Verilated logic, fitted at
-each corner by the `model` bench. Phase noise is an estimate from simulated sensitivities and device
-noise (ngspice has no periodic noise analysis).
+behavioural ring and counter fitted in the same bench run, and the spur, power and ratio-step runs
+are the whole IP on transistors. The model rows come from the C++ loop model around the Verilated
+logic, fitted at each corner by the `model` bench, with the phase noise of the pn estimate at that
+corner. Phase noise is an estimate from simulated sensitivities and device noise (ngspice has no
+periodic noise analysis).
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.9 MHz | ring, schematic |
+| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.8 MHz | ring, schematic |
 | Ring range, highest frequency | at least 980 MHz | 1156.0 MHz | 1091.9 MHz | 1193.0 MHz | ring, schematic |
-| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 38.0 % | ring, schematic |
-| Fine step | at most 100 kHz | 40.6 kHz | 38.0 kHz | 43.4 kHz | ring, schematic |
+| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.3 % | ring, schematic |
+| Fine step | at most 100 kHz | 40.6 kHz | 37.9 kHz | 43.4 kHz | ring, schematic |
 | Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
-| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.67 nA | | | dac, schematic, tt |
-| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -110.2 dBc/Hz | -110.7 dBc/Hz | -109.5 dBc/Hz | pn, schematic, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.5 dBc | -38.6 dBc | -51.2 dBc | loop, tracking runs (transistors) |
+| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (tt sample 21) | | | dac, schematic |
+| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -110.8 dBc/Hz | -111.1 dBc/Hz | -110.1 dBc/Hz | pn, schematic, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc | -38.5 dBc | -50.9 dBc | loop, tracking runs (transistors) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
-| Mean error over the last 3 us | at most 100 kHz | 1 kHz | 13 kHz | 22 kHz | loop, settling run (behavioural ring) |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.500 mW | | | loop, tracking run (transistors) |
-| Lock time from reset | at most 80 us | 69.5 us | 43.7 us | 42.1 us | model, 12 runs a corner |
-| Worst 50 us window error after lock | at most 100 kHz | 80.5 kHz | 80.4 kHz | 85.5 kHz | model, about 287000 windows a corner |
-| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
-| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
+| Mean error over the last 3 us | at most 100 kHz | 16 kHz | 4 kHz | 11 kHz | loop, settling run (behavioural ring) |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.500 mW |  |  | loop, tracking run (transistors) |
+| Lock time from reset | at most 80 us | 42.2 us | 44.2 us | 43.1 us | model, 12 runs a corner, phase noise of the pn estimate |
+| Worst 50 us window error after lock | at most 100 kHz | 92.6 kHz | 83.0 kHz | 69.5 kHz | model, about 285000 windows a corner |
+| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
+| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| Model against transistors after a ratio step | at most 20 % | not built | | | |
+| Model against transistors after a ratio step | at most 20 % | 7.2 % | 8.1 % | 7.4 % | loop, ratio-step run (transistors) against the model |
 | Setup and hold slack, route violations | | not built | | | |
 
-The analog power at ss and ff is 0.466 and 0.531 mW. The model took the sampler aperture (32.7, 38.1
-and 33.2 ps) and the start-up (13.6, 12.8 and 20.3 us from bias enable to the DAC current within
-0.2 %) from its own runs at each corner, and the phase noise as white FM at the -100 dBc/Hz design
-target. The rows that are not met or not built stand in `signoff/pending` with their reasons, and
+The analog power at ss and ff is 0.466 and 0.534 mW. The model took the sampler aperture (32.7, 38.1
+and 33.3 ps), the start-up (16.2, 14.7 and 19.1 us from bias enable to the DAC current within
+0.2 %) and the phase noise (1/f^2 part -111.4, -111.8 and -110.6 dBc/Hz at 10 MHz, 1/f^3 corner
+1.6, 1.7 and 1.3 MHz) from its own runs at each corner. That `.ci/run` took 4140 s (69 minutes). The rows that are not met or not built stand in `signoff/pending` with their reasons, and
 `make test` prints that list after the verdict.
 
 ## Building and testing

@@ -58,7 +58,7 @@ persists) returns to Search with the counter on. The register block is described
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 76e9809, on the
+The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 850c018, on the
 schematic netlists with junction areas and floorplan wire loads, unless the row says otherwise. The
 corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives
 low). No block is drawn yet, so no figure is from an extracted layout. Phase noise is an estimate
@@ -67,37 +67,35 @@ its devices are silent in transient.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.9 MHz | ring, schematic |
+| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.8 MHz | ring, schematic |
 | Ring range, highest frequency | at least 980 MHz | 1156.0 MHz | 1091.9 MHz | 1193.0 MHz | ring, schematic |
-| Adjacent band overlap, least | at least 25 % | 60.4 % (band 6) | 61.6 % (band 7) | 38.0 % (band 11) | ring, schematic |
-| Fine step | at most 100 kHz | 40.6 kHz | 38.0 kHz | 43.4 kHz | ring, schematic |
+| Adjacent band overlap, least | at least 25 % | 60.4 % (band 6) | 61.6 % (band 7) | 59.3 % (band 6) | ring, schematic |
+| Fine step | at most 100 kHz | 40.6 kHz | 37.9 kHz | 43.4 kHz | ring, schematic |
 | vring at the top band | at most 1.45 V (design rule) | 1.422 V | 1.428 V | 1.420 V | ring, schematic |
 | Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
 | Fine-DAC carry step, least | | 1.020 LSB | 1.052 LSB | 1.044 LSB | dac, schematic |
-| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.67 nA (sample 11) | | | dac, schematic |
-| Phase noise at 10 MHz | at most -85 dBc/Hz | -110.2 dBc/Hz | -110.7 dBc/Hz | -109.5 dBc/Hz | pn, schematic, estimate |
-| Phase noise at 100 kHz and 1 MHz | | -48.9, -81.6 dBc/Hz | -49.6, -82.3 dBc/Hz | -48.2, -80.7 dBc/Hz | pn, schematic, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.5 dBc (spread 0.37 dB) | -38.6 dBc (0.09 dB) | -51.2 dBc (0.77 dB) | loop, tracking runs (transistors) |
+| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (sample 21) | | | dac, schematic |
+| Phase noise at 10 MHz | at most -85 dBc/Hz | -110.8 dBc/Hz | -111.1 dBc/Hz | -110.1 dBc/Hz | pn, schematic, estimate |
+| Phase noise at 100 kHz and 1 MHz | | -62.5, -87.3 dBc/Hz | -63.3, -87.5 dBc/Hz | -61.5, -87.0 dBc/Hz | pn, schematic, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc (spread 0.40 dB) | -38.5 dBc (0.13 dB) | -50.9 dBc (1.71 dB) | loop, tracking runs (transistors) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
-| Mean error over the last 3 us | at most 100 kHz | 1 kHz | 13 kHz | 22 kHz | loop, settling run (behavioural ring) |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.500 mW | 0.466 mW | 0.531 mW | loop, tracking run (transistors) |
-| Lock time from reset | at most 80 us | 69.5 us | 43.7 us | 42.1 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4) |
-| Worst 50 us window error after lock | at most 100 kHz | 80.5 kHz (18.1 kHz rms) | 80.4 kHz (18.9 kHz rms) | 85.5 kHz (18.0 kHz rms) | model (seeds 11 and 12, -85 dBc/Hz) |
-| Sampler aperture | | 32.7 ps | 38.1 ps | 33.2 ps | model bench, one ref edge of the whole IP |
-| Sampler aperture, worst of the ten cycles | | 25.3 ps | 31.1 ps | 19.5 ps | cycles, transistors (tt and ff: signoff sim at f3039fa) |
-| Samples with a tap in flight, of nine | | 5 | 7 | 4 | cycles, transistors |
-| Start-up, bias enable to DAC current within 0.2 % | | 13.6 us | 12.8 us | 20.3 us | model bench, start-up run (transistors) |
-| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
-| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors (tt and ff: signoff sim at f3039fa) |
+| Mean error over the last 3 us | at most 100 kHz | 16 kHz | 4 kHz | 11 kHz | loop, settling run (behavioural ring) |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.500 mW | 0.466 mW | 0.534 mW | loop, tracking run (transistors) |
+| Model against transistors after a ratio step of 0.25 | at most 20 % | 7.2 % | 8.1 % | 7.4 % | loop, ratio-step run (transistors) against the model |
+| Lock time from reset | at most 80 us | 42.2 us | 44.2 us | 43.1 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
+| Worst 50 us window error after lock | at most 100 kHz | 92.6 kHz (19.1 kHz rms) | 83.0 kHz | 69.5 kHz | model (seeds 11 and 12, 1/f^2 part at -85 dBc/Hz) |
+| Sampler aperture | | 32.7 ps | 38.1 ps | 33.3 ps | model bench, one ref edge of the whole IP |
+| Sampler aperture, worst of the ten cycles | | 25.3 ps | 31.6 ps | 19.5 ps | cycles, transistors |
+| Samples with a tap in flight, of ten | | 5 | 7 | 2 | cycles, transistors |
+| Start-up, bias enable to DAC current within 0.2 % | | 16.2 us | 14.7 us | 19.1 us | model bench, start-up run (transistors) |
+| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
+| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| ngspice seconds per simulated us, whole IP | | 5157 | 4632 | 4454 | loop, with the whole sign-off sharing eight cores |
+| ngspice seconds per simulated us, whole IP | | 2151 | 1870 | 2374 | loop, ratio-step run, with the whole sign-off sharing eight cores |
 
-The ratio-step agreement of model and transistors and the logic's flow are not built yet. At tt
-the cycles run of that sign-off was killed by the kernel for lack of memory, as was the one at ff
-(`notes/ci-memory.md`); their figures come from `signoff sim signoff/yamtick.toml cycles` at
-commit f3039fa. The reference spur at ss has 3.6 dB of margin, against the 6 dB that the design
-target of -41 dBc allows.
+The logic's flow is not built yet. The reference spur at ss has about 3.6 dB of margin, against
+the 6 dB that the design target of -41 dBc allows.
 
 ## Power at tt
 
@@ -124,7 +122,8 @@ steering switches into vring, seen through the fitted tuning curve. The plot was
 At tt the 32 bands span 659.6 to 1156.0 MHz with adjacent bands overlapping by at least 60.4 %,
 and the fine step is at most 40.6 kHz (ring bench of the run above). The top band stays inside the
 DAC's headroom at every corner (vring 1.420 to 1.428 V at the top band). At ff the least overlap is
-38.0 % at band 11, against about 60 % at tt and ss, which is not explained yet. The ring choice and
+59.3 % at band 6. An earlier 38.0 % at ff came from band-end currents that a continued DC sweep with
+gmin stepping got wrong (`notes/band-overlap.md`). The ring choice and
 each sizing attempt are in `notes/ring-choice.md` and `notes/band-overlap.md`. The plot was made by
 `doc/plots.py` from the ring bench's folders of the run above.
 
@@ -132,14 +131,16 @@ each sizing attempt are in `notes/ring-choice.md` and `notes/band-overlap.md`. T
 
 ![Phase noise by source at ff](img/phase_noise.png)
 
-The estimate at ff, the worst corner, from the pn bench (`signoff sim signoff/yamtick.toml pn
---corner ff` on the schematic, see `notes/phase-noise.md`). The DAC and bias dominate at every
-offset, about 10 dB above the ring devices at 10 MHz.
+The estimate at ff, the worst corner, from the pn bench of the run above (see
+`notes/phase-noise.md`). The DAC's cells take their gate through a filter with a pole near 12 kHz
+(`notes/dac-flicker-noise.md`), which took the bias's noise out of the offsets below 1 MHz. The DAC
+and bias still give most of the noise at 10 MHz, about 10 dB above the ring devices, mostly the
+thermal noise of the plain and coarse cells.
 
 ## Known limits of this release
 
 - No block is drawn, so every figure is from the schematic with floorplan wire loads.
-- The model's noise is white FM at the design target, not the pn bench's profile, whose 1/f^3 part
-  from the bias is about -49 dBc/Hz at 100 kHz.
-- The ratio-step comparison of model and transistors and the logic's OpenROAD flow are not built.
+- The logic's OpenROAD flow is not built.
+- The model takes the sampler delay and the counter's timing as fixed figures from benches that CI
+  does not run, and does not carry the DAC filter bypass's reopening after a coarse step.
 - The whole sign-off takes well over the 45 minutes that CI is held to.

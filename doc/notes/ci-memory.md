@@ -10,3 +10,8 @@ machine with 23 GB. The kernel ran out of memory and killed the `cycles` transie
 The loop bench now runs three of its seven runs at a time (`YT_JOBS=3` in the configuration), so
 the three corners hold at most nine whole-IP runs, about 11 GB, beside the three `cycles` runs. The
 settling run is the longest of the seven, so the bench's wall time grows little.
+
+Every transient deck now saves only the vectors that it writes or measures, and a whole-IP run then
+takes about 0.75 GB (`ngspice-speed.md`). In the `.ci/run` of commit 850c018 the memory in use read 8 to
+13 GB each of the four times that it was read (`free`) while the loop benches ran their whole-IP
+runs beside the other benches.
