@@ -2,8 +2,8 @@
 # Closed loop at one corner, in the split of runs that the transistor speed calls for: a settling
 # run with the ring and counter behavioural, fitted to the ring measured here, six short runs of
 # the whole IP on transistors in tracking for spur and power, and one of the whole IP through a
-# ratio step in acquisition, against the loop model. The runs after the fit are independent and
-# go side by side, each in its own folder.
+# ratio step in acquisition, against the loop model. The runs after the code search are
+# independent and go side by side, each in its own folder.
 source "$(dirname "$0")/lib.sh"
 yt_setup
 
