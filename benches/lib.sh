@@ -338,6 +338,28 @@ yt_whole_ip_deck() {
     echo ".ic v(xana.xosc.n1)=0 v(vring)=${6:-$(yt_vring_estimate "$4")}"
 }
 
+# Sampler aperture in ps at the ref edge of 25 ns, from a wrdata file holding v(xana.xosc.refn) and
+# v(xana.xosc.refp): a gate starts to turn off when the first of refn and refp leaves its rail and
+# is off when the last one reaches the other rail. The edges tool wants two edges, so its window
+# takes the ref edge at time zero too and the 25 ns one is the last.
+yt_aperture_ps() {
+    local wave=$1 high low refn_start refn_end refp_start refp_end
+    high=$(calc "0.9 * $VDD")
+    low=$(calc "0.1 * $VDD")
+    refn_start=$(yt_ref_edge "$wave" "v(xana.xosc.refn)" "$high" --falling) || return 1
+    refn_end=$(yt_ref_edge "$wave" "v(xana.xosc.refn)" "$low" --falling) || return 1
+    refp_start=$(yt_ref_edge "$wave" "v(xana.xosc.refp)" "$low") || return 1
+    refp_end=$(yt_ref_edge "$wave" "v(xana.xosc.refp)" "$high") || return 1
+    calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))"
+}
+
+# time of the last crossing of a column through a level up to 26 ns, for yt_aperture_ps
+yt_ref_edge() {
+    "$TOOLS/edges" "$1" --col "$2" --level "$3" ${4:-} --to 26e-9 > edge.meas ||
+        fail "no $2 edges through $3 V at the ref edges of 0 and 25 ns in $1"
+    yt_value edge.meas t_last_s
+}
+
 # Loop-model figures that no CI bench measures at the corner: the sampler delay, the tracking lag
 # of the first loop's cycles bench, and the counter's step and stale reads, which the counter
 # bench (outside CI) finds in sampled sextants 2 and 3 at tt, ss and ff. Sets lag_ps, count_delay

@@ -185,21 +185,8 @@ done > spur_phases.txt
 "$TOOLS/power" spur_0/tracking.wave --pair "v(vdda),i(vdda_src)" --pair "v(vddb),i(vddb_src)" --deliver \
     --from ${SPUR_FROM_NS}e-9 --to ${SPUR_TO_NS}e-9 > power.meas
 
-# Sampler aperture from the first two ref edges of the ratio-step run, as in the model bench: a
-# gate starts to turn off when the first of refn and refp leaves its rail and is off when the last
-# one reaches the other rail.
-edge_at() {
-    "$TOOLS/edges" ratio_step/step.wave --col "$1" --level "$2" ${3:-} --to 26e-9 > edge.meas ||
-        fail "no $1 edges through $2 V at the ref edges of 0 and 25 ns"
-    yt_value edge.meas t_last_s
-}
-high=$(calc "0.9 * $VDD")
-low=$(calc "0.1 * $VDD")
-refn_start=$(edge_at "v(xana.xosc.refn)" "$high" --falling)
-refn_end=$(edge_at "v(xana.xosc.refn)" "$low" --falling)
-refp_start=$(edge_at "v(xana.xosc.refp)" "$low")
-refp_end=$(edge_at "v(xana.xosc.refp)" "$high")
-aperture_ps=$(calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))")
+# sampler aperture at the ratio-step run's 25 ns ref edge
+aperture_ps=$(yt_aperture_ps ratio_step/step.wave)
 
 # The model at the same codes, its band table from the ring points and band-end currents of this
 # run. Sampler delay and counter timing are the model bench's fixed values (doc/model.md). The

@@ -41,9 +41,7 @@ awk 'BEGIN { n = 0 } NR == FNR { x[n] = $1 + $2 / 1023; v[n] = $3; n++; next }
     ring_points.txt band_ends.txt > band_dac_in.txt
 yt_dac_currents band_dac_in.txt band_dac > band_currents.txt
 
-# Sampler aperture at this corner: one ref edge of the whole IP running near 920 MHz. A gate starts
-# to turn off when the first of refn and refp leaves its rail and is off when the last one reaches
-# the other rail.
+# Sampler aperture at this corner: one ref edge of the whole IP running near 920 MHz
 {
     echo "* sampler aperture at band 15 fine 512"
     yt_includes
@@ -60,19 +58,7 @@ wrdata aperture.wave v(xana.xosc.refn) v(xana.xosc.refp)
 DECK
 } > aperture.sp
 yt_spice aperture.sp
-high=$(calc "0.9 * $VDD")
-low=$(calc "0.1 * $VDD")
-# The tool wants two edges, so the window takes the first ref edge too and the 25 ns one is the last.
-edge_at() {
-    "$TOOLS/edges" aperture.wave --col "$1" --level "$2" ${3:-} --to 26e-9 > edge.meas ||
-        fail "no $1 edges through $2 V at the ref edges of 0 and 25 ns"
-    yt_value edge.meas t_last_s
-}
-refn_start=$(edge_at "v(xana.xosc.refn)" "$high" --falling)
-refn_end=$(edge_at "v(xana.xosc.refn)" "$low" --falling)
-refp_start=$(edge_at "v(xana.xosc.refp)" "$low")
-refp_end=$(edge_at "v(xana.xosc.refp)" "$high")
-aperture_ps=$(calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))")
+aperture_ps=$(yt_aperture_ps aperture.wave)
 echo "# run: aperture, whole IP on transistors at band 15 fine 512, one ref edge"
 echo "aperture_ps = $aperture_ps"
 
