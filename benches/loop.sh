@@ -12,10 +12,13 @@ TARGET_HZ=$(calc "$RATIO * 156250")
 SETTLE_US=18
 HOLD_US=3
 SPUR_PHASES_PS="0 30 60 90 120 150"
-SPUR_FROM_NS=91
-SPUR_TO_NS=241
+# Spur and power over the 6 reference cycles after 41 ns: read over 41 to 191 ns and over 91 to
+# 241 ns, the 18 tracking runs of the .ci/run of 850c018 differed by at most 0.6 dB
+# (doc/notes/ci-wall-time.md).
+SPUR_FROM_NS=41
+SPUR_TO_NS=191
 STEP_RATIO=5952
-STEP_WRITE_CYCLE=8
+STEP_WRITE_CYCLE=4
 STEP_CYCLES=40
 MODEL=$ROOT/build/model/yt_model
 [ -x "$MODEL" ] && [ -x "$TOOLS/stepcompare" ] || fail "the loop model or stepcompare is not built; run make first"
