@@ -46,7 +46,7 @@ For the comparison with transistors on a ratio step, `yt_model step` starts in A
 codes with the ring running, writes RATIO at a given cycle and lists the fine code and the ring
 frequency over the period after every update. The loop bench runs it at every corner against its
 ratio-step run of the whole IP on transistors, which starts in Acquire at the codes found for
-RATIO 5888, writes 5952 through the logic's register port on reference cycle 8 and runs 40 cycles
+RATIO 5888, writes 5952 through the logic's register port on reference cycle 4 and runs 40 cycles
 past the write. The model takes the same codes and a band table fitted in the same bench run, from
 its nine ring points and the DAC currents at both fine ends of every band. The three bands of the
 ring points take their measured vring for those currents and the others the start estimate, which

@@ -6,8 +6,8 @@ Only what must run on transistors does so:
 | Run | Blocks | Length | Figures |
 |---|---|---|---|
 | Settling | ring and counter behavioural, fitted to ring transients made in the same bench run; bias, DAC and logic as in the IP | 18 us from preset codes 2 MHz off | `locked`, `lock_err_khz` |
-| Tracking, six start phases | whole IP on transistors, ratio 23.0, counter off | 241 ns each, spur and power over the last 150 ns (6 reference cycles) | `ref_spur_dbc`, `analog_power_mw` |
-| Ratio step | whole IP on transistors, acquisition | 8 reference cycles, a RATIO write of 0.25, 40 cycles after it (1.202 us) | `step_dev_pct`, against the loop model |
+| Tracking, six start phases | whole IP on transistors, ratio 23.0, counter off | 191 ns each, spur and power over the last 150 ns (6 reference cycles) | `ref_spur_dbc`, `analog_power_mw` |
+| Ratio step | whole IP on transistors, acquisition | 4 reference cycles, a RATIO write of 0.25, 40 cycles after it (1.102 us) | `step_dev_pct`, against the loop model |
 | Counting and sign | whole IP on transistors, acquisition (the `cycles` bench) | ten reference cycles | `count_errors`, `correction_sign` |
 
 The loop bench used to time its own tracking transient and stop when a settling run on transistors
@@ -41,6 +41,24 @@ point and 52 s of analysis, 41 s of it in device evaluation (`rusage all`). Thre
 were tried on that point, run side by side: `bypass=1` (50 to 56 s), `method=gear` (55 s) and
 `reltol=2e-3` (50 s). None gave a useful saving, and they moved the measured frequency by 0.003 %,
 0.06 % and 0.3 %, so the decks keep the defaults.
+
+The step limit was tried next, on copies of two decks of the `.ci/run` of 850c018 at tt (the ring
+point at band 15 fine 524 and the tracking run at 0 ps), run three at a time on an otherwise idle
+machine:
+
+| Deck | Step limit | Time points | Analysis | Figure |
+|---|---|---|---|---|
+| ring point, 26 ns | 20 ps | 1321 | 37.1 s | 920.001 MHz |
+| ring point, 26 ns | 40 ps | 679 | 23.6 s | 919.564 MHz |
+| ring point, 26 ns | none (5 ps, the print step) | 5223 | 116.8 s | 920.167 MHz |
+| ring point, 26 ns | 20 ps, `bypass=1` | 1321 | 38.0 s | 918.575 MHz |
+| tracking run, 241 ns | 20 ps | 12770 | 393 s | -48.61 dBc |
+| tracking run, 241 ns | 30 ps | 9997 | 375 s | -49.56 dBc |
+| tracking run, 241 ns | 40 ps | 9213 | 383 s | -44.19 dBc |
+
+In the tracking run the truncation error, not the limit, sets most steps once the limit passes
+20 ps, so a longer limit saves under 5 % there, and at 40 ps the spur reads 4 dB high. The ring
+point gains more, but its frequency moves by 0.05 % (11 fine steps). The decks keep 20 ps.
 
 The settling run of 18 us took 860 s of wall time beside the tracking runs. Its lock flag rose
 at 9.1, 9.1 and 8.1 us at tt, ss and ff in the CI run of 76e9809, so 18 us leaves the flag 9 us to

@@ -4,8 +4,11 @@ The model row of the loop bench (`step_dev_pct`) compares the loop model with th
 transistors through a ratio step in acquisition. The transistor run starts in Acquire (preset
 mode 1) at the band and fine code that the bench finds for RATIO 5888 (920 MHz), with vring at the
 value read off the ring points for that code. RATIO 5952 (23.25) is written on the ref edge of
-reference cycle 8 through the logic's own register port, and the run goes on for 40 reference
-cycles after the write, 1.202 us in all. The model (`yt_model step`) starts in Acquire at the same
+reference cycle 4 through the logic's own register port, and the run goes on for 40 reference
+cycles after the write, 1.102 us in all. The runs described below wrote on cycle 8 (1.202 us). The
+write moved to cycle 4 at commit e946621 to save 100 ns of the whole IP, and the loop bench at tt on
+that commit (`signoff sim ... loop --corner tt`, schematic) gave `step_dev_pct` = 6.1 with updates on
+cycles 9 to 29, against 7.2 in the `.ci/run` of 850c018. The model (`yt_model step`) starts in Acquire at the same
 codes, with a band table fitted to the ring points and DAC currents of the same bench run, and
 writes RATIO one cycle later to make up for its later reset release (`doc/model.md`).
 
