@@ -18,4 +18,8 @@ echo "# start-up 2 us and 0.5 us time constant, fixed; noise -100 dBc/Hz at 10 M
     --start-delay-us 2 --start-tau-us 0.5 --pn-dbc -100 | tee logic.out
 
 # Icarus reset test of the logic
-"$ROOT/benches/logic_reset.sh" | tee reset.out
+"$ROOT/benches/icarus.sh" yt_logic_reset_tb reset_unknowns "$ROOT/benches/tb/yt_logic_reset_tb.sv" | tee reset.out
+
+# Icarus band-search and sequencer cases around the behavioural ring table
+"$ROOT/benches/icarus.sh" yt_search_tb search_cases,search_failures "$ROOT/benches/tb/yt_ring_table.sv" \
+    "$ROOT/benches/tb/yt_search_tb.sv" | tee search.out

@@ -258,3 +258,15 @@ Found while building the loop
        every update of either loop (``doc/notes/ratio-step.md``).
      - ``model_agreement`` from the ``loop`` bench at every corner.
 
+   * - L5
+     - The Icarus band-search testbench still stepped its behavioural counter at the cycle
+       boundary after the logic moved ``COUNT_EDGE`` to 2, so the logic read counts a cycle off
+       and 5 of its 28 cases failed (the three cold starts at 21.5, and the RATIO step from 23.0
+       to 23.25, which searched instead of acquiring). The testbench ran outside CI, and nothing
+       showed it.
+     - moderate
+     - The behavioural counter steps 2.5 sextants into the cycle with its upper bits stale until
+       4.0, the counter bench's middle figures, and six cases take the late end (2.9 and 4.5).
+       The logic bench now runs the testbench and prints ``search_failures``
+       (``doc/notes/search-testbench-counter.md``).
+     - ``logic_search``, a row of the project's own configuration, 0 of 28 failures.

@@ -2,8 +2,9 @@
 //
 // The ring frequency is a linear band table plus the fine code times the LSB, and the coarse part
 // follows a band change with a first-order lag to stand in for the DAC's settling. At each ref
-// edge the phase is sampled into the six-state code and the Gray-coded ring count, and a count
-// taken position the ripple window after the upper bits are clocked reads their stale value.
+// edge the phase is sampled into the six-state code and the Gray-coded ring count. The count steps
+// count_delay sextants into the cycle, and its upper bits read stale until ripple_end, as the
+// counter bench places them.
 `timescale 1ns / 1ps
 
 module yt_ring_table (
@@ -20,7 +21,8 @@ module yt_ring_table (
   real band_step  = 15.0e6;
   real fine_lsb   = 45.0e3;
   real coarse_tau = 0.4e-6;
-  real ripple     = 2.9;
+  real count_delay = 2.5;
+  real ripple_end  = 4.0;
   real drift      = 0.0;
   real start_phase = 0.37;
   real period     = 25.0e-9;
@@ -63,8 +65,8 @@ module yt_ring_table (
     if (ring_en) begin
       earlier       = phase;
       phase        = phase + frequency * period;
-      whole_before = int'($floor(earlier));
-      whole_after  = int'($floor(phase));
+      whole_before = int'($floor(earlier - count_delay / 6.0));
+      whole_after  = int'($floor(phase - count_delay / 6.0));
       if (count_en) cycles = cycles + whole_after - whole_before;
       if (phase > 1.0e6) phase = phase - 1.0e6;
     end
@@ -72,7 +74,8 @@ module yt_ring_table (
     sextant = int'($floor(position));
     counted = cycles % 32;
     upper   = counted >> 2;
-    if (counted % 4 == 0 && position < ripple) upper = ((counted + 31) % 32) >> 2;
+    if (counted % 4 == 0 && position >= count_delay && position < ripple_end)
+      upper = ((counted + 31) % 32) >> 2;
     #2;
     state = encode(sextant);
     count = {3'(upper), 1'(counted >> 1), 1'((counted >> 1) ^ counted)};

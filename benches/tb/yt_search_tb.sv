@@ -3,27 +3,7 @@
 
 module yt_search_tb;
 
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic [2:0]  state;
-  logic [4:0]  count;
-  logic        reg_sel, reg_write;
-  logic [3:0]  reg_addr;
-  logic [15:0] reg_wdata, reg_rdata;
-  logic        preset_en;
-  logic [1:0]  preset_mode;
-  logic [4:0]  preset_coarse;
-  logic [9:0]  preset_fine;
-  logic [12:0] preset_ratio;
-  logic [4:0]  coarse, lsb;
-  logic [30:0] therm;
-  logic [9:0]  fine;
-  logic [2:0]  mode;
-  logic        bias_en, ring_en, count_en, locked, lock_lost, search_failed, update;
-
-  always #12.5 clk = !clk;
-
-  yt_logic dut (.*);
+`include "yt_logic_dut.svh"
 
   yt_ring_table ring (
       .clk     (clk),
@@ -160,18 +140,20 @@ module yt_search_tb;
       expect_lock("start, 0.7 times slow table", ratios[i]);
     end
 
-    // Integer ratios with the ss ripple window, from six start phases a sextant apart
-    ring.ripple = 3.9;
+    // Integer ratios with the counter at the late end of the counter bench, six start phases
+    ring.count_delay = 2.9;
+    ring.ripple_end  = 4.5;
     for (int k = 0; k < 6; k++) begin
       ring.start_phase = (real'(k) + 0.5) / 6.0;
       start(780.0e6, 15.0e6, 45.0e3, 13'd6144);
       run(8000, 400, 13'd6144);
-      expect_lock($sformatf("ripple 3.9, start sextant %0d", k), 13'd6144);
+      expect_lock($sformatf("late counter, start sextant %0d", k), 13'd6144);
       start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
       run(8000, 400, 13'd5888);
-      expect_lock($sformatf("ripple 3.9, start sextant %0d", k), 13'd5888);
+      expect_lock($sformatf("late counter, start sextant %0d", k), 13'd5888);
     end
-    ring.ripple      = 2.9;
+    ring.count_delay = 2.5;
+    ring.ripple_end  = 4.0;
     ring.start_phase = 0.37;
 
     // Preset into tracking 2 MHz below 23.0, as the settling run starts
@@ -246,7 +228,7 @@ module yt_search_tb;
     expect_lock("table drifting down 30 MHz", 13'd5888);
     $display("  lock_lost %0d, probes after the drift began %0d", lock_lost, probes);
 
-    $display("nudges = %0d, in search %0d", nudges, search_nudges);
+    $display("phase nudges %0d, %0d of them in search", nudges, search_nudges);
     $display("search_cases = %0d", cases);
     $display("search_failures = %0d", failures);
     $finish;

@@ -150,23 +150,25 @@ moves by 222.
 
 ## Testbenches
 
-Two Icarus testbenches run the RTL alone. `benches/logic_reset.sh` holds reset with every input
-unknown except the clock and the preset strap, once with preset_en low and once with a preset
-into tracking, and prints `reset_unknowns`, the output bits still unknown at the end of reset and
-20 cycles after it. `benches/logic_search.sh` closes the logic around a behavioural ring table
-(a linear band table, the fine LSB, a 0.4 us first-order lag on band changes, and a counter whose
-upper bits read stale inside a ripple window) and prints `search_failures`. Its cases and the
-figures of one run are:
+Two Icarus testbenches run the RTL alone, both from the logic bench through `benches/icarus.sh`.
+The reset testbench (`benches/tb/yt_logic_reset_tb.sv`) holds reset with every input unknown
+except the clock and the preset strap, once with preset_en low and once with a preset into
+tracking, and prints `reset_unknowns`, the output bits still unknown at the end of reset and 20
+cycles after it. The search testbench (`benches/tb/yt_search_tb.sv`) closes the logic around a
+behavioural ring table (a linear band table, the fine LSB, a 0.4 us first-order lag on band
+changes, and a counter that steps 2.5 sextants into the cycle with its upper bits stale until 4.0)
+and prints `search_failures`. Its cases and the figures of one run (`signoff sim ... logic` at
+this revision) are:
 
 | Case | Result |
 |---|---|
-| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB), 1.5 times fast and 0.7 times slow | 9 of 9 locked, lock flag 28.9 to 33.6 us after reset, mean error over the last 10 us at most 10.9 kHz |
-| 23.0 and 24.0 with a 3.9-sextant ripple window, six start phases | 12 of 12 locked |
+| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB), 1.5 times fast and 0.7 times slow | 9 of 9 locked, lock flag 27.7 to 33.8 us after reset, mean error over the last 10 us at most 5.3 kHz |
+| 23.0 and 24.0 with the counter at the late end (2.9 and 4.5 sextants), six start phases | 12 of 12 locked |
 | Preset into tracking 2 MHz below 23.0 | locked at 10.25 us, no search |
 | Highest band short of 24.0, band 0 above 21.5 | both end in Failed with search_failed and no lock |
 | STATUS read, search_failed cleared, enable cleared | as in the register table |
-| RATIO 23.0 to 23.25 while locked | relocked in Acquire without a probe, mean error 9.3 kHz |
+| RATIO 23.0 to 23.25 while locked | relocked in Acquire without a probe, mean error 3.0 kHz |
 | RATIO 23.25 to 24.0 while locked | searched and relocked |
-| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 0.9 kHz from the target |
+| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 1.4 kHz from the target |
 
 These are behavioural runs of the logic, not the logic bench around the fitted model.
