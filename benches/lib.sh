@@ -282,43 +282,13 @@ yt_level() {
     if [ "$1" = 1 ]; then echo "$VDD"; else echo 0; fi
 }
 
-# DAC output current at each "band fine vring" line of a file, from DC operating points with vring
-# held at the voltage that the ring settled to. The fine bank steers its unused current away from
-# vring, so the supply current does not show what the ring gets; this is the ring's mean current.
-# Prints "band fine current".
-yt_dac_currents() {
-    local points=$1 name=${2:-dac_points} band fine vring
-    {
-        echo "* DAC output current at the ring's operating points"
-        yt_includes_dac
-        echo ".include $ROOT/benches/dac_fixture.spice"
-        yt_levels 0 0
-        echo "Vhold vring 0 1.4"
-        echo ".control"
-        echo "echo -n > $name.txt"
-        while read -r band fine vring; do
-            echo "alter vband dc=$band"
-            echo "alter vfine dc=$fine"
-            echo "alter vhold dc=$vring"
-            echo "op"
-            echo "let idac = i(vhold)"
-            echo "echo \"$band $fine \$&idac\" >> $name.txt"
-        done < "$points"
-        echo ".endc"
-        echo ".end"
-    } > $name.sp
-    yt_spice $name.sp
-    [ "$(wc -l < $name.txt)" -eq "$(wc -l < "$points")" ] || fail "$name.sp wrote fewer currents than points"
-    cat $name.txt
-}
-
 # The ring points "band fine vring freq" on stdin, printed as "band fine current vring freq" with
-# the DAC current of yt_dac_currents; the argument names its files.
+# the DAC current of yt_dac_points; the argument names its files.
 yt_join_currents() {
     local name=${1:-joined}
     cat > $name.points
     awk '{ print $1, $2, $3 }' $name.points > $name.in
-    yt_dac_currents $name.in ${name}_dac > $name.currents
+    yt_dac_points $name.in ${name}_dac > $name.currents
     paste $name.currents $name.points |
         awk '$1 == $4 && $2 == $5 { print $1, $2, $3, $6, $7; next } { exit 1 }' > $name.out ||
         fail "DAC currents and ring points do not line up in $name"
@@ -450,9 +420,11 @@ yt_dac_basis() {
     echo "stepped_codes = $(grep -c -E 'Starting (dynamic|true) gmin|Starting source stepping' ${name}_points.log || true)" >> $name.meas
 }
 
-# DAC current at each "band fine vring" line of a file, in the deck of yt_dac_basis with every point
-# started from the operating point at band 16 mid-code; prints "band fine current". At -40 C this
-# converges where the fixture with kit buffers needs gmin stepping at every point.
+# DAC current into vring at each "band fine vring" line of a file, with vring held at the voltage
+# that the ring settled to, in the deck of yt_dac_basis with every point started from the operating
+# point at band 16 mid-code; prints "band fine current". The fine bank steers its unused current
+# away from vring, so the supply current does not show what the ring gets. At -40 C this converges
+# where the fixture with kit buffers needs gmin stepping at every point.
 yt_dac_points() {
     local points=$1 name=$2 band fine vring bit
     yt_dac_guesses 16 "$(awk 'NR == 1 { print $3 }' "$points")" "$name"

@@ -171,7 +171,7 @@ for band in $(seq 0 31); do
             '$1 == b && $2 == f { v = $3 } END { printf "%d %d %s\n", b, f, v }' fit_points.txt
     done
 done > band_dac_in.txt
-yt_dac_currents band_dac_in.txt band_dac > band_currents.txt
+yt_dac_points band_dac_in.txt band_dac > band_currents.txt
 
 (cd settling && yt_spice run.sp) || fail "the settling run failed; see settling/run.log"
 wait $whole_ip || fail "a whole-IP run failed; see the run.log in its folder"

@@ -39,7 +39,7 @@ awk 'BEGIN { n = 0 } NR == FNR { x[n] = $1 + $2 / 1023; v[n] = $3; n++; next }
     { p = $1 + $2 / 1023; k = 1; while (k < n - 1 && x[k] < p) k++
       printf "%d %d %.4f\n", $1, $2, v[k - 1] + (v[k] - v[k - 1]) * (p - x[k - 1]) / (x[k] - x[k - 1]) }' \
     ring_points.txt band_ends.txt > band_dac_in.txt
-yt_dac_currents band_dac_in.txt band_dac > band_currents.txt
+yt_dac_points band_dac_in.txt band_dac > band_currents.txt
 
 # Sampler aperture at this corner: one ref edge of the whole IP running near 920 MHz
 {
