@@ -31,17 +31,8 @@ yt_spice counter.sp
 # Samples as the cycles bench takes them, with the count read at the same instants; the state
 # and count flip-flops settle within about 1 ns, well inside the 4.4 ns period.
 half=$(calc "$VDD / 2")
-high=$(calc "0.9 * $VDD")
-low=$(calc "0.1 * $VDD")
 last=$(calc "$stop - $period")
-"$TOOLS/edges" counter.wave --col "v(xana.xosc.refn)" --level "$high" --falling --from 20e-9 --to "$last" \
-    --out starts_refn.txt > starts_refn.meas
-"$TOOLS/edges" counter.wave --col "v(xana.xosc.refp)" --level "$low" --from 20e-9 --to "$last" \
-    --out starts_refp.txt > starts_refp.meas
-"$TOOLS/edges" counter.wave --col "v(xana.xosc.refn)" --level "$low" --falling --from 20e-9 --to "$last" \
-    --out ends_refn.txt > ends_refn.meas
-"$TOOLS/edges" counter.wave --col "v(xana.xosc.refp)" --level "$high" --from 20e-9 --to "$last" \
-    --out ends_refp.txt > ends_refp.meas
+yt_aperture_edges counter.wave 20e-9 "$last" "$last"
 "$TOOLS/cycles" counter.wave --ref starts_refn.txt,starts_refp.txt --ref-end ends_refn.txt,ends_refp.txt \
     --level "$half" --delay 2e-9 \
     --ring "v(xana.xosc.sample3),v(xana.xosc.sample2),v(xana.xosc.sample1)" \

@@ -38,22 +38,11 @@ DECK
 } > cycles.sp
 yt_spice cycles.sp
 
-# Sampling apertures: each sampler's transmission gate starts to turn off when the first of its
-# gates leaves the rail (refn 90 % falling or refp 10 % rising) and is off when the last one
-# reaches the other rail (refn 10 % falling or refp 90 % rising). A tap edge inside that window is
-# caught mid-swing and may resolve either way, which the count allows as one sextant at that end.
-# The hold nodes show how late each sampler follows its tap, and the tool takes that lag from them.
+# A tap edge inside a sampler's aperture is caught mid-swing and may resolve either way, which the
+# count allows as one sextant at that end. The hold nodes show how late each sampler follows its
+# tap, and the tool takes that lag from them.
 half=$(calc "$VDD / 2")
-high=$(calc "0.9 * $VDD")
-low=$(calc "0.1 * $VDD")
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$high" --falling --from 65e-9 --to 315e-9 \
-    --out starts_refn.txt > starts_refn.meas
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$low" --from 65e-9 --to 315e-9 \
-    --out starts_refp.txt > starts_refp.meas
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refn)" --level "$low" --falling --from 65e-9 --to 320e-9 \
-    --out ends_refn.txt > ends_refn.meas
-"$TOOLS/edges" cycles.wave --col "v(xana.xosc.refp)" --level "$high" --from 65e-9 --to 320e-9 \
-    --out ends_refp.txt > ends_refp.meas
+yt_aperture_edges cycles.wave 65e-9 315e-9 320e-9
 "$TOOLS/cycles" cycles.wave --ref starts_refn.txt,starts_refp.txt --ref-end ends_refn.txt,ends_refp.txt \
     --level "$half" --delay 10e-9 \
     --ring "v(xana.xosc.sample3),v(xana.xosc.sample2),v(xana.xosc.sample1)" \

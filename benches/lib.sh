@@ -330,6 +330,24 @@ yt_ref_edge() {
     yt_value edge.meas t_last_s
 }
 
+# Sampling apertures of the ref edges in a wave: the instants where each sampler gate starts to turn
+# off (refn 90 % falling, refp 10 % rising) and is off (refn 10 % falling, refp 90 % rising), into
+# starts_refn.txt, starts_refp.txt, ends_refn.txt and ends_refp.txt. Arguments: wave, window start,
+# and the window ends of the starts and of the ends.
+yt_aperture_edges() {
+    local wave=$1 from=$2 starts_to=$3 ends_to=$4 high low
+    high=$(calc "0.9 * $VDD")
+    low=$(calc "0.1 * $VDD")
+    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refn)" --level "$high" --falling --from "$from" --to "$starts_to" \
+        --out starts_refn.txt > starts_refn.meas
+    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refp)" --level "$low" --from "$from" --to "$starts_to" \
+        --out starts_refp.txt > starts_refp.meas
+    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refn)" --level "$low" --falling --from "$from" --to "$ends_to" \
+        --out ends_refn.txt > ends_refn.meas
+    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refp)" --level "$high" --from "$from" --to "$ends_to" \
+        --out ends_refp.txt > ends_refp.meas
+}
+
 # Loop-model figures that no CI bench measures at the corner: the sampler delay, the tracking lag
 # of the first loop's cycles bench, and the counter's step and stale reads, which the counter
 # bench (outside CI) finds in sampled sextants 2 and 3 at tt, ss and ff. Sets lag_ps, count_delay
