@@ -270,3 +270,13 @@ Found while building the loop
        The logic bench now runs the testbench and prints ``search_failures``
        (``doc/notes/search-testbench-counter.md``).
      - ``logic_search``, a row of the project's own configuration, 0 of 28 failures.
+   * - L6
+     - The floorplan wire loads of ``yt_osc`` (4 fF a ring node, 0.3 fF a first-stage tap output)
+       are well below what the drawn block extracts (9.2 and 2.3 fF). The drawn ring reaches
+       793.5 MHz at ss at the top code, against the 980 MHz of ``osc_ring_high`` and 1091.9 MHz on
+       the schematic. The architecture allowed 10 % for extraction; the drop is 27 to 30 %.
+     - serious
+     - Open. The ring devices, the DAC's top band and the tap first stages must be resized
+       against the drawn loads before the block goes into the loop
+       (``doc/notes/ring-extracted-loads.md``).
+     - ``osc_ring_high`` of the analog configuration of the drawn block, not yet on main.
