@@ -27,8 +27,11 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj√
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 850c018, on
-the schematic netlists with junction areas and floorplan wire loads (no block is drawn yet). The
+The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 7ce223d, on
+the schematic netlists with junction areas and floorplan wire loads. `yt_osc` has been drawn, but
+its extraction carries more than twice the estimated ring-node load and its ring falls short of
+its range (`doc/notes/ring-extracted-loads.md`), so it is not in the loop yet and no figure below
+is from an extracted layout. The
 closed loop is judged by the split of runs in `doc/notes/ngspice-speed.md`: the settling run has a
 behavioural ring and counter fitted in the same bench run, and the spur, power and ratio-step runs
 are the whole IP on transistors. The model rows come from the C++ loop model around the Verilated
@@ -45,7 +48,7 @@ periodic noise analysis).
 | Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
 | Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (tt sample 21) | | | dac, schematic |
 | Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -110.8 dBc/Hz | -111.1 dBc/Hz | -110.1 dBc/Hz | pn, schematic, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc | -38.5 dBc | -50.9 dBc | loop, tracking runs (transistors) |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc | -38.5 dBc | -51.4 dBc | loop, tracking runs (transistors) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
 | Mean error over the last 3 us | at most 100 kHz | 16 kHz | 4 kHz | 11 kHz | loop, settling run (behavioural ring) |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.500 mW |  |  | loop, tracking run (transistors) |
@@ -55,13 +58,15 @@ periodic noise analysis).
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| Model against transistors after a ratio step | at most 20 % | 7.2 % | 8.1 % | 7.4 % | loop, ratio-step run (transistors) against the model |
+| Search testbench failures (own row) | 0 | 0 of 28 cases | | | logic, Icarus around a behavioural ring table |
+| Model against transistors after a ratio step | at most 20 % | 6.1 % | 8.2 % | 7.5 % | loop, ratio-step run (transistors) against the model |
 | Setup and hold slack, route violations | | not built | | | |
 
-The analog power at ss and ff is 0.466 and 0.534 mW. The model took the sampler aperture (32.7, 38.1
+The analog power at ss and ff is 0.466 and 0.532 mW. The model took the sampler aperture (32.7, 38.1
 and 33.3 ps), the start-up (16.2, 14.7 and 19.1 us from bias enable to the DAC current within
 0.2 %) and the phase noise (1/f^2 part -111.4, -111.8 and -110.6 dBc/Hz at 10 MHz, 1/f^3 corner
-1.6, 1.7 and 1.3 MHz) from its own runs at each corner. That `.ci/run` took 4140 s (69 minutes). The rows that are not met or not built stand in `signoff/pending` with their reasons, and
+1.6, 1.7 and 1.3 MHz) from its own runs at each corner. That `.ci/run` took 4749 s (79 minutes), with layout work running beside it, against the 45 minutes
+that CI is held to (`doc/notes/ci-wall-time.md`). The rows that are not met or not built stand in `signoff/pending` with their reasons, and
 `make test` prints that list after the verdict.
 
 ## Building and testing

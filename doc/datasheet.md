@@ -58,10 +58,14 @@ persists) returns to Search with the counter on. The register block is described
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 850c018, on the
+The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 7ce223d, on the
 schematic netlists with junction areas and floorplan wire loads, unless the row says otherwise. The
 corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives
-low). No block is drawn yet, so no figure is from an extracted layout. Phase noise is an estimate
+low). `yt_osc` has been drawn, but its extracted ring reaches only 793.5 MHz at ss at the top code
+against 1091.9 MHz on the schematic, because the drawn ring nodes carry 9.2 fF against the 4 fF of
+the floorplan estimate (`notes/ring-extracted-loads.md`). The ring range margins below are
+therefore schematic margins that the drawn block does not have yet, and no figure is from an
+extracted layout. Phase noise is an estimate
 from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient.
 
@@ -77,11 +81,11 @@ its devices are silent in transient.
 | Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (sample 21) | | | dac, schematic |
 | Phase noise at 10 MHz | at most -85 dBc/Hz | -110.8 dBc/Hz | -111.1 dBc/Hz | -110.1 dBc/Hz | pn, schematic, estimate |
 | Phase noise at 100 kHz and 1 MHz | | -62.5, -87.3 dBc/Hz | -63.3, -87.5 dBc/Hz | -61.5, -87.0 dBc/Hz | pn, schematic, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc (spread 0.40 dB) | -38.5 dBc (0.13 dB) | -50.9 dBc (1.71 dB) | loop, tracking runs (transistors) |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc (spread 0.35 dB) | -38.5 dBc (0.08 dB) | -51.4 dBc (0.65 dB) | loop, tracking runs (transistors) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
 | Mean error over the last 3 us | at most 100 kHz | 16 kHz | 4 kHz | 11 kHz | loop, settling run (behavioural ring) |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.500 mW | 0.466 mW | 0.534 mW | loop, tracking run (transistors) |
-| Model against transistors after a ratio step of 0.25 | at most 20 % | 7.2 % | 8.1 % | 7.4 % | loop, ratio-step run (transistors) against the model |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.500 mW | 0.466 mW | 0.532 mW | loop, tracking run (transistors) |
+| Model against transistors after a ratio step of 0.25 | at most 20 % | 6.1 % | 8.2 % | 7.5 % | loop, ratio-step run (transistors) against the model |
 | Lock time from reset | at most 80 us | 42.2 us | 44.2 us | 43.1 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
 | Worst 50 us window error after lock | at most 100 kHz | 92.6 kHz (19.1 kHz rms) | 83.0 kHz | 69.5 kHz | model (seeds 11 and 12, 1/f^2 part at -85 dBc/Hz) |
 | Sampler aperture | | 32.7 ps | 38.1 ps | 33.3 ps | model bench, one ref edge of the whole IP |
@@ -92,9 +96,10 @@ its devices are silent in transient.
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| ngspice seconds per simulated us, whole IP | | 2151 | 1870 | 2374 | loop, ratio-step run, with the whole sign-off sharing eight cores |
+| Search testbench failures (own row `logic_search`) | 0 | 0 of 28 cases | | | logic, Icarus around a behavioural ring table |
+| ngspice seconds per simulated us, whole IP | | 2597 | 2199 | 3005 | loop, ratio-step run, with the whole sign-off and layout work sharing eight cores |
 
-The logic's flow is not built yet. The reference spur at ss has about 3.6 dB of margin, against
+The logic's flow is not built yet. The reference spur at ss has about 3.5 dB of margin, against
 the 6 dB that the design target of -41 dBc allows.
 
 ## Power at tt

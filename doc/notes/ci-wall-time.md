@@ -13,7 +13,7 @@ transient cost about 745 s of one core per simulated microsecond. The IP now cos
 | pn | 5 | 4 to 5 min wall | `signoff sim ... pn` at each corner on the filtered DAC, load 5 to 8 |
 | cycles | 5 | 15.9 core minutes (23 min wall) at ss | `signoff sim ... cycles --corner ss` at 3096cef, load about 10 |
 | model | 6 | 10.9 core minutes (14.6 min wall) at tt, its phase-noise run included | `signoff sim ... model --corner tt` at 3e31aae, load about 9 |
-| loop | 35, its runs side by side | 76 core minutes (32 min wall) at tt without the ratio step; the ratio step alone 42 core minutes (2498 s of analysis for 1.2 us) | `signoff sim ... loop --corner tt` on the tree of e449337; the ratio step from the loop bench at tt on its own branch, load 5 to 8 |
+| loop | 35, its runs side by side | 94 core minutes (5654 s user time, 37.9 min wall) at tt, with the ratio step | `signoff sim ... loop --corner tt` at e946621, layout checks running beside it, load 2 to 5 |
 | logic | 5 | under 10 s | |
 | flow | 15 | not built | |
 | osc and the drawn checks | 1, and 5 once | not built | |
@@ -55,3 +55,59 @@ after which the spur runs, held back at niceness 10 until then, took the freed c
 missed by about half again, so `ci_wall_time` stays in `signoff/pending`, and so does
 `bench_budgets`. The next cuts are the code searches (about 9 ring transients in each of the
 loop and cycles benches at every corner), and a whole IP that simulates faster.
+
+## The `.ci/run` of commit 7ce223d
+
+The `.ci/run` of commit 7ce223d in a fresh clone, with an empty HOME and `../shared` beside it, took
+4749 s (79 minutes) to its verdict, SIGNOFF OPEN with the four flow rows open. The spec check took
+4491 s and the three faults 75 s. `/usr/bin/time` around the whole `.ci/run` counted 29337 s of user
+time and 319 s of system time, 489 core minutes, so even a perfect packing on 8 cores would need
+61 minutes. Layout checks and osc bench runs of the drawn `yt_osc` (one ngspice run at a time,
+then two from 12:25) shared the machine for the whole run, so its wall time reads high against the
+69 minutes of 850c018. Wall times of each run folder, first file to last:
+
+| Bench | tt | ss | ff | Started |
+|---|---|---|---|---|
+| ring | 8.5 min | 7.1 min | 10.2 min | at once |
+| dac | 0.7 min a run, 33 runs | | | at once |
+| pn | 10.7 min | 9.4 min | 16.5 min | after 5 minutes |
+| loop | 66.8 min | 63.8 min | 68.5 min | after 7 to 9 minutes |
+| model | 29.6 min | 28.7 min | 31.5 min | after 11 to 16 minutes |
+| cycles | 40.3 min | 33.6 min | 29.3 min | after 18 to 40 minutes |
+| logic | under 30 s | | | |
+
+The ratio-step runs took 47.8, 40.5 and 55.3 minutes (tt, ss, ff, ngspice's elapsed time) at
+niceness 0, and the tracking runs, held at niceness 10, finished only after them.
+
+## Attempts at the 45-minute limit
+
+| Attempt | Commit | What changed | CI wall time |
+|---|---|---|---|
+| 1 | 75ec14d to 76e9809 | Decks from plain files, the ring bench from a few ring transients with a fit and DC band ends, the loop's six spur phases side by side | 98 minutes, FAIL (transients killed for memory) |
+| 2 | e449337, 850c018 | Transients save only their vectors, the code search in rounds side by side, the loop's whole-IP runs straight after the search at niceness 0, the circuit fault moved to the dac bench | 69 minutes here, 66 minutes (3988 s) in the CI of that landing |
+| 3 | none kept | Solver options on the whole IP: `bypass=1`, `method=gear`, `reltol=2e-3`, and a step limit of 30 and 40 ps (`ngspice-speed.md`) | no saving without moving the figures |
+| 4 | e946621 to 7ce223d | Tracking runs of 191 ns (spur and power over the same 6 cycles after 41 ns of settling), the ratio step written on cycle 4, DAC currents at points three times faster | 79 minutes (4749 s) with layout work beside it, 489 core minutes of user time |
+
+## Why 45 minutes is out of reach with this IP
+
+The loop bench alone needs more core time than 45 minutes of the 8 cores leave for it. On commit
+e946621, `signoff sim ... loop --corner tt` took 5654 s of user time (94 core minutes) and 37.9
+minutes of wall time, with layout checks running beside it. Its whole-IP runs
+are 2.25 us at about 1850 s per simulated microsecond, 69 core minutes, and the settling run,
+the code search and the fit points make up the rest. Three corners then take about 280 of the 360
+core minutes that 45 minutes of 8 cores hold, and the whole `.ci/run` of 7ce223d used 489.
+
+The ratio-step run also sets a floor on the wall time by itself. The architecture's 40 cycles after
+the step make it 1.102 us, one run that can't be split, 34 minutes of one core at tt with only
+layout checks beside it (2043 s of analysis in the loop bench run above). The loop job starts only once the ring and dac jobs ahead
+of it in the specification's row order free a slot, 6 to 10 minutes into the sign-off, and its
+code search takes 4 to 5 minutes more, so the loop can't end before about 45 minutes even with a
+free core for the step, and with the machine full the step takes 40 to 55 minutes.
+
+The whole IP costs what it does because of its size. It has about 780 transistors, 530 of them in
+the DAC (32 thermometer units of 13 devices each), and every kit transistor carries about five
+internal nodes (body resistor network and drain and source resistance), 5891 circuit equations in
+all. Halving that cost would take a DAC with far fewer devices, for example the unit drivers
+moved into the logic, which changes the DAC's ports, the logic and every bench that drives codes.
+That has not been tried, and `ci_wall_time` stays in `signoff/pending` with the figure of the
+latest run.
