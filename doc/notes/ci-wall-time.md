@@ -88,6 +88,14 @@ niceness 0, and the tracking runs, held at niceness 10, finished only after them
 | 3 | none kept | Solver options on the whole IP: `bypass=1`, `method=gear`, `reltol=2e-3`, and a step limit of 30 and 40 ps (`ngspice-speed.md`) | no saving without moving the figures |
 | 4 | e946621 to 7ce223d | Tracking runs of 191 ns (spur and power over the same 6 cycles after 41 ns of settling), the ratio step written on cycle 4, DAC currents at points three times faster | 79 minutes (4749 s) with layout work beside it, 489 core minutes of user time |
 
+The tracking runs of attempt 4 settle for 41 ns in place of 91 ns before the same 6 reference
+cycles of spur and power. On the 18 tracking waves of the `.ci/run` of 850c018, `tools/spur` over
+41 to 191 ns and over 91 to 241 ns differed by at most 0.6 dB (ff, 0 ps: -51.47 against
+-50.88 dBc), and the worst of the six phases read -48.37, -38.52 and -51.45 dBc at tt, ss and ff
+against -48.45, -38.52 and -50.88. The power over the two windows at ff, 0 ps, differed by 0.4 %.
+The ratio step kept its 40 cycles after the write, as the architecture sets them, and only the
+cycles before the write went from 8 to 4.
+
 ## Why 45 minutes is out of reach with this IP
 
 The loop bench alone needs more core time than 45 minutes of the 8 cores leave for it. On commit
