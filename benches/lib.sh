@@ -308,44 +308,37 @@ yt_whole_ip_deck() {
     echo ".ic v(xana.xosc.n1)=0 v(vring)=${6:-$(yt_vring_estimate "$4")}"
 }
 
-# Sampler aperture in ps at the ref edge of 25 ns, from a wrdata file holding v(xana.xosc.refn) and
-# v(xana.xosc.refp): a gate starts to turn off when the first of refn and refp leaves its rail and
-# is off when the last one reaches the other rail. The edges tool wants two edges, so its window
-# takes the ref edge at time zero too and the 25 ns one is the last.
-yt_aperture_ps() {
-    local wave=$1 high low refn_start refn_end refp_start refp_end
-    high=$(calc "0.9 * $VDD")
-    low=$(calc "0.1 * $VDD")
-    refn_start=$(yt_ref_edge "$wave" "v(xana.xosc.refn)" "$high" --falling) || return 1
-    refn_end=$(yt_ref_edge "$wave" "v(xana.xosc.refn)" "$low" --falling) || return 1
-    refp_start=$(yt_ref_edge "$wave" "v(xana.xosc.refp)" "$low") || return 1
-    refp_end=$(yt_ref_edge "$wave" "v(xana.xosc.refp)" "$high") || return 1
-    calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))"
-}
-
-# time of the last crossing of a column through a level up to 26 ns, for yt_aperture_ps
-yt_ref_edge() {
-    "$TOOLS/edges" "$1" --col "$2" --level "$3" ${4:-} --to 26e-9 > edge.meas ||
-        fail "no $2 edges through $3 V at the ref edges of 0 and 25 ns in $1"
-    yt_value edge.meas t_last_s
-}
-
 # Sampling apertures of the ref edges in a wave: the instants where each sampler gate starts to turn
 # off (refn 90 % falling, refp 10 % rising) and is off (refn 10 % falling, refp 90 % rising), into
-# starts_refn.txt, starts_refp.txt, ends_refn.txt and ends_refp.txt. Arguments: wave, window start,
-# and the window ends of the starts and of the ends.
+# starts_refn.txt, starts_refp.txt, ends_refn.txt and ends_refp.txt with their .meas files.
+# Arguments: wave, window start, and the window ends of the starts and of the ends.
 yt_aperture_edges() {
     local wave=$1 from=$2 starts_to=$3 ends_to=$4 high low
     high=$(calc "0.9 * $VDD")
     low=$(calc "0.1 * $VDD")
-    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refn)" --level "$high" --falling --from "$from" --to "$starts_to" \
-        --out starts_refn.txt > starts_refn.meas
-    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refp)" --level "$low" --from "$from" --to "$starts_to" \
-        --out starts_refp.txt > starts_refp.meas
-    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refn)" --level "$low" --falling --from "$from" --to "$ends_to" \
-        --out ends_refn.txt > ends_refn.meas
-    "$TOOLS/edges" "$wave" --col "v(xana.xosc.refp)" --level "$high" --from "$from" --to "$ends_to" \
-        --out ends_refp.txt > ends_refp.meas
+    yt_edge_file "$wave" starts_refn "v(xana.xosc.refn)" "$high" "$from" "$starts_to" --falling
+    yt_edge_file "$wave" starts_refp "v(xana.xosc.refp)" "$low" "$from" "$starts_to"
+    yt_edge_file "$wave" ends_refn "v(xana.xosc.refn)" "$low" "$from" "$ends_to" --falling
+    yt_edge_file "$wave" ends_refp "v(xana.xosc.refp)" "$high" "$from" "$ends_to"
+}
+
+# crossings of a column through a level into NAME.txt and NAME.meas, for yt_aperture_edges
+yt_edge_file() {
+    "$TOOLS/edges" "$1" --col "$3" --level "$4" --from "$5" --to "$6" ${7:-} --out "$2.txt" > "$2.meas" ||
+        fail "no $3 edges through $4 V in $1"
+}
+
+# Sampler aperture in ps at the ref edge of 25 ns: from the first gate leaving its rail to the last
+# one reaching the other. The edges tool wants two edges, so the window takes the ref edge at time
+# zero too and the 25 ns one is the last.
+yt_aperture_ps() {
+    local refn_start refp_start refn_end refp_end
+    yt_aperture_edges "$1" 0 26e-9 26e-9
+    refn_start=$(yt_value starts_refn.meas t_last_s)
+    refp_start=$(yt_value starts_refp.meas t_last_s)
+    refn_end=$(yt_value ends_refn.meas t_last_s)
+    refp_end=$(yt_value ends_refp.meas t_last_s)
+    calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))"
 }
 
 # Loop-model figures that no CI bench measures at the corner: the sampler delay, the tracking lag
