@@ -276,7 +276,8 @@ Found while building the loop
        793.5 MHz at ss at the top code, against the 980 MHz of ``osc_ring_high`` and 1091.9 MHz on
        the schematic. The architecture allowed 10 % for extraction; the drop is 27 to 30 %.
      - serious
-     - Open. The ring devices, the DAC's top band and the tap first stages must be resized
-       against the drawn loads before the block goes into the loop
-       (``doc/notes/ring-extracted-loads.md``).
-     - ``osc_ring_high`` of the analog configuration of the drawn block, not yet on main.
+     - The ring resized to l=0.18 (w=2.7 over 0.81) and the tap second stages to 0.5 over 0.64
+       against the drawn wire, on a branch not yet in the loop: the extracted block reaches
+       1094.9 MHz at ss at 1.395 V of vring (``doc/notes/ring-extracted-loads.md``).
+     - ``osc_ring_high`` of the analog configuration of the drawn block (SIGNOFF PASS on that
+       branch), and the ring rows on the extracted block, not yet on main.

@@ -32,6 +32,31 @@ and gate contacts alone extract to 5.0 fF a node, so the layout cannot bring the
 4 fF of the estimate, and the row needs about 24 % more frequency at ss. The fix is in the ring and
 its current range, not in the layout: wider ring devices against the fixed wire, a higher top
 band in the DAC within the 1.45 V headroom at ss, and tap first stages that load the ring less.
-The ring and DAC have not been resized yet, so the drawn block is not in the loop, the schematic
-keeps its estimates, and every figure of the models configuration is a schematic figure whose
-range margin the drawn block does not have.
+## Resize
+
+The ring was then resized on the same branch (commit 866568f). It is now a standard-Vt PMOS of
+w=2.7 l=0.18 (one finger) over a low-Vt NMOS of w=0.81 l=0.18, in place of w=5 l=0.3 over w=1.5
+l=0.3: at the same drive, the shorter channel moves less gate charge against the fixed wire. The
+tap second stages became a high-Vt PMOS of w=0.5 over an NMOS of w=0.64, because with the faster
+ring the sampler tap outputs stayed high for 0.71 to 0.77 of a cycle at tt and ss and their
+sextants came out of order. The DAC is unchanged. On the extracted block:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| f_high_mhz (osc bench) | 1164.4 | 1094.9 | 1207.0 | at least 980 |
+| vring at the top band | 1.357 V | 1.395 V | 1.324 V | at most 1.45 V at ss |
+| f_low_mhz (ring bench) | 650.0 | 629.2 | 650.7 | at most 840 |
+| band_overlap_pct (ring bench) | 60.3 | 61.6 | 59.2 | at least 25 |
+| fine_step_khz (ring bench) | 41.6 | 38.3 | 44.7 | at most 100 |
+
+The osc figures come from `signoff run signoff/yt_osc.toml` on that branch (SIGNOFF PASS: DRC,
+LVS, extraction and `osc_ring_high` at three corners). The ring bench figures come from a scratch
+run of `benches/ring.sh` with the extracted block spliced into its cells file, because the models
+configuration does not take the layout yet. A scratch pn run on the extracted block put the ring's
+own flicker 5 dB higher than the old ring's at 10 MHz, and the total 0.4 to 0.5 dB higher (-110.3
+against -110.8 dBc/Hz at tt), since the DAC and bias still set it.
+
+The block is not in the loop yet. Until `yt_osc` takes its `layout` key in the models
+configuration, main keeps the old ring with its floorplan estimates, every figure of the models
+configuration is a schematic figure, and the loop, cycles and model benches have not been run on
+the new ring or taps.
