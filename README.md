@@ -28,10 +28,11 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj√
 ## Results
 
 The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 7ce223d, on
-the schematic netlists with junction areas and floorplan wire loads. `yt_osc` has been drawn, but
-its extraction carries more than twice the estimated ring-node load and its ring falls short of
-its range (`doc/notes/ring-extracted-loads.md`), so it is not in the loop yet and no figure below
-is from an extracted layout. The
+the schematic netlists with junction areas and floorplan wire loads. `yt_osc` has been drawn on a
+branch, where its extraction carried more than twice the estimated ring-node load, and a ring
+resized against it meets its range on the extraction (`doc/notes/ring-extracted-loads.md`). That
+block is not in the loop yet, so every figure below is for the present ring with floorplan wire
+loads and none is from an extracted layout. The
 closed loop is judged by the split of runs in `doc/notes/ngspice-speed.md`: the settling run has a
 behavioural ring and counter fitted in the same bench run, and the spur, power and ratio-step runs
 are the whole IP on transistors. The model rows come from the C++ loop model around the Verilated

@@ -61,11 +61,12 @@ persists) returns to Search with the counter on. The register block is described
 The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 7ce223d, on the
 schematic netlists with junction areas and floorplan wire loads, unless the row says otherwise. The
 corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives
-low). `yt_osc` has been drawn, but its extracted ring reaches only 793.5 MHz at ss at the top code
-against 1091.9 MHz on the schematic, because the drawn ring nodes carry 9.2 fF against the 4 fF of
-the floorplan estimate (`notes/ring-extracted-loads.md`). The ring range margins below are
-therefore schematic margins that the drawn block does not have yet, and no figure is from an
-extracted layout. Phase noise is an estimate
+low). `yt_osc` has been drawn on a branch. Its first extraction reached only 793.5 MHz at ss at the top
+code against 1091.9 MHz on the schematic, because the drawn ring nodes carry 9.2 fF against the
+4 fF of the floorplan estimate. A ring resized to l=0.18 reaches 1094.9 MHz at ss on its
+extraction (`notes/ring-extracted-loads.md`), but that block is not in the loop yet. The figures
+below are for the present ring on the schematic with floorplan wire loads, whose range margins the
+present ring would not keep once drawn, and no figure is from an extracted layout. Phase noise is an estimate
 from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient.
 
