@@ -27,7 +27,8 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj√
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 7ce223d, on
+The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 63df358 (the
+run of 7ce223d gave the same figures), on
 the schematic netlists with junction areas and floorplan wire loads. `yt_osc` has been drawn on a
 branch, where its extraction carried more than twice the estimated ring-node load, and a ring
 resized against it meets its range on the extraction (`doc/notes/ring-extracted-loads.md`). That
@@ -66,8 +67,9 @@ periodic noise analysis).
 The analog power at ss and ff is 0.466 and 0.532 mW. The model took the sampler aperture (32.7, 38.1
 and 33.3 ps), the start-up (16.2, 14.7 and 19.1 us from bias enable to the DAC current within
 0.2 %) and the phase noise (1/f^2 part -111.4, -111.8 and -110.6 dBc/Hz at 10 MHz, 1/f^3 corner
-1.6, 1.7 and 1.3 MHz) from its own runs at each corner. That `.ci/run` took 4749 s (79 minutes), with layout work running beside it, against the 45 minutes
-that CI is held to (`doc/notes/ci-wall-time.md`). The rows that are not met or not built stand in `signoff/pending` with their reasons, and
+1.6, 1.7 and 1.3 MHz) from its own runs at each corner. That `.ci/run` took 5635 s (94 minutes) and the one of 7ce223d 4749 s (79 minutes), both with
+layout work running beside them, against the 45 minutes that CI is held to
+(`doc/notes/ci-wall-time.md`). The rows that are not met or not built stand in `signoff/pending` with their reasons, and
 `make test` prints that list after the verdict.
 
 ## Building and testing

@@ -58,7 +58,8 @@ persists) returns to Search with the counter on. The register block is described
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 7ce223d, on the
+The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 63df358 (the run of
+7ce223d gave the same figures), on the
 schematic netlists with junction areas and floorplan wire loads, unless the row says otherwise. The
 corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives
 low). `yt_osc` has been drawn on a branch. Its first extraction reached only 793.5 MHz at ss at the top

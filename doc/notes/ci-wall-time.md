@@ -79,6 +79,12 @@ then two from 12:25) shared the machine for the whole run, so its wall time read
 The ratio-step runs took 47.8, 40.5 and 55.3 minutes (tt, ss, ff, ngspice's elapsed time) at
 niceness 0, and the tracking runs, held at niceness 10, finished only after them.
 
+The `.ci/run` of commit 63df358, which changes only how the benches take the sampler aperture's
+edges, gave the same figures and verdict in 5635 s (94 minutes, 516 core minutes of user time).
+Two jobs of a ring bench and osc runs on the drawn block shared the machine for its first 40
+minutes, and the ratio-step runs, sharing their cores with the settling runs at niceness 0 too,
+ran at about half a core until those ended.
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |
