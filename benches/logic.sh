@@ -23,3 +23,4 @@ echo "# start-up 2 us and 0.5 us time constant, fixed; noise -100 dBc/Hz at 10 M
 # Icarus band-search and sequencer cases around the behavioural ring table
 "$ROOT/benches/icarus.sh" yt_search_tb search_cases,search_failures "$ROOT/benches/tb/yt_ring_table.sv" \
     "$ROOT/benches/tb/yt_search_tb.sv" | tee search.out
+[ "$(yt_value search.out search_cases)" -gt 0 ] || fail "the search testbench ran no cases"
