@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model loop test tool-tests model-tests signoff clean
+.PHONY: all tools cosim model layout loop test tool-tests model-tests signoff clean
 
 all: loop
 
@@ -16,6 +16,13 @@ cosim:
 model:
 	$(MAKE) -C model BUILD=$(BUILD)/model
 
+# drawn oscillator core, from the kit's Magic device generators
+layout:
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/yt_osc.tcl < /dev/null > magic.log 2>&1
+	@test -s $(BUILD)/layout/yt_osc.gds || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+
 # closed loop at the typical corner
 loop: tools cosim model
 	signoff sim $(CONFIG) loop --corner tt
@@ -26,9 +33,11 @@ tool-tests:
 model-tests:
 	$(MAKE) -C model BUILD=$(BUILD)/model test
 
-# the tool tests, then every sign-off check; the pending list is printed whatever the verdict
-test: tools cosim model tool-tests model-tests
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# the tool tests, then every sign-off configuration; the pending list is printed whatever the verdict
+test: tools cosim model layout tool-tests model-tests
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		signoff run $$config || status=$$?; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -35,12 +35,16 @@ option noinit
 INIT
 }
 
-# models, leaf cells, top level and kit cells; KLU runs these transients about 1.6 times faster
+# models, leaf cells, top level and kit cells; KLU runs these transients about 1.6 times faster.
+# A bench whose netlist holds only some blocks names a file with the others in YT_BLOCKS.
 yt_includes() {
     cat <<DECK
 .options klu
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+DECK
+    [ -z "${YT_BLOCKS:-}" ] || echo ".include $YT_BLOCKS"
+    cat <<DECK
 .include $ROOT/ip/analog.spice
 .include $CELLS
 DECK
@@ -377,7 +381,7 @@ yt_model_fixed() {
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
     export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
-    export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST
+    export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST YT_BLOCKS
 }
 
 # Operating point of bias and DAC at a band's mid-code with vring held (benches/dac_sweep_fixture.spice),

@@ -12,20 +12,9 @@ Xrn2 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=
 Xrp3 n1 n3 vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=3.08 ps=6.16
 Xrn3 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* ring-node wires, floorplan estimate
-* Stages at 3 um pitch over the vring capacitor and six taps in a 15 um row below them. Each node
-* runs the whole row on a shielded met2 track, so the three are equal: 15 um at about 0.2 fF/um
-* (met2 fringe and sidewall to the shields, area to the met3 plate above) and 7 um of met1 drops
-* at about 0.1 fF/um, from the nominal values of the kit's magic extraction rules.
-Cwn1 n1 vss 4f
-Cwn2 n2 vss 4f
-Cwn3 n3 vss 4f
-
 * vring decoupling
 * Keeps vring steady within a cycle; the DAC is a current source and holds nothing.
 Xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* met1 rails along the ring and tap rows, about 30 um at 0.1 fF/um
-Cwvring vring vss 3f
 
 * taps, six identical so the ring nodes load equally
 * First stage on vring so its threshold follows the ring's midpoint at every corner and the
@@ -55,19 +44,6 @@ Xtadp early_d n3 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 Xtadn early_d n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtbdp dummy early_d vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
 Xtbdn dummy early_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* first-stage outputs, about 3 um of met1 inside the tap cell
-Cwe1 early_s1 vss 0.3f
-Cwe2 early_s2 vss 0.3f
-Cwe3 early_s3 vss 0.3f
-Cweb early_b vss 0.3f
-Cwec early_c vss 0.3f
-Cwed early_d vss 0.3f
-Cws1 sample1 vss 1f
-Cws2 sample2 vss 1f
-Cws3 sample3 vss 1f
-Cwbuf ph_buf vss 3f
-Cwcnt ph_cnt vss 3f
-Cwdummy dummy vss 3f
 
 * dummy load, gate area of the buffer input
 Xdln vss dummy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -88,11 +64,6 @@ Xrmp refmid refb vddb vddb sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 
 Xrmn refmid refb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ track edge only
 Xrnp refn refmid vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ track edge only
 Xrnn refn refmid vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling refn as fast as rising refp
-Cwrefb refb vss 1f
-Cwrefpass refpass vss 0.5f
-Cwrefmid refmid vss 0.5f
-Cwrefn refn vss 3f
-Cwrefp refp vss 3f
 
 * retiming delay
 * Long channels give a few hundred ps so the hold capacitors are isolated before the flip-flops clock.
@@ -102,7 +73,6 @@ Xd2p delay2 delay1 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 Xd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xd3p clock delay2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xd3n clock delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-Cwclock clock vss 3f
 
 * samplers: track while ref is low, hold from its rising edge
 Xsn1 hold1 refn sample1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -115,9 +85,6 @@ Xsp3 hold3 refp sample3 vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 Xch1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 Xch2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 Xch3 hold3 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-Cwh1 hold1 vss 1f
-Cwh2 hold2 vss 1f
-Cwh3 hold3 vss 1f
 
 * retiming flip-flops
 Xff0 clock hold1 vss vss vddb vddb state0 sky130_fd_sc_hd__dfxtp_1

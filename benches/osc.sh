@@ -1,0 +1,10 @@
+#!/usr/bin/env bash
+# Drawn oscillator core alone at the top of its range, fed by the schematic bias and DAC.
+source "$(dirname "$0")/lib.sh"
+YT_BLOCKS=$(pwd)/benches/osc_blocks.spice
+yt_setup
+
+# highest band, full fine code, counter off as in tracking
+read -r band fine vring freq <<< "$(yt_ring_point 31 1023)"
+echo "f_high_mhz = $(calc "$freq / 1e6")"
+echo "vring_high_v = $vring"

@@ -1,0 +1,549 @@
+# Yamtick oscillator core layout, drawn from the kit's device generators in Magic.
+# Run from build/layout: magic -dnull -noconsole -rcfile .../sky130A.magicrc yt_osc.tcl
+
+set cells $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+addpath $cells
+
+# Units and painting
+
+proc u {x} { return [expr {round($x * 200.0)}] }
+
+proc r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc w1 {x1 y1 x2 y2 {w 0.26}} { wire m1 $x1 $y1 $x2 $y2 $w }
+proc w2 {x1 y1 x2 y2 {w 0.26}} { wire m2 $x1 $y1 $x2 $y2 $w }
+proc w3 {x1 y1 x2 y2 {w 0.3}} { wire m3 $x1 $y1 $x2 $y2 $w }
+proc w4 {x1 y1 x2 y2 {w 0.34}} { wire m4 $x1 $y1 $x2 $y2 $w }
+
+# straight or L-shaped wire, vertical leg first
+proc wire {layer x1 y1 x2 y2 w} {
+    set h [expr {$w / 2.0}]
+    r $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
+    r $layer [expr {min($x1, $x2) - $h}] [expr {$y2 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y2 + $h}]
+}
+
+proc pad {layer x y hx hy} { r $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
+
+# Vias with the extra enclosure on one pair of sides
+proc v1 {x y} { pad m1 $x $y 0.13 0.16; pad m2 $x $y 0.13 0.16; pad m2c $x $y 0.13 0.13 }
+proc v2 {x y} { pad m2 $x $y 0.16 0.2; pad m3 $x $y 0.17 0.17; pad m3c $x $y 0.16 0.16 }
+proc v3 {x y} { pad m3 $x $y 0.2 0.31; pad m4 $x $y 0.17 0.17; pad via3 $x $y 0.16 0.16 }
+proc v12 {x y} { v1 $x $y; v2 $x $y }
+
+proc label_at {name layer x y} {
+    pad $layer $x $y 0.1 0.1
+    box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
+    label $name c $layer
+    port make
+}
+
+# Kit devices
+
+# Generates the kit device once and reads its contacts back from the written cell
+proc devcell {type params} {
+    global devinfo
+    set params [dict merge [sky130::${type}_defaults] $params]
+    set params [sky130::${type}_check $params]
+    set name ${type}_[magic::get_gencell_hash $params]
+    if {![info exists devinfo($name)]} {
+        cellname create $name
+        pushstack $name
+        sky130::${type}_draw $params
+        property library sky130
+        property gencell $type
+        property parameters $params
+        writeall force $name
+        popstack
+        set info [dict create sd {} gt {} gb {} cap {}]
+        set section ""
+        set f [open $name.mag]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^<< (\S+) >>} $line -> section]} continue
+            if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+                dict set info bbx [expr {$x2 / 200.0}]
+                dict set info bby [expr {$y2 / 200.0}]
+            }
+            if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+            set cx [expr {($x1 + $x2) / 400.0}]
+            set cy [expr {($y1 + $y2) / 400.0}]
+            switch $section {
+                ndiffc - pdiffc {
+                    dict lappend info sd $cx
+                    dict set info sdy [expr {($y2 - $y1) / 400.0}]
+                    dict set info sdc $cy
+                }
+                polycont {
+                    if {$cx ni [dict get $info gt]} { dict lappend info gt $cx }
+                    if {$cy > 0} { dict set info gty $cy } else { dict set info gby $cy }
+                }
+                mimcapcontact { dict set info cap [list $cx $cy] }
+                mimcap {
+                    if {![dict exists $info capl]} { dict set info capl 1e9; dict set info capr -1e9; dict set info capt -1e9; dict set info capb 1e9 }
+                    dict set info capl [expr {min([dict get $info capl], $x1 / 200.0)}]
+                    dict set info capr [expr {max([dict get $info capr], $x2 / 200.0)}]
+                    dict set info capt [expr {max([dict get $info capt], $y2 / 200.0)}]
+                    dict set info capb [expr {min([dict get $info capb], $y1 / 200.0)}]
+                }
+            }
+        }
+        close $f
+        dict set info sd [lsort -real [dict get $info sd]]
+        set devinfo($name) $info
+    }
+    return $name
+}
+
+# Places a device centred at (x, y); returns its contacts in block coordinates
+proc dev {inst type params x y} {
+    global devinfo
+    set name [devcell $type $params]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [u $x] [u $y]
+    identify $inst
+    set info $devinfo($name)
+    set sd {}
+    foreach c [dict get $info sd] { lappend sd [expr {$x + $c}] }
+    set d [dict create x $x y $y sd $sd bbx [dict get $info bbx] bby [dict get $info bby]]
+    if {[dict exists $info sdy]} {
+        dict set d sdy [dict get $info sdy]
+        dict set d sdc [expr {$y + [dict get $info sdc]}]
+        foreach k {gty gby} {
+            if {[dict exists $info $k]} { dict set d $k [expr {$y + [dict get $info $k]}] }
+        }
+        set g {}; foreach c [dict get $info gt] { lappend g [expr {$x + $c}] }; dict set d gt $g
+    } else {
+        lassign [dict get $info cap] cx cy
+        dict set d cap [list [expr {$x + $cx}] [expr {$y + $cy}]]
+        foreach k {capl capr capt capb} { dict set d $k [expr {[dict get $info $k] + ($k in {capl capr} ? $x : $y)}] }
+    }
+    return $d
+}
+
+# Ties a diffusion column to the device's own guard ring in local interconnect
+proc tie {d column} {
+    set x [lindex [dict get $d sd] $column]
+    set ring [expr {$x < [dict get $d x] ? [dict get $d x] - [dict get $d bbx] : [dict get $d x] + [dict get $d bbx]}]
+    set h [expr {max([dict get $d sdy], 0.09)}]
+    r li $ring [expr {[dict get $d sdc] - $h}] $x [expr {[dict get $d sdc] + $h}]
+}
+
+# Runs both sides of the guard ring to a rail at height rail
+proc ring_to_rail {d rail} {
+    foreach side {-1 1} {
+        set x [expr {[dict get $d x] + $side * [dict get $d bbx]}]
+        r m1 [expr {$x - 0.115}] [dict get $d y] [expr {$x + 0.115}] $rail
+    }
+}
+
+# Transistor pair across a routing band. A normal pair has the PMOS above the band and the NMOS
+# below, a flipped pair the reverse. Drains face side (1 right, -1 left); with tie "both" the
+# drain is tied too. Gate "bar" joins both gates in the band.
+proc pair {name x btop bbot ptype pparams ntype nparams args} {
+    set o [dict merge {flip 0 side 1 gate bar tie source prail {} nrail {}} $args]
+    if {[dict get $o flip]} {
+        lappend pparams topc 1 botc 0; lappend nparams topc 0 botc 1
+    } else {
+        lappend pparams topc 0 botc 1; lappend nparams topc 1 botc 0
+    }
+    set p [devcell $ptype $pparams]
+    set n [devcell $ntype $nparams]
+    global devinfo
+    set pby [dict get $devinfo($p) bby]
+    set nby [dict get $devinfo($n) bby]
+    if {[dict get $o flip]} {
+        set yn [expr {$btop + $nby + 0.3}]
+        set yp [expr {$bbot - $pby - 0.3}]
+    } else {
+        set yp [expr {$btop + $pby + 0.3}]
+        set yn [expr {$bbot - $nby - 0.3}]
+    }
+    set dp [dev ${name}p $ptype $pparams $x $yp]
+    set dn [dev ${name}n $ntype $nparams $x $yn]
+    set side [dict get $o side]
+
+    # band-facing gate pads
+    if {[dict get $o flip]} {
+        set gp [dict get $dp gty]; set gn [dict get $dn gby]
+    } else {
+        set gp [dict get $dp gby]; set gn [dict get $dn gty]
+    }
+    set pg [dict get $dp gt]
+    if {[llength $pg] > 1} {
+        r m1 [expr {[lindex $pg 0] - 0.145}] [expr {$gp - 0.115}] [expr {[lindex $pg end] + 0.145}] [expr {$gp + 0.115}]
+    }
+    if {[dict get $o gate] eq "bar"} {
+        r m1 [expr {$x - 0.145}] $gp [expr {$x + 0.145}] $gn
+    }
+
+    # drains and ties
+    set out {}
+    foreach d [list $dp $dn] {
+        set cols [dict get $d sd]
+        set last [expr {[llength $cols] - 1}]
+        if {$last == 2} {
+            set drain 1
+            tie $d 0; tie $d 2
+        } else {
+            set drain [expr {$side > 0 ? 1 : 0}]
+            set source [expr {1 - $drain}]
+            if {[dict get $o tie] ne "none"} { tie $d $source }
+            if {[dict get $o tie] eq "both"} { tie $d $drain }
+        }
+        lappend out [lindex $cols $drain] [lindex $cols [expr {$last == 2 ? 0 : 1 - $drain}]]
+    }
+    if {[dict get $o prail] ne ""} { ring_to_rail $dp [dict get $o prail] }
+    if {[dict get $o nrail] ne ""} { ring_to_rail $dn [dict get $o nrail] }
+    lassign $out pd ps nd ns
+    return [dict create p $dp n $dn gp $gp gn $gn pd $pd ps $ps nd $nd ns $ns yp [dict get $dp sdc] yn [dict get $dn sdc]]
+}
+
+# Inverter: input stub to inx at height level (via1, or via1 and via2 with stack 1), output
+# joined in metal2 through the band at height jog
+proc inverter {name x btop bbot ptype pparams ntype nparams inx level jog args} {
+    set o [dict merge {stack 1} $args]
+    set q [pair $name $x $btop $bbot $ptype $pparams $ntype $nparams {*}[dict remove $o stack]]
+    w1 $x $level [expr {$x + $inx}] $level
+    if {[dict get $o stack]} { v12 [expr {$x + $inx}] $level } else { v1 [expr {$x + $inx}] $level }
+    set pd [dict get $q pd]; set nd [dict get $q nd]
+    v1 $pd [dict get $q yp]
+    v1 $nd [dict get $q yn]
+    w2 $pd [dict get $q yp] $pd $jog
+    w2 $pd $jog $nd $jog
+    w2 $nd $jog $nd [dict get $q yn]
+    dict set q in [list [expr {$x + $inx}] $level]
+    return $q
+}
+
+proc rail {y x1 x2} { r m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}] }
+
+# Block
+
+cellname rename (UNNAMED) yt_osc
+load yt_osc
+snap internal
+
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set phvt sky130_fd_pr__pfet_01v8_hvt
+set ring {viagl 100 viagr 100}
+
+# Rails span the block; the spines on the left join each supply
+set left -24.6
+set right 17.0
+set spine_vss -24.0
+set spine_vddb -23.2
+set spine_vring -22.4
+
+# Columns: sampler taps s1 s2 s3, buffer, counter and dummy taps
+set pitch 2.6
+array set col {s1 0.0 s2 2.6 s3 5.2 b 7.8 c 10.4 d 13.0}
+array set tapnode {s1 1 b 1 s2 2 c 2 s3 3 d 3}
+
+# Ring row
+set ring_x0 3.15
+set ring_pitch 3.0
+set y_ring_top 30.0
+set ring_band_top 24.7
+set ring_band_bot 23.7
+set y_ring_bot 19.4
+
+# Node tracks, shielded, between the ring and the taps
+set track_y {18.4 17.7 17.0 16.3 15.6 14.9 14.2}
+set track_net {vss n1 vss n2 vss n3 vss}
+
+# Tap rows: vring inverters over vddb inverters with a shared vss rail
+set y_tap_top 13.2
+set tap1_band_top 10.6
+set tap1_band_bot 9.9
+set y_tap_mid 7.3
+set tap2_band_top 4.7
+set tap2_band_bot 4.0
+set y_tap_bot 1.3
+
+# Sampler and reference row
+set y_row4_top $y_tap_bot
+set band4 {-8.0 -8.7 -9.4 -10.1 -10.8}
+set row4_band_top -7.6
+set row4_band_bot -11.2
+set y_row4_bot -16.2
+
+# Hold capacitors, hold and clock wires, flip-flops
+set y_cap_a -18.24
+set y_cap_b -20.84
+set y_hold -22.85
+set y_clock -23.55
+set y_ff -26.8
+
+# Rails
+foreach {y net} [list $y_ring_top vring $y_ring_bot vss $y_tap_top vring $y_tap_mid vss $y_tap_bot vddb $y_row4_bot vss] {
+    rail $y $left $right
+    set railnet($y) $net
+}
+
+# Three ring stages on vring. The PMOS wells of the stages are merged so that their spacing
+# rule does not apply.
+set node_track {}
+foreach k {1 2 3} {
+    set x [expr {$ring_x0 + ($k - 1) * $ring_pitch}]
+    set out [expr {$k % 3 + 1}]
+    set q [inverter xr$k $x $ring_band_top $ring_band_bot $pfet [concat {w 2.5 l 0.3 nf 2} $ring] \
+        $nlvt [concat {w 1.5 l 0.3} $ring] -0.6 [expr {($ring_band_top + $ring_band_bot) / 2}] \
+        [expr {$ring_band_bot + 0.2}] stack 0 prail $y_ring_top nrail $y_ring_bot]
+    set ring_in($k) [expr {$x - 0.6}]
+    set ring_out($out) [dict get $q nd]
+}
+r nwell [expr {$ring_x0 - 1.5}] [expr {$ring_band_top + 0.035}] [expr {$ring_x0 + 2 * $ring_pitch + 1.5}] [expr {$y_ring_top - 0.3}]
+
+# Tracks
+for {set i 0} {$i < 7} {incr i} {
+    set y [lindex $track_y $i]
+    if {[lindex $track_net $i] eq "vss"} {
+        w3 $spine_vss $y 15.0 $y 0.34
+        v2 $spine_vss $y
+    } else {
+        w3 -1.0 $y 15.0 $y 0.34
+        set tracky([lindex $track_net $i]) $y
+    }
+}
+
+# Ring stage inputs and outputs down to their tracks
+foreach k {1 2 3} {
+    set y $tracky(n$k)
+    w2 $ring_in($k) [expr {($ring_band_top + $ring_band_bot) / 2}] $ring_in($k) $y
+    v2 $ring_in($k) $y
+    w2 $ring_out($k) [expr {$ring_band_bot + 0.2}] $ring_out($k) $y
+    v2 $ring_out($k) $y
+}
+
+# Taps
+foreach t {s1 s2 s3 b c d} {
+    set x $col($t)
+    set l1 [expr {($tap1_band_top + $tap1_band_bot) / 2}]
+    set a [inverter xta$t $x $tap1_band_top $tap1_band_bot $pfet [concat {w 0.42 l 0.15} $ring] \
+        $nfet [concat {w 0.42 l 0.15} $ring] -0.5 $l1 $l1 stack 0 prail $y_tap_top nrail $y_tap_mid]
+    set y $tracky(n$tapnode($t))
+    w2 [expr {$x - 0.5}] $l1 [expr {$x - 0.5}] $y
+    v2 [expr {$x - 0.5}] $y
+
+    # second stage flipped and mirrored: input on the right, output on the left
+    set l2 [expr {($tap2_band_top + $tap2_band_bot) / 2}]
+    set b [inverter xtb$t $x $tap2_band_top $tap2_band_bot $phvt [concat {w 0.78 l 0.15} $ring] \
+        $nfet [concat {w 0.42 l 0.15} $ring] 0.5 $l2 $l2 stack 0 flip 1 side -1 prail $y_tap_bot nrail $y_tap_mid]
+    set ad [dict get $a nd]
+    w2 $ad [dict get $a yn] $ad $l2
+    w2 $ad $l2 [expr {$x + 0.5}] $l2
+    r m2 [expr {$ad - 0.13}] [expr {$l2 - 0.16}] [expr {$x + 0.63}] [expr {$l2 + 0.16}]
+    set tap_out($t) [dict get $b pd]
+    set tap_out_y($t) [dict get $b yp]
+}
+r nwell [expr {$col(s1) - 1.3}] [expr {$tap1_band_top + 0.035}] [expr {$col(d) + 1.3}] [expr {$y_tap_top + 0.3}]
+r nwell [expr {$col(s1) - 1.3}] [expr {$tap2_band_bot - 0.035}] [expr {$col(d) + 1.3}] [expr {$y_tap_bot + 0.3}]
+
+# Band levels of the sampler and reference row: refp, refn, refb, short links A, short links B
+lassign $band4 lev_refp lev_refn lev_refb lev_a lev_b
+set jog4 [expr {$row4_band_bot + 0.25}]
+
+# Samplers under their taps: sample on the left column, hold on the right
+foreach k {1 2 3} {
+    set x $col(s$k)
+    set q [pair xs$k $x $row4_band_top $row4_band_bot $pfet [concat {w 0.42 l 0.15} $ring] \
+        $nfet [concat {w 0.42 l 0.15} $ring] gate split tie none prail $y_row4_top nrail $y_row4_bot]
+    set ps [dict get $q ps]; set pd [dict get $q pd]
+    v1 $ps [dict get $q yp]; v1 $ps [dict get $q yn]
+    v1 $pd [dict get $q yp]; v1 $pd [dict get $q yn]
+    w2 $tap_out(s$k) $tap_out_y(s$k) $ps [dict get $q yn]
+    w2 $pd [dict get $q yp] $pd [dict get $q yn]
+    set hold_x($k) $pd
+    set hold_y($k) [dict get $q yn]
+    # refp on the PMOS gate, refn on the NMOS gate
+    w1 $x [expr {[dict get $q gp] - 0.03}] $x $lev_refp 0.29
+    w1 $x $lev_refp [expr {$x + 0.65}] $lev_refp
+    v12 [expr {$x + 0.65}] $lev_refp
+    w1 $x [expr {[dict get $q gn] + 0.03}] $x $lev_refn 0.29
+    w1 $x $lev_refn [expr {$x - 0.65}] $lev_refn
+    v12 [expr {$x - 0.65}] $lev_refn
+}
+
+# Dummy load beside the dummy tap, every terminal but the gate on its supply
+set x [expr {$col(d) + 1.4}]
+set q [pair xdl $x $row4_band_top $row4_band_bot $pfet [concat {w 0.84 l 0.15} $ring] \
+    $nfet [concat {w 0.42 l 0.15} $ring] tie both prail $y_row4_top nrail $y_row4_bot]
+set ly [expr {$row4_band_top - 0.4}]
+w1 $x $ly $tap_out(d) $ly
+v1 $tap_out(d) $ly
+w2 $tap_out(d) $tap_out_y(d) $tap_out(d) $ly
+
+# Buffer and counter taps end in the band, where their ports are labelled
+foreach t {b c} {
+    w2 $tap_out($t) $tap_out_y($t) $tap_out($t) $lev_refb
+}
+
+# Reference buffer and retiming delay
+set b4 [list $row4_band_top $row4_band_bot]
+set xb -13.0
+set q [inverter xrb $xb {*}$b4 $pfet [concat {w 2.0 l 0.15} $ring] $nfet [concat {w 2.5 l 0.15} $ring] \
+    -0.5 $lev_a $jog4 stack 0 prail $y_row4_top nrail $y_row4_bot]
+set ref_in [dict get $q in]
+set refb_x [dict get $q nd]
+v2 $refb_x $lev_refb
+
+set xp -7.8
+set q [pair xrg $xp {*}$b4 $pfet [concat {w 0.5 l 0.15} $ring] $nfet [concat {w 2.5 l 0.15} $ring] \
+    gate split tie none prail $y_row4_top nrail $y_row4_bot]
+foreach c {ps pd} {
+    set cx [dict get $q $c]
+    v1 $cx [dict get $q yp]; v1 $cx [dict get $q yn]
+    w2 $cx [dict get $q yp] $cx [dict get $q yn]
+}
+v2 [dict get $q ps] $lev_refb
+v2 [dict get $q pd] $lev_a
+set refpass_x [dict get $q pd]
+# pass gate always on: PMOS gate to vss, NMOS gate to vddb
+set gy [expr {$row4_band_top - 0.35}]
+w1 $xp [expr {[dict get $q gp] - 0.03}] $xp $gy 0.29
+w1 $xp $gy [expr {$xp - 0.65}] $gy
+v1 [expr {$xp - 0.65}] $gy
+w2 [expr {$xp - 0.65}] $gy [expr {$xp - 0.65}] $y_row4_bot
+v1 [expr {$xp - 0.65}] $y_row4_bot
+set gy [expr {$row4_band_bot + 0.35}]
+w1 $xp [expr {[dict get $q gn] + 0.03}] $xp $gy 0.29
+w1 $xp $gy [expr {$xp + 0.65}] $gy
+v1 [expr {$xp + 0.65}] $gy
+w2 [expr {$xp + 0.65}] $gy [expr {$xp + 0.65}] $y_row4_top
+v1 [expr {$xp + 0.65}] $y_row4_top
+
+set q [inverter xrp -5.2 {*}$b4 $pfet [concat {w 5.0 l 0.15} $ring] $nfet [concat {w 0.5 l 0.15} $ring] \
+    -0.5 $lev_a $jog4 prail $y_row4_top nrail $y_row4_bot]
+v2 [dict get $q nd] $lev_refp
+w3 $refpass_x $lev_a [expr {-5.2 - 0.5}] $lev_a
+w3 [dict get $q nd] $lev_refp [expr {$col(s3) + 0.65}] $lev_refp
+
+set q [inverter xrm -10.4 {*}$b4 $pfet [concat {w 4.0 l 0.15} $ring] $nfet [concat {w 0.5 l 0.15} $ring] \
+    -0.5 $lev_refb $jog4 prail $y_row4_top nrail $y_row4_bot]
+set refmid_x [dict get $q nd]
+v2 $refmid_x $lev_b
+
+set q [inverter xrn -2.6 {*}$b4 $pfet [concat {w 1.0 l 0.15} $ring] $nfet [concat {w 2.0 l 0.15} $ring] \
+    -0.5 $lev_b $jog4 prail $y_row4_top nrail $y_row4_bot]
+v2 [dict get $q nd] $lev_refn
+w3 $refmid_x $lev_b [expr {-2.6 - 0.5}] $lev_b
+w3 [dict get $q nd] $lev_refn [expr {$col(s3) - 0.65}] $lev_refn
+
+set q [inverter xd1 -15.6 {*}$b4 $pfet [concat {w 0.42 l 0.5} $ring] $nfet [concat {w 0.42 l 0.5} $ring] \
+    -0.5 $lev_refb $jog4 prail $y_row4_top nrail $y_row4_bot]
+set d1_x [dict get $q nd]
+v2 $d1_x $lev_a
+w3 [expr {-15.6 - 0.5}] $lev_refb [expr {-7.8 - 0.22}] $lev_refb
+
+set q [inverter xd2 -18.2 {*}$b4 $pfet [concat {w 0.42 l 0.5} $ring] $nfet [concat {w 0.42 l 0.5} $ring] \
+    -0.5 $lev_a $jog4 prail $y_row4_top nrail $y_row4_bot]
+w3 $d1_x $lev_a [expr {-18.2 - 0.5}] $lev_a
+set d2_x [dict get $q nd]
+v2 $d2_x $lev_b
+
+set q [inverter xd3 -20.8 {*}$b4 $pfet [concat {w 1.0 l 0.15} $ring] $nfet [concat {w 0.5 l 0.15} $ring] \
+    -0.5 $lev_b $jog4 prail $y_row4_top nrail $y_row4_bot]
+w3 $d2_x $lev_b [expr {-20.8 - 0.5}] $lev_b
+set clock_x [dict get $q nd]
+set clock_y [dict get $q yn]
+r nwell [expr {-20.8 - 1.4}] [expr {$row4_band_top + 0.035}] [expr {$x + 1.3}] [expr {$y_tap_bot + 0.3}]
+
+# Flip-flops between well taps; the rails are joined to the block's
+set ff_x {-8.0 -0.18 7.64}
+foreach x [concat [expr {-8.0 - 0.46}] -0.64 7.18 15.0] {
+    box values 0 0 0 0
+    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [u $x] [u $y_ff]
+}
+set k 0
+foreach x $ff_x {
+    box values 0 0 0 0
+    getcell sky130_fd_sc_hd__dfxtp_1 child 0 0 parent [u $x] [u $y_ff]
+    identify xff$k
+    incr k
+}
+rail [expr {$y_ff + 2.72}] $left $right
+rail $y_ff $left $right
+set railnet([expr {$y_ff + 2.72}]) vddb
+set railnet($y_ff) vss
+
+proc mcon {x y} { pad m1 $x $y 0.145 0.115; pad mcon $x $y 0.085 0.085 }
+
+# Hold capacitors: the top plate is reached from above the plate, the bottom plate is tied to
+# the rail above. The middle one sits lower so that the three fit the sampler pitch.
+foreach k {1 2 3} {
+    set x $hold_x($k)
+    set y [expr {$k == 2 ? $y_cap_b : $y_cap_a}]
+    set c [dev xch$k sky130_fd_pr__cap_mim_m3_1 {w 1 l 1 wmin 1 lmin 1} [expr {$x + 0.63}] $y]
+    set stack [expr {[dict get $c capt] + 1.34 + 0.35}]
+    v2 $x $stack; v3 $x $stack
+    w4 $x $stack $x [lindex [dict get $c cap] 1]
+    set bx [expr {$x + 0.63 + 0.4}]
+    v2 $bx $y
+    w2 $bx $y $bx $y_row4_bot
+    v1 $bx $y_row4_bot
+
+    # hold wire down to the flip-flop's D
+    set fx [expr {[lindex $ff_x [expr {$k - 1}]] + 1.51}]
+    set fy [expr {$y_ff + 0.885}]
+    w2 $x $hold_y($k) $x $y_hold
+    v2 $x $y_hold
+    w3 $x $y_hold $fx $y_hold
+    v2 $fx $y_hold
+    w2 $fx $y_hold $fx $fy
+    mcon $fx $fy
+    v1 $fx $fy
+
+    # clock and state
+    set cx [expr {[lindex $ff_x [expr {$k - 1}]] + 0.265}]
+    set cy [expr {$y_ff + 1.19}]
+    v2 $cx $y_clock
+    w2 $cx $y_clock $cx $cy
+    mcon $cx $cy
+    v1 $cx $cy
+    set qx [expr {[lindex $ff_x [expr {$k - 1}]] + 7.19}]
+    mcon $qx [expr {$y_ff + 1.0}]
+    pad m1 $qx [expr {$y_ff + 1.0}] 0.145 0.2
+    label_at state[expr {$k - 1}] m1 $qx [expr {$y_ff + 1.0}]
+}
+w2 $clock_x $clock_y $clock_x $y_clock
+v2 $clock_x $y_clock
+w3 $clock_x $y_clock [expr {[lindex $ff_x 2] + 0.265}] $y_clock
+
+# vring capacitor over the ring: top plate up to the vring rail, bottom plate down to the vss rail
+set rc [expr {$ring_x0 + $ring_pitch}]
+set c [dev xcdec sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} [expr {$rc + 0.73}] 25.0]
+set stack [expr {[dict get $c capt] + 1.34 + 0.35}]
+v1 $rc $y_ring_top; w2 $rc $y_ring_top $rc $stack; v2 $rc $stack; v3 $rc $stack
+w4 $rc [lindex [dict get $c cap] 1] $rc $stack 1.0
+set bx [expr {[dict get $c capr] + 0.6}]
+set by [expr {[dict get $c capb] - 0.2 + 0.4}]
+v2 $bx $by; w2 $bx $by $bx $y_ring_bot; v1 $bx $y_ring_bot
+
+# Supply spines
+foreach {x net} [list $spine_vss vss $spine_vddb vddb $spine_vring vring] {
+    w2 $x $y_ff $x $y_ring_top 0.4
+    foreach y [array names railnet] {
+        if {$railnet($y) eq $net} { v1 $x $y }
+    }
+}
+
+# Ports
+label_at vring m1 [expr {$left + 0.3}] $y_ring_top
+label_at vddb m1 [expr {$left + 0.3}] $y_tap_bot
+label_at vss m1 [expr {$left + 0.3}] $y_tap_mid
+label_at ref m2 {*}$ref_in
+label_at ph_buf m2 $tap_out(b) $lev_refb
+label_at ph_cnt m2 $tap_out(c) $lev_refb
+
+# Write
+select top cell
+property FIXED_BBOX [box values]
+writeall force
+gds write yt_osc.gds
+quit -noprompt
