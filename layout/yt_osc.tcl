@@ -61,6 +61,7 @@ proc devcell {type params} {
         popstack
         set info [dict create sd {} gt {} gb {} cap {}]
         set section ""
+        set xmax 0; set ymax 0
         set f [open $name.mag]
         foreach line [split [read $f] \n] {
             if {[regexp {^<< (\S+) >>} $line -> section]} continue
@@ -69,6 +70,8 @@ proc devcell {type params} {
                 dict set info bby [expr {$y2 / 200.0}]
             }
             if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+            set xmax [expr {max($xmax, abs($x1), abs($x2))}]
+            set ymax [expr {max($ymax, abs($y1), abs($y2))}]
             set cx [expr {($x1 + $x2) / 400.0}]
             set cy [expr {($y1 + $y2) / 400.0}]
             switch $section {
@@ -92,6 +95,10 @@ proc devcell {type params} {
             }
         }
         close $f
+        if {![dict exists $info bbx]} {
+            dict set info bbx [expr {$xmax / 200.0}]
+            dict set info bby [expr {$ymax / 200.0}]
+        }
         dict set info sd [lsort -real [dict get $info sd]]
         set devinfo($name) $info
     }
@@ -240,110 +247,160 @@ set spine_vss -24.0
 set spine_vddb -23.2
 set spine_vring -22.4
 
-# Columns: sampler taps s1 s2 s3, buffer, counter and dummy taps
-set pitch 2.6
-array set col {s1 0.0 s2 2.6 s3 5.2 b 7.8 c 10.4 d 13.0}
-array set tapnode {s1 1 b 1 s2 2 c 2 s3 3 d 3}
+# half height of a device's guard ring
+proc half {type params} {
+    global devinfo
+    return [dict get $devinfo([devcell $type $params]) bby]
+}
 
-# Ring row
-set ring_x0 3.15
-set ring_pitch 3.0
-set y_ring_top 30.0
-set ring_band_top 24.7
-set ring_band_bot 23.7
-set y_ring_bot 19.4
+# Rows from the top down: each returns its band and the rail below it
+proc row {railtop htop band hbot} {
+    set btop [expr {$railtop - 2 * $htop - 0.6}]
+    set bbot [expr {$btop - $band}]
+    return [list $btop $bbot [expr {$bbot - 2 * $hbot - 0.6}]]
+}
 
-# Node tracks, shielded, between the ring and the taps
-set track_y {18.4 17.7 17.0 16.3 15.6 14.9 14.2}
-set track_net {vss n1 vss n2 vss n3 vss}
+set tapn [concat {w 0.42 l 0.15} $ring]
+set tapp [concat {w 0.42 l 0.15} $ring]
+set tapph [concat {w 0.78 l 0.15} $ring]
+set ringp {w 2.5 l 0.3 nf 2 topc 0 botc 1 guard 0}
+set ringn {w 1.5 l 0.3 topc 1 botc 0 guard 0}
+set h_n [half $nfet [concat $tapn topc 1 botc 0]]
+set h_p [half $pfet [concat $tapp topc 1 botc 0]]
+set h_ph [half $phvt [concat $tapph topc 0 botc 1]]
+set h_rp [half $pfet $ringp]
+set h_rn [half $nlvt $ringn]
 
-# Tap rows: vring inverters over vddb inverters with a shared vss rail
-set y_tap_top 13.2
-set tap1_band_top 10.6
-set tap1_band_bot 9.9
-set y_tap_mid 7.3
-set tap2_band_top 4.7
-set tap2_band_bot 4.0
-set y_tap_bot 1.3
-
-# Sampler and reference row
-set y_row4_top $y_tap_bot
-set band4 {-8.0 -8.7 -9.4 -10.1 -10.8}
-set row4_band_top -7.6
-set row4_band_bot -11.2
-set y_row4_bot -16.2
-
-# Hold capacitors, hold and clock wires, flip-flops
-set y_cap_a -18.24
-set y_cap_b -20.84
-set y_hold -22.85
-set y_clock -23.55
-set y_ff -26.8
-
-# Rails
-foreach {y net} [list $y_ring_top vring $y_ring_bot vss $y_tap_top vring $y_tap_mid vss $y_tap_bot vddb $y_row4_bot vss] {
+# Second stages of the buffer, counter and dummy taps; first stages of those taps; the ring;
+# first and second stages of the sampler taps
+set y_top 40.0
+lassign [row $y_top $h_ph 0.7 $h_n] a2_top a2_bot y_a2_bot
+lassign [row $y_a2_bot $h_n 0.7 $h_p] a1_top a1_bot y_a1_bot
+lassign [row $y_a1_bot 1.58 3.0 1.06] ring_band_top ring_band_bot y_ring_bot
+lassign [row $y_ring_bot $h_n 0.7 $h_p] b1_top b1_bot y_b1_bot
+set y_b2_top [expr {$y_b1_bot - 0.8}]
+lassign [row $y_b2_top $h_n 0.7 $h_ph] b2_top b2_bot y_b2_bot
+foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss $y_b1_bot vring $y_b2_top vss $y_b2_bot vddb] {
     rail $y $left $right
     set railnet($y) $net
 }
 
-# Three ring stages on vring. The PMOS wells of the stages are merged so that their spacing
-# rule does not apply.
-set node_track {}
+# Columns: ring stage k at x(k), its taps and sampler in column col(k) beside it
+set ring_pitch 2.6
 foreach k {1 2 3} {
-    set x [expr {$ring_x0 + ($k - 1) * $ring_pitch}]
-    set out [expr {$k % 3 + 1}]
-    set q [inverter xr$k $x $ring_band_top $ring_band_bot $pfet [concat {w 2.5 l 0.3 nf 2} $ring] \
-        $nlvt [concat {w 1.5 l 0.3} $ring] -0.6 [expr {($ring_band_top + $ring_band_bot) / 2}] \
-        [expr {$ring_band_bot + 0.2}] stack 0 prail $y_ring_top nrail $y_ring_bot]
-    set ring_in($k) [expr {$x - 0.6}]
-    set ring_out($out) [dict get $q nd]
-}
-r nwell [expr {$ring_x0 - 1.5}] [expr {$ring_band_top + 0.035}] [expr {$ring_x0 + 2 * $ring_pitch + 1.5}] [expr {$y_ring_top - 0.3}]
-
-# Tracks
-for {set i 0} {$i < 7} {incr i} {
-    set y [lindex $track_y $i]
-    if {[lindex $track_net $i] eq "vss"} {
-        w3 $spine_vss $y 15.0 $y 0.34
-        v2 $spine_vss $y
-    } else {
-        w3 -1.0 $y 15.0 $y 0.34
-        set tracky([lindex $track_net $i]) $y
-    }
+    set rx($k) [expr {0.4 + ($k - 1) * $ring_pitch}]
+    set col($k) [expr {$rx($k) - 0.4}]
 }
 
-# Ring stage inputs and outputs down to their tracks
+# Ring band: a vring shield, the three node lines and a vss shield, in metal1. Every line runs
+# the width of the ring, so the three nodes carry equal wire.
+set line_x1 [expr {$rx(1) - 1.1}]
+set line_x2 [expr {$rx(3) + 0.8}]
+set i 0
+foreach net {vring n1 n2 n3 vss} {
+    set level($net) [expr {$ring_band_top - 0.3 - 0.6 * $i}]
+    w1 $line_x1 $level($net) $line_x2 $level($net) 0.23
+    incr i
+}
+set sx [expr {$line_x1 - 0.2}]
+w1 $sx $y_a1_bot $sx $level(vring) 0.23
+w1 $sx $level(vring) $line_x1 $level(vring) 0.23
+w1 $sx $y_ring_bot $sx $level(vss) 0.23
+w1 $sx $level(vss) $line_x1 $level(vss) 0.23
+
+# Ring stages on vring, without guard rings of their own: the taps' rings beside them tie
+# their well and substrate. The gate crosses the band in local interconnect under the node
+# lines; the NMOS sits under the PMOS's right finger.
 foreach k {1 2 3} {
-    set y $tracky(n$k)
-    w2 $ring_in($k) [expr {($ring_band_top + $ring_band_bot) / 2}] $ring_in($k) $y
-    v2 $ring_in($k) $y
-    w2 $ring_out($k) [expr {$ring_band_bot + 0.2}] $ring_out($k) $y
-    v2 $ring_out($k) $y
+    set in n$k
+    set out n[expr {$k % 3 + 1}]
+    set p [dev xr${k}p $pfet $ringp $rx($k) [expr {$ring_band_top + 1.89}]]
+    set n [dev xr${k}n $nlvt $ringn [expr {$rx($k) + 0.295}] [expr {$ring_band_bot - 1.37}]]
+    foreach c {0 2} { set sx [lindex [dict get $p sd] $c]; r m1 [expr {$sx - 0.115}] [dict get $p sdc] [expr {$sx + 0.115}] $y_a1_bot }
+    set sx [lindex [dict get $n sd] 0]; r m1 [expr {$sx - 0.115}] [dict get $n sdc] [expr {$sx + 0.115}] $y_ring_bot
+
+    # gate: fingers joined in metal1, then a local-interconnect bar down to the NMOS
+    set g [dict get $p gt]
+    set gp [dict get $p gby]
+    set gn [dict get $n gty]
+    r m1 [expr {[lindex $g 0] - 0.145}] [expr {$gp - 0.115}] [expr {[lindex $g end] + 0.145}] [expr {$gp + 0.115}]
+    set gx [expr {$rx($k) + 0.295}]
+    set lt [expr {$ring_band_top + 0.11}]
+    set lb [expr {$ring_band_bot - 0.11}]
+    r m1 [expr {$gx - 0.145}] [expr {$lt - 0.145}] [expr {$gx + 0.145}] $gp
+    r m1 [expr {$gx - 0.145}] $gn [expr {$gx + 0.145}] [expr {$lb + 0.145}]
+    pad mcon $gx $lt 0.085 0.085
+    pad mcon $gx $lb 0.085 0.085
+    r li [expr {$gx - 0.115}] $lb [expr {$gx + 0.115}] $lt
+    pad mcon $gx $level($in) 0.085 0.085
+
+    # drains onto the output line
+    set pd [lindex [dict get $p sd] 1]
+    set nd [lindex [dict get $n sd] 1]
+    v1 $pd [dict get $p sdc]; v1 $pd $level($out)
+    w2 $pd [dict get $p sdc] $pd $level($out)
+    v1 $nd [dict get $n sdc]; v1 $nd $level($out)
+    w2 $nd [dict get $n sdc] $nd $level($out)
 }
+r nwell [expr {$rx(1) - 1.5}] [expr {$ring_band_top + 0.035}] [expr {$rx(3) + 1.5}] [expr {$a1_bot - 0.035}]
 
-# Taps
-foreach t {s1 s2 s3 b c d} {
-    set x $col($t)
-    set l1 [expr {($tap1_band_top + $tap1_band_bot) / 2}]
-    set a [inverter xta$t $x $tap1_band_top $tap1_band_bot $pfet [concat {w 0.42 l 0.15} $ring] \
-        $nfet [concat {w 0.42 l 0.15} $ring] -0.5 $l1 $l1 stack 0 prail $y_tap_top nrail $y_tap_mid]
-    set y $tracky(n$tapnode($t))
-    w2 [expr {$x - 0.5}] $l1 [expr {$x - 0.5}] $y
-    v2 [expr {$x - 0.5}] $y
+# First stages on vring: the buffer, counter and dummy taps above the ring, the sampler taps
+# below it, so each node drives one tap each way
+array set tap_above {1 b 2 c 3 d}
+foreach k {1 2 3} {
+    set c $col($k)
+    set la [expr {($a1_top + $a1_bot) / 2}]
+    set a [inverter xta$tap_above($k) $c $a1_top $a1_bot $pfet $tapp $nfet $tapn -0.5 $la $la \
+        stack 0 flip 1 prail $y_a1_bot nrail $y_a2_bot]
+    set lb [expr {($b1_top + $b1_bot) / 2}]
+    set b [inverter xtas$k $c $b1_top $b1_bot $pfet $tapp $nfet $tapn -0.5 $lb $lb \
+        stack 0 flip 1 prail $y_b1_bot nrail $y_ring_bot]
+    set tx [expr {$c - 0.5}]
+    w2 $tx $la $tx $lb
+    v1 $tx $level(n$k)
 
-    # second stage flipped and mirrored: input on the right, output on the left
-    set l2 [expr {($tap2_band_top + $tap2_band_bot) / 2}]
-    set b [inverter xtb$t $x $tap2_band_top $tap2_band_bot $phvt [concat {w 0.78 l 0.15} $ring] \
-        $nfet [concat {w 0.42 l 0.15} $ring] 0.5 $l2 $l2 stack 0 flip 1 side -1 prail $y_tap_bot nrail $y_tap_mid]
+    # second stages on vddb, input on the right and output on the left
+    set l2 [expr {($a2_top + $a2_bot) / 2}]
+    set q [inverter xtb$tap_above($k) $c $a2_top $a2_bot $phvt $tapph $nfet $tapn 0.5 $l2 $l2 \
+        stack 0 side -1 prail $y_top nrail $y_a2_bot]
     set ad [dict get $a nd]
     w2 $ad [dict get $a yn] $ad $l2
-    w2 $ad $l2 [expr {$x + 0.5}] $l2
-    r m2 [expr {$ad - 0.13}] [expr {$l2 - 0.16}] [expr {$x + 0.63}] [expr {$l2 + 0.16}]
-    set tap_out($t) [dict get $b pd]
-    set tap_out_y($t) [dict get $b yp]
+    r m2 [expr {$ad - 0.13}] [expr {$l2 - 0.16}] [expr {$c + 0.63}] [expr {$l2 + 0.16}]
+    set tap_out($tap_above($k)) [dict get $q pd]
+    set tap_band($tap_above($k)) $l2
+
+    set l2 [expr {($b2_top + $b2_bot) / 2}]
+    set q [inverter xtbs$k $c $b2_top $b2_bot $phvt $tapph $nfet $tapn 0.5 $l2 $l2 \
+        stack 0 flip 1 side -1 prail $y_b2_bot nrail $y_b2_top]
+    set bd [dict get $b pd]
+    w2 $bd [dict get $b yp] $bd $l2
+    r m2 [expr {$bd - 0.13}] [expr {$l2 - 0.16}] [expr {$c + 0.63}] [expr {$l2 + 0.16}]
+    set tap_out(s$k) [dict get $q pd]
+    set tap_out_y(s$k) [dict get $q yp]
 }
-r nwell [expr {$col(s1) - 1.3}] [expr {$tap1_band_top + 0.035}] [expr {$col(d) + 1.3}] [expr {$y_tap_top + 0.3}]
-r nwell [expr {$col(s1) - 1.3}] [expr {$tap2_band_bot - 0.035}] [expr {$col(d) + 1.3}] [expr {$y_tap_bot + 0.3}]
+r nwell [expr {$col(1) - 1.3}] [expr {$a2_top + 0.035}] [expr {$col(3) + 4.0}] [expr {$y_top + 0.3}]
+r nwell [expr {$col(1) - 1.3}] [expr {$a1_bot - 0.035}] [expr {$col(3) + 1.3}] [expr {$y_a1_bot}]
+r nwell [expr {$col(1) - 1.3}] [expr {$b1_bot - 0.035}] [expr {$col(3) + 1.3}] $y_b1_bot
+
+# Dummy load beside the dummy tap's second stage, every terminal but the gate on its supply
+set xd [expr {$col(3) + 2.6}]
+set q [pair xdl $xd $a2_top $a2_bot $pfet [concat {w 0.84 l 0.15} $ring] $nfet $tapn \
+    tie both prail $y_top nrail $y_a2_bot]
+set ly [expr {$a2_bot + 0.2}]
+w1 $xd $ly [expr {$xd - 0.5}] $ly
+v12 [expr {$xd - 0.5}] $ly
+v2 $tap_out(d) $ly
+w3 $tap_out(d) $ly [expr {$xd - 0.5}] $ly
+
+# Sampler and reference row
+set y_row4_top $y_b2_bot
+set row4_band_top [expr {$y_row4_top - 8.9}]
+set row4_band_bot [expr {$row4_band_top - 3.6}]
+set y_row4_bot [expr {$row4_band_bot - 5.0}]
+rail $y_row4_bot $left $right
+set railnet($y_row4_bot) vss
+set band4 {}
+foreach i {0 1 2 3 4} { lappend band4 [expr {$row4_band_top - 0.4 - 0.7 * $i}] }
 
 # Band levels of the sampler and reference row: refp, refn, refb, short links A, short links B
 lassign $band4 lev_refp lev_refn lev_refb lev_a lev_b
@@ -351,9 +408,9 @@ set jog4 [expr {$row4_band_bot + 0.25}]
 
 # Samplers under their taps: sample on the left column, hold on the right
 foreach k {1 2 3} {
-    set x $col(s$k)
-    set q [pair xs$k $x $row4_band_top $row4_band_bot $pfet [concat {w 0.42 l 0.15} $ring] \
-        $nfet [concat {w 0.42 l 0.15} $ring] gate split tie none prail $y_row4_top nrail $y_row4_bot]
+    set x0 $col($k)
+    set q [pair xs$k $x0 $row4_band_top $row4_band_bot $pfet $tapp $nfet $tapn \
+        gate split tie none prail $y_row4_top nrail $y_row4_bot]
     set ps [dict get $q ps]; set pd [dict get $q pd]
     v1 $ps [dict get $q yp]; v1 $ps [dict get $q yn]
     v1 $pd [dict get $q yp]; v1 $pd [dict get $q yn]
@@ -362,26 +419,12 @@ foreach k {1 2 3} {
     set hold_x($k) $pd
     set hold_y($k) [dict get $q yn]
     # refp on the PMOS gate, refn on the NMOS gate
-    w1 $x [expr {[dict get $q gp] - 0.03}] $x $lev_refp 0.29
-    w1 $x $lev_refp [expr {$x + 0.65}] $lev_refp
-    v12 [expr {$x + 0.65}] $lev_refp
-    w1 $x [expr {[dict get $q gn] + 0.03}] $x $lev_refn 0.29
-    w1 $x $lev_refn [expr {$x - 0.65}] $lev_refn
-    v12 [expr {$x - 0.65}] $lev_refn
-}
-
-# Dummy load beside the dummy tap, every terminal but the gate on its supply
-set x [expr {$col(d) + 1.4}]
-set q [pair xdl $x $row4_band_top $row4_band_bot $pfet [concat {w 0.84 l 0.15} $ring] \
-    $nfet [concat {w 0.42 l 0.15} $ring] tie both prail $y_row4_top nrail $y_row4_bot]
-set ly [expr {$row4_band_top - 0.4}]
-w1 $x $ly $tap_out(d) $ly
-v1 $tap_out(d) $ly
-w2 $tap_out(d) $tap_out_y(d) $tap_out(d) $ly
-
-# Buffer and counter taps end in the band, where their ports are labelled
-foreach t {b c} {
-    w2 $tap_out($t) $tap_out_y($t) $tap_out($t) $lev_refb
+    w1 $x0 [expr {[dict get $q gp] - 0.03}] $x0 $lev_refp 0.29
+    w1 $x0 $lev_refp [expr {$x0 + 0.65}] $lev_refp
+    v12 [expr {$x0 + 0.65}] $lev_refp
+    w1 $x0 [expr {[dict get $q gn] + 0.03}] $x0 $lev_refn 0.29
+    w1 $x0 $lev_refn [expr {$x0 - 0.65}] $lev_refn
+    v12 [expr {$x0 - 0.65}] $lev_refn
 }
 
 # Reference buffer and retiming delay
@@ -422,7 +465,7 @@ set q [inverter xrp -5.2 {*}$b4 $pfet [concat {w 5.0 l 0.15} $ring] $nfet [conca
     -0.5 $lev_a $jog4 prail $y_row4_top nrail $y_row4_bot]
 v2 [dict get $q nd] $lev_refp
 w3 $refpass_x $lev_a [expr {-5.2 - 0.5}] $lev_a
-w3 [dict get $q nd] $lev_refp [expr {$col(s3) + 0.65}] $lev_refp
+w3 [dict get $q nd] $lev_refp [expr {$col(3) + 0.65}] $lev_refp
 
 set q [inverter xrm -10.4 {*}$b4 $pfet [concat {w 4.0 l 0.15} $ring] $nfet [concat {w 0.5 l 0.15} $ring] \
     -0.5 $lev_refb $jog4 prail $y_row4_top nrail $y_row4_bot]
@@ -433,7 +476,7 @@ set q [inverter xrn -2.6 {*}$b4 $pfet [concat {w 1.0 l 0.15} $ring] $nfet [conca
     -0.5 $lev_b $jog4 prail $y_row4_top nrail $y_row4_bot]
 v2 [dict get $q nd] $lev_refn
 w3 $refmid_x $lev_b [expr {-2.6 - 0.5}] $lev_b
-w3 [dict get $q nd] $lev_refn [expr {$col(s3) - 0.65}] $lev_refn
+w3 [dict get $q nd] $lev_refn [expr {$col(3) - 0.65}] $lev_refn
 
 set q [inverter xd1 -15.6 {*}$b4 $pfet [concat {w 0.42 l 0.5} $ring] $nfet [concat {w 0.42 l 0.5} $ring] \
     -0.5 $lev_refb $jog4 prail $y_row4_top nrail $y_row4_bot]
@@ -452,7 +495,14 @@ set q [inverter xd3 -20.8 {*}$b4 $pfet [concat {w 1.0 l 0.15} $ring] $nfet [conc
 w3 $d2_x $lev_b [expr {-20.8 - 0.5}] $lev_b
 set clock_x [dict get $q nd]
 set clock_y [dict get $q yn]
-r nwell [expr {-20.8 - 1.4}] [expr {$row4_band_top + 0.035}] [expr {$x + 1.3}] [expr {$y_tap_bot + 0.3}]
+r nwell [expr {-20.8 - 1.4}] [expr {$row4_band_top + 0.035}] [expr {$col(3) + 1.3}] [expr {$b2_bot - 0.035}]
+
+# Hold capacitors, hold and clock wires, flip-flops
+set y_cap_a [expr {$y_row4_bot - 2.04}]
+set y_cap_b [expr {$y_cap_a - 2.6}]
+set y_hold [expr {$y_cap_b - 2.1}]
+set y_clock [expr {$y_hold - 0.7}]
+set y_ff [expr {$y_clock - 3.25}]
 
 # Flip-flops between well taps; the rails are joined to the block's
 set ff_x {-8.0 -0.18 7.64}
@@ -515,31 +565,32 @@ w2 $clock_x $clock_y $clock_x $y_clock
 v2 $clock_x $y_clock
 w3 $clock_x $y_clock [expr {[lindex $ff_x 2] + 0.265}] $y_clock
 
-# vring capacitor over the ring: top plate up to the vring rail, bottom plate down to the vss rail
-set rc [expr {$ring_x0 + $ring_pitch}]
-set c [dev xcdec sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} [expr {$rc + 0.73}] 25.0]
-set stack [expr {[dict get $c capt] + 1.34 + 0.35}]
-v1 $rc $y_ring_top; w2 $rc $y_ring_top $rc $stack; v2 $rc $stack; v3 $rc $stack
-w4 $rc [lindex [dict get $c cap] 1] $rc $stack 1.0
+# vring capacitor over the ring: top plate to the vring rail beside it, bottom plate down to the
+# vss rail
+set cy [expr {($y_a1_bot + $y_ring_bot) / 2}]
+set c [dev xcdec sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} [expr {$rx(2) + 0.73}] $cy]
+set sx [expr {[dict get $c capl] - 1.34 - 0.45}]
+v1 $sx $y_a1_bot; v2 $sx $y_a1_bot; v3 $sx $y_a1_bot
+w4 $sx $y_a1_bot {*}[dict get $c cap] 1.0
 set bx [expr {[dict get $c capr] + 0.6}]
 set by [expr {[dict get $c capb] - 0.2 + 0.4}]
 v2 $bx $by; w2 $bx $by $bx $y_ring_bot; v1 $bx $y_ring_bot
 
 # Supply spines
 foreach {x net} [list $spine_vss vss $spine_vddb vddb $spine_vring vring] {
-    w2 $x $y_ff $x $y_ring_top 0.4
+    w2 $x $y_ff $x $y_top 0.4
     foreach y [array names railnet] {
         if {$railnet($y) eq $net} { v1 $x $y }
     }
 }
 
 # Ports
-label_at vring m1 [expr {$left + 0.3}] $y_ring_top
-label_at vddb m1 [expr {$left + 0.3}] $y_tap_bot
-label_at vss m1 [expr {$left + 0.3}] $y_tap_mid
+label_at vring m1 [expr {$left + 0.3}] $y_a1_bot
+label_at vddb m1 [expr {$left + 0.3}] $y_top
+label_at vss m1 [expr {$left + 0.3}] $y_ring_bot
 label_at ref m2 {*}$ref_in
-label_at ph_buf m2 $tap_out(b) $lev_refb
-label_at ph_cnt m2 $tap_out(c) $lev_refb
+label_at ph_buf m2 $tap_out(b) $tap_band(b)
+label_at ph_cnt m2 $tap_out(c) $tap_band(c)
 
 # Write
 select top cell
