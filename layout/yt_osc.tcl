@@ -34,6 +34,7 @@ proc v1 {x y} { pad m1 $x $y 0.13 0.16; pad m2 $x $y 0.13 0.16; pad m2c $x $y 0.
 proc v2 {x y} { pad m2 $x $y 0.16 0.2; pad m3 $x $y 0.17 0.17; pad m3c $x $y 0.16 0.16 }
 proc v3 {x y} { pad m3 $x $y 0.2 0.31; pad m4 $x $y 0.17 0.17; pad via3 $x $y 0.16 0.16 }
 proc v12 {x y} { v1 $x $y; v2 $x $y }
+proc v1x {x y} { pad m1 $x $y 0.16 0.13; pad m2 $x $y 0.13 0.16; pad m2c $x $y 0.13 0.13 }
 
 proc label_at {name layer x y} {
     pad $layer $x $y 0.1 0.1
@@ -151,12 +152,14 @@ proc ring_to_rail {d rail} {
 # below, a flipped pair the reverse. Drains face side (1 right, -1 left); with tie "both" the
 # drain is tied too. Gate "bar" joins both gates in the band.
 proc pair {name x btop bbot ptype pparams ntype nparams args} {
-    set o [dict merge {flip 0 side 1 gate bar tie source prail {} nrail {}} $args]
+    set o [dict merge {flip 0 side 1 gate bar tie source prail {} nrail {} outer {}} $args]
     if {[dict get $o flip]} {
         lappend pparams topc 1 botc 0; lappend nparams topc 0 botc 1
     } else {
         lappend pparams topc 0 botc 1; lappend nparams topc 1 botc 0
     }
+    if {"p" in [dict get $o outer]} { lappend pparams topc 1 botc 1 }
+    if {"n" in [dict get $o outer]} { lappend nparams topc 1 botc 1 }
     set p [devcell $ptype $pparams]
     set n [devcell $ntype $nparams]
     global devinfo
@@ -214,15 +217,17 @@ proc pair {name x btop bbot ptype pparams ntype nparams args} {
 proc inverter {name x btop bbot ptype pparams ntype nparams inx level jog args} {
     set o [dict merge {stack 1} $args]
     set q [pair $name $x $btop $bbot $ptype $pparams $ntype $nparams {*}[dict remove $o stack]]
-    w1 $x $level [expr {$x + $inx}] $level
-    if {[dict get $o stack]} { v12 [expr {$x + $inx}] $level } else { v1 [expr {$x + $inx}] $level }
+    if {$inx ne "none"} {
+        w1 $x $level [expr {$x + $inx}] $level
+        if {[dict get $o stack]} { v12 [expr {$x + $inx}] $level } else { v1 [expr {$x + $inx}] $level }
+    }
     set pd [dict get $q pd]; set nd [dict get $q nd]
     v1 $pd [dict get $q yp]
     v1 $nd [dict get $q yn]
     w2 $pd [dict get $q yp] $pd $jog
     w2 $pd $jog $nd $jog
     w2 $nd $jog $nd [dict get $q yn]
-    dict set q in [list [expr {$x + $inx}] $level]
+    if {$inx ne "none"} { dict set q in [list [expr {$x + $inx}] $level] }
     return $q
 }
 
@@ -263,10 +268,16 @@ proc row {railtop htop band hbot} {
 set tapn [concat {w 0.42 l 0.15} $ring]
 set tapp [concat {w 0.42 l 0.15} $ring]
 set tapph [concat {w 0.78 l 0.15} $ring]
-set ringp {w 2.5 l 0.3 nf 2 topc 0 botc 1 guard 0}
-set ringn {w 1.5 l 0.3 topc 1 botc 0 guard 0}
+set ringp {w 2.5 l 0.3 nf 2 topc 1 botc 1 guard 0}
+set ringn {w 1.5 l 0.3 topc 1 botc 1 guard 0}
 set h_n [half $nfet [concat $tapn topc 1 botc 0]]
 set h_p [half $pfet [concat $tapp topc 1 botc 0]]
+set h_p2 [half $pfet [concat $tapp topc 1 botc 0 topc 1 botc 1]]
+set h_n2 [half $nfet [concat $tapn topc 0 botc 1 topc 1 botc 1]]
+set rp [dict get $devinfo([devcell $pfet $ringp])]
+set rn [dict get $devinfo([devcell $nlvt $ringn])]
+set h_rtop [expr {(0.5 - [dict get $rp gby] + [dict get $rp gty] + 0.545 - 0.6) / 2}]
+set h_rbot [expr {(0.5 + [dict get $rn gty] - [dict get $rn gby] + 0.545 - 0.6) / 2}]
 set h_ph [half $phvt [concat $tapph topc 0 botc 1]]
 set h_rp [half $pfet $ringp]
 set h_rn [half $nlvt $ringn]
@@ -275,9 +286,9 @@ set h_rn [half $nlvt $ringn]
 # first and second stages of the sampler taps
 set y_top 40.0
 lassign [row $y_top $h_ph 0.7 $h_n] a2_top a2_bot y_a2_bot
-lassign [row $y_a2_bot $h_n 0.7 $h_p] a1_top a1_bot y_a1_bot
-lassign [row $y_a1_bot 1.58 3.0 1.06] ring_band_top ring_band_bot y_ring_bot
-lassign [row $y_ring_bot $h_n 0.7 $h_p] b1_top b1_bot y_b1_bot
+lassign [row $y_a2_bot $h_n 0.7 $h_p2] a1_top a1_bot y_a1_bot
+lassign [row $y_a1_bot $h_rtop 3.0 $h_rbot] ring_band_top ring_band_bot y_ring_bot
+lassign [row $y_ring_bot $h_n2 0.7 $h_p] b1_top b1_bot y_b1_bot
 set y_b2_top [expr {$y_b1_bot - 0.8}]
 lassign [row $y_b2_top $h_n 0.7 $h_ph] b2_top b2_bot y_b2_bot
 foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss $y_b1_bot vring $y_b2_top vss $y_b2_bot vddb] {
@@ -288,21 +299,21 @@ foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss 
 # Columns: ring stage k at x(k), its taps and sampler in column col(k) beside it
 set ring_pitch 2.6
 foreach k {1 2 3} {
-    set rx($k) [expr {0.4 + ($k - 1) * $ring_pitch}]
-    set col($k) [expr {$rx($k) - 0.4}]
+    set rx($k) [expr {-0.295 + ($k - 1) * $ring_pitch}]
+    set col($k) [expr {$rx($k) + 0.295}]
 }
 
 # Ring band: a vring shield, the three node lines and a vss shield, in metal1. Every line runs
 # the width of the ring, so the three nodes carry equal wire.
-set line_x1 [expr {$rx(1) - 1.1}]
+set line_x1 [expr {$rx(1) - 0.25}]
 set line_x2 [expr {$rx(3) + 0.8}]
 set i 0
 foreach net {vring n1 n2 n3 vss} {
     set level($net) [expr {$ring_band_top - 0.3 - 0.6 * $i}]
-    w1 $line_x1 $level($net) $line_x2 $level($net) 0.23
+    w1 [expr {$net in {vring vss} ? $rx(1) - 1.45 : $line_x1}] $level($net) $line_x2 $level($net) 0.23
     incr i
 }
-set sx [expr {$line_x1 - 0.2}]
+set sx [expr {$rx(1) - 1.45}]
 w1 $sx $y_a1_bot $sx $level(vring) 0.23
 w1 $sx $level(vring) $line_x1 $level(vring) 0.23
 w1 $sx $y_ring_bot $sx $level(vss) 0.23
@@ -314,16 +325,28 @@ w1 $sx $level(vss) $line_x1 $level(vss) 0.23
 foreach k {1 2 3} {
     set in n$k
     set out n[expr {$k % 3 + 1}]
-    set p [dev xr${k}p $pfet $ringp $rx($k) [expr {$ring_band_top + 1.89}]]
-    set n [dev xr${k}n $nlvt $ringn [expr {$rx($k) + 0.295}] [expr {$ring_band_bot - 1.37}]]
-    foreach c {0 2} { set sx [lindex [dict get $p sd] $c]; r m1 [expr {$sx - 0.115}] [dict get $p sdc] [expr {$sx + 0.115}] $y_a1_bot }
-    set sx [lindex [dict get $n sd] 0]; r m1 [expr {$sx - 0.115}] [dict get $n sdc] [expr {$sx + 0.115}] $y_ring_bot
+    set p [dev xr${k}p $pfet $ringp $rx($k) [expr {$ring_band_top + 0.5 - [dict get $rp gby]}]]
+    set n [dev xr${k}n $nlvt $ringn [expr {$rx($k) + 0.295}] [expr {$ring_band_bot - 0.5 - [dict get $rn gty]}]]
+
+    # sources out to the side in local interconnect, then up or down to the rail
+    foreach {c tx d rail} [list 0 [expr {$rx($k) - 1.05}] $p $y_a1_bot 2 [expr {$rx($k) + 1.05}] $p $y_a1_bot \
+                               0 [expr {$rx($k) - 0.45}] $n $y_ring_bot] {
+        set sx [lindex [dict get $d sd] $c]
+        set sy [dict get $d sdc]
+        r li [expr {min($sx, $tx) - 0.085}] [expr {$sy - 0.17}] [expr {max($sx, $tx) + 0.085}] [expr {$sy + 0.17}]
+        pad m1 $tx $sy 0.145 0.115; pad mcon $tx $sy 0.085 0.085
+        r m1 [expr {$tx - 0.115}] $sy [expr {$tx + 0.115}] $rail
+    }
+    set jump_p($k) [list [expr {$rx($k) + 0.295}] [dict get $p gty]]
+    set jump_n($k) [list [expr {$rx($k) + 0.295}] [dict get $n gby]]
 
     # gate: fingers joined in metal1, then a local-interconnect bar down to the NMOS
     set g [dict get $p gt]
     set gp [dict get $p gby]
     set gn [dict get $n gty]
-    r m1 [expr {[lindex $g 0] - 0.145}] [expr {$gp - 0.115}] [expr {[lindex $g end] + 0.145}] [expr {$gp + 0.115}]
+    foreach y [list $gp [dict get $p gty]] {
+        r m1 [expr {[lindex $g 0] - 0.145}] [expr {$y - 0.115}] [expr {[lindex $g end] + 0.145}] [expr {$y + 0.115}]
+    }
     set gx [expr {$rx($k) + 0.295}]
     set lt [expr {$ring_band_top + 0.11}]
     set lb [expr {$ring_band_bot - 0.11}]
@@ -345,19 +368,23 @@ foreach k {1 2 3} {
 r nwell [expr {$rx(1) - 1.5}] [expr {$ring_band_top + 0.035}] [expr {$rx(3) + 1.5}] [expr {$a1_bot - 0.035}]
 
 # First stages on vring: the buffer, counter and dummy taps above the ring, the sampler taps
-# below it, so each node drives one tap each way
+# below it, so each node drives one tap each way. Each tap's gate is reached from the ring
+# stage's own gate contact on the far side of the ring, across the rail in metal2.
 array set tap_above {1 b 2 c 3 d}
 foreach k {1 2 3} {
     set c $col($k)
     set la [expr {($a1_top + $a1_bot) / 2}]
-    set a [inverter xta$tap_above($k) $c $a1_top $a1_bot $pfet $tapp $nfet $tapn -0.5 $la $la \
-        stack 0 flip 1 prail $y_a1_bot nrail $y_a2_bot]
+    set a [inverter xta$tap_above($k) $c $a1_top $a1_bot $pfet $tapp $nfet $tapn none $la $la \
+        flip 1 outer p prail $y_a1_bot nrail $y_a2_bot]
     set lb [expr {($b1_top + $b1_bot) / 2}]
-    set b [inverter xtas$k $c $b1_top $b1_bot $pfet $tapp $nfet $tapn -0.5 $lb $lb \
-        stack 0 flip 1 prail $y_b1_bot nrail $y_ring_bot]
-    set tx [expr {$c - 0.5}]
-    w2 $tx $la $tx $lb
-    v1 $tx $level(n$k)
+    set b [inverter xtas$k $c $b1_top $b1_bot $pfet $tapp $nfet $tapn none $lb $lb \
+        flip 1 outer n prail $y_b1_bot nrail $y_ring_bot]
+    lassign $jump_p($k) jx jy
+    set ty [dict get [dict get $a p] gby]
+    v1x $jx $jy; v1x $jx $ty; w2 $jx $jy $jx $ty
+    lassign $jump_n($k) jx jy
+    set ty [dict get [dict get $b n] gty]
+    v1x $jx $jy; v1x $jx $ty; w2 $jx $jy $jx $ty
 
     # second stages on vddb, input on the right and output on the left
     set l2 [expr {($a2_top + $a2_bot) / 2}]
