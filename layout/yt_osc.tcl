@@ -285,12 +285,12 @@ set h_rn [half $nlvt $ringn]
 # Second stages of the buffer, counter and dummy taps; first stages of those taps; the ring;
 # first and second stages of the sampler taps
 set y_top 40.0
-lassign [row $y_top $h_ph 0.7 $h_n] a2_top a2_bot y_a2_bot
+lassign [row $y_top $h_ph 0.7 $h_n2] a2_top a2_bot y_a2_bot
 lassign [row $y_a2_bot $h_n 0.7 $h_p2] a1_top a1_bot y_a1_bot
 lassign [row $y_a1_bot $h_rtop 3.0 $h_rbot] ring_band_top ring_band_bot y_ring_bot
 lassign [row $y_ring_bot $h_n2 0.7 $h_p] b1_top b1_bot y_b1_bot
 set y_b2_top [expr {$y_b1_bot - 0.8}]
-lassign [row $y_b2_top $h_n 0.7 $h_ph] b2_top b2_bot y_b2_bot
+lassign [row $y_b2_top $h_n2 0.7 $h_ph] b2_top b2_bot y_b2_bot
 foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss $y_b1_bot vring $y_b2_top vss $y_b2_bot vddb] {
     rail $y $left $right
     set railnet($y) $net
@@ -388,20 +388,24 @@ foreach k {1 2 3} {
 
     # second stages on vddb, input on the right and output on the left
     set l2 [expr {($a2_top + $a2_bot) / 2}]
-    set q [inverter xtb$tap_above($k) $c $a2_top $a2_bot $phvt $tapph $nfet $tapn 0.5 $l2 $l2 \
-        stack 0 side -1 prail $y_top nrail $y_a2_bot]
+    set q [inverter xtb$tap_above($k) $c $a2_top $a2_bot $phvt $tapph $nfet $tapn none $l2 $l2 \
+        side -1 outer n prail $y_top nrail $y_a2_bot]
     set ad [dict get $a nd]
-    w2 $ad [dict get $a yn] $ad $l2
-    r m2 [expr {$ad - 0.13}] [expr {$l2 - 0.16}] [expr {$c + 0.63}] [expr {$l2 + 0.16}]
+    set ty [dict get [dict get $q n] gby]
+    w2 $ad [dict get $a yn] $ad $ty
+    w2 $ad $ty $c $ty
+    v1x $c $ty
     set tap_out($tap_above($k)) [dict get $q pd]
     set tap_band($tap_above($k)) $l2
 
     set l2 [expr {($b2_top + $b2_bot) / 2}]
-    set q [inverter xtbs$k $c $b2_top $b2_bot $phvt $tapph $nfet $tapn 0.5 $l2 $l2 \
-        stack 0 flip 1 side -1 prail $y_b2_bot nrail $y_b2_top]
+    set q [inverter xtbs$k $c $b2_top $b2_bot $phvt $tapph $nfet $tapn none $l2 $l2 \
+        flip 1 side -1 outer n prail $y_b2_bot nrail $y_b2_top]
     set bd [dict get $b pd]
-    w2 $bd [dict get $b yp] $bd $l2
-    r m2 [expr {$bd - 0.13}] [expr {$l2 - 0.16}] [expr {$c + 0.63}] [expr {$l2 + 0.16}]
+    set ty [dict get [dict get $q n] gty]
+    w2 $bd [dict get $b yp] $bd $ty
+    w2 $bd $ty $c $ty
+    v1x $c $ty
     set tap_out(s$k) [dict get $q pd]
     set tap_out_y(s$k) [dict get $q yp]
 }
