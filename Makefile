@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout loop test tool-tests model-tests signoff clean
+.PHONY: all tools cosim model layout layout-image loop test tool-tests model-tests signoff clean
 
 all: loop
 
@@ -22,6 +22,10 @@ layout:
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/yt_osc.tcl < /dev/null > magic.log 2>&1
 	@test -s $(BUILD)/layout/yt_osc.gds || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+
+# the layout picture in the documentation
+layout-image: layout
+	$(PYTHON_EXE) layout/yt_osc_image.py $(BUILD)/layout/yt_osc.gds doc/img/yt_osc_layout.png
 
 # closed loop at the typical corner
 loop: tools cosim model

@@ -1,0 +1,130 @@
+# yt_osc layout
+
+`yt_osc` is drawn by `layout/yt_osc.tcl`, which Magic runs in batch (`make layout`) to write
+`build/layout/yt_osc.gds`. Every transistor and MIM capacitor comes from the kit's Magic device
+generators with the schematic's w, l and nf, the flip-flops and their well taps are the kit's
+`sky130_fd_sc_hd__dfxtp_1` and `sky130_fd_sc_hd__tapvpwrvgnd_1`, and the script paints only the
+wires between them. The block is 41.6 by 63.05 um (2623 um², `yt_osc.area_um2` of
+`signoff run signoff/yt_osc.toml`). `make layout-image` draws `doc/img/yt_osc_layout.png`.
+
+![yt_osc layout](../img/yt_osc_layout.png)
+
+## Floorplan
+
+The rows run across the block between metal1 rails, and three metal2 spines on the left join the
+rails of each supply. From the top down they hold the vddb second stages of the buffer, counter
+and dummy taps with the dummy load, the vring first stages of those taps, the ring, the vring first
+stages of the sampler taps, their vddb second stages, the samplers with the reference buffer and
+retiming delay, the hold capacitors with the hold and clock wires, and the flip-flop row.
+
+The three ring stages sit at a 2.6 um pitch with the PMOS above and the NMOS below a 3 um band.
+The band holds five metal1 lines: a vring shield, n1, n2, n3 and a vss shield. Each node line runs
+the width of the ring, so the three nodes carry the same wire and their extracted loads agree to
+0.04 fF. The gates cross the band in local interconnect under the lines and the drains reach their
+output line in metal2. Each ring node feeds one tap above the ring and one below it. A tap's first
+stage sits in the ring stage's own column and takes its gate from the ring stage's far gate
+contact, across the rail in metal2, and its second stage is fed at its outer gate contact in the
+same way. The 10 by 10 um vring capacitor lies over the ring. Its top plate reaches the vring rail
+at its left and its bottom plate the vss rail at its right.
+
+Each sampler sits under its tap at the same pitch. refp and refn run in metal3 from the reference
+buffer on the left and drop to every sampler through identical stubs. The three 1 by 1 um hold
+capacitors are under the samplers. The middle one sits 2.6 um lower, because at a 2.6 um pitch a
+MIM's own plate would come within 1.34 um of the next MIM (capm.11).
+
+Every tap inverter, sampler, reference-buffer device and the dummy load carries the generator's
+guard ring, with the ptap on vss and the ntap on the device's own supply. The ring stage devices
+have none. They share the merged vring well and the substrate with the tap rings within 2 um of
+them. The flip-flop row has a well tap at each end and between the cells. vss is the only net on
+the substrate. Every port is labelled in the top cell, on metal1 for the supplies and states and
+on metal2 for ref, ph_buf and ph_cnt.
+
+## Highest frequency
+
+The osc bench (`benches/osc.sh`) runs the block at the top band and full fine code, fed by the
+schematic bias and DAC and loaded by the schematic counter, buffer and mixer switch. The
+extracted figures come from `signoff run signoff/yt_osc.toml` on the present layout. The
+schematic figures come from `signoff sim signoff/yt_osc.toml osc --corner C --schematic` with the
+`ip/yt_osc.spice` of main, which still holds the estimated wire loads.
+
+| Corner | Extracted (MHz) | Schematic with estimated loads (MHz) | Limit (MHz) |
+|---|---|---|---|
+| tt | 829.6 | 1156.0 | 980 |
+| ss | 793.5 | 1091.9 | 980 |
+| ff | 842.9 | 1193.0 | 980 |
+
+The row `osc_ring_high` is missed at every corner, by 19% at ss.
+
+## Extracted loads
+
+The extraction (`signoff extract signoff/yt_osc.toml yt_osc`, capacitance only) gives these totals,
+each the sum of a net's capacitance to every other net, against the estimates that were removed
+from the schematic.
+
+| Net | Extracted (fF) | Removed estimate (fF) |
+|---|---|---|
+| n1, n2, n3 | 9.22, 9.19, 9.18 | 4 each |
+| vring | 50.2 | 3 |
+| early_s1, early_s2, early_s3 (sampler tap first stages) | 2.38, 2.37, 2.37 | 0.3 each |
+| early_b, early_c, early_d | 2.24, 2.24, 2.27 | 0.3 each |
+| sample1, sample2, sample3 | 3.67, 3.68, 3.69 | 1 each |
+| ph_buf, ph_cnt, dummy | 1.02, 1.02, 2.18 | 3 each |
+| refn, refp | 6.30, 6.82 | 3 each |
+| clock | 9.04 | 3 |
+| hold1, hold2, hold3 | 5.71, 5.09, 5.19 | 1 each |
+
+A ring node's load includes the metal of the devices' own contacts and of the next stage's gate
+contacts, which the estimate left out. Because the ring is fed a fixed current, every node that
+the ring charges from vring counts, the six first-stage outputs too. osc runs on the schematic at
+ss with lumped loads show the trade (4 fF per ring node and 0.3 fF per first-stage output give
+1091.9 MHz, 4 and 2.6 fF give 997.6 MHz, 11 and 0.3 fF give 856.7 MHz, 11 and 2.6 fF give
+792.9 MHz). To hold 980 MHz at ss the ring nodes would have to stay near 4.5 fF and the
+first-stage outputs near 1 fF. With the taps disconnected, the ring stages, their lines and gate
+contacts alone extracted to 5.0 fF a node (attempt 3 below), so the layout alone cannot close the
+row, and the ring's current range or its devices must change.
+
+## Attempts at the missed row
+
+| Attempt | Ring node (fF) | First-stage output (fF) | ss (MHz) |
+|---|---|---|---|
+| 1. Node tracks in shielded metal3 between the ring row and a tap row, as in the floorplan estimate | 14.4 | 2.6 | 679.3 (tt 709.9) |
+| 2. Node lines in the ring's band, gates crossing in local interconnect, taps in rows above and below fed by metal2 from the band | 12.3 | 2.6 | 703.4 (tt 734.0) |
+| 3. Ring stages without guard rings of their own, pitch 3.0 to 2.6 um | 10.7 to 11.4 | 2.5 to 2.7 | 734.0 (tt 765.7, ff 775.9) |
+| 4. Each tap fed from the ring stage's far gate contact across the rail | 9.2 | 2.5 to 2.7 | 784.0 |
+| 5. Second tap stages fed at their outer gate contact | 9.2 | 2.2 to 2.4 | 793.5 |
+
+In attempt 3, extractions of the script with parts left out put 5.0 fF of a node in the ring
+stages and their lines, 1.1 fF in the vring capacitor's plate over the band and 5.0 fF in the two
+taps and their metal2. Two more changes gave nothing worth keeping. A node-line pitch of 0.9 um in
+place of 0.6 um gave 794.5 MHz at ss, because little of the coupling between nodes is between the
+lines. Moving the vring capacitor off the band onto the PMOS half and the tap rows above it gave
+744.7 MHz at ss against 734.0 MHz in attempt 3, and it was left over the ring.
+
+## Layout failures met
+
+- Magic's device generators keep every guard ring closed. Their gtc and gbc switches only drop
+  contacts, so a local-interconnect gate bar through the band crossed both rings and shorted vring
+  to vss (LVS). The gate now crosses each ring in metal1 and changes to local interconnect in the
+  band.
+- The PMOS gate of the always-on pass gate left its guard ring sideways in metal1 and touched the
+  ring's side metal, which shorted vddb to vss (LVS). Both gate wires of the pass gate now leave in
+  the band, outside the rings.
+- When one gate contact is dropped the generator shifts the diffusion by 0.155 um, and ties and
+  vias drawn at the device's centre crossed the gate contact (li.3, met1.2). The script now reads
+  every contact's position from the generated cell.
+- Unused outer gate contacts sat 0.115 um from the rails (met1.2) and were too small alone
+  (met1.6). Each device now gets only the gate contacts that are wired.
+- L-shaped wires drawn downward lost their end caps and left via pads apart from their wires
+  (met2.2, met2.6). The wire procedure now orders the ends.
+- Rectangles that merge the wells of a row stopped 15 nm short of the devices' own wells and left
+  notches (nwell.2a, hvi.5). Their edges now meet the devices' wells.
+- A MIM needs 1.34 um from its capm to unrelated metal3 (capm.11) and no via2 or via3 near it
+  (capm.5, capm.8). The node tracks of attempt 1, the hold wire and the plate contacts came too
+  close, and the plate contacts now sit 1.34 um or more from capm.
+- The 10 um plate needed 0.4 um to other metal3 (met3.3d), and a lone via stack was under the
+  metal3 minimum area (met3.6).
+
+## Planted layout fault
+
+No layout fault is planted. The row fails on the clean layout at every corner, so a slip that
+loads one ring node cannot turn a passing item into a failing one.
