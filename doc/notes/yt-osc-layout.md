@@ -34,8 +34,8 @@ MIM's own plate would come within 1.34 um of the next MIM (capm.11).
 
 Every tap inverter, sampler, reference-buffer device and the dummy load carries the generator's
 guard ring, with the ptap on vss and the ntap on the device's own supply. The ring stage devices
-have none. They share the merged vring well and the substrate with the tap rings within 2 um of
-them. The flip-flop row has a well tap at each end and between the cells. vss is the only net on
+have none. They share the merged vring well and the substrate with the tap rings in the rows next
+to them. The flip-flop row has a well tap at each end and between the cells. vss is the only net on
 the substrate. Every port is labelled in the top cell, on metal1 for the supplies and states and
 on metal2 for ref, ph_buf and ph_cnt.
 
@@ -76,41 +76,42 @@ from the schematic.
 A ring node's load includes the metal of the devices' own contacts and of the next stage's gate
 contacts, which the estimate left out. Because the ring is fed a fixed current, every node that
 the ring charges from vring counts, the six first-stage outputs too. osc runs on the schematic at
-ss with lumped loads show the trade (4 fF per ring node and 0.3 fF per first-stage output give
-1091.9 MHz, 4 and 2.6 fF give 997.6 MHz, 11 and 0.3 fF give 856.7 MHz, 11 and 2.6 fF give
-792.9 MHz). To hold 980 MHz at ss the ring nodes would have to stay near 4.5 fF and the
-first-stage outputs near 1 fF. With the taps disconnected, the ring stages, their lines and gate
-contacts alone extracted to 5.0 fF a node (attempt 3 below), so the layout alone cannot close the
+ss with lumped loads show the trade: 4 fF per ring node and 0.3 fF per first-stage output give
+1091.9 MHz, 4 and 2.6 fF give 997.6 MHz, 11 and 0.3 fF give 856.7 MHz, and 11 and 2.6 fF give
+792.9 MHz. The extracted block runs about 8% below these runs at the same totals, because part of
+its load is coupling between nodes that switch against each other. Holding 980 MHz at ss would
+therefore take ring nodes near 4 fF and first-stage outputs under 1 fF as the extraction counts
+them. With the taps disconnected and no capacitor over them, the ring stages, their lines and gate
+contacts alone extracted to 5.0 fF a node (attempt 3 below). The layout alone cannot close the
 row, and the ring's current range or its devices must change.
 
 ## Attempts at the missed row
 
 | Attempt | Ring node (fF) | First-stage output (fF) | ss (MHz) |
 |---|---|---|---|
-| 1. Node tracks in shielded metal3 between the ring row and a tap row, as in the floorplan estimate | 14.4 | 2.6 | 679.3 (tt 709.9) |
-| 2. Node lines in the ring's band, gates crossing in local interconnect, taps in rows above and below fed by metal2 from the band | 12.3 | 2.6 | 703.4 (tt 734.0) |
+| 1. Node tracks in shielded metal3 between the ring row and a tap row, as in the floorplan estimate | 14.0 to 14.4 | 2.6 | 679.3 (tt 709.9) |
+| 2. Node lines in the ring's band, gates crossing in local interconnect, taps in rows above and below fed by metal2 from the band | 12.3 to 12.7 | 2.5 to 2.6 | 703.4 (tt 734.0) |
 | 3. Ring stages without guard rings of their own, pitch 3.0 to 2.6 um | 10.7 to 11.4 | 2.5 to 2.7 | 734.0 (tt 765.7, ff 775.9) |
-| 4. Each tap fed from the ring stage's far gate contact across the rail | 9.2 | 2.5 to 2.7 | 784.0 |
+| 4. Each tap fed from the ring stage's far gate contact across the rail | 9.2 | 2.5 to 2.6 | 784.0 |
 | 5. Second tap stages fed at their outer gate contact | 9.2 | 2.2 to 2.4 | 793.5 |
 
 In attempt 3, extractions of the script with parts left out put 5.0 fF of a node in the ring
 stages and their lines, 1.1 fF in the vring capacitor's plate over the band and 5.0 fF in the two
 taps and their metal2. Two more changes gave nothing worth keeping. A node-line pitch of 0.9 um in
-place of 0.6 um gave 794.5 MHz at ss, because little of the coupling between nodes is between the
-lines. Moving the vring capacitor off the band onto the PMOS half and the tap rows above it gave
-744.7 MHz at ss against 734.0 MHz in attempt 3, and it was left over the ring.
+place of 0.6 um gave 794.5 MHz at ss against 793.5 MHz, because little of the coupling between
+nodes is between the lines. Moving the vring capacitor off the band onto the PMOS half and the tap
+rows above it gave 744.7 MHz at ss against 734.0 MHz in attempt 3, and it was left over the ring.
 
 ## Layout failures met
 
-- Magic's device generators keep every guard ring closed. Their gtc and gbc switches only drop
-  contacts, so a local-interconnect gate bar through the band crossed both rings and shorted vring
-  to vss (LVS). The gate now crosses each ring in metal1 and changes to local interconnect in the
-  band.
+- Magic's device generators draw the whole guard ring even with gtc or gbc set to 0, so a
+  local-interconnect gate bar through the band crossed both rings and shorted vring to vss (LVS).
+  The gate now crosses each ring in metal1 and changes to local interconnect in the band.
 - The PMOS gate of the always-on pass gate left its guard ring sideways in metal1 and touched the
   ring's side metal, which shorted vddb to vss (LVS). Both gate wires of the pass gate now leave in
   the band, outside the rings.
-- When one gate contact is dropped the generator shifts the diffusion by 0.155 um, and ties and
-  vias drawn at the device's centre crossed the gate contact (li.3, met1.2). The script now reads
+- When one gate contact is dropped the generator shifts the diffusion off the device's centre, and
+  ties and vias drawn at the centre crossed the gate contact (li.3, met1.2). The script now reads
   every contact's position from the generated cell.
 - Unused outer gate contacts sat 0.115 um from the rails (met1.2) and were too small alone
   (met1.6). Each device now gets only the gate contacts that are wired.
