@@ -246,8 +246,8 @@ set phvt sky130_fd_pr__pfet_01v8_hvt
 set ring {viagl 100 viagr 100}
 
 # Rails span the block; the spines on the left join each supply
-set left -24.6
-set right 17.0
+set left -24.4
+set right 15.7
 set spine_vss -24.0
 set spine_vddb -23.2
 set spine_vring -22.4

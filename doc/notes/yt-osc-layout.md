@@ -4,7 +4,7 @@
 `build/layout/yt_osc.gds`. Every transistor and MIM capacitor comes from the kit's Magic device
 generators with the schematic's w, l and nf, the flip-flops and their well taps are the kit's
 `sky130_fd_sc_hd__dfxtp_1` and `sky130_fd_sc_hd__tapvpwrvgnd_1`, and the script paints only the
-wires between them. The block is 41.6 by 63.05 um (2623 um², `yt_osc.area_um2` of
+wires between them. The block is 40.1 by 63.05 um (2528 um², `yt_osc.area_um2` of
 `signoff run signoff/yt_osc.toml`). `make layout-image` draws `doc/img/yt_osc_layout.png`.
 
 ![yt_osc layout](../img/yt_osc_layout.png)
@@ -64,7 +64,7 @@ from the schematic.
 | Net | Extracted (fF) | Removed estimate (fF) |
 |---|---|---|
 | n1, n2, n3 | 9.22, 9.19, 9.18 | 4 each |
-| vring | 50.2 | 3 |
+| vring | 49.8 | 3 |
 | early_s1, early_s2, early_s3 (sampler tap first stages) | 2.38, 2.37, 2.37 | 0.3 each |
 | early_b, early_c, early_d | 2.24, 2.24, 2.27 | 0.3 each |
 | sample1, sample2, sample3 | 3.67, 3.68, 3.69 | 1 each |
