@@ -68,8 +68,9 @@ and 33.3 ps), the start-up (16.2, 14.7 and 19.1 us from bias enable to the DAC c
 
 ```
 make          # builds the tools and the cosimulation libraries, then runs the loop bench at tt
-make test     # builds everything, runs the tool tests and the whole sign-off, and prints signoff/pending
+make test     # builds everything, runs the tool tests and every sign-off configuration, and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
+make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
 ```
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and
@@ -86,9 +87,10 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 |---|---|
 | `ip/` | One SPICE subcircuit per block: `yt_bias`, `yt_dac`, `yt_osc`, `yt_counter`, `yt_buffer`, and `analog.spice`, which wires them together |
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
-| `benches/` | The command benches `ring`, `dac`, `pn`, `cycles`, `model`, `logic` and `loop`, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`logic_reset.sh`, `logic_search.sh`, sources in `tb/`) |
+| `layout/` | The script that draws `yt_osc` (see `doc/notes/yt-osc-layout.md`) and the one that draws its picture |
+| `benches/` | The command benches `ring`, `dac`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`logic_reset.sh`, `logic_search.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check, ISF and phase noise, DAC steps and the DAC basis table, settling time, ratio-step comparison) with their tests |
 | `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the whole IP, and the drawn `yt_osc` alone), the locked limits and the pending list |
 | `doc/` | Datasheet, the logic's ports and registers, design review table, notes on design failures, plots and their script |
 | `tests/` | Test inputs written by the project, and the planted faults |
