@@ -60,7 +60,7 @@ proc devcell {type params} {
         property parameters $params
         writeall force $name
         popstack
-        set info [dict create sd {} gt {} gb {} cap {}]
+        set info [dict create sd {} gt {} cap {}]
         set section ""
         set xmax 0; set ymax 0
         set f [open $name.mag]
@@ -148,9 +148,10 @@ proc ring_to_rail {d rail} {
     }
 }
 
-# Transistor pair across a routing band. A normal pair has the PMOS above the band and the NMOS
-# below, a flipped pair the reverse. Drains face side (1 right, -1 left); with tie "both" the
-# drain is tied too. Gate "bar" joins both gates in the band.
+# Single-finger transistor pair across a routing band. A normal pair has the PMOS above the band
+# and the NMOS below, a flipped pair the reverse. Drains face side (1 right, -1 left); with tie
+# "both" the drain is tied too. Gate "bar" joins both gates in the band, and outer keeps the far
+# gate contact of the devices it names.
 proc pair {name x btop bbot ptype pparams ntype nparams args} {
     set o [dict merge {flip 0 side 1 gate bar tie source prail {} nrail {} outer {}} $args]
     if {[dict get $o flip]} {
@@ -194,17 +195,11 @@ proc pair {name x btop bbot ptype pparams ntype nparams args} {
     set out {}
     foreach d [list $dp $dn] {
         set cols [dict get $d sd]
-        set last [expr {[llength $cols] - 1}]
-        if {$last == 2} {
-            set drain 1
-            tie $d 0; tie $d 2
-        } else {
-            set drain [expr {$side > 0 ? 1 : 0}]
-            set source [expr {1 - $drain}]
-            if {[dict get $o tie] ne "none"} { tie $d $source }
-            if {[dict get $o tie] eq "both"} { tie $d $drain }
-        }
-        lappend out [lindex $cols $drain] [lindex $cols [expr {$last == 2 ? 0 : 1 - $drain}]]
+        set drain [expr {$side > 0 ? 1 : 0}]
+        set source [expr {1 - $drain}]
+        if {[dict get $o tie] ne "none"} { tie $d $source }
+        if {[dict get $o tie] eq "both"} { tie $d $drain }
+        lappend out [lindex $cols $drain] [lindex $cols $source]
     }
     if {[dict get $o prail] ne ""} { ring_to_rail $dp [dict get $o prail] }
     if {[dict get $o nrail] ne ""} { ring_to_rail $dn [dict get $o nrail] }
@@ -212,8 +207,8 @@ proc pair {name x btop bbot ptype pparams ntype nparams args} {
     return [dict create p $dp n $dn gp $gp gn $gn pd $pd ps $ps nd $nd ns $ns yp [dict get $dp sdc] yn [dict get $dn sdc]]
 }
 
-# Inverter: input stub to inx at height level (via1, or via1 and via2 with stack 1), output
-# joined in metal2 through the band at height jog
+# Inverter: input stub to inx at height level (via1, or via1 and via2 with stack 1; none for an
+# inverter fed at a gate contact), output joined in metal2 through the band at height jog
 proc inverter {name x btop bbot ptype pparams ntype nparams inx level jog args} {
     set o [dict merge {stack 1} $args]
     set q [pair $name $x $btop $bbot $ptype $pparams $ntype $nparams {*}[dict remove $o stack]]
@@ -279,8 +274,6 @@ set rn [dict get $devinfo([devcell $nlvt $ringn])]
 set h_rtop [expr {(0.5 - [dict get $rp gby] + [dict get $rp gty] + 0.545 - 0.6) / 2}]
 set h_rbot [expr {(0.5 + [dict get $rn gty] - [dict get $rn gby] + 0.545 - 0.6) / 2}]
 set h_ph [half $phvt [concat $tapph topc 0 botc 1]]
-set h_rp [half $pfet $ringp]
-set h_rn [half $nlvt $ringn]
 
 # Second stages of the buffer, counter and dummy taps; first stages of those taps; the ring;
 # first and second stages of the sampler taps
@@ -296,7 +289,7 @@ foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss 
     set railnet($y) $net
 }
 
-# Columns: ring stage k at x(k), its taps and sampler in column col(k) beside it
+# Columns: ring stage k at rx(k), its taps and sampler in column col(k) under its NMOS
 set ring_pitch 2.6
 foreach k {1 2 3} {
     set rx($k) [expr {-0.295 + ($k - 1) * $ring_pitch}]
@@ -386,7 +379,7 @@ foreach k {1 2 3} {
     set ty [dict get [dict get $b n] gty]
     v1x $jx $jy; v1x $jx $ty; w2 $jx $jy $jx $ty
 
-    # second stages on vddb, input on the right and output on the left
+    # second stages on vddb, fed at the outer gate contact, output on the left
     set l2 [expr {($a2_top + $a2_bot) / 2}]
     set q [inverter xtb$tap_above($k) $c $a2_top $a2_bot $phvt $tapph $nfet $tapn none $l2 $l2 \
         side -1 outer n prail $y_top nrail $y_a2_bot]
