@@ -3,14 +3,15 @@
 
 * ring on vring
 * Standard-Vt PMOS, because the kit's low-Vt PMOS loses 90 mV more threshold at ss and then needs
-* about 1.58 V for 1080 MHz. The wide PMOS and the low-Vt NMOS set 1080 MHz near 1.42 V at ss.
-* L is twice minimum for flicker noise.
-Xrp1 n2 n1 vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=3.08 ps=6.16
-Xrn1 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xrp2 n3 n2 vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=3.08 ps=6.16
-Xrn2 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xrp3 n1 n3 vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2 ad=0.725 as=1.45 pd=3.08 ps=6.16
-Xrn3 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* about 1.58 V for 1080 MHz. The drawn block's wire, about 9 fF a node, is fixed, so we keep the
+* devices' own capacitance small: minimum length, and widths that put the top band near 1.39 V
+* at ss. Minimum length costs flicker noise against the earlier l=0.3 (doc/notes/ring-resize.md).
+Xrp1 n2 n1 vring vring sky130_fd_pr__pfet_01v8 w=2.7 l=0.18 ad=0.783 as=0.783 pd=5.98 ps=5.98
+Xrn1 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.81 l=0.18 ad=0.235 as=0.235 pd=2.2 ps=2.2
+Xrp2 n3 n2 vring vring sky130_fd_pr__pfet_01v8 w=2.7 l=0.18 ad=0.783 as=0.783 pd=5.98 ps=5.98
+Xrn2 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.81 l=0.18 ad=0.235 as=0.235 pd=2.2 ps=2.2
+Xrp3 n1 n3 vring vring sky130_fd_pr__pfet_01v8 w=2.7 l=0.18 ad=0.783 as=0.783 pd=5.98 ps=5.98
+Xrn3 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.81 l=0.18 ad=0.235 as=0.235 pd=2.2 ps=2.2
 
 * vring decoupling
 * Keeps vring steady within a cycle; the DAC is a current source and holds nothing.

@@ -101,6 +101,7 @@ proc devcell {type params} {
             dict set info bby [expr {$ymax / 200.0}]
         }
         dict set info sd [lsort -real [dict get $info sd]]
+        dict set info gt [lsort -real [dict get $info gt]]
         set devinfo($name) $info
     }
     return $name
@@ -263,8 +264,8 @@ proc row {railtop htop band hbot} {
 set tapn [concat {w 0.42 l 0.15} $ring]
 set tapp [concat {w 0.42 l 0.15} $ring]
 set tapph [concat {w 0.78 l 0.15} $ring]
-set ringp {w 2.5 l 0.3 nf 2 topc 1 botc 1 guard 0}
-set ringn {w 1.5 l 0.3 topc 1 botc 1 guard 0}
+set ringp {w 2.7 l 0.18 topc 1 botc 1 guard 0}
+set ringn {w 0.81 l 0.18 topc 1 botc 1 guard 0}
 set h_n [half $nfet [concat $tapn topc 1 botc 0]]
 set h_p [half $pfet [concat $tapp topc 1 botc 0]]
 set h_p2 [half $pfet [concat $tapp topc 1 botc 0 topc 1 botc 1]]
@@ -292,8 +293,8 @@ foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss 
 # Columns: ring stage k at rx(k), its taps and sampler in column col(k) under its NMOS
 set ring_pitch 2.6
 foreach k {1 2 3} {
-    set rx($k) [expr {-0.295 + ($k - 1) * $ring_pitch}]
-    set col($k) [expr {$rx($k) + 0.295}]
+    set rx($k) [expr {($k - 1) * $ring_pitch}]
+    set col($k) $rx($k)
 }
 
 # Ring band: a vring shield, the three node lines and a vss shield, in metal1. Every line runs
@@ -314,33 +315,28 @@ w1 $sx $level(vss) $line_x1 $level(vss) 0.23
 
 # Ring stages on vring, without guard rings of their own: the taps' rings beside them tie
 # their well and substrate. The gate crosses the band in local interconnect under the node
-# lines; the NMOS sits under the PMOS's right finger.
+# lines; the NMOS sits under the PMOS.
 foreach k {1 2 3} {
     set in n$k
     set out n[expr {$k % 3 + 1}]
     set p [dev xr${k}p $pfet $ringp $rx($k) [expr {$ring_band_top + 0.5 - [dict get $rp gby]}]]
-    set n [dev xr${k}n $nlvt $ringn [expr {$rx($k) + 0.295}] [expr {$ring_band_bot - 0.5 - [dict get $rn gty]}]]
+    set n [dev xr${k}n $nlvt $ringn [expr {$rx($k)}] [expr {$ring_band_bot - 0.5 - [dict get $rn gty]}]]
 
     # sources out to the side in local interconnect, then up or down to the rail
-    foreach {c tx d rail} [list 0 [expr {$rx($k) - 1.05}] $p $y_a1_bot 2 [expr {$rx($k) + 1.05}] $p $y_a1_bot \
-                               0 [expr {$rx($k) - 0.45}] $n $y_ring_bot] {
+    foreach {c tx d rail} [list 0 [expr {$rx($k) - 0.75}] $p $y_a1_bot 0 [expr {$rx($k) - 0.75}] $n $y_ring_bot] {
         set sx [lindex [dict get $d sd] $c]
         set sy [dict get $d sdc]
         r li [expr {min($sx, $tx) - 0.085}] [expr {$sy - 0.17}] [expr {max($sx, $tx) + 0.085}] [expr {$sy + 0.17}]
         pad m1 $tx $sy 0.145 0.115; pad mcon $tx $sy 0.085 0.085
         r m1 [expr {$tx - 0.115}] $sy [expr {$tx + 0.115}] $rail
     }
-    set jump_p($k) [list [expr {$rx($k) + 0.295}] [dict get $p gty]]
-    set jump_n($k) [list [expr {$rx($k) + 0.295}] [dict get $n gby]]
+    set jump_p($k) [list [expr {$rx($k)}] [dict get $p gty]]
+    set jump_n($k) [list [expr {$rx($k)}] [dict get $n gby]]
 
-    # gate: fingers joined in metal1, then a local-interconnect bar down to the NMOS
-    set g [dict get $p gt]
+    # gate: a local-interconnect bar down to the NMOS
     set gp [dict get $p gby]
     set gn [dict get $n gty]
-    foreach y [list $gp [dict get $p gty]] {
-        r m1 [expr {[lindex $g 0] - 0.145}] [expr {$y - 0.115}] [expr {[lindex $g end] + 0.145}] [expr {$y + 0.115}]
-    }
-    set gx [expr {$rx($k) + 0.295}]
+    set gx [expr {$rx($k)}]
     set lt [expr {$ring_band_top + 0.11}]
     set lb [expr {$ring_band_bot - 0.11}]
     r m1 [expr {$gx - 0.145}] [expr {$lt - 0.145}] [expr {$gx + 0.145}] $gp
