@@ -20,31 +20,34 @@ Xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * taps, six identical so the ring nodes load equally
 * First stage on vring so its threshold follows the ring's midpoint at every corner and the
 * sampler load switching stays off the ring nodes; a single vddb inverter did neither.
-* High-Vt PMOS in the vddb stage keeps the crowbar low while its input sits at vring.
+* High-Vt PMOS in the vddb stage keeps the crowbar low while its input sits at vring. Its NMOS
+* is the wider device, which puts its threshold near the middle of the first stage's swing. With
+* the drawn sample wires a 0.78/0.42 stage stayed high for 0.71 to 0.77 of each cycle at band 16
+* at tt and ss, and the sextants came out of order (doc/notes/ring-resize.md).
 Xtas1p early_s1 n1 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas1n early_s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbs1p sample1 early_s1 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
-Xtbs1n sample1 early_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtbs1p sample1 early_s1 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbs1n sample1 early_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xtas2p early_s2 n2 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas2n early_s2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbs2p sample2 early_s2 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
-Xtbs2n sample2 early_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtbs2p sample2 early_s2 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbs2n sample2 early_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xtas3p early_s3 n3 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas3n early_s3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbs3p sample3 early_s3 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
-Xtbs3n sample3 early_s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtbs3p sample3 early_s3 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbs3n sample3 early_s3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xtabp early_b n1 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtabn early_b n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbbp ph_buf early_b vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
-Xtbbn ph_buf early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtbbp ph_buf early_b vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbbn ph_buf early_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xtacp early_c n2 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtacn early_c n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbcp ph_cnt early_c vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
-Xtbcn ph_cnt early_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtbcp ph_cnt early_c vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbcn ph_cnt early_c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xtadp early_d n3 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtadn early_d n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbdp dummy early_d vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
-Xtbdn dummy early_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtbdp dummy early_d vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbdn dummy early_d vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 
 * dummy load, gate area of the buffer input
 Xdln vss dummy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

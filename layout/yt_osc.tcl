@@ -263,7 +263,8 @@ proc row {railtop htop band hbot} {
 
 set tapn [concat {w 0.42 l 0.15} $ring]
 set tapp [concat {w 0.42 l 0.15} $ring]
-set tapph [concat {w 0.78 l 0.15} $ring]
+set tapph [concat {w 0.5 l 0.15} $ring]
+set tapn2 [concat {w 0.64 l 0.15} $ring]
 set ringp {w 2.7 l 0.18 topc 1 botc 1 guard 0}
 set ringn {w 0.81 l 0.18 topc 1 botc 1 guard 0}
 set h_n [half $nfet [concat $tapn topc 1 botc 0]]
@@ -275,16 +276,17 @@ set rn [dict get $devinfo([devcell $nlvt $ringn])]
 set h_rtop [expr {(0.5 - [dict get $rp gby] + [dict get $rp gty] + 0.545 - 0.6) / 2}]
 set h_rbot [expr {(0.5 + [dict get $rn gty] - [dict get $rn gby] + 0.545 - 0.6) / 2}]
 set h_ph [half $phvt [concat $tapph topc 0 botc 1]]
+set h_nb [half $nfet [concat $tapn2 topc 0 botc 1 topc 1 botc 1]]
 
 # Second stages of the buffer, counter and dummy taps; first stages of those taps; the ring;
 # first and second stages of the sampler taps
 set y_top 40.0
-lassign [row $y_top $h_ph 0.7 $h_n2] a2_top a2_bot y_a2_bot
+lassign [row $y_top $h_ph 0.7 $h_nb] a2_top a2_bot y_a2_bot
 lassign [row $y_a2_bot $h_n 0.7 $h_p2] a1_top a1_bot y_a1_bot
 lassign [row $y_a1_bot $h_rtop 3.0 $h_rbot] ring_band_top ring_band_bot y_ring_bot
 lassign [row $y_ring_bot $h_n2 0.7 $h_p] b1_top b1_bot y_b1_bot
 set y_b2_top [expr {$y_b1_bot - 0.8}]
-lassign [row $y_b2_top $h_n2 0.7 $h_ph] b2_top b2_bot y_b2_bot
+lassign [row $y_b2_top $h_nb 0.7 $h_ph] b2_top b2_bot y_b2_bot
 foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss $y_b1_bot vring $y_b2_top vss $y_b2_bot vddb] {
     rail $y $left $right
     set railnet($y) $net
@@ -377,7 +379,7 @@ foreach k {1 2 3} {
 
     # second stages on vddb, fed at the outer gate contact, output on the left
     set l2 [expr {($a2_top + $a2_bot) / 2}]
-    set q [inverter xtb$tap_above($k) $c $a2_top $a2_bot $phvt $tapph $nfet $tapn none $l2 $l2 \
+    set q [inverter xtb$tap_above($k) $c $a2_top $a2_bot $phvt $tapph $nfet $tapn2 none $l2 $l2 \
         side -1 outer n prail $y_top nrail $y_a2_bot]
     set ad [dict get $a nd]
     set ty [dict get [dict get $q n] gby]
@@ -388,7 +390,7 @@ foreach k {1 2 3} {
     set tap_band($tap_above($k)) $l2
 
     set l2 [expr {($b2_top + $b2_bot) / 2}]
-    set q [inverter xtbs$k $c $b2_top $b2_bot $phvt $tapph $nfet $tapn none $l2 $l2 \
+    set q [inverter xtbs$k $c $b2_top $b2_bot $phvt $tapph $nfet $tapn2 none $l2 $l2 \
         flip 1 side -1 outer n prail $y_b2_bot nrail $y_b2_top]
     set bd [dict get $b pd]
     set ty [dict get [dict get $q n] gty]

@@ -17,7 +17,8 @@ and dummy taps with the dummy load, the vring first stages of those taps, the ri
 stages of the sampler taps, their vddb second stages, the samplers with the reference buffer and
 retiming delay, the hold capacitors with the hold and clock wires, and the flip-flop row.
 
-The three ring stages sit at a 2.6 um pitch with the PMOS above and the NMOS below a 3 um band.
+The three ring stages sit at a 2.6 um pitch with the PMOS above and the NMOS below a 3 um band,
+each a single finger with the NMOS centred under the PMOS.
 The band holds five metal1 lines: a vring shield, n1, n2, n3 and a vss shield. Each node line runs
 the width of the ring, so the three nodes carry the same wire and their extracted loads agree to
 0.04 fF. The gates cross the band in local interconnect under the lines and the drains reach their
@@ -63,12 +64,12 @@ from the schematic.
 
 | Net | Extracted (fF) | Removed estimate (fF) |
 |---|---|---|
-| n1, n2, n3 | 9.22, 9.19, 9.18 | 4 each |
-| vring | 49.8 | 3 |
-| early_s1, early_s2, early_s3 (sampler tap first stages) | 2.38, 2.37, 2.37 | 0.3 each |
-| early_b, early_c, early_d | 2.24, 2.24, 2.27 | 0.3 each |
-| sample1, sample2, sample3 | 3.67, 3.68, 3.69 | 1 each |
-| ph_buf, ph_cnt, dummy | 1.02, 1.02, 2.18 | 3 each |
+| n1, n2, n3 | 8.41, 8.34, 8.35 | 4 each |
+| vring | 48.9 | 3 |
+| early_s1, early_s2, early_s3 (sampler tap first stages) | 2.38, 2.38, 2.37 | 0.3 each |
+| early_b, early_c, early_d | 2.25, 2.24, 2.27 | 0.3 each |
+| sample1, sample2, sample3 | 3.63, 3.65, 3.65 | 1 each |
+| ph_buf, ph_cnt, dummy | 1.00, 1.00, 2.16 | 3 each |
 | refn, refp | 6.30, 6.82 | 3 each |
 | clock | 9.04 | 3 |
 | hold1, hold2, hold3 | 5.71, 5.09, 5.19 | 1 each |
