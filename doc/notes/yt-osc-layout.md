@@ -4,7 +4,7 @@
 `build/layout/yt_osc.gds`. Every transistor and MIM capacitor comes from the kit's Magic device
 generators with the schematic's w, l and nf, the flip-flops and their well taps are the kit's
 `sky130_fd_sc_hd__dfxtp_1` and `sky130_fd_sc_hd__tapvpwrvgnd_1`, and the script paints only the
-wires between them. The block is 40.1 by 63.05 um (2528 um², `yt_osc.area_um2` of
+wires between them. The block is 40.1 by 62.45 um (2504 um², `yt_osc.area_um2` of
 `signoff run signoff/yt_osc.toml`). `make layout-image` draws `doc/img/yt_osc_layout.png`.
 
 ![yt_osc layout](../img/yt_osc_layout.png)
@@ -43,18 +43,20 @@ on metal2 for ref, ph_buf and ph_cnt.
 ## Highest frequency
 
 The osc bench (`benches/osc.sh`) runs the block at the top band and full fine code, fed by the
-schematic bias and DAC and loaded by the schematic counter, buffer and mixer switch. The
-extracted figures come from `signoff run signoff/yt_osc.toml` on the present layout. The
-schematic figures come from `signoff sim signoff/yt_osc.toml osc --corner C --schematic` with the
-`ip/yt_osc.spice` of main, which still holds the estimated wire loads.
+schematic bias and DAC and loaded by the schematic counter, buffer and mixer switch. At ff it
+also runs the lowest band at fine code 0 (`f_low_mhz`, for information). The figures below come
+from `signoff sim signoff/yt_osc.toml osc --corner C` on the present layout, with the ring of
+`ring-resize.md`. The first layout, with the ring of w=5 and 1.5 um at l=0.3, ran at 829.6,
+793.5 and 842.9 MHz. The schematic of main with the estimated wire loads gave 1156.0, 1091.9 and
+1193.0 MHz (`--schematic`).
 
-| Corner | Extracted (MHz) | Schematic with estimated loads (MHz) | Limit (MHz) |
+| Corner | f_high_mhz | vring_high_v | Limit (MHz) |
 |---|---|---|---|
-| tt | 829.6 | 1156.0 | 980 |
-| ss | 793.5 | 1091.9 | 980 |
-| ff | 842.9 | 1193.0 | 980 |
+| tt | 1164.4 | 1.357 | 980 |
+| ss | 1094.9 | 1.395 | 980 |
+| ff | 1207.0 | 1.324 | 980 |
 
-The row `osc_ring_high` is missed at every corner, by 19% at ss.
+At ff the lowest band runs at 650.7 MHz with vring at 1.153 V.
 
 ## Extracted loads
 
@@ -83,10 +85,11 @@ ss with lumped loads show the trade: 4 fF per ring node and 0.3 fF per first-sta
 its load is coupling between nodes that switch against each other. Holding 980 MHz at ss would
 therefore take ring nodes near 4 fF and first-stage outputs under 1 fF as the extraction counts
 them. With the taps disconnected and no capacitor over them, the ring stages, their lines and gate
-contacts alone extracted to 5.0 fF a node (attempt 3 below). The layout alone cannot close the
-row, and the ring's current range or its devices must change.
+contacts alone extracted to 5.0 fF a node (attempt 3 below). The layout alone could not close
+the row, so the ring devices were made shorter and narrower (attempt 6 and `ring-resize.md`).
+The table above is from the extraction of that layout.
 
-## Attempts at the missed row
+## Attempts at the row
 
 | Attempt | Ring node (fF) | First-stage output (fF) | ss (MHz) |
 |---|---|---|---|
@@ -95,6 +98,7 @@ row, and the ring's current range or its devices must change.
 | 3. Ring stages without guard rings of their own, pitch 3.0 to 2.6 um | 10.7 to 11.4 | 2.5 to 2.7 | 734.0 (tt 765.7, ff 775.9) |
 | 4. Each tap fed from the ring stage's far gate contact across the rail | 9.2 | 2.5 to 2.6 | 784.0 |
 | 5. Second tap stages fed at their outer gate contact | 9.2 | 2.2 to 2.4 | 793.5 |
+| 6. Ring of w=2.7 and 0.81 um at l=0.18, tap second stages of 0.5 and 0.64 um (`ring-resize.md`) | 8.3 to 8.4 | 2.2 to 2.4 | 1094.9 (tt 1164.4, ff 1207.0) |
 
 In attempt 3, extractions of the script with parts left out put 5.0 fF of a node in the ring
 stages and their lines, 1.1 fF in the vring capacitor's plate over the band and 5.0 fF in the two
@@ -128,5 +132,6 @@ rows above it gave 744.7 MHz at ss against 734.0 MHz in attempt 3, and it was le
 
 ## Planted layout fault
 
-No layout fault is planted. The row fails on the clean layout at every corner, so a slip that
-loads one ring node cannot turn a passing item into a failing one.
+No layout fault is planted yet. The row now holds on the clean layout, with 11.7% over 980 MHz
+at ss, so a planted slip that loads one ring node must slow the ring by more than that at ss to
+be caught.
