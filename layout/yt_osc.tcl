@@ -322,7 +322,7 @@ foreach k {1 2 3} {
     set in n$k
     set out n[expr {$k % 3 + 1}]
     set p [dev xr${k}p $pfet $ringp $rx($k) [expr {$ring_band_top + 0.5 - [dict get $rp gby]}]]
-    set n [dev xr${k}n $nlvt $ringn [expr {$rx($k)}] [expr {$ring_band_bot - 0.5 - [dict get $rn gty]}]]
+    set n [dev xr${k}n $nlvt $ringn $rx($k) [expr {$ring_band_bot - 0.5 - [dict get $rn gty]}]]
 
     # sources out to the side in local interconnect, then up or down to the rail
     foreach {c tx d rail} [list 0 [expr {$rx($k) - 0.75}] $p $y_a1_bot 0 [expr {$rx($k) - 0.75}] $n $y_ring_bot] {
@@ -332,13 +332,13 @@ foreach k {1 2 3} {
         pad m1 $tx $sy 0.145 0.115; pad mcon $tx $sy 0.085 0.085
         r m1 [expr {$tx - 0.115}] $sy [expr {$tx + 0.115}] $rail
     }
-    set jump_p($k) [list [expr {$rx($k)}] [dict get $p gty]]
-    set jump_n($k) [list [expr {$rx($k)}] [dict get $n gby]]
+    set jump_p($k) [list $rx($k) [dict get $p gty]]
+    set jump_n($k) [list $rx($k) [dict get $n gby]]
 
     # gate: a local-interconnect bar down to the NMOS
     set gp [dict get $p gby]
     set gn [dict get $n gty]
-    set gx [expr {$rx($k)}]
+    set gx $rx($k)
     set lt [expr {$ring_band_top + 0.11}]
     set lb [expr {$ring_band_bot - 0.11}]
     r m1 [expr {$gx - 0.145}] [expr {$lt - 0.145}] [expr {$gx + 0.145}] $gp

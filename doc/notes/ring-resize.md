@@ -24,6 +24,23 @@ schematic with the estimated wire loads at ss (1091.9 MHz at 1.428 V), and at 92
 takes 0.5 uA more than that schematic (pn bench, below), so the analog power stays near its
 0.5 mW. The loop bench, which measures the power, was not run.
 
+## Ring rows on the extracted block
+
+The ring bench's rows were run on the extracted `yt_osc`, with the bench's script and the
+extracted block spliced into its cells file in place of the schematic (the other blocks as
+schematics), because the models configuration does not yet take the layout (see below).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| f_low_mhz (ring_low) | TT_LOW | SS_LOW | 650.7 | at most 840 |
+| f_high_mhz (ring_high) | TT_HIGH | SS_HIGH | 1207.0 | at least 980 |
+| band_overlap_pct | TT_OVL | SS_OVL | 59.2 (band 6) | at least 25 |
+| fine_step_khz | TT_STEP | SS_STEP | 44.7 | at most 100 |
+| band holding 920 MHz, its vring (V) | TT_TB | SS_TB | 14, 1.236 | |
+| vring at the top band (V) | TT_TOP | SS_TOP | 1.324 | at most 1.45 at ss |
+
+One run takes RUN_TIMES minutes of wall time with two jobs (tt, ss, ff).
+
 ## Why the devices shrank
 
 The DAC feeds the ring a fixed current, so the ring runs at f = I / (3 C V), where C is all the
@@ -146,6 +163,17 @@ at ff, `ring-choice.md`). At the top band at ss the sextants are in order but 72
 The narrower high-Vt PMOS also draws less crowbar current while the stage's input sits at vring.
 The reference spur, the samplers' settling and the counter's edges were not rerun with the new
 taps; they come from the loop, cycles and counter benches on the whole IP.
+
+## The models configuration
+
+The benches of `signoff/yamtick.toml` still simulate the schematic of `yt_osc`, and on this
+branch that schematic has no wire loads. The new ring is then far too fast for the DAC. The ring
+bench at ff (`signoff sim signoff/yamtick.toml ring --corner ff`, 8.2 minutes of wall time with
+two jobs) found 1422.2 MHz at band 0 and fine code 0, with vring at 1.152 V, and stopped because
+no band holds 920 MHz. The pn bench stopped in the same way at tt. These schematic figures are
+far from the drawn block, which runs band 0 at 650.7 MHz at ff. Every bench of that
+configuration needs the extracted `yt_osc`, which the `layout` key of the cell in
+`signoff/yamtick.toml` gives it.
 
 ## Failures met
 
