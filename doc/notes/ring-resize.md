@@ -10,12 +10,12 @@ passes DRC and LVS, and the osc bench on the extracted block gives these figures
 | Corner | f_high_mhz | vring_high_v | Band 0, fine 0 | vring at band 0 |
 |---|---|---|---|---|
 | tt | 1164.4 | 1.357 | 650.0 MHz | 1.146 V |
-| ss | 1094.9 | 1.395 | 630.4 MHz | 1.152 V |
+| ss | 1094.9 | 1.395 | 629.2 MHz | 1.152 V |
 | ff | 1207.0 | 1.324 | 650.7 MHz (`f_low_mhz`) | 1.153 V |
 
-The top-band figures and the ff band 0 point come from `signoff sim signoff/yt_osc.toml osc
---corner C` on the extracted block. The tt and ss band 0 points are scratch runs of the same
-ring point (`yt_ring_point 0 0`) on the extraction made before the tap second stages changed.
+The top-band figures and the ff band 0 point come from `signoff run signoff/yt_osc.toml` on the
+extracted block (SIGNOFF PASS, DRC, LVS and the row at three corners). The tt and ss band 0
+points come from the ring bench run on the same extracted block (next section).
 At ss the row holds with 11.7% over 980 MHz and 6.3% over the 1030 MHz aimed at, and vring stays
 55 mV under the 1.45 V of the DAC's headroom rule. The lowest band at ff ends 150 MHz under
 800 MHz, and every band 0 point toggles the LO with vring near 1.15 V. The top band at ff stays
@@ -32,14 +32,18 @@ schematics), because the models configuration does not yet take the layout (see 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| f_low_mhz (ring_low) | TT_LOW | SS_LOW | 650.7 | at most 840 |
-| f_high_mhz (ring_high) | TT_HIGH | SS_HIGH | 1207.0 | at least 980 |
-| band_overlap_pct | TT_OVL | SS_OVL | 59.2 (band 6) | at least 25 |
-| fine_step_khz | TT_STEP | SS_STEP | 44.7 | at most 100 |
-| band holding 920 MHz, its vring (V) | TT_TB | SS_TB | 14, 1.236 | |
-| vring at the top band (V) | TT_TOP | SS_TOP | 1.324 | at most 1.45 at ss |
+| f_low_mhz (ring_low) | 650.0 | 629.2 | 650.7 | at most 840 |
+| f_high_mhz (ring_high) | 1164.4 | 1094.9 | 1207.0 | at least 980 |
+| band_overlap_pct | 60.3 (band 6) | 61.6 (band 7) | 59.2 (band 6) | at least 25 |
+| fine_step_khz | 41.6 | 38.3 | 44.7 | at most 100 |
+| band holding 920 MHz, its vring (V) | 15, 1.255 | 18, 1.300 | 14, 1.236 | |
+| vring at the top band (V) | 1.357 | 1.395 | 1.324 | at most 1.45 at ss |
 
-One run takes RUN_TIMES minutes of wall time with two jobs (tt, ss, ff).
+One run took 6.5, 6.3 and 7.7 minutes of wall time with two jobs (tt, ss, ff), on a machine that
+other benches shared. Every row holds at every corner, with a band overlap and fine step close to
+those of the schematic with estimated loads (59.4 to 61.6 % and 42.6 to 43.8 kHz,
+`band-overlap.md`). One run of the osc bench took 43 s at ss, 49 s at tt and 119 s at ff, where
+it runs the lowest band as well.
 
 ## Why the devices shrank
 
