@@ -152,6 +152,8 @@ sequence (1 rising, 2 falling, 3 rising and so on).
 | new | 0.78 / 0.64 | resized | ss | 1139 | 0.65 | 30 / 350 |
 | new | 0.64 / 0.64 | resized | ss, ff | 1129, 1051 | 0.58, 0.58 | 97 / 280, 95 / 256 |
 | **new** | **0.5 / 0.64, drawn** | its own layout | tt, ss, ff | 1072, 1121, 1041 | 0.52, 0.48, 0.54 | 153 / 201, 166 / 208, 134 / 214 |
+| new, band 24 | 0.5 / 0.64, drawn | its own layout | ss | 999 | 0.45 | 113 / 224 |
+| new, band 31 | 0.5 / 0.64, drawn | its own layout | tt | 860 | 0.47 | 115 / 172 |
 | new, band 31 | 0.5 / 0.64, drawn | its own layout | ss | 916 | 0.41 | 72 / 234 |
 
 With the old second stage the new ring left every sampler tap high for 0.71 to 0.77 of a cycle,
@@ -163,7 +165,8 @@ tracks, switched well above the middle of its input swing and too slowly for the
 The old ring hid this, because it never ran faster than about 800 MHz at ss. The 0.5 / 0.64 um
 stage switches near the middle of the swing at all three corners, and its sextants come close to
 those of the schematic with estimated loads (174/188 ps at tt, 165/197 ps at ss and 193/155 ps
-at ff, `ring-choice.md`). At the top band at ss the sextants are in order but 72/234 ps apart.
+at ff, `ring-choice.md`). Toward the top of the range at ss they grow apart (113/224 ps at
+band 24, 72/234 ps at band 31, still in order). The ring bench puts 920 MHz at band 18 at ss.
 The narrower high-Vt PMOS also draws less crowbar current while the stage's input sits at vring.
 The reference spur, the samplers' settling and the counter's edges were not rerun with the new
 taps; they come from the loop, cycles and counter benches on the whole IP.
