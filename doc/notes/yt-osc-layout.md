@@ -135,3 +135,25 @@ rows above it gave 744.7 MHz at ss against 734.0 MHz in attempt 3, and it was le
 No layout fault is planted yet. The row now holds on the clean layout, with 11.7% over 980 MHz
 at ss, so a planted slip that loads one ring node must slow the ring by more than that at ss to
 be caught.
+
+## Layout fault
+
+`tests/faults/osc_buffer_tap_far.patch`, the `[[fault]]` of `signoff/yt_osc.toml`, is a slip in a
+copy of the layout script: the buffer tap's two stages are placed at the far left of their rows,
+beside the supply spines, and the wire from ring node n1 to the tap's gate leaves the ring band on
+the right, runs down the right side past the sampler row, along under the hold capacitors above the
+flip-flop row, and up the left side to the tap, about 130 um in all. Each leg keeps the spacing
+rules, the metal3 leg the 1.34 um from every MIM (capm.11), so the copy passes DRC in Magic's full
+rules and the KLayout deck and LVS matches. Its extraction puts 26.3 fF on n1 against 8.4 fF on n2
+and n3 (the sums of each net's capacitances in the extracted netlist), and the osc bench on the
+copy gives 944.3, 884.2 and 981.1 MHz at tt, ss and ff (`signoff run signoff/yt_osc.toml` on the
+patched copy, before the fault was listed), below the 980 MHz of `osc_ring_high` at tt and ss.
+The block itself keeps its 1094.9 MHz at ss; the slip alone takes the ring under the row. In the
+run of `signoff run signoff/yt_osc.toml` on commit f70340e the fault was caught by
+`spec:osc_ring_high` (884.2 MHz at ss, 2 of 3 corners outside) and the run ended SIGNOFF PASS.
+
+Two first drafts of the slip failed DRC, and the patch keeps what mended them. A metal3 leg at
+y = -17.25 ran 0.4 um under the middle hold capacitor (capm.11 and capm.2b_a), and it now runs at
+y = -19.35, between the clock wire and the flip-flop row. With the tap moved away, the ring stage's
+top gate contact kept only its contact metal, under the metal1 minimum area (met1.6); the patch
+leaves a metal1 pad there.
