@@ -26,18 +26,30 @@ Xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * is the wider device, which puts its threshold near the middle of the first stage's swing. With
 * the drawn sample wires a 0.78/0.42 stage stayed high for 0.71 to 0.77 of each cycle at band 16
 * at tt and ss, and the sextants came out of order (doc/notes/ring-resize.md).
+* The sampler taps have a third stage, 1.0 over 0.5 um on vddb, that drives the sampler. Driven
+* straight from the second stage, the sampler's track and hold changed that stage's load each
+* reference half cycle, and through its gate-drain capacitance the first stage's charge from
+* vring: the extracted ring ran 3.3 MHz slower in hold than in track at tt, a -29 dBc reference
+* spur (doc/notes/sampler-load-spur.md). The third stage inverts the sampled phase, which moves
+* every sampled sextant by three and leaves their differences as they were.
 Xtas1p early_s1 n1 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas1n early_s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbs1p sample1 early_s1 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtbs1n sample1 early_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtbs1p mid_s1 early_s1 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbs1n mid_s1 early_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtcs1p sample1 mid_s1 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtcs1n sample1 mid_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtas2p early_s2 n2 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas2n early_s2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbs2p sample2 early_s2 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtbs2n sample2 early_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtbs2p mid_s2 early_s2 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbs2n mid_s2 early_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtcs2p sample2 mid_s2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtcs2n sample2 mid_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtas3p early_s3 n3 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas3n early_s3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtbs3p sample3 early_s3 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtbs3n sample3 early_s3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtbs3p mid_s3 early_s3 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtbs3n mid_s3 early_s3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xtcs3p sample3 mid_s3 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtcs3n sample3 mid_s3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtabp early_b n1 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtabn early_b n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtbbp ph_buf early_b vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -81,12 +93,15 @@ Xd3p clock delay2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29
 Xd3n clock delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * samplers: track while ref is low, hold from its rising edge
-Xsn1 hold1 refn sample1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsp1 hold1 refp sample1 vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsn2 hold2 refn sample2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsp2 hold2 refp sample2 vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsn3 hold3 refn sample3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsp3 hold3 refp sample3 vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.84 um pass gates: with the drawn hold wire (5 fF) and the flip-flop's D the hold node is about
+* 10 fF, and at 0.42 um it followed its tap 143 ps late at ss, so that one sample of ten read a tap
+* level that it should not (cycles bench on the extracted block); at 0.84 um the lag is 97 ps.
+Xsn1 hold1 refn sample1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xsp1 hold1 refp sample1 vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xsn2 hold2 refn sample2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xsp2 hold2 refp sample2 vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xsn3 hold3 refn sample3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xsp3 hold3 refp sample3 vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Minimum MIM by rule capm.1 (1.0 um width), about 2.6 fF.
 Xch1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 Xch2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0

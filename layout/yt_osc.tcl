@@ -241,12 +241,14 @@ set pfet sky130_fd_pr__pfet_01v8
 set phvt sky130_fd_pr__pfet_01v8_hvt
 set ring {viagl 100 viagr 100}
 
-# Rails span the block; the spines on the left join each supply
+# Rails span the block; the spines on the left join each supply. vring is the outermost, with
+# vddb and then vss between it and the reference buffer and retiming delay, whose clock wire
+# beside a vring spine put 0.49 fF on vring and a -29 dBc reference spur on the LO.
 set left -24.4
 set right 15.7
-set spine_vss -24.0
+set spine_vring -24.0
 set spine_vddb -23.2
-set spine_vring -22.4
+set spine_vss -22.4
 
 # half height of a device's guard ring
 proc half {type params} {
@@ -265,6 +267,8 @@ set tapn [concat {w 0.42 l 0.15} $ring]
 set tapp [concat {w 0.42 l 0.15} $ring]
 set tapph [concat {w 0.5 l 0.15} $ring]
 set tapn2 [concat {w 0.64 l 0.15} $ring]
+# sampler pass gates, wider than the taps (ip/yt_osc.spice)
+set samp [concat {w 0.84 l 0.15} $ring]
 set ringp {w 2.7 l 0.18 topc 1 botc 1 guard 0}
 set ringn {w 0.81 l 0.18 topc 1 botc 1 guard 0}
 set h_n [half $nfet [concat $tapn topc 1 botc 0]]
@@ -277,9 +281,14 @@ set h_rtop [expr {(0.5 - [dict get $rp gby] + [dict get $rp gty] + 0.545 - 0.6) 
 set h_rbot [expr {(0.5 + [dict get $rn gty] - [dict get $rn gby] + 0.545 - 0.6) / 2}]
 set h_ph [half $phvt [concat $tapph topc 0 botc 1]]
 set h_nb [half $nfet [concat $tapn2 topc 0 botc 1 topc 1 botc 1]]
+# third stages of the sampler taps
+set t3p [concat {w 1.0 l 0.15} $ring]
+set t3n [concat {w 0.5 l 0.15} $ring]
+set h_p3 [half $pfet [concat $t3p topc 0 botc 1 topc 1 botc 1]]
+set h_n3 [half $nfet [concat $t3n topc 1 botc 0]]
 
 # Second stages of the buffer, counter and dummy taps; first stages of those taps; the ring;
-# first and second stages of the sampler taps
+# first, second and third stages of the sampler taps
 set y_top 40.0
 lassign [row $y_top $h_ph 0.7 $h_nb] a2_top a2_bot y_a2_bot
 lassign [row $y_a2_bot $h_n 0.7 $h_p2] a1_top a1_bot y_a1_bot
@@ -287,7 +296,10 @@ lassign [row $y_a1_bot $h_rtop 3.0 $h_rbot] ring_band_top ring_band_bot y_ring_b
 lassign [row $y_ring_bot $h_n2 0.7 $h_p] b1_top b1_bot y_b1_bot
 set y_b2_top [expr {$y_b1_bot - 0.8}]
 lassign [row $y_b2_top $h_nb 0.7 $h_ph] b2_top b2_bot y_b2_bot
-foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss $y_b1_bot vring $y_b2_top vss $y_b2_bot vddb] {
+lassign [row $y_b2_bot $h_p3 0.7 $h_n3] b3_top b3_bot y_b3_bot
+set y_row4_top [expr {$y_b3_bot - 0.8}]
+foreach {y net} [list $y_top vddb $y_a2_bot vss $y_a1_bot vring $y_ring_bot vss $y_b1_bot vring $y_b2_top vss $y_b2_bot vddb \
+    $y_b3_bot vss $y_row4_top vddb] {
     rail $y $left $right
     set railnet($y) $net
 }
@@ -397,12 +409,24 @@ foreach k {1 2 3} {
     w2 $bd [dict get $b yp] $bd $ty
     w2 $bd $ty $c $ty
     v1x $c $ty
-    set tap_out(s$k) [dict get $q pd]
-    set tap_out_y(s$k) [dict get $q yp]
+
+    # third stages on vddb, fed at the PMOS's outer gate contact from the second stage's output
+    # in the same column, output on the left
+    set l3 [expr {($b3_top + $b3_bot) / 2}]
+    set r [inverter xtcs$k $c $b3_top $b3_bot $pfet $t3p $nfet $t3n none $l3 $l3 \
+        side -1 outer p prail $y_b2_bot nrail $y_b3_bot]
+    set md [dict get $q pd]
+    set ty [dict get [dict get $r p] gty]
+    w2 $md [dict get $q yp] $md $ty
+    w2 $md $ty $c $ty
+    v1x $c $ty
+    set tap_out(s$k) [dict get $r pd]
+    set tap_out_y(s$k) [dict get $r yp]
 }
 r nwell [expr {$col(1) - 1.3}] [expr {$a2_top + 0.035}] [expr {$col(3) + 4.0}] [expr {$y_top + 0.3}]
 r nwell [expr {$col(1) - 1.3}] [expr {$a1_bot - 0.035}] [expr {$col(3) + 1.3}] [expr {$y_a1_bot}]
 r nwell [expr {$col(1) - 1.3}] [expr {$b1_bot - 0.035}] [expr {$col(3) + 1.3}] $y_b1_bot
+r nwell [expr {$col(1) - 1.3}] [expr {$b3_top + 0.035}] [expr {$col(3) + 1.3}] [expr {$b2_bot - 0.035}]
 
 # Dummy load beside the dummy tap's second stage, every terminal but the gate on its supply
 set xd [expr {$col(3) + 2.6}]
@@ -415,7 +439,6 @@ v2 $tap_out(d) $ly
 w3 $tap_out(d) $ly [expr {$xd - 0.5}] $ly
 
 # Sampler and reference row
-set y_row4_top $y_b2_bot
 set row4_band_top [expr {$y_row4_top - 8.9}]
 set row4_band_bot [expr {$row4_band_top - 3.6}]
 set y_row4_bot [expr {$row4_band_bot - 5.0}]
@@ -431,7 +454,7 @@ set jog4 [expr {$row4_band_bot + 0.25}]
 # Samplers under their taps: sample on the left column, hold on the right
 foreach k {1 2 3} {
     set x0 $col($k)
-    set q [pair xs$k $x0 $row4_band_top $row4_band_bot $pfet $tapp $nfet $tapn \
+    set q [pair xs$k $x0 $row4_band_top $row4_band_bot $pfet $samp $nfet $samp \
         gate split tie none prail $y_row4_top nrail $y_row4_bot]
     set ps [dict get $q ps]; set pd [dict get $q pd]
     v1 $ps [dict get $q yp]; v1 $ps [dict get $q yn]
@@ -517,7 +540,7 @@ set q [inverter xd3 -20.8 {*}$b4 $pfet [concat {w 1.0 l 0.15} $ring] $nfet [conc
 w3 $d2_x $lev_b [expr {-20.8 - 0.5}] $lev_b
 set clock_x [dict get $q nd]
 set clock_y [dict get $q yn]
-r nwell [expr {-20.8 - 1.4}] [expr {$row4_band_top + 0.035}] [expr {$col(3) + 1.3}] [expr {$b2_bot - 0.035}]
+r nwell [expr {-20.8 - 1.4}] [expr {$row4_band_top + 0.035}] [expr {$col(3) + 1.3}] [expr {$y_row4_top + 0.3}]
 
 # Hold capacitors, hold and clock wires, flip-flops
 set y_cap_a [expr {$y_row4_bot - 2.04}]
