@@ -4,18 +4,21 @@
 `build/layout/yt_osc.gds`. Every transistor and MIM capacitor comes from the kit's Magic device
 generators with the schematic's w, l and nf, the flip-flops and their well taps are the kit's
 `sky130_fd_sc_hd__dfxtp_1` and `sky130_fd_sc_hd__tapvpwrvgnd_1`, and the script paints only the
-wires between them. The block is 40.1 by 62.45 um (2504 um², `yt_osc.area_um2` of
-`signoff run signoff/yt_osc.toml`). `make layout-image` draws `doc/img/yt_osc_layout.png`.
+wires between them. The block is 40.1 by 69.6 um (2789.6 um², `yt_osc.area_um2` of
+`signoff run signoff/yt_osc.toml`; 2504 um² before the sampler taps' third stages). `make layout-image` draws `doc/img/yt_osc_layout.png`.
 
 ![yt_osc layout](../img/yt_osc_layout.png)
 
 ## Floorplan
 
 The rows run across the block between metal1 rails, and three metal2 spines on the left join the
-rails of each supply. From the top down they hold the vddb second stages of the buffer, counter
+rails of each supply, vring outermost, then vddb, then vss next to the reference buffer and
+retiming delay. From the top down the rows hold the vddb second stages of the buffer, counter
 and dummy taps with the dummy load, the vring first stages of those taps, the ring, the vring first
-stages of the sampler taps, their vddb second stages, the samplers with the reference buffer and
-retiming delay, the hold capacitors with the hold and clock wires, and the flip-flop row.
+stages of the sampler taps, their vddb second and third stages, the samplers with the reference
+buffer and retiming delay, the hold capacitors with the hold and clock wires, and the flip-flop
+row. A third stage sits under its second stage in the same column and takes its gate from the
+second stage's output at its PMOS's outer gate contact.
 
 The three ring stages sit at a 2.6 um pitch with the PMOS above and the NMOS below a 3 um band,
 each a single finger with the NMOS centred under the PMOS.
@@ -45,36 +48,40 @@ on metal2 for ref, ph_buf and ph_cnt.
 The osc bench (`benches/osc.sh`) runs the block at the top band and full fine code, fed by the
 schematic bias and DAC and loaded by the schematic counter, buffer and mixer switch. At ff it
 also runs the lowest band at fine code 0 (`f_low_mhz`, for information). The figures below come
-from `signoff sim signoff/yt_osc.toml osc --corner C` on the present layout, with the ring of
-`ring-resize.md`. The first layout, with the ring of w=5 and 1.5 um at l=0.3, ran at 829.6,
-793.5 and 842.9 MHz. The schematic of main with the estimated wire loads gave 1156.0, 1091.9 and
-1193.0 MHz (`--schematic`).
+from `signoff run signoff/yt_osc.toml` on commit 838513d (SIGNOFF PASS), with the ring of
+`ring-resize.md` and the sampler taps' third stages (`sampler-load-spur.md`). Before the third
+stages the same block ran at 1164.4, 1094.9 and 1207.0 MHz. The first layout, with the ring of
+w=5 and 1.5 um at l=0.3, ran at 829.6, 793.5 and 842.9 MHz. The schematic of the first ring with
+the estimated wire loads gave 1156.0, 1091.9 and 1193.0 MHz. The schematic of the present block,
+with no wire loads, runs at 2446.1 MHz at tt and 2269.3 MHz at ss (`signoff sim
+signoff/yt_osc.toml osc --schematic`), far past the counter, so none of its figures means much.
 
 | Corner | f_high_mhz | vring_high_v | Limit (MHz) |
 |---|---|---|---|
-| tt | 1164.4 | 1.357 | 980 |
-| ss | 1094.9 | 1.395 | 980 |
-| ff | 1207.0 | 1.324 | 980 |
+| tt | 1159.3 | 1.355 | 980 |
+| ss | 1091.8 | 1.393 | 980 |
+| ff | 1200.5 | 1.322 | 980 |
 
-At ff the lowest band runs at 650.7 MHz with vring at 1.153 V.
+At ff the lowest band runs at 646.9 MHz with vring at 1.152 V.
 
 ## Extracted loads
 
-The extraction (`signoff extract signoff/yt_osc.toml yt_osc`, capacitance only) gives these totals,
+The extraction of the same run (capacitance only) gives these totals,
 each the sum of a net's capacitance to every other net, against the estimates that were removed
 from the schematic.
 
 | Net | Extracted (fF) | Removed estimate (fF) |
 |---|---|---|
 | n1, n2, n3 | 8.41, 8.34, 8.35 | 4 each |
-| vring | 48.9 | 3 |
+| vring | 49.7 | 3 |
 | early_s1, early_s2, early_s3 (sampler tap first stages) | 2.38, 2.38, 2.37 | 0.3 each |
 | early_b, early_c, early_d | 2.25, 2.24, 2.27 | 0.3 each |
-| sample1, sample2, sample3 | 3.63, 3.65, 3.65 | 1 each |
+| mid_s1, mid_s2, mid_s3 (sampler tap second stages) | 2.38, 2.37, 2.38 | none (new net) |
+| sample1, sample2, sample3 (third stages) | 4.22, 4.23, 4.24 | 1 each |
 | ph_buf, ph_cnt, dummy | 1.00, 1.00, 2.16 | 3 each |
-| refn, refp | 6.30, 6.82 | 3 each |
+| refn, refp | 6.33, 6.86 | 3 each |
 | clock | 9.04 | 3 |
-| hold1, hold2, hold3 | 5.71, 5.09, 5.19 | 1 each |
+| hold1, hold2, hold3 | 6.03, 5.40, 5.50 | 1 each |
 
 A ring node's load includes the metal of the devices' own contacts and of the next stage's gate
 contacts, which the estimate left out. Because the ring is fed a fixed current, every node that
@@ -142,18 +149,20 @@ be caught.
 copy of the layout script: the buffer tap's two stages are placed at the far left of their rows,
 beside the supply spines, and the wire from ring node n1 to the tap's gate leaves the ring band on
 the right, runs down the right side past the sampler row, along under the hold capacitors above the
-flip-flop row, and up the left side to the tap, about 130 um in all. Each leg keeps the spacing
+flip-flop row, and up the left side to the tap, over 130 um in all. Each leg keeps the spacing
 rules, the metal3 leg the 1.34 um from every MIM (capm.11), so the copy passes DRC in Magic's full
-rules and the KLayout deck and LVS matches. Its extraction puts 26.3 fF on n1 against 8.4 fF on n2
-and n3 (the sums of each net's capacitances in the extracted netlist), and the osc bench on the
-copy gives 944.3, 884.2 and 981.1 MHz at tt, ss and ff (`signoff run signoff/yt_osc.toml` on the
-patched copy, before the fault was listed), below the 980 MHz of `osc_ring_high` at tt and ss.
-The block itself keeps its 1094.9 MHz at ss; the slip alone takes the ring under the row. In the
-run of `signoff run signoff/yt_osc.toml` on commit f70340e the fault was caught by
-`spec:osc_ring_high` (884.2 MHz at ss, 2 of 3 corners outside) and the run ended SIGNOFF PASS.
+rules and the KLayout deck and LVS matches (`signoff run signoff/yt_osc.toml --only drc,lvs,pex`
+on the patched copy). Its extraction puts 28.2 fF on n1 against 8.3 fF on n2 and n3 (the sums of
+each net's capacitances in the extracted netlist). In the run of `signoff run
+signoff/yt_osc.toml` on commit 838513d the fault was caught by `spec:osc_ring_high`, 866.4 MHz at
+ss and all three corners under 980 MHz (at most 969.2 MHz), while the block itself keeps its
+1091.8 MHz at ss: the slip alone takes the ring under the row. The first version of the slip,
+on the block before the sampler taps' third stages, gave 944.3, 884.2 and 981.1 MHz at tt, ss and
+ff and was caught on commit f70340e in the same way.
 
 Two first drafts of the slip failed DRC, and the patch keeps what mended them. A metal3 leg at
 y = -17.25 ran 0.4 um under the middle hold capacitor (capm.11 and capm.2b_a), and it now runs at
-y = -19.35, between the clock wire and the flip-flop row. With the tap moved away, the ring stage's
+0.7 um under the clock wire, between it and the flip-flop row, and is drawn after the clock wire
+so that it follows the rows when they move. With the tap moved away, the ring stage's
 top gate contact kept only its contact metal, under the metal1 minimum area (met1.6); the patch
 leaves a metal1 pad there.
