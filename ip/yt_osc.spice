@@ -26,7 +26,7 @@ Xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * is the wider device, which puts its threshold near the middle of the first stage's swing. With
 * the drawn sample wires a 0.78/0.42 stage stayed high for 0.71 to 0.77 of each cycle at band 16
 * at tt and ss, and the sextants came out of order (doc/notes/ring-resize.md).
-* The sampler taps have a third stage, 1.0 over 0.5 um on vddb, that drives the sampler. Driven
+* The sampler taps have a third stage, 2.0 over 1.0 um on vddb, that drives the sampler. Driven
 * straight from the second stage, the sampler's track and hold changed that stage's load each
 * reference half cycle, and through its gate-drain capacitance the first stage's charge from
 * vring: the extracted ring ran 3.3 MHz slower in hold than in track at tt, a -29 dBc reference
@@ -36,20 +36,20 @@ Xtas1p early_s1 n1 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 Xtas1n early_s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtbs1p mid_s1 early_s1 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtbs1n mid_s1 early_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-Xtcs1p sample1 mid_s1 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtcs1n sample1 mid_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtcs1p sample1 mid_s1 vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtcs1n sample1 mid_s1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtas2p early_s2 n2 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas2n early_s2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtbs2p mid_s2 early_s2 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtbs2n mid_s2 early_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-Xtcs2p sample2 mid_s2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtcs2n sample2 mid_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtcs2p sample2 mid_s2 vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtcs2n sample2 mid_s2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtas3p early_s3 n3 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtas3n early_s3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtbs3p mid_s3 early_s3 vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtbs3n mid_s3 early_s3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-Xtcs3p sample3 mid_s3 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtcs3n sample3 mid_s3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtcs3p sample3 mid_s3 vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtcs3n sample3 mid_s3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtabp early_b n1 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtabn early_b n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtbbp ph_buf early_b vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

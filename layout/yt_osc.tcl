@@ -282,8 +282,8 @@ set h_rbot [expr {(0.5 + [dict get $rn gty] - [dict get $rn gby] + 0.545 - 0.6) 
 set h_ph [half $phvt [concat $tapph topc 0 botc 1]]
 set h_nb [half $nfet [concat $tapn2 topc 0 botc 1 topc 1 botc 1]]
 # third stages of the sampler taps
-set t3p [concat {w 1.0 l 0.15} $ring]
-set t3n [concat {w 0.5 l 0.15} $ring]
+set t3p [concat {w 2.0 l 0.15} $ring]
+set t3n [concat {w 1.0 l 0.15} $ring]
 set h_p3 [half $pfet [concat $t3p topc 0 botc 1 topc 1 botc 1]]
 set h_n3 [half $nfet [concat $t3n topc 1 botc 0]]
 
