@@ -91,12 +91,14 @@ yt_fixture() {
     echo ".include $ROOT/benches/fixture.spice"
 }
 
-# Starting value of vring for a band, from the ring's tuning curve at tt (1.22 V at band 0, 1.43 V
-# at band 31, ring bench at tt). The stacked fine cells
+# Starting value of vring for a band, from the extracted ring's tuning curve (1.15 V at band 0,
+# 1.26 V at band 16 and 1.35 V at band 31 at tt, 1.30 V at band 18 at ss, 1.24 V at band 14 at
+# ff; ring and loop benches), within 20 mV at the bands that hold 920 MHz. The stacked fine cells
 # have internal nodes that settle in microseconds, so every transient must start with vring near
-# its operating point rather than where the operating point of a stopped ring puts it.
+# its operating point rather than where the operating point of a stopped ring puts it. A start
+# 73 mV high left a ring point 0.16 % fast at 16 to 26 ns (doc/notes/ring-point-start.md).
 yt_vring_estimate() {
-    awk -v b="$1" 'BEGIN { printf "%.3f", 1.22 + 0.0068 * b }'
+    awk -v b="$1" 'BEGIN { printf "%.3f", 1.16 + 0.0068 * b }'
 }
 
 # One transient of the whole IP at a static code, with vring started at the optional third

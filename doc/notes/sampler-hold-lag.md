@@ -1,0 +1,34 @@
+# Sampler hold lag on the extracted block
+
+## What was seen
+
+The cycles bench on the extracted `yt_osc` at ss (the block of `ring-resize.md`, 0.42 um sampler
+pass gates, the sampler driven by the taps' second stage) gave `count_errors` 1 against 0. Its
+hold nodes followed their taps 142.6 ps late on average (`tracking_lag_ps`), and one sample of ten
+held a bit that its tap, moved by that lag, did not show (`wrong_samples` 1). At tt the same block
+had no count error, with a lag of 100.0 ps. On the schematic with floorplan loads the lag was 60.1
+(tt) and 99.6 ps (ss).
+
+## Cause
+
+A hold node carries its MIM (about 2.6 fF), the flip-flop's D and, as drawn, 5 to 6 fF of hold
+wire from the sampler down to the flip-flop row, about 10 fF against the 3.6 fF that the
+schematic counted. Through a 0.42 um pass gate, and behind a tap stage that also drives the
+sample wire, it could not follow a tap edge within a sextant at ss.
+
+## Attempts
+
+| Attempt | Change | Lag at ss | Wrong samples | count_errors at ss | Run |
+|---|---|---|---|---|---|
+| 0 | 0.42 um pass gates, second stage drives the sampler | 142.6 ps | 1 | 1 | cycles at ss on the clone of f70340e |
+| 1 | 0.84 um pass gates | 96.7 ps | 0 | 0 | cycles at ss, the same tree with the pass gates widened |
+| 2 | attempt 1 with a third tap stage of 1.0 over 0.5 um (`sampler-load-spur.md`) | 75.7 ps | 1 | 2 | cycles at ss on commit 838513d |
+| 3 | third stage 2.0 over 1.0 um | 62.7 ps | 0 | 0 | cycles at ss on commit a7c4ac6 |
+
+In attempt 2 the third stage's 0.5 um NMOS took over 300 ps to pull the sample node and its hold
+node down at ss, so a hold node was still at 0.73 V when its gate began to close and was left at
+0.50 V, which the flip-flop read as high while the tap, moved by the mean lag, was already low.
+Attempt 3 doubles the stage: no count error and no wrong sample at ss, with 6 of the 10 samples
+in flight (a tap crossing inside a 60.3 ps aperture). Slow tap edges still leave many samples in
+flight, which the logic takes as a sextant of quantisation; the CI run gives the figures at every
+corner.
