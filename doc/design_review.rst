@@ -277,7 +277,52 @@ Found while building the loop
        the schematic. The architecture allowed 10 % for extraction; the drop is 27 to 30 %.
      - serious
      - The ring resized to l=0.18 (w=2.7 over 0.81) and the tap second stages to 0.5 over 0.64
-       against the drawn wire, on a branch not yet in the loop: the extracted block reaches
-       1094.9 MHz at ss at 1.395 V of vring (``doc/notes/ring-extracted-loads.md``).
-     - ``osc_ring_high`` of the analog configuration of the drawn block (SIGNOFF PASS on that
-       branch), and the ring rows on the extracted block, not yet on main.
+       against the drawn wire (``doc/notes/ring-extracted-loads.md``, ``doc/notes/ring-resize.md``).
+       With the third tap stages of L8 the extracted block reaches 1091.8 MHz at ss at 1.393 V.
+     - ``osc_ring_high`` of ``signoff/yt_osc.toml`` at tt, ss and ff, and the ring rows of the
+       models configuration, which now simulates the extracted block.
+   * - L7
+     - The retiming clock wire ran beside the vring spine, 0.49 fF of coupling that kicks vring by
+       about 3.5 mV at each clock edge.
+     - minor
+     - The spines are reordered, vring outermost and vss next to the reference buffer and delay;
+       the extraction shows no coupling left between clock and vring. It was not the cause of the
+       spur of L8: the first tracking run with it moved still ran 4.7 MHz low
+       (``doc/notes/sampler-load-spur.md``).
+     - The extraction of ``signoff/yt_osc.toml``, and ``ref_spur`` of the ``loop`` bench.
+   * - L8
+     - On the extracted block the sampler's track and hold changed the load of the sampler taps'
+       second stage each half reference cycle, and through that stage's gate-drain capacitance
+       the charge that the first stage takes from vring: the ring ran 3.3 MHz slower in hold than
+       in track, a -28.9 dBc reference spur at tt (limit -35 dBc), and the ring points, taken in a
+       track half, stood 0.3 % above the ring's mean.
+     - serious
+     - A third vddb stage (2.0 over 1.0 um) on each sampler tap drives the sampler, so the second
+       stage sees a fixed load. Its first version gave -74.8 dBc at tt in the loop bench and no
+       frequency step between the halves (``doc/notes/sampler-load-spur.md``).
+     - ``ref_spur`` of the ``loop`` bench at tt, ss and ff, worst of six ring phases.
+   * - L9
+     - With the drawn hold wire (5 to 6 fF) a hold node followed its tap 143 ps late at ss through
+       the 0.42 um pass gate, and one sample of ten read a level its tap did not show
+       (``count_errors`` 1 at ss).
+     - serious
+     - Pass gates of 0.84 um, and the third tap stage of L8 at 2.0 over 1.0 um (a first 1.0 over
+       0.5 um stage was too slow and gave 2 count errors at ss); lag 62.7 ps and no count error
+       at ss (``doc/notes/sampler-hold-lag.md``).
+     - ``count_errors`` and ``correction_sign`` of the ``cycles`` bench at tt, ss and ff.
+   * - L10
+     - The ring points started vring at an estimate made for the first ring, 73 mV above the
+       extracted ring's operating point, and had not settled by their 16 ns window: 0.16 % fast,
+       which put the loop's fitted model 1.6 MHz above the transistors and missed
+       ``model_agreement`` at tt (22.9 %).
+     - moderate
+     - The estimate follows the extracted ring, within 20 mV at the bands that hold 920 MHz
+       (``doc/notes/ring-point-start.md``).
+     - ``model_agreement`` of the ``loop`` bench at tt, ss and ff.
+   * - L11
+     - A slip that moves a tap away and runs its ring-node wire round the block passes DRC and LVS
+       and only the ring's range shows it.
+     - moderate
+     - The planted slip ``tests/faults/osc_buffer_tap_far.patch`` (28.2 fF on n1 against 8.3 fF)
+       must be caught by ``osc_ring_high``; it gives 866.4 MHz at ss.
+     - The ``[[fault]]`` of ``signoff/yt_osc.toml``.
