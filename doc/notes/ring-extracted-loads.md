@@ -56,7 +56,7 @@ configuration does not take the layout yet. A scratch pn run on the extracted bl
 own flicker 5 dB higher than the old ring's at 10 MHz, and the total 0.4 to 0.5 dB higher (-110.3
 against -110.8 dBc/Hz at tt), since the DAC and bias still set it.
 
-The block is not in the loop yet. Until `yt_osc` takes its `layout` key in the models
-configuration, main keeps the old ring with its floorplan estimates, every figure of the models
-configuration is a schematic figure, and the loop, cycles and model benches have not been run on
-the new ring or taps.
+The block is now merged, `yt_osc` has its `layout` key in the models configuration, and every
+bench simulates its extraction. Putting it into the loop found the sampler-load spur and the
+sampler hold lag, mended by a third tap stage (`sampler-load-spur.md`, `sampler-hold-lag.md`);
+the figures of the whole IP on the extracted block are in the datasheet.

@@ -169,18 +169,20 @@ at ff, `ring-choice.md`). Toward the top of the range at ss they grow apart (113
 band 24, 72/234 ps at band 31, still in order). The ring bench puts 920 MHz at band 18 at ss.
 The narrower high-Vt PMOS also draws less crowbar current while the stage's input sits at vring.
 The reference spur, the samplers' settling and the counter's edges were not rerun with the new
-taps; they come from the loop, cycles and counter benches on the whole IP.
+taps at this point. Once the block was in the loop, the spur and the samplers' settling failed on
+the extracted block and the sampler taps took a third stage (`sampler-load-spur.md`,
+`sampler-hold-lag.md`); the counter bench, outside CI, has not been rerun.
 
 ## The models configuration
 
-The benches of `signoff/yamtick.toml` still simulate the schematic of `yt_osc`, and on this
-branch that schematic has no wire loads. The new ring is then far too fast for the DAC. The ring
+Before `yt_osc` had its `layout` key in `signoff/yamtick.toml`, the benches simulated its
+schematic, which has no wire loads. The new ring is then far too fast for the DAC. The ring
 bench at ff (`signoff sim signoff/yamtick.toml ring --corner ff`, 8.2 minutes of wall time with
 two jobs) found 1422.2 MHz at band 0 and fine code 0, with vring at 1.152 V, and stopped because
 no band holds 920 MHz. The pn bench stopped in the same way at tt. These schematic figures are
 far from the drawn block, which runs band 0 at 650.7 MHz at ff. Every bench of that
 configuration needs the extracted `yt_osc`, which the `layout` key of the cell in
-`signoff/yamtick.toml` gives it.
+`signoff/yamtick.toml` now gives it.
 
 ## Failures met
 
