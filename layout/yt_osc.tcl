@@ -229,6 +229,13 @@ proc inverter {name x btop bbot ptype pparams ntype nparams inx level jog args} 
 
 proc rail {y x1 x2} { r m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}] }
 
+# Feeds a stage's gate contact at (x, gy) from an output column at x0, starting at height y0
+proc feed {x0 y0 gy x} {
+    w2 $x0 $y0 $x0 $gy
+    w2 $x0 $gy $x $gy
+    v1x $x $gy
+}
+
 # Block
 
 cellname rename (UNNAMED) yt_osc
@@ -393,33 +400,21 @@ foreach k {1 2 3} {
     set l2 [expr {($a2_top + $a2_bot) / 2}]
     set q [inverter xtb$tap_above($k) $c $a2_top $a2_bot $phvt $tapph $nfet $tapn2 none $l2 $l2 \
         side -1 outer n prail $y_top nrail $y_a2_bot]
-    set ad [dict get $a nd]
-    set ty [dict get [dict get $q n] gby]
-    w2 $ad [dict get $a yn] $ad $ty
-    w2 $ad $ty $c $ty
-    v1x $c $ty
+    feed [dict get $a nd] [dict get $a yn] [dict get [dict get $q n] gby] $c
     set tap_out($tap_above($k)) [dict get $q pd]
     set tap_band($tap_above($k)) $l2
 
     set l2 [expr {($b2_top + $b2_bot) / 2}]
     set q [inverter xtbs$k $c $b2_top $b2_bot $phvt $tapph $nfet $tapn2 none $l2 $l2 \
         flip 1 side -1 outer n prail $y_b2_bot nrail $y_b2_top]
-    set bd [dict get $b pd]
-    set ty [dict get [dict get $q n] gty]
-    w2 $bd [dict get $b yp] $bd $ty
-    w2 $bd $ty $c $ty
-    v1x $c $ty
+    feed [dict get $b pd] [dict get $b yp] [dict get [dict get $q n] gty] $c
 
     # third stages on vddb, fed at the PMOS's outer gate contact from the second stage's output
     # in the same column, output on the left
     set l3 [expr {($b3_top + $b3_bot) / 2}]
     set r [inverter xtcs$k $c $b3_top $b3_bot $pfet $t3p $nfet $t3n none $l3 $l3 \
         side -1 outer p prail $y_b2_bot nrail $y_b3_bot]
-    set md [dict get $q pd]
-    set ty [dict get [dict get $r p] gty]
-    w2 $md [dict get $q yp] $md $ty
-    w2 $md $ty $c $ty
-    v1x $c $ty
+    feed [dict get $q pd] [dict get $q yp] [dict get [dict get $r p] gty] $c
     set tap_out(s$k) [dict get $r pd]
     set tap_out_y(s$k) [dict get $r yp]
 }
