@@ -16,7 +16,7 @@ transient cost about 745 s of one core per simulated microsecond. The IP now cos
 | loop | 35, its runs side by side | 94 core minutes (5654 s user time, 37.9 min wall) at tt, with the ratio step | `signoff sim ... loop --corner tt` at e946621, layout checks running beside it, load 2 to 5 |
 | logic | 5 | under 10 s | |
 | flow | 15 | not built | |
-| osc and the drawn checks | 1, and 5 once | not built | |
+| osc and the drawn checks | 1, and 5 once | 0.92 core minutes (60 s wall) at ss; DRC, LVS and extraction 13 s; the layout fault 123 s wall | `signoff sim signoff/yt_osc.toml osc --corner ss` at 2709030 with little beside it; `signoff run signoff/yt_osc.toml` at 838513d beside two benches |
 
 The dac bench builds its 1024-code table from 75 operating points (`dac-basis-sweep.md`), and the
 ring bench takes its band ends and fine sweep the same way, so neither needs gmin stepping at
