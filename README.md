@@ -27,50 +27,52 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj√
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` in a fresh clone of commit 63df358 (the
-run of 7ce223d gave the same figures), on
-the schematic netlists with junction areas and floorplan wire loads. `yt_osc` has been drawn on a
-branch, where its extraction carried more than twice the estimated ring-node load, and a ring
-resized against it meets its range on the extraction (`doc/notes/ring-extracted-loads.md`). That
-block is not in the loop yet, so every figure below is for the present ring with floorplan wire
-loads and none is from an extracted layout. The
-closed loop is judged by the split of runs in `doc/notes/ngspice-speed.md`: the settling run has a
-behavioural ring and counter fitted in the same bench run, and the spur, power and ratio-step runs
-are the whole IP on transistors. The model rows come from the C++ loop model around the Verilated
-logic, fitted at each corner by the `model` bench, with the phase noise of the pn estimate at that
-corner. Phase noise is an estimate from simulated sensitivities and device noise (ngspice has no
-periodic noise analysis).
+The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit c067c27,
+with an empty HOME and `../shared` beside it (67 minutes, `yamtick` SIGNOFF OPEN with only the four
+flow rows open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault caught).
+`yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and every
+bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics with
+junction areas and floorplan wire loads. The closed loop is judged by the split of runs in
+`doc/notes/ngspice-speed.md`: the settling run has a behavioural ring and counter fitted in the
+same bench run, and the spur, power and ratio-step runs are the whole IP on transistors. The model
+rows come from the C++ loop model around the Verilated logic, fitted at each corner by the `model`
+bench, with the phase noise of the pn estimate at that corner. Phase noise is an estimate from the
+extracted ring's simulated sensitivities and device noise (ngspice has no periodic noise
+analysis). The datasheet (`doc/datasheet.md`) sets every row against the last run on the schematic.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.8 MHz | ring, schematic |
-| Ring range, highest frequency | at least 980 MHz | 1156.0 MHz | 1091.9 MHz | 1193.0 MHz | ring, schematic |
-| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.3 % | ring, schematic |
-| Fine step | at most 100 kHz | 40.6 kHz | 37.9 kHz | 43.4 kHz | ring, schematic |
+| Ring range, lowest frequency | at most 840 MHz | 646.3 MHz | 627.4 MHz | 646.4 MHz | ring, extracted `yt_osc` |
+| Ring range, highest frequency | at least 980 MHz | 1159.0 MHz | 1089.2 MHz | 1199.9 MHz | ring, extracted `yt_osc` |
+| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1159.0 MHz | 1089.2 MHz | 1199.9 MHz | osc, `signoff/yt_osc.toml`, extracted |
+| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.3 % | ring, extracted `yt_osc` |
+| Fine step | at most 100 kHz | 41.3 kHz | 38.1 kHz | 44.4 kHz | ring, extracted `yt_osc` |
 | Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
 | Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (tt sample 21) | | | dac, schematic |
-| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -110.8 dBc/Hz | -111.1 dBc/Hz | -110.1 dBc/Hz | pn, schematic, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc | -38.5 dBc | -51.4 dBc | loop, tracking runs (transistors) |
-| Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
-| Mean error over the last 3 us | at most 100 kHz | 16 kHz | 4 kHz | 11 kHz | loop, settling run (behavioural ring) |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.500 mW |  |  | loop, tracking run (transistors) |
-| Lock time from reset | at most 80 us | 42.2 us | 44.2 us | 43.1 us | model, 12 runs a corner, phase noise of the pn estimate |
-| Worst 50 us window error after lock | at most 100 kHz | 92.6 kHz | 83.0 kHz | 69.5 kHz | model, about 285000 windows a corner |
-| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
-| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
+| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -110.0 dBc/Hz | -110.6 dBc/Hz | -108.7 dBc/Hz | pn, extracted `yt_osc`, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -74.0 dBc | -53.6 dBc | -67.6 dBc | loop, tracking runs (transistors, extracted `yt_osc`) |
+| Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
+| Mean error over the last 3 us | at most 100 kHz | 17 kHz | 10 kHz | 32 kHz | loop, settling run |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.653 mW |  |  | loop, tracking run (transistors, extracted `yt_osc`) |
+| Lock time from reset | at most 80 us | 42.7 us | 44.5 us | 45.8 us | model, 12 runs a corner, phase noise of the pn estimate |
+| Worst 50 us window error after lock | at most 100 kHz | 81.0 kHz | 92.8 kHz | 78.1 kHz | model, about 285000 windows a corner |
+| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
+| First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row) | 0 | 0 of 28 cases | | | logic, Icarus around a behavioural ring table |
-| Model against transistors after a ratio step | at most 20 % | 6.1 % | 8.2 % | 7.5 % | loop, ratio-step run (transistors) against the model |
+| Model against transistors after a ratio step | at most 20 % | 2.5 % | 8.9 % | 12.7 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
 | Setup and hold slack, route violations | | not built | | | |
 
-The analog power at ss and ff is 0.466 and 0.532 mW. The model took the sampler aperture (32.7, 38.1
-and 33.3 ps), the start-up (16.2, 14.7 and 19.1 us from bias enable to the DAC current within
-0.2 %) and the phase noise (1/f^2 part -111.4, -111.8 and -110.6 dBc/Hz at 10 MHz, 1/f^3 corner
-1.6, 1.7 and 1.3 MHz) from its own runs at each corner. That `.ci/run` took 5635 s (94 minutes) and the one of 7ce223d 4749 s (79 minutes), both with
-layout work running beside them, against the 45 minutes that CI is held to
-(`doc/notes/ci-wall-time.md`). The rows that are not met or not built stand in `signoff/pending` with their reasons, and
-`make test` prints that list after the verdict.
+The analog power at ss and ff is 0.605 and 0.694 mW; the limit is judged at tt, and at ff the
+power stands 1 % under it. It rose by 0.15 mW at tt on the drawn block, mostly in the sampler taps'
+third stages and their wider pass gates, which follow the ring at 920 MHz for every track half
+(`doc/notes/sampler-load-spur.md`). The model took the sampler aperture (49.9, 64.6 and 47.4 ps),
+the start-up (16.2, 14.7 and 19.1 us from bias enable to the DAC current within 0.2 %) and the
+phase noise from its own runs at each corner. The `.ci/run` took 4020 s (67 minutes, 446 core
+minutes of user time) against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`).
+The rows and parts that are not met or not built stand in `signoff/pending` with their reasons,
+and `make test` prints that list after the verdicts.
 
 ## Building and testing
 

@@ -7,8 +7,10 @@ block as a first-cut transistor schematic and the loop logic in RTL. The closed-
 from preset codes.
 
 Every figure below names the bench and corner that made it, and whether it comes from the
-schematic or from a behavioural run. No block is drawn yet, so no figure is from an extracted
-layout.
+schematic, the extracted layout or a behavioural run. `yt_osc` (the ring, its taps and samplers,
+the reference buffer and the retiming flip-flops) is drawn and every bench simulates its
+capacitance extraction; the bias, DAC, counter and buffer are schematics with junction areas and
+floorplan wire loads.
 
 ## Operation
 
@@ -16,9 +18,11 @@ The DAC feeds the ring's supply node vring. Its plain cell sets a floor of about
 5-bit coarse bank adds 32 bands of about 2.0 uA (about 15 MHz at tt), and the 10-bit fine bank adds
 up to about 5.4 uA in steps of about 5.3 nA (about 44 kHz). The fine bank's binary LSBs take their
 current from the next thermometer unit through a divider, so every carry is monotonic by
-construction. The ring is three current-starved stages of standard-Vt PMOS and low-Vt NMOS. Each
-ring node has two taps, and three of them feed the samplers. The samplers' NMOS and PMOS gates are
-driven from matched complementary paths, so each sampler turns off within about 25 to 33 ps. At
+construction. The ring is three current-starved stages of standard-Vt PMOS and low-Vt NMOS at
+l=0.18. Each ring node has two taps, a first stage on vring and a second on vddb, and three of them
+feed the samplers through a third vddb stage, so that the samplers' track and hold do not reach
+vring. The samplers' NMOS and PMOS gates are driven from matched complementary paths, so each
+sampler turns off within about 38 to 65 ps on the extracted block. At
 each rising edge of ref the samplers hold the ring's state, a flip-flop on a delayed ref edge
 retimes it, and the logic takes the difference from the previous sample in sixths of a ring cycle
 against 6·frac(N).
@@ -58,67 +62,136 @@ persists) returns to Search with the counter on. The register block is described
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` in a fresh clone of commit 63df358 (the run of
-7ce223d gave the same figures), on the
-schematic netlists with junction areas and floorplan wire loads, unless the row says otherwise. The
-corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives
-low). `yt_osc` has been drawn on a branch. Its first extraction reached only 793.5 MHz at ss at the top
-code against 1091.9 MHz on the schematic, because the drawn ring nodes carry 9.2 fF against the
-4 fF of the floorplan estimate. A ring resized to l=0.18 reaches 1094.9 MHz at ss on its
-extraction (`notes/ring-extracted-loads.md`), but that block is not in the loop yet. The figures
-below are for the present ring on the schematic with floorplan wire loads, whose range margins the
-present ring would not keep once drawn, and no figure is from an extracted layout. Phase noise is an estimate
-from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient.
+The figures come from the `signoff run`s of `.ci/run` in a fresh clone of commit c067c27 (67
+minutes, `yamtick` SIGNOFF OPEN with only the four flow rows open, `yt_osc` SIGNOFF PASS), with
+`yt_osc` extracted, unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss (1.71 V,
+85 C, passives high) and ff (1.89 V, -40 C, passives low). Phase noise is an estimate from
+simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 659.6 MHz | 642.4 MHz | 655.8 MHz | ring, schematic |
-| Ring range, highest frequency | at least 980 MHz | 1156.0 MHz | 1091.9 MHz | 1193.0 MHz | ring, schematic |
-| Adjacent band overlap, least | at least 25 % | 60.4 % (band 6) | 61.6 % (band 7) | 59.3 % (band 6) | ring, schematic |
-| Fine step | at most 100 kHz | 40.6 kHz | 37.9 kHz | 43.4 kHz | ring, schematic |
-| vring at the top band | at most 1.45 V (design rule) | 1.422 V | 1.428 V | 1.420 V | ring, schematic |
+| Ring range, lowest frequency | at most 840 MHz | 646.3 MHz | 627.4 MHz | 646.4 MHz | ring, extracted |
+| Ring range, highest frequency | at least 980 MHz | 1159.0 MHz | 1089.2 MHz | 1199.9 MHz | ring, extracted |
+| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1159.0 MHz | 1089.2 MHz | 1199.9 MHz | osc of `signoff/yt_osc.toml`, extracted |
+| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.3 % | ring, extracted |
+| Fine step | at most 100 kHz | 41.3 kHz | 38.1 kHz | 44.4 kHz | ring, extracted |
+| vring at the top band | at most 1.45 V (design rule) | 1.355 V | 1.392 V | 1.322 V | ring, extracted |
 | Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
-| Fine-DAC carry step, least | | 1.020 LSB | 1.052 LSB | 1.044 LSB | dac, schematic |
 | Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (sample 21) | | | dac, schematic |
-| Phase noise at 10 MHz | at most -85 dBc/Hz | -110.8 dBc/Hz | -111.1 dBc/Hz | -110.1 dBc/Hz | pn, schematic, estimate |
-| Phase noise at 100 kHz and 1 MHz | | -62.5, -87.3 dBc/Hz | -63.3, -87.5 dBc/Hz | -61.5, -87.0 dBc/Hz | pn, schematic, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -48.4 dBc (spread 0.35 dB) | -38.5 dBc (0.08 dB) | -51.4 dBc (0.65 dB) | loop, tracking runs (transistors) |
-| Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring) |
-| Mean error over the last 3 us | at most 100 kHz | 16 kHz | 4 kHz | 11 kHz | loop, settling run (behavioural ring) |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.500 mW | 0.466 mW | 0.532 mW | loop, tracking run (transistors) |
-| Model against transistors after a ratio step of 0.25 | at most 20 % | 6.1 % | 8.2 % | 7.5 % | loop, ratio-step run (transistors) against the model |
-| Lock time from reset | at most 80 us | 42.2 us | 44.2 us | 43.1 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
-| Worst 50 us window error after lock | at most 100 kHz | 92.6 kHz (19.1 kHz rms) | 83.0 kHz | 69.5 kHz | model (seeds 11 and 12, 1/f^2 part at -85 dBc/Hz) |
-| Sampler aperture | | 32.7 ps | 38.1 ps | 33.3 ps | model bench, one ref edge of the whole IP |
-| Sampler aperture, worst of the ten cycles | | 25.3 ps | 31.6 ps | 19.5 ps | cycles, transistors |
-| Samples with a tap in flight, of ten | | 5 | 7 | 2 | cycles, transistors |
+| Phase noise at 10 MHz | at most -85 dBc/Hz | -110.0 dBc/Hz | -110.6 dBc/Hz | -108.7 dBc/Hz | pn, extracted, estimate |
+| Phase noise at 100 kHz and 1 MHz | | -61.9, -86.9 dBc/Hz | -62.5, -87.1 dBc/Hz | -61.1, -86.6 dBc/Hz | pn, extracted, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -74.0 dBc (spread 4.4 dB) | -53.6 dBc (0.2 dB) | -67.6 dBc (5.7 dB) | loop, tracking runs (transistors) |
+| Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
+| Mean error over the last 3 us | at most 100 kHz | 17 kHz | 10 kHz | 32 kHz | loop, settling run |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.653 mW | 0.605 mW | 0.694 mW | loop, tracking run (transistors); the limit is judged at tt |
+| Model against transistors after a ratio step of 0.25 | at most 20 % | 2.5 % | 8.9 % | 12.7 % | loop, ratio-step run (transistors) against the model |
+| Lock time from reset | at most 80 us | 42.7 us | 44.5 us | 45.8 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
+| Worst 50 us window error after lock | at most 100 kHz | 81.0 kHz (18.7 kHz rms) | 92.8 kHz (20.0 kHz rms) | 78.1 kHz (18.0 kHz rms) | model (seeds 11 and 12) |
+| Sampler aperture | | 49.9 ps | 64.6 ps | 47.4 ps | model bench, one ref edge of the whole IP |
+| Sampler aperture, worst of the ten cycles | | 47.9 ps | 59.8 ps | 37.6 ps | cycles, transistors |
+| Hold node lag behind its tap | | 41.0 ps | 61.4 ps | 28.9 ps | cycles, transistors |
+| Samples with a tap in flight, of ten | | 4 | 6 | 4 | cycles, transistors |
 | Start-up, bias enable to DAC current within 0.2 % | | 16.2 us | 14.7 us | 19.1 us | model bench, start-up run (transistors) |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
 | Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row `logic_search`) | 0 | 0 of 28 cases | | | logic, Icarus around a behavioural ring table |
-| ngspice seconds per simulated us, whole IP | | 2597 | 2199 | 3005 | loop, ratio-step run, with the whole sign-off and layout work sharing eight cores |
+| ngspice seconds per simulated us, whole IP | | 2046 | 1781 | 2463 | loop, ratio-step run, with the whole sign-off sharing eight cores |
 
-The logic's flow is not built yet. The reference spur at ss has about 3.5 dB of margin, against
-the 6 dB that the design target of -41 dBc allows.
+The logic's flow is not built yet.
+
+### Schematic and extracted layout
+
+Each row against the last run on the schematic, the `.ci/run` of commit 63df358, whose `yt_osc`
+was the first ring (w=5 over 1.5 um at l=0.3) with floorplan wire loads and two-stage sampler taps.
+The schematic of the present `yt_osc` has no wire loads and runs at 2446.1 MHz at the top code at
+tt (`signoff sim signoff/yt_osc.toml osc --schematic`), far past the counter, so no bench runs on
+it; drawing the block meant resizing the ring and adding the taps' third stages
+(`notes/ring-resize.md`, `notes/sampler-load-spur.md`, `notes/sampler-hold-lag.md`). The margin
+is the distance from the limit on the extracted layout, and "moved by" is extracted less
+schematic. The DAC rows do not simulate `yt_osc`.
+
+| Row | Limit | Corner | Schematic | Extracted | Margin, extracted | Moved by |
+|---|---|---|---|---|---|---|
+| Ring range, lowest | at most 840 MHz | tt | 659.6 | 646.3 | 193.7 | -13.3 |
+| Ring range, lowest | at most 840 MHz | ss | 642.4 | 627.4 | 212.6 | -15.0 |
+| Ring range, lowest | at most 840 MHz | ff | 655.8 | 646.4 | 193.6 | -9.4 |
+| Ring range, highest | at least 980 MHz | tt | 1156.0 | 1159.0 | 179.0 | +2.9 |
+| Ring range, highest | at least 980 MHz | ss | 1091.9 | 1089.2 | 109.2 | -2.7 |
+| Ring range, highest | at least 980 MHz | ff | 1193.0 | 1199.9 | 219.9 | +6.8 |
+| Band overlap, least | at least 25 % | tt | 60.4 | 60.4 | 35.4 | -0.1 |
+| Band overlap, least | at least 25 % | ss | 61.6 | 61.6 | 36.6 | -0.0 |
+| Band overlap, least | at least 25 % | ff | 59.3 | 59.3 | 34.3 | -0.1 |
+| Fine step | at most 100 kHz | tt | 40.6 | 41.3 | 58.7 | +0.7 |
+| Fine step | at most 100 kHz | ss | 37.9 | 38.1 | 61.9 | +0.1 |
+| Fine step | at most 100 kHz | ff | 43.4 | 44.4 | 55.6 | +1.0 |
+| Fine-DAC step, least | at least 0 nA | tt | 5.10 | 5.10 | 5.10 | 0.00 |
+| Fine-DAC step, least | at least 0 nA | ss | 5.21 | 5.21 | 5.21 | 0.00 |
+| Fine-DAC step, least | at least 0 nA | ff | 4.78 | 4.78 | 4.78 | 0.00 |
+| Phase noise at 10 MHz | at most -85 dBc/Hz | tt | -110.8 | -110.0 | 25.0 | +0.8 |
+| Phase noise at 10 MHz | at most -85 dBc/Hz | ss | -111.1 | -110.6 | 25.6 | +0.5 |
+| Phase noise at 10 MHz | at most -85 dBc/Hz | ff | -110.1 | -108.7 | 23.7 | +1.4 |
+| Reference spur | at most -35 dBc | tt | -48.4 | -74.0 | 39.0 | -25.7 |
+| Reference spur | at most -35 dBc | ss | -38.5 | -53.6 | 18.6 | -15.1 |
+| Reference spur | at most -35 dBc | ff | -51.4 | -67.6 | 32.6 | -16.1 |
+| Lock flag | at least 1 | tt | 1 | 1 | 0 | 0 |
+| Lock flag | at least 1 | ss | 1 | 1 | 0 | 0 |
+| Lock flag | at least 1 | ff | 1 | 1 | 0 | 0 |
+| Mean error, last 3 us | at most 100 kHz | tt | 16 | 17 | 83 | +1 |
+| Mean error, last 3 us | at most 100 kHz | ss | 4 | 10 | 90 | +6 |
+| Mean error, last 3 us | at most 100 kHz | ff | 11 | 32 | 68 | +21 |
+| Analog power | at most 0.7 mW | tt | 0.500 | 0.653 | 0.047 | +0.153 |
+| Model against transistors | at most 20 % | tt | 6.1 | 2.5 | 17.5 | -3.6 |
+| Model against transistors | at most 20 % | ss | 8.2 | 8.9 | 11.1 | +0.7 |
+| Model against transistors | at most 20 % | ff | 7.5 | 12.7 | 7.3 | +5.3 |
+| Lock time | at most 80 us | tt | 42.2 | 42.7 | 37.3 | +0.5 |
+| Lock time | at most 80 us | ss | 44.2 | 44.5 | 35.5 | +0.3 |
+| Lock time | at most 80 us | ff | 43.1 | 45.8 | 34.2 | +2.7 |
+| Worst 50 us window error | at most 100 kHz | tt | 92.6 | 81.0 | 19.0 | -11.7 |
+| Worst 50 us window error | at most 100 kHz | ss | 83.0 | 92.8 | 7.2 | +9.8 |
+| Worst 50 us window error | at most 100 kHz | ff | 69.5 | 78.1 | 21.9 | +8.6 |
+| Count errors | at most 0 | tt | 0 | 0 | 0 | 0 |
+| Count errors | at most 0 | ss | 0 | 0 | 0 | 0 |
+| Count errors | at most 0 | ff | 0 | 0 | 0 | 0 |
+| First correction sign | at least 1 | tt | 1 | 1 | 0 | 0 |
+| First correction sign | at least 1 | ss | 1 | 1 | 0 | 0 |
+| First correction sign | at least 1 | ff | 1 | 1 | 0 | 0 |
+
+The ring range kept its margin (109.2 MHz over 980 MHz at ss). The reference spur improved by
+15 to 26 dB, because the third tap stage took out the sampler-load modulation that the schematic
+also had, in smaller measure. The analog power lost most of its margin: 0.653 mW at tt against
+0.7 mW, and 0.694 mW at ff. The window error at ss is 7.2 kHz under its limit, 9.8 kHz closer than
+on the schematic, and the model agreement at ff 7.3 % under its limit.
+
+### Area
+
+`yt_osc` is 40.1 by 71.1 um, 2849.7 um2 (`yt_osc.area_um2` of `signoff/yt_osc.toml` in the same
+`.ci/run`), drawn by `layout/yt_osc.tcl` from the kit's Magic device generators
+(`notes/yt-osc-layout.md`). The other blocks are not drawn.
+
+![yt_osc layout](img/yt_osc_layout.png)
 
 ## Power at tt
 
 The tracking run of the `loop` bench (whole IP on transistors, ratio 23.0, tracking, counter off,
-buffer loaded by the mixer switch) draws 0.500 mW from vdda and vddb at tt, against the 0.7 mW
-limit and the 0.5 mW design target. The 0.4 mW stretch row is missed. The ring now takes about
-97 uA at 920 MHz (about 175 uW from vdda), more than its planned 150 uW, and the taps and samplers
-take more than their planned 100 uW, because each retiming flip-flop's input stage follows its hold
-node at the ring frequency for half of every reference cycle.
+buffer loaded by the mixer switch) draws 0.653 mW from vdda and vddb at tt with the extracted
+`yt_osc`, against the 0.7 mW limit and the 0.5 mW design target; the schematic with floorplan
+loads drew 0.500 mW. The 0.4 mW stretch row is missed. The ring takes about 98 uA at 920 MHz
+(pn bench at tt, about 175 uW from vdda), more than its planned 150 uW. The taps and samplers take
+well over their planned 100 uW: the sampler taps' third stages drive a sample wire, a 0.84 um pass
+gate and, for every track half, a hold node of about 10 fF at the ring frequency, and each
+retiming flip-flop's input stage follows its hold node. At ff the power is 0.694 mW. Sampling
+only in a short window before each reference edge is the first thing to try for both the margin
+and the stretch row.
 
 ## Closed loop
 
 ![Settling run at tt](img/settling.png)
 
 The settling run at tt starts in tracking 2 MHz below 920 MHz, reaches the target within about
-5 us and raises the lock flag at about 9 us. The spikes at the updates are charge from the
+4.5 us and raises the lock flag at about 8 us (read from the plot). The spikes at the updates are charge from the
 steering switches into vring, seen through the fitted tuning curve. The plot was made by
 `doc/plots.py` from the loop bench's tt folder of the run above.
 
@@ -126,27 +199,32 @@ steering switches into vring, seen through the fitted tuning curve. The plot was
 
 ![Tuning range](img/tuning.png)
 
-At tt the 32 bands span 659.6 to 1156.0 MHz with adjacent bands overlapping by at least 60.4 %,
-and the fine step is at most 40.6 kHz (ring bench of the run above). The top band stays inside the
-DAC's headroom at every corner (vring 1.420 to 1.428 V at the top band). At ff the least overlap is
-59.3 % at band 6. An earlier 38.0 % at ff came from band-end currents that a continued DC sweep with
+At tt the 32 bands of the extracted ring span 646.3 to 1159.0 MHz with adjacent bands overlapping
+by at least 60.4 %, and the fine step is at most 41.3 kHz (ring bench of the run above). The top
+band stays inside the DAC's headroom at every corner (vring 1.322 to 1.392 V at the top band). At
+ff the least overlap is 59.3 % at band 6. An earlier 38.0 % at ff came from band-end currents that a continued DC sweep with
 gmin stepping got wrong (`notes/band-overlap.md`). The ring choice and
-each sizing attempt are in `notes/ring-choice.md` and `notes/band-overlap.md`. The plot was made by
+each sizing attempt are in `notes/ring-choice.md`, `notes/band-overlap.md` and, for the drawn
+ring, `notes/ring-resize.md`. The plot was made by
 `doc/plots.py` from the ring bench's folders of the run above.
 
 ## Phase noise
 
 ![Phase noise by source at ff](img/phase_noise.png)
 
-The estimate at ff, the worst corner, from the pn bench of the run above (see
-`notes/phase-noise.md`). The DAC's cells take their gate through a filter with a pole near 12 kHz
+The estimate at ff, the worst corner, from the pn bench of the run above on the extracted ring (see
+`notes/phase-noise.md`): -108.7 dBc/Hz at 10 MHz, of which the DAC and bias give -109.0 and the
+ring's own white and flicker noise -120.2 and -137.3 dBc/Hz. The DAC's cells take their gate through a filter with a pole near 12 kHz
 (`notes/dac-flicker-noise.md`), which took the bias's noise out of the offsets below 1 MHz. The DAC
 and bias still give most of the noise at 10 MHz, about 10 dB above the ring devices, mostly the
 thermal noise of the plain and coarse cells.
 
 ## Known limits of this release
 
-- No block is drawn, so every figure is from the schematic with floorplan wire loads.
+- Only `yt_osc` is drawn; the bias, DAC, counter and buffer are schematics with floorplan wire
+  loads.
+- The analog power has 7 % of margin at tt (0.653 mW) and 1 % at ff (0.694 mW, a corner the
+  limit does not judge).
 - The logic's OpenROAD flow is not built.
 - The model takes the sampler delay and the counter's timing as fixed figures from benches that CI
   does not run, and does not carry the DAC filter bypass's reopening after a coarse step.

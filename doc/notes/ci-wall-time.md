@@ -85,6 +85,29 @@ Two jobs of a ring bench and osc runs on the drawn block shared the machine for 
 minutes, and the ratio-step runs, sharing their cores with the settling runs at niceness 0 too,
 ran at about half a core until those ended.
 
+## The `.ci/run` of commit c067c27
+
+The `.ci/run` of commit c067c27, the first with the drawn `yt_osc` in every bench and with its own
+configuration, in a fresh clone with an empty HOME and `../shared` beside it, took 4020 s
+(67 minutes) from `make test` to the last verdict: `yamtick` SIGNOFF OPEN with the four flow rows
+open (spec 3594 s, faults 67 s), then `yt_osc` SIGNOFF PASS (DRC, LVS and extraction 13 s, the
+osc bench 112 s, its layout fault 108 s). `/usr/bin/time` counted 26785 s of user time and 300 s
+of system time, 451 core minutes. Little else ran beside it (a `make layout` of a few seconds and
+the plots). Wall times of each run folder, first file to last:
+
+| Bench | tt | ss | ff | Started |
+|---|---|---|---|---|
+| ring | 6.9 min | 6.2 min | 8.0 min | at once |
+| pn | 7.9 min | 8.2 min | 11.7 min | after 4 minutes |
+| loop | 51.7 min | 49.7 min | 53.6 min | after 4.5 to 6 minutes |
+| model | 22.8 min | 23.0 min | 23.4 min | after 7 to 12 minutes |
+| cycles | 30.7 min | 26.6 min | 22.3 min | after 13 to 30 minutes |
+
+The loop bench set the wall time again; its ratio-step runs simulated at 2046, 1781 and 2463 s a
+microsecond (tt, ss, ff), against 2597, 2199 and 3005 in the run of 63df358, and the ring bench
+took 6.2 to 8.0 minutes against 7.1 to 10.2 in the run of 7ce223d. Both of those runs had layout
+work beside them, so the extracted block's own cost can't be told apart; it added none that shows.
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |
@@ -92,7 +115,7 @@ ran at about half a core until those ended.
 | 1 | 75ec14d to 76e9809 | Decks from plain files, the ring bench from a few ring transients with a fit and DC band ends, the loop's six spur phases side by side | 98 minutes, FAIL (transients killed for memory) |
 | 2 | e449337, 850c018 | Transients save only their vectors, the code search in rounds side by side, the loop's whole-IP runs straight after the search at niceness 0, the circuit fault moved to the dac bench | 69 minutes here, 66 minutes (3988 s) in the CI of that landing |
 | 3 | none kept | Solver options on the whole IP: `bypass=1`, `method=gear`, `reltol=2e-3`, and a step limit of 30 and 40 ps (`ngspice-speed.md`) | no saving without moving the figures |
-| 4 | e946621 to 7ce223d | Tracking runs of 191 ns (spur and power over the same 6 cycles after 41 ns of settling), the ratio step written on cycle 4, DAC currents at points three times faster | 79 minutes (4749 s) with layout work beside it, 489 core minutes of user time |
+| 4 | e946621 to 7ce223d | Tracking runs of 191 ns (spur and power over the same 6 cycles after 41 ns of settling), the ratio step written on cycle 4, DAC currents at points three times faster | 79 minutes (4749 s) with layout work beside it, 489 core minutes of user time; 67 minutes (4020 s, 446 core minutes of user time) for c067c27 with the drawn block and little beside it |
 
 The tracking runs of attempt 4 settle for 41 ns in place of 91 ns before the same 6 reference
 cycles of spur and power. On the 18 tracking waves of the `.ci/run` of 850c018, `tools/spur` over

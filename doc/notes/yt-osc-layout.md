@@ -4,8 +4,9 @@
 `build/layout/yt_osc.gds`. Every transistor and MIM capacitor comes from the kit's Magic device
 generators with the schematic's w, l and nf, the flip-flops and their well taps are the kit's
 `sky130_fd_sc_hd__dfxtp_1` and `sky130_fd_sc_hd__tapvpwrvgnd_1`, and the script paints only the
-wires between them. The block is 40.1 by 69.6 um (2789.6 um², `yt_osc.area_um2` of
-`signoff run signoff/yt_osc.toml`; 2504 um² before the sampler taps' third stages). `make layout-image` draws `doc/img/yt_osc_layout.png`.
+wires between them. The block is 40.1 by 71.1 um (2849.7 um², `yt_osc.area_um2` of
+`signoff run signoff/yt_osc.toml` in the `.ci/run` of c067c27; 2504 um² before the sampler taps'
+third stages). `make layout-image` draws `doc/img/yt_osc_layout.png`.
 
 ![yt_osc layout](../img/yt_osc_layout.png)
 
@@ -48,9 +49,11 @@ on metal2 for ref, ph_buf and ph_cnt.
 The osc bench (`benches/osc.sh`) runs the block at the top band and full fine code, fed by the
 schematic bias and DAC and loaded by the schematic counter, buffer and mixer switch. At ff it
 also runs the lowest band at fine code 0 (`f_low_mhz`, for information). The figures below come
-from `signoff run signoff/yt_osc.toml` on commit 838513d (SIGNOFF PASS), with the ring of
-`ring-resize.md` and the sampler taps' third stages (`sampler-load-spur.md`). Before the third
-stages the same block ran at 1164.4, 1094.9 and 1207.0 MHz. The first layout, with the ring of
+from `signoff run signoff/yt_osc.toml` in the `.ci/run` of commit c067c27 (SIGNOFF PASS), with the
+ring of `ring-resize.md` and the sampler taps' third stages of 2.0 over 1.0 um
+(`sampler-load-spur.md`, `sampler-hold-lag.md`). With third stages of 1.0 over 0.5 um (commit
+838513d) the block ran at 1159.3, 1091.8 and 1200.5 MHz, and before the third stages at 1164.4,
+1094.9 and 1207.0 MHz. The first layout, with the ring of
 w=5 and 1.5 um at l=0.3, ran at 829.6, 793.5 and 842.9 MHz. The schematic of the first ring with
 the estimated wire loads gave 1156.0, 1091.9 and 1193.0 MHz. The schematic of the present block,
 with no wire loads, runs at 2446.1 MHz at tt and 2269.3 MHz at ss (`signoff sim
@@ -58,15 +61,16 @@ signoff/yt_osc.toml osc --schematic`), far past the counter, so none of its figu
 
 | Corner | f_high_mhz | vring_high_v | Limit (MHz) |
 |---|---|---|---|
-| tt | 1159.3 | 1.355 | 980 |
-| ss | 1091.8 | 1.393 | 980 |
-| ff | 1200.5 | 1.322 | 980 |
+| tt | 1159.0 | 1.355 | 980 |
+| ss | 1089.2 | 1.392 | 980 |
+| ff | 1199.9 | 1.322 | 980 |
 
-At ff the lowest band runs at 646.9 MHz with vring at 1.152 V.
+At ff the lowest band runs at 646.4 MHz (`f_low_mhz`).
 
 ## Extracted loads
 
-The extraction of the same run (capacitance only) gives these totals,
+The extraction of commit 838513d (capacitance only, third stages of 1.0 over 0.5 um) gives these
+totals,
 each the sum of a net's capacitance to every other net, against the estimates that were removed
 from the schematic.
 
@@ -153,10 +157,10 @@ flip-flop row, and up the left side to the tap, over 130 um in all. Each leg kee
 rules, the metal3 leg the 1.34 um from every MIM (capm.11), so the copy passes DRC in Magic's full
 rules and the KLayout deck and LVS matches (`signoff run signoff/yt_osc.toml --only drc,lvs,pex`
 on the patched copy). Its extraction puts 28.2 fF on n1 against 8.3 fF on n2 and n3 (the sums of
-each net's capacitances in the extracted netlist). In the run of `signoff run
-signoff/yt_osc.toml` on commit 838513d the fault was caught by `spec:osc_ring_high`, 866.4 MHz at
-ss and all three corners under 980 MHz (at most 969.2 MHz), while the block itself keeps its
-1091.8 MHz at ss: the slip alone takes the ring under the row. The first version of the slip,
+each net's capacitances in the extracted netlist). In the `.ci/run` of commit c067c27 the
+fault was caught by `spec:osc_ring_high`, 861.0 MHz at ss and all three corners under 980 MHz (at
+most 965.3 MHz), while the block itself keeps its 1089.2 MHz at ss: the slip alone takes the ring
+under the row. On commit 838513d it gave 866.4 MHz at ss. The first version of the slip,
 on the block before the sampler taps' third stages, gave 944.3, 884.2 and 981.1 MHz at tt, ss and
 ff and was caught on commit f70340e in the same way.
 
