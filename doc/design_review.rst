@@ -278,7 +278,8 @@ Found while building the loop
      - serious
      - The ring resized to l=0.18 (w=2.7 over 0.81) and the tap second stages to 0.5 over 0.64
        against the drawn wire (``doc/notes/ring-extracted-loads.md``, ``doc/notes/ring-resize.md``).
-       With the third tap stages of L8 the extracted block reaches 1091.8 MHz at ss at 1.393 V.
+       With the third tap stages of L8 the extracted block reaches 1089.2 MHz at ss at 1.392 V
+       (``.ci/run`` of c067c27).
      - ``osc_ring_high`` of ``signoff/yt_osc.toml`` at tt, ss and ff, and the ring rows of the
        models configuration, which now simulates the extracted block.
    * - L7
@@ -298,8 +299,9 @@ Found while building the loop
        track half, stood 0.3 % above the ring's mean.
      - serious
      - A third vddb stage (2.0 over 1.0 um) on each sampler tap drives the sampler, so the second
-       stage sees a fixed load. Its first version gave -74.8 dBc at tt in the loop bench and no
-       frequency step between the halves (``doc/notes/sampler-load-spur.md``).
+       stage sees a fixed load; no frequency step is left between the halves, and the spur is
+       -74.0, -53.6 and -67.6 dBc at tt, ss and ff (``.ci/run`` of c067c27,
+       ``doc/notes/sampler-load-spur.md``).
      - ``ref_spur`` of the ``loop`` bench at tt, ss and ff, worst of six ring phases.
    * - L9
      - With the drawn hold wire (5 to 6 fF) a hold node followed its tap 143 ps late at ss through
@@ -307,8 +309,8 @@ Found while building the loop
        (``count_errors`` 1 at ss).
      - serious
      - Pass gates of 0.84 um, and the third tap stage of L8 at 2.0 over 1.0 um (a first 1.0 over
-       0.5 um stage was too slow and gave 2 count errors at ss); lag 62.7 ps and no count error
-       at ss (``doc/notes/sampler-hold-lag.md``).
+       0.5 um stage was too slow and gave 2 count errors at ss); lag 41.0, 61.4 and 28.9 ps and no
+       count error at tt, ss and ff (``.ci/run`` of c067c27, ``doc/notes/sampler-hold-lag.md``).
      - ``count_errors`` and ``correction_sign`` of the ``cycles`` bench at tt, ss and ff.
    * - L10
      - The ring points started vring at an estimate made for the first ring, 73 mV above the
@@ -317,12 +319,13 @@ Found while building the loop
        ``model_agreement`` at tt (22.9 %).
      - moderate
      - The estimate follows the extracted ring, within 20 mV at the bands that hold 920 MHz
-       (``doc/notes/ring-point-start.md``).
+       (``doc/notes/ring-point-start.md``); ``model_agreement`` 2.5, 8.9 and 12.7 % at tt, ss
+       and ff (``.ci/run`` of c067c27).
      - ``model_agreement`` of the ``loop`` bench at tt, ss and ff.
    * - L11
      - A slip that moves a tap away and runs its ring-node wire round the block passes DRC and LVS
        and only the ring's range shows it.
      - moderate
      - The planted slip ``tests/faults/osc_buffer_tap_far.patch`` (28.2 fF on n1 against 8.3 fF)
-       must be caught by ``osc_ring_high``; it gives 866.4 MHz at ss.
+       must be caught by ``osc_ring_high``; it gives 861.0 MHz at ss (``.ci/run`` of c067c27).
      - The ``[[fault]]`` of ``signoff/yt_osc.toml``.
