@@ -32,3 +32,6 @@ Attempt 3 doubles the stage: no count error and no wrong sample at ss, with 6 of
 in flight (a tap crossing inside a 60.3 ps aperture). Slow tap edges still leave many samples in
 flight, which the logic takes as a sextant of quantisation; the CI run gives the figures at every
 corner.
+
+In the `.ci/run` of commit c067c27 the cycles bench gave lags of 41.0, 61.4 and 28.9 ps, 4, 6 and 4
+samples in flight and no count error at tt, ss and ff.

@@ -46,3 +46,8 @@ frequency is the same in both halves to 0.03 MHz and settles by 12.5 ns, so the 
 measure the ring as the loop runs it. The third stage inverts the sampled phase, which moves every
 sampled sextant by three and leaves the differences that the logic uses unchanged. It adds three
 inverters in a new row of the layout (the block grew from 2504 to 2789.6 um2).
+
+With the third stage at 2.0 over 1.0 um (`sampler-hold-lag.md`), the `.ci/run` of commit c067c27
+gave `ref_spur` -74.0, -53.6 and -67.6 dBc at tt, ss and ff (worst of six phases), with the
+tracking runs at 919.8, 920.6 and 919.7 MHz. The analog power rose to 0.653 mW at tt (0.500 mW on
+the schematic with floorplan loads), most of it in the third stages and wider pass gates.
