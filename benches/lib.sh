@@ -93,7 +93,7 @@ yt_fixture() {
 
 # Starting value of vring for a band, from the extracted ring's tuning curve (1.15 V at band 0,
 # 1.26 V at band 16 and 1.35 V at band 31 at tt, 1.30 V at band 18 at ss, 1.24 V at band 14 at
-# ff; ring and loop benches), within 20 mV at the bands that hold 920 MHz. The stacked fine cells
+# ff; ring and loop benches), within 21 mV at the bands that hold 920 MHz. The stacked fine cells
 # have internal nodes that settle in microseconds, so every transient must start with vring near
 # its operating point rather than where the operating point of a stopped ring puts it. A start
 # 73 mV high left a ring point 0.16 % fast at 16 to 26 ns (doc/notes/ring-point-start.md).

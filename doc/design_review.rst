@@ -318,7 +318,7 @@ Found while building the loop
        which put the loop's fitted model 1.6 MHz above the transistors and missed
        ``model_agreement`` at tt (22.9 %).
      - moderate
-     - The estimate follows the extracted ring, within 20 mV at the bands that hold 920 MHz
+     - The estimate follows the extracted ring, within 21 mV at the bands that hold 920 MHz
        (``doc/notes/ring-point-start.md``); ``model_agreement`` 2.5, 8.9 and 12.7 % at tt, ss
        and ff (``.ci/run`` of c067c27).
      - ``model_agreement`` of the ``loop`` bench at tt, ss and ff.

@@ -17,6 +17,6 @@ code search aimed at 920 MHz, and the ratio-step run began 1.6 MHz under the mod
 At band 15, fine 586, a start 3 mV from the operating point gave 913.70 MHz from 16 to 26 ns and
 913.60 MHz from 30 to 75 ns.
 
-The estimate is now 1.16 V + 6.8 mV a band, within 20 mV of the extracted ring at the bands that
+The estimate is now 1.16 V + 6.8 mV a band, within 21 mV of the extracted ring at the bands that
 hold 920 MHz at tt, ss and ff. In the `.ci/run` of commit c067c27 the tracking runs ran at 919.8,
 920.6 and 919.7 MHz (tt, ss, ff), and `model_agreement` was 2.5, 8.9 and 12.7 %.
