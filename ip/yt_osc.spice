@@ -4,8 +4,8 @@
 * ring on vring
 * Standard-Vt PMOS, because the kit's low-Vt PMOS loses 90 mV more threshold at ss and then needs
 * about 1.58 V for 1080 MHz. The drawn wire (8.4 fF a node) does not grow with the devices, so
-* short channels keep the devices' own load small: l=0.18 puts the extracted top band at 1095 MHz
-* and 1.395 V at ss and the lowest band at 651 MHz at ff, and costs flicker noise against l=0.3
+* short channels keep the devices' own load small: l=0.18 puts the extracted top band at 1089 MHz
+* and 1.392 V at ss and the lowest band at 646 MHz at ff, and costs flicker noise against l=0.3
 * (doc/notes/ring-resize.md). The PMOS is one finger, because below l=0.26 the kit's generator
 * gives two fingers their gate contacts at opposite ends.
 Xrp1 n2 n1 vring vring sky130_fd_pr__pfet_01v8 w=2.7 l=0.18 ad=0.783 as=0.783 pd=5.98 ps=5.98
