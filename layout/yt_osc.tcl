@@ -249,8 +249,8 @@ set phvt sky130_fd_pr__pfet_01v8_hvt
 set ring {viagl 100 viagr 100}
 
 # Rails span the block; the spines on the left join each supply. vring is the outermost, with
-# vddb and then vss between it and the reference buffer and retiming delay, whose clock wire
-# beside a vring spine put 0.49 fF on vring and a -29 dBc reference spur on the LO.
+# vddb and then vss between it and the reference buffer and retiming delay. With vring innermost
+# the clock wire ran beside it, 0.49 fF of coupling, about 3.5 mV on vring at each clock edge.
 set left -24.4
 set right 15.7
 set spine_vring -24.0
