@@ -160,7 +160,10 @@ on the patched copy). Its extraction puts 28.2 fF on n1 against 8.3 fF on n2 and
 each net's capacitances in the extracted netlist). In the `.ci/run` of commit c067c27 the
 fault was caught by `spec:osc_ring_high`, 861.0 MHz at ss and all three corners under 980 MHz (at
 most 965.3 MHz), while the block itself keeps its 1089.2 MHz at ss: the slip alone takes the ring
-under the row. On commit 838513d it gave 866.4 MHz at ss. The first version of the slip,
+under the row. On commit 838513d it gave 866.4 MHz at ss. When the script's three stage feeds
+became one proc, the patch was rewritten to the new lines (the same slip); `signoff run
+signoff/yt_osc.toml` on a fresh clone of 45bd7d2 caught it at 861.0 MHz at ss again, and the
+patched copy passed DRC and LVS. The first version of the slip,
 on the block before the sampler taps' third stages, gave 944.3, 884.2 and 981.1 MHz at tt, ss and
 ff and was caught on commit f70340e in the same way.
 
