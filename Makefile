@@ -28,7 +28,7 @@ layout-image: layout
 	$(PYTHON_EXE) layout/yt_osc_image.py $(BUILD)/layout/yt_osc.gds doc/img/yt_osc_layout.png
 
 # closed loop at the typical corner
-loop: tools cosim model
+loop: tools cosim model layout
 	signoff sim $(CONFIG) loop --corner tt
 
 tool-tests:

@@ -45,8 +45,10 @@ awk '{ print $1, $2 }' band_ends_2.in | diff -q - <(awk '{ print $1, $2 }' band_
 "$TOOLS/ringfit" apply fit_table.txt --currents band_currents_2.txt --out bands.txt > /dev/null
 
 # Every fine code at the target band, vring held at the fitted vring of the band's middle, which
-# is within 10 mV of each code's own, from the DAC's basis codes and checked at ten more
-"$TOOLS/ringfit" find bands.txt --target $TARGET_HZ > target.txt
+# is within 10 mV of each code's own, from the DAC's basis codes and checked at ten more. When no
+# band holds the target, the band nearest it stands in, so that the range, overlap and fine step
+# are printed before the bench fails.
+"$TOOLS/ringfit" find bands.txt --target $TARGET_HZ --nearest > target.txt
 band=$(yt_value target.txt band)
 vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.5f", sum / n }' bands.txt)
 yt_dac_basis "$band" "$vhold" steps
@@ -61,3 +63,5 @@ echo "vring_top_v = $(awk '$1 == 31 && $2 == 1023 { print $4 }' bands.txt)"
 echo "fine_sweep_gmin_codes = $(yt_value steps.meas stepped_codes)"
 grep basis_check steps.meas
 echo "band_end_gmin_points = $(cat band_ends_1_points.log band_ends_2_points.log | grep -c -E 'Starting (dynamic|true) gmin|Starting source stepping' || true)"
+echo "target_held = $(yt_value target.txt target_held)"
+[ "$(yt_value target.txt target_held)" = 1 ] || fail "no band holds $TARGET_HZ Hz; the fine sweep ran at band $band, the nearest"

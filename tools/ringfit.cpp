@@ -12,7 +12,7 @@ namespace {
 
 const char* help_text =
     "usage: ringfit bands BANDFILE [--steps STEPFILE] [--codes N] [--span-lo HZ] [--span-hi HZ]\n"
-    "       ringfit find BANDFILE --target HZ\n"
+    "       ringfit find BANDFILE --target HZ [--nearest]\n"
     "       ringfit fit FITFILE --out PREFIX [--check HELDFILE]\n"
     "       ringfit apply FITFILE --currents FILE --out FILE [--margin PCT]\n"
     "\n"
@@ -24,14 +24,18 @@ const char* help_text =
     "the least over adjacent bands of (fhi(b) - flo(b+1)) / (fhi(b) - flo(b)) * 100\n"
     "(negative for a gap) with band_overlap_band = b, and gain_max_hz_per_a, the\n"
     "largest (fhi - flo) / (Ihi - Ilo) of the bands that reach into [--span-lo,\n"
-    "--span-hi] (default 840e6 to 980e6), with gain_max_band. With --steps, whose\n"
+    "--span-hi] (default 840e6 to 980e6), with gain_max_band. When no band reaches\n"
+    "into the span, the gain is that of the band nearest to it and gain_in_span is\n"
+    "0 (1 otherwise). With --steps, whose\n"
     "rows are 'code current_a' for --codes consecutive fine codes (default 1024), it\n"
     "also prints fine_step_min_na, fine_step_max_na and fine_step_khz =\n"
     "fine_step_max * gain_max.\n"
     "\n"
     "find picks the band whose fine range holds the target with the target nearest\n"
     "mid-range, interpolates the fine code linearly and prints band, fine and\n"
-    "f_est_mhz. It fails when no band holds the target.\n"
+    "f_est_mhz. It fails when no band holds the target, unless --nearest is given:\n"
+    "then it prints the band whose range lies nearest the target, at the fine code\n"
+    "of that end, and target_held = 0 (1 when a band holds it).\n"
     "\n"
     "fit reads rows 'current_a vring_v freq_hz' (at least 3, all three rising) and\n"
     "writes PREFIX.osc with the lines 'cntl_array = [...]' (vring in V) and\n"
@@ -145,9 +149,18 @@ void bands_command(const yt::Options& options, const std::string& path)
             gain_band = band.number;
         }
     }
-    if (gain_band < 0)
-        throw yt::Failure(path + ": no band reaches into " + yt::format_number(span_low) + " .. " +
-                          yt::format_number(span_high) + " Hz");
+    bool in_span = gain_band >= 0;
+    if (!in_span) {
+        double nearest = HUGE_VAL;
+        for (const auto& band : bands) {
+            double distance = band.freq_high < span_low ? span_low - band.freq_high : band.freq_low - span_high;
+            if (distance < nearest) {
+                nearest = distance;
+                gain = (band.freq_high - band.freq_low) / (band.current_high - band.current_low);
+                gain_band = band.number;
+            }
+        }
+    }
 
     // fine steps of the DC sweep
     double step_min = 0, step_max = 0;
@@ -180,6 +193,7 @@ void bands_command(const yt::Options& options, const std::string& path)
     yt::print_count("band_overlap_band", overlap_band);
     yt::print_value("gain_max_hz_per_a", gain);
     yt::print_count("gain_max_band", gain_band);
+    yt::print_count("gain_in_span", in_span ? 1 : 0);
     if (options.has("steps")) {
         yt::print_count("fine_codes", codes);
         yt::print_value("fine_step_min_na", step_min * 1e9);
@@ -203,8 +217,24 @@ void find_command(const yt::Options& options, const std::string& path)
             best = &band;
         }
     }
-    if (!best)
-        throw yt::Failure(path + ": no band holds " + yt::format_number(target) + " Hz");
+    if (!best) {
+        if (!options.has("nearest"))
+            throw yt::Failure(path + ": no band holds " + yt::format_number(target) + " Hz");
+        double nearest = HUGE_VAL;
+        for (const auto& band : bands) {
+            double distance = target < band.freq_low ? band.freq_low - target : target - band.freq_high;
+            if (distance < nearest) {
+                nearest = distance;
+                best = &band;
+            }
+        }
+        bool below = target < best->freq_low;
+        yt::print_count("band", best->number);
+        yt::print_count("fine", static_cast<long long>(below ? best->fine_low : best->fine_high));
+        yt::print_value("f_est_mhz", (below ? best->freq_low : best->freq_high) / 1e6);
+        yt::print_count("target_held", 0);
+        return;
+    }
 
     double fraction = (target - best->freq_low) / (best->freq_high - best->freq_low);
     double fine = std::round(best->fine_low + fraction * (best->fine_high - best->fine_low));
@@ -213,6 +243,8 @@ void find_command(const yt::Options& options, const std::string& path)
     yt::print_count("band", best->number);
     yt::print_count("fine", static_cast<long long>(fine));
     yt::print_value("f_est_mhz", estimate / 1e6);
+    if (options.has("nearest"))
+        yt::print_count("target_held", 1);
 }
 
 void write_file(const std::string& path, const std::string& text)
@@ -415,5 +447,5 @@ void run(const yt::Options& options)
 int main(int argc, char** argv)
 {
     return yt::run_tool("ringfit", help_text, argc, argv, run,
-                        {"steps", "codes", "span-lo", "span-hi", "target", "out", "check", "currents", "margin"}, {});
+                        {"steps", "codes", "span-lo", "span-hi", "target", "out", "check", "currents", "margin"}, {"nearest"});
 }

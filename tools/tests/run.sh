@@ -158,12 +158,24 @@ check bands_worst_last "bands:5:0 f_low_mhz:780:1e-9 f_high_mhz:990:1e-9 band_ov
     "$ringfit" bands "$cases/bands_worst_last.txt" --steps "$cases/fine_steps.txt" --codes 8
 check bands_no_steps "band_overlap_pct:10:1e-9 gain_max_hz_per_a:1e13:1e-3" \
     "$ringfit" bands "$cases/bands_worst_first.txt"
+# ringfit bands with no band in the span: the gain of the band nearest it, below and above
+check bands_span_above "gain_max_hz_per_a:3e13:1e-3 gain_max_band:4:0 gain_in_span:0:0 f_high_mhz:1060:1e-9" \
+    "$ringfit" bands "$cases/bands_worst_first.txt" --span-lo 1100e6 --span-hi 1200e6
+check bands_span_below "gain_max_hz_per_a:5e12:1e-3 gain_max_band:0:0 gain_in_span:0:0 f_low_mhz:850:1e-9" \
+    "$ringfit" bands "$cases/bands_worst_first.txt" --span-lo 700e6 --span-hi 800e6
 
 # ringfit find: the better-centred band first, then second
 check find_first "band:1:0 fine:716:0 f_est_mhz:929.9951124:1e-6" \
     "$ringfit" find "$cases/bands_worst_first.txt" --target 930e6
 check find_second "band:3:0 fine:205:0 f_est_mhz:970.0195503:1e-6" \
     "$ringfit" find "$cases/bands_worst_first.txt" --target 970e6
+# ringfit find --nearest: a held target, then targets under the lowest and over the highest band
+check find_nearest_held "band:1:0 fine:716:0 target_held:1:0" \
+    "$ringfit" find "$cases/bands_worst_first.txt" --target 930e6 --nearest
+check find_nearest_below "band:0:0 fine:0:0 f_est_mhz:850:1e-9 target_held:0:0" \
+    "$ringfit" find "$cases/bands_worst_first.txt" --target 840e6 --nearest
+check find_nearest_above "band:4:0 fine:1023:0 f_est_mhz:1060:1e-9 target_held:0:0" \
+    "$ringfit" find "$cases/bands_worst_first.txt" --target 1100e6 --nearest
 
 # ringfit fit: leave-one-out errors -0.694, -0.632 and -0.144 percent
 check fit_points "fit_points:5:0 kvco_hz_per_v:1.8e9:1e-3 fit_rms_err_pct:0.5482755:1e-6 beta:0.4161176:1e-6" \

@@ -77,7 +77,7 @@ and `make test` prints that list after the verdicts.
 ## Building and testing
 
 ```
-make          # builds the tools and the cosimulation libraries, then runs the loop bench at tt
+make          # builds the tools, the cosimulation libraries and the drawn yt_osc, then runs the loop bench at tt
 make test     # builds everything, runs the tool tests and every sign-off configuration, and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
