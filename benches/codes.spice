@@ -1,4 +1,4 @@
-* Static enables and codes from the parameters band, fine, dac_en and count_en, as logic levels
+* Static enables and codes from the parameters band, fine, pvt, dac_en and count_en, as logic levels
 
 Vden_bias den_bias 0 {vdd}
 Vden_dac den_dac 0 {vdd * dac_en}
@@ -48,3 +48,8 @@ Blsb1 dlsb1 0 V = {vdd} * (floor(v(fine_code) / 2 + 1e-6) - 2 * floor(v(fine_cod
 Blsb2 dlsb2 0 V = {vdd} * (floor(v(fine_code) / 4 + 1e-6) - 2 * floor(v(fine_code) / 8 + 1e-6))
 Blsb3 dlsb3 0 V = {vdd} * (floor(v(fine_code) / 8 + 1e-6) - 2 * floor(v(fine_code) / 16 + 1e-6))
 Blsb4 dlsb4 0 V = {vdd} * (floor(v(fine_code) / 16 + 1e-6) - 2 * floor(v(fine_code) / 32 + 1e-6))
+
+* PVT trim
+Vpvt0 dpvt0 0 {vdd * (floor(pvt / 1) - 2 * floor(pvt / 2))}
+Vpvt1 dpvt1 0 {vdd * (floor(pvt / 2) - 2 * floor(pvt / 4))}
+Vpvt2 dpvt2 0 {vdd * (floor(pvt / 4) - 2 * floor(pvt / 8))}

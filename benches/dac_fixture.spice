@@ -49,8 +49,16 @@ Xd_lsb2 dlsb2 0 0 vddd vddd lsb2 sky130_fd_sc_hd__buf_1
 Xd_lsb3 dlsb3 0 0 vddd vddd lsb3 sky130_fd_sc_hd__buf_1
 Xd_lsb4 dlsb4 0 0 vddd vddd lsb4 sky130_fd_sc_hd__buf_1
 
-Xbias vdda 0 en_bias vbp yt_bias
-Xdac vdda 0 vbp en_dac
+* PVT trim from the deck's parameter pvt
+Vpvt0 dpvt0 0 {vdd * (floor(pvt / 1) - 2 * floor(pvt / 2))}
+Vpvt1 dpvt1 0 {vdd * (floor(pvt / 2) - 2 * floor(pvt / 4))}
+Vpvt2 dpvt2 0 {vdd * (floor(pvt / 4) - 2 * floor(pvt / 8))}
+Xd_pvt0 dpvt0 0 0 vddd vddd pvt0 sky130_fd_sc_hd__buf_1
+Xd_pvt1 dpvt1 0 0 vddd vddd pvt1 sky130_fd_sc_hd__buf_1
+Xd_pvt2 dpvt2 0 0 vddd vddd pvt2 sky130_fd_sc_hd__buf_1
+
+Xbias vdda 0 en_bias pvt0 pvt1 pvt2 vbp yt_bias
+Xdac vdda 0 vbp en_dac pvt0 pvt1 pvt2
 + coarse0 coarse1 coarse2 coarse3 coarse4
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21

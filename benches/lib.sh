@@ -65,9 +65,9 @@ yt_spice() {
     fi
 }
 
-# Static enables and codes, decoded by the fixture's code file
+# Static enables and codes, decoded by the fixture's code file, at the PVT trim in PVT
 yt_levels() {
-    echo ".param band=$1 fine=$2 dac_en=${3:-1} count_en=${4:-0}"
+    echo ".param band=$1 fine=$2 pvt=${PVT:?PVT is not set} dac_en=${3:-1} count_en=${4:-0}"
     echo ".include $ROOT/benches/codes.spice"
 }
 
@@ -101,15 +101,15 @@ yt_vring_estimate() {
     awk -v b="$1" 'BEGIN { printf "%.3f", 1.16 + 0.0068 * b }'
 }
 
-# One transient of the whole IP at a static code, with vring started at the optional third
-# argument; prints "band fine vring freq". It stops short of a reference edge, because ngspice
-# aborts a transient whose stop time falls on a source's corner. A point already run in this
-# folder is printed again without a rerun.
+# One transient of the whole IP at a static code and the trim in PVT, with vring started at the
+# optional third argument; prints "band fine vring freq". It stops short of a reference edge,
+# because ngspice aborts a transient whose stop time falls on a source's corner. A point already
+# run in this folder is printed again without a rerun.
 yt_ring_point() {
-    local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_b${1}_f${2}
+    local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_p${PVT:?PVT is not set}_b${1}_f${2}
     if [ ! -s $name.freq ]; then
         {
-            echo "* ring at band $band fine $fine"
+            echo "* ring at band $band fine $fine, trim $PVT"
             yt_includes
             yt_fixture
             yt_levels "$band" "$fine"
@@ -135,6 +135,30 @@ DECK
 # ring points "band fine" on stdin, run $JOBS at a time; prints "band fine vring freq" sorted
 yt_ring_points() {
     xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2
+}
+
+# The PVT trim that the sequencer chooses for a target: band 15 at mid-scale, the trim walked up
+# from 0 until the ring runs fast, then whichever of that trim and the one below lies nearer the
+# target. The trims run in rounds of JOBS side by side. Sets and exports PVT, and writes
+# pvt_walk.txt ("pvt freq" for each trim run).
+yt_choose_pvt() {
+    local target=$1 first=0 last pvt
+    : > pvt_walk.txt
+    while [ $first -le 7 ]; do
+        last=$(( first + JOBS - 1 )); [ $last -gt 7 ] && last=7
+        seq $first $last | xargs -P "$JOBS" -n 1 bash -c 'PVT=$0 yt_ring_point 15 512 > /dev/null'
+        for pvt in $(seq $first $last); do
+            echo "$pvt $(awk '{ print $4 }' <<< "$(PVT=$pvt yt_ring_point 15 512)")" >> pvt_walk.txt
+        done
+        awk -v t="$target" '$2 > t { found = 1 } END { exit !found }' pvt_walk.txt && break
+        first=$(( last + 1 ))
+    done
+    PVT=$(awk -v t="$target" '{ f[$1] = $2 }
+        END { for (k = 0; k <= 7 && (k in f) && f[k] <= t; k++);
+              if (k > 7 || !(k in f)) { print 7; exit }
+              if (k == 0) { print 0; exit }
+              print (f[k] - t < t - f[k - 1] ? k : k - 1) }' pvt_walk.txt)
+    export PVT
 }
 
 # Band and fine code for a target frequency, in rounds of ring points run side by side: mid-scale
@@ -265,9 +289,11 @@ DECK
     echo "Vden_dac den_dac 0 {vdd}"
 }
 
-# Bias and DAC alone with vring held by Vhold, the code levels on nodes d* driving kit buffers
+# Bias and DAC alone with vring held by Vhold, the code levels on nodes d* driving kit buffers,
+# at the trim in PVT
 yt_dac_deck() {
     yt_includes_dac
+    echo ".param pvt=${PVT:?PVT is not set}"
     echo ".include $ROOT/benches/dac_fixture.spice"
     echo "Vden_bias den_bias 0 {vdd}"
     echo "Vden_dac den_dac 0 {vdd}"
@@ -364,7 +390,7 @@ yt_model_fixed() {
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
     export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
-    export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST YT_BLOCKS
+    export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST YT_BLOCKS PVT
 }
 
 # Operating point of bias and DAC at a band's mid-code with vring held (benches/dac_sweep_fixture.spice),
@@ -439,11 +465,12 @@ yt_dac_basis() {
 
 # DAC current into vring at each "band fine vring" line of a file, with vring held at the voltage
 # that the ring settled to, in the deck of yt_dac_basis with every point started from the operating
-# point at band 16 mid-code; prints "band fine current". The fine bank steers its unused current
-# away from vring, so the supply current does not show what the ring gets. At -40 C this converges
-# where the fixture with kit buffers needs gmin stepping at every point.
+# point at band 16 mid-code; prints "band fine current". A fourth column sets the trim of that
+# point in place of PVT. The fine bank steers its unused current away from vring, so the supply
+# current does not show what the ring gets. At -40 C this converges where the fixture with kit
+# buffers needs gmin stepping at every point.
 yt_dac_points() {
-    local points=$1 name=$2 band fine vring bit
+    local points=$1 name=$2 band fine vring trim bit
     yt_dac_guesses 16 "$(awk 'NR == 1 { print $3 }' "$points")" "$name"
     {
         echo "* DAC current at the points of $points"
@@ -451,9 +478,12 @@ yt_dac_points() {
         echo ".options reltol=1e-5"
         echo ".control"
         echo "echo -n > ${name}_points.txt"
-        while read -r band fine vring; do
+        while read -r band fine vring trim; do
             for bit in 0 1 2 3 4; do
                 echo "alter vcoarse$bit dc=$(yt_level $(( (band >> bit) & 1 )))"
+            done
+            for bit in 0 1 2; do
+                echo "alter vpvt$bit dc=$(yt_level $(( (${trim:-$PVT} >> bit) & 1 )))"
             done
             echo "alter vcode dc=$fine"
             echo "alter vhold dc=$vring"
@@ -470,12 +500,13 @@ yt_dac_points() {
     cat ${name}_points.txt
 }
 
-# deck head of yt_dac_basis: models, cells, fixture, band, vring and the operating-point guesses
+# deck head of yt_dac_basis: models, cells, fixture, band, vring, the trim in PVT and the
+# operating-point guesses
 yt_dac_basis_head() {
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/benches/dac_sweep_fixture.spice"
-    echo ".param vring=$2 band=$1"
+    echo ".param vring=$2 band=$1 pvt=${PVT:?PVT is not set}"
     echo ".param $3"
     echo ".options klu"
 }

@@ -31,7 +31,7 @@ export YT_NICE=0
 yt_find_codes "$TARGET_HZ"
 
 # vring as the ring settled at the found codes, where every run starts
-vring_start=$(yt_value ring_b${BAND}_f${FINE}.meas vring_v)
+vring_start=$(yt_value ring_p${PVT}_b${BAND}_f${FINE}.meas vring_v)
 
 # one folder for each run of the whole loop
 new_run() {

@@ -7,6 +7,9 @@ TARGET_HZ=920e6
 FIT_CODES="0:0 6:512 12:512 19:512 25:512 31:1023"
 CHECK_CODES="9:512 22:512"
 
+# the trim that the sequencer chooses for the target at this corner
+yt_choose_pvt $TARGET_HZ
+
 # ring transients over the current range, two of them left out of the fit
 for code in $FIT_CODES $CHECK_CODES; do
     echo "${code%:*} ${code#*:}"
@@ -53,6 +56,8 @@ band=$(yt_value target.txt band)
 vhold=$(awk -v b="$band" '$1 == b { sum += $4; n++ } END { printf "%.5f", sum / n }' bands.txt)
 yt_dac_basis "$band" "$vhold" steps
 
+echo "# PVT trim walk at band 15 fine 512 (trim, frequency in MHz): $(awk '{ printf "%s%d %.1f", (NR > 1 ? ", " : ""), $1, $2 / 1e6 }' pvt_walk.txt)"
+echo "pvt_code = $PVT"
 echo "# ring transients at bands 0 to 31, DAC currents from DC operating points"
 cat fit.meas
 echo "# DC band ends and fine sweep through the fit"

@@ -1,6 +1,6 @@
 * Bias and DAC started from discharged nodes into a behavioural ring load on vring.
 * The deck sets the supply ramp (t_ramp), the enable instants (t_bias, t_dac), the band, the fine
-* code, the ring load's fit (ring_a, ring_vt, ring_b) and start, the share of the final supply and
+* code, the PVT trim (pvt), the ring load's fit (ring_a, ring_vt, ring_b) and start, the share of the final supply and
 * enable levels at time 0 (0 for a start-up, 1 for the settled operating point).
 
 * supplies, ramped from 0 through their source resistance
@@ -16,6 +16,12 @@ Ven_dac en_dac_src 0 PWL(0 {start * vdd} {t_dac} {start * vdd} {t_dac + 200p} {v
 Ren_dac en_dac_src en_dac 200
 
 * codes preset in reset, at logic levels on vddd
+Bpvt0 pvt0_src 0 V = v(vddd) * {floor(pvt / 1) - 2 * floor(pvt / 2)}
+Rpvt0 pvt0_src pvt0 200
+Bpvt1 pvt1_src 0 V = v(vddd) * {floor(pvt / 2) - 2 * floor(pvt / 4)}
+Rpvt1 pvt1_src pvt1 200
+Bpvt2 pvt2_src 0 V = v(vddd) * {floor(pvt / 4) - 2 * floor(pvt / 8)}
+Rpvt2 pvt2_src pvt2 200
 Bcoarse0 coarse0_src 0 V = v(vddd) * {floor(band / 1) - 2 * floor(band / 2)}
 Rcoarse0 coarse0_src coarse0 200
 Bcoarse1 coarse1_src 0 V = v(vddd) * {floor(band / 2) - 2 * floor(band / 4)}
@@ -99,8 +105,8 @@ Rlsb3 lsb3_src lsb3 200
 Blsb4 lsb4_src 0 V = v(vddd) * {floor(fine / 16) - 2 * floor(fine / 32)}
 Rlsb4 lsb4_src lsb4 200
 
-Xbias vdda 0 en_bias vbp yt_bias
-Xdac vdda 0 vbp en_dac coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2 therm3 therm4
+Xbias vdda 0 en_bias pvt0 pvt1 pvt2 vbp yt_bias
+Xdac vdda 0 vbp en_dac pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2 therm3 therm4
 + therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17
 + therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29
 + therm30 lsb0 lsb1 lsb2 lsb3 lsb4 vring yt_dac
