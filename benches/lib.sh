@@ -178,14 +178,15 @@ yt_find_codes() {
 }
 
 # Loop logic cosimulated by d_cosim: inputs through adc_bridges from the IP's nets, outputs through
-# dac_bridges onto the code levels d*, the counter enable and probe nodes p*.
-# Arguments: ratio word, preset mode (1 acquire, 2 track), preset band, preset fine code, and
-# "ring" when the logic is closed around the behavioural ring, whose sextant clock is the digital
-# node sextant_clock, in place of the samplers and counter. Without the ring, three more arguments
-# (register address, data word, reference cycle) make one register write on that cycle's ref edge.
+# dac_bridges onto the code levels d*, the PVT trim nets pvt*, the counter enable and probe nodes p*.
+# Arguments: ratio word, preset mode (1 acquire, 2 track), preset band, preset fine code, preset
+# trim code, and "ring" when the logic is closed around the behavioural ring, whose sextant clock is
+# the digital node sextant_clock, in place of the samplers and counter. Without the ring, three more
+# arguments (register address, data word, reference cycle) make one register write on that cycle's
+# ref edge.
 yt_logic_cosim() {
-    local ratio=$1 mode=$2 band=$3 fine=$4 model=${5:-} address=${6:-} data=${7:-} cycle=${8:-}
-    local i word cfg="" bus="" strobe="" half library inputs bridged
+    local ratio=$1 mode=$2 band=$3 fine=$4 pvt=$5 model=${6:-} address=${7:-} data=${8:-} cycle=${9:-}
+    local i word cfg="" bus="" strobe="" preset="" half library inputs bridged
     half=$(calc "$VDD / 2")
     if [ "$model" = ring ]; then
         [ -z "$address" ] || fail "no register writes in the run with the behavioural ring"
@@ -212,6 +213,8 @@ yt_logic_cosim() {
     # cfg = {ratio[12:0], preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0]}, MSB first
     word=$(( (ratio << 18) | (1 << 17) | (mode << 15) | (band << 10) | fine ))
     for i in $(seq 30 -1 0); do cfg+=" d$(( (word >> i) & 1 ))"; done
+    # din ends in the preset trim, MSB first
+    for i in 2 1 0; do preset+=" d$(( (pvt >> i) & 1 ))"; done
     echo "* loop logic"
     echo "Vrst rst_level 0 PULSE(0 {vdd} 10n 150p 150p 1 2)"
     # The write strobe spans exactly one ref edge, from half a period before it to half a period after.
@@ -224,9 +227,9 @@ Vlogic_low logic_low 0 0
 Alogic_in [$bridged]
 + [$strobe$(echo "$inputs" | sed 's/ sextant_clock//') d1 d0] logic_in
 .model logic_in adc_bridge in_low=$half in_high=$half rise_delay=10p fall_delay=10p
-Alogic [$inputs$cfg$bus]
+Alogic [$inputs$preset$cfg$bus]
 DECK
-    echo -n "+ [oupdate olocked ocount_en oring_en obias_en omode2 omode1 omode0"
+    echo -n "+ [opvt2 opvt1 opvt0 oupdate olocked ocount_en oring_en obias_en omode2 omode1 omode0"
     for i in $(seq 9 -1 0); do echo -n " ofine$i"; done
     for i in $(seq 4 -1 0); do echo -n " olsb$i"; done
     for i in $(seq 4 -1 0); do echo -n " ocoarse$i"; done
@@ -240,12 +243,14 @@ DECK
     for i in $(seq 0 30); do echo -n " otherm$i"; done
     for i in $(seq 0 4); do echo -n " olsb$i"; done
     for i in $(seq 0 9); do echo -n " ofine$i"; done
+    for i in $(seq 0 2); do echo -n " opvt$i"; done
     echo "]"
     echo -n "+ [den_count plocked pupdate"
     for i in $(seq 0 4); do echo -n " bcoarse$i"; done
     for i in $(seq 0 30); do echo -n " btherm$i"; done
     for i in $(seq 0 4); do echo -n " blsb$i"; done
     for i in $(seq 0 9); do echo -n " pfine$i"; done
+    for i in $(seq 0 2); do echo -n " bpvt$i"; done
     echo "] logic_out"
     echo ".model logic_out dac_bridge out_low=0 out_high=$VDD out_undef=$half t_rise=100p t_fall=100p"
     # The logic loads the preset codes on the ref edges in reset, but d_cosim holds every output
@@ -260,6 +265,9 @@ DECK
     done
     for i in $(seq 0 4); do
         echo "Blsb$i dlsb$i 0 V = time < 30n ? $(( (fine >> i) & 1 )) * $VDD : v(blsb$i)"
+    done
+    for i in $(seq 0 2); do
+        echo "Bpvt$i pvt$i 0 V = time < 30n ? $(( (pvt >> i) & 1 )) * $VDD : v(bpvt$i)"
     done
     echo "Vden_bias den_bias 0 {vdd}"
     echo "Vden_dac den_dac 0 {vdd}"
@@ -310,7 +318,7 @@ yt_whole_ip_deck() {
     echo "* $1"
     yt_includes
     yt_fixture "${7:-0}"
-    yt_logic_cosim "$2" "$3" "$4" "$5" "" "${8:-}" "${9:-}" "${10:-}"
+    yt_logic_cosim "$2" "$3" "$4" "$5" 4 "" "${8:-}" "${9:-}" "${10:-}"
     echo ".ic v(xana.xosc.n1)=0 v(vring)=${6:-$(yt_vring_estimate "$4")}"
 }
 

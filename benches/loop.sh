@@ -141,7 +141,7 @@ Rstate2 state2 vss 1meg
 .ends yt_osc
 DECK
     yt_fixture
-    yt_logic_cosim "$RATIO" 2 "$BAND" "$start_fine" ring
+    yt_logic_cosim "$RATIO" 2 "$BAND" "$start_fine" 4 ring
     cat <<DECK
 
 * ring phase: one rising edge of the sextant clock for every sixth of a ring cycle

@@ -1,4 +1,4 @@
-// Coarse band search with the ring counter
+// Coarse band search and PVT trim walk with the ring counter
 //
 // Each probe sets a band with the fine code at mid-scale, waits SETTLE_CYCLES for the DAC, and
 // sums the ring advance over four usable count pairs against 6N, giving the probe's frequency
@@ -6,22 +6,30 @@
 // before the target has been passed runs beyond the counter's range, and the last stride is then
 // bisected. The band whose mid-scale lies nearer the target wins. Band 0 already fast, band 31
 // still slow, or a probe that never reads the counter ends the search as failed.
+//
+// The trim walk uses the same probes at band TRIM_BAND, stepping the trim up from 0 with
+// TRIM_CYCLES of settling, and keeps the nearer of the first fast trim and the one below. Trim 0
+// already fast or trim 7 still slow ends the walk at that trim.
 `timescale 1ns / 1ps
 
 module yt_band_search #(
-    parameter int SETTLE_CYCLES = 64,
-    parameter int PROBE_LIMIT   = 256,
-    parameter int STRIDE        = 4
+    parameter int         SETTLE_CYCLES = 64,
+    parameter int         TRIM_CYCLES   = 128,
+    parameter int         PROBE_LIMIT   = 256,
+    parameter int         STRIDE        = 4,
+    parameter logic [4:0] TRIM_BAND     = 5'd15
 ) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              start,
+    input  logic              start_trim,
     input  logic              abort,
     input  logic [12:0]       ratio,
     input  logic              pair_usable,
     input  logic signed [8:0] advance,
     input  logic              hold,
     output logic [4:0]        band,
+    output logic [2:0]        trim,
     output logic              measuring,
     output logic              done,
     output logic              failed
@@ -35,11 +43,12 @@ module yt_band_search #(
     NEXT
   } phase_t;
 
-  localparam int TIMER_WIDTH = $clog2(((SETTLE_CYCLES > PROBE_LIMIT) ? SETTLE_CYCLES : PROBE_LIMIT) + 1);
+  localparam int LONGEST_SETTLE = (SETTLE_CYCLES > TRIM_CYCLES) ? SETTLE_CYCLES : TRIM_CYCLES;
+  localparam int TIMER_WIDTH    = $clog2(((LONGEST_SETTLE > PROBE_LIMIT) ? LONGEST_SETTLE : PROBE_LIMIT) + 1);
 
   phase_t                 phase;
-  logic [TIMER_WIDTH-1:0] timer;
-  logic                   bisecting, choosing;
+  logic [TIMER_WIDTH-1:0] timer, settle_last;
+  logic                   walking, bisecting, choosing;
   logic [1:0]             pairs;
   logic signed [19:0]     sum;
   logic [4:0]             low, high;
@@ -52,15 +61,18 @@ module yt_band_search #(
   assign next_sum   = sum + pair_error;
 
   // Decision of a finished probe
-  logic               fast, exact;
-  logic [4:0]         stride_band, middle, chosen;
+  logic               fast, exact, walk_end;
+  logic [4:0]         stride_band, middle, chosen, probed;
   logic [19:0]        low_magnitude;
   assign fast          = (sum > 0);
   assign exact         = (sum == 0);
+  assign walk_end      = fast ? (trim == 3'd0) : (trim == 3'd7);
   assign stride_band   = (band > 5'(31 - STRIDE)) ? 5'd31 : band + 5'(STRIDE);
   assign middle        = 5'((6'(low) + 6'(high)) >> 1);
   assign low_magnitude = 20'(-low_error);
   assign chosen        = (low_magnitude <= 20'(high_error)) ? low : high;
+  assign probed        = walking ? {2'b00, trim} : band;
+  assign settle_last   = walking ? TIMER_WIDTH'(TRIM_CYCLES - 1) : TIMER_WIDTH'(SETTLE_CYCLES - 1);
 
   assign measuring = (phase == MEASURE);
 
@@ -68,11 +80,13 @@ module yt_band_search #(
     if (!rst_n) begin
       phase      <= IDLE;
       timer      <= '0;
+      walking    <= 1'b0;
       bisecting  <= 1'b0;
       choosing   <= 1'b0;
       pairs      <= '0;
       sum        <= '0;
       band       <= '0;
+      trim       <= '0;
       low        <= '0;
       high       <= '0;
       low_error  <= '0;
@@ -88,16 +102,25 @@ module yt_band_search #(
       end else if (start) begin
         phase     <= SETTLE;
         timer     <= '0;
+        walking   <= 1'b0;
         bisecting <= 1'b0;
         choosing  <= 1'b0;
         band      <= '0;
+      end else if (start_trim) begin
+        phase     <= SETTLE;
+        timer     <= '0;
+        walking   <= 1'b1;
+        bisecting <= 1'b0;
+        choosing  <= 1'b0;
+        band      <= TRIM_BAND;
+        trim      <= '0;
       end else begin
         unique case (phase)
           IDLE: ;
 
           SETTLE: begin
             timer <= timer + 1'b1;
-            if (timer == TIMER_WIDTH'(SETTLE_CYCLES - 1)) begin
+            if (timer == settle_last) begin
               if (choosing) phase <= IDLE;
               else          phase <= MEASURE;
               done  <= choosing;
@@ -125,6 +148,20 @@ module yt_band_search #(
             if (exact) begin
               phase <= IDLE;
               done  <= 1'b1;
+            end else if (walking) begin
+              if (walk_end) begin
+                phase <= IDLE;
+                done  <= 1'b1;
+              end else if (fast) begin
+                high       <= {2'b00, trim};
+                high_error <= sum;
+                phase      <= NEXT;
+              end else begin
+                low       <= {2'b00, trim};
+                low_error <= sum;
+                trim      <= trim + 1'b1;
+                phase     <= SETTLE;
+              end
             end else if (!bisecting) begin
               if (fast && band == 5'd0) begin
                 phase  <= IDLE;
@@ -155,13 +192,15 @@ module yt_band_search #(
             end
           end
 
-          // Next bisection probe, or the choice once the interval is one band wide
+          // Next bisection probe, or the choice once the interval is one code wide. The walk
+          // steps by one trim code, so it comes here only for the choice.
           NEXT: begin
             if (high - low > 5'd1) begin
               band  <= middle;
               phase <= SETTLE;
-            end else if (chosen != band) begin
-              band     <= chosen;
+            end else if (chosen != probed) begin
+              if (walking) trim <= chosen[2:0];
+              else         band <= chosen;
               choosing <= 1'b1;
               phase    <= SETTLE;
             end else begin

@@ -1,45 +1,18 @@
 // Yamtick loop logic
 //
 // After reset the sequencer enables the bias, then the DAC, ring and counter, waits for the DAC
-// current to settle and searches the coarse bands with the counter. The fine loop then acquires
-// with the counter confirming floor(N), and hands over to tracking with the counter off. Lock,
-// loss of lock and failed search are flagged, and a small register block sets the target.
-//
-// Ports (all synchronous to clk, the 40 MHz reference, except rst_n)
-//   clk, rst_n                  reference and asynchronous reset, active low
-//   state[2:0], count[4:0]      retimed sampler states and ring count, count[1:0] Gray coded
-//   reg_sel, reg_write          register access in this cycle, write when reg_write is high
-//   reg_addr[3:0], reg_wdata    address and write data
-//   reg_rdata[15:0]             read data, registered, valid the cycle after a read
-//   preset_en                   static strap: take the preset group at reset
-//   preset_mode[1:0]            first state after reset (1 Acquire, 2 Track, otherwise Start)
-//   preset_coarse, preset_fine  codes loaded in reset
-//   preset_ratio[12:0]          RATIO loaded in reset; with preset_en low RATIO resets to 5888
-//   coarse, therm, lsb          DAC codes, each from a flip-flop
-//   fine[9:0], mode[2:0]        fine code and sequencer state
-//                               (0 Reset, 1 Start, 2 Search, 3 Acquire, 4 Track, 5 Failed)
-//   bias_en, ring_en, count_en  enables of bias, DAC and ring, and counter
-//   locked, lock_lost           lock flag, sticky loss-of-lock flag
-//   search_failed, update       sticky failed-search flag, fine-loop update strobe
-//
-// Registers
-//   0x0 RATIO       rw  [12:0] N x 256, reset 5888; a write clears lock and retargets
-//   0x1 CONTROL     rw  [0] enable (1), [1] coarse_manual, [2] fine_manual, [3] hold_acquire
-//   0x2 MANUAL      rw  [9:0] fine (512), [14:10] coarse (0)
-//   0x3 GAIN        rw  [3:0] acquire numerator (1), [7:4] acquire shift (4),
-//                       [11:8] track numerator (5), [15:12] track shift (9)
-//   0x4 LOCK_ENTER  rw  [15:0] good-update limit on the window error (921)
-//   0x5 LOCK_EXIT   rw  [15:0] bad-update limit on the window error (2765)
-//   0x6 CODE_STEP   rw  [11:0] fine codes per RATIO step, 8 fraction bits (889)
-//   0x8 STATUS      r   [2:0] mode, [3] locked, [4] lock_lost (w1c), [5] search_failed (w1c),
-//                       [6] confirmed, [7] count_en, [8] bias_en, [9] ring_en, [14:10] coarse
-//   0x9 FINE        r   [9:0] fine code
+// current to settle, sets the PVT trim of the DAC's scale once with the counter at band 15, and
+// searches the coarse bands. The fine loop acquires with the counter confirming floor(N) and hands
+// over to tracking with the counter off. Lock, loss of lock and failed search are flagged, and a
+// small register block sets the target and the manual codes (ports and registers in
+// doc/registers.md).
 `timescale 1ns / 1ps
 
 module yt_logic #(
     parameter int BIAS_CYCLES   = 200,
     parameter int SETTLE_CYCLES = 400,
     parameter int COARSE_CYCLES = 64,
+    parameter int PVT_CYCLES    = 128,
     parameter int PROBE_LIMIT   = 256,
     parameter int FRACTION_BITS = 10,
     parameter int SETTLE_LIMIT  = 256,
@@ -68,11 +41,13 @@ module yt_logic #(
     input  logic [4:0]  preset_coarse,
     input  logic [9:0]  preset_fine,
     input  logic [12:0] preset_ratio,
+    input  logic [2:0]  preset_pvt,
 
     output logic [4:0]  coarse,
     output logic [30:0] therm,
     output logic [4:0]  lsb,
     output logic [9:0]  fine,
+    output logic [2:0]  pvt,
     output logic [2:0]  mode,
     output logic        bias_en,
     output logic        ring_en,
@@ -89,6 +64,9 @@ module yt_logic #(
   localparam logic [2:0] MODE_ACQUIRE = 3'd3;
   localparam logic [2:0] MODE_TRACK   = 3'd4;
   localparam logic [2:0] MODE_FAILED  = 3'd5;
+  localparam logic [2:0] MODE_PVT     = 3'd6;
+
+  localparam logic [2:0] PVT_RESET = 3'd4;
 
   localparam logic [9:0] FINE_MID  = 10'd512;
   localparam logic [9:0] FINE_LOW  = 10'd128;
@@ -120,9 +98,10 @@ module yt_logic #(
   logic [12:0]        ratio;
   logic               ratio_written;
   logic signed [13:0] ratio_step;
-  logic               enable, coarse_manual, fine_manual, hold_acquire;
+  logic               enable, coarse_manual, fine_manual, hold_acquire, pvt_manual;
   logic [4:0]         manual_coarse;
   logic [9:0]         manual_fine;
+  logic [2:0]         manual_pvt;
   logic [3:0]         acq_gain_num, acq_gain_shift, track_gain_num, track_gain_shift;
   logic [15:0]        lock_enter, lock_exit;
   logic [11:0]        code_step;
@@ -150,6 +129,7 @@ module yt_logic #(
       .ring_en            (ring_en),
       .coarse             (coarse),
       .fine               (fine),
+      .pvt                (pvt),
       .ratio              (ratio),
       .ratio_written      (ratio_written),
       .ratio_step         (ratio_step),
@@ -157,8 +137,10 @@ module yt_logic #(
       .coarse_manual      (coarse_manual),
       .fine_manual        (fine_manual),
       .hold_acquire       (hold_acquire),
+      .pvt_manual         (pvt_manual),
       .manual_coarse      (manual_coarse),
       .manual_fine        (manual_fine),
+      .manual_pvt         (manual_pvt),
       .acq_gain_num       (acq_gain_num),
       .acq_gain_shift     (acq_gain_shift),
       .track_gain_num     (track_gain_num),
@@ -203,11 +185,13 @@ module yt_logic #(
 
   logic [2:0]             next_mode;
   logic [TIMER_WIDTH-1:0] timer;
-  logic                   go_search, retarget_acquire, change, restart, clear;
+  logic                   go_search, go_trim, retarget_acquire, change, restart, clear;
+  logic                   trimmed, probing;
   logic                   settled, lost, out_of_range, loss;
   logic                   checking, next_checking, check_timeout;
-  logic                   search_start, search_done, search_fail, search_measuring;
+  logic                   search_start, trim_start, search_done, search_fail, search_measuring;
   logic [4:0]             search_band;
+  logic [2:0]             search_trim;
 
   // The fine code shows an update three cycles after the update strobe.
   logic [2:0] update_delay;
@@ -219,10 +203,12 @@ module yt_logic #(
 
   assign out_of_range = update_delay[2] && (fine < FINE_LOW || fine > FINE_HIGH);
   assign loss         = (mode == MODE_TRACK) && (lost || out_of_range);
+  assign probing      = (mode == MODE_PVT) || (mode == MODE_SEARCH);
 
   always_comb begin
     next_mode        = mode;
     go_search        = 1'b0;
+    go_trim          = 1'b0;
     retarget_acquire = 1'b0;
     unique case (mode)
       MODE_RESET:
@@ -231,6 +217,11 @@ module yt_logic #(
         else                                                         next_mode = MODE_START;
       MODE_START:
         go_search = (timer == TIMER_WIDTH'(START_CYCLES));
+      MODE_PVT:
+        if (retarget_pending)  go_trim   = 1'b1;
+        else if (pvt_manual)   go_search = 1'b1;
+        else if (search_done)  go_search = 1'b1;
+        else if (search_fail)  next_mode = MODE_FAILED;
       MODE_SEARCH:
         if (retarget_pending)  go_search = 1'b1;
         else if (search_done)  next_mode = MODE_ACQUIRE;
@@ -249,17 +240,24 @@ module yt_logic #(
       default:
         next_mode = MODE_RESET;
     endcase
+    // The trim is set once after start-up, so a search restarted later keeps it.
+    if (go_search && mode != MODE_PVT && !trimmed && !pvt_manual) begin
+      go_search = 1'b0;
+      go_trim   = 1'b1;
+    end
     if (go_search)        next_mode = coarse_manual ? MODE_ACQUIRE : MODE_SEARCH;
+    if (go_trim)          next_mode = MODE_PVT;
     if (retarget_acquire) next_mode = MODE_ACQUIRE;
     if (!enable)          next_mode = MODE_RESET;
   end
 
   // The clear is held one cycle past a mode change or restart, so no difference taken across
   // the change or under the old code reaches the new windows.
-  assign change       = (next_mode != mode) || go_search || retarget_acquire;
+  assign change       = (next_mode != mode) || go_search || go_trim || retarget_acquire;
   assign clear        = change || restart ||
-                        !(mode == MODE_SEARCH || mode == MODE_ACQUIRE || mode == MODE_TRACK);
+                        !(probing || mode == MODE_ACQUIRE || mode == MODE_TRACK);
   assign search_start = enable && go_search && !coarse_manual;
+  assign trim_start   = enable && go_trim;
 
   // Integer check. A timeout means the loop settled on the wrong integer, so the search restarts.
   localparam int CHECK_WIDTH = $clog2(CHECK_CYCLES + 1);
@@ -283,6 +281,7 @@ module yt_logic #(
     if (!reset_n) begin
       mode           <= MODE_RESET;
       preset_pending <= 1'b1;
+      trimmed        <= 1'b0;
       restart        <= 1'b0;
       timer          <= '0;
       bias_en        <= 1'b0;
@@ -293,20 +292,25 @@ module yt_logic #(
     end else begin
       mode           <= next_mode;
       preset_pending <= preset_pending && mode == MODE_RESET;
+      trimmed        <= (next_mode != MODE_RESET) &&
+                        (trimmed || next_mode == MODE_SEARCH || next_mode == MODE_ACQUIRE ||
+                         next_mode == MODE_TRACK);
       restart        <= change;
       timer          <= (next_mode == MODE_START) ? timer + 1'b1 : '0;
       bias_en        <= (next_mode != MODE_RESET);
-      ring_en        <= (next_mode == MODE_SEARCH) || (next_mode == MODE_ACQUIRE) ||
-                        (next_mode == MODE_TRACK) || (next_mode == MODE_FAILED) ||
+      ring_en        <= (next_mode == MODE_PVT) || (next_mode == MODE_SEARCH) ||
+                        (next_mode == MODE_ACQUIRE) || (next_mode == MODE_TRACK) ||
+                        (next_mode == MODE_FAILED) ||
                         (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
       // The counter's dynamic nodes drift with a stopped ring, so it waits for ring_en.
-      count_en       <= (next_mode == MODE_SEARCH) || (next_mode == MODE_ACQUIRE) ||
+      count_en       <= (next_mode == MODE_PVT) || (next_mode == MODE_SEARCH) ||
+                        (next_mode == MODE_ACQUIRE) ||
                         (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
 
       if (loss && !retarget_pending) lock_lost <= 1'b1;
       else if (clear_lock_lost)      lock_lost <= 1'b0;
-      if (mode == MODE_SEARCH && search_fail) search_failed <= 1'b1;
-      else if (clear_search_failed)           search_failed <= 1'b0;
+      if (probing && search_fail)    search_failed <= 1'b1;
+      else if (clear_search_failed)  search_failed <= 1'b0;
     end
   end
 
@@ -345,7 +349,7 @@ module yt_logic #(
   ) count_check (
       .clk          (clk),
       .rst_n        (reset_n),
-      .clear        (clear || !(mode == MODE_SEARCH || mode == MODE_ACQUIRE)),
+      .clear        (clear || !(probing || mode == MODE_ACQUIRE)),
       .count        (count_q),
       .ratio_integer(ratio[12:8]),
       .sextant      (sextant),
@@ -357,7 +361,7 @@ module yt_logic #(
       .advance      (advance)
   );
 
-  // Band search and phase nudge
+  // Band search, trim walk and phase nudge
   logic       nudge;
   logic [2:0] nudge_tail;
 
@@ -371,7 +375,7 @@ module yt_logic #(
   ) phase_nudge (
       .clk          (clk),
       .rst_n        (reset_n),
-      .active       ((mode == MODE_SEARCH && search_measuring) || checking),
+      .active       ((probing && search_measuring) || checking),
       .pair_usable  (pair_usable),
       .nudge        (nudge)
   );
@@ -380,17 +384,20 @@ module yt_logic #(
   // after a nudge.
   yt_band_search #(
       .SETTLE_CYCLES(COARSE_CYCLES),
+      .TRIM_CYCLES  (PVT_CYCLES),
       .PROBE_LIMIT  (PROBE_LIMIT)
   ) band_search (
       .clk        (clk),
       .rst_n      (reset_n),
       .start      (search_start),
-      .abort      (mode != MODE_SEARCH && !search_start),
+      .start_trim (trim_start),
+      .abort      (!probing && !search_start && !trim_start),
       .ratio      (ratio),
       .pair_usable(pair_usable),
       .advance    (advance),
       .hold       (nudge || nudge_tail != 3'b000),
       .band       (search_band),
+      .trim       (search_trim),
       .measuring  (search_measuring),
       .done       (search_done),
       .failed     (search_fail)
@@ -410,7 +417,7 @@ module yt_logic #(
     if (mode == MODE_RESET)                    load_code = preset_pending && preset_en ? preset_fine : FINE_MID;
     else if (fine_manual)                      load_code = manual_fine;
     else if (retarget_acquire)                 load_code = retarget_code;
-    else if (go_search || mode == MODE_SEARCH) load_code = FINE_MID;
+    else if (go_search || go_trim || probing)  load_code = FINE_MID;
     else                                       load      = 1'b0;
   end
 
@@ -438,11 +445,19 @@ module yt_logic #(
 
   assign lsb = fine[4:0];
 
-  // Coarse code. It is loaded on every edge in reset, like the fine code.
+  // Coarse code and trim. They are loaded on every edge in reset, like the fine code. The trim walk
+  // probes band 15 whatever the coarse mode.
   always_ff @(posedge clk) begin
     if (mode == MODE_RESET)       coarse <= preset_pending && preset_en ? preset_coarse : 5'd0;
+    else if (mode == MODE_PVT)    coarse <= search_band;
     else if (coarse_manual)       coarse <= manual_coarse;
     else if (mode == MODE_SEARCH) coarse <= search_band;
+  end
+
+  always_ff @(posedge clk) begin
+    if (mode == MODE_RESET)    pvt <= preset_pending && preset_en ? preset_pvt : PVT_RESET;
+    else if (pvt_manual)       pvt <= manual_pvt;
+    else if (mode == MODE_PVT) pvt <= search_trim;
   end
 
   yt_lock_monitor #(

@@ -27,6 +27,7 @@ module yt_registers #(
     input  logic        ring_en,
     input  logic [4:0]  coarse,
     input  logic [9:0]  fine,
+    input  logic [2:0]  pvt,
 
     output logic [12:0] ratio,
     output logic        ratio_written,
@@ -35,8 +36,10 @@ module yt_registers #(
     output logic        coarse_manual,
     output logic        fine_manual,
     output logic        hold_acquire,
+    output logic        pvt_manual,
     output logic [4:0]  manual_coarse,
     output logic [9:0]  manual_fine,
+    output logic [2:0]  manual_pvt,
     output logic [3:0]  acq_gain_num,
     output logic [3:0]  acq_gain_shift,
     output logic [3:0]  track_gain_num,
@@ -55,8 +58,10 @@ module yt_registers #(
   localparam logic [3:0] ADDR_LOCK_ENTER = 4'h4;
   localparam logic [3:0] ADDR_LOCK_EXIT  = 4'h5;
   localparam logic [3:0] ADDR_CODE_STEP  = 4'h6;
+  localparam logic [3:0] ADDR_MANUAL_PVT = 4'h7;
   localparam logic [3:0] ADDR_STATUS     = 4'h8;
   localparam logic [3:0] ADDR_FINE       = 4'h9;
+  localparam logic [3:0] ADDR_PVT        = 4'hA;
 
   logic write;
   assign write = reg_sel && reg_write;
@@ -83,8 +88,10 @@ module yt_registers #(
       coarse_manual       <= 1'b0;
       fine_manual         <= 1'b0;
       hold_acquire        <= 1'b0;
+      pvt_manual          <= 1'b0;
       manual_coarse       <= 5'd0;
       manual_fine         <= 10'd512;
+      manual_pvt          <= 3'd4;
       acq_gain_num        <= 4'd1;
       acq_gain_shift      <= 4'd4;
       track_gain_num      <= 4'd5;
@@ -99,12 +106,13 @@ module yt_registers #(
       clear_search_failed <= write && reg_addr == ADDR_STATUS && reg_wdata[5];
       if (write) begin
         unique case (reg_addr)
-          ADDR_CONTROL: {hold_acquire, fine_manual, coarse_manual, enable} <= reg_wdata[3:0];
+          ADDR_CONTROL: {pvt_manual, hold_acquire, fine_manual, coarse_manual, enable} <= reg_wdata[4:0];
           ADDR_MANUAL:  {manual_coarse, manual_fine} <= reg_wdata[14:0];
           ADDR_GAIN:    {track_gain_shift, track_gain_num, acq_gain_shift, acq_gain_num} <= reg_wdata;
           ADDR_LOCK_ENTER: lock_enter <= reg_wdata;
           ADDR_LOCK_EXIT:  lock_exit  <= reg_wdata;
           ADDR_CODE_STEP:  code_step  <= reg_wdata[11:0];
+          ADDR_MANUAL_PVT: manual_pvt <= reg_wdata[2:0];
           default: ;
         endcase
       end
@@ -117,15 +125,17 @@ module yt_registers #(
   always_comb begin
     unique case (reg_addr)
       ADDR_RATIO:      read_value = {3'b000, ratio};
-      ADDR_CONTROL:    read_value = {12'h000, hold_acquire, fine_manual, coarse_manual, enable};
+      ADDR_CONTROL:    read_value = {11'h000, pvt_manual, hold_acquire, fine_manual, coarse_manual, enable};
       ADDR_MANUAL:     read_value = {1'b0, manual_coarse, manual_fine};
       ADDR_GAIN:       read_value = {track_gain_shift, track_gain_num, acq_gain_shift, acq_gain_num};
       ADDR_LOCK_ENTER: read_value = lock_enter;
       ADDR_LOCK_EXIT:  read_value = lock_exit;
       ADDR_CODE_STEP:  read_value = {4'h0, code_step};
+      ADDR_MANUAL_PVT: read_value = {13'h0000, manual_pvt};
       ADDR_STATUS:     read_value = {1'b0, coarse, ring_en, bias_en, count_en, confirmed,
                                      search_failed, lock_lost, locked, mode};
       ADDR_FINE:       read_value = {6'h00, fine};
+      ADDR_PVT:        read_value = {13'h0000, pvt};
       default:         read_value = 16'h0000;
     endcase
   end

@@ -42,11 +42,11 @@ build() {
 }
 
 build yt_logic_cosim \
-  $'VL_DATA(16,din,9,0)\nVL_DATA(,cfg,30,0)\nVL_DATA(,bus,20,0)' \
-  $'VL_DATA(,dout,27,0)\nVL_DATA(,therm,30,0)' \
+  $'VL_DATA(16,din,12,0)\nVL_DATA(,cfg,30,0)\nVL_DATA(,bus,20,0)' \
+  $'VL_DATA(,dout,30,0)\nVL_DATA(,therm,30,0)' \
   "$root"/rtl/*.sv
 
 build yt_settling_cosim \
-  $'VL_DATA(8,din,2,0)\nVL_DATA(,cfg,30,0)' \
-  $'VL_DATA(,dout,27,0)\nVL_DATA(,therm,30,0)' \
+  $'VL_DATA(8,din,5,0)\nVL_DATA(,cfg,30,0)' \
+  $'VL_DATA(,dout,30,0)\nVL_DATA(,therm,30,0)' \
   "$here/yt_ring_model.sv" "$here/yt_logic_cosim.sv" "$root"/rtl/*.sv

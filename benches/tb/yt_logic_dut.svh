@@ -12,9 +12,11 @@
   logic [4:0]  preset_coarse;
   logic [9:0]  preset_fine;
   logic [12:0] preset_ratio;
+  logic [2:0]  preset_pvt;
   logic [4:0]  coarse, lsb;
   logic [30:0] therm;
   logic [9:0]  fine;
+  logic [2:0]  pvt;
   logic [2:0]  mode;
   logic        bias_en, ring_en, count_en, locked, lock_lost, search_failed, update;
 

@@ -16,11 +16,11 @@ module yt_logic_reset_tb;
   task automatic check(input string when);
     int found;
     found = unknown_bits(128'(coarse), 5) + unknown_bits(128'(therm), 31) +
-            unknown_bits(128'(lsb), 5) + unknown_bits(128'(fine), 10) +
+            unknown_bits(128'(lsb), 5) + unknown_bits(128'(fine), 10) + unknown_bits(128'(pvt), 3) +
             unknown_bits(128'(mode), 3) + unknown_bits(128'(reg_rdata), 16) +
             unknown_bits(128'({bias_en, ring_en, count_en, locked, lock_lost, search_failed, update}), 7);
-    $display("%-44s unknown output bits %0d (coarse %b fine %b mode %b enables %b%b%b flags %b%b%b%b)",
-             when, found, coarse, fine, mode, bias_en, ring_en, count_en,
+    $display("%-44s unknown output bits %0d (coarse %b fine %b pvt %b mode %b enables %b%b%b flags %b%b%b%b)",
+             when, found, coarse, fine, pvt, mode, bias_en, ring_en, count_en,
              locked, lock_lost, search_failed, update);
     unknowns += found;
   endtask
@@ -39,6 +39,7 @@ module yt_logic_reset_tb;
     preset_coarse = strap ? 5'd11 : 'x;
     preset_fine   = strap ? 10'd609 : 'x;
     preset_ratio  = strap ? 13'd5888 : 'x;
+    preset_pvt    = strap ? 3'd5 : 'x;
     #7 rst_n = 1'b0;
     repeat (6) @(posedge clk);
     #1 check($sformatf("preset_en %0d, end of reset", strap));

@@ -1,8 +1,9 @@
 // Behavioural ring, samplers and counter for logic testbenches
 //
-// The ring frequency is a linear band table plus the fine code times the LSB, and the coarse part
-// follows a band change with a first-order lag to stand in for the DAC's settling. At each ref
-// edge the phase is sampled into the six-state code and the Gray-coded ring count. The count steps
+// The ring frequency is a linear band table plus the fine code times the LSB, all scaled by
+// trim_gain for each PVT trim code above trim_reference. The coarse part and the trim's scale
+// follow a change with a first-order lag to stand in for the DAC's settling. At each ref edge the
+// phase is sampled into the six-state code and the Gray-coded ring count. The count steps
 // count_delay sextants into the cycle, and its upper bits read stale until ripple_end, as the
 // counter bench places them.
 `timescale 1ns / 1ps
@@ -13,6 +14,7 @@ module yt_ring_table (
     input  logic        count_en,
     input  logic [4:0]  coarse,
     input  logic [9:0]  fine,
+    input  logic [2:0]  pvt,
     output logic [2:0]  state,
     output logic [4:0]  count
 );
@@ -24,10 +26,12 @@ module yt_ring_table (
   real count_delay = 2.5;
   real ripple_end  = 4.0;
   real drift      = 0.0;
+  real trim_gain  = 1.083;
+  int  trim_reference = 4;
   real start_phase = 0.37;
   real period     = 25.0e-9;
 
-  real phase, coarse_frequency, frequency;
+  real phase, coarse_frequency, trim_scale, frequency;
   int  cycles;
 
   function automatic logic [2:0] encode(input int sextant);
@@ -41,10 +45,17 @@ module yt_ring_table (
     endcase
   endfunction
 
+  // The trim is unknown until the logic's first edge in reset.
+  function automatic real scale_of(input logic [2:0] code);
+    if ($isunknown(code)) scale_of = 1.0;
+    else                  scale_of = trim_gain ** (int'(code) - trim_reference);
+  endfunction
+
   task automatic restart();
     phase            = start_phase;
     cycles           = 0;
     coarse_frequency = band_low + band_step * coarse;
+    trim_scale       = scale_of(pvt);
     drift            = 0.0;
   endtask
 
@@ -57,11 +68,13 @@ module yt_ring_table (
 
   // Phase advance and retimed samples
   always @(posedge clk) begin
-    real target, earlier, position;
+    real target, earlier, position, settle;
     int  whole_before, whole_after, sextant, counted, upper;
+    settle           = 1.0 - $exp(-period / coarse_tau);
     target           = band_low + band_step * coarse + drift;
-    coarse_frequency = coarse_frequency + (target - coarse_frequency) * (1.0 - $exp(-period / coarse_tau));
-    frequency        = coarse_frequency + fine_lsb * (real'(fine) - 512.0);
+    coarse_frequency = coarse_frequency + (target - coarse_frequency) * settle;
+    trim_scale       = trim_scale + (scale_of(pvt) - trim_scale) * settle;
+    frequency        = trim_scale * (coarse_frequency + fine_lsb * (real'(fine) - 512.0));
     if (ring_en) begin
       earlier       = phase;
       phase        = phase + frequency * period;

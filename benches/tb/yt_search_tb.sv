@@ -11,6 +11,7 @@ module yt_search_tb;
       .count_en(count_en),
       .coarse  (coarse),
       .fine    (fine),
+      .pvt     (pvt),
       .state   (state),
       .count   (count)
   );
@@ -18,22 +19,29 @@ module yt_search_tb;
   int failures = 0;
   int cases    = 0;
 
-  // Probe and lock records of one case
-  int  probes, max_probe_band, searches, lock_cycle, cycle;
-  real max_probe_frequency, error_sum;
+  // Probe and lock records of one case, with the trim codes that the PVT step probes in turn
+  int  probes, max_probe_band, searches, lock_cycle, cycle, trim_steps;
+  real max_probe_frequency, error_sum, probe_frequency;
   int  error_count;
   logic [4:0] last_coarse;
+  logic [2:0] last_mode, last_pvt;
   logic       ever_locked, locked_before, nudge_before;
   int         nudges = 0, search_nudges = 0;
+  string      trim_walk;
 
   always @(posedge clk) begin
     cycle = cycle + 1;
-    if (mode == 3'd2 && coarse != last_coarse) begin
-      probes = probes + 1;
-      if (ring.band_low + ring.band_step * coarse > max_probe_frequency)
-        max_probe_frequency = ring.band_low + ring.band_step * coarse;
-    end
+    probe_frequency = ring.scale_of(pvt) * (ring.band_low + ring.band_step * coarse);
+    if ((mode == 3'd2 || mode == 3'd6) && (coarse != last_coarse || pvt != last_pvt) &&
+        probe_frequency > max_probe_frequency)
+      max_probe_frequency = probe_frequency;
+    if (mode == 3'd2 && coarse != last_coarse) probes = probes + 1;
+    if (mode == 3'd6 && last_mode != 3'd6) trim_steps = trim_steps + 1;
+    if (mode == 3'd6 && coarse == 5'd15 && (pvt != last_pvt || last_coarse != 5'd15))
+      trim_walk = {trim_walk, $sformatf("%0d", pvt)};
     last_coarse = coarse;
+    last_pvt    = pvt;
+    last_mode   = mode;
     if (locked && !locked_before) lock_cycle = cycle;
     if (locked) ever_locked = 1'b1;
     locked_before = locked;
@@ -74,11 +82,13 @@ module yt_search_tb;
     preset_coarse  = 5'd0;
     preset_fine    = 10'd512;
     preset_ratio   = ratio;
+    preset_pvt     = 3'd4;
     rst_n          = 1'b0;
     ring.restart();
     repeat (4) @(posedge clk);
-    probes = 0; searches = 0; lock_cycle = 0; cycle = 0; ever_locked = 1'b0;
+    probes = 0; searches = 0; lock_cycle = 0; cycle = 0; ever_locked = 1'b0; trim_steps = 0;
     max_probe_frequency = 0.0;
+    trim_walk = "";
     @(negedge clk);
     rst_n = 1'b1;
   endtask
@@ -101,10 +111,10 @@ module yt_search_tb;
     real mean_error;
     cases      = cases + 1;
     mean_error = error_sum / error_count;
-    $display("%-34s ratio %5d band %2d fine %4d probes %2d top probe %7.1f MHz lock at %6.2f us error %8.1f kHz mode %0d locked %0d failed %0d",
-             name, ratio, coarse, fine, probes, max_probe_frequency / 1e6, lock_cycle * 0.025,
-             mean_error / 1e3, mode, locked, search_failed);
-    if (!locked || search_failed || mean_error > 100.0e3 || mean_error < -100.0e3) begin
+    $display("%-34s ratio %5d trim %0d (walk %s) band %2d fine %4d probes %2d top probe %7.1f MHz lock at %6.2f us error %8.1f kHz mode %0d locked %0d failed %0d",
+             name, ratio, pvt, trim_walk, coarse, fine, probes, max_probe_frequency / 1e6,
+             lock_cycle * 0.025, mean_error / 1e3, mode, locked, search_failed);
+    if (!locked || search_failed || mean_error > 100.0e3 || mean_error < -100.0e3 || trim_steps > 1) begin
       failures = failures + 1;
       $display("  FAIL %s", name);
     end
@@ -112,8 +122,8 @@ module yt_search_tb;
 
   task automatic expect_failed(input string name);
     cases = cases + 1;
-    $display("%-34s band %2d probes %2d mode %0d ever locked %0d failed %0d",
-             name, coarse, probes, mode, ever_locked, search_failed);
+    $display("%-34s trim %0d (walk %s) band %2d probes %2d mode %0d ever locked %0d failed %0d",
+             name, pvt, trim_walk, coarse, probes, mode, ever_locked, search_failed);
     if (!search_failed || ever_locked || mode != 3'd5) begin
       failures = failures + 1;
       $display("  FAIL %s", name);
@@ -168,18 +178,27 @@ module yt_search_tb;
     rst_n = 1'b1;
     run(1200, 400, 13'd5888);
     expect_lock("preset into tracking, 2 MHz low", 13'd5888);
-    if (lock_lost || probes != 0) begin
+    if (lock_lost || probes != 0 || trim_steps != 0 || pvt != 3'd4) begin
       failures = failures + 1;
-      $display("  FAIL the preset tracking start lost lock or searched");
+      $display("  FAIL the preset tracking start lost lock, searched or left the preset trim");
     end
 
-    // No band reaches the target, or band 0 is already above it
-    start(600.0e6, 10.0e6, 45.0e3, 13'd6144);
+    // No band reaches the target at trim 7 (band 31 at 927 MHz), or band 0 is already above it at
+    // trim 0 (872 MHz)
+    start(420.0e6, 10.0e6, 45.0e3, 13'd6144);
     run(8000, 10, 13'd6144);
     expect_failed("highest band short of 24.0");
-    start(1000.0e6, 15.0e6, 45.0e3, 13'd5504);
+    if (pvt != 3'd7) begin
+      failures = failures + 1;
+      $display("  FAIL the PVT step ended at trim %0d, not 7", pvt);
+    end
+    start(1200.0e6, 15.0e6, 45.0e3, 13'd5504);
     run(8000, 10, 13'd5504);
     expect_failed("band 0 above 21.5");
+    if (pvt != 3'd0) begin
+      failures = failures + 1;
+      $display("  FAIL the PVT step ended at trim %0d, not 0", pvt);
+    end
 
     // Status read, flag clear and the enable
     begin
@@ -215,6 +234,30 @@ module yt_search_tb;
     write_register(4'h0, 16'd6144);
     run(8000, 400, 13'd6144);
     expect_lock("RATIO 23.25 to 24.0 while locked", 13'd6144);
+    if (probes == 0 || trim_steps != 1) begin
+      failures = failures + 1;
+      $display("  FAIL the step to 24.0 made %0d probes and %0d PVT steps", probes, trim_steps);
+    end
+
+    // The same step from a preset into Acquire at 23.0, band 9 fine 624 at trim 4, where 23.25 lies
+    // inside the band's fine range
+    start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
+    preset_mode = 2'd1;
+    preset_coarse = 5'd9;
+    preset_fine = 10'd624;
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b1;
+    run(4000, 10, 13'd5888);
+    probes = 0; ever_locked = 1'b0; cycle = 0; lock_cycle = 0;
+    write_register(4'h0, 16'd5952);
+    run(4000, 400, 13'd5952);
+    expect_lock("RATIO 23.0 to 23.25 from a preset", 13'd5952);
+    if (probes != 0 || trim_steps != 0) begin
+      failures = failures + 1;
+      $display("  FAIL the step to 23.25 from a preset searched (%0d probes, %0d PVT steps)", probes, trim_steps);
+    end
 
     // Drift of the whole table while locked, 30 MHz over 300 us
     start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
@@ -227,6 +270,41 @@ module yt_search_tb;
     run(4000, 400, 13'd5888);
     expect_lock("table drifting down 30 MHz", 13'd5888);
     $display("  lock_lost %0d, probes after the drift began %0d", lock_lost, probes);
+
+    // PVT step on the typical table, whose band 15 lies at 1005 MHz at trim 4: the walk climbs from
+    // trim 0 to the first fast trim and keeps it or the one below
+    begin
+      string walks [3];
+      logic [2:0] trims [3];
+      walks = '{"01232", "0123", "012343"};
+      trims = '{3'd2, 3'd3, 3'd3};
+      foreach (ratios[i]) begin
+        start(780.0e6, 15.0e6, 45.0e3, ratios[i]);
+        run(8000, 400, ratios[i]);
+        expect_lock("PVT step", ratios[i]);
+        if (trim_walk != walks[i] || pvt != trims[i] || trim_steps != 1) begin
+          failures = failures + 1;
+          $display("  FAIL the PVT step walked %s to trim %0d, expected %s to trim %0d", trim_walk, pvt,
+                   walks[i], trims[i]);
+        end
+      end
+    end
+
+    // Manual trim written during Start: no PVT step, the search and loop at trim 6
+    begin
+      logic [15:0] trim_status;
+      start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
+      repeat (20) @(posedge clk);
+      write_register(4'h7, 16'd6);
+      write_register(4'h1, 16'h0011);
+      run(8000, 400, 13'd5888);
+      read_register(4'hA, trim_status);
+      expect_lock("manual trim 6", 13'd5888);
+      if (trim_steps != 0 || pvt != 3'd6 || trim_status != 16'd6) begin
+        failures = failures + 1;
+        $display("  FAIL manual trim: %0d PVT steps, trim %0d, PVT register %0d", trim_steps, pvt, trim_status);
+      end
+    end
 
     $display("phase nudges %0d, %0d of them in search", nudges, search_nudges);
     $display("search_cases = %0d", cases);

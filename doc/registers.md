@@ -22,10 +22,12 @@ register port is a synchronous bus on the same clock.
 | preset_coarse[4:0] | in | coarse band loaded in reset with preset_en high |
 | preset_fine[9:0] | in | fine code loaded in reset with preset_en high |
 | preset_ratio[12:0] | in | RATIO loaded in reset with preset_en high |
+| preset_pvt[2:0] | in | PVT trim loaded in reset with preset_en high |
 | coarse[4:0] | out | coarse band to the DAC |
 | therm[30:0] | out | fine code MSBs, thermometer decoded |
 | lsb[4:0] | out | fine code LSBs, binary |
 | fine[9:0] | out | fine code, binary (observation) |
+| pvt[2:0] | out | PVT trim of the DAC's scale, a higher code giving more current |
 | mode[2:0] | out | sequencer state, see below |
 | bias_en | out | bias enable (en_bias) |
 | ring_en | out | DAC and ring enable (en_dac) |
@@ -36,20 +38,45 @@ register port is a synchronous bus on the same clock.
 | update | out | one-cycle strobe on every fine-loop update |
 
 While rst_n is low the codes are loaded on every clk edge, so the clock must run during reset.
-With preset_en low the codes reset to band 0 and fine code 512, RATIO resets to 5888 (23.0), and
-the sequencer starts through Start and Search. With preset_en high the codes, RATIO and the
-first state come from the preset group, which benches and production test use.
+With preset_en low the codes reset to band 0, fine code 512 and trim 4, RATIO resets to 5888
+(23.0), and the sequencer starts through Start, PVT and Search. With preset_en high the codes,
+the trim, RATIO and the first state come from the preset group, which benches and production test
+use. A preset start in Acquire or Track keeps the preset trim and never runs the PVT step.
 
 ## Sequencer states
 
 | mode | State | Counter | Action |
 |---|---|---|---|
 | 0 | Reset | off | codes loaded, bias, DAC and ring off |
-| 1 | Start | off, then on | bias on, DAC, ring and counter on after `BIAS_CYCLES`, Search after `SETTLE_CYCLES` more |
+| 1 | Start | off, then on | bias on, DAC, ring and counter on after `BIAS_CYCLES`, PVT after `SETTLE_CYCLES` more |
+| 6 | PVT | on | PVT trim chosen at band 15 and fine code 512, once after Start |
 | 2 | Search | on | band search at fine code 512 |
 | 3 | Acquire | on | acquisition loop and integer check |
 | 4 | Track | off | tracking loop, lock and loss-of-lock flags |
-| 5 | Failed | off | search failed, codes held, leaves on a RATIO write or a restart through CONTROL |
+| 5 | Failed | off | search or PVT step failed, codes held, leaves on a RATIO write or a restart through CONTROL |
+
+The modes keep their numbers from before the PVT state, which is why it comes last.
+
+## PVT trim
+
+The trim scales the DAC's current by about 12 % a code, which moves the ring by about 8 % at every
+code. The sequencer sets it once after Start so that the target lands in the middle bands. With
+the counter on, band 15 and fine code 512, the trim walks up from code 0. Each probe sets the trim,
+waits `PVT_CYCLES` for the DAC's filtered gate to follow the new scale, and measures the frequency
+error over four usable count pairs, as a search probe does (the same logic runs both). The walk
+stops at the first trim whose band 15 is fast and keeps whichever of that trim and the one below has
+the smaller error, code 0 if it is already fast and code 7 if it is still slow. After a change back
+to the lower code it waits `PVT_CYCLES` once more, then goes to Search. Walking up from code 0 keeps
+the probes below the counter's 1.28 GHz until the target has been passed, provided that band 15 at
+code 0 lies below it, as the band search needs band 0 to.
+
+The search, acquisition and tracking keep the trim. A RATIO write or a loss of lock that restarts
+the search does not run the PVT step again; only a reset, or clearing and setting the enable, does.
+A RATIO write during the PVT step restarts the walk for the new target, and one in Failed after a
+failed PVT step runs the step again, because no trim has been chosen then. A probe without four
+usable pairs in `PROBE_LIMIT` cycles ends in Failed with search_failed set. With pvt_manual set the
+step is skipped and the trim follows MANUAL_PVT in every state but Reset. The walk probes band 15
+whatever coarse_manual says.
 
 ## Search and acquisition
 
@@ -97,7 +124,8 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | BIAS_CYCLES | 200 (5 us) | bias alone before DAC, ring and counter are enabled |
 | SETTLE_CYCLES | 400 (10 us) | DAC settling to 0.2% before the search, set from the start-up transient |
 | COARSE_CYCLES | 64 (1.6 us) | DAC settling after each band change in the search |
-| PROBE_LIMIT | 256 | cycles a probe may take to find four usable count pairs |
+| PVT_CYCLES | 128 (3.2 us) | DAC settling after each trim change in the PVT step |
+| PROBE_LIMIT | 256 | cycles a probe of the search or the PVT step may take to find four usable count pairs |
 | COUNT_EDGE | 2 | sampled sextant at whose entry the count is taken to step |
 | RIPPLE_WINDOW | 3 | sextants after COUNT_EDGE in which a count with low bits 00 is rejected |
 | EDGE_GUARD | 1 | sextants each side of COUNT_EDGE in which every count is rejected |
@@ -120,6 +148,7 @@ Reads of an unused address return zero, and writes to a read-only field are igno
 | | | | [1] coarse_manual | 0 | the search is skipped and MANUAL's band is used |
 | | | | [2] fine_manual | 0 | the loop is open and the fine code follows MANUAL |
 | | | | [3] hold_acquire | 0 | no hand-off from Acquire to Track |
+| | | | [4] pvt_manual | 0 | the PVT step is skipped and MANUAL_PVT's trim is used |
 | 0x2 | MANUAL | rw | [9:0] fine | 512 | manual fine code |
 | | | | [14:10] coarse | 0 | manual band |
 | 0x3 | GAIN | rw | [3:0] acquire numerator | 1 | acquisition step, numerator / 2^shift fine LSB per 1/256 sixth of summed error |
@@ -129,6 +158,7 @@ Reads of an unused address return zero, and writes to a read-only field are igno
 | 0x4 | LOCK_ENTER | rw | [15:0] | 921 | window error below which an update counts as good (1/256 sixth over 120 differences, 921 is about 200 kHz) |
 | 0x5 | LOCK_EXIT | rw | [15:0] | 2765 | window error above which an update counts as bad (about 600 kHz) |
 | 0x6 | CODE_STEP | rw | [11:0] | 889 | fine codes per RATIO step with 8 fraction bits (889 is a 45 kHz LSB) |
+| 0x7 | MANUAL_PVT | rw | [2:0] | 4 | manual trim |
 | 0x8 | STATUS | r, w1c | [2:0] mode | 0 | sequencer state |
 | | | | [3] locked | 0 | |
 | | | | [4] lock_lost | 0 | write 1 to clear |
@@ -139,6 +169,7 @@ Reads of an unused address return zero, and writes to a read-only field are igno
 | | | | [9] ring_en | 0 | |
 | | | | [14:10] coarse | 0 | present band |
 | 0x9 | FINE | r | [9:0] | 512 | present fine code |
+| 0xA | PVT | r | [2:0] | 4 or preset_pvt | present trim |
 
 A RATIO write in Acquire or Track predicts the new fine code from the present one, the ratio
 change and CODE_STEP. When the prediction lies in the middle three quarters of the fine range
@@ -155,20 +186,23 @@ The reset testbench (`benches/tb/yt_logic_reset_tb.sv`) holds reset with every i
 except the clock and the preset strap, once with preset_en low and once with a preset into
 tracking, and prints `reset_unknowns`, the output bits still unknown at the end of reset and 20
 cycles after it. The search testbench (`benches/tb/yt_search_tb.sv`) closes the logic around a
-behavioural ring table (a linear band table, the fine LSB, a 0.4 us first-order lag on band
-changes, and a counter that steps 2.5 sextants into the cycle with its upper bits stale until 4.0)
-and prints `search_failures`. Its cases and the figures of one run (`signoff sim ... logic` at
-this revision) are:
+behavioural ring table (a linear band table, the fine LSB, every frequency scaled by 1.083 for
+each trim code above 4, a 0.4 us first-order lag on band and trim changes, and a counter that steps
+2.5 sextants into the cycle with its upper bits stale until 4.0) and prints `search_failures`. Its
+cases and the figures of one run (`signoff sim ... logic` at this revision) are:
 
 | Case | Result |
 |---|---|
-| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB), 1.5 times fast and 0.7 times slow | 9 of 9 locked, lock flag 27.7 to 33.8 us after reset, mean error over the last 10 us at most 5.3 kHz |
+| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB at trim 4), 1.5 times fast and 0.7 times slow | 9 of 9 locked at trims 0 to 3, lock flag 38.2 to 58.3 us after reset, mean error over the last 10 us at most 7.0 kHz |
 | 23.0 and 24.0 with the counter at the late end (2.9 and 4.5 sextants), six start phases | 12 of 12 locked |
-| Preset into tracking 2 MHz below 23.0 | locked at 10.25 us, no search |
-| Highest band short of 24.0, band 0 above 21.5 | both end in Failed with search_failed and no lock |
+| Preset into tracking 2 MHz below 23.0 | locked at 10.25 us at the preset trim 4, no PVT step and no search |
+| Highest band short of 24.0 at trim 7, band 0 above 21.5 at trim 0 | both end in Failed with search_failed and no lock, at trims 7 and 0 |
 | STATUS read, search_failed cleared, enable cleared | as in the register table |
-| RATIO 23.0 to 23.25 while locked | relocked in Acquire without a probe, mean error 3.0 kHz |
-| RATIO 23.25 to 24.0 while locked | searched and relocked |
-| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 1.4 kHz from the target |
+| RATIO 23.0 to 23.25 while locked | missed: the search locks 23.0 at trim 3, band 14, fine 654, where the LSB is 41.6 kHz and 23.25 needs fine 895, so tracking leaves the middle range and the search restarts (7 probes) before the relock |
+| RATIO 23.0 to 23.25 from a preset into Acquire at trim 4, band 9, fine 624 | relocked in Acquire without a probe, mean error 3.0 kHz |
+| RATIO 23.25 to 24.0 while locked | searched and relocked at the same trim, no second PVT step |
+| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 0.7 kHz from the target, no second PVT step |
+| PVT step at 21.5, 23.0 and 24.0 on the typical table (band 15 at 1005 MHz at trim 4) | trims probed 0, 1, 2, 3 and back to 2; 0 to 3; 0 to 4 and back to 3; all locked |
+| Manual trim 6 written during Start | no PVT step, trim 6 in the PVT register, locked |
 
 These are behavioural runs of the logic, not the logic bench around the fitted model.
