@@ -27,6 +27,7 @@ Logic::Logic(int ratio, const Preset& preset)
     top_->preset_mode = preset.mode;
     top_->preset_coarse = preset.coarse;
     top_->preset_fine = preset.fine;
+    top_->preset_pvt = preset.pvt;
 #ifdef YT_REGISTER_PORT
     top_->reg_sel = 0;
     top_->reg_write = 0;
@@ -107,6 +108,7 @@ LogicOutputs Logic::outputs() const
     LogicOutputs out;
     out.coarse = top_->coarse;
     out.fine = top_->fine;
+    out.pvt = top_->pvt;
     out.mode = top_->mode;
     out.bias_en = top_->bias_en;
     out.ring_en = top_->ring_en;

@@ -12,7 +12,7 @@ class Vyt_logic;
 namespace yt {
 
 struct LogicOutputs {
-    int coarse = 0, fine = 0, mode = 0;
+    int coarse = 0, fine = 0, pvt = 0, mode = 0;
     bool bias_en = false, ring_en = false, count_en = false;
     bool locked = false, lock_lost = false, search_failed = false, update = false;
 };
@@ -20,7 +20,7 @@ struct LogicOutputs {
 struct Preset {
     bool enable = false;
     int mode = 1;  // 1 acquire, 2 track
-    int coarse = 0, fine = 512;
+    int coarse = 0, fine = 512, pvt = 4;
 };
 
 class Logic {

@@ -43,9 +43,9 @@ Loop::Loop(const LoopSettings& settings)
         throw std::invalid_argument("sampler and code delays must lie inside half a reference period");
 }
 
-double Loop::frequency(int coarse, int fine, double t) const
+double Loop::frequency(int trim, int coarse, int fine, double t) const
 {
-    double f = settings_.bands.frequency(coarse, fine);
+    double f = settings_.bands.frequency(trim, coarse, fine, settings_.pvt_gain, settings_.pvt_reference);
     if (settings_.drift_stop > settings_.drift_start) {
         double along = std::min(std::max(t, settings_.drift_start), settings_.drift_stop) - settings_.drift_start;
         f *= 1 + settings_.drift * along / (settings_.drift_stop - settings_.drift_start);
@@ -63,7 +63,7 @@ double Loop::running_frequency(double t) const
     if (since <= 0)
         return 0;
     double scale = settings_.start_tau > 0 ? 1 - std::exp(-since / settings_.start_tau) : 1;
-    return frequency(coarse_, fine_, t) * std::pow(scale, settings_.beta);
+    return frequency(trim_, coarse_, fine_, t) * std::pow(scale, settings_.beta);
 }
 
 void Loop::advance(double to)
@@ -129,6 +129,7 @@ Trace Loop::run(double seconds)
             ring_ = out.ring_en;
             coarse_ = out.coarse;
             fine_ = out.fine;
+            trim_ = out.pvt;
             analog_.count(out.count_en);
         }
 

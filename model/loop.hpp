@@ -15,7 +15,7 @@ constexpr double REFERENCE_HZ = 40e6;
 constexpr double RATIO_STEP_HZ = REFERENCE_HZ / 256;
 
 struct LoopSettings {
-    BandTable bands;
+    RingTable bands;
     NoiseProfile noise;
     unsigned seed = 1;
 
@@ -28,6 +28,8 @@ struct LoopSettings {
     double start_delay = 0;      // s from bias_en to the first DAC current
     double start_tau = 0;        // s, DAC current settling after that
     double beta = 0.7;           // f against I exponent, for the start-up ramp
+    double pvt_gain = 1.083;     // frequency factor a trim code, for a table without trim codes
+    int pvt_reference = 4;       // trim code of such a table
     double initial_phase = 0;    // sextants
     double supply_sensitivity = 0;  // fractional frequency per volt
     double supply_error = 0;        // V from nominal
@@ -63,7 +65,7 @@ public:
     Trace run(double seconds);
 
     // ring frequency for the given codes at time t, without noise
-    double frequency(int coarse, int fine, double t) const;
+    double frequency(int trim, int coarse, int fine, double t) const;
 
 private:
     double running_frequency(double t) const;
@@ -75,7 +77,7 @@ private:
     PhaseNoise noise_;
     double noise_offset_ = 0;
 
-    int coarse_ = 0, fine_ = 0;
+    int coarse_ = 0, fine_ = 0, trim_ = 0;
     bool bias_ = false, ring_ = false;
     double bias_time_ = 0;
 };

@@ -5,6 +5,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
+#include <sstream>
 
 namespace yt {
 
@@ -37,6 +39,61 @@ int whole(double value, const std::string& path, std::size_t row, const char* wh
     return int(value);
 }
 
+// Both fine ends of every band from rows whose last three columns are band, fine code and frequency
+BandTable bands_from_rows(const std::vector<std::vector<double>>& rows, const std::vector<std::size_t>& numbers,
+                          const std::string& path, const std::string& label)
+{
+    BandTable table;
+    table.low.assign(BANDS, -1);
+    table.high.assign(BANDS, -1);
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        const auto& row = rows[k];
+        std::size_t i = numbers[k];
+        std::size_t first = row.size() - 3;
+        int band = whole(row[first], path, i, "band");
+        int fine = whole(row[first + 1], path, i, "fine code");
+        double f = row[first + 2];
+        if (band < 0 || band >= BANDS)
+            throw Failure(path + ": row " + std::to_string(i + 1) + ": band " + std::to_string(band) +
+                          " outside 0 .. 31");
+        if (fine != 0 && fine != FINE_TOP)
+            throw Failure(path + ": row " + std::to_string(i + 1) + ": fine code " + std::to_string(fine) +
+                          ", expected 0 or 1023");
+        if (!(f > 0))
+            throw Failure(path + ": row " + std::to_string(i + 1) + ": frequency " + format_number(f) +
+                          " is not positive");
+        double& slot = fine == 0 ? table.low[band] : table.high[band];
+        if (slot > 0)
+            throw Failure(path + ": " + label + "band " + std::to_string(band) + " fine " + std::to_string(fine) +
+                          " repeats");
+        slot = f;
+    }
+    for (int band = 0; band < BANDS; ++band) {
+        if (table.low[band] < 0 || table.high[band] < 0)
+            throw Failure(path + ": " + label + "band " + std::to_string(band) + " lacks a fine end");
+        if (!(table.high[band] > table.low[band]))
+            throw Failure(path + ": " + label + "band " + std::to_string(band) + " does not rise with the fine code");
+    }
+    return table;
+}
+
+// Values on the first row that is not a comment; an unreadable file is left to read_table
+std::size_t columns_of(const std::string& path)
+{
+    std::ifstream file(path);
+    std::string line, word;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        if (!(words >> word) || word[0] == '#' || word[0] == '*')
+            continue;
+        std::size_t count = 1;
+        while (words >> word)
+            ++count;
+        return count;
+    }
+    return 3;
+}
+
 }  // namespace
 
 double BandTable::frequency(int coarse, int fine) const
@@ -60,34 +117,62 @@ void BandTable::write(const std::string& path) const
 BandTable read_bands(const std::string& path)
 {
     auto rows = read_table(path, 3);
-    BandTable table;
-    table.low.assign(BANDS, -1);
-    table.high.assign(BANDS, -1);
-    for (std::size_t i = 0; i < rows.size(); ++i) {
-        int band = whole(rows[i][0], path, i, "band");
-        int fine = whole(rows[i][1], path, i, "fine code");
-        double f = rows[i][2];
-        if (band < 0 || band >= BANDS)
-            throw Failure(path + ": row " + std::to_string(i + 1) + ": band " + std::to_string(band) +
-                          " outside 0 .. 31");
-        if (fine != 0 && fine != FINE_TOP)
-            throw Failure(path + ": row " + std::to_string(i + 1) + ": fine code " + std::to_string(fine) +
-                          ", expected 0 or 1023");
-        if (!(f > 0))
-            throw Failure(path + ": row " + std::to_string(i + 1) + ": frequency " + format_number(f) +
-                          " is not positive");
-        double& slot = fine == 0 ? table.low[band] : table.high[band];
-        if (slot > 0)
-            throw Failure(path + ": band " + std::to_string(band) + " fine " + std::to_string(fine) + " repeats");
-        slot = f;
-    }
+    std::vector<std::size_t> numbers(rows.size());
+    for (std::size_t i = 0; i < rows.size(); ++i)
+        numbers[i] = i;
+    return bands_from_rows(rows, numbers, path, "");
+}
+
+double RingTable::frequency(int trim, int coarse, int fine, double gain, int reference) const
+{
+    trim = std::clamp(trim, 0, TRIMS - 1);
+    if (trims.size() == std::size_t(TRIMS))
+        return trims[std::size_t(trim)].frequency(coarse, fine);
+    return trims.front().frequency(coarse, fine) * std::pow(gain, trim - reference);
+}
+
+BandTable RingTable::at(int trim, double gain, int reference) const
+{
+    BandTable table = trims.size() == std::size_t(TRIMS) ? trims[std::size_t(std::clamp(trim, 0, TRIMS - 1))]
+                                                         : trims.front();
     for (int band = 0; band < BANDS; ++band) {
-        if (table.low[band] < 0 || table.high[band] < 0)
-            throw Failure(path + ": band " + std::to_string(band) + " lacks a fine end");
-        if (!(table.high[band] > table.low[band]))
-            throw Failure(path + ": band " + std::to_string(band) + " does not rise with the fine code");
+        table.low[band] = frequency(trim, band, 0, gain, reference);
+        table.high[band] = frequency(trim, band, FINE_TOP, gain, reference);
     }
     return table;
+}
+
+RingTable read_ring_table(const std::string& path)
+{
+    RingTable ring;
+    if (columns_of(path) != 4) {
+        ring.trims.push_back(read_bands(path));
+        return ring;
+    }
+    auto rows = read_table(path, 4);
+    std::vector<std::vector<std::vector<double>>> by_trim(TRIMS);
+    std::vector<std::vector<std::size_t>> numbers(TRIMS);
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        int trim = whole(rows[i][0], path, i, "trim code");
+        if (trim < 0 || trim >= TRIMS)
+            throw Failure(path + ": row " + std::to_string(i + 1) + ": trim code " + std::to_string(trim) +
+                          " outside 0 .. 7");
+        by_trim[std::size_t(trim)].push_back(rows[i]);
+        numbers[std::size_t(trim)].push_back(i);
+    }
+    for (int trim = 0; trim < TRIMS; ++trim) {
+        if (by_trim[std::size_t(trim)].empty())
+            throw Failure(path + ": trim code " + std::to_string(trim) + " has no band table");
+        ring.trims.push_back(bands_from_rows(by_trim[std::size_t(trim)], numbers[std::size_t(trim)], path,
+                                             "trim " + std::to_string(trim) + " "));
+    }
+    for (std::size_t trim = 1; trim < std::size_t(TRIMS); ++trim)
+        for (int band = 0; band < BANDS; ++band)
+            if (!(ring.trims[trim].low[band] > ring.trims[trim - 1].low[band]) ||
+                !(ring.trims[trim].high[band] > ring.trims[trim - 1].high[band]))
+                throw Failure(path + ": trim " + std::to_string(trim) + " band " + std::to_string(band) +
+                              " is not faster than at trim " + std::to_string(trim - 1));
+    return ring;
 }
 
 double CurrentFit::frequency_at(double amps) const

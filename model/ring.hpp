@@ -8,6 +8,7 @@ namespace yt {
 
 constexpr int BANDS = 32;
 constexpr int FINE_TOP = 1023;
+constexpr int TRIMS = 8;
 
 // Ring frequency at both fine ends of every band; linear in the fine code within a band,
 // because the fine bank's current is linear in its code over a span of a few percent.
@@ -20,6 +21,18 @@ struct BandTable {
 };
 
 BandTable read_bands(const std::string& path);
+
+// The ring at every PVT trim code: a band table for each code, or one table that a code scales by
+// gain^(code - reference)
+struct RingTable {
+    std::vector<BandTable> trims;  // TRIMS tables, or one
+
+    double frequency(int trim, int coarse, int fine, double gain, int reference) const;
+    BandTable at(int trim, double gain, int reference) const;
+};
+
+// Rows "band fine freq_hz", or "pvt band fine freq_hz" with every trim code present
+RingTable read_ring_table(const std::string& path);
 
 // Measured ring points: current into the ring against frequency and vring.
 // Between points log f is interpolated linearly in log I, and beyond the end points the end

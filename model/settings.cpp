@@ -7,7 +7,8 @@ namespace yt {
 
 const std::vector<std::string> LOOP_OPTIONS = {
     "aperture-ps", "delay-ps", "counter-edge", "count-delay", "ripple-end", "start-delay-us",
-    "start-tau-us", "beta", "pn-dbc", "flicker-corner", "supply-sensitivity", "supply-error", "register"};
+    "start-tau-us", "beta", "pn-dbc", "flicker-corner", "supply-sensitivity", "supply-error", "pvt-gain", "pvt-ref",
+    "register"};
 
 void apply_options(const Options& options, LoopSettings& settings)
 {
@@ -23,6 +24,12 @@ void apply_options(const Options& options, LoopSettings& settings)
     settings.noise.flicker_corner = options.number("flicker-corner", 0);
     settings.supply_sensitivity = options.number("supply-sensitivity", 0);
     settings.supply_error = options.number("supply-error", 0);
+    settings.pvt_gain = options.number("pvt-gain", 1.083);
+    double reference = options.number("pvt-ref", 4);
+    if (!(settings.pvt_gain > 0) || reference != std::floor(reference) || reference < 0 || reference >= TRIMS)
+        throw UsageError("--pvt-gain must be positive and --pvt-ref a trim code 0 .. 7");
+    settings.pvt_reference = int(reference);
+    settings.preset.pvt = settings.pvt_reference;
     for (const auto& item : options.all("register")) {
         auto parts = split(item, '=');
         if (parts.size() != 2)
@@ -57,15 +64,21 @@ int nearest_band(const BandTable& bands, double target_hz)
     return best;
 }
 
+BandTable reference_bands(const LoopSettings& settings)
+{
+    return settings.bands.at(settings.pvt_reference, settings.pvt_gain, settings.pvt_reference);
+}
+
 std::string describe(const LoopSettings& s)
 {
     char text[512];
     std::snprintf(text, sizeof text,
                   "aperture %.0f ps, sampler delay %.1f ps, counter edge %d, count delay %.2f and ripple end %.2f "
                   "sextants, start %.2f us + tau %.2f us, beta %.3f, noise %.1f dBc/Hz at 10 MHz with flicker "
-                  "corner %.3g Hz",
+                  "corner %.3g Hz, trim gain %.3f a code from code %d",
                   s.aperture * 1e12, s.sampler_delay * 1e12, s.counter_edge, s.count_delay, s.ripple_end,
-                  s.start_delay * 1e6, s.start_tau * 1e6, s.beta, s.noise.level_dbc, s.noise.flicker_corner);
+                  s.start_delay * 1e6, s.start_tau * 1e6, s.beta, s.noise.level_dbc, s.noise.flicker_corner,
+                  s.pvt_gain, s.pvt_reference);
     return text;
 }
 

@@ -16,6 +16,8 @@ void apply_options(const Options& options, LoopSettings& settings);
 std::vector<int> parse_list(const std::string& text, const std::string& what);
 // band whose mid-scale lies nearest the target, as the search picks it
 int nearest_band(const BandTable& bands, double target_hz);
+// the table at the reference trim code, where the preset starts
+BandTable reference_bands(const LoopSettings& settings);
 std::string describe(const LoopSettings& settings);
 
 }  // namespace yt

@@ -17,21 +17,25 @@ namespace {
 const char* HELP = R"(yt_logic_bench CASES [loop options]
 
 CASES holds one case a line: a name, then key=value words.
-  table=FILE          band table "band fine freq_hz", relative to the case file
-  scale=S shift_mhz=M the table's frequencies become S * f + M
+  table=FILE          band table "band fine freq_hz", or "pvt band fine freq_hz" with a table for
+                      every trim code, relative to the case file
+  scale=S shift_mhz=M the table's frequencies become S * f + M, before the trim's factor
+  pvt_gain=G pvt_ref=C  a table without trim codes is taken at trim code C (default 4) and each
+                      code above it multiplies every frequency by G (default 1.083)
   ratio=R             ratio word at reset
   run_us=T            run length
   seed=N              noise and sampler seed (default 1)
   pn_dbc=L            1/f^2 noise at 10 MHz (default from --pn-dbc)
   phase=P             initial ring phase in sextants
-  preset=acquire      start in Acquire at the band and fine code nearest the target
+  preset=acquire      start in Acquire at the band and fine code nearest the target, at trim code C
   write=T:R           RATIO write of word R at T us (repeatable)
   drift=D@T0:T1       frequency drifts by the fraction D from T0 to T1 us
   expect=lock         lock flag high at the end, 10 us mean within 100 kHz of the target
   expect=failed       failed-search flag at the end and the lock flag never high
   lost=1              the lock flag must also fall during the run (loss of lock)
   no_search=1         the band search must not run again once lock has been flagged
-Every case also fails on a false lock: the lock flag high while the 1 us mean frequency lies more
+  pvt=N               the trim code in force at the end must be N
+Every case also fails when the PVT step is entered a second time, and on a false lock: the lock flag high while the 1 us mean frequency lies more
 than 1 MHz from the target, outside the 4 periods after a RATIO write, and on a lock flag that
 stays high for 8 periods after a RATIO write.
 Prints a line for each case, then cases and failures. --trace NAME writes NAME.trace, that case's
@@ -108,14 +112,14 @@ std::string format(const char* pattern, double a, double b = 0)
 
 void print_trace(const Trace& trace, FILE* file)
 {
-    std::fprintf(file, "# time_us mode coarse fine locked lock_lost search_failed ratio freq_mhz\n");
+    std::fprintf(file, "# time_us mode pvt coarse fine locked lock_lost search_failed ratio freq_mhz\n");
     for (std::size_t k = 0; k + 40 <= trace.cycles.size(); k += 40) {
         double cycles = 0;
         for (std::size_t i = k; i < k + 40; ++i)
             cycles += trace.cycles[i];
         const auto& out = trace.logic[k + 39];
-        std::fprintf(file, "%.2f %d %d %d %d %d %d %d %.4f\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode,
-                     out.coarse, out.fine, out.locked, out.lock_lost, out.search_failed, trace.target[k + 39],
+        std::fprintf(file, "%.2f %d %d %d %d %d %d %d %d %.4f\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode,
+                     out.pvt, out.coarse, out.fine, out.locked, out.lock_lost, out.search_failed, trace.target[k + 39],
                      cycles / 40 * REFERENCE_HZ / 1e6);
     }
 }
@@ -125,31 +129,46 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
 {
     static const std::vector<std::string> known = {"table", "scale", "shift_mhz", "ratio", "run_us", "seed",
                                                    "pn_dbc", "phase", "preset", "write", "drift", "expect", "lost",
-                                                   "no_search"};
+                                                   "no_search", "pvt", "pvt_gain", "pvt_ref"};
     for (const auto& [key, list] : entry.values)
         if (std::find(known.begin(), known.end(), key) == known.end())
             throw Failure("case " + entry.name + ": unknown key '" + key + "'");
 
     LoopSettings settings = defaults;
-    settings.bands = read_bands(base + "/" + entry.get("table"));
+    settings.bands = read_ring_table(base + "/" + entry.get("table"));
     double scale = parse_number(entry.get("scale", "1"), "scale");
     double shift = parse_number(entry.get("shift_mhz", "0"), "shift_mhz") * 1e6;
     if (!(scale > 0))
         throw Failure("case " + entry.name + ": scale must be positive");
-    for (int band = 0; band < BANDS; ++band) {
-        settings.bands.low[band] = settings.bands.low[band] * scale + shift;
-        settings.bands.high[band] = settings.bands.high[band] * scale + shift;
+    for (auto& table : settings.bands.trims)
+        for (int band = 0; band < BANDS; ++band) {
+            table.low[band] = table.low[band] * scale + shift;
+            table.high[band] = table.high[band] * scale + shift;
+        }
+    settings.pvt_gain = parse_number(entry.get("pvt_gain", format_number(settings.pvt_gain)), "pvt_gain");
+    double reference = parse_number(entry.get("pvt_ref", std::to_string(settings.pvt_reference)), "pvt_ref");
+    if (!(settings.pvt_gain > 0) || reference != std::floor(reference) || reference < 0 || reference >= TRIMS)
+        throw Failure("case " + entry.name + ": pvt_gain must be positive and pvt_ref a trim code 0 .. 7");
+    settings.pvt_reference = int(reference);
+    settings.preset.pvt = settings.pvt_reference;
+    int expected_trim = -1;
+    if (!entry.get("pvt").empty()) {
+        double trim = parse_number(entry.get("pvt"), "pvt");
+        if (trim != std::floor(trim) || trim < 0 || trim >= TRIMS)
+            throw Failure("case " + entry.name + ": pvt must be a trim code 0 .. 7");
+        expected_trim = int(trim);
     }
+    BandTable reference_table = reference_bands(settings);
     settings.ratio = parse_list(entry.get("ratio"), "ratio").front();
     settings.seed = unsigned(parse_number(entry.get("seed", "1"), "seed"));
     if (!entry.get("pn_dbc").empty())
         settings.noise.level_dbc = parse_number(entry.get("pn_dbc"), "pn_dbc");
     settings.initial_phase = parse_number(entry.get("phase", "0"), "phase");
     double target = settings.ratio * RATIO_STEP_HZ;
-    settings.preset.coarse = nearest_band(settings.bands, target);
+    settings.preset.coarse = nearest_band(reference_table, target);
     if (entry.get("preset") == "acquire") {
         int band = settings.preset.coarse;
-        double low = settings.bands.frequency(band, 0), high = settings.bands.frequency(band, FINE_TOP);
+        double low = reference_table.frequency(band, 0), high = reference_table.frequency(band, FINE_TOP);
         settings.preset.enable = true;
         settings.preset.mode = 1;
         settings.preset.fine = std::clamp(int(std::lround((target - low) / (high - low) * FINE_TOP)), 0, FINE_TOP);
@@ -193,7 +212,7 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     Verdict verdict;
 
     // false lock: flag high with the 1 us mean frequency more than 1 MHz from the target
-    std::size_t false_periods = 0, since_write = 1000, writes_kept_lock = 0, searches_after_lock = 0;
+    std::size_t false_periods = 0, since_write = 1000, writes_kept_lock = 0, searches_after_lock = 0, trim_steps = 0;
     bool ever_locked = false, fell = false, flagged_lost = false, cleared = true;
     double false_worst = 0;
     double window = 0;
@@ -211,6 +230,8 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
             ++writes_kept_lock;
         if (ever_locked && out.mode == 2)
             ++searches_after_lock;
+        if (out.mode == 6 && (k == 0 || trace.logic[k - 1].mode != 6))
+            ++trim_steps;
         ever_locked = ever_locked || out.locked;
         fell = fell || (k > 0 && trace.logic[k - 1].locked && !out.locked && since_write > 0);
         flagged_lost = flagged_lost || out.lock_lost;
@@ -224,6 +245,8 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     }
     if (writes_kept_lock)
         verdict.fail("the lock flag stayed high through a RATIO write");
+    if (trim_steps > 1)
+        verdict.fail(format("the PVT step ran %.0f times", double(trim_steps)));
     if (entry.get("no_search") == "1" && searches_after_lock)
         verdict.fail("the band search ran again after lock");
     if (false_periods)
@@ -232,8 +255,10 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     const auto& last = trace.logic.back();
     double final_target = trace.target.back() * RATIO_STEP_HZ;
     auto tail = window_error(trace.cycles, REFERENCE_HZ, final_target, 400, n - 400);
-    summary = format("final error %.1f kHz, band %.0f", tail.worst / 1e3, last.coarse) +
-              format(" fine %.0f mode %.0f", last.fine, last.mode);
+    summary = format("final error %.1f kHz, trim %.0f", tail.worst / 1e3, last.pvt) +
+              format(" band %.0f fine %.0f", last.coarse, last.fine) + format(" mode %.0f", last.mode);
+    if (expected_trim >= 0 && last.pvt != expected_trim)
+        verdict.fail(format("trim %.0f at the end, expected %.0f", last.pvt, expected_trim));
     if (expect == "lock") {
         if (!last.locked)
             verdict.fail("no lock flag at the end");

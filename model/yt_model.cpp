@@ -38,10 +38,15 @@ const char* HELP = R"(yt_model COMMAND ...
       Worst mean error of every 50 us window from the lock flag's first rise, over at least lock-us:
       window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us.
 
+BANDS holds rows "band fine freq_hz" at one trim code, or "pvt band fine freq_hz" with a table for
+every trim code 0 to 7. A table without trim codes is taken at --pvt-ref (default 4), and each
+trim code above it multiplies every frequency by --pvt-gain (default 1.083). Preset starts take the
+trim code --pvt-ref.
+
 Loop options: --aperture-ps --delay-ps --counter-edge --count-delay --ripple-end (sextants)
   --start-delay-us --start-tau-us --beta --pn-dbc (1/f^2 part at 10 MHz) --flicker-corner (Hz)
-  --supply-sensitivity (per V) --supply-error (V) --register ADDRESS=DATA (written after reset,
-  repeatable, e.g. --register 0x3=0x6b41 for GAIN)
+  --supply-sensitivity (per V) --supply-error (V) --pvt-gain --pvt-ref --register ADDRESS=DATA
+  (written after reset, repeatable, e.g. --register 0x3=0x6b41 for GAIN)
 A run that does not lock prints the run length as its lock time. The window command fails when
 the lock flag has not risen within 300 us.
 )";
@@ -50,7 +55,7 @@ constexpr std::size_t LOCK_WINDOW = 400;     // 10 us
 constexpr double TOLERANCE_HZ = 100e3;
 constexpr std::size_t LOCK_HOLD = 4000;      // 100 us shown inside after the lock time
 
-LoopSettings base_settings(const Options& options, const BandTable& bands)
+LoopSettings base_settings(const Options& options, const RingTable& bands)
 {
     LoopSettings settings;
     settings.bands = bands;
@@ -64,7 +69,7 @@ Trace run_from_reset(LoopSettings settings, int ratio, unsigned seed, double sec
     settings.seed = seed;
     // without a band search in the logic the run starts at the band that the search would pick
     if (!Logic::has_flags())
-        settings.preset.coarse = nearest_band(settings.bands, ratio * RATIO_STEP_HZ);
+        settings.preset.coarse = nearest_band(reference_bands(settings), ratio * RATIO_STEP_HZ);
     Loop loop(settings);
     return loop.run(seconds);
 }
@@ -96,7 +101,7 @@ void command_lock(const Options& options)
 {
     if (options.positional.size() != 2)
         throw UsageError("lock takes BANDS");
-    auto settings = base_settings(options, read_bands(options.positional[1]));
+    auto settings = base_settings(options, read_ring_table(options.positional[1]));
     auto ratios = parse_list(options.required("ratios"), "--ratios");
     auto seeds = parse_list(options.required("seeds"), "--seeds");
     double run = options.required_number("run-us") * 1e-6;
@@ -146,7 +151,7 @@ void command_window(const Options& options)
 {
     if (options.positional.size() != 2)
         throw UsageError("window takes BANDS");
-    auto settings = base_settings(options, read_bands(options.positional[1]));
+    auto settings = base_settings(options, read_ring_table(options.positional[1]));
     auto ratios = parse_list(options.required("ratios"), "--ratios");
     auto seeds = parse_list(options.required("seeds"), "--seeds");
     double lock_span = options.required_number("lock-us") * 1e-6;
@@ -199,19 +204,20 @@ void command_trace(const Options& options)
 {
     if (options.positional.size() != 2)
         throw UsageError("trace takes BANDS");
-    auto settings = base_settings(options, read_bands(options.positional[1]));
+    auto settings = base_settings(options, read_ring_table(options.positional[1]));
     int ratio = parse_list(options.required("ratios"), "--ratios").front();
     int seed = parse_list(options.required("seeds"), "--seeds").front();
     double run = options.required_number("run-us") * 1e-6;
     auto trace = run_from_reset(settings, ratio, unsigned(seed), run);
-    std::printf("# time_us mode coarse fine locked lock_lost search_failed freq_mhz\n");
+    std::printf("# time_us mode pvt coarse fine locked lock_lost search_failed freq_mhz\n");
     for (std::size_t k = 0; k + 40 <= trace.cycles.size(); k += 40) {
         double cycles = 0;
         for (std::size_t i = k; i < k + 40; ++i)
             cycles += trace.cycles[i];
         const auto& out = trace.logic[k + 39];
-        std::printf("%.2f %d %d %d %d %d %d %.4f\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode, out.coarse,
-                    out.fine, out.locked, out.lock_lost, out.search_failed, cycles / 40 * REFERENCE_HZ / 1e6);
+        std::printf("%.2f %d %d %d %d %d %d %d %.4f\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode, out.pvt,
+                    out.coarse, out.fine, out.locked, out.lock_lost, out.search_failed,
+                    cycles / 40 * REFERENCE_HZ / 1e6);
     }
 }
 
@@ -219,7 +225,7 @@ void command_trace(const Options& options)
 // (1 Acquire, 2 Track)
 LoopSettings preset_settings(const Options& options, int mode)
 {
-    auto settings = base_settings(options, read_bands(options.positional[1]));
+    auto settings = base_settings(options, read_ring_table(options.positional[1]));
     settings.ratio = parse_list(options.required("ratios"), "--ratios").front();
     settings.seed = unsigned(parse_list(options.get("seeds", "1"), "--seeds").front());
     settings.preset.enable = true;

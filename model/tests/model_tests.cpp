@@ -131,6 +131,37 @@ void bands()
     check("bands_code_1023", table.frequency(3, 1023), 896.5e6, 1e-3);
 }
 
+// Trim codes: one table at code 4 scaled by 1.083 a code, so band 3 at fine 512 is 873.25 MHz at
+// code 4, 1024.22 MHz at code 6 and 689.61 MHz at code 1. With a table for every code the code picks
+// its own table and no factor applies.
+void trims()
+{
+    BandTable table;
+    for (int band = 0; band < BANDS; ++band) {
+        table.low.push_back(850e6 + 15e6 * (band - 3));
+        table.high.push_back(896.5e6 + 15e6 * (band - 3));
+    }
+    RingTable single{{table}};
+    double mid = 850e6 + 46.5e6 * 512 / 1023;
+    check("trim_reference", single.frequency(4, 3, 512, 1.083, 4), mid, 1e-3);
+    check("trim_up_two", single.frequency(6, 3, 512, 1.083, 4), mid * 1.083 * 1.083, 1e-3);
+    check("trim_down_three", single.frequency(1, 3, 512, 1.083, 4), mid / (1.083 * 1.083 * 1.083), 1e-3);
+    check("trim_other_reference", single.frequency(1, 3, 512, 1.083, 0), mid * 1.083, 1e-3);
+    check("trim_table_at", single.at(6, 1.083, 4).frequency(3, 0), 850e6 * 1.083 * 1.083, 1e-3);
+
+    RingTable measured;
+    for (int trim = 0; trim < TRIMS; ++trim) {
+        BandTable own = table;
+        for (int band = 0; band < BANDS; ++band) {
+            own.low[band] += 40e6 * trim;
+            own.high[band] += 40e6 * trim;
+        }
+        measured.trims.push_back(own);
+    }
+    check("trim_own_table", measured.frequency(6, 3, 0, 1.083, 4), 850e6 + 240e6, 1e-3);
+    check("trim_own_table_no_factor", measured.frequency(0, 3, 1023, 2.0, 7), 896.5e6, 1e-3);
+}
+
 // f = 1 GHz (I / 100 uA)^0.7 is a power law, which the log-log interpolation passes exactly
 void current_fit()
 {
@@ -228,6 +259,7 @@ int main()
     phase_shift();
     counter();
     bands();
+    trims();
     current_fit();
     white_fm();
     flicker_fm();

@@ -45,6 +45,37 @@ else
     fail lock_noiseless "$(grep -v '^#' <<<"$out" | head -n 2)"
 fi
 
+# PVT step on the even table, one table scaled by 1.083 a trim code from code 4: band 15 at fine 512
+# runs at 1048.02 MHz / 1.083^4 = 761.83 MHz at code 0 and / 1.083^2 = 893.54 MHz at code 2. On the
+# table with a band table for each code, 40 MHz apart, it runs at 928.02 MHz at code 3. Each is the
+# second microsecond of the trace at that code, wholly inside its probe.
+trim_frequency() {
+    awk -v code="$2" '$2 == 6 && $3 == code && $4 == 15 { if (++n == 2) { print $9; exit } }' <<<"$1"
+}
+out=$("$model" trace "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 40 --count-delay 2.5 --ripple-end 4.0 2>&1)
+a=$(trim_frequency "$out" 0)
+b=$(trim_frequency "$out" 2)
+if awk -v a="$a" -v b="$b" 'BEGIN { exit !(a != "" && b != "" && (a - 761.83) ^ 2 < 1e-4 && (b - 893.54) ^ 2 < 1e-4) }'; then
+    pass trim_factor
+else
+    fail trim_factor "band 15 at codes 0 and 2: '$a' and '$b' MHz"
+fi
+out=$("$model" trace "$cases/bands_trims.txt" --ratios 5888 --seeds 1 --run-us 40 --count-delay 2.5 --ripple-end 4.0 2>&1)
+a=$(trim_frequency "$out" 3)
+if awk -v a="$a" 'BEGIN { exit !(a != "" && (a - 928.02) ^ 2 < 1e-4) }'; then
+    pass trim_table
+else
+    fail trim_table "band 15 at code 3: '$a' MHz"
+fi
+refuse trims_missing "bands_trims_missing.txt: trim code 5 has no band table" \
+    "$model" lock "$cases/bands_trims_missing.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse trims_garbled "bands_trims_garbled.txt: line [0-9]+: not a number: '74500000O.0'" \
+    "$model" lock "$cases/bands_trims_garbled.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse trims_slower "bands_trims_slower.txt: trim 3 band 0 is not faster than at trim 2" \
+    "$model" lock "$cases/bands_trims_slower.txt" --ratios 5888 --seeds 1 --run-us 10
+refuse trim_gain_negative "--pvt-gain must be positive" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --pvt-gain -1
+
 refuse bands_missing "nothing.txt: cannot open file" "$model" lock "$work/nothing.txt" --ratios 5888 --seeds 1 --run-us 10
 refuse bands_missing_end "bands_missing_end.txt: band 5 lacks a fine end" \
     "$model" lock "$cases/bands_missing_end.txt" --ratios 5888 --seeds 1 --run-us 10
@@ -100,6 +131,16 @@ if grep -qx "cases = 3" <<<"$out" && grep -qx "failures = 1" <<<"$out" &&
     pass logic_bench_counts
 else
     fail logic_bench_counts "$(grep -v '^# pass' <<<"$out" | head -n 3 | tr '\n' ' ')"
+fi
+# logic bench on the table with a band table for each trim code: the PVT step keeps code 3 (928.02
+# MHz against 888.02 at code 2) and the loop locks there, with the counter stepping where the logic
+# expects it
+out=$("$bench" "$cases/logic_trims.txt" --count-delay 2.5 --ripple-end 4.0 2>&1)
+if grep -qx "cases = 1" <<<"$out" && grep -qx "failures = 0" <<<"$out" &&
+    grep -q "^# pass locks_trim_3: .*trim 3 band" <<<"$out"; then
+    pass logic_bench_trims
+else
+    fail logic_bench_trims "$(grep -v '^# model' <<<"$out" | head -n 3 | tr '\n' ' ')"
 fi
 refuse logic_missing_file "nothing.txt: cannot open file" "$bench" "$work/nothing.txt"
 refuse logic_no_expect "logic_no_expect.txt: line 1: case no_expect has no expect" "$bench" "$cases/logic_no_expect.txt"

@@ -16,6 +16,7 @@ frequency is constant and the phase in ring cycles advances by f·Δt.
 | Part | Model |
 |---|---|
 | Ring against code | f(band, fine) = f_low(band) + (f_high(band) − f_low(band))·fine/1023, from a table of both fine ends of every band |
+| PVT trim | a table for each trim code, or one table at the reference code r that trim code p scales by g^(p − r) |
 | Band table at a corner | f(I) interpolated in log f against log I through six ring points, applied to the DAC current at both fine ends of every band |
 | Start-up | no current until `start-delay` after bias_en, then 1 − exp(−t/τ), and f follows I^β with β from the fit |
 | Supply | f·(1 + k·ΔV), with k and ΔV given |
@@ -24,6 +25,14 @@ frequency is constant and the phase in ring cycles advances by f·Δt.
 | Counter | counts entries into sextant `counter-edge`. The Gray pair reads the new count `count-delay` sextants after the edge, and bits 2, 3 and 4 take it in turn until `ripple-end` |
 
 The logic sees the sample of the previous edge, as the retiming flip-flops give it.
+
+The ring table has rows "band fine freq_hz" at one trim code, or rows "pvt band fine freq_hz" with a
+table for each of the eight trim codes, as the model bench writes them from the DC DAC currents at
+each trim. In a table with trim codes every band end must rise from one code to the next. A table
+without them is taken at the reference code r (`--pvt-ref`, default 4), and each code above it
+multiplies every frequency by g (`--pvt-gain`, default 1.083, a 12 % step in current with f going as
+I^0.7). A trim change reaches the ring with the other codes, 2 ns after the edge, since the model
+takes every code change as a step. Runs that start from a preset take the trim code r.
 
 White FM of level L at 10 MHz has the one-sided density S = 2·10^(L/10)·(10 MHz)² in Hz²/Hz, so
 -100 dBc/Hz is 2·10⁴ Hz²/Hz and the mean frequency over a window τ has an rms of √(S/2τ), 31.6 kHz
@@ -82,6 +91,7 @@ source.
 | Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the first loop's cycles bench (fixed) |
 | Count delay, ripple end | 2.5, 4.0 sextants | same | same | counter bench at tt, ss and ff, outside CI (`notes/counter-ripple-window.md`, fixed) |
 | Phase noise | -100 dBc/Hz, white FM | same | same | the design target (fixed); the pn bench's profile is not fed in |
+| PVT trim | g = 1.083, r = 4 | same | same | the trim's design step (fixed) until the model bench writes a table for each trim code |
 | Supply sensitivity | none | none | none | the ring points run at the corner's own supply only, and no bench disturbs it |
 
 ## Tests
@@ -94,5 +104,10 @@ law passes the f(I) fit exactly; white FM at -100 and -90 dBc/Hz gives an Allan 
 100 kHz and 316 kHz at 1 µs; flicker FM gives √(2 ln 2·h); and lock time and window error come out
 right on hand-made cycle counts, with the worse excursion first and last. A phase shift of 1.5
 sextants moves the sampled sextant by one, and a phase step of 2 sextants in Track is mostly left
-after 1 us and gone after 3 us. Missing, garbled and inconsistent band tables and ring points, and
-a phase step outside the detector's range, must fail.
+after 1 us and gone after 3 us. One table scaled by 1.083 a trim code gives 1.083² times its
+frequency two codes above the reference and 1.083⁻³ three below, and a table for each code gives
+that code's own frequency with no factor. In the PVT step on the even table band 15 runs at 761.83
+MHz at code 0 and 893.54 MHz at code 2, and on the hand-made table with a band table for each code at
+928.02 MHz at code 3, where the logic bench's case locks. Missing, garbled and inconsistent band
+tables and ring points, a table that lacks a trim code or whose band ends do not rise with the code,
+a negative trim gain, and a phase step outside the detector's range, must fail.
