@@ -68,13 +68,13 @@ stops at the first trim whose band 15 is fast and keeps whichever of that trim a
 the smaller error, code 0 if it is already fast and code 7 if it is still slow. After a change back
 to the lower code it waits `PVT_CYCLES` once more, then goes to Search. Walking up from code 0 keeps
 the probes below the counter's 1.28 GHz until the target has been passed, provided that band 15 at
-code 0 lies below it, as the band search needs band 0 to. A ring faster than that is misread: the
+code 0 lies below it, as the band search needs band 0 to. A ring faster than that is misread. The
 tt band table 1.72 times fast at code 4 puts band 15 at 1.27 GHz at code 0, and in the logic bench's
 model the loop then locks 1.28 GHz high at 24.0, where before the PVT step that table ended in a
 failed search. The fitted tables put band 15 at code 0 near 750 MHz at ff.
 
 The search, acquisition and tracking keep the trim. A RATIO write or a loss of lock that restarts
-the search does not run the PVT step again; only a reset, or clearing and setting the enable, does.
+the search does not run the PVT step again. Only a reset, or clearing and setting the enable, does.
 A RATIO write during the PVT step restarts the walk for the new target, and one in Failed after a
 failed PVT step runs the step again, because no trim has been chosen then. A probe without four
 usable pairs in `PROBE_LIMIT` cycles ends in Failed with search_failed set. With pvt_manual set the
