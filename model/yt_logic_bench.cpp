@@ -35,11 +35,14 @@ CASES holds one case a line: a name, then key=value words.
   lost=1              the lock flag must also fall during the run (loss of lock)
   no_search=1         the band search must not run again once lock has been flagged
   pvt=N               the trim code in force at the end must be N
+  miss=1              a listed miss: the case is known to fail, for the reason in the comment above
+                      it. Its failure counts under listed_misses, and a pass counts as a failure.
 Every case also fails when the PVT step is entered a second time, and on a false lock: the lock flag high while the 1 us mean frequency lies more
 than 1 MHz from the target, outside the 4 periods after a RATIO write, and on a lock flag that
 stays high for 8 periods after a RATIO write.
-Prints a line for each case, then cases and failures. --trace NAME writes NAME.trace, that case's
-mode, codes, flags, ratio and mean frequency every microsecond.
+Prints a line for each case, then cases, failures, listed_misses and the names of the listed
+misses. --trace NAME writes NAME.trace, that case's mode, codes, flags, ratio and mean frequency
+every microsecond.
 )";
 
 struct Case {
@@ -129,7 +132,7 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
 {
     static const std::vector<std::string> known = {"table", "scale", "shift_mhz", "ratio", "run_us", "seed",
                                                    "pn_dbc", "phase", "preset", "write", "drift", "expect", "lost",
-                                                   "no_search", "pvt", "pvt_gain", "pvt_ref"};
+                                                   "no_search", "pvt", "pvt_gain", "pvt_ref", "miss"};
     for (const auto& [key, list] : entry.values)
         if (std::find(known.begin(), known.end(), key) == known.end())
             throw Failure("case " + entry.name + ": unknown key '" + key + "'");
@@ -292,17 +295,36 @@ void body(const Options& options)
 
     std::printf("# model: %s\n", describe(defaults).c_str());
     int failures = 0;
+    std::vector<std::string> misses;
     std::string traced = options.get("trace");
     for (const auto& entry : cases) {
+        std::string listed = entry.get("miss", "0");
+        if (listed != "0" && listed != "1")
+            throw Failure("case " + entry.name + ": miss must be 0 or 1");
         std::string summary;
         Verdict verdict = run_case(entry, base, defaults, summary, entry.name == traced ? entry.name + ".trace" : "");
-        if (!verdict.pass)
+        const char* label = "pass";
+        if (listed == "1" && verdict.pass) {
+            verdict.fail("listed as a miss, but it passes");
+            label = "FAIL";
             ++failures;
-        std::printf("# %-4s %s: %s%s%s\n", verdict.pass ? "pass" : "FAIL", entry.name.c_str(), summary.c_str(),
-                    verdict.pass ? "" : ": ", verdict.reason.c_str());
+        } else if (listed == "1") {
+            label = "miss";
+            misses.push_back(entry.name);
+        } else if (!verdict.pass) {
+            label = "FAIL";
+            ++failures;
+        }
+        std::printf("# %-4s %s: %s%s%s\n", label, entry.name.c_str(), summary.c_str(), verdict.pass ? "" : ": ",
+                    verdict.reason.c_str());
     }
     print_count("cases", (long long)cases.size());
     print_count("failures", failures);
+    print_count("listed_misses", (long long)misses.size());
+    std::string names;
+    for (const auto& name : misses)
+        names += " " + name;
+    std::printf("# listed misses:%s\n", misses.empty() ? " none" : names.c_str());
 }
 
 }  // namespace

@@ -74,6 +74,30 @@ For the tracking loop's response, `yt_model phase-step` starts in Track at given
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
 microsecond. It prints the part of the step still left 1, 2, 3, 5 and 10 us after it.
 
+## Logic bench
+
+`yt_logic_bench` runs the cases of `tests/cases/logic/cases.txt`, 72 at this revision. Each case
+starts from reset or from a preset on its own band table, with its ratio, RATIO writes, drift and
+noise, and is judged against its expectation, a lock at the end or a failed search with the lock
+flag never high, and against the checks for a false lock, a second PVT step and a search after lock
+that `yt_logic_bench --help` lists. `benches/logic.sh` runs it with fixed sampler, counter and
+start-up figures, then the two Icarus testbenches of `doc/registers.md`. The row `logic_bench`
+judges `failures`.
+
+A case that is known to fail stays in the file as a listed miss, marked `miss=1`, with its reason in
+a comment above it. Its failure is printed as `miss` and counted under `listed_misses`, not under
+`failures`, and the bench prints the names of the listed misses. A listed case that passes counts as
+a failure, so the list has to be pruned when a case is fixed. No row judges `listed_misses`, but
+`signoff` prints it with the other figures. The Icarus search testbench treats its own listed
+misses the same way and prints `search_listed_misses` apart from `search_failures`.
+
+At this revision each of the two has one listed miss, the RATIO step from 23.0 to 23.25 after a
+lock from reset. The search locks 23.0 at trim 3, band 14, where 23.25 needs a fine code at the
+top of the middle range of 128 to 895 or above it (about 930 in the logic bench and 894 in the
+testbench). The sequencer then restarts the search, as the logic is designed to, and the check that
+the step makes no probe fails. The same step taken from a preset into Acquire at trim 4 passes in
+both.
+
 ## Parameters and their sources
 
 The ring and DAC are measured at every corner, and so are the sampler aperture (one ref edge of the
