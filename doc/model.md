@@ -134,4 +134,15 @@ that code's own frequency with no factor. In the PVT step on the even table band
 MHz at code 0 and 893.54 MHz at code 2, and on the hand-made table with a band table for each code at
 928.02 MHz at code 3, where the logic bench's case locks. Missing, garbled and inconsistent band
 tables and ring points, a table that lacks a trim code or whose band ends do not rise with the code,
-a negative trim gain, and a phase step outside the detector's range, must fail.
+a negative trim gain, and a phase step outside the detector's range, must fail. In the logic bench
+a listed case that fails counts as a listed miss and one that passes as a failure.
+
+`run.sh` keeps listed misses as the logic bench does. It prints them as `miss` with their reason
+and counts them apart, and they do not fail the run, but a listed test that passes does. Two known
+answers are listed misses. A loop on the even table, with the counter stepping in sextant 2, must
+lock at 21.5, 23.0 and 24.0 within 80 µs, once without noise and once with white FM of -120 dBc/Hz
+at 10 MHz, and it does not. The PVT step keeps trim 2, where the search's probe of band 16 runs at
+906.3 MHz, near 68/3 of the reference, and fewer than the four count pairs that the probe needs are
+usable within its 256 cycles. Without noise the probe times out at 23.0, and with -120 dBc/Hz at
+21.5. Over seeds 1 to 30 at the three ratios the same probe timed out in 9 of 90 runs at
+-120 dBc/Hz and in 3 of 90 at -100 dBc/Hz, so noise does not reliably break the pattern.
