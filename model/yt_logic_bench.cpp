@@ -27,6 +27,7 @@ CASES holds one case a line: a name, then key=value words.
   seed=N              noise and sampler seed (default 1)
   pn_dbc=L            1/f^2 noise at 10 MHz (default from --pn-dbc)
   phase=P             initial ring phase in sextants
+  aperture_ps=A       sampler aperture (default from --aperture-ps)
   preset=acquire      start in Acquire at the band and fine code nearest the target, at trim code C
   write=T:R           RATIO write of word R at T us (repeatable)
   drift=D@T0:T1       frequency drifts by the fraction D from T0 to T1 us
@@ -131,8 +132,9 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
                  const std::string& trace_path)
 {
     static const std::vector<std::string> known = {"table", "scale", "shift_mhz", "ratio", "run_us", "seed",
-                                                   "pn_dbc", "phase", "preset", "write", "drift", "expect", "lost",
-                                                   "no_search", "pvt", "pvt_gain", "pvt_ref", "miss"};
+                                                   "pn_dbc", "phase", "aperture_ps", "preset", "write", "drift",
+                                                   "expect", "lost", "no_search", "pvt", "pvt_gain", "pvt_ref",
+                                                   "miss"};
     for (const auto& [key, list] : entry.values)
         if (std::find(known.begin(), known.end(), key) == known.end())
             throw Failure("case " + entry.name + ": unknown key '" + key + "'");
@@ -167,6 +169,11 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     if (!entry.get("pn_dbc").empty())
         settings.noise.level_dbc = parse_number(entry.get("pn_dbc"), "pn_dbc");
     settings.initial_phase = parse_number(entry.get("phase", "0"), "phase");
+    if (!entry.get("aperture_ps").empty()) {
+        settings.aperture = parse_number(entry.get("aperture_ps"), "aperture_ps") * 1e-12;
+        if (settings.aperture < 0)
+            throw Failure("case " + entry.name + ": aperture_ps must not be negative");
+    }
     double target = settings.ratio * RATIO_STEP_HZ;
     settings.preset.coarse = nearest_band(reference_table, target);
     if (entry.get("preset") == "acquire") {

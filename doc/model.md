@@ -76,7 +76,7 @@ microsecond. It prints the part of the step still left 1, 2, 3, 5 and 10 us afte
 
 ## Logic bench
 
-`yt_logic_bench` runs the cases of `tests/cases/logic/cases.txt`, 72 at this revision. Each case
+`yt_logic_bench` runs the cases of `tests/cases/logic/cases.txt`, 77 at this revision. Each case
 starts from reset or from a preset on its own band table, with its ratio, RATIO writes, drift and
 noise, and is judged against its expectation, a lock at the end or a failed search with the lock
 flag never high, and against the checks for a false lock, a second PVT step and a search after lock
@@ -91,12 +91,20 @@ a failure, so the list has to be pruned when a case is fixed. No row judges `lis
 `signoff` prints it with the other figures. The Icarus search testbench treats its own listed
 misses the same way and prints `search_listed_misses` apart from `search_failures`.
 
-At this revision each of the two has one listed miss, the RATIO step from 23.0 to 23.25 after a
-lock from reset. The search locks 23.0 at trim 3, band 14, where 23.25 needs a fine code at the
-top of the middle range of 128 to 895 or above it (about 930 in the logic bench and 894 in the
-testbench). The sequencer then restarts the search, as the logic is designed to, and the check that
-the step makes no probe fails. The same step taken from a preset into Acquire at trim 4 passes in
+At this revision the search testbench has one listed miss and the logic bench six. Both list the
+RATIO step from 23.0 to 23.25 after a lock from reset. The search locks 23.0 at trim 3, band 14,
+where 23.25 needs a fine code at the top of the middle range of 128 to 895 or above it (about 930 in
+the logic bench and 894 in the testbench). The sequencer then restarts the search, as the logic is
+designed to, and the check that the step makes no probe fails. The same step taken from a preset into Acquire at trim 4 passes in
 both.
+
+The logic bench also lists five probes that time out just under a ratio where the sampled phase
+repeats every few cycles. Three run on the hand-made even table,
+where the band 16 probe at trim 2 lies 0.34 MHz under 68/3 of the reference, with sharp samplers,
+with a 50 ps aperture, and with sharp samplers at the default noise. The other two lie 0.33 MHz under
+24 and 0.38 MHz under 22 times the reference. A case may set its own sampler aperture with
+`aperture_ps`, because the bench's 134 ps turns most samples near a sextant edge into coin flips,
+which hides the first three.
 
 ## Parameters and their sources
 
