@@ -42,7 +42,10 @@ First review
      - The offset, the rejection and the nudge are in the RTL. The Icarus search testbench runs
        23.0 and 24.0 with a ripple window of 3.9 sextants from six start phases and locks in all
        twelve; the nudge that ends at the first usable pair is described in
-       ``doc/notes/phase-nudge.md``. The logic bench keeps the six start phases and the ripple
+       ``doc/notes/phase-nudge.md``. A probe keeps its nudge to its end and steps it once more,
+       because a probe just under 68/3 or an integer ratio timed out otherwise
+       (``doc/notes/probe-third-ratio.md``, logic bench cases ``probe_third`` and
+       ``probe_integer``). The logic bench keeps the six start phases and the ripple
        window cases (``logic_bench``). The counter bench (``benches/counter.sh``, outside CI)
        measured where the counter steps at every corner (``doc/notes/counter-ripple-window.md``).
    * - DR3

@@ -5,7 +5,8 @@
 // error with 1.7 MHz resolution. Bands are probed upwards from 0 in strides of 4, so no probe
 // before the target has been passed runs beyond the counter's range, and the last stride is then
 // bisected. The band whose mid-scale lies nearer the target wins. Band 0 already fast, band 31
-// still slow, or a probe that never reads the counter ends the search as failed.
+// still slow, or a probe that never reads the counter ends the search as failed. A probe that
+// gets no usable pair for a while measures at the code that the phase nudge raised.
 //
 // The trim walk uses the same probes at band TRIM_BAND, stepping the trim up from 0 with
 // TRIM_CYCLES of settling, and keeps the nearer of the first fast trim and the one below. Trim 0
@@ -130,7 +131,7 @@ module yt_band_search #(
             end
           end
 
-          // Pairs taken while the phase is nudged see the offset code, so they are skipped.
+          // Pairs taken across a change of the nudge offset see two codes, so they are skipped.
           MEASURE: begin
             timer <= timer + 1'b1;
             if (pair_usable && !hold) begin

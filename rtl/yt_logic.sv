@@ -362,12 +362,21 @@ module yt_logic #(
   );
 
   // Band search, trim walk and phase nudge
-  logic       nudge;
-  logic [2:0] nudge_tail;
+  logic       nudge, nudge_more, nudge_before, more_before, nudge_change;
+  logic [1:0] change_tail;
+
+  assign nudge_change = (nudge != nudge_before) || (nudge_more != more_before);
 
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) nudge_tail <= '0;
-    else          nudge_tail <= {nudge_tail[1:0], nudge};
+    if (!reset_n) begin
+      nudge_before <= 1'b0;
+      more_before  <= 1'b0;
+      change_tail  <= '0;
+    end else begin
+      nudge_before <= nudge;
+      more_before  <= nudge_more;
+      change_tail  <= {change_tail[0], nudge_change};
+    end
   end
 
   yt_phase_nudge #(
@@ -376,12 +385,15 @@ module yt_logic #(
       .clk          (clk),
       .rst_n        (reset_n),
       .active       ((probing && search_measuring) || checking),
+      .keep         (probing),
       .pair_usable  (pair_usable),
-      .nudge        (nudge)
+      .nudge        (nudge),
+      .more         (nudge_more)
   );
 
   // Samples reach the logic two edges after the code, so pairs stay skipped for three cycles
-  // after a nudge.
+  // after the nudge offset changes. A probe keeps the offset to its end and measures at the
+  // offset code, which raises its reading by at most twice NUDGE_OFFSET fine LSB.
   yt_band_search #(
       .SETTLE_CYCLES(COARSE_CYCLES),
       .TRIM_CYCLES  (PVT_CYCLES),
@@ -395,7 +407,7 @@ module yt_logic #(
       .ratio      (ratio),
       .pair_usable(pair_usable),
       .advance    (advance),
-      .hold       (nudge || nudge_tail != 3'b000),
+      .hold       (nudge_change || change_tail != 2'b00),
       .band       (search_band),
       .trim       (search_trim),
       .measuring  (search_measuring),
@@ -439,6 +451,7 @@ module yt_logic #(
       .track_gain_shift(track_gain_shift),
       .check_offset    (checking),
       .nudge_offset    (nudge),
+      .nudge_more      (nudge_more),
       .fine            (fine),
       .therm           (therm)
   );

@@ -30,6 +30,7 @@ module yt_loop_filter #(
     input  logic [3:0]         track_gain_shift,
     input  logic               check_offset,
     input  logic               nudge_offset,
+    input  logic               nudge_more,
     output logic [9:0]         fine,
     output logic [30:0]        therm
 );
@@ -79,6 +80,7 @@ module yt_loop_filter #(
     offset_code = load ? 11'(load_code) : 11'(accumulator[WIDTH-1 -: 10]);
     if (check_offset) offset_code = offset_code + 11'(CHECK_OFFSET);
     if (nudge_offset) offset_code = offset_code + 11'(NUDGE_OFFSET);
+    if (nudge_more)   offset_code = offset_code + 11'(NUDGE_OFFSET);
     next_code = offset_code[10] ? 10'h3ff : offset_code[9:0];
     for (int i = 0; i < 31; i++) next_therm[i] = (next_code[9:5] > 5'(i));
   end

@@ -48,27 +48,27 @@ refuse() {
 }
 
 # A loop on the even table, with the counter stepping where the logic expects it (sextant 2), must lock
-# at every ratio, well inside the limit, without noise and with noise of -120 dBc/Hz at 10 MHz. Both
-# are listed misses. The PVT step keeps trim 2, where the search's stride probe of band 16 runs at
-# 906.3 MHz, near 68/3 of the reference (906.67 MHz). Without noise the sampled phase at 23.0 nearly
-# repeats every three cycles in three sextants, and the ripple window covers enough of them that no
-# count pair is usable. The phase nudge moves the ring across 68/3 to 906.9 MHz and back without
-# breaking the pattern, and the probe times out. Noise does not reliably break it either. At -120
-# dBc/Hz the same probe times out at 21.5 with seed 1, and over seeds 1 to 30 at the three ratios it
-# timed out in 9 of 90 runs at -120 dBc/Hz and in 3 of 90 at -100 dBc/Hz.
+# at every ratio, well inside the limit, without noise and with noise of -120 dBc/Hz at 10 MHz. The PVT
+# step keeps trim 2, where the search's probe of band 16 runs at 906.3 MHz, 0.34 MHz under 68/3 of the
+# reference, and the samples nearly repeat every three cycles. The probe gets its four count pairs at
+# the nudge's steady offset (doc/notes/probe-third-ratio.md).
 lock_within_limit() {
     awk '$1 == "lock_time_us" { found = 1; exit !($3 > 5 && $3 < 80) } END { if (!found) exit 1 }' <<<"$1"
 }
 out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 \
     --count-delay 2.5 --ripple-end 4.0 2>&1)
-lock_within_limit "$out" && passed_now=1 || passed_now=0
-listed lock_noiseless "the band 16 probe near 68/3 of the reference times out without noise \
-($(grep -v '^#' <<<"$out" | head -n 2 | tr '\n' ' ' | sed 's/ $//'))" $passed_now
+if lock_within_limit "$out"; then
+    pass lock_noiseless
+else
+    fail lock_noiseless "$(grep -v '^#' <<<"$out" | head -n 2 | tr '\n' ' ')"
+fi
 out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 \
     --count-delay 2.5 --ripple-end 4.0 --pn-dbc -120 2>&1)
-lock_within_limit "$out" && passed_now=1 || passed_now=0
-listed lock_small_noise "the same probe times out with noise of -120 dBc/Hz \
-($(grep -v '^#' <<<"$out" | head -n 2 | tr '\n' ' ' | sed 's/ $//'))" $passed_now
+if lock_within_limit "$out"; then
+    pass lock_small_noise
+else
+    fail lock_small_noise "$(grep -v '^#' <<<"$out" | head -n 2 | tr '\n' ' ')"
+fi
 
 # PVT step on the even table, one table scaled by 1.083 a trim code from code 4: band 15 at fine 512
 # runs at 1048.02 MHz / 1.083^4 = 761.83 MHz at code 0 and / 1.083^2 = 893.54 MHz at code 2. On the

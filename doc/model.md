@@ -91,20 +91,18 @@ a failure, so the list has to be pruned when a case is fixed. No row judges `lis
 `signoff` prints it with the other figures. The Icarus search testbench treats its own listed
 misses the same way and prints `search_listed_misses` apart from `search_failures`.
 
-At this revision the search testbench has one listed miss and the logic bench six. Both list the
-RATIO step from 23.0 to 23.25 after a lock from reset. The search locks 23.0 at trim 3, band 14,
-where 23.25 needs a fine code at the top of the middle range of 128 to 895 or above it (about 930 in
-the logic bench and 894 in the testbench). The sequencer then restarts the search, as the logic is
-designed to, and the check that the step makes no probe fails. The same step taken from a preset into Acquire at trim 4 passes in
-both.
+At this revision each of the two has one listed miss, the RATIO step from 23.0 to 23.25 after a lock
+from reset. The search locks 23.0 at trim 3, band 14, where 23.25 needs a fine code at the top of
+the middle range of 128 to 895 or above it (about 930 in the logic bench and 894 in the testbench).
+The sequencer then restarts the search, as the logic is designed to, and the check that the step
+makes no probe fails. The same step taken from a preset into Acquire at trim 4 passes in both.
 
-The logic bench also lists five probes that time out just under a ratio where the sampled phase
-repeats every few cycles. Three run on the hand-made even table,
-where the band 16 probe at trim 2 lies 0.34 MHz under 68/3 of the reference, with sharp samplers,
-with a 50 ps aperture, and with sharp samplers at the default noise. The other two lie 0.33 MHz under
-24 and 0.38 MHz under 22 times the reference. A case may set its own sampler aperture with
-`aperture_ps`, because the bench's 134 ps turns most samples near a sextant edge into coin flips,
-which hides the first three.
+Five cases hold a probe just under a ratio at which the sampled phase repeats every few cycles
+(`notes/probe-third-ratio.md`). Three run on the hand-made even table, where the band 16 probe at
+trim 2 lies 0.34 MHz under 68/3 of the reference, with sharp samplers, with a 50 ps aperture, and
+with sharp samplers at the default noise. The other two lie 0.33 MHz under 24 and 0.38 MHz under 22
+times the reference. A case may set its own sampler aperture with `aperture_ps`, because the bench's
+134 ps turns most samples near a sextant edge into coin flips, which hides the first three.
 
 ## Parameters and their sources
 
@@ -145,12 +143,12 @@ tables and ring points, a table that lacks a trim code or whose band ends do not
 a negative trim gain, and a phase step outside the detector's range, must fail. In the logic bench
 a listed case that fails counts as a listed miss and one that passes as a failure.
 
-`run.sh` keeps listed misses as the logic bench does. It prints them as `miss` with their reason
-and counts them apart, and they do not fail the run, but a listed test that passes does. Two known
-answers are listed misses. A loop on the even table, with the counter stepping in sextant 2, must
+`run.sh` keeps listed misses as the logic bench does. It prints them as `miss` with their reason and
+counts them apart, and they do not fail the run, but a listed test that passes does. No known answer
+is listed at this revision. A loop on the even table, with the counter stepping in sextant 2, must
 lock at 21.5, 23.0 and 24.0 within 80 µs, once without noise and once with white FM of -120 dBc/Hz
-at 10 MHz, and it does not. The PVT step keeps trim 2, where the search's probe of band 16 runs at
-906.3 MHz, near 68/3 of the reference, and fewer than the four count pairs that the probe needs are
-usable within its 256 cycles. Without noise the probe times out at 23.0, and with -120 dBc/Hz at
-21.5. Over seeds 1 to 30 at the three ratios the same probe timed out in 9 of 90 runs at
--120 dBc/Hz and in 3 of 90 at -100 dBc/Hz, so noise does not reliably break the pattern.
+at 10 MHz. Both tests were listed misses before the probe kept its nudge offset. The PVT step keeps
+trim 2, where the search's probe of band 16 runs at 906.3 MHz, near 68/3 of the reference, and that
+probe timed out. Over seeds 1 to 30 at the three ratios it did so at 23.0 in every run without noise
+(30 of 90), and in 9 of 90 runs at -120 dBc/Hz and 3 of 90 at -100 dBc/Hz. With the kept offset all
+270 runs lock, the slowest at 59.8 µs.

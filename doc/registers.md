@@ -90,10 +90,22 @@ the band whose mid-scale lies nearer the target is kept. Band 0 already fast, ba
 or a probe without four usable pairs in `PROBE_LIMIT` cycles ends in Failed with search_failed
 set, and lock is never flagged then.
 
+A probe that gets no usable pair for `NUDGE_IDLE` cycles raises its fine code by `NUDGE_OFFSET` and
+keeps it there to the end of the probe, and `NUDGE_IDLE` more cycles without one raise it once more.
+The pairs taken at the raised code count, except those of the three cycles after each step. Just
+under a ratio at which the samples repeat every few cycles, 68/3 or an integer, a phase lifted only
+until the first usable pair slides back where the counter cannot be read (`notes/probe-third-ratio.md`).
+The offset raises the probe's reading by at most 32 LSB, under 1.6 MHz with the fitted tables' fine
+steps of 24 to 49 kHz. That is below the probe's resolution and small against the 12 to 19 MHz by
+which adjacent bands' fine ranges overlap, so at most it tips the choice between two bands that both
+cover the target, or makes a probe that lies up to 32 LSB slow read as fast. At band 0 the latter
+ends the search as failed for a target less than 1.6 MHz above the band's mid-scale, which its fine
+range would still have covered.
+
 Acquisition settles once four groups of four differences in a row each sum to at most one sixth.
 The integer check then freezes the loop, offsets the fine code by `CHECK_OFFSET` so that the
 phase slides, and waits for 16 count pairs in a row that pass. When no pair is usable for 32 cycles, the
-fine code is raised by a further `NUDGE_OFFSET` until one is. A check that has not passed in
+fine code is raised by a further `NUDGE_OFFSET` until one is, and it drops back then. A check that has not passed in
 `CHECK_CYCLES` restarts the search. A count pair is used only when both samples lie in sextants
 `COUNT_EDGE` + 1 to `COUNT_EDGE` + 4, and one whose low bits read 00 only in the last two of them.
 The counter bench (`notes/counter-ripple-window.md`) finds the count stepping inside sampled
@@ -137,7 +149,7 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | CHECK_OFFSET | 8 | fine LSB added during the integer check |
 | CHECK_CYCLES | 512 | integer check limit before the search restarts |
 | NUDGE_IDLE | 32 | cycles without a usable count pair before a nudge |
-| NUDGE_OFFSET | 16 | fine LSB added while the phase is nudged |
+| NUDGE_OFFSET | 16 | fine LSB added while the phase is nudged, and once more in a probe still without a usable pair |
 | LOSS_RUN | 16 | tracking updates above LOCK_EXIT that count as loss of lock |
 
 ## Registers

@@ -16,3 +16,7 @@ one sextant, because the samples reach the logic about three cycles after the co
 With this rule the same testbench needs one nudge for each stuck probe (22 in 28 cases) and
 every case passes. Pairs taken while the code is nudged, and for three cycles after, are left out
 of the probe's sum.
+
+A probe now keeps its nudge to its end, because just under 68/3 or an integer ratio the phase
+slid back after the first usable pair (`probe-third-ratio.md`). The integer check keeps the rule
+above.
