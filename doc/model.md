@@ -151,4 +151,4 @@ at 10 MHz. Both tests were listed misses before the probe kept its nudge offset.
 trim 2, where the search's probe of band 16 runs at 906.3 MHz, near 68/3 of the reference, and that
 probe timed out. Over seeds 1 to 30 at the three ratios it did so at 23.0 in every run without noise
 (30 of 90), and in 9 of 90 runs at -120 dBc/Hz and 3 of 90 at -100 dBc/Hz. With the kept offset all
-270 runs lock, the slowest at 59.8 µs.
+270 runs lock, the slowest at 59.95 µs.
