@@ -6,6 +6,7 @@ source "$(dirname "$0")/lib.sh"
 yt_setup
 
 yt_find_codes 920e6
+echo "pvt_code = $PVT"
 echo "band = $BAND"
 echo "fine = $FINE"
 echo "f_ring_mhz = $(calc "$FREQ / 1e6")"

@@ -8,7 +8,9 @@ yt_setup
 # The ring starts 3.75 MHz above 23 times the reference, so its phase slides by about 0.56
 # sextant a cycle and the samples meet every sextant and tap edges in flight within the ten
 # cycles. Near an integer ratio every sample would meet the ring at one phase.
+yt_choose_pvt 920e6
 yt_find_codes 923.75e6
+echo "pvt_code = $PVT"
 echo "band = $BAND"
 echo "fine_preset = $FINE"
 echo "f_preset_mhz = $(calc "$FREQ / 1e6")"

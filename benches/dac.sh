@@ -13,10 +13,13 @@ case $SIGNOFF_CORNER in
     *)  VRING=${YT_DAC_VRING:-1.30} ;;
 esac
 
+# The trim moves every cell's gate alike through vbp, so the sweep runs at the trim in reset.
+PVT=4
 yt_dac_basis "$BAND" "$VRING" dac_codes
 grep -v stepped_codes dac_codes.meas
 "$TOOLS/dacsteps" dac_codes.txt --codes 1024 --unit 32
 echo "band = $BAND"
 echo "vring_hold_v = $VRING"
+echo "pvt_code = $PVT"
 # solved codes whose operating point needed gmin or source stepping
 echo "dc_stepped_codes = $(yt_value dac_codes.meas stepped_codes)"

@@ -165,9 +165,10 @@ yt_choose_pvt() {
 # at bands 0, 10, 21 and 31, interpolated to the band whose mid-scale should lie nearest the
 # target; the fine ends and mid-scale of that band (of its neighbour when the target lies outside
 # it), interpolated through the three; then the code's own point and at most one secant step.
-# Sets BAND, FINE and FREQ.
+# Sets BAND, FINE and FREQ, and PVT by yt_choose_pvt unless it is set.
 yt_find_codes() {
     local target=$1 code step f row
+    [ -n "${PVT:-}" ] || yt_choose_pvt "$target"
     printf '%s\n' "0 512" "10 512" "21 512" "31 512" | yt_ring_points > search_bands.txt
     BAND=$(awk -v t="$target" '{ b[NR] = $1; f[NR] = $4 }
         END { if (t <= f[1]) { print 0; exit } if (t >= f[NR]) { print 31; exit }
@@ -202,7 +203,7 @@ yt_find_codes() {
 }
 
 # Loop logic cosimulated by d_cosim: inputs through adc_bridges from the IP's nets, outputs through
-# dac_bridges onto the code levels d*, the PVT trim nets pvt*, the counter enable and probe nodes p*.
+# dac_bridges onto the code and trim levels d*, the counter enable and probe nodes p*.
 # Arguments: ratio word, preset mode (1 acquire, 2 track), preset band, preset fine code, preset
 # trim code, and "ring" when the logic is closed around the behavioural ring, whose sextant clock is
 # the digital node sextant_clock, in place of the samplers and counter. Without the ring, three more
@@ -291,7 +292,7 @@ DECK
         echo "Blsb$i dlsb$i 0 V = time < 30n ? $(( (fine >> i) & 1 )) * $VDD : v(blsb$i)"
     done
     for i in $(seq 0 2); do
-        echo "Bpvt$i pvt$i 0 V = time < 30n ? $(( (pvt >> i) & 1 )) * $VDD : v(bpvt$i)"
+        echo "Bpvt$i dpvt$i 0 V = time < 30n ? $(( (pvt >> i) & 1 )) * $VDD : v(bpvt$i)"
     done
     echo "Vden_bias den_bias 0 {vdd}"
     echo "Vden_dac den_dac 0 {vdd}"
@@ -344,7 +345,7 @@ yt_whole_ip_deck() {
     echo "* $1"
     yt_includes
     yt_fixture "${7:-0}"
-    yt_logic_cosim "$2" "$3" "$4" "$5" 4 "" "${8:-}" "${9:-}" "${10:-}"
+    yt_logic_cosim "$2" "$3" "$4" "$5" "$PVT" "" "${8:-}" "${9:-}" "${10:-}"
     echo ".ic v(xana.xosc.n1)=0 v(vring)=${6:-$(yt_vring_estimate "$4")}"
 }
 

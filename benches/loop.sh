@@ -141,7 +141,7 @@ Rstate2 state2 vss 1meg
 .ends yt_osc
 DECK
     yt_fixture
-    yt_logic_cosim "$RATIO" 2 "$BAND" "$start_fine" 4 ring
+    yt_logic_cosim "$RATIO" 2 "$BAND" "$start_fine" "$PVT" ring
     cat <<DECK
 
 * ring phase: one rising edge of the sextant clock for every sixth of a ring cycle
@@ -202,7 +202,7 @@ awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
 "$MODEL" step model_bands.txt --ratios "$RATIO" --band "$BAND" --fine "$FINE" \
     --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles "$STEP_CYCLES" --out model_step.txt \
     --aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
-    --beta "$(yt_value model_fit.meas beta)" > model_step.meas
+    --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT" > model_step.meas
 "$TOOLS/stepcompare" ratio_step/step.wave --lo "v(lo)" --ref "v(ref)" --update "v(pupdate)" --level "$half" \
     --write-after "$(calc "($STEP_WRITE_CYCLE - 0.5) * 25e-9")" --model model_step.txt \
     --step-hz "$(calc "($STEP_RATIO - $RATIO) * 156250")" --out step_compare.txt > step.meas ||
@@ -212,6 +212,8 @@ step_seconds=$(awk '/Total analysis time/ { print $NF }' ratio_step/run.log)
 
 f_mean=$(yt_value settling/settling.meas f_mean_mhz)
 lock_low=$(yt_value settling/settling.meas lock_low_v)
+echo "# codes for the target: the trim that the sequencer chooses, then the band and fine code"
+echo "pvt_code = $PVT"
 echo "# fit of the behavioural ring, ring transients around band $BAND at this corner"
 echo "fit_points = $(yt_value fit.meas fit_points)"
 echo "fit_rms_err_pct = $(yt_value fit.meas fit_rms_err_pct)"

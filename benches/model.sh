@@ -10,7 +10,7 @@ MODEL=$ROOT/build/model/yt_model
 # does not start. The model's DAC current starts start_delay after bias_en and settles with
 # start_tau, so its 0.2 % point falls where the transient put it.
 RUN_US=300
-"$ROOT/benches/startup.sh" > startup.meas 2> startup.err || true
+PVT=4 "$ROOT/benches/startup.sh" > startup.meas 2> startup.err || true
 cat startup.meas
 if ! grep -q "^startup_total_us = [0-9]" startup.meas; then
     echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks ($(head -n 1 startup.err))"
@@ -19,6 +19,11 @@ if ! grep -q "^startup_total_us = [0-9]" startup.meas; then
 fi
 start_delay_us=$(yt_value startup.meas dac_delay_us)
 start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
+
+# The trim that the sequencer chooses for 23.0 at this corner. Every run below is at that trim, and
+# the walk's ring points at band 15 set the other trims' tables.
+yt_choose_pvt 920e6
+echo "pvt_code = $PVT"
 
 # Ring points spread from the bottom of band 0 to the top of band 31, so the fitted f(I) covers
 # every current that a band end can draw without extrapolation.
@@ -79,8 +84,18 @@ echo "# run: phase noise, the pn bench's ISF and .noise estimate at this corner"
 echo "pn_white_10m_dbc = $pn_dbc"
 echo "pn_flicker_corner_hz = $flicker_hz"
 
-"$MODEL" fit ring_fit_points.txt band_currents.txt --out bands.txt > fit.meas
+"$MODEL" fit ring_fit_points.txt band_currents.txt --out bands_chosen.txt > fit.meas
 cat fit.meas
+
+# A table for every trim: the chosen trim's, scaled by band 15's measured frequency at each trim of
+# the walk. The walk stops at the first trim that runs fast, so the model's own walk visits no trim
+# beyond it; the trims above take the last step's ratio again.
+awk -v p="$PVT" 'NR == FNR { f[$1] = $2; if ($1 > last) last = $1; next }
+    FNR == 1 { if (last < 1) exit 1; for (k = last + 1; k <= 7; k++) f[k] = f[k - 1] * f[last] / f[last - 1] }
+    { for (k = 0; k <= 7; k++) row[k] = row[k] sprintf("%d %d %d %.6f\n", k, $1, $2, $3 * f[k] / f[p]) }
+    END { for (k = 0; k <= 7; k++) printf "%s", row[k] }' pvt_walk.txt bands_chosen.txt > bands.txt ||
+    fail "the trim walk ran one trim only, too few for the tables of the others"
+echo "# PVT trim walk at band 15 fine 512 (trim, frequency in MHz): $(awk '{ printf "%s%d %.1f", (NR > 1 ? ", " : ""), $1, $2 / 1e6 }' pvt_walk.txt)"
 
 echo "# start-up: DAC current from ${start_delay_us} us after bias_en with a ${start_tau_us} us time constant (start-up run)"
 common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"

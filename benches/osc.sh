@@ -1,8 +1,13 @@
 #!/usr/bin/env bash
-# Drawn oscillator core alone at the top of its range, fed by the schematic bias and DAC.
+# Drawn oscillator core alone at the top of its range, fed by the schematic bias and DAC at the
+# trim that the sequencer chooses.
 source "$(dirname "$0")/lib.sh"
 YT_BLOCKS=$(pwd)/benches/osc_blocks.spice
 yt_setup
+
+# the trim that the sequencer chooses for 920 MHz at this corner
+yt_choose_pvt 920e6
+echo "pvt_code = $PVT"
 
 # highest band, full fine code, counter off as in tracking
 read -r band fine vring freq <<< "$(yt_ring_point 31 1023)"

@@ -85,6 +85,29 @@ echo "ring_current_ua = $(calc "$current * 1e6")"
 echo "ring_gain_mhz_per_ua = $(calc "$gain / 1e12")"
 echo "vring_v = $vring"
 
+# The trim that the sequencer would choose: band 15 at mid-scale, walked up from trim 0 until its
+# current passes the ring's, then the nearer of that trim and the one below. The sequencer compares
+# frequencies, and the ring's f(I) is monotonic, so currents give the same order.
+{
+    PVT=0 pn_dac_deck 15 512 "$vring"
+    echo ".control"
+    echo "echo -n > pvt_currents.txt"
+    for trim in 0 1 2 3 4 5 6 7; do
+        for bit in 0 1 2; do echo "alter vpvt$bit dc=$(yt_level $(( (trim >> bit) & 1 )))"; done
+        echo "op"
+        echo "echo \"$trim \$&i(vsense)\" >> pvt_currents.txt"
+        echo "destroy all"
+    done
+    echo ".endc"
+    echo ".end"
+} > pvt.sp
+pn_spice pvt.sp
+[ "$(wc -l < pvt_currents.txt)" -eq 8 ] || fail "pvt.sp wrote $(wc -l < pvt_currents.txt) trims, expected 8"
+PVT=$(awk -v i="$current" '{ c[$1] = $2 } END { for (k = 0; k <= 7 && c[k] <= i; k++);
+    if (k > 7) print 7; else if (k == 0) print 0; else print (c[k] - i < i - c[k - 1] ? k : k - 1) }' pvt_currents.txt)
+export PVT
+echo "pvt_code = $PVT"
+
 # DAC code for that current, from its linear cell currents, then its noise and admittance
 {
     pn_dac_deck 0 0 "$vring"
