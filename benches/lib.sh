@@ -375,7 +375,7 @@ yt_dac_guesses() {
     {
         echo "* operating point at fine code 512, band $band, vring $vring V"
         yt_dac_basis_head "$band" "$vring" "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.73 guess_ns=0.084 guess_st=0.02
-+ guess_vdiv=$(calc "$vring + 0.06") guess_vgdiv=$(calc "$vring - 0.83") guess_holdout=$(calc "$vring - 0.23")
++ guess_vdiv=$(calc "$vring + 0.06") guess_vgdiv=$(calc "$vring - 0.83") guess_holdout=1.32
 + guess_holdtail=$(calc "$vring - 0.83") guess_holdbn=0.726 guess_divbn=0.5 guess_divm=$(calc "$VDD - 0.04")
 + guess_tm=$(calc "$VDD - 0.033")"
         echo ".control"
