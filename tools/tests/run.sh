@@ -592,6 +592,28 @@ refuse settle_missing_column "settle_rise.txt: no column 'v\(y\)'" \
 refuse settle_garbled "wave_garbled.txt: line 4: not a number" \
     "$settle" "$cases/wave_garbled.txt" --col lo --target 1
 
+# stepsettle: a step from 1 GHz to 1.1 GHz at 10 ns through 1.12, 1.09 and 1.104 GHz, read by the
+# cycle and over two cycles, the step taken the wrong way, and files that must fail
+stepsettle=$build/stepsettle
+check stepsettle_cycle "step_hz:1e8:1 windows_after:11:0 overshoot_pct:20:0.001 settle_s:1.81029e-9:0.01%" \
+    "$stepsettle" "$cases/stepsettle_up.txt" --step 10e-9 --start 1e9 --final 1.1e9
+check stepsettle_two_cycles "windows_after:11:0 overshoot_pct:4.796:0.001 settle_s:0.89286e-9:0.01%" \
+    "$stepsettle" "$cases/stepsettle_up.txt" --step 10e-9 --start 1e9 --final 1.1e9 --cycles 2
+check stepsettle_wide_band "settle_s:0.89286e-9:0.01%" \
+    "$stepsettle" "$cases/stepsettle_up.txt" --step 10e-9 --start 1e9 --final 1.1e9 --tol 0.15
+refuse stepsettle_swapped "stepsettle_up.txt: the last window lies outside 5 % of the step" \
+    "$stepsettle" "$cases/stepsettle_up.txt" --step 10e-9 --start 1.1e9 --final 1e9
+refuse stepsettle_late "stepsettle_late.txt: the last window lies outside" \
+    "$stepsettle" "$cases/stepsettle_late.txt" --step 10e-9 --start 1e9 --final 1.1e9
+refuse stepsettle_no_edge_before "stepsettle_up.txt: no edge before the step" \
+    "$stepsettle" "$cases/stepsettle_up.txt" --step -1e-9 --start 1e9 --final 1.1e9
+refuse stepsettle_garbled "stepsettle_garbled.txt: line 7: not a number" \
+    "$stepsettle" "$cases/stepsettle_garbled.txt" --step 10e-9 --start 1e9 --final 1.1e9
+refuse stepsettle_missing "no_such_file.txt" \
+    "$stepsettle" "$cases/no_such_file.txt" --step 10e-9 --start 1e9 --final 1.1e9
+refuse stepsettle_no_step "no step" \
+    "$stepsettle" "$cases/stepsettle_up.txt" --step 10e-9 --start 1e9 --final 1e9
+
 # stepcompare: the worst update early and last, updates on different cycles, an update on the
 # write edge, and runs that must fail
 stepcompare=$build/stepcompare

@@ -34,6 +34,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `dacbasis codes` | `dacbasis codes --codes 1024 --unit 32` | the basis codes, one a line |
 | `dacbasis table` | `dacbasis table dac_points.txt --out dac_codes.txt --limit 0.1` | `basis_codes`, `check_codes`, `share_all`, `share_drift`, `basis_check_err_lsb`, `basis_check_err_code`, and the table `dac_codes.txt` |
 | `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
+| `stepsettle` | `stepsettle up_edges.txt --step 26e-9 --start 907.7e6 --final 917.5e6 --tol 0.05 --cycles 8` | `step_hz`, `windows_after`, `overshoot_pct`, `settle_s` |
 | `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --level 0.9 --write-after 187.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_cycle`, `step_updates`, `step_model_updates`, `step_unmatched_updates`, `step_final_mhz`, `model_final_mhz` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
@@ -54,6 +55,8 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 `dacsteps` reads the current into vring at consecutive fine codes. A carry is the step into a multiple of `--unit`, where a thermometer unit takes over from the binary LSBs, and carry steps are given in units of the mean step over the whole range. A table whose current does not rise from the first code to the last fails, because it has no LSB to measure in.
 
 `settle` finds the instant after which a column stays within `--tol` of `--target` to the end of the data, with the band edge interpolated between samples. A column outside the band at the last sample fails rather than print a time.
+
+`stepsettle` reads the edge times of a ring (an `edges --out` file) through a frequency step. The frequency is taken over every run of `--cycles` consecutive cycles and belongs to the run's last edge, so the settling time is counted to the end of the last run outside the band, never to its middle. The response is (f - start) / (final - start), so a step down reads as a step up, and a run that ends outside the band fails rather than print a time.
 
 `dacbasis` builds the fine DAC's current at every code from operating points at a few: every unit's first code, every binary code of the middle unit, the last code of unit 0 and the top code (the model is in `doc/notes/dac-basis-sweep.md`). Every further code in the point file is a check against the built table, and `--limit` fails a run whose largest check error exceeds it, after the figures are printed.
 
