@@ -21,7 +21,7 @@ PRE_TO_NS=24
 STEP_NS=26
 AFTER_NS=${YT_STEP_AFTER_NS:-110}
 # The frequency is read over 8 ring cycles, a third of a reference period, which is shorter than
-# the loop resolves. A single cycle's frequency scatters by about 3.5 % of a 256 LSB step, from
+# the loop resolves. A single cycle's frequency scatters by 3 to 5 % of a 256 LSB step, from
 # the time steps and the samplers' kicks at each reference edge.
 CYCLES=8
 half=$(calc "$VDD / 2")
