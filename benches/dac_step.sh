@@ -10,8 +10,9 @@ LOW=${YT_STEP_LOW:-384}
 HIGH=${YT_STEP_HIGH:-640}
 TOL=0.05
 GUESS_BAND=16
-# The ring's frequency goes as its current to the power 0.6 to 0.75. From a first point within
-# 5 % of the target, that spread moves the target current by under 1 %, half a band step.
+# The ring's frequency goes as its current to a power near 0.7 (0.785 in the ring bench's fit at
+# tt). From a first point within 5 % of the target, powers of 0.65 to 0.8 move the target current
+# by under 1.5 %, less than a band step.
 BETA=0.7
 # The ring starts from the operating point and comes within 0.2 MHz of its frequency in about
 # 10 ns. The code steps 1 ns after a reference edge, where the logic changes it, and the
@@ -36,7 +37,14 @@ BAND=$(awk -v g=$GUESS_BAND -v f="$f_guess" -v t=$TARGET_HZ -v beta=$BETA '
     END { need = current[g] * (t / f) ^ (1 / beta); best = 0
           for (b = 1; b < 32; b++) if ((current[b] - need) ^ 2 < (current[best] - need) ^ 2) best = b
           print best }' bands.txt)
-VRING=$(calc "$vring_guess + 0.0068 * ($BAND - $GUESS_BAND)")
+# vring from the tuning slope at tt, within 2 mV at tt, ss and ff. At the crossings the band lies
+# far from the guess and the slope differs, and a start 43 mV off (ss, -40 C, band 31) left vdump
+# 21 mV from vring when the step came, so there the chosen band's own point sets vring.
+if [ $(( BAND - GUESS_BAND )) -ge -2 ] && [ $(( BAND - GUESS_BAND )) -le 2 ]; then
+    VRING=$(calc "$vring_guess + 0.0068 * ($BAND - $GUESS_BAND)")
+else
+    VRING=$(yt_ring_point "$BAND" 512 | awk '{ print $3 }')
+fi
 
 # Operating points of bias and DAC at both codes with vring held, which start the transients.
 # The stacked fine cells settle in microseconds, so the runs start from these node voltages.
