@@ -329,3 +329,15 @@ Found while building the loop
      - The planted slip ``tests/faults/osc_buffer_tap_far.patch`` (28.2 fF on n1 against 8.3 fF)
        must be caught by ``osc_ring_high``; it gives 861.0 MHz at ss (``.ci/run`` of c067c27).
      - The ``[[fault]]`` of ``signoff/yt_osc.toml``.
+   * - L12
+     - The fine DAC rang after a fine-code step: the dump hold amplifier's loop had 24 to 32
+       degrees of phase margin at a 4 to 8 MHz crossover, vdump swung by up to 37 mV for about
+       300 ns after a 256 LSB step, and vbpf carried it into every current cell. The ring
+       frequency came within 5 % of a 256 LSB step only 84 ns after it at ss (11 % overshoot),
+       and a 27 LSB step into a 3 kOhm load in place of the ring needed about 250 ns (DR20).
+     - serious
+     - The hold amplifier's sink is driven through a follower and made wide, with a smaller
+       Miller capacitor and no capacitor on vdump: 53 to 74 degrees at 10 to 18 MHz, and the
+       256 LSB step is within 5 % after 10 to 13 ns at tt, ss and ff and 19 ns at ss, -40 C
+       (``doc/notes/dac-settling.md``).
+     - ``dac_settle`` of the ``dac_step`` bench at tt, ss and ff.

@@ -79,6 +79,7 @@ devices are silent in transient.
 | vring at the top band | at most 1.45 V (design rule) | 1.355 V | 1.392 V | 1.322 V | ring, extracted |
 | Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
 | Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (sample 21) | | | dac, schematic |
+| Fine-DAC step of 256 LSB, ring frequency within 5 % | at most 100 ns | 11.6 ns (3.2 % overshoot) | 13.4 ns (4.8 %) | 10.4 ns (3.3 %) | dac_step, extracted ring, `signoff sim` before a `.ci/run` (`doc/notes/dac-settling.md`) |
 | Phase noise at 10 MHz | at most -85 dBc/Hz | -110.0 dBc/Hz | -110.6 dBc/Hz | -108.7 dBc/Hz | pn, extracted, estimate |
 | Phase noise at 100 kHz and 1 MHz | | -61.9, -86.9 dBc/Hz | -62.5, -87.1 dBc/Hz | -61.1, -86.6 dBc/Hz | pn, extracted, estimate |
 | Reference spur at the LO, worst of six phases | at most -35 dBc | -74.0 dBc (spread 4.4 dB) | -53.6 dBc (0.2 dB) | -67.6 dBc (5.7 dB) | loop, tracking runs (transistors) |
