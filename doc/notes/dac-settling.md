@@ -167,7 +167,9 @@ Mismatch, `dac` bench at tt with `--samples 5` (`before_dac_mm5`, `after_dac_mm5
 
 Every sample stays monotonic. The new devices change the netlist ahead of the fine units, so a
 sample's seed need not put the same draw on the same device as before, and it is the spread that
-compares. The 30-sample row has not been rerun.
+compares. The 30 samples of the `dac_monotonic_mismatch` row (`after_dac_mm30`, `-j 3`) are all
+monotonic, with the least step 3.87 nA in sample 15 and 3.87 to 5.36 nA over the samples; the
+README's figure for the previous DAC is 3.46 nA (sample 21, `.ci/run` of c067c27).
 
 `ring` bench at tt (`YT_JOBS=1`, `before_ring_tt`, `after_ring_tt`):
 
