@@ -200,7 +200,9 @@ alone of this work's jobs, with other work on the machine): 3.9 core minutes, ov
 were aimed at. The two transients of 136 ns took 97 and 88 s; the ring point, the DC currents and
 the operating points took the rest. 110 ns after the step is kept, so that a late excursion
 before the 100 ns limit is seen; the window before the step cannot be shorter than the ring's
-start.
+start. At its three corners the bench adds about 12 core minutes to the sign-off run, which the
+CI budget in `ci-wall-time.md` does not count yet. Outside 2 bands of the guess, as at the
+crossings, it runs one more ring point.
 
 The fix adds two transistors and removes one MIM capacitor of 196 um2. The follower's 0.85 uA
 from vdac adds about 1.5 uW (operating point at tt, band 15, code 384, where the sink carries
