@@ -27,7 +27,9 @@ AFTER_NS=${YT_STEP_AFTER_NS:-110}
 CYCLES=8
 half=$(calc "$VDD / 2")
 
-# target band from one ring point and the DC currents of every band's mid code
+# the trim that the sequencer chooses, then the target band from one ring point and the DC
+# currents of every band's mid code
+yt_choose_pvt $TARGET_HZ
 yt_ring_point $GUESS_BAND 512 > guess.txt
 read -r _ _ vring_guess f_guess < guess.txt
 for band in $(seq 0 31); do echo "$band 512 $vring_guess"; done > bands.in
@@ -87,7 +89,7 @@ for direction in up down; do
         yt_includes
         echo ".param ref_delay=0"
         echo ".include $ROOT/benches/fixture.spice"
-        echo ".param band=$BAND fine_from=$from fine_to=$to t_step=${STEP_NS}n t_edge=100p count_en=0"
+        echo ".param band=$BAND pvt=$PVT fine_from=$from fine_to=$to t_step=${STEP_NS}n t_edge=100p count_en=0"
         echo ".include $ROOT/benches/dac_step_codes.spice"
         initial_conditions op_$from.raw
         echo ".ic v(xana.xosc.n1)=0 v(vring)=$VRING"
@@ -116,6 +118,7 @@ f_high=$(yt_value down/pre.meas freq_hz)
 "$TOOLS/stepsettle" up/edges.txt --step ${STEP_NS}e-9 --start "$f_low" --final "$f_high" --tol $TOL --cycles $CYCLES > up.meas
 "$TOOLS/stepsettle" down/edges.txt --step ${STEP_NS}e-9 --start "$f_high" --final "$f_low" --tol $TOL --cycles $CYCLES > down.meas
 
+echo "pvt_code = $PVT"
 echo "band = $BAND"
 echo "fine_low = $LOW"
 echo "fine_high = $HIGH"

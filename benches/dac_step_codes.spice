@@ -1,9 +1,14 @@
-* Code levels for a fine-code step: the enables, the band and the fine code fine_from, which
-* becomes fine_to at t_step with an edge of t_edge. Sets the levels on the fixture's nodes d*.
+* Code levels for a fine-code step: the enables, the trim pvt, the band and the fine code fine_from,
+* which becomes fine_to at t_step with an edge of t_edge. Sets the levels on the fixture's nodes d*.
 
 Vden_bias den_bias 0 {vdd}
 Vden_dac den_dac 0 {vdd}
 Vden_count den_count 0 {vdd * count_en}
+
+* trim
+Vdpvt0 dpvt0 0 {vdd * (floor(pvt / 1) - 2 * floor(pvt / 2))}
+Vdpvt1 dpvt1 0 {vdd * (floor(pvt / 2) - 2 * floor(pvt / 4))}
+Vdpvt2 dpvt2 0 {vdd * (floor(pvt / 4) - 2 * floor(pvt / 8))}
 
 * band
 Vdcoarse0 dcoarse0 0 {vdd * (floor(band / 1) - 2 * floor(band / 2))}
