@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image loop test tool-tests model-tests signoff clean
+.PHONY: all tools cosim model layout layout-image loop bias-sweep test tool-tests model-tests signoff clean
 
 all: loop
 
@@ -30,6 +30,13 @@ layout-image: layout
 # closed loop at the typical corner
 loop: tools cosim model
 	signoff sim $(CONFIG) loop --corner tt
+
+# DC sweep of bias and DAC over corners, temperatures and both supplies, with the scale ratio
+BIAS_SWEEP_OUT ?= $(BUILD)/bias-sweep
+bias-sweep: tools
+	signoff sim $(CONFIG) bias_sweep --corner tt,ss,ff --at temp=-40,27,85 --at vdd=1.71,1.89 -j 3 \
+		--out $(BIAS_SWEEP_OUT)
+	benches/bias_sweep_table.sh $(BIAS_SWEEP_OUT)
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test

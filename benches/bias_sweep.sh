@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Bias and DAC at one corner, DC only: the plain cell's current, band 15 at mid-scale and full
+# scale with vring held near each band's operating point (benches/bias_sweep.spice).
+source "$(dirname "$0")/lib.sh"
+yt_setup
+start=$(date +%s.%N)
+
+yt_dac_guesses 16 "$(yt_vring_estimate 16)" sweep
+{
+    echo "* DAC scale at $SIGNOFF_CORNER"
+    yt_dac_basis_head 0 1.16 "$(yt_dac_guess_params sweep)"
+    echo ".include $ROOT/benches/bias_sweep.spice"
+} > bias_sweep.sp
+yt_spice bias_sweep.sp
+
+cat bias_sweep.meas
+echo "full_to_plain = $(calc "$(yt_value bias_sweep.meas full_ua) / $(yt_value bias_sweep.meas plain_ua)")"
+echo "seconds = $(calc "$(date +%s.%N) - $start")"

@@ -80,6 +80,7 @@ and `make test` prints that list after the verdicts.
 make          # builds the tools and the cosimulation libraries, then runs the loop bench at tt
 make test     # builds everything, runs the tool tests and every sign-off configuration, and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
+make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
 ```
 

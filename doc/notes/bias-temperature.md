@@ -45,3 +45,30 @@ and 1 % at ss, so a bias with a small negative coefficient suits it better than 
 one. And the ring needs 8 to 13 % more current at ss than at ff at the same temperature, while
 the first bias gives 0.81 of typical at ss and 1.30 at ff (27 C), so the process spread of the
 bias and that of the ring add, and the trim has to take both.
+
+## DC sweep of bias and DAC
+
+`make bias-sweep` runs the `bias_sweep` bench (`benches/bias_sweep.sh` around the deck text of
+`benches/bias_sweep.spice`) through `signoff sim` at tt, ss and ff, -40, 27 and 85 C and both
+supplies, and `benches/bias_sweep_table.sh` prints the table and the scale ratio. Each point is
+bias and DAC alone at DC: the plain cell (band 0, fine code 0, vring held at 1.16 V), band 15 at
+mid-scale (1.262 V) and full scale (band 31, fine code 1023, 1.371 V), the vring estimates of
+`yt_vring_estimate` for those bands. A point takes 4 to 5 s, and the 18 take 27 s at three at a
+time. No point needed gmin or source stepping.
+
+On the first bias (run `/work/runs/bias-study/sweep-present-make`, 1.71 and 1.89 V):
+
+| Corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, plain cell | 48.3 and 49.7 uA | 62.3 and 63.9 uA | 75.8 and 77.6 uA |
+| ss, plain cell | 39.9 and 41.1 uA | 50.9 and 52.3 uA | 61.5 and 63.0 uA |
+| ff, plain cell | 60.9 and 62.7 uA | 79.8 and 81.9 uA | 98.2 and 100.8 uA |
+| tt, full scale | 102.1 and 105.7 uA | 130.7 and 134.7 uA | 158.1 and 162.8 uA |
+| ss, full scale | 84.8 and 87.7 uA | 107.3 and 110.6 uA | 128.8 and 132.6 uA |
+| ff, full scale | 128.2 and 132.6 uA | 166.6 and 171.9 uA | 203.9 and 210.2 uA |
+
+The scale ratio, ss at -40 C and 1.71 V over ff at 85 C and 1.71 V, is 0.407 for the plain cell
+and 0.416 at full scale, against a budget of at least 0.86. Full scale is 2.08 to 2.13 times the
+plain cell everywhere, so the ratio of either current stands for the scale. The supply moves
+the scale by 2 to 3 % between 1.71 and 1.89 V, through the DAC cells' own output conductance
+with vring held.
