@@ -1,33 +1,53 @@
 #!/usr/bin/env bash
-# Table of a bias_sweep run over corners, temperatures and supplies, and the scale ratio between
-# slow, -40 C, 1.71 V and fast, 85 C, 1.71 V against its budget.
+# Table of a bias_sweep run over corners, temperatures and supplies: at each point the trim code
+# whose band 15 at mid-scale lies nearest the ring's current for 920 MHz, and the plain cell and
+# full scale at that code against the ring's currents for 800 and 1080 MHz and for vring at 1.45 V
+# (benches/ring_currents.txt, the row of the same corner and temperature at the nearest supply).
+# Then the scale ratio between slow, -40 C, 1.71 V and fast, 85 C, 1.71 V at one trim code.
 # Argument: the run folder that signoff sim --out was given.
 set -euo pipefail
 folder=${1:?usage: bias_sweep_table.sh RUN_FOLDER}
+currents=$(dirname "$0")/ring_currents.txt
 budget=0.86
 
-printf '%-6s %6s %6s %10s %14s %10s %10s\n' corner temp vdd plain_ua band15_mid_ua full_ua seconds
+printf '%-6s %5s %5s | %5s %8s %8s %7s | %8s %7s | %8s %8s %8s | %4s\n' corner temp vdd trim band15 i920 error plain i800 full i1080 i_1v45 s
 for run in "$folder"/spec/bias_sweep/*/; do
     log=$run/command.log
     [ -s "$log" ] || { echo "error: no results in $run" >&2; exit 1; }
     name=$(basename "$run")
     awk -v name="$name" '
+        NR == FNR {
+            if ($1 !~ /^#/) { n++; c[n] = $1; t[n] = $2; v[n] = $3; i800[n] = $4; i920[n] = $6; i1080[n] = $8; i145[n] = $9 }
+            next
+        }
         { value[$1] = $3 }
         END {
-            split(name, part, "_")
-            printf "%-6s %6g %6g %10.2f %14.2f %10.2f %10.1f\n", part[1], part[3], part[5],
-                value["plain_ua"], value["band15_mid_ua"], value["full_ua"], value["seconds"]
-        }' "$log"
-done | sort -k1,1 -k2,2g -k3,3g
+            split(name, part, "_"); corner = part[1]; temp = part[3] + 0; vdd = part[5] + 0
+            best = 0
+            for (k = 1; k <= n; k++)
+                if (c[k] == corner && t[k] == temp && (!best || (v[k] - vdd) ^ 2 < (v[best] - vdd) ^ 2)) best = k
+            if (!best) { print "error: no ring currents for " name > "/dev/stderr"; exit 1 }
+            trim = -1
+            for (code = 0; code < 8; code++) {
+                m = value["band15_mid_ua_trim" code]
+                e = log(m / i920[best]); if (e < 0) e = -e
+                if (trim < 0 || e < err) { trim = code; err = e }
+            }
+            m = value["band15_mid_ua_trim" trim]
+            printf "%-6s %5g %5g | %5d %8.1f %8.1f %+6.1f%% | %8.1f %7.1f | %8.1f %8.1f %8.1f | %4.0f\n", corner, temp, vdd, trim,
+                m, i920[best], 100 * (m / i920[best] - 1), value["plain_ua_trim" trim], i800[best],
+                value["full_ua_trim" trim], i1080[best], i145[best], value["seconds"]
+        }' "$currents" "$log"
+done | sort -k1,1r -k2,2g -k3,3g
 
 scale() {
-    awk '$1 == "plain_ua" { print $3 }' "$folder/spec/bias_sweep/$1/command.log"
+    awk -v key="$2" '$1 == key { print $3 }' "$folder/spec/bias_sweep/$1/command.log"
 }
-slow=$(scale ss_temp_-40.0_vdd_1.71)
-fast=$(scale ff_temp_85.0_vdd_1.71)
+slow=$(scale ss_temp_-40.0_vdd_1.71 plain_ua_trim3)
+fast=$(scale ff_temp_85.0_vdd_1.71 plain_ua_trim3)
 awk -v s="$slow" -v f="$fast" -v b="$budget" 'BEGIN {
     ratio = s / f
     verdict = "not met"
     if (ratio >= b) verdict = "met"
-    printf "scale_ratio = %.3f (ss -40 C 1.71 V over ff 85 C 1.71 V; budget at least %.2f, %s)\n", ratio, b, verdict
+    printf "scale_ratio = %.3f (ss -40 C 1.71 V over ff 85 C 1.71 V at trim code 3; budget at least %.2f, %s)\n", ratio, b, verdict
 }'

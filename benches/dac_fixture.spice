@@ -7,6 +7,9 @@ Rddd vddd_src vddd 1
 
 Xen_bias den_bias 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_1
 Xen_dac den_dac 0 0 vddd vddd en_dac sky130_fd_sc_hd__buf_1
+Xd_pvt0 dpvt0 0 0 vddd vddd pvt0 sky130_fd_sc_hd__buf_1
+Xd_pvt1 dpvt1 0 0 vddd vddd pvt1 sky130_fd_sc_hd__buf_1
+Xd_pvt2 dpvt2 0 0 vddd vddd pvt2 sky130_fd_sc_hd__buf_1
 Xd_coarse0 dcoarse0 0 0 vddd vddd coarse0 sky130_fd_sc_hd__buf_1
 Xd_coarse1 dcoarse1 0 0 vddd vddd coarse1 sky130_fd_sc_hd__buf_1
 Xd_coarse2 dcoarse2 0 0 vddd vddd coarse2 sky130_fd_sc_hd__buf_1
@@ -49,7 +52,10 @@ Xd_lsb2 dlsb2 0 0 vddd vddd lsb2 sky130_fd_sc_hd__buf_1
 Xd_lsb3 dlsb3 0 0 vddd vddd lsb3 sky130_fd_sc_hd__buf_1
 Xd_lsb4 dlsb4 0 0 vddd vddd lsb4 sky130_fd_sc_hd__buf_1
 
-Xbias vdda 0 en_bias vbp yt_bias
+Vdpvt0 dpvt0 0 {vdd * (floor(trim / 1) - 2 * floor(trim / 2))}
+Vdpvt1 dpvt1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+Vdpvt2 dpvt2 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+Xbias vdda 0 en_bias pvt0 pvt1 pvt2 vbp yt_bias
 Xdac vdda 0 vbp en_dac
 + coarse0 coarse1 coarse2 coarse3 coarse4
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10

@@ -1,5 +1,6 @@
-* Bias and DAC alone: supply, enable and code levels behind source resistances, vring held by Vhold.
-* The deck sets vring, band and the code on Vcode (the fine code as a voltage).
+* Bias and DAC alone: supply, enable, trim and code levels behind source resistances, vring held
+* by Vhold. The deck sets vring, band, the bias's trim code and the code on Vcode (the fine code as
+* a voltage).
 
 * supply and enable
 Vdda_src vdda_src 0 {vdd}
@@ -7,8 +8,16 @@ Rdda vdda_src vdda 1
 Ven_src en_src 0 {vdd}
 Ren en_src en 200
 
-Xbias vdda 0 en vbp yt_bias
+Xbias vdda 0 en pvt0 pvt1 pvt2 vbp yt_bias
 Vhold vring 0 {vring}
+
+* trim code of the bias
+Vpvt0 pvt0_src 0 {vdd * (floor(trim / 1) - 2 * floor(trim / 2))}
+Rpvt0 pvt0_src pvt0 200
+Vpvt1 pvt1_src 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+Rpvt1 pvt1_src pvt1 200
+Vpvt2 pvt2_src 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+Rpvt2 pvt2_src pvt2 200
 
 * coarse code of the band
 Vcoarse0 coarse0_src 0 {vdd * (floor(band / 1) - 2 * floor(band / 2))}
@@ -106,7 +115,8 @@ Xdac vdda 0 vbp en coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2 
 * ngspice solves each point of a DC sweep from scratch rather than from the previous code, and
 * the dump amplifier's loop then often needs gmin stepping. The deck passes these values from an
 * operating point at mid-code, so that plain Newton converges at every code.
-.nodeset v(vbp)={guess_vbp} v(xbias.vbn)={guess_vbn} v(xbias.ns)={guess_ns} v(xbias.st)={guess_st}
+.nodeset v(vbp)={guess_vbp} v(xbias.vbn)={guess_vbn} v(xbias.vbc)={guess_vbc} v(xbias.vd)={guess_vd}
+.nodeset v(xbias.vr)={guess_vr} v(xbias.st)={guess_st}
 .nodeset v(xdac.vdac)={vdd} v(xdac.vdump)={vring} v(xdac.vdiv)={guess_vdiv} v(xdac.vgdiv)={guess_vgdiv}
 .nodeset v(xdac.holdout)={guess_holdout} v(xdac.holdtail)={guess_holdtail} v(xdac.holdbn)={guess_holdbn}
 .nodeset v(xdac.divbn)={guess_divbn} v(xdac.divm)={guess_divm}

@@ -84,10 +84,23 @@ yt_value() {
     echo "$value"
 }
 
+# PVT trim code of the bias's output mirror: the code whose band 15 at mid-scale lies nearest the
+# ring's current for 920 MHz in the bias_sweep bench, as the sequencer would choose it after
+# start-up (doc/notes/bias-temperature.md). ff takes one code less at 1.89 V above 0 C. YT_TRIM
+# sets another.
+yt_trim() {
+    if [ -n "${YT_TRIM:-}" ]; then echo "$YT_TRIM"; return; fi
+    case "${SIGNOFF_CORNER:-tt}" in
+        ss) echo 5 ;;
+        ff) awk -v v="${SIGNOFF_VDD:-1.89}" -v t="${SIGNOFF_TEMP:--40}" 'BEGIN { print (v > 1.8 && t > 0) ? 1 : 2 }' ;;
+        *) echo 4 ;;
+    esac
+}
+
 # Supplies, reference clock, enable and code drivers, IP and mixer load; the optional argument
 # delays the reference clock
 yt_fixture() {
-    echo ".param ref_delay=${1:-0}"
+    echo ".param ref_delay=${1:-0} trim=$(yt_trim)"
     echo ".include $ROOT/benches/fixture.spice"
 }
 
@@ -268,6 +281,7 @@ DECK
 # Bias and DAC alone with vring held by Vhold, the code levels on nodes d* driving kit buffers
 yt_dac_deck() {
     yt_includes_dac
+    echo ".param trim=$(yt_trim)"
     echo ".include $ROOT/benches/dac_fixture.spice"
     echo "Vden_bias den_bias 0 {vdd}"
     echo "Vden_dac den_dac 0 {vdd}"
@@ -363,18 +377,19 @@ yt_model_fixed() {
 
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
-    export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
-    export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST YT_BLOCKS
+    export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_trim yt_levels yt_vring_estimate yt_ring_point yt_level
+    export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP YT_BLOCKS
 }
 
 # Operating point of bias and DAC at a band's mid-code with vring held (benches/dac_sweep_fixture.spice),
 # from guesses taken at tt; writes NAME_op.meas with the voltages that start later points.
-YT_DAC_GUESSES="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
+YT_DAC_GUESSES="vbp xbias.vbn xbias.vbc xbias.vd xbias.vr xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
 yt_dac_guesses() {
     local band=$1 vring=$2 name=$3 node
     {
         echo "* operating point at fine code 512, band $band, vring $vring V"
-        yt_dac_basis_head "$band" "$vring" "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.73 guess_ns=0.084 guess_st=0.02
+        yt_dac_basis_head "$band" "$vring" "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.68 guess_vbc=$(calc "$VDD - 0.63")
++ guess_vd=1.43 guess_vr=0.77 guess_st=0.01
 + guess_vdiv=$(calc "$vring + 0.06") guess_vgdiv=$(calc "$vring - 0.83") guess_holdout=$(calc "$vring - 0.23")
 + guess_holdtail=$(calc "$vring - 0.83") guess_holdbn=0.726 guess_divbn=0.5 guess_divm=$(calc "$VDD - 0.04")
 + guess_tm=$(calc "$VDD - 0.033")"
@@ -394,8 +409,9 @@ yt_dac_guesses() {
 # the guesses of yt_dac_guesses as deck parameters
 yt_dac_guess_params() {
     local file=${1}_op.meas
-    echo "guess_vbp=$(yt_value $file vbp) guess_vbn=$(yt_value $file xbias.vbn) guess_ns=$(yt_value $file xbias.ns)
-+ guess_st=$(yt_value $file xbias.st) guess_vdiv=$(yt_value $file xdac.vdiv) guess_vgdiv=$(yt_value $file xdac.vgdiv)
+    echo "guess_vbp=$(yt_value $file vbp) guess_vbn=$(yt_value $file xbias.vbn) guess_vbc=$(yt_value $file xbias.vbc)
++ guess_vd=$(yt_value $file xbias.vd) guess_vr=$(yt_value $file xbias.vr) guess_st=$(yt_value $file xbias.st)
++ guess_vdiv=$(yt_value $file xdac.vdiv) guess_vgdiv=$(yt_value $file xdac.vgdiv)
 + guess_holdout=$(yt_value $file xdac.holdout) guess_holdtail=$(yt_value $file xdac.holdtail) guess_holdbn=$(yt_value $file xdac.holdbn)
 + guess_divbn=$(yt_value $file xdac.divbn) guess_divm=$(yt_value $file xdac.divm) guess_tm=$(yt_value $file xdac.tm16)"
 }
@@ -475,7 +491,7 @@ yt_dac_basis_head() {
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/benches/dac_sweep_fixture.spice"
-    echo ".param vring=$2 band=$1"
+    echo ".param vring=$2 band=$1 trim=$(yt_trim)"
     echo ".param $3"
     echo ".options klu"
 }

@@ -30,7 +30,7 @@ esac
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/benches/startup_fixture.spice"
-    echo ".param start=1 t_ramp=$T_RAMP t_bias=$T_BIAS t_dac=$T_DAC band=$BAND fine=$FINE $RING"
+    echo ".param start=1 t_ramp=$T_RAMP t_bias=$T_BIAS t_dac=$T_DAC band=$BAND fine=$FINE trim=$(yt_trim) $RING"
     cat <<'DECK'
 .options klu
 .control
@@ -59,7 +59,7 @@ fi
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/benches/startup_fixture.spice"
-    echo ".param start=0 t_ramp=$T_RAMP t_bias=$T_BIAS t_dac=$T_DAC band=$BAND fine=$FINE $RING"
+    echo ".param start=0 t_ramp=$T_RAMP t_bias=$T_BIAS t_dac=$T_DAC band=$BAND fine=$FINE trim=$(yt_trim) $RING"
     echo ".options klu"
     echo ".control"
     echo "save v(vbp) i(vring_sense) v(vring)"

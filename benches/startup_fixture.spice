@@ -1,6 +1,6 @@
 * Bias and DAC started from discharged nodes into a behavioural ring load on vring.
 * The deck sets the supply ramp (t_ramp), the enable instants (t_bias, t_dac), the band, the fine
-* code, the ring load's fit (ring_a, ring_vt, ring_b) and start, the share of the final supply and
+* code, the bias's trim code, the ring load's fit (ring_a, ring_vt, ring_b) and start, the share of the final supply and
 * enable levels at time 0 (0 for a start-up, 1 for the settled operating point).
 
 * supplies, ramped from 0 through their source resistance
@@ -99,7 +99,15 @@ Rlsb3 lsb3_src lsb3 200
 Blsb4 lsb4_src 0 V = v(vddd) * {floor(fine / 16) - 2 * floor(fine / 32)}
 Rlsb4 lsb4_src lsb4 200
 
-Xbias vdda 0 en_bias vbp yt_bias
+* trim code of the bias, at logic levels on vddd
+Bpvt0 pvt0_src 0 V = v(vddd) * {floor(trim / 1) - 2 * floor(trim / 2)}
+Rpvt0 pvt0_src pvt0 200
+Bpvt1 pvt1_src 0 V = v(vddd) * {floor(trim / 2) - 2 * floor(trim / 4)}
+Rpvt1 pvt1_src pvt1 200
+Bpvt2 pvt2_src 0 V = v(vddd) * {floor(trim / 4) - 2 * floor(trim / 8)}
+Rpvt2 pvt2_src pvt2 200
+
+Xbias vdda 0 en_bias pvt0 pvt1 pvt2 vbp yt_bias
 Xdac vdda 0 vbp en_dac coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2 therm3 therm4
 + therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17
 + therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29

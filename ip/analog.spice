@@ -1,13 +1,13 @@
 * Yamtick analog top level
 
-.subckt yt_analog vdda vddb vss en_bias en_dac en_count ref
+.subckt yt_analog vdda vddb vss en_bias en_dac en_count pvt0 pvt1 pvt2 ref
 + coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18
 + therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
 + lsb0 lsb1 lsb2 lsb3 lsb4
 + state0 state1 state2 count0 count1 count2 count3 count4 lo vring vbp
 
-Xbias vdda vss en_bias vbp yt_bias
+Xbias vdda vss en_bias pvt0 pvt1 pvt2 vbp yt_bias
 Xdac vdda vss vbp en_dac coarse0 coarse1 coarse2 coarse3 coarse4 therm0 therm1 therm2 therm3
 + therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16
 + therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28

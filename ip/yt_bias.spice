@@ -1,43 +1,97 @@
-* yt_bias constant-gm reference for the ring DAC
+* yt_bias threshold-referenced current for the ring DAC, with a PVT trim of its output mirror
 
-.subckt yt_bias vdda vss en vbp
+.subckt yt_bias vdda vss en pvt0 pvt1 pvt2 vbp
 
-* enable inverter
-Xinvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* enable and trim inverters
+Xinvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpinvp pvtb2 pvt2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpinvn pvtb2 pvt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* PMOS mirror
-* Xref is the reference diode (w=28 l=1, 8.8 uA at tt) that every DAC cell mirrors. Its l=1
-* matches the coarse cells, whose ratio to the long fine cells moves under 3% over corners.
-* Both branches run at 8.8 uA rather than less because mirror and pair mismatch set the
-* spread of every DAC current.
+* core
+* Xm2 holds Xm1's gate-source voltage across Xres, so the core current is that voltage over
+* Xres. Xm1 is a narrow lvt device at a quarter of the core current, close enough to its
+* zero-coefficient point that its gate voltage stays within 4 mV over temperature, and Xres
+* rises by 6 % from -40 to 85 C: the scale falls by about 3 % at every corner, where the ring's
+* current for 920 MHz falls by 1 to 6 % (doc/notes/bias-temperature.md). A wider Xm1 falls
+* faster. Xres is res_high_po because ngspice drops the temperature coefficient of
+* res_xhigh_po, whose resistance is an expression of its own voltage.
+* The core PMOS are lvt because a regular diode needs 1.1 V at ss and -40 C, which left Xm2
+* without drain voltage at 1.71 V. Every PMOS and NMOS unit is a single finger repeated: the
+* kit bins its models on total width, so w=16 nf=8 carries 14 % more than eight w=2 devices.
+Xcored0 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcored1 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcored2 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcored3 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcorem vd vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm1 vd vr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.74 l=4 ad=0.215 as=0.215 pd=2.06 ps=2.06
+Xm2 vbc vd vr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xres vr vss vss sky130_fd_pr__res_high_po w=0.69 l=185
+
+* output mirror and PVT trim
+* Half the core current enters an NMOS diode of 4 units, or 6 while pvt2 is low, and 8 units
+* mirror it into Xref, with 1 more for pvt0 and 2 for pvt1. The DAC's scale thus steps by
+* 12.5, 11.1, 10.0, 9.1, 12.5, 11.1 and 10.0 % from trim code 0 to 7, 2.06 times over the
+* range. Binary units in the feed alone would step from 17 % down to 8 %. The diode that the
+* DAC mirrors keeps its size, so its ratio to the DAC cells does not change with the trim.
+Xcopy0 vbn vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcopy1 vbn vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xnd0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnd3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnds0 nds vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnds1 nds vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xndsw vbn pvtb2 nds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfeed0 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed1 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed2 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed3 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed4 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed5 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed6 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeed7 feed vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeedsw vbp en feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim0 trim0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtrim0sw vbp pvt0 trim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim1a trim1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtrim1b trim1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtrim1sw vbp pvt1 trim1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference diode
+* Xref (w=28 l=1, 8.8 uA at tt and trim code 3 or 4) is the diode that every DAC cell mirrors.
+* Its l=1 matches the coarse cells, whose ratio to the long fine cells moves under 3% over corners.
 Xref vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=14.58 ps=43.16
-Xmir vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=14.58 ps=43.16
-
-* NMOS pair, 4:1 with source resistor
-Xn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=4.58 ps=13.16
-Xn2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=18.32 ps=26.9
-Xres ns vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=13.2
 
 * start-up
 * Xsup is a weak pull-up (about 0.5 uA) that Xsense overrides once vbn is up, so it is
-* the only static start-up current.
+* the only static start-up current. Xsense is 4 um wide because vbn sits at 0.59 V at 85 C,
+* where a 1 um device left st at 0.8 V and the kick on.
 Xsup st enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsense st vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkick vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsense st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xkick vbc st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xstoff st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * disable clamps
 Xvbpoff vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvbcoff vbc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xvdoff vd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbp decoupling
 Xdec vbp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire loads
+Cwvbc vbc vss 5f
+Cwvd vd vss 3f
+Cwvr vr vss 3f
 Cwvbn vbn vss 5f
+Cwnds nds vss 2f
+Cwfeed feed vss 3f
+Cwtrim0 trim0 vss 1f
+Cwtrim1 trim1 vss 1f
 Cwst st vss 2f
-Cwns ns vss 3f
 Cwenb enb vss 2f
+Cwpvtb2 pvtb2 vss 2f
 
 .ends yt_bias
