@@ -3,7 +3,8 @@
 # whose band 15 at mid-scale lies nearest the ring's current for 920 MHz, and the plain cell and
 # full scale at that code against the ring's currents for 800 and 1080 MHz and for vring at 1.45 V
 # (benches/ring_currents.txt, the row of the same corner and temperature at the nearest supply).
-# Then the scale ratio between slow, -40 C, 1.71 V and fast, 85 C, 1.71 V at one trim code.
+# Then the scale ratio between slow, -40 C, 1.71 V and fast, 85 C, 1.71 V, at one trim code and at
+# the codes chosen.
 # Argument: the run folder that signoff sim --out was given.
 set -euo pipefail
 folder=${1:?usage: bias_sweep_table.sh RUN_FOLDER}
@@ -38,7 +39,8 @@ for run in "$folder"/spec/bias_sweep/*/; do
                 m, i920[best], 100 * (m / i920[best] - 1), value["plain_ua_trim" trim], i800[best],
                 value["full_ua_trim" trim], i1080[best], i145[best], value["seconds"]
         }' "$currents" "$log"
-done | sort -k1,1r -k2,2g -k3,3g
+done | sort -k1,1r -k2,2g -k3,3g > "$folder/bias_sweep_table.txt"
+cat "$folder/bias_sweep_table.txt"
 
 scale() {
     awk -v key="$2" '$1 == key { print $3 }' "$folder/spec/bias_sweep/$1/command.log"
@@ -50,4 +52,12 @@ awk -v s="$slow" -v f="$fast" -v b="$budget" 'BEGIN {
     verdict = "not met"
     if (ratio >= b) verdict = "met"
     printf "scale_ratio = %.3f (ss -40 C 1.71 V over ff 85 C 1.71 V at trim code 3; budget at least %.2f, %s)\n", ratio, b, verdict
+}'
+chosen() {
+    awk -v c="$1" -v t="$2" '$1 == c && $2 == t && $3 == 1.71 { print $5 " " $10 }' "$folder/bias_sweep_table.txt"
+}
+read -r slow_trim slow_plain <<< "$(chosen ss -40)"
+read -r fast_trim fast_plain <<< "$(chosen ff 85)"
+awk -v s="$slow_plain" -v f="$fast_plain" -v a="$slow_trim" -v c="$fast_trim" 'BEGIN {
+    printf "scale_ratio_trimmed = %.3f (ss -40 C 1.71 V at trim code %d over ff 85 C 1.71 V at trim code %d)\n", s / f, a, c
 }'

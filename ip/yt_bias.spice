@@ -16,8 +16,8 @@ Xpinvn pvtb2 pvt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * current for 920 MHz falls by 1 to 6 % (doc/notes/bias-temperature.md). A wider Xm1 falls
 * faster. Xres is res_high_po because ngspice drops the temperature coefficient of
 * res_xhigh_po, whose resistance is an expression of its own voltage.
-* The core PMOS are lvt because a regular diode needs 1.1 V at ss and -40 C, which left Xm2
-* without drain voltage at 1.71 V. Every PMOS and NMOS unit is a single finger repeated: the
+* The core PMOS are lvt because a regular PMOS diode took 1.19 V at tt and -40 C, which left
+* Xm2 2 mV of drain voltage. Every PMOS and NMOS unit is a single finger repeated: the
 * kit bins its models on total width, so w=16 nf=8 carries 14 % more than eight w=2 devices.
 Xcored0 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcored1 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,9 +31,9 @@ Xres vr vss vss sky130_fd_pr__res_high_po w=0.69 l=185
 * output mirror and PVT trim
 * Half the core current enters an NMOS diode of 4 units, or 6 while pvt2 is low, and 8 units
 * mirror it into Xref, with 1 more for pvt0 and 2 for pvt1. The DAC's scale thus steps by
-* 12.5, 11.1, 10.0, 9.1, 12.5, 11.1 and 10.0 % from trim code 0 to 7, 2.06 times over the
-* range. Binary units in the feed alone would step from 17 % down to 8 %. The diode that the
-* DAC mirrors keeps its size, so its ratio to the DAC cells does not change with the trim.
+* 12.3, 11.0, 9.9, 8.5, 12.3, 10.9 and 9.8 % from trim code 0 to 7 at tt, 2.03 times over the
+* range, where binary units in the feed alone would step from 17 % down to 8 %. The diode that
+* the DAC mirrors keeps its size, so its ratio to the DAC cells does not change with the trim.
 Xcopy0 vbn vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcopy1 vbn vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xnd0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,16 +59,15 @@ Xtrim1b trim1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 Xtrim1sw vbp pvt1 trim1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference diode
-* Xref (w=28 l=1, 8.8 uA at tt and trim code 3 or 4) is the diode that every DAC cell mirrors.
+* Xref (w=28 l=1, about 9 uA at tt and trim code 4) is the diode that every DAC cell mirrors.
 * Its l=1 matches the coarse cells, whose ratio to the long fine cells moves under 3% over corners.
 Xref vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=14.58 ps=43.16
 
 * start-up
 * Xsup is a weak pull-up (about 0.5 uA) that Xsense overrides once vbn is up, so it is
-* the only static start-up current. Xsense is 4 um wide because vbn sits at 0.59 V at 85 C,
-* where a 1 um device left st at 0.8 V and the kick on.
+* the only static start-up current.
 Xsup st enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsense st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsense st vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkick vbc st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xstoff st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
