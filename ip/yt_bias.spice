@@ -17,8 +17,10 @@ Xpinvn pvtb2 pvt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * faster. Xres is res_high_po because ngspice drops the temperature coefficient of
 * res_xhigh_po, whose resistance is an expression of its own voltage.
 * The core PMOS are lvt because a regular PMOS diode took 1.19 V at tt and -40 C, which left
-* Xm2 2 mV of drain voltage. Every PMOS and NMOS unit is a single finger repeated: the
-* kit bins its models on total width, so w=16 nf=8 carries 14 % more than eight w=2 devices.
+* Xm2 2 mV of drain voltage. Xm2 is wide so that vd stays at 1.48 V or less (ss, -40 C), which
+* leaves Xcorem 0.23 V at 1.71 V. Xres (88 kOhm) sets 8.8 uA in the core at tt.
+* Every PMOS and NMOS unit is a single finger repeated: the kit bins its models on total width,
+* so w=16 nf=8 carries 14 % more than eight w=2 devices.
 Xcored0 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcored1 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcored2 vbc vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -34,6 +36,8 @@ Xres vr vss vss sky130_fd_pr__res_high_po w=0.69 l=185
 * 12.3, 11.0, 9.9, 8.5, 12.3, 10.9 and 9.8 % from trim code 0 to 7 at tt, 2.03 times over the
 * range, where binary units in the feed alone would step from 17 % down to 8 %. The diode that
 * the DAC mirrors keeps its size, so its ratio to the DAC cells does not change with the trim.
+* The units are l=4 for a low output conductance, and each switch drops about 25 mV at 8.8 uA,
+* which puts the feed's drains within 15 mV of the diode's vbn.
 Xcopy0 vbn vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcopy1 vbn vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xnd0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
