@@ -5,10 +5,10 @@ across a `res_high_po` resistor, held there by a follower, with lvt PMOS mirrors
 falls by about 3 % from -40 to 85 C at tt, ss and ff, where the ring's current for 920 MHz falls
 by 1 to 6 %. Half of it feeds the reference diode that every DAC cell mirrors through an NMOS
 mirror with a 3-bit trim (`pvt0` to `pvt2`), which sets the DAC's scale in steps of 8.5 to 12.3 %
-over 2.03 : 1. The sequencer is to choose the trim once after start-up, with the counter, at
-band 15 and fine code 512. With the code nearest the ring's current for 920 MHz at each of the 18
-points of the DC sweep, band 15 at mid-scale lies within 4.7 % of that current, band 0 stays
-under the ring's current for 800 MHz and full scale above its current for 1080 MHz.
+over 2.03 : 1. The sequencer is to choose the trim once after start-up, with the counter, at band
+15 and fine code 512. With the code nearest the ring's current for 920 MHz at each of the 18
+points of the DC sweep, band 15 at mid-scale lies within 4.7 % of that current, band 0 stays under
+the ring's current for 800 MHz and full scale above its current for 1080 MHz.
 
 The first bias, a constant-gm cell with an `xhigh_po` resistor, did not follow the ring: its
 plain-cell current rose by 54 to 61 % from -40 to 85 C at each corner, while the ring's current
@@ -25,16 +25,16 @@ for 920 MHz stays between 89.6 and 103.1 uA.
 ## The first bias, measured
 
 We ran the ring bench (`benches/ring.sh`, extracted `yt_osc`, the schematic bias and DAC) on
-commit 9ddf30c at tt, ss and ff, each at -40, 27 and 85 C on the corner's own supply (tt 1.8 V,
-ss 1.71 V, ff 1.89 V), and at ff with 1.71 V at -40 and 85 C. The bench writes its eight ring
+commit 9ddf30c at tt, ss and ff, each at -40, 27 and 85 C on the corner's own supply (tt 1.8 V, ss
+1.71 V, ff 1.89 V), and at ff with 1.71 V at -40 and 85 C. The bench writes its eight ring
 transients with their DC currents to `ring_table.txt` before it looks for the target band, so the
 table exists even where the bench stops on "no band holds". The ring's current for 920 MHz comes
-from those points, interpolated linearly in log f against log I between the two points around
-920 MHz. Where 920 MHz lies outside the points, the two nearest are extrapolated, and the table
-says so. The plain cell's current is the DC current of band 0 at fine code 0, with vring held at
-the vring of that code's ring transient. The lowest and highest frequencies and the top band's
-vring are those of the transients at band 0, fine code 0 and band 31, fine code 1023, and the
-last column is the band that the bench found for 920 MHz (none where it stopped on "no band holds").
+from those points, interpolated linearly in log f against log I between the two points around 920
+MHz. Where 920 MHz lies outside the points, the two nearest are extrapolated, and the table says
+so. The plain cell's current is the DC current of band 0 at fine code 0, with vring held at the
+vring of that code's ring transient. The lowest and highest frequencies and the top band's vring
+are those of the transients at band 0, fine code 0 and band 31, fine code 1023, and the last
+column is the band that the bench found for 920 MHz (none where it stopped on "no band holds").
 
 | Corner | Temperature | Supply | Plain cell | Ring current for 920 MHz | Lowest frequency | Highest frequency | vring, band 31 | Band holding 920 MHz |
 |---|---|---|---|---|---|---|---|---|
@@ -51,18 +51,18 @@ last column is the band that the bench found for 920 MHz (none where it stopped 
 | ff | 85 C | 1.71 V | 98.3 uA | 89.6 uA, extrapolated below 985.1 MHz | 985.1 MHz | 1642.0 MHz | 1.423 V | none |
 
 The runs are in `/work/runs/bias-study/ring-present` (the nine conditions on each corner's own
-supply) and `/work/runs/bias-study/ring-present-ff171` (ff at 1.71 V). The ring's exponent
-between the two points around 920 MHz, f against I, is 0.78 at tt 27 C and lies between 0.73 and
-0.84 over the table. The extrapolated currents take the local exponent of the two outermost
-points, and an exponent 0.05 lower would move them by 1.2 % at ss and 0.7 % at ff. The ring
-bench on the new bias (below) reaches 920 MHz at both crossings and interpolates 105.1 uA at ss,
--40 C (2 % above the extrapolation) and 89.4 uA at ff, 85 C, 1.71 V.
+supply) and `/work/runs/bias-study/ring-present-ff171` (ff at 1.71 V). The ring's exponent between
+the two points around 920 MHz, f against I, is 0.78 at tt 27 C and lies between 0.73 and 0.84 over
+the table. The extrapolated currents take the local exponent of the two outermost points, and an
+exponent 0.05 lower would move them by 1.2 % at ss and 0.7 % at ff. The ring bench on the new bias
+(below) reaches 920 MHz at both crossings and interpolates 105.1 uA at ss, -40 C (2 % above the
+extrapolation) and 89.4 uA at ff, 85 C, 1.71 V.
 
 Two things follow. The ring's current for 920 MHz falls from -40 to 85 C by 4 % at tt, 6 % at ff
 and 1 % at ss, so a bias with a small negative coefficient suits it better than an exactly flat
-one. And the ring needs 8 to 13 % more current at ss than at ff at the same temperature, while
-the first bias gives 0.81 of typical at ss and 1.30 at ff (27 C), so the process spread of the
-bias and that of the ring add, and the trim has to take both.
+one. And the ring needs 8 to 13 % more current at ss than at ff at the same temperature, while the
+first bias gives 0.81 of typical at ss and 1.30 at ff (27 C), so the process spread of the bias
+and that of the ring add, and the trim has to take both.
 
 ## DC sweep of bias and DAC
 
@@ -72,8 +72,8 @@ supplies, and `benches/bias_sweep_table.sh` prints the table and the scale ratio
 bias and DAC alone at DC: the plain cell (band 0, fine code 0, vring held at 1.16 V), band 15 at
 mid-scale (1.262 V) and full scale (band 31, fine code 1023, 1.371 V), the vring estimates of
 `yt_vring_estimate` for those bands. On the first bias a point took 4 to 5 s. With the eight trim
-codes of the new bias a point takes 17 to 26 s, and the 18 points take under 2 minutes at three
-at a time. No point needed gmin or source stepping.
+codes of the new bias a point takes 17 to 26 s, and the 18 points take under 2 minutes at three at
+a time. No point needed gmin or source stepping.
 
 On the first bias (commit 290faf8, run `/work/runs/bias-study/sweep-present-make`, each cell at
 1.71 and 1.89 V):
@@ -89,8 +89,8 @@ On the first bias (commit 290faf8, run `/work/runs/bias-study/sweep-present-make
 
 The scale ratio, ss at -40 C and 1.71 V over ff at 85 C and 1.71 V, is 0.407 for the plain cell
 and 0.416 at full scale, against a budget of at least 0.86. Full scale is 2.08 to 2.13 times the
-plain cell everywhere, so the ratio of either current stands for the scale. The supply moves
-the scale by 2 to 3 % between 1.71 and 1.89 V.
+plain cell everywhere, so the ratio of either current stands for the scale. The supply moves the
+scale by 2 to 3 % between 1.71 and 1.89 V.
 
 ## The new bias
 
@@ -107,11 +107,11 @@ The attempts, in order:
 | `res_high_po` (w=0.69 l=185) with a narrow lvt Xm1 (w=0.74 l=4) | scale -3.3, -3.2 and -2.9 % at tt, ss and ff (plain-cell proxy at 1.71 V, trim code 3) | Kept. Xm1 runs near its zero-coefficient point, its gate voltage moves by 4 mV over temperature, and the resistor's +0.51e-3/K is simulated. |
 
 The `xhigh_po` body resistance in the kit's models is an expression of the voltage across it, and
-ngspice applies no `tc1` to a resistance given that way. A 38 um `xhigh_po` resistor reads
-80.54 kOhm at -40, 27 and 85 C, where a plain model resistor with the same `tc1` reads 1095.6 and
-911.8 Ohm for 1000 Ohm. The first bias's simulated rise of 55 % is therefore its MOS pair alone,
-and the tool notes' coefficient for `xhigh_po` is not what a simulation sees. The DAC's filter
-resistor is `xhigh_po` too, which does not matter there.
+ngspice applies no `tc1` to a resistance given that way. A 38 um `xhigh_po` resistor reads 80.54
+kOhm at -40, 27 and 85 C, where a plain model resistor with the same `tc1` reads 1095.6 and 911.8
+Ohm for 1000 Ohm. The first bias's simulated rise of 55 % is therefore its MOS pair alone, and the
+tool notes' coefficient for `xhigh_po` is not what a simulation sees. The DAC's filter resistor is
+`xhigh_po` too, which does not matter there.
 
 The core needs Xm2's source (0.78 V at ss, -40 C) below the lvt diode's gate (0.92 V), and
 Xcorem's drain (1.48 V) leaves it 0.23 V at 1.71 V. The copy that feeds the NMOS diode has 1.0 V
@@ -125,9 +125,9 @@ The bias draws 22.2 to 28.6 uA over the trim codes at tt and 27 C (25.2 uA at co
 ### DC sweep
 
 `make bias-sweep` on commit 208450f (run `/work/runs/bias-study/sweep-new`; the later change of
-Xsense's width does not move a DC point). The trim code is the one whose band 15 at mid-scale
-lies nearest the ring's current for 920 MHz (`benches/ring_currents.txt`, the ring transients of
-the first table, from the run of the same corner and temperature at the nearest supply).
+Xsense's width does not move a DC point). The trim code is the one whose band 15 at mid-scale lies
+nearest the ring's current for 920 MHz (`benches/ring_currents.txt`, the ring transients of the
+first table, from the run of the same corner and temperature at the nearest supply).
 
 | Corner | Temperature | Supply | Trim | Band 15, mid-scale | Ring for 920 MHz (band 15 off it) | Plain cell | Ring for 800 MHz | Full scale | Ring for 1080 MHz | Ring at vring 1.45 V |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -151,16 +151,16 @@ the first table, from the run of the same corner and temperature at the nearest 
 | ff | 85 C | 1.89 V | 1 | 86.3 uA | 89.8 uA (-3.9%) | 55.9 uA | 74.2 uA | 118.1 uA | 111.8 uA | 214.5 uA |
 
 At one trim code (3), ss at -40 C and 1.71 V gives 0.816 of the scale of ff at 85 C and 1.71 V,
-under the budget of 0.86, so the core alone does not meet it. With the codes chosen (5 and 2)
-the ratio is 1.093. The chosen codes span 1 to 5 of 0 to 7: one code is left below ff and two
-above ss for mismatch and for the ring's own spread. Band 15 lies within -4.7 to +3.9 % of the
-ring's current for 920 MHz, against half a step (4 to 6 %). `yt_trim` in `benches/lib.sh` holds
-these codes (tt 4, ss 5, ff 2, and 1 at 1.89 V above 0 C) for the benches until the logic
-chooses the code.
+under the budget of 0.86, so the core alone does not meet it. With the codes chosen (5 and 2) the
+ratio is 1.093. The chosen codes span 1 to 5 of 0 to 7: one code is left below ff and two above ss
+for mismatch and for the ring's own spread. Band 15 lies within -4.7 to +3.9 % of the ring's
+current for 920 MHz, against half a step (4 to 6 %). `yt_trim` in `benches/lib.sh` holds these
+codes (tt 4, ss 5, ff 2, and 1 at 1.89 V above 0 C) for the benches until the logic chooses the
+code.
 
-At ss and -40 C the full-scale current (137.6 uA) lies past the current at which the ring's
-vring reaches 1.45 V, which the ring table puts near 121 uA by extrapolation. The ring bench
-below confirms it.
+At ss and -40 C the full-scale current (137.6 uA) lies past the current at which the ring's vring
+reaches 1.45 V, which the ring table puts near 121 uA by extrapolation. The ring bench below
+confirms it.
 
 ### Ring bench on the new bias
 
@@ -181,23 +181,31 @@ stays under the design target of 800 MHz and the highest over 1080 MHz. The one 
 vring at the top band at ss, -40 C and 1.71 V: 1.473 V against 1.45 V. That ring reaches 1080 MHz
 only at 129.5 uA and 1.457 V (its own ring table, interpolated), so at that corner the two targets
 cannot both be met by any scale, and a top band held to 1.45 V ends near 1063 MHz. Trim code 4
-there gives 123.0 uA at full scale, about 1.44 V and 1038 MHz, with band 15 at mid-scale
-(90.2 uA) 14 % under the ring's current for 920 MHz in the same ring table (105.1 uA). With a flat bias the worst top-band headroom was expected at ff,
--40 C, 1.71 V (DR23), which now gives 1.318 V.
+there gives 123.0 uA at full scale, about 1.44 V and 1038 MHz, with band 15 at mid-scale (90.2 uA)
+14 % under the ring's current for 920 MHz in the same ring table (105.1 uA). With a flat bias the
+worst top-band headroom was expected at ff, -40 C, 1.71 V (DR23), which now gives 1.318 V.
+
+The dac bench at tt, ss and ff without mismatch samples (`/work/runs/bias-study/dac-new`, commit
+2980631) gives a least fine step of 5.26, 5.39 and 4.89 nA, against 5.10, 5.21 and 4.78 nA on the
+first bias.
 
 ### Start-up and the start-up fault
 
 The start-up path keeps its shape: Xsup pulls st up, Xkick then pulls the core's diode vbc down
 (the first bias pulled vbp), and Xsense releases it once vbn is up. Once the core runs, st sits at
-40 to 60 mV at every corner, against a kick that needs about 0.5 V. The start-up run of the model bench (`/work/runs/bias-study/model-new-tt`, commit
-3a69bf6) gives the bias settled within 0.2 % 6.7 us after its enable and the DAC 10.2 us after
-its own, 15.2 us in all at tt, where the first bias took 16.2 us.
+40 to 60 mV at every corner, against a kick that needs about 0.5 V. The start-up run of the model
+bench (commit 3a69bf6 at tt, 2980631 at ss and ff, the same netlist) gives the bias and DAC settled within 0.2 % of their final current 15.2,
+9.9 and 14.0 us after the bias's enable at tt, ss and ff (the DAC enabled 5 us after the bias),
+where the first bias took 16.2, 14.7 and 19.1 us. The same runs put the lock time at 42.4, 42.1
+and 42.4 us and the worst 50 us window error at 79.5, 83.3 and 78.3 kHz
+(`/work/runs/bias-study/model-new-tt` and `model-new-ssff`). The model holds the trim fixed, so
+the trim search of the sequencer is not in these lock times.
 
-Without Xkick the core can still start from leakage, which lifts vd through the lvt mirror.
-In a 60 us start-up transient of bias and a plain-cell load it did so at tt and ff at 85 C
-(between 20 and 40 us, and between 10 and 20 us after enable), but not at tt 27 C, ss 85 C or
-ff -40 C, the three CI corners, where the current stayed under 0.2 uA. `tests/faults/bias_startup_missing.patch` removes Xkick from the
-new cell and still applies. The model bench on a patched copy of 3a69bf6
+Without Xkick the core can still start from leakage, which lifts vd through the lvt mirror. In a
+60 us start-up transient of bias and a plain-cell load it did so at tt and ff at 85 C (between 20
+and 40 us, and between 10 and 20 us after enable), but not at tt 27 C, ss 85 C or ff -40 C, the
+three CI corners, where the current stayed under 0.2 uA. `tests/faults/bias_startup_missing.patch`
+removes Xkick from the new cell and still applies. The model bench on a patched copy of 3a69bf6
 (`/work/runs/bias-study/fault-model`) reports the bias and DAC never settled and a lock time of
 300 us at tt, ss and ff, so the fault is caught.
 
@@ -217,32 +225,32 @@ alone, and at 10 MHz it cannot be told from the plain cell's own 3.67 pA/rtHz fo
 | first bias, through the DAC's filter | 5.7 pA/rtHz | below 0.5 pA/rtHz |
 | new bias, through the DAC's filter | 5.1 pA/rtHz | below 0.5 pA/rtHz |
 
-The new bias is quieter at 100 kHz and twice as noisy at 10 MHz unfiltered. Behind the filter
-both are far below the DAC cells' own noise at 10 MHz, so we expect no change in the phase-noise
-estimate. The pn bench has not been run on the new bias.
+The new bias is quieter at 100 kHz and twice as noisy at 10 MHz unfiltered. Behind the filter both
+are far below the DAC cells' own noise at 10 MHz. The pn bench on the new bias at tt
+(`/work/runs/bias-study/pn-new-tt`, commit 2980631) estimates -110.2 dBc/Hz at 10 MHz, where the
+README's run of the first bias gives -110.0 dBc/Hz.
 
 ### Trim changes and the DAC's filter
 
-A trim step moves vbp by about 8 mV, and the DAC's cells see it through the 315 kOhm filter,
-whose bypass is open only while the DAC's timer tmr is low, after en or a coarse step. In a
-transient of bias and DAC at tt (band 15, fine code 512, vring held at 1.262 V), a step of the
-trim from code 4 to 5 with the bypass closed moves the DAC's current by 12.1 uA and leaves it
-82 % of the step short after 2 us, 38 % after 10 us and within 0.2 % only 62 us after the step.
-The bias itself is slow to settle there too (vbp within 0.2 % of its step after 25 us), because
-vbp carries the filter's far end. With tmr emptied for 5 ns at the step, as a coarse step does,
-the current is within 0.33 % of the step after 2 us and 0.02 % after 3 us, and as the timer
-runs out, 9 to 14 us after the step, it moves by at most 0.25 %.
+A trim step moves vbp by about 8 mV, and the DAC's cells see it through the 315 kOhm filter, whose
+bypass is open only while the DAC's timer tmr is low, after en or a coarse step. In a transient of
+bias and DAC at tt (band 15, fine code 512, vring held at 1.262 V), a step of the trim from code 4
+to 5 with the bypass closed moves the DAC's current by 12.1 uA and leaves it 82 % of the step
+short after 2 us, 38 % after 10 us and within 0.2 % only 62 us after the step. The bias itself is
+slow to settle there too (vbp within 0.2 % of its step after 25 us), because vbp carries the
+filter's far end. With tmr emptied for 5 ns at the step, as a coarse step does, the current is
+within 0.33 % of the step after 2 us and 0.02 % after 3 us, and as the timer runs out, 9 to 14 us
+after the step, it moves by at most 0.25 %.
 
 We propose that a trim change opens the bypass the way a coarse step does. `yt_dac` would take
 `pvt0` to `pvt2` as ports, and each bit would get a step detector like the coarse bits' (a slow
-inverter pair with its capacitor, and two NMOS pairs that empty tmr while the bit and its
-delayed copy differ), 9 devices a bit and an inverter for the bit's complement. The sequencer
-sets the trim with the DAC at band 15 and fine code 512, waits about 3 us after each trim step
-and then counts. By that estimate a step costs about 4 us of lock time, or 12 us for the three
-steps of a binary search, inside the bypass's own 15 us.
-A trim chosen from one count at code 4, with the ring's exponent of about 0.78 and the trim's
-12 % steps, would need a single step. The logic and the DAC are outside this change, so the
-trim stays static in the benches (`yt_trim`).
+inverter pair with its capacitor, and two NMOS pairs that empty tmr while the bit and its delayed
+copy differ), 9 devices a bit and an inverter for the bit's complement. The sequencer sets the
+trim with the DAC at band 15 and fine code 512, waits about 3 us after each trim step and then
+counts. By that estimate a step costs about 4 us of lock time, or 12 us for the three steps of a
+binary search, inside the bypass's own 15 us. A trim chosen from one count at code 4, with the
+ring's exponent of about 0.78 and the trim's 12 % steps, would need a single step. The logic and
+the DAC are outside this change, so the trim stays static in the benches (`yt_trim`).
 
 ## Open points
 
