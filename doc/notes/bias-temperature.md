@@ -194,12 +194,12 @@ first bias.
 The start-up path keeps its shape: Xsup pulls st up, Xkick then pulls the core's diode vbc down
 (the first bias pulled vbp), and Xsense releases it once vbn is up. Once the core runs, st sits at
 40 to 60 mV at every corner, against a kick that needs about 0.5 V. The start-up run of the model
-bench (commit 3a69bf6 at tt, 2980631 at ss and ff, the same netlist) gives the bias and DAC settled within 0.2 % of their final current 15.2,
-9.9 and 14.0 us after the bias's enable at tt, ss and ff (the DAC enabled 5 us after the bias),
-where the first bias took 16.2, 14.7 and 19.1 us. The same runs put the lock time at 42.4, 42.1
-and 42.4 us and the worst 50 us window error at 79.5, 83.3 and 78.3 kHz
-(`/work/runs/bias-study/model-new-tt` and `model-new-ssff`). The model holds the trim fixed, so
-the trim search of the sequencer is not in these lock times.
+bench (commit 3a69bf6 at tt, 2980631 at ss and ff, the same netlist) gives the bias and DAC
+settled within 0.2 % of their final current 15.2, 9.9 and 14.0 us after the bias's enable at tt,
+ss and ff (the DAC enabled 5 us after the bias), where the first bias took 16.2, 14.7 and 19.1 us.
+The same runs put the lock time at 42.4, 42.1 and 42.4 us and the worst 50 us window error at
+79.5, 83.3 and 78.3 kHz (`/work/runs/bias-study/model-new-tt` and `model-new-ssff`). The model
+holds the trim fixed, so the trim search of the sequencer is not in these lock times.
 
 Without Xkick the core can still start from leakage, which lifts vd through the lvt mirror. In a
 60 us start-up transient of bias and a plain-cell load it did so at tt and ff at 85 C (between 20
