@@ -164,7 +164,7 @@ confirms it.
 
 ### Ring bench on the new bias
 
-On commit 208450f, with the trim of `yt_trim`:
+On commit 208450f unless the run says otherwise, with the trim of `yt_trim`:
 
 | Corner | Temperature | Supply | Trim | Lowest frequency | Highest frequency | Band overlap | Fine step | Band for 920 MHz | vring, band 31 | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -174,16 +174,20 @@ On commit 208450f, with the trim of `yt_trim`:
 | ss | -40 C | 1.71 V | 5 | 623.9 MHz | 1120.9 MHz | 63.2 % | 44.1 kHz | 17 | 1.473 V | `ring-new-ss-cold` |
 | ff | -40 C | 1.71 V | 2 | 641.4 MHz | 1189.4 MHz | 59.8 % | 44.5 kHz | 15 | 1.318 V | `ring-new-ff171` |
 | ff | 85 C | 1.71 V | 2 | 679.7 MHz | 1198.1 MHz | 58.7 % | 42.4 kHz | 13 | 1.234 V | `ring-new-ff171` |
+| ss | 27 C | 1.71 V | 5 | 639.2 MHz | 1123.9 MHz | 62.0 % | 41.4 kHz | 17 | 1.438 V | `ring-new-171`, commit 2980631 |
+| tt | 27 C | 1.71 V | 4 | 654.4 MHz | 1170.0 MHz | 60.6 % | 42.3 kHz | 15 | 1.359 V | `ring-new-171`, commit 2980631 |
 
-Every ring row holds at the three CI corners and at both crossings (lowest band at most 840 MHz,
-highest at least 980 MHz, overlap at least 25 %, fine step at most 100 kHz), and the lowest band
-stays under the design target of 800 MHz and the highest over 1080 MHz. The one target missed is
-vring at the top band at ss, -40 C and 1.71 V: 1.473 V against 1.45 V. That ring reaches 1080 MHz
-only at 129.5 uA and 1.457 V (its own ring table, interpolated), so at that corner the two targets
-cannot both be met by any scale, and a top band held to 1.45 V ends near 1063 MHz. Trim code 4
-there gives 123.0 uA at full scale, about 1.44 V and 1038 MHz, with band 15 at mid-scale (90.2 uA)
-14 % under the ring's current for 920 MHz in the same ring table (105.1 uA). With a flat bias the
-worst top-band headroom was expected at ff, -40 C, 1.71 V (DR23), which now gives 1.318 V.
+Every ring row holds in every run above, the three CI corners and both crossings among them
+(lowest band at most 840 MHz, highest at least 980 MHz, overlap at least 25 %, fine step at most
+100 kHz), and the lowest band stays under the design target of 800 MHz and the highest over 1080
+MHz. The osc bench of the drawn block (`signoff/yt_osc.toml`, tt, run `osc-new-tt`) gives 1185.0
+MHz at the top code. The one target missed is vring at the top band at ss, -40 C and 1.71 V: 1.473
+V against 1.45 V. That ring reaches 1080 MHz only at 129.5 uA and 1.457 V (its own ring table,
+interpolated), so at that corner the two targets cannot both be met by any scale, and a top band
+held to 1.45 V ends near 1063 MHz. Trim code 4 there gives 123.0 uA at full scale, about 1.44 V
+and 1038 MHz, with band 15 at mid-scale (90.2 uA) 14 % under the ring's current for 920 MHz in the
+same ring table (105.1 uA). With a flat bias the worst top-band headroom was expected at ff, -40
+C, 1.71 V (DR23), which now gives 1.318 V.
 
 The dac bench at tt, ss and ff without mismatch samples (`/work/runs/bias-study/dac-new`, commit
 2980631) gives a least fine step of 5.26, 5.39 and 4.89 nA, against 5.10, 5.21 and 4.78 nA on the
