@@ -158,6 +158,11 @@ current for 920 MHz, against half a step (4 to 6 %). `yt_trim` in `benches/lib.s
 codes (tt 4, ss 5, ff 2, and 1 at 1.89 V above 0 C) for the benches until the logic chooses the
 code.
 
+Over 10 mismatch samples at tt (`signoff sim ... bias_sweep --corner tt --samples 10`, run
+`sweep-mismatch`), the plain cell at trim code 4 spreads from 61.6 to 68.2 uA with a sigma of 2.22
+uA, 3.4 % of the scale, and the trim steps stay between 7.8 and 12.7 %. The code left on either
+side of the chosen ones covers about three sigma.
+
 At ss and -40 C the full-scale current (137.6 uA) lies past the current at which the ring's vring
 reaches 1.45 V, which the ring table puts near 121 uA by extrapolation. The ring bench below
 confirms it.
