@@ -3,16 +3,16 @@
 The bias is now a threshold-referenced current: the gate-source voltage of a narrow lvt NMOS
 across a `res_high_po` resistor, held there by a follower, with lvt PMOS mirrors. Its current
 falls by about 3 % from -40 to 85 C at tt, ss and ff, where the ring's current for 920 MHz falls
-by 1 to 6 %. Half of it feeds the reference diode that every DAC cell mirrors through an NMOS
-mirror with a 3-bit trim (`pvt0` to `pvt2`), which sets the DAC's scale in steps of 8.5 to 12.3 %
-over 2.03 : 1. The sequencer is to choose the trim once after start-up, with the counter, at band
-15 and fine code 512. With the code nearest the ring's current for 920 MHz at each of the 18
+by 1 to 6 %. Half of it enters an NMOS mirror with a 3-bit trim (`pvt0` to `pvt2`) that feeds the
+reference diode every DAC cell mirrors, and the trim sets the DAC's scale in steps of 8.5 to 12.3
+% over 2.03 : 1. The sequencer is to choose the trim once after start-up, with the counter, at
+band 15 and fine code 512. With the code nearest the ring's current for 920 MHz at each of the 18
 points of the DC sweep, band 15 at mid-scale lies within 4.7 % of that current, band 0 stays under
 the ring's current for 800 MHz and full scale above its current for 1080 MHz.
 
 The first bias, a constant-gm cell with an `xhigh_po` resistor, did not follow the ring: its
 plain-cell current rose by 54 to 61 % from -40 to 85 C at each corner, while the ring's current
-for 920 MHz stays between 89.6 and 103.1 uA.
+for 920 MHz stays between about 89 and 105 uA.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -90,7 +90,7 @@ On the first bias (commit 290faf8, run `/work/runs/bias-study/sweep-present-make
 The scale ratio, ss at -40 C and 1.71 V over ff at 85 C and 1.71 V, is 0.407 for the plain cell
 and 0.416 at full scale, against a budget of at least 0.86. Full scale is 2.08 to 2.13 times the
 plain cell everywhere, so the ratio of either current stands for the scale. The supply moves the
-scale by 2 to 3 % between 1.71 and 1.89 V.
+scale by 2.5 to 3.0 % between 1.71 and 1.89 V.
 
 ## The new bias
 
