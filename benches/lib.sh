@@ -404,12 +404,13 @@ yt_export() {
 
 # Operating point of bias and DAC at a band's mid-code with vring held (benches/dac_sweep_fixture.spice),
 # from guesses taken at tt; writes NAME_op.meas with the voltages that start later points.
-YT_DAC_GUESSES="vbp xbias.vbn xbias.ns xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
+YT_DAC_GUESSES="vbp xbias.vbn xbias.vbc xbias.vd xbias.vr xbias.st xdac.vdiv xdac.vgdiv xdac.holdout xdac.holdtail xdac.holdbn xdac.divbn xdac.divm xdac.tm16"
 yt_dac_guesses() {
     local band=$1 vring=$2 name=$3 node
     {
         echo "* operating point at fine code 512, band $band, vring $vring V"
-        yt_dac_basis_head "$band" "$vring" "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.73 guess_ns=0.084 guess_st=0.02
+        yt_dac_basis_head "$band" "$vring" "guess_vbp=$(calc "$VDD - 1.08") guess_vbn=0.68 guess_vbc=$(calc "$VDD - 0.63")
++ guess_vd=1.43 guess_vr=0.77 guess_st=0.01
 + guess_vdiv=$(calc "$vring + 0.06") guess_vgdiv=$(calc "$vring - 0.83") guess_holdout=1.32
 + guess_holdtail=$(calc "$vring - 0.83") guess_holdbn=0.726 guess_divbn=0.5 guess_divm=$(calc "$VDD - 0.04")
 + guess_tm=$(calc "$VDD - 0.033")"
@@ -429,8 +430,9 @@ yt_dac_guesses() {
 # the guesses of yt_dac_guesses as deck parameters
 yt_dac_guess_params() {
     local file=${1}_op.meas
-    echo "guess_vbp=$(yt_value $file vbp) guess_vbn=$(yt_value $file xbias.vbn) guess_ns=$(yt_value $file xbias.ns)
-+ guess_st=$(yt_value $file xbias.st) guess_vdiv=$(yt_value $file xdac.vdiv) guess_vgdiv=$(yt_value $file xdac.vgdiv)
+    echo "guess_vbp=$(yt_value $file vbp) guess_vbn=$(yt_value $file xbias.vbn) guess_vbc=$(yt_value $file xbias.vbc)
++ guess_vd=$(yt_value $file xbias.vd) guess_vr=$(yt_value $file xbias.vr) guess_st=$(yt_value $file xbias.st)
++ guess_vdiv=$(yt_value $file xdac.vdiv) guess_vgdiv=$(yt_value $file xdac.vgdiv)
 + guess_holdout=$(yt_value $file xdac.holdout) guess_holdtail=$(yt_value $file xdac.holdtail) guess_holdbn=$(yt_value $file xdac.holdbn)
 + guess_divbn=$(yt_value $file xdac.divbn) guess_divm=$(yt_value $file xdac.divm) guess_tm=$(yt_value $file xdac.tm16)"
 }
