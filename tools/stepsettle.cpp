@@ -1,4 +1,4 @@
-// Overshoot and settling time of a frequency step, cycle by cycle, from edge times
+// Overshoot and settling time of a frequency step from edge times
 #include "common.hpp"
 
 #include <algorithm>

@@ -56,6 +56,15 @@ the settling runs of the `loop` bench. With the new amplifier the same step peak
 and is within 5 % from about 55 ns; the 256 LSB steps of that deck peak at 3.4 to 4.6 % and are
 within 5 % from 25 to 30 ns.
 
+The same 27 LSB step into the extracted ring (`dac_step` at tt with `YT_STEP_LOW=500`,
+`YT_STEP_HIGH=527` and 200 ns after the step, runs `before_small_tt` and `after_small_tt`) is
+about 1 MHz, and 8-cycle windows scatter by more than 5 % of it, so the bench itself stops there
+with no settling time. Read over 23 cycles, one reference period, against the mean frequency from
+120 to 200 ns after the step, the previous DAC peaked at 19 % (up) and 25 % (down) of the step
+near 80 ns and came back to it only near 150 ns, and the new one peaks at 6 and 10 % at 30 to
+40 ns and stays within 2 % from 50 ns. The previous DAC was still moving at 120 ns, so its
+figures there are approximate.
+
 ## Attempts
 
 | Attempt | What changed | Figure (scratch `.ac` at tt, ss, ff; scratch step with the 3 kOhm load at tt) | Why kept or dropped |
@@ -83,7 +92,10 @@ start from the DC operating point of bias and DAC at their first code, because t
 cells settle in microseconds from anywhere else. The ring comes within 0.2 MHz of its frequency
 about 10 ns after the start, the frequency before the step is read from 12 to 24 ns, and the code
 steps at 26 ns, 1 ns after a reference edge as the logic would step it. Each run's frequency
-before its step is the other run's final value.
+before its step is the other run's final value. Those frequencies stand 0.05 to 0.19 MHz from
+the level that the same code reaches 120 to 200 ns after a step (the 400 ns run `diag_before_tt`
+and the 200 ns runs below), up to 2 % of a 256 LSB step, which the 5 % band absorbs and a much
+smaller step would not.
 
 The figure is the ring frequency, read with `edges` and `tools/stepsettle` over every run of 8
 ring cycles. The ring frequency is what the loop sees, and judging it takes in vring and the
@@ -217,8 +229,8 @@ the `loop` bench have not been rerun.
 
 ## Open items
 
-- The bench steps by 256 LSB only. Small steps ring more in proportion (the 27 LSB scratch step
-  above), and a step of that size is within the frequency scatter of 8-cycle windows, so the
-  bench does not judge it.
+- The bench steps by 256 LSB only. Small steps ring more in proportion (the 27 LSB steps
+  above), and judging one needs longer windows and a final value from a longer run, which costs
+  more than the bench's share.
 - The loop model's DAC settling and the `loop` bench's model agreement were not rerun with the
   new amplifier.
