@@ -334,7 +334,7 @@ Found while building the loop
        degrees of phase margin at a 4 to 8 MHz crossover, vdump swung by up to 37 mV for about
        300 ns after a 256 LSB step, and vbpf carried it into every current cell. The ring
        frequency came within 5 % of a 256 LSB step only 84 ns after it at ss (11 % overshoot),
-       and a 27 LSB step into a 3 kOhm load in place of the ring needed about 250 ns (DR20).
+       and a 27 LSB step peaked at 19 to 25 % of the step near 80 ns at tt (DR20).
      - serious
      - The hold amplifier's sink is driven through a follower and made wide, with a smaller
        Miller capacitor and no capacitor on vdump: 53 to 74 degrees at 10 to 18 MHz, and the
