@@ -34,8 +34,8 @@ by 3 kOhm and 0.2 pF in place of the ring.
 | holdout | -85 mV at 60 ns, then -44 to -59 mV | moves by about 55 mV to set the sink's new current, and overshoots |
 | vbpf | follows vdump by 20 to 50 uV (9 uV at 30 ns, 49 uV at 100 ns) | the path into the DAC current |
 | vbp | -2 to +31 uV, with the same ringing | not the path into the cells, which sit behind the 315 kOhm filter |
-| tmr | within 20 uV of vdda | the filter's bypass stays open; the coarse step detector does not fire |
-| vdac | steady within 1 uV after the first nanosecond | not a cause |
+| tmr | moves by under 20 uV, 0.7 mV below vdda | the filter's bypass stays open; the coarse step detector does not fire |
+| vdac | steady within 2 uV | not a cause |
 | vring | settles to its new level (+4.7 or -4.0 mV) within 3 ns | follows the DAC current; no dynamics of its own at 100 ns |
 | switch and driver charge | vdump moves by 0.5 to 1.4 mV and vring by up to 3 mV within 0.5 ns | too fast to ring |
 
