@@ -34,8 +34,8 @@ by 3 kOhm and 0.2 pF in place of the ring.
 | holdout | -85 mV at 60 ns, then -44 to -59 mV | moves by about 55 mV to set the sink's new current, and overshoots |
 | vbpf | follows vdump by 20 to 50 uV (9 uV at 30 ns, 49 uV at 100 ns) | the path into the DAC current |
 | vbp | -2 to +31 uV, with the same ringing | not the path into the cells, which sit behind the 315 kOhm filter |
-| tmr | within 20 uV of vdda | the filter's bypass stays open; the coarse step detector does not fire |
-| vdac | steady within 1 uV after the first nanosecond | not a cause |
+| tmr | moves by under 20 uV, 0.7 mV below vdda | the filter's bypass stays open; the coarse step detector does not fire |
+| vdac | steady within 2 uV | not a cause |
 | vring | settles to its new level (+4.7 or -4.0 mV) within 3 ns | follows the DAC current; no dynamics of its own at 100 ns |
 | switch and driver charge | vdump moves by 0.5 to 1.4 mV and vring by up to 3 mV within 0.5 ns | too fast to ring |
 
@@ -55,6 +55,15 @@ by 16 % at 100 ns, undershot by 6 % at 200 ns and came within 5 % only after abo
 the settling runs of the `loop` bench. With the new amplifier the same step peaks at 11 % at 40 ns
 and is within 5 % from about 55 ns; the 256 LSB steps of that deck peak at 3.4 to 4.6 % and are
 within 5 % from 25 to 30 ns.
+
+The same 27 LSB step into the extracted ring (`dac_step` at tt with `YT_STEP_LOW=500`,
+`YT_STEP_HIGH=527` and 200 ns after the step, runs `before_small_tt` and `after_small_tt`) is
+about 1 MHz, and 8-cycle windows scatter by more than 5 % of it, so the bench itself stops there
+with no settling time. Read over 23 cycles, one reference period, against the mean frequency from
+120 to 200 ns after the step, the previous DAC peaked at 19 % (up) and 25 % (down) of the step
+near 80 ns and came back to it only near 150 ns, and the new one peaks at 6 and 10 % at 30 to
+40 ns and stays within 2 % from 50 ns. The previous DAC was still moving at 120 ns, so its
+figures there are approximate.
 
 ## Attempts
 
@@ -83,7 +92,10 @@ start from the DC operating point of bias and DAC at their first code, because t
 cells settle in microseconds from anywhere else. The ring comes within 0.2 MHz of its frequency
 about 10 ns after the start, the frequency before the step is read from 12 to 24 ns, and the code
 steps at 26 ns, 1 ns after a reference edge as the logic would step it. Each run's frequency
-before its step is the other run's final value.
+before its step is the other run's final value. Those frequencies stand 0.05 to 0.19 MHz from
+the level that the same code reaches 120 to 200 ns after a step (the 400 ns run `diag_before_tt`
+and the 200 ns runs below), up to 2 % of a 256 LSB step, which the 5 % band absorbs and a much
+smaller step would not.
 
 The figure is the ring frequency, read with `edges` and `tools/stepsettle` over every run of 8
 ring cycles. The ring frequency is what the loop sees, and judging it takes in vring and the
@@ -217,8 +229,8 @@ the `loop` bench have not been rerun.
 
 ## Open items
 
-- The bench steps by 256 LSB only. Small steps ring more in proportion (the 27 LSB scratch step
-  above), and a step of that size is within the frequency scatter of 8-cycle windows, so the
-  bench does not judge it.
+- The bench steps by 256 LSB only. Small steps ring more in proportion (the 27 LSB steps
+  above), and judging one needs longer windows and a final value from a longer run, which costs
+  more than the bench's share.
 - The loop model's DAC settling and the `loop` bench's model agreement were not rerun with the
   new amplifier.
