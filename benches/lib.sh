@@ -137,25 +137,32 @@ yt_ring_points() {
     xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2
 }
 
-# The PVT trim that the sequencer chooses for a target: band 15 at mid-scale, the trim walked up
-# from 0 until the ring runs fast, then whichever of that trim and the one below lies nearer the
-# target. The trims run in rounds of JOBS side by side. Sets and exports PVT, and writes
-# pvt_walk.txt ("pvt freq" for each trim run).
+# The PVT trim that the sequencer chooses for a target. The sequencer walks band 15 at mid-scale
+# up from trim 0 until the ring runs fast and keeps whichever of that trim and the one below lies
+# nearer the target. The ring's frequency rises with the trim, so the pair where it first passes
+# the target is found here from trims 3 and 4 outwards, which gives the same choice with fewer
+# ring points. Sets and exports PVT, and writes pvt_walk.txt ("pvt freq" for each trim run).
 yt_choose_pvt() {
-    local target=$1 first=0 last pvt
+    local target=$1 low=3 high=4 pvt
     : > pvt_walk.txt
-    while [ $first -le 7 ]; do
-        last=$(( first + JOBS - 1 )); [ $last -gt 7 ] && last=7
-        seq $first $last | xargs -P "$JOBS" -n 1 bash -c 'PVT=$0 yt_ring_point 15 512 > /dev/null'
-        for pvt in $(seq $first $last); do
-            echo "$pvt $(awk '{ print $4 }' <<< "$(PVT=$pvt yt_ring_point 15 512)")" >> pvt_walk.txt
+    while true; do
+        printf '%s\n' $low $high | xargs -P "$JOBS" -n 1 bash -c 'PVT=$0 yt_ring_point 15 512 > /dev/null'
+        for pvt in $low $high; do
+            grep -q "^$pvt " pvt_walk.txt ||
+                echo "$pvt $(PVT=$pvt yt_ring_point 15 512 | awk '{ print $4 }')" >> pvt_walk.txt
         done
-        awk -v t="$target" '$2 > t { found = 1 } END { exit !found }' pvt_walk.txt && break
-        first=$(( last + 1 ))
+        sort -n -o pvt_walk.txt pvt_walk.txt
+        if [ "$(awk -v k=$low -v t="$target" '$1 == k { print ($2 > t) }' pvt_walk.txt)" = 1 ] && [ $low -gt 0 ]; then
+            high=$low; low=$((low - 1))
+        elif [ "$(awk -v k=$high -v t="$target" '$1 == k { print ($2 <= t) }' pvt_walk.txt)" = 1 ] && [ $high -lt 7 ]; then
+            low=$high; high=$((high + 1))
+        else
+            break
+        fi
     done
     PVT=$(awk -v t="$target" '{ f[$1] = $2 }
-        END { for (k = 0; k <= 7 && (k in f) && f[k] <= t; k++);
-              if (k > 7 || !(k in f)) { print 7; exit }
+        END { for (k = 0; k <= 7; k++) if ((k in f) && f[k] > t) break
+              if (k > 7) { print 7; exit }
               if (k == 0) { print 0; exit }
               print (f[k] - t < t - f[k - 1] ? k : k - 1) }' pvt_walk.txt)
     export PVT

@@ -21,9 +21,15 @@ start_delay_us=$(yt_value startup.meas dac_delay_us)
 start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
 
 # The trim that the sequencer chooses for 23.0 at this corner. Every run below is at that trim, and
-# the walk's ring points at band 15 set the other trims' tables.
+# band 15 at mid-scale at each trim that the sequencer's walk visits, from 0 to one past the choice,
+# sets the other trims' tables.
 yt_choose_pvt 920e6
 echo "pvt_code = $PVT"
+last=$(( PVT < 7 ? PVT + 1 : 7 ))
+seq 0 $last | xargs -P "$JOBS" -n 1 bash -c 'PVT=$0 yt_ring_point 15 512 > /dev/null'
+for trim in $(seq 0 $last); do
+    echo "$trim $(PVT=$trim yt_ring_point 15 512 | awk '{ print $4 }')"
+done > pvt_walk.txt
 
 # Ring points spread from the bottom of band 0 to the top of band 31, so the fitted f(I) covers
 # every current that a band end can draw without extrapolation.
@@ -88,8 +94,8 @@ echo "pn_flicker_corner_hz = $flicker_hz"
 cat fit.meas
 
 # A table for every trim: the chosen trim's, scaled by band 15's measured frequency at each trim of
-# the walk. The walk stops at the first trim that runs fast, so the model's own walk visits no trim
-# beyond it; the trims above take the last step's ratio again.
+# the walk. The model's walk stops at the first trim that runs fast, so it visits no trim beyond
+# those measured; the trims above take the last step's ratio again.
 awk -v p="$PVT" 'NR == FNR { f[$1] = $2; if ($1 > last) last = $1; next }
     FNR == 1 { if (last < 1) exit 1; for (k = last + 1; k <= 7; k++) f[k] = f[k - 1] * f[last] / f[last - 1] }
     { for (k = 0; k <= 7; k++) row[k] = row[k] sprintf("%d %d %d %.6f\n", k, $1, $2, $3 * f[k] / f[p]) }
