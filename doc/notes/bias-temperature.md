@@ -198,6 +198,9 @@ The dac bench at tt, ss and ff without mismatch samples (`/work/runs/bias-study/
 2980631) gives a least fine step of 5.26, 5.39 and 4.89 nA, against 5.10, 5.21 and 4.78 nA on the
 first bias.
 
+The cycles bench at tt (run `cycles-new-tt`, commit a592762, whole IP with the logic cosimulated)
+counts no errors in its cycles and makes its first correction toward the target.
+
 ### Start-up and the start-up fault
 
 The start-up path keeps its shape: Xsup pulls st up, Xkick then pulls the core's diode vbc down
