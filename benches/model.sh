@@ -97,7 +97,8 @@ cat fit.meas
 # the walk. The model's walk stops at the first trim that runs fast, so it visits no trim beyond
 # those measured; the trims above take the last step's ratio again.
 awk -v p="$PVT" 'NR == FNR { f[$1] = $2; if ($1 > last) last = $1; next }
-    FNR == 1 { if (last < 1) exit 1; for (k = last + 1; k <= 7; k++) f[k] = f[k - 1] * f[last] / f[last - 1] }
+    !ready { if (last < 1) exit 1; for (k = last + 1; k <= 7; k++) f[k] = f[k - 1] * f[last] / f[last - 1]; ready = 1 }
+    /^#/ { next }
     { for (k = 0; k <= 7; k++) row[k] = row[k] sprintf("%d %d %d %.6f\n", k, $1, $2, $3 * f[k] / f[p]) }
     END { for (k = 0; k <= 7; k++) printf "%s", row[k] }' pvt_walk.txt bands_chosen.txt > bands.txt ||
     fail "the trim walk ran one trim only, too few for the tables of the others"

@@ -344,3 +344,92 @@ Found while building the loop
        256 LSB step is within 5 % after 10 to 13 ns at tt, ss and ff and 19 ns at ss, -40 C
        (``doc/notes/dac-settling.md``).
      - ``dac_settle`` of the ``dac_step`` bench at tt, ss and ff.
+   * - L13
+     - A probe of the band search or the trim walk near 68/3 of the reference (906.7 MHz), or just
+       under an integer or half-integer ratio, saw its samples repeat every three cycles with the
+       count's low bits, the ripple window covered enough of them that no pair was usable, and
+       the three-sixths nudge could not break the pattern. The probe timed out and the search
+       ended failed: 3 of 90 runs on the model's even table at -100 dBc/Hz, 30 of 90 noiseless.
+     - serious
+     - A probe keeps its nudge to its end and adds 16 LSB more after another 32 cycles without a
+       usable pair; the probe reads at most 32 LSB high, under its 1.7 MHz resolution at the
+       fitted fine steps (``doc/notes/probe-third-ratio.md``).
+     - The logic bench's ``probe_third_*`` and ``probe_integer_*`` cases, and the model tests
+       ``lock_noiseless`` and ``lock_small_noise``.
+   * - L14
+     - With the PVT trim chosen by the sequencer, the planted layout slip (28.2 fF on n1) slows
+       the ring, the walk takes trim 7 in place of 5 at ss, and the top code still reaches 985.1
+       MHz, so ``osc_ring_high`` no longer sees it; vring at the top code is 1.509 V
+       (``signoff sim`` of the ``osc`` bench on the patched copy, ss).
+     - moderate
+     - The ``osc`` bench prints vring at the top code and the chosen trim, and the project's own
+       row ``osc_vring_high`` (at most 1.45 V, the DAC's headroom) catches the slip.
+     - The ``[[fault]]`` of ``signoff/yt_osc.toml``.
+   * - L15
+     - The kit's ``res_xhigh_po`` body resistance is an expression of its own voltage, and
+       ngspice applies no temperature coefficient to it: the first bias's simulated 55 % rise over
+       temperature was its MOS pair alone, and a bias built on that resistor would move on
+       silicon by about 20 % more than it does in simulation.
+     - moderate
+     - The new bias's core resistor is ``res_high_po``, whose coefficient is simulated
+       (``doc/notes/bias-temperature.md``). The DAC's filter resistor stays ``xhigh_po``, where
+       its value over temperature only moves the filter's pole.
+     - ``make bias-sweep`` and the ring bench at the crossings.
+
+Review of the range over temperature and the DAC's settling
+-----------------------------------------------------------
+
+The ring bench at the crossings of process and temperature and the settling runs of the loop
+bench showed the faults below, and the plan was changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR20
+     - The DAC rang after a fine-code step, 12 to 17 % of the step at 50 to 100 ns and 7 to 9 %
+       the other way near 150 ns, settled after about 400 ns, while acquisition updates every
+       100 ns; after the ratio step every period differed from the model by up to 25 % at ss.
+     - serious
+     - The dump hold amplifier's loop was the cause and was mended (L12). A 256 LSB step is
+       within 5 % after 10 to 13 ns at tt, ss and ff (``doc/notes/dac-settling.md``). The
+       comparison over every period after the write belongs to the model's measurement of every
+       parameter, which is not built yet (``model_fixed_figures`` in ``signoff/pending``).
+     - ``dac_settle`` of the ``dac_step`` bench at tt, ss and ff; ``model_agreement`` of the
+       ``loop`` bench.
+   * - DR21
+     - The constant-gm bias rose about 55 % from -40 to 85 C at one process corner while the ring
+       needs 88 to 103 uA for 920 MHz, so no band held 920 MHz at ss, -40 C, 1.71 V (407 to 782
+       MHz) or at ff, 85 C, 1.71 V (985 to 1642 MHz). The CI corners pair slow with hot and fast
+       with cold, where the two cancel.
+     - serious
+     - A threshold-referenced bias on ``res_high_po`` whose scale falls about 3 % from -40 to 85
+       C, with a 3-bit PVT trim of its output mirror in steps of 8.5 to 12.3 %, set once by the
+       sequencer after start-up (``doc/notes/bias-temperature.md``, ``doc/notes/pvt-trim.md``).
+       A lowest band above the target ends in the failed-search flag (the ``high_bottom`` cases).
+     - The ring rows at both crossings (``*_slow_cold``, ``*_fast_hot``) and ``ring_target``;
+       the logic bench's PVT and ``high_bottom`` cases.
+   * - DR22
+     - A bias flat in temperature still leaves about 0.81 of typical at ss and 1.28 at ff, and the
+       2.1:1 DAC span needs the scale at slow and cold to be at least 0.86 of that at fast and
+       hot. The new core alone gives 0.816 at one trim code.
+     - serious
+     - The trim: 1.093 at the codes chosen at each point of the DC sweep, which lands band 15 at
+       mid-scale within -4.7 to +3.9 % of the ring's current for 920 MHz at all 18 points.
+     - ``make bias-sweep`` (scale ratio against 0.86), and the ring rows at the CI corners and
+       both crossings at the trim that the sequencer chooses.
+   * - DR23
+     - With a flat bias the top band's headroom was expected to be worst at ff, -40 C, 1.71 V.
+       The new bias puts it at ss, -40 C, 1.71 V instead: vring 1.473 V at the top band, where
+       fast and cold gives 1.318 V. That ring reaches 1080 MHz only at 1.457 V, so the top-band
+       target and the 1.45 V rule cannot both hold at that point.
+     - moderate
+     - The project's own rows ``vring_top`` at tt, ss, ff and both crossings; the miss at slow and
+       cold stands in ``signoff/pending`` with its figure.
+     - ``vring_top_slow_cold`` of the ``ring`` bench.
+
