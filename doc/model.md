@@ -27,8 +27,12 @@ frequency is constant and the phase in ring cycles advances by f·Δt.
 The logic sees the sample of the previous edge, as the retiming flip-flops give it.
 
 The ring table has rows "band fine freq_hz" at one trim code, or rows "pvt band fine freq_hz" with a
-table for each of the eight trim codes, as the model bench writes them from the DC DAC currents at
-each trim. In a table with trim codes every band end must rise from one code to the next. A table
+table for each of the eight trim codes. The model bench fits the table at the trim that the
+sequencer chooses for 23.0 and scales it to every other code by band 15's measured mid-scale
+frequency at that code, from ring points at every code that the walk visits; codes above those take
+the last step's ratio again, and the model's walk never reaches them. Band 15 is the only band that
+the walk probes at a code other than the chosen one, so the walk's probes in the model run at
+band 15's measured frequencies to within the fit's error at the chosen code. In a table with trim codes every band end must rise from one code to the next. A table
 without them is taken at the reference code r (`--pvt-ref`, default 4), and each code above it
 multiplies every frequency by g (`--pvt-gain`, default 1.083, a 12 % step in current with f going as
 I^0.7). A trim change reaches the ring with the other codes, 2 ns after the edge, since the model
@@ -121,7 +125,7 @@ source.
 | Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the first loop's cycles bench (fixed) |
 | Count delay, ripple end | 2.5, 4.0 sextants | same | same | counter bench at tt, ss and ff, outside CI (`notes/counter-ripple-window.md`, fixed) |
 | Phase noise | -100 dBc/Hz, white FM | same | same | the design target (fixed); the pn bench's profile is not fed in |
-| PVT trim | g = 1.083, r = 4 | same | same | the trim's design step (fixed) until the model bench writes a table for each trim code |
+| PVT trim | measured | measured | measured | a ring point of the whole IP at band 15 fine 512 at every trim from 0 to one past the chosen one, in the model bench; the logic bench's tables take g = 1.083 and r = 4 |
 | Supply sensitivity | none | none | none | the ring points run at the corner's own supply only, and no bench disturbs it |
 
 ## Tests

@@ -266,10 +266,12 @@ the DAC are outside this change, so the trim stays static in the benches (`yt_tr
 
 ## Open points
 
-- The logic does not drive `pvt0` to `pvt2` yet. The fixtures drive them from `yt_trim`, which
-  holds the codes of the DC sweep, and `ip/analog.spice` takes them as ports of `yt_analog`.
+- The sweep and the ring runs above took the trim from a table of the DC sweep's codes (a function
+  `yt_trim` in the benches at the time). The sequencer now chooses the trim with the counter
+  (`pvt-trim.md`), the DAC opens its filter's bypass at a trim step as it does at a coarse step,
+  and every bench takes the trim that the sequencer's walk gives at its corner.
 - vring at the top band is 1.473 V at ss, -40 C and 1.71 V, where this ring cannot reach 1080 MHz
-  below 1.45 V. The choice is between the top-band target and the headroom rule at that corner.
+  below 1.45 V. The row `vring_top_slow_cold` stands in `signoff/pending` with that figure.
 - The supply moves the scale by about 1 % more than with the first bias.
 - The tool notes give `res_xhigh_po` a coefficient that ngspice does not apply, so the first
   bias's simulated temperature behaviour was its MOS pair alone.

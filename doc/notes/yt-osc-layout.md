@@ -167,6 +167,14 @@ patched copy passed DRC and LVS. The first version of the slip,
 on the block before the sampler taps' third stages, gave 944.3, 884.2 and 981.1 MHz at tt, ss and
 ff and was caught on commit f70340e in the same way.
 
+With the PVT trim the `osc` bench runs the block at the trim that the sequencer chooses, and the
+trim makes up for the slow ring. At ss the clean block takes trim 5 and reaches 1115.0 MHz with
+vring at 1.406 V at the top code, and the patched copy takes trim 7 and still reaches 985.1 MHz,
+with vring at 1.509 V (`signoff sim signoff/yt_osc.toml osc --corner ss` on both, commit 5f12ccc).
+`osc_ring_high` no longer sees the slip, so the fault is now judged by the project's own row
+`osc_vring_high`, vring at the top code at most 1.45 V: the slip shows as a trim at its end and
+vring past the DAC's headroom.
+
 Two first drafts of the slip failed DRC, and the patch keeps what mended them. A metal3 leg at
 y = -17.25 ran 0.4 um under the middle hold capacitor (capm.11 and capm.2b_a), and it now runs at
 0.7 um under the clock wire, between it and the flip-flop row, and is drawn after the clock wire
