@@ -8,14 +8,17 @@
 // still slow, or a probe that never reads the counter ends the search as failed. A probe that
 // gets no usable pair for a while measures at the code that the phase nudge raised.
 //
-// The trim walk uses the same probes at band TRIM_BAND, stepping the trim up from 0 with
-// TRIM_CYCLES of settling, and keeps the nearer of the first fast trim and the one below. Trim 0
-// already fast or trim 7 still slow ends the walk at that trim.
+// The trim walk uses the same probes at band TRIM_BAND with TRIM_CYCLES of settling. It starts at
+// TRIM_START and steps up while the probe is slow or down while it is fast, until the probe crosses
+// the target, and keeps the nearer of the last two trims. Trim 0 still fast or trim 7 still slow ends
+// the walk at that trim. A walk probe reading under a quarter of the target counts as fast, since
+// only a ring beyond the counter's range reads that low at band 15.
 `timescale 1ns / 1ps
 
 module yt_band_search #(
     parameter int         SETTLE_CYCLES = 64,
-    parameter int         TRIM_CYCLES   = 128,
+    parameter int         TRIM_CYCLES   = 64,
+    parameter logic [2:0] TRIM_START    = 3'd2,
     parameter int         PROBE_LIMIT   = 256,
     parameter int         STRIDE        = 4,
     parameter logic [4:0] TRIM_BAND     = 5'd15
@@ -50,6 +53,7 @@ module yt_band_search #(
   phase_t                 phase;
   logic [TIMER_WIDTH-1:0] timer, settle_last;
   logic                   walking, bisecting, choosing;
+  logic                   turned, descending;
   logic [1:0]             pairs;
   logic signed [19:0]     sum;
   logic [4:0]             low, high;
@@ -61,13 +65,20 @@ module yt_band_search #(
                       $signed({4'd0, ratio, 2'b00}) - $signed({5'd0, ratio, 1'b0});
   assign next_sum   = sum + pair_error;
 
+  // Summed error of a walk probe reading a quarter of the target, -18N x 256. A walk probe below it
+  // is taken as fast. Band 15 never runs that slow on a part that the trim can bring in, while a
+  // ring up to a quarter of the target above the counter's 32 cycles a period wraps to such a reading.
+  logic signed [19:0] quarter_error;
+  assign quarter_error = -$signed({2'd0, ratio, 4'd0}) - $signed({6'd0, ratio, 1'b0});
+
   // Decision of a finished probe
-  logic               fast, exact, walk_end;
+  logic               fast, exact, walk_end, walk_on;
   logic [4:0]         stride_band, middle, chosen, probed;
   logic [19:0]        low_magnitude;
-  assign fast          = (sum > 0);
+  assign fast          = (sum > 0) || (walking && sum < quarter_error);
   assign exact         = (sum == 0);
   assign walk_end      = fast ? (trim == 3'd0) : (trim == 3'd7);
+  assign walk_on       = !turned || (fast == descending);
   assign stride_band   = (band > 5'(31 - STRIDE)) ? 5'd31 : band + 5'(STRIDE);
   assign middle        = 5'((6'(low) + 6'(high)) >> 1);
   assign low_magnitude = 20'(-low_error);
@@ -84,6 +95,8 @@ module yt_band_search #(
       walking    <= 1'b0;
       bisecting  <= 1'b0;
       choosing   <= 1'b0;
+      turned     <= 1'b0;
+      descending <= 1'b0;
       pairs      <= '0;
       sum        <= '0;
       band       <= '0;
@@ -113,8 +126,9 @@ module yt_band_search #(
         walking   <= 1'b1;
         bisecting <= 1'b0;
         choosing  <= 1'b0;
+        turned    <= 1'b0;
         band      <= TRIM_BAND;
-        trim      <= '0;
+        trim      <= TRIM_START;
       end else begin
         unique case (phase)
           IDLE: ;
@@ -150,18 +164,23 @@ module yt_band_search #(
               phase <= IDLE;
               done  <= 1'b1;
             end else if (walking) begin
-              if (walk_end) begin
-                phase <= IDLE;
-                done  <= 1'b1;
-              end else if (fast) begin
+              if (fast) begin
                 high       <= {2'b00, trim};
                 high_error <= sum;
-                phase      <= NEXT;
               end else begin
                 low       <= {2'b00, trim};
                 low_error <= sum;
-                trim      <= trim + 1'b1;
-                phase     <= SETTLE;
+              end
+              turned     <= 1'b1;
+              descending <= fast;
+              if (!walk_on) begin
+                phase <= NEXT;
+              end else if (walk_end) begin
+                phase <= IDLE;
+                done  <= 1'b1;
+              end else begin
+                trim  <= fast ? trim - 1'b1 : trim + 1'b1;
+                phase <= SETTLE;
               end
             end else if (!bisecting) begin
               if (fast && band == 5'd0) begin

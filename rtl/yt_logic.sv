@@ -12,7 +12,8 @@ module yt_logic #(
     parameter int BIAS_CYCLES   = 200,
     parameter int SETTLE_CYCLES = 400,
     parameter int COARSE_CYCLES = 64,
-    parameter int PVT_CYCLES    = 128,
+    parameter int PVT_CYCLES    = 64,
+    parameter int PVT_START     = 2,
     parameter int PROBE_LIMIT   = 256,
     parameter int FRACTION_BITS = 10,
     parameter int SETTLE_LIMIT  = 256,
@@ -391,12 +392,17 @@ module yt_logic #(
       .more         (nudge_more)
   );
 
+  // A walk decision needs band 15 to about 1 %, since a trim step moves it by 6 to 10 %. The DAC
+  // comes within 0.33 % of a trim step 2 us after it, so PVT_CYCLES of 64 (1.6 us) leaves about 1 %
+  // of the step, some 0.1 % of the frequency, when the probe starts to count.
+  //
   // Samples reach the logic two edges after the code, so pairs stay skipped for three cycles
   // after the nudge offset changes. A probe keeps the offset to its end and measures at the
   // offset code, which raises its reading by at most twice NUDGE_OFFSET fine LSB.
   yt_band_search #(
       .SETTLE_CYCLES(COARSE_CYCLES),
       .TRIM_CYCLES  (PVT_CYCLES),
+      .TRIM_START   (3'(PVT_START)),
       .PROBE_LIMIT  (PROBE_LIMIT)
   ) band_search (
       .clk        (clk),

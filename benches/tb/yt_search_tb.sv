@@ -304,12 +304,12 @@ module yt_search_tb;
     expect_lock("table drifting down 30 MHz", 13'd5888);
     $display("  lock_lost %0d, probes after the drift began %0d", lock_lost, probes);
 
-    // PVT step on the typical table, whose band 15 lies at 1005 MHz at trim 4: the walk climbs from
-    // trim 0 to the first fast trim and keeps it or the one below
+    // PVT step on the typical table, whose band 15 lies at 1005 MHz at trim 4: the walk starts at
+    // trim 2, climbs to the first fast trim and keeps it or the one below
     begin
       string walks [3];
       logic [2:0] trims [3];
-      walks = '{"01232", "0123", "012343"};
+      walks = '{"232", "23", "2343"};
       trims = '{3'd2, 3'd3, 3'd3};
       foreach (ratios[i]) begin
         start(780.0e6, 15.0e6, 45.0e3, ratios[i]);

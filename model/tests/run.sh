@@ -71,19 +71,20 @@ else
 fi
 
 # PVT step on the even table, one table scaled by 1.083 a trim code from code 4: band 15 at fine 512
-# runs at 1048.02 MHz / 1.083^4 = 761.83 MHz at code 0 and / 1.083^2 = 893.54 MHz at code 2. On the
-# table with a band table for each code, 40 MHz apart, it runs at 928.02 MHz at code 3. Each is the
-# second microsecond of the trace at that code, wholly inside its probe.
+# runs at 1048.02 MHz / 1.083^2 = 893.54 MHz at code 2, where the walk starts, and / 1.083 = 967.70 MHz
+# at code 3. On the table with a band table for each code, 40 MHz apart, it runs at 928.02 MHz at code
+# 3. Each is the second microsecond of the trace at that code and band 15, wholly inside its probe. A
+# trace row gives the codes at its end, where the search may already have started.
 trim_frequency() {
-    awk -v code="$2" '$2 == 6 && $3 == code && $4 == 15 { if (++n == 2) { print $9; exit } }' <<<"$1"
+    awk -v code="$2" '($2 == 6 || $2 == 2) && $3 == code && $4 == 15 { if (++n == 2) { print $9; exit } }' <<<"$1"
 }
 out=$("$model" trace "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 40 --count-delay 2.5 --ripple-end 4.0 2>&1)
-a=$(trim_frequency "$out" 0)
-b=$(trim_frequency "$out" 2)
-if awk -v a="$a" -v b="$b" 'BEGIN { exit !(a != "" && b != "" && (a - 761.83) ^ 2 < 1e-4 && (b - 893.54) ^ 2 < 1e-4) }'; then
+a=$(trim_frequency "$out" 2)
+b=$(trim_frequency "$out" 3)
+if awk -v a="$a" -v b="$b" 'BEGIN { exit !(a != "" && b != "" && (a - 893.54) ^ 2 < 1e-4 && (b - 967.70) ^ 2 < 1e-4) }'; then
     pass trim_factor
 else
-    fail trim_factor "band 15 at codes 0 and 2: '$a' and '$b' MHz"
+    fail trim_factor "band 15 at codes 2 and 3: '$a' and '$b' MHz"
 fi
 out=$("$model" trace "$cases/bands_trims.txt" --ratios 5888 --seeds 1 --run-us 40 --count-delay 2.5 --ripple-end 4.0 2>&1)
 a=$(trim_frequency "$out" 3)
