@@ -136,8 +136,8 @@ right on hand-made cycle counts, with the worse excursion first and last. A phas
 sextants moves the sampled sextant by one, and a phase step of 2 sextants in Track is mostly left
 after 1 us and gone after 3 us. One table scaled by 1.083 a trim code gives 1.083² times its
 frequency two codes above the reference and 1.083⁻³ three below, and a table for each code gives
-that code's own frequency with no factor. In the PVT step on the even table band 15 runs at 761.83
-MHz at code 0 and 893.54 MHz at code 2, and on the hand-made table with a band table for each code at
+that code's own frequency with no factor. In the PVT step on the even table band 15 runs at 893.54
+MHz at code 2 and 967.70 MHz at code 3, and on the hand-made table with a band table for each code at
 928.02 MHz at code 3, where the logic bench's case locks. Missing, garbled and inconsistent band
 tables and ring points, a table that lacks a trim code or whose band ends do not rise with the code,
 a negative trim gain, and a phase step outside the detector's range, must fail. In the logic bench

@@ -61,17 +61,31 @@ The modes keep their numbers from before the PVT state, which is why it comes la
 
 The trim scales the DAC's current by about 12 % a code, which moves the ring by about 8 % at every
 code. The sequencer sets it once after Start so that the target lands in the middle bands. With
-the counter on, band 15 and fine code 512, the trim walks up from code 0. Each probe sets the trim,
-waits `PVT_CYCLES` for the DAC's filtered gate to follow the new scale, and measures the frequency
-error over four usable count pairs, as a search probe does (the same logic runs both). The walk
-stops at the first trim whose band 15 is fast and keeps whichever of that trim and the one below has
-the smaller error, code 0 if it is already fast and code 7 if it is still slow. After a change back
-to the lower code it waits `PVT_CYCLES` once more, then goes to Search. Walking up from code 0 keeps
-the probes below the counter's 1.28 GHz until the target has been passed, provided that band 15 at
-code 0 lies below it, as the band search needs band 0 to. A ring faster than that is misread. The
-tt band table 1.72 times fast at code 4 puts band 15 at 1.27 GHz at code 0, and in the logic bench's
-model the loop then locks 1.28 GHz high at 24.0, where before the PVT step that table ended in a
-failed search. The fitted tables put band 15 at code 0 near 750 MHz at ff.
+the counter on, band 15 and fine code 512, the walk starts at trim `PVT_START` (code 2). Each probe
+sets the trim, waits `PVT_CYCLES` for the DAC's filtered gate to follow the new scale, and measures
+the frequency error over four usable count pairs, as a search probe does (the same logic runs both).
+When band 15 runs slow at the first code the trim steps up until it runs fast, and when it runs fast
+the trim steps down until it runs slow. The walk keeps whichever of the last slow and the first fast
+code has the smaller error, code 0 if band 15 is still fast there and code 7 if it is still slow.
+After a change back to the other code it waits `PVT_CYCLES` once more, then goes to Search.
+
+A walk decision needs band 15 to about 1 %, since a code moves it by 6 to 10 %. The DAC comes within
+0.33 % of a trim step 2 us after it and 0.02 % after 3 us, so the 1.6 us of `PVT_CYCLES` leave about
+1 % of the step, some 0.1 % of the frequency, when the probe starts to count.
+
+The counter reads the ring modulo 32 cycles a reference period, 1.28 GHz. Since the first probe runs
+at code 2 whatever the part, band 15 at code 2 must lie below 1.28 GHz to be read. That is 1.56
+times the fitted tt ring there (819 MHz) and 1.37 times the tt ring at the reset code 4 (935 MHz).
+The transistor runs put band 15 at code 2 at 949 MHz at ff and -40 C, and at about 1.0 GHz at the
+fastest condition, ff at 85 C and 1.89 V, where the walk keeps code 1. A ring faster than 1.28 GHz
+wraps, and one less than a quarter of the target above it reads below a quarter of the target. A
+walk probe reading that low is taken as fast, because band 15 never runs that slow on a part that
+the trim can bring in, so the walk then steps down as it should. Band 15 of the logic bench's tt
+table 1.5 times fast runs at 1298 MHz at code 2 and is brought in that way. A ring faster still,
+above 1495 MHz at 21.5 or 1520 MHz at 24.0, reads slow until it passes 1.28 GHz plus the target.
+The walk then climbs to code 7, and the search fails or the loop locks 1.28 GHz off. In the logic
+bench that point lies between the tt table 1.72 and 1.73 times fast at 21.5. The band search needs
+band 0 below 1.28 GHz in the same way at the chosen code.
 
 The search, acquisition and tracking keep the trim. A RATIO write or a loss of lock that restarts
 the search does not run the PVT step again. Only a reset, or clearing and setting the enable, does.
@@ -139,7 +153,8 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | BIAS_CYCLES | 200 (5 us) | bias alone before DAC, ring and counter are enabled |
 | SETTLE_CYCLES | 400 (10 us) | DAC settling to 0.2% before the search, set from the start-up transient |
 | COARSE_CYCLES | 64 (1.6 us) | DAC settling after each band change in the search |
-| PVT_CYCLES | 128 (3.2 us) | DAC settling after each trim change in the PVT step |
+| PVT_CYCLES | 64 (1.6 us) | DAC settling after each trim change in the PVT step |
+| PVT_START | 2 | trim at which the PVT step's walk starts |
 | PROBE_LIMIT | 256 | cycles a probe of the search or the PVT step may take to find four usable count pairs |
 | COUNT_EDGE | 2 | sampled sextant at whose entry the count is taken to step |
 | RIPPLE_WINDOW | 3 | sextants after COUNT_EDGE in which a count with low bits 00 is rejected |
@@ -211,7 +226,7 @@ this revision) are:
 
 | Case | Result |
 |---|---|
-| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB at trim 4), 1.5 times fast and 0.7 times slow | 9 of 9 locked at trims 0 to 3, lock flag 38.2 to 58.3 us after reset, mean error over the last 10 us at most 7.0 kHz |
+| Start from reset at 21.5, 23.0 and 24.0, band tables typical (780 MHz + 15 MHz a band, 45 kHz LSB at trim 4), 1.5 times fast and 0.7 times slow | 9 of 9 locked at trims 0 to 3, lock flag 38.6 to 44.8 us after reset, mean error over the last 10 us at most 5.7 kHz |
 | 23.0 and 24.0 with the counter at the late end (2.9 and 4.5 sextants), six start phases | 12 of 12 locked |
 | Preset into tracking 2 MHz below 23.0 | locked at 10.25 us at the preset trim 4, no PVT step and no search |
 | Highest band short of 24.0 at trim 7, band 0 above 21.5 at trim 0 | both end in Failed with search_failed and no lock, at trims 7 and 0 |
@@ -219,8 +234,8 @@ this revision) are:
 | RATIO 23.0 to 23.25 while locked | missed, a listed miss: the search locks 23.0 at trim 3, band 14, fine 654, where the LSB is 41.6 kHz and 23.25 needs fine 895, so tracking leaves the middle range and the search restarts (7 probes) before the relock |
 | RATIO 23.0 to 23.25 from a preset into Acquire at trim 4, band 9, fine 624 | relocked in Acquire without a probe, mean error 3.0 kHz |
 | RATIO 23.25 to 24.0 while locked | searched and relocked at the same trim, no second PVT step |
-| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 0.7 kHz from the target, no second PVT step |
-| PVT step at 21.5, 23.0 and 24.0 on the typical table (band 15 at 1005 MHz at trim 4) | trims probed 0, 1, 2, 3 and back to 2; 0 to 3; 0 to 4 and back to 3; all locked |
+| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 4.7 kHz from the target, no second PVT step |
+| PVT step at 21.5, 23.0 and 24.0 on the typical table (band 15 at 1005 MHz at trim 4) | trims probed 2, 3 and back to 2; 2 to 3; 2 to 4 and back to 3; all locked |
 | Manual trim 6 written during Start | no PVT step, trim 6 in the PVT register, locked |
 
 These are behavioural runs of the logic, not the logic bench around the fitted model.
