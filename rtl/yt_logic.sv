@@ -392,9 +392,9 @@ module yt_logic #(
       .more         (nudge_more)
   );
 
-  // A walk decision needs band 15 to about 1 %, since a trim step moves it by 6 to 10 %. The DAC
-  // comes within 0.33 % of a trim step 2 us after it, so PVT_CYCLES of 64 (1.6 us) leaves about 1 %
-  // of the step, some 0.1 % of the frequency, when the probe starts to count.
+  // A walk decision needs band 15 to about 1 %, since a trim step moves it by 6 to 10 %. At tt the
+  // DAC is within 3.1 % of a trim step 1.6 us after it (PVT_CYCLES of 64), 0.34 % of its current
+  // and about 0.3 % of the frequency, when the probe starts to count.
   //
   // Samples reach the logic two edges after the code, so pairs stay skipped for three cycles
   // after the nudge offset changes. A probe keeps the offset to its end and measures at the

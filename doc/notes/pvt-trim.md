@@ -22,16 +22,23 @@ least 0.86 of that at fast, 85 C, 1.71 V, with the DAC's 2.1:1 span).
 
 The step sits between Start and Search (mode 6). With the counter on, band 15 and fine code 512,
 the trim is stepped and the frequency error is counted over four usable count pairs, exactly as a
-band probe does. The walk goes up until the ring runs fast and keeps whichever of the last slow and
-the first fast code lies nearer the target (code 0 if already fast, code 7 if still slow). Every
-trim step waits for the DAC before it counts. A trim bit that changes empties the DAC's filter
-timer as a coarse bit does, so the cells' gates follow the bias at once and the DAC is within 0.33
-% of a trim step 2 us after it and 0.02 % after 3 us (bias and DAC transient at tt). A RATIO write
+band probe does. The walk starts at code 2, goes up until the ring runs fast (or down until it runs
+slow) and keeps whichever of the last slow and the first fast code lies nearer the target (code 0
+if still fast, code 7 if still slow). Every
+trim step waits 64 reference cycles (1.6 us) before it counts. A trim bit that changes empties the
+DAC's filter timer as a coarse bit does, so the cells' gates follow the bias at once. In a
+transient of bias and DAC at tt (band 15, fine code 512, vring held at 1.262 V, trim 4 to 5, a
+scratch deck on the fixture of `yt_dac_basis`) the timer fell from 1.80 to 0.01 V at the step and
+the DAC's current went from 100.33 uA to 112.09 uA at 1.6 us, 112.20 uA at 3 us and 112.47 uA
+after 60 us. The last 0.3 % is the bias's own output settling behind its load, which stays on
+while the bypass is open and then fades over some tens of microseconds; a walk decision needs
+about 1 %, since a code moves band 15 by 6 to 10 %, but the band search starts with the DAC about
+0.3 % low, about 1.6 MHz at the band choice, and the model does not carry that tail. A RATIO write
 or a loss of lock restarts the search at the same trim; only reset or a disable reruns the step.
 Registers, the manual trim and the walk's details are in `../registers.md`.
 
-The ring runs at most one code above the target during the walk, about 8 % above it, and the band
-search's strides then start from band 0. The ring bench prints the highest probe of both,
+The ring runs at most one code above the target during an upward walk, about 8 % above it, and the
+band search's strides then start from band 0. The ring bench prints the highest probe of both,
 `probe_max_mhz`, against the counter's 1.28 GHz (rows `probe_max` at tt, ss, ff and both crossings).
 
 ## Benches
@@ -56,6 +63,10 @@ commit 5c21b65, extracted `yt_osc`):
 
 ## Lock time
 
-The walk adds its probes to the lock time. With the walk from code 0 and 128 reference cycles of
-settling a probe, the model bench gave 66.1, 72.55 and 58.4 us at tt, ss and ff (limit 80), against
-42.7, 44.5 and 45.8 us before the trim.
+The walk adds its probes to the lock time. With a walk from code 0 and 128 reference cycles of
+settling a probe, the model bench gave 66.1, 72.55 and 58.4 us at tt, ss and ff (limit 80, commit
+5c21b65), against 42.7, 44.5 and 45.8 us before the trim. The walk now starts at code 2 and steps
+up or down, and waits 64 cycles a probe: `yt_model lock` on the same tables gives 52.3, 54.9 and
+49.4 us. Starting at code 2 sets the counter's limit on the walk: band 15 at code 2 must stay under
+1.28 GHz, about 1.37 times the tt ring at its chosen code, and a probe that reads under a quarter of
+the target, as a ring past the counter's range does when its count wraps, counts as fast.
