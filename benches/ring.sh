@@ -70,11 +70,12 @@ grep basis_check steps.meas
 echo "band_end_gmin_points = $(cat band_ends_1_points.log band_ends_2_points.log | grep -c -E 'Starting (dynamic|true) gmin|Starting source stepping' || true)"
 echo "target_held = $(yt_value target.txt target_held)"
 
-# The sequencer's highest probe, against the counter's 1.28 GHz: band 15 at mid-scale at the first
-# trim that runs fast, and the band search's strides of 4 from band 0 at the chosen trim up to the
-# first band whose mid-scale runs fast. The bisection that follows probes below that band.
-walk_max=$(awk -v t=$TARGET_HZ '$2 > t && (m == "" || $2 < m) { m = $2 } $1 == 7 { top = $2 }
-    END { printf "%.6g", (m == "" ? top : m) }' pvt_walk.txt)
+# The sequencer's highest probe, against the counter's 1.28 GHz: band 15 at mid-scale at trim 2,
+# where the walk starts, or at the first trim above it that runs fast, and the band search's
+# strides of 4 from band 0 at the chosen trim up to the first band whose mid-scale runs fast. The
+# bisection that follows probes below that band. A trim the bench did not run lies below one it did.
+walk_max=$(awk -v t=$TARGET_HZ '$2 > t && (m == "" || $2 < m) { m = $2 } $1 == 7 { top = $2 } $1 == 2 { start = $2 }
+    END { if (m == "") m = top; if (start > m) m = start; printf "%.6g", m }' pvt_walk.txt)
 search_max=$(awk -v t=$TARGET_HZ '{ f[$1, $2] = $5 }
     END { for (b = 0; ; b = (b > 27 ? 31 : b + 4)) { m = (f[b, 0] + f[b, 1023]) / 2
               if (m > t || b == 31) { printf "%.6g", m; exit } } }' bands.txt)
