@@ -2,9 +2,9 @@
 
 Yamtick locks a three-stage ring oscillator to N times a 40 MHz reference, with N from 21.5 to
 24.0 in steps of 1/256 (156.25 kHz), and drives the passive mixer of an on-off-keying wake-up
-receiver at 860 to 960 MHz. It is built on SKY130 at 1.8 V. This first release has every analog
-block as a first-cut transistor schematic and the loop logic in RTL. The closed-loop runs start
-from preset codes.
+receiver at 860 to 960 MHz. It is built on SKY130 at 1.8 V. The analog blocks are transistor
+schematics and `yt_osc` is drawn, the loop logic is RTL, and a loop model around the logic runs
+cold starts from reset. The closed-loop transistor runs start from preset codes.
 
 Every figure below names the bench and corner that made it, and whether it comes from the
 schematic, the extracted layout or a behavioural run. `yt_osc` (the ring, its taps and samplers,
@@ -14,9 +14,13 @@ floorplan wire loads.
 
 ## Operation
 
-The DAC feeds the ring's supply node vring. Its plain cell sets a floor of about 62.5 uA, the
-5-bit coarse bank adds 32 bands of about 2.0 uA (about 15 MHz at tt), and the 10-bit fine bank adds
-up to about 5.4 uA in steps of about 5.3 nA (about 44 kHz). The fine bank's binary LSBs take their
+The DAC feeds the ring's supply node vring. Its plain cell sets a floor of about 65 uA at tt, the
+5-bit coarse bank adds 32 bands of about 2.1 uA (about 15 MHz at tt), and the 10-bit fine bank adds
+up to about 5.4 uA in steps of about 5.3 nA (about 42 kHz). Every cell mirrors the bias's reference
+diode. The bias holds the gate-source voltage of a low-Vt NMOS across a `res_high_po` resistor, so
+its current falls by about 3 % from -40 to 85 C, close to the ring's own need for 920 MHz, and a
+3-bit PVT trim of its output mirror scales the whole DAC in steps of 8.5 to 12.3 % (2.03 times over
+the eight codes) to take out the process spread (`notes/bias-temperature.md`, `notes/pvt-trim.md`). The fine bank's binary LSBs take their
 current from the next thermometer unit through a divider, so every carry is monotonic by
 construction. The ring is three current-starved stages of standard-Vt PMOS and low-Vt NMOS at
 l=0.18. Each ring node has two taps, a first stage on vring and a second on vddb, and three of them
@@ -27,8 +31,9 @@ each rising edge of ref the samplers hold the ring's state, a flip-flop on a del
 retimes it, and the logic takes the difference from the previous sample in sixths of a ring cycle
 against 6·frac(N).
 
-From reset the sequencer enables the bias, then the DAC and ring, and searches the coarse bands
-with the counter: up from band 0 in strides of 4 at mid-scale fine code, then a bisection in the
+From reset the sequencer enables the bias, then the DAC and ring, and sets the PVT trim with the
+counter: band 15 at mid-scale, the trim stepped from code 2 up or down until the ring passes the
+target, and the nearer of the two codes kept. It then searches the coarse bands with the counter: up from band 0 in strides of 4 at mid-scale fine code, then a bisection in the
 last stride, keeping the band whose mid-scale lies nearer the target. Acquisition averages 4
 differences and updates every 4 cycles until the counter confirms the integer part of N. Tracking
 updates every 40 cycles (1 us) and integrates the latest 40-difference block, a loop of about
@@ -46,6 +51,7 @@ persists) returns to Search with the counter on. The register block is described
 | | vss | supply | ground |
 | | ref | in | 40 MHz reference, 0 to 1.8 V |
 | | en_bias, en_dac, en_count | in | enables, active high |
+| | pvt0, pvt1, pvt2 | in | PVT trim of the DAC's scale, active high, from the logic's output cells |
 | | coarse[4:0], therm[30:0], lsb[4:0] | in | DAC codes, active high, from the logic's output cells |
 | | state[2:0] | out | retimed sampler states, (state2, state1, state0) stepping 100, 110, 010, 011, 001, 101 |
 | | count[4:0] | out | retimed ring-cycle count, count[1:0] Gray coded |
@@ -54,9 +60,9 @@ persists) returns to Search with the counter on. The register block is described
 | `yt_logic` | clk, rst_n | in | ref and asynchronous reset |
 | | state[2:0], count[4:0] | in | from `yt_analog` |
 | | reg_sel, reg_write, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0] | in, out | synchronous register port (see `registers.md`) |
-| | preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0], preset_ratio[12:0] | in | codes, RATIO and first state taken in reset when preset_en is high (mode 1 acquire, 2 track) |
-| | coarse, therm, lsb, fine | out | DAC codes, registered |
-| | mode[2:0] | out | sequencer state (0 reset, 1 start, 2 search, 3 acquire, 4 track, 5 failed) |
+| | preset_en, preset_mode[1:0], preset_coarse[4:0], preset_fine[9:0], preset_pvt[2:0], preset_ratio[12:0] | in | codes, trim, RATIO and first state taken in reset when preset_en is high (mode 1 acquire, 2 track) |
+| | coarse, therm, lsb, fine, pvt | out | DAC codes and trim, registered |
+| | mode[2:0] | out | sequencer state (0 reset, 1 start, 2 search, 3 acquire, 4 track, 5 failed, 6 PVT trim) |
 | | locked, lock_lost, search_failed, update | out | lock flag, sticky loss-of-lock and failed-search flags, update strobe |
 | | bias_en, ring_en, count_en | out | enables |
 
