@@ -16,7 +16,7 @@ floorplan wire loads.
 
 The DAC feeds the ring's supply node vring. Its plain cell sets a floor of about 65 uA at tt, the
 5-bit coarse bank adds 32 bands of about 2.1 uA (about 15 MHz at tt), and the 10-bit fine bank adds
-up to about 5.4 uA in steps of about 5.3 nA (about 42 kHz). Every cell mirrors the bias's reference
+up to about 5.6 uA in steps of 5.3 to 5.6 nA (about 42 kHz). Every cell mirrors the bias's reference
 diode. The bias holds the gate-source voltage of a low-Vt NMOS across a `res_high_po` resistor, so
 its current falls by about 3 % from -40 to 85 C, close to the ring's own need for 920 MHz, and a
 3-bit PVT trim of its output mirror scales the whole DAC in steps of 8.5 to 12.3 % (2.03 times over
