@@ -20,16 +20,23 @@ fi
 start_delay_us=$(yt_value startup.meas dac_delay_us)
 start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
 
-# The trim that the sequencer chooses for 23.0 at this corner. Every run below is at that trim, and
-# band 15 at mid-scale at each trim that the sequencer's walk visits, from 0 to one past the choice,
-# sets the other trims' tables.
+# The trim that the sequencer chooses for 23.0 at this corner, at which every run below takes place,
+# and band 15 at mid-scale at every trim up to one past it, which covers each trim that the
+# sequencer's walk visits and extends the ring's fit to their currents.
 yt_choose_pvt 920e6
 echo "pvt_code = $PVT"
 last=$(( PVT < 7 ? PVT + 1 : 7 ))
 seq 0 $last | xargs -P "$JOBS" -n 1 bash -c 'PVT=$0 yt_ring_point 15 512 > /dev/null'
 for trim in $(seq 0 $last); do
-    echo "$trim $(PVT=$trim yt_ring_point 15 512 | awk '{ print $4 }')"
+    echo "$trim $(PVT=$trim yt_ring_point 15 512 | awk '{ print $3, $4 }')"
 done > pvt_walk.txt
+
+# DAC current at band 15 at mid-scale at every trim, with vring of the nearest trim's ring point
+for trim in $(seq 0 7); do
+    echo "15 512 $(awk -v k=$(( trim < last ? trim : last )) '$1 == k { print $2 }' pvt_walk.txt) $trim"
+done > trim_dac_in.txt
+yt_dac_points trim_dac_in.txt trim_dac > trim_currents.txt
+[ "$(wc -l < trim_currents.txt)" -eq 8 ] || fail "trim_currents.txt holds $(wc -l < trim_currents.txt) trims, expected 8"
 
 # Ring points spread from the bottom of band 0 to the top of band 31, so the fitted f(I) covers
 # every current that a band end can draw without extrapolation.
@@ -41,6 +48,11 @@ done | yt_ring_points > ring_points.txt
 # the ring's mean current at each point, from the DAC at the vring it settled to, as the model's
 # "band fine vring current freq"
 yt_join_currents ring_fit < ring_points.txt | awk '{ print $1, $2, $4, $3, $5 }' > ring_fit_points.txt
+# and band 15 at the other trims, where its current lies more than 1 % from every point already in
+paste -d' ' pvt_walk.txt <(head -n $(( last + 1 )) trim_currents.txt) |
+    awk 'NR == FNR { i[n++] = $4; print; next }
+        { for (k = 0; k < n; k++) if ($6 > 0.99 * i[k] && $6 < 1.01 * i[k]) next
+          print 15, 512, $2, $6, $3 }' ring_fit_points.txt - > ring_fit_all.txt
 
 # DAC current at both fine ends of every band, with vring read off the ring points by code. A second
 # pass with vring taken from the ring's vring against current moved no current by more than 0.06 %
@@ -90,19 +102,20 @@ echo "# run: phase noise, the pn bench's ISF and .noise estimate at this corner"
 echo "pn_white_10m_dbc = $pn_dbc"
 echo "pn_flicker_corner_hz = $flicker_hz"
 
-"$MODEL" fit ring_fit_points.txt band_currents.txt --out bands_chosen.txt > fit.meas
+"$MODEL" fit ring_fit_all.txt band_currents.txt --out bands_chosen.txt > fit.meas
 cat fit.meas
 
-# A table for every trim: the chosen trim's, scaled by band 15's measured frequency at each trim of
-# the walk. The model's walk stops at the first trim that runs fast, so it visits no trim beyond
-# those measured; the trims above take the last step's ratio again.
-awk -v p="$PVT" 'NR == FNR { f[$1] = $2; if ($1 > last) last = $1; next }
-    !ready { if (last < 1) exit 1; for (k = last + 1; k <= 7; k++) f[k] = f[k - 1] * f[last] / f[last - 1]; ready = 1 }
-    /^#/ { next }
-    { for (k = 0; k <= 7; k++) row[k] = row[k] sprintf("%d %d %d %.6f\n", k, $1, $2, $3 * f[k] / f[p]) }
-    END { for (k = 0; k <= 7; k++) printf "%s", row[k] }' pvt_walk.txt bands_chosen.txt > bands.txt ||
-    fail "the trim walk ran one trim only, too few for the tables of the others"
-echo "# PVT trim walk at band 15 fine 512 (trim, frequency in MHz): $(awk '{ printf "%s%d %.1f", (NR > 1 ? ", " : ""), $1, $2 / 1e6 }' pvt_walk.txt)"
+# A table for every trim: the band-end currents of the chosen trim scaled by band 15's DC current
+# at that trim, since the trim moves every cell's gate alike through vbp, through the ring's f(I)
+# with the other trims' points.
+for trim in $(seq 0 7); do
+    awk -v s="$(awk -v k=$((trim + 1)) -v p=$((PVT + 1)) 'NR == k { a = $3 } NR == p { b = $3 } END { print a / b }' trim_currents.txt)" \
+        '{ print $1, $2, $3 * s }' band_currents.txt > band_currents_$trim.txt
+    "$MODEL" fit ring_fit_all.txt band_currents_$trim.txt --out bands_$trim.txt > fit_$trim.meas
+    awk -v k=$trim '!/^#/ { print k, $0 }' bands_$trim.txt
+done > bands.txt
+echo "# band 15 at fine 512 by trim (trim, frequency in MHz, DAC current in uA): $(paste -d' ' pvt_walk.txt <(head -n $(( last + 1 )) trim_currents.txt) |
+    awk '{ printf "%s%d %.1f %.2f", (NR > 1 ? ", " : ""), $1, $3 / 1e6, $6 * 1e6 }')"
 
 echo "# start-up: DAC current from ${start_delay_us} us after bias_en with a ${start_tau_us} us time constant (start-up run)"
 common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"

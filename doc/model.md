@@ -27,12 +27,11 @@ frequency is constant and the phase in ring cycles advances by f·Δt.
 The logic sees the sample of the previous edge, as the retiming flip-flops give it.
 
 The ring table has rows "band fine freq_hz" at one trim code, or rows "pvt band fine freq_hz" with a
-table for each of the eight trim codes. The model bench fits the table at the trim that the
-sequencer chooses for 23.0 and scales it to every other code by band 15's measured mid-scale
-frequency at that code, from ring points at every code that the walk visits; codes above those take
-the last step's ratio again, and the model's walk never reaches them. Band 15 is the only band that
-the walk probes at a code other than the chosen one, so the walk's probes in the model run at
-band 15's measured frequencies to within the fit's error at the chosen code. In a table with trim codes every band end must rise from one code to the next. A table
+table for each of the eight trim codes. The model bench takes the band-end DC currents at the trim
+that the sequencer chooses for 23.0, scales them to every other code by band 15's DC current at
+that code (the trim moves every cell's gate alike through vbp), and reads each through the ring's
+f(I). That fit takes the six ring points of the chosen code and band 15 at mid-scale at every code
+up to one past the chosen one, which covers each code that the model's walk visits. In a table with trim codes every band end must rise from one code to the next. A table
 without them is taken at the reference code r (`--pvt-ref`, default 4), and each code above it
 multiplies every frequency by g (`--pvt-gain`, default 1.083, a 12 % step in current with f going as
 I^0.7). A trim change reaches the ring with the other codes, 2 ns after the edge, since the model
@@ -125,7 +124,7 @@ source.
 | Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the first loop's cycles bench (fixed) |
 | Count delay, ripple end | 2.5, 4.0 sextants | same | same | counter bench at tt, ss and ff, outside CI (`notes/counter-ripple-window.md`, fixed) |
 | Phase noise | -100 dBc/Hz, white FM | same | same | the design target (fixed); the pn bench's profile is not fed in |
-| PVT trim | measured | measured | measured | a ring point of the whole IP at band 15 fine 512 at every trim from 0 to one past the chosen one, in the model bench; the logic bench's tables take g = 1.083 and r = 4 |
+| PVT trim | measured | measured | measured | DC currents of bias and DAC at band 15 fine 512 at every trim, and ring points of the whole IP there from trim 0 to one past the chosen one, in the model bench; the logic bench's tables take g = 1.083 and r = 4 |
 | Supply sensitivity | none | none | none | the ring points run at the corner's own supply only, and no bench disturbs it |
 
 ## Tests

@@ -49,8 +49,9 @@ ring's frequency rises with the code, so the bench starts at codes 3 and 4 and m
 the target lies between two codes, which gives the sequencer's choice with two to four ring points.
 The DAC bench runs at code 4, the code in reset, since the trim moves every cell's gate alike
 through vbp. The pn bench chooses by DC currents against the ring's current for 920 MHz, which gives
-the same order. The model bench measures band 15 at every code that its walk visits and scales the
-table of the chosen code to the others by those frequencies (`../model.md`).
+the same order. The model bench scales the chosen code's band-end currents to every other code by band
+15's DC current there and reads them through the ring's f(I), which takes ring points at band 15
+at every code that its walk can visit (`../model.md`).
 
 Band 15 at mid-scale by trim code in MHz, from the model bench's ring points (`signoff sim` at
 commit 5c21b65, extracted `yt_osc`):
