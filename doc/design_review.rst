@@ -425,9 +425,10 @@ bench showed the faults below, and the plan was changed for them.
        both crossings at the trim that the sequencer chooses.
    * - DR23
      - With a flat bias the top band's headroom was expected to be worst at ff, -40 C, 1.71 V.
-       The new bias puts it at ss, -40 C, 1.71 V instead: vring 1.473 V at the top band, where
-       fast and cold gives 1.318 V. That ring reaches 1080 MHz only at 1.457 V, so the top-band
-       target and the 1.45 V rule cannot both hold at that point.
+       The new bias puts it at ss, -40 C, 1.71 V instead: vring 1.506 V at the top band at trim
+       6, the walk's choice there (1.473 V at trim 5), where fast and cold gives 1.318 V. That
+       ring reaches 1080 MHz only at 1.457 V, so the top-band target and the 1.45 V rule cannot
+       both hold at that point.
      - moderate
      - The project's own rows ``vring_top`` at tt, ss, ff and both crossings; the miss at slow and
        cold stands in ``signoff/pending`` with its figure.

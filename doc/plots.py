@@ -38,7 +38,7 @@ def tuning(runs, out):
     axis.axhspan(840, 980, color="grey", alpha=0.15, label="840 to 980 MHz")
     axis.set_xlabel("coarse band")
     axis.set_ylabel("ring frequency, fine 0 to 1023 (MHz)")
-    axis.set_title("Tuning range, ring bench, schematic")
+    axis.set_title("Tuning range, ring bench, extracted yt_osc at the chosen trim")
     axis.legend()
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -108,6 +108,35 @@ microsecond (tt, ss, ff), against 2597, 2199 and 3005 in the run of 63df358, and
 took 6.2 to 8.0 minutes against 7.1 to 10.2 in the run of 7ce223d. Both of those runs had layout
 work beside them, so the extracted block's own cost can't be told apart; it added none that shows.
 
+## `make test` of commit cf90a8f
+
+The flat bias with its PVT trim, the DAC's new hold amplifier and the `dac_step` bench came in
+together, and `make test` on a fresh clone of cf90a8f (empty HOME, `../shared` beside it, nothing
+else running for most of it) took 3280 s (55 minutes): `yamtick` SIGNOFF OPEN with the four flow
+rows and `vring_top_slow_cold` open (spec 2812 s, faults 61 s), then `yt_osc` SIGNOFF PASS (the osc
+bench 176 s, its layout fault 150 s). Wall times of each run folder, first file to last:
+
+| Bench | tt | ss | ff | Crossings |
+|---|---|---|---|---|
+| ring | 4.8 min | 5.4 min | 6.9 min | 6.0 min (ss, -40 C), 5.4 min (ff, 85 C, 1.71 V) |
+| dac | 0.9 min, 30 samples at 0.6 to 0.9 min each | 0.8 min | 0.7 min | |
+| dac_step | 6.8 min | 6.2 min | 7.6 min | |
+| pn | 3.8 min | 3.7 min | 6.4 min | |
+| loop | 38.3 min | 37.3 min | 40.7 min | |
+| model | 15.3 min | 16.4 min | 18.3 min | |
+| cycles | 21.7 min | 20.1 min | 18.9 min | |
+| logic | 0.2 min | | | |
+
+The loop bench at tt took 38 core minutes (2258 s of user time, `signoff sim ... loop --corner tt`
+on the same code with the model and cycles benches beside it), against 94 for e946621: the DAC
+that no longer rings lets the solver take longer steps in the ratio-step and tracking runs. The
+trim adds ring points of the whole IP at band 15 to every bench that runs the ring: two to four for
+the walk of the ring, cycles, loop, osc and `dac_step` benches, and up to eight for the model
+bench. The `dac_step` bench takes 3.9 core minutes at tt on its own (232 s of user time,
+`doc/notes/dac-settling.md`). The two crossing runs of the ring bench took 3.5 and 3.3 core minutes
+on the first bias (`/usr/bin/time` around `signoff sim ... ring` at each crossing, 423 s of user
+time for two runs at ss, -40 C and 197 s for the one at ff, 85 C, 1.71 V).
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |
