@@ -119,7 +119,7 @@ bench 176 s, its layout fault 150 s). Wall times of each run folder, first file 
 | Bench | tt | ss | ff | Crossings |
 |---|---|---|---|---|
 | ring | 4.8 min | 5.4 min | 6.9 min | 6.0 min (ss, -40 C), 5.4 min (ff, 85 C, 1.71 V) |
-| dac | 0.9 min, and 0.4 to 1.2 min for each of 30 mismatch samples | 0.8 min | 0.7 min | |
+| dac | 0.9 min, and 0.4 to 1.0 min for each of 30 mismatch samples | 0.8 min | 0.7 min | |
 | dac_step | 6.8 min | 6.2 min | 7.6 min | |
 | pn | 3.8 min | 3.7 min | 6.4 min | |
 | loop | 38.3 min | 37.3 min | 40.7 min | |
