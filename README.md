@@ -99,7 +99,7 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 | `ip/` | One SPICE subcircuit per block: `yt_bias`, `yt_dac`, `yt_osc`, `yt_counter`, `yt_buffer`, and `analog.spice`, which wires them together |
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
 | `layout/` | The script that draws `yt_osc` (see `doc/notes/yt-osc-layout.md`) and the one that draws its picture |
-| `benches/` | The command benches `ring`, `dac`, `dac_step`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`icarus.sh`, sources in `tb/`) |
+| `benches/` | The command benches `ring`, `dac`, `dac_step`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the DC sweep `bias_sweep` that `make bias-sweep` runs, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`icarus.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check, ISF and phase noise, DAC steps and the DAC basis table, settling time, step response from edge times, ratio-step comparison) with their tests |
 | `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |
 | `signoff/` | The sign-off configurations (the whole IP, and the drawn `yt_osc` alone), the locked limits and the pending list |
