@@ -363,7 +363,8 @@ Found while building the loop
        (``signoff sim`` of the ``osc`` bench on the patched copy, ss).
      - moderate
      - The ``osc`` bench prints vring at the top code and the chosen trim, and the project's own
-       row ``osc_vring_high`` (at most 1.45 V, the DAC's headroom) catches the slip.
+       row ``osc_vring_high`` (at most 1.45 V, the DAC's headroom) catches the slip: 1.520, 1.509
+       and 1.453 V at tt, ss and ff (``.ci/run`` of 115e581).
      - The ``[[fault]]`` of ``signoff/yt_osc.toml``.
    * - L15
      - The kit's ``res_xhigh_po`` body resistance is an expression of its own voltage, and

@@ -9,6 +9,9 @@ the ring. There is no feedback divider: the ring's frequency is held at N times 
 from 21.5 to 24.0 in steps of 1/256, while its phase is left free, which is all a receiver with a
 narrow IF filter needs. The technique is the one described in "A 1.8 GHz 50 uW frequency-locked
 LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sjöland), section II.
+The DAC's bias is flat in temperature, and after start-up the sequencer sets a 3-bit PVT trim of
+the DAC's scale with the counter, so that the target lands in the middle bands at every corner from
+-40 to 85 C (`doc/notes/pvt-trim.md`).
 
 ```
  ref 40 MHz ─────────────┬─────────────────────┬──────────────┐
@@ -27,52 +30,58 @@ LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sj�
 
 ## Results
 
-The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit c067c27,
-with an empty HOME and `../shared` beside it (67 minutes, `yamtick` SIGNOFF OPEN with only the four
-flow rows open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault caught).
-`yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and every
-bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics with
-junction areas and floorplan wire loads. The closed loop is judged by the split of runs in
-`doc/notes/ngspice-speed.md`: the settling run has a behavioural ring and counter fitted in the
-same bench run, and the spur, power and ratio-step runs are the whole IP on transistors. The model
-rows come from the C++ loop model around the Verilated logic, fitted at each corner by the `model`
-bench, with the phase noise of the pn estimate at that corner. Phase noise is an estimate from the
-extracted ring's simulated sensitivities and device noise (ngspice has no periodic noise
-analysis). The datasheet (`doc/datasheet.md`) sets every row against the last run on the schematic.
+The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit 115e581,
+with an empty HOME and `../shared` beside it (58 minutes, `yamtick` SIGNOFF OPEN with the four flow rows
+and `vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault
+caught). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
+every bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics
+with junction areas and floorplan wire loads. Every bench runs the DAC at the PVT trim that the
+sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 2 at ff, 85 C,
+1.71 V), found by ring points of the whole IP at band 15. The closed loop is judged by the split of
+runs in `doc/notes/ngspice-speed.md`: the settling run has a behavioural ring and counter fitted
+in the same bench run, and the spur, power and ratio-step runs are the whole IP on transistors.
+The model rows come from the C++ loop model around the Verilated logic, fitted at each corner by
+the `model` bench, with the phase noise of the pn estimate at that corner. Phase noise is an
+estimate from the extracted ring's simulated sensitivities and device noise (ngspice has no
+periodic noise analysis).
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 646.3 MHz | 627.4 MHz | 646.4 MHz | ring, extracted `yt_osc` |
-| Ring range, highest frequency | at least 980 MHz | 1159.0 MHz | 1089.2 MHz | 1199.9 MHz | ring, extracted `yt_osc` |
-| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1159.0 MHz | 1089.2 MHz | 1199.9 MHz | osc, `signoff/yt_osc.toml`, extracted |
-| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.3 % | ring, extracted `yt_osc` |
-| Fine step | at most 100 kHz | 41.3 kHz | 38.1 kHz | 44.4 kHz | ring, extracted `yt_osc` |
-| Fine-DAC step, least | at least 0 nA | 5.10 nA | 5.21 nA | 4.78 nA | dac, schematic |
-| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 3.46 nA (tt sample 21) | | | dac, schematic |
-| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -110.0 dBc/Hz | -110.6 dBc/Hz | -108.7 dBc/Hz | pn, extracted `yt_osc`, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -74.0 dBc | -53.6 dBc | -67.6 dBc | loop, tracking runs (transistors, extracted `yt_osc`) |
+| Ring range, lowest frequency | at most 840 MHz | 663.0 MHz | 644.4 MHz | 659.4 MHz | ring, extracted `yt_osc` |
+| Ring range, highest frequency | at least 980 MHz | 1184.7 MHz | 1115.0 MHz | 1217.7 MHz | ring, extracted `yt_osc` |
+| Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.2 % | ring, extracted `yt_osc` |
+| Fine step | at most 100 kHz | 42.4 kHz | 39.5 kHz | 44.9 kHz | ring, extracted `yt_osc` |
+| Ring range at ss, -40 C, 1.71 V | lowest at most 840, highest at least 980 MHz | | 677.4 to 1202.2 MHz, overlap 63.3 %, fine step 47.8 kHz | | ring, extracted `yt_osc` |
+| Ring range at ff, 85 C, 1.71 V | lowest at most 840, highest at least 980 MHz | | | 680.9 to 1191.5 MHz, overlap 58.1 %, fine step 42.1 kHz | ring, extracted `yt_osc` |
+| vring at the top band (own row) | at most 1.45 V | 1.365 V | 1.406 V (1.506 V at -40 C, open) | 1.327 V (1.231 V at 85 C, 1.71 V) | ring, extracted `yt_osc` |
+| Highest probe of the trim walk and search (own row) | at most 1280 MHz | 949.9 MHz | 959.9 MHz (970.0 at -40 C) | 964.7 MHz (964.4 at 85 C, 1.71 V) | ring, extracted `yt_osc` |
+| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1184.7 MHz | 1115.0 MHz | 1217.7 MHz | osc, `signoff/yt_osc.toml`, extracted |
+| Fine-DAC step, least | at least 0 nA | 5.27 nA | 4.82 nA | 5.79 nA | dac, schematic |
+| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 4.15 nA (tt sample 30) | | | dac, schematic |
+| Fine step of 256 LSB, ring within 5 % (own row) | at most 100 ns | 11.3 ns | 13.5 ns | 10.3 ns | dac_step, extracted `yt_osc` |
+| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -109.8 dBc/Hz | -109.6 dBc/Hz | -108.9 dBc/Hz | pn, extracted `yt_osc`, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -73.9 dBc | -54.2 dBc | -67.2 dBc | loop, tracking runs (transistors, extracted `yt_osc`) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
-| Mean error over the last 3 us | at most 100 kHz | 17 kHz | 10 kHz | 32 kHz | loop, settling run |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.653 mW |  |  | loop, tracking run (transistors, extracted `yt_osc`) |
-| Lock time from reset | at most 80 us | 42.7 us | 44.5 us | 45.8 us | model, 12 runs a corner, phase noise of the pn estimate |
-| Worst 50 us window error after lock | at most 100 kHz | 81.0 kHz | 92.8 kHz | 78.1 kHz | model, about 285000 windows a corner |
+| Mean error over the last 3 us | at most 100 kHz | 2 kHz | 18 kHz | 4 kHz | loop, settling run |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.666 mW |  |  | loop, tracking run (transistors, extracted `yt_osc`) |
+| Lock time from reset | at most 80 us | 50.9 us | 51.3 us | 50.0 us | model, 12 runs a corner, phase noise of the pn estimate |
+| Worst 50 us window error after lock | at most 100 kHz | 98.3 kHz | 78.1 kHz | 78.3 kHz | model, about 280000 windows a corner |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |
-| Logic bench failures | 0 | 0 of 61 cases | | | logic, model around the Verilated logic |
+| Logic bench failures | 0 | 0 of 77 cases, 1 listed miss | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| Search testbench failures (own row) | 0 | 0 of 28 cases | | | logic, Icarus around a behavioural ring table |
-| Model against transistors after a ratio step | at most 20 % | 2.5 % | 8.9 % | 12.7 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
+| Search testbench failures (own row) | 0 | 0 of 33 cases, 1 listed miss | | | logic, Icarus around a behavioural ring table |
+| Model against transistors after a ratio step | at most 20 % | 8.9 % | 10.0 % | 3.5 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
 | Setup and hold slack, route violations | | not built | | | |
 
-The analog power at ss and ff is 0.605 and 0.694 mW; the limit is judged at tt, and at ff the
-power stands 1 % under it. It rose by 0.15 mW at tt on the drawn block, mostly in the sampler taps'
-third stages and their wider pass gates, which follow the ring at 920 MHz for every track half
-(`doc/notes/sampler-load-spur.md`). The model took the sampler aperture (49.9, 64.6 and 47.4 ps),
-the start-up (16.2, 14.7 and 19.1 us from bias enable to the DAC current within 0.2 %) and the
-phase noise from its own runs at each corner. The `.ci/run` took 4020 s (67 minutes, 446 core
-minutes of user time) against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`).
-The rows and parts that are not met or not built stand in `signoff/pending` with their reasons,
-and `make test` prints that list after the verdicts.
+The analog power at ss and ff is 0.615 and 0.715 mW; the limit is judged at tt, where it stands
+5 % under it, and at ff it is over the 0.7 mW by 2 %. The new bias draws about 7 uW more than the
+first one. The logic bench's listed miss is a RATIO step of 0.25 taken from a cold start, where
+the trim leaves the locked code too high for the step to stay in the band, so the logic correctly
+restarts the search where the case expected it not to (`doc/model.md`). The `.ci/run` took 3471 s
+(58 minutes, 381 core minutes of user time) against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and parts that
+are not met or not built stand in `signoff/pending` with their reasons, and `make test` prints that
+list after the verdicts.
 
 ## Building and testing
 

@@ -137,6 +137,17 @@ bench. The `dac_step` bench takes 3.9 core minutes at tt on its own (232 s of us
 on the first bias (`/usr/bin/time` around `signoff sim ... ring` at each crossing, 423 s of user
 time for two runs at ss, -40 C and 197 s for the one at ff, 85 C, 1.71 V).
 
+## The `.ci/run` of commit 115e581
+
+The `.ci/run` of commit 115e581, which has the walk from trim 2 and the model bench's trim tables
+beside the code of cf90a8f, in a fresh clone with an empty HOME and `../shared` beside it, took
+3471 s (58 minutes) from `make test` to the last verdict: `yamtick` SIGNOFF OPEN with the four
+flow rows and `vring_top_slow_cold` open (spec 3000 s, faults 58 s), then `yt_osc` SIGNOFF PASS
+(the osc bench 185 s, its layout fault 130 s). `/usr/bin/time` around the whole `.ci/run` counted
+22832 s of user time and 356 s of system time, 386 core minutes, against 451 for c067c27. Nothing
+else ran beside it. The ratio-step runs simulated at 1350, 1169 and 1582 s a microsecond (tt, ss,
+ff), against 2046, 1781 and 2463 in the run of c067c27.
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |

@@ -173,7 +173,10 @@ vring at 1.406 V at the top code, and the patched copy takes trim 7 and still re
 with vring at 1.509 V (`signoff sim signoff/yt_osc.toml osc --corner ss` on both, commit 5f12ccc).
 `osc_ring_high` no longer sees the slip, so the fault is now judged by the project's own row
 `osc_vring_high`, vring at the top code at most 1.45 V: the slip shows as a trim at its end and
-vring past the DAC's headroom.
+vring past the DAC's headroom. In the `.ci/run` of commit 115e581 the patched copy took trim 7, 7
+and 5 at tt, ss and ff, reached 1166.5, 985.1 and 1212.5 MHz at the top code, and put vring at
+1.520, 1.509 and 1.453 V, so `osc_vring_high` caught it at all three corners; the clean block gave
+1.365, 1.406 and 1.327 V.
 
 Two first drafts of the slip failed DRC, and the patch keeps what mended them. A metal3 leg at
 y = -17.25 ran 0.4 um under the middle hold capacitor (capm.11 and capm.2b_a), and it now runs at
