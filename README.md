@@ -31,13 +31,13 @@ the DAC's scale with the counter, so that the target lands in the middle bands a
 ## Results
 
 The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit 115e581,
-with an empty HOME and `../shared` beside it (58 minutes, `yamtick` SIGNOFF OPEN with the four flow rows
-and `vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault
-caught). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
+with an empty HOME and `../shared` beside it (58 minutes, `yamtick` SIGNOFF OPEN with the four
+flow rows and `vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its
+layout fault caught). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
 every bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics
-with junction areas and floorplan wire loads. Every bench runs the DAC at the PVT trim that the
-sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 2 at ff, 85 C,
-1.71 V), found by ring points of the whole IP at band 15. The closed loop is judged by the split of
+with junction areas and floorplan wire loads. Every bench that runs the ring takes the PVT trim
+that the sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 2 at ff,
+85 C, 1.71 V), found by ring points of the whole IP at band 15; the dac bench runs at trim 4. The closed loop is judged by the split of
 runs in `doc/notes/ngspice-speed.md`: the settling run has a behavioural ring and counter fitted
 in the same bench run, and the spur, power and ratio-step runs are the whole IP on transistors.
 The model rows come from the C++ loop model around the Verilated logic, fitted at each corner by
