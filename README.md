@@ -75,8 +75,8 @@ periodic noise analysis).
 | Setup and hold slack, route violations | | not built | | | |
 
 The analog power at ss and ff is 0.615 and 0.715 mW; the limit is judged at tt, where it stands
-5 % under it, and at ff it is over the 0.7 mW by 2 %. The new bias draws about 7 uW more than the
-first one. The logic bench's listed miss is a RATIO step of 0.25 taken from a cold start, where
+5 % under it, and at ff it is over the 0.7 mW by 2 %. The new bias draws about 7 uA (13 uW) more
+than the first one. The logic bench's listed miss is a RATIO step of 0.25 taken from a cold start, where
 the trim leaves the locked code too high for the step to stay in the band, so the logic correctly
 restarts the search where the case expected it not to (`doc/model.md`). The `.ci/run` took 3471 s
 (58 minutes, 381 core minutes of user time) against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and parts that

@@ -208,7 +208,7 @@ on the schematic, and the model agreement at ff 7.3 % under its limit.
 The tracking run of the `loop` bench (whole IP on transistors, ratio 23.0, tracking, counter off,
 buffer loaded by the mixer switch) draws 0.666 mW from vdda and vddb at tt with the extracted
 `yt_osc`, against the 0.7 mW limit and the 0.5 mW design target; the first bias drew 0.653 mW in
-the `.ci/run` of c067c27, and the new bias takes about 7 uW more. The 0.4 mW stretch row is
+the `.ci/run` of c067c27, and the new bias takes about 7 uA (13 uW) more. The 0.4 mW stretch row is
 missed. The ring takes about 96 to 100 uA at 920 MHz (about 175 uW from vdda), more than its
 planned 150 uW. The taps and samplers take well over their planned 100 uW: the sampler taps' third
 stages drive a sample wire, a 0.84 um pass gate and, for every track half, a hold node of about 10
@@ -222,7 +222,7 @@ margin and the stretch row.
 ![Settling run at tt](img/settling.png)
 
 The settling run at tt starts in tracking 2 MHz below 920 MHz, reaches the target within about
-4.5 us and raises the lock flag at about 8 us (read from the plot). The spikes at the updates are
+3.2 us and raises the lock flag at about 8 us (read from the plot). The spikes at the updates are
 charge from the steering switches into vring, seen through the fitted tuning curve. The plot was
 made by `doc/plots.py` from the loop bench's tt folder of the `make test` of cf90a8f, whose loop
 figures equal those of the run above.
