@@ -137,11 +137,22 @@ yt_ring_points() {
     xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2
 }
 
+# The trim that the sequencer's walk keeps, from a file of "trim value" lines for trims in order,
+# the value rising with the trim: the first trim above the target, or the one below it where that
+# lies nearer (0 when trim 0 is already above, 7 when no trim is).
+yt_nearest_trim() {
+    awk -v t="$2" '{ f[$1] = $2 }
+        END { for (k = 0; k <= 7; k++) if ((k in f) && f[k] > t) break
+              if (k > 7) { print 7; exit }
+              if (k == 0) { print 0; exit }
+              print (f[k] - t < t - f[k - 1] ? k : k - 1) }' "$1"
+}
+
 # The PVT trim that the sequencer chooses for a target. The sequencer walks band 15 at mid-scale
-# up from trim 0 until the ring runs fast and keeps whichever of that trim and the one below lies
-# nearer the target. The ring's frequency rises with the trim, so the pair where it first passes
-# the target is found here from trims 3 and 4 outwards, which gives the same choice with fewer
-# ring points. Sets and exports PVT, and writes pvt_walk.txt ("pvt freq" for each trim run).
+# from trim 2 up or down until the ring crosses the target and keeps the nearer of the last two
+# trims. The ring's frequency rises with the trim, so the pair where it crosses is found here from
+# trims 3 and 4 outwards, which gives the same choice with fewer ring points. Sets and exports
+# PVT, and writes pvt_walk.txt ("pvt freq" for each trim run).
 yt_choose_pvt() {
     local target=$1 low=3 high=4 pvt
     : > pvt_walk.txt
@@ -160,11 +171,7 @@ yt_choose_pvt() {
             break
         fi
     done
-    PVT=$(awk -v t="$target" '{ f[$1] = $2 }
-        END { for (k = 0; k <= 7; k++) if ((k in f) && f[k] > t) break
-              if (k > 7) { print 7; exit }
-              if (k == 0) { print 0; exit }
-              print (f[k] - t < t - f[k - 1] ? k : k - 1) }' pvt_walk.txt)
+    PVT=$(yt_nearest_trim pvt_walk.txt "$target")
     export PVT
 }
 

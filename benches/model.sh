@@ -102,9 +102,6 @@ echo "# run: phase noise, the pn bench's ISF and .noise estimate at this corner"
 echo "pn_white_10m_dbc = $pn_dbc"
 echo "pn_flicker_corner_hz = $flicker_hz"
 
-"$MODEL" fit ring_fit_all.txt band_currents.txt --out bands_chosen.txt > fit.meas
-cat fit.meas
-
 # A table for every trim: the band-end currents of the chosen trim scaled by band 15's DC current
 # at that trim, since the trim moves every cell's gate alike through vbp, through the ring's f(I)
 # with the other trims' points.
@@ -114,6 +111,8 @@ for trim in $(seq 0 7); do
     "$MODEL" fit ring_fit_all.txt band_currents_$trim.txt --out bands_$trim.txt > fit_$trim.meas
     awk -v k=$trim '!/^#/ { print k, $0 }' bands_$trim.txt
 done > bands.txt
+cp fit_$PVT.meas fit.meas
+cat fit.meas
 echo "# band 15 at fine 512 by trim (trim, frequency in MHz, DAC current in uA): $(paste -d' ' pvt_walk.txt <(head -n $(( last + 1 )) trim_currents.txt) |
     awk '{ printf "%s%d %.1f %.2f", (NR > 1 ? ", " : ""), $1, $3 / 1e6, $6 * 1e6 }')"
 

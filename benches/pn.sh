@@ -85,9 +85,9 @@ echo "ring_current_ua = $(calc "$current * 1e6")"
 echo "ring_gain_mhz_per_ua = $(calc "$gain / 1e12")"
 echo "vring_v = $vring"
 
-# The trim that the sequencer would choose: band 15 at mid-scale, walked up from trim 0 until its
-# current passes the ring's, then the nearer of that trim and the one below. The sequencer compares
-# frequencies, and the ring's f(I) is monotonic, so currents give the same order.
+# The trim that the sequencer would choose, from band 15's DC current at mid-scale at every trim
+# against the ring's current. The sequencer compares frequencies, and the ring's f(I) is monotonic,
+# so currents give the same order.
 {
     PVT=0 pn_dac_deck 15 512 "$vring"
     echo ".control"
@@ -103,8 +103,7 @@ echo "vring_v = $vring"
 } > pvt.sp
 pn_spice pvt.sp
 [ "$(wc -l < pvt_currents.txt)" -eq 8 ] || fail "pvt.sp wrote $(wc -l < pvt_currents.txt) trims, expected 8"
-PVT=$(awk -v i="$current" '{ c[$1] = $2 } END { for (k = 0; k <= 7 && c[k] <= i; k++);
-    if (k > 7) print 7; else if (k == 0) print 0; else print (c[k] - i < i - c[k - 1] ? k : k - 1) }' pvt_currents.txt)
+PVT=$(yt_nearest_trim pvt_currents.txt "$current")
 export PVT
 echo "pvt_code = $PVT"
 
