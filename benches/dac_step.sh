@@ -87,8 +87,7 @@ for direction in up down; do
     {
         echo "* fine step $from to $to at band $BAND"
         yt_includes
-        echo ".param ref_delay=0"
-        echo ".include $ROOT/benches/fixture.spice"
+        yt_fixture
         echo ".param band=$BAND pvt=$PVT fine_from=$from fine_to=$to t_step=${STEP_NS}n t_edge=100p count_en=0"
         echo ".include $ROOT/benches/dac_step_codes.spice"
         initial_conditions op_$from.raw

@@ -1,9 +1,9 @@
 * Yamtick bench fixture: supplies, reference clock, enable and code drivers, IP and mixer load
 
-* supplies through their source resistance
-Vdda_src vdda_src 0 {vdd}
+* supplies through their source resistance, vdda and vddb each moved by its own shift
+Vdda_src vdda_src 0 {vdd + vdda_shift}
 Rdda vdda_src vdda 1
-Vddb_src vddb_src 0 {vdd}
+Vddb_src vddb_src 0 {vdd + vddb_shift}
 Rddb vddb_src vddb 1
 Vddd_src vddd_src 0 {vdd}
 Rddd vddd_src vddd 1

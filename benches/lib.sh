@@ -85,9 +85,9 @@ yt_value() {
 }
 
 # Supplies, reference clock, enable and code drivers, IP and mixer load; the optional argument
-# delays the reference clock
+# delays the reference clock, and YT_VDDA_SHIFT and YT_VDDB_SHIFT move those supplies (V)
 yt_fixture() {
-    echo ".param ref_delay=${1:-0}"
+    echo ".param ref_delay=${1:-0} vdda_shift=${YT_VDDA_SHIFT:-0} vddb_shift=${YT_VDDB_SHIFT:-0}"
     echo ".include $ROOT/benches/fixture.spice"
 }
 
@@ -104,15 +104,19 @@ yt_vring_estimate() {
 # One transient of the whole IP at a static code and the trim in PVT, with vring started at the
 # optional third argument; prints "band fine vring freq". It stops short of a reference edge,
 # because ngspice aborts a transient whose stop time falls on a source's corner. A point already
-# run in this folder is printed again without a rerun.
+# run in this folder is printed again without a rerun. YT_COUNT=1 runs it with the counter on, and
+# YT_VDDA_SHIFT or YT_VDDB_SHIFT with a supply moved; each names its point apart.
 yt_ring_point() {
     local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_p${PVT:?PVT is not set}_b${1}_f${2}
+    [ "${YT_COUNT:-0}" = 0 ] || name=${name}_count
+    [ "${YT_VDDA_SHIFT:-0}" = 0 ] || name=${name}_vdda${YT_VDDA_SHIFT}
+    [ "${YT_VDDB_SHIFT:-0}" = 0 ] || name=${name}_vddb${YT_VDDB_SHIFT}
     if [ ! -s $name.freq ]; then
         {
             echo "* ring at band $band fine $fine, trim $PVT"
             yt_includes
             yt_fixture
-            yt_levels "$band" "$fine"
+            yt_levels "$band" "$fine" 1 "${YT_COUNT:-0}"
             cat <<DECK
 .ic v(xana.xosc.n1)=0 v(vring)=$start
 .control
