@@ -136,6 +136,16 @@ DECK
     echo "$band $fine $(yt_value $name.meas vring_v) $(yt_value $name.freq freq_hz)"
 }
 
+# Frequency of a ring point with the settings given as NAME=VALUE arguments (YT_COUNT,
+# YT_VDDA_SHIFT, YT_VDDB_SHIFT) against the same point without them, in ppm
+yt_ring_shift_ppm() {
+    local band=$1 fine=$2 base moved
+    shift 2
+    base=$(yt_ring_point "$band" "$fine" | awk '{ print $4 }')
+    moved=$(env "$@" bash -c 'yt_ring_point "$0" "$1"' "$band" "$fine" | awk '{ print $4 }')
+    calc "($moved / $base - 1) * 1e6"
+}
+
 # ring points "band fine" on stdin, run $JOBS at a time; prints "band fine vring freq" sorted
 yt_ring_points() {
     xargs -P "$JOBS" -n 2 bash -c 'yt_ring_point "$0" "$1"' | sort -n -k1,1 -k2,2
