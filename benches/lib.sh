@@ -24,6 +24,10 @@ yt_setup() {
     VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
     JOBS=${YT_JOBS:-2}
     yt_export
+    if [ -z "${YT_BENCH_SHELL:-}" ]; then
+        export YT_BENCH_SHELL=$$
+        trap yt_core_minutes EXIT
+    fi
     cd "$SIGNOFF_DIR"
     cat > .spiceinit <<'INIT'
 set ngbehavior=hsa
@@ -33,6 +37,16 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 INIT
+}
+
+# Core minutes of the bench: the user and system time of every process that it ran and waited for,
+# printed as it exits, by the outermost bench only when one bench runs another
+yt_core_minutes() {
+    times > "$SIGNOFF_DIR/bench_times.txt"
+    awk 'NR == 2 { t = 0
+        for (i = 1; i <= 2; i++) { split($i, p, "m"); t += p[1] * 60 + p[2] }
+        printf "# core time: user and system time of every process the bench waited for\nbench_core_min = %.2f\n", t / 60 }' \
+        "$SIGNOFF_DIR/bench_times.txt"
 }
 
 # models, leaf cells, top level and kit cells; KLU runs these transients about 1.6 times faster.

@@ -86,7 +86,7 @@ stop_runs() {
     for child in $(pgrep -P "$1"); do stop_runs "$child"; done
     kill "$1" 2> /dev/null || true
 }
-trap '[ -z "${whole_ip:-}" ] || stop_runs "$whole_ip"' EXIT
+trap '[ -z "${whole_ip:-}" ] || stop_runs "$whole_ip"; yt_core_minutes' EXIT
 export -f yt_spice
 # the longest run first
 { echo ratio_step; for phase in $SPUR_PHASES_PS; do echo "spur_$phase"; done; } |
