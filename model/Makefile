@@ -15,7 +15,7 @@ endif
 
 INCLUDES = -I$(LOGIC) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 LIBRARIES = $(LOGIC)/Vyt_logic__ALL.a $(LOGIC)/libverilated.a -pthread -lm
-SOURCES = ring noise measure analog loop logic settings common
+SOURCES = ring noise measure analog response supply loop logic settings common
 OBJECTS = $(addprefix $(BUILD)/,$(addsuffix .o,$(SOURCES)))
 PROGRAMS = $(BUILD)/yt_model $(BUILD)/yt_logic_bench $(BUILD)/model_tests
 

@@ -1,6 +1,8 @@
 #include "loop.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <queue>
 #include <stdexcept>
 
@@ -41,21 +43,35 @@ Loop::Loop(const LoopSettings& settings)
     if (settings.sampler_delay < 0 || settings.sampler_delay >= 0.5 / REFERENCE_HZ || settings.code_delay < 0 ||
         settings.code_delay >= 0.5 / REFERENCE_HZ)
         throw std::invalid_argument("sampler and code delays must lie inside half a reference period");
+    if (settings.dac_fine_small.has_value() != settings.dac_fine_large.has_value())
+        throw std::invalid_argument("the fine DAC responses come as a pair, small and large step");
+    if (settings.dac_fine_small && !(settings.dac_fine_large->step > settings.dac_fine_small->step))
+        throw std::invalid_argument("the large fine step must be larger than the small one");
+    table_hz_ = table_frequency(trim_, coarse_, fine_);
+    supply_ppm_ = settings.supply.ppm();
+}
+
+double Loop::table_frequency(int trim, int coarse, int fine) const
+{
+    return settings_.bands.frequency(trim, coarse, fine, settings_.pvt_gain, settings_.pvt_reference);
+}
+
+double Loop::drift_factor(double t) const
+{
+    if (!(settings_.drift_stop > settings_.drift_start))
+        return 1;
+    double along = std::min(std::max(t, settings_.drift_start), settings_.drift_stop) - settings_.drift_start;
+    return 1 + settings_.drift * along / (settings_.drift_stop - settings_.drift_start);
 }
 
 double Loop::frequency(int trim, int coarse, int fine, double t) const
 {
-    double f = settings_.bands.frequency(trim, coarse, fine, settings_.pvt_gain, settings_.pvt_reference);
-    if (settings_.drift_stop > settings_.drift_start) {
-        double along = std::min(std::max(t, settings_.drift_start), settings_.drift_stop) - settings_.drift_start;
-        f *= 1 + settings_.drift * along / (settings_.drift_stop - settings_.drift_start);
-    }
-    return f * (1 + settings_.supply_sensitivity * settings_.supply_error);
+    return table_frequency(trim, coarse, fine) * drift_factor(t) * (1 + 1e-6 * supply_ppm_.at(t));
 }
 
 // The DAC current starts start_delay after bias_en and settles with start_tau; the ring follows
 // it as I^beta.
-double Loop::running_frequency(double t) const
+double Loop::start_scale(double t) const
 {
     if (!ring_ || !bias_)
         return 0;
@@ -63,18 +79,76 @@ double Loop::running_frequency(double t) const
     if (since <= 0)
         return 0;
     double scale = settings_.start_tau > 0 ? 1 - std::exp(-since / settings_.start_tau) : 1;
-    return frequency(trim_, coarse_, fine_, t) * std::pow(scale, settings_.beta);
+    return std::pow(scale, settings_.beta);
 }
 
+double Loop::running_frequency(double t) const
+{
+    double scale = start_scale(t);
+    if (scale <= 0)
+        return 0;
+    double count = counting_ ? 1 + 1e-6 * settings_.count_shift_ppm : 1;
+    return (table_hz_ - settling_.owed(t)) * drift_factor(t) * (1 + 1e-6 * supply_ppm_.at(t)) * count * scale;
+}
+
+// The DAC settling and the supply are integrated exactly over the interval. The start-up ramp and
+// the drift are taken at its middle, where their curvature over a few nanoseconds is negligible.
 void Loop::advance(double to)
 {
     double from = analog_.time();
     if (to <= from)
         return;
-    double f = running_frequency(0.5 * (from + to));
-    if (f > 0)
-        f += noise_offset_;
+    double middle = 0.5 * (from + to);
+    double f = 0;
+    double scale = start_scale(middle);
+    if (scale > 0) {
+        settling_.retire(from);
+        double count = counting_ ? 1 + 1e-6 * settings_.count_shift_ppm : 1;
+        double owed = settling_.empty() ? 0 : settling_.owed_cycles(from, to) / (to - from);
+        f = (table_hz_ - owed) * drift_factor(middle) * (1 + 1e-6 * supply_ppm_.mean(from, to)) * count * scale;
+        if (f > 0)
+            f += noise_offset_;
+    }
     analog_.advance(to, f);
+}
+
+// A trim change settles as the trim table, a band change as the coarse table, and a fine-only
+// change as the fine tables weighted by its size between their two step sizes.
+void Loop::take_codes(const LogicOutputs& out, double time)
+{
+    bool was_running = bias_ && ring_;
+    if (out.bias_en && !bias_)
+        bias_time_ = time;
+    bias_ = out.bias_en;
+    ring_ = out.ring_en;
+
+    if (out.pvt != trim_ || out.coarse != coarse_ || out.fine != fine_) {
+        double after = table_frequency(out.pvt, out.coarse, out.fine);
+        double step = after - table_hz_;
+        if (was_running && bias_ && ring_) {
+            const auto& small = settings_.dac_fine_small;
+            const auto& large = settings_.dac_fine_large;
+            if (out.pvt != trim_) {
+                if (settings_.dac_trim)
+                    settling_.add(time, step, *settings_.dac_trim);
+            } else if (out.coarse != coarse_) {
+                if (settings_.dac_coarse)
+                    settling_.add(time, step, *settings_.dac_coarse);
+            } else if (small && large) {
+                double weight = large_share(std::abs(out.fine - fine_), *small, *large);
+                settling_.add(time, step * (1 - weight), *small);
+                settling_.add(time, step * weight, *large);
+            }
+        }
+        trim_ = out.pvt;
+        coarse_ = out.coarse;
+        fine_ = out.fine;
+        table_hz_ = after;
+    }
+    if (!bias_ || !ring_)
+        settling_.clear();
+    counting_ = out.count_en;
+    analog_.count(out.count_en);
 }
 
 Trace Loop::run(double seconds)
@@ -123,14 +197,7 @@ Trace Loop::run(double seconds)
                 next = analog_.sample(f > 0 ? f + noise_offset_ : 0);
                 continue;
             }
-            if (out.bias_en && !bias_)
-                bias_time_ = event.time;
-            bias_ = out.bias_en;
-            ring_ = out.ring_en;
-            coarse_ = out.coarse;
-            fine_ = out.fine;
-            trim_ = out.pvt;
-            analog_.count(out.count_en);
+            take_codes(out, event.time);
         }
 
         advance(start + period);

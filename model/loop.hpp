@@ -4,8 +4,11 @@
 #include "analog.hpp"
 #include "logic.hpp"
 #include "noise.hpp"
+#include "response.hpp"
 #include "ring.hpp"
+#include "supply.hpp"
 
+#include <optional>
 #include <utility>
 #include <vector>
 
@@ -31,8 +34,11 @@ struct LoopSettings {
     double pvt_gain = 1.083;     // frequency factor a trim code, for a table without trim codes
     int pvt_reference = 4;       // trim code of such a table
     double initial_phase = 0;    // sextants
-    double supply_sensitivity = 0;  // fractional frequency per volt
-    double supply_error = 0;        // V from nominal
+    SupplySettings supply;
+    double count_shift_ppm = 0;  // ring frequency shift while the counter runs
+
+    // DAC step responses; a kind of change without one reaches the ring at once
+    std::optional<ResponseTable> dac_fine_small, dac_fine_large, dac_coarse, dac_trim;
 
     // fractional frequency drift, linear from drift_start to drift_stop
     double drift = 0, drift_start = 0, drift_stop = 0;
@@ -64,12 +70,16 @@ public:
     explicit Loop(const LoopSettings& settings);
     Trace run(double seconds);
 
-    // ring frequency for the given codes at time t, without noise
+    // ring frequency for the given codes at time t, without noise and DAC settling
     double frequency(int trim, int coarse, int fine, double t) const;
 
 private:
+    double table_frequency(int trim, int coarse, int fine) const;
+    double drift_factor(double t) const;
+    double start_scale(double t) const;
     double running_frequency(double t) const;
     void advance(double to);
+    void take_codes(const LogicOutputs& out, double time);
 
     LoopSettings settings_;
     Logic logic_;
@@ -78,8 +88,11 @@ private:
     double noise_offset_ = 0;
 
     int coarse_ = 0, fine_ = 0, trim_ = 0;
-    bool bias_ = false, ring_ = false;
+    bool bias_ = false, ring_ = false, counting_ = false;
     double bias_time_ = 0;
+    double table_hz_ = 0;  // table frequency of the codes in force
+    Settling settling_;
+    Profile supply_ppm_;
 };
 
 }  // namespace yt

@@ -7,8 +7,39 @@ namespace yt {
 
 const std::vector<std::string> LOOP_OPTIONS = {
     "aperture-ps", "delay-ps", "counter-edge", "count-delay", "ripple-end", "start-delay-us",
-    "start-tau-us", "beta", "pn-dbc", "flicker-corner", "supply-sensitivity", "supply-error", "pvt-gain", "pvt-ref",
-    "register"};
+    "start-tau-us", "beta", "pn-dbc", "flicker-corner", "pvt-gain", "pvt-ref", "register", "dac-fine-small",
+    "dac-fine-large", "dac-coarse", "dac-trim", "vdda-ppm-mv", "vddb-ppm-mv", "supply-step", "supply-ramp",
+    "count-shift-ppm"};
+
+namespace {
+
+void read_responses(const Options& options, LoopSettings& settings)
+{
+    if (options.has("dac-fine-small") != options.has("dac-fine-large"))
+        throw UsageError("--dac-fine-small and --dac-fine-large go together");
+    if (options.has("dac-fine-small")) {
+        settings.dac_fine_small = read_response(options.required("dac-fine-small"));
+        settings.dac_fine_large = read_response(options.required("dac-fine-large"));
+        if (!(settings.dac_fine_large->step > settings.dac_fine_small->step))
+            throw UsageError("--dac-fine-large must be measured at a larger step than --dac-fine-small");
+    }
+    if (options.has("dac-coarse"))
+        settings.dac_coarse = read_response(options.required("dac-coarse"));
+    if (options.has("dac-trim"))
+        settings.dac_trim = read_response(options.required("dac-trim"));
+}
+
+std::string response_text(const std::optional<ResponseTable>& table, const char* unit)
+{
+    if (!table)
+        return "";
+    char text[160];
+    std::snprintf(text, sizeof text, "the %g %s table (%.1f ns, tail %.2f ns)", table->step, unit,
+                  table->end() * 1e9, table->tail_tau * 1e9);
+    return text;
+}
+
+}  // namespace
 
 void apply_options(const Options& options, LoopSettings& settings)
 {
@@ -22,8 +53,14 @@ void apply_options(const Options& options, LoopSettings& settings)
     settings.beta = options.number("beta", 0.7);
     settings.noise.level_dbc = options.number("pn-dbc", -200);
     settings.noise.flicker_corner = options.number("flicker-corner", 0);
-    settings.supply_sensitivity = options.number("supply-sensitivity", 0);
-    settings.supply_error = options.number("supply-error", 0);
+    settings.supply.vdda_ppm_mv = options.number("vdda-ppm-mv", 0);
+    settings.supply.vddb_ppm_mv = options.number("vddb-ppm-mv", 0);
+    for (const auto& item : options.all("supply-step"))
+        add_supply_step(settings.supply, item);
+    for (const auto& item : options.all("supply-ramp"))
+        add_supply_ramp(settings.supply, item);
+    settings.count_shift_ppm = options.number("count-shift-ppm", 0);
+    read_responses(options, settings);
     settings.pvt_gain = options.number("pvt-gain", 1.083);
     double reference = options.number("pvt-ref", 4);
     if (!(settings.pvt_gain > 0) || reference != std::floor(reference) || reference < 0 || reference >= TRIMS)
@@ -79,7 +116,17 @@ std::string describe(const LoopSettings& s)
                   s.aperture * 1e12, s.sampler_delay * 1e12, s.counter_edge, s.count_delay, s.ripple_end,
                   s.start_delay * 1e6, s.start_tau * 1e6, s.beta, s.noise.level_dbc, s.noise.flicker_corner,
                   s.pvt_gain, s.pvt_reference);
-    return text;
+    std::string line = text;
+    line += s.dac_fine_small ? ", fine changes settle as " + response_text(s.dac_fine_small, "LSB") + " to " +
+                                   response_text(s.dac_fine_large, "LSB")
+                             : ", fine changes act at once";
+    line += s.dac_coarse ? ", band changes settle as " + response_text(s.dac_coarse, "band")
+                         : ", band changes act at once";
+    line += s.dac_trim ? ", trim changes settle as " + response_text(s.dac_trim, "code") : ", trim changes act at once";
+    std::snprintf(text, sizeof text,
+                  ", supply %.2f ppm/mV on vdda and %.2f ppm/mV on vddb, count shift %.1f ppm",
+                  s.supply.vdda_ppm_mv, s.supply.vddb_ppm_mv, s.count_shift_ppm);
+    return line + text;
 }
 
 }  // namespace yt

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 
 using namespace yt;
 
@@ -37,6 +38,22 @@ const char* HELP = R"(yt_model COMMAND ...
   yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
       Worst mean error of every 50 us window from the lock flag's first rise, over at least lock-us:
       window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us.
+  yt_model supply BANDS --ratios 5888 --seeds 21,22 --vdda-ppm-mv X --vddb-ppm-mv Y [--step-mv 90]
+          [--rise-us 1] [--hold-us 100] [--range-mv 90] [loop options]
+      Starts in Track at the worst-placed code for the ratio: among the bands that hold the target
+      between fine 128 and 895 at the reference trim, where the logic keeps its lock, the code
+      nearest either limit. 50 us after the lock flag, for each seed, a step of step-mv on vdda and
+      then on vddb in separate runs, rising in rise-us, held hold-us and returning alike. Prints
+      supply_start_band, supply_start_fine, supply_step_held (1 when no run left Track or dropped the
+      lock flag), and for each supply supply_SUPPLY_slip_cycles (ring cycles less target cycles from
+      the step's start to the end of its hold), supply_SUPPLY_window_khz (worst 50 us mean error of
+      the windows that overlap either edge) and supply_SUPPLY_recovery_us (from the step's start to
+      the end of the first 10 us window after which all are within 100 kHz). Then both supplies
+      ramp together from -range-mv to +range-mv, from the worst-placed code at -range-mv, at slews
+      doubled or halved from the range in 100 us and narrowed to 10 %: supply_slew_mv_per_us is the
+      largest slew whose every 50 us window from the ramp's start to 200 us after its end is within
+      100 kHz (0 when none down to a sixteenth of the first), and supply_ramp_held and
+      supply_ramp_window_khz are for the ramp at that slew.
 
 BANDS holds rows "band fine freq_hz" at one trim code, or "pvt band fine freq_hz" with a table for
 every trim code 0 to 7. A table without trim codes is taken at --pvt-ref (default 4), and each
@@ -45,8 +62,16 @@ trim code --pvt-ref.
 
 Loop options: --aperture-ps --delay-ps --counter-edge --count-delay --ripple-end (sextants)
   --start-delay-us --start-tau-us --beta --pn-dbc (1/f^2 part at 10 MHz) --flicker-corner (Hz)
-  --supply-sensitivity (per V) --supply-error (V) --pvt-gain --pvt-ref --register ADDRESS=DATA
-  (written after reset, repeatable, e.g. --register 0x3=0x6b41 for GAIN)
+  --pvt-gain --pvt-ref --register ADDRESS=DATA (written after reset, repeatable, e.g.
+  --register 0x3=0x6b41 for GAIN)
+  --dac-fine-small FILE --dac-fine-large FILE --dac-coarse FILE --dac-trim FILE: DAC responses,
+  rows "time_ns remaining" with "# step = X" and "# tail_tau_ns = T". A trim change settles as the
+  trim table, a band change as the coarse table, and a fine-only change as the two fine tables
+  weighted by its size between their steps. A kind without its table acts at once.
+  --vdda-ppm-mv --vddb-ppm-mv: ring frequency sensitivity to each supply
+  --supply-step SUPPLY:MV:AT_US:RISE_US:HOLD_US and --supply-ramp SUPPLY:FROM_MV:TO_MV:AT_US:SLEW_MV_PER_US
+  (repeatable, summed), SUPPLY vdda or vddb
+  --count-shift-ppm: ring frequency shift while the counter runs
 A run that does not lock prints the run length as its lock time. The window command fails when
 the lock flag has not risen within 300 us.
 )";
@@ -311,6 +336,311 @@ void command_phase_step(const Options& options)
                     (error[first + std::size_t(after) * 40] - baseline) / sextants);
 }
 
+// Fine codes where Track holds; outside them the logic calls the lock lost (FINE_LOW and
+// FINE_HIGH in rtl/yt_logic.sv)
+constexpr int TRACK_LOW = 128;
+constexpr int TRACK_HIGH = 895;
+constexpr int MODE_TRACK = 4;
+constexpr int MODE_SEARCH = 2;
+
+constexpr std::size_t WINDOW_50US = 2000;
+constexpr double SUPPLY_SETTLE = 300e-6;
+constexpr double SUPPLY_AFTER = 200e-6;  // judged after a step's return or a ramp's end
+
+struct StartCode {
+    int band = -1, fine = 0;
+};
+
+// Among the bands whose Track range holds the target, the code that lies nearest either end of it
+StartCode worst_placed(const BandTable& bands, double target_hz, double scale)
+{
+    StartCode worst;
+    double margin = 1e9;
+    for (int band = 0; band < BANDS; ++band) {
+        double low = bands.frequency(band, 0) * scale, high = bands.frequency(band, FINE_TOP) * scale;
+        double code = (target_hz - low) / (high - low) * FINE_TOP;
+        if (code < TRACK_LOW || code > TRACK_HIGH)
+            continue;
+        double left = std::min(code - TRACK_LOW, TRACK_HIGH - code);
+        if (left < margin) {
+            margin = left;
+            worst = {band, int(std::lround(code))};
+        }
+    }
+    if (worst.band < 0)
+        throw Failure("no band holds the target " + format_number(target_hz / 1e6) + " MHz between fine " +
+                      std::to_string(TRACK_LOW) + " and " + std::to_string(TRACK_HIGH));
+    return worst;
+}
+
+LoopSettings track_settings(LoopSettings settings, unsigned seed, const StartCode& code)
+{
+    settings.seed = seed;
+    settings.preset.enable = true;
+    settings.preset.mode = 2;
+    settings.preset.coarse = code.band;
+    settings.preset.fine = code.fine;
+    settings.start_delay = 0;
+    settings.start_tau = 0;
+    return settings;
+}
+
+// The period where a step or ramp starts: one 50 us window after the first whole microsecond with
+// the lock flag up, so no window that overlaps the disturbance reaches back before the lock flag.
+std::size_t disturbance_start(const LoopSettings& settings, const std::string& what)
+{
+    Loop loop(settings);
+    auto trace = loop.run(SUPPLY_SETTLE);
+    std::size_t first = 0;
+    while (first < trace.logic.size() && !trace.logic[first].locked)
+        ++first;
+    if (first == trace.logic.size())
+        throw Failure(what + ": no lock flag within " + format_number(SUPPLY_SETTLE * 1e6) + " us of the preset start");
+    return (first + 39) / 40 * 40 + WINDOW_50US;
+}
+
+double mean_error(const std::vector<double>& sum, std::size_t start, std::size_t length, double target_hz)
+{
+    return (sum[start + length] - sum[start]) / double(length) * REFERENCE_HZ - target_hz;
+}
+
+// worst mean error of the windows that overlap [from, to)
+double worst_window(const std::vector<double>& sum, std::size_t from, std::size_t to, double target_hz)
+{
+    std::size_t periods = sum.size() - 1;
+    double worst = 0;
+    std::size_t first = from + 1 > WINDOW_50US ? from + 1 - WINDOW_50US : 0;
+    for (std::size_t start = first; start < to && start + WINDOW_50US <= periods; ++start) {
+        double error = mean_error(sum, start, WINDOW_50US, target_hz);
+        if (std::fabs(error) > std::fabs(worst))
+            worst = error;
+    }
+    return worst;
+}
+
+struct Holding {
+    bool held = true;
+    std::size_t restarts = 0, first_drop = 0;
+    int fine_low = FINE_TOP, fine_high = 0;
+};
+
+// the lock flag up and the mode in Track at every period from `from` on
+Holding holding(const Trace& trace, std::size_t from)
+{
+    Holding result;
+    for (std::size_t k = from; k < trace.logic.size(); ++k) {
+        const auto& out = trace.logic[k];
+        result.fine_low = std::min(result.fine_low, out.fine);
+        result.fine_high = std::max(result.fine_high, out.fine);
+        if (out.mode == MODE_SEARCH && (k == 0 || trace.logic[k - 1].mode != MODE_SEARCH))
+            ++result.restarts;
+        if ((!out.locked || out.mode != MODE_TRACK) && result.held) {
+            result.held = false;
+            result.first_drop = k;
+        }
+    }
+    return result;
+}
+
+std::vector<double> running_sum(const std::vector<double>& cycles)
+{
+    std::vector<double> sum(cycles.size() + 1, 0.0);
+    for (std::size_t k = 0; k < cycles.size(); ++k)
+        sum[k + 1] = sum[k] + cycles[k];
+    return sum;
+}
+
+struct StepFigures {
+    double slip = 0, window = 0, recovery = 0;
+    bool held = true, recovered = true;
+};
+
+StepFigures supply_step(const LoopSettings& base, const std::string& supply, int seed, std::size_t at,
+                        std::size_t rise, std::size_t hold, double step_mv)
+{
+    LoopSettings settings = base;
+    double period = 1 / REFERENCE_HZ;
+    settings.supply.add(supply, Profile::step(step_mv, double(at) * period, double(rise) * period,
+                                              double(hold) * period));
+    std::size_t back = at + rise + hold, end = back + rise;
+    Loop loop(settings);
+    auto trace = loop.run(double(end) * period + SUPPLY_AFTER);
+    auto sum = running_sum(trace.cycles);
+    double target = settings.ratio * RATIO_STEP_HZ;
+    std::size_t periods = trace.cycles.size();
+
+    StepFigures figures;
+    figures.slip = sum[back] - sum[at] - double(back - at) * settings.ratio / 256.0;
+    double rising = worst_window(sum, at, at + rise, target), falling = worst_window(sum, back, end, target);
+    figures.window = std::max(std::fabs(rising), std::fabs(falling));
+
+    // recovery: the end of the first 10 us window after which every later one is inside
+    std::size_t last_bad = 0;
+    for (std::size_t e = at + LOCK_WINDOW; e <= periods; ++e)
+        if (std::fabs(mean_error(sum, e - LOCK_WINDOW, LOCK_WINDOW, target)) > TOLERANCE_HZ)
+            last_bad = e;
+    figures.recovery = last_bad ? double(last_bad + 1 - at) * period : 0;
+    figures.recovered = last_bad == 0 || periods - (last_bad + 1) >= LOCK_HOLD;
+
+    auto hold_check = holding(trace, at);
+    figures.held = hold_check.held;
+    std::printf("# run seed %d %s: step at %.1f us, slip %.4f cycles, worst 50 us window %.1f kHz, recovery %.2f us%s, "
+                "fine %d to %d, %s\n",
+                seed, supply.c_str(), double(at) * period * 1e6, figures.slip, figures.window / 1e3,
+                figures.recovery * 1e6, figures.recovered ? "" : " (not held 100 us before the run's end)",
+                hold_check.fine_low, hold_check.fine_high,
+                hold_check.held ? "lock held in Track"
+                                : ("lock dropped at " + format_number(double(hold_check.first_drop) * period * 1e6) +
+                                   " us, " + std::to_string(hold_check.restarts) + " search restarts")
+                                      .c_str());
+    return figures;
+}
+
+struct RampFigures {
+    double window = 0;
+    bool held = true;
+};
+
+RampFigures supply_ramp(const LoopSettings& base, int seed, std::size_t at, double range_mv, double slew)
+{
+    LoopSettings settings = base;
+    double period = 1 / REFERENCE_HZ, start = double(at) * period;
+    for (const char* supply : {"vdda", "vddb"})
+        settings.supply.add(supply, Profile::ramp(-range_mv, range_mv, start, slew * 1e6));
+    double end = start + 2 * range_mv / (slew * 1e6);
+    Loop loop(settings);
+    auto trace = loop.run(end + SUPPLY_AFTER);
+    auto sum = running_sum(trace.cycles);
+    RampFigures figures;
+    figures.window = std::fabs(worst_window(sum, at, trace.cycles.size(), settings.ratio * RATIO_STEP_HZ));
+    auto hold_check = holding(trace, at);
+    figures.held = hold_check.held;
+    std::printf("# run seed %d ramp %.4g mV/us: from %.1f to %.1f us, worst 50 us window %.1f kHz, fine %d to %d, %s\n",
+                seed, slew, start * 1e6, end * 1e6, figures.window / 1e3, hold_check.fine_low, hold_check.fine_high,
+                hold_check.held ? "lock held in Track"
+                                : ("lock dropped at " + format_number(double(hold_check.first_drop) * period * 1e6) +
+                                   " us, " + std::to_string(hold_check.restarts) + " search restarts")
+                                      .c_str());
+    return figures;
+}
+
+// Supply step on each supply and a ramp of both across the range, from the worst-placed code that
+// the loop can hold in Track
+void command_supply(const Options& options)
+{
+    if (options.positional.size() != 2)
+        throw UsageError("supply takes BANDS");
+    if (!options.has("vdda-ppm-mv") || !options.has("vddb-ppm-mv"))
+        throw UsageError("supply needs --vdda-ppm-mv and --vddb-ppm-mv");
+    auto settings = base_settings(options, read_ring_table(options.positional[1]));
+    auto ratios = parse_list(options.required("ratios"), "--ratios");
+    if (ratios.size() != 1)
+        throw UsageError("supply takes one ratio");
+    settings.ratio = ratios.front();
+    auto seeds = parse_list(options.required("seeds"), "--seeds");
+    double step_mv = options.number("step-mv", 90), range_mv = options.number("range-mv", 90);
+    double rise_us = options.number("rise-us", 1), hold_us = options.number("hold-us", 100);
+    if (!(rise_us > 0) || hold_us < 0 || !(range_mv > 0) || step_mv == 0)
+        throw UsageError("--rise-us and --range-mv must be positive, --hold-us not negative and --step-mv not zero");
+    double target = settings.ratio * RATIO_STEP_HZ;
+    auto rise = std::size_t(std::llround(rise_us * 1e-6 * REFERENCE_HZ));
+    auto hold = std::size_t(std::llround(hold_us * 1e-6 * REFERENCE_HZ));
+    if (rise == 0)
+        throw UsageError("--rise-us is shorter than a reference period");
+    print_start(settings);
+
+    // steps, one supply at a time
+    auto start = worst_placed(reference_bands(settings), target, 1);
+    std::printf("# supply steps: %g mV in %g us held %g us and back, 50 us after the lock flag, "
+                "preset in Track at band %d fine %d (trim %d), the code nearest fine %d or %d among the bands "
+                "that hold %.4f MHz there\n",
+                step_mv, rise_us, hold_us, start.band, start.fine, settings.pvt_reference, TRACK_LOW, TRACK_HIGH,
+                target / 1e6);
+    bool step_held = true;
+    std::map<std::string, StepFigures> worst;
+    for (int seed : seeds) {
+        auto run = track_settings(settings, unsigned(seed), start);
+        std::size_t at = disturbance_start(run, "seed " + std::to_string(seed));
+        for (const char* supply : {"vdda", "vddb"}) {
+            auto figures = supply_step(run, supply, seed, at, rise, hold, step_mv);
+            auto& kept = worst[supply];
+            if (std::fabs(figures.slip) > std::fabs(kept.slip))
+                kept.slip = figures.slip;
+            kept.window = std::max(kept.window, figures.window);
+            kept.recovery = std::max(kept.recovery, figures.recovery);
+            step_held = step_held && figures.held;
+        }
+    }
+
+    // ramp of both supplies together, at slews doubled or halved from the range in 100 us and
+    // then narrowed to 10 %
+    double from_scale = 1 - 1e-6 * (settings.supply.vdda_ppm_mv + settings.supply.vddb_ppm_mv) * range_mv;
+    auto ramp_start = worst_placed(reference_bands(settings), target, from_scale);
+    std::printf("# supply ramp: vdda and vddb together from -%g to +%g mV 50 us after the lock flag, "
+                "preset in Track at band %d fine %d, the code nearest fine %d or %d at -%g mV\n",
+                range_mv, range_mv, ramp_start.band, ramp_start.fine, TRACK_LOW, TRACK_HIGH, range_mv);
+    std::vector<std::pair<LoopSettings, std::size_t>> ramp_runs;
+    for (int seed : seeds) {
+        auto run = track_settings(settings, unsigned(seed), ramp_start);
+        auto waiting = run;
+        for (const char* supply : {"vdda", "vddb"})
+            waiting.supply.add(supply, Profile::ramp(-range_mv, -range_mv, 0, 1));
+        std::size_t at = disturbance_start(waiting, "seed " + std::to_string(seed) + " at -" + format_number(range_mv) + " mV");
+        ramp_runs.emplace_back(run, at);
+    }
+    std::map<double, RampFigures> tried;
+    auto attempt = [&](double slew) {
+        RampFigures all;
+        for (std::size_t k = 0; k < ramp_runs.size(); ++k) {
+            auto figures = supply_ramp(ramp_runs[k].first, seeds[k], ramp_runs[k].second, range_mv, slew);
+            all.window = std::max(all.window, figures.window);
+            all.held = all.held && figures.held;
+        }
+        tried[slew] = all;
+        return all.window <= TOLERANCE_HZ;
+    };
+    const double first = 2 * range_mv / 100, fastest = first * 1024, slowest = first / 16;
+    double good = 0, bad = 0;
+    if (attempt(first)) {
+        good = first;
+        while (good < fastest && attempt(2 * good))
+            good *= 2;
+        bad = good < fastest ? 2 * good : 0;
+    } else {
+        bad = first;
+        while (bad > slowest && !attempt(bad / 2))
+            bad /= 2;
+        good = bad > slowest ? bad / 2 : 0;
+    }
+    while (good > 0 && bad > 0 && bad / good > 1.1) {
+        double middle = std::sqrt(good * bad);
+        if (attempt(middle))
+            good = middle;
+        else
+            bad = middle;
+    }
+    if (good == 0)
+        std::printf("# no slew down to %.4g mV/us keeps every 50 us window within %.0f kHz; the ramp figures are "
+                    "at that slew\n",
+                    slowest, TOLERANCE_HZ / 1e3);
+    else if (bad == 0)
+        std::printf("# the fastest slew tried, %.4g mV/us, keeps every window inside\n", good);
+    const auto& chosen = tried[good > 0 ? good : slowest];
+
+    print_count("supply_start_band", start.band);
+    print_count("supply_start_fine", start.fine);
+    print_count("supply_step_held", step_held ? 1 : 0);
+    for (const char* supply : {"vdda", "vddb"})
+        print_value(std::string("supply_") + supply + "_slip_cycles", worst[supply].slip);
+    for (const char* supply : {"vdda", "vddb"})
+        print_value(std::string("supply_") + supply + "_window_khz", worst[supply].window / 1e3);
+    for (const char* supply : {"vdda", "vddb"})
+        print_value(std::string("supply_") + supply + "_recovery_us", worst[supply].recovery * 1e6);
+    print_count("supply_ramp_held", chosen.held ? 1 : 0);
+    print_value("supply_ramp_window_khz", chosen.window / 1e3);
+    print_value("supply_slew_mv_per_us", good);
+}
+
 void body(const Options& options)
 {
     if (options.positional.empty())
@@ -328,6 +658,8 @@ void body(const Options& options)
         command_step(options);
     else if (command == "phase-step")
         command_phase_step(options);
+    else if (command == "supply")
+        command_supply(options);
     else
         throw UsageError("unknown command '" + command + "'");
 }
@@ -338,7 +670,7 @@ int main(int argc, char** argv)
 {
     std::vector<std::string> valued = LOOP_OPTIONS;
     for (const char* name : {"out", "ratios", "seeds", "run-us", "lock-us", "window-us", "band", "fine", "write-cycle",
-                             "to", "cycles", "sextants", "step-us"})
+                             "to", "cycles", "sextants", "step-us", "step-mv", "rise-us", "hold-us", "range-mv"})
         valued.push_back(name);
     return run_tool("yt_model", HELP, argc, argv, body, valued, {});
 }

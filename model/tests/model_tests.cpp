@@ -1,8 +1,11 @@
 // Known-answer tests of the loop model's parts
 #include "../analog.hpp"
+#include "../loop.hpp"
 #include "../measure.hpp"
 #include "../noise.hpp"
+#include "../response.hpp"
 #include "../ring.hpp"
+#include "../supply.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -251,6 +254,181 @@ void measures()
     check("lock_hold_too_short", lock_time(cycles, 40e6, 920e6, 400, 100e3, 7000).locked, 0, 0);
 }
 
+// Remaining fraction 1, 0.5, 0 at 0, 2 and 4 ns: the area to 1 ns is 1 - 0.25/2 = 0.875 ns and to
+// the end 2 ns. A table ending at 0.5 with a 2 ns tail adds 0.5 * 2 ns beyond its end.
+void response_tables()
+{
+    auto ramp = make_response({0, 2e-9, 4e-9}, {1, 0.5, 0}, 4, 0);
+    check("response_value_1ns", ramp.remaining_at(1e-9), 0.75, 1e-12);
+    check("response_area_1ns", ramp.area_to(1e-9) * 1e9, 0.875, 1e-9);
+    check("response_area_end", ramp.area_to(4e-9) * 1e9, 2, 1e-9);
+    check("response_area_after_end", ramp.area_to(9e-9) * 1e9, 2, 1e-9);
+    check("response_zero_after_end", ramp.remaining_at(5e-9), 0, 0);
+
+    auto tailed = make_response({0, 1e-9}, {1, 0.5}, 4, 2e-9);
+    check("response_tail_value", tailed.remaining_at(3e-9), 0.5 * std::exp(-1.0), 1e-12);
+    check("response_tail_area", tailed.area_to(1) * 1e9, 0.75 + 0.5 * 2, 1e-9);
+    check("response_tail_area_partial", tailed.area_to(3e-9) * 1e9, 0.75 + 0.5 * 2 * (1 - std::exp(-1.0)), 1e-9);
+
+    auto large = make_response({0, 1e-9}, {1, 0}, 222, 0);
+    check("fine_share_small", large_share(2, ramp, large), 0, 0);
+    check("fine_share_middle", large_share(113, ramp, large), (113.0 - 4) / 218, 1e-12);
+    check("fine_share_large", large_share(400, ramp, large), 1, 0);
+}
+
+// Owed frequency of changes made by hand, against a plain sum of each change's remaining fraction
+// and a fine numerical integral of that sum
+double owed_by_hand(const std::vector<std::pair<double, double>>& changes, const ResponseTable& table, double t)
+{
+    double sum = 0;
+    for (const auto& [time, step] : changes)
+        if (t >= time)
+            sum += step * table.remaining_at(t - time);
+    return sum;
+}
+
+double owed_area_by_hand(const std::vector<std::pair<double, double>>& changes, const ResponseTable& table,
+                         double from, double to)
+{
+    const int slices = 200000;
+    double h = (to - from) / slices, sum = 0;
+    for (int k = 0; k < slices; ++k)
+        sum += owed_by_hand(changes, table, from + (k + 0.5) * h);
+    return sum * h;
+}
+
+void settling_sum()
+{
+    auto table = make_response({0, 1e-9, 3e-9, 6e-9}, {1, 0.4, -0.05, 0.02}, 4, 5e-9);
+    std::vector<std::pair<double, double>> changes = {{0, 1e6}, {2e-9, -3e6}, {2.5e-9, 0.5e6}};
+    Settling settling;
+    for (const auto& [time, step] : changes)
+        settling.add(time, step, table);
+
+    check("settling_owed", settling.owed(4e-9), owed_by_hand(changes, table, 4e-9), 1e-6);
+    check("settling_cycles", settling.owed_cycles(2.5e-9, 7e-9), owed_area_by_hand(changes, table, 2.5e-9, 7e-9),
+          1e-9);
+
+    // every change in the tail: the shared tail gives the same sum
+    settling.retire(9e-9);
+    check("settling_tail_joined", double(settling.active()), 0, 0);
+    check("settling_tail_owed", settling.owed(12e-9), owed_by_hand(changes, table, 12e-9), 1e-6);
+    check("settling_tail_cycles", settling.owed_cycles(10e-9, 40e-9),
+          owed_area_by_hand(changes, table, 10e-9, 40e-9), 1e-9);
+
+    // without a tail a change is dropped after its table, and so is a tail that has decayed
+    auto short_table = make_response({0, 2e-9}, {1, 0}, 4, 0);
+    Settling brief;
+    brief.add(0, 1e6, short_table);
+    brief.retire(1e-9);
+    check("settling_kept_inside_table", double(brief.active()), 1, 0);
+    brief.retire(2e-9);
+    check("settling_dropped_after_table", brief.empty(), 1, 0);
+    settling.retire(9e-9 + 5e-9 * std::log(1e6));
+    check("settling_tail_dropped", settling.empty(), 1, 0);
+}
+
+// Step of 90 mV from 10 us with 1 us edges held 100 us, and a ramp from -90 to 90 mV at 1.8 mV/us
+// from 5 us, which ends at 105 us
+void supply_profiles()
+{
+    auto step = Profile::step(90, 10e-6, 1e-6, 100e-6);
+    check("step_before", step.at(9e-6), 0, 0);
+    check("step_rising", step.at(10.5e-6), 45, 1e-9);
+    check("step_held", step.at(60e-6), 90, 0);
+    check("step_back", step.at(112e-6), 0, 0);
+    check("step_mean_rising", step.mean(10.4e-6, 10.6e-6), 45, 1e-9);
+    check("step_mean_corner", step.mean(10.9e-6, 11.1e-6), 87.75, 1e-9);
+    check("step_mean_whole", step.mean(0, 200e-6), 90 * 101e-6 / 200e-6, 1e-9);
+
+    // 25 ns slices across the 1 us rise sum to its exact area
+    double area = 0;
+    for (int k = 0; k < 60; ++k)
+        area += step.mean(9.5e-6 + k * 25e-9, 9.5e-6 + (k + 1) * 25e-9) * 25e-9;
+    check("step_slices", area / 1e-6, 45, 1e-9);
+
+    auto ramp = Profile::ramp(-90, 90, 5e-6, 1.8e6);
+    check("ramp_before", ramp.at(1e-6), -90, 0);
+    check("ramp_middle", ramp.at(55e-6), 0, 1e-9);
+    check("ramp_after", ramp.at(300e-6), 90, 0);
+    check("ramp_mean", ramp.mean(0, 205e-6), (-90 * 5.0 + 90 * 100.0) / 205, 1e-9);
+
+    SupplySettings supply;
+    supply.vdda_ppm_mv = 141.9;
+    supply.vddb_ppm_mv = -16.2;
+    supply.add("vdda", step);
+    supply.add("vddb", ramp);
+    check("supply_ppm_held", supply.ppm().at(60e-6), 141.9 * 90 - 16.2 * 9, 1e-6);
+    check("supply_ppm_late", supply.ppm().at(150e-6), -16.2 * 90, 1e-6);
+}
+
+// A ring that runs at 920 MHz at every code, so the logic's choices leave the frequency alone and
+// the ring cycles of a period follow from the supply and the counter alone
+LoopSettings flat_ring()
+{
+    BandTable table;
+    table.low.assign(BANDS, 920e6);
+    table.high.assign(BANDS, 920e6);
+    LoopSettings settings;
+    settings.bands.trims.push_back(table);
+    settings.preset.enable = true;
+    settings.preset.mode = 1;
+    settings.preset.coarse = 15;
+    return settings;
+}
+
+// A 90 mV step on vdda at 141.9 ppm/mV starting inside a period with a 1 us rise: each period gains
+// 920 MHz * 1e-6 * 141.9 * (the step's area over the period) cycles on the run without it
+void supply_in_loop()
+{
+    auto settings = flat_ring();
+    settings.supply.vdda_ppm_mv = 141.9;
+    Loop quiet(settings);
+    auto base = quiet.run(40e-6);
+    auto profile = Profile::step(90, 10.0123e-6, 1e-6, 5e-6);
+    settings.supply.add("vdda", profile);
+    Loop stepped(settings);
+    auto moved = stepped.run(40e-6);
+    double worst = 0;
+    for (std::size_t k = 0; k < base.cycles.size(); ++k) {
+        double from = double(k) * 25e-9;
+        double expected = 920e6 * 1e-6 * 141.9 * profile.mean(from, from + 25e-9) * 25e-9;
+        if (k >= 40)
+            worst = std::max(worst, std::fabs(moved.cycles[k] - base.cycles[k] - expected));
+    }
+    check("supply_step_cycles", worst, 0, 1e-8);
+}
+
+// The counter shift moves the frequency only in periods where the counter was on from start to end.
+// The preset Acquire runs the counter for its first periods, until the loop goes to Track. The codes
+// of the two runs part, which the flat ring does not see.
+void count_shift()
+{
+    auto settings = flat_ring();
+    Loop plain(settings);
+    auto base = plain.run(20e-6);
+    settings.count_shift_ppm = 152;
+    Loop shifted(settings);
+    auto moved = shifted.run(20e-6);
+    int counted = 0, quiet = 0, wrong = 0;
+    for (std::size_t k = 1; k < base.cycles.size(); ++k) {
+        bool on = base.logic[k - 1].count_en && base.logic[k].count_en;
+        bool off = !base.logic[k - 1].count_en && !base.logic[k].count_en;
+        if (base.logic[k].count_en != moved.logic[k].count_en || base.logic[k - 1].count_en != moved.logic[k - 1].count_en)
+            continue;
+        double gain = moved.cycles[k] - base.cycles[k];
+        if (on) {
+            ++counted;
+            wrong += std::fabs(gain - 920e6 * 152e-6 * 25e-9) > 1e-8;
+        } else if (off) {
+            ++quiet;
+            wrong += std::fabs(gain) > 1e-8;
+        }
+    }
+    check("count_shift_periods", counted >= 10 && quiet >= 100, 1, 0);
+    check("count_shift_cycles", wrong, 0, 0);
+}
+
 }  // namespace
 
 int main()
@@ -264,6 +442,11 @@ int main()
     white_fm();
     flicker_fm();
     measures();
+    response_tables();
+    settling_sum();
+    supply_profiles();
+    supply_in_loop();
+    count_shift();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }
