@@ -149,6 +149,65 @@ refuse phase_step_no_size "sextants" \
     "$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --step-us 40 --run-us 70 \
     --out "$work/phase_step.txt"
 
+# DAC responses: the window command takes a well-formed set and refuses broken files and a lone fine table
+response() {
+    printf '# step = %s\n# tail_tau_ns = %s\n' "$1" "$2"
+    printf '0 1\n2 0.4\n5 0.05\n9 0.01\n'
+}
+response 4 2 > "$work/small.txt"
+response 222 2 > "$work/large.txt"
+response 1 0 > "$work/coarse.txt"
+printf '# step = 4\n0 1\n2 0.4\n' > "$work/no_tail.txt"
+printf '# step = 4\n# tail_tau_ns = 1\n1 1\n2 0.4\n' > "$work/late_start.txt"
+out=$("$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 \
+    --count-delay 2.5 --ripple-end 4.0 --dac-fine-small "$work/small.txt" --dac-fine-large "$work/large.txt" \
+    --dac-coarse "$work/coarse.txt" --dac-trim "$work/coarse.txt" 2>&1)
+if grep -q '^# model: .*fine changes settle as the 4 LSB table (9.0 ns, tail 2.00 ns) to the 222 LSB table' <<<"$out" &&
+    grep -q '^window_err_khz = ' <<<"$out"; then
+    pass dac_responses
+else
+    fail dac_responses "$(head -n 2 <<<"$out" | tr '\n' ' ')"
+fi
+refuse dac_fine_alone "--dac-fine-small and --dac-fine-large go together" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --dac-fine-small "$work/small.txt"
+refuse dac_fine_order "--dac-fine-large must be measured at a larger step" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --dac-fine-small "$work/large.txt" \
+    --dac-fine-large "$work/small.txt"
+refuse dac_no_tail "no_tail.txt: needs both '# step = X' and '# tail_tau_ns = T'" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --dac-coarse "$work/no_tail.txt"
+refuse dac_late_start "late_start.txt: the first row must be at time 0" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --dac-trim "$work/late_start.txt"
+refuse supply_step_fields "--supply-step 'vdda:90:10:1' needs five fields" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --supply-step vdda:90:10:1
+refuse supply_unknown "supply 'vddc' is neither vdda nor vddb" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --supply-ramp vddc:0:90:10:1
+
+# Supply steps on the even table at 920 MHz: band 7 puts the target at fine 334, nearer the Track
+# limit 128 than band 6 puts it to 895 (667). At 10 ppm/mV a 90 mV step moves the ring 0.83 MHz,
+# 18 LSB, and the lock holds. At 141.9 ppm/mV it moves 11.75 MHz, 261 LSB, past the limit.
+supply_run() {
+    "$model" supply "$cases/bands_even.txt" --ratios 5888 --seeds 1 --count-delay 2.5 --ripple-end 4.0 \
+        --vdda-ppm-mv "$1" --vddb-ppm-mv "$2" 2>&1
+}
+out=$(supply_run 10 -10)
+if grep -qx 'supply_start_band = 7' <<<"$out" && grep -qx 'supply_start_fine = 334' <<<"$out" &&
+    grep -qx 'supply_step_held = 1' <<<"$out" && grep -qx 'supply_ramp_held = 1' <<<"$out" &&
+    awk '$1 == "supply_slew_mv_per_us" { found = 1; exit !($3 > 0) } END { if (!found) exit 1 }' <<<"$out"; then
+    pass supply_small
+else
+    fail supply_small "$(grep -v '^#' <<<"$out" | tr '\n' ' ')"
+fi
+out=$(supply_run 141.9 -16.2)
+if grep -qx 'supply_step_held = 0' <<<"$out" && grep -q '^# run seed 1 vdda: .*lock dropped' <<<"$out"; then
+    pass supply_large
+else
+    fail supply_large "$(grep -v '^#' <<<"$out" | tr '\n' ' ')"
+fi
+refuse supply_no_sensitivity "supply needs --vdda-ppm-mv and --vddb-ppm-mv" \
+    "$model" supply "$cases/bands_even.txt" --ratios 5888 --seeds 1
+refuse supply_two_ratios "supply takes one ratio" \
+    "$model" supply "$cases/bands_even.txt" --ratios 5888,6144 --seeds 1 --vdda-ppm-mv 1 --vddb-ppm-mv 1
+
 # logic bench: two cases pass and a wrong expectation is counted as a failure
 bench=$build/yt_logic_bench
 out=$("$bench" "$cases/logic_cases.txt" 2>&1)
