@@ -91,8 +91,9 @@ double Loop::running_frequency(double t) const
     return (table_hz_ - settling_.owed(t)) * drift_factor(t) * (1 + 1e-6 * supply_ppm_.at(t)) * count * scale;
 }
 
-// The DAC settling and the supply are integrated exactly over the interval. The start-up ramp and
-// the drift are taken at its middle, where their curvature over a few nanoseconds is negligible.
+// The DAC settling and the supply factor are each averaged exactly over the interval, and their
+// product stands for the mean of the product. That is off by under 1e-5 of the frequency, even for
+// a trim change on a 1 us supply edge. The start-up ramp and the drift are taken at the middle.
 void Loop::advance(double to)
 {
     double from = analog_.time();
