@@ -3,9 +3,9 @@
 // After reset the sequencer enables the bias, then the DAC, ring and counter, waits for the DAC
 // current to settle, sets the PVT trim of the DAC's scale once with the counter at band 15, and
 // searches the coarse bands. The fine loop acquires with the counter confirming floor(N) and hands
-// over to tracking with the counter off. Lock, loss of lock and failed search are flagged, and a
-// small register block sets the target and the manual codes (ports and registers in
-// doc/registers.md).
+// over to tracking with the counter off, which steps to the next band when the fine code leaves its
+// window. Lock, loss of lock and failed search are flagged, and a small register block sets the
+// target and the manual codes (ports and registers in doc/registers.md).
 `timescale 1ns / 1ps
 
 module yt_logic #(
@@ -24,7 +24,8 @@ module yt_logic #(
     parameter int CHECK_CYCLES  = 512,
     parameter int NUDGE_OFFSET  = 16,
     parameter int NUDGE_IDLE    = 32,
-    parameter int LOSS_RUN      = 16
+    parameter int LOSS_RUN      = 16,
+    parameter int BAND_HOP      = 392
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -202,7 +203,22 @@ module yt_logic #(
     else          update_delay <= {update_delay[1:0], update};
   end
 
-  assign out_of_range = update_delay[2] && (fine < FINE_LOW || fine > FINE_HIGH);
+  // Band hop. A tracking update that takes the fine code out of its window moves the band by one
+  // and the fine code back by BAND_HOP on the next edge, and the detector and lock monitor run on
+  // without a clear. The reload drops the accumulator's fraction, under one LSB against a band step
+  // mismatch of up to about 28. Past band 0 or 31, or with a manual band, it is a loss of lock.
+  logic leaving_low, leaving_high, hop_up, hop_down, hop;
+  logic [9:0] hop_code;
+
+  assign leaving_low  = update_delay[2] && fine < FINE_LOW;
+  assign leaving_high = update_delay[2] && fine > FINE_HIGH;
+  assign hop_up       = leaving_high && coarse != 5'd31;
+  assign hop_down     = leaving_low && coarse != 5'd0;
+  assign hop          = (mode == MODE_TRACK) && (hop_up || hop_down) && enable && !coarse_manual &&
+                        !fine_manual && !retarget_pending && !lost;
+  assign hop_code     = hop_up ? fine - 10'(BAND_HOP) : fine + 10'(BAND_HOP);
+
+  assign out_of_range = (leaving_low || leaving_high) && !hop;
   assign loss         = (mode == MODE_TRACK) && (lost || out_of_range);
   assign probing      = (mode == MODE_PVT) || (mode == MODE_SEARCH);
 
@@ -436,6 +452,7 @@ module yt_logic #(
     else if (fine_manual)                      load_code = manual_fine;
     else if (retarget_acquire)                 load_code = retarget_code;
     else if (go_search || go_trim || probing)  load_code = FINE_MID;
+    else if (hop)                              load_code = hop_code;
     else                                       load      = 1'b0;
   end
 
@@ -471,6 +488,8 @@ module yt_logic #(
     else if (mode == MODE_PVT)    coarse <= search_band;
     else if (coarse_manual)       coarse <= manual_coarse;
     else if (mode == MODE_SEARCH) coarse <= search_band;
+    else if (hop && hop_up)       coarse <= coarse + 5'd1;
+    else if (hop)                 coarse <= coarse - 5'd1;
   end
 
   always_ff @(posedge clk) begin
