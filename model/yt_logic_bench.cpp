@@ -33,7 +33,12 @@ CASES holds one case a line: a name, then key=value words.
   drift=D@T0:T1       frequency drifts by the fraction D from T0 to T1 us
   expect=lock         lock flag high at the end, 10 us mean within 100 kHz of the target
   expect=failed       failed-search flag at the end and the lock flag never high
+  expect=lost         the lock flag high, then lock_lost raised and the band search run again; the
+                      end of the run is not judged
   lost=1              the lock flag must also fall during the run (loss of lock)
+  held=1              the lock flag must never fall once high, outside RATIO writes, and lock_lost
+                      must stay low
+  hops=N              exactly N band changes in Track
   no_search=1         the band search must not run again once lock has been flagged
   pvt=N               the trim code in force at the end must be N
   miss=1              a listed miss: the case is known to fail, for the reason in the comment above
@@ -133,8 +138,8 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
 {
     static const std::vector<std::string> known = {"table", "scale", "shift_mhz", "ratio", "run_us", "seed",
                                                    "pn_dbc", "phase", "aperture_ps", "preset", "write", "drift",
-                                                   "expect", "lost", "no_search", "pvt", "pvt_gain", "pvt_ref",
-                                                   "miss"};
+                                                   "expect", "lost", "held", "hops", "no_search", "pvt",
+                                                   "pvt_gain", "pvt_ref", "miss"};
     for (const auto& [key, list] : entry.values)
         if (std::find(known.begin(), known.end(), key) == known.end())
             throw Failure("case " + entry.name + ": unknown key '" + key + "'");
@@ -208,8 +213,15 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     }
     double run = parse_number(entry.get("run_us"), "run_us") * 1e-6;
     std::string expect = entry.get("expect");
-    if (expect != "lock" && expect != "failed")
-        throw Failure("case " + entry.name + ": expect must be lock or failed");
+    if (expect != "lock" && expect != "failed" && expect != "lost")
+        throw Failure("case " + entry.name + ": expect must be lock, failed or lost");
+    int expected_hops = -1;
+    if (!entry.get("hops").empty()) {
+        double hops = parse_number(entry.get("hops"), "hops");
+        if (hops != std::floor(hops) || hops < 0)
+            throw Failure("case " + entry.name + ": hops must be a count");
+        expected_hops = int(hops);
+    }
 
     Loop loop(settings);
     Trace trace = loop.run(run);
@@ -223,6 +235,7 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
 
     // false lock: flag high with the 1 us mean frequency more than 1 MHz from the target
     std::size_t false_periods = 0, since_write = 1000, writes_kept_lock = 0, searches_after_lock = 0, trim_steps = 0;
+    std::size_t hops = 0;
     bool ever_locked = false, fell = false, flagged_lost = false, cleared = true;
     double false_worst = 0;
     double window = 0;
@@ -242,6 +255,8 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
             ++searches_after_lock;
         if (out.mode == 6 && (k == 0 || trace.logic[k - 1].mode != 6))
             ++trim_steps;
+        if (k > 0 && out.mode == 4 && trace.logic[k - 1].mode == 4 && out.coarse != trace.logic[k - 1].coarse)
+            ++hops;
         ever_locked = ever_locked || out.locked;
         fell = fell || (k > 0 && trace.logic[k - 1].locked && !out.locked && since_write > 0);
         flagged_lost = flagged_lost || out.lock_lost;
@@ -266,7 +281,12 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     double final_target = trace.target.back() * RATIO_STEP_HZ;
     auto tail = window_error(trace.cycles, REFERENCE_HZ, final_target, 400, n - 400);
     summary = format("final error %.1f kHz, trim %.0f", tail.worst / 1e3, last.pvt) +
-              format(" band %.0f fine %.0f", last.coarse, last.fine) + format(" mode %.0f", last.mode);
+              format(" band %.0f fine %.0f", last.coarse, last.fine) + format(" mode %.0f", last.mode) +
+              format(", %.0f band hops", double(hops));
+    if (expected_hops >= 0 && hops != std::size_t(expected_hops))
+        verdict.fail(format("%.0f band hops in Track, expected %.0f", double(hops), expected_hops));
+    if (entry.get("held") == "1" && (fell || flagged_lost))
+        verdict.fail("the lock flag fell or lock_lost was raised");
     if (expected_trim >= 0 && last.pvt != expected_trim)
         verdict.fail(format("trim %.0f at the end, expected %.0f", last.pvt, expected_trim));
     if (expect == "lock") {
@@ -277,6 +297,13 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
         auto lock = lock_time(trace.cycles, REFERENCE_HZ, final_target, 400, 100e3, 400);
         if (lock.locked && settings.writes.empty() && drift.empty())
             summary += format(", lock %.1f us", lock.time * 1e6);
+    } else if (expect == "lost") {
+        if (!ever_locked)
+            verdict.fail("the lock flag never rose");
+        if (!flagged_lost)
+            verdict.fail("lock_lost was never raised");
+        if (!searches_after_lock)
+            verdict.fail("the band search did not run again after lock");
     } else {
         if (!Logic::has_flags())
             verdict.fail("the logic has no failed-search flag");
