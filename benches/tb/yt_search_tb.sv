@@ -26,7 +26,7 @@ module yt_search_tb;
   string failure_label = "FAIL";
 
   // Probe and lock records of one case, with the trim codes that the PVT step probes in turn
-  int  probes, max_probe_band, searches, lock_cycle, cycle, trim_steps;
+  int  probes, max_probe_band, searches, lock_cycle, cycle, trim_steps, hops, flag_drops;
   real max_probe_frequency, error_sum, probe_frequency;
   int  error_count;
   logic [4:0] last_coarse;
@@ -43,6 +43,8 @@ module yt_search_tb;
       max_probe_frequency = probe_frequency;
     if (mode == 3'd2 && coarse != last_coarse) probes = probes + 1;
     if (mode == 3'd6 && last_mode != 3'd6) trim_steps = trim_steps + 1;
+    if (mode == 3'd4 && last_mode == 3'd4 && coarse != last_coarse) hops = hops + 1;
+    if (!locked && locked_before) flag_drops = flag_drops + 1;
     if (mode == 3'd6 && coarse == 5'd15 && (pvt != last_pvt || last_coarse != 5'd15))
       trim_walk = {trim_walk, $sformatf("%0d", pvt)};
     last_coarse = coarse;
@@ -159,7 +161,11 @@ module yt_search_tb;
 
   initial begin
     logic [12:0] ratios [3];
+    real         drifts [2];
+    int          drift_hops [2];
     ratios = '{13'd5504, 13'd5888, 13'd6144};
+    drifts = '{-30.0e6, 30.0e6};
+    drift_hops = '{2, 1};
     reg_sel = 1'b0; reg_write = 1'b0; reg_addr = '0; reg_wdata = '0;
 
     // Start-up through the search at three band tables: typical, 1.5 times fast, 0.7 times slow
@@ -246,23 +252,21 @@ module yt_search_tb;
       end
     end
 
-    // RATIO writes while locked: inside the band's fine range, then across it. The first is a listed
-    // miss. From reset the search locks 23.0 at trim 3, band 14, fine 653, where 23.25 needs fine 894,
-    // at the top of the middle range of 128 to 895. The loop leaves the middle range on the way and
-    // the sequencer restarts the search, as it is designed to, so the check that the step makes no
-    // probe fails. The preset case below takes the same step well inside the middle range.
+    // RATIO writes while locked: inside the band's fine range, then across it. From reset the search
+    // locks 23.0 at trim 3, band 14, fine 653, where 23.25 needs fine 894, at the top of the middle
+    // range of 128 to 895. The loop leaves the middle range on the way and hops to band 15 without a
+    // probe. This case was a listed miss before the hop, when leaving the range restarted the search.
+    // The preset case below takes the same step well inside the middle range.
     start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
     run(8000, 10, 13'd5888);
     probes = 0; ever_locked = 1'b0; cycle = 0; lock_cycle = 0;
     write_register(4'h0, 16'd5952);
     run(4000, 400, 13'd5952);
-    begin_listed_miss();
     expect_lock("RATIO 23.0 to 23.25 while locked", 13'd5952);
     if (probes != 0) begin
       failures = failures + 1;
-      $display("  %s the step to 23.25 searched (%0d probes)", failure_label, probes);
+      $display("  FAIL the step to 23.25 searched (%0d probes)", probes);
     end
-    end_listed_miss("RATIO 23.0 to 23.25 while locked");
     probes = 0; ever_locked = 1'b0; cycle = 0; lock_cycle = 0;
     write_register(4'h0, 16'd6144);
     run(8000, 400, 13'd6144);
@@ -292,17 +296,28 @@ module yt_search_tb;
       $display("  FAIL the step to 23.25 from a preset searched (%0d probes, %0d PVT steps)", probes, trim_steps);
     end
 
-    // Drift of the whole table while locked, 30 MHz over 300 us
-    start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
-    run(8000, 10, 13'd5888);
-    ever_locked = 1'b0; cycle = 0; lock_cycle = 0; probes = 0;
-    repeat (12000) begin
-      @(posedge clk);
-      ring.drift = ring.drift - 30.0e6 / 12000.0;
+    // Drift of the whole table while locked, 30 MHz over 300 us each way, from band 14 fine 654 at
+    // trim 3. The fine code leaves the middle range twice on the way down and once on the way up, and
+    // each time the band hops with no probe and no loss of lock. This table's band step is 333 codes,
+    // 59 fewer than the hop, and its coarse part lags the fine code by 0.4 us, so the lock flag can
+    // drop for a few updates after a hop.
+    foreach (drifts[i]) begin
+      start(780.0e6, 15.0e6, 45.0e3, 13'd5888);
+      run(8000, 10, 13'd5888);
+      ever_locked = 1'b0; cycle = 0; lock_cycle = 0; probes = 0; hops = 0; flag_drops = 0;
+      repeat (12000) begin
+        @(posedge clk);
+        ring.drift = ring.drift + drifts[i] / 12000.0;
+      end
+      run(4000, 400, 13'd5888);
+      expect_lock($sformatf("table drifting %0.0f MHz", drifts[i] / 1.0e6), 13'd5888);
+      $display("  lock_lost %0d, probes %0d, band hops %0d, lock flag drops %0d", lock_lost, probes, hops,
+               flag_drops);
+      if (lock_lost || probes != 0 || hops != drift_hops[i]) begin
+        failures = failures + 1;
+        $display("  FAIL the drift lost lock, searched or made other than %0d band hops", drift_hops[i]);
+      end
     end
-    run(4000, 400, 13'd5888);
-    expect_lock("table drifting down 30 MHz", 13'd5888);
-    $display("  lock_lost %0d, probes after the drift began %0d", lock_lost, probes);
 
     // PVT step on the typical table, whose band 15 lies at 1005 MHz at trim 4: the walk starts at
     // trim 2, climbs to the first fast trim and keeps it or the one below
