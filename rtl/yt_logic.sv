@@ -206,7 +206,7 @@ module yt_logic #(
   // Band hop. A tracking update that takes the fine code out of its window moves the band by one
   // and the fine code back by BAND_HOP on the next edge, and the detector and lock monitor run on
   // without a clear. The reload drops the accumulator's fraction, under one LSB against a band step
-  // mismatch of up to about 28. Past band 0 or 31, or with a manual band, it is a loss of lock.
+  // mismatch of up to 27. Past band 0 or 31, or with a manual band, it is a loss of lock.
   logic leaving_low, leaving_high, hop_up, hop_down, hop;
   logic [9:0] hop_code;
 

@@ -139,9 +139,16 @@ at ff (43.1 kHz). At tt that puts the open-loop crossover at 96 kHz with 68 degr
 margin (`notes/model-lock-window.md`). A part whose LSB differs should keep G between about 0.4
 and 0.9 through the numerator and shift.
 
+When an update takes the fine code above 895 (below 128), the band moves up (down) by one and the
+fine code down (up) by `BAND_HOP` on the next edge, without clearing the detector or the lock
+monitor, so tracking follows slow drift across band edges (`notes/track-band-hop.md`). With
+coarse_manual set no hop is made.
+
 The lock monitor judges the 120-difference window. Lock is flagged after four updates below
-LOCK_ENTER and cleared after four above LOCK_EXIT. Loss of lock (a fine code outside 128 to 895
-after an update, or 16 updates in a row above LOCK_EXIT) sets lock_lost and restarts the search.
+LOCK_ENTER and cleared after four above LOCK_EXIT. Loss of lock sets lock_lost and restarts the
+search. It is called when an update leaves the fine code above 895 in band 31 or below 128 in band 0
+(outside 128 to 895 in any band with coarse_manual set), and after 16 updates in a row above
+LOCK_EXIT.
 At the -85 dBc/Hz noise limit the window has about 270 kHz rms of error with this loop
 (`notes/model-lock-window.md`), so the limits of 200 and 600 kHz let the flag rise and then hold
 there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four sigma.
@@ -166,6 +173,7 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | NUDGE_IDLE | 32 | cycles without a usable count pair before a nudge |
 | NUDGE_OFFSET | 16 | fine LSB added while the phase is nudged, and once more in a probe still without a usable pair |
 | LOSS_RUN | 16 | tracking updates above LOCK_EXIT that count as loss of lock |
+| BAND_HOP | 392 | fine codes taken off (added to) the fine code when tracking moves up (down) a band, the band step of the present DAC at tt, ss and ff within 27 codes |
 
 ## Registers
 
@@ -231,10 +239,10 @@ this revision) are:
 | Preset into tracking 2 MHz below 23.0 | locked at 10.25 us at the preset trim 4, no PVT step and no search |
 | Highest band short of 24.0 at trim 7, band 0 above 21.5 at trim 0 | both end in Failed with search_failed and no lock, at trims 7 and 0 |
 | STATUS read, search_failed cleared, enable cleared | as in the register table |
-| RATIO 23.0 to 23.25 while locked | missed, a listed miss: the search locks 23.0 at trim 3, band 14, fine 654, where the LSB is 41.6 kHz and 23.25 needs fine 895, so tracking leaves the middle range and the search restarts (7 probes) before the relock |
+| RATIO 23.0 to 23.25 while locked | the search locks 23.0 at trim 3, band 14, fine 654, where the LSB is 41.6 kHz and 23.25 needs fine 895, so tracking leaves the middle range and hops to band 15, relocked with no probe |
 | RATIO 23.0 to 23.25 from a preset into Acquire at trim 4, band 9, fine 624 | relocked in Acquire without a probe, mean error 3.0 kHz |
 | RATIO 23.25 to 24.0 while locked | searched and relocked at the same trim, no second PVT step |
-| Band table drifting 30 MHz down over 300 us while locked | lock_lost raised, searched, relocked 4.7 kHz from the target, no second PVT step |
+| Band table drifting 30 MHz down, and 30 MHz up, over 300 us while locked | two band hops up on the way down and one down on the way up, no probe and no lock_lost, mean error 2.8 kHz at the end |
 | PVT step at 21.5, 23.0 and 24.0 on the typical table (band 15 at 1005 MHz at trim 4) | trims probed 2, 3 and back to 2; 2 to 3; 2 to 4 and back to 3; all locked |
 | Manual trim 6 written during Start | no PVT step, trim 6 in the PVT register, locked |
 
