@@ -31,14 +31,27 @@ fine 896 of this one, or the reverse from fine 127:
 | ff | 2 | 395 to 419 | 394 to 419 | 36 to 46 kHz |
 
 392 lies in the middle of the whole spread, so the worst mismatch is 27 codes at either end, about
-1.1 MHz at ss and ff. The bands' own scatter of ±10 codes at one corner comes from the fitted
-band ends and sets the floor for any fixed value.
+1.1 MHz at ss and ff. Within one corner the bands scatter by about ±12 codes, which no fixed value
+can remove.
 
 We kept it a parameter and added no register. The spread is a corner effect, and nothing on the chip
-measures it, so every user would leave a register at its reset value. A rebuilt model with other
-values shows how much margin there is. The logic bench (below) fails at 365 with false locks of 1.07
-to 1.77 MHz after the hop at tt and ff. See the sweep in `/work/runs/band-hop/sweep` for 380, 405 and
-420.
+measures it, so every user would leave a register at its reset value.
+
+The margin is small. We rebuilt the model with other values (`/work/runs/band-hop/sweep`,
+`run_sweep.sh` and `summary.sh`) and ran the logic bench and the supply steps below. The logic bench
+counts a false lock when the 1 us mean lies more than 1 MHz off with the lock flag up, which a hop
+does for about a microsecond when it misses by some 25 codes.
+
+| BAND_HOP | Logic bench failures | False locks | Supply step runs that drop the flag |
+|---|---|---|---|
+| 365 | 7 | tt and ff drifts and drift_past_top, 1.07 to 1.77 MHz | 12 of 24 |
+| 380 | 1 | drift_up_ff, 1.15 MHz | 12 of 24 |
+| 392 | 0 | none | 13 of 24 |
+| 405 | 1 | drift_down_ss, 1.14 MHz | 14 of 24 |
+| 420 | 6 | tt and ss drifts and drift_past_top, 1.01 to 1.65 MHz | 14 of 24 |
+
+The twelve runs that drop the flag at every value are the vdda steps, which drop it without a hop
+too. The rest are vddb +90 mV steps at ss, whose hop from band 22 to 23 at trim 4 is 370 codes.
 
 ## Figures
 
@@ -67,7 +80,7 @@ The run folder is /work/runs/band-hop (`run_model.sh`, folders `before` and `aft
 No step restarts the search any more, and the steps that hop now slip about as much as a step from
 the middle of the window (19.6 cycles at tt in `supply-step-lock.md`). supply_step_held stays 0 at
 every corner, because the lock monitor still drops the flag for a few microseconds at each edge of
-a 90 mV vdda step (12 MHz at tt), with or without a hop. That limit belongs to the supply pushing,
+a 90 mV vdda step (about 12 MHz at tt), with or without a hop. That limit belongs to the supply pushing,
 not to the window. The hop costs the flag once: at ss the vddb +90 mV step with seed 22 hops from
 band 22 to 23, where the step is 370 codes at trim 4. The 0.7 MHz left over adds to the 1.3 MHz step
 and the flag drops for a moment, where seed 21 keeps it. The ramps of both supplies are unchanged
