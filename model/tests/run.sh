@@ -184,7 +184,8 @@ refuse supply_unknown "supply 'vddc' is neither vdda nor vddb" \
 
 # Supply steps on the even table at 920 MHz: band 7 puts the target at fine 334, nearer the Track
 # limit 128 than band 6 puts it to 895 (667). At 10 ppm/mV a 90 mV step moves the ring 0.83 MHz,
-# 18 LSB, and the lock holds. At 141.9 ppm/mV it moves 11.75 MHz, 261 LSB, past the limit.
+# 18 LSB, and the lock holds. At 141.9 ppm/mV it moves 11.75 MHz, 261 LSB, past the limit, where the
+# band hops down with no search, and the lock flag drops for a few microseconds at the step's edges.
 supply_run() {
     "$model" supply "$cases/bands_even.txt" --ratios 5888 --seeds 1 --count-delay 2.5 --ripple-end 4.0 \
         --vdda-ppm-mv "$1" --vddb-ppm-mv "$2" 2>&1
@@ -198,7 +199,7 @@ else
     fail supply_small "$(grep -v '^#' <<<"$out" | tr '\n' ' ')"
 fi
 out=$(supply_run 141.9 -16.2)
-if grep -qx 'supply_step_held = 0' <<<"$out" && grep -q '^# run seed 1 vdda: .*lock dropped' <<<"$out"; then
+if grep -qx 'supply_step_held = 0' <<<"$out" && grep -q '^# run seed 1 vdda: .*lock dropped.* 0 search restarts' <<<"$out"; then
     pass supply_large
 else
     fail supply_large "$(grep -v '^#' <<<"$out" | tr '\n' ' ')"
