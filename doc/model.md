@@ -94,11 +94,14 @@ a failure, so the list has to be pruned when a case is fixed. No row judges `lis
 `signoff` prints it with the other figures. The Icarus search testbench treats its own listed
 misses the same way and prints `search_listed_misses` apart from `search_failures`.
 
-At this revision each of the two has one listed miss, the RATIO step from 23.0 to 23.25 after a lock
-from reset. The search locks 23.0 at trim 3, band 14, where 23.25 needs a fine code at the top of
-the middle range of 128 to 895 or above it (about 930 in the logic bench and 894 in the testbench).
-The sequencer then restarts the search, as the logic is designed to, and the check that the step
-makes no probe fails. The same step taken from a preset into Acquire at trim 4 passes in both.
+At this revision the logic bench has two listed misses and the testbench none. The first is the
+RATIO step from 23.0 to 23.25 and back after a lock from reset. The search locks 23.0 at trim 3,
+band 14, and 23.25 ends above the middle range of 128 to 895, where tracking hops to band 15. The
+write back to 23.0 then predicts fine 89, below the middle range, so the sequencer restarts the
+search, as the logic is designed to, and the check that the step makes no probe fails. The same
+step taken from a preset into Acquire at trim 4 passes. The second is a drift past band 0, whose
+hop from band 4 to band 3 at trim 3 lands 24 codes off and counts as a false lock for a microsecond
+(`notes/track-band-hop.md`). In the testbench the step to 23.25 hops and passes.
 
 Five cases hold a probe just under a ratio at which the sampled phase repeats every few cycles
 (`notes/probe-third-ratio.md`). Three run on the hand-made even table, where the band 16 probe at

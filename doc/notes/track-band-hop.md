@@ -112,6 +112,10 @@ listed miss for its 1.24 MHz there. The logic bench's own tables (`bands_tt.txt`
 `bands_ff.txt`) come from an earlier DAC with a band step of 516 to 642 codes, where a hop lands
 9 MHz off, so the drift cases moved to the CI tables.
 
+Each hop bypasses the DAC's gate filter for one timer period (11.4 to 22.1 us at ff to ss,
+`dac-flicker-noise.md`), so the cells carry the bias noise unfiltered for that time. The model takes
+the coarse step's response but not this noise.
+
 A RATIO write whose predicted code lies outside 128 to 895 still restarts the search
 (write_step_and_back). The same hop could be applied to the prediction, which would take such a
 write into Acquire in the neighbouring band.
