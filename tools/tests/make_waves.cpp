@@ -410,6 +410,34 @@ void ratio_step(const std::string& path)
            [=](double t) { return trapezoid(40e6 * (t - first_edge), 150e-12 * 40e6); }, update});
 }
 
+// DAC steps of 1 uA at 20 ns. In the fine case 90 % of the step settles with 5 ns and 10 % with
+// 10 us. In the bypass case the second part takes 0.5 us, and 15 us after the step, where tmr
+// rises through 0.9 V, the current overshoots by 1 % of the step and comes back with 8 us.
+void dac_response_waves(const std::string& folder)
+{
+    const double start = 20e-9, before = 100e-6, step = 1e-6, open = 15e-6;
+    auto current = [=](double fraction) { return before + step * (1 - fraction); };
+    Signal fine = [=](double t) {
+        double x = t - start;
+        return current(x < 0 ? 1 : 0.9 * std::exp(-x / 5e-9) + 0.1 * std::exp(-x / 10e-6));
+    };
+    Signal bypass = [=](double t) {
+        double x = t - start;
+        if (x < 0)
+            return current(1);
+        double fraction = 0.9 * std::exp(-x / 5e-9) + 0.1 * std::exp(-x / 0.5e-6);
+        if (x >= open)
+            fraction -= 0.01 * std::exp(-(x - open) / 8e-6);
+        return current(fraction);
+    };
+    Signal tmr = [=](double t) { return t < start ? 1.8 : std::min(1.8, 0.9 * (t - start) / open); };
+    write(folder + "/dac_fast.txt", time_grid(220e-9, 0.05e-9, {start}), {"i(vring_sense)"}, {fine});
+    write(folder + "/dac_slow.txt", time_grid(40.02e-6, 20e-9, {start}), {"i(vring_sense)"}, {fine});
+    write(folder + "/dac_bypass_fast.txt", time_grid(220e-9, 0.05e-9, {start}), {"i(vring_sense)"}, {bypass});
+    write(folder + "/dac_bypass_slow.txt", time_grid(40.02e-6, 20e-9, {start, start + open}),
+          {"i(vring_sense)", "v(xdac.tmr)"}, {bypass, tmr});
+}
+
 void run(const std::string& folder)
 {
     // edges: 913.7 MHz sine, rising through 0.9 V where the phase is a whole cycle
@@ -450,6 +478,7 @@ void run(const std::string& folder)
     kick_waves(folder, "kicks_minus", -1);
 
     ratio_step(folder + "/ratio_step.txt");
+    dac_response_waves(folder);
 }
 
 // Reference and kicked ring nodes at 900 MHz with known phase steps, and their kick list.

@@ -655,4 +655,27 @@ refuse stepcompare_no_column "ratio_step.txt: no column 'v\(pfine0\)'" \
 refuse stepcompare_wave_garbled "wave_garbled.txt" \
     "$stepcompare" "$cases/wave_garbled.txt" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model.txt"
 
+
+# dacresponse: a two-part fine step, and a band step whose bypass opens 15 us after it
+dacresponse=$build/dacresponse
+dac_args=(--col 'i(vring_sense)' --start 20e-9 --final 101e-6 --step 4 --run test)
+check dacresponse_fine "step_na:1000:1e-6 settle_s:6.9315e-6:0.1% overshoot_pct:0:1e-9 wrong_way_pct:0:1e-9 remaining_end:0.0018316:0.1% tail_tau_s:10e-6:0.1%" \
+    "$dacresponse" --fast "$work/dac_fast.txt" --slow "$work/dac_slow.txt" "${dac_args[@]}" --fit-from 10e-6 \
+    --out "$work/dac_fine_table.txt"
+if grep -qx '# tail_tau_ns = 10000' "$work/dac_fine_table.txt" && grep -qx '# step = 4' "$work/dac_fine_table.txt" &&
+    awk '!/^#/ { if (NF != 2 || (rows++ && $1 <= last)) exit 1; last = $1 } END { exit !(rows > 500) }' "$work/dac_fine_table.txt"; then
+    pass dacresponse_table
+else
+    fail dacresponse_table "keys or rows of dac_fine_table.txt"
+fi
+check dacresponse_bypass "settle_s:346.57e-9:0.2% bypass_open_s:15e-6:0.1% bypass_error_na:10:0.5% bypass_error_frac:-0.01:0.5% bypass_decay_s:8e-6:0.5% tail_tau_s:8e-6:0.1% remaining_at:0.0040762:0.1%" \
+    "$dacresponse" --fast "$work/dac_bypass_fast.txt" --slow "$work/dac_bypass_slow.txt" "${dac_args[@]}" \
+    --bypass 'v(xdac.tmr)' --level 0.9 --at 1.6e-6 --out "$work/dac_bypass_table.txt"
+refuse dacresponse_sign "dac_bypass_slow.txt: the remaining fraction changes sign" \
+    "$dacresponse" --fast "$work/dac_bypass_fast.txt" --slow "$work/dac_bypass_slow.txt" "${dac_args[@]}" \
+    --fit-from 1e-6 --out "$work/dac_sign_table.txt"
+refuse dacresponse_never "dac_slow.txt: i\(vring_sense\) ends .*never settles" \
+    "$dacresponse" --fast "$work/dac_fast.txt" --slow "$work/dac_slow.txt" --col 'i(vring_sense)' --start 20e-9 \
+    --final 100.5e-6 --step 4 --run test --fit-from 10e-6 --out "$work/dac_never_table.txt"
+
 finish

@@ -35,6 +35,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `dacbasis table` | `dacbasis table dac_points.txt --out dac_codes.txt --limit 0.1` | `basis_codes`, `check_codes`, `share_all`, `share_drift`, `basis_check_err_lsb`, `basis_check_err_code`, and the table `dac_codes.txt` |
 | `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
 | `stepsettle` | `stepsettle up_edges.txt --step 26e-9 --start 907.7e6 --final 917.5e6 --tol 0.05 --cycles 8` | `step_hz`, `windows_after`, `overshoot_pct`, `settle_s` |
+| `dacresponse` | `dacresponse --fast large_fast.wave --slow large_slow.wave --col i(vring_sense) --start 2.13e-9 --final 98.1e-6 --step 222 --run TEXT --fit-from 10e-6 --out dac_response_large.txt` | `step_na`, `x_before_a`, `final_a`, `settle_s`, `overshoot_pct`, `wrong_way_pct`, `remaining_end`, `end_s`, `tail_tau_s`, `tail_fit_rms`, with `--at` `remaining_at`, with `--bypass` `bypass_open_s`, `bypass_peak_s`, `bypass_error_na`, `bypass_error_frac`, `bypass_decay_s`, and the table |
 | `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --level 0.9 --write-after 187.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_cycle`, `step_updates`, `step_model_updates`, `step_unmatched_updates`, `step_final_mhz`, `model_final_mhz` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
@@ -57,6 +58,8 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 `settle` finds the instant after which a column stays within `--tol` of `--target` to the end of the data, with the band edge interpolated between samples. A column outside the band at the last sample fails rather than print a time.
 
 `stepsettle` reads the edge times of a ring (an `edges --out` file) through a frequency step. The frequency is taken over every run of `--cycles` consecutive cycles and belongs to the run's last edge, so the settling time is counted to the end of the last run outside the band, never to its middle. The response is (f - start) / (final - start), so a step down reads as a step up, and a run that ends outside the band fails rather than print a time.
+
+`dacresponse` turns one DAC step of `benches/dac_response.sh` into the loop model's response table. It reads two runs of the same step, one with a fine time step over the first 200 ns and one with a coarse step to the end, and uses the first wherever it has data. The final value comes from an operating point at the new code rather than from the end of the run, because the DAC's filter leaves part of every step to decay over about 10 us, past the run's end. The table's tail beyond the data, `tail_tau_ns`, is fitted over the end of the slow run, where only that decay is left.
 
 `dacbasis` builds the fine DAC's current at every code from operating points at a few: every unit's first code, every binary code of the middle unit, the last code of unit 0 and the top code (the model is in `doc/notes/dac-basis-sweep.md`). Every further code in the point file is a check against the built table, and `--limit` fails a run whose largest check error exceeds it, after the figures are printed.
 
