@@ -16,18 +16,23 @@ FINE=$2
 [[ $YT_RING_LOAD =~ ^ring_a=[-+0-9.eE]+\ ring_vt=[-+0-9.eE]+\ ring_b=[-+0-9.eE]+$ ]] ||
     fail "YT_RING_LOAD must read \"ring_a=A ring_vt=V ring_b=B\", not \"$YT_RING_LOAD\""
 
-# band search and trim walk, as rtl/yt_band_search.sv and rtl/yt_logic.sv make them
+# The band search and the trim walk hold the fine code at mid-scale, so a band or trim step
+# changes nothing else, and the walk probes band 15 (rtl/yt_band_search.sv, rtl/yt_logic.sv).
 FINE_MID=512
 TRIM_BAND=15
-LARGE=222
+
+# fine steps of a few LSB and of the ratio step's size
 SMALL=4
+LARGE=222
+
 STEP_AT=2n
 FAST_STOP=200n
 SLOW_STOP=${YT_DAC_RESPONSE_STOP:-40u}
-# The walk counts 64 reference cycles after each trim step.
-WALK_SETTLE=1.6e-6
-# Fine steps decay only through the DAC's filter, from vbpf's kick, so their tail is fitted
-# well after the hold loop has settled.
+# The band search and the walk count 64 reference cycles after each step. A fine step's tail is
+# read at 100 ns, after the hold loop has settled, and fitted from 10 us, where only the filter's
+# decay is left.
+PROBE_SETTLE_NS=1600
+FINE_TAIL_NS=100
 FINE_FIT_FROM=10e-6
 
 # the ring's vring capacitor in the netlist of this run
@@ -146,11 +151,17 @@ while read -r name band_from band_to fine_from fine_to pvt_from pvt_to size; do
     options=(--fast ${name}_fast.wave --slow ${name}_slow.wave --col "i(vring_sense)" --start "$start"
              --final "$final" --step "$size" --run "$run")
     case $name in
-        coarse|trim) options+=(--bypass "v(xdac.tmr)" --level "$(calc "$VDD / 2")" --at $WALK_SETTLE) ;;
-        *) options+=(--fit-from $FINE_FIT_FROM) ;;
+        coarse|trim) at_ns=$PROBE_SETTLE_NS; options+=(--bypass "v(xdac.tmr)" --level "$(calc "$VDD / 2")") ;;
+        *) at_ns=$FINE_TAIL_NS; options+=(--fit-from $FINE_FIT_FROM) ;;
     esac
+    options+=(--at "${at_ns}e-9")
     "$TOOLS/dacresponse" "${options[@]}" --out "$SIGNOFF_DIR/dac_response_$name.txt" > $name.meas ||
         fail "dacresponse failed on the $name step"
     echo "# run: $run"
-    sed "s/^/dac_${name}_/" $name.meas
+    awk -v prefix="dac_${name}_" -v at="$at_ns" '
+        $1 == "settle_s" { printf "%ssettle_ns = %.6g\n", prefix, $3 * 1e9; next }
+        $1 ~ /^(end|tail_tau|bypass_open|bypass_peak|bypass_decay)_s$/ {
+            sub(/_s$/, "_us", $1); printf "%s%s = %.6g\n", prefix, $1, $3 * 1e6; next }
+        $1 == "remaining_at" { printf "%sremaining_%sns = %s\n", prefix, at, $3; next }
+        { print prefix $0 }' $name.meas
 done <<< "$steps"
