@@ -188,9 +188,11 @@ ring_b at or above 1.
 
 ## Open items
 
-- The model reads the upward steps only. At tt the downward 222 LSB step settles in 8.6 ns with
-  4.9 % undershoot against 6.1 ns and 3.3 % up, and the 4 LSB step down overshoots by 162 %
-  against 15 % up, because its switching kick has the other sign (`tt1`, startup load).
+- The model reads the upward steps only. At tt the downward steps leave the same tail (0.012 and
+  0.011 of the step at 100 ns, 10.1 and 10.4 us), but the 222 LSB step down overshoots by 6.5 %
+  and settles in 15.6 ns against 5.0 % and 5.2 ns up, and the 4 LSB step down overshoots by
+  214 % against 17 % up, because its switching kick has the other sign (`final_tt_down`, local
+  load, `YT_DAC_RESPONSE_DOWN=1`).
 - The small and large tables depend on which binary bits the step moves, and at ss and ff the
   divider's settling sets the large step's time. A fine step with a binary part in `dac_step`
   would show this on the extracted ring.
