@@ -47,8 +47,9 @@ unit_base=$(( FINE / 32 * 32 ))
 small_low=$(( FINE - SMALL / 2 ))
 (( small_low < unit_base )) && small_low=$unit_base
 (( small_low + SMALL > unit_base + 31 )) && small_low=$(( unit_base + 31 - SMALL ))
-large_low=$(( FINE - LARGE / 2 ))
-(( large_low < 0 )) && large_low=0
+# The large step is the ratio step's own, from FINE upwards, because its time depends on the binary
+# part at both ends (doc/notes/dac-response.md).
+large_low=$FINE
 (( large_low + LARGE > 1023 )) && large_low=$(( 1023 - LARGE ))
 band_from=$(( BAND > 0 ? BAND - 1 : 1 ))
 pvt_from=$(( PVT > 0 ? PVT - 1 : 1 ))

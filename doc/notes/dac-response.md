@@ -41,10 +41,12 @@ band 1 or trim 1 when BAND or PVT is 0.
 Each step runs three decks: an operating point at the new codes, a fast transient of 200 ns with a
 100 ps step limit, and a slow one of 40 us with a 20 ns limit. `tools/dacresponse` reads both
 transients, the fast one wherever it has data, and counts time from the instant the first
-buffered code bit crosses half the supply. The final value comes from the operating point and not
-from the end of the run, because every step leaves a part that decays over about 10 us. The
-table's `tail_tau_ns` is fitted over the end of the slow run, from 10 us after a fine step and
-over the second half of the time after the bypass opens for the band and trim steps.
+buffered code bit crosses half the supply. The switches start to conduct before their gate
+crosses half the supply, so the first row is already off 1 (0.90 to 0.97 for the 222 LSB steps,
+0.17 to 2.5 for the 4 LSB steps in the results below). The final value comes from the operating
+point and not from the end of the run, because every step leaves a part that decays over about
+10 us. The table's `tail_tau_ns` is fitted over the end of the slow run, from 10 us after a fine
+step and over the second half of the time after the bypass opens for the band and trim steps.
 `YT_DAC_RESPONSE_DOWN=1` adds the same fine steps downwards (`dac_response_small_down.txt` and
 `_large_down.txt`), which the model does not read, and `YT_DAC_RESPONSE_STOP` sets the slow run's
 length.
