@@ -27,7 +27,7 @@ loads. The codes step once, at 2 ns with 100 ps edges.
 | Table | Step | Codes | Why |
 |---|---|---|---|
 | small | 4 LSB up | FINE - 2 to FINE + 2, moved inside FINE's unit | tracking corrections; a unit carry would be a step of its own kind |
-| large | 222 LSB up | FINE - 111 to FINE + 111 | CODE_STEP's prediction for a RATIO step of 64 (`ratio-step.md`) |
+| large | 222 LSB up | FINE to FINE + 222 (FINE - 222 to FINE near the top) | the ratio step from the target code, 222 codes by CODE_STEP for a RATIO step of 64 (`ratio-step.md`) |
 | coarse | 1 band up | band BAND - 1 to BAND at fine 512 | the band search's last step, the choice between two neighbours |
 | trim | 1 code up | trim PVT - 1 to PVT at band 15, fine 512 | the walk's last step |
 
@@ -42,7 +42,7 @@ Each step runs three decks: an operating point at the new codes, a fast transien
 100 ps step limit, and a slow one of 40 us with a 20 ns limit. `tools/dacresponse` reads both
 transients, the fast one wherever it has data, and counts time from the instant the first
 buffered code bit crosses half the supply. The switches start to conduct before their gate
-crosses half the supply, so the first row is already off 1 (0.90 to 0.97 for the 222 LSB steps,
+crosses half the supply, so the first row is already off 1 (0.87 to 0.97 for the 222 LSB steps,
 0.17 to 2.5 for the 4 LSB steps in the results below). The final value comes from the operating
 point and not from the end of the run, because every step leaves a part that decays over about
 10 us. The table's `tail_tau_ns` is fitted over the end of the slow run, from 10 us after a fine
@@ -65,12 +65,13 @@ run folder, codes and load:
 | `dac_NAME_bypass_decay_us` | time for that error to fall to 1/e |
 | `dac_NAME_tail_tau_us`, `_remaining_end` | the table's tail and its last value |
 
-At tt the whole script took 88 s of wall time with `YT_JOBS=2` and 2.50 core minutes (143.5 s user,
-6.4 s system, run `final_tt` with nothing else of this work running).
+At tt the whole script took 105 s of wall time with `YT_JOBS=2` and 3.0 core minutes (173.3 s
+user, 6.9 s system, run `final2_tt` with nothing else of this work running, on a machine shared
+with other work). The same decks with the earlier large step took 2.5 core minutes (`final_tt`).
 
 ## Results
 
-Runs `final_tt`, `final_ss` and `final_ff` under `/work/runs/dac-resp/` (commit 341812f, by hand
+Runs `final2_tt`, `final2_ss` and `final2_ff` under `/work/runs/dac-resp/` (commit 174e859, by hand
 with the header and netlist of the last CI run's loop bench, 115e581), at the codes and trims that
 the loop bench of that CI run chose, and with the ring load fitted to that bench's nine ring
 points around the band (below).
@@ -79,9 +80,10 @@ points around the band (below).
 |---|---|---|---|
 | Band, fine, trim | 14, 530, 4 | 17, 494, 5 | 13, 640, 2 |
 | Small step (nA), settle_ns, overshoot_pct | 21.6, 37.5, 17.0 | 21.3, 60.1, 540 | 20.7, 26.7, 36.8 |
-| Large step (nA), settle_ns, overshoot_pct | 1196, 5.2, 5.0 | 1192, 36.2, 11.3 | 1167, 28.1, 12.6 |
-| Fine steps' remaining fraction at 100 ns (small, large) | 0.012, 0.011 | 0.017, 0.021 | 0.011, 0.011 |
-| Fine tail_tau_us (small, large) | 10.1, 10.4 | 11.8, 11.4 | 8.6, 9.4 |
+| Large step codes | 530 to 752 | 494 to 716 | 640 to 862 |
+| Large step (nA), settle_ns, overshoot_pct | 1196, 30.3, 9.4 | 1191, 30.3, 8.8 | 1167, 31.3, 17.2 |
+| Fine steps' remaining fraction at 100 ns (small, large) | 0.012, 0.011 | 0.017, 0.022 | 0.011, 0.012 |
+| Fine tail_tau_us (small, large) | 10.1, 10.4 | 11.8, 11.5 | 8.6, 9.2 |
 | Band step (nA), remaining at 1.6 us | 2145, 0.00057 | 2047, 0.0040 | 2159, 0.00050 |
 | Band step: bypass opens (us), error (nA), fraction of the step, decay to 1/e (us) | 14.8, 20.6, 0.96 %, 5.7 | 21.1, 15.5, 0.76 %, 7.4 | 11.5, 27.3, 1.26 %, 5.1 |
 | Trim step (nA), remaining at 1.6 us | 7641, 0.021 | 10379, 0.044 | 9556, 0.0054 |
@@ -95,7 +97,7 @@ band 11 to 12 with vring held).
 ### What the tables show
 
 Every code edge first kicks vring through the switches' gate charge, against the step. The kick
-peaks 0.1 to 0.3 ns after the edge. It reaches 1.0 to 2.9 times a 222 LSB step and is back inside
+peaks 0.1 to 0.3 ns after the edge. It reaches 1.0 to 2.8 times a 222 LSB step and is back inside
 the step within 0.5 ns, and 10 to 15 times a 4 LSB step, where it takes some nanoseconds to decay
 (at tt and ff the current is still on the far side of its starting value 5 ns after the edge). The
 table's 0.1 ns rows keep this, and its charge, not its height, is what the ring sees.
@@ -107,15 +109,22 @@ held by a source instead of the ring load (`held_tt`, 419 to 641 at tt) the frac
 190 ns is 0.0007 against 0.011 with the load. The loop sees it as a slow error in each correction,
 and the tables carry it.
 
-At ss and ff the large step settles in 28 to 36 ns with 11 to 13 % of undershoot, against 5 ns at
-tt. The difference is the binary part of the codes. When the code crosses units, the divider moves
-to another unit, and vdiv, in weak inversion on one unit's current, has to settle again before the
-binary shares are right. A step across whole units alone (384 to 640) settles in 6.9 ns at ss,
-while the same eight units with 29 LSB of binary part on both sides (413 to 669, `div_ss`) take
-37.1 ns with 11.3 % undershoot. The large steps here carry 31 to 29 LSB of binary part at ss
-(383 to 605), 17 to 15 at ff (529 to 751) and 3 to 1 at tt (419 to 641). The small steps move
-only binary bits, and at ss their current swings past its final value by up to 5.4 times the step
-and stays past it for about 28 ns.
+A large step's time depends on the binary part of its codes. When the code crosses units, the
+divider moves to another unit, and vdiv, in weak inversion on one unit's current, has to settle
+again before the binary shares are right. Eight whole units alone settle within 7 ns, and the
+same eight units with 29 LSB of binary part at both ends take 28 to 37 ns with 11 to 16 % of
+undershoot (by-hand runs of this fixture, local load, `cmp_C` and `div_C`):
+
+| Corner | 384 to 640, no binary part | 413 to 669, 29 LSB of binary part |
+|---|---|---|
+| tt | 5.0 ns, 2.5 % undershoot | 32.2 ns, 13.8 % |
+| ss | 6.9 ns, 1.1 % | 37.1 ns, 11.3 % |
+| ff | 3.6 ns, 3.1 % | 28.2 ns, 16.1 % |
+
+The bench's first version centred the large step on FINE, which gave 5.2 ns at tt only because
+419 to 641 carries 3 and 1 LSB of binary part. It now takes the ratio step's own codes. The small
+steps move only binary bits, and at ss their current swings past its final value by up to 5.4
+times the step and stays past it for about 28 ns.
 
 The band step settles within 5 % in 78 to 246 ns. After its kick about a tenth of the step
 follows with a few hundred nanoseconds, most likely the cells' gate recovering from the coarse
@@ -136,9 +145,9 @@ The `dac_step` bench of the last CI run reads the ring frequency within 5 % of a
 
 | Corner | dac_step settle_ns (CI) | vring a cycle at a time in the CI waves, up and down | This fixture, 384 to 640 | This bench's large step |
 |---|---|---|---|---|
-| tt | 11.3 | 5.0, 6.9 ns | 5.0 ns, 2.5 % undershoot | 5.2 ns (419 to 641) |
-| ss | 13.5 | 13.7, 9.2 ns | 6.9 ns, 1.1 % | 36.2 ns (383 to 605) |
-| ff | 10.3 | 4.0, 4.8 ns | 3.6 ns, 3.1 % | 28.1 ns (529 to 751) |
+| tt | 11.3 | 5.0, 6.9 ns | 5.0 ns, 2.5 % undershoot | 30.3 ns (530 to 752) |
+| ss | 13.5 | 13.7, 9.2 ns | 6.9 ns, 1.1 % | 30.3 ns (494 to 716) |
+| ff | 10.3 | 4.0, 4.8 ns | 3.6 ns, 3.1 % | 31.3 ns (640 to 862) |
 
 The third column averages the extracted ring's vring over each ring cycle of the CI waves
 (`dac_step/C/up` and `down`, step.wave and edges.txt) against the other run's level before its
@@ -146,9 +155,9 @@ step. `dac_step` judges windows of 8 ring cycles (8.7 ns) and counts to the end 
 outside the band, so it reads up to one window later than the ring settles. The extracted ring and
 the fitted load agree on the levels (vring 1.2541 to 1.2581 V in the CI waves at tt, 1.2542 to
 1.2583 V here), so with the same codes the two differ by little more than the window. At ss the CI
-waves ring somewhat more (6.5 % undershoot going up, 1.1 % here). The large step of this bench is
-slower at ss and ff for the reason above: 384 to 640 has no binary part, so `dac_step` never sees
-the divider settle.
+waves ring somewhat more (6.5 % undershoot going up, 1.1 % here). The large step of this bench
+takes about 30 ns at every corner for the reason above: 384 to 640 has no binary part, so
+`dac_step` never sees the divider settle.
 
 ## Ring load
 
@@ -157,11 +166,11 @@ constants put vring 0.12 to 0.19 V above the extracted ring (1.40 V at tt for 97
 1.254 V in the CI waves), which leaves the DAC's output less headroom at ss and ff and changes the
 responses:
 
-| Corner | Startup load: large settle_ns, overshoot_pct, remaining at 100 ns | Local load |
+| Corner, large step of the first version | Startup load: settle_ns, overshoot_pct, remaining at 100 ns | Local load (`final_C`) |
 |---|---|---|
-| tt | 6.1, 3.3, 0.024 (`tt1`) | 5.2, 5.0, 0.011 |
-| ss | 188, 10.1, 0.051 (`ss`) | 36.2, 11.3, 0.021 |
-| ff | 28.5, 14.8, 0.014 (`ff`) | 28.1, 12.6, 0.011 |
+| tt, 419 to 641 | 6.1, 3.3, 0.024 (`tt1`) | 5.2, 5.0, 0.011 |
+| ss, 383 to 605 | 188, 10.1, 0.051 (`ss`) | 36.2, 11.3, 0.021 |
+| ff, 529 to 751 | 28.5, 14.8, 0.014 (`ff`) | 28.1, 12.6, 0.011 |
 
 At ss the startup load's 5 % tail sits on the band's edge, so the settling time reads the tail.
 The local loads used above are fitted to the nine ring points of the CI loop bench at each corner
@@ -191,11 +200,11 @@ ring_b at or above 1.
 ## Open items
 
 - The model reads the upward steps only. At tt the downward steps leave the same tail (0.012 and
-  0.011 of the step at 100 ns, 10.1 and 10.4 us), but the 222 LSB step down overshoots by 6.5 %
-  and settles in 15.6 ns against 5.0 % and 5.2 ns up, and the 4 LSB step down overshoots by
-  214 % against 17 % up, because its switching kick has the other sign (`final_tt_down`, local
-  load, `YT_DAC_RESPONSE_DOWN=1`).
-- The small and large tables depend on which binary bits the step moves, and at ss and ff the
-  divider's settling sets the large step's time. A fine step with a binary part in `dac_step`
-  would show this on the extracted ring.
+  0.011 of the step at 100 ns, 10.1 and 10.4 us), but the 222 LSB step down (641 to 419, first
+  version) overshoots by 6.5 % and settles in 15.6 ns against 5.0 % and 5.2 ns up, and the 4 LSB
+  step down overshoots by 214 % against 17 % up, because its switching kick has the other sign
+  (`final_tt_down`, local load, `YT_DAC_RESPONSE_DOWN=1`).
+- The small and large tables depend on which binary bits the step moves, and the divider's
+  settling sets the large step's time at every corner. A fine step with a binary part in
+  `dac_step` would show this on the extracted ring.
 - The fine steps' 1 to 2 % tail through vbpf lies in the DAC's design and is not changed here.
