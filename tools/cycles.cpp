@@ -11,7 +11,7 @@ namespace {
 
 const char* help_text =
     "usage: cycles FILE --ref REFFILE --ring A,B,C --state S2,S1,S0 --level V --delay D\n"
-    "              [--ref-end ENDFILE [--hold H2,H1,H0]] [--hyst V] [--out FILE]\n"
+    "              [--ref-end ENDFILE [--hold H2,H1,H0 [--from T]]] [--hyst V] [--out FILE]\n"
     "              [--fine F9,F8,F7,F6,F5,F4,F3,F2,F1,F0 --target up|down --preset CODE]\n"
     "\n"
     "REFFILE lists the sampling instants, one time per line (e.g. the --out of an edges\n"
@@ -65,7 +65,14 @@ const char* help_text =
     "  tracking_lag_ps (the largest of the three lags), tracking_lag_pairs (the\n"
     "  smallest pair count), untracked_samplers\n"
     "where a sampler with fewer than 3 pairs is untracked: its hold node does not\n"
-    "follow its tap, and every sample counts as wrong.\n"
+    "follow its tap, and every sample counts as wrong. --from T leaves out the hold\n"
+    "crossings before T, such as those of a circuit still starting.\n"
+    "\n"
+    "cycles FILE --lag-only --ring A,B,C --hold H2,H1,H0 --level V [--from T] [--hyst V]\n"
+    "measures the tracking lag alone, over any stretch of the data where the\n"
+    "samplers track, and takes none of the sampling options. It prints\n"
+    "  tracking_lag_ps, tracking_lag_pairs\n"
+    "and fails when a sampler has fewer than 3 pairs.\n"
     "\n"
     "sextants_sampled counts the distinct valid sextants read at the instants, so a\n"
     "run whose ring phase slides shows that every sextant was met.\n"
@@ -137,20 +144,97 @@ int sextant(int bits)
     return index[bits & 7];
 }
 
+// Tracking lag of each sampler: every crossing of its hold node from FROM on is paired with the
+// latest crossing of its tap in the same direction up to 250 ps before it
+struct Lags {
+    double lag[3] = {0, 0, 0};
+    bool untracked[3] = {false, false, false};
+    long long pairs[3] = {0, 0, 0};
+    long long fewest_pairs = 0, untracked_samplers = 0;
+};
+
+Lags tracking_lags(const yt::Waveform& wave, std::size_t hold_column, double level, double hysteresis, double from)
+{
+    const double pair_window = 250e-12;
+    Lags lags;
+    for (std::size_t c = 0; c < 3; ++c) {
+        std::vector<yt::Crossing> taps, holds;
+        yt::find_crossings(wave, c, level, hysteresis, taps);
+        yt::find_crossings(wave, hold_column + c, level, hysteresis, holds);
+        double sum = 0;
+        long long pairs = 0;
+        for (const auto& held : holds) {
+            if (held.time < from)
+                continue;
+            const yt::Crossing* partner = nullptr;
+            for (const auto& tap : taps) {
+                if (tap.time > held.time)
+                    break;
+                if (tap.rising == held.rising && held.time - tap.time <= pair_window)
+                    partner = &tap;
+            }
+            if (partner) {
+                sum += held.time - partner->time;
+                ++pairs;
+            }
+        }
+        // A hold node that does not follow its own tap is a sampler on the wrong tap or
+        // none: every one of its samples counts as wrong.
+        if (pairs < 3) {
+            lags.untracked[c] = true;
+            ++lags.untracked_samplers;
+        } else {
+            lags.lag[c] = sum / double(pairs);
+        }
+        lags.pairs[c] = pairs;
+        lags.fewest_pairs = c == 0 ? pairs : std::min(lags.fewest_pairs, pairs);
+    }
+    return lags;
+}
+
+// Tracking lag alone, from taps and hold nodes over any stretch of tracking
+void run_lag(const yt::Options& options, const std::string& path, const std::vector<std::string>& ring,
+             double level, double hysteresis, double from)
+{
+    for (const char* name : {"ref", "ref-end", "state", "delay", "out", "fine", "target", "preset", "count"})
+        if (options.has(name))
+            throw yt::UsageError("--lag-only takes no --" + std::string(name));
+    if (!options.has("hold"))
+        throw yt::UsageError("--lag-only needs --hold");
+    auto hold = column_list(options, "hold", 3, "three column names separated by commas, H2 first");
+    std::vector<std::string> names = ring;
+    names.insert(names.end(), hold.begin(), hold.end());
+    yt::Waveform wave = yt::read_waveform(path, names);
+    Lags lags = tracking_lags(wave, 3, level, hysteresis, from);
+    for (std::size_t c = 0; c < 3; ++c)
+        if (lags.untracked[c])
+            throw yt::Failure(path + ": " + hold[c] + " pairs with " + ring[c] + " at " + std::to_string(lags.pairs[c]) +
+                              " crossings, need at least 3");
+    yt::print_value("tracking_lag_ps", *std::max_element(lags.lag, lags.lag + 3) * 1e12);
+    yt::print_count("tracking_lag_pairs", lags.fewest_pairs);
+}
+
 void run(const yt::Options& options)
 {
     if (options.positional.size() != 1)
         throw yt::UsageError("expected exactly one waveform file");
     const std::string path = options.positional[0];
     auto ring = column_list(options, "ring", 3, "three column names separated by commas");
-    auto state = column_list(options, "state", 3, "three column names separated by commas, S2 first");
     double level = options.required_number("level");
-    double delay = options.required_number("delay");
-    if (delay < 0)
-        throw yt::UsageError("--delay must not be negative");
     double hysteresis = options.number("hyst", 0);
     if (hysteresis < 0)
         throw yt::UsageError("--hyst must not be negative");
+    double hold_from = options.number("from", -HUGE_VAL);
+    if (options.has("from") && !options.has("hold"))
+        throw yt::UsageError("--from needs --hold");
+    if (options.has("lag-only")) {
+        run_lag(options, path, ring, level, hysteresis, hold_from);
+        return;
+    }
+    auto state = column_list(options, "state", 3, "three column names separated by commas, S2 first");
+    double delay = options.required_number("delay");
+    if (delay < 0)
+        throw yt::UsageError("--delay must not be negative");
     std::string reference_path = options.required("ref");
 
     // fine-code options
@@ -243,40 +327,12 @@ void run(const yt::Options& options)
                           std::to_string(2 * (instant.size() - 1)));
 
     // tracking lag of each sampler
-    const double pair_window = 250e-12, mid_band = 0.4;
-    double lag[3] = {0, 0, 0};
-    bool untracked[3] = {false, false, false};
-    long long fewest_pairs = 0, untracked_samplers = 0;
+    const double mid_band = 0.4;
+    Lags lags;
     if (tracking)
-        for (std::size_t c = 0; c < 3; ++c) {
-            std::vector<yt::Crossing> taps, holds;
-            yt::find_crossings(wave, c, level, hysteresis, taps);
-            yt::find_crossings(wave, hold_column + c, level, hysteresis, holds);
-            double sum = 0;
-            long long pairs = 0;
-            for (const auto& held : holds) {
-                const yt::Crossing* partner = nullptr;
-                for (const auto& tap : taps) {
-                    if (tap.time > held.time)
-                        break;
-                    if (tap.rising == held.rising && held.time - tap.time <= pair_window)
-                        partner = &tap;
-                }
-                if (partner) {
-                    sum += held.time - partner->time;
-                    ++pairs;
-                }
-            }
-            // A hold node that does not follow its own tap is a sampler on the wrong tap or
-            // none: every one of its samples counts as wrong.
-            if (pairs < 3) {
-                untracked[c] = true;
-                ++untracked_samplers;
-            } else {
-                lag[c] = sum / double(pairs);
-            }
-            fewest_pairs = c == 0 ? pairs : std::min(fewest_pairs, pairs);
-        }
+        lags = tracking_lags(wave, hold_column, level, hysteresis, hold_from);
+    const double* lag = lags.lag;
+    const bool* untracked = lags.untracked;
 
     // ring count per interval, tap crossings as the hold nodes see them
     std::vector<yt::Crossing> crossings;
@@ -488,8 +544,8 @@ void run(const yt::Options& options)
     }
     if (tracking) {
         yt::print_value("tracking_lag_ps", *std::max_element(lag, lag + 3) * 1e12);
-        yt::print_count("tracking_lag_pairs", fewest_pairs);
-        yt::print_count("untracked_samplers", untracked_samplers);
+        yt::print_count("tracking_lag_pairs", lags.fewest_pairs);
+        yt::print_count("untracked_samplers", lags.untracked_samplers);
     }
     yt::print_count("count_errors", errors);
     yt::print_count("invalid_samples", invalid);
@@ -517,6 +573,6 @@ int main(int argc, char** argv)
 {
     return yt::run_tool("cycles", help_text, argc, argv, run,
                         {"ref", "ref-end", "ring", "state", "level", "delay", "hyst", "out", "fine", "target",
-                         "preset", "hold", "count"},
-                        {});
+                         "preset", "hold", "count", "from"},
+                        {"lag-only"});
 }

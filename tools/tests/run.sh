@@ -407,6 +407,18 @@ refuse cycles_hold_no_ends "cycles: --hold needs --ref-end" \
     "$cycles" "$work/cycles_hold.txt" --ref "$work/cycles_ref.txt" --ring "$tap_cols" --level 0.9 --delay 10e-9 \
     --state 'v(h2),v(h1),v(h0)' --hold "$hold_node_cols"
 
+# tracking lag alone from the same taps and hold nodes, with no sampling instants
+lag_only=("$cycles" "$work/cycles_hold.txt" --lag-only --ring "$tap_cols" --level 0.9)
+check cycles_lag_only "tracking_lag_ps:80:1" "${lag_only[@]}" --hold "$hold_node_cols"
+check cycles_lag_only_from "tracking_lag_ps:80:1 tracking_lag_pairs:110:0" "${lag_only[@]}" --hold "$hold_node_cols" --from 200e-9
+refuse cycles_lag_only_no_partner "v\(hold.slow\) pairs with v\(tap.c\) at 0 crossings, need at least 3" \
+    "${lag_only[@]}" --hold 'v(hold.a),v(hold.b),v(hold.slow)'
+refuse cycles_lag_only_after_data "v\(hold.a\) pairs with v\(tap.a\) at 0 crossings, need at least 3" \
+    "${lag_only[@]}" --hold "$hold_node_cols" --from 1
+refuse cycles_lag_only_state "--lag-only takes no --state" \
+    "${lag_only[@]}" --hold "$hold_node_cols" --state 'v(h2),v(h1),v(h0)'
+refuse cycles_lag_only_no_hold "--lag-only needs --hold" "${lag_only[@]}"
+
 # fine code 500 until instant 4, 519 from instant 5
 check cycles_fine_up "first_correction_lsb:19:0 correction_sign:1:0 correction_instant:5:0 count_errors:0:0" \
     "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$fine_cols" --target up --preset 500
