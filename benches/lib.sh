@@ -424,18 +424,71 @@ yt_aperture_ps() {
     calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))"
 }
 
-# Loop-model figures that no CI bench measures at the corner: the sampler delay, the tracking lag
-# of the first loop's cycles bench, and the counter's step and stale reads, which the counter
-# bench (outside CI) finds in sampled sextants 2 and 3 at tt, ss and ff. Sets lag_ps, count_delay
-# and ripple_end (sextants after entry into sextant 0).
+# Counter timing for the loop model, which no CI bench measures at the corner: the counter bench
+# (outside CI) finds the stale reads in sampled sextants 2 and 3 at tt, ss and ff. Sets
+# count_delay and ripple_end (sextants after entry into sextant 0).
 yt_model_fixed() {
-    case "$SIGNOFF_CORNER" in
-        ss) lag_ps=97.8 ;;
-        ff) lag_ps=37.6 ;;
-        *) lag_ps=59.6 ;;
-    esac
     count_delay=2.5
     ripple_end=4.0
+}
+
+# Samplers' tracking lag in ps, the largest of the three, from a wave that holds the sample and
+# hold nodes of every sampler. Hold crossings before 5 ns are left out, because the deck's start
+# leaves the samplers tracking for the first few hundred ps of a ref edge at time zero while the
+# taps still settle from their initial conditions.
+yt_hold_lag_ps() {
+    "$TOOLS/cycles" "$1" --lag-only --level "$(calc "$VDD / 2")" --from 5e-9 \
+        --ring "v(xana.xosc.sample3),v(xana.xosc.sample2),v(xana.xosc.sample1)" \
+        --hold "v(xana.xosc.hold3),v(xana.xosc.hold2),v(xana.xosc.hold1)" > "${1%.*}_lag.meas" ||
+        fail "no tracking lag from $1"
+    yt_value "${1%.*}_lag.meas" tracking_lag_ps
+}
+
+# The ring's current against vring, I = ring_a * (vring - ring_vt)^ring_b, least squares on the
+# logarithm through the "vring_v current_a" rows of a file at every ring_vt from 0 to 5 mV below
+# the lowest vring in 1 mV steps. Prints "ring_a=A ring_vt=V ring_b=B" as the bias and DAC decks
+# take it, and writes the fit and its rms error in percent of the current to FILE.fit.
+yt_ring_load_fit() {
+    local file=$1
+    awk 'BEGIN { n = 0 }
+        NF != 2 || $1 + 0 <= 0 || $2 + 0 <= 0 { bad = 1; exit }
+        { v[n] = $1 + 0; i[n] = $2 + 0; n++ }
+        function fit(vt,    k, x, y, sx, sy, sxx, sxy, e, sum) {
+            sx = sy = sxx = sxy = 0
+            for (k = 0; k < n; k++) {
+                x = log(v[k] - vt); y = log(i[k])
+                sx += x; sy += y; sxx += x * x; sxy += x * y
+            }
+            fb = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+            fa = exp((sy - fb * sx) / n)
+            sum = 0
+            for (k = 0; k < n; k++) { e = fa * (v[k] - vt) ^ fb / i[k] - 1; sum += e * e }
+            return sqrt(sum / n)
+        }
+        END {
+            if (bad || n < 4) exit 1
+            low = v[0]; for (k = 1; k < n; k++) if (v[k] < low) low = v[k]
+            best = -1
+            for (vt = 0; vt <= low - 0.005; vt += 0.001) {
+                err = fit(vt)
+                if (best < 0 || err < best) { best = err; a = fa; b = fb; t = vt }
+            }
+            if (best < 0) exit 1
+            printf "ring_a=%.6g ring_vt=%.4g ring_b=%.5g\n", a, t, b
+            printf "ring_load_a = %.6g\nring_load_vt_v = %.4g\nring_load_b = %.5g\n", a, t, b > FILENAME ".fit"
+            printf "ring_load_rms_err_pct = %.4g\nring_load_points = %d\n", 100 * best, n > FILENAME ".fit"
+        }' "$file" || fail "$file holds no ring load to fit: four or more rows of positive vring_v and current_a"
+}
+
+# The ring's vring decoupling capacitor in yt_osc of the netlist, as its width and length for the
+# bias and DAC decks
+yt_vring_decap() {
+    awk '/^\.subckt yt_osc /, /^\.ends/' "$SIGNOFF_NETLIST" |
+        awk 'tolower($0) ~ /^x.* vring vss sky130_fd_pr__cap_mim/ {
+                for (k = 1; k <= NF; k++) { if ($k ~ /^w=/) w = substr($k, 3); if ($k ~ /^l=/) l = substr($k, 3) }
+                n++ }
+            END { if (n != 1 || w == "" || l == "") exit 1; printf "decap_w=%s decap_l=%s\n", w, l }' ||
+        fail "no single vring capacitor with its w and l in yt_osc of $SIGNOFF_NETLIST"
 }
 
 # functions and settings for the ring points that xargs runs in parallel shells

@@ -66,7 +66,9 @@ new_run ratio_step
 {
     yt_whole_ip_deck "acquisition at band $BAND fine $FINE, ratio word $RATIO, RATIO $STEP_RATIO written on cycle $STEP_WRITE_CYCLE" \
         "$RATIO" 1 "$BAND" "$FINE" "$vring_start" 0 0 "$STEP_RATIO" "$STEP_WRITE_CYCLE"
-    vectors="v(lo) v(ref) v(pupdate) v(xana.xosc.refn) v(xana.xosc.refp)$(for i in $(seq 9 -1 0); do echo -n " v(pfine$i)"; done)"
+    vectors="v(lo) v(ref) v(pupdate) v(xana.xosc.refn) v(xana.xosc.refp)"
+    vectors+=" v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3) v(xana.xosc.hold1) v(xana.xosc.hold2) v(xana.xosc.hold3)"
+    vectors+="$(for i in $(seq 9 -1 0); do echo -n " v(pfine$i)"; done)"
     echo ".control"
     echo "save $vectors"
     echo "tran 5p $(( (STEP_WRITE_CYCLE + STEP_CYCLES) * 25 + 2 ))n 0 20p"
@@ -188,11 +190,12 @@ done > spur_phases.txt
 "$TOOLS/power" spur_0/tracking.wave --pair "v(vdda),i(vdda_src)" --pair "v(vddb),i(vddb_src)" --deliver \
     --from ${SPUR_FROM_NS}e-9 --to ${SPUR_TO_NS}e-9 > power.meas
 
-# sampler aperture at the ratio-step run's 25 ns ref edge
+# sampler aperture at the ratio-step run's 25 ns ref edge, and the samplers' tracking lag over the run
 aperture_ps=$(yt_aperture_ps ratio_step/step.wave)
+hold_lag_ps=$(yt_hold_lag_ps ratio_step/step.wave)
 
 # The model at the same codes, its band table from the ring points and band-end currents of this
-# run. Sampler delay and counter timing are the model bench's fixed values (doc/model.md). The
+# run. Counter timing takes the model bench's fixed values (doc/model.md). The
 # model releases reset one ref edge later than the cosimulated logic, whose reset input is already
 # high at the 25 ns edge, so its write goes one cycle later to keep the same number of cycles
 # between reset and write.
@@ -201,7 +204,7 @@ awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
 "$MODEL" fit model_points.txt band_currents.txt --out model_bands.txt > model_fit.meas
 "$MODEL" step model_bands.txt --ratios "$RATIO" --band "$BAND" --fine "$FINE" \
     --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles "$STEP_CYCLES" --out model_step.txt \
-    --aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
+    --aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
     --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT" > model_step.meas
 "$TOOLS/stepcompare" ratio_step/step.wave --lo "v(lo)" --ref "v(ref)" --update "v(pupdate)" --level "$half" \
     --write-after "$(calc "($STEP_WRITE_CYCLE - 0.5) * 25e-9")" --model model_step.txt \
@@ -238,6 +241,7 @@ for figure in step_dev_pct step_worst_cycle step_updates step_model_updates step
 done
 echo "step_model_final_mhz = $(yt_value step.meas model_final_mhz)"
 echo "step_aperture_ps = $aperture_ps"
+echo "step_hold_lag_ps = $hold_lag_ps"
 echo "step_model_fit_rms_err_pct = $(yt_value model_fit.meas fit_rms_err_pct)"
 echo "step_ngspice_s_per_us = $(calc "$step_seconds / (($STEP_WRITE_CYCLE + $STEP_CYCLES) * 0.025 + 0.002)")"
 echo "# speed: ngspice analysis seconds per simulated us of the whole IP, mean of the tracking runs"

@@ -1,24 +1,13 @@
 #!/usr/bin/env bash
-# Loop model at one corner: ring and DAC measured here, fitted, then lock time and window error.
+# Loop model at one corner: ring, DAC, samplers and supplies measured here, fitted, then lock time,
+# window error and supply steps.
 source "$(dirname "$0")/lib.sh"
 yt_setup
 
 MODEL=$ROOT/build/model/yt_model
 [ -x "$MODEL" ] || fail "$MODEL is not built; run make model first"
 
-# Start-up of bias and DAC from discharged nodes, first, because nothing else runs if the bias
-# does not start. The model's DAC current starts start_delay after bias_en and settles with
-# start_tau, so its 0.2 % point falls where the transient put it.
 RUN_US=300
-PVT=4 "$ROOT/benches/startup.sh" > startup.meas 2> startup.err || true
-cat startup.meas
-if ! grep -q "^startup_total_us = [0-9]" startup.meas; then
-    echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks ($(head -n 1 startup.err))"
-    echo "lock_time_us = $RUN_US"
-    exit 0
-fi
-start_delay_us=$(yt_value startup.meas dac_delay_us)
-start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
 
 # The trim that the sequencer chooses for 23.0 at this corner, at which every run below takes place,
 # and band 15 at mid-scale at every trim up to one past it, which covers each trim that the
@@ -54,6 +43,26 @@ paste -d' ' pvt_walk.txt <(head -n $(( last + 1 )) trim_currents.txt) |
         { for (k = 0; k < n; k++) if ($6 > 0.99 * i[k] && $6 < 1.01 * i[k]) next
           print 15, 512, $2, $6, $3 }' ring_fit_points.txt - > ring_fit_all.txt
 
+# Ring load for the start-up run, fitted to the ring points above as vring against DAC current
+awk '{ print $3, $4 }' ring_fit_all.txt > ring_load.txt
+ring_load=$(yt_ring_load_fit ring_load.txt)
+echo "# run: ring points and their DAC currents at this corner, I = a (vring - vt)^b"
+cat ring_load.txt.fit
+
+# Start-up of bias and DAC from discharged nodes into that load. A bias that does not start
+# stops the bench here with the run length as lock time. The model's DAC current starts
+# start_delay after bias_en and settles with start_tau, so its 0.2 % point falls where the
+# transient put it.
+PVT=4 "$ROOT/benches/startup.sh" "$ring_load" > startup.meas 2> startup.err || true
+cat startup.meas
+if ! grep -q "^startup_total_us = [0-9]" startup.meas; then
+    echo "# start-up: bias or DAC never settled in the start-up run, so the loop never locks ($(head -n 1 startup.err))"
+    echo "lock_time_us = $RUN_US"
+    exit 0
+fi
+start_delay_us=$(yt_value startup.meas dac_delay_us)
+start_tau_us=$(calc "$(yt_value startup.meas startup_dac_us) / log(500)")
+
 # DAC current at both fine ends of every band, with vring read off the ring points by code. A second
 # pass with vring taken from the ring's vring against current moved no current by more than 0.06 %
 # at tt, so one pass is kept.
@@ -64,31 +73,58 @@ awk 'BEGIN { n = 0 } NR == FNR { x[n] = $1 + $2 / 1023; v[n] = $3; n++; next }
     ring_points.txt band_ends.txt > band_dac_in.txt
 yt_dac_points band_dac_in.txt band_dac > band_currents.txt
 
-# Sampler aperture at this corner: one ref edge of the whole IP running near 920 MHz
+# Sampler aperture and tracking lag at this corner: one ref edge of the whole IP running near
+# 920 MHz, with the samplers tracking their taps over the low half of the reference cycle before it
 {
-    echo "* sampler aperture at band 15 fine 512"
+    echo "* sampler aperture and tracking lag at band 15 fine 512"
     yt_includes
     yt_fixture
     yt_levels 15 512
+    vectors="v(xana.xosc.refn) v(xana.xosc.refp) v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3)"
+    vectors+=" v(xana.xosc.hold1) v(xana.xosc.hold2) v(xana.xosc.hold3)"
     cat <<DECK
 .ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate 15)
 .control
-save v(xana.xosc.refn) v(xana.xosc.refp)
+save $vectors
 tran 5p 26n 0 20p
-wrdata aperture.wave v(xana.xosc.refn) v(xana.xosc.refp)
+wrdata aperture.wave $vectors
 .endc
 .end
 DECK
 } > aperture.sp
 yt_spice aperture.sp
 aperture_ps=$(yt_aperture_ps aperture.wave)
+hold_lag_ps=$(yt_hold_lag_ps aperture.wave)
 echo "# run: aperture, whole IP on transistors at band 15 fine 512, one ref edge"
 echo "aperture_ps = $aperture_ps"
+echo "hold_lag_ps = $hold_lag_ps"
+echo "hold_lag_pairs = $(yt_value aperture_lag.meas tracking_lag_pairs)"
 
-# Blocks whose benches do not feed the model yet take fixed values, printed with their source.
+# Ring frequency against each supply and with the counter on, at the bench's own ring point
+# nearest 920 MHz at the chosen trim. Each supply moves by 5 % of its nominal value.
+{
+    cat ring_points.txt
+    awk -v k="$PVT" '$1 == k { print 15, 512, $2, $3 }' pvt_walk.txt
+} | awk -v t=920e6 'NR == 1 || (($4 - t) ^ 2 < best) { best = ($4 - t) ^ 2; row = $0 } END { print row }' > supply_point.txt
+read -r supply_band supply_fine supply_vring supply_hz < supply_point.txt
+supply_shift=$(calc "0.05 * $VDD")
+printf '%s\n' "YT_VDDA_SHIFT=$supply_shift" "YT_VDDB_SHIFT=$supply_shift" "YT_COUNT=1" |
+    xargs -P "$JOBS" -I{} env {} bash -c 'yt_ring_point "$0" "$1" > /dev/null' "$supply_band" "$supply_fine"
+vdda_ppm=$(yt_ring_shift_ppm "$supply_band" "$supply_fine" YT_VDDA_SHIFT="$supply_shift")
+vddb_ppm=$(yt_ring_shift_ppm "$supply_band" "$supply_fine" YT_VDDB_SHIFT="$supply_shift")
+count_shift_ppm=$(yt_ring_shift_ppm "$supply_band" "$supply_fine" YT_COUNT=1)
+vdda_ppm_per_mv=$(calc "$vdda_ppm / ($supply_shift * 1e3)")
+vddb_ppm_per_mv=$(calc "$vddb_ppm / ($supply_shift * 1e3)")
+echo "# run: ring points at band $supply_band fine $supply_fine, trim $PVT, $(calc "$supply_hz / 1e6") MHz, with vdda or vddb $(calc "$supply_shift * 1e3") mV high or the counter on"
+echo "vdda_ppm_per_mv = $vdda_ppm_per_mv"
+echo "vddb_ppm_per_mv = $vddb_ppm_per_mv"
+echo "vdda_push_mhz = $(calc "$vdda_ppm * $supply_hz / 1e12")"
+echo "vddb_push_mhz = $(calc "$vddb_ppm * $supply_hz / 1e12")"
+echo "count_shift_ppm = $count_shift_ppm"
+
+# Counter timing has no bench in CI yet and takes fixed values, printed with their source.
 yt_model_fixed
 
-echo "# sampler delay $lag_ps ps, the tracking lag at $SIGNOFF_CORNER from the cycles bench of the first loop (doc/datasheet.md)"
 echo "# counter low bits $count_delay and upper bits $ripple_end sextants after entry into sextant 0, the middle of the step and the end of the stale reads that the counter bench finds in sextants 2 and 3 at tt, ss and ff (doc/notes/counter-ripple-window.md)"
 
 # Phase noise profile at this corner from the pn bench's estimate, run in a folder of its own: the
@@ -117,8 +153,9 @@ echo "# band 15 at fine 512 by trim (trim, frequency in MHz, DAC current in uA):
     awk '{ printf "%s%d %.1f %.2f", (NR > 1 ? ", " : ""), $1, $3 / 1e6, $6 * 1e6 }')"
 
 echo "# start-up: DAC current from ${start_delay_us} us after bias_en with a ${start_tau_us} us time constant (start-up run)"
-common=(--aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"
-    --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)")
+common=(--aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"
+    --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)"
+    --vdda-ppm-mv "$vdda_ppm_per_mv" --vddb-ppm-mv "$vddb_ppm_per_mv" --count-shift-ppm "$count_shift_ppm")
 
 # lock time from reset with the noise above, three ratios, four seeds each
 "$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
@@ -134,3 +171,10 @@ echo "# window runs: 1/f^2 part $window_dbc dBc/Hz at 10 MHz, flicker corner $wi
 "$MODEL" window bands.txt "${common[@]}" --pn-dbc "$window_dbc" --flicker-corner "$window_flicker_hz" --ratios 5504,5888,6144 --seeds 11,12 \
     --lock-us 1000 --window-us 50 > window.meas
 cat window.meas
+
+# Supply steps and ramps of 5 % while locked, with the noise fitted at this corner
+supply_mv=$(calc "50 * $VDD")
+echo "# supply runs: each supply stepped by $supply_mv mV in 1 us and held 100 us, then ramped across $supply_mv mV"
+"$MODEL" supply bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5888 --seeds 21,22 \
+    --step-mv "$supply_mv" --rise-us 1 --hold-us 100 --range-mv "$supply_mv" > supply.meas
+cat supply.meas

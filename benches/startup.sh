@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Start-up of bias and DAC on transistors from discharged nodes into the behavioural ring load:
 # time for vbp and for the ring current to come within 0.2 % of their settled values.
-# Another bench may call this from its run folder, so it starts from the project root.
+# The ring load is the first argument. Another bench may call this from its run folder, so it
+# starts from the project root.
 cd "$(dirname "$0")/.."
 source benches/lib.sh
 yt_setup
@@ -16,13 +17,12 @@ BAND=${YT_STARTUP_BAND:-0}
 FINE=${YT_STARTUP_FINE:-512}
 T_DAC=$(calc "$T_BIAS + $DAC_DELAY")
 
-# ring current against vring, I = a * (vring - vt)^b, fitted to four ring points at fine code 512
-# (bands 0, 10, 20 and 31) of the ring transients at each corner
-case $SIGNOFF_CORNER in
-    ss) RING="ring_a=2.30e-4 ring_vt=0.80 ring_b=1.72" ;;
-    ff) RING="ring_a=4.26e-4 ring_vt=1.05 ring_b=1.465" ;;
-    *)  RING="ring_a=3.16e-4 ring_vt=0.95 ring_b=1.48" ;;
-esac
+# Ring load from the caller's own ring points (lib.sh yt_ring_load_fit), and the ring's vring
+# capacitor from the netlist
+RING=${1:-}
+[[ $RING =~ ^ring_a=[^\ ]+\ ring_vt=[^\ ]+\ ring_b=[^\ ]+$ ]] ||
+    fail "no ring load given: pass \"ring_a=A ring_vt=V ring_b=B\" fitted at this corner as the first argument"
+RING="$RING $(yt_vring_decap)"
 
 # settled values from the operating point with every enable on
 {
