@@ -172,9 +172,9 @@ echo "# window runs: 1/f^2 part $window_dbc dBc/Hz at 10 MHz, flicker corner $wi
     --lock-us 1000 --window-us 50 > window.meas
 cat window.meas
 
-# Supply steps and ramps of 5 % while locked, with the noise fitted at this corner
+# Supply steps and ramps of 5 % while locked at the chosen trim, with the noise fitted at this corner
 supply_mv=$(calc "50 * $VDD")
 echo "# supply runs: each supply stepped by $supply_mv mV in 1 us and held 100 us, then ramped across $supply_mv mV"
-"$MODEL" supply bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5888 --seeds 21,22 \
+"$MODEL" supply bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --pvt-ref "$PVT" --ratios 5888 --seeds 21,22 \
     --step-mv "$supply_mv" --rise-us 1 --hold-us 100 --range-mv "$supply_mv" > supply.meas
 cat supply.meas
