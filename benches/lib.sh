@@ -119,10 +119,13 @@ yt_vring_estimate() {
 # optional third argument; prints "band fine vring freq". It stops short of a reference edge,
 # because ngspice aborts a transient whose stop time falls on a source's corner. A point already
 # run in this folder is printed again without a rerun. YT_COUNT=1 runs it with the counter on, and
-# YT_VDDA_SHIFT or YT_VDDB_SHIFT with a supply moved; each names its point apart.
+# YT_VDDA_SHIFT or YT_VDDB_SHIFT with a supply moved; each names its point apart. The counter's
+# enable is held low for the operating point alone, because with it high the operating point at ff
+# failed source stepping and ngspice's transient op then ran for over 6 CPU minutes without an end.
+# At tt the shift came out the same either way (151.7 against 151.9 ppm).
 yt_ring_point() {
-    local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_p${PVT:?PVT is not set}_b${1}_f${2}
-    [ "${YT_COUNT:-0}" = 0 ] || name=${name}_count
+    local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_p${PVT:?PVT is not set}_b${1}_f${2} hold=""
+    [ "${YT_COUNT:-0}" = 0 ] || { name=${name}_count; hold=" v(en_count)=0"; }
     [ "${YT_VDDA_SHIFT:-0}" = 0 ] || name=${name}_vdda${YT_VDDA_SHIFT}
     [ "${YT_VDDB_SHIFT:-0}" = 0 ] || name=${name}_vddb${YT_VDDB_SHIFT}
     if [ ! -s $name.freq ]; then
@@ -132,7 +135,7 @@ yt_ring_point() {
             yt_fixture
             yt_levels "$band" "$fine" 1 "${YT_COUNT:-0}"
             cat <<DECK
-.ic v(xana.xosc.n1)=0 v(vring)=$start
+.ic v(xana.xosc.n1)=0 v(vring)=$start$hold
 .control
 save v(lo) v(vring)
 tran 5p 26n 0 20p
