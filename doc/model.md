@@ -112,23 +112,46 @@ times the reference. A case may set its own sampler aperture with `aperture_ps`,
 
 ## Parameters and their sources
 
-The ring and DAC are measured at every corner, and so are the sampler aperture (one ref edge of the
-whole IP on transistors) and the start-up (`benches/startup.sh`, bias and DAC from discharged
-nodes into the behavioural ring load). The model's DAC current starts at the measured DAC enable
-delay after bias_en and settles with a time constant of the measured 0.2 % settling time over
-ln 500, so its 0.2 % point falls where the transient put it. A bias or DAC that never settles ends
-the bench with the run length as its lock time. The other figures are fixed and printed with their
-source.
+The ring and DAC are measured at every corner, and so are the samplers, the start-up, the supply
+sensitivity and the phase noise. The start-up run (`benches/startup.sh`) starts bias and DAC from
+discharged nodes into a behavioural ring load, I = a (vring - vt)^b, that the bench fits to the
+vring and DAC current of its own ring points (`yt_ring_load_fit`). The model's DAC current starts
+at the measured DAC enable delay after bias_en and settles with a time constant of the measured
+0.2 % settling time over ln 500, so its 0.2 % point falls where the transient put it. A bias or
+DAC that never settles ends the bench with the run length as its lock time. The counter timing is
+fixed and printed with its source.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Sampler aperture | measured | measured | measured | whole IP, one ref edge, in the model bench (the loop bench's step comparison takes it from its ratio-step run) |
-| Start-up | measured | measured | measured | `benches/startup.sh`, in the model bench |
-| Sampler delay | 59.6 ps | 97.8 ps | 37.6 ps | tracking lag from the first loop's cycles bench (fixed) |
+| Sampler delay | measured | measured | measured | the samplers' tracking lag in the same run (`yt_hold_lag_ps`, the loop bench's from its ratio-step run) |
+| Start-up | measured | measured | measured | `benches/startup.sh` into the fitted ring load, in the model bench |
+| Supply sensitivity | measured | measured | measured | ring points at the bench's own point nearest 920 MHz at the chosen trim, with vdda and then vddb 5 % high |
+| Counter-on shift | measured | measured | measured | the same point with the counter on |
 | Count delay, ripple end | 2.5, 4.0 sextants | same | same | counter bench at tt, ss and ff, outside CI (`notes/counter-ripple-window.md`, fixed) |
-| Phase noise | -100 dBc/Hz, white FM | same | same | the design target (fixed); the pn bench's profile is not fed in |
+| Phase noise | measured | measured | measured | the pn bench's ISF and `.noise` estimate, run inside the model bench |
 | PVT trim | measured | measured | measured | DC currents of bias and DAC at band 15 fine 512 at every trim, and ring points of the whole IP there from trim 0 to one past the chosen one, in the model bench; the logic bench's tables take g = 1.083 and r = 4 |
-| Supply sensitivity | none | none | none | the ring points run at the corner's own supply only, and no bench disturbs it |
+
+The supply figures are printed as `vdda_ppm_per_mv`, `vddb_ppm_per_mv` and the pushing of a 5 %
+step in MHz (`vdda_push_mhz`, `vddb_push_mhz`), and the counter's as `count_shift_ppm`. By hand on
+the netlists of the CI model bench of commit 115e581 (/work/runs/model-bench/pieces), they were:
+
+| Corner | Point | vdda | vddb | 5 % step, vdda | 5 % step, vddb | Counter on |
+|---|---|---|---|---|---|---|
+| tt | band 15 fine 512, trim 4, 934.78 MHz | 141.9 ppm/mV | -16.2 ppm/mV | 11.94 MHz | -1.37 MHz | 152 ppm |
+| ss | band 18 fine 512, trim 5, 933.23 MHz | 153.7 ppm/mV | -18.5 ppm/mV | 12.26 MHz | -1.48 MHz | 186 ppm |
+| ff | band 12 fine 512, trim 2, 897.68 MHz | 541.3 ppm/mV | -16.7 ppm/mV | 45.92 MHz | -1.42 MHz | 32 ppm |
+
+At ff a 94.5 mV vdda step raises vring by 14 mV and the ring by 5.1 %, almost four times the
+pushing at tt. The same point run to 51 ns gave 943.69 MHz over its last 10 ns against 943.60 MHz
+over 16 to 26 ns, so the figure is the settled shift and not a start-up transient
+(/work/runs/model-bench/countfix). The counter figures at ss and ff come from the held enable of
+`notes/ring-point-counter-op.md`, and the one at tt from the enable high at the operating point,
+which the held enable matches within 0.2 ppm.
+
+The model bench passes them as `--vdda-ppm-mv`, `--vddb-ppm-mv` and `--count-shift-ppm` to every
+model run, and runs `yt_model supply` after the window runs with the noise fitted at the corner,
+steps and ramps of 5 % of the corner's supply, at the chosen trim.
 
 ## Tests
 

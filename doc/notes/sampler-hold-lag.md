@@ -35,3 +35,26 @@ corner.
 
 In the `.ci/run` of commit c067c27 the cycles bench gave lags of 41.0, 61.4 and 28.9 ps, 4, 6 and 4
 samples in flight and no count error at tt, ss and ff.
+
+## Lag in the model bench
+
+The loop model's sampler delay was a fixed tracking lag from the cycles bench of an earlier
+block (59.6, 97.8 and 37.6 ps at tt, ss and ff). The model bench now measures it on its own
+aperture run, one ref edge of the whole IP at band 15 fine 512. The samplers track their taps over
+the low half of the reference cycle before that edge, about 11 ring cycles, which gives 22 or 23
+pairs of tap and hold crossings for each sampler. `cycles --lag-only` takes the lag from those
+pairs alone, with no sampling instants, so the run keeps its 26 ns. A run long enough for the
+cycles mode would have needed three instants, three times the simulated time. The loop bench takes
+the lag from its ratio-step run the same way.
+
+| Corner | Aperture run | Pairs | cycles bench, CI of 115e581 | Pairs |
+|---|---|---|---|---|
+| tt | 42.8 ps | 22 | 42.2 ps | 313 |
+| ss | 65.3 ps | 22 | 61.3 ps | 301 |
+| ff | 32.6 ps | 23 | 28.9 ps | 303 |
+
+The aperture-run figures are by-hand runs of the model bench's aperture deck (commit 1bffaa4) on
+the netlists of the CI model bench of 115e581 (/work/runs/model-bench/pieces/tt, ss and ff). The
+cycles bench runs in acquisition at 923.75 MHz over ten cycles, and the aperture run sits at the
+chosen trim's band 15 point (934.8, 892.0 and 948.7 MHz at tt, ss and ff), so the two see slightly
+different tap edges. The lag stays within 4 ps of the cycles bench at every corner.

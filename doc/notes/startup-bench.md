@@ -9,16 +9,21 @@ delays. Another bench's script can call it from its own run folder.
 The deck (`benches/startup_fixture.spice`) ramps vdda and vddd from 0 to the corner's supply in
 2 us through 1 ohm each, and starts every node at 0 V. The sequencer's enables follow with 200 ps
 edges through 200 ohm: en_bias 1 us after the ramp ends (3 us), and en_dac 5 us later (8 us). The
-codes are those preset for the band search, band 0 and fine code 512. vring carries the MIM
-decoupling capacitor of `yt_osc` (w=10 l=10) and a behavioural ring load I = a (vring - vt)^b,
-fitted to four ring transients (bands 0, 10, 20 and 31 at fine code 512, whole IP on the
-schematic, scratch runs with `yt_ring_point`) at each corner:
+codes are those preset for the band search, band 0 and fine code 512, at trim 4. vring carries the
+MIM decoupling capacitor that `yt_vring_decap` finds in `yt_osc` of the netlist (w=10 l=10) and a
+behavioural ring load I = a (vring - vt)^b. The script takes that load as its argument and fails
+without one. The model bench fits it with `yt_ring_load_fit` to the vring and DAC current of its
+own ring points, the six spread over the bands and band 15 at mid-scale at the other trims. Fitted
+to the ring points of the CI model bench of commit 115e581, the loads are:
 
-| Corner | a (A) | vt (V) | b | Worst point of the fit |
-|---|---|---|---|---|
-| tt | 3.16e-4 | 0.95 | 1.48 | 139 uA against 139.4 uA at band 31 |
-| ss | 2.30e-4 | 0.80 | 1.72 | 104 uA against 103.9 uA at band 20 |
-| ff | 4.26e-4 | 1.05 | 1.465 | 151 uA against 151.1 uA at band 31 |
+| Corner | a (A) | vt (V) | b | Points | rms error |
+|---|---|---|---|---|---|
+| tt | 3.4072e-4 | 0.823 | 1.4876 | 12 | 0.11 % |
+| ss | 2.59949e-4 | 0.757 | 1.5492 | 13 | 0.12 % |
+| ff | 4.71137e-4 | 0.902 | 1.4536 | 9 | 0.083 % |
+
+Before, the script held one load for each corner, fitted by hand to four ring transients of an
+earlier ring. At tt it drew 55 uA at 1.25 V where the present ring draws about 100 uA.
 
 The settled values come from an operating point of the same deck with every supply and enable at
 its final level. vbp and the ring current each settle against their own value at the end of the
@@ -29,22 +34,35 @@ start-up path (Xsup and Xkick) taken out, a scratch run at tt found the operatin
 vbp = 0.7216 V while the transient held vbp at 1.80 V and the ring current at 0, and the bench
 printed `startup_bias_us = failed` and `startup_dac_us = failed` and exited with 1.
 
+## Code levels
+
+Until commit db766b2 the deck drove every code bit from a B source written as
+`V = v(vddd) * {floor(pvt / 1) - 2 * floor(pvt / 2)}`. ngspice drops those braces without grouping
+what they held, so the product bound first: pvt0 sat at 3.2 V at trim 4, coarse0 at 13 V at band
+15, lsb0 at 409.6 V at fine code 512, and every thermometer bit up to therm28 at 1.0 V. At tt the
+operating point at band 15 fine 512 then gave 139.1 uA at trims 4 to 7 and 94.9 uA at trims 2 and 3,
+against 100.3 uA and 84.6 uA from the DAC sweep deck, and band 0 fine 512 gave 95.9 uA where the
+band-end sweep puts band 0 between 65.2 and 70.8 uA (scratch operating points in
+/work/runs/model-bench/pieces/tt). Every start-up figure before that commit came from those
+levels. Each level now keeps its own parentheses, and the operating point at band 0 fine 512 gives
+67.95 uA with vbp at 0.7194 V, as the sweep deck's 0.7194 V.
+
 ## Results
 
 | Corner | startup_bias_us (from en_bias) | startup_dac_us (from en_dac) | startup_total_us | vbp (V) | Ring current (uA) | End against operating point |
 |---|---|---|---|---|---|---|
-| tt | 9.39 | 7.94 | 12.94 | 0.7216 | 55.43 | vbp -0.014 %, current -0.24 % |
-| ss | 10.18 | 7.32 | 12.32 | 0.7129 | 54.01 | vbp -0.012 %, current -0.12 % |
-| ff | 8.06 | 8.68 | 13.68 | 0.7187 | 55.27 | vbp +0.012 %, current -0.26 % |
+| tt | 7.03 | 6.29 | 11.29 | 0.7194 | 67.95 | vbp +0.008 %, current +0.17 % |
+| ss | 7.73 | 4.94 | 9.94 | 0.7192 | 59.25 | vbp -0.007 %, current +0.13 % |
+| ff | 6.53 | 6.90 | 11.90 | 0.7071 | 79.67 | vbp +0.006 %, current +0.08 % |
 
-Each row is one run of `benches/startup.sh` at its corner on the schematic (scratch runs outside
-signoff with the kit's corner models), 16 to 21 s of wall time each on a machine loaded with about
-12 runnable processes on 8 cores. The bias settles before the DAC is enabled at every corner, so
-startup_total_us is the DAC's settling plus the 5 us delay.
+Each row is one run of `benches/startup.sh` of commit 1bffaa4 by hand at its corner, on the header
+and netlist of the CI model bench of commit 115e581 and with the load fitted above
+(/work/runs/model-bench/pieces/startup_tt, startup_ss and startup_ff). With the old code levels
+and the old loads the same CI run gave 14.10, 10.12 and 15.59 us of startup_total_us at tt, ss and
+ff. The bias settles before the DAC is enabled at every corner, so startup_total_us is the DAC's
+settling plus the 5 us delay.
 
-At the end of the run the ring current is 0.12 to 0.26 % below the operating point. At tt it
-approaches 55.30 uA with a time constant near 7.5 us and then holds there, 0.24 % under the
-operating point, so some node of the DAC keeps, for much longer than the run, a state that the
-operating point does not have. The coarse cells whose switches are off have source nodes that
-only leakage charges, which is the likely place; it has not been traced. The loop tracks a drift
-of that size, and the band search sees the end value.
+With the bias's start-up device Xkick left out (`tests/faults/bias_startup_missing.patch`), the
+run at tt on the same netlist without Xkick held vbp at 1.798 V and the ring current at 0 while the
+operating point gave 0.7194 V and 67.95 uA, and both figures read `failed`
+(/work/runs/model-bench/pieces/startup_tt_fault).
