@@ -58,3 +58,7 @@ the netlists of the CI model bench of 115e581 (/work/runs/model-bench/pieces/tt,
 cycles bench runs in acquisition at 923.75 MHz over ten cycles, and the aperture run sits at the
 chosen trim's band 15 point (934.8, 892.0 and 948.7 MHz at tt, ss and ff), so the two see slightly
 different tap edges. The lag stays within 4 ps of the cycles bench at every corner.
+
+On the saved waves of those CI cycles runs, `yt_hold_lag_ps` gives 42.2, 61.3 and 28.9 ps from
+313, 301 and 303 pairs, the cycles bench's own figures, which checks the lag-only mode against the
+full one on a long acquisition run like the loop bench's ratio step (/work/runs/model-bench/lagcheck).
