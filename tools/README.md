@@ -42,7 +42,7 @@ The ring mode of `edges` counts the crossings of the three ring nodes in either 
 
 `cycles` checks the sampled state against the ring. For each interval between sampling instants it compares the advance of the sextant index read from the state bits at instant + `--delay` (100, 110, 010, 011, 001, 101 as 0 to 5) with the tap crossings counted as in the ring mode of `edges`, modulo 6. An invalid sample (000 or 111) makes both of its intervals count errors. Instants whose read time lies past the end of the data are dropped and counted.
 
-Each sampler is a transmission gate that turns off over a window: its NMOS as refn falls and its PMOS as refp rises. A tap edge inside that window is caught mid-swing and may resolve either way, which the loop takes as one quantisation step, so `--ref-end` lists the window ends, one per instant, each after its instant and before the next. `--ref` and `--ref-end` each take a comma-separated list of files, one time per instant in every file; the instant is the earliest of them (the first gate leaving its rail) and the end the latest (the last gate at the other rail). `aperture_ps` is the widest window over the instants read, and `sextants_sampled` counts the distinct valid sextants, so a run whose ring phase slides shows that it met all six. A sample is then in flight when a tap crossing lies between its instant and its end, and an interval is a count error only when a sample is invalid or the difference between sampled advance and ring count, taken modulo 6 into -3 to 2, exceeds the number of in-flight samples at its ends. With `--ref-end` each state bit is also checked against its own tap, the i-th column of `--ring` being the tap sampled into the i-th column of `--state`. A bit whose tap has no crossing inside the sample's window must equal that tap's level at the instant, and only the bit of a tap with an edge in flight may read either way, so a sample that fails this is wrong and both of its intervals are count errors. This matters because an aperture nearly as wide as a sextant leaves almost every sample in flight, and two swapped samplers, which reverse the state order and read 2 sextants off, would then pass on the difference alone. `count_mismatches` keeps the plain comparison, and the `--out` file gains the columns `in_flight` and `wrong_ends` (wrong samples at the interval's ends). While its gate is on, a hold node trails its tap by 60 to 100 ps, and the flip-flop reads the hold node, so a tap edge just before the instant may not have reached it. `--hold` (with `--ref-end`) names the three hold nodes in the order of `--ring`. Each hold crossing is paired with the latest like crossing of its tap up to 250 ps before it, and the mean difference is that sampler's lag; unpaired crossings, such as a hold node catching up when its gate reopens, are left out, and fewer than 3 pairs fail. Every use of a tap then moves later by its lag: its crossings for the count and the in-flight test, and its level for the bit check, read at instant - lag. A hold node that lies between 30 % and 70 % of the swing (0.6 to 1.4 times the level) at its sample's aperture end was caught mid-swing, because a slow tap edge can cross just before the aperture and still be moving when the gate turns off, so its bit may read either way too and the sample is in flight. `tracking_lag_ps` is the largest lag and `tracking_lag_pairs` the smallest pair count. With `--fine`, the ten code bits (MSB first) give the first instant whose code leaves `--preset`, and `correction_sign` is 1 when that step goes the `--target` way. A run in which the code never moves fails rather than print a sign.
+Each sampler is a transmission gate that turns off over a window: its NMOS as refn falls and its PMOS as refp rises. A tap edge inside that window is caught mid-swing and may resolve either way, which the loop takes as one quantisation step, so `--ref-end` lists the window ends, one per instant, each after its instant and before the next. `--ref` and `--ref-end` each take a comma-separated list of files, one time per instant in every file; the instant is the earliest of them (the first gate leaving its rail) and the end the latest (the last gate at the other rail). `aperture_ps` is the widest window over the instants read, and `sextants_sampled` counts the distinct valid sextants, so a run whose ring phase slides shows that it met all six. A sample is then in flight when a tap crossing lies between its instant and its end, and an interval is a count error only when a sample is invalid or the difference between sampled advance and ring count, taken modulo 6 into -3 to 2, exceeds the number of in-flight samples at its ends. With `--ref-end` each state bit is also checked against its own tap, the i-th column of `--ring` being the tap sampled into the i-th column of `--state`. A bit whose tap has no crossing inside the sample's window must equal that tap's level at the instant, and only the bit of a tap with an edge in flight may read either way, so a sample that fails this is wrong and both of its intervals are count errors. This matters because an aperture nearly as wide as a sextant leaves almost every sample in flight, and two swapped samplers, which reverse the state order and read 2 sextants off, would then pass on the difference alone. `count_mismatches` keeps the plain comparison, and the `--out` file gains the columns `in_flight` and `wrong_ends` (wrong samples at the interval's ends). While its gate is on, a hold node trails its tap by 60 to 100 ps, and the flip-flop reads the hold node, so a tap edge just before the instant may not have reached it. `--hold` (with `--ref-end`) names the three hold nodes in the order of `--ring`. Each hold crossing is paired with the latest like crossing of its tap up to 250 ps before it, and the mean difference is that sampler's lag; unpaired crossings, such as a hold node catching up when its gate reopens, are left out, and fewer than 3 pairs fail. Every use of a tap then moves later by its lag: its crossings for the count and the in-flight test, and its level for the bit check, read at instant - lag. A hold node that lies between 30 % and 70 % of the swing (0.6 to 1.4 times the level) at its sample's aperture end was caught mid-swing, because a slow tap edge can cross just before the aperture and still be moving when the gate turns off, so its bit may read either way too and the sample is in flight. `tracking_lag_ps` is the largest lag and `tracking_lag_pairs` the smallest pair count. `--from T` leaves out the hold crossings before T. With `--lag-only` the tool takes only `--ring`, `--hold`, `--level`, `--from` and `--hyst`, prints `tracking_lag_ps` and `tracking_lag_pairs` from whatever stretch of the wave the samplers track in, and fails when a sampler has fewer than 3 pairs, so a run of one ref edge gives the lag without the three sampling instants that the full check needs. With `--fine`, the ten code bits (MSB first) give the first instant whose code leaves `--preset`, and `correction_sign` is 1 when that step goes the `--target` way. A run in which the code never moves fails rather than print a sign.
 
 With `--count` (five retimed counter bits, MSB first, the low two in Gray order) the sampled sextants are unwrapped with the ring count into a running position P, and each count is compared with floor((P - E) / 6) plus a constant. `count_edge` is the sextant in which the low bits step, `count_edge_split` is 1 when the samples in that sextant read both sides, and a sample whose low bits read 00 and match while its upper bits do not is stale. `ripple_last` is the largest distance of a stale sample from the edge, in sextants, and `ripple_window` one more, the smallest window that rejects them all. `count_misreads` counts samples wrong in any other way outside the edge sextant. An invalid sample fails the run, because the position cannot be unwrapped past it.
 
