@@ -30,9 +30,9 @@ window that the frequency is read over.
 | enable pulsed high 100 ps into the transient | tt | 934.983224 MHz | +213 ppm |
 | enable pulsed high 100 ps into the transient | ff | 897.705847 MHz | +29.7 ppm |
 
-The tt rows are against band 15 fine 512 at trim 4 of the model bench at tt (commit 4d0823a,
-/work/runs/model-bench/tt). The ss and ff rows are by hand on the netlists of the CI model bench of
-115e581, against band 18 fine 512 at trim 5 (933.228307 MHz) and band 12 fine 512 at trim 2
+The tt rows are against band 15 fine 512 at trim 4 of the model bench at tt (benches of commit
+4880527, /work/runs/model-bench/tt). The ss and ff rows are by hand on the netlists of the CI model
+bench of 115e581, against band 18 fine 512 at trim 5 (933.228307 MHz) and band 12 fine 512 at trim 2
 (897.679203 MHz) (/work/runs/model-bench/pieces and countfix). The held enable gives the figure of
 the old deck within 0.2 ppm at tt and 2.1 ppm at ss, and took 35 s at ff. A pulsed enable also
 converges but starts the counter from another state, which moved the tt shift by 61 ppm, so the

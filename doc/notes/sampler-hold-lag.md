@@ -53,7 +53,7 @@ the lag from its ratio-step run the same way.
 | ss | 65.3 ps | 22 | 61.3 ps | 301 |
 | ff | 32.6 ps | 23 | 28.9 ps | 303 |
 
-The aperture-run figures are by-hand runs of the model bench's aperture deck (commit 1bffaa4) on
+The aperture-run figures are by-hand runs of the model bench's aperture deck (commit f93f074) on
 the netlists of the CI model bench of 115e581 (/work/runs/model-bench/pieces/tt, ss and ff). The
 cycles bench runs in acquisition at 923.75 MHz over ten cycles, and the aperture run sits at the
 chosen trim's band 15 point (934.8, 892.0 and 948.7 MHz at tt, ss and ff), so the two see slightly

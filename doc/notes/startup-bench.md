@@ -36,7 +36,7 @@ printed `startup_bias_us = failed` and `startup_dac_us = failed` and exited with
 
 ## Code levels
 
-Until commit db766b2 the deck drove every code bit from a B source written as
+Before commit 3626481 the deck drove every code bit from a B source written as
 `V = v(vddd) * {floor(pvt / 1) - 2 * floor(pvt / 2)}`. ngspice drops those braces without grouping
 what they held, so the product bound first: pvt0 sat at 3.2 V at trim 4, coarse0 at 13 V at band
 15, lsb0 at 409.6 V at fine code 512, and every thermometer bit up to therm28 at 1.0 V. At tt the
@@ -55,7 +55,7 @@ levels. Each level now keeps its own parentheses, and the operating point at ban
 | ss | 7.73 | 4.94 | 9.94 | 0.7192 | 59.25 | vbp -0.007 %, current +0.13 % |
 | ff | 6.53 | 6.90 | 11.90 | 0.7071 | 79.67 | vbp +0.006 %, current +0.08 % |
 
-Each row is one run of `benches/startup.sh` of commit 1bffaa4 by hand at its corner, on the header
+Each row is one run of `benches/startup.sh` of commit f93f074 by hand at its corner, on the header
 and netlist of the CI model bench of commit 115e581 and with the load fitted above
 (/work/runs/model-bench/pieces/startup_tt, startup_ss and startup_ff). With the old code levels
 and the old loads the same CI run gave 14.10, 10.12 and 15.59 us of startup_total_us at tt, ss and
