@@ -36,11 +36,7 @@ FINE_TAIL_NS=100
 FINE_FIT_FROM=10e-6
 
 # the ring's vring capacitor in the netlist of this run
-decap=$(awk '/^\.subckt yt_osc /, /^\.ends/' "$SIGNOFF_NETLIST" | grep -i '^X.* vring vss sky130_fd_pr__cap_mim' || true)
-[ "$(grep -c . <<< "$decap")" = 1 ] || fail "expected one vring capacitor in yt_osc, found: $decap"
-decap_w=$(grep -o -i ' w=[0-9.]*' <<< "$decap" | cut -d= -f2)
-decap_l=$(grep -o -i ' l=[0-9.]*' <<< "$decap" | cut -d= -f2)
-[ -n "$decap_w" ] && [ -n "$decap_l" ] || fail "no w and l on the vring capacitor: $decap"
+decap=$(yt_vring_decap)
 
 # A small step stays inside the unit of FINE, because a unit carry is a step of its own kind.
 unit_base=$(( FINE / 32 * 32 ))
@@ -75,7 +71,7 @@ deck_head() {
     yt_includes_dac
     echo ".param band_from=$band_from band_to=$band_to fine_from=$fine_from fine_to=$fine_to"
     echo ".param pvt_from=$pvt_from pvt_to=$pvt_to t_step=$STEP_AT t_edge=100p"
-    echo ".param $YT_RING_LOAD decap_w=$decap_w decap_l=$decap_l"
+    echo ".param $YT_RING_LOAD $decap"
     echo ".include $ROOT/benches/dac_response.spice"
     # Gear, because the trapezoidal rule rings from one time point to the next at the slow run's
     # 20 ns steps by 5 % of a small step's tail. Newton's default tolerance would leave 100 nA.

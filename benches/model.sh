@@ -122,6 +122,19 @@ echo "vdda_push_mhz = $(calc "$vdda_ppm * $supply_hz / 1e12")"
 echo "vddb_push_mhz = $(calc "$vddb_ppm * $supply_hz / 1e12")"
 echo "count_shift_ppm = $count_shift_ppm"
 
+# DAC step responses at the same code into the fitted ring load: a fine step of a few LSB and one
+# of the ratio step's size, a band step and a trim step, in a folder of their own
+mkdir -p dac_response
+(cd "$ROOT" && SIGNOFF_DIR="$SIGNOFF_DIR/dac_response" PVT=$PVT YT_RING_LOAD="$ring_load" \
+    benches/dac_response.sh "$supply_band" "$supply_fine") > dac_response.meas 2> dac_response.err ||
+    fail "the DAC response runs failed: $(tail -n 1 dac_response.err)"
+cat dac_response.meas
+for kind in small large coarse trim; do
+    [ -s "dac_response/dac_response_$kind.txt" ] || fail "no DAC response table for the $kind step"
+done
+dac_tables=(--dac-fine-small dac_response/dac_response_small.txt --dac-fine-large dac_response/dac_response_large.txt
+    --dac-coarse dac_response/dac_response_coarse.txt --dac-trim dac_response/dac_response_trim.txt)
+
 # Counter timing has no bench in CI yet and takes fixed values, printed with their source.
 yt_model_fixed
 
@@ -155,7 +168,8 @@ echo "# band 15 at fine 512 by trim (trim, frequency in MHz, DAC current in uA):
 echo "# start-up: DAC current from ${start_delay_us} us after bias_en with a ${start_tau_us} us time constant (start-up run)"
 common=(--aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"
     --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)"
-    --vdda-ppm-mv "$vdda_ppm_per_mv" --vddb-ppm-mv "$vddb_ppm_per_mv" --count-shift-ppm "$count_shift_ppm")
+    --vdda-ppm-mv "$vdda_ppm_per_mv" --vddb-ppm-mv "$vddb_ppm_per_mv" --count-shift-ppm "$count_shift_ppm"
+    "${dac_tables[@]}")
 
 # lock time from reset with the noise above, three ratios, four seeds each
 "$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
