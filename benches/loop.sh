@@ -104,6 +104,9 @@ yt_join_currents fit < fit_points.txt | awk '{ print $3, $4, $5 }' | sort -g > f
 lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023 { high = $4 }
     END { printf "%.6g", (high - low) / 1023 }' fit_points.txt)
 
+# The ring points run with the counter off, and the ratio step runs in acquisition with it on.
+count_shift_ppm=$(yt_ring_shift_ppm "$BAND" "$FINE" YT_COUNT=1)
+
 # Settling run: bias and DAC on transistors, ring and counter behavioural, logic cosimulated,
 # started in tracking 2 MHz below the target. The behavioural ring draws the fitted current from
 # vring through the ring's own decoupling capacitor; its phase runs in the cosimulated library.
@@ -200,10 +203,15 @@ yt_model_fixed
 awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
 "$MODEL" fit model_points.txt band_currents.txt --out model_bands.txt > model_fit.meas
 "$MODEL" step model_bands.txt --ratios "$RATIO" --band "$BAND" --fine "$FINE" \
-    --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles "$STEP_CYCLES" --out model_step.txt \
+    --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles $((STEP_CYCLES + 1)) --out model_step.txt \
     --aperture-ps "$aperture_ps" --delay-ps "$lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
-    --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT" > model_step.meas
-"$TOOLS/stepcompare" ratio_step/step.wave --lo "v(lo)" --ref "v(ref)" --update "v(pupdate)" --level "$half" \
+    --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT" \
+    --count-shift-ppm "$count_shift_ppm" > model_step.meas
+
+# Every period after the write is compared. The model runs one cycle past the transistors, because
+# whether its code changes in the last period shows only on the cycle after.
+"$TOOLS/stepcompare" ratio_step/step.wave --lo "v(lo)" --ref "v(ref)" --update "v(pupdate)" \
+    --fine "$(seq 9 -1 0 | awk '{ printf "%sv(pfine%d)", (NR > 1 ? "," : ""), $1 }')" --level "$half" \
     --write-after "$(calc "($STEP_WRITE_CYCLE - 0.5) * 25e-9")" --model model_step.txt \
     --step-hz "$(calc "($STEP_RATIO - $RATIO) * 156250")" --out step_compare.txt > step.meas ||
     fail "the ratio-step comparison failed"
@@ -233,10 +241,13 @@ echo "carrier_mhz = $(calc "$(yt_value spur_0/spur.meas carrier_hz) / 1e6")"
 echo "# run: tracking, reference 0 ps late"
 echo "analog_power_mw = $(calc "$(yt_value power.meas power_w_total) * 1e3")"
 echo "# run: ratio step, whole IP on transistors in acquisition from band $BAND fine $FINE, RATIO $RATIO to $STEP_RATIO on cycle $STEP_WRITE_CYCLE, $STEP_CYCLES cycles after, against the loop model"
-for figure in step_dev_pct step_worst_cycle step_updates step_model_updates step_unmatched_updates step_final_mhz; do
+for figure in step_dev_pct step_worst_cycle step_periods step_skipped_periods step_update_dev_pct step_updates \
+              step_model_updates step_unmatched_updates step_final_code step_final_mhz; do
     echo "$figure = $(yt_value step.meas $figure)"
 done
+echo "step_model_final_code = $(yt_value step.meas model_final_code)"
 echo "step_model_final_mhz = $(yt_value step.meas model_final_mhz)"
+echo "count_shift_ppm = $count_shift_ppm"
 echo "step_aperture_ps = $aperture_ps"
 echo "step_model_fit_rms_err_pct = $(yt_value model_fit.meas fit_rms_err_pct)"
 echo "step_ngspice_s_per_us = $(calc "$step_seconds / (($STEP_WRITE_CYCLE + $STEP_CYCLES) * 0.025 + 0.002)")"

@@ -379,7 +379,8 @@ void counted_ring(const std::string& folder)
 }
 
 // Ratio step: LO at 920 + 0.5 k MHz in reference period k (edges 1 ns + k * 25 ns), with update
-// strobes raised 0.3 ns after edges 1, 3, 7, 11, 15 and 18, ending before edge 20
+// strobes raised 0.3 ns after edges 1, 3, 7, 11, 15 and 18, ending before edge 20. The 4-bit fine
+// code reads 3, then 9 from 0.3 ns after edge 5 and 12 from 0.3 ns after edge 14.
 void ratio_step(const std::string& path)
 {
     const double period = 25e-9, first_edge = 1e-9, stop = first_edge + 19.5 * period;
@@ -405,9 +406,18 @@ void ratio_step(const std::string& path)
         }
         return 0.0;
     };
-    write(path, time_grid(stop, 10e-12), {"v(lo)", "v(ref)", "v(pupdate)"},
-          {[=](double t) { return trapezoid(cycles(t), 0.1); },
-           [=](double t) { return trapezoid(40e6 * (t - first_edge), 150e-12 * 40e6); }, update});
+    auto code = [=](double t) {
+        if (t < first_edge + 5 * period + 0.3e-9)
+            return 3;
+        return t < first_edge + 14 * period + 0.3e-9 ? 9 : 12;
+    };
+    std::vector<Signal> signals{[=](double t) { return trapezoid(cycles(t), 0.1); },
+                                [=](double t) { return trapezoid(40e6 * (t - first_edge), 150e-12 * 40e6); },
+                                update};
+    for (int bit = 3; bit >= 0; --bit)
+        signals.push_back([=](double t) { return 1.8 * ((code(t) >> bit) & 1); });
+    write(path, time_grid(stop, 10e-12),
+          {"v(lo)", "v(ref)", "v(pupdate)", "v(pfine3)", "v(pfine2)", "v(pfine1)", "v(pfine0)"}, signals);
 }
 
 void run(const std::string& folder)

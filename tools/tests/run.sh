@@ -626,31 +626,46 @@ refuse stepsettle_missing "no_such_file.txt" \
 refuse stepsettle_no_step "no step" \
     "$stepsettle" "$cases/stepsettle_up.txt" --step 10e-9 --start 1e9 --final 1e9
 
-# stepcompare: the worst update early and last, updates on different cycles, an update on the
-# write edge, and runs that must fail
+# stepcompare: every period after the write except those in which a code changes, the worst
+# period last, updates on different cycles, an update on the write edge, and runs that must fail
 stepcompare=$build/stepcompare
 step_wave=$work/ratio_step.txt
-step_args=(--lo 'v(lo)' --ref 'v(ref)' --update 'v(pupdate)' --level 0.9 --step-hz 10e6)
-check stepcompare_worst_early "step_dev_pct:15:0.05 step_worst_cycle:5:0 step_updates:4:0 step_model_updates:4:0 step_unmatched_updates:0:0 step_final_mhz:928:0.001 model_final_mhz:928:0.001" \
+step_args=(--lo 'v(lo)' --ref 'v(ref)' --update 'v(pupdate)' --fine 'v(pfine3),v(pfine2),v(pfine1),v(pfine0)'
+    --level 0.9 --step-hz 10e6)
+check stepcompare_periods "step_dev_pct:8:0.05 step_worst_cycle:4:0 step_periods:13:0 step_skipped_periods:3:0 step_update_dev_pct:5:0.05 step_updates:4:0 step_model_updates:4:0 step_unmatched_updates:0:0 step_final_code:12:0 step_final_mhz:929:0.001 model_final_code:10:0 model_final_mhz:929.2:0.001" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model.txt"
-check stepcompare_worst_last "step_dev_pct:17:0.05 step_worst_cycle:13:0 model_final_mhz:929.7:0.001" \
+check stepcompare_worst_last "step_dev_pct:17:0.05 step_worst_cycle:15:0 step_update_dev_pct:5:0.05 model_final_mhz:930.7:0.001" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_worst_last.txt"
-check stepcompare_shifted "step_dev_pct:4:0.05 step_worst_cycle:8:0 step_model_updates:4:0 step_unmatched_updates:2:0" \
+check stepcompare_shifted "step_dev_pct:10:0.05 step_worst_cycle:8:0 step_update_dev_pct:10:0.05 step_model_updates:4:0 step_unmatched_updates:2:0" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_shifted.txt"
-check stepcompare_write_edge "step_dev_pct:6:0.05 step_worst_cycle:0:0 step_updates:5:0 step_unmatched_updates:0:0" \
+check stepcompare_write_edge "step_dev_pct:6:0.05 step_worst_cycle:0:0 step_periods:15:0 step_skipped_periods:2:0 step_updates:5:0 step_unmatched_updates:0:0 step_final_code:12:0 model_final_code:5:0" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 20e-9 --model "$cases/step_model_write_edge.txt"
-refuse stepcompare_short "step_model_short.txt: no row for cycle 13" \
+if "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model.txt" \
+        --out "$work/step_compare.txt" > /dev/null 2>&1 &&
+    [ "$(awk '!/^#/ && $9 == 0 { printf "%s ", $1 }' "$work/step_compare.txt")" = "2 3 11 " ]; then
+    pass stepcompare_out
+else
+    fail stepcompare_out "the --out table does not leave out exactly cycles 2, 3 and 11"
+fi
+refuse stepcompare_short "step_model_short.txt: no row for cycle 16" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_short.txt"
 refuse stepcompare_no_update "ratio_step.txt: no update after the write" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 420e-9 --model "$cases/step_model.txt"
-refuse stepcompare_model_empty "step_model_empty.txt: no update after the write" \
+refuse stepcompare_model_no_update "step_model_no_update.txt: no update after the write" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_no_update.txt"
+refuse stepcompare_model_moving "ratio_step.txt: a code changes in every period after the write" \
+    "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_moving.txt"
+refuse stepcompare_model_empty "step_model_empty.txt: no row for cycle 0" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_empty.txt"
 refuse stepcompare_model_garbled "step_model_garbled.txt: line 2: not a number|step_model_garbled.txt" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model_garbled.txt"
 refuse stepcompare_model_missing "no_such_file.txt" \
     "$stepcompare" "$step_wave" "${step_args[@]}" --write-after 40e-9 --model "$cases/no_such_file.txt"
-refuse stepcompare_no_column "ratio_step.txt: no column 'v\(pfine0\)'" \
-    "$stepcompare" "$step_wave" --lo 'v(lo)' --ref 'v(ref)' --update 'v(pfine0)' --level 0.9 --step-hz 10e6 \
+refuse stepcompare_no_column "ratio_step.txt: no column 'v\(pcoarse0\)'" \
+    "$stepcompare" "$step_wave" --lo 'v(lo)' --ref 'v(ref)' --update 'v(pcoarse0)' --fine 'v(pfine0)' --level 0.9 \
+    --step-hz 10e6 --write-after 40e-9 --model "$cases/step_model.txt"
+refuse stepcompare_no_fine "fine" \
+    "$stepcompare" "$step_wave" --lo 'v(lo)' --ref 'v(ref)' --update 'v(pupdate)' --level 0.9 --step-hz 10e6 \
     --write-after 40e-9 --model "$cases/step_model.txt"
 refuse stepcompare_wave_garbled "wave_garbled.txt" \
     "$stepcompare" "$cases/wave_garbled.txt" "${step_args[@]}" --write-after 40e-9 --model "$cases/step_model.txt"

@@ -67,11 +67,13 @@ of the transistor run. The cosimulated logic sees its reset input high on its fi
 one edge earlier than the model's logic, so the model writes one cycle later and both count the
 same cycles between reset and write.
 
-`tools/stepcompare` measures the transistor ring over the same reference period as the model, the
-one after the period in which the update strobe rises, after every cycle on which either loop
-updates. `step_dev_pct` is the largest difference between the two frequencies, as a percentage of
-the 10 MHz frequency step. An update that only one loop makes is compared too, and the run fails
-when either side has no update after the write.
+`tools/stepcompare` measures the transistor ring over every reference period after the write and
+compares it with the model's ring in the same period. Periods in which either loop's fine code
+changes are left out, and the periods of DAC settling after them are kept. `step_dev_pct` is the
+largest difference between the two frequencies, as a percentage of the 10 MHz frequency step, and
+the final fine code and frequency of both loops are printed with it. The earlier figure, taken only
+in the period after each update strobe, is kept as `step_update_dev_pct`. The model runs one cycle
+longer than the transistors, so that a code change in its last period shows.
 
 For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
 ring phase by a given number of sextants and lists the phase error against the ideal phase every

@@ -35,7 +35,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `dacbasis table` | `dacbasis table dac_points.txt --out dac_codes.txt --limit 0.1` | `basis_codes`, `check_codes`, `share_all`, `share_drift`, `basis_check_err_lsb`, `basis_check_err_code`, and the table `dac_codes.txt` |
 | `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
 | `stepsettle` | `stepsettle up_edges.txt --step 26e-9 --start 907.7e6 --final 917.5e6 --tol 0.05 --cycles 8` | `step_hz`, `windows_after`, `overshoot_pct`, `settle_s` |
-| `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --level 0.9 --write-after 187.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_cycle`, `step_updates`, `step_model_updates`, `step_unmatched_updates`, `step_final_mhz`, `model_final_mhz` |
+| `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --fine v(pfine9),...,v(pfine0) --level 0.9 --write-after 87.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_cycle`, `step_periods`, `step_skipped_periods`, `step_update_dev_pct`, `step_updates`, `step_model_updates`, `step_unmatched_updates`, `step_final_code`, `step_final_mhz`, `model_final_code`, `model_final_mhz` |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
 
@@ -60,4 +60,4 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 
 `dacbasis` builds the fine DAC's current at every code from operating points at a few: every unit's first code, every binary code of the middle unit, the last code of unit 0 and the top code (the model is in `doc/notes/dac-basis-sweep.md`). Every further code in the point file is a check against the built table, and `--limit` fails a run whose largest check error exceeds it, after the figures are printed.
 
-`stepcompare` compares a transistor run of a ratio step with the loop model's run of the same step (`yt_model step`). The write is taken on the first ref edge after `--write-after`, and an update strobe raised on ref edge k belongs to the period from edge k + 1 to k + 2, as in the model, so the ring frequency after an update is measured over one whole reference period with the code that the logic drives then. The model lists every cycle after the write, so the two rings are compared in the period after every cycle on which either loop updates, and `step_dev_pct` is the largest difference between the two frequencies there, in percent of the frequency step (`--step-hz`, 10 MHz for a ratio step of 0.25 at 40 MHz). An update that one loop makes a cycle earlier or later than the other is compared on both cycles, and `step_unmatched_updates` counts the cycles on which only one loop updates. A run with no update after the write on either side fails.
+`stepcompare` compares a transistor run of a ratio step with the loop model's run of the same step (`yt_model step`) in every reference period after the write. The write is taken on the first ref edge after `--write-after`, and the period after cycle k runs from edge k + 1 to k + 2, as in the model's file. The transistor ring's frequency is measured over each such period, and `step_dev_pct` is the largest difference from the model's, in percent of the frequency step (`--step-hz`, 10 MHz for a ratio step of 0.25 at 40 MHz). A period in which either loop's fine code changes is left out, because the two logics switch at different instants inside it (1.3 ns after the edge on transistors, 2 ns in the model). On transistors that is a period in which any bit of `--fine` crosses the level, and in the model one whose code differs from the code of the cycle before, so the model's file must reach one cycle past the transistor run. The periods after a code change, where the DAC is still settling, are compared. `step_update_dev_pct` keeps the earlier figure, the largest difference over the periods after the cycles on which either loop raises its update strobe, and `step_unmatched_updates` counts the cycles on which only one loop updates. The final codes and frequencies are those of the last period compared. A run with no update after the write on either side fails, and so does a run whose every period holds a code change.
