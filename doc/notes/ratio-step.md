@@ -36,7 +36,8 @@ model lists that frequency for every cycle after the write, so `tools/stepcompar
 rings after every cycle on which either loop updates and prints the largest difference in percent
 of the 10 MHz frequency step. A first version paired the updates in order and failed when the two
 loops made different numbers of updates, which is what happened at tt (below), although the rings
-agreed wherever both updated.
+agreed wherever both updated. The comparison now takes every period after the write
+(`step-comparison.md`).
 
 ## Results
 
