@@ -105,7 +105,8 @@ lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023
     END { printf "%.6g", (high - low) / 1023 }' fit_points.txt)
 
 # The ring points run with the counter off, and the ratio step runs in acquisition with it on.
-count_shift_ppm=$(yt_ring_shift_ppm "$BAND" "$FINE" YT_COUNT=1)
+count_shift_ppm=$(yt_ring_shift_ppm "$BAND" "$FINE" YT_COUNT=1) && [ -n "$count_shift_ppm" ] ||
+    fail "no counter-on shift at band $BAND fine $FINE"
 
 # Settling run: bias and DAC on transistors, ring and counter behavioural, logic cosimulated,
 # started in tracking 2 MHz below the target. The behavioural ring draws the fitted current from

@@ -34,10 +34,12 @@ periods, so the difference there is static.
 |---|---|---|---|---|
 | tt, 530 | 920.115 MHz | 920.196 MHz | 919.983 MHz | +148 ppm (+0.136 MHz) |
 | ss, 494 | 920.562 MHz | 919.394 MHz | 920.110 MHz | +243 ppm (+0.224 MHz) |
-| ff, 640 | 919.721 MHz | 919.561 MHz | 920.015 MHz | see below |
+| ff, 640 | 919.721 MHz | 919.561 MHz | 920.015 MHz | +75 ppm (+0.069 MHz) |
 
 The counter-on shifts are pairs of ring points at the found code, with and without the counter
-(`yt_ring_shift_ppm` on the CI run's header and netlist). At tt the ring point plus the counter's
+(`yt_ring_shift_ppm` on the CI run's header and netlist). At ff the counter-on point found no
+operating point, and its figure comes from the same deck with the counter enabled 0.6 ns into the
+run (`count-point-op.md`). At tt the ring point plus the counter's
 shift lands within 5 kHz of the transistor loop, and the model's 81 kHz excess is the straight
 line that its band table draws between the band's two end points, 213 kHz above the ring point at
 fine 530. At ss the model lies 1.17 MHz low. The straight line accounts for 0.72 MHz of it and
@@ -46,6 +48,10 @@ in its 16 to 26 ns window: the point at fine 494 still rose by 138 ppm from the 
 window to the second, and every fine-1023 point at ss rose by 1109 to 1145 ppm. The ring points
 at ss also disagree with one another by more than their step, with 920.110, 919.560 and
 921.083 MHz at fine 494, 512 and 524.
+
+At ff the transistor loop runs 0.29 MHz below the ring point, and the model lies 0.16 MHz below
+the transistors. There the whole-IP run itself was still rising over the four periods before the
+write (919.657 to 919.720 MHz), while the ring point held within 0.12 MHz over its last 10 ns.
 
 This offset sets the final code. The loop leaves acquisition after four updates whose error is at
 most one sextant, so where the model runs slow it settles higher. At ss the model needs 26 more
