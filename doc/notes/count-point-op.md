@@ -5,9 +5,8 @@ The loop bench measures the ring's shift with the counter on at the found code
 the pair ran at tt (band 14, fine 530) and ss (band 17, fine 494) and gave +148 and +243 ppm. At
 ff (band 13, fine 640) the counter-on point's operating point failed dynamic gmin, true gmin and
 source stepping, and ngspice fell back to a transient operating point that had not finished after
-26 minutes, when the run was stopped. A counter-on point at band 12, fine 512, ff, run at the same
-time for the model bench, stalled in the same way. With the counter off, the same deck reaches its
-operating point by dynamic gmin stepping.
+26 minutes, when the run was stopped. With the counter off, the same deck reaches its operating
+point by dynamic gmin stepping.
 
 The counter is the only part that differs, and its dynamic TSPC stages give the operating point
 no unique solution while they are enabled. We did not isolate the stage that blocks convergence.

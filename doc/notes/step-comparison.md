@@ -1,21 +1,20 @@
 # Ratio step compared in every period
 
-The loop bench compares the whole IP on transistors with the loop model through the ratio step
-from 5888 to 5952 (`ratio-step.md`). Until now `stepcompare` took one period for each update
-strobe, the one after the strobe's cycle. That period comes late in the code's life, after the DAC
-has settled, so the figure missed the DAC's settling after each code change and most of the
-periods in which the two loops sat at different codes. `stepcompare` now takes every reference
-period after the write to the end of the run. It leaves out only the periods in which either
-loop's fine code changes, because the cosimulated logic switches 1.3 ns after the edge and the
-model 2 ns after it, and it keeps the periods of settling that follow. The old figure stays as
-`step_update_dev_pct`.
+The loop bench compares the whole IP on transistors with the loop model through the ratio step from
+5888 to 5952 (`ratio-step.md`). Until now `stepcompare` took one period for each update strobe, the
+one after the strobe's cycle. That period comes late in the code's life, after the DAC has settled,
+so the figure missed the DAC's settling after each code change and most of the periods in which the
+two loops sat at different codes. `stepcompare` now takes every reference period after the write to
+the end of the run. It leaves out only the periods in which either loop's fine code changes, because
+the cosimulated logic switches 1.3 ns after the edge and the model 2 ns after it, and it keeps the
+periods of settling that follow. The old figure stays as `step_update_dev_pct`.
 
 ## Figures on the waves of the CI run
 
-We ran the new `stepcompare` on the ratio-step waves and model files of the `.ci/run` of
-115e581. The model step was rerun with one cycle more (`--cycles 41`), which the comparison needs
-to see a code change in the model's last period, and it reproduced the CI run's `model_step.txt`
-row for row. `step_update_dev_pct` equals that run's `step_dev_pct` at every corner.
+We ran the new `stepcompare` on the ratio-step waves and model files of the `.ci/run` of 115e581.
+The model step was rerun with one cycle more (`--cycles 41`), which the comparison needs to see a
+code change in the model's last period, and it reproduced the CI run's `model_step.txt` row for row.
+`step_update_dev_pct` equals that run's `step_dev_pct` at every corner.
 
 | Corner | Codes found | step_dev_pct, every period | Worst cycle | step_update_dev_pct | Periods compared | Final code, transistors and model | Final ring, transistors and model |
 |---|---|---|---|---|---|---|---|
@@ -27,8 +26,8 @@ Every corner stays inside the 20 % of `model_agreement`. Three things make up th
 
 ## Frequency at the same code
 
-Before the write both loops hold the found code, and the transistor ring runs steadily for four
-periods, so the difference there is static.
+Before the write both loops hold the found code, and the transistor ring moves by less than 35 kHz
+over the three periods around the write, so the difference there is static.
 
 | Corner, code | Transistors in acquisition | Model | Ring point, counter off | Counter on (ring points) |
 |---|---|---|---|---|
@@ -39,19 +38,19 @@ periods, so the difference there is static.
 The counter-on shifts are pairs of ring points at the found code, with and without the counter
 (`yt_ring_shift_ppm` on the CI run's header and netlist). At ff the counter-on point found no
 operating point, and its figure comes from the same deck with the counter enabled 0.6 ns into the
-run (`count-point-op.md`). At tt the ring point plus the counter's
-shift lands within 5 kHz of the transistor loop, and the model's 81 kHz excess is the straight
-line that its band table draws between the band's two end points, 213 kHz above the ring point at
-fine 530. At ss the model lies 1.17 MHz low. The straight line accounts for 0.72 MHz of it and
-the counter for 0.22 MHz, and the ring point itself reads 0.23 MHz low, because it has not settled
-in its 16 to 26 ns window: the point at fine 494 still rose by 138 ppm from the first half of that
-window to the second, and every fine-1023 point at ss rose by 1109 to 1145 ppm. The ring points
-at ss also disagree with one another by more than their step, with 920.110, 919.560 and
-921.083 MHz at fine 494, 512 and 524.
+run (`count-point-op.md`). At tt the ring point plus the counter's shift lands within 5 kHz of the
+transistor loop, and the model's 81 kHz excess is the straight line that its band table draws
+between the band's two end points, 213 kHz above the ring point at fine 530. At ss the model lies
+1.17 MHz low. The straight line accounts for 0.72 MHz of it and the counter for 0.22 MHz, and the
+ring point itself reads 0.23 MHz low, because it has not settled in its 16 to 26 ns window. The
+point at fine 494 still rose by 138 ppm from the first half of that window to the second, and every
+fine-1023 point at ss rose by 1109 to 1145 ppm. The ring points at ss also disagree with one another
+by more than their step, with 920.110, 919.560 and 921.083 MHz at fine 494, 512 and 524.
 
-At ff the transistor loop runs 0.29 MHz below the ring point, and the model lies 0.16 MHz below
-the transistors. There the whole-IP run itself was still rising over the four periods before the
-write (919.657 to 919.720 MHz), while the ring point held within 0.12 MHz over its last 10 ns.
+At ff the transistor loop runs 0.29 MHz below the ring point, and the model lies 0.16 MHz below the
+transistors. The whole-IP run was still rising by about 15 kHz a period before the write (919.657 to
+919.720 MHz over five periods), and the ring point moved by 0.09 MHz between the two halves of its
+window, so most of that 0.29 MHz is not explained yet.
 
 This offset sets the final code. The loop leaves acquisition after four updates whose error is at
 most one sextant, so where the model runs slow it settles higher. At ss the model needs 26 more
@@ -59,24 +58,25 @@ codes than the transistors for the same ring, and it ends 32 codes higher.
 
 ## DAC settling after the jump of 222 codes
 
-The transistor ring overshoots in the period after the jump and settles by the next one, while
-the model takes the new code as a step. The overshoot is 0.29 MHz at tt, 0.37 MHz at ss and
-0.31 MHz at ff above the settled frequency, 3 to 5 % of the step. With the static offset taken
-out (below) it leaves 2.9, 3.6 and 3.0 % at tt, ss and ff in that period.
+The transistor ring overshoots in the period after the jump and settles by the next one, while the
+model takes the new code as a step. The overshoot is 0.29 MHz at tt, 0.37 MHz at ss and 0.31 MHz at
+ff above the settled frequency, 3.4 to 4.8 % of the jump's own 7.8 to 9.1 MHz. With the static
+offset taken out (below) the model misses that period by 2.9, 3.6 and 3.0 % of the 10 MHz ratio step
+at tt, ss and ff.
 
 ## Single samples
 
 An acquisition update moves the code by 16 LSB for each sextant of summed error, and the sum over
-four differences telescopes to the difference of two samples. One sample that resolves a sextant
-the other way moves one update by 16 LSB and the next by 16 the other way. At tt the transistor
-loop made 0 and +32 on its updates of cycles 9 and 13 where the model made +16 and +16, so the
-two rings sat 16 codes (0.63 MHz) apart for four periods. With the static offset of 0.24 MHz at
-that code these hold the worst figure at tt, 8.88 % after cycle 13. The
-model and the transistors do not start at the same ring phase against the reference, so which
-sample lands near a sextant edge differs between them, and a single run cannot match them.
+four differences telescopes to the difference of two samples. One sample that resolves a sextant the
+other way moves one update by 16 LSB and the next by 16 the other way. At tt the transistor loop
+made 0 and +32 on its updates of cycles 9 and 13 where the model made +16 and +16, so the two rings
+sat 16 codes (0.63 MHz) apart for four periods. With the static offset of 0.24 MHz at that code
+these hold the worst figure at tt, 8.88 % after cycle 13. The model and the transistors do not start
+at the same ring phase against the reference, so which sample lands near a sextant edge differs
+between them, and a single run cannot match them.
 
-We ran `yt_model step` at 54 sampler delays 20 ps apart, a full ring period, which is the same as
-54 start phases, on the CI run's files and with two changed band tables: one with every frequency
+We ran `yt_model step` at 54 sampler delays 20 ps apart, a full ring period, which is the same as 54
+start phases, on the CI run's files and with two changed band tables: one with every frequency
 raised by the counter-on shift, and one with the found band's end points on the line through the
 transistor ring's steady frequencies at the start and final codes.
 
@@ -89,34 +89,35 @@ transistor ring's steady frequencies at the start and final codes.
 | ss, counter shift | 772 | 804 in 38, 788 in 15, 796 in 1 | 11.31 (11.31 to 11.31) |
 | ss, matched | 772 | 772 in 48, 788 in 5, 764 in 1 | 5.64 (3.63 to 11.24) |
 | ff, CI | 902 | 918 in 32, 902 in 22 | 5.79 (5.79 to 10.10) |
+| ff, counter shift | 902 | 902 in 28, 918 in 26 | 5.09 (5.09 to 9.40) |
 | ff, matched | 902 | 902 in 54 | 7.22 (2.98 to 7.22) |
 
-With the matched table the model ends on the transistors' code at ss in 48 of 54 phases and at ff
-in all 54, against none and 22 with the CI table, so the final code follows the static offset.
-What is left, 5.6 to 7.2 % in the median, is single samples and the DAC's settling.
+With the matched table the model ends on the transistors' code at ss in 48 of 54 phases and at ff in
+all 54, against none and 22 with the CI table, so the final code follows the static offset. What is
+left, 5.6 to 7.2 % in the median, is single samples and the DAC's settling.
 
 ## Sampler and counter timing
 
-The model's sampler delay only moves its sampling instant against its own ring phase, which
-starts at an arbitrary point, so it acts as a change of start phase. Setting it to the cycles
-bench's tracking lag of the same CI run (42.2, 61.3 and 28.9 ps at tt, ss and ff, against 59.6,
-97.8 and 37.6 ps) left the final codes unchanged at tt and ss and gave 902, the transistors' code,
-at ff, which 22 of the 54 phases above give as well. Count delays of 2.0 and 3.0 sextants (ripple
-ends 3.5 and 4.5) instead of 2.5 moved single updates by a cycle, and a count delay of 2.0 gave
-902 at ff, but only through the aperture's coin, which the samplers and the counter draw from one
-seeded generator. With the aperture at 0 ps the model step gave the same file with count delays of
-2.0 and 2.5 at every corner, so the counter plays no part in the acquisition updates.
+The model's sampler delay only moves its sampling instant against its own ring phase, which starts
+at an arbitrary point, so it acts as a change of start phase. Setting it to the cycles bench's
+tracking lag of the same CI run (42.2, 61.3 and 28.9 ps at tt, ss and ff, against 59.6, 97.8 and
+37.6 ps) left the final codes unchanged at tt and ss and gave 902, the transistors' code, at ff,
+which 22 of the 54 phases above give as well. Count delays of 2.0 and 3.0 sextants (ripple ends 3.5
+and 4.5) instead of 2.5 moved single updates by a cycle, and a count delay of 2.0 gave 902 at ff,
+but only through the aperture's coin, which the samplers and the counter draw from one seeded
+generator. With the aperture at 0 ps the model step gave the same file with count delays of 2.0 and
+2.5 at every corner, so the counter plays no part in the acquisition updates.
 
 ## A code step after the check offset is not a nudge
 
-A code that rises by 8 and then by 16 one cycle later looks like a phase nudge in the integer
-check, but no nudge can happen inside this run. A nudge needs 32 cycles of checking without a
-usable count pair, and the check starts only after four acquisition updates have followed the
-retarget, on cycle 23 at the earliest here, so the first nudge could come on cycle 55, and the run
-ends on cycle 40. The 16 is the fourth update itself, which may carry one sextant and still counts
-as settled, and which leaves the loop filter one cycle after the check's offset. The model shows
-this at ff in 9 of the 54 phases (902 on cycle 23, 918 on cycle 24). Runs of the model to 120
-cycles after the write, at every one of the 54 phases and every corner, made no nudge.
+A code that rises by 8 and then by 16 one cycle later looks like a phase nudge in the integer check,
+but no nudge can happen inside this run. A nudge needs 32 cycles of checking without a usable count
+pair, and the check starts only after four acquisition updates have followed the retarget, on cycle
+23 at the earliest here, so the first nudge could come on cycle 55, and the run ends on cycle 40.
+The 16 is the fourth update itself, which may carry one sextant and still counts as settled, and
+which leaves the loop filter one cycle after the check's offset. The model shows this at ff in 9 of
+the 54 phases (902 on cycle 23, 918 on cycle 24). Runs of the model to 120 cycles after the write,
+at every one of the 54 phases and every corner, made no nudge.
 
 ## What the model still lacks
 
@@ -124,6 +125,6 @@ The band table is linear in the fine code between each band's end points, so it 
 ring's curvature inside a band (213 kHz at tt, fine 530), and its end points are ring points that
 have not settled at ss. A table that also takes the fine points 256, 512 and 768 of the bands that
 the loop bench measures, read piecewise, with ring points run until they settle, would remove most
-of the static offset. The counter-on shift is passed to the model step as `count_shift_ppm`, and
-the DAC's response files will carry the overshoot. A model step started at the transistor ring's
-own sampled phase would make the single samples comparable too.
+of the static offset. The counter-on shift is passed to the model step as `count_shift_ppm`, and the
+DAC's response files will carry the overshoot. A model step started at the transistor ring's own
+sampled phase would make the single samples comparable too.
