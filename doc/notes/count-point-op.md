@@ -8,8 +8,8 @@ source stepping, and ngspice fell back to a transient operating point that had n
 26 minutes, when the run was stopped. With the counter off, the same deck reaches its operating
 point by dynamic gmin stepping.
 
-The counter is the only part that differs, and its dynamic TSPC stages give the operating point
-no unique solution while they are enabled. We did not isolate the stage that blocks convergence.
+The counter is the only part that differs, and its enabled TSPC stages are the likely cause. We did
+not isolate the stage that blocks convergence.
 
 A copy of the deck whose counter enable is a PWL from 0 V to the supply between 0.5 and 0.6 ns
 reached its operating point by dynamic gmin stepping, ran in about 2.5 minutes and gave

@@ -119,12 +119,31 @@ which leaves the loop filter one cycle after the check's offset. The model shows
 the 54 phases (902 on cycle 23, 918 on cycle 24). Runs of the model to 120 cycles after the write,
 at every one of the 54 phases and every corner, made no nudge.
 
+## With the DAC response and the counter shift
+
+The model now takes the DAC's measured step response (`--dac-fine-small`, `--dac-fine-large`) and
+the counter-on shift (`--count-shift-ppm`). We reran the model step on the same CI files with the
+response files of `benches/dac_response.sh` at commit 341812f (tt, ss and ff, fine steps of 4 and
+222 LSB) and with the shifts above. These are single runs at the bench's own sampler delay.
+
+| Corner | step_dev_pct, CI model | With the DAC response | With the DAC response and the counter shift | Final code of the model in all three |
+|---|---|---|---|---|
+| tt | 8.88 | 8.17 | 9.55 | 792 |
+| ss | 13.56 | 11.75 | 9.49 | 804 |
+| ff | 5.79 | 4.82 | 4.12 | 918 |
+
+At ss and ff the measured response of the 222 LSB step overshoots by 10 to 12 % near 20 to 25 ns,
+which lifts the model's ring in the period after the jump towards the transistors' overshoot (9.2 %
+instead of 13.6 % at ss in that period). At tt it overshoots by 5 % near 10 ns, inside the period
+that holds the code change, so the period after it sees only the tail and the model misses the
+transistors' 0.29 MHz there. The tail leaves the model 1 to 2 % of a jump short for microseconds at
+every corner. The final codes stay where the static offset puts them.
+
 ## What the model still lacks
 
 The band table is linear in the fine code between each band's end points, so it cannot follow the
 ring's curvature inside a band (213 kHz at tt, fine 530), and its end points are ring points that
 have not settled at ss. A table that also takes the fine points 256, 512 and 768 of the bands that
 the loop bench measures, read piecewise, with ring points run until they settle, would remove most
-of the static offset. The counter-on shift is passed to the model step as `count_shift_ppm`, and the
-DAC's response files will carry the overshoot. A model step started at the transistor ring's own
-sampled phase would make the single samples comparable too.
+of the static offset. A model step started at the transistor ring's own sampled phase would make the
+single samples comparable too.
