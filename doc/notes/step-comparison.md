@@ -132,7 +132,7 @@ response files of `benches/dac_response.sh` at commit 341812f (tt, ss and ff, fi
 | ss | 13.56 | 11.75 | 9.49 | 804 |
 | ff | 5.79 | 4.82 | 4.12 | 918 |
 
-At ss and ff the measured response of the 222 LSB step overshoots by 10 to 12 % near 20 to 25 ns,
+At ss and ff the measured response of the 222 LSB step overshoots by 11 to 12 % near 20 to 25 ns,
 which lifts the model's ring in the period after the jump towards the transistors' overshoot (9.2 %
 instead of 13.6 % at ss in that period). At tt it overshoots by 5 % near 10 ns, inside the period
 that holds the code change, so the period after it sees only the tail and the model misses the
