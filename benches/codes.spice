@@ -1,8 +1,11 @@
-* Static enables and codes from the parameters band, fine, pvt, dac_en and count_en, as logic levels
+* Static enables and codes from the parameters band, fine, pvt, dac_en, count_en and count_late, as logic levels
 
 Vden_bias den_bias 0 {vdd}
 Vden_dac den_dac 0 {vdd * dac_en}
-Vden_count den_count 0 {vdd * count_en}
+* With count_late at 1 the counter is enabled at 0.5 to 0.6 ns, after the operating point, because
+* an enabled counter left the operating point unsolved at ff (doc/notes/count-point-op.md).
+Vden_count den_count 0 PWL(0 {vdd * count_en * (1 - count_late)} 0.5n {vdd * count_en * (1 - count_late)}
++ 0.6n {vdd * count_en})
 
 * The codes sit on nodes band_code and fine_code, so that a DC sweep can step them.
 Vband band_code 0 {band}

@@ -79,9 +79,10 @@ yt_spice() {
     fi
 }
 
-# Static enables and codes, decoded by the fixture's code file, at the PVT trim in PVT
+# Static enables and codes, decoded by the fixture's code file, at the PVT trim in PVT. A fifth
+# argument of 1 enables the counter only after the operating point.
 yt_levels() {
-    echo ".param band=$1 fine=$2 pvt=${PVT:?PVT is not set} dac_en=${3:-1} count_en=${4:-0}"
+    echo ".param band=$1 fine=$2 pvt=${PVT:?PVT is not set} dac_en=${3:-1} count_en=${4:-0} count_late=${5:-0}"
     echo ".include $ROOT/benches/codes.spice"
 }
 
@@ -130,7 +131,7 @@ yt_ring_point() {
             echo "* ring at band $band fine $fine, trim $PVT"
             yt_includes
             yt_fixture
-            yt_levels "$band" "$fine" 1 "${YT_COUNT:-0}"
+            yt_levels "$band" "$fine" 1 "${YT_COUNT:-0}" "${YT_COUNT:-0}"
             cat <<DECK
 .ic v(xana.xosc.n1)=0 v(vring)=$start
 .control

@@ -73,7 +73,10 @@ changes are left out, and the periods of DAC settling after them are kept. `step
 largest difference between the two frequencies, as a percentage of the 10 MHz frequency step, and
 the final fine code and frequency of both loops are printed with it. The earlier figure, taken only
 in the period after each update strobe, is kept as `step_update_dev_pct`. The model runs one cycle
-longer than the transistors, so that a code change in its last period shows.
+longer than the transistors, so that a code change in its last period shows. The ring points behind
+the band table run with the counter off and the ratio step runs with it on, so the loop bench
+measures the counter-on shift at the found code (`count_shift_ppm`) and passes it to the model
+step.
 
 For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
