@@ -18,4 +18,5 @@ load does not change with the enable, and 15 ns of counting pass before the 16 t
 `yt_ring_point` now enables the counter this way for YT_COUNT=1 (`count_late` in
 `benches/codes.spice`, the fifth argument of `yt_levels`), so that its operating point is solved
 with the counter off as every other ring point is. Other decks that enable the counter keep a static
-enable.
+enable. Through the changed `yt_ring_shift_ppm` the shift is +75.4 ppm at ff and +147.8 ppm at tt,
+where the counter enabled from the start gave +148.1 ppm.
