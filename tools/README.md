@@ -60,4 +60,4 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 
 `dacbasis` builds the fine DAC's current at every code from operating points at a few: every unit's first code, every binary code of the middle unit, the last code of unit 0 and the top code (the model is in `doc/notes/dac-basis-sweep.md`). Every further code in the point file is a check against the built table, and `--limit` fails a run whose largest check error exceeds it, after the figures are printed.
 
-`stepcompare` compares a transistor run of a ratio step with the loop model's run of the same step (`yt_model step`) in every reference period after the write. The write is taken on the first ref edge after `--write-after`, and the period after cycle k runs from edge k + 1 to k + 2, as in the model's file. The transistor ring's frequency is measured over each such period, and `step_dev_pct` is the largest difference from the model's, in percent of the frequency step (`--step-hz`, 10 MHz for a ratio step of 0.25 at 40 MHz). A period in which either loop's fine code changes is left out, because the two logics switch at different instants inside it (1.3 ns after the edge on transistors, 2 ns in the model). On transistors that is a period in which any bit of `--fine` crosses the level, and in the model one whose code differs from the code of the cycle before, so the model's file must reach one cycle past the transistor run. The periods after a code change, where the DAC is still settling, are compared. `step_update_dev_pct` keeps the earlier figure, the largest difference over the periods after the cycles on which either loop raises its update strobe, and `step_unmatched_updates` counts the cycles on which only one loop updates. The final codes and frequencies are those of the last period compared. A run with no update after the write on either side fails, and so does a run whose every period holds a code change.
+`stepcompare` compares a transistor run of a ratio step with the loop model's run of the same step (`yt_model step`) in every reference period after the write. The write is taken on the first ref edge after `--write-after`, and the period after cycle k runs from edge k + 1 to k + 2, as in the model's file. The transistor ring's frequency is measured over each such period, and `step_dev_pct` is the largest difference from the model's, in percent of the frequency step (`--step-hz`, 10 MHz for a ratio step of 0.25 at 40 MHz). A period in which either loop's fine code changes is left out, because the two logics do not switch at the same instant inside it. On transistors that is a period in which any bit of `--fine` crosses the level, and in the model one whose code differs from the code of the cycle before, so the model's file must reach one cycle past the transistor run. The periods after a code change, where the DAC is still settling, are compared. `step_update_dev_pct` keeps the earlier figure, the largest difference over the periods after the cycles on which either loop raises its update strobe, and `step_unmatched_updates` counts the cycles on which only one loop updates. The final codes and frequencies are those of the last period compared. A run with no update after the write on either side fails, and so does a run whose every period holds a code change.

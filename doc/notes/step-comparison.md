@@ -6,8 +6,9 @@ one after the strobe's cycle. That period comes late in the code's life, after t
 so the figure missed the DAC's settling after each code change and most of the periods in which the
 two loops sat at different codes. `stepcompare` now takes every reference period after the write to
 the end of the run. It leaves out only the periods in which either loop's fine code changes, because
-the cosimulated logic switches 1.3 ns after the edge and the model 2 ns after it, and it keeps the
-periods of settling that follow. The old figure stays as `step_update_dev_pct`.
+the cosimulated logic switches 1.26 ns after the edge (tt, in the CI run below) and the model 2 ns
+after it, and it keeps the periods of settling that follow. The old figure stays as
+`step_update_dev_pct`.
 
 ## Figures on the waves of the CI run
 
