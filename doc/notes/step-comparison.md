@@ -138,7 +138,12 @@ which lifts the model's ring in the period after the jump towards the transistor
 instead of 13.6 % at ss in that period). At tt it overshoots by 5 % near 10 ns, inside the period
 that holds the code change, so the period after it sees only the tail and the model misses the
 transistors' 0.29 MHz there. The tail leaves the model 1 to 2 % of a jump short for microseconds at
-every corner. The final codes stay where the static offset puts them.
+every corner. The final codes stay where the static offset puts them. The loop bench at tt on commit
+a1ce8cc (`signoff sim`, schematic, YT_JOBS=2) measured `count_shift_ppm` = 149.3 and gave
+`step_dev_pct` = 10.26 with the model ending on 776 against the transistors' 792, and its transistor
+runs repeated the CI run's figures. At tt the shift alone moves the model away from the transistors,
+because the band table's straight line already puts the model 0.2 to 0.4 MHz above them, so the
+shift and the table's shape have to be corrected together.
 
 ## What the model still lacks
 
