@@ -142,8 +142,8 @@ every corner. The final codes stay where the static offset puts them. The loop b
 a1ce8cc (`signoff sim`, schematic, YT_JOBS=2) measured `count_shift_ppm` = 149.3 and gave
 `step_dev_pct` = 10.26 with the model ending on 776 against the transistors' 792, and its transistor
 runs repeated the CI run's figures. At tt the shift alone moves the model away from the transistors,
-because the band table's straight line already puts the model 0.2 to 0.4 MHz above them, so the
-shift and the table's shape have to be corrected together.
+because the band table's straight line already puts the model 0.08 to 0.27 MHz above them at the
+codes of the run, so the shift and the table's shape have to be corrected together.
 
 ## What the model still lacks
 
