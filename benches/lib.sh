@@ -79,9 +79,10 @@ yt_spice() {
     fi
 }
 
-# Static enables and codes, decoded by the fixture's code file, at the PVT trim in PVT
+# Static enables and codes, decoded by the fixture's code file, at the PVT trim in PVT. A fifth
+# argument of 1 enables the counter only after the operating point.
 yt_levels() {
-    echo ".param band=$1 fine=$2 pvt=${PVT:?PVT is not set} dac_en=${3:-1} count_en=${4:-0}"
+    echo ".param band=$1 fine=$2 pvt=${PVT:?PVT is not set} dac_en=${3:-1} count_en=${4:-0} count_late=${5:-0}"
     echo ".include $ROOT/benches/codes.spice"
 }
 
@@ -119,13 +120,12 @@ yt_vring_estimate() {
 # optional third argument; prints "band fine vring freq". It stops short of a reference edge,
 # because ngspice aborts a transient whose stop time falls on a source's corner. A point already
 # run in this folder is printed again without a rerun. YT_COUNT=1 runs it with the counter on, and
-# YT_VDDA_SHIFT or YT_VDDB_SHIFT with a supply moved; each names its point apart. The counter's
-# enable is held low for the operating point alone, because with it high the operating point at ff
-# failed source stepping and ngspice's transient op then ran for over 6 CPU minutes without an end.
-# At tt the shift came out the same either way (151.7 against 151.9 ppm).
+# YT_VDDA_SHIFT or YT_VDDB_SHIFT with a supply moved; each names its point apart. The counter is
+# enabled after the operating point (count_late of benches/codes.spice), because with it enabled
+# the operating point at ff found no solution (doc/notes/count-point-op.md).
 yt_ring_point() {
-    local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_p${PVT:?PVT is not set}_b${1}_f${2} hold=""
-    [ "${YT_COUNT:-0}" = 0 ] || { name=${name}_count; hold=" v(en_count)=0"; }
+    local band=$1 fine=$2 start=${3:-$(yt_vring_estimate "$1")} name=ring_p${PVT:?PVT is not set}_b${1}_f${2}
+    [ "${YT_COUNT:-0}" = 0 ] || name=${name}_count
     [ "${YT_VDDA_SHIFT:-0}" = 0 ] || name=${name}_vdda${YT_VDDA_SHIFT}
     [ "${YT_VDDB_SHIFT:-0}" = 0 ] || name=${name}_vddb${YT_VDDB_SHIFT}
     if [ ! -s $name.freq ]; then
@@ -133,9 +133,9 @@ yt_ring_point() {
             echo "* ring at band $band fine $fine, trim $PVT"
             yt_includes
             yt_fixture
-            yt_levels "$band" "$fine" 1 "${YT_COUNT:-0}"
+            yt_levels "$band" "$fine" 1 "${YT_COUNT:-0}" "${YT_COUNT:-0}"
             cat <<DECK
-.ic v(xana.xosc.n1)=0 v(vring)=$start$hold
+.ic v(xana.xosc.n1)=0 v(vring)=$start
 .control
 save v(lo) v(vring)
 tran 5p 26n 0 20p

@@ -67,11 +67,16 @@ of the transistor run. The cosimulated logic sees its reset input high on its fi
 one edge earlier than the model's logic, so the model writes one cycle later and both count the
 same cycles between reset and write.
 
-`tools/stepcompare` measures the transistor ring over the same reference period as the model, the
-one after the period in which the update strobe rises, after every cycle on which either loop
-updates. `step_dev_pct` is the largest difference between the two frequencies, as a percentage of
-the 10 MHz frequency step. An update that only one loop makes is compared too, and the run fails
-when either side has no update after the write.
+`tools/stepcompare` measures the transistor ring over every reference period after the write and
+compares it with the model's ring in the same period. Periods in which either loop's fine code
+changes are left out, and the periods of DAC settling after them are kept. `step_dev_pct` is the
+largest difference between the two frequencies, as a percentage of the 10 MHz frequency step, and
+the final fine code and frequency of both loops are printed with it. The earlier figure, taken only
+in the period after each update strobe, is kept as `step_update_dev_pct`. The model runs one cycle
+longer than the transistors, so that a code change in its last period shows. The ring points behind
+the band table run with the counter off and the ratio step runs with it on, so the loop bench
+measures the counter-on shift at the found code (`count_shift_ppm`) and passes it to the model
+step.
 
 For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
@@ -146,7 +151,7 @@ At ff a 94.5 mV vdda step raises vring by 14 mV and the ring by 5.1 %, almost fo
 pushing at tt. The same point run to 51 ns gave 943.69 MHz over its last 10 ns against 943.60 MHz
 over 16 to 26 ns, so the figure is the settled shift and not a start-up transient
 (/work/runs/model-bench/countfix). The counter figures at ss and ff come from the held enable of
-`notes/ring-point-counter-op.md`, and the one at tt from the enable high at the operating point,
+`notes/count-point-op.md`, and the one at tt from the enable high at the operating point,
 which the held enable matches within 0.2 ppm.
 
 The model bench passes them as `--vdda-ppm-mv`, `--vddb-ppm-mv` and `--count-shift-ppm` to every
