@@ -368,6 +368,21 @@ yt_level() {
     if [ "$1" = 1 ]; then echo "$VDD"; else echo 0; fi
 }
 
+# DAC step responses at a band and fine code into the given ring load, run by
+# benches/dac_response.sh in the folder dac_response; prints its figures into dac_response.meas and
+# sets dac_tables to the loop model's options for the four tables
+yt_dac_response() {
+    local kind
+    mkdir -p dac_response
+    (cd "$ROOT" && SIGNOFF_DIR="$SIGNOFF_DIR/dac_response" YT_RING_LOAD="$3" benches/dac_response.sh "$1" "$2") \
+        > dac_response.meas 2> dac_response.err || fail "the DAC response runs failed: $(tail -n 1 dac_response.err)"
+    dac_tables=()
+    for kind in small large coarse trim; do
+        [ -s "dac_response/dac_response_$kind.txt" ] || fail "no DAC response table for the $kind step"
+        dac_tables+=(--dac-$([ $kind = small ] || [ $kind = large ] && echo "fine-")$kind "dac_response/dac_response_$kind.txt")
+    done
+}
+
 # The ring points "band fine vring freq" on stdin, printed as "band fine current vring freq" with
 # the DAC current of yt_dac_points; the argument names its files.
 yt_join_currents() {
@@ -450,7 +465,9 @@ yt_hold_lag_ps() {
 # The ring's current against vring, I = ring_a * (vring - ring_vt)^ring_b, least squares on the
 # logarithm through the "vring_v current_a" rows of a file at every ring_vt from 0 to 5 mV below
 # the lowest vring in 1 mV steps. Prints "ring_a=A ring_vt=V ring_b=B" as the bias and DAC decks
-# take it, and writes the fit and its rms error in percent of the current to FILE.fit.
+# take it, and writes the fit and its rms error in percent of the current to FILE.fit. Points of
+# one or two bands span too little vring to pin ring_vt, and an exponent under 1 then left the
+# DAC decks without an operating point at ss, so only fits with ring_b of 1 or more are taken.
 yt_ring_load_fit() {
     local file=$1
     awk 'BEGIN { n = 0 }
@@ -474,7 +491,7 @@ yt_ring_load_fit() {
             best = -1
             for (vt = 0; vt <= low - 0.005; vt += 0.001) {
                 err = fit(vt)
-                if (best < 0 || err < best) { best = err; a = fa; b = fb; t = vt }
+                if (fb >= 1 && (best < 0 || err < best)) { best = err; a = fa; b = fb; t = vt }
             }
             if (best < 0) exit 1
             printf "ring_a=%.6g ring_vt=%.4g ring_b=%.5g\n", a, t, b

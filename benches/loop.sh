@@ -204,13 +204,18 @@ hold_lag_ps=$(yt_hold_lag_ps ratio_step/step.wave)
 # high at the 25 ns edge, so its write goes one cycle later to keep the same number of cycles
 # between reset and write.
 yt_model_fixed
+
+# DAC step responses at the found code, into the ring load fitted to this run's ring points
+awk '{ print $4, $3 }' fit.out > ring_load.txt
+yt_dac_response "$BAND" "$FINE" "$(yt_ring_load_fit ring_load.txt)"
+
 awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
 "$MODEL" fit model_points.txt band_currents.txt --out model_bands.txt > model_fit.meas
 "$MODEL" step model_bands.txt --ratios "$RATIO" --band "$BAND" --fine "$FINE" \
     --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles $((STEP_CYCLES + 1)) --out model_step.txt \
     --aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
     --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT" \
-    --count-shift-ppm "$count_shift_ppm" > model_step.meas
+    --count-shift-ppm "$count_shift_ppm" "${dac_tables[@]}" > model_step.meas
 
 # Every period after the write is compared. The model runs one cycle past the transistors, because
 # whether its code changes in the last period shows only on the cycle after.

@@ -124,16 +124,8 @@ echo "count_shift_ppm = $count_shift_ppm"
 
 # DAC step responses at the same code into the fitted ring load: a fine step of a few LSB and one
 # of the ratio step's size, a band step and a trim step, in a folder of their own
-mkdir -p dac_response
-(cd "$ROOT" && SIGNOFF_DIR="$SIGNOFF_DIR/dac_response" PVT=$PVT YT_RING_LOAD="$ring_load" \
-    benches/dac_response.sh "$supply_band" "$supply_fine") > dac_response.meas 2> dac_response.err ||
-    fail "the DAC response runs failed: $(tail -n 1 dac_response.err)"
+yt_dac_response "$supply_band" "$supply_fine" "$ring_load"
 cat dac_response.meas
-for kind in small large coarse trim; do
-    [ -s "dac_response/dac_response_$kind.txt" ] || fail "no DAC response table for the $kind step"
-done
-dac_tables=(--dac-fine-small dac_response/dac_response_small.txt --dac-fine-large dac_response/dac_response_large.txt
-    --dac-coarse dac_response/dac_response_coarse.txt --dac-trim dac_response/dac_response_trim.txt)
 
 # Counter timing has no bench in CI yet and takes fixed values, printed with their source.
 yt_model_fixed
