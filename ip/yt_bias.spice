@@ -33,7 +33,7 @@ Xres vr vss vss sky130_fd_pr__res_high_po w=0.69 l=185
 * output mirror and PVT trim
 * Half the core current enters an NMOS diode of 4 units, or 6 while pvt2 is low, and 8 units
 * mirror it into Xref, with 1 more for pvt0 and 2 for pvt1. The DAC's scale thus steps by
-* 12.3, 11.0, 9.9, 8.5, 12.3, 10.9 and 9.8 % from trim code 0 to 7 at tt, 2.03 times over the
+* 12.3, 11.0, 9.9, 9.1, 12.3, 10.9 and 9.9 % from trim code 0 to 7 at tt, 2.05 times over the
 * range, where binary units in the feed alone would step from 17 % down to 8 %. The diode that
 * the DAC mirrors keeps its size, so its ratio to the DAC cells does not change with the trim.
 * Each switch drops about 25 mV at 8.8 uA, which puts the feed's drains within 15 mV of the
@@ -41,7 +41,7 @@ Xres vr vss vss sky130_fd_pr__res_high_po w=0.69 l=185
 * The copy and the feed set most of the DAC's supply pushing, because the copy's drain sits at
 * vbn and the feed's at vbp, which moves with vdda. Xcopyc0 and Xcopyc1 cascode the copy, and the
 * NMOS units are l=8 (l=4 before). Together they took the reference current's change from 138 to
-* 64 ppm per mV of vdda at tt (doc/notes/supply-pushing.md).
+* 63 ppm per mV of vdda at tt (doc/notes/supply-pushing.md).
 Xcopy0 cp vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcopy1 cp vbc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcopyc0 vbn vcas cp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

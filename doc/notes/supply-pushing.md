@@ -140,6 +140,12 @@ nA in the worst of 30 mismatch samples (4.15 nA in the CI run). The cascode's bi
 against 138.42 uA from vdda at tt (band 16, fine code 512, vring held at 1.26 V,
 `/work/runs/pushing/dc`), 0.4 uW more.
 
+The bias sweep (bench `bias_sweep`, runs `E_bias_sweep_tt`, `_ss`, `_ff`, with main's bias and DAC
+in `base_bias_sweep_tt`, `_ss`, `_ff`) gives trim steps of 9.09 to 12.35 % at tt, 9.31 to 12.37 %
+at ss and 9.00 to 12.34 % at ff, where main gave 8.49 to 12.34, 8.45 to 12.36 and 8.53 to 12.31 %.
+The step from trim 3 to 4, the one that switches the diode's extra units, grew by about 0.6 points
+with the longer units, and the range over the eight codes is 2.05 against 2.03 at tt.
+
 The start-up bench (`benches/startup.sh` by hand at trim 4 with the netlists of the `pushing` runs,
 `/work/runs/pushing/E_startup_tt`, `E_startup_ss`, `E_startup_ff`) starts the bias and the DAC at
 every corner:
