@@ -1,10 +1,7 @@
-* Supply pushing of bias and DAC at one code: the current into vring, held at the ring's own
-* operating point, with vdda at its nominal value and moved by vdda_shift. The code runs twice:
-* with vbp from the bias, and with vbp held at its nominal drop below vdda, which leaves only the
-* DAC cells' own output conductance. The script includes this after benches/dac_sweep_fixture.spice
-* with vring, vring_moved (the ring's vring with vdda moved), vdda_shift, the code and the
-* operating-point guesses; the results go to NAME.txt as "mode shift current iref" lines, where
-* iref is the current of the bias's reference diode.
+* Supply pushing of bias and DAC at one code, vring held where the ring runs
+* Each operating point adds a "mode shift current iref" line to pushing_code.txt, where iref is the
+* reference diode's current and mode is bias (vbp from the bias), moved (vring where the ring runs
+* with vdda moved) or held (vbp at its nominal drop below vdda, leaving the cells' own conductance).
 
 * Vforce holds vbp through Rforce, which is left open while the bias drives vbp.
 Vforce vdda vbp_force 1
