@@ -109,9 +109,13 @@ The pushing with the kept bias (runs `E_pushing_tt`, `E_pushing_ss`, `E_pushing_
 | reference current alone | 62.7 | 65.3 | 76.8 |
 
 A 5 % vdda step now moves the ring by about 7.2 MHz at tt (941.44 against 934.26 MHz) instead of
-11.9 MHz. What is left splits about evenly between the bias, mostly the core mirror Xcorem and the
-NMOS feed, and the plain and coarse cells. Xcorem has 0.23 V across it at 1.71 V (ss, -40 C), so it
-has no room for a cascode.
+11.9 MHz. The loop study of a supply step (doc/notes/supply-step-lock.md) puts the vdda pushing
+that keeps a 5 % step inside the Track window from every code the search leaves at about 88 ppm per
+mV at tt, and the one that keeps the lock flag up at about 30 ppm per mV. The kept bias meets the
+first at tt only, with little margin, and neither bias nor DAC change here comes near the second.
+What is left splits about evenly between the bias, mostly the core mirror Xcorem and the NMOS feed,
+and the plain and coarse cells. Xcorem has 0.23 V across it at 1.71 V (ss, -40 C), so it has no
+room for a cascode.
 
 The ring bench on commit 4b2d128 (runs `E_ring_tt`, `E_ring_ss`, `E_ring_ff`), with the CI run of
 main (commit 115e581) in parentheses where it has the condition:
@@ -127,12 +131,12 @@ main (commit 115e581) in parentheses where it has the condition:
 | tt, 85 C, 1.71 V | 4 | 667.6 MHz | 1165.5 MHz | 60.41 % | 41.14 kHz | 1.324 V |
 
 Every row of the ring bench is met where it was met before. vring at the top band at ss, -40 C
-still misses its 1.45 V limit, as it did on main. At ff, 85 C and 1.71 V the trim walk now keeps trim 1
-where it kept 2. With the kept bias the ring runs 0.7 to 1.1 % faster there at the same trim,
-because the old bias lost current at the low supply, and the walk's two candidates sit 34.0 and
-36.2 MHz from 920 MHz (886.0 and 956.2 MHz) where they sat 40.0 and 29.7 MHz away. The band range
-and the fine step there follow from the lower trim. The band that holds 920 MHz is found at every
-condition.
+still misses its 1.45 V limit, as it did on main. At ff, 85 C and 1.71 V the trim walk now keeps
+trim 1 where it kept 2. With the kept bias the ring runs 0.7 to 1.1 % faster there at the same
+trim, because the old bias lost current at the low supply, and the walk's two candidates sit 34.0
+and 36.2 MHz from 920 MHz (886.0 and 956.2 MHz) where they sat 40.0 and 29.7 MHz away. The band
+range and the fine step there follow from the lower trim. The band that holds 920 MHz is found at
+every condition.
 
 The dac bench at tt (run `E_dac_tt`) gives a least fine step of 5.27 nA (5.27 nA on main) and 4.38
 nA in the worst of 30 mismatch samples (4.15 nA in the CI run). The cascode's bias branch takes
