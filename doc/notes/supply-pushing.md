@@ -106,7 +106,7 @@ The pushing with the kept bias (runs `E_pushing_tt`, `E_pushing_ss`, `E_pushing_
 | bias (reference current) | 43.8 | 49.4 | 53.6 |
 | DAC cells, all | 42.7 | 52.1 | 39.9 |
 | vddb, ring points | -16.9 | -18.1 | -16.2 |
-| reference current alone | 62.7 | 65.3 | 76.8 |
+| reference current, in ppm of its own value | 62.7 | 65.3 | 76.8 |
 
 A 5 % vdda step now moves the ring by about 7.2 MHz at tt (941.44 against 934.26 MHz) instead of
 11.9 MHz. The loop study of a supply step (doc/notes/supply-step-lock.md) puts the vdda pushing
