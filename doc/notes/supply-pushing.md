@@ -46,6 +46,7 @@ corner (4, 5 and 2). All figures are ppm of ring frequency per mV of supply, fro
 | thermometer units, 16 on | 0.16 | 0.21 | 0.13 |
 | binary cells, full scale | 0.01 | 0.01 | 0.01 |
 | vddb, ring points | -16.2 | -18.6 | -16.7 |
+| reference current, in ppm of its own value | 138.5 | 138.1 | 593.9 |
 
 The bias sets about 70 % of the vdda pushing at tt and ss. Its reference current rose by 138 ppm
 per mV at tt. Device currents from operating points at 1.80 and 1.89 V split that rise into three
