@@ -148,7 +148,7 @@ against 138.42 uA from vdda at tt (band 16, fine code 512, vring held at 1.26 V,
 The dac bench at the range ends (run `E_dac_ends`, tt at -40 and 85 C with 1.71 and 1.89 V) stays
 monotonic with a least fine step of 5.06 to 5.47 nA. The settling of a 256 LSB fine step with the
 extracted ring (bench `dac_step`, run `E_dac_step_tt`) takes 12.42 ns at tt against 11.31 ns in the
-CI run.
+CI run, and 13.61 ns at ss (run `E_dac_step_ss`) against 13.54 ns.
 
 The bias sweep (bench `bias_sweep`, runs `E_bias_sweep_tt`, `_ss`, `_ff`, with main's bias and DAC
 in `base_bias_sweep_tt`, `_ss`, `_ff`) gives trim steps of 9.09 to 12.35 % at tt, 9.31 to 12.37 %
