@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image loop bias-sweep test tool-tests model-tests signoff clean
+.PHONY: all tools cosim model layout layout-image loop bias-sweep pushing test tool-tests model-tests signoff clean
 
 all: loop
 
@@ -37,6 +37,11 @@ bias-sweep: tools
 	signoff sim $(CONFIG) bias_sweep --corner tt,ss,ff --at temp=-40,27,85 --at vdd=1.71,1.89 -j 3 \
 		--out $(BIAS_SWEEP_OUT)
 	benches/bias_sweep_table.sh $(BIAS_SWEEP_OUT)
+
+# the ring's supply pushing at tt, ss and ff, split between the bias and the DAC's cell groups
+PUSHING_OUT ?= $(BUILD)/pushing
+pushing: tools layout
+	signoff sim signoff/studies/pushing.toml pushing --corner tt,ss,ff -j 3 --out $(PUSHING_OUT)
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test
