@@ -1,22 +1,17 @@
-* Yamtick bench fixture: supplies, reference clock, enable and code drivers, IP and mixer load
+* Yamtick bench fixture: the analog supplies, enable and code drivers, IP and mixer load
 
 * supplies through their source resistance, vdda and vddb each moved by its own shift
 Vdda_src vdda_src 0 {vdd + vdda_shift}
 Rdda vdda_src vdda 1
 Vddb_src vddb_src 0 {vdd + vddb_shift}
 Rddb vddb_src vddb 1
-Vddd_src vddd_src 0 {vdd}
-Rddd vddd_src vddd 1
 
-* reference clock, 40 MHz crystal oscillator output through 50 ohm into a kit clock buffer
-Vref_src ref_src 0 PULSE(0 {vdd} {ref_delay} 150p 150p 12.35n 25n)
-Rref ref_src ref_in 50
-Xref_buffer ref_in 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_2
+* The logic's supply vddd, the reference clock and the counter enable's driver are in
+* benches/clock.spice, which yt_fixture includes before this file.
 
 * enable and code drivers, kit buffers on vddd as the logic's own output cells
 Xen_bias den_bias 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_1
 Xen_dac den_dac 0 0 vddd vddd en_dac sky130_fd_sc_hd__buf_1
-Xen_count den_count 0 0 vddd vddd en_count sky130_fd_sc_hd__buf_1
 Xd_pvt0 dpvt0 0 0 vddd vddd pvt0 sky130_fd_sc_hd__buf_1
 Xd_pvt1 dpvt1 0 0 vddd vddd pvt1 sky130_fd_sc_hd__buf_1
 Xd_pvt2 dpvt2 0 0 vddd vddd pvt2 sky130_fd_sc_hd__buf_1

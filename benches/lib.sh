@@ -103,6 +103,7 @@ yt_value() {
 # delays the reference clock, and YT_VDDA_SHIFT and YT_VDDB_SHIFT move those supplies (V)
 yt_fixture() {
     echo ".param ref_delay=${1:-0} vdda_shift=${YT_VDDA_SHIFT:-0} vddb_shift=${YT_VDDB_SHIFT:-0}"
+    echo ".include $ROOT/benches/clock.spice"
     echo ".include $ROOT/benches/fixture.spice"
 }
 
@@ -413,14 +414,15 @@ yt_whole_ip_deck() {
 # off (refn 90 % falling, refp 10 % rising) and is off (refn 10 % falling, refp 90 % rising), into
 # starts_refn.txt, starts_refp.txt, ends_refn.txt and ends_refp.txt with their .meas files.
 # Arguments: wave, window start, and the window ends of the starts and of the ends.
+# The oscillator's instance path is xana.xosc, or the fifth argument.
 yt_aperture_edges() {
-    local wave=$1 from=$2 starts_to=$3 ends_to=$4 high low
+    local wave=$1 from=$2 starts_to=$3 ends_to=$4 osc=${5:-xana.xosc} high low
     high=$(calc "0.9 * $VDD")
     low=$(calc "0.1 * $VDD")
-    yt_edge_file "$wave" starts_refn "v(xana.xosc.refn)" "$high" "$from" "$starts_to" --falling
-    yt_edge_file "$wave" starts_refp "v(xana.xosc.refp)" "$low" "$from" "$starts_to"
-    yt_edge_file "$wave" ends_refn "v(xana.xosc.refn)" "$low" "$from" "$ends_to" --falling
-    yt_edge_file "$wave" ends_refp "v(xana.xosc.refp)" "$high" "$from" "$ends_to"
+    yt_edge_file "$wave" starts_refn "v($osc.refn)" "$high" "$from" "$starts_to" --falling
+    yt_edge_file "$wave" starts_refp "v($osc.refp)" "$low" "$from" "$starts_to"
+    yt_edge_file "$wave" ends_refn "v($osc.refn)" "$low" "$from" "$ends_to" --falling
+    yt_edge_file "$wave" ends_refp "v($osc.refp)" "$high" "$from" "$ends_to"
 }
 
 # crossings of a column through a level into NAME.txt and NAME.meas, for yt_aperture_edges
@@ -442,12 +444,52 @@ yt_aperture_ps() {
     calc "1e12 * (($refn_end > $refp_end ? $refn_end : $refp_end) - ($refn_start < $refp_start ? $refn_start : $refp_start))"
 }
 
-# Counter timing for the loop model, which no CI bench measures at the corner: the counter bench
-# (outside CI) finds the stale reads in sampled sextants 2 and 3 at tt, ss and ff. Sets
-# count_delay and ripple_end (sextants after entry into sextant 0).
-yt_model_fixed() {
-    count_delay=2.5
-    ripple_end=4.0
+# The ring's current and vring at a target frequency, linear in frequency between the two nearest
+# of the "current vring freq" rows on stdin that lie either side of it; prints "current vring freq"
+yt_current_at() {
+    sort -g -k3,3 | awk -v t="$1" '{ i[NR] = $1; v[NR] = $2; f[NR] = $3 }
+        END { for (k = 2; k <= NR; k++) if (f[k - 1] <= t && t <= f[k]) break
+              if (k > NR) exit 1
+              x = (t - f[k - 1]) / (f[k] - f[k - 1])
+              printf "%.6g %.5g %.6g\n", i[k - 1] + x * (i[k] - i[k - 1]), v[k - 1] + x * (v[k] - v[k - 1]), t }' ||
+        fail "no ring points either side of $1 Hz"
+}
+
+# Counter timing at one ring current (benches/counter_timing.spice): the oscillator, counter and
+# buffer with vring fed by the current in the first argument and started at the vring in the
+# second, ref at 4 1/15 periods of the frequency in the third, so that 64 ref edges from 20 ns walk
+# the sampled position through the counter's pattern in steps of 0.4 sextant. Writes
+# counter_timing.meas (the cycles figures) and sets the loop model's counter options in
+# counter_options: the counter's clocking edge a whole sextant before the measured step, the
+# count delay to the step and the ripple end, both after that edge.
+yt_counter_timing() {
+    [ "$#" -eq 3 ] || fail "yt_counter_timing takes a current, a vring and a frequency"
+    local current=$1 vring=$2 freq=$3 edges=64 period stop step ripple
+    period=$(awk -v f="$freq" 'BEGIN { printf "%.4e", (4 + 1 / 15) / f }')
+    stop=$(awk -v p="$period" -v n="$edges" 'BEGIN { printf "%.4e", 20e-9 + (n + 0.6) * p }')
+    {
+        echo "* counter timing with the ring at $current A"
+        yt_includes
+        echo ".param ref_delay=0 i_ring=$current ref_period=$period stop_time=$stop"
+        echo ".include $ROOT/benches/clock.spice"
+        echo ".ic v(xosc.n1)=0 v(vring)=$vring"
+        cat "$ROOT/benches/counter_timing.spice"
+    } > counter_timing.sp
+    yt_spice counter_timing.sp
+    yt_aperture_edges counter_timing.wave 20e-9 "$(calc "$stop - $period")" "$(calc "$stop - $period")" xosc
+    "$TOOLS/cycles" counter_timing.wave --ref starts_refn.txt,starts_refp.txt --ref-end ends_refn.txt,ends_refp.txt \
+        --level "$(calc "$VDD / 2")" --delay 2e-9 \
+        --ring "v(xosc.sample3),v(xosc.sample2),v(xosc.sample1)" --state "v(state2),v(state1),v(state0)" \
+        --hold "v(xosc.hold3),v(xosc.hold2),v(xosc.hold1)" \
+        --count "v(count4),v(count3),v(count2),v(count1),v(count0)" --out counter_timing.txt > counter_timing.meas ||
+        fail "the counter timing run could not be read: $(tail -n 1 counter_timing.meas)"
+    "$TOOLS/edges" counter_timing.wave --col "v(lo)" --level "$(calc "$VDD / 2")" --from 20e-9 --to "$stop" \
+        > counter_timing_lo.meas
+    echo "counter_ring_hz = $(yt_value counter_timing_lo.meas freq_hz)" >> counter_timing.meas
+    step=$(yt_value counter_timing.meas count_step)
+    ripple=$(yt_value counter_timing.meas ripple_end)
+    counter_options=($(awk -v s="$step" -v r="$ripple" 'BEGIN { w = int(s)
+        printf "--counter-edge %d --count-delay %.3f --ripple-end %.3f\n", (w + 5) % 6, s - w + 1, s - w + 1 + r - s }'))
 }
 
 # Samplers' tracking lag in ps, the largest of the three, from a wave that holds the sample and

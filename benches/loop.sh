@@ -199,11 +199,15 @@ aperture_ps=$(yt_aperture_ps ratio_step/step.wave)
 hold_lag_ps=$(yt_hold_lag_ps ratio_step/step.wave)
 
 # The model at the same codes, its band table from the ring points and band-end currents of this
-# run. Counter timing takes the model bench's fixed values (doc/model.md). The
-# model releases reset one ref edge later than the cosimulated logic, whose reset input is already
-# high at the 25 ns edge, so its write goes one cycle later to keep the same number of cycles
-# between reset and write.
-yt_model_fixed
+# run. The model releases reset one ref edge later than the cosimulated logic, whose reset input is
+# already high at the 25 ns edge, so its write goes one cycle later to keep the same number of
+# cycles between reset and write.
+
+# Counter timing at the target, the ring's current there from this run's ring points
+# (benches/counter_timing.spice)
+awk '{ print $3, $4, $5 }' fit.out | yt_current_at "$TARGET_HZ" > counter_point.txt
+read -r counter_current counter_vring counter_hz < counter_point.txt
+yt_counter_timing "$counter_current" "$counter_vring" "$counter_hz"
 
 # DAC step responses at the found code, into the ring load fitted to this run's ring points
 awk '{ print $4, $3 }' fit.out > ring_load.txt
@@ -213,7 +217,7 @@ awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
 "$MODEL" fit model_points.txt band_currents.txt --out model_bands.txt > model_fit.meas
 "$MODEL" step model_bands.txt --ratios "$RATIO" --band "$BAND" --fine "$FINE" \
     --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles $((STEP_CYCLES + 1)) --out model_step.txt \
-    --aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end" \
+    --aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" "${counter_options[@]}" \
     --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT" \
     --count-shift-ppm "$count_shift_ppm" "${dac_tables[@]}" > model_step.meas
 
@@ -258,6 +262,10 @@ echo "step_model_final_code = $(yt_value step.meas model_final_code)"
 echo "step_model_final_mhz = $(yt_value step.meas model_final_mhz)"
 echo "count_shift_ppm = $count_shift_ppm"
 echo "step_aperture_ps = $aperture_ps"
+echo "# run: counter timing, oscillator, counter and buffer fed $counter_current A, ring at $(calc "$(yt_value counter_timing.meas counter_ring_hz) / 1e6") MHz"
+for figure in count_step count_step_misfits stale_reads ripple_end count_misreads; do
+    echo "$figure = $(yt_value counter_timing.meas $figure)"
+done
 echo "step_hold_lag_ps = $hold_lag_ps"
 echo "step_model_fit_rms_err_pct = $(yt_value model_fit.meas fit_rms_err_pct)"
 echo "step_ngspice_s_per_us = $(calc "$step_seconds / (($STEP_WRITE_CYCLE + $STEP_CYCLES) * 0.025 + 0.002)")"

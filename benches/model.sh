@@ -127,10 +127,17 @@ echo "count_shift_ppm = $count_shift_ppm"
 yt_dac_response "$supply_band" "$supply_fine" "$ring_load"
 cat dac_response.meas
 
-# Counter timing has no bench in CI yet and takes fixed values, printed with their source.
-yt_model_fixed
-
-echo "# counter low bits $count_delay and upper bits $ripple_end sextants after entry into sextant 0, the middle of the step and the end of the stale reads that the counter bench finds in sextants 2 and 3 at tt, ss and ff (doc/notes/counter-ripple-window.md)"
+# Counter timing at 920 MHz: the ring's current there, between the ring points either side, into
+# the oscillator, counter and buffer alone (benches/counter_timing.spice)
+awk '{ print $4, $3, $5 }' ring_fit_all.txt | yt_current_at 920e6 > counter_point.txt
+read -r counter_current counter_vring counter_hz < counter_point.txt
+yt_counter_timing "$counter_current" "$counter_vring" "$counter_hz"
+echo "# run: counter timing, oscillator, counter and buffer fed $counter_current A, ring at $(calc "$(yt_value counter_timing.meas counter_ring_hz) / 1e6") MHz; sextants after entry into sampled sextant 0"
+for figure in count_step count_step_low count_step_high count_step_misfits stale_reads ripple_end count_misreads \
+              aperture_ps tracking_lag_ps count_errors; do
+    echo "counter_$figure = $(yt_value counter_timing.meas $figure)"
+done
+echo "# loop model's counter: ${counter_options[*]}"
 
 # Phase noise profile at this corner from the pn bench's estimate, run in a folder of its own: the
 # 1/f^2 part at 10 MHz and the corner where the 1/f^3 part meets it
@@ -158,7 +165,7 @@ echo "# band 15 at fine 512 by trim (trim, frequency in MHz, DAC current in uA):
     awk '{ printf "%s%d %.1f %.2f", (NR > 1 ? ", " : ""), $1, $3 / 1e6, $6 * 1e6 }')"
 
 echo "# start-up: DAC current from ${start_delay_us} us after bias_en with a ${start_tau_us} us time constant (start-up run)"
-common=(--aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" --count-delay "$count_delay" --ripple-end "$ripple_end"
+common=(--aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" "${counter_options[@]}"
     --start-delay-us "$start_delay_us" --start-tau-us "$start_tau_us" --beta "$(yt_value fit.meas beta)"
     --vdda-ppm-mv "$vdda_ppm_per_mv" --vddb-ppm-mv "$vddb_ppm_per_mv" --count-shift-ppm "$count_shift_ppm"
     "${dac_tables[@]}")

@@ -17,7 +17,7 @@ module yt_logic #(
     parameter int PROBE_LIMIT   = 256,
     parameter int FRACTION_BITS = 10,
     parameter int SETTLE_LIMIT  = 256,
-    parameter int COUNT_EDGE    = 2,
+    parameter int COUNT_EDGE    = 5,
     parameter int RIPPLE_WINDOW = 3,
     parameter int EDGE_GUARD    = 1,
     parameter int CHECK_OFFSET  = 8,

@@ -102,7 +102,19 @@ const char* help_text =
     "  of a stale sample, -1 without one), ripple_window (ripple_last + 1, the\n"
     "  smallest window that rejects every stale sample), count_misreads (samples\n"
     "  wrong in any other way, outside the edge sextant)\n"
-    "It fails when a sample is invalid, since P cannot then be unwrapped.\n"
+    "It fails when a sample is invalid, since P cannot then be unwrapped. The same\n"
+    "placement is then made on the ring's own position: each sample's place between\n"
+    "the tap crossings (lag included) around the middle of its aperture, or at its\n"
+    "instant without --ref-end, whole parts offset as most samples share with P. It\n"
+    "prints\n"
+    "  count_step (the place S in sextants, 0 to 6, at which the low bits step: the\n"
+    "  middle of the widest arc of S, on a grid of 0.01, where the fewest values\n"
+    "  disagree with floor((P - S) / 6) plus a constant), count_step_low and\n"
+    "  count_step_high (that arc's ends, the high end unwrapped past 6),\n"
+    "  count_step_misfits (the values that disagree there, samples read either side\n"
+    "  of a step caught in flight), stale_reads (low bits 00 and right, upper bits\n"
+    "  wrong, against S),\n"
+    "  ripple_end (S plus the largest distance past S of a stale read, S without one)\n"
     "\n"
     "--hyst V arms a tap crossing only after the tap has been V beyond the level on\n"
     "the other side (default 0). Columns are chosen by name as written by wrdata.\n";
@@ -449,6 +461,8 @@ void run(const yt::Options& options)
 
     // counter against the sampled position
     long long count_edge = 0, edge_split = 0, stale = 0, ripple_last = -1, misreads = 0;
+    double step_at = 0, step_low = 0, step_high = 0, ripple_end = 0;
+    long long stale_fraction = 0, step_misfits = 0;
     if (counting) {
         std::vector<long long> position(instant.size(), 0);
         for (std::size_t k = 0; k < instant.size(); ++k) {
@@ -520,6 +534,97 @@ void run(const yt::Options& options)
                 ++misreads;
             }
         }
+
+        // The same placement on the ring's own position: each sample's place between the tap
+        // crossings around the middle of its aperture, lag included, so the step and the end of the
+        // stale reads come out in fractions of a sextant. The whole part takes the offset that most
+        // samples share with the sampled position.
+        std::vector<double> exact(instant.size());
+        std::vector<long long> whole_part(instant.size());
+        std::vector<long long> shifts;
+        for (std::size_t k = 0; k < instant.size(); ++k) {
+            double time = aperture ? 0.5 * (instant[k] + aperture_end[k]) : instant[k];
+            auto next = std::upper_bound(crossings.begin(), crossings.end(), time,
+                                         [](double t, const yt::Crossing& crossing) { return t < crossing.time; });
+            if (next == crossings.begin() || next == crossings.end())
+                throw yt::Failure(path + ": sample " + std::to_string(k) +
+                                  " has no tap crossing on one side, so its place in the sextant is unknown");
+            double fraction = (time - (next - 1)->time) / (next->time - (next - 1)->time);
+            whole_part[k] = static_cast<long long>(next - crossings.begin()) - 1;
+            exact[k] = fraction;
+            shifts.push_back(position[k] - whole_part[k]);
+        }
+        std::sort(shifts.begin(), shifts.end());
+        long long shift = shifts[0], run_best = 0;
+        for (std::size_t a = 0, b = 0; a < shifts.size(); a = b) {
+            while (b < shifts.size() && shifts[b] == shifts[a])
+                ++b;
+            if (static_cast<long long>(b - a) > run_best) {
+                run_best = static_cast<long long>(b - a);
+                shift = shifts[a];
+            }
+        }
+        for (std::size_t k = 0; k < instant.size(); ++k)
+            exact[k] += static_cast<double>(whole_part[k] + shift);
+
+        // step: the place S, on a grid of 1/100 sextant, and constant at which the fewest low-bit
+        // values disagree with floor((P - S) / 6) + constant; the middle of the widest arc of best S
+        const int grid = 600;
+        std::vector<long long> worst(grid, 0);
+        long long fewest = -1;
+        for (int g = 0; g < grid; ++g) {
+            double at = g / 100.0;
+            long long least = -1;
+            for (long long c = 0; c < 4; ++c) {
+                long long wrong_low = 0;
+                for (std::size_t k = 0; k < instant.size(); ++k) {
+                    long long expected = static_cast<long long>(std::floor((exact[k] - at) / 6)) + c;
+                    if (((value[k] - expected) % 4 + 4) % 4 != 0)
+                        ++wrong_low;
+                }
+                if (least < 0 || wrong_low < least)
+                    least = wrong_low;
+            }
+            worst[g] = least;
+            if (fewest < 0 || least < fewest)
+                fewest = least;
+        }
+        int best_start = 0, best_length = 0;
+        for (int g = 0; g < grid; ++g) {
+            if (worst[g] != fewest || worst[(g + grid - 1) % grid] == fewest)
+                continue;
+            int length = 0;
+            while (length < grid && worst[(g + length) % grid] == fewest)
+                ++length;
+            if (length > best_length) {
+                best_length = length;
+                best_start = g;
+            }
+        }
+        if (best_length == 0)
+            best_length = grid;
+        step_misfits = fewest;
+        step_low = best_start / 100.0;
+        step_high = step_low + (best_length - 1) / 100.0;
+        step_at = std::fmod(0.5 * (step_low + step_high), 6.0);
+
+        // stale reads against the placed step: low bits 00 and right, upper bits wrong
+        long long tally_exact[32] = {0};
+        std::vector<long long> expected_exact(instant.size());
+        for (std::size_t k = 0; k < instant.size(); ++k) {
+            expected_exact[k] = static_cast<long long>(std::floor((exact[k] - step_at) / 6));
+            ++tally_exact[((value[k] - expected_exact[k]) % 32 + 32) % 32];
+        }
+        long long constant_exact = std::max_element(tally_exact, tally_exact + 32) - tally_exact;
+        ripple_end = step_at;
+        for (std::size_t k = 0; k < instant.size(); ++k) {
+            long long expected = ((expected_exact[k] + constant_exact) % 32 + 32) % 32;
+            if (value[k] == expected || (value[k] & 3) != (expected & 3) || (value[k] & 3) != 0)
+                continue;
+            ++stale_fraction;
+            double past = std::fmod(std::fmod(exact[k] - step_at, 6.0) + 6.0, 6.0);
+            ripple_end = std::max(ripple_end, step_at + past);
+        }
     }
 
     if (options.has("out")) {
@@ -559,6 +664,12 @@ void run(const yt::Options& options)
         yt::print_count("ripple_last", ripple_last);
         yt::print_count("ripple_window", ripple_last + 1);
         yt::print_count("count_misreads", misreads);
+        yt::print_value("count_step", step_at);
+        yt::print_value("count_step_low", step_low);
+        yt::print_value("count_step_high", step_high);
+        yt::print_count("count_step_misfits", step_misfits);
+        yt::print_count("stale_reads", stale_fraction);
+        yt::print_value("ripple_end", ripple_end);
     }
     if (fine) {
         yt::print_count("first_correction_lsb", correction);

@@ -5,7 +5,7 @@
 // follow a change with a first-order lag to stand in for the DAC's settling. At each ref edge the
 // phase is sampled into the six-state code and the Gray-coded ring count. The count steps
 // count_delay sextants into the cycle, and its upper bits read stale until ripple_end, as the
-// counter bench places them.
+// counter timing run places them (4.55 and 6.02 at tt, doc/notes/counter-edge-drawn-block.md).
 `timescale 1ns / 1ps
 
 module yt_ring_table (
@@ -23,8 +23,8 @@ module yt_ring_table (
   real band_step  = 15.0e6;
   real fine_lsb   = 45.0e3;
   real coarse_tau = 0.4e-6;
-  real count_delay = 2.5;
-  real ripple_end  = 4.0;
+  real count_delay = 4.55;
+  real ripple_end  = 6.02;
   real drift      = 0.0;
   real trim_gain  = 1.083;
   int  trim_reference = 4;
@@ -68,7 +68,7 @@ module yt_ring_table (
 
   // Phase advance and retimed samples
   always @(posedge clk) begin
-    real target, earlier, position, settle;
+    real target, earlier, position, settle, since;
     int  whole_before, whole_after, sextant, counted, upper;
     settle           = 1.0 - $exp(-period / coarse_tau);
     target           = band_low + band_step * coarse + drift;
@@ -87,7 +87,10 @@ module yt_ring_table (
     sextant = int'($floor(position));
     counted = cycles % 32;
     upper   = counted >> 2;
-    if (counted % 4 == 0 && position >= count_delay && position < ripple_end)
+    // sextants since the count stepped; the stale reads may run on into the next cycle
+    since   = position - count_delay;
+    if (since < 0.0) since = since + 6.0;
+    if (counted % 4 == 0 && since < ripple_end - count_delay)
       upper = ((counted + 31) % 32) >> 2;
     #2;
     state = encode(sextant);

@@ -183,9 +183,9 @@ module yt_search_tb;
       expect_lock("start, 0.7 times slow table", ratios[i]);
     end
 
-    // Integer ratios with the counter at the late end of the counter bench, six start phases
-    ring.count_delay = 2.9;
-    ring.ripple_end  = 4.5;
+    // Integer ratios with the counter at the late end of the counter timing runs (ss), six start phases
+    ring.count_delay = 5.22;
+    ring.ripple_end  = 6.33;
     for (int k = 0; k < 6; k++) begin
       ring.start_phase = (real'(k) + 0.5) / 6.0;
       start(780.0e6, 15.0e6, 45.0e3, 13'd6144);
@@ -195,8 +195,8 @@ module yt_search_tb;
       run(8000, 400, 13'd5888);
       expect_lock($sformatf("late counter, start sextant %0d", k), 13'd5888);
     end
-    ring.count_delay = 2.5;
-    ring.ripple_end  = 4.0;
+    ring.count_delay = 4.55;
+    ring.ripple_end  = 6.02;
     ring.start_phase = 0.37;
 
     // Preset into tracking 2 MHz below 23.0, as the settling run starts

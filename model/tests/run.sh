@@ -14,6 +14,11 @@ missed=0
 rm -rf "$work"
 mkdir -p "$work"
 
+# The counter where the logic expects it (COUNT_EDGE 5): the counter timing run at tt puts the
+# count's step 4.55 sextants and the end of the stale reads 6.02 sextants after entry into sampled
+# sextant 0, so the model's counter is clocked at sextant 3 with these delays after it.
+counter=(--counter-edge 3 --count-delay 1.55 --ripple-end 3.02)
+
 pass() { passed=$((passed + 1)); echo "ok    $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL  $1: $2"; }
 
@@ -47,23 +52,24 @@ refuse() {
     fi
 }
 
-# A loop on the even table, with the counter stepping where the logic expects it (sextant 2), must lock
-# at every ratio, well inside the limit, without noise and with noise of -120 dBc/Hz at 10 MHz. The PVT
-# step keeps trim 2, where the search's probe of band 16 runs at 906.3 MHz, 0.34 MHz under 68/3 of the
-# reference, and the samples nearly repeat every three cycles. The probe gets its four count pairs at
-# the nudge's steady offset (doc/notes/probe-third-ratio.md).
+# A loop on the even table, with the counter stepping where the logic expects it (inside sextant 4,
+# which COUNT_EDGE 5 drops with its guard), must lock at every ratio, well inside the limit, without
+# noise and with noise of -120 dBc/Hz at 10 MHz. The PVT step keeps trim 2, where the search's probe
+# of band 16 runs at 906.3 MHz, 0.34 MHz under 68/3 of the reference, and the samples nearly repeat
+# every three cycles. The probe gets its four count pairs at the nudge's steady offset
+# (doc/notes/probe-third-ratio.md).
 lock_within_limit() {
     awk '$1 == "lock_time_us" { found = 1; exit !($3 > 5 && $3 < 80) } END { if (!found) exit 1 }' <<<"$1"
 }
 out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 \
-    --count-delay 2.5 --ripple-end 4.0 2>&1)
+    "${counter[@]}" 2>&1)
 if lock_within_limit "$out"; then
     pass lock_noiseless
 else
     fail lock_noiseless "$(grep -v '^#' <<<"$out" | head -n 2 | tr '\n' ' ')"
 fi
 out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 300 \
-    --count-delay 2.5 --ripple-end 4.0 --pn-dbc -120 2>&1)
+    "${counter[@]}" --pn-dbc -120 2>&1)
 if lock_within_limit "$out"; then
     pass lock_small_noise
 else
@@ -73,12 +79,14 @@ fi
 # PVT step on the even table, one table scaled by 1.083 a trim code from code 4: band 15 at fine 512
 # runs at 1048.02 MHz / 1.083^2 = 893.54 MHz at code 2, where the walk starts, and / 1.083 = 967.70 MHz
 # at code 3. On the table with a band table for each code, 40 MHz apart, it runs at 928.02 MHz at code
-# 3. Each is the second microsecond of the trace at that code and band 15, wholly inside its probe. A
-# trace row gives the codes at its end, where the search may already have started.
+# 3. Each is read in the first pair of consecutive trace rows at that code and band 15, in the walk or
+# the search, from the second of them, a whole microsecond into the probe. A trace row gives the codes
+# at its end, where the search may already have started.
 trim_frequency() {
-    awk -v code="$2" '($2 == 6 || $2 == 2) && $3 == code && $4 == 15 { if (++n == 2) { print $9; exit } }' <<<"$1"
+    awk -v code="$2" '{ here = ($2 == 6 || $2 == 2) && $3 == code && $4 == 15 }
+        here && before { print $9; exit } { before = here }' <<<"$1"
 }
-out=$("$model" trace "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 40 --count-delay 2.5 --ripple-end 4.0 2>&1)
+out=$("$model" trace "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 40 "${counter[@]}" 2>&1)
 a=$(trim_frequency "$out" 2)
 b=$(trim_frequency "$out" 3)
 if awk -v a="$a" -v b="$b" 'BEGIN { exit !(a != "" && b != "" && (a - 893.54) ^ 2 < 1e-4 && (b - 967.70) ^ 2 < 1e-4) }'; then
@@ -86,7 +94,7 @@ if awk -v a="$a" -v b="$b" 'BEGIN { exit !(a != "" && b != "" && (a - 893.54) ^ 
 else
     fail trim_factor "band 15 at codes 2 and 3: '$a' and '$b' MHz"
 fi
-out=$("$model" trace "$cases/bands_trims.txt" --ratios 5888 --seeds 1 --run-us 40 --count-delay 2.5 --ripple-end 4.0 2>&1)
+out=$("$model" trace "$cases/bands_trims.txt" --ratios 5888 --seeds 1 --run-us 40 "${counter[@]}" 2>&1)
 a=$(trim_frequency "$out" 3)
 if awk -v a="$a" 'BEGIN { exit !(a != "" && (a - 928.02) ^ 2 < 1e-4) }'; then
     pass trim_table
@@ -160,7 +168,7 @@ response 1 0 > "$work/coarse.txt"
 printf '# step = 4\n0 1\n2 0.4\n' > "$work/no_tail.txt"
 printf '# step = 4\n# tail_tau_ns = 1\n1 1\n2 0.4\n' > "$work/late_start.txt"
 out=$("$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 \
-    --count-delay 2.5 --ripple-end 4.0 --dac-fine-small "$work/small.txt" --dac-fine-large "$work/large.txt" \
+    "${counter[@]}" --dac-fine-small "$work/small.txt" --dac-fine-large "$work/large.txt" \
     --dac-coarse "$work/coarse.txt" --dac-trim "$work/coarse.txt" 2>&1)
 if grep -q '^# model: .*fine changes settle as the 4 LSB table (9.0 ns, tail 2.00 ns) to the 222 LSB table' <<<"$out" &&
     grep -q '^window_err_khz = ' <<<"$out"; then
@@ -187,7 +195,7 @@ refuse supply_unknown "supply 'vddc' is neither vdda nor vddb" \
 # 18 LSB, and the lock holds. At 141.9 ppm/mV it moves 11.75 MHz, 261 LSB, past the limit, where the
 # band hops down with no search, and the lock flag drops for a few microseconds at the step's edges.
 supply_run() {
-    "$model" supply "$cases/bands_even.txt" --ratios 5888 --seeds 1 --count-delay 2.5 --ripple-end 4.0 \
+    "$model" supply "$cases/bands_even.txt" --ratios 5888 --seeds 1 "${counter[@]}" \
         --vdda-ppm-mv "$1" --vddb-ppm-mv "$2" 2>&1
 }
 out=$(supply_run 10 -10)
@@ -221,7 +229,7 @@ fi
 # logic bench on the table with a band table for each trim code: the PVT step keeps code 3 (928.02
 # MHz against 888.02 at code 2) and the loop locks there, with the counter stepping where the logic
 # expects it
-out=$("$bench" "$cases/logic_trims.txt" --count-delay 2.5 --ripple-end 4.0 2>&1)
+out=$("$bench" "$cases/logic_trims.txt" "${counter[@]}" 2>&1)
 if grep -qx "cases = 1" <<<"$out" && grep -qx "failures = 0" <<<"$out" &&
     grep -q "^# pass locks_trim_3: .*trim 3 band" <<<"$out"; then
     pass logic_bench_trims

@@ -430,15 +430,17 @@ refuse cycles_fine_none "cycles.txt: the fine code stays at the preset 500 over 
     "${sampled[@]}" --state 'v(s2),v(s1),v(s0)' --fine "$hold_cols" --target up --preset 500
 
 # counter beside a ring at 4 1/15 reference periods, low bits stepping at the entry into sextant 2
+# (late: 2.6, early: 1.6), stale upper bits up to the entry into sextant 5; the sampled position
+# steps 0.4 sextant, so the placed step lies within 0.2 of the true one
 counted=("$cycles" "$work/counted.txt" --ref "$work/counted_ref.txt" --ring "$tap_cols" --level 0.9 --delay 4e-9)
 counter_cols() { echo "v(${1}4),v(${1}3),v(${1}2),v(${1}1),v(${1}0)"; }
-check counter_exact "count_samples:60:0 sextants_sampled:6:0 count_errors:0:0 count_edge:2:0 count_edge_split:0:0 stale_samples:0:0 ripple_last:-1:0 ripple_window:0:0 count_misreads:0:0" \
+check counter_exact "count_samples:60:0 sextants_sampled:6:0 count_errors:0:0 count_edge:2:0 count_edge_split:0:0 stale_samples:0:0 ripple_last:-1:0 ripple_window:0:0 count_misreads:0:0 count_step:2.0:0.2 stale_reads:0:0 ripple_end:2.0:0.2" \
     "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols exact)"
-check counter_late_edge "count_edge:2:0 count_edge_split:1:0 stale_samples:0:0 count_misreads:0:0" \
+check counter_late_edge "count_edge:2:0 count_edge_split:1:0 stale_samples:0:0 count_misreads:0:0 count_step:2.6:0.2" \
     "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols late)"
-check counter_early_edge "count_edge:1:0 count_edge_split:1:0 stale_samples:0:0 count_misreads:0:0" \
+check counter_early_edge "count_edge:1:0 count_edge_split:1:0 stale_samples:0:0 count_misreads:0:0 count_step:1.6:0.2" \
     "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols early)"
-check counter_stale "count_edge:2:0 stale_samples:$(cat "$work/counted_stale.txt"):0 ripple_last:2:0 ripple_window:3:0 count_misreads:0:0" \
+check counter_stale "count_edge:2:0 stale_samples:$(cat "$work/counted_stale.txt"):0 ripple_last:2:0 ripple_window:3:0 count_misreads:0:0 count_step:2.0:0.2 stale_reads:$(cat "$work/counted_stale.txt"):0 ripple_end:4.8:0.2" \
     "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols stale)"
 check counter_misread "count_edge:2:0 stale_samples:0:0 count_misreads:1:0" \
     "${counted[@]}" --state 'v(s2),v(s1),v(s0)' --count "$(counter_cols misread)"

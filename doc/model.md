@@ -84,7 +84,7 @@ microsecond. It prints the part of the step still left 1, 2, 3, 5 and 10 us afte
 
 ## Logic bench
 
-`yt_logic_bench` runs the cases of `tests/cases/logic/cases.txt`, 77 at this revision. Each case
+`yt_logic_bench` runs the cases of `tests/cases/logic/cases.txt`, 85 at this revision. Each case
 starts from reset or from a preset on its own band table, with its ratio, RATIO writes, drift and
 noise, and is judged against its expectation, a lock at the end or a failed search with the lock
 flag never high, and against the checks for a false lock, a second PVT step and a search after lock
@@ -99,14 +99,17 @@ a failure, so the list has to be pruned when a case is fixed. No row judges `lis
 `signoff` prints it with the other figures. The Icarus search testbench treats its own listed
 misses the same way and prints `search_listed_misses` apart from `search_failures`.
 
-At this revision the logic bench has two listed misses and the testbench none. The first is the
+At this revision the logic bench has three listed misses and the testbench none. The first is the
 RATIO step from 23.0 to 23.25 and back after a lock from reset. The search locks 23.0 at trim 3,
 band 14, and 23.25 ends above the middle range of 128 to 895, where tracking hops to band 15. The
 write back to 23.0 then predicts fine 89, below the middle range, so the sequencer restarts the
 search, as the logic is designed to, and the check that the step makes no probe fails. The same
 step taken from a preset into Acquire at trim 4 passes. The second is a drift past band 0, whose
 hop from band 4 to band 3 at trim 3 lands 24 codes off and counts as a false lock for a microsecond
-(`notes/track-band-hop.md`). In the testbench the step to 23.25 hops and passes.
+(`notes/track-band-hop.md`). The third is a generated table whose band 15 at trim 2 runs 16 MHz
+under the counter's 1.28 GHz wrap, where the walk's reading turns on the ring's phase against the
+count step and the failed search ends at trim 2 instead of 0 (`notes/counter-edge-drawn-block.md`).
+In the testbench the step to 23.25 hops and passes.
 
 Five cases hold a probe just under a ratio at which the sampled phase repeats every few cycles
 (`notes/probe-third-ratio.md`). Three run on the hand-made even table, where the band 16 probe at
@@ -123,8 +126,10 @@ discharged nodes into a behavioural ring load, I = a (vring - vt)^b, that the be
 vring and DAC current of its own ring points (`yt_ring_load_fit`). The model's DAC current starts
 at the measured DAC enable delay after bias_en and settles with a time constant of the measured
 0.2 % settling time over ln 500, so its 0.2 % point falls where the transient put it. A bias or
-DAC that never settles ends the bench with the run length as its lock time. The counter timing is
-fixed and printed with its source.
+DAC that never settles ends the bench with the run length as its lock time. The counter timing
+comes from a short run of the oscillator, counter and buffer fed the ring's current at 920 MHz
+(`yt_counter_timing`, `notes/counter-edge-drawn-block.md`): the model's counter is clocked on
+entry into the sextant before the measured step's, with the count delay and ripple end after it.
 
 | Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -133,7 +138,7 @@ fixed and printed with its source.
 | Start-up | measured | measured | measured | `benches/startup.sh` into the fitted ring load, in the model bench |
 | Supply sensitivity | measured | measured | measured | ring points at the bench's own point nearest 920 MHz at the chosen trim, with vdda and then vddb 5 % high |
 | Counter-on shift | measured | measured | measured | the same point with the counter on |
-| Count delay, ripple end | 2.5, 4.0 sextants | same | same | counter bench at tt, ss and ff, outside CI (`notes/counter-ripple-window.md`, fixed) |
+| Counter edge, count delay, ripple end | measured | measured | measured | the counter timing run at 920 MHz in the model bench (`counter_count_step`, `counter_ripple_end`), and at the target in the loop bench for its step comparison |
 | Phase noise | measured | measured | measured | the pn bench's ISF and `.noise` estimate, run inside the model bench |
 | PVT trim | measured | measured | measured | DC currents of bias and DAC at band 15 fine 512 at every trim, and ring points of the whole IP there from trim 0 to one past the chosen one, in the model bench; the logic bench's tables take g = 1.083 and r = 4 |
 
@@ -179,7 +184,8 @@ a listed case that fails counts as a listed miss and one that passes as a failur
 
 `run.sh` keeps listed misses as the logic bench does. It prints them as `miss` with their reason and
 counts them apart, and they do not fail the run, but a listed test that passes does. No known answer
-is listed at this revision. A loop on the even table, with the counter stepping in sextant 2, must
+is listed at this revision. A loop on the even table, with the counter placed as the counter timing
+run at tt places it (step 4.55, stale reads to 6.02 sextants), must
 lock at 21.5, 23.0 and 24.0 within 80 µs, once without noise and once with white FM of -120 dBc/Hz
 at 10 MHz. Both tests were listed misses before the probe kept its nudge offset. The PVT step keeps
 trim 2, where the search's probe of band 16 runs at 906.3 MHz, near 68/3 of the reference, and that

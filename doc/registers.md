@@ -122,10 +122,11 @@ phase slides, and waits for 16 count pairs in a row that pass. When no pair is u
 fine code is raised by a further `NUDGE_OFFSET` until one is, and it drops back then. A check that has not passed in
 `CHECK_CYCLES` restarts the search. A count pair is used only when both samples lie in sextants
 `COUNT_EDGE` + 1 to `COUNT_EDGE` + 4, and one whose low bits read 00 only in the last two of them.
-The counter bench (`notes/counter-ripple-window.md`) finds the count stepping inside sampled
-sextant 2 at tt, ss and ff, with stale upper bits seen no later than sextant 3. With `COUNT_EDGE`
-at 2 the check drops sextants 1 and 2, uses 3 to 0, and reads 00 counts only in sextants 5 and 0,
-at least two sextants past the last stale read.
+The counter timing run on the drawn block (`notes/counter-edge-drawn-block.md`) finds the count
+stepping 4.33 to 5.22 sextants after entry into sampled sextant 0 at tt, ss and ff, with stale
+upper bits read no later than 6.33. With `COUNT_EDGE` at 5 the check drops sextants 4 and 5, uses
+0 to 3, and reads 00 counts only in sextants 2 and 3, at least 1.7 sextants past the last stale
+read.
 
 ## Tracking
 
@@ -163,7 +164,7 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | PVT_CYCLES | 64 (1.6 us) | DAC settling after each trim change in the PVT step |
 | PVT_START | 2 | trim at which the PVT step's walk starts |
 | PROBE_LIMIT | 256 | cycles a probe of the search or the PVT step may take to find four usable count pairs |
-| COUNT_EDGE | 2 | sampled sextant at whose entry the count is taken to step |
+| COUNT_EDGE | 5 | sampled sextant at whose entry the count is taken to step |
 | RIPPLE_WINDOW | 3 | sextants after COUNT_EDGE in which a count with low bits 00 is rejected |
 | EDGE_GUARD | 1 | sextants each side of COUNT_EDGE in which every count is rejected |
 | FRACTION_BITS | 10 | fraction bits of the loop accumulator below the fine LSB |

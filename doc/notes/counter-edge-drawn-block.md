@@ -1,0 +1,58 @@
+# Counter edge on the drawn block
+
+## Finding
+
+`COUNT_EDGE` 2 and `RIPPLE_WINDOW` 3 came from the counter bench on the schematic
+(`counter-ripple-window.md`), which put the count's step inside sampled sextant 2. Every bench now
+simulates the drawn oscillator's extraction, whose wire and junction loads sit on the counter's tap
+and on the samplers, and there the step lies two to three sextants later.
+
+The counter timing run (`yt_counter_timing` in `benches/lib.sh`, deck `benches/counter_timing.spice`)
+feeds the ring's own current into the oscillator, counter and buffer alone, with the counter enabled
+after the operating point and ref at 4 1/15 ring periods, so that 64 ref edges walk the sampled
+position through the counter's four-cycle pattern in steps of 0.4 sextant. The `cycles` tool places
+each sample between the tap crossings around the middle of its aperture and finds the step to a
+hundredth of a sextant (`count_step`) and the end of the stale upper-bit reads (`ripple_end`), both
+after entry into sampled sextant 0. Run by hand at the current of band 15 at fine 512, on the corner
+headers and netlists of the ring bench in the `.ci/run` of cc61546 (scratch folder `/work/runs/ct`,
+with the code of the commit that adds the run):
+
+| Corner | Ring | count_step | ripple_end | Stale reads | Misfits | Aperture | Core minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 934.3 MHz | 4.55 | 6.02 | 2 | 0 | 53.7 ps | 0.88 |
+| ss | 960.0 MHz | 5.22 | 6.33 | 1 | 1 | 66.5 ps | under 1.5 (221 s wall beside the CI run) |
+| ff | 942.5 MHz | 4.33 | 4.72 | 1 | 1 | 48.0 ps | under 1.5 (266 s wall beside the CI run) |
+
+One ss sample and one ff sample read the count on the wrong side of the placed step, each within
+0.1 sextant of it, where the aperture makes either reading possible. The counter bench of 18
+minutes a corner (`benches/counter.sh`, whole IP and code search) stays as a make target outside
+CI; this run costs under a core minute and a half a corner, so the model and loop benches make it
+at every corner, at the target frequency, and the model takes its figures.
+
+With the logic's `COUNT_EDGE` at 2 the check uses sextants 3, 4, 5 and 0 and takes the count to
+step on entry into sextant 2. The step at 4.3 to 5.2 sextants then lies inside sextants that it
+uses, so a sample taken between sextant 2 and the real step reads the count one short, and a pair
+with one such sample fails the integer check (by analysis of `rtl/yt_count_check.sv`; the model was
+not rerun with `COUNT_EDGE` 2 and these figures).
+
+## Fix
+
+`COUNT_EDGE` is 5 in `rtl/yt_logic.sv`. With `EDGE_GUARD` 1 the check drops sextants 4 and 5,
+which hold the step at every corner: 0.33 sextant past the start of sextant 4 at ff, 0.78 before
+the end of sextant 5 at ss. `RIPPLE_WINDOW` stays 3, so counts whose low bits read 00 are dropped
+up to 8 sextants after entry into sextant 0, 1.7 sextants past the latest stale read (6.33, ss).
+
+The model takes the measured placement at its corner: its counter is clocked on entry into the
+sextant before the step's, the Gray bits step after `count_step` less that edge and the upper bits
+settle at `ripple_end` less that edge. The logic bench takes the latest figures (ss: step 5.22,
+ripple end 6.33), and the Icarus search testbench's ring table steps its count at 4.55 and keeps
+the upper bits stale to 6.02 (tt), its late-counter cases at the ss figures; its stale window may
+now run past the end of the ring cycle.
+
+On the logic bench (`signoff sim signoff/yamtick.toml logic`, 85 cases) one case then fails:
+`high_bottom_near_5504`, where band 15 at trim 2 of a generated table runs at 1264 MHz, 2.4
+sextants short of the 5-bit count's wrap. Its walk reads that probe as slow with the step at 4.33
+or 5.22 and as fast at 4.55 or 5.0, so the outcome turns on the ring's phase against the step, and
+the search still ends in the failed-search flag, at trim 2 instead of 0. It is a listed miss in
+`tests/cases/logic/cases.txt`; the ring bench's highest probe is 949 to 960 MHz. The search
+testbench passes its 34 cases.
