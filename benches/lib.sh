@@ -378,9 +378,9 @@ yt_dac_response() {
     (cd "$ROOT" && SIGNOFF_DIR="$SIGNOFF_DIR/dac_response" YT_RING_LOAD="$3" benches/dac_response.sh "$1" "$2") \
         > dac_response.meas 2> dac_response.err || fail "the DAC response runs failed: $(tail -n 1 dac_response.err)"
     dac_tables=()
-    for kind in small large coarse trim; do
-        [ -s "dac_response/dac_response_$kind.txt" ] || fail "no DAC response table for the $kind step"
-        dac_tables+=(--dac-$([ $kind = small ] || [ $kind = large ] && echo "fine-")$kind "dac_response/dac_response_$kind.txt")
+    for kind in fine-small fine-large coarse trim; do
+        [ -s "dac_response/dac_response_${kind#fine-}.txt" ] || fail "no DAC response table for the ${kind#fine-} step"
+        dac_tables+=("--dac-$kind" "dac_response/dac_response_${kind#fine-}.txt")
     done
 }
 

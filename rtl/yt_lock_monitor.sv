@@ -1,9 +1,13 @@
 // Settle and lock runs
+//
+// Lock is flagged after RUN_LENGTH monitor updates in a row below the entry limit and cleared
+// after EXIT_RUN in a row above the exit limit; LOSS_RUN in a row above it is a loss of lock.
 `timescale 1ns / 1ps
 
 module yt_lock_monitor #(
     parameter int SETTLE_LIMIT = 256,
     parameter int RUN_LENGTH   = 4,
+    parameter int EXIT_RUN     = 8,
     parameter int LOSS_RUN     = 16
 ) (
     input  logic               clk,
@@ -20,8 +24,9 @@ module yt_lock_monitor #(
     output logic               lost
 );
 
-  localparam int RUN_WIDTH = $clog2(RUN_LENGTH + 1);
+  localparam int RUN_WIDTH = $clog2((RUN_LENGTH > EXIT_RUN ? RUN_LENGTH : EXIT_RUN) + 1);
   localparam logic [RUN_WIDTH-1:0] RUN_FULL = RUN_WIDTH'(RUN_LENGTH);
+  localparam logic [RUN_WIDTH-1:0] EXIT_FULL = RUN_WIDTH'(EXIT_RUN);
 
   logic [12:0] acq_magnitude;
   logic [18:0] window_magnitude;
@@ -55,8 +60,8 @@ module yt_lock_monitor #(
           if (good_run == RUN_FULL - 1'b1) locked <= 1'b1;
         end else if (window_magnitude > 19'(lock_exit)) begin
           good_run <= '0;
-          if (bad_run != RUN_FULL) bad_run <= bad_run + 1'b1;
-          if (bad_run == RUN_FULL - 1'b1) locked <= 1'b0;
+          if (bad_run != EXIT_FULL) bad_run <= bad_run + 1'b1;
+          if (bad_run == EXIT_FULL - 1'b1) locked <= 1'b0;
         end else begin
           good_run <= '0;
           bad_run  <= '0;

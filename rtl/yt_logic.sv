@@ -25,6 +25,8 @@ module yt_logic #(
     parameter int NUDGE_OFFSET  = 16,
     parameter int NUDGE_IDLE    = 32,
     parameter int LOSS_RUN      = 16,
+    parameter int EXIT_RUN      = 8,
+    parameter int TRACK_BLOCK   = 20,
     parameter int BAND_HOP      = 392
 ) (
     input  logic        clk,
@@ -335,14 +337,16 @@ module yt_logic #(
   logic [2:0]         sextant;
   logic               sextant_valid, pair_valid;
   logic signed [1:0]  wrap;
-  logic               acq_done, track_done;
+  logic               acq_done, track_done, window_done;
   logic signed [12:0] acq_sum;
-  logic signed [15:0] block_sum;
+  logic signed [15:0] loop_sum;
   logic signed [18:0] window_sum;
   logic               pair_usable;
   logic signed [8:0]  advance;
 
-  yt_phase_detector detector (
+  yt_phase_detector #(
+      .LOOP_LENGTH(TRACK_BLOCK)
+  ) detector (
       .clk          (clk),
       .rst_n        (reset_n),
       .clear        (clear),
@@ -355,7 +359,8 @@ module yt_logic #(
       .acq_done     (acq_done),
       .acq_sum      (acq_sum),
       .track_done   (track_done),
-      .block_sum    (block_sum),
+      .loop_sum     (loop_sum),
+      .window_done  (window_done),
       .window_sum   (window_sum)
   );
 
@@ -438,12 +443,13 @@ module yt_logic #(
   );
 
   // Loop filter and monitors
-  logic       acq_update, track_update;
+  logic       acq_update, track_update, window_update;
   logic       load;
   logic [9:0] load_code;
 
   assign acq_update   = (mode == MODE_ACQUIRE) && acq_done && !checking && !fine_manual;
-  assign track_update = (mode == MODE_TRACK) && track_done && !fine_manual;
+  assign track_update  = (mode == MODE_TRACK) && track_done && !fine_manual;
+  assign window_update = (mode == MODE_TRACK) && window_done && !fine_manual;
 
   always_comb begin
     load      = 1'b1;
@@ -467,7 +473,7 @@ module yt_logic #(
       .acq_update      (acq_update),
       .acq_sum         (acq_sum),
       .track_update    (track_update),
-      .block_sum       (block_sum),
+      .loop_sum        (loop_sum),
       .acq_gain_num    (acq_gain_num),
       .acq_gain_shift  (acq_gain_shift),
       .track_gain_num  (track_gain_num),
@@ -500,6 +506,7 @@ module yt_logic #(
 
   yt_lock_monitor #(
       .SETTLE_LIMIT(SETTLE_LIMIT),
+      .EXIT_RUN    (EXIT_RUN),
       .LOSS_RUN    (LOSS_RUN)
   ) lock_monitor (
       .clk         (clk),
@@ -507,7 +514,7 @@ module yt_logic #(
       .clear       (clear),
       .acq_update  (acq_update),
       .acq_sum     (acq_sum),
-      .track_update(track_update),
+      .track_update(window_update),
       .window_sum  (window_sum),
       .lock_enter  (lock_enter),
       .lock_exit   (lock_exit),

@@ -4,9 +4,9 @@
 // accumulator, and the DAC code with the check and nudge offsets. The stages keep the detector,
 // the multiplier and the accumulator's adder out of one another's timing paths, and delay each
 // update by three cycles, which the acquisition loop (an update every 4 cycles) and the tracking
-// loop (every 40) can take.
+// loop (every 20) can take.
 //
-// Tracking integrates the latest block of 40 differences, which is the ring's phase change since
+// Tracking integrates the latest block of 20 differences, which is the ring's phase change since
 // the last update, so the fine code follows the phase error itself. We don't feed the 120-difference
 // window here, because its three-block average delays the loop by one update and cuts its noise
 // suppression to that of a first-order loop of about 28 kHz.
@@ -23,7 +23,7 @@ module yt_loop_filter #(
     input  logic               acq_update,
     input  logic signed [12:0] acq_sum,
     input  logic               track_update,
-    input  logic signed [15:0] block_sum,
+    input  logic signed [15:0] loop_sum,
     input  logic [3:0]         acq_gain_num,
     input  logic [3:0]         acq_gain_shift,
     input  logic [3:0]         track_gain_num,
@@ -48,7 +48,7 @@ module yt_loop_filter #(
     acq_ready   <= !load && acq_update;
     track_ready <= !load && track_update;
     acq_held    <= acq_sum;
-    block_held  <= block_sum;
+    block_held  <= loop_sum;
   end
 
   // Gain step, K*sum in accumulator units, K = NUM / 2^SHIFT fine LSB per q8 sixth

@@ -2,15 +2,17 @@
 //
 // Each pair of consecutive valid samples gives one wrapped difference e in
 // sixths with 8 fraction bits, with the expected advance 6*frac(N) removed.
-// Acquisition sums groups of 4 differences. Tracking gives the sum of the
-// latest block of 40 for the loop and the sum of the last 120 (three blocks)
-// for the lock monitor. A sample of 000 or 111 makes no difference, and the
-// valid sample after it only becomes the new reference, so every difference
-// spans exactly one ref cycle.
+// Acquisition sums groups of 4 differences. Tracking gives the loop the sum
+// of each block of LOOP_LENGTH differences, and the lock monitor the sum of
+// the last 120 (three blocks of BLOCK_LENGTH) at the end of each such block.
+// A sample of 000 or 111 makes no difference, and the valid sample after it
+// only becomes the new reference, so every difference spans exactly one ref
+// cycle.
 `timescale 1ns / 1ps
 
 module yt_phase_detector #(
     parameter int ACQ_LENGTH   = 4,
+    parameter int LOOP_LENGTH  = 20,
     parameter int BLOCK_LENGTH = 40
 ) (
     input  logic               clk,
@@ -27,7 +29,8 @@ module yt_phase_detector #(
     output logic               acq_done,
     output logic signed [12:0] acq_sum,
     output logic               track_done,
-    output logic signed [15:0] block_sum,
+    output logic signed [15:0] loop_sum,
+    output logic               window_done,
     output logic signed [18:0] window_sum
 );
 
@@ -106,15 +109,35 @@ module yt_phase_detector #(
     end
   end
 
-  // Tracking window of three blocks
-  logic signed [15:0] block_total, block_1, block_2;
+  // Loop blocks
+  logic signed [15:0] loop_total;
+  logic [5:0]         loop_count;
+
+  assign loop_sum   = loop_total + 16'(error);
+  assign track_done = pair_valid && !clear && (loop_count == 6'(LOOP_LENGTH - 1));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      loop_total <= '0;
+      loop_count <= '0;
+    end else if (clear || track_done) begin
+      loop_total <= '0;
+      loop_count <= '0;
+    end else if (pair_valid) begin
+      loop_total <= loop_sum;
+      loop_count <= loop_count + 6'd1;
+    end
+  end
+
+  // Monitor window of three blocks
+  logic signed [15:0] block_total, block_sum, block_1, block_2;
   logic [5:0]         block_count;
   logic [1:0]         fill;
   logic signed [17:0] window_raw;
 
-  assign block_sum  = block_total + 16'(error);
-  assign track_done = pair_valid && !clear && (block_count == 6'(BLOCK_LENGTH - 1));
-  assign window_raw = 18'(block_sum) + 18'(block_1) + 18'(block_2);
+  assign block_sum   = block_total + 16'(error);
+  assign window_done = pair_valid && !clear && (block_count == 6'(BLOCK_LENGTH - 1));
+  assign window_raw  = 18'(block_sum) + 18'(block_1) + 18'(block_2);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -129,7 +152,7 @@ module yt_phase_detector #(
       block_1     <= '0;
       block_2     <= '0;
       fill        <= '0;
-    end else if (track_done) begin
+    end else if (window_done) begin
       block_total <= '0;
       block_count <= '0;
       block_1     <= block_sum;
@@ -141,8 +164,8 @@ module yt_phase_detector #(
     end
   end
 
-  // Scale a partly filled window to 120 differences, so the first updates
-  // after entering tracking see the full loop gain.
+  // Scale a partly filled window to 120 differences, so the lock monitor's
+  // first judgements after entering tracking see the mean error so far.
   always_comb begin
     unique case (fill)
       2'd0:    window_sum = 19'(window_raw) + (19'(window_raw) <<< 1);

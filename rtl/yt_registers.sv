@@ -95,7 +95,7 @@ module yt_registers #(
       acq_gain_num        <= 4'd1;
       acq_gain_shift      <= 4'd4;
       track_gain_num      <= 4'd5;
-      track_gain_shift    <= 4'd9;
+      track_gain_shift    <= 4'd8;
       lock_enter          <= 16'd921;
       lock_exit           <= 16'd2765;
       code_step           <= 12'd889;

@@ -126,11 +126,13 @@ refuse ratios_garbled "--ratios: 'x5' is not a whole number|not a number" \
 refuse window_no_lock "ratio 5888 seed 1: no lock flag within 300 us" \
     "$model" window "$cases/bands_even.txt" --ratios 5888 --seeds 1 --lock-us 100 --window-us 50 --pn-dbc -60
 
-# ratio step from 920 to 930 MHz at band 7 (15 MHz bands, 46 MHz fine range): the retarget moves the
-# fine code from 334 by about 222 before the first update
+# ratio step from 920 to 930 MHz at band 7 (15 MHz bands, 46 MHz fine range): the first change of the
+# fine code after the write is the retarget, which moves it from 334 by about 222, and updates follow
 out=$("$model" step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --write-cycle 100 --to 5952 --cycles 40 \
     --out "$work/step.txt" 2>&1)
-if grep -qE '^step_updates = [1-9]' <<<"$out" && awk '!/^#/ && $2 == 1 { n++; if (n == 1) exit !($3 > 500) } END { if (n == 0) exit 1 }' "$work/step.txt"; then
+if grep -qE '^step_updates = [1-9]' <<<"$out" &&
+    awk '!/^#/ { if (first == "") first = $3; else if ($3 != first) { moved = 1; exit !($3 > 500) } } END { if (!moved) exit 1 }' \
+        "$work/step.txt"; then
     pass step_retarget
 else
     fail step_retarget "$(head -n 2 <<<"$out" | tr '\n' ' ') $(head -n 3 "$work/step.txt" 2>/dev/null | tr '\n' ' ')"
@@ -139,12 +141,12 @@ refuse step_bad_band "--band or --fine lies outside the codes" \
     "$model" step "$cases/bands_even.txt" --ratios 5888 --band 32 --fine 300 --write-cycle 100 --to 5952 --cycles 40 \
     --out "$work/step.txt"
 
-# phase step of 2 sextants in Track on the even table (45 kHz LSB): most of it is left after 1 us
-# and almost none after 3 and 10 us
+# phase step of 2 sextants in Track on the even table (45 kHz LSB): a fraction of it is left after
+# 1 us (0.15 with updates every 20 cycles at the reset gain) and almost none after 3 and 10 us
 out=$("$model" phase-step "$cases/bands_even.txt" --ratios 5888 --band 7 --fine 334 --sextants 2 --step-us 40 \
     --run-us 70 --out "$work/phase_step.txt" 2>&1)
 if awk '$1 == "phase_left_1us" { a = $3 } $1 == "phase_left_3us" { b = $3 } $1 == "phase_left_10us" { c = $3 }
-    END { exit !(a != "" && b != "" && c != "" && a > 0.3 && a < 0.95 && b > -0.15 && b < 0.15 && c > -0.2 && c < 0.2) }' \
+    END { exit !(a != "" && b != "" && c != "" && a > 0.05 && a < 0.5 && b > -0.15 && b < 0.15 && c > -0.2 && c < 0.2) }' \
     <<<"$out" && [ "$(grep -vc '^#' "$work/phase_step.txt")" -ge 30 ]; then
     pass phase_step_settles
 else
@@ -193,7 +195,7 @@ refuse supply_unknown "supply 'vddc' is neither vdda nor vddb" \
 # Supply steps on the even table at 920 MHz: band 7 puts the target at fine 334, nearer the Track
 # limit 128 than band 6 puts it to 895 (667). At 10 ppm/mV a 90 mV step moves the ring 0.83 MHz,
 # 18 LSB, and the lock holds. At 141.9 ppm/mV it moves 11.75 MHz, 261 LSB, past the limit, where the
-# band hops down with no search, and the lock flag drops for a few microseconds at the step's edges.
+# band hops down with no search, and the lock flag holds through the slip of about 10 cycles.
 supply_run() {
     "$model" supply "$cases/bands_even.txt" --ratios 5888 --seeds 1 "${counter[@]}" \
         --vdda-ppm-mv "$1" --vddb-ppm-mv "$2" 2>&1
@@ -207,7 +209,7 @@ else
     fail supply_small "$(grep -v '^#' <<<"$out" | tr '\n' ' ')"
 fi
 out=$(supply_run 141.9 -16.2)
-if grep -qx 'supply_step_held = 0' <<<"$out" && grep -q '^# run seed 1 vdda: .*lock dropped.* 0 search restarts' <<<"$out"; then
+if grep -qx 'supply_step_held = 1' <<<"$out" && grep -q '^# run seed 1 vdda: .*fine [0-9]\{1,2\} to .*lock held in Track' <<<"$out"; then
     pass supply_large
 else
     fail supply_large "$(grep -v '^#' <<<"$out" | tr '\n' ' ')"

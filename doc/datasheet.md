@@ -36,8 +36,8 @@ counter: band 15 at mid-scale, the trim stepped from code 2 up or down until the
 target, and the nearer of the two codes kept. It then searches the coarse bands with the counter: up from band 0 in strides of 4 at mid-scale fine code, then a bisection in the
 last stride, keeping the band whose mid-scale lies nearer the target. Acquisition averages 4
 differences and updates every 4 cycles until the counter confirms the integer part of N. Tracking
-updates every 40 cycles (1 us) and integrates the latest 40-difference block, a loop of about
-96 kHz crossover. The fine code integrates the error, so the mean frequency error goes to zero
+updates every 20 cycles (0.5 us) and integrates the latest 20-difference block, a loop of about
+193 kHz crossover. The fine code integrates the error, so the mean frequency error goes to zero
 while the phase stays free. Loss of lock (fine code outside 128 to 895, or a large error that
 persists) returns to Search with the counter on. The register block is described in
 `registers.md`.

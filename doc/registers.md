@@ -130,25 +130,30 @@ read.
 
 ## Tracking
 
-In Track the loop updates every 40 cycles (1 us). Each update adds the sum of the latest 40
-wrapped differences, which is the ring's phase change since the previous update, times the
-tracking gain to the accumulator, so the fine code follows the phase error and the mean frequency
-error goes to zero. The loop gain per update is G = K x 1536 x LSB x 1 us, with K the GAIN
-fraction (fine LSB per 1/256 sixth) and LSB the fine step in Hz. The reset gain of 5/512 gives
-G = 0.61 with the 40.4 kHz LSB of the tt band table near 920 MHz, 0.56 at ss (37.1 kHz) and 0.65
-at ff (43.1 kHz). At tt that puts the open-loop crossover at 96 kHz with 68 degrees of phase
-margin (`notes/model-lock-window.md`). A part whose LSB differs should keep G between about 0.4
-and 0.9 through the numerator and shift.
+In Track the loop updates every `TRACK_BLOCK` cycles, 20 (0.5 us). Each update adds the sum of the
+latest 20 wrapped differences, which is the ring's phase change since the previous update, times
+the tracking gain to the accumulator, so the fine code follows the phase error and the mean
+frequency error goes to zero. The loop gain per update is G = K x 1536 x LSB x 0.5 us, with K the
+GAIN fraction (fine LSB per 1/256 sixth) and LSB the fine step in Hz. The reset gain of 5/256
+gives G = 0.61 with the 40.4 kHz LSB of the tt band table near 920 MHz, 0.56 at ss (37.1 kHz) and
+0.65 at ff (43.1 kHz), the same G per update as the loop of 1 us updates at 5/512 that it replaces,
+twice as often: the open-loop crossover moves from 96 to about 193 kHz at tt, and the estimate of
+`notes/model-lock-window.md` (half a block of averaging, three cycles of pipeline and the DAC's
+settling as delay) puts the phase margin near 65 degrees, against 68. A part whose LSB differs
+should keep G between about 0.4 and 0.9 through the numerator and shift. Why the loop is faster is
+in `notes/loop-margins.md`.
 
 When an update takes the fine code above 895 (below 128), the band moves up (down) by one and the
 fine code down (up) by `BAND_HOP` on the next edge, without clearing the detector or the lock
 monitor, so tracking follows slow drift across band edges (`notes/track-band-hop.md`). With
 coarse_manual set no hop is made.
 
-The lock monitor judges the 120-difference window. Lock is flagged after four updates below
-LOCK_ENTER and cleared after four above LOCK_EXIT. Loss of lock sets lock_lost and restarts the
+The lock monitor judges the 120-difference window at the end of every 40 differences (1 us), apart
+from the loop's updates. Lock is flagged after four judgements in a row below LOCK_ENTER and cleared
+after `EXIT_RUN` (8) in a row above LOCK_EXIT, so a slip that a supply step leaves in three or four
+windows does not clear it (`notes/loop-margins.md`). Loss of lock sets lock_lost and restarts the
 search. It is called when an update leaves the fine code above 895 in band 31 or below 128 in band 0
-(outside 128 to 895 in any band with coarse_manual set), and after 16 updates in a row above
+(outside 128 to 895 in any band with coarse_manual set), and after 16 judgements in a row above
 LOCK_EXIT.
 At the -85 dBc/Hz noise limit the window has about 270 kHz rms of error with this loop
 (`notes/model-lock-window.md`), so the limits of 200 and 600 kHz let the flag rise and then hold
@@ -173,7 +178,9 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | CHECK_CYCLES | 512 | integer check limit before the search restarts |
 | NUDGE_IDLE | 32 | cycles without a usable count pair before a nudge |
 | NUDGE_OFFSET | 16 | fine LSB added while the phase is nudged, and once more in a probe still without a usable pair |
-| LOSS_RUN | 16 | tracking updates above LOCK_EXIT that count as loss of lock |
+| TRACK_BLOCK | 20 (0.5 us) | differences in each tracking update |
+| EXIT_RUN | 8 | lock monitor judgements in a row above LOCK_EXIT that clear the lock flag |
+| LOSS_RUN | 16 | lock monitor judgements in a row above LOCK_EXIT that count as loss of lock |
 | BAND_HOP | 392 | fine codes taken off (added to) the fine code when tracking moves up (down) a band, the band step of the present DAC at tt, ss and ff within 27 codes |
 
 ## Registers
@@ -192,8 +199,8 @@ Reads of an unused address return zero, and writes to a read-only field are igno
 | | | | [14:10] coarse | 0 | manual band |
 | 0x3 | GAIN | rw | [3:0] acquire numerator | 1 | acquisition step, numerator / 2^shift fine LSB per 1/256 sixth of summed error |
 | | | | [7:4] acquire shift | 4 | |
-| | | | [11:8] track numerator | 5 | tracking step, same scaling on the latest block of 40 differences |
-| | | | [15:12] track shift | 9 | |
+| | | | [11:8] track numerator | 5 | tracking step, same scaling on the latest block of 20 differences |
+| | | | [15:12] track shift | 8 | |
 | 0x4 | LOCK_ENTER | rw | [15:0] | 921 | window error below which an update counts as good (1/256 sixth over 120 differences, 921 is about 200 kHz) |
 | 0x5 | LOCK_EXIT | rw | [15:0] | 2765 | window error above which an update counts as bad (about 600 kHz) |
 | 0x6 | CODE_STEP | rw | [11:0] | 889 | fine codes per RATIO step with 8 fraction bits (889 is a 45 kHz LSB) |
