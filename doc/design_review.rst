@@ -399,8 +399,7 @@ bench showed the faults below, and the plan was changed for them.
      - serious
      - The dump hold amplifier's loop was the cause and was mended (L12). A 256 LSB step is
        within 5 % after 10 to 13 ns at tt, ss and ff (``doc/notes/dac-settling.md``). The
-       comparison over every period after the write belongs to the model's measurement of every
-       parameter, which is not built yet (``model_fixed_figures`` in ``signoff/pending``).
+       comparison over every period after the write is in the section below.
      - ``dac_settle`` of the ``dac_step`` bench at tt, ss and ff; ``model_agreement`` of the
        ``loop`` bench.
    * - DR21
@@ -435,3 +434,88 @@ bench showed the faults below, and the plan was changed for them.
        cold stands in ``signoff/pending`` with its figure.
      - ``vring_top_slow_cold`` of the ``ring`` bench.
 
+
+Review of the drawn block in the loop: the model's parameters
+-------------------------------------------------------------
+
+The landing with ``yt_osc`` drawn and every bench on its extraction was read against the
+specification, and the model's parameters against the runs that should measure them. The faults
+below were put into the design; DR21 to DR23 are in the section above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR15
+     - The model had no supply sensitivity. A 5 % vdda step moves the ring by several MHz
+       through the DAC's output resistance, and whether the lock flag drops or the search
+       restarts was not known.
+     - serious
+     - The model bench measures the ring's sensitivity to vdda and to vddb at its point nearest
+       920 MHz at each corner and passes both to every model run; ``yt_model supply`` steps
+       each supply by 5 % in 1 us, holds it 100 us, and ramps both across the range. The bias
+       was changed for less pushing (``doc/notes/supply-pushing.md``), tracking hops bands
+       instead of restarting (``doc/notes/track-band-hop.md``), and the tracking loop was made
+       faster with a slower flag exit (``doc/notes/loop-margins.md``).
+     - ``vdda_ppm_per_mv`` and ``vddb_ppm_per_mv`` of the ``model`` bench at tt, ss and ff; the
+       row ``supply_step`` (``model.supply_step_held``), with the slip, the worst window and the
+       tolerated slew printed beside it.
+   * - DR16
+     - The model's sampler delay was the first loop's (97.8 ps at ss) and its counter timing
+       came from a schematic run outside CI. Measured on the drawn block, the count steps 4.3
+       to 5.2 sextants after entry into sampled sextant 0, where the logic expected sextant 2.
+     - serious
+     - Aperture and hold lag from the model bench's own whole-IP run; the count step and the
+       end of the stale reads from a short run of the oscillator, counter and buffer fed the
+       ring's current at 920 MHz (``benches/counter_timing.spice``), at each corner in CI. The
+       logic takes ``COUNT_EDGE`` 5 (``doc/notes/counter-edge-drawn-block.md``).
+     - ``aperture_ps``, ``hold_lag_ps``, ``counter_count_step`` and ``counter_ripple_end`` of
+       the ``model`` bench at tt, ss and ff; ``lock_time`` with them.
+   * - DR17
+     - The start-up run's behavioural ring load was a fit to an earlier ring.
+     - serious
+     - The load is fitted to the vring and DAC current of the model bench's own ring points
+       (``yt_ring_load_fit``).
+     - ``ring_load_*`` and ``startup_*`` of the ``model`` bench at each corner; the fault
+       ``bias_startup_missing`` still fails ``lock_time``.
+   * - DR18
+     - The DAC filter bypass's error after a coarse step (up to 34 nA at ff) was left out of
+       the model.
+     - moderate
+     - ``benches/dac_response.sh`` measures the DAC's response to a small and a large fine
+       step, a band step and a trim step at each corner, and the model applies the whole
+       response after every such change (``doc/notes/dac-response.md``).
+     - ``dac_*`` figures of the ``model`` bench; ``lock_time`` and ``window_error`` with them.
+   * - DR19
+     - CI took 446 core minutes, more than a 2-core machine can run in CI's 120.
+     - serious
+     - Every bench prints its own core minutes (``bench_core_min``), and the table in
+       ``doc/notes/ci-wall-time.md`` keeps them with each CI run. The counter's figures come
+       from a run of under a core minute and a half instead of the 18-minute counter bench.
+     - ``doc/notes/ci-wall-time.md``; ``bench_budgets`` and ``ci_wall_time`` stand in
+       ``signoff/pending`` with their figures.
+   * - DR20 (comparison)
+     - The agreement row compared one period per update strobe, just before the next code
+       change, and so saw neither the DAC's settling nor code changes that no strobe marks.
+     - serious
+     - ``stepcompare`` compares every reference period after the write to the end of the run,
+       leaving out only the periods in which either loop's code changes, and prints the final
+       code and frequency of both loops. The model carries the DAC's measured step responses,
+       the counter-on shift of the ring and the measured counter placement.
+     - ``model_agreement`` of the ``loop`` bench at tt, ss and ff, with ``step_final_code`` and
+       ``step_model_final_code`` beside it (``doc/notes/step-comparison.md``).
+   * - DR24
+     - A lasting offset from a supply step leaves a permanent phase slip of the offset times the
+       update period over the loop gain, so a 50 us window that holds the step misses 100 kHz
+       and a "no search restart" criterion alone cannot fail.
+     - serious
+     - The model prints the slip in cycles, the worst window that holds the step and the supply
+       slew that keeps the window within 100 kHz, and the row requires that no lock flag drops.
+       Tracking every 0.5 us halves the slip (``doc/notes/loop-margins.md``).
+     - ``supply_vdda_slip_cycles``, ``supply_vdda_window_khz`` and ``supply_slew_mv_per_us``
+       of the ``model`` bench; ``supply_step``.

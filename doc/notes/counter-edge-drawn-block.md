@@ -23,6 +23,13 @@ with the code of the commit that adds the run):
 | ss | 960.0 MHz | 5.22 | 6.33 | 1 | 1 | 66.5 ps | under 1.5 (221 s wall beside the CI run) |
 | ff | 942.5 MHz | 4.33 | 4.72 | 1 | 1 | 48.0 ps | under 1.5 (266 s wall beside the CI run) |
 
+The model bench runs of the change that follows (`/work/runs/model-tt`, `/work/runs/model-ssff`)
+make the same run at the ring's current for 920 MHz: step 4.61, 4.91 and 4.42 sextants and stale
+reads to 6.08, 6.90 and 4.77 at tt, ss and ff (ring at 920.2 MHz at tt). The loop bench's own run
+on the tt netlists of the `.ci/run` of cc61546 (`/work/runs/loop-tail`, 919.9 MHz) gave 4.34: at one
+corner and frequency the placed step moves by about 0.3 sextant from run to run, with the ring's
+phase against the ref edges.
+
 One ss sample and one ff sample read the count on the wrong side of the placed step, each within
 0.1 sextant of it, where the aperture makes either reading possible. The counter bench of 18
 minutes a corner (`benches/counter.sh`, whole IP and code search) stays as a make target outside
@@ -40,12 +47,12 @@ not rerun with `COUNT_EDGE` 2 and these figures).
 `COUNT_EDGE` is 5 in `rtl/yt_logic.sv`. With `EDGE_GUARD` 1 the check drops sextants 4 and 5,
 which hold the step at every corner: 0.33 sextant past the start of sextant 4 at ff, 0.78 before
 the end of sextant 5 at ss. `RIPPLE_WINDOW` stays 3, so counts whose low bits read 00 are dropped
-up to 8 sextants after entry into sextant 0, 1.7 sextants past the latest stale read (6.33, ss).
+up to 8 sextants after entry into sextant 0, 1.1 sextants past the latest stale read (6.90, ss).
 
 The model takes the measured placement at its corner: its counter is clocked on entry into the
 sextant before the step's, the Gray bits step after `count_step` less that edge and the upper bits
-settle at `ripple_end` less that edge. The logic bench takes the latest figures (ss: step 5.22,
-ripple end 6.33), and the Icarus search testbench's ring table steps its count at 4.55 and keeps
+settle at `ripple_end` less that edge. The logic bench takes the latest of each (step 5.22 from the
+first ss run, stale reads to 6.90 from the model bench's), and the Icarus search testbench's ring table steps its count at 4.55 and keeps
 the upper bits stale to 6.02 (tt), its late-counter cases at the ss figures; its stale window may
 now run past the end of the ring cycle.
 

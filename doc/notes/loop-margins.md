@@ -34,6 +34,23 @@ ppm/mV), with the bench's own seeds, each logic built as the model builds it (sc
 | 40 cycles, 5/512, exit after 8 | 61.7 us | 78.2 kHz | 19.1 kHz | 11.7 cycles | 245.7 kHz | held | 0.76 mV/us |
 | 20 cycles, 5/256, exit after 8 (kept) | 58.7 us | 69.1 kHz | 14.6 kHz | 5.9 cycles | 126.0 kHz | held | 1.65 mV/us |
 
+The same comparison at ss and ff, on the inputs of model bench runs of this change
+(`signoff sim signoff/yamtick.toml model --corner ss,ff`, folder `/work/runs/model-ssff`), before
+and after:
+
+| Corner | lock_time | window_error | vdda slip | vdda window | flag | slew for 100 kHz |
+|---|---|---|---|---|---|---|
+| ss, before | 73.8 us | 77.2 kHz | 17.2 cycles | 349.1 kHz | dropped | 0.54 mV/us |
+| ss, kept | 67.3 us | 74.2 kHz | 8.6 cycles | 177.6 kHz | held | 1.17 mV/us |
+| ff, before | 55.4 us | 82.1 kHz | 12.4 cycles | 257.1 kHz | dropped | 0.69 mV/us |
+| ff, kept | 53.5 us | 64.1 kHz | 6.3 cycles | 132.2 kHz | held | 1.51 mV/us |
+
+The model bench runs themselves printed, at tt, ss and ff: lock_time 58.7, 67.3 and 53.5 us (27,
+16 and 33 % of margin), window_error 72.5, 76.1 and 70.2 kHz (27, 24 and 30 %), supply_step_held
+1 at each, slew 1.65, 1.21 and 1.59 mV/us. The hand runs pass the counter and aperture figures
+rounded as the bench prints them, which moves the window figure by up to 6 kHz. Before this change
+the lock time at ss kept 8 % of margin.
+
 The loop updates every 20 cycles (`TRACK_BLOCK`) at twice the gain per sextant (GAIN reset
 0x8541), so its gain per update stays at 0.61 and its crossover doubles, to about 193 kHz at tt.
 It halves the slip that a lasting offset leaves and the window that holds it, and its rms window

@@ -62,3 +62,29 @@ different tap edges. The lag stays within 4 ps of the cycles bench at every corn
 On the saved waves of those CI cycles runs, `yt_hold_lag_ps` gives 42.2, 61.3 and 28.9 ps from
 313, 301 and 303 pairs, the cycles bench's own figures, which checks the lag-only mode against the
 full one on a long acquisition run like the loop bench's ratio step (/work/runs/model-bench/lagcheck).
+
+## Samples caught in flight
+
+A sample whose tap is still moving when its gate closes may read either side of that tap's edge.
+What that costs the loop was checked in three ways.
+
+Counts. In the `.ci/run` of cc61546 the cycles bench took 10 samples a corner in acquisition with
+4, 5 and 4 in flight at tt, ss and ff and no count error (the plain comparison, which takes no
+account of flight, gave 0, 0 and 2 mismatches). The counter timing runs of 64 samples a corner
+(`counter-edge-drawn-block.md`, /work/runs/ct, ring at 934, 960 and 943 MHz) had 26, 39 and 23
+samples in flight, every sextant sampled, and no count error; the model bench's own run at tt
+(/work/runs/model-tt, 920.2 MHz) had 28 in flight and no count error. A count error here is the
+ring's state check; the counter's own reads are placed in `counter-edge-drawn-block.md`.
+
+Frequency. A sample that reads one sextant off changes two consecutive differences by +1 and -1
+sextant, and a sum of differences over any window telescopes to the last sample less the first.
+Samples off by at most one sextant each therefore move a window's mean frequency by at most two
+sextants over its length, a third of a ring cycle: 6.7 kHz over a 50 us window, 33 kHz over the
+10 us of the lock-time criterion, whatever the number of samples in flight. No bias builds up.
+
+Model. The model takes the measured aperture and hold lag at each corner and resolves a sample
+inside the aperture by a fair coin. With them the tt model bench run of this change gives a
+window error of 72.5 kHz and a lock time of 58.7 us (`loop-margins.md`).
+
+The logic takes an in-flight sample as a sextant of quantisation, which the three checks bound, so
+`sampler_settling` is no longer listed in `signoff/pending`.
