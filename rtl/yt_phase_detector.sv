@@ -89,78 +89,66 @@ module yt_phase_detector #(
     end
   end
 
-  // Acquisition groups
-  logic signed [12:0] acq_total;
-  logic [1:0]         acq_count;
+  // Acquisition groups and loop blocks
+  yt_block_sum #(
+      .LENGTH(ACQ_LENGTH),
+      .WIDTH (13)
+  ) acq_groups (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .clear(clear),
+      .valid(pair_valid),
+      .error(error),
+      .done (acq_done),
+      .sum  (acq_sum)
+  );
 
-  assign acq_sum  = acq_total + 13'(error);
-  assign acq_done = pair_valid && !clear && (acq_count == 2'(ACQ_LENGTH - 1));
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      acq_total <= '0;
-      acq_count <= '0;
-    end else if (clear || acq_done) begin
-      acq_total <= '0;
-      acq_count <= '0;
-    end else if (pair_valid) begin
-      acq_total <= acq_sum;
-      acq_count <= acq_count + 2'd1;
-    end
-  end
-
-  // Loop blocks
-  logic signed [15:0] loop_total;
-  logic [5:0]         loop_count;
-
-  assign loop_sum   = loop_total + 16'(error);
-  assign track_done = pair_valid && !clear && (loop_count == 6'(LOOP_LENGTH - 1));
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      loop_total <= '0;
-      loop_count <= '0;
-    end else if (clear || track_done) begin
-      loop_total <= '0;
-      loop_count <= '0;
-    end else if (pair_valid) begin
-      loop_total <= loop_sum;
-      loop_count <= loop_count + 6'd1;
-    end
-  end
+  yt_block_sum #(
+      .LENGTH(LOOP_LENGTH),
+      .WIDTH (16)
+  ) loop_blocks (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .clear(clear),
+      .valid(pair_valid),
+      .error(error),
+      .done (track_done),
+      .sum  (loop_sum)
+  );
 
   // Monitor window of three blocks
-  logic signed [15:0] block_total, block_sum, block_1, block_2;
-  logic [5:0]         block_count;
+  logic signed [15:0] block_sum, block_1, block_2;
   logic [1:0]         fill;
   logic signed [17:0] window_raw;
 
-  assign block_sum   = block_total + 16'(error);
-  assign window_done = pair_valid && !clear && (block_count == 6'(BLOCK_LENGTH - 1));
-  assign window_raw  = 18'(block_sum) + 18'(block_1) + 18'(block_2);
+  yt_block_sum #(
+      .LENGTH(BLOCK_LENGTH),
+      .WIDTH (16)
+  ) monitor_blocks (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .clear(clear),
+      .valid(pair_valid),
+      .error(error),
+      .done (window_done),
+      .sum  (block_sum)
+  );
+
+  assign window_raw = 18'(block_sum) + 18'(block_1) + 18'(block_2);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      block_total <= '0;
-      block_count <= '0;
-      block_1     <= '0;
-      block_2     <= '0;
-      fill        <= '0;
+      block_1 <= '0;
+      block_2 <= '0;
+      fill    <= '0;
     end else if (clear) begin
-      block_total <= '0;
-      block_count <= '0;
-      block_1     <= '0;
-      block_2     <= '0;
-      fill        <= '0;
+      block_1 <= '0;
+      block_2 <= '0;
+      fill    <= '0;
     end else if (window_done) begin
-      block_total <= '0;
-      block_count <= '0;
-      block_1     <= block_sum;
-      block_2     <= block_1;
+      block_1 <= block_sum;
+      block_2 <= block_1;
       if (fill != 2'd2) fill <= fill + 2'd1;
-    end else if (pair_valid) begin
-      block_total <= block_sum;
-      block_count <= block_count + 6'd1;
     end
   end
 

@@ -2,9 +2,15 @@
 
 Yamtick locks a three-stage ring oscillator to N times a 40 MHz reference, with N from 21.5 to
 24.0 in steps of 1/256 (156.25 kHz), and drives the passive mixer of an on-off-keying wake-up
-receiver at 860 to 960 MHz. It is built on SKY130 at 1.8 V. The analog blocks are transistor
-schematics and `yt_osc` is drawn, the loop logic is RTL, and a loop model around the logic runs
-cold starts from reset. The closed-loop transistor runs start from preset codes.
+receiver at 860 to 960 MHz. It is built on SKY130 at 1.8 V. After reset it starts its bias and
+DAC, sets a 3-bit PVT trim of the DAC's scale and searches the coarse bands with the ring counter,
+acquires the fractional ratio, confirms its integer part with the counter, and tracks with the
+counter off, hopping bands as the ring drifts; lock, loss of lock and a failed search are flagged.
+`yt_osc` (ring, taps, samplers) is drawn and extracted; bias, DAC, counter and buffer are
+transistor schematics; the loop logic is synthesisable SystemVerilog. Cold start, calibration,
+window error and supply steps are judged on a loop model around the Verilated logic whose every
+parameter a CI bench measures at the same corner; the transistor runs of the whole loop start
+from preset codes and are compared with that model.
 
 Every figure below names the bench and corner that made it, and whether it comes from the
 schematic, the extracted layout or a behavioural run. `yt_osc` (the ring, its taps and samplers,
