@@ -43,7 +43,7 @@ target, and the nearer of the two codes kept. It then searches the coarse bands 
 last stride, keeping the band whose mid-scale lies nearer the target. Acquisition averages 4
 differences and updates every 4 cycles until the counter confirms the integer part of N. Tracking
 updates every 20 cycles (0.5 us) and integrates the latest 20-difference block, a loop of about
-193 kHz crossover. The fine code integrates the error, so the mean frequency error goes to zero
+190 kHz crossover at tt. The fine code integrates the error, so the mean frequency error goes to zero
 while the phase stays free. Loss of lock (fine code outside 128 to 895, or a large error that
 persists) returns to Search with the counter on. The register block is described in
 `registers.md`.

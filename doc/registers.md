@@ -137,9 +137,9 @@ frequency error goes to zero. The loop gain per update is G = K x 1536 x LSB x 0
 GAIN fraction (fine LSB per 1/256 sixth) and LSB the fine step in Hz. The reset gain of 5/256
 gives G = 0.61 with the 40.4 kHz LSB of the tt band table near 920 MHz, 0.56 at ss (37.1 kHz) and
 0.65 at ff (43.1 kHz), the same G per update as the loop of 1 us updates at 5/512 that it replaces,
-twice as often: the open-loop crossover moves from 96 to about 193 kHz at tt, and the estimate of
-`notes/model-lock-window.md` (half a block of averaging, three cycles of pipeline and the DAC's
-settling as delay) puts the phase margin near 65 degrees, against 68. A part whose LSB differs
+twice as often: by the open-loop model of `notes/model-lock-window.md`, with the same 150 ns of
+pipeline and DAC delay, now 0.3 of an update, the crossover moves from 96 to 190 kHz at tt and
+the phase margin from 68 to 63 degrees (175 kHz and 65 degrees at ss, 202 kHz and 61 at ff). A part whose LSB differs
 should keep G between about 0.4 and 0.9 through the numerator and shift. Why the loop is faster is
 in `notes/loop-margins.md`.
 

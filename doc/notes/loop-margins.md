@@ -52,7 +52,8 @@ rounded as the bench prints them, which moves the window figure by up to 6 kHz. 
 the lock time at ss kept 8 % of margin.
 
 The loop updates every 20 cycles (`TRACK_BLOCK`) at twice the gain per sextant (GAIN reset
-0x8541), so its gain per update stays at 0.61 and its crossover doubles, to about 193 kHz at tt.
+0x8541), so its gain per update stays at 0.61 and its crossover doubles, to 190 kHz at tt with 63 degrees
+of phase margin (`model-lock-window.md`).
 It halves the slip that a lasting offset leaves and the window that holds it, and its rms window
 error at -85 dBc/Hz falls from 19.1 to 14.6 kHz on the same noise. The lock monitor keeps its 120-difference
 window, judged every 40 differences, and now clears the flag after eight windows in a row above

@@ -216,3 +216,15 @@ lock seeds 1 to 4, window seeds 11 and 12) both rows were met at every corner:
 The lock time at tt has 10.5 us of margin and the window error 14.5 to 19.6 kHz. Both still rest on
 white FM at the -100 dBc/Hz design target (raised to -85 dBc/Hz for the window row) rather than on
 the pn bench's profile, whose 1/f^3 part from the bias is not injected yet.
+
+## Updates every 20 cycles
+
+The loop now updates every 20 cycles (0.5 us) at K = 5/256 (GAIN 0x8541), the same G per update
+(`loop-margins.md`). With the same 150 ns of delay, δ = 0.3 of an update, L(z) above gives
+(computed from the formula, not simulated):
+
+| Corner, LSB | G | Crossover | Phase margin |
+|---|---|---|---|
+| tt, 40.4 kHz | 0.61 | 190 kHz | 63° |
+| ss, 37.1 kHz | 0.56 | 175 kHz | 65° |
+| ff, 43.1 kHz | 0.65 | 202 kHz | 61° |
