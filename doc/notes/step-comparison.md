@@ -153,3 +153,23 @@ have not settled at ss. A table that also takes the fine points 256, 512 and 768
 the loop bench measures, read piecewise, with ring points run until they settle, would remove most
 of the static offset. A model step started at the transistor ring's own sampled phase would make the
 single samples comparable too.
+
+## The table at the start code
+
+A loop bench run at ss of the logic with `COUNT_EDGE` 5 and 20-cycle tracking (`signoff sim
+signoff/yamtick.toml loop --corner ss`, /work/runs/loop-ss) met every row, with
+`model_agreement` 9.01 %, but the transistor loop ended at code 832 (930.64 MHz) and the model at
+848 (930.36 MHz), with 4 updates against 7. The two already differed before the write: at the
+start code, band 17 fine 538, the transistors ran at 920.39 MHz and the model at 919.49 MHz, where
+the ring points give 919.98 MHz with the counter off and 920.22 MHz with it on. The model's band
+table, a fit of f(I) through nine ring points (0.057 % rms), lies 0.73 MHz (790 ppm) under the
+counter-on point at that code, so its acquisition chased an error that the transistors did not
+have, in larger steps (808 to 840 against 792 to 808), and settled 16 codes higher. No phase nudge
+was involved: no check offset or nudge shows in either code sequence.
+
+The loop bench now runs the model once on the fitted table, scales the table so that the model's
+first period after the write, at the start code with the counter on, lands on the counter-on ring
+point there, and compares the transistors with the model on the scaled table. It prints the scale
+as `step_model_anchor_ppm`. On the waves of the same ss run (scratch folder
+/work/runs/anchor-ss): scale 790 ppm, `step_dev_pct` 5.35 % (9.01 before), 5 model updates against
+4, and both loops ending at code 832, at 930.65 and 930.53 MHz.
