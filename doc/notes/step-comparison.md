@@ -164,8 +164,7 @@ start code, band 17 fine 538, the transistors ran at 920.39 MHz and the model at
 the ring points give 919.98 MHz with the counter off and 920.22 MHz with it on. The model's band
 table, a fit of f(I) through nine ring points (0.057 % rms), lies 0.73 MHz (790 ppm) under the
 counter-on point at that code, so its acquisition chased an error that the transistors did not
-have, in larger steps (808 to 840 against 792 to 808), and settled 16 codes higher. No phase nudge
-was involved: no check offset or nudge shows in either code sequence.
+have, in larger steps (808 to 840 against 792 to 808), and settled 16 codes higher.
 
 The loop bench now runs the model once on the fitted table, scales the table so that the model's
 first period after the write, at the start code with the counter on, lands on the counter-on ring
