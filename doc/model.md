@@ -11,7 +11,11 @@ programs use it: `yt_model` for the model bench (lock time and window error at a
 
 Within each reference period the events are the logic's clock edge, the DAC taking the new codes
 (2 ns later) and the samplers' hold instant (the sampler delay after the edge). Between events the
-frequency is constant and the phase in ring cycles advances by f·Δt.
+phase in ring cycles advances by the integral of f. With the DAC's measured step responses
+(`--dac-fine-small`, `--dac-fine-large`, `--dac-coarse`, `--dac-trim`, from `benches/dac_response.sh`,
+`notes/dac-response.md`) each code change reaches the ring as that response, the fine one
+interpolated between the small and the large step by its size, and the responses of successive
+changes add; without them a code change is a step and f is constant between events.
 
 | Part | Model |
 |---|---|
@@ -76,7 +80,10 @@ in the period after each update strobe, is kept as `step_update_dev_pct`. The mo
 longer than the transistors, so that a code change in its last period shows. The ring points behind
 the band table run with the counter off and the ratio step runs with it on, so the loop bench
 measures the counter-on shift at the found code (`count_shift_ppm`) and passes it to the model
-step.
+step. The fitted table can miss the ring at the start code by several times its rms fit error, so
+the bench scales the table to put the model's first period at the start code on the counter-on
+ring point measured there, and prints the scale as `step_model_anchor_ppm`
+(`notes/step-comparison.md`).
 
 For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
