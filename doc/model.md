@@ -142,6 +142,8 @@ entry into the sextant before the measured step's, with the count delay and ripp
 |---|---|---|---|---|
 | Sampler aperture | measured | measured | measured | whole IP, one ref edge, in the model bench (the loop bench's step comparison takes it from its ratio-step run) |
 | Sampler delay | measured | measured | measured | the samplers' tracking lag in the same run (`yt_hold_lag_ps`, the loop bench's from its ratio-step run) |
+| Band table | measured | measured | measured | six ring points of the whole IP from band 0 to band 31 and the DAC's DC current at both fine ends of every band, in the model bench, through the fitted f(I); the loop bench fits its own around its found code |
+| DAC step responses | measured | measured | measured | `benches/dac_response.sh` at the supply point's code into the fitted ring load: a fine step of 4 LSB and one of 222, a band step (with the filter bypass's error) and a trim step, in the model bench and at the found code in the loop bench |
 | Start-up | measured | measured | measured | `benches/startup.sh` into the fitted ring load, in the model bench |
 | Supply sensitivity | measured | measured | measured | ring points at the bench's own point nearest 920 MHz at the chosen trim, with vdda and then vddb 5 % high |
 | Counter-on shift | measured | measured | measured | the same point with the counter on |
