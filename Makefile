@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image loop bias-sweep pushing test tool-tests model-tests signoff clean
+.PHONY: all tools cosim model layout layout-image loop bias-sweep pushing counter test tool-tests model-tests signoff clean
 
 all: loop
 
@@ -42,6 +42,11 @@ bias-sweep: tools
 PUSHING_OUT ?= $(BUILD)/pushing
 pushing: tools layout
 	signoff sim signoff/studies/pushing.toml pushing --corner tt,ss,ff -j 3 --out $(PUSHING_OUT)
+
+# the counter bench on the whole IP at tt, ss and ff, outside CI (doc/notes/counter-ripple-window.md)
+COUNTER_OUT ?= $(BUILD)/counter
+counter: tools layout
+	signoff sim signoff/studies/counter.toml counter --corner tt,ss,ff -j 3 --out $(COUNTER_OUT)
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test

@@ -22,7 +22,7 @@ echo "ref_period_ns = $(calc "$period * 1e9")"
     echo "* counter edge and ripple window at band $BAND fine $FINE"
     yt_includes
     yt_fixture
-    yt_levels "$BAND" "$FINE" 1 1
+    yt_levels "$BAND" "$FINE" 1 1 1
     echo ".ic v(xana.xosc.n1)=0 v(vring)=$(yt_vring_estimate "$BAND")"
     echo ".param ref_period=$period stop_time=$stop"
     cat "$ROOT/benches/counter.cir"
