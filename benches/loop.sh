@@ -220,17 +220,7 @@ step_options=(--ratios "$RATIO" --band "$BAND" --fine "$FINE"
     --aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" "${counter_options[@]}"
     --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT"
     --count-shift-ppm "$count_shift_ppm" "${dac_tables[@]}")
-# The fitted table misses the ring point at the start code by up to a few times its 0.06 % rms
-# fit error (790 ppm, 0.73 MHz, at ss in /work/runs/loop-ss), which the model's acquisition then
-# corrects as an error that the transistors don't have. The run starts in acquisition with the
-# counter on, so the table is scaled to put the model's ring at the start code on the counter-on
-# ring point measured there (doc/notes/step-comparison.md).
-"$MODEL" step model_bands.txt "${step_options[@]}" --out model_step_fitted.txt > model_step_fitted.meas
-anchor=$(awk -v f="$(yt_value ring_p${PVT}_b${BAND}_f${FINE}_count.freq freq_hz)" '!/^#/ { printf "%.9f", f / $4; exit }' \
-    model_step_fitted.txt)
-[ -n "$anchor" ] || fail "no first period in model_step_fitted.txt"
-awk -v r="$anchor" '/^#/ { print; next } { printf "%s %s %.6f\n", $1, $2, $3 * r }' model_bands.txt > model_bands_anchored.txt
-"$MODEL" step model_bands_anchored.txt "${step_options[@]}" --out model_step.txt > model_step.meas
+"$MODEL" step model_bands.txt "${step_options[@]}" --out model_step.txt > model_step.meas
 
 # Every period after the write is compared. The model runs one cycle past the transistors, because
 # whether its code changes in the last period shows only on the cycle after.
@@ -272,7 +262,6 @@ done
 echo "step_model_final_code = $(yt_value step.meas model_final_code)"
 echo "step_model_final_mhz = $(yt_value step.meas model_final_mhz)"
 echo "count_shift_ppm = $count_shift_ppm"
-echo "step_model_anchor_ppm = $(calc "($anchor - 1) * 1e6")"
 echo "step_aperture_ps = $aperture_ps"
 echo "# run: counter timing, oscillator, counter and buffer fed $counter_current A, ring at $(calc "$(yt_value counter_timing.meas counter_ring_hz) / 1e6") MHz"
 for figure in count_step count_step_misfits stale_reads ripple_end count_misreads; do

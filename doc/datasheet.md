@@ -233,6 +233,32 @@ charge from the steering switches into vring, seen through the fitted tuning cur
 made by `doc/plots.py` from the loop bench's tt folder of the `make test` of cf90a8f, whose loop
 figures equal those of the run above.
 
+## Supply
+
+The ring's frequency moves with vdda through the DAC's output conductance and the bias, and with
+vddb through the taps' and samplers' loading. The model bench measures both at its ring point
+nearest 920 MHz at the chosen trim, as ring points of the whole IP with one supply 5 % (90 mV)
+high, and runs the loop model through a 5 % step of each supply in 1 us, held 100 us, and through a
+ramp of both across their range (`.ci/run` of 28e71b6, `model` bench):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| vdda pushing | 85.1 ppm/mV, 7.15 MHz for 5 % | 103.8 ppm/mV, 8.26 MHz | 93.0 ppm/mV, 8.30 MHz |
+| vddb pushing | -16.4 ppm/mV, -1.38 MHz for 5 % | -19.1 ppm/mV, -1.52 MHz | -16.2 ppm/mV, -1.44 MHz |
+| Phase slip after a 5 % vdda step | 5.9 ring cycles | 8.2 | 6.6 |
+| Worst 50 us window holding the vdda step | 126.0 kHz | 168.9 kHz | 140.8 kHz |
+| Worst 50 us window holding the vddb step | 29.6 kHz | 35.5 kHz | 29.0 kHz |
+| Lock flag and search through both steps | held, no restart | held, no restart | held, no restart |
+| Supply slew that keeps every 50 us window within 100 kHz | 1.65 mV/us | 1.21 mV/us | 1.59 mV/us |
+
+A supply that steps by 5 % therefore costs the window-error row for the 50 us windows that hold
+the step; one that slews by no more than 1.2 mV/us (90 mV in 75 us) keeps it at every corner. The
+tracking loop answers a lasting frequency offset with a permanent phase slip, the offset times the
+0.5 us update period over the loop gain, and the lock flag holds through it because it is cleared
+only after 8 us of error above LOCK_EXIT (`notes/loop-margins.md`). A step large enough to move
+the ring by more than half the reference frequency, 20 MHz, would leave the loop at N ± 1 with the
+flag high; the measured pushing puts a 5 % step at 7 to 8 MHz.
+
 ## Tuning
 
 ![Tuning range](img/tuning.png)

@@ -80,10 +80,8 @@ in the period after each update strobe, is kept as `step_update_dev_pct`. The mo
 longer than the transistors, so that a code change in its last period shows. The ring points behind
 the band table run with the counter off and the ratio step runs with it on, so the loop bench
 measures the counter-on shift at the found code (`count_shift_ppm`) and passes it to the model
-step. The fitted table can miss the ring at the start code by several times its rms fit error, so
-the bench scales the table to put the model's first period at the start code on the counter-on
-ring point measured there, and prints the scale as `step_model_anchor_ppm`
-(`notes/step-comparison.md`).
+step. At the start code the fitted table can lie up to 0.9 MHz from the transistors' first
+period, which moves the model's acquisition by up to 16 codes (`notes/step-comparison.md`).
 
 For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
