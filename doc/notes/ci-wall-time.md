@@ -148,6 +148,42 @@ flow rows and `vring_top_slow_cold` open (spec 3000 s, faults 58 s), then `yt_os
 else ran beside it. The ratio-step runs simulated at 1350, 1169 and 1582 s a microsecond (tt, ss,
 ff), against 2046, 1781 and 2463 in the run of c067c27.
 
+## The `.ci/run` of commit 28e71b6
+
+The `.ci/run` of commit 28e71b6, with the measured model parameters, the counter timing runs, the
+20-cycle tracking loop and the bias of less pushing, in a fresh clone with an empty HOME and
+`../shared` beside it, took 3082 s (51 minutes) from `make test` to the last verdict: `yamtick`
+SIGNOFF OPEN with the four flow rows and `vring_top_slow_cold` open (spec 2383 s, faults 342 s),
+then `yt_osc` SIGNOFF PASS. Little ran beside it: a few tool runs of seconds each. Each bench
+printed its own core minutes
+(`bench_core_min`, user and system time of every process it waited for):
+
+| Bench | Runs | Core minutes | A corner | Share a corner |
+|---|---|---|---|---|
+| loop | 3 | 149.2 | 48.8, 45.3, 55.1 at tt, ss, ff | 35 |
+| model | 3 | 38.8 | 12.4, 12.5, 13.9 | 6 |
+| ring | 5 | 33.2 | 4.9 at tt to 6.3 at ff | 4 |
+| cycles | 3 | 31.7 | 9.8, 9.5, 12.5 | 5 |
+| dac_step | 3 | 17.2 | 4.3 to 6.4 | none |
+| dac | 33 | 16.6 | about 0.5 | 0.5 a sample |
+| pn | 3 | 7.4 | 1.8 to 3.1 | 5 |
+| logic | 1 | under 0.3 | | 5 |
+| faults of `yamtick` | 3 | 15.7 | bias_startup_missing 14.1 over three model runs | |
+
+The benches total 294 core minutes and the faults 16, against 446 core minutes of user time for
+the whole `.ci/run` of c067c27. The model bench grew from 10.9 core minutes at tt (3e31aae) to
+12.4 with this issue's runs: the DAC step responses, the aperture and hold-lag run, three supply
+and counter-on ring points, and the counter timing run, which takes 0.88 core minutes at tt by
+hand (`counter-edge-drawn-block.md`) where the counter bench took 18 minutes a corner. The loop
+bench takes its own DAC responses and counter timing at its found code for the step comparison,
+which its model needs at that code; none of its runs repeats one whose figure it already has. The
+model bench runs the pn estimate inside itself (about 2 core minutes a corner) while the pn bench
+runs the same estimate for its own rows: the two benches are separate jobs of the sign-off, and
+neither can read the other's folder, so that run is made twice.
+
+On 2 cores the 310 core minutes would take about 155 minutes, over CI's 120, so `bench_budgets`
+and `ci_wall_time` stay in `signoff/pending`.
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |
