@@ -183,9 +183,9 @@ module yt_search_tb;
       expect_lock("start, 0.7 times slow table", ratios[i]);
     end
 
-    // Integer ratios with the counter at the late end of the counter timing runs (ss), six start phases
+    // Integer ratios with the counter at the late end of the counter runs (ss), six start phases
     ring.count_delay = 5.22;
-    ring.ripple_end  = 6.90;
+    ring.ripple_end  = 7.16;
     for (int k = 0; k < 6; k++) begin
       ring.start_phase = (real'(k) + 0.5) / 6.0;
       start(780.0e6, 15.0e6, 45.0e3, 13'd6144);

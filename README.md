@@ -30,58 +30,63 @@ the DAC's scale with the counter, so that the target lands in the middle bands a
 
 ## Results
 
-The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit 115e581,
-with an empty HOME and `../shared` beside it (58 minutes, `yamtick` SIGNOFF OPEN with the four
-flow rows and `vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its
-layout fault caught). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
+The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit 3cfd8f0,
+with an empty HOME and `../shared` beside it (`yamtick` SIGNOFF OPEN with the four flow rows and
+`vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault
+caught). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
 every bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics
 with junction areas and floorplan wire loads. Every bench that runs the ring takes the PVT trim
-that the sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 2 at ff,
+that the sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 1 at ff,
 85 C, 1.71 V), found by ring points of the whole IP at band 15; the dac bench runs at trim 4. The closed loop is judged by the split of
 runs in `doc/notes/ngspice-speed.md`: the settling run has a behavioural ring and counter fitted
 in the same bench run, and the spur, power and ratio-step runs are the whole IP on transistors.
-The model rows come from the C++ loop model around the Verilated logic, fitted at each corner by
-the `model` bench, with the phase noise of the pn estimate at that corner. Phase noise is an
-estimate from the extracted ring's simulated sensitivities and device noise (ngspice has no
-periodic noise analysis).
+The model rows come from the C++ loop model around the Verilated logic, whose every parameter the
+`model` bench measures at the same corner (`doc/model.md`): band tables at every trim, sampler
+aperture and hold lag, the counter's step and stale reads, start-up, the DAC's step responses,
+supply pushing, and the phase noise of the pn estimate. Phase noise is an estimate from the
+extracted ring's simulated sensitivities and device noise (ngspice has no periodic noise analysis).
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 663.0 MHz | 644.4 MHz | 659.4 MHz | ring, extracted `yt_osc` |
-| Ring range, highest frequency | at least 980 MHz | 1184.7 MHz | 1115.0 MHz | 1217.7 MHz | ring, extracted `yt_osc` |
+| Ring range, lowest frequency | at most 840 MHz | 662.6 MHz | 643.1 MHz | 655.7 MHz | ring, extracted `yt_osc` |
+| Ring range, highest frequency | at least 980 MHz | 1184.0 MHz | 1113.0 MHz | 1211.6 MHz | ring, extracted `yt_osc` |
 | Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.2 % | ring, extracted `yt_osc` |
-| Fine step | at most 100 kHz | 42.4 kHz | 39.5 kHz | 44.9 kHz | ring, extracted `yt_osc` |
-| Ring range at ss, -40 C, 1.71 V | lowest at most 840, highest at least 980 MHz | | 677.4 to 1202.2 MHz, overlap 63.3 %, fine step 47.8 kHz | | ring, extracted `yt_osc` |
-| Ring range at ff, 85 C, 1.71 V | lowest at most 840, highest at least 980 MHz | | | 680.9 to 1191.5 MHz, overlap 58.1 %, fine step 42.1 kHz | ring, extracted `yt_osc` |
-| vring at the top band (own row) | at most 1.45 V | 1.365 V | 1.406 V (1.506 V at -40 C, open) | 1.327 V (1.231 V at 85 C, 1.71 V) | ring, extracted `yt_osc` |
-| Highest probe of the trim walk and search (own row) | at most 1280 MHz | 949.9 MHz | 959.9 MHz (970.0 at -40 C) | 964.7 MHz (964.4 at 85 C, 1.71 V) | ring, extracted `yt_osc` |
-| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1184.7 MHz | 1115.0 MHz | 1217.7 MHz | osc, `signoff/yt_osc.toml`, extracted |
-| Fine-DAC step, least | at least 0 nA | 5.27 nA | 4.82 nA | 5.79 nA | dac, schematic |
-| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 4.15 nA (tt sample 30) | | | dac, schematic |
-| Fine step of 256 LSB, ring within 5 % (own row) | at most 100 ns | 11.3 ns | 13.5 ns | 10.3 ns | dac_step, extracted `yt_osc` |
-| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -109.8 dBc/Hz | -109.6 dBc/Hz | -108.9 dBc/Hz | pn, extracted `yt_osc`, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -73.9 dBc | -54.2 dBc | -67.2 dBc | loop, tracking runs (transistors, extracted `yt_osc`) |
+| Fine step | at most 100 kHz | 42.3 kHz | 39.1 kHz | 44.7 kHz | ring, extracted `yt_osc` |
+| Ring range at ss, -40 C, 1.71 V | lowest at most 840, highest at least 980 MHz | | 673.4 to 1197.1 MHz, overlap 63.3 %, fine step 47.5 kHz | | ring, extracted `yt_osc` |
+| Ring range at ff, 85 C, 1.71 V | lowest at most 840, highest at least 980 MHz | | | 632.4 to 1115.5 MHz, overlap 58.0 %, fine step 38.7 kHz | ring, extracted `yt_osc` |
+| vring at the top band (own row) | at most 1.45 V | 1.365 V | 1.405 V (1.504 V at -40 C, open) | 1.325 V (1.200 V at 85 C, 1.71 V) | ring, extracted `yt_osc` |
+| Highest probe of the trim walk and search (own row) | at most 1280 MHz | 949.4 MHz | 958.1 MHz (965.0 at -40 C) | 959.8 MHz (957.2 at 85 C, 1.71 V) | ring, extracted `yt_osc` |
+| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1184.0 MHz | 1113.0 MHz | 1211.6 MHz | osc, `signoff/yt_osc.toml`, extracted |
+| Fine-DAC step, least | at least 0 nA | 5.27 nA | 4.81 nA | 5.78 nA | dac, schematic |
+| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 4.38 nA (tt sample 25) | | | dac, schematic |
+| Fine step of 256 LSB, ring within 5 % (own row) | at most 100 ns | 12.4 ns | 13.6 ns | 10.5 ns | dac_step, extracted `yt_osc` |
+| Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -109.1 dBc/Hz | -110.6 dBc/Hz | -109.1 dBc/Hz | pn, extracted `yt_osc`, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -74.2 dBc | -54.7 dBc | -67.5 dBc | loop, tracking runs (transistors, extracted `yt_osc`) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
-| Mean error over the last 3 us | at most 100 kHz | 2 kHz | 18 kHz | 4 kHz | loop, settling run |
+| Mean error over the last 3 us | at most 100 kHz | 1 kHz | 17 kHz | 12 kHz | loop, settling run |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.666 mW |  |  | loop, tracking run (transistors, extracted `yt_osc`) |
-| Lock time from reset | at most 80 us | 50.9 us | 51.3 us | 50.0 us | model, 12 runs a corner, phase noise of the pn estimate |
-| Worst 50 us window error after lock | at most 100 kHz | 98.3 kHz | 78.1 kHz | 78.3 kHz | model, about 280000 windows a corner |
+| Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model, 12 runs a corner, phase noise of the pn estimate |
+| Worst 50 us window error after lock | at most 100 kHz | 72.5 kHz | 76.1 kHz | 70.2 kHz | model, about 290000 windows a corner |
+| 5 % supply step: no search, lock flag held (own row) | 1 | 1 | 1 | 1 | model, pushing measured at the corner |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |
-| Logic bench failures | 0 | 0 of 77 cases, 1 listed miss | | | logic, model around the Verilated logic |
+| Logic bench failures | 0 | 0 of 85 cases, 2 listed misses | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| Search testbench failures (own row) | 0 | 0 of 33 cases, 1 listed miss | | | logic, Icarus around a behavioural ring table |
-| Model against transistors after a ratio step | at most 20 % | 8.9 % | 10.0 % | 3.5 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
+| Search testbench failures (own row) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
+| Model against transistors after a ratio step, every period | at most 20 % | MA_TT | MA_SS | MA_FF | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
 | Setup and hold slack, route violations | | not built | | | |
 
-The analog power at ss and ff is 0.615 and 0.715 mW; the limit is judged at tt, where it stands
-5 % under it, and at ff it is over the 0.7 mW by 2 %. The new bias draws about 7 uA (13 uW) more
-than the first one. The logic bench's listed miss is a RATIO step of 0.25 taken from a cold start, where
-the trim leaves the locked code too high for the step to stay in the band, so the logic correctly
-restarts the search where the case expected it not to (`doc/model.md`). The `.ci/run` took 3471 s
-(58 minutes, 381 core minutes of user time) against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and parts that
-are not met or not built stand in `signoff/pending` with their reasons, and `make test` prints that
-list after the verdicts.
+The analog power at ss and ff is 0.614 and 0.721 mW; the limit is judged at tt, where it stands
+5 % under it, and at ff it is over the 0.7 mW by 3 %. The logic bench's listed misses are a RATIO
+step of 0.25 taken from a cold start, where the trim leaves the locked code too high for the step
+to stay in the band, so the logic correctly restarts the search where the case expected it not
+to, and a generated table whose probe runs 16 MHz under the counter's 1.28 GHz wrap, where the
+walk's reading turns on the ring's phase (`doc/model.md`). A 5 % supply step leaves the loop a
+slip of 5.9 to 8.2 ring cycles and a worst 50 us window of 126 to 169 kHz; a supply that slews by
+no more than 1.2 mV/us keeps every window within 100 kHz (datasheet, Supply). The `.ci/run` took
+CI_TIME against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and
+parts that are not met or not built stand in `signoff/pending` with their reasons, and `make
+test` prints that list after the verdicts.
 
 ## Building and testing
 

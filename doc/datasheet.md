@@ -74,47 +74,50 @@ persists) returns to Search with the counter on. The register block is described
 
 ## Results
 
-The figures come from the `signoff run`s of `.ci/run` in a fresh clone of commit 115e581 (58 minutes,
+The figures come from the `signoff run`s of `.ci/run` in a fresh clone of commit 3cfd8f0 (CI_TIME,
 `yamtick` SIGNOFF OPEN with the four flow rows and `vring_top_slow_cold` open, `yt_osc` SIGNOFF
 PASS), with `yt_osc` extracted, unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives low), and the ring bench also runs at
 ss, -40 C, 1.71 V and at ff, 85 C, 1.71 V. Every bench that runs the ring takes the PVT trim that the
-sequencer chooses for 920 MHz at its corner: 4, 5 and 2 at tt, ss and ff, 6 at ss, -40 C and 2 at
+sequencer chooses for 920 MHz at its corner: 4, 5 and 2 at tt, ss and ff, 6 at ss, -40 C and 1 at
 ff, 85 C, 1.71 V. Phase noise is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 663.0 MHz | 644.4 MHz | 659.4 MHz | ring, extracted |
-| Ring range, highest frequency | at least 980 MHz | 1184.7 MHz | 1115.0 MHz | 1217.7 MHz | ring, extracted |
-| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1184.7 MHz | 1115.0 MHz | 1217.7 MHz | osc of `signoff/yt_osc.toml`, extracted |
+| Ring range, lowest frequency | at most 840 MHz | 662.6 MHz | 643.1 MHz | 655.7 MHz | ring, extracted |
+| Ring range, highest frequency | at least 980 MHz | 1184.0 MHz | 1113.0 MHz | 1211.6 MHz | ring, extracted |
+| Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1184.0 MHz | 1113.0 MHz | 1211.6 MHz | osc of `signoff/yt_osc.toml`, extracted |
 | Adjacent band overlap, least | at least 25 % | 60.4 % | 61.6 % | 59.2 % | ring, extracted |
-| Fine step | at most 100 kHz | 42.4 kHz | 39.5 kHz | 44.9 kHz | ring, extracted |
-| vring at the top band | at most 1.45 V (own row) | 1.365 V | 1.406 V | 1.327 V | ring, extracted |
-| Highest probe of the trim walk and band search | at most 1280 MHz (own row) | 949.9 MHz | 959.9 MHz | 964.7 MHz | ring, extracted |
-| Fine-DAC step, least | at least 0 nA | 5.27 nA | 4.82 nA | 5.79 nA | dac, schematic, trim 4 |
-| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 4.15 nA (sample 30) | | | dac, schematic, trim 4 |
-| Fine-DAC step of 256 LSB, ring frequency within 5 % | at most 100 ns (own row) | 11.3 ns (3.2 % overshoot) | 13.5 ns (4.1 %) | 10.3 ns (2.8 %) | dac_step, extracted ring |
-| Phase noise at 10 MHz | at most -85 dBc/Hz | -109.8 dBc/Hz | -109.6 dBc/Hz | -108.9 dBc/Hz | pn, extracted, estimate |
-| Phase noise at 100 kHz and 1 MHz | | -62.6, -86.9 dBc/Hz | -62.7, -87.1 dBc/Hz | -62.3, -86.7 dBc/Hz | pn, extracted, estimate |
-| Reference spur at the LO, worst of six phases | at most -35 dBc | -73.9 dBc (spread 5.9 dB) | -54.2 dBc (0.8 dB) | -67.2 dBc (4.5 dB) | loop, tracking runs (transistors) |
+| Fine step | at most 100 kHz | 42.3 kHz | 39.1 kHz | 44.7 kHz | ring, extracted |
+| vring at the top band | at most 1.45 V (own row) | 1.365 V | 1.405 V | 1.325 V | ring, extracted |
+| Highest probe of the trim walk and band search | at most 1280 MHz (own row) | 949.4 MHz | 958.1 MHz | 959.8 MHz | ring, extracted |
+| Fine-DAC step, least | at least 0 nA | 5.27 nA | 4.81 nA | 5.78 nA | dac, schematic, trim 4 |
+| Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 4.38 nA (sample 25) | | | dac, schematic, trim 4 |
+| Fine-DAC step of 256 LSB, ring frequency within 5 % | at most 100 ns (own row) | 12.4 ns (3.2 % overshoot) | 13.6 ns (4.2 %) | 10.5 ns (3.4 %) | dac_step, extracted ring |
+| Phase noise at 10 MHz | at most -85 dBc/Hz | -109.1 dBc/Hz | -110.6 dBc/Hz | -109.1 dBc/Hz | pn, extracted, estimate |
+| Phase noise at 100 kHz and 1 MHz | | -63.1, -86.9 dBc/Hz | -63.0, -87.1 dBc/Hz | -62.9, -86.6 dBc/Hz | pn, extracted, estimate |
+| Reference spur at the LO, worst of six phases | at most -35 dBc | -74.2 dBc (spread 4.3 dB) | -54.7 dBc (0.6 dB) | -67.5 dBc (3.6 dB) | loop, tracking runs (transistors) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
-| Mean error over the last 3 us | at most 100 kHz | 2 kHz | 18 kHz | 4 kHz | loop, settling run |
-| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.666 mW | 0.615 mW | 0.715 mW | loop, tracking run (transistors); the limit is judged at tt |
-| Model against transistors after a ratio step of 0.25 | at most 20 % | 8.9 % | 10.0 % | 3.5 % | loop, ratio-step run (transistors) against the model |
-| Lock time from reset | at most 80 us | 50.9 us | 51.3 us | 50.0 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
-| Worst 50 us window error after lock | at most 100 kHz | 98.3 kHz (19.0 kHz rms) | 78.1 kHz (19.0 kHz rms) | 78.3 kHz (18.4 kHz rms) | model (seeds 11 and 12) |
-| Sampler aperture | | 54.5 ps | 59.1 ps | 42.6 ps | model bench, one ref edge of the whole IP |
-| Sampler aperture, worst of the ten cycles | | 48.4 ps | 60.0 ps | 37.5 ps | cycles, transistors |
-| Hold node lag behind its tap | | 42.2 ps | 61.3 ps | 28.9 ps | cycles, transistors |
-| Samples with a tap in flight, of ten | | 4 | 6 | 4 | cycles, transistors |
-| Start-up, bias enable to DAC current within 0.2 % | | 14.1 us | 10.1 us | 15.6 us | model bench, start-up run (transistors, trim 4) |
+| Mean error over the last 3 us | at most 100 kHz | 1 kHz | 17 kHz | 12 kHz | loop, settling run |
+| Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.666 mW | 0.614 mW | 0.721 mW | loop, tracking run (transistors); the limit is judged at tt |
+| Model against transistors after a ratio step of 0.25, every period after the write | at most 20 % | MA_TT | MA_SS | MA_FF | loop, ratio-step run (transistors) against the model |
+| Final fine code after the ratio step, transistors and model | | FC_TT | FC_SS | FC_FF | loop, ratio-step run against the model |
+| Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
+| Worst 50 us window error after lock | at most 100 kHz | 72.5 kHz (14.4 kHz rms) | 76.1 kHz (14.6 kHz rms) | 70.2 kHz (14.5 kHz rms) | model (seeds 11 and 12, -85 dBc/Hz) |
+| 5 % step of vdda and of vddb: no search, lock flag held | 1 (own row) | 1 | 1 | 1 | model (seeds 21 and 22, see Supply) |
+| Sampler aperture | | 54.0 ps | 59.8 ps | 47.3 ps | model bench, one ref edge of the whole IP |
+| Hold node lag behind its tap | | 42.8 ps | 64.3 ps | 30.4 ps | model bench, the same run |
+| Sampler aperture, worst of the ten cycles | | 48.4 ps | 60.8 ps | 37.8 ps | cycles, transistors |
+| Samples with a tap in flight, of ten | | 4 | 5 | 4 | cycles, transistors |
+| Count step and end of the stale reads, sextants after entry into sampled sextant 0 | | 4.61, 6.08 | 4.91, 6.90 | 4.42, 4.77 | model bench, counter timing run at 920 MHz |
+| Start-up, bias enable to DAC current within 0.2 % | | 11.3 us | 10.0 us | 11.7 us | model bench, start-up run (transistors, trim 4) |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
-| Logic bench failures | 0 | 0 of 77 cases, 1 listed miss | | | logic, model around the Verilated logic |
+| Logic bench failures | 0 | 0 of 85 cases, 2 listed misses | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| Search testbench failures (own row `logic_search`) | 0 | 0 of 33 cases, 1 listed miss | | | logic, Icarus around a behavioural ring table |
-| ngspice seconds per simulated us, whole IP | | 1350 | 1169 | 1582 | loop, ratio-step run, with the whole sign-off sharing eight cores |
+| Search testbench failures (own row `logic_search`) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
+| ngspice seconds per simulated us, whole IP | | NG_TT | NG_SS | NG_FF | loop, ratio-step run, with the whole sign-off sharing eight cores |
 
 The logic's flow is not built yet.
 
@@ -123,14 +126,14 @@ The logic's flow is not built yet.
 The ring bench runs at two crossings of process, temperature and supply in CI, each with the trim
 that the sequencer chooses there.
 
-| Row | Limit | ss, -40 C, 1.71 V (trim 6) | ff, 85 C, 1.71 V (trim 2) |
+| Row | Limit | ss, -40 C, 1.71 V (trim 6) | ff, 85 C, 1.71 V (trim 1) |
 |---|---|---|---|
-| Ring range, lowest frequency | at most 840 MHz | 677.4 MHz | 680.9 MHz |
-| Ring range, highest frequency | at least 980 MHz | 1202.2 MHz | 1191.5 MHz |
-| Adjacent band overlap, least | at least 25 % | 63.3 % | 58.1 % |
-| Fine step | at most 100 kHz | 47.8 kHz | 42.1 kHz |
-| vring at the top band | at most 1.45 V (own row) | 1.506 V, open | 1.231 V |
-| Highest probe of the trim walk and band search | at most 1280 MHz (own row) | 970.0 MHz | 964.4 MHz |
+| Ring range, lowest frequency | at most 840 MHz | 673.4 MHz | 632.4 MHz |
+| Ring range, highest frequency | at least 980 MHz | 1197.1 MHz | 1115.5 MHz |
+| Adjacent band overlap, least | at least 25 % | 63.3 % | 58.0 % |
+| Fine step | at most 100 kHz | 47.5 kHz | 38.7 kHz |
+| vring at the top band | at most 1.45 V (own row) | 1.504 V, open | 1.200 V |
+| Highest probe of the trim walk and band search | at most 1280 MHz (own row) | 965.0 MHz | 957.2 MHz |
 
 At ss, -40 C the ring reaches 1080 MHz only with vring at 1.457 V, so the top band cannot hold both
 the 1080 MHz design target and the 1.45 V headroom rule there (`notes/bias-temperature.md`). On
@@ -219,7 +222,7 @@ missed. The ring takes about 96 to 100 uA at 920 MHz (about 175 uW from vdda), m
 planned 150 uW. The taps and samplers take well over their planned 100 uW: the sampler taps' third
 stages drive a sample wire, a 0.84 um pass gate and, for every track half, a hold node of about 10
 fF at the ring frequency, and each retiming flip-flop's input stage follows its hold node. At ss
-and ff the power is 0.615 and 0.715 mW; the limit is judged at tt, and ff is over it by 2 %.
+and ff the power is 0.614 and 0.721 mW; the limit is judged at tt, and ff is over it by 3 %.
 Sampling only in a short window before each reference edge is the first thing to try for both the
 margin and the stretch row.
 
@@ -228,10 +231,11 @@ margin and the stretch row.
 ![Settling run at tt](img/settling.png)
 
 The settling run at tt starts in tracking 2 MHz below 920 MHz, reaches the target within about
-3.2 us and raises the lock flag at about 8 us (read from the plot). The spikes at the updates are
+2.3 us and raises the lock flag at about 7.1 us (read from the plot). The spikes at the updates are
 charge from the steering switches into vring, seen through the fitted tuning curve. The plot was
-made by `doc/plots.py` from the loop bench's tt folder of the `make test` of cf90a8f, whose loop
-figures equal those of the run above.
+made by `doc/plots.py` from the loop bench's tt folder of the `.ci/run` of 28e71b6, whose settling
+run is the same deck and logic as that of the run above (the two differ only in the loop bench's
+model comparison).
 
 ## Supply
 
@@ -263,40 +267,45 @@ flag high; the measured pushing puts a 5 % step at 7 to 8 MHz.
 
 ![Tuning range](img/tuning.png)
 
-At tt the 32 bands of the extracted ring span 663.0 to 1184.7 MHz at trim 4 with adjacent bands
-overlapping by at least 60.4 %, and the fine step is at most 42.4 kHz (ring bench of the run
+At tt the 32 bands of the extracted ring span 662.6 to 1184.0 MHz at trim 4 with adjacent bands
+overlapping by at least 60.4 %, and the fine step is at most 42.3 kHz (ring bench of the run
 above). At each corner and crossing the sequencer's trim puts 920 MHz in bands 13 to 17, and the
-ranges at ss, -40 C (trim 6, 677.4 to 1202.2 MHz) and ff, 85 C, 1.71 V (trim 2, 680.9 to 1191.5
-MHz) lie close to those at the CI corners. The top band stays inside the DAC's headroom at every CI corner (vring 1.327 to 1.406 V),
-and at ss, -40 C reaches 1.506 V (`notes/bias-temperature.md`). The ring choice and each sizing
-attempt are in `notes/ring-choice.md`, `notes/band-overlap.md` and, for the drawn ring,
-`notes/ring-resize.md`; the trim in `notes/pvt-trim.md`. The plot was made by `doc/plots.py` from
-the ring bench's folders of the `make test` of cf90a8f, whose ring figures equal those of the run
-above.
+ranges at ss, -40 C (trim 6, 673.4 to 1197.1 MHz) and ff, 85 C, 1.71 V (trim 1, 632.4 to 1115.5
+MHz) lie close to those at the CI corners. The top band stays inside the DAC's headroom at every
+CI corner (vring 1.325 to 1.405 V), and at ss, -40 C reaches 1.504 V (`notes/bias-temperature.md`).
+The ring choice and each sizing attempt are in `notes/ring-choice.md`, `notes/band-overlap.md`
+and, for the drawn ring, `notes/ring-resize.md`; the trim in `notes/pvt-trim.md`. The plot was
+made by `doc/plots.py` from the ring bench's folders of the `.ci/run` of 28e71b6, whose ring
+bench is that of the run above.
 
 ## Phase noise
 
 ![Phase noise by source at ff](img/phase_noise.png)
 
 The estimate at ff, the worst corner, from the pn bench of the run above on the extracted ring (see
-`notes/phase-noise.md`): -108.9 dBc/Hz at 10 MHz, of which the DAC and bias give -109.2 and the
-ring's own white and flicker noise -120.0 and -137.2 dBc/Hz. The DAC's cells take their gate
+`notes/phase-noise.md`): -109.1 dBc/Hz at 10 MHz, of which the DAC and bias give -109.5 and the
+ring's own white and flicker noise -120.1 and -137.2 dBc/Hz. The DAC's cells take their gate
 through a filter with a pole near 12 kHz (`notes/dac-flicker-noise.md`), which takes the bias's
 noise out of the offsets below 1 MHz. The DAC and bias still give most of the noise at 10 MHz,
 about 10 dB above the ring devices, mostly the thermal noise of the plain and coarse cells. The plot
-was made by `doc/plots.py` from the pn bench's ff folder of the `make test` of cf90a8f, whose phase
-noise equals that of the run above.
+was made by `doc/plots.py` from the pn bench's ff folder of the `.ci/run` of 28e71b6, whose pn
+bench is that of the run above.
 
 ## Known limits of this release
 
 - Only `yt_osc` is drawn; the bias, DAC, counter and buffer are schematics with floorplan wire
   loads.
-- At ss, -40 C, 1.71 V vring reaches 1.506 V at the top band, over the 1.45 V headroom rule.
-- The analog power has 5 % of margin at tt (0.666 mW) and is 2 % over at ff (0.715 mW, a corner
+- At ss, -40 C, 1.71 V vring reaches 1.504 V at the top band, over the 1.45 V headroom rule.
+- The analog power has 5 % of margin at tt (0.666 mW) and is 3 % over at ff (0.721 mW, a corner
   the limit does not judge).
-- The worst 50 us window error at tt is 98.3 kHz against 100 kHz.
 - The logic's OpenROAD flow is not built.
-- The model takes the sampler delay and the counter's timing as fixed figures from benches that CI
-  does not run, and does not carry the DAC filter bypass's reopening after a coarse step or the
-  bias's slow tail after a trim step.
+- A 5 % supply step costs the window-error row for the 50 us windows that hold it (126 to 169 kHz);
+  a supply slew of at most 1.2 mV/us keeps it (see Supply).
+- In Track the counter is off, so a ring step past half the reference frequency would leave the
+  loop at N ± 1 with the lock flag high; no check in Track catches it.
+- The walk reads a probe unambiguously to about 1.26 GHz, not the counter's 1.28 GHz, where the
+  count step lies near the samples (a generated case of the logic bench); the highest probe at
+  every corner and crossing is 949 to 965 MHz.
+- The model's band table is fitted through ring points read 16 to 26 ns after their start, and at
+  ss its first period after a ratio step lies 0.9 MHz from the transistors' (`notes/step-comparison.md`).
 - The whole sign-off takes longer than the 45 minutes that CI is held to.

@@ -124,9 +124,9 @@ fine code is raised by a further `NUDGE_OFFSET` until one is, and it drops back 
 `COUNT_EDGE` + 1 to `COUNT_EDGE` + 4, and one whose low bits read 00 only in the last two of them.
 The counter timing run on the drawn block (`notes/counter-edge-drawn-block.md`) finds the count
 stepping 4.33 to 5.22 sextants after entry into sampled sextant 0 at tt, ss and ff, with stale
-upper bits read no later than 6.90. With `COUNT_EDGE` at 5 the check drops sextants 4 and 5, uses
-0 to 3, and reads 00 counts only in sextants 2 and 3, at least 1.1 sextants past the last stale
-read.
+upper bits read no later than 7.16 (the counter bench at ss). With `COUNT_EDGE` at 5 the check
+drops sextants 4 and 5, uses 0 to 3, and reads 00 counts only in sextants 2 and 3, at least 0.84
+sextant past the last stale read.
 
 ## Tracking
 

@@ -47,12 +47,13 @@ not rerun with `COUNT_EDGE` 2 and these figures).
 `COUNT_EDGE` is 5 in `rtl/yt_logic.sv`. With `EDGE_GUARD` 1 the check drops sextants 4 and 5,
 which hold the step at every corner: 0.33 sextant past the start of sextant 4 at ff, 0.78 before
 the end of sextant 5 at ss. `RIPPLE_WINDOW` stays 3, so counts whose low bits read 00 are dropped
-up to 8 sextants after entry into sextant 0, 1.1 sextants past the latest stale read (6.90, ss).
+up to 8 sextants after entry into sextant 0, 0.84 sextant past the latest stale read (7.16, the
+counter bench at ss).
 
 The model takes the measured placement at its corner: its counter is clocked on entry into the
 sextant before the step's, the Gray bits step after `count_step` less that edge and the upper bits
 settle at `ripple_end` less that edge. The logic bench takes the latest of each (step 5.22 from the
-first ss run, stale reads to 6.90 from the model bench's), and the Icarus search testbench's ring table steps its count at 4.55 and keeps
+first ss run, stale reads to 7.16 from the counter bench at ss, below), and the Icarus search testbench's ring table steps its count at 4.55 and keeps
 the upper bits stale to 6.02 (tt), its late-counter cases at the ss figures; its stale window may
 now run past the end of the ring cycle.
 
@@ -63,3 +64,22 @@ or 5.22 and as fast at 4.55 or 5.0, so the outcome turns on the ring's phase aga
 the search still ends in the failed-search flag, at trim 2 instead of 0. It is a listed miss in
 `tests/cases/logic/cases.txt`; the ring bench's highest probe is 949 to 960 MHz. The search
 testbench passes its 34 cases.
+
+## The counter bench on the drawn block
+
+`make counter` runs the counter bench (`benches/counter.sh`: the whole IP at the codes for 920 MHz
+that its own search finds, the counter enabled after the operating point, 64 edges of the fast ref)
+at tt, ss and ff outside CI. Its run on the working tree of commit 3cfd8f0 (folder
+`/work/runs/counter-bench`, beside a `.ci/run`), beside the short run's figures from the model
+bench of the `.ci/run` of 28e71b6:
+
+| Corner | Counter bench: code, ring | count_step | ripple_end | In flight | Core minutes | Short run: count_step | ripple_end |
+|---|---|---|---|---|---|---|---|
+| tt | band 14 fine 547, 920.00 MHz | 4.36 | 6.10 | 27 of 64 | 11.4 | 4.61 | 6.08 |
+| ss | band 17 fine 538, 919.98 MHz | 4.64 | 7.16 | 37 of 64 | 12.0 | 4.91 | 6.90 |
+| ff | band 14 fine 382, 919.64 MHz | 4.40 | 4.40, no stale read | 25 of 64 | 14.1 | 4.42 | 4.77 |
+
+Neither run had a count error or a misread count. The whole IP puts the step 0.0 to 0.3 sextant
+earlier than the short run, about the spread of the short run itself between runs, and the stale
+reads at ss 0.26 sextant later. Both lie inside the sextants that `COUNT_EDGE` 5 and its guard
+drop, and the latest stale read 0.84 sextant before the end of the ripple window.

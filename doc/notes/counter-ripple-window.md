@@ -75,3 +75,13 @@ rather than in the sampled sextants, and were not kept. They are replaced by the
 With en high and the ring stopped, the dynamic nodes drift to mid-rail within about 2 us at ss and
 the block draws 14 to 21 uA. The first logic raised count_en at the start of the Start state, before
 ring_en, so the sequencer now raises both together.
+
+## On the drawn block
+
+The figures above are the schematic's. Rerun on the drawn `yt_osc` (`make counter`, working tree of
+commit 3cfd8f0), the counter bench puts the step at 4.36, 4.64 and 4.40 sextants and the last stale
+read at 6.10, 7.16 and 4.40 (no stale read) at tt, ss and ff, with no count error or misread. The
+short counter timing run that the model and loop benches make at every corner in CI gave 4.61,
+4.91 and 4.42, and 6.08, 6.90 and 4.77, in the `.ci/run` of 28e71b6. The step moved by two to
+three sextants from the schematic, and the logic now holds `COUNT_EDGE` at 5
+(`counter-edge-drawn-block.md`).
