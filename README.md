@@ -70,10 +70,10 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | 5 % supply step: no search, lock flag held (own row) | 1 | 1 | 1 | 1 | model, pushing measured at the corner |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |
-| Logic bench failures | 0 | 0 of 85 cases, 2 listed misses | | | logic, model around the Verilated logic |
+| Logic bench failures | 0 | 0 of 85 cases, 2 listed misses | | | logic, model around the Verilated logic (the same on 109cda4) |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
-| Model against transistors after a ratio step, every period | at most 20 % | MA_TT | MA_SS | MA_FF | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
+| Model against transistors after a ratio step, every period | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
 | Setup and hold slack, route violations | | not built | | | |
 
 The analog power at ss and ff is 0.614 and 0.721 mW; the limit is judged at tt, where it stands
@@ -84,7 +84,9 @@ to, and a generated table whose probe runs 16 MHz under the counter's 1.28 GHz w
 walk's reading turns on the ring's phase (`doc/model.md`). A 5 % supply step leaves the loop a
 slip of 5.9 to 8.2 ring cycles and a worst 50 us window of 126 to 169 kHz; a supply that slews by
 no more than 1.2 mV/us keeps every window within 100 kHz (datasheet, Supply). The `.ci/run` took
-CI_TIME against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and
+3687 s (61 minutes) with the counter bench study of `make counter` running beside it for its first
+40 minutes, and that of 28e71b6, the same code but for the loop bench's model comparison, 3082 s
+(51 minutes) with little beside it, against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and
 parts that are not met or not built stand in `signoff/pending` with their reasons, and `make
 test` prints that list after the verdicts.
 

@@ -74,7 +74,7 @@ persists) returns to Search with the counter on. The register block is described
 
 ## Results
 
-The figures come from the `signoff run`s of `.ci/run` in a fresh clone of commit 3cfd8f0 (CI_TIME,
+The figures come from the `signoff run`s of `.ci/run` in a fresh clone of commit 3cfd8f0 (61 minutes,
 `yamtick` SIGNOFF OPEN with the four flow rows and `vring_top_slow_cold` open, `yt_osc` SIGNOFF
 PASS), with `yt_osc` extracted, unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 85 C, passives high) and ff (1.89 V, -40 C, passives low), and the ring bench also runs at
@@ -101,8 +101,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
 | Mean error over the last 3 us | at most 100 kHz | 1 kHz | 17 kHz | 12 kHz | loop, settling run |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.666 mW | 0.614 mW | 0.721 mW | loop, tracking run (transistors); the limit is judged at tt |
-| Model against transistors after a ratio step of 0.25, every period after the write | at most 20 % | MA_TT | MA_SS | MA_FF | loop, ratio-step run (transistors) against the model |
-| Final fine code after the ratio step, transistors and model | | FC_TT | FC_SS | FC_FF | loop, ratio-step run against the model |
+| Model against transistors after a ratio step of 0.25, every period after the write | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors) against the model |
+| Final fine code after the ratio step, transistors and model | | 809 and 809 | 832 and 848 | 612 and 612 | loop, ratio-step run against the model |
 | Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
 | Worst 50 us window error after lock | at most 100 kHz | 72.5 kHz (14.4 kHz rms) | 76.1 kHz (14.6 kHz rms) | 70.2 kHz (14.5 kHz rms) | model (seeds 11 and 12, -85 dBc/Hz) |
 | 5 % step of vdda and of vddb: no search, lock flag held | 1 (own row) | 1 | 1 | 1 | model (seeds 21 and 22, see Supply) |
@@ -117,9 +117,11 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | Logic bench failures | 0 | 0 of 85 cases, 2 listed misses | | | logic, model around the Verilated logic |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row `logic_search`) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
-| ngspice seconds per simulated us, whole IP | | NG_TT | NG_SS | NG_FF | loop, ratio-step run, with the whole sign-off sharing eight cores |
+| ngspice seconds per simulated us, whole IP | | 1217 | 1014 | 1208 | loop, ratio-step run, with the whole sign-off and the counter bench study sharing eight cores |
 
-The logic's flow is not built yet.
+The logic's flow is not built yet. The logic bench and the search testbench were rerun on commit
+109cda4, which takes the counter bench's last stale read at ss, 7.16 sextants, in place of 6.90,
+with the same result (85 cases, no failure, 2 listed misses; 34 search cases, no failure).
 
 ### At the crossings
 
