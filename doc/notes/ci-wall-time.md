@@ -184,6 +184,12 @@ neither can read the other's folder, so that run is made twice.
 On 2 cores the 310 core minutes would take about 155 minutes, over CI's 120, so `bench_budgets`
 and `ci_wall_time` stay in `signoff/pending`.
 
+The `.ci/run` of commit 3cfd8f0, which differs only in the loop bench's model comparison, took
+3687 s (61 minutes; spec 2960 s, faults 390 s) with the counter bench study of `make counter`
+(3 whole-IP runs, 37.4 core minutes) beside it for its first 40 minutes. Its loop benches took 59,
+54 and 65 core minutes at tt, ss and ff, against 49, 45 and 55 with little beside them, and its
+ratio-step runs simulated at 1217, 1014 and 1208 s a microsecond.
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |
