@@ -59,3 +59,12 @@ leaves.
 A ramp of both supplies across ±90 mV, from the worst-placed code at -90 mV (band 14 fine 800),
 holds the lock at every slew tried from 0.23 to 1.8 mV/µs and keeps every 50 µs window within
 100 kHz up to 0.41 mV/µs (a 436 µs ramp). The window error is about 200 kHz per mV/µs of slew.
+
+## Since
+
+The flag now holds through a 5 % step of either supply at tt, ss and ff with the pushing of the
+kept bias, and the slew that keeps every 50 us window within 100 kHz is 1.65, 1.21 and 1.59 mV/µs
+(the `supply_step` row of the model bench, `.ci/run` of 3cfd8f0). The pushing came down from 141.9
+to 85.1 ppm/mV at tt (`supply-pushing.md`), tracking hops bands instead of restarting the search
+(`track-band-hop.md`), and the tracking loop updates every 0.5 us and clears the flag only after
+8 us of error above LOCK_EXIT (`loop-margins.md`); the last of these is what keeps the flag.
