@@ -190,6 +190,10 @@ The `.ci/run` of commit 3cfd8f0, which differs only in the loop bench's model co
 54 and 65 core minutes at tt, ss and ff, against 49, 45 and 55 with little beside them, and its
 ratio-step runs simulated at 1217, 1014 and 1208 s a microsecond.
 
+The `.ci/run` of commit 7284ebb, the code of 3cfd8f0 with the logic bench's stale reads at 7.16
+sextants and notes, took 3193 s (53 minutes) with little beside it: `yamtick` SIGNOFF OPEN with
+the same open rows and 3 of 3 faults caught (356 s), `yt_osc` SIGNOFF PASS.
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |
