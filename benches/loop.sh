@@ -198,11 +198,6 @@ done > spur_phases.txt
 aperture_ps=$(yt_aperture_ps ratio_step/step.wave)
 hold_lag_ps=$(yt_hold_lag_ps ratio_step/step.wave)
 
-# The model at the same codes, its band table from the ring points and band-end currents of this
-# run. The model releases reset one ref edge later than the cosimulated logic, whose reset input is
-# already high at the 25 ns edge, so its write goes one cycle later to keep the same number of
-# cycles between reset and write.
-
 # Counter timing at the target, the ring's current there from this run's ring points
 # (benches/counter_timing.spice)
 awk '{ print $3, $4, $5 }' fit.out | yt_current_at "$TARGET_HZ" > counter_point.txt
@@ -213,14 +208,17 @@ yt_counter_timing "$counter_current" "$counter_vring" "$counter_hz"
 awk '{ print $4, $3 }' fit.out > ring_load.txt
 yt_dac_response "$BAND" "$FINE" "$(yt_ring_load_fit ring_load.txt)"
 
+# The model at the same codes, its band table from the ring points and band-end currents of this
+# run. The model releases reset one ref edge later than the cosimulated logic, whose reset input is
+# already high at the 25 ns edge, so its write goes one cycle later to keep the same number of
+# cycles between reset and write.
 awk '{ print $1, $2, $4, $3, $5 }' fit.out > model_points.txt
 "$MODEL" fit model_points.txt band_currents.txt --out model_bands.txt > model_fit.meas
-step_options=(--ratios "$RATIO" --band "$BAND" --fine "$FINE"
-    --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles $((STEP_CYCLES + 1))
-    --aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" "${counter_options[@]}"
-    --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT"
-    --count-shift-ppm "$count_shift_ppm" "${dac_tables[@]}")
-"$MODEL" step model_bands.txt "${step_options[@]}" --out model_step.txt > model_step.meas
+"$MODEL" step model_bands.txt --ratios "$RATIO" --band "$BAND" --fine "$FINE" \
+    --write-cycle $((STEP_WRITE_CYCLE + 1)) --to "$STEP_RATIO" --cycles $((STEP_CYCLES + 1)) --out model_step.txt \
+    --aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" "${counter_options[@]}" \
+    --beta "$(yt_value model_fit.meas beta)" --pvt-ref "$PVT" \
+    --count-shift-ppm "$count_shift_ppm" "${dac_tables[@]}" > model_step.meas
 
 # Every period after the write is compared. The model runs one cycle past the transistors, because
 # whether its code changes in the last period shows only on the cycle after.
