@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image loop bias-sweep pushing counter test tool-tests model-tests signoff clean
+.PHONY: all tools cosim model layout layout-image flow loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
 
 all: loop
 
@@ -26,6 +26,10 @@ layout:
 # the layout picture in the documentation
 layout-image: layout
 	$(PYTHON_EXE) layout/yt_osc_image.py $(BUILD)/layout/yt_osc.gds doc/img/yt_osc_layout.png
+
+# the logic through the kit's stock OpenROAD flow, with slack, routing, power and area (build/flow)
+flow: model
+	flow/run.sh
 
 # closed loop at the typical corner
 loop: tools cosim model layout
@@ -54,8 +58,12 @@ tool-tests:
 model-tests:
 	$(MAKE) -C model BUILD=$(BUILD)/model test
 
+# the VCD reader of the flow's power figure
+flow-tests:
+	tclsh flow/tests/vcd_activity_test.tcl $(CURDIR)
+
 # the tool tests, then every sign-off configuration; the pending list is printed whatever the verdict
-test: tools cosim model layout tool-tests model-tests
+test: tools cosim model layout tool-tests model-tests flow-tests
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=$$?; \
 	done; \

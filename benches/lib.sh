@@ -39,6 +39,14 @@ option noinit
 INIT
 }
 
+# The fixed loop figures of the logic bench and of the flow's activity run, each at the hard end of
+# what the benches measure. The counter timing runs and the counter bench put the count's step 4.33
+# to 5.22 sextants after entry into sampled sextant 0 and the end of the stale reads at up to 7.16, so
+# the latest of each (ss) is taken: the counter clocked at sextant 4, its step 1.22 and the stale
+# reads' end 3.16 after.
+YT_LOGIC_OPTIONS=(--aperture-ps 134 --delay-ps 97.8 --counter-edge 4 --count-delay 1.22 --ripple-end 3.16
+    --start-delay-us 2 --start-tau-us 0.5 --pn-dbc -100)
+
 # Core minutes of the bench: the user and system time of every process that it ran and waited for,
 # printed as it exits, by the outermost bench only when one bench runs another
 yt_core_minutes() {

@@ -2,6 +2,10 @@
 
 #include "Vyt_logic.h"
 #include "verilated.h"
+#include "verilated_vcd_c.h"
+
+#include <cstdint>
+#include <stdexcept>
 
 namespace yt {
 
@@ -13,6 +17,10 @@ constexpr int RATIO_ADDRESS = 0x0;
 constexpr int RATIO_RESET = 5888;
 constexpr int SYNCHRONISER_CYCLES = 3;
 #endif
+
+// the 40 MHz reference in the VCD's 1 ps steps (the RTL's timescale): the inputs change at the
+// period's start and clk rises half a period later
+constexpr long long VCD_PERIOD_PS = 25000;
 
 }  // namespace
 
@@ -45,7 +53,22 @@ Logic::Logic(int ratio, const Preset& preset)
 
 Logic::~Logic()
 {
+    if (vcd_ && edges_ > record_from_)
+        vcd_->dump(static_cast<uint64_t>(VCD_PERIOD_PS * (edges_ - record_from_)));
+    if (vcd_)
+        vcd_->close();
     top_->final();
+}
+
+void Logic::record(const std::string& path, long long from)
+{
+    context_->traceEverOn(true);
+    vcd_ = std::make_unique<VerilatedVcdC>();
+    top_->trace(vcd_.get(), 99);
+    vcd_->open(path.c_str());
+    if (!vcd_->isOpen())
+        throw std::runtime_error("cannot write " + path);
+    record_from_ = from;
 }
 
 void Logic::settle()
@@ -87,8 +110,14 @@ LogicOutputs Logic::clock(int state, int count)
 #endif
     top_->clk = 0;
     settle();
+    bool recording = vcd_ && edges_ >= record_from_;
+    if (recording)
+        vcd_->dump(static_cast<uint64_t>(VCD_PERIOD_PS * (edges_ - record_from_)));
     top_->clk = 1;
     settle();
+    if (recording)
+        vcd_->dump(static_cast<uint64_t>(VCD_PERIOD_PS * (edges_ - record_from_) + VCD_PERIOD_PS / 2));
+    ++edges_;
     if (cycles_in_run_ >= 0)
         ++cycles_in_run_;
 #ifdef YT_REGISTER_PORT

@@ -4,9 +4,11 @@
 #include <cstdint>
 #include <deque>
 #include <memory>
+#include <string>
 #include <utility>
 
 class VerilatedContext;
+class VerilatedVcdC;
 class Vyt_logic;
 
 namespace yt {
@@ -37,6 +39,10 @@ public:
     LogicOutputs clock(int state, int count);
     LogicOutputs outputs() const;
 
+    // From clock edge number `from` on, every port and register goes into a VCD file, for the
+    // switching activity of the routed logic's power figure
+    void record(const std::string& path, long long from);
+
     static bool has_flags();
 
 private:
@@ -44,6 +50,8 @@ private:
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vyt_logic> top_;
+    std::unique_ptr<VerilatedVcdC> vcd_;
+    long long edges_ = 0, record_from_ = 0;
     std::deque<std::pair<int, int>> pending_;
     int cycles_in_run_ = -1;
 };

@@ -9,6 +9,7 @@
 #include "supply.hpp"
 
 #include <optional>
+#include <string>
 #include <utility>
 #include <vector>
 
@@ -55,6 +56,9 @@ struct LoopSettings {
         double sextants;
     };
     std::vector<PhaseStep> phase_steps;
+    // VCD of the logic's ports and registers from activity_from (s) on, when a file is named
+    std::string activity_vcd;
+    double activity_from = 0;
     // register address and data written once reset is over
     std::vector<std::pair<int, int>> registers;
 };
