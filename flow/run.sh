@@ -14,6 +14,8 @@ for tool in openroad yosys; do
     command -v $tool > /dev/null || fail "$tool is not on PATH"
 done
 mkdir -p "$OUT"
+export SIGNOFF_DIR=$OUT
+trap yt_core_minutes EXIT
 cd "$OUT"
 rm -rf orfs && mkdir orfs
 

@@ -74,7 +74,11 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | Model against transistors after a ratio step, every period | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
-| Setup and hold slack, route violations | | not built | | | |
+| Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 1.08 ns (ss, 100 C, 1.60 V; 3.50 ns at ff) | | | flow, routed logic, `make flow` of 474f24f |
+| Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.11 ns (ff, -40 C, 1.95 V; 0.29 ns at ss) | | | flow, the same run |
+| Violations after detailed routing | 0 | 0 | | | flow, the same run |
+| Logic power, ratio 23.0 in Track | reported | 3977 uW (clock tree 1140, registers 967, gates 1870) | | | flow, tt, activity of the logic bench's model |
+| Logic core area | reported | 112653 um2, 5160 cells | | | flow, the same run |
 
 The analog power at ss and ff is 0.614 and 0.721 mW; the limit is judged at tt, where it stands
 5 % under it, and at ff it is over the 0.7 mW by 3 %. The logic bench's listed misses are a RATIO
@@ -98,10 +102,11 @@ make test     # builds everything, runs the tool tests and every sign-off config
 make model-tests  # builds the loop model and runs its known-answer tests
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
+make flow     # the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), with slack, routing, power and area, in build/flow
 ```
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and
-in CI. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+in CI, and OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys on the PATH. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 check that failed stands in `signoff/pending` with its reason, and the release is not signed off.
 `make test` is the command that CI runs (`.ci/run`, which also installs the Debian packages that
 the build uses).
@@ -114,6 +119,7 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 |---|---|
 | `ip/` | One SPICE subcircuit per block: `yt_bias`, `yt_dac`, `yt_osc`, `yt_counter`, `yt_buffer`, and `analog.spice`, which wires them together |
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
+| `flow/` | The logic's OpenROAD flow: its `config.mk`, constraints, post-tree step, report script, the VCD reader of its power figure with its test, and `run.sh`, the flow bench |
 | `layout/` | The script that draws `yt_osc` (see `doc/notes/yt-osc-layout.md`) and the one that draws its picture |
 | `benches/` | The command benches `ring`, `dac`, `dac_step`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the DC sweep `bias_sweep` that `make bias-sweep` runs, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`icarus.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check, ISF and phase noise, DAC steps and the DAC basis table, settling time, step response from edge times, ratio-step comparison) with their tests |

@@ -119,9 +119,37 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | Search testbench failures (own row `logic_search`) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | ngspice seconds per simulated us, whole IP | | 1217 | 1014 | 1208 | loop, ratio-step run, with the whole sign-off and the counter bench study sharing eight cores |
 
-The logic's flow is not built yet. The logic bench and the search testbench were rerun on commit
-109cda4, which takes the counter bench's last stale read at ss, 7.16 sextants, in place of 6.90,
-with the same result (85 cases, no failure, 2 listed misses; 34 search cases, no failure).
+The logic bench and the search testbench were rerun on commit 109cda4, which takes the counter
+bench's last stale read at ss, 7.16 sextants, in place of 6.90, with the same result (85 cases, no
+failure, 2 listed misses; 34 search cases, no failure).
+
+### Logic
+
+The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, `make
+flow`), with the constraints of `doc/registers.md` (Timing). The figures come from the flow bench of
+commit 474f24f (`make flow`, 5.9 minutes and 15.0 core minutes on 4 threads, repeated with the same
+figures by `signoff sim signoff/yamtick.toml flow`). Slack is OpenSTA's on the routed design with
+the flow's parasitics and 5 % early and late derates, at each corner from its own Liberty file.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Worst setup slack, slow and fast corners | at least 0 ns | 1.08 ns (ss, 100 C, 1.60 V); 3.50 ns at ff, -40 C, 1.95 V | flow |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.11 ns (ff); 0.29 ns at ss | flow |
+| Derate in the timing | at least 5 % | 5.0 % early and late, cells and nets | flow, the flow's final constraints |
+| Violations after detailed routing | 0 | 0 | flow, the router's last iteration |
+| Logic power, ratio 23.0 in Track | reported | 3977 uW: clock tree 1140, registers 967, gates 1870 | flow, tt, 25 C, 1.80 V, activity of the logic bench's model over 100 us |
+| Core area | reported | 112653 um2 (336.7 by 334.6 um at 40 % utilisation) | flow |
+| Cells | | 5160 cells, 51172 um2, 574 flip-flops, and 1500 tap cells | flow |
+
+The power takes the switching of the logic's ports and of the nets that keep their RTL names, 87 %
+of the register outputs, from a VCD that the loop model writes over 100 us of Track at ratio 23.0,
+started in Acquire on the tt band table (`tests/cases/logic/activity.txt`). OpenSTA carries that
+activity through the gates between them as transition densities, which count every input change
+of an adder cell as an output change: the largest single figures are the full adders of the lock
+monitor's window comparison, 30 to 37 uW each, so the gates' 1870 uW reads high. The clock tree and
+the registers, 2107 uW, take nothing from that propagation. Either way the logic takes several
+times the analog blocks' 0.67 mW; clock gating of the blocks that sit idle in Track (search, trim
+walk, integer check) has not been tried.
 
 ### At the crossings
 
@@ -300,7 +328,10 @@ bench is that of the run above.
 - At ss, -40 C, 1.71 V vring reaches 1.504 V at the top band, over the 1.45 V headroom rule.
 - The analog power has 5 % of margin at tt (0.666 mW) and is 3 % over at ff (0.721 mW, a corner
   the limit does not judge).
-- The logic's OpenROAD flow is not built.
+- The logic takes about 4 mW at tt in Track (2.1 mW of it clock tree and registers), several
+  times the analog blocks; its blocks that sit idle in Track are not clock gated.
+- The logic's setup slack at the slow corner is 1.08 ns of 25 ns, on the path from RATIO through
+  the lock monitor's window comparison.
 - A 5 % supply step costs the window-error row for the 50 us windows that hold it (126 to 169 kHz);
   a supply slew of at most 1.2 mV/us keeps it (see Supply).
 - In Track the counter is off, so a ring step past half the reference frequency would leave the

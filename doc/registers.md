@@ -225,6 +225,42 @@ Start only sets the target of the coming search.
 For example, a step from 23.0 to 23.25 is 64 RATIO steps, so with CODE_STEP at 889 the fine code
 moves by 222.
 
+## Timing
+
+`flow/yt_logic.sdc` constrains the logic for the stock OpenROAD flow (`flow/run.sh`, `make flow`).
+The flow reads it before the clock tree with an ideal clock, and again after the tree with the
+clock propagated, before its timing repair (`flow/post_cts.tcl`), since the tree's 0.45 to 1.3 ns
+of insertion delay moves every port's budget. Every register and output is timed against the one
+clock, with 5 % early and late derates on every cell and net.
+
+| Ports | SDC | What the figures stand for |
+|---|---|---|
+| clk | 25 ns period, 0.25 ns setup and 0.05 ns hold uncertainty, 0.15 ns input edge | the 40 MHz reference from the reference buffer, its edge and jitter |
+| state[2:0], count[4:0] | input delay 0.25 ns min, 2.0 ns max | the retiming flip-flops in `yt_osc` and `yt_counter` clock on ref, 0.25 to 0.43 ns after the sampler's aperture (ff to ss, `doc/notes/sampler-aperture.md`), so their bits change no sooner than 0.25 ns after the edge at clk and, with clock-to-Q and wire, within 2 ns. Clock-to-Q of those flip-flops was not measured apart, so 2 ns is a bound with margin, not a figure |
+| coarse, therm, lsb, fine, pvt, bias_en, ring_en, count_en | output delay 20 ns max, 0 min; 20 fF load | each comes straight from a flip-flop and must be at the analog pins 5 ns after the edge at clk, a twentieth of the 100 ns that the DAC has to settle (the `dac_settle` row gives 10.5 to 13.6 ns for a 256 LSB step), so that all bits of a code change start within 5 ns of each other and settle within the same update. The loop updates every 4 cycles in Acquire and every 20 in Track |
+| reg_*, preset_* | input delay 10 ns max, 0 min | a host on the same reference: 40 % of the period for its flip-flops and wires, and no hold credit |
+| reg_rdata, mode, locked, lock_lost, search_failed, update | output delay 10 ns max, 0 min; 10 fF load | the same host's set-up time and wires |
+| rst_n | false path, input delay 0 | asynchronous; it reaches only the clears of the two flip-flops of the reset synchroniser (`rtl/yt_reset_sync.sv`), whose output, which clears every other register, is timed as data (recovery and removal) |
+
+The inputs from the analog blocks keep their hold check against the propagated clock: they may
+change 0.25 ns after the edge at clk while the logic's registers see that edge 0.45 ns (ff) to
+1.2 ns (ss) later through the tree, so the flow adds delay on those inputs until hold is met.
+
+In the flow bench of commit 474f24f (`make flow`, the same figures in `signoff sim ... flow`), the
+routed logic has these slacks, each with the 5 % derates, on the flow's nominal parasitics:
+
+| Paths | ss, 100 C, 1.60 V | ff, -40 C, 1.95 V |
+|---|---|---|
+| worst setup, all paths | 1.08 ns, RATIO through the lock monitor's window comparison | 3.50 ns, a fine-code output |
+| worst hold, all paths | 0.29 ns, removal at the detector's block sum | 0.11 ns, removal at the detector's block sum |
+| setup into the DAC and enables | 1.41 ns (the codes at the pins 3.6 ns after the edge) | 3.50 ns |
+| hold from state and count | 0.37 ns | 0.17 ns |
+| register port and presets, setup and hold | 2.37 and 0.65 ns | 11.57 and 0.12 ns |
+
+The slow corner lies under the supply's 1.71 V floor and the fast one over its 1.89 V ceiling.
+The parasitics are the flow's own extraction at nominal RC for both corners; the 5 % net derate
+covers part of the kit's RC spread, which was not applied apart.
+
 ## Testbenches
 
 Two Icarus testbenches run the RTL alone, both from the logic bench through `benches/icarus.sh`.
