@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
 
 all: loop
 
@@ -30,6 +30,11 @@ layout-image: layout
 # the logic through the kit's stock OpenROAD flow, with slack, routing, power and area (build/flow)
 flow: model
 	flow/run.sh
+
+# the picture of the routed logic in the documentation, from the GDS of the last make flow
+flow-image:
+	@test -f $(BUILD)/flow/orfs/results/sky130hd/yt_logic/base/6_final.gds || { echo "run make flow first" >&2; exit 1; }
+	$(PYTHON_EXE) flow/image.py $(BUILD)/flow/orfs/results/sky130hd/yt_logic/base/6_final.gds doc/img/yt_logic_layout.png
 
 # closed loop at the typical corner
 loop: tools cosim model layout
@@ -58,9 +63,9 @@ tool-tests:
 model-tests:
 	$(MAKE) -C model BUILD=$(BUILD)/model test
 
-# the VCD reader of the flow's power figure
-flow-tests:
-	tclsh flow/tests/vcd_activity_test.tcl $(CURDIR)
+# the replay testbench of the flow bench, on the RTL
+flow-tests: model
+	flow/tests/replay_test.sh $(BUILD)/flow-tests
 
 # the tool tests, then every sign-off configuration; the pending list is printed whatever the verdict
 test: tools cosim model layout tool-tests model-tests flow-tests

@@ -23,6 +23,12 @@ export YT_SDC = $(YT_ROOT)/flow/yt_logic.sdc
 # hold repaired to 100 ps past zero, so that the routed wires can take some of it back
 export HOLD_SLACK_MARGIN = 0.1
 
+# The clock tree from clkbuf_4 and clkbuf_8 with up to 20 registers a leaf: the default of clkbuf_16
+# leaves took 1140 uW of the logic's power at tt, these 484 uW, with the same slack
+# (doc/notes/logic-power-activity.md)
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE = 20
+
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export OR_SEED = 1

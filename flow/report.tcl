@@ -1,10 +1,4 @@
-# Figures of the routed logic at one corner, in OpenSTA on the flow's final database, constraints
-# and parasitics. flow/run.sh runs it once for each corner:
-#   YT_RESULTS  the flow's results folder (6_final.odb, 6_final.sdc, 6_final.spef)
-#   YT_CORNER   slow, fast or typical, the suffix of the printed names
-#   YT_LIB      the corner's Liberty file
-#   YT_VCD      typical only: the logic bench's VCD, for the power figure
-# Each figure is printed as "name = value"; a missing input or a failed command ends the run.
+# Figures of the routed logic at one corner (YT_CORNER slow, fast or typical), in OpenSTA
 
 foreach name {YT_RESULTS YT_CORNER YT_LIB} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
@@ -39,47 +33,42 @@ proc derate_pct {sdc} {
 }
 
 if {$corner eq "typical"} {
-  # Power at ratio 23.0 in tracking, from the switching activity that the logic bench recorded
+  # Power at ratio 23.0 in Track, from the switching of every pin of the routed netlist in the
+  # replay of the logic bench's port record (flow/tb/yt_logic_replay_tb.v)
   if {![info exists ::env(YT_VCD)] || ![file readable $::env(YT_VCD)]} { error "the activity VCD is missing" }
-  # the ports through OpenSTA's reader, which annotates pins
-  read_vcd -scope TOP/yt_logic $::env(YT_VCD)
-  sta::with_output_to_variable annotation { report_activity_annotation }
+  read_vcd -scope yt_logic_replay_tb/dut $::env(YT_VCD)
+  sta::with_output_to_variable annotation { report_activity_annotation -report_unannotated }
   puts $annotation
-  if {![regexp {(?:^|\n)vcd\s+([0-9]+)} $annotation -> ports]} { error "unparsed activity annotation report" }
-  # the nets that keep their RTL names, mostly the registers' outputs, at their drivers; OpenSTA
-  # carries these activities through the gates between them
-  source [file join [file dirname [info script]] vcd_activity.tcl]
-  set activity [vcd_activity::read $::env(YT_VCD) {TOP yt_logic}]
-  set span [dict get $activity span]
-  set period_ps [expr {1000.0 * [get_property [get_clocks ref] period]}]
-  set annotated [dict create]
-  dict for {name figures} [dict get $activity bits] {
-    set net [get_nets -quiet $name]
-    if {[llength $net] != 1} { continue }
-    foreach pin [get_pins -quiet -of_objects $net] {
-      if {[get_property $pin direction] ne "output"} { continue }
-      lassign $figures toggles high
-      set_power_activity -pins $pin -activity [expr {$toggles * $period_ps / $span}] \
-          -duty [expr {double($high) / $span}] -clock [get_clocks ref]
-      dict set annotated [get_full_name $pin] 1
+  if {![regexp {(?:^|\n)vcd\s+([0-9]+)} $annotation -> annotated] ||
+      ![regexp {(?:^|\n)unannotated\s+([0-9]+)} $annotation -> unannotated]} {
+    error "unparsed activity annotation report"
+  }
+  # Only the router's antenna diodes, which the Verilog netlist leaves out, may lack a value: a
+  # diode has no output, and its net's switching is annotated at the driver.
+  set diodes 0
+  set pins {}
+  set in_list 0
+  foreach line [split $annotation "\n"] {
+    if {[string match "Unannotated pins:*" $line]} { set in_list 1; continue }
+    if {$in_list && [string trim $line] ne ""} { lappend pins [string trim $line] }
+  }
+  if {[llength $pins] != $unannotated} { error "unparsed list of unannotated pins" }
+  foreach pin $pins {
+    set cell [get_cells -quiet [file dirname $pin]]
+    if {[llength $cell] != 1 || ![string match sky130_fd_sc_hd__diode_* [get_property $cell ref_name]]} {
+      error "pin $pin has no switching activity in the VCD"
     }
+    incr diodes
   }
-  set registers 0
-  set covered 0
-  foreach pin [all_registers -output_pins] {
-    incr registers
-    if {[dict exists $annotated [get_full_name $pin]]} { incr covered }
-  }
-  if {$registers == 0} { error "no register outputs in the routed netlist" }
-  figure vcd_ports $ports
-  figure vcd_nets [dict size $annotated]
-  figure vcd_register_outputs_pct [format %.1f [expr {100.0 * $covered / $registers}]]
+  if {$annotated == 0} { error "the VCD annotates no pin of the netlist" }
+  figure vcd_pins $annotated
+  figure antenna_diode_pins $diodes
   set power [sta::design_power [sta::cmd_scene]]
   sta::with_output_to_variable table { report_power }
   puts $table
   # design_power gives internal, switching, leakage and total for the whole design, in W
   figure logic_power_uw [format %.1f [expr {1e6 * [lindex $power 3]}]]
-  # the report's groups: the clock tree and the registers take no figure from the propagation
+  # the report's groups
   foreach {group name} {Clock clock Sequential registers Combinational gates} {
     if {![regexp "(?:^|\n)$group\\s+\\S+\\s+\\S+\\s+\\S+\\s+(\\S+)" $table -> watts] ||
         ![string is double -strict $watts]} {

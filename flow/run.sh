@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Flow bench: yt_logic through the kit's stock OpenROAD flow (ORFS on sky130hd, flow/config.mk and
-# flow/yt_logic.sdc), then slack at the slow and fast corners, derate, routing, power and area from
-# the routed design (flow/report.tcl). Run by signoff in SIGNOFF_DIR, or by `make flow` in build/flow.
+# Flow bench: yt_logic through the kit's stock OpenROAD flow, with its figures
 source "$(dirname "$0")/../benches/lib.sh"
 
 ROOT=$(pwd)
@@ -10,7 +8,7 @@ BENCH=$ROOT/build/model/yt_logic_bench
 LIB=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/lib
 [ -f "${FLOW_HOME:?FLOW_HOME is not set}/Makefile" ] || fail "no ORFS flow at $FLOW_HOME"
 [ -x "$BENCH" ] || fail "$BENCH is not built; run make model first"
-for tool in openroad yosys; do
+for tool in openroad yosys iverilog vvp; do
     command -v $tool > /dev/null || fail "$tool is not on PATH"
 done
 mkdir -p "$OUT"
@@ -19,10 +17,9 @@ trap yt_core_minutes EXIT
 cd "$OUT"
 rm -rf orfs && mkdir orfs
 
-# Switching activity at ratio 23.0 in tracking: the logic bench's model at the fixed figures of the
-# logic bench, started in Acquire and recorded over 100 us of Track after the lock flag has risen
-"$BENCH" "$ROOT/tests/cases/logic/activity.txt" "${YT_LOGIC_OPTIONS[@]}" --vcd "$OUT/activity.vcd" \
-    --vcd-from-us 100 > activity.out
+# The port record: the logic bench's model, at its fixed figures, from a cold start at ratio 23.0
+# into Track (tests/cases/logic/activity.txt)
+"$BENCH" "$ROOT/tests/cases/logic/activity.txt" "${YT_LOGIC_OPTIONS[@]}" --ports "$OUT/ports.txt" > activity.out
 [ "$(yt_value activity.out failures)" = 0 ] || { cat activity.out; fail "the activity case did not lock and hold"; }
 grep '^# pass' activity.out
 
@@ -40,9 +37,23 @@ violations=$(awk '/DRT-0199/ && /Number of violations/ { gsub(/\./, "", $NF); n 
 [[ $violations =~ ^[0-9]+$ ]] || fail "unparsed violation count '$violations'"
 echo "route_violations = $violations"
 
+# The port record replayed through the routed netlist, with the kit's cell models (combinational
+# cells without delay, flip-flops 1 ns): its outputs against the RTL's at every edge, and the
+# switching of every pin over 200 to 300 us, in Track, for the power figure
+VERILOG=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o replay.vvp "$ROOT/flow/tb/yt_logic_replay_tb.v" \
+    "$RESULTS/6_final.v" "$VERILOG/primitives.v" "$VERILOG/sky130_fd_sc_hd.v" > replay_build.log 2>&1 \
+    || { cat replay_build.log; fail "the routed netlist did not compile in Icarus"; }
+vvp -n replay.vvp +ports="$OUT/ports.txt" +vcd="$OUT/replay.vcd" +from=8000 > replay.log 2>&1 \
+    || { tail -n 20 replay.log; fail "the replay failed"; }
+grep -E '^(# edge|replay_)' replay.log
+for name in replay_cycles replay_compared replay_mismatches; do
+    yt_value replay.log $name > /dev/null
+done
+
 # Slack at the slow and fast corners, derate, power and area
 run_report() {
-    YT_RESULTS=$RESULTS YT_CORNER=$1 YT_LIB=$LIB/$2 YT_VCD=$OUT/activity.vcd \
+    YT_RESULTS=$RESULTS YT_CORNER=$1 YT_LIB=$LIB/$2 YT_VCD=$OUT/replay.vcd \
         openroad -no_init -exit "$ROOT/flow/report.tcl" > "report_$1.log" 2>&1 || { tail -n 20 "report_$1.log"; fail "flow/report.tcl failed at $1"; }
     grep -E '^[a-z_0-9]+ = ' "report_$1.log" | tee -a figures.txt
 }

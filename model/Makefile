@@ -26,11 +26,10 @@ all: $(PROGRAMS)
 $(BUILD):
 	mkdir -p $@
 
-# The logic is verilated with the project's flags and no -march=native, which gcc 12 miscompiles,
-# and with tracing, which writes the VCD of the flow's power figure (--vcd).
+# The logic is verilated with the project's flags and no -march=native, which gcc 12 miscompiles.
 $(LOGIC)/Vyt_logic__ALL.a: $(RTL) Makefile | $(BUILD)
 	rm -rf $(LOGIC)
-	$(VERILATOR) --cc --trace --build -j 1 -Wno-fatal -O2 --top-module yt_logic --Mdir $(LOGIC) \
+	$(VERILATOR) --cc --build -j 1 -Wno-fatal -O2 --top-module yt_logic --Mdir $(LOGIC) \
 		-CFLAGS "-std=c++17 -O2" $(RTL) > $(BUILD)/verilator.log 2>&1 || { cat $(BUILD)/verilator.log; exit 1; }
 	@! grep -q -- '-march=native' $(BUILD)/verilator.log || { echo "model: -march=native in the Verilator build" >&2; exit 1; }
 

@@ -2,9 +2,7 @@
 
 #include "Vyt_logic.h"
 #include "verilated.h"
-#include "verilated_vcd_c.h"
 
-#include <cstdint>
 #include <stdexcept>
 
 namespace yt {
@@ -17,10 +15,6 @@ constexpr int RATIO_ADDRESS = 0x0;
 constexpr int RATIO_RESET = 5888;
 constexpr int SYNCHRONISER_CYCLES = 3;
 #endif
-
-// the 40 MHz reference in the VCD's 1 ps steps (the RTL's timescale): the inputs change at the
-// period's start and clk rises half a period later
-constexpr long long VCD_PERIOD_PS = 25000;
 
 }  // namespace
 
@@ -53,22 +47,14 @@ Logic::Logic(int ratio, const Preset& preset)
 
 Logic::~Logic()
 {
-    if (vcd_ && edges_ > record_from_)
-        vcd_->dump(static_cast<uint64_t>(VCD_PERIOD_PS * (edges_ - record_from_)));
-    if (vcd_)
-        vcd_->close();
     top_->final();
 }
 
-void Logic::record(const std::string& path, long long from)
+void Logic::record(const std::string& path)
 {
-    context_->traceEverOn(true);
-    vcd_ = std::make_unique<VerilatedVcdC>();
-    top_->trace(vcd_.get(), 99);
-    vcd_->open(path.c_str());
-    if (!vcd_->isOpen())
+    ports_.reset(std::fopen(path.c_str(), "w"));
+    if (!ports_)
         throw std::runtime_error("cannot write " + path);
-    record_from_ = from;
 }
 
 void Logic::settle()
@@ -110,14 +96,29 @@ LogicOutputs Logic::clock(int state, int count)
 #endif
     top_->clk = 0;
     settle();
-    bool recording = vcd_ && edges_ >= record_from_;
-    if (recording)
-        vcd_->dump(static_cast<uint64_t>(VCD_PERIOD_PS * (edges_ - record_from_)));
+    if (ports_) {
+        std::fprintf(ports_.get(), "%x %x %x", unsigned(top_->rst_n), unsigned(top_->state), unsigned(top_->count));
+#ifdef YT_REGISTER_PORT
+        std::fprintf(ports_.get(), " %x %x %x %x %x %x %x %x %x %x", unsigned(top_->reg_sel), unsigned(top_->reg_write),
+                     unsigned(top_->reg_addr), unsigned(top_->reg_wdata), unsigned(top_->preset_en),
+                     unsigned(top_->preset_mode), unsigned(top_->preset_coarse), unsigned(top_->preset_fine),
+                     unsigned(top_->preset_ratio), unsigned(top_->preset_pvt));
+#endif
+    }
     top_->clk = 1;
     settle();
-    if (recording)
-        vcd_->dump(static_cast<uint64_t>(VCD_PERIOD_PS * (edges_ - record_from_) + VCD_PERIOD_PS / 2));
-    ++edges_;
+    if (ports_) {
+        std::fprintf(ports_.get(), " %x %x %x %x %x %x %x %x %x %x", unsigned(top_->coarse), unsigned(top_->therm),
+                     unsigned(top_->lsb), unsigned(top_->fine), unsigned(top_->pvt), unsigned(top_->mode),
+                     unsigned(top_->bias_en), unsigned(top_->ring_en), unsigned(top_->count_en), unsigned(top_->locked));
+#ifdef YT_REGISTER_PORT
+        std::fprintf(ports_.get(), " %x %x %x %x", unsigned(top_->lock_lost), unsigned(top_->search_failed),
+                     unsigned(top_->update), unsigned(top_->reg_rdata));
+#endif
+        std::fprintf(ports_.get(), "\n");
+        if (std::ferror(ports_.get()))
+            throw std::runtime_error("the port record could not be written");
+    }
     if (cycles_in_run_ >= 0)
         ++cycles_in_run_;
 #ifdef YT_REGISTER_PORT

@@ -3,12 +3,12 @@
 
 #include <cstdint>
 #include <deque>
+#include <cstdio>
 #include <memory>
 #include <string>
 #include <utility>
 
 class VerilatedContext;
-class VerilatedVcdC;
 class Vyt_logic;
 
 namespace yt {
@@ -39,9 +39,10 @@ public:
     LogicOutputs clock(int state, int count);
     LogicOutputs outputs() const;
 
-    // From clock edge number `from` on, every port and register goes into a VCD file, for the
-    // switching activity of the routed logic's power figure
-    void record(const std::string& path, long long from);
+    // From now on, one line at each clock edge into a text file: the inputs in force at the edge and
+    // the outputs after it, in hexadecimal, in the order of flow/tb/yt_logic_replay_tb.v, which
+    // replays them through the routed netlist
+    void record(const std::string& path);
 
     static bool has_flags();
 
@@ -50,10 +51,9 @@ private:
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vyt_logic> top_;
-    std::unique_ptr<VerilatedVcdC> vcd_;
-    long long edges_ = 0, record_from_ = 0;
     std::deque<std::pair<int, int>> pending_;
     int cycles_in_run_ = -1;
+    std::unique_ptr<std::FILE, int (*)(std::FILE*)> ports_{nullptr, &std::fclose};
 };
 
 }  // namespace yt

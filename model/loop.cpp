@@ -40,8 +40,8 @@ Loop::Loop(const LoopSettings& settings)
 {
     for (const auto& [address, data] : settings.registers)
         logic_.write_register(address, data);
-    if (!settings.activity_vcd.empty())
-        logic_.record(settings.activity_vcd, std::llround(settings.activity_from * REFERENCE_HZ));
+    if (!settings.port_record.empty())
+        logic_.record(settings.port_record);
     if (settings.sampler_delay < 0 || settings.sampler_delay >= 0.5 / REFERENCE_HZ || settings.code_delay < 0 ||
         settings.code_delay >= 0.5 / REFERENCE_HZ)
         throw std::invalid_argument("sampler and code delays must lie inside half a reference period");

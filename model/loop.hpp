@@ -56,9 +56,8 @@ struct LoopSettings {
         double sextants;
     };
     std::vector<PhaseStep> phase_steps;
-    // VCD of the logic's ports and registers from activity_from (s) on, when a file is named
-    std::string activity_vcd;
-    double activity_from = 0;
+    // the logic's ports at every clock edge (Logic::record), when a file is named
+    std::string port_record;
     // register address and data written once reset is over
     std::vector<std::pair<int, int>> registers;
 };

@@ -9,7 +9,7 @@ const std::vector<std::string> LOOP_OPTIONS = {
     "aperture-ps", "delay-ps", "counter-edge", "count-delay", "ripple-end", "start-delay-us",
     "start-tau-us", "beta", "pn-dbc", "flicker-corner", "pvt-gain", "pvt-ref", "register", "dac-fine-small",
     "dac-fine-large", "dac-coarse", "dac-trim", "vdda-ppm-mv", "vddb-ppm-mv", "supply-step", "supply-ramp",
-    "count-shift-ppm", "vcd", "vcd-from-us"};
+    "count-shift-ppm", "ports"};
 
 namespace {
 
@@ -60,10 +60,7 @@ void apply_options(const Options& options, LoopSettings& settings)
     for (const auto& item : options.all("supply-ramp"))
         add_supply_ramp(settings.supply, item);
     settings.count_shift_ppm = options.number("count-shift-ppm", 0);
-    settings.activity_vcd = options.get("vcd");
-    settings.activity_from = options.number("vcd-from-us", 0) * 1e-6;
-    if (settings.activity_from < 0)
-        throw UsageError("--vcd-from-us must not be negative");
+    settings.port_record = options.get("ports");
     read_responses(options, settings);
     settings.pvt_gain = options.number("pvt-gain", 1.083);
     double reference = options.number("pvt-ref", 4);

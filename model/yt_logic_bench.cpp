@@ -48,8 +48,8 @@ than 1 MHz from the target, outside the 4 periods after a RATIO write, and on a 
 stays high for 8 periods after a RATIO write.
 Prints a line for each case, then cases, failures, listed_misses and the names of the listed
 misses. --trace NAME writes NAME.trace, that case's mode, codes, flags, ratio and mean frequency
-every microsecond. --vcd FILE writes every port and register of the logic from --vcd-from-us on
-into FILE, for one case (flow/run.sh records the switching activity of the power figure so).
+every microsecond. --ports FILE writes the logic's inputs and outputs at every clock edge into
+FILE, for a file of one case (flow/run.sh replays them through the routed logic).
 )";
 
 struct Case {
