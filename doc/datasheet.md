@@ -126,30 +126,36 @@ failure, 2 listed misses; 34 search cases, no failure).
 ### Logic
 
 The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, `make
-flow`), with the constraints of `doc/registers.md` (Timing). The figures come from the flow bench of
-commit 474f24f (`make flow`, 5.9 minutes and 15.0 core minutes on 4 threads, repeated with the same
-figures by `signoff sim signoff/yamtick.toml flow`). Slack is OpenSTA's on the routed design with
-the flow's parasitics and 5 % early and late derates, at each corner from its own Liberty file.
+flow`), with the constraints of `doc/registers.md` (Timing). The figures come from the flow bench
+of commit b547e40 (`make flow`, 7.3 minutes and 18.1 core minutes with nothing beside it). Slack is
+OpenSTA's on the routed design with the flow's parasitics and 5 % early and late derates, at each
+corner from its own Liberty file.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners | at least 0 ns | 1.08 ns (ss, 100 C, 1.60 V); 3.50 ns at ff, -40 C, 1.95 V | flow |
-| Worst hold slack, slow and fast corners | at least 0 ns | 0.11 ns (ff); 0.29 ns at ss | flow |
+| Worst setup slack, slow and fast corners | at least 0 ns | 1.13 ns (ss, 100 C, 1.60 V); 3.44 ns at ff, -40 C, 1.95 V | flow |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.12 ns (ff); 0.29 ns at ss | flow |
 | Derate in the timing | at least 5 % | 5.0 % early and late, cells and nets | flow, the flow's final constraints |
 | Violations after detailed routing | 0 | 0 | flow, the router's last iteration |
-| Logic power, ratio 23.0 in Track | reported | 3977 uW: clock tree 1140, registers 967, gates 1870 | flow, tt, 25 C, 1.80 V, activity of the logic bench's model over 100 us |
+| Routed netlist against the RTL (own row) | 0 mismatches | 0 of 11998 edges | flow, Icarus replay of a cold start at 23.0 |
+| Logic power, ratio 23.0 in Track | reported | 1617 uW: clock tree 484, registers 964, gates 169 | flow, tt, 25 C, 1.80 V, the replay's last 100 us |
 | Core area | reported | 112653 um2 (336.7 by 334.6 um at 40 % utilisation) | flow |
-| Cells | | 5160 cells, 51172 um2, 574 flip-flops, and 1500 tap cells | flow |
+| Cells | | 5114 cells, 49487 um2, 574 flip-flops, and 1500 tap cells | flow |
 
-The power takes the switching of the logic's ports and of the nets that keep their RTL names, 87 %
-of the register outputs, from a VCD that the loop model writes over 100 us of Track at ratio 23.0,
-started in Acquire on the tt band table (`tests/cases/logic/activity.txt`). OpenSTA carries that
-activity through the gates between them as transition densities, which count every input change
-of an adder cell as an output change: the largest single figures are the full adders of the lock
-monitor's window comparison, 30 to 37 uW each, so the gates' 1870 uW reads high. The clock tree and
-the registers, 2107 uW, take nothing from that propagation. Either way the logic takes several
-times the analog blocks' 0.67 mW; clock gating of the blocks that sit idle in Track (search, trim
-walk, integer check) has not been tried.
+The power takes the switching of every pin of the routed netlist from an Icarus replay of the
+logic's ports, which the loop model records over a cold start at ratio 23.0 on the tt band table
+(`doc/registers.md`, Testbenches). The window is the last 100 us, with the sequencer in Track and
+the lock flag high. The cell models have no gate delay, so no glitch power is counted, which matters
+little here since the gates take a tenth of the total. Most of it goes into the clock, at the
+registers' clock pins and in the tree, because every register is clocked at 40 MHz while few of
+them change in Track. Clock gating of the blocks that sit idle in Track (band search, trim walk,
+integer check) has not been tried. The tree is built from clkbuf_4 and clkbuf_8 cells, which took
+its share from 1140 to 484 uW against the flow's default of clkbuf_16 leaves
+(`notes/logic-power-activity.md`).
+
+![Routed logic, metal 1 to 5](img/yt_logic_layout.png)
+
+The picture is the routed logic of the run above (`make flow-image`, `flow/image.py`).
 
 ### At the crossings
 
@@ -238,7 +244,8 @@ on the schematic, and the model agreement at ff 7.3 % under its limit.
 
 `yt_osc` is 40.1 by 71.1 um, 2849.7 um2 (`yt_osc.area_um2` of `signoff/yt_osc.toml` in the same
 `.ci/run`), drawn by `layout/yt_osc.tcl` from the kit's Magic device generators
-(`notes/yt-osc-layout.md`). The other blocks are not drawn.
+(`notes/yt-osc-layout.md`). The other analog blocks are not drawn. The routed logic takes a core
+of 112653 um2 with 49487 um2 of cells (Logic, above).
 
 ![yt_osc layout](img/yt_osc_layout.png)
 
@@ -255,6 +262,9 @@ fF at the ring frequency, and each retiming flip-flop's input stage follows its 
 and ff the power is 0.614 and 0.721 mW; the limit is judged at tt, and ff is over it by 3 %.
 Sampling only in a short window before each reference edge is the first thing to try for both the
 margin and the stretch row.
+
+The logic, from the standard cells' 1.8 V supply, takes 1.62 mW more in the same state (Logic, above),
+so the whole IP draws about 2.3 mW at tt in Track.
 
 ## Closed loop
 
@@ -328,9 +338,9 @@ bench is that of the run above.
 - At ss, -40 C, 1.71 V vring reaches 1.504 V at the top band, over the 1.45 V headroom rule.
 - The analog power has 5 % of margin at tt (0.666 mW) and is 3 % over at ff (0.721 mW, a corner
   the limit does not judge).
-- The logic takes about 4 mW at tt in Track (2.1 mW of it clock tree and registers), several
-  times the analog blocks; its blocks that sit idle in Track are not clock gated.
-- The logic's setup slack at the slow corner is 1.08 ns of 25 ns, on the path from RATIO through
+- The logic takes 1.62 mW at tt in Track, more than twice the analog blocks, nearly all of it in
+  the clock. Its blocks that sit idle in Track are not clock gated.
+- The logic's setup slack at the slow corner is 1.13 ns of 25 ns, on the path from RATIO through
   the lock monitor's window comparison.
 - A 5 % supply step costs the window-error row for the 50 us windows that hold it (126 to 169 kHz);
   a supply slew of at most 1.2 mV/us keeps it (see Supply).

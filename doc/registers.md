@@ -229,7 +229,7 @@ moves by 222.
 
 `flow/yt_logic.sdc` constrains the logic for the stock OpenROAD flow (`flow/run.sh`, `make flow`).
 The flow reads it before the clock tree with an ideal clock, and again after the tree with the
-clock propagated, before its timing repair (`flow/post_cts.tcl`), since the tree's 0.45 to 1.3 ns
+clock propagated, before its timing repair (`flow/post_cts.tcl`), since the tree's 0.47 to 1.41 ns
 of insertion delay moves every port's budget. Every register and output is timed against the one
 clock, with 5 % early and late derates on every cell and net.
 
@@ -243,19 +243,20 @@ clock, with 5 % early and late derates on every cell and net.
 | rst_n | false path, input delay 0 | asynchronous; it reaches only the clears of the two flip-flops of the reset synchroniser (`rtl/yt_reset_sync.sv`), whose output, which clears every other register, is timed as data (recovery and removal) |
 
 The inputs from the analog blocks keep their hold check against the propagated clock: they may
-change 0.25 ns after the edge at clk while the logic's registers see that edge 0.45 ns (ff) to
-1.2 ns (ss) later through the tree, so the flow adds delay on those inputs until hold is met.
+change 0.25 ns after the edge at clk while the logic's registers see that edge 0.47 ns (ff) to
+1.41 ns (ss) later through the tree, so the flow adds delay on those inputs until hold is met.
 
-In the flow bench of commit 474f24f (`make flow`, the same figures in `signoff sim ... flow`), the
-routed logic has these slacks, each with the 5 % derates, on the flow's nominal parasitics:
+In the flow bench of commit b547e40 (`make flow`), the routed logic has these slacks, each with
+the 5 % derates, on the flow's nominal parasitics. The clock tree's latency is 1.16 to 1.41 ns at ss
+and 0.47 to 0.57 ns at ff.
 
 | Paths | ss, 100 C, 1.60 V | ff, -40 C, 1.95 V |
 |---|---|---|
-| worst setup, all paths | 1.08 ns, RATIO through the lock monitor's window comparison | 3.50 ns, a fine-code output |
-| worst hold, all paths | 0.29 ns, removal at the detector's block sum | 0.11 ns, removal at the detector's block sum |
-| setup into the DAC and enables | 1.41 ns (the codes at the pins 3.6 ns after the edge) | 3.50 ns |
-| hold from state and count | 0.37 ns | 0.17 ns |
-| register port and presets, setup and hold | 2.37 and 0.65 ns | 11.57 and 0.12 ns |
+| worst setup, all paths | 1.13 ns, RATIO through the lock monitor's window comparison | 3.44 ns, a fine-code output |
+| worst hold, all paths | 0.29 ns, count into its capture register | 0.12 ns, removal at the detector's window sum |
+| setup into the DAC and enables | 1.20 ns (the codes at the pins 3.8 ns after the edge) | 3.44 ns |
+| hold from state and count | 0.29 ns | 0.15 ns |
+| register port and presets, setup and hold | 1.53 and 0.71 ns | 11.24 and 0.13 ns |
 
 The slow corner lies under the supply's 1.71 V floor and the fast one over its 1.89 V ceiling.
 The parasitics are the flow's own extraction at nominal RC for both corners; the 5 % net derate
@@ -291,3 +292,14 @@ this revision) are:
 | Manual trim 6 written during Start | no PVT step, trim 6 in the PVT register, locked |
 
 These are behavioural runs of the logic, not the logic bench around the fitted model.
+
+The flow bench checks the routed netlist against the RTL. The loop model writes the logic's ports
+at every clock edge of a cold start at ratio 23.0 on the tt band table, through Start, the trim
+walk, Search and Acquire into Track (`--ports`, `tests/cases/logic/activity.txt`), and Icarus
+replays the inputs through `6_final.v` with the kit's cell models (`flow/tb/yt_logic_replay_tb.v`).
+Every output is compared at every edge with rst_n high, 11998 of the 12000, and the mismatches are
+the row `flow_replay`. The same replay gives the switching activity of the power figure over its
+last 100 us. The gates have no delay in the cell models, so the replay checks the logic, not its
+timing. `flow/tests/replay_test.sh` (in `make test`) runs the testbench on the RTL itself. There,
+one output bit changed in the record gives one mismatch, and a short line, a record that ends
+early and a window before Track each fail.

@@ -15,7 +15,7 @@ transient cost about 745 s of one core per simulated microsecond. The IP now cos
 | model | 6 | 10.9 core minutes (14.6 min wall) at tt, its phase-noise run included | `signoff sim ... model --corner tt` at 3e31aae, load about 9 |
 | loop | 35, its runs side by side | 94 core minutes (5654 s user time, 37.9 min wall) at tt, with the ratio step | `signoff sim ... loop --corner tt` at e946621, layout checks running beside it, load 2 to 5 |
 | logic | 5 | under 10 s | |
-| flow | 15 | not built | |
+| flow | 15 | 18.1 core minutes (7.3 min wall; the flow itself 424 s on 4 threads) | `make flow` at b547e40 with nothing beside it; 16.3 core minutes and 387 s of flow in the `.ci/run` of 5ede86a, before the replay and the smaller clock buffers |
 | osc and the drawn checks | 1, and 5 once | 0.92 core minutes (60 s wall) at ss; DRC, LVS and extraction 13 s; the layout fault 123 s wall | `signoff sim signoff/yt_osc.toml osc --corner ss` at 2709030 with little beside it; `signoff run signoff/yt_osc.toml` at 838513d beside two benches |
 
 The dac bench builds its 1024-code table from 75 operating points (`dac-basis-sweep.md`), and the
@@ -168,6 +168,7 @@ printed its own core minutes
 | dac | 33 | 16.6 | about 0.5 | 0.5 a sample |
 | pn | 3 | 7.4 | 1.8 to 3.1 | 5 |
 | logic | 1 | under 0.3 | | 5 |
+| flow | 1 | 16.3 | flow 387 s wall | 15 |
 | faults of `yamtick` | 3 | 15.7 | bias_startup_missing 14.1 over three model runs | |
 
 The benches total 294 core minutes and the faults 16, against 446 core minutes of user time for
@@ -234,3 +235,12 @@ all. Halving that cost would take a DAC with far fewer devices, for example the 
 moved into the logic, which changes the DAC's ports, the logic and every bench that drives codes.
 That has not been tried, and `ci_wall_time` stays in `signoff/pending` with the figure of the
 latest run.
+
+The flow bench (the logic through the stock OpenROAD flow) joined with commit 474f24f. The
+`.ci/run` of 5ede86a, which has it, took 3576 s (60 minutes, 373 core minutes of user time):
+`yamtick` SIGNOFF OPEN with only `vring_top_slow_cold` open and 3 of 3 faults caught (387 s),
+`yt_osc` SIGNOFF PASS. Its flow bench took 16.3 core minutes, the flow itself 387 s of wall time
+on its 4 threads. A scratch run of the flow at niceness 15 beside that `.ci/run` spent 7.4 core
+minutes in global placement alone (15 s of wall time with the machine free), since the router's
+and placer's threads spin while they wait for a core. The bench's 4 threads are therefore set
+whatever the machine has, and on 2 cores it would take about twice the wall time.
