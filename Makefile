@@ -25,7 +25,7 @@ layout:
 
 # the layout picture in the documentation
 layout-image: layout
-	$(PYTHON_EXE) layout/yt_osc_image.py $(BUILD)/layout/yt_osc.gds doc/img/yt_osc_layout.png
+	$(PYTHON_EXE) layout/image.py osc $(BUILD)/layout/yt_osc.gds doc/img/yt_osc_layout.png
 
 # the logic through the kit's stock OpenROAD flow, with slack, routing, power and area (build/flow)
 flow: model
@@ -34,7 +34,7 @@ flow: model
 # the picture of the routed logic in the documentation, from the GDS of the last make flow
 flow-image:
 	@test -f $(BUILD)/flow/orfs/results/sky130hd/yt_logic/base/6_final.gds || { echo "run make flow first" >&2; exit 1; }
-	$(PYTHON_EXE) flow/image.py $(BUILD)/flow/orfs/results/sky130hd/yt_logic/base/6_final.gds doc/img/yt_logic_layout.png
+	$(PYTHON_EXE) layout/image.py logic $(BUILD)/flow/orfs/results/sky130hd/yt_logic/base/6_final.gds doc/img/yt_logic_layout.png
 
 # closed loop at the typical corner
 loop: tools cosim model layout

@@ -74,11 +74,12 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | Model against transistors after a ratio step, every period | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
-| Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 1.08 ns (ss, 100 C, 1.60 V; 3.50 ns at ff) | | | flow, routed logic, `make flow` of 474f24f |
-| Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.11 ns (ff, -40 C, 1.95 V; 0.29 ns at ss) | | | flow, the same run |
+| Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 1.13 ns (ss, 100 C, 1.60 V; 3.44 ns at ff) | | | flow, routed logic, `make flow` of b547e40 |
+| Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns (ff, -40 C, 1.95 V; 0.29 ns at ss) | | | flow, the same run |
 | Violations after detailed routing | 0 | 0 | | | flow, the same run |
-| Logic power, ratio 23.0 in Track | reported | 3977 uW (clock tree 1140, registers 967, gates 1870) | | | flow, tt, activity of the logic bench's model |
-| Logic core area | reported | 112653 um2, 5160 cells | | | flow, the same run |
+| Routed netlist against the RTL, replay of a cold start (own row) | 0 | 0 of 11998 edges | | | flow, the same run, Icarus |
+| Logic power, ratio 23.0 in Track | reported | 1617 uW (clock tree 484, registers 964, gates 169) | | | flow, tt, every pin's switching from the replay |
+| Logic core area | reported | 112653 um2, 5114 cells | | | flow, the same run |
 
 The analog power at ss and ff is 0.614 and 0.721 mW; the limit is judged at tt, where it stands
 5 % under it, and at ff it is over the 0.7 mW by 3 %. The logic bench's listed misses are a RATIO
@@ -119,8 +120,8 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 |---|---|
 | `ip/` | One SPICE subcircuit per block: `yt_bias`, `yt_dac`, `yt_osc`, `yt_counter`, `yt_buffer`, and `analog.spice`, which wires them together |
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
-| `flow/` | The logic's OpenROAD flow: its `config.mk`, constraints, post-tree step, report script, the VCD reader of its power figure with its test, and `run.sh`, the flow bench |
-| `layout/` | The script that draws `yt_osc` (see `doc/notes/yt-osc-layout.md`) and the one that draws its picture |
+| `flow/` | The logic's OpenROAD flow: its `config.mk`, constraints, post-tree step, report script, the replay testbench with its test, and `run.sh`, the flow bench |
+| `layout/` | The script that draws `yt_osc` (see `doc/notes/yt-osc-layout.md`), and the one that draws the pictures of it and of the routed logic |
 | `benches/` | The command benches `ring`, `dac`, `dac_step`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the DC sweep `bias_sweep` that `make bias-sweep` runs, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`icarus.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check, ISF and phase noise, DAC steps and the DAC basis table, settling time, step response from edge times, ratio-step comparison) with their tests |
 | `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |

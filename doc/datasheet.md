@@ -155,7 +155,7 @@ its share from 1140 to 484 uW against the flow's default of clkbuf_16 leaves
 
 ![Routed logic, metal 1 to 5](img/yt_logic_layout.png)
 
-The picture is the routed logic of the run above (`make flow-image`, `flow/image.py`).
+The picture is the routed logic of the run above (`make flow-image`, `layout/image.py`).
 
 ### At the crossings
 
