@@ -15,3 +15,9 @@ reaches the fine code three cycles later, against an update every 4 cycles in ac
 same estimate the worst slack is now +2.84 ns, on the path from the tracking window through the
 lock monitor's error magnitude, and the cell area is 37687 um2. The estimate's scripts were
 scratch files and were not kept. The figures that count come from the OpenROAD flow.
+
+The logic now goes through the stock OpenROAD flow in the flow bench (`flow/run.sh`). In the run
+of commit b547e40 the worst setup slack at ss, 100 C, 1.60 V with 5 % derates is 1.13 ns, on the
+path from RATIO through the lock monitor's window comparison, which the estimate above put at
++2.84 ns with no wires, no tree and no derate. The four-stage loop filter is no longer the longest
+path.
