@@ -33,7 +33,9 @@ the DAC's scale with the counter, so that the target lands in the middle bands a
 The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit 3cfd8f0,
 with an empty HOME and `../shared` beside it (`yamtick` SIGNOFF OPEN with the four flow rows and
 `vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault
-caught). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
+caught), except the flow rows. Those come from the flow bench, which joined later. The `.ci/run` of
+commit b547e40 gave the same figures as its `make flow` (3154 s, `yamtick` SIGNOFF OPEN with only
+`vring_top_slow_cold` open). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
 every bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics
 with junction areas and floorplan wire loads. Every bench that runs the ring takes the PVT trim
 that the sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 1 at ff,

@@ -127,7 +127,9 @@ failure, 2 listed misses; 34 search cases, no failure).
 
 The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, `make
 flow`), with the constraints of `doc/registers.md` (Timing). The figures come from the flow bench
-of commit b547e40 (`make flow`, 7.3 minutes and 18.1 core minutes with nothing beside it). Slack is
+of commit b547e40 (`make flow`, 7.3 minutes and 18.1 core minutes with nothing beside it), and the
+`.ci/run` of the same commit gave the same figures (3154 s, `yamtick` SIGNOFF OPEN with only
+`vring_top_slow_cold` open, `yt_osc` SIGNOFF PASS). Slack is
 OpenSTA's on the routed design with the flow's parasitics and 5 % early and late derates, at each
 corner from its own Liberty file.
 

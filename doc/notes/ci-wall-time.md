@@ -244,3 +244,8 @@ on its 4 threads. A scratch run of the flow at niceness 15 beside that `.ci/run`
 minutes in global placement alone (15 s of wall time with the machine free), since the router's
 and placer's threads spin while they wait for a core. The bench's 4 threads are therefore set
 whatever the machine has, and on 2 cores it would take about twice the wall time.
+
+The `.ci/run` of commit b547e40, with the flow bench's replay and its smaller clock buffers, took
+3154 s (53 minutes, 335 core minutes of user time) with little beside it: `yamtick` SIGNOFF OPEN
+with only `vring_top_slow_cold` open, spec 2526 s, faults 304 s, `yt_osc` SIGNOFF PASS. Its flow
+bench took 16.3 core minutes and the flow 394 s of wall time.
