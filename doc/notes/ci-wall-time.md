@@ -249,3 +249,8 @@ The `.ci/run` of commit b547e40, with the flow bench's replay and its smaller cl
 3154 s (53 minutes, 335 core minutes of user time) with little beside it: `yamtick` SIGNOFF OPEN
 with only `vring_top_slow_cold` open, spec 2526 s, faults 304 s, `yt_osc` SIGNOFF PASS. Its flow
 bench took 16.3 core minutes and the flow 394 s of wall time.
+
+The `.ci/run` of commit 558c293, the code of b547e40 with a `.ci/run` that no longer installs Tcl,
+took 2933 s (49 minutes, 316 core minutes of user time) with little beside it: `yamtick` SIGNOFF
+OPEN with only `vring_top_slow_cold` open, spec 2376 s, faults 274 s, `yt_osc` SIGNOFF PASS. Its
+flow bench gave the same figures in 17.7 core minutes, the flow 423 s of wall time.
