@@ -170,6 +170,12 @@ common=(--aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" "${counter_option
     --vdda-ppm-mv "$vdda_ppm_per_mv" --vddb-ppm-mv "$vddb_ppm_per_mv" --count-shift-ppm "$count_shift_ppm"
     "${dac_tables[@]}")
 
+# the fitted options and noise for the long sweeps, which rerun the model on this folder's tables
+{
+    printf '%s\n' "${common[@]}"
+    printf '%s\n' --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz"
+} > model_options.txt
+
 # lock time from reset with the noise above, three ratios, four seeds each
 "$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
     --run-us "$RUN_US" > lock.meas
