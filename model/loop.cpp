@@ -66,6 +66,15 @@ double Loop::drift_factor(double t) const
     return 1 + settings_.drift * along / (settings_.drift_stop - settings_.drift_start);
 }
 
+double Loop::ring_step(double t) const
+{
+    double step = 0;
+    for (const auto& item : settings_.ring_steps)
+        if (t >= item.time)
+            step += item.hz;
+    return step;
+}
+
 double Loop::frequency(int trim, int coarse, int fine, double t) const
 {
     return table_frequency(trim, coarse, fine) * drift_factor(t) * (1 + 1e-6 * supply_ppm_.at(t));
@@ -90,7 +99,8 @@ double Loop::running_frequency(double t) const
     if (scale <= 0)
         return 0;
     double count = counting_ ? 1 + 1e-6 * settings_.count_shift_ppm : 1;
-    return (table_hz_ - settling_.owed(t)) * drift_factor(t) * (1 + 1e-6 * supply_ppm_.at(t)) * count * scale;
+    return ((table_hz_ - settling_.owed(t)) * drift_factor(t) * (1 + 1e-6 * supply_ppm_.at(t)) + ring_step(t)) *
+           count * scale;
 }
 
 // The DAC settling and the supply factor are each averaged exactly over the interval, and their
@@ -108,7 +118,8 @@ void Loop::advance(double to)
         settling_.retire(from);
         double count = counting_ ? 1 + 1e-6 * settings_.count_shift_ppm : 1;
         double owed = settling_.empty() ? 0 : settling_.owed_cycles(from, to) / (to - from);
-        f = (table_hz_ - owed) * drift_factor(middle) * (1 + 1e-6 * supply_ppm_.mean(from, to)) * count * scale;
+        f = ((table_hz_ - owed) * drift_factor(middle) * (1 + 1e-6 * supply_ppm_.mean(from, to)) + ring_step(middle)) *
+            count * scale;
         if (f > 0)
             f += noise_offset_;
     }
@@ -152,6 +163,31 @@ void Loop::take_codes(const LogicOutputs& out, double time)
         settling_.clear();
     counting_ = out.count_en;
     analog_.count(out.count_en);
+}
+
+RunEnding run_ending(const Trace& trace)
+{
+    // the longest integer check in Track, 176 reference periods (rtl/yt_logic.sv)
+    constexpr std::size_t CHECK_SPAN = 176;
+    RunEnding ending;
+    const auto& logic = trace.logic;
+    for (std::size_t k = 1; k < logic.size(); ++k) {
+        if (!(logic[k - 1].mode == MODE_TRACK && logic[k].mode == MODE_ACQUIRE && trace.target[k] == trace.target[k - 1]))
+            continue;
+        ++ending.slips;
+        std::size_t from = k > CHECK_SPAN ? k - CHECK_SPAN : 0;
+        double cycles = 0;
+        for (std::size_t i = from; i < k; ++i)
+            cycles += trace.cycles[i];
+        double error = cycles / double(k - from) * REFERENCE_HZ - trace.target[k] * RATIO_STEP_HZ;
+        if (std::fabs(error) < 0.5 * REFERENCE_HZ)
+            ++ending.false_slips;
+    }
+    if (!logic.empty()) {
+        const auto& last = logic.back();
+        ending.ended = (last.mode == MODE_TRACK && last.locked) || last.mode == MODE_FAILED;
+    }
+    return ending;
 }
 
 Trace Loop::run(double seconds)

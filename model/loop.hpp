@@ -56,6 +56,12 @@ struct LoopSettings {
         double sextants;
     };
     std::vector<PhaseStep> phase_steps;
+    // ring frequency steps, each added from its time on
+    struct RingStep {
+        double time;
+        double hz;
+    };
+    std::vector<RingStep> ring_steps;
     // the logic's ports at every clock edge (Logic::record), when a file is named
     std::string port_record;
     // register address and data written once reset is over
@@ -68,6 +74,22 @@ struct Trace {
     std::vector<LogicOutputs> logic;
 };
 
+// Sequencer states as the logic numbers them (doc/registers.md)
+constexpr int MODE_SEARCH = 2;
+constexpr int MODE_ACQUIRE = 3;
+constexpr int MODE_TRACK = 4;
+constexpr int MODE_FAILED = 5;
+
+// How a run ends. A slip is a change from Track to Acquire with no RATIO write, which the logic
+// makes only when its integer check finds a whole-cycle slip. It is false when the ring's mean
+// frequency over the check span before it lay within half the reference of the target. A run has
+// ended when its last period is in Track with the lock flag, or in Failed.
+struct RunEnding {
+    std::size_t slips = 0, false_slips = 0;
+    bool ended = false;
+};
+RunEnding run_ending(const Trace& trace);
+
 class Loop {
 public:
     explicit Loop(const LoopSettings& settings);
@@ -79,6 +101,7 @@ public:
 private:
     double table_frequency(int trim, int coarse, int fine) const;
     double drift_factor(double t) const;
+    double ring_step(double t) const;
     double start_scale(double t) const;
     double running_frequency(double t) const;
     void advance(double to);

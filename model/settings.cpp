@@ -9,7 +9,7 @@ const std::vector<std::string> LOOP_OPTIONS = {
     "aperture-ps", "delay-ps", "counter-edge", "count-delay", "ripple-end", "start-delay-us",
     "start-tau-us", "beta", "pn-dbc", "flicker-corner", "pvt-gain", "pvt-ref", "register", "dac-fine-small",
     "dac-fine-large", "dac-coarse", "dac-trim", "vdda-ppm-mv", "vddb-ppm-mv", "supply-step", "supply-ramp",
-    "count-shift-ppm", "ports"};
+    "count-shift-ppm", "ports", "ring-step"};
 
 namespace {
 
@@ -60,6 +60,8 @@ void apply_options(const Options& options, LoopSettings& settings)
     for (const auto& item : options.all("supply-ramp"))
         add_supply_ramp(settings.supply, item);
     settings.count_shift_ppm = options.number("count-shift-ppm", 0);
+    for (const auto& item : options.all("ring-step"))
+        settings.ring_steps.push_back(parse_ring_step(item, "--ring-step"));
     settings.port_record = options.get("ports");
     read_responses(options, settings);
     settings.pvt_gain = options.number("pvt-gain", 1.083);
@@ -77,6 +79,18 @@ void apply_options(const Options& options, LoopSettings& settings)
     if (settings.aperture < 0 || settings.sampler_delay < 0 || settings.start_delay < 0 || settings.start_tau < 0 ||
         settings.noise.flicker_corner < 0 || !(settings.beta > 0))
         throw UsageError("aperture, delays, time constants and flicker corner must not be negative, beta positive");
+}
+
+LoopSettings::RingStep parse_ring_step(const std::string& text, const std::string& what)
+{
+    auto at = text.find('@');
+    if (at == std::string::npos)
+        throw UsageError(what + " '" + text + "' is not MHZ@US");
+    double mhz = parse_number(text.substr(0, at), what);
+    double us = parse_number(text.substr(at + 1), what);
+    if (us < 0)
+        throw UsageError(what + " '" + text + "': the time must not be negative");
+    return {us * 1e-6, mhz * 1e6};
 }
 
 std::vector<int> parse_list(const std::string& text, const std::string& what)
@@ -127,7 +141,12 @@ std::string describe(const LoopSettings& s)
     std::snprintf(text, sizeof text,
                   ", supply %.2f ppm/mV on vdda and %.2f ppm/mV on vddb, count shift %.1f ppm",
                   s.supply.vdda_ppm_mv, s.supply.vddb_ppm_mv, s.count_shift_ppm);
-    return line + text;
+    line += text;
+    for (const auto& step : s.ring_steps) {
+        std::snprintf(text, sizeof text, ", ring step %.3f MHz at %.2f us", step.hz / 1e6, step.time * 1e6);
+        line += text;
+    }
+    return line;
 }
 
 }  // namespace yt

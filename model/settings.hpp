@@ -14,6 +14,8 @@ extern const std::vector<std::string> LOOP_OPTIONS;
 
 void apply_options(const Options& options, LoopSettings& settings);
 std::vector<int> parse_list(const std::string& text, const std::string& what);
+// "MHZ@US", a ring frequency step
+LoopSettings::RingStep parse_ring_step(const std::string& text, const std::string& what);
 // band whose mid-scale lies nearest the target, as the search picks it
 int nearest_band(const BandTable& bands, double target_hz);
 // the table at the reference trim code, where the preset starts

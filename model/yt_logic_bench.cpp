@@ -29,8 +29,13 @@ CASES holds one case a line: a name, then key=value words.
   phase=P             initial ring phase in sextants
   aperture_ps=A       sampler aperture (default from --aperture-ps)
   preset=acquire      start in Acquire at the band and fine code nearest the target, at trim code C
+  preset_end=E        with preset=acquire, start instead in the band whose fine code for the target
+                      lies nearest the low (E=low) or high (E=high) end of the fine range
   write=T:R           RATIO write of word R at T us (repeatable)
   drift=D@T0:T1       frequency drifts by the fraction D from T0 to T1 us
+  ring_step=M@T       the ring frequency steps by M MHz at T us (repeatable). The false-lock check
+                      rests from the step until the lock flag next falls, for at most 210 us (two
+                      intervals of the integer check in Track and its own length)
   expect=lock         lock flag high at the end, 10 us mean within 100 kHz of the target
   expect=failed       failed-search flag at the end and the lock flag never high
   expect=lost         the lock flag high, then lock_lost raised and the band search run again; the
@@ -140,7 +145,8 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     static const std::vector<std::string> known = {"table", "scale", "shift_mhz", "ratio", "run_us", "seed",
                                                    "pn_dbc", "phase", "aperture_ps", "preset", "write", "drift",
                                                    "expect", "lost", "held", "hops", "no_search", "pvt",
-                                                   "pvt_gain", "pvt_ref", "miss"};
+                                                   "pvt_gain", "pvt_ref", "miss", "preset_end",
+                                                   "ring_step"};
     for (const auto& [key, list] : entry.values)
         if (std::find(known.begin(), known.end(), key) == known.end())
             throw Failure("case " + entry.name + ": unknown key '" + key + "'");
@@ -182,12 +188,37 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     }
     double target = settings.ratio * RATIO_STEP_HZ;
     settings.preset.coarse = nearest_band(reference_table, target);
+    auto code_in = [&](int band) {
+        double low = reference_table.frequency(band, 0), high = reference_table.frequency(band, FINE_TOP);
+        return (target - low) / (high - low) * FINE_TOP;
+    };
+    std::string end = entry.get("preset_end");
+    if (!end.empty() && (end != "low" && end != "high"))
+        throw Failure("case " + entry.name + ": preset_end must be low or high");
+    if (!end.empty() && entry.get("preset") != "acquire")
+        throw Failure("case " + entry.name + ": preset_end needs preset=acquire");
     if (entry.get("preset") == "acquire") {
         int band = settings.preset.coarse;
-        double low = reference_table.frequency(band, 0), high = reference_table.frequency(band, FINE_TOP);
+        // the band that holds the target nearest the chosen end of its fine range
+        if (!end.empty()) {
+            double nearest = 1e9;
+            for (int candidate = 0; candidate < BANDS; ++candidate) {
+                double code = code_in(candidate);
+                if (code < -0.5 || code > FINE_TOP + 0.5)
+                    continue;
+                double distance = end == "low" ? code : FINE_TOP - code;
+                if (distance < nearest) {
+                    nearest = distance;
+                    band = candidate;
+                }
+            }
+            if (nearest > FINE_TOP)
+                throw Failure("case " + entry.name + ": no band holds the target");
+            settings.preset.coarse = band;
+        }
         settings.preset.enable = true;
         settings.preset.mode = 1;
-        settings.preset.fine = std::clamp(int(std::lround((target - low) / (high - low) * FINE_TOP)), 0, FINE_TOP);
+        settings.preset.fine = std::clamp(int(std::lround(code_in(band))), 0, FINE_TOP);
     } else if (!entry.get("preset").empty()) {
         throw Failure("case " + entry.name + ": preset must be acquire");
     }
@@ -200,6 +231,10 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
             settings.writes.push_back({parse_number(parts[0], "write time") * 1e-6,
                                        parse_list(parts[1], "write ratio").front()});
         }
+    auto steps = entry.values.find("ring_step");
+    if (steps != entry.values.end())
+        for (const auto& item : steps->second)
+            settings.ring_steps.push_back(parse_ring_step(item, "ring_step"));
     std::sort(settings.writes.begin(), settings.writes.end(),
               [](const auto& a, const auto& b) { return a.time < b.time; });
     std::string drift = entry.get("drift");
@@ -238,7 +273,10 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     std::size_t false_periods = 0, since_write = 1000, writes_kept_lock = 0, searches_after_lock = 0, trim_steps = 0;
     std::size_t hops = 0;
     bool ever_locked = false, fell = false, flagged_lost = false, cleared = true;
-    double false_worst = 0;
+    double false_worst = 0, false_first = 0;
+    // periods from a ring step in which the lock flag may still be high at N + 1 or N - 1
+    constexpr std::size_t SLIP_GRACE = 8400;
+    std::size_t grace = 0, step = 0;
     double window = 0;
     for (std::size_t k = 0; k < n; ++k) {
         window += trace.cycles[k];
@@ -258,12 +296,20 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
             ++trim_steps;
         if (k > 0 && out.mode == 4 && trace.logic[k - 1].mode == 4 && out.coarse != trace.logic[k - 1].coarse)
             ++hops;
+        while (step < settings.ring_steps.size() && double(k) / REFERENCE_HZ >= settings.ring_steps[step].time) {
+            grace = SLIP_GRACE;
+            ++step;
+        }
+        if (grace && (!out.locked || --grace == 0))
+            grace = 0;
         ever_locked = ever_locked || out.locked;
         fell = fell || (k > 0 && trace.logic[k - 1].locked && !out.locked && since_write > 0);
         flagged_lost = flagged_lost || out.lock_lost;
-        if (out.locked && k >= 40 && since_write > 4) {
+        if (out.locked && k >= 40 && since_write > 4 && !grace) {
             double error = window / 40 * REFERENCE_HZ - trace.target[k] * RATIO_STEP_HZ;
             if (std::fabs(error) > 1e6) {
+                if (!false_periods)
+                    false_first = double(k) / REFERENCE_HZ;
                 ++false_periods;
                 false_worst = std::max(false_worst, std::fabs(error));
             }
@@ -276,12 +322,16 @@ Verdict run_case(const Case& entry, const std::string& base, const LoopSettings&
     if (entry.get("no_search") == "1" && searches_after_lock)
         verdict.fail("the band search ran again after lock");
     if (false_periods)
-        verdict.fail(format("false lock over %.0f periods, %.2f MHz off", double(false_periods), false_worst / 1e6));
+        verdict.fail(format("false lock over %.0f periods, %.2f MHz off", double(false_periods), false_worst / 1e6) +
+                     format(", the first at %.2f us", false_first * 1e6));
 
     const auto& last = trace.logic.back();
     double final_target = trace.target.back() * RATIO_STEP_HZ;
     auto tail = window_error(trace.cycles, REFERENCE_HZ, final_target, 400, n - 400);
-    summary = format("final error %.1f kHz, trim %.0f", tail.worst / 1e3, last.pvt) +
+    summary = settings.preset.enable
+                  ? format("from band %.0f fine %.0f, ", settings.preset.coarse, settings.preset.fine)
+                  : std::string();
+    summary += format("final error %.1f kHz, trim %.0f", tail.worst / 1e3, last.pvt) +
               format(" band %.0f fine %.0f", last.coarse, last.fine) + format(" mode %.0f", last.mode) +
               format(", %.0f band hops", double(hops));
     if (expected_hops >= 0 && hops != std::size_t(expected_hops))

@@ -22,6 +22,10 @@ const char* HELP = R"(yt_model COMMAND ...
       From reset, the time until the 10 us mean frequency stays within 100 kHz, worst over the
       runs: lock_time_us, lock_ratio, lock_seed, lock_runs, lock_unheld_runs, and over the runs
       that hold their lock lock_windows (10 us windows judged) and lock_err_rms_khz (largest rms).
+      Then unended_runs (runs whose last period is in neither Track with the lock flag nor Failed),
+      slips (Track left for Acquire with no RATIO write, a slip that the integer check declared)
+      and false_slips (those declared while the ring's mean over the 176 periods before lay within
+      20 MHz of the target).
   yt_model trace BANDS --ratios R --seeds S --run-us T [loop options]
       One run, printed every microsecond: mode, codes, flags and mean frequency.
   yt_model step BANDS --ratios R --band B --fine F --write-cycle K --to R2 --cycles N --out FILE
@@ -37,7 +41,8 @@ const char* HELP = R"(yt_model COMMAND ...
       the step at those times after it.
   yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
       Worst mean error of every 50 us window from the lock flag's first rise, over at least lock-us:
-      window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us.
+      window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us, and
+      unended_runs, slips and false_slips as lock prints them.
   yt_model supply BANDS --ratios 5888 --seeds 21,22 --vdda-ppm-mv X --vddb-ppm-mv Y [--step-mv 90]
           [--rise-us 1] [--hold-us 100] [--range-mv 90] [loop options]
       Starts in Track at the worst-placed code for the ratio: among the bands that hold the target
@@ -72,6 +77,7 @@ Loop options: --aperture-ps --delay-ps --counter-edge --count-delay --ripple-end
   --supply-step SUPPLY:MV:AT_US:RISE_US:HOLD_US and --supply-ramp SUPPLY:FROM_MV:TO_MV:AT_US:SLEW_MV_PER_US
   (repeatable, summed), SUPPLY vdda or vddb
   --count-shift-ppm: ring frequency shift while the counter runs
+  --ring-step MHZ@US: the ring frequency steps by MHZ at US (repeatable, summed)
 A run that does not lock prints the run length as its lock time. The window command fails when
 the lock flag has not risen within 300 us.
 )";
@@ -98,6 +104,34 @@ Trace run_from_reset(LoopSettings settings, int ratio, unsigned seed, double sec
     Loop loop(settings);
     return loop.run(seconds);
 }
+
+// Runs that end in neither Track with the lock flag nor Failed, and slips declared with the ring at N
+struct Endings {
+    long long unended = 0, slips = 0, false_slips = 0;
+
+    void add(const Trace& trace, int ratio, int seed)
+    {
+        auto ending = run_ending(trace);
+        slips += (long long)ending.slips;
+        false_slips += (long long)ending.false_slips;
+        if (!ending.ended) {
+            ++unended;
+            const auto& last = trace.logic.back();
+            std::printf("# run ratio %d seed %d: ends in mode %d with the lock flag %s\n", ratio, seed, last.mode,
+                        last.locked ? "up" : "down");
+        }
+        if (ending.false_slips)
+            std::printf("# run ratio %d seed %d: %zu slips declared with the ring at N\n", ratio, seed,
+                        ending.false_slips);
+    }
+
+    void print() const
+    {
+        print_count("unended_runs", unended);
+        print_count("slips", slips);
+        print_count("false_slips", false_slips);
+    }
+};
 
 void print_start(const LoopSettings& settings)
 {
@@ -135,9 +169,11 @@ void command_lock(const Options& options)
     double worst = -1, worst_rms = 0;
     int worst_ratio = 0, worst_seed = 0, runs = 0, unheld = 0;
     std::size_t windows = 0;
+    Endings endings;
     for (int ratio : ratios)
         for (int seed : seeds) {
             auto trace = run_from_reset(settings, ratio, unsigned(seed), run);
+            endings.add(trace, ratio, seed);
             auto result = lock_time(trace.cycles, REFERENCE_HZ, ratio * RATIO_STEP_HZ, LOCK_WINDOW, TOLERANCE_HZ,
                                     LOCK_HOLD);
             double time = result.locked ? result.time : run;
@@ -165,6 +201,7 @@ void command_lock(const Options& options)
     print_count("lock_seed", worst_seed);
     print_count("lock_runs", runs);
     print_count("lock_unheld_runs", unheld);
+    endings.print();
     // the 10 us error distribution of the runs that hold their lock
     if (windows) {
         print_count("lock_windows", (long long)windows);
@@ -187,12 +224,14 @@ void command_window(const Options& options)
     print_start(settings);
 
     WindowResult worst;
+    Endings endings;
     int worst_ratio = 0, worst_seed = 0;
     std::size_t count = 0;
     double total_square = 0, shortest_lock = 1e9;
     for (int ratio : ratios)
         for (int seed : seeds) {
             auto trace = run_from_reset(settings, ratio, unsigned(seed), settle + lock_span);
+            endings.add(trace, ratio, seed);
             double target = ratio * RATIO_STEP_HZ;
             // windows start where the lock flag first rises
             std::size_t first = 0;
@@ -223,6 +262,7 @@ void command_window(const Options& options)
     print_count("window_count", (long long)count);
     print_value("window_rms_khz", std::sqrt(total_square / double(count)) / 1e3);
     print_value("window_lock_us", shortest_lock * 1e6);
+    endings.print();
 }
 
 void command_trace(const Options& options)
@@ -340,8 +380,6 @@ void command_phase_step(const Options& options)
 // FINE_HIGH in rtl/yt_logic.sv)
 constexpr int TRACK_LOW = 128;
 constexpr int TRACK_HIGH = 895;
-constexpr int MODE_TRACK = 4;
-constexpr int MODE_SEARCH = 2;
 
 constexpr std::size_t WINDOW_50US = 2000;
 constexpr double SUPPLY_SETTLE = 300e-6;

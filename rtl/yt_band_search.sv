@@ -8,6 +8,11 @@
 // still slow, or a probe that never reads the counter ends the search as failed. A probe that
 // gets no usable pair for a while measures at the code that the phase nudge raised.
 //
+// A local search starts at start_band and steps by one band, down while the probes run fast and
+// up while they run slow, until a probe crosses the target, and keeps the nearer of the last two
+// bands. Acquisition uses it when the ring has left the fine detector's range, so the search
+// starts where the ring is rather than at band 0.
+//
 // The trim walk uses the same probes at band TRIM_BAND with TRIM_CYCLES of settling. It starts at
 // TRIM_START and steps up while the probe is slow or down while it is fast, until the probe crosses
 // the target, and keeps the nearer of the last two trims. Trim 0 still fast or trim 7 still slow ends
@@ -27,6 +32,8 @@ module yt_band_search #(
     input  logic              rst_n,
     input  logic              start,
     input  logic              start_trim,
+    input  logic              local_start,
+    input  logic [4:0]        start_band,
     input  logic              abort,
     input  logic [12:0]       ratio,
     input  logic              pair_usable,
@@ -53,6 +60,7 @@ module yt_band_search #(
   phase_t                 phase;
   logic [TIMER_WIDTH-1:0] timer, settle_last;
   logic                   walking, bisecting, choosing;
+  logic                   local_search, first, downward;
   logic                   turned, descending;
   logic [1:0]             pairs;
   logic signed [19:0]     sum;
@@ -72,13 +80,14 @@ module yt_band_search #(
   assign quarter_error = -$signed({2'd0, ratio, 4'd0}) - $signed({6'd0, ratio, 1'b0});
 
   // Decision of a finished probe
-  logic               fast, exact, walk_end, walk_on;
+  logic               fast, exact, walk_end, walk_on, crossing;
   logic [4:0]         stride_band, middle, chosen, probed;
   logic [19:0]        low_magnitude;
   assign fast          = (sum > 0) || (walking && sum < quarter_error);
   assign exact         = (sum == 0);
   assign walk_end      = fast ? (trim == 3'd0) : (trim == 3'd7);
   assign walk_on       = !turned || (fast == descending);
+  assign crossing      = !first && (fast != downward);
   assign stride_band   = (band > 5'(31 - STRIDE)) ? 5'd31 : band + 5'(STRIDE);
   assign middle        = 5'((6'(low) + 6'(high)) >> 1);
   assign low_magnitude = 20'(-low_error);
@@ -95,6 +104,9 @@ module yt_band_search #(
       walking    <= 1'b0;
       bisecting  <= 1'b0;
       choosing   <= 1'b0;
+      local_search <= 1'b0;
+      first      <= 1'b0;
+      downward   <= 1'b0;
       turned     <= 1'b0;
       descending <= 1'b0;
       pairs      <= '0;
@@ -114,12 +126,15 @@ module yt_band_search #(
       if (abort) begin
         phase <= IDLE;
       end else if (start) begin
-        phase     <= SETTLE;
-        timer     <= '0;
-        walking   <= 1'b0;
-        bisecting <= 1'b0;
-        choosing  <= 1'b0;
-        band      <= '0;
+        phase        <= SETTLE;
+        timer        <= '0;
+        walking      <= 1'b0;
+        bisecting    <= 1'b0;
+        choosing     <= 1'b0;
+        local_search <= local_start;
+        first        <= 1'b1;
+        downward     <= 1'b0;
+        band         <= local_start ? start_band : 5'd0;
       end else if (start_trim) begin
         phase     <= SETTLE;
         timer     <= '0;
@@ -183,21 +198,34 @@ module yt_band_search #(
                 phase <= SETTLE;
               end
             end else if (!bisecting) begin
-              if (fast && band == 5'd0) begin
+              // Only a local search walks down; a full search's first probe fast is band 0 fast.
+              first <= 1'b0;
+              if (crossing) begin
+                bisecting <= 1'b1;
+                phase     <= NEXT;
+                if (fast) begin
+                  high       <= band;
+                  high_error <= sum;
+                end else begin
+                  low       <= band;
+                  low_error <= sum;
+                end
+              end else if (fast && (!local_search || band == 5'd0)) begin
                 phase  <= IDLE;
                 failed <= 1'b1;
               end else if (!fast && band == 5'd31) begin
                 phase  <= IDLE;
                 failed <= 1'b1;
               end else if (fast) begin
-                bisecting  <= 1'b1;
                 high       <= band;
                 high_error <= sum;
-                phase      <= NEXT;
+                downward   <= 1'b1;
+                band       <= band - 5'd1;
+                phase      <= SETTLE;
               end else begin
                 low       <= band;
                 low_error <= sum;
-                band      <= stride_band;
+                band      <= local_search ? band + 5'd1 : stride_band;
                 phase     <= SETTLE;
               end
             end else begin

@@ -6,7 +6,9 @@
 // partial advance. A sample is dropped when it lies within EDGE_GUARD sextants
 // of the counter edge, where counter and samplers may disagree, or when the
 // Gray low bits read zero and the sextant lies within RIPPLE_WINDOW sextants
-// after the edge, while the upper bits may still ripple.
+// after the edge, while the upper bits may still ripple. A pair that reads one
+// cycle more or less than expected is flagged, since a ring aliased past half
+// the reference, or slipped by a whole cycle, makes most pairs read so.
 `timescale 1ns / 1ps
 
 module yt_count_check #(
@@ -26,6 +28,8 @@ module yt_count_check #(
     input  logic signed [1:0] wrap,
     output logic              confirmed,
     output logic              pair_usable,
+    output logic              over,
+    output logic              under,
     output logic signed [8:0] advance
 );
 
@@ -66,6 +70,8 @@ module yt_count_check #(
   assign delta    = value - previous;
   assign check    = pair_valid && usable && previous_usable && !clear;
   assign pass     = (delta == expected);
+  assign over     = check && (delta == expected + 5'd1);
+  assign under    = check && (delta == expected - 5'd1);
 
   // Ring advance over the pair in whole sixths, for the band search
   assign pair_usable = check;

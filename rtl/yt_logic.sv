@@ -4,8 +4,10 @@
 // current to settle, sets the PVT trim of the DAC's scale once with the counter at band 15, and
 // searches the coarse bands. The fine loop acquires with the counter confirming floor(N) and hands
 // over to tracking with the counter off, which steps to the next band when the fine code leaves its
-// window. Lock, loss of lock and failed search are flagged, and a small register block sets the
-// target and the manual codes (ports and registers in doc/registers.md).
+// window. Acquisition that runs to a rail or past the fine detector's range searches again from the
+// present band, and tracking turns the counter on for a short integer check at a fixed interval and
+// goes back to acquisition on a whole-cycle slip. Lock, loss of lock and failed search are flagged,
+// and a small register block sets the target and the manual codes (doc/registers.md).
 `timescale 1ns / 1ps
 
 module yt_logic #(
@@ -27,7 +29,15 @@ module yt_logic #(
     parameter int LOSS_RUN      = 16,
     parameter int EXIT_RUN      = 8,
     parameter int TRACK_BLOCK   = 20,
-    parameter int BAND_HOP      = 392
+    parameter int BAND_HOP      = 392,
+    parameter int RAIL_RUN      = 8,
+    parameter int WATCH_PAIRS   = 8,
+    parameter int SLIP_PAIRS    = 4,
+    parameter int CHECK_INTERVAL = 4096,
+    parameter int CHECK_LEAD    = 8,
+    parameter int CHECK_PLAIN   = 24,
+    parameter int SWEEP_CYCLES  = 32,
+    parameter int SWEEP_OFFSET  = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -189,7 +199,9 @@ module yt_logic #(
 
   logic [2:0]             next_mode;
   logic [TIMER_WIDTH-1:0] timer;
-  logic                   go_search, go_trim, retarget_acquire, change, restart, clear;
+  logic                   go_search, go_local, go_trim, retarget_acquire, change, restart, clear;
+  logic                   escape, slip_found, check_reading, track_count, sweep_up, sweep_down;
+  logic                   acq_update, track_update, window_update;
   logic                   trimmed, probing;
   logic                   settled, lost, out_of_range, loss;
   logic                   checking, next_checking, check_timeout;
@@ -208,17 +220,19 @@ module yt_logic #(
   // Band hop. A tracking update that takes the fine code out of its window moves the band by one
   // and the fine code back by BAND_HOP on the next edge, and the detector and lock monitor run on
   // without a clear. The reload drops the accumulator's fraction, under one LSB against a band step
-  // mismatch of up to 27. Past band 0 or 31, or with a manual band, it is a loss of lock.
-  logic leaving_low, leaving_high, hop_up, hop_down, hop;
-  logic [9:0] hop_code;
+  // mismatch of up to 27. Past band 0 or 31, or with a manual band, it is a loss of lock. While the
+  // integer check sweeps, the loop moves the code against each offset, so the window is not judged
+  // until the check ends.
+  logic leaving_low, leaving_high, hop_up, hop_down, hop, sweeping;
+  logic [9:0] code, hop_code;
 
-  assign leaving_low  = update_delay[2] && fine < FINE_LOW;
-  assign leaving_high = update_delay[2] && fine > FINE_HIGH;
+  assign leaving_low  = update_delay[2] && !sweeping && code < FINE_LOW;
+  assign leaving_high = update_delay[2] && !sweeping && code > FINE_HIGH;
   assign hop_up       = leaving_high && coarse != 5'd31;
   assign hop_down     = leaving_low && coarse != 5'd0;
   assign hop          = (mode == MODE_TRACK) && (hop_up || hop_down) && enable && !coarse_manual &&
                         !fine_manual && !retarget_pending && !lost;
-  assign hop_code     = hop_up ? fine - 10'(BAND_HOP) : fine + 10'(BAND_HOP);
+  assign hop_code     = hop_up ? code - 10'(BAND_HOP) : code + 10'(BAND_HOP);
 
   assign out_of_range = (leaving_low || leaving_high) && !hop;
   assign loss         = (mode == MODE_TRACK) && (lost || out_of_range);
@@ -227,6 +241,7 @@ module yt_logic #(
   always_comb begin
     next_mode        = mode;
     go_search        = 1'b0;
+    go_local         = 1'b0;
     go_trim          = 1'b0;
     retarget_acquire = 1'b0;
     unique case (mode)
@@ -249,8 +264,13 @@ module yt_logic #(
         if (retarget_pending) begin
           retarget_acquire = retarget_fits;
           go_search        = !retarget_fits;
-        end else if (check_timeout || loss) begin
+        end else if (check_timeout || escape) begin
           go_search = 1'b1;
+          go_local  = 1'b1;
+        end else if (loss) begin
+          go_search = 1'b1;
+        end else if (slip_found) begin
+          next_mode = MODE_ACQUIRE;
         end else if (mode == MODE_ACQUIRE && settled && confirmed && !hold_acquire) begin
           next_mode = MODE_TRACK;
         end
@@ -278,7 +298,8 @@ module yt_logic #(
   assign search_start = enable && go_search && !coarse_manual;
   assign trim_start   = enable && go_trim;
 
-  // Integer check. A timeout means the loop settled on the wrong integer, so the search restarts.
+  // Integer check. A timeout means the loop settled on the wrong integer, so the search restarts
+  // from the present band.
   localparam int CHECK_WIDTH = $clog2(CHECK_CYCLES + 1);
   logic [CHECK_WIDTH-1:0] check_timer;
 
@@ -323,10 +344,10 @@ module yt_logic #(
                         (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
       // The counter's dynamic nodes drift with a stopped ring, so it waits for ring_en.
       count_en       <= (next_mode == MODE_PVT) || (next_mode == MODE_SEARCH) ||
-                        (next_mode == MODE_ACQUIRE) ||
+                        (next_mode == MODE_ACQUIRE) || track_count ||
                         (next_mode == MODE_START && timer >= TIMER_WIDTH'(BIAS_CYCLES));
 
-      if (loss && !retarget_pending) lock_lost <= 1'b1;
+      if ((loss || slip_found) && !retarget_pending) lock_lost <= 1'b1;
       else if (clear_lock_lost)      lock_lost <= 1'b0;
       if (probing && search_fail)    search_failed <= 1'b1;
       else if (clear_search_failed)  search_failed <= 1'b0;
@@ -341,7 +362,7 @@ module yt_logic #(
   logic signed [12:0] acq_sum;
   logic signed [15:0] loop_sum;
   logic signed [18:0] window_sum;
-  logic               pair_usable;
+  logic               pair_usable, pair_over, pair_under;
   logic signed [8:0]  advance;
 
   yt_phase_detector #(
@@ -371,7 +392,7 @@ module yt_logic #(
   ) count_check (
       .clk          (clk),
       .rst_n        (reset_n),
-      .clear        (clear || !(probing || mode == MODE_ACQUIRE)),
+      .clear        (clear || !(probing || mode == MODE_ACQUIRE || check_reading)),
       .count        (count_q),
       .ratio_integer(ratio[12:8]),
       .sextant      (sextant),
@@ -380,8 +401,92 @@ module yt_logic #(
       .wrap         (wrap),
       .confirmed    (confirmed),
       .pair_usable  (pair_usable),
+      .over         (pair_over),
+      .under        (pair_under),
       .advance      (advance)
   );
+
+  // Whole-cycle slips and aliasing seen by the counter. In Acquire the pairs are judged in blocks
+  // of WATCH_PAIRS, in Track over the reading part of each check.
+  localparam int SLIP_WIDTH = $clog2(CHECK_PLAIN + 4 * SWEEP_CYCLES + 1);
+  logic [SLIP_WIDTH-1:0] slip_pairs;
+  logic                  slip, watch_judge, check_judge;
+
+  assign watch_judge = (mode == MODE_ACQUIRE) && (slip_pairs == SLIP_WIDTH'(WATCH_PAIRS));
+
+  yt_slip_check #(
+      .MIN_PAIRS(SLIP_PAIRS),
+      .WIDTH    (SLIP_WIDTH)
+  ) slip_check (
+      .clk        (clk),
+      .rst_n      (reset_n),
+      .clear      (clear || !(mode == MODE_ACQUIRE || check_reading) || watch_judge || check_judge),
+      .pair_usable(pair_usable),
+      .over       (pair_over),
+      .under      (pair_under),
+      .pairs      (slip_pairs),
+      .slip       (slip)
+  );
+
+  // Acquisition escape. A code held at a rail for RAIL_RUN updates, or a block of pairs that shows
+  // the ring past half the reference from the target, where the fine detector aliases, searches
+  // again from the present band. Stepping the band toward the rail instead would take the ring
+  // further from N.
+  localparam int RAIL_WIDTH = $clog2(RAIL_RUN + 1);
+  logic [RAIL_WIDTH-1:0] rail_run;
+  logic                  at_rail;
+
+  assign at_rail = (code == 10'd0) || (code == 10'h3ff);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)        rail_run <= '0;
+    else if (clear)      rail_run <= '0;
+    else if (acq_update) rail_run <= at_rail ? rail_run + 1'b1 : '0;
+  end
+
+  assign escape = (mode == MODE_ACQUIRE) && !coarse_manual && !fine_manual &&
+                  ((rail_run == RAIL_WIDTH'(RAIL_RUN)) || (watch_judge && slip));
+
+  // Integer check in Track. The counter runs for the last CHECK_WINDOW cycles of every
+  // CHECK_INTERVAL (a power of two), and its pairs are read from CHECK_LEAD cycles later. When the
+  // first CHECK_PLAIN cycles give SLIP_PAIRS pairs, the check is judged there and the counter goes
+  // off. Otherwise the held phase sits where the counter cannot be read, so the fine code is offset
+  // by +SWEEP_OFFSET, nothing, -SWEEP_OFFSET and nothing again for SWEEP_CYCLES each. The loop
+  // turns each offset into a phase shift, which walks the phase either way and back with no net
+  // change of the mean frequency.
+  localparam int CHECK_WINDOW = CHECK_LEAD + CHECK_PLAIN + 4 * SWEEP_CYCLES;
+  localparam int INTERVAL_WIDTH = $clog2(CHECK_INTERVAL);
+  localparam logic [INTERVAL_WIDTH-1:0] COUNT_FROM = INTERVAL_WIDTH'(CHECK_INTERVAL - CHECK_WINDOW);
+  localparam logic [INTERVAL_WIDTH-1:0] READ_FROM  = COUNT_FROM + INTERVAL_WIDTH'(CHECK_LEAD);
+  localparam logic [INTERVAL_WIDTH-1:0] SWEEP_FROM = READ_FROM + INTERVAL_WIDTH'(CHECK_PLAIN);
+  localparam logic [INTERVAL_WIDTH-1:0] UP_END     = SWEEP_FROM + INTERVAL_WIDTH'(SWEEP_CYCLES);
+  localparam logic [INTERVAL_WIDTH-1:0] DOWN_FROM  = UP_END + INTERVAL_WIDTH'(SWEEP_CYCLES);
+  localparam logic [INTERVAL_WIDTH-1:0] DOWN_END   = DOWN_FROM + INTERVAL_WIDTH'(SWEEP_CYCLES);
+
+  logic [INTERVAL_WIDTH-1:0] track_timer, track_next;
+  logic                      tracking, checked, plain_judge;
+
+  assign tracking      = (mode == MODE_TRACK) && !fine_manual;
+  assign track_next    = (tracking && next_mode == MODE_TRACK && !change) ? track_timer + 1'b1 : '0;
+  assign track_count   = track_next >= COUNT_FROM && !checked && !plain_judge;
+  assign check_reading = tracking && track_timer >= READ_FROM && !checked;
+  assign plain_judge   = check_reading && track_timer == SWEEP_FROM - 1'b1 &&
+                         slip_pairs >= SLIP_WIDTH'(SLIP_PAIRS);
+  assign check_judge   = plain_judge || (check_reading && track_timer == '1);
+  assign slip_found    = check_judge && slip;
+  assign sweeping      = check_reading && track_timer >= SWEEP_FROM;
+  assign sweep_up      = check_reading && track_timer >= SWEEP_FROM && track_timer < UP_END;
+  assign sweep_down    = check_reading && track_timer >= DOWN_FROM && track_timer < DOWN_END;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      track_timer <= '0;
+      checked     <= 1'b0;
+    end else begin
+      track_timer <= track_next;
+      checked     <= (checked || plain_judge) && track_next != '0;
+    end
+  end
 
   // Band search, trim walk and phase nudge
   logic       nudge, nudge_more, nudge_before, more_before, nudge_change;
@@ -430,6 +535,8 @@ module yt_logic #(
       .rst_n      (reset_n),
       .start      (search_start),
       .start_trim (trim_start),
+      .local_start(go_local),
+      .start_band (coarse),
       .abort      (!probing && !search_start && !trim_start),
       .ratio      (ratio),
       .pair_usable(pair_usable),
@@ -443,7 +550,6 @@ module yt_logic #(
   );
 
   // Loop filter and monitors
-  logic       acq_update, track_update, window_update;
   logic       load;
   logic [9:0] load_code;
 
@@ -465,7 +571,8 @@ module yt_logic #(
   yt_loop_filter #(
       .FRACTION_BITS(FRACTION_BITS),
       .CHECK_OFFSET (CHECK_OFFSET),
-      .NUDGE_OFFSET (NUDGE_OFFSET)
+      .NUDGE_OFFSET (NUDGE_OFFSET),
+      .SWEEP_OFFSET (SWEEP_OFFSET)
   ) loop_filter (
       .clk             (clk),
       .load            (load),
@@ -481,6 +588,9 @@ module yt_logic #(
       .check_offset    (checking),
       .nudge_offset    (nudge),
       .nudge_more      (nudge_more),
+      .sweep_up        (sweep_up),
+      .sweep_down      (sweep_down),
+      .code            (code),
       .fine            (fine),
       .therm           (therm)
   );

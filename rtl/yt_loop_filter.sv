@@ -4,7 +4,8 @@
 // accumulator, and the DAC code with the check and nudge offsets. The stages keep the detector,
 // the multiplier and the accumulator's adder out of one another's timing paths, and delay each
 // update by three cycles, which the acquisition loop (an update every 4 cycles) and the tracking
-// loop (every 20) can take.
+// loop (every 20) can take. The offsets reach the DAC code only, never the accumulator, which
+// the band hop and the rail count read as code.
 //
 // Tracking integrates the latest block of 20 differences, which is the ring's phase change since
 // the last update, so the fine code follows the phase error itself. We don't feed the 120-difference
@@ -15,7 +16,8 @@
 module yt_loop_filter #(
     parameter int FRACTION_BITS = 10,
     parameter int CHECK_OFFSET  = 8,
-    parameter int NUDGE_OFFSET  = 16
+    parameter int NUDGE_OFFSET  = 16,
+    parameter int SWEEP_OFFSET  = 24
 ) (
     input  logic               clk,
     input  logic               load,
@@ -31,6 +33,9 @@ module yt_loop_filter #(
     input  logic               check_offset,
     input  logic               nudge_offset,
     input  logic               nudge_more,
+    input  logic               sweep_up,
+    input  logic               sweep_down,
+    output logic [9:0]         code,
     output logic [9:0]         fine,
     output logic [30:0]        therm
 );
@@ -71,17 +76,21 @@ module yt_loop_filter #(
                            (wide_difference > TOP) ? '1 :
                            wide_difference[WIDTH-1:0];
 
-  // DAC code with the check and nudge offsets
-  logic [10:0] offset_code;
+  assign code = accumulator[WIDTH-1 -: 10];
+
+  // DAC code with the check, nudge and sweep offsets, held inside the code range
+  logic [11:0] offset_code;
   logic [9:0]  next_code;
   logic [30:0] next_therm;
 
   always_comb begin
-    offset_code = load ? 11'(load_code) : 11'(accumulator[WIDTH-1 -: 10]);
-    if (check_offset) offset_code = offset_code + 11'(CHECK_OFFSET);
-    if (nudge_offset) offset_code = offset_code + 11'(NUDGE_OFFSET);
-    if (nudge_more)   offset_code = offset_code + 11'(NUDGE_OFFSET);
-    next_code = offset_code[10] ? 10'h3ff : offset_code[9:0];
+    offset_code = load ? 12'(load_code) : 12'(code);
+    if (check_offset) offset_code = offset_code + 12'(CHECK_OFFSET);
+    if (nudge_offset) offset_code = offset_code + 12'(NUDGE_OFFSET);
+    if (nudge_more)   offset_code = offset_code + 12'(NUDGE_OFFSET);
+    if (sweep_up)     offset_code = offset_code + 12'(SWEEP_OFFSET);
+    if (sweep_down)   offset_code = offset_code - 12'(SWEEP_OFFSET);
+    next_code = offset_code[11] ? 10'h000 : offset_code[10] ? 10'h3ff : offset_code[9:0];
     for (int i = 0; i < 31; i++) next_therm[i] = (next_code[9:5] > 5'(i));
   end
 
