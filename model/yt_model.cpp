@@ -41,8 +41,9 @@ const char* HELP = R"(yt_model COMMAND ...
       the step at those times after it.
   yt_model window BANDS --ratios ... --seeds ... --lock-us 1000 --window-us 50 [loop options]
       Worst mean error of every 50 us window from the lock flag's first rise, over at least lock-us:
-      window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us, and
-      unended_runs, slips and false_slips as lock prints them.
+      window_err_khz, window_ratio, window_seed, window_count, window_rms_khz, window_lock_us,
+      track_count_duty_pct (periods in Track from the lock flag on with the counter enabled, in %),
+      and unended_runs, slips and false_slips as lock prints them.
   yt_model supply BANDS --ratios 5888 --seeds 21,22 --vdda-ppm-mv X --vddb-ppm-mv Y [--step-mv 90]
           [--rise-us 1] [--hold-us 100] [--range-mv 90] [loop options]
       Starts in Track at the worst-placed code for the ratio: among the bands that hold the target
@@ -228,6 +229,7 @@ void command_window(const Options& options)
     int worst_ratio = 0, worst_seed = 0;
     std::size_t count = 0;
     double total_square = 0, shortest_lock = 1e9;
+    std::size_t track_periods = 0, counting_periods = 0;
     for (int ratio : ratios)
         for (int seed : seeds) {
             auto trace = run_from_reset(settings, ratio, unsigned(seed), settle + lock_span);
@@ -248,6 +250,11 @@ void command_window(const Options& options)
                         ratio, seed, double(first) / REFERENCE_HZ * 1e6, locked_span * 1e6, result.windows,
                         result.worst / 1e3, result.rms / 1e3);
             shortest_lock = std::min(shortest_lock, locked_span);
+            for (std::size_t k = first; k < trace.logic.size(); ++k)
+                if (trace.logic[k].mode == MODE_TRACK) {
+                    ++track_periods;
+                    counting_periods += trace.logic[k].count_en ? 1 : 0;
+                }
             count += result.windows;
             total_square += result.rms * result.rms * double(result.windows);
             if (std::fabs(result.worst) >= std::fabs(worst.worst)) {
@@ -262,6 +269,8 @@ void command_window(const Options& options)
     print_count("window_count", (long long)count);
     print_value("window_rms_khz", std::sqrt(total_square / double(count)) / 1e3);
     print_value("window_lock_us", shortest_lock * 1e6);
+    // the integer check's share of the counter in Track
+    print_value("track_count_duty_pct", track_periods ? 100.0 * double(counting_periods) / double(track_periods) : 0);
     endings.print();
 }
 

@@ -76,6 +76,22 @@ else
     fail lock_small_noise "$(grep -v '^#' <<<"$out" | head -n 2 | tr '\n' ' ')"
 fi
 
+# A ring step of 25 MHz at 120 us, once the loop is in Track, slips the tracking loop to N + 1. The
+# integer check in Track must find the slip, leave Track for Acquire, and the loop must lock again at
+# N at each ratio and hold it, with no slip called while the ring was at N and every run ended.
+figure() { awk -v k="$1" '$1 == k { print $3; found = 1 } END { if (!found) print "none" }' <<<"$2"; }
+out=$("$model" lock "$cases/bands_even.txt" --ratios 5504,5888,6144 --seeds 1 --run-us 450 "${counter[@]}" \
+    --ring-step 25@120 2>&1)
+if [ "$(figure slips "$out")" = 3 ] && [ "$(figure false_slips "$out")" = 0 ] &&
+    [ "$(figure unended_runs "$out")" = 0 ] && [ "$(figure lock_unheld_runs "$out")" = 0 ] &&
+    awk -v t="$(figure lock_time_us "$out")" 'BEGIN { exit !(t > 120 && t < 300) }'; then
+    pass ring_step_relock
+else
+    fail ring_step_relock "$(grep -v '^#' <<<"$out" | tr '\n' ' ')"
+fi
+refuse ring_step_garbled "--ring-step '25' is not MHZ@US" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --ring-step 25
+
 # PVT step on the even table, one table scaled by 1.083 a trim code from code 4: band 15 at fine 512
 # runs at 1048.02 MHz / 1.083^2 = 893.54 MHz at code 2, where the walk starts, and / 1.083 = 967.70 MHz
 # at code 3. On the table with a band table for each code, 40 MHz apart, it runs at 928.02 MHz at code
