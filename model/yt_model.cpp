@@ -27,7 +27,8 @@ const char* HELP = R"(yt_model COMMAND ...
       and false_slips (those declared while the ring's mean over the 176 periods before lay within
       20 MHz of the target).
   yt_model trace BANDS --ratios R --seeds S --run-us T [loop options]
-      One run, printed every microsecond: mode, codes, flags and mean frequency.
+      One run, printed every microsecond: mode, codes, flags, mean frequency and the periods of the
+      microsecond with the counter enabled.
   yt_model step BANDS --ratios R --band B --fine F --write-cycle K --to R2 --cycles N --out FILE
       Starts in Acquire at band B and fine code F with the ring running, writes RATIO R2 at cycle K
       and runs N more cycles. FILE gets "cycle update fine freq_hz" for the period after every
@@ -283,15 +284,18 @@ void command_trace(const Options& options)
     int seed = parse_list(options.required("seeds"), "--seeds").front();
     double run = options.required_number("run-us") * 1e-6;
     auto trace = run_from_reset(settings, ratio, unsigned(seed), run);
-    std::printf("# time_us mode pvt coarse fine locked lock_lost search_failed freq_mhz\n");
+    std::printf("# time_us mode pvt coarse fine locked lock_lost search_failed freq_mhz counting\n");
     for (std::size_t k = 0; k + 40 <= trace.cycles.size(); k += 40) {
         double cycles = 0;
-        for (std::size_t i = k; i < k + 40; ++i)
+        int counting = 0;
+        for (std::size_t i = k; i < k + 40; ++i) {
             cycles += trace.cycles[i];
+            counting += trace.logic[i].count_en ? 1 : 0;
+        }
         const auto& out = trace.logic[k + 39];
-        std::printf("%.2f %d %d %d %d %d %d %d %.4f\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode, out.pvt,
+        std::printf("%.2f %d %d %d %d %d %d %d %.4f %d\n", double(k + 40) / REFERENCE_HZ * 1e6, out.mode, out.pvt,
                     out.coarse, out.fine, out.locked, out.lock_lost, out.search_failed,
-                    cycles / 40 * REFERENCE_HZ / 1e6);
+                    cycles / 40 * REFERENCE_HZ / 1e6, counting);
     }
 }
 

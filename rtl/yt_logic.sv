@@ -37,7 +37,8 @@ module yt_logic #(
     parameter int CHECK_LEAD    = 8,
     parameter int CHECK_PLAIN   = 24,
     parameter int SWEEP_CYCLES  = 32,
-    parameter int SWEEP_OFFSET  = 12
+    parameter int SWEEP_OFFSET  = 12,
+    parameter int UNDECIDED_RUN = 3
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -201,7 +202,7 @@ module yt_logic #(
   logic [TIMER_WIDTH-1:0] timer;
   logic                   go_search, go_local, go_trim, retarget_acquire, change, restart, clear;
   logic                   escape, slip_found, check_reading, track_count, sweep_up, sweep_down;
-  logic                   acq_update, track_update, window_update;
+  logic                   acq_update, track_update, window_update, excess_window;
   logic                   trimmed, probing;
   logic                   settled, lost, out_of_range, loss;
   logic                   checking, next_checking, check_timeout;
@@ -450,10 +451,13 @@ module yt_logic #(
   // Integer check in Track. The counter runs for the last CHECK_WINDOW cycles of every
   // CHECK_INTERVAL (a power of two), and its pairs are read from CHECK_LEAD cycles later. When the
   // first CHECK_PLAIN cycles give SLIP_PAIRS pairs, the check is judged there and the counter goes
-  // off. Otherwise the held phase sits where the counter cannot be read, so the fine code is offset
-  // by +SWEEP_OFFSET, nothing, -SWEEP_OFFSET and nothing again for SWEEP_CYCLES each. The loop
-  // turns each offset into a phase shift, which walks the phase either way and back with no net
-  // change of the mean frequency.
+  // off. Otherwise the held phase sits where the counter cannot be read. A slip nearly always
+  // leaves the lock monitor's window above LOCK_EXIT for microseconds, so only after such a window,
+  // or after UNDECIDED_RUN plain reads in a row that decided nothing, does the check go on to
+  // sweep: the fine code is offset by +SWEEP_OFFSET, nothing, -SWEEP_OFFSET and nothing again for
+  // SWEEP_CYCLES each. The loop turns each offset into a phase shift, which walks the
+  // phase either way and back with no net change of the mean frequency. A sweep that still reads
+  // too few pairs makes the next ones twice as wide, until a check decides.
   localparam int CHECK_WINDOW = CHECK_LEAD + CHECK_PLAIN + 4 * SWEEP_CYCLES;
   localparam int INTERVAL_WIDTH = $clog2(CHECK_INTERVAL);
   localparam logic [INTERVAL_WIDTH-1:0] COUNT_FROM = INTERVAL_WIDTH'(CHECK_INTERVAL - CHECK_WINDOW);
@@ -464,15 +468,17 @@ module yt_logic #(
   localparam logic [INTERVAL_WIDTH-1:0] DOWN_END   = DOWN_FROM + INTERVAL_WIDTH'(SWEEP_CYCLES);
 
   logic [INTERVAL_WIDTH-1:0] track_timer, track_next;
-  logic                      tracking, checked, plain_judge;
+  logic                      tracking, checked, plain_end, plain_judge, decided, suspect, wide;
+  logic [1:0]                undecided;
 
   assign tracking      = (mode == MODE_TRACK) && !fine_manual;
   assign track_next    = (tracking && next_mode == MODE_TRACK && !change) ? track_timer + 1'b1 : '0;
-  assign track_count   = track_next >= COUNT_FROM && !checked && !plain_judge;
   assign check_reading = tracking && track_timer >= READ_FROM && !checked;
-  assign plain_judge   = check_reading && track_timer == SWEEP_FROM - 1'b1 &&
-                         slip_pairs >= SLIP_WIDTH'(SLIP_PAIRS);
+  assign plain_end     = check_reading && track_timer == SWEEP_FROM - 1'b1;
+  assign plain_judge   = plain_end && slip_pairs >= SLIP_WIDTH'(SLIP_PAIRS);
+  assign track_count   = track_next >= COUNT_FROM && !checked && !(plain_end && (plain_judge || !suspect));
   assign check_judge   = plain_judge || (check_reading && track_timer == '1);
+  assign decided       = check_judge && slip_pairs >= SLIP_WIDTH'(SLIP_PAIRS);
   assign slip_found    = check_judge && slip;
   assign sweeping      = check_reading && track_timer >= SWEEP_FROM;
   assign sweep_up      = check_reading && track_timer >= SWEEP_FROM && track_timer < UP_END;
@@ -482,9 +488,28 @@ module yt_logic #(
     if (!reset_n) begin
       track_timer <= '0;
       checked     <= 1'b0;
+      suspect     <= 1'b0;
+      wide        <= 1'b0;
+      undecided   <= '0;
     end else begin
       track_timer <= track_next;
-      checked     <= (checked || plain_judge) && track_next != '0;
+      checked     <= (checked || (plain_end && (plain_judge || !suspect))) && track_next != '0;
+      if (!tracking || change) begin
+        suspect   <= 1'b0;
+        wide      <= 1'b0;
+        undecided <= '0;
+      end else if (excess_window) begin
+        suspect <= 1'b1;
+      end else if (decided) begin
+        suspect   <= 1'b0;
+        wide      <= 1'b0;
+        undecided <= '0;
+      end else if (check_judge) begin
+        wide <= 1'b1;
+      end else if (plain_end && !suspect) begin
+        undecided <= undecided + 1'b1;
+        suspect   <= undecided == 2'(UNDECIDED_RUN - 1);
+      end
     end
   end
 
@@ -590,6 +615,7 @@ module yt_logic #(
       .nudge_more      (nudge_more),
       .sweep_up        (sweep_up),
       .sweep_down      (sweep_down),
+      .sweep_wide      (wide),
       .code            (code),
       .fine            (fine),
       .therm           (therm)
@@ -630,7 +656,8 @@ module yt_logic #(
       .lock_exit   (lock_exit),
       .settled     (settled),
       .locked      (locked),
-      .lost        (lost)
+      .lost        (lost),
+      .excess_window(excess_window)
   );
 
   always_ff @(posedge clk or negedge reset_n) begin

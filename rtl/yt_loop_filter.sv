@@ -35,6 +35,7 @@ module yt_loop_filter #(
     input  logic               nudge_more,
     input  logic               sweep_up,
     input  logic               sweep_down,
+    input  logic               sweep_wide,
     output logic [9:0]         code,
     output logic [9:0]         fine,
     output logic [30:0]        therm
@@ -88,8 +89,8 @@ module yt_loop_filter #(
     if (check_offset) offset_code = offset_code + 12'(CHECK_OFFSET);
     if (nudge_offset) offset_code = offset_code + 12'(NUDGE_OFFSET);
     if (nudge_more)   offset_code = offset_code + 12'(NUDGE_OFFSET);
-    if (sweep_up)     offset_code = offset_code + 12'(SWEEP_OFFSET);
-    if (sweep_down)   offset_code = offset_code - 12'(SWEEP_OFFSET);
+    if (sweep_up)     offset_code = offset_code + (sweep_wide ? 12'(2 * SWEEP_OFFSET) : 12'(SWEEP_OFFSET));
+    if (sweep_down)   offset_code = offset_code - (sweep_wide ? 12'(2 * SWEEP_OFFSET) : 12'(SWEEP_OFFSET));
     next_code = offset_code[11] ? 10'h000 : offset_code[10] ? 10'h3ff : offset_code[9:0];
     for (int i = 0; i < 31; i++) next_therm[i] = (next_code[9:5] > 5'(i));
   end
