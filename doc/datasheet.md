@@ -346,8 +346,9 @@ bench is that of the run above.
   the lock monitor's window comparison.
 - A 5 % supply step costs the window-error row for the 50 us windows that hold it (126 to 169 kHz);
   a supply slew of at most 1.2 mV/us keeps it (see Supply).
-- In Track the counter is off, so a ring step past half the reference frequency would leave the
-  loop at N ± 1 with the lock flag high; no check in Track catches it.
+- In Track the counter is off but for a short integer check every 102.4 us, so a ring step past
+  half the reference frequency leaves the loop at N ± 1 with the lock flag high until the next check
+  finds the slip; near a step of 40 MHz that can take several checks (`notes/every-mode-ends.md`).
 - The walk reads a probe unambiguously to about 1.26 GHz, not the counter's 1.28 GHz, where the
   count step lies near the samples (a generated case of the logic bench); the highest probe at
   every corner and crossing is 949 to 965 MHz.

@@ -83,13 +83,24 @@ measures the counter-on shift at the found code (`count_shift_ppm`) and passes i
 step. At the start code the fitted table can lie up to 0.9 MHz from the transistors' first
 period, which moves the model's acquisition by up to 16 codes (`notes/step-comparison.md`).
 
+Every run of `yt_model lock` and `yt_model window` is also judged on how it ends. `unended_runs`
+counts the runs whose last period is in neither Track with the lock flag nor Failed, and `slips`
+the changes from Track to Acquire with no RATIO write, which the logic makes only when its integer
+check in Track calls a whole-cycle slip. A slip is false when the ring's mean frequency over the
+176 periods before it, the longest check, lay within half the reference of the target, and
+`false_slips` counts those. The window command also prints `track_count_duty_pct`, the share of
+periods in Track, from the lock flag's first rise, with the counter enabled. The counter-on shift
+(`--count-shift-ppm`) applies in those periods as in every other, so the lock-time and window
+figures include the check's cost. `--ring-step MHZ@US` adds a step to the ring frequency at a time,
+for a slip in Track.
+
 For the tracking loop's response, `yt_model phase-step` starts in Track at given codes, shifts the
 ring phase by a given number of sextants and lists the phase error against the ideal phase every
 microsecond. It prints the part of the step still left 1, 2, 3, 5 and 10 us after it.
 
 ## Logic bench
 
-`yt_logic_bench` runs the cases of `tests/cases/logic/cases.txt`, 85 at this revision. Each case
+`yt_logic_bench` runs the cases of `tests/cases/logic/cases.txt`, 133 at this revision. Each case
 starts from reset or from a preset on its own band table, with its ratio, RATIO writes, drift and
 noise, and is judged against its expectation, a lock at the end or a failed search with the lock
 flag never high, and against the checks for a false lock, a second PVT step and a search after lock
@@ -110,11 +121,20 @@ band 14, and 23.25 ends above the middle range of 128 to 895, where tracking hop
 write back to 23.0 then predicts fine 89, below the middle range, so the sequencer restarts the
 search, as the logic is designed to, and the check that the step makes no probe fails. The same
 step taken from a preset into Acquire at trim 4 passes. The second is a drift past band 0, whose
-hop from band 4 to band 3 at trim 3 lands 24 codes off and counts as a false lock for a microsecond
-(`notes/track-band-hop.md`). The third is a generated table whose band 15 at trim 2 runs 16 MHz
+hop from band 4 to band 3 at trim 3 lands 24 codes off and puts the 1 us mean near the 1 MHz
+false-lock limit for a microsecond (`notes/track-band-hop.md`). Over seeds 1 to 12 it fails in 6
+before the integer check in Track and in 5 with it, and the case's own seed now reads 1.02 MHz off
+(`notes/every-mode-ends.md`). The third is a generated table whose band 15 at trim 2 runs 16 MHz
 under the counter's 1.28 GHz wrap, where the walk's reading turns on the ring's phase against the
 count step and the failed search ends at trim 2 instead of 0 (`notes/counter-edge-drawn-block.md`).
 In the testbench the step to 23.25 hops and passes.
+
+Forty-eight cases cover every mode's end (`notes/every-mode-ends.md`). Four are the generated cold
+starts that once ended at a rail in Acquire, 37 start in Acquire in the band that holds the target
+nearest an end of its fine range (`preset_end=low` or `high`) on every corner's table, and seven
+step the ring by 30 MHz in Track (`ring_step`), which must drop the lock flag and lock again at N.
+For a ring step the false-lock check rests from the step until the lock flag next falls, for at
+most 210 us, two intervals of the integer check and its own length.
 
 Five cases hold a probe just under a ratio at which the sampled phase repeats every few cycles
 (`notes/probe-third-ratio.md`). Three run on the hand-made even table, where the band 16 probe at
@@ -198,4 +218,6 @@ at 10 MHz. Both tests were listed misses before the probe kept its nudge offset.
 trim 2, where the search's probe of band 16 runs at 906.3 MHz, near 68/3 of the reference, and that
 probe timed out. Over seeds 1 to 30 at the three ratios it did so at 23.0 in every run without noise
 (30 of 90), and in 9 of 90 runs at -120 dBc/Hz and 3 of 90 at -100 dBc/Hz. With the kept offset all
-270 runs lock, the slowest at 59.95 µs.
+270 runs lock, the slowest at 59.95 µs. On the same table and counter, a ring step of 25 MHz at 120 µs must
+leave each of the three runs with exactly one slip, none of them false, every run ended and a lock
+that holds, reached between 120 and 300 µs; `--ring-step` without its time must fail.

@@ -51,8 +51,8 @@ use. A preset start in Acquire or Track keeps the preset trim and never runs the
 | 1 | Start | off, then on | bias on, DAC, ring and counter on after `BIAS_CYCLES`, PVT after `SETTLE_CYCLES` more |
 | 6 | PVT | on | PVT trim chosen at band 15 and fine code 512, once after Start |
 | 2 | Search | on | band search at fine code 512 |
-| 3 | Acquire | on | acquisition loop and integer check |
-| 4 | Track | off | tracking loop, lock and loss-of-lock flags |
+| 3 | Acquire | on | acquisition loop and integer check; a code held at a rail, a ring past the fine detector's range or a check time-out searches again from the present band |
+| 4 | Track | off, on for the integer check | tracking loop, lock and loss-of-lock flags, an integer check every `CHECK_INTERVAL` cycles |
 | 5 | Failed | off | search or PVT step failed, codes held, leaves on a RATIO write or a restart through CONTROL |
 
 The modes keep their numbers from before the PVT state, which is why it comes last.
@@ -120,13 +120,34 @@ Acquisition settles once four groups of four differences in a row each sum to at
 The integer check then freezes the loop, offsets the fine code by `CHECK_OFFSET` so that the
 phase slides, and waits for 16 count pairs in a row that pass. When no pair is usable for 32 cycles, the
 fine code is raised by a further `NUDGE_OFFSET` until one is, and it drops back then. A check that has not passed in
-`CHECK_CYCLES` restarts the search. A count pair is used only when both samples lie in sextants
+`CHECK_CYCLES` searches again from the present band (see below). A count pair is used only when both samples lie in sextants
 `COUNT_EDGE` + 1 to `COUNT_EDGE` + 4, and one whose low bits read 00 only in the last two of them.
 The counter timing run on the drawn block (`notes/counter-edge-drawn-block.md`) finds the count
 stepping 4.33 to 5.22 sextants after entry into sampled sextant 0 at tt, ss and ff, with stale
 upper bits read no later than 7.16 (the counter bench at ss). With `COUNT_EDGE` at 5 the check
 drops sextants 4 and 5, uses 0 to 3, and reads 00 counts only in sextants 2 and 3, at least 0.84
 sextant past the last stale read.
+
+The fine detector reads the ring only within half the reference (20 MHz) of the target, and beyond
+that it aliases. A start at the very end of a band's fine range can settle toward N + 1: with the
+code at 1023 and the ring 33 MHz fast, the detector reads 7 MHz slow and holds the code at the rail,
+so acquisition never settles and no check runs. Acquisition therefore leaves for a search in three
+cases, each with the counter that runs in Acquire:
+
+| Condition | Measure |
+|---|---|
+| the fine code at 0 or 1023 for `RAIL_RUN` (8) acquisition updates in a row | a target outside the band, or a ring aliased into reading the wrong way |
+| more than half of a block of `WATCH_PAIRS` (8) usable count pairs read one ring cycle more, or one less, than the detector implies | the ring more than about 20 MHz from the target |
+| an integer check without 16 passing pairs in `CHECK_CYCLES` | the loop settled on a wrong integer |
+
+That search starts at the present band instead of band 0 and steps by one band: down while its
+probes at mid-scale run fast, up while they run slow, until a probe crosses the target, and it keeps
+the nearer of the last two bands as the full search does. Each probe measures the error with the
+counter, so the band is never stepped toward the rail on the detector's reading, which would take
+the ring further from N. A ring one integer off lies two to three bands away, so this search takes
+two or three probes where a restart from band 0 took about 30 us. A local search that reaches band 0
+fast or band 31 slow, or a probe without four usable pairs, ends in Failed as the full search does.
+With coarse_manual or fine_manual set no local search is made.
 
 ## Tracking
 
@@ -146,13 +167,68 @@ in `notes/loop-margins.md`.
 When an update takes the fine code above 895 (below 128), the band moves up (down) by one and the
 fine code down (up) by `BAND_HOP` on the next edge, without clearing the detector or the lock
 monitor, so tracking follows slow drift across band edges (`notes/track-band-hop.md`). With
-coarse_manual set no hop is made.
+coarse_manual set no hop is made. The window is judged on the loop's own code, without the integer
+check's offsets, and not while the check sweeps, since the loop then moves the code against each
+offset.
+
+### Integer check in Track
+
+In Track the counter is off and the detector sees only the fraction of N, so a ring step of more
+than 20 MHz would leave the loop at N + 1 or N - 1 with the lock flag up. The integer check turns
+the counter on for the last cycles of every `CHECK_INTERVAL` (4096 cycles, 102.4 us), counted from
+the entry into Track. The tracking loop keeps running through it.
+
+| Cycles of the check | Counter | Fine code | Pairs |
+|---|---|---|---|
+| `CHECK_LEAD` (8) | on | loop | not read, the counter starts |
+| `CHECK_PLAIN` (24) | on | loop | read; with `SLIP_PAIRS` (4) or more the check is judged here, and with fewer it ends here undecided unless a slip is suspected; the counter then goes off |
+| `SWEEP_CYCLES` (32) | on | loop + `SWEEP_OFFSET` (12) | read |
+| `SWEEP_CYCLES` | on | loop | read |
+| `SWEEP_CYCLES` | on | loop - `SWEEP_OFFSET` | read |
+| `SWEEP_CYCLES` | on | loop | read, then judged |
+
+A held phase can sit where no count pair is readable: the edge guard drops two of six positions,
+and with the ripple window up to four. The sweep moves such a phase without moving the mean
+frequency. It runs only when a slip is suspected, because its phase swing moves a 10 us mean by up
+to about 25 kHz, which the lock-time row's 10 us windows feel. While the loop pulls the ring across
+the detector's alias point, a slip lifts the lock monitor's 120-difference window above LOCK_EXIT
+for a few microseconds, so any judgement above LOCK_EXIT in Track raises the suspicion until a
+check decides. A step that lands the ring close to N + 1 or N - 1 may not (steps of 38 to 41 MHz
+at 23.0 in the model, `notes/every-mode-ends.md`), so `UNDECIDED_RUN` (3) plain reads in a row that decide nothing raise it too. A sweep that still reads
+fewer than `SLIP_PAIRS` pairs doubles the offset of the following sweeps until a check decides, so a
+phase held in the middle of the widest unreadable stretch, two sextants from a readable position
+either way, is read within a few intervals.
+
+The loop turns each offset into a phase shift that approaches the offset's frequency times the
+loop's time constant of 0.84 us. After 32 cycles of 12 LSB at the fitted tables' 37 to 45 kHz that
+is 0.23 to 0.28 ring cycles, so the phase swings about one and a half sextants either way and back,
+which reaches a readable position from the middle of an unreadable stretch of two. With the fine
+step at its 100 kHz limit, 12 LSB moves the 1 us mean by at most about 0.7 MHz, inside the logic
+bench's 1 MHz false-lock limit; 16 LSB crossed it on a table 2.06 times the tt table's spread.
+
+A pair that reads one ring cycle more (less) than the detector implies counts as over (under). A
+slip is called only when at least `SLIP_PAIRS` pairs were read and more than half of them are over,
+or more than half under. At N a single difference that wraps by a whole cycle makes only its own
+pair disagree, so one pair never calls a slip. A slip clears the lock flag, sets lock_lost and
+returns to Acquire with the counter on, where the counter's pairs read the ring past the detector's
+range and acquisition searches again from the present band. A check with fewer than `SLIP_PAIRS`
+pairs decides nothing, and the next interval checks again.
+
+The counter's cost is its duty: on for 32 cycles in a check that ends after the plain read and for
+160 in one that sweeps, 0.8 % and 3.9 % of the interval. Averaged over Track from the lock flag on,
+the model gives a counter duty of 1.06, 0.91 and 0.94 % at tt, ss and ff with the fitted noise, and
+1.17, 1.07 and 1.12 % with the noise raised to -85 dBc/Hz, where the lock monitor suspects a slip
+more often (`yt_model window` on the model bench's fitted tables, 24 and 90 runs of 1 ms a corner,
+`notes/every-mode-ends.md`). The counter's average power in Track is its power while counting
+times that duty, which the power row, judged with the counter off, leaves out. With the counter on
+the ring runs 52 to 256 ppm fast at ff to ss (`count_shift_ppm`), which the loop takes out as it
+does the sweep.
 
 The lock monitor judges the 120-difference window at the end of every 40 differences (1 us), apart
 from the loop's updates. Lock is flagged after four judgements in a row below LOCK_ENTER and cleared
 after `EXIT_RUN` (8) in a row above LOCK_EXIT, so a slip that a supply step leaves in three or four
 windows does not clear it (`notes/loop-margins.md`). Loss of lock sets lock_lost and restarts the
-search. It is called when an update leaves the fine code above 895 in band 31 or below 128 in band 0
+search from band 0; a slip that the integer check calls sets lock_lost too. It is called when an update leaves the fine code above 895 in band 31 or below 128 in band 0
 (outside 128 to 895 in any band with coarse_manual set), and after 16 judgements in a row above
 LOCK_EXIT.
 At the -85 dBc/Hz noise limit the window has about 270 kHz rms of error with this loop
@@ -182,6 +258,15 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | EXIT_RUN | 8 | lock monitor judgements in a row above LOCK_EXIT that clear the lock flag |
 | LOSS_RUN | 16 | lock monitor judgements in a row above LOCK_EXIT that count as loss of lock |
 | BAND_HOP | 392 | fine codes taken off (added to) the fine code when tracking moves up (down) a band, the band step of the present DAC at tt, ss and ff within 27 codes |
+| RAIL_RUN | 8 | acquisition updates in a row with the fine code at 0 or 1023 before the search from the present band |
+| WATCH_PAIRS | 8 | usable count pairs in each block that Acquire judges for a ring past the detector's range |
+| SLIP_PAIRS | 4 | fewest count pairs on which a slip is called |
+| CHECK_INTERVAL | 4096 (102.4 us) | cycles from one integer check in Track to the next, a power of two |
+| CHECK_LEAD | 8 | cycles of counter before its pairs are read |
+| CHECK_PLAIN | 24 | cycles of pairs read without an offset |
+| SWEEP_CYCLES | 32 | cycles of each of the four parts of the sweep |
+| SWEEP_OFFSET | 12 | fine LSB of the sweep's offsets, doubled after a sweep that decided nothing |
+| UNDECIDED_RUN | 3 | plain reads in a row that decide nothing before the check sweeps without a window above LOCK_EXIT |
 
 ## Registers
 
@@ -207,7 +292,7 @@ Reads of an unused address return zero, and writes to a read-only field are igno
 | 0x7 | MANUAL_PVT | rw | [2:0] | 4 | manual trim |
 | 0x8 | STATUS | r, w1c | [2:0] mode | 0 | sequencer state |
 | | | | [3] locked | 0 | |
-| | | | [4] lock_lost | 0 | write 1 to clear |
+| | | | [4] lock_lost | 0 | loss of lock or a slip in Track, write 1 to clear |
 | | | | [5] search_failed | 0 | write 1 to clear |
 | | | | [6] confirmed | 0 | integer check passed |
 | | | | [7] count_en | 0 | |

@@ -14,4 +14,5 @@ closed-loop cases at 21.5, 23.0 and 24.0 handed off and locked. `COUNT_EDGE` mus
 counter steps relative to the sampled sextant, which the counter bench does not measure yet.
 
 A check that has not confirmed the count within `CHECK_CYCLES` (512 cycles) now restarts the band
-search, because the fine detector alone cannot leave a wrong integer.
+search, because the fine detector alone cannot leave a wrong integer. That search now starts at the
+present band (`every-mode-ends.md`).

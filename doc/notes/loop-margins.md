@@ -84,4 +84,5 @@ a hop 24 codes off), passes and is no longer listed.
 A supply step of 300 ppm/mV or more on the even test table (25 MHz and more, past half the
 reference frequency) leaves the loop in Track at N ± 1, 40 MHz off, with the lock flag high: in Track
 the counter is off and the detector sees only the fraction of N. The measured pushing at every
-corner, 85 to 100 ppm/mV, moves the ring 7 to 8 MHz for 5 %, a third of the way there.
+corner, 85 to 100 ppm/mV, moves the ring 7 to 8 MHz for 5 %, a third of the way there. The integer check in
+Track now finds such a slip (`every-mode-ends.md`).

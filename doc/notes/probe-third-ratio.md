@@ -107,7 +107,8 @@ nothing there ends a run at the rail. In the one traced, at 23.0, the search kep
 MHz over band 14 at 916.2 MHz, and acquisition drove the code up from there. We have not traced them
 further. The preset failures are the same runs before and after. In the three traced, the preset put
 the target at fine code 0 or 1023 of its band, and the loop ran the code to a rail while the ring
-started up.
+started up. Acquisition now leaves such a rail for a search from the present band, and the logic
+bench holds preset starts at both fine-range ends (`every-mode-ends.md`).
 
 ## Integer check
 
