@@ -101,8 +101,8 @@ bands.txt $(cat model_options.txt) --ratios 5504,5888,6144 --seeds 1,...,8 --run
 | ff before | 53.5 us | 67.2 kHz | 98.1 and 14.82 kHz | 61.0 kHz |
 | ff after | 53.5 us | 94.3 kHz | 95.3 and 14.70 kHz | 66.2 kHz |
 
-Lock times over seeds 1 to 40 at tt and ss (120 runs each) are the same run for run before and after
-the kept design, worst 59.6 and 68.7 us. The 90-run window figures have the same mean of the runs'
+Lock times over seeds 1 to 40 at tt, ss and ff (120 runs each) are the same run for run before and
+after the kept design, worst 59.6, 68.7 and 53.5 us, with no run unheld. The 90-run window figures have the same mean of the runs'
 worst windows within 0.6 kHz at each corner, and one run of 90 above 85 kHz at tt and ss after, one
 and four before; the 110.4 kHz run at ss is the same run before and after. The 24-run figure at ff
 rose from 67.2 to 94.3 kHz in one run (24.0, seed 13), whose path differs from the first check on;
