@@ -101,11 +101,13 @@ bands.txt $(cat model_options.txt) --ratios 5504,5888,6144 --seeds 1,...,8 --run
 | ff before | 53.5 us | 67.2 kHz | 98.1 and 14.82 kHz | 61.0 kHz |
 | ff after | 53.5 us | 94.3 kHz | 95.3 and 14.70 kHz | 66.2 kHz |
 
-At the two crossings, on the tables of the same bench run at ss, -40 C and at ff, 85 C, 1.71 V, the
+At the two crossings, on the tables that the model bench writes at ae40796 at ss, -40 C and at ff,
+85 C, 1.71 V, the
 24 lock runs give 55.0 and 62.3 us before and after, and the 24 window runs 83.9 and 87.8 kHz before
 and 87.7 and 91.2 kHz after (rms 14.49 to 14.59 and 15.01 to 15.11 kHz), with no unended run and no
-slip. The sweep's phase swing and the counter-on shift move a 50 us mean by up to about 5 kHz where
-a check falls at a window's end, which matches these few kHz at the worst window.
+slip. By the loop's time constant of 0.84 us, the sweep's phase swing and the counter-on shift move
+a 50 us mean by up to about 5 kHz where a check falls at a window's end, of the order of these
+changes of the worst window.
 
 Lock times over seeds 1 to 40 at tt, ss and ff (120 runs each) are the same run for run before and
 after the kept design, worst 59.6, 68.7 and 53.5 us, with no run unheld. The 90-run window figures have the same mean of the runs'
