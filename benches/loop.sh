@@ -193,6 +193,9 @@ for phase in $SPUR_PHASES_PS; do
 done > spur_phases.txt
 "$TOOLS/power" spur_0/tracking.wave --pair "v(vdda),i(vdda_src)" --pair "v(vddb),i(vddb_src)" --deliver \
     --from ${SPUR_FROM_NS}e-9 --to ${SPUR_TO_NS}e-9 > power.meas
+# share of each ring cycle that lo spends above half of vddb, at the mixer gates
+"$TOOLS/edges" spur_0/tracking.wave --duty --col "v(lo)" --half-of "v(vddb)" \
+    --from ${SPUR_FROM_NS}e-9 --to ${SPUR_TO_NS}e-9 > lo_duty.meas || fail "no duty cycle of lo in spur_0/tracking.wave"
 
 # sampler aperture at the ratio-step run's 25 ns ref edge, and the samplers' tracking lag over the run
 aperture_ps=$(yt_aperture_ps ratio_step/step.wave)
@@ -252,6 +255,7 @@ awk 'NR == 1 || $2 > worst { worst = $2 } NR == 1 || $2 < best { best = $2 }
 echo "carrier_mhz = $(calc "$(yt_value spur_0/spur.meas carrier_hz) / 1e6")"
 echo "# run: tracking, reference 0 ps late"
 echo "analog_power_mw = $(calc "$(yt_value power.meas power_w_total) * 1e3")"
+echo "lo_duty_pct = $(yt_value lo_duty.meas duty_pct)"
 echo "# run: ratio step, whole IP on transistors in acquisition from band $BAND fine $FINE, RATIO $RATIO to $STEP_RATIO on cycle $STEP_WRITE_CYCLE, $STEP_CYCLES cycles after, against the loop model"
 for figure in step_dev_pct step_worst_cycle step_periods step_skipped_periods step_update_dev_pct step_updates \
               step_model_updates step_unmatched_updates step_final_code step_final_mhz; do

@@ -14,6 +14,8 @@ const char* help_text =
     "             [--min-edges N] [--out EDGEFILE]\n"
     "       edges FILE --ring A,B,C --level V --ref REFFILE --out COUNTFILE [--hyst V]\n"
     "             [--from T] [--to T]\n"
+    "       edges FILE --duty --col NAME (--level V | --half-of SUPPLY) [--hyst V]\n"
+    "             [--from T] [--to T] [--min-cycles N]\n"
     "\n"
     "Edge mode finds the rising (or, with --falling, falling) crossings of column NAME\n"
     "through level V, by linear interpolation between samples, inside [--from, --to]\n"
@@ -28,6 +30,12 @@ const char* help_text =
     "It writes one count per reference interval to COUNTFILE and prints\n"
     "  intervals, ring_steps_min, ring_steps_max, ring_steps_mean, invalid_states\n"
     "where invalid_states counts the entries into state 000 or 111.\n"
+    "\n"
+    "Duty mode takes every whole cycle of NAME inside [--from, --to], from one rising\n"
+    "crossing to the next, and the share of it that NAME spends above the level: V, or\n"
+    "with --half-of half of column SUPPLY at each sample. It prints\n"
+    "  cycles, duty_pct (mean over the cycles), duty_min_pct, duty_max_pct, freq_hz\n"
+    "and fails with fewer than --min-cycles whole cycles (default 2).\n"
     "\n"
     "--hyst V arms a crossing only after the signal has been V beyond the level on\n"
     "the other side, which rejects ringing around the threshold (default 0).\n"
@@ -149,12 +157,77 @@ void ring_mode(const yt::Options& options, const std::string& path)
     yt::print_count("invalid_states", invalid);
 }
 
+void duty_mode(const yt::Options& options, const std::string& path)
+{
+    std::string name = options.required("col");
+    double hysteresis = options.number("hyst", 0);
+    double min_cycles = options.number("min-cycles", 2);
+    if (options.has("level") == options.has("half-of"))
+        throw yt::UsageError("--duty takes exactly one of --level and --half-of");
+
+    // the signal less its level, which then crosses zero
+    yt::Waveform wave;
+    double level = 0;
+    if (options.has("half-of")) {
+        wave = yt::read_waveform(path, {name, options.get("half-of")});
+        for (std::size_t i = 0; i < wave.time.size(); ++i)
+            wave.columns[0][i] -= 0.5 * wave.columns[1][i];
+    } else {
+        wave = yt::read_waveform(path, {name});
+        level = options.required_number("level");
+    }
+    yt::Window window = yt::resolve_window(wave, options, 2);
+
+    std::vector<yt::Crossing> all;
+    yt::find_crossings(wave, 0, level, hysteresis, all);
+    std::vector<yt::Crossing> inside;
+    for (const auto& crossing : all)
+        if (crossing.time >= window.from && crossing.time <= window.to)
+            inside.push_back(crossing);
+
+    std::vector<double> duty;
+    double first_rise = 0, last_rise = 0;
+    std::size_t k = 0;
+    while (k < inside.size() && !inside[k].rising)
+        ++k;
+    while (k < inside.size()) {
+        std::size_t next = k + 1;
+        while (next < inside.size() && !inside[next].rising)
+            ++next;
+        if (next == inside.size())
+            break;
+        if (next - k != 2)
+            throw yt::Failure(path + ": " + std::to_string(next - k - 1) + " falling crossings of " + name +
+                              " in the cycle from " + yt::format_number(inside[k].time) + " s, expected 1");
+        double period = inside[next].time - inside[k].time;
+        duty.push_back((inside[k + 1].time - inside[k].time) / period);
+        if (duty.size() == 1)
+            first_rise = inside[k].time;
+        last_rise = inside[next].time;
+        k = next;
+    }
+    if (duty.size() < std::max(1.0, min_cycles))
+        throw yt::Failure(path + ": " + std::to_string(duty.size()) + " whole cycles of " + name +
+                          " in the window, need at least " + std::to_string(int(std::max(1.0, min_cycles))));
+
+    double sum = 0;
+    for (double share : duty)
+        sum += share;
+    yt::print_count("cycles", static_cast<long long>(duty.size()));
+    yt::print_value("duty_pct", 100 * sum / double(duty.size()));
+    yt::print_value("duty_min_pct", 100 * *std::min_element(duty.begin(), duty.end()));
+    yt::print_value("duty_max_pct", 100 * *std::max_element(duty.begin(), duty.end()));
+    yt::print_value("freq_hz", double(duty.size()) / (last_rise - first_rise));
+}
+
 void run(const yt::Options& options)
 {
     if (options.positional.size() != 1)
         throw yt::UsageError("expected exactly one waveform file");
     if (options.has("ring"))
         ring_mode(options, options.positional[0]);
+    else if (options.has("duty"))
+        duty_mode(options, options.positional[0]);
     else
         edge_mode(options, options.positional[0]);
 }
@@ -164,5 +237,6 @@ void run(const yt::Options& options)
 int main(int argc, char** argv)
 {
     return yt::run_tool("edges", help_text, argc, argv, run,
-                        {"col", "level", "hyst", "from", "to", "min-edges", "out", "ring", "ref"}, {"falling"});
+                        {"col", "level", "hyst", "from", "to", "min-edges", "out", "ring", "ref", "half-of", "min-cycles"},
+                        {"falling", "duty"});
 }

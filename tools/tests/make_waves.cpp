@@ -81,6 +81,23 @@ double trapezoid(double cycles, double rise_cycles)
     return 1.8 * high;
 }
 
+// 0 .. 1 pulse of the phase in cycles, high for the share duty, linear edges of rise_cycles
+// centred on the whole cycles (rising) and on duty (falling)
+double pulse(double cycles, double duty, double rise_cycles)
+{
+    double x = cycles - std::floor(cycles);
+    double half = 0.5 * rise_cycles;
+    if (x < half)
+        return (x + half) / rise_cycles;
+    if (x < duty - half)
+        return 1;
+    if (x < duty + half)
+        return 1 - (x - duty + half) / rise_cycles;
+    if (x < 1 - half)
+        return 0;
+    return (x - 1 + half) / rise_cycles;
+}
+
 // Three ring nodes and a 40 MHz reference whose rising edges sit at a known ring phase
 void ring(const std::string& path, double ratio, double phase_sixths)
 {
@@ -483,6 +500,15 @@ void run(const std::string& folder)
                double fraction = std::min(1.0, std::max(0.0, (t - 0.5e-6) / 1e-12));
                return -1e-3 - 2e-3 * fraction;
            }});
+
+    // LO pulses of 30 and 70 % duty at 920 MHz, 110 ps edges, swinging to a 1.6 V supply with
+    // 20 mV of ripple, so they cross half the supply exactly at the edges' middles
+    const double flo = 920e6, first_rise = 1.3e-9;
+    auto supply = [=](double t) { return 1.6 + 0.02 * std::sin(2 * pi * 37e6 * t); };
+    write(folder + "/duty.txt", time_grid(200e-9, 10e-12), {"v(lo30)", "v(lo70)", "v(vddb)"},
+          {[=](double t) { return supply(t) * pulse(flo * (t - first_rise), 0.3, 110e-12 * flo); },
+           [=](double t) { return supply(t) * pulse(flo * (t - first_rise), 0.7, 110e-12 * flo); },
+           supply});
 
     kick_waves(folder, "kicks_plus", 1);
     kick_waves(folder, "kicks_minus", -1);

@@ -130,6 +130,29 @@ check ring_invalid "ring_steps_min:135:0 invalid_states:360:0" \
     "$edges" "$work/ring.txt" --ring 'v(xosc.a),v(xosc.b),v(xosc.d)' --level 0.9 --ref "$work/ref_edges.txt" \
     --out "$work/counts_invalid.txt"
 
+# duty: 30 and 70 % pulses at 920 MHz on a 1.6 V supply, 183 whole cycles from 1.3 ns; both
+# edges at a fixed 0.9 V sit 0.0625 of the 110 ps edge inside, so the duty reads about 1.26 points low
+check duty_30 "cycles:183:0 duty_pct:30:0.001 duty_min_pct:30:0.001 duty_max_pct:30:0.001 freq_hz:920e6:0.001%" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo30)' --half-of 'v(vddb)'
+check duty_70 "cycles:183:0 duty_pct:70:0.001 duty_min_pct:70:0.001 duty_max_pct:70:0.001" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo70)' --half-of 'v(vddb)'
+check duty_window "cycles:91:0 duty_pct:70:0.001" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo70)' --half-of 'v(vddb)' --from 50e-9 --to 150e-9
+check duty_fixed_level "duty_pct:28.73:0.03" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo30)' --level 0.9
+refuse duty_missing_file "nothing.txt: cannot open file" \
+    "$edges" "$work/nothing.txt" --duty --col 'v(lo)' --half-of 'v(vddb)'
+refuse duty_missing_supply "duty.txt: no column 'v\(vdda\)'" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo30)' --half-of 'v(vdda)'
+refuse duty_garbled_row "wave_garbled.txt: line 4: not a number: '9.2000x000e-01'" \
+    "$edges" "$cases/wave_garbled.txt" --duty --col 'v(lo)' --level 0.9
+refuse duty_no_crossing "duty.txt: 0 whole cycles of v\(lo30\) in the window, need at least 2" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo30)' --level 1.7
+refuse duty_short_window "duty.txt: 1 whole cycles of v\(lo30\) in the window, need at least 2" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo30)' --half-of 'v(vddb)' --from 10e-9 --to 12.5e-9
+refuse duty_two_levels "--duty takes exactly one of --level and --half-of" \
+    "$edges" "$work/duty.txt" --duty --col 'v(lo30)' --half-of 'v(vddb)' --level 0.9
+
 # spur: AM plus PM sidebands of -30 and -45 dBc, in both orders
 check spur_upper_worse "carrier_hz:920.3e6:50e3 carrier_dbfs:-0.915:0.1 spur_upper_dbc:-30:0.3 spur_lower_dbc:-45:0.3 ref_spur_dbc:-30:0.3 ref_periods:40:0" \
     "$spur" "$work/spur_upper.txt" --col 'v(lo)' --from 10e-9 --to 1.01e-6

@@ -20,6 +20,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 |---|---|---|
 | `edges` | `edges tran.txt --col v(lo) --level 0.9 --from 2e-6 --out lo_edges.txt` | `edges`, `freq_hz`, `t_first_s`, `t_last_s` |
 | `edges` (ring) | `edges tran.txt --ring v(xosc.a),v(xosc.b),v(xosc.c) --level 0.75 --ref ref_edges.txt --out steps.txt` | `intervals`, `ring_steps_min`, `ring_steps_max`, `ring_steps_mean`, `invalid_states` |
+| `edges` (duty) | `edges tran.txt --duty --col v(lo) --half-of v(vddb) --from 41e-9 --to 191e-9` | `cycles`, `duty_pct`, `duty_min_pct`, `duty_max_pct`, `freq_hz` |
 | `spur` | `spur tran.txt --col v(lo) --from 2e-6 --to 4e-6 --fmin 700e6 --fmax 1.2e9` | `carrier_hz`, `carrier_dbfs`, `spur_upper_dbc`, `spur_lower_dbc`, `ref_spur_dbc`, `ref_periods`, `bin_hz` |
 | `power` | `power tran.txt --pair v(vdda),i(vdda) --pair v(vddb),i(vddb) --deliver --from 2e-6` | `power_w_0`, `power_w_1`, ..., `power_w_total` |
 | `ringfit bands` | `ringfit bands bands.txt --steps fine_sweep.txt` | `f_low_mhz`, `f_high_mhz`, `band_overlap_pct`, `band_overlap_band`, `gain_max_hz_per_a`, `gain_max_band`, `fine_codes`, `fine_step_min_na`, `fine_step_max_na`, `fine_step_khz` |
@@ -45,6 +46,8 @@ The ring mode of `edges` counts the crossings of the three ring nodes in either 
 Each sampler is a transmission gate that turns off over a window: its NMOS as refn falls and its PMOS as refp rises. A tap edge inside that window is caught mid-swing and may resolve either way, which the loop takes as one quantisation step, so `--ref-end` lists the window ends, one per instant, each after its instant and before the next. `--ref` and `--ref-end` each take a comma-separated list of files, one time per instant in every file; the instant is the earliest of them (the first gate leaving its rail) and the end the latest (the last gate at the other rail). `aperture_ps` is the widest window over the instants read, and `sextants_sampled` counts the distinct valid sextants, so a run whose ring phase slides shows that it met all six. A sample is then in flight when a tap crossing lies between its instant and its end, and an interval is a count error only when a sample is invalid or the difference between sampled advance and ring count, taken modulo 6 into -3 to 2, exceeds the number of in-flight samples at its ends. With `--ref-end` each state bit is also checked against its own tap, the i-th column of `--ring` being the tap sampled into the i-th column of `--state`. A bit whose tap has no crossing inside the sample's window must equal that tap's level at the instant, and only the bit of a tap with an edge in flight may read either way, so a sample that fails this is wrong and both of its intervals are count errors. This matters because an aperture nearly as wide as a sextant leaves almost every sample in flight, and two swapped samplers, which reverse the state order and read 2 sextants off, would then pass on the difference alone. `count_mismatches` keeps the plain comparison, and the `--out` file gains the columns `in_flight` and `wrong_ends` (wrong samples at the interval's ends). While its gate is on, a hold node trails its tap by 60 to 100 ps, and the flip-flop reads the hold node, so a tap edge just before the instant may not have reached it. `--hold` (with `--ref-end`) names the three hold nodes in the order of `--ring`. Each hold crossing is paired with the latest like crossing of its tap up to 250 ps before it, and the mean difference is that sampler's lag; unpaired crossings, such as a hold node catching up when its gate reopens, are left out, and fewer than 3 pairs fail. Every use of a tap then moves later by its lag: its crossings for the count and the in-flight test, and its level for the bit check, read at instant - lag. A hold node that lies between 30 % and 70 % of the swing (0.6 to 1.4 times the level) at its sample's aperture end was caught mid-swing, because a slow tap edge can cross just before the aperture and still be moving when the gate turns off, so its bit may read either way too and the sample is in flight. `tracking_lag_ps` is the largest lag and `tracking_lag_pairs` the smallest pair count. `--from T` leaves out the hold crossings before T. With `--lag-only` the tool takes only `--ring`, `--hold`, `--level`, `--from` and `--hyst`, prints `tracking_lag_ps` and `tracking_lag_pairs` from whatever stretch of the wave the samplers track in, and fails when a sampler has fewer than 3 pairs, so a run of one ref edge gives the lag without the three sampling instants that the full check needs. With `--fine`, the ten code bits (MSB first) give the first instant whose code leaves `--preset`, and `correction_sign` is 1 when that step goes the `--target` way. A run in which the code never moves fails rather than print a sign.
 
 With `--count` (five retimed counter bits, MSB first, the low two in Gray order) the sampled sextants are unwrapped with the ring count into a running position P, and each count is compared with floor((P - E) / 6) plus a constant. `count_edge` is the sextant in which the low bits step, `count_edge_split` is 1 when the samples in that sextant read both sides, and a sample whose low bits read 00 and match while its upper bits do not is stale. `ripple_last` is the largest distance of a stale sample from the edge, in sextants, and `ripple_window` one more, the smallest window that rejects them all. `count_misreads` counts samples wrong in any other way outside the edge sextant. An invalid sample fails the run, because the position cannot be unwrapped past it. The same placement is then made to a hundredth of a sextant on the ring's own position: each sample lies between the tap crossings (lag included) around the middle of its aperture, its whole part offset as most samples share with the sampled position. `count_step` is the middle of the widest arc of places S from 0 to 6 at which the fewest low-bit values disagree with floor((P - S) / 6) plus a constant, `count_step_low` and `count_step_high` that arc's ends, and `count_step_misfits` the values that still disagree, samples caught in flight at the step. `stale_reads` counts the samples whose low bits read 00 and agree with S while the upper bits do not, and `ripple_end` is S plus the largest distance past S of such a read. The test waves step their count at 2.0, 2.6 and 1.6 sextants with the sampled position stepping 0.4 sextant, and the placed step lies within 0.2 of each.
+
+The duty mode of `edges` takes every whole cycle in the window, from one rising crossing to the next, and the share of it spent above the level. With `--half-of` the level is half of the named supply column at each sample, so a buffer output that swings to a rippling supply is read at its own mid-rail. The test pulses of 30 and 70 % duty ride a 1.6 V supply with 20 mV of ripple and read within 0.001 points of their duty, and a fixed 0.9 V level reads the 30 % pulse 1.26 points low, because its edges are then crossed above their middles. Swapped edges would read 70 for 30.
 
 `spur` resamples at 20 GHz by default. Each sample is the mean of the piecewise-linear waveform over its sample period, because point sampling lets the edge harmonics of a square LO alias near the carrier. With the default resampling, a 920 MHz trapezoid LO whose edges move by 2 ps at 40 MHz reads -44.77 dBc against the expected -44.76 dBc, and point sampling reads -44.88 dBc. The window must hold at least 8 reference periods. Below about 6 the sideband lobes lose their inner bins to the carrier's lobe and a -30 dBc sideband reads 1 to 6 dB low.
 
