@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter power-blocks test tool-tests model-tests flow-tests signoff clean
 
 all: loop
 
@@ -56,6 +56,12 @@ pushing: tools layout
 COUNTER_OUT ?= $(BUILD)/counter
 counter: tools layout
 	signoff sim signoff/studies/counter.toml counter --corner tt,ss,ff -j 3 --out $(COUNTER_OUT)
+
+# analog power by block at tt, the loop bench's tracking run with every block's supply read apart,
+# outside CI (doc/notes/power-by-block.md)
+POWER_OUT ?= $(BUILD)/power-blocks
+power-blocks: tools layout
+	signoff sim signoff/studies/power.toml power_blocks --corner tt --out $(POWER_OUT)
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test

@@ -143,6 +143,22 @@ for block in sampler_tap sampler_gate flop ref_path buffer_tap counter_tap dummy
     echo "${block}_uw = $(uw $block)"
 done
 echo "vddb_rest_uw = $(calc "$vddb_uw - $(uw sampler_tap) - $(uw sampler_gate) - $(uw flop) - $(uw ref_path) - $(uw buffer_tap) - $(uw counter_tap) - $(uw dummy_tap) - $(uw counter) - $(uw buffer)")"
+echo "# blocks, each tap with its own first stage on vring"
+sampler_total=$(calc "$(uw sampler_tap_vring) + $(uw sampler_tap)")
+flop_total=$(calc "$(uw sampler_gate) + $(uw flop)")
+counter_total=$(calc "$(uw counter_tap_vring) + $(uw counter_tap) + $(uw counter)")
+buffer_total=$(calc "$(uw buffer_tap_vring) + $(uw buffer_tap) + $(uw buffer)")
+dummy_total=$(calc "$(uw dummy_tap_vring) + $(uw dummy_tap)")
+overhead=$(calc "$(uw bias) + $(uw dac) - $dac_out_uw")
+echo "block_ring_uw = $(uw ring)"
+echo "block_dac_bias_uw = $overhead"
+echo "block_sampler_taps_uw = $sampler_total"
+echo "block_samplers_flops_uw = $flop_total"
+echo "block_counter_uw = $counter_total"
+echo "block_buffer_uw = $buffer_total"
+echo "block_dummy_tap_uw = $dummy_total"
+echo "block_ref_path_uw = $(uw ref_path)"
+echo "blocks_sum_uw = $(calc "$(uw ring) + $overhead + $sampler_total + $flop_total + $counter_total + $buffer_total + $dummy_total + $(uw ref_path)")"
 echo "# lo at the mixer gates"
 echo "lo_duty_pct = $(yt_value duty.meas duty_pct)"
 echo "lo_duty_cycles = $(yt_value duty.meas cycles)"
