@@ -104,6 +104,7 @@ make          # builds the tools, the cosimulation libraries and the drawn yt_os
 make test     # builds everything, runs the tool tests and every sign-off configuration, and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
+make power-blocks # analog power by block at tt, the loop bench's tracking run with every block's supply read apart
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
 make flow     # the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), with slack, routing, power and area, in build/flow
 ```

@@ -101,6 +101,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
 | Mean error over the last 3 us | at most 100 kHz | 1 kHz | 17 kHz | 12 kHz | loop, settling run |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW | 0.666 mW | 0.614 mW | 0.721 mW | loop, tracking run (transistors); the limit is judged at tt |
+| LO duty cycle at the mixer gates, share of each cycle above half of vddb (`lo_duty_pct`) | printed | 62.94 % | 59.81 % | | loop, tracking run at phase 0 (transistors); not yet in a `.ci/run`, so tt and ss are read by the power study on the same deck (`make power-blocks` and its ss run at commit 76ea7fb) |
 | Model against transistors after a ratio step of 0.25, every period after the write | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors) against the model |
 | Final fine code after the ratio step, transistors and model | | 809 and 809 | 832 and 848 | 612 and 612 | loop, ratio-step run against the model |
 | Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
@@ -257,9 +258,10 @@ The tracking run of the `loop` bench (whole IP on transistors, ratio 23.0, track
 buffer loaded by the mixer switch) draws 0.666 mW from vdda and vddb at tt with the extracted
 `yt_osc`, against the 0.7 mW limit and the 0.5 mW design target; the first bias drew 0.653 mW in
 the `.ci/run` of c067c27, and the new bias takes about 7 uA (13 uW) more. The 0.4 mW stretch row is
-missed. The ring takes about 96 to 100 uA at 920 MHz (about 175 uW from vdda), more than its
-planned 150 uW. The taps and samplers take well over their planned 100 uW: the sampler taps' third
-stages drive a sample wire, a 0.84 um pass gate and, for every track half, a hold node of about 10
+missed. The DAC puts 98.3 uA into vring at 920 MHz (176.9 uW from vdda), more than the ring's
+planned 150 uW, and of that the ring's own stages take 63.7 uA (114.7 uW) and the first stages of
+the six taps the rest (Power by block, below). The taps and samplers take well over their planned
+100 uW: the sampler taps' third stages drive a sample wire, a 0.84 um pass gate and, for every track half, a hold node of about 10
 fF at the ring frequency, and each retiming flip-flop's input stage follows its hold node. At ss
 and ff the power is 0.614 and 0.721 mW; the limit is judged at tt, and ff is over it by 3 %.
 Sampling only in a short window before each reference edge is the first thing to try for both the
@@ -267,6 +269,34 @@ margin and the stretch row.
 
 The logic, from the standard cells' 1.8 V supply, takes 1.62 mW more in the same state (Logic, above),
 so the whole IP draws about 2.3 mW at tt in Track.
+
+### Power by block
+
+The power study (`make power-blocks`, `notes/power-by-block.md`) runs the loop bench's code search
+and its tracking run at reference phase 0 with a zero-volt source in every block's supply pin, so
+each block's average power over the loop bench's window (41 to 191 ns) is read in the same run. The
+ring's stages and each tap's first stage run on vring, which the DAC feeds from vdda, so they are
+costed at vdda times their current, and the DAC and bias overhead is what vdda delivers beyond the
+DAC's output. `make power-blocks` at commit 76ea7fb (`signoff sim signoff/studies/power.toml
+power_blocks --corner tt`), trim 4, band 14, fine 547, in uW:
+
+| Block | From vdda | From vddb | Total | Share |
+|---|---|---|---|---|
+| Ring, three stages on vring | 114.7 | | 114.7 | 17.2 % |
+| DAC and bias overhead (bias 45.8, DAC 19.0) | 64.8 | | 64.8 | 9.7 % |
+| Sampler taps, three | 31.0 | 185.9 | 216.9 | 32.6 % |
+| Samplers and retiming flip-flops | | 44.8 | 44.8 | 6.7 % |
+| Counter, off, and its tap | 10.4 | 15.1 | 25.5 | 3.8 % |
+| LO buffer and its tap, into the mixer gates | 10.3 | 150.4 | 160.7 | 24.1 % |
+| Dummy tap and its load | 10.5 | 14.0 | 24.5 | 3.7 % |
+| Reference path, ref buffer and retiming delay | | 14.3 | 14.3 | 2.1 % |
+| Sum of the blocks | 241.7 | 424.5 | 666.2 | |
+| Logic in Track (flow bench, tt) | | | 1617 | |
+
+The blocks add to the run's 0.66623 mW within 0.004 uW, the extracted wire capacitance left on
+vddb and vring, and the run is the loop bench's tracking deck at the same codes, whose
+`analog_power_mw` read 0.666 mW at tt. The sampler taps and the LO buffer take 57 % of the analog
+power between them. The counter draws only leakage while off, but its tap runs with the ring.
 
 ## Closed loop
 
