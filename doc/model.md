@@ -150,8 +150,9 @@ entry into the sextant before the measured step's, with the count delay and ripp
 | PVT trim | measured | measured | measured | DC currents of bias and DAC at band 15 fine 512 at every trim, and ring points of the whole IP there from trim 0 to one past the chosen one, in the model bench; the logic bench's tables take g = 1.083 and r = 4 |
 
 The supply figures are printed as `vdda_ppm_per_mv`, `vddb_ppm_per_mv` and the pushing of a 5 %
-step in MHz (`vdda_push_mhz`, `vddb_push_mhz`), and the counter's as `count_shift_ppm`. By hand on
-the netlists of the CI model bench of commit 115e581 (/work/runs/model-bench/pieces), they were:
+step in MHz (`vdda_push_mhz`, `vddb_push_mhz`), and the counter's as `count_shift_ppm`. By hand, with
+the model bench's ring-point deck on the netlists that the model bench wrote in the `.ci/run` of
+commit 115e581 (the commit of the hand runs themselves is not recorded), they were:
 
 | Corner | Point | vdda | vddb | 5 % step, vdda | 5 % step, vddb | Counter on |
 |---|---|---|---|---|---|---|
@@ -161,8 +162,8 @@ the netlists of the CI model bench of commit 115e581 (/work/runs/model-bench/pie
 
 At ff a 94.5 mV vdda step raises vring by 14 mV and the ring by 5.1 %, almost four times the
 pushing at tt. The same point run to 51 ns gave 943.69 MHz over its last 10 ns against 943.60 MHz
-over 16 to 26 ns, so the figure is the settled shift and not a start-up transient
-(/work/runs/model-bench/countfix). The counter figures at ss and ff come from the held enable of
+over 16 to 26 ns, so the figure is the settled shift and not a start-up transient (a hand run on
+the same netlists). The counter figures at ss and ff come from the held enable of
 `notes/count-point-op.md`, and the one at tt from the enable high at the operating point,
 which the held enable matches within 0.2 ppm.
 

@@ -50,8 +50,9 @@ column is the band that the bench found for 920 MHz (none where it stopped on "n
 | ff | -40 C | 1.71 V | 60.9 uA | 95.1 uA | 633.6 MHz | 1176.5 MHz | 1.314 V | 16 |
 | ff | 85 C | 1.71 V | 98.3 uA | 89.6 uA, extrapolated below 985.1 MHz | 985.1 MHz | 1642.0 MHz | 1.423 V | none |
 
-The runs are in `/work/runs/bias-study/ring-present` (the nine conditions on each corner's own
-supply) and `/work/runs/bias-study/ring-present-ff171` (ff at 1.71 V). The ring's exponent between
+The runs are `signoff sim signoff/yamtick.toml ring --corner tt,ss,ff --at temp=-40,27,85` (the nine
+conditions on each corner's own supply) and `signoff sim signoff/yamtick.toml ring --corner ff
+--at temp=-40,85 --at vdd=1.71` (ff at 1.71 V), both on commit 9ddf30c. The ring's exponent between
 the two points around 920 MHz, f against I, is 0.78 at tt 27 C and lies between 0.73 and 0.84 over
 the table. The extrapolated currents take the local exponent of the two outermost points, and an
 exponent 0.05 lower would move them by 1.2 % at ss and 0.7 % at ff. The ring bench on the new bias
@@ -75,7 +76,7 @@ mid-scale (1.262 V) and full scale (band 31, fine code 1023, 1.371 V), the vring
 codes of the new bias a point takes 17 to 26 s, and the 18 points take under 2 minutes at three at
 a time. No point needed gmin or source stepping.
 
-On the first bias (commit 290faf8, run `/work/runs/bias-study/sweep-present-make`, each cell at
+On the first bias (`make bias-sweep` on commit 290faf8, each cell at
 1.71 and 1.89 V):
 
 | Corner | -40 C | 27 C | 85 C |
@@ -124,7 +125,7 @@ The bias draws 22.2 to 28.6 uA over the trim codes at tt and 27 C (25.2 uA at co
 
 ### DC sweep
 
-`make bias-sweep` on commit 208450f (run `/work/runs/bias-study/sweep-new`; the later change of
+`make bias-sweep` on commit 208450f (the later change of
 Xsense's width does not move a DC point). The trim code is the one whose band 15 at mid-scale lies
 nearest the ring's current for 920 MHz (`benches/ring_currents.txt`, the ring transients of the
 first table, from the run of the same corner and temperature at the nearest supply).
@@ -194,9 +195,9 @@ and 1038 MHz, with band 15 at mid-scale (90.2 uA) 14 % under the ring's current 
 same ring table (105.1 uA). With a flat bias the worst top-band headroom was expected at ff, -40
 C, 1.71 V (DR23), which now gives 1.318 V.
 
-The dac bench at tt, ss and ff without mismatch samples (`/work/runs/bias-study/dac-new`, commit
-2980631) gives a least fine step of 5.26, 5.39 and 4.89 nA, against 5.10, 5.21 and 4.78 nA on the
-first bias.
+The dac bench at tt, ss and ff without mismatch samples (`signoff sim signoff/yamtick.toml dac
+--corner tt,ss,ff --samples 0` on commit 2980631) gives a least fine step of 5.26, 5.39 and 4.89 nA,
+against 5.10, 5.21 and 4.78 nA on the first bias.
 
 The cycles bench at tt (run `cycles-new-tt`, commit a592762, whole IP with the logic cosimulated)
 counts no errors in its cycles and makes its first correction toward the target.
@@ -210,16 +211,17 @@ bench (commit 3a69bf6 at tt, 2980631 at ss and ff, the same netlist) gives the b
 settled within 0.2 % of their final current 15.2, 9.9 and 14.0 us after the bias's enable at tt,
 ss and ff (the DAC enabled 5 us after the bias), where the first bias took 16.2, 14.7 and 19.1 us.
 The same runs put the lock time at 42.4, 42.1 and 42.4 us and the worst 50 us window error at
-79.5, 83.3 and 78.3 kHz (`/work/runs/bias-study/model-new-tt` and `model-new-ssff`). The model
+79.5, 83.3 and 78.3 kHz (`signoff sim signoff/yamtick.toml model --corner tt`, and `--corner ss,ff`
+for the other two). The model
 holds the trim fixed, so the trim search of the sequencer is not in these lock times.
 
-Without Xkick the core can still start from leakage, which lifts vd through the lvt mirror. In a
-60 us start-up transient of bias and a plain-cell load it did so at tt and ff at 85 C (between 20
-and 40 us, and between 10 and 20 us after enable), but not at tt 27 C, ss 85 C or ff -40 C, the
-three CI corners, where the current stayed under 0.2 uA. `tests/faults/bias_startup_missing.patch`
-removes Xkick from the new cell and still applies. The model bench on a patched copy of 3a69bf6
-(`/work/runs/bias-study/fault-model`) reports the bias and DAC never settled and a lock time of
-300 us at tt, ss and ff, so the fault is caught.
+Without Xkick the core can still start from leakage, which lifts vd through the lvt mirror. In a 60
+us start-up transient of bias and a plain-cell load it did so at tt and ff at 85 C (between 20 and
+40 us, and between 10 and 20 us after enable), but not at tt 27 C, ss 85 C or ff -40 C, the three CI
+corners, where the current stayed under 0.2 uA. `tests/faults/bias_startup_missing.patch` removes
+Xkick from the new cell and still applies. The model bench on a copy of 3a69bf6 with the patch
+applied (`signoff sim signoff/yamtick.toml model --corner tt,ss,ff` in that copy) reports the bias
+and DAC never settled and a lock time of 300 us at tt, ss and ff, so the fault is caught.
 
 ### Noise
 
@@ -238,8 +240,8 @@ alone, and at 10 MHz it cannot be told from the plain cell's own 3.67 pA/rtHz fo
 | new bias, through the DAC's filter | 5.1 pA/rtHz | below 0.5 pA/rtHz |
 
 The new bias is quieter at 100 kHz and twice as noisy at 10 MHz unfiltered. Behind the filter both
-are far below the DAC cells' own noise at 10 MHz. The pn bench on the new bias at tt
-(`/work/runs/bias-study/pn-new-tt`, commit 2980631) estimates -110.2 dBc/Hz at 10 MHz, where the
+are far below the DAC cells' own noise at 10 MHz. The pn bench on the new bias at tt (`signoff sim
+signoff/yamtick.toml pn --corner tt` on commit 2980631) estimates -110.2 dBc/Hz at 10 MHz, where the
 README's run of the first bias gives -110.0 dBc/Hz.
 
 ### Trim changes and the DAC's filter

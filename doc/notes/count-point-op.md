@@ -28,8 +28,8 @@ Holding en_count at 0 V for the operating point alone (`.ic v(en_count)=0`) also
 enable is kept because it sets no initial condition against the enable buffer's own output. The
 shift read over one 10 ns window depends on where the counter stands in its count by a few tens
 of ppm: an enable pulsed high 100 ps into the transient moved the tt shift by 61 ppm, and the held
-enable gave +32 ppm at ff against the +75 ppm above (model bench pieces on the netlists of
-115e581, /work/runs/model-bench/pieces and countfix).
+enable gave +32 ppm at ff against the +75 ppm above (ring points by hand on the netlists of the
+model bench in the `.ci/run` of 115e581, with the held enable of commit 7f75347).
 
 | Run | Corner | Shift against the counter off |
 |---|---|---|

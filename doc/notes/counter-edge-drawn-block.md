@@ -14,8 +14,8 @@ position through the counter's four-cycle pattern in steps of 0.4 sextant. The `
 each sample between the tap crossings around the middle of its aperture and finds the step to a
 hundredth of a sextant (`count_step`) and the end of the stale upper-bit reads (`ripple_end`), both
 after entry into sampled sextant 0. Run by hand at the current of band 15 at fine 512, on the corner
-headers and netlists of the ring bench in the `.ci/run` of cc61546 (scratch folder `/work/runs/ct`,
-with the code of the commit that adds the run):
+headers and netlists of the ring bench in the `.ci/run` of cc61546, with the code of commit b539a83,
+which adds the run:
 
 | Corner | Ring | count_step | ripple_end | Stale reads | Misfits | Aperture | Core minutes |
 |---|---|---|---|---|---|---|---|
@@ -23,12 +23,12 @@ with the code of the commit that adds the run):
 | ss | 960.0 MHz | 5.22 | 6.33 | 1 | 1 | 66.5 ps | under 1.5 (221 s wall beside the CI run) |
 | ff | 942.5 MHz | 4.33 | 4.72 | 1 | 1 | 48.0 ps | under 1.5 (266 s wall beside the CI run) |
 
-The model bench runs of the change that follows (`/work/runs/model-tt`, `/work/runs/model-ssff`)
-make the same run at the ring's current for 920 MHz: step 4.61, 4.91 and 4.42 sextants and stale
-reads to 6.08, 6.90 and 4.77 at tt, ss and ff (ring at 920.2 MHz at tt). The loop bench's own run
-on the tt netlists of the `.ci/run` of cc61546 (`/work/runs/loop-tail`, 919.9 MHz) gave 4.34: at one
-corner and frequency the placed step moves by about 0.3 sextant from run to run, with the ring's
-phase against the ref edges.
+The model bench runs of commit c356758, which follows (`signoff sim signoff/yamtick.toml model
+--corner tt`, and `--corner ss,ff`), make the same run at the ring's current for 920 MHz: step 4.61,
+4.91 and 4.42 sextants and stale reads to 6.08, 6.90 and 4.77 at tt, ss and ff (ring at 920.2 MHz at
+tt). The loop bench's own run on the tt netlists of the `.ci/run` of cc61546 (by hand with the code
+of c356758, 919.9 MHz) gave 4.34: at one corner and frequency the placed step moves by about 0.3
+sextant from run to run, with the ring's phase against the ref edges.
 
 One ss sample and one ff sample read the count on the wrong side of the placed step, each within
 0.1 sextant of it, where the aperture makes either reading possible. The counter bench of 18
@@ -69,8 +69,8 @@ testbench passes its 34 cases.
 
 `make counter` runs the counter bench (`benches/counter.sh`: the whole IP at the codes for 920 MHz
 that its own search finds, the counter enabled after the operating point, 64 edges of the fast ref)
-at tt, ss and ff outside CI. Its run on the working tree of commit 3cfd8f0 (folder
-`/work/runs/counter-bench`, beside a `.ci/run`), beside the short run's figures from the model
+at tt, ss and ff outside CI. Its run on the working tree of commit 3cfd8f0 (`make
+counter`, beside a `.ci/run`), beside the short run's figures from the model
 bench of the `.ci/run` of 28e71b6:
 
 | Corner | Counter bench: code, ring | count_step | ripple_end | In flight | Core minutes | Short run: count_step | ripple_end |

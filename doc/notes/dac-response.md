@@ -71,8 +71,8 @@ with other work). The same decks with the earlier large step took 2.5 core minut
 
 ## Results
 
-Runs `final2_tt`, `final2_ss` and `final2_ff` under `/work/runs/dac-resp/` (commit 174e859, by hand
-with the header and netlist of the last CI run's loop bench, 115e581), at the codes and trims that
+Runs of `benches/dac_response.sh` at commit 174e859 (`final2_tt`, `final2_ss` and `final2_ff`), by hand
+with the header and netlist of the loop bench of the `.ci/run` of 115e581, at the codes and trims that
 the loop bench of that CI run chose, and with the ring load fitted to that bench's nine ring
 points around the band (below).
 

@@ -77,8 +77,8 @@ figures there are approximate.
 | 5 | as 4 with the sink w=20 l=0.5 | 15 to 24 MHz, 32 to 63 degrees | the wider sink adds more capacitance than transconductance |
 | 6 (chosen) | as 4, Miller 5 x 5 um | 9.8 to 18.0 MHz, 53 to 74 degrees; see the results | |
 
-The scratch decks are in `/work/runs/dac-settle/scratch_ac` and `scratch_fix` of this work and
-were not kept in the project.
+The scratch decks were run by hand and not kept in the project, so the commit of these runs is not
+recorded.
 
 ## Bench
 
@@ -120,11 +120,13 @@ the worse of the two directions.
 ## Results
 
 `dac_step` through `signoff sim signoff/yamtick.toml dac_step`; the previous DAC through the same
-bench with `ip/` of commit 9ddf30c (`/work/runs/dac-settle/before.toml`, which differs from
-`signoff/yamtick.toml` only in the schematic path). Runs are folders under
-`/work/runs/dac-settle/`. The last two columns give the largest deviation of the 8-cycle
-frequency from its final value 30 to 110 ns after the step, worse direction, which shows the
-ringing that the settling time, read against a 5 % band, may or may not catch.
+bench with `ip/` of commit 9ddf30c (a copy of `signoff/yamtick.toml` that differs only in the
+schematic path). The runs at tt, ss and ff are `signoff sim signoff/yamtick.toml dac_step --corner
+tt,ss,ff` with the bench as it stands from commit c76c08b, and those at the crossings `--corner ss
+--at temp=-40` and `--corner ff --at temp=85 --at vdd=1.71` on commit 44281e2. The last two columns
+give the largest deviation of the 8-cycle frequency from its final value 30 to 110 ns after the
+step, worse direction, which shows the ringing that the settling time, read against a 5 % band, may
+or may not catch.
 
 | Corner | Band, f at 384 and 640 | settle_ns, overshoot_pct before | now | Deviation after 30 ns, before | now |
 |---|---|---|---|---|---|

@@ -15,11 +15,11 @@ restarts no search) therefore failed at tt.
 ## Attempts
 
 Each figure below is `yt_model` run by hand on the inputs of one model bench run at tt
-(`signoff sim signoff/yamtick.toml model --corner tt` on the working tree of this change, folder
-`/work/runs/model-tt`: band tables at every trim, aperture 54.0 ps, hold lag 42.8 ps, counter step
+(`signoff sim signoff/yamtick.toml model --corner tt` on the working tree of this change, commit
+c356758: band tables at every trim, aperture 54.0 ps, hold lag 42.8 ps, counter step
 4.61 and stale reads to 6.08 sextants, start-up, DAC step tables, phase-noise fit, 85.05 and -16.44
-ppm/mV), with the bench's own seeds, each logic built as the model builds it (scratch script
-`/work/runs/compare.sh`).
+ppm/mV), with the bench's own seeds, each logic built as the model builds it (a scratch script that was
+not kept).
 
 1. Less pushing in the bias (`supply-pushing.md`): vdda pushing from 141.9 to 85.1 ppm/mV at tt.
    The step still dropped the flag (`supply-step-lock.md`).
@@ -35,7 +35,7 @@ ppm/mV), with the bench's own seeds, each logic built as the model builds it (sc
 | 20 cycles, 5/256, exit after 8 (kept) | 58.7 us | 69.1 kHz | 14.6 kHz | 5.9 cycles | 126.0 kHz | held | 1.65 mV/us |
 
 The same comparison at ss and ff, on the inputs of model bench runs of this change
-(`signoff sim signoff/yamtick.toml model --corner ss,ff`, folder `/work/runs/model-ssff`), before
+(`signoff sim signoff/yamtick.toml model --corner ss,ff` on commit c356758), before
 and after:
 
 | Corner | lock_time | window_error | vdda slip | vdda window | flag | slew for 100 kHz |
@@ -70,8 +70,8 @@ windows, and an out-of-range fine code still hops or restarts at once.
   no tracking update falls inside them with either period.
 - Agreement: the ratio step runs in acquisition, whose updates are unchanged. On the tt waves of
   the loop bench of the `.ci/run` of cc61546 (the logic before this change on transistors), the
-  model with this logic gives step_dev_pct 9.54 with both loops ending at code 809 (scratch run
-  `/work/runs/loop-tail`).
+  model with this logic gives step_dev_pct 9.54 with both loops ending at code 809 (the loop bench's
+  comparison by hand with the code of c356758).
 - Logic: a second block counter and sum in the detector, a wider run counter in the monitor.
 
 The model tests now expect 0.15 of a 2-sextant phase step left after 1 us (between 0.05 and 0.5,

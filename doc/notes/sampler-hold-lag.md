@@ -54,27 +54,29 @@ the lag from its ratio-step run the same way.
 | ff | 32.6 ps | 23 | 28.9 ps | 303 |
 
 The aperture-run figures are by-hand runs of the model bench's aperture deck (commit f93f074) on
-the netlists of the CI model bench of 115e581 (/work/runs/model-bench/pieces/tt, ss and ff). The
+the netlists that the model bench wrote in the `.ci/run` of 115e581 at tt, ss and ff. The
 cycles bench runs in acquisition at 923.75 MHz over ten cycles, and the aperture run sits at the
 chosen trim's band 15 point (934.8, 892.0 and 948.7 MHz at tt, ss and ff), so the two see slightly
 different tap edges. The lag stays within 4 ps of the cycles bench at every corner.
 
 On the saved waves of those CI cycles runs, `yt_hold_lag_ps` gives 42.2, 61.3 and 28.9 ps from
 313, 301 and 303 pairs, the cycles bench's own figures, which checks the lag-only mode against the
-full one on a long acquisition run like the loop bench's ratio step (/work/runs/model-bench/lagcheck).
+full one on a long acquisition run like the loop bench's ratio step (`yt_hold_lag_ps` by hand on
+those waves; the run's commit is not recorded).
 
 ## Samples caught in flight
 
 A sample whose tap is still moving when its gate closes may read either side of that tap's edge.
 What that costs the loop was checked in three ways.
 
-Counts. In the `.ci/run` of cc61546 the cycles bench took 10 samples a corner in acquisition with
-4, 5 and 4 in flight at tt, ss and ff and no count error (the plain comparison, which takes no
-account of flight, gave 0, 0 and 2 mismatches). The counter timing runs of 64 samples a corner
-(`counter-edge-drawn-block.md`, /work/runs/ct, ring at 934, 960 and 943 MHz) had 26, 39 and 23
+Counts. In the `.ci/run` of cc61546 the cycles bench took 10 samples a corner in acquisition with 4,
+5 and 4 in flight at tt, ss and ff and no count error (the plain comparison, which takes no account
+of flight, gave 0, 0 and 2 mismatches). The counter timing runs of 64 samples a corner
+(`counter-edge-drawn-block.md`, commit b539a83, ring at 934, 960 and 943 MHz) had 26, 39 and 23
 samples in flight, every sextant sampled, and no count error; the model bench's own run at tt
-(/work/runs/model-tt, 920.2 MHz) had 28 in flight and no count error. A count error here is the
-ring's state check; the counter's own reads are placed in `counter-edge-drawn-block.md`.
+(`signoff sim signoff/yamtick.toml model --corner tt` on commit c356758, 920.2 MHz) had 28 in flight
+and no count error. A count error here is the ring's state check; the counter's own reads are placed
+in `counter-edge-drawn-block.md`.
 
 Frequency. A sample that reads one sextant off changes two consecutive differences by +1 and -1
 sextant, and a sum of differences over any window telescopes to the last sample less the first.

@@ -42,10 +42,10 @@ what they held, so the product bound first: pvt0 sat at 3.2 V at trim 4, coarse0
 15, lsb0 at 409.6 V at fine code 512, and every thermometer bit up to therm28 at 1.0 V. At tt the
 operating point at band 15 fine 512 then gave 139.1 uA at trims 4 to 7 and 94.9 uA at trims 2 and 3,
 against 100.3 uA and 84.6 uA from the DAC sweep deck, and band 0 fine 512 gave 95.9 uA where the
-band-end sweep puts band 0 between 65.2 and 70.8 uA (scratch operating points in
-/work/runs/model-bench/pieces/tt). Every start-up figure before that commit came from those
-levels. Each level now keeps its own parentheses, and the operating point at band 0 fine 512 gives
-67.95 uA with vbp at 0.7194 V, as the sweep deck's 0.7194 V.
+band-end sweep puts band 0 between 65.2 and 70.8 uA (scratch operating points by hand on the tt
+netlist of the model bench of the `.ci/run` of 115e581). Every start-up figure before that commit
+came from those levels. Each level now keeps its own parentheses, and the operating point at band 0
+fine 512 gives 67.95 uA with vbp at 0.7194 V, as the sweep deck's 0.7194 V.
 
 ## Results
 
@@ -56,13 +56,12 @@ levels. Each level now keeps its own parentheses, and the operating point at ban
 | ff | 6.53 | 6.90 | 11.90 | 0.7071 | 79.67 | vbp +0.006 %, current +0.08 % |
 
 Each row is one run of `benches/startup.sh` of commit f93f074 by hand at its corner, on the header
-and netlist of the CI model bench of commit 115e581 and with the load fitted above
-(/work/runs/model-bench/pieces/startup_tt, startup_ss and startup_ff). With the old code levels
-and the old loads the same CI run gave 14.10, 10.12 and 15.59 us of startup_total_us at tt, ss and
-ff. The bias settles before the DAC is enabled at every corner, so startup_total_us is the DAC's
-settling plus the 5 us delay.
+and netlist of the CI model bench of commit 115e581 and with the load fitted above. With the old
+code levels and the old loads the same CI run gave 14.10, 10.12 and 15.59 us of startup_total_us at
+tt, ss and ff. The bias settles before the DAC is enabled at every corner, so startup_total_us is
+the DAC's settling plus the 5 us delay.
 
 With the bias's start-up device Xkick left out (`tests/faults/bias_startup_missing.patch`), the
 run at tt on the same netlist without Xkick held vbp at 1.798 V and the ring current at 0 while the
 operating point gave 0.7194 V and 67.95 uA, and both figures read `failed`
-(/work/runs/model-bench/pieces/startup_tt_fault).
+(`benches/startup.sh` of commit f93f074 by hand on that netlist with Xkick removed).

@@ -157,7 +157,8 @@ single samples comparable too.
 ## The table at the start code
 
 A loop bench run at ss of the logic with `COUNT_EDGE` 5 and 20-cycle tracking (`signoff sim
-signoff/yamtick.toml loop --corner ss`, /work/runs/loop-ss) met every row, with
+signoff/yamtick.toml loop --corner ss` on the code of c356758 or a later commit before d850e63; the
+run's exact commit is not recorded) met every row, with
 `model_agreement` 9.01 %, but the transistor loop ended at code 832 (930.64 MHz) and the model at
 848 (930.36 MHz), with 4 updates against 7. The two already differed before the write: at the
 start code, band 17 fine 538, the transistors ran at 920.39 MHz and the model at 919.49 MHz, where
@@ -166,17 +167,17 @@ table, a fit of f(I) through nine ring points (0.057 % rms), lies 0.73 MHz (790 
 counter-on point at that code, so its acquisition chased an error that the transistors did not
 have, in larger steps (808 to 840 against 792 to 808), and settled 16 codes higher.
 
-An attempt scaled the table so that the model's first period after the write, at the start code
-with the counter on, landed on the counter-on ring point there (`step_model_anchor_ppm`). On the
-waves of the same ss run (scratch folder /work/runs/anchor-ss) it gave a scale of 790 ppm,
+An attempt scaled the table so that the model's first period after the write, at the start code with
+the counter on, landed on the counter-on ring point there (`step_model_anchor_ppm`). On the waves of
+the same ss run (the loop bench's comparison of commit d850e63, by hand) it gave a scale of 790 ppm,
 `step_dev_pct` 5.35 % and both loops ending at code 832. In the `.ci/run` of 28e71b6 it gave 6.09,
 5.22 and 16.30 % at tt, ss and ff, where the fitted table gives 9.56, 9.01 and 2.62 % on the same
 waves: at ff the ring point itself lies 1.29 MHz under the transistors at the start code (919.71
 against 921.00 MHz; 0.13 and 0.17 MHz at tt and ss), and the fitted table, 921.26 MHz there, lay
-nearer them, so the scale of -1678 ppm took the model away from the transistors and its
-acquisition ended 48 codes above theirs (660 against 612). A ring point is read 16 to 26 ns after
-its start, and the ratio-step run's first period after the write comes about 110 ns after its own;
-over that time the ring moves by up to 0.14 % at ff. The scaling was taken out again. The model
-keeps the fitted table, and at ss its first period lies 0.90 MHz under the transistors', which
-ends its acquisition 16 codes higher; a table read from settled ring points, or ring points that
-run as long as the step's first period, is the way to take that out, and is not built.
+nearer them, so the scale of -1678 ppm took the model away from the transistors and its acquisition
+ended 48 codes above theirs (660 against 612). A ring point is read 16 to 26 ns after its start, and
+the ratio-step run's first period after the write comes about 110 ns after its own; over that time
+the ring moves by up to 0.14 % at ff. The scaling was taken out again. The model keeps the fitted
+table, and at ss its first period lies 0.90 MHz under the transistors', which ends its acquisition
+16 codes higher; a table read from settled ring points, or ring points that run as long as the
+step's first period, is the way to take that out, and is not built.

@@ -32,9 +32,10 @@ sum of the DC split (143.7 ppm per mV) came within 1.3 % of the ring points (141
 
 ## Where it came from
 
-Runs `pushing` at tt, ss (85 C, 1.71 V) and ff (-40 C, 1.89 V) on commit 59b095b, in
-`/work/runs/pushing/base_tt`, `base_ss` and `base_ff`. The trim is the sequencer's choice at each
-corner (4, 5 and 2). All figures are ppm of ring frequency per mV of supply, from the 90 mV step.
+Runs `pushing` at tt, ss (85 C, 1.71 V) and ff (-40 C, 1.89 V) on commit 59b095b (`signoff sim
+signoff/yamtick.toml pushing --corner tt,ss,ff`, now `make pushing`). The trim is the sequencer's
+choice at each corner (4, 5 and 2). All figures are ppm of ring frequency per mV of supply, from the
+90 mV step.
 
 | Share | tt | ss | ff |
 |---|---|---|---|
@@ -67,8 +68,8 @@ The cells' share comes from the plain and coarse cells, l=1 devices that carry a
 
 ## Attempts
 
-Each attempt ran `pushing` at tt (and at ff where it concerns the start-up), from a copy of the
-tree under `/work/runs/pushing/trees`, with the run folder named after it.
+Each attempt ran `pushing` at tt (and at ff where it concerns the start-up) on an uncommitted copy
+of the tree with its change, so these runs have no commit of their own.
 
 | Attempt | Change | vdda, tt | Other figures | Run |
 |---|---|---|---|---|
@@ -89,8 +90,8 @@ and moves its 12 kHz pole and the bypass timing that goes with it. We left C out
 ## Kept
 
 The bias keeps S, A and B, with Xref narrowed from w=28 to w=26.3 (l=1), which brings the DAC back
-to its earlier currents. DC points of bias and DAC alone (`/work/runs/pushing/dc`, vring held at
-1.26 V) against main:
+to its earlier currents. DC points of bias and DAC alone by hand (vring held at 1.26 V, the command not
+recorded) on commit 4b2d128 against its parent 59b095b:
 
 | Corner | Plain cell | Coarse, band 15 | 16 thermometer units |
 |---|---|---|---|
@@ -143,7 +144,7 @@ The dac bench at tt (run `E_dac_tt`) gives a least fine step of 5.27 nA (5.27 nA
 nA in the worst of 30 mismatch samples (4.15 nA in the CI run). The cascode's bias branch takes
 1.08 uA, but the copy and the reference now carry less, and bias and DAC together draw 138.62
 against 138.42 uA from vdda at tt (band 16, fine code 512, vring held at 1.26 V,
-`/work/runs/pushing/dc`), 0.4 uW more.
+the same DC points), 0.4 uW more.
 
 The dac bench at the range ends (run `E_dac_ends`, tt at -40 and 85 C with 1.71 and 1.89 V) stays
 monotonic with a least fine step of 5.06 to 5.47 nA. The settling of a 256 LSB fine step with the
@@ -156,9 +157,8 @@ at ss and 9.00 to 12.34 % at ff, where main gave 8.49 to 12.34, 8.45 to 12.36 an
 The step from trim 3 to 4, the one that switches the diode's extra units, grew by about 0.6 points
 with the longer units, and the range over the eight codes is 2.05 against 2.03 at tt.
 
-The start-up bench (`benches/startup.sh` by hand at trim 4 with the netlists of the `pushing` runs,
-`/work/runs/pushing/E_startup_tt`, `E_startup_ss`, `E_startup_ff`) starts the bias and the DAC at
-every corner:
+The start-up bench (`benches/startup.sh` of commit 4b2d128 by hand at trim 4 with the netlists of
+that commit's `pushing` runs) starts the bias and the DAC at every corner:
 
 | Corner | Bias settles | DAC settles | Model bench of the CI run |
 |---|---|---|---|

@@ -5,8 +5,8 @@ vddb by 90 mV in 1 µs, holds 100 µs and returns, starting in Track at the wors
 920 MHz (ratio 5888). We ran it on the band table of the CI model bench at tt (commit 115e581),
 with the ring's supply sensitivities from the ring points of the whole IP at band 15 fine 512
 (+12774 ppm for vdda +90 mV, so 141.9 ppm/mV, and about -1460 ppm for vddb +90 mV, so
--16.2 ppm/mV) and seeds 21 and 22. The run folder is /work/runs/model-dyn/study
-(`run_study.sh`, model of branch model-dyn).
+-16.2 ppm/mV) and seeds 21 and 22. The runs are `yt_model supply` of commit a70bf48, by hand from
+a script that was not kept.
 
 | Run | Start code | Lock | Slip (cycles) | Worst 50 µs window (kHz) |
 |---|---|---|---|---|

@@ -37,10 +37,10 @@ can remove.
 We kept it a parameter and added no register. The spread is a corner effect, and nothing on the chip
 measures it, so every user would leave a register at its reset value.
 
-The margin is small. We rebuilt the model with other values (`/work/runs/band-hop/sweep`,
-`run_sweep.sh` and `summary.sh`) and ran the logic bench and the supply steps below. The logic bench
-counts a false lock when the 1 us mean lies more than 1 MHz off with the lock flag up, which a hop
-does for about a microsecond when it misses by some 25 codes.
+The margin is small. We rebuilt the model with other values, by hand from scripts that were not
+kept (the runs' commit is not recorded), and ran the logic bench and the supply steps below. The
+logic bench counts a false lock when the 1 us mean lies more than 1 MHz off with the lock flag up,
+which a hop does for about a microsecond when it misses by some 25 codes.
 
 | BAND_HOP | Logic bench failures | False locks | Supply step runs that drop the flag |
 |---|---|---|---|
@@ -59,8 +59,8 @@ The supply command of the loop model presets Track at the worst-placed code for 
 139 at tt, band 22 fine 871 at ss, band 7 fine 220 at ff, all at trim 4) and steps each supply by
 90 mV in 1 us, holds 100 us and steps back. The runs use the CI model bench's tables and figures at
 each corner, with 141.9 ppm/mV on vdda and -16.2 ppm/mV on vddb at every corner, and seeds 21 and
-22. The model of main (a9f454d) is compared with this branch. Slips and windows are the worse seed.
-The run folder is /work/runs/band-hop (`run_model.sh`, folders `before` and `after392`).
+22. The model of a9f454d is compared with that of the logic of commit 2510ab1. Slips and windows are
+the worse seed. The runs are `yt_model supply` by hand, from a script that was not kept.
 
 | Corner | Step | Slip before (cycles) | Slip after (cycles) | Worst 50 us window before | After | Search restarts before | After |
 |---|---|---|---|---|---|---|---|
@@ -87,8 +87,8 @@ and the flag drops for a moment, where seed 21 keeps it. The ramps of both suppl
 (0.41, 0.32 and 0.54 mV/us at tt, ss and ff for every 50 us window within 100 kHz), because they
 start at a code that never reaches an edge.
 
-The same runs with the DAC step responses of the dac_response bench (copies in
-`/work/runs/band-hop/dacresp`, from /work/runs/dac-resp at commit 1972679 with local changes) give the
+The same runs with the DAC step responses of the dac_response bench (tables of
+`benches/dac_response.sh` at commit 1972679 with local changes that were not committed) give the
 same picture. No search restarts after the hop, and the vdda +90 mV slips are 19.4, 25.0 and 14.8
 cycles at tt, ss and ff. The coarse response, with its 10 % left after 20 ns and the -1 % from the
 filter's bypass after 13 us, rides along with the fine step of the hop.
@@ -100,7 +100,7 @@ and 78.27 at tt, ss and ff), since no run there leaves the window.
 In the logic bench the drift cases of 2.5 % over 1 ms hop once. The worst 1 us mean error in the
 6 us after the hop, for the drift down and up, is 0.25 and 0.14 MHz at tt with noise (0.11 and 0.09
 MHz without), 0.71 and 0.41 MHz at ss, and 0.34 and 0.51 MHz at ff. The lock flag stays up in all of
-them. The traces are in /work/runs/band-hop/traces. A drift of -25 % at 24.0 hops 14 times up
+them. The traces were not kept in the project. A drift of -25 % at 24.0 hops 14 times up
 to band 31 and then loses the lock as before.
 
 ## Limits
