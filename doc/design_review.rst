@@ -519,3 +519,89 @@ below were put into the design; DR21 to DR23 are in the section above.
        Tracking every 0.5 us halves the slip (``doc/notes/loop-margins.md``).
      - ``supply_vdda_slip_cycles``, ``supply_vdda_window_khz`` and ``supply_slew_mv_per_us``
        of the ``model`` bench; ``supply_step``.
+
+
+Review of the release plan
+--------------------------
+
+A clean-clone CI run, held-out runs of the ring and the model, and a reading of the plan for the
+release found the faults below. The fixes of DR28, DR29 and DR30 are planned and not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR25
+     - The window-error row's CI figure comes from two seeds a ratio. Over about 780 runs of new
+       seeds at ss and 23.0, at the CI's fitted tables and -85 dBc/Hz, two crossed 100 kHz
+       (106.2 and 105.9 kHz). The tail comes from single differences that wrap by a whole
+       cycle; the same runs read 55 and 64 kHz with the model's aperture at 30 ps in place of
+       the 60 ps measured at ss.
+     - serious
+     - A long sweep of the design as it stands is the baseline. The target is a sweep worst of
+       at most 85 kHz, by a sampler aperture of at most 30 ps at every corner or a detector that
+       does not take a lone difference near ±3 sextants at face value, and every later change
+       to Acquire, Track or the samplers is judged on the sweep.
+     - ``make sweep-fit`` and ``make sweep``: lock time and window error over every 16th ratio
+       word with many seeds at each corner and crossing, with their distribution.
+   * - DR26
+     - Acquire can end nowhere. A start at the very end of a band's fine range settles toward
+       N + 1 with the fine code at a rail, "settled" never comes, and neither the integer check
+       nor its time-out runs (two generated cold starts and 135 preset starts).
+     - serious
+     - At a rail for 8 updates, or with a counter error above about 10 MHz, the band moves by
+       the counter's error or the search restarts from the present band; after an integer-check
+       time-out the search restarts near the present band.
+     - Logic bench cases for the rail starts; the count of runs in ``make sweep`` that end in
+       neither Track with the lock flag nor the failed-search flag, which must be 0.
+   * - DR27
+     - A periodic integer check in Track, to catch a ring step past 20 MHz, can find no readable
+       count pair at a held phase, adds 11 to 43 kHz to a 50 us mean if it slides the phase as
+       Acquire does, and drops the lock flag on a single wrapped difference.
+     - serious
+     - The check moves the phase by a zero-mean code offset (+k then -k) or reads a second
+       count a few sextants later, and declares a slip only when most pairs disagree by the
+       same ±1.
+     - A model case of a ring step of more than 20 MHz in Track, which ends at N with the flag
+       dropped and raised again; false slips over ``make sweep`` (0), with the window error
+       judged while the check runs.
+   * - DR28
+     - Duty-cycling the samplers moves the sampling instant and aperture on which thin margins
+       rest: the count step lies 0.33 sextant from a used sextant at ff, and the stale reads
+       end 0.84 sextant inside the ripple window at ss.
+     - serious
+     - Planned, not yet built: gate only the opening of tracking, and make the count
+       placement margin (at least 0.3 sextant) and the aperture (at most 30 ps) own rows first.
+     - Those rows in CI at tt, ss and ff and in ``make crossings``; the count and spur rows on
+       transistors after the change.
+   * - DR29
+     - Extraction is capacitance only and mismatch is drawn per device, so a drawn DAC judged
+       on the fine step's DC monotonicity would give the schematic's figures for any layout,
+       and a planted layout slip would never be caught.
+     - serious
+     - Planned, not yet built: the drawn DAC's own row is the fine step's settling and
+       overshoot on its extraction, and its planted layout fault loads vdump or vbpf.
+     - The DAC's analog configuration: DRC, LVS, its settling row and its fault.
+   * - DR30
+     - Clock gating the lock logic off in Track would stop the lock flag, loss of lock and the
+       integer check; a gated register without reset needs its enable forced on in Reset and
+       on every load; a replay with zero or one integer check misstates the average power.
+     - moderate
+     - Planned, not yet built: gate each block to its events, force the enables on in Reset and
+       on loads, offsets and nudges, and replay a whole number of check intervals.
+     - The flow bench's replay and power; the logic bench and the Icarus reset test with the
+       gates.
+   * - DR31
+     - The datasheet's schematic-against-extracted table compares runs of the first bias and
+       DAC with an older ring, because the present ``yt_osc`` schematic has no wire loads. The
+       margins of this design from schematic to layout are not shown.
+     - moderate
+     - The schematic of the present block with its estimated wire loads, in a file that the
+       schematic run adds, runs once at tt, ss and ff outside CI, and the datasheet tables every
+       row on both.
+     - ``make schematic-runs``, named in the datasheet.
