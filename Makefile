@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
+.PHONY: all tools cosim model layout layout-image flow flow-image plots loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
 
 all: loop
 
@@ -35,6 +35,26 @@ flow: model
 flow-image:
 	@test -f $(BUILD)/flow/orfs/results/sky130hd/yt_logic/base/6_final.gds || { echo "run make flow first" >&2; exit 1; }
 	$(PYTHON_EXE) layout/image.py logic $(BUILD)/flow/orfs/results/sky130hd/yt_logic/base/6_final.gds doc/img/yt_logic_layout.png
+
+# the datasheet's tuning, settling and phase-noise plots, from the run folders that make test
+# leaves: the ring bench at the CI corners and both crossings, the loop bench at tt and the pn
+# bench at ff. Debian's python3 runs it, since python3-matplotlib installs there.
+PLOT_PYTHON ?= /usr/bin/python3
+PLOTS_FROM ?= $(BUILD)/signoff/yamtick/spec
+PLOTS_OUT ?= doc/img
+# signoff run names a crossing's folder ss_temp_-40, signoff sim --at ss_temp_-40.0
+PLOT_RING_COLD = $(or $(firstword $(wildcard $(PLOTS_FROM)/ring/ss_temp_-40*)),$(PLOTS_FROM)/ring/ss_temp_-40)
+PLOT_RING_HOT = $(or $(firstword $(wildcard $(PLOTS_FROM)/ring/ff_temp_85*_vdd_1.71)),$(PLOTS_FROM)/ring/ff_temp_85_vdd_1.71)
+plots:
+	@for input in $(PLOTS_FROM)/ring/tt/bands.txt $(PLOTS_FROM)/ring/ss/bands.txt $(PLOTS_FROM)/ring/ff/bands.txt \
+		$(PLOT_RING_COLD)/bands.txt $(PLOT_RING_HOT)/bands.txt $(PLOTS_FROM)/loop/tt/settling/settling.wave \
+		$(PLOTS_FROM)/pn/ff/pn_parts.txt $(PLOTS_FROM)/pn/ff/isf.txt; do \
+		test -f $$input || { echo "$$input is missing; make plots reads the run folders of make test" >&2; exit 1; }; \
+	done
+	$(PLOT_PYTHON) doc/plots.py --out $(PLOTS_OUT) \
+		--ring tt $(PLOTS_FROM)/ring/tt --ring ss $(PLOTS_FROM)/ring/ss --ring ff $(PLOTS_FROM)/ring/ff \
+		--ring "ss -40 C" $(PLOT_RING_COLD) --ring "ff 85 C 1.71 V" $(PLOT_RING_HOT) \
+		--loop $(PLOTS_FROM)/loop/tt --pn ff $(PLOTS_FROM)/pn/ff
 
 # closed loop at the typical corner
 loop: tools cosim model layout

@@ -106,13 +106,17 @@ make model-tests  # builds the loop model and runs its known-answer tests
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
 make flow     # the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), with slack, routing, power and area, in build/flow
+make plots    # redraws the tuning, settling and phase-noise plots in doc/img from the run folders that make test leaves
 ```
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and
 in CI, and OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys on the PATH. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 check that failed stands in `signoff/pending` with its reason, and the release is not signed off.
 `make test` is the command that CI runs (`.ci/run`, which also installs the Debian packages that
-the build uses).
+the build uses). `make plots` needs Debian's `python3-matplotlib`, which `.ci/run` installs, and
+runs `doc/plots.py` with `/usr/bin/python3`, the Python that the package is installed for. It
+reads the ring, loop and pn bench folders under `build/signoff/yamtick/spec` that `make test`
+leaves (or those under `PLOTS_FROM`), so it needs that run first.
 
 One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corner tt`.
 
