@@ -330,7 +330,8 @@ Found while building the loop
        and only the ring's range shows it.
      - moderate
      - The planted slip ``tests/faults/osc_buffer_tap_far.patch`` (28.2 fF on n1 against 8.3 fF)
-       must be caught by ``osc_ring_high``; it gives 861.0 MHz at ss (``.ci/run`` of c067c27).
+       was caught by ``osc_ring_high`` at 861.0 MHz at ss (``.ci/run`` of c067c27), before the
+       PVT trim; L14 moves it to ``osc_vring_high``.
      - The ``[[fault]]`` of ``signoff/yt_osc.toml``.
    * - L12
      - The fine DAC rang after a fine-code step: the dump hold amplifier's loop had 24 to 32

@@ -141,12 +141,6 @@ rows above it gave 744.7 MHz at ss against 734.0 MHz in attempt 3, and it was le
 - The 10 um plate needed 0.4 um to other metal3 (met3.3d), and a lone via stack was under the
   metal3 minimum area (met3.6).
 
-## Planted layout fault
-
-No layout fault is planted yet. The row now holds on the clean layout, with 11.7% over 980 MHz
-at ss, so a planted slip that loads one ring node must slow the ring by more than that at ss to
-be caught.
-
 ## Layout fault
 
 `tests/faults/osc_buffer_tap_far.patch`, the `[[fault]]` of `signoff/yt_osc.toml`, is a slip in a
