@@ -1,7 +1,9 @@
 // Sum of each block of LENGTH valid differences
 //
 // done marks the difference that completes a block, with sum holding the whole block on that
-// cycle; the next block starts from zero. clear drops a block in progress.
+// cycle; the next block starts from zero. clear drops a block in progress. carry, a late correction
+// taken with a valid difference, shows in sum from the next difference on, in the next block when
+// that difference ends one.
 `timescale 1ns / 1ps
 
 module yt_block_sum #(
@@ -13,6 +15,7 @@ module yt_block_sum #(
     input  logic                    clear,
     input  logic                    valid,
     input  logic signed [10:0]      error,
+    input  logic signed [10:0]      carry,
     output logic                    done,
     output logic signed [WIDTH-1:0] sum
 );
@@ -29,11 +32,14 @@ module yt_block_sum #(
     if (!rst_n) begin
       total <= '0;
       count <= '0;
-    end else if (clear || done) begin
+    end else if (clear) begin
       total <= '0;
       count <= '0;
+    end else if (done) begin
+      total <= WIDTH'(carry);
+      count <= '0;
     end else if (valid) begin
-      total <= sum;
+      total <= sum + WIDTH'(carry);
       count <= count + 1'b1;
     end
   end

@@ -8,12 +8,25 @@
 // A sample of 000 or 111 makes no difference, and the valid sample after it
 // only becomes the new reference, so every difference spans exactly one ref
 // cycle.
+//
+// A difference within a quarter sixth of the wrap point at +-3 could be the
+// ring's advance or that advance a whole cycle the other way, so the sums take
+// it as the midpoint, near 0. One difference later half a cycle follows when
+// both neighbours lean the other way, the trace of a sample that the aperture
+// put across an edge. While the mean difference lies beyond 1.5 sixths, as after
+// a step in frequency, the difference takes the mean's side at once. The wrap
+// output keeps the face value, which the integer check counts against.
 `timescale 1ns / 1ps
 
 module yt_phase_detector #(
     parameter int ACQ_LENGTH   = 4,
     parameter int LOOP_LENGTH  = 20,
-    parameter int BLOCK_LENGTH = 40
+    parameter int BLOCK_LENGTH = 40,
+    parameter int AMBIGUOUS    = 704,
+    parameter int SIDE         = 128,
+    parameter int MEAN_SHIFT   = 3,
+    parameter int MEAN_LIMIT   = 384,
+    parameter int VOTE         = 2
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -89,6 +102,70 @@ module yt_phase_detector #(
     end
   end
 
+  // Differences at the wrap point
+  localparam logic signed [10:0] HALF_CYCLE = 11'sd768;
+  localparam logic signed [11:0] CYCLE      = 12'sd1536;
+  localparam logic signed [10:0] NEAR_WRAP  = 11'(AMBIGUOUS);
+  localparam logic signed [10:0] LEANING    = 11'(SIDE);
+  localparam logic signed [15:0] MEAN_HIGH  = 16'(MEAN_LIMIT << MEAN_SHIFT);
+  localparam logic signed [2:0]  VOTES      = 3'(VOTE);
+
+  logic               high, low, ambiguous, mean_high, mean_low, deferred;
+  logic signed [10:0] used, correction, resolved, carry;
+  logic signed [15:0] mean;
+  logic signed [1:0]  side, previous_side, deferred_side;
+  logic signed [2:0]  vote;
+
+  assign high      = error >= NEAR_WRAP;
+  assign low       = error <= -NEAR_WRAP;
+  assign ambiguous = high || low;
+  assign mean_high = mean >= MEAN_HIGH;
+  assign mean_low  = mean <= -MEAN_HIGH;
+
+  always_comb begin
+    if (!ambiguous)     used = error;
+    else if (mean_high) used = low ? 11'(12'(error) + CYCLE) : error;
+    else if (mean_low)  used = high ? 11'(12'(error) - CYCLE) : error;
+    else                used = high ? error - HALF_CYCLE : error + HALF_CYCLE;
+  end
+
+  // Half-cycle correction one difference later
+  always_comb begin
+    side = 2'sd0;
+    if (pair_valid && !ambiguous && error >= LEANING)  side = 2'sd1;
+    if (pair_valid && !ambiguous && error <= -LEANING) side = -2'sd1;
+  end
+
+  assign vote     = 3'(deferred_side) + 3'(side);
+  assign resolved = !deferred      ? 11'sd0 :
+                    vote <= -VOTES ? HALF_CYCLE :
+                    vote >= VOTES  ? -HALF_CYCLE : 11'sd0;
+  assign carry    = pair_valid ? correction : 11'sd0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mean          <= '0;
+      previous_side <= '0;
+      deferred_side <= '0;
+      deferred      <= 1'b0;
+      correction    <= '0;
+    end else if (clear) begin
+      mean          <= '0;
+      previous_side <= '0;
+      deferred_side <= '0;
+      deferred      <= 1'b0;
+      correction    <= '0;
+    end else begin
+      previous_side <= side;
+      deferred_side <= previous_side;
+      deferred      <= pair_valid && ambiguous && !mean_high && !mean_low;
+      if (pair_valid) begin
+        mean       <= mean + 16'(used) - (mean >>> MEAN_SHIFT);
+        correction <= resolved;
+      end
+    end
+  end
+
   // Acquisition groups and loop blocks
   yt_block_sum #(
       .LENGTH(ACQ_LENGTH),
@@ -98,7 +175,8 @@ module yt_phase_detector #(
       .rst_n(rst_n),
       .clear(clear),
       .valid(pair_valid),
-      .error(error),
+      .error(used),
+      .carry(carry),
       .done (acq_done),
       .sum  (acq_sum)
   );
@@ -111,7 +189,8 @@ module yt_phase_detector #(
       .rst_n(rst_n),
       .clear(clear),
       .valid(pair_valid),
-      .error(error),
+      .error(used),
+      .carry(carry),
       .done (track_done),
       .sum  (loop_sum)
   );
@@ -129,7 +208,8 @@ module yt_phase_detector #(
       .rst_n(rst_n),
       .clear(clear),
       .valid(pair_valid),
-      .error(error),
+      .error(used),
+      .carry(carry),
       .done (window_done),
       .sum  (block_sum)
   );
