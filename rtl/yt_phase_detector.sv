@@ -103,30 +103,33 @@ module yt_phase_detector #(
   end
 
   // Differences at the wrap point
-  localparam logic signed [10:0] HALF_CYCLE = 11'sd768;
-  localparam logic signed [11:0] CYCLE      = 12'sd1536;
-  localparam logic signed [10:0] NEAR_WRAP  = 11'(AMBIGUOUS);
+  // They are found and placed from raw, beside the wrap and not behind it, because the path from
+  // RATIO through the detector to the lock monitor's comparison is the logic's longest.
+  localparam logic signed [12:0] HALF_CYCLE = 13'sd768;
+  localparam logic signed [12:0] CYCLE      = 13'sd1536;
+  localparam logic signed [12:0] NEAR_WRAP  = 13'(AMBIGUOUS);
+  localparam logic signed [12:0] FAR_WRAP   = 13'(1536 - AMBIGUOUS);
   localparam logic signed [10:0] LEANING    = 11'(SIDE);
   localparam logic signed [15:0] MEAN_HIGH  = 16'(MEAN_LIMIT << MEAN_SHIFT);
   localparam logic signed [2:0]  VOTES      = 3'(VOTE);
 
-  logic               high, low, ambiguous, mean_high, mean_low, deferred;
+  logic               plus, minus, ambiguous, mean_high, mean_low, deferred;
   logic signed [10:0] used, correction, resolved, carry;
   logic signed [15:0] mean;
   logic signed [1:0]  side, previous_side, deferred_side;
   logic signed [2:0]  vote;
 
-  assign high      = error >= NEAR_WRAP;
-  assign low       = error <= -NEAR_WRAP;
-  assign ambiguous = high || low;
+  assign plus      = raw >= NEAR_WRAP && raw <= FAR_WRAP;
+  assign minus     = raw <= -NEAR_WRAP && raw >= -FAR_WRAP;
+  assign ambiguous = plus || minus;
   assign mean_high = mean >= MEAN_HIGH;
   assign mean_low  = mean <= -MEAN_HIGH;
 
   always_comb begin
     if (!ambiguous)     used = error;
-    else if (mean_high) used = low ? 11'(12'(error) + CYCLE) : error;
-    else if (mean_low)  used = high ? 11'(12'(error) - CYCLE) : error;
-    else                used = high ? error - HALF_CYCLE : error + HALF_CYCLE;
+    else if (mean_high) used = plus ? 11'(raw) : 11'(raw + CYCLE);
+    else if (mean_low)  used = plus ? 11'(raw - CYCLE) : 11'(raw);
+    else                used = plus ? 11'(raw - HALF_CYCLE) : 11'(raw + HALF_CYCLE);
   end
 
   // Half-cycle correction one difference later
@@ -138,8 +141,8 @@ module yt_phase_detector #(
 
   assign vote     = 3'(deferred_side) + 3'(side);
   assign resolved = !deferred      ? 11'sd0 :
-                    vote <= -VOTES ? HALF_CYCLE :
-                    vote >= VOTES  ? -HALF_CYCLE : 11'sd0;
+                    vote <= -VOTES ? 11'(HALF_CYCLE) :
+                    vote >= VOTES  ? -11'(HALF_CYCLE) : 11'sd0;
   assign carry    = pair_valid ? correction : 11'sd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
