@@ -3,7 +3,8 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter sweep-fit sweep sweep-lock \
+	sweep-window sweep-table dac-mismatch test tool-tests model-tests flow-tests signoff clean
 
 all: loop
 
@@ -56,6 +57,52 @@ pushing: tools layout
 COUNTER_OUT ?= $(BUILD)/counter
 counter: tools layout
 	signoff sim signoff/studies/counter.toml counter --corner tt,ss,ff -j 3 --out $(COUNTER_OUT)
+
+# Long sweeps of the loop model outside CI (doc/notes/long-sweeps.md). sweep-fit runs the model bench at
+# each condition into SWEEP_FITS/fit_NAME; sweep reruns SWEEP_MODEL on those fitted tables, one run per
+# ratio and seed, into SWEEP_RESULTS/NAME/{lock,window} and the table SWEEP_RESULTS/summary.txt.
+SWEEP_OUT ?= $(BUILD)/sweep
+SWEEP_FITS ?= $(SWEEP_OUT)
+SWEEP_RESULTS ?= $(SWEEP_OUT)/results
+SWEEP_MODEL ?= $(BUILD)/model/yt_model
+SWEEP_JOBS ?= 3
+SWEEP_CONDITIONS ?= tt ss ff ss_cold ff_hot
+SWEEP_RATIOS ?= $(shell seq -s, 5504 16 6144)
+SWEEP_LOCK_SEEDS ?= $(shell seq -s, 101 108)
+SWEEP_WINDOW_SEEDS ?= $(shell seq -s, 201 260)
+SWEEP_AT_tt := --corner tt
+SWEEP_AT_ss := --corner ss
+SWEEP_AT_ff := --corner ff
+SWEEP_AT_ss_cold := --corner ss --at temp=-40
+SWEEP_AT_ff_hot := --corner ff --at temp=85 --at vdd=1.71
+
+sweep-fit: tools cosim model layout
+	@mkdir -p $(SWEEP_FITS); status=0; \
+	$(foreach c,$(SWEEP_CONDITIONS),echo "fit $(c)"; YT_JOBS=$(SWEEP_JOBS) signoff sim $(CONFIG) model $(SWEEP_AT_$(c)) \
+		--out $(SWEEP_FITS)/fit_$(c) > $(SWEEP_FITS)/fit_$(c).log 2>&1 || { echo "fit $(c) failed"; status=1; };) \
+	exit $$status
+
+# each condition's sweep goes on after another's failure, which its log and the table record
+sweep-lock sweep-window: sweep-%: tools
+	@status=0; for c in $(SWEEP_CONDITIONS); do \
+		mkdir -p $(SWEEP_RESULTS)/$$c; echo "$* $$c"; \
+		benches/sweep.sh $* $(SWEEP_FITS)/fit_$$c $(SWEEP_RESULTS)/$$c/$* $(SWEEP_MODEL) $(SWEEP_JOBS) $(SWEEP_RATIOS) \
+			$(if $(filter lock,$*),$(SWEEP_LOCK_SEEDS),$(SWEEP_WINDOW_SEEDS)) > $(SWEEP_RESULTS)/$$c/$*.log 2>&1 || \
+			{ echo "$* $$c failed: $$(tail -n 1 $(SWEEP_RESULTS)/$$c/$*.log)"; status=1; }; \
+	done; exit $$status
+
+sweep-table:
+	benches/sweep_table.sh $(SWEEP_RESULTS) $(SWEEP_CONDITIONS)
+
+sweep:
+	@status=0; $(MAKE) --no-print-directory sweep-lock || status=1; \
+	$(MAKE) --no-print-directory sweep-window || status=1; \
+	$(MAKE) --no-print-directory sweep-table || status=1; exit $$status
+
+# the dac bench with 300 mismatch samples at tt
+DAC_MISMATCH_OUT ?= $(BUILD)/dac-mismatch
+dac-mismatch: tools
+	signoff sim $(CONFIG) dac --corner tt --samples 300 -j $(SWEEP_JOBS) --out $(DAC_MISMATCH_OUT)
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test

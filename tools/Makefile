@@ -4,7 +4,7 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 LDLIBS_FFT = -lfftw3 -lm
 
-TOOLS = edges spur power ringfit cycles isf dacsteps dacbasis settle stepsettle stepcompare dacresponse
+TOOLS = edges spur power ringfit cycles isf dacsteps dacbasis settle stepsettle stepcompare dacresponse sweepstats
 BINARIES = $(addprefix $(BUILD)/,$(TOOLS))
 
 .PHONY: all test clean

@@ -707,4 +707,53 @@ refuse dacresponse_never "dac_slow.txt: i\(vring_sense\) ends .*never settles" \
     "$dacresponse" --fast "$work/dac_fast.txt" --slow "$work/dac_slow.txt" --col 'i(vring_sense)' --start 20e-9 \
     --final 100.5e-6 --step 4 --run test --fit-from 10e-6 --out "$work/dac_never_table.txt"
 
+
+# sweepstats: one figure over a sweep's runs, with its counts
+sweepstats=$build/sweepstats
+sweep=$cases/sweep
+check sweepstats_known "runs:6:0 judged_runs:6:0 unheld_runs:0:0 worst:300:0 worst_ratio:5520:0 worst_seed:102:0 p99:300:0 mean:89.4583333:1e-6 lock_runs:6:0 lock_unheld_runs:1:0 unended_runs:1:0 false_slips:3:0 over_limit_runs:1:0" \
+    "$sweepstats" "$sweep/known" --figure lock_time_us --ratios 5504,5520 --seeds 101,102,103 --limit 80 \
+    --by-ratio "$work/sweep_by_ratio.txt"
+same_file sweepstats_by_ratio "$work/sweep_by_ratio.txt" "$(printf '%s\n' '# ratio runs unheld worst worst_seed p99 mean (lock_time_us)' \
+    '5504 3 0 55.5 102 55.5 44.5' '5520 3 0 300 102 300 134.417')"
+check sweepstats_rising "worst:80.25:0 worst_ratio:5888:0 worst_seed:201:0 mean:75.375:1e-9" \
+    "$sweepstats" "$sweep/rising" --figure window_err_khz --ratios 5504,5888 --seeds 201
+check sweepstats_falling "worst:80.25:0 worst_ratio:5504:0 worst_seed:201:0 mean:75.375:1e-9" \
+    "$sweepstats" "$sweep/falling" --figure window_err_khz --ratios 5504,5888 --seeds 201
+check sweepstats_equal "worst:75:0 worst_ratio:5504:0" \
+    "$sweepstats" "$sweep/equal" --figure window_err_khz --ratios 5504,5888 --seeds 201
+check sweepstats_unheld "runs:4:0 judged_runs:3:0 unheld_runs:1:0 worst:90:0 worst_ratio:5888:0 worst_seed:202:0 mean:75.1666667:1e-6" \
+    "$sweepstats" "$sweep/unheld" --figure window_err_khz --ratios 5504,5888 --seeds 201,202
+
+# 120 runs whose figure is the seed, a half more at 5888: the 99th percentile is the second largest
+mkdir -p "$work/sweep_many"
+for ratio in 5504 5888; do
+    for seed in $(seq 1 60); do
+        base=$work/sweep_many/r${ratio}_s$seed
+        value=$(awk -v s="$seed" -v r="$ratio" 'BEGIN { print s + (r == 5888 ? 0.5 : 0) }')
+        printf 'window_err_khz = %s\nwindow_ratio = %s\nwindow_seed = %s\n' "$value" "$ratio" "$seed" > "$base.out"
+        : > "$base.err"
+        echo 0 > "$base.rc"
+    done
+done
+check sweepstats_percentile "runs:120:0 worst:60.5:0 worst_ratio:5888:0 worst_seed:60:0 p99:60:0 mean:30.75:1e-9 over_limit_runs:2:0" \
+    "$sweepstats" "$work/sweep_many" --figure window_err_khz --ratios 5504,5888 --seeds "$(seq -s, 1 60)" --limit 59.9
+
+refuse sweepstats_missing "r5888_s201.out: cannot read file" \
+    "$sweepstats" "$sweep/missing" --figure window_err_khz --ratios 5504,5888 --seeds 201
+refuse sweepstats_missing_seed "r5504_s202.rc: cannot read file" \
+    "$sweepstats" "$sweep/rising" --figure window_err_khz --ratios 5504,5888 --seeds 201,202
+refuse sweepstats_garbled "r5888_s201.out: line 4 does not parse: 'window_rms_khz = 3..1'" \
+    "$sweepstats" "$sweep/garbled" --figure window_err_khz --ratios 5504,5888 --seeds 201
+refuse sweepstats_no_figure "r5888_s201.out: no window_err_khz" \
+    "$sweepstats" "$sweep/no_figure" --figure window_err_khz --ratios 5504,5888 --seeds 201
+refuse sweepstats_crash "r5888_s201: exit 134: terminate called" \
+    "$sweepstats" "$sweep/crash" --figure window_err_khz --ratios 5504,5888 --seeds 201
+refuse sweepstats_wrong_seed "r5888_s201.out: printed ratio 5888 seed 202, not its own" \
+    "$sweepstats" "$sweep/wrong_seed" --figure window_err_khz --ratios 5504,5888 --seeds 201
+refuse sweepstats_bad_rc "r5504_s201.rc: not an exit code" \
+    "$sweepstats" "$sweep/bad_rc" --figure window_err_khz --ratios 5504 --seeds 201
+refuse sweepstats_other_figure "r5504_s201.out: no lock_time_us" \
+    "$sweepstats" "$sweep/rising" --figure lock_time_us --ratios 5504,5888 --seeds 201
+
 finish

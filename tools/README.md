@@ -37,6 +37,7 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `stepsettle` | `stepsettle up_edges.txt --step 26e-9 --start 907.7e6 --final 917.5e6 --tol 0.05 --cycles 8` | `step_hz`, `windows_after`, `overshoot_pct`, `settle_s` |
 | `dacresponse` | `dacresponse --fast large_fast.wave --slow large_slow.wave --col i(vring_sense) --start 2.13e-9 --final 98.1e-6 --step 222 --run TEXT --fit-from 10e-6 --out dac_response_large.txt` | `step_na`, `x_before_a`, `final_a`, `settle_s`, `overshoot_pct`, `wrong_way_pct`, `remaining_end`, `end_s`, `tail_tau_s`, `tail_fit_rms`, with `--at` `remaining_at`, with `--bypass` `bypass_open_s`, `bypass_peak_s`, `bypass_error_na`, `bypass_error_frac`, `bypass_decay_s`, and the table |
 | `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --fine v(pfine9),...,v(pfine0) --level 0.9 --write-after 87.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_cycle`, `step_periods`, `step_skipped_periods`, `step_update_dev_pct`, `step_updates`, `step_model_updates`, `step_unmatched_updates`, `step_final_code`, `step_final_mhz`, `model_final_code`, `model_final_mhz` |
+| `sweepstats` | `sweepstats runs --figure window_err_khz --ratios 5504,5888 --seeds 201,202 --limit 100 --by-ratio by_ratio.txt` | `runs`, `judged_runs`, `unheld_runs`, `worst`, `worst_ratio`, `worst_seed`, `p99`, `mean`, with `--limit` `over_limit_runs`, and the sum of every `*_runs` and `false_slips` figure of the runs |
 
 The ring mode of `edges` counts the crossings of the three ring nodes in either direction between consecutive reference edges, so a locked ring at N = 23 gives 138 in every interval. The reference edges come from an ordinary `edges --out` run on the ref node.
 
@@ -64,3 +65,5 @@ The sign of `power` follows ngspice. The branch current of a voltage source is p
 `dacbasis` builds the fine DAC's current at every code from operating points at a few: every unit's first code, every binary code of the middle unit, the last code of unit 0 and the top code (the model is in `doc/notes/dac-basis-sweep.md`). Every further code in the point file is a check against the built table, and `--limit` fails a run whose largest check error exceeds it, after the figures are printed.
 
 `stepcompare` compares a transistor run of a ratio step with the loop model's run of the same step (`yt_model step`) in every reference period after the write. The write is taken on the first ref edge after `--write-after`, and the period after cycle k runs from edge k + 1 to k + 2, as in the model's file. The transistor ring's frequency is measured over each such period, and `step_dev_pct` is the largest difference from the model's, in percent of the frequency step (`--step-hz`, 10 MHz for a ratio step of 0.25 at 40 MHz). A period in which either loop's fine code changes is left out, because the two logics do not switch at the same instant inside it. On transistors that is a period in which any bit of `--fine` crosses the level, and in the model one whose code differs from the code of the cycle before, so the model's file must reach one cycle past the transistor run. The periods after a code change, where the DAC is still settling, are compared. `step_update_dev_pct` keeps the earlier figure, the largest difference over the periods after the cycles on which either loop raises its update strobe, and `step_unmatched_updates` counts the cycles on which only one loop updates. The final codes and frequencies are those of the last period compared. A run with no update after the write on either side fails, and so does a run whose every period holds a code change.
+
+`sweepstats` reads the runs of a long model sweep (`benches/sweep.sh`), one model run for each ratio and seed with its stdout, stderr and exit code in `rRATIO_sSEED.out`, `.err` and `.rc`. A window run whose lock flag never rises exits 1 with a message that says so, and it is counted in `unheld_runs` with no figure; a lock run that never holds prints the run length and `lock_unheld_runs = 1`, and is judged at that length. Any other failed run, a missing file, a missing figure, a run that printed another ratio or seed than its own, or a line that is not a comment or `name = number` fails the whole sweep, so a run is never dropped. The 99th percentile is the nearest-rank one, the value at rank ceil(0.99 n) of the n judged runs in rising order, which for 60 runs is the worst.
