@@ -68,6 +68,7 @@ SWEEP_MODEL ?= $(BUILD)/model/yt_model
 SWEEP_JOBS ?= 3
 SWEEP_CONDITIONS ?= tt ss ff ss_cold ff_hot
 SWEEP_RATIOS ?= $(shell seq -s, 5504 16 6144)
+SWEEP_WINDOW_RATIOS ?= $(SWEEP_RATIOS)
 SWEEP_LOCK_SEEDS ?= $(shell seq -s, 101 108)
 SWEEP_WINDOW_SEEDS ?= $(shell seq -s, 201 260)
 SWEEP_AT_tt := --corner tt
@@ -86,8 +87,8 @@ sweep-fit: tools cosim model layout
 sweep-lock sweep-window: sweep-%: tools
 	@status=0; for c in $(SWEEP_CONDITIONS); do \
 		mkdir -p $(SWEEP_RESULTS)/$$c; echo "$* $$c"; \
-		benches/sweep.sh $* $(SWEEP_FITS)/fit_$$c $(SWEEP_RESULTS)/$$c/$* $(SWEEP_MODEL) $(SWEEP_JOBS) $(SWEEP_RATIOS) \
-			$(if $(filter lock,$*),$(SWEEP_LOCK_SEEDS),$(SWEEP_WINDOW_SEEDS)) > $(SWEEP_RESULTS)/$$c/$*.log 2>&1 || \
+		benches/sweep.sh $* $(SWEEP_FITS)/fit_$$c $(SWEEP_RESULTS)/$$c/$* $(SWEEP_MODEL) $(SWEEP_JOBS) \
+			$(if $(filter lock,$*),$(SWEEP_RATIOS) $(SWEEP_LOCK_SEEDS),$(SWEEP_WINDOW_RATIOS) $(SWEEP_WINDOW_SEEDS)) > $(SWEEP_RESULTS)/$$c/$*.log 2>&1 || \
 			{ echo "$* $$c failed: $$(tail -n 1 $(SWEEP_RESULTS)/$$c/$*.log)"; status=1; }; \
 	done; exit $$status
 

@@ -14,6 +14,7 @@ seeds=${7:?no seeds}
 tools=$(cd "$(dirname "$0")/.." && pwd)/build/tools
 
 [ -x "$model" ] || fail "$model is not built"
+model=$(realpath "$model")
 [ -x "$tools/sweepstats" ] || fail "$tools/sweepstats is not built; run make tools"
 runs=("$fit"/spec/model/*/)
 [ "${#runs[@]}" -eq 1 ] && [ -d "${runs[0]}" ] || fail "$fit holds ${#runs[@]} model run folders, expected 1"

@@ -104,6 +104,9 @@ make          # builds the tools, the cosimulation libraries and the drawn yt_os
 make test     # builds everything, runs the tool tests and every sign-off configuration, and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
+make sweep-fit    # the model bench at tt, ss, ff, ss at -40 C and ff at 85 C and 1.71 V, into build/sweep/fit_NAME
+make sweep        # lock time and window error of the model over every 16th ratio word and many seeds on those fits
+make dac-mismatch # the dac bench with 300 mismatch samples at tt
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
 make flow     # the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), with slack, routing, power and area, in build/flow
 ```
@@ -124,7 +127,7 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 | `rtl/` | The loop logic, `yt_logic`, in SystemVerilog |
 | `flow/` | The logic's OpenROAD flow: its `config.mk`, constraints, post-tree step, report script, the replay testbench with its test, and `run.sh`, the flow bench |
 | `layout/` | The script that draws `yt_osc` (see `doc/notes/yt-osc-layout.md`), and the one that draws the pictures of it and of the routed logic |
-| `benches/` | The command benches `ring`, `dac`, `dac_step`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the DC sweep `bias_sweep` that `make bias-sweep` runs, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`icarus.sh`, sources in `tb/`) |
+| `benches/` | The command benches `ring`, `dac`, `dac_step`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the DC sweep `bias_sweep` that `make bias-sweep` runs, the model's long sweeps that `make sweep` runs (`sweep.sh`, `sweep_table.sh`), the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`icarus.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check, ISF and phase noise, DAC steps and the DAC basis table, settling time, step response from edge times, ratio-step comparison) with their tests |
 | `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |
 | `signoff/` | The sign-off configurations (the whole IP, and the drawn `yt_osc` alone), the locked limits and the pending list |
