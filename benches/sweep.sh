@@ -56,6 +56,8 @@ case "$kind" in
     *) fail "unknown sweep kind $kind" ;;
 esac
 
+# every run goes from the fit's run folder, whose table paths are relative
+out=$(realpath -m "$out")
 rm -rf "$out"
 mkdir -p "$out/runs"
 (cd "$run" && printf '%s\n' "$kind" "$PWD/bands.txt" "${fitted[@]}" "${extra[@]}") > "$out/arguments.txt"
