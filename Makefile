@@ -70,6 +70,7 @@ SWEEP_CONDITIONS ?= tt ss ff ss_cold ff_hot
 SWEEP_RATIOS ?= $(shell seq -s, 5504 16 6144)
 SWEEP_WINDOW_RATIOS ?= $(SWEEP_RATIOS)
 SWEEP_LOCK_SEEDS ?= $(shell seq -s, 101 108)
+SWEEP_KINDS ?= lock window
 SWEEP_WINDOW_SEEDS ?= $(shell seq -s, 201 260)
 SWEEP_AT_tt := --corner tt
 SWEEP_AT_ss := --corner ss
@@ -93,7 +94,7 @@ sweep-lock sweep-window: sweep-%: tools
 	done; exit $$status
 
 sweep-table:
-	benches/sweep_table.sh $(SWEEP_RESULTS) $(SWEEP_CONDITIONS)
+	benches/sweep_table.sh $(SWEEP_RESULTS) "$(SWEEP_KINDS)" $(SWEEP_CONDITIONS)
 
 sweep:
 	@status=0; $(MAKE) --no-print-directory sweep-lock || status=1; \

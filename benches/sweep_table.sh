@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # Summary table of the lock and window sweeps of every condition under one results folder
-# Usage: sweep_table.sh RESULTS CONDITION...
+# Usage: sweep_table.sh RESULTS KINDS CONDITION..., KINDS being "lock window" or one of them
 set -uo pipefail
-results=${1:?usage: sweep_table.sh RESULTS CONDITION...}
-shift
+results=${1:?usage: sweep_table.sh RESULTS KINDS CONDITION...}
+kinds=${2:?no kinds}
+shift 2
 status=0
 
 {
@@ -11,7 +12,7 @@ status=0
     printf '# model %s\n' "$(awk '$1 == "model_sha256" { print $3; exit }' "$results"/*/*/sweep.txt 2>/dev/null | head -n 1)"
     printf '%-8s %-6s %5s %6s %9s %9s %9s %6s %5s %5s  %s\n' condition figure runs unheld worst p99 mean ratio seed over counts
     for condition in "$@"; do
-        for kind in lock window; do
+        for kind in $kinds; do
             stats=$results/$condition/$kind/stats.txt
             if [ ! -s "$stats" ]; then
                 printf '%-8s %-6s failed: %s\n' "$condition" "$kind" \
