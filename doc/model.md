@@ -58,6 +58,12 @@ The window error is the largest mean error of any 50 µs window (sliding by one 
 that starts after the lock flag first rises, over at least 1 ms, with the noise raised to
 -85 dBc/Hz at 10 MHz where the fitted noise is lower.
 
+At that noise the ring's phase moves about 0.54 sextant rms in one reference period, and about one
+sampled difference in 10⁴ lands on the detector's wrap point at ±3 sextants. The window error of a
+run turns largely on how the logic takes those few differences (`registers.md`, Phase detector), so
+the figure of two seeds a ratio is one draw from a distribution, which the long sweeps of
+`notes/detector-wraps.md` measure.
+
 For the comparison with transistors on a ratio step, `yt_model step` starts in Acquire at given
 codes with the ring running, writes RATIO at a given cycle and lists the fine code and the ring
 frequency over the period after every update. The loop bench runs it at every corner against its

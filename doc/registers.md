@@ -95,6 +95,35 @@ usable pairs in `PROBE_LIMIT` cycles ends in Failed with search_failed set. With
 step is skipped and the trim follows MANUAL_PVT in every state but Reset. The walk probes band 15
 whatever coarse_manual says.
 
+## Phase detector
+
+On every edge the retimed sampler state gives the ring's sextant. The difference from the previous
+valid sample, less the expected advance of 6·frac(N) sixths, is wrapped into -3 to +3 sixths with
+8 fraction bits. Acquisition sums groups of 4 differences, tracking blocks of `TRACK_BLOCK`, and the
+lock monitor the last 120. A state of 000 or 111 gives no difference, and the sample after it only
+becomes the new reference.
+
+A difference at the wrap point is ambiguous by a whole ring cycle. In lock at the -85 dBc/Hz noise
+limit the ring's phase moves about half a sixth rms in one reference period, and an advance of about
+2 sixths either way, with a sample put across a tap edge by the aperture, reads as +3 or -3. Taken
+at face value, +3 wraps to -3, so the loop loses a cycle for each such forward advance and moves the
+ring a cycle on to make up for it. The detector therefore takes a difference within a quarter sixth
+of ±3 as the midpoint of its two readings, near 0, in the sums. On the next edge it adds half a
+cycle (3 sixths) when both neighbouring differences lean at least half a sixth the other way, which
+is the trace that a sample put across an edge leaves in them. A lone reading with quiet neighbours
+stays at the midpoint, where it costs half a cycle at most. While the mean difference over about the
+last 8 periods lies beyond 1.5 sixths, as after a large step in frequency, an ambiguous difference
+takes the mean's side at once. The wrap that the integer check counts against keeps the face value
+(`notes/detector-wraps.md`).
+
+| Detector parameter | Default | Function |
+|---|---|---|
+| AMBIGUOUS | 704 | magnitude in 1/256 sixth from which a difference counts as ambiguous (2.75 sixths) |
+| SIDE | 128 | magnitude from which a neighbouring difference leans (half a sixth) |
+| VOTE | 2 | leaning neighbours needed for the half-cycle correction |
+| MEAN_SHIFT | 3 | the running mean follows each difference by 1/2^MEAN_SHIFT |
+| MEAN_LIMIT | 384 | mean in 1/256 sixth beyond which an ambiguous difference takes its side (1.5 sixths) |
+
 ## Search and acquisition
 
 Each search probe sets a band with the fine code at 512, waits `COARSE_CYCLES` for the DAC and
