@@ -3,7 +3,8 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter crossings
+.PHONY: crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high test tool-tests model-tests flow-tests signoff clean
 
 all: loop
 
@@ -56,6 +57,34 @@ pushing: tools layout
 COUNTER_OUT ?= $(BUILD)/counter
 counter: tools layout
 	signoff sim signoff/studies/counter.toml counter --corner tt,ss,ff -j 3 --out $(COUNTER_OUT)
+
+# Each block's shortest bench once at the crossings that the specification's ranges allow, outside
+# CI: slow process at -40 C, fast process at 85 C and 1.71 V, and each passive corner against the
+# opposite transistor corner (signoff/studies/crossings.toml). Each run writes its own folder and
+# log under CROSSINGS_OUT, and make -j 2 crossings runs two groups side by side (doc/notes/crossings.md).
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_BENCHES ?= dac dac_step pn cycles model osc bias_sweep
+crossings: crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high
+
+# every bench of the list: sign-off configuration, the oscillator's, corner options, folder suffix
+crossings_run = status=0; mkdir -p $(CROSSINGS_OUT); for bench in $(CROSSINGS_BENCHES); do \
+		config=$(1); [ $$bench = osc ] && config=$(2); \
+		echo "signoff sim $$config $$bench $(3) --out $(CROSSINGS_OUT)/$${bench}_$(4)"; \
+		signoff sim $$config $$bench $(3) --out $(CROSSINGS_OUT)/$${bench}_$(4) \
+			> $(CROSSINGS_OUT)/$${bench}_$(4).log 2>&1 || { status=1; tail -n 5 $(CROSSINGS_OUT)/$${bench}_$(4).log; }; \
+	done; exit $$status
+
+crossings-slow-cold: tools cosim model layout
+	@$(call crossings_run,$(CONFIG),signoff/yt_osc.toml,--corner ss --at temp=-40,ss_cold)
+
+crossings-fast-hot: tools cosim model layout
+	@$(call crossings_run,$(CONFIG),signoff/yt_osc.toml,--corner ff --at temp=85 --at vdd=1.71,ff_hot)
+
+crossings-ss-rc-low: tools cosim model layout
+	@$(call crossings_run,signoff/studies/crossings.toml,signoff/studies/crossings_osc.toml,--corner ss_rc_low,ss_rc_low)
+
+crossings-ff-rc-high: tools cosim model layout
+	@$(call crossings_run,signoff/studies/crossings.toml,signoff/studies/crossings_osc.toml,--corner ff_rc_high,ff_rc_high)
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test

@@ -5,9 +5,9 @@
 source "$(dirname "$0")/lib.sh"
 yt_setup
 
-# band and vring of the target's operating point at the corner; both follow the ring
+# band and vring of the target's operating point at the process corner; both follow the ring
 BAND=${YT_DAC_BAND:-16}
-case $SIGNOFF_CORNER in
+case $SIGNOFF_PROCESS in
     ss) VRING=${YT_DAC_VRING:-1.40} ;;
     ff) VRING=${YT_DAC_VRING:-1.22} ;;
     *)  VRING=${YT_DAC_VRING:-1.30} ;;

@@ -14,9 +14,9 @@ read -r band fine vring freq <<< "$(yt_ring_point 31 1023)"
 echo "f_high_mhz = $(calc "$freq / 1e6")"
 echo "vring_high_v = $vring"
 
-# Lowest band at fine code 0, for information only: ff is the corner where it runs fastest and
-# nears the 800 MHz that the coarse range allows, so the other corners skip the run.
-if [ "$SIGNOFF_CORNER" = ff ]; then
+# Lowest band at fine code 0, for information only: the fast process is where it runs fastest and
+# nears the 800 MHz that the coarse range allows, so the other processes skip the run.
+if [ "$SIGNOFF_PROCESS" = ff ]; then
     read -r band fine vring freq <<< "$(yt_ring_point 0 0)"
     echo "f_low_mhz = $(calc "$freq / 1e6")"
     echo "vring_low_v = $vring"
