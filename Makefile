@@ -66,11 +66,12 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_BENCHES ?= dac dac_step pn cycles model osc bias_sweep
 crossings: crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high
 
-# every bench of the list: sign-off configuration, the oscillator's, corner options, folder suffix
+# every bench of the list, nominal only: sign-off configuration, the oscillator's, corner options,
+# folder suffix
 crossings_run = status=0; mkdir -p $(CROSSINGS_OUT); for bench in $(CROSSINGS_BENCHES); do \
 		config=$(1); [ $$bench = osc ] && config=$(2); \
-		echo "signoff sim $$config $$bench $(3) --out $(CROSSINGS_OUT)/$${bench}_$(4)"; \
-		signoff sim $$config $$bench $(3) --out $(CROSSINGS_OUT)/$${bench}_$(4) \
+		echo "signoff sim $$config $$bench $(3) --samples 0 --out $(CROSSINGS_OUT)/$${bench}_$(4)"; \
+		signoff sim $$config $$bench $(3) --samples 0 --out $(CROSSINGS_OUT)/$${bench}_$(4) \
 			> $(CROSSINGS_OUT)/$${bench}_$(4).log 2>&1 || { status=1; tail -n 5 $(CROSSINGS_OUT)/$${bench}_$(4).log; }; \
 	done; exit $$status
 
