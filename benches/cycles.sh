@@ -10,9 +10,19 @@ yt_setup
 # cycles. Near an integer ratio every sample would meet the ring at one phase.
 yt_choose_pvt 920e6
 yt_find_codes 923.75e6
+
+# The search's points start vring at yt_vring_estimate, which lies about 150 mV from the ring's
+# operating point at the crossings of process and temperature, and there a point reads 0.3 to 0.9 %
+# off. The preset is read again from a point started at the vring that the first one settled to,
+# and the run starts there too, so the target lies 2 MHz above the ring that the run holds.
+VRING=$(yt_ring_point "$BAND" "$FINE" | awk '{ print $3 }')
+mkdir -p preset
+cp .spiceinit preset/
+read -r _ _ VRING FREQ <<< "$(cd preset && yt_ring_point "$BAND" "$FINE" "$VRING")"
 echo "pvt_code = $PVT"
 echo "band = $BAND"
 echo "fine_preset = $FINE"
+echo "vring_preset_v = $VRING"
 echo "f_preset_mhz = $(calc "$FREQ / 1e6")"
 echo "slide_sextants_per_cycle = $(calc "6 * ($FREQ / 40e6 - 23)")"
 
@@ -22,7 +32,7 @@ echo "ratio_word = $ratio"
 echo "target_offset_khz = $(calc "($ratio * 156250 - $FREQ) / 1e3")"
 
 {
-    yt_whole_ip_deck "acquisition cycles at band $BAND fine $FINE, ratio word $ratio" "$ratio" 1 "$BAND" "$FINE"
+    yt_whole_ip_deck "acquisition cycles at band $BAND fine $FINE, ratio word $ratio" "$ratio" 1 "$BAND" "$FINE" "$VRING"
     cat <<DECK
 .control
 save v(xana.xosc.refn) v(xana.xosc.refp) v(xana.xosc.sample1) v(xana.xosc.sample2) v(xana.xosc.sample3)
