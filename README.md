@@ -104,6 +104,7 @@ make          # builds the tools, the cosimulation libraries and the drawn yt_os
 make test     # builds everything, runs the tool tests and every sign-off configuration, and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
+make -j 2 crossings  # each block's shortest bench at slow and cold, fast and hot at 1.71 V, and each passive corner against the opposite transistors, outside CI (doc/notes/crossings.md)
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
 make flow     # the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), with slack, routing, power and area, in build/flow
 ```
@@ -127,6 +128,6 @@ One bench at one corner runs with `signoff sim signoff/yamtick.toml BENCH --corn
 | `benches/` | The command benches `ring`, `dac`, `dac_step`, `pn`, `cycles`, `model`, `logic`, `loop` and `osc`, the DC sweep `bias_sweep` that `make bias-sweep` runs, the start-up and counter runs, their shared deck pieces, the d_cosim wrappers, and the logic's Icarus testbenches (`icarus.sh`, sources in `tb/`) |
 | `tools/` | Measurement tools in C++17 (edges, spur, power, ring fit, cycle check, ISF and phase noise, DAC steps and the DAC basis table, settling time, step response from edge times, ratio-step comparison) with their tests |
 | `model/` | The loop model in C++17 around the Verilated logic, its logic bench and their tests (see `doc/model.md`) |
-| `signoff/` | The sign-off configurations (the whole IP, and the drawn `yt_osc` alone), the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the whole IP, and the drawn `yt_osc` alone), the locked limits, the pending list, and the study configurations of the benches run outside CI (`studies/`) |
 | `doc/` | Datasheet, the logic's ports and registers, design review table, notes on design failures, plots and their script |
 | `tests/` | Test inputs written by the project, and the planted faults |
