@@ -122,8 +122,19 @@ point settled to, and starts its run there too (commit 590796c). The point and t
 | ff, passives high | 1.237 V | 923.73 MHz | | 925.78 MHz | +23 LSB, `correction_sign` 1 |
 
 At the passive crossings, where the estimate lies within 45 mV, the second point read within 2 kHz
-of the first. At fast and hot the ring now stands 2.1 MHz under the target, 0.32 sextant a cycle,
-and the first correction still went 1 LSB down, with `count_errors` 0 and 5 of 9 samples in flight.
+of the first. At the sign-off corners the mended bench (`signoff sim signoff/yamtick.toml cycles
+--corner tt --samples 0`, the same at ss and ff, commit 590796c) gave the following.
+
+| Corner | First point, second point | Target | First correction | count_errors |
+|---|---|---|---|---|
+| tt | 923.74, 923.79 MHz (vring 1.255, 1.258 V) | 925.78 MHz | +23 LSB, `correction_sign` 1 | 0 |
+| ss | 924.17, 924.40 MHz (vring 1.282, 1.305 V) | 926.41 MHz | +13 LSB, `correction_sign` 1 | 0 |
+| ff | 923.81, 924.31 MHz (vring 1.255, 1.237 V) | 926.25 MHz | +12 LSB, `correction_sign` 1 | 0 |
+
+At ss the ring slid 0.66 sextant a cycle, as at fast and hot, and the sign held.
+
+At fast and hot the ring now stands 2.1 MHz under the target, 0.32 sextant a cycle, and the first
+correction still went 1 LSB down, with `count_errors` 0 and 5 of 9 samples in flight.
 The logic sums its acquisition error over blocks of four reference cycles, 1.27 sextants here. The
 ring's own counts over intervals 4 to 7 of the run are 140, 138, 138 and 140 sextants, 556 against
 555.94 expected, and the sampled advances agree (2, 0, 0, 2 modulo 6), so that block read the ring
@@ -172,5 +183,6 @@ Each bench prints `bench_core_min`, the user and system time of every process it
 | `model` | 13.20 | 11.94 | 10.81 | 12.94 |
 | all, with the mended `cycles` | 33.88 | 32.00 | 34.89 | 43.39 |
 
-The whole of `make crossings` takes about 144 core minutes, some 75 minutes on 2 cores with
+The mended `cycles` bench took 9.49, 9.27 and 11.65 core minutes at tt, ss and ff. The whole of
+`make crossings` takes about 144 core minutes, some 75 minutes on 2 cores with
 nothing beside it.
