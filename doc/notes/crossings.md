@@ -30,7 +30,7 @@ tt, ss and ff, so the sign-off's runs are unchanged.
 
 ## Results
 
-Every row of the specification whose bench runs here, at each crossing. All rows hold except
+The table gives every row of the specification whose bench runs here, at each crossing. All rows hold except
 `osc_vring_high` at slow and cold and `correction_sign` at fast and hot (below). The first
 `cycles` runs at the temperature crossings are shown beside those of the mended bench.
 
