@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter power-blocks test tool-tests model-tests flow-tests signoff clean plots sweep-fit sweep sweep-lock sweep-window sweep-table dac-mismatch
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter power-blocks test tool-tests model-tests flow-tests signoff clean plots sweep-fit sweep sweep-lock sweep-window sweep-table dac-mismatch crossings crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high
 
 all: loop
 
@@ -130,6 +130,35 @@ sweep:
 DAC_MISMATCH_OUT ?= $(BUILD)/dac-mismatch
 dac-mismatch: tools
 	signoff sim $(CONFIG) dac --corner tt --samples 300 -j $(SWEEP_JOBS) --out $(DAC_MISMATCH_OUT)
+
+# Each block's shortest bench once at the crossings that the specification's ranges allow, outside
+# CI: slow process at -40 C, fast process at 85 C and 1.71 V, and each passive corner against the
+# opposite transistor corner (signoff/studies/crossings.toml). Each run writes its own folder and
+# log under CROSSINGS_OUT, and make -j 2 crossings runs two groups side by side (doc/notes/crossings.md).
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_BENCHES ?= dac dac_step pn cycles model osc bias_sweep
+crossings: crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high
+
+# every bench of the list, nominal only: sign-off configuration, the oscillator's, corner options,
+# folder suffix
+crossings_run = status=0; mkdir -p $(CROSSINGS_OUT); for bench in $(CROSSINGS_BENCHES); do \
+		config=$(1); [ $$bench = osc ] && config=$(2); \
+		echo "signoff sim $$config $$bench $(3) --samples 0 --out $(CROSSINGS_OUT)/$${bench}_$(4)"; \
+		signoff sim $$config $$bench $(3) --samples 0 --out $(CROSSINGS_OUT)/$${bench}_$(4) \
+			> $(CROSSINGS_OUT)/$${bench}_$(4).log 2>&1 || { status=1; tail -n 5 $(CROSSINGS_OUT)/$${bench}_$(4).log; }; \
+	done; exit $$status
+
+crossings-slow-cold: tools cosim model layout
+	@$(call crossings_run,$(CONFIG),signoff/yt_osc.toml,--corner ss --at temp=-40,ss_cold)
+
+crossings-fast-hot: tools cosim model layout
+	@$(call crossings_run,$(CONFIG),signoff/yt_osc.toml,--corner ff --at temp=85 --at vdd=1.71,ff_hot)
+
+crossings-ss-rc-low: tools cosim model layout
+	@$(call crossings_run,signoff/studies/crossings.toml,signoff/studies/crossings_osc.toml,--corner ss_rc_low,ss_rc_low)
+
+crossings-ff-rc-high: tools cosim model layout
+	@$(call crossings_run,signoff/studies/crossings.toml,signoff/studies/crossings_osc.toml,--corner ff_rc_high,ff_rc_high)
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test
