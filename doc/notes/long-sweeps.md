@@ -148,13 +148,20 @@ are not the same trajectories.
 
 ## DAC mismatch
 
-DAC_SECTION
+`make dac-mismatch` runs the dac bench at tt with 300 mismatch samples,
+`signoff sim signoff/yamtick.toml dac --corner tt --samples 300 -j 2`, on the design of commit
+ae40796. Its samples are the same draws as CI's 30 (sample 25 gives 4.38 nA in both). Each sample
+takes 0.38 to 0.81 core minutes (the bench's own `bench_core_min`), about two core hours for all 300.
 
-## Counter bench
+| Figure | Nominal | Over 300 samples |
+|---|---|---|
+| Least fine step (`fine_step_min_na`) | 5.27 nA at code 944 | 3.50 nA, sample 41 at code 432 (0.65 of that sample's mean step); mean 4.88 nA, sigma 0.34 nA |
+| Mean fine step (`fine_lsb_na`) | 5.45 nA | 5.01 to 5.89 nA |
+| Largest fine step (`fine_step_max_na`) | 5.55 nA | 5.43 to 6.88 nA |
+| Carry step, least (`carry_step_min_lsb`) | 1.017 LSB | 0.947 to 1.127 LSB |
+| Basis check error | 0.001 LSB | -0.042 to 0.045 LSB |
+| Codes solved with stepping | 0 | 0 |
 
-The counter bench on the whole IP (`make counter`, tt, ss and ff) was recorded in commit 109cda4
-(`counter-ripple-window.md`), from a run on the working tree of commit 3cfd8f0: the count steps at
-4.36, 4.64 and 4.40 sextants, with stale reads to 6.10 and 7.16 sextants at tt and ss and none at
-ff, and no count error or misread. No file under `ip/` has changed since 3cfd8f0, and the only
-later commit under `layout/` moved the picture script, so that record stands for commit ae40796,
-and the bench was not rerun.
+Every sample is monotonic, so `dac_monotonic_mismatch` is met over 300 samples with 3.50 nA as its
+least step, against 4.38 nA (sample 25) over CI's 30. The next least are 3.78 nA (sample 203) and
+3.84 nA (sample 75).
