@@ -146,6 +146,40 @@ the one that the review traced to whole-cycle wraps of single differences, and i
 aperture. The lock flag rises a few microseconds earlier or later with the aperture, so the reruns
 are not the same trajectories.
 
+## The release design: the detector's wrap-point rule and the integer check in Track
+
+The same sweeps were run on the logic of commit 3ba0d31 (the merge of the detector's wrap-point rule,
+`detector-wraps.md`, with the Acquire restarts and the integer check in Track, `every-mode-ends.md`),
+on the same fits, since neither change moves an analog block. The commands were those of the
+baseline with that build as `SWEEP_MODEL` and `SWEEP_JOBS=5`: `make sweep-lock`, `make
+sweep-window SWEEP_WINDOW_RATIOS=5504,5888,6144` and `make sweep-window
+SWEEP_WINDOW_SEEDS=201,...,208`, each followed by `make sweep-table`. The window runs judge every 50
+us window with the integer check running.
+
+| Condition | Lock time, 328 runs: worst / p99 / mean | Window, 60 seeds at 21.5, 23.0, 24.0: worst (ratio, seed) / p99 / mean | Window, 41 words, seeds 201 to 208: worst (ratio, seed) / p99 / mean |
+|---|---|---|---|
+| tt | 59.40 / 58.88 / 54.11 us | 72.15 kHz (5888, 252) / 70.58 / 56.57 | 83.81 kHz (6048, 205) / 77.64 / 58.66 |
+| ss | 70.10 / 68.30 / 59.79 us | 72.44 kHz (5504, 252) / 70.07 / 56.55 | 80.19 kHz (5664, 203) / 77.75 / 59.22 |
+| ff | 53.27 / 53.00 / 50.35 us | 71.15 kHz (5504, 252) / 69.52 / 56.49 | 81.45 kHz (5600, 206) / 76.21 / 58.90 |
+| ss, -40 C | 56.10 / 55.60 / 50.68 us | 72.42 kHz (5504, 252) / 70.23 / 55.38 | 93.78 kHz (5600, 208) / 88.72 / 58.96 |
+| ff, 85 C, 1.71 V | 64.25 / 63.67 / 57.78 us | 72.91 kHz (6144, 214) / 71.37 / 57.60 | 87.99 kHz (6048, 203) / 79.36 / 59.75 |
+
+No run of the 4180 crosses 100 kHz or 80 us, every run locks and holds, and every run prints
+`unended_runs 0` and `false_slips 0`. Lock time is the same run for run as the baseline's, because
+at the fitted noise no difference reaches the wrap point and the first integer check in Track comes
+after the lock time is judged. At the three ratios of the CI row the worst of 180 runs falls from 82
+to 103 kHz to 71 to 73 kHz at every condition. Over every 16th word with eight seeds the worst falls
+at ss, -40 C (108.0 to 93.8 kHz), and rises at tt (80.1 to 83.8 kHz) and at ff, 85 C, 1.71 V (81.7 to
+88.0 kHz), so the design target of 85 kHz is met at tt, ss and ff and missed at both crossings.
+
+The worst run at ss, -40 C (5600, seed 208) reads 58.4 kHz on the baseline logic, 58.8 kHz with
+only the integer check, 83.1 kHz with only the wrap-point rule and 93.8 kHz with both (the builds
+of ae40796, the two branches and 3ba0d31 on the same arguments). A reading at the wrap point that
+keeps its midpoint costs up to half a cycle, about 10 kHz in a 50 us window, in a random direction,
+and the trajectories part after the first one, so a single run can lose as well as gain. The
+60-seed sweep over all 41 words (12300 window runs, about 4 core hours) was not run on either
+design.
+
 ## DAC mismatch
 
 `make dac-mismatch` runs the dac bench at tt with 300 mismatch samples,
