@@ -175,8 +175,66 @@ that the sequencer chooses there.
 | Highest probe of the trim walk and band search | at most 1280 MHz (own row) | 965.0 MHz | 957.2 MHz |
 
 At ss, -40 C the ring reaches 1080 MHz only with vring at 1.457 V, so the top band cannot hold both
-the 1080 MHz design target and the 1.45 V headroom rule there (`notes/bias-temperature.md`). On
-the first bias neither crossing had a band at 920 MHz: 407.3 to 781.8 MHz and 985.1 to 1642.0 MHz.
+the 1080 MHz design target and the 1.45 V headroom rule there. Three attempts at the row are
+recorded in `notes/vring-top-slow-cold.md`: a narrower coarse span reaches 1.446 V, but only while
+the trim walk lands band 15 within 1 % above the target's current, where it can land up to 4.9 %
+above, so the DAC was left as it is and the row stands open as out of reach with this ring and the
+3-bit trim. On the first bias neither crossing had a band at 920 MHz: 407.3 to 781.8 MHz and 985.1
+to 1642.0 MHz.
+
+Every other block's shortest bench runs once at four crossings outside CI (`make crossings`,
+`notes/crossings.md`): slow and cold, fast and hot at 1.71 V, and each passive corner against the
+opposite transistors (ss with resistors and capacitors low, ff with them high). The dac, bias
+sweep, osc, pn and dac_step runs are those of commit 72e2a33, the cycles runs of 590796c, and the
+model runs at the two temperature crossings those of `make sweep-fit` at ae40796.
+
+| Row | Limit | ss, -40 C, 1.71 V | ff, 85 C, 1.71 V | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|
+| Fine-DAC step, least | at least 0 nA | 5.15 nA | 5.48 nA | 6.78 nA | 4.17 nA |
+| Drawn oscillator at the top code | at least 980 MHz | 1197.1 MHz | 1115.5 MHz | 1156.1 MHz | 1167.6 MHz |
+| vring at the top code (`osc_vring_high`) | at most 1.45 V | 1.504 V, missed | 1.200 V | 1.428 V | 1.312 V |
+| Phase noise at 10 MHz, estimate | at most -85 dBc/Hz | -109.6 dBc/Hz | -110.4 dBc/Hz | -109.7 dBc/Hz | -108.6 dBc/Hz |
+| Fine step of 256 LSB, ring within 5 % | at most 100 ns | 15.6 ns | 12.7 ns | 13.8 ns | 11.1 ns |
+| Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | 0 |
+| First correction toward the target | 1 | 1 | 0, missed | 1 | 1 |
+| Lock time from reset | at most 80 us | 55.0 us | 61.6 us | 60.8 us | 57.3 us |
+| Worst 50 us window error | at most 100 kHz | 66.3 kHz | 72.3 kHz | 65.6 kHz | 60.9 kHz |
+| 5 % supply step held | 1 | 1 | 1 | 1 | 1 |
+
+The two misses stand in `signoff/pending`. The top code at slow and cold is the same point as
+`vring_top_slow_cold`. At fast and hot the cycles bench's first correction goes 1 LSB down with the
+ring 2.1 MHz under the target and no count error, from one four-cycle block that reads the ring
+0.06 sextant fast where its mean reads 1.27 slow; the cause is not traced yet, and the loop model
+locks in all 12 of its runs there.
+
+### Long sweeps of the model
+
+CI judges lock time on 12 runs and the window error on 6 runs a corner. The long sweeps (`make
+sweep-fit`, `make sweep`, `notes/long-sweeps.md`) rerun the model on the tables that the model
+bench fits at tt, ss, ff and both temperature crossings, over every 16th ratio word from 21.5 to
+24.0 with new seeds. The figures are those of the logic of commit 3ba0d31 on the fits of `make
+sweep-fit` at ae40796 (no analog block has changed since).
+
+| Condition | Lock time, 41 words and 8 seeds: worst, mean | Window error, 21.5, 23.0 and 24.0 with 60 seeds: worst, 99th percentile | Window error, 41 words and 8 seeds: worst, 99th percentile |
+|---|---|---|---|
+| tt | 59.4 us, 54.1 us | 72.2 kHz, 70.6 kHz | 83.8 kHz, 77.6 kHz |
+| ss | 70.1 us, 59.8 us | 72.4 kHz, 70.1 kHz | 80.2 kHz, 77.8 kHz |
+| ff | 53.3 us, 50.4 us | 71.2 kHz, 69.5 kHz | 81.5 kHz, 76.2 kHz |
+| ss, -40 C, 1.71 V | 56.1 us, 50.7 us | 72.4 kHz, 70.2 kHz | 93.8 kHz, 88.7 kHz |
+| ff, 85 C, 1.71 V | 64.3 us, 57.8 us | 72.9 kHz, 71.4 kHz | 88.0 kHz, 79.4 kHz |
+
+All 4180 runs lock and hold, none crosses 80 us or 100 kHz, and none ends outside Track with the
+lock flag or Failed, with no slip declared while the ring was at N. The same sweeps on the logic of
+ae40796 put 3 of 3360 window runs over 100 kHz (103.4 kHz at ff and 21.5, 108.0 and 101.7 kHz at
+ss, -40 C), from single differences at the detector's wrap point, which the detector now takes as
+their midpoint (`notes/detector-wraps.md`). The design target of a sweep worst of 85 kHz is met at
+tt, ss and ff and missed at both crossings (93.8 and 88.0 kHz). The 60-seed sweep over all 41 words
+was not run.
+
+The DAC bench over 300 mismatch samples at tt (`make dac-mismatch` at ae40796) gives a least fine
+step of 3.50 nA (sample 41), a mean of 4.88 nA and a sigma of 0.34 nA, so every sample is
+monotonic. The counter bench (`make counter`) was last run on the tree of 3cfd8f0; no block under
+`ip/` has changed since (`notes/counter-ripple-window.md`).
 
 ### Schematic and extracted layout
 
@@ -367,7 +425,12 @@ bench is that of the run above.
 
 - Only `yt_osc` is drawn; the bias, DAC, counter and buffer are schematics with floorplan wire
   loads.
-- At ss, -40 C, 1.71 V vring reaches 1.504 V at the top band, over the 1.45 V headroom rule.
+- At ss, -40 C, 1.71 V vring reaches 1.504 V at the top band, over the 1.45 V headroom rule, out of
+  reach with this ring and the 3-bit trim (`notes/vring-top-slow-cold.md`).
+- At ff, 85 C, 1.71 V the cycles bench's first correction takes the wrong sign (At the crossings).
+- The integer check in Track keeps the counter on for about 1 % of the time (registers.md, Integer
+  check in Track). The counter's power while counting has not been measured, so the check's average
+  cost is given as that duty only.
 - The analog power has 5 % of margin at tt (0.666 mW) and is 3 % over at ff (0.721 mW, a corner
   the limit does not judge).
 - The logic takes 1.62 mW at tt in Track, more than twice the analog blocks, nearly all of it in
