@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter test tool-tests model-tests flow-tests signoff clean
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter schematic-wires schematic-runs schematic-loop schematic-short test tool-tests model-tests flow-tests signoff clean
 
 all: loop
 
@@ -56,6 +56,35 @@ pushing: tools layout
 COUNTER_OUT ?= $(BUILD)/counter
 counter: tools layout
 	signoff sim signoff/studies/counter.toml counter --corner tt,ss,ff -j 3 --out $(COUNTER_OUT)
+
+# yt_osc's estimated wire loads (ip/yt_osc_wires.spice) from the drawn metal of each net, named by
+# the LVS match of an extracted run
+SCHEMATIC_OUT ?= $(BUILD)/schematic
+schematic-wires: tools layout
+	signoff sim signoff/yt_osc.toml osc --corner tt -j 1 --out $(SCHEMATIC_OUT)/extracted_osc_tt
+	$(PYTHON_EXE) layout/wire_estimate.py $(SCHEMATIC_OUT)/extracted_osc_tt/cells/yt_osc/flat.ext \
+		$(SCHEMATIC_OUT)/extracted_osc_tt/cells/yt_osc/flat.spice \
+		$(SCHEMATIC_OUT)/extracted_osc_tt/netlists/yt_osc.spice ip/yt_osc.spice > ip/yt_osc_wires.spice
+
+# Every bench that includes yt_osc, on its schematic with the estimated wire loads, at tt, ss and ff
+# (doc/notes/schematic-wire-loads.md). The loop bench takes 3 cores a corner, one corner at a time;
+# the short benches run one at a time beside it at the lowest priority. Run with make -j2.
+schematic-runs: schematic-loop schematic-short
+
+schematic-loop: tools cosim model
+	for corner in tt ss ff; do \
+		YT_JOBS=3 signoff sim $(CONFIG) loop --corner $$corner --schematic -j 1 --out $(SCHEMATIC_OUT)/loop_$$corner \
+			> $(SCHEMATIC_OUT)/loop_$$corner.log 2>&1 || { tail -n 5 $(SCHEMATIC_OUT)/loop_$$corner.log; exit 1; }; \
+	done
+
+schematic-short: tools cosim model
+	mkdir -p $(SCHEMATIC_OUT)
+	status=0; for corner in tt ss ff; do for bench in osc ring dac_step pn cycles model; do \
+		config=$(CONFIG); [ $$bench = osc ] && config=signoff/yt_osc.toml; \
+		YT_JOBS=1 nice -n 19 signoff sim $$config $$bench --corner $$corner --schematic -j 1 \
+			--out $(SCHEMATIC_OUT)/$${bench}_$$corner > $(SCHEMATIC_OUT)/$${bench}_$$corner.log 2>&1 || \
+			{ status=1; tail -n 5 $(SCHEMATIC_OUT)/$${bench}_$$corner.log; }; \
+	done; done; exit $$status
 
 tool-tests:
 	$(MAKE) -C tools BUILD=$(BUILD)/tools test

@@ -23,6 +23,7 @@ yt_setup() {
     done
     VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
     JOBS=${YT_JOBS:-2}
+    yt_wire_loads
     yt_export
     if [ -z "${YT_BENCH_SHELL:-}" ]; then
         export YT_BENCH_SHELL=$$
@@ -55,6 +56,29 @@ yt_core_minutes() {
         for (i = 1; i <= 2; i++) { split($i, p, "m"); t += p[1] * 60 + p[2] }
         printf "# core time: user and system time of every process the bench waited for\nbench_core_min = %.2f\n", t / 60 }' \
         "$SIGNOFF_DIR/bench_times.txt"
+}
+
+# On a schematic run (signoff sim --schematic) the netlist holds yt_osc as drawn in ip/yt_osc.spice
+# with no wires, so the run gets a copy with the estimated wire loads of ip/yt_osc_wires.spice
+# included inside the cell. An extracted yt_osc carries its own wires and is left as it is.
+yt_wire_loads() {
+    local wired=$SIGNOFF_DIR/cells_wires.spice
+    [ "$SIGNOFF_NETLIST" != "$wired" ] || return 0
+    grep -q '^\.subckt yt_osc ' "$SIGNOFF_NETLIST" || return 0
+    if diff -q <(yt_cell_lines < "$SIGNOFF_NETLIST") <(yt_cell_lines < "$ROOT/ip/yt_osc.spice") > /dev/null; then
+        awk -v wires="$ROOT/ip/yt_osc_wires.spice" '/^\.ends yt_osc/ { print ".include " wires } { print }' \
+            "$SIGNOFF_NETLIST" > "$wired"
+        grep -q "^\.include $ROOT/ip/yt_osc_wires.spice" "$wired" || fail "no end line for yt_osc in $SIGNOFF_NETLIST"
+        export SIGNOFF_NETLIST=$wired
+        echo "wire_loads_added = 1"
+    elif ! grep -q '^\* yt_osc, extracted' "$SIGNOFF_NETLIST"; then
+        fail "yt_osc in $SIGNOFF_NETLIST is neither ip/yt_osc.spice nor an extraction"
+    fi
+}
+
+# the element lines of yt_osc, without comments
+yt_cell_lines() {
+    awk '/^\.subckt yt_osc /, /^\.ends/' | grep -v -e '^\*' -e '^[[:space:]]*$' | sed -e 's/[[:space:]]*\$.*//'
 }
 
 # models, leaf cells, top level and kit cells; KLU runs these transients about 1.6 times faster.
