@@ -68,7 +68,7 @@ schematic-wires: tools layout
 
 # Every bench that includes yt_osc, on its schematic with the estimated wire loads, at tt, ss and ff
 # (doc/notes/schematic-wire-loads.md). The loop bench takes 3 cores a corner, one corner at a time;
-# the short benches run one at a time beside it at a lower priority. Run with make -j2.
+# the short benches run one at a time beside it. Run with make -j2.
 schematic-runs: schematic-loop schematic-short
 
 schematic-loop: tools cosim model
@@ -81,7 +81,7 @@ schematic-short: tools cosim model
 	mkdir -p $(SCHEMATIC_OUT)
 	status=0; for corner in tt ss ff; do for bench in osc ring dac_step pn cycles model; do \
 		config=$(CONFIG); [ $$bench = osc ] && config=signoff/yt_osc.toml; \
-		YT_JOBS=1 YT_NICE=10 signoff sim $$config $$bench --corner $$corner --schematic -j 1 \
+		YT_JOBS=1 signoff sim $$config $$bench --corner $$corner --schematic -j 1 \
 			--out $(SCHEMATIC_OUT)/$${bench}_$$corner > $(SCHEMATIC_OUT)/$${bench}_$$corner.log 2>&1 || \
 			{ status=1; tail -n 5 $(SCHEMATIC_OUT)/$${bench}_$$corner.log; }; \
 	done; done; exit $$status
