@@ -79,7 +79,7 @@ schematic-loop: tools cosim model
 
 schematic-short: tools cosim model
 	mkdir -p $(SCHEMATIC_OUT)
-	status=0; for corner in tt ss ff; do for bench in osc ring dac_step pn cycles model; do \
+	status=0; for bench in osc ring dac_step pn cycles model; do for corner in tt ss ff; do \
 		config=$(CONFIG); [ $$bench = osc ] && config=signoff/yt_osc.toml; \
 		YT_JOBS=1 signoff sim $$config $$bench --corner $$corner --schematic -j 1 \
 			--out $(SCHEMATIC_OUT)/$${bench}_$$corner > $(SCHEMATIC_OUT)/$${bench}_$$corner.log 2>&1 || \
