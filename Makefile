@@ -60,6 +60,7 @@ counter: tools layout
 # yt_osc's estimated wire loads (ip/yt_osc_wires.spice) from the drawn metal of each net, named by
 # the LVS match of an extracted run
 SCHEMATIC_OUT ?= $(BUILD)/schematic
+SCHEMATIC_JOBS ?= 2
 schematic-wires: tools layout
 	signoff sim signoff/yt_osc.toml osc --corner tt -j 1 --out $(SCHEMATIC_OUT)/extracted_osc_tt
 	$(PYTHON_EXE) layout/wire_estimate.py $(SCHEMATIC_OUT)/extracted_osc_tt/cells/yt_osc/flat.ext \
@@ -68,7 +69,7 @@ schematic-wires: tools layout
 
 # Every bench that includes yt_osc, on its schematic with the estimated wire loads, at tt, ss and ff
 # (doc/notes/schematic-wire-loads.md). The loop bench takes 3 cores a corner, one corner at a time;
-# the short benches run one at a time beside it. Run with make -j2.
+# the short benches run one at a time beside it on SCHEMATIC_JOBS cores. Run with make -j2.
 schematic-runs: schematic-loop schematic-short
 
 schematic-loop: tools cosim model
@@ -79,9 +80,9 @@ schematic-loop: tools cosim model
 
 schematic-short: tools cosim model
 	mkdir -p $(SCHEMATIC_OUT)
-	status=0; for bench in osc ring dac_step pn cycles model; do for corner in tt ss ff; do \
+	status=0; for bench in ring dac_step pn cycles model osc; do for corner in tt ss ff; do \
 		config=$(CONFIG); [ $$bench = osc ] && config=signoff/yt_osc.toml; \
-		YT_JOBS=1 signoff sim $$config $$bench --corner $$corner --schematic -j 1 \
+		YT_JOBS=$(SCHEMATIC_JOBS) signoff sim $$config $$bench --corner $$corner --schematic -j 1 \
 			--out $(SCHEMATIC_OUT)/$${bench}_$$corner > $(SCHEMATIC_OUT)/$${bench}_$$corner.log 2>&1 || \
 			{ status=1; tail -n 5 $(SCHEMATIC_OUT)/$${bench}_$$corner.log; }; \
 	done; done; exit $$status
