@@ -63,8 +63,9 @@ yt_core_minutes() {
 # included inside the cell. An extracted yt_osc carries its own wires and is left as it is.
 yt_wire_loads() {
     local wired=$SIGNOFF_DIR/cells_wires.spice
-    [ "$SIGNOFF_NETLIST" != "$wired" ] || return 0
     grep -q '^\.subckt yt_osc ' "$SIGNOFF_NETLIST" || return 0
+    # a bench run by another bench inherits the copy
+    grep -q '^\.include .*/ip/yt_osc_wires\.spice$' "$SIGNOFF_NETLIST" && return 0
     if diff -q <(yt_cell_lines < "$SIGNOFF_NETLIST") <(yt_cell_lines < "$ROOT/ip/yt_osc.spice") > /dev/null; then
         awk -v wires="$ROOT/ip/yt_osc_wires.spice" '/^\.ends yt_osc/ { print ".include " wires } { print }' \
             "$SIGNOFF_NETLIST" > "$wired"
