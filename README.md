@@ -105,6 +105,7 @@ make test     # builds everything, runs the tool tests and every sign-off config
 make model-tests  # builds the loop model and runs its known-answer tests
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
+make schematic-runs  # every bench that includes yt_osc on its schematic with the estimated wire loads, tt, ss and ff (make -j2)
 make flow     # the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), with slack, routing, power and area, in build/flow
 ```
 

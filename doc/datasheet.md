@@ -179,68 +179,141 @@ the first bias neither crossing had a band at 920 MHz: 407.3 to 781.8 MHz and 98
 
 ### Schematic and extracted layout
 
-This comparison was made on the first bias and DAC, which both runs shared: the extracted block in
-the `.ci/run` of commit c067c27 against the last run on the schematic, the `.ci/run` of commit
-63df358, whose `yt_osc`
-was the first ring (w=5 over 1.5 um at l=0.3) with floorplan wire loads and two-stage sampler taps.
-The schematic of the present `yt_osc` has no wire loads and runs at 2446.1 MHz at the top code at
-tt (`signoff sim signoff/yt_osc.toml osc --schematic`), far past the counter, so no bench runs on
-it; drawing the block meant resizing the ring and adding the taps' third stages
-(`notes/ring-resize.md`, `notes/sampler-load-spur.md`, `notes/sampler-hold-lag.md`). The margin
-is the distance from the limit on the extracted layout, and "moved by" is extracted less
-schematic. The DAC rows do not simulate `yt_osc`.
+The extracted figures are those of the Results table above, from the `.ci/run` of commit 3cfd8f0,
+whose blocks and benches are the ones run here. The schematic figures come from one run of each
+bench, `signoff sim signoff/yamtick.toml BENCH --corner C --schematic` (osc from
+`signoff/yt_osc.toml`) at commits 8805b9c to 2ac6c45, outside CI, with YT_JOBS=2 (3 for the loop
+bench); `make schematic-runs` reruns the set. On a schematic run `yt_osc` gets the estimated wire
+loads of `ip/yt_osc_wires.spice`: each net's drawn interconnect at the kit's nominal capacitance
+to substrate, which comes to 50 to 71 % of what the extraction puts on the same net, and 4.73
+against 8.4 fF on a ring node (`notes/schematic-wire-loads.md`). The dac and bias_sweep benches do
+not simulate `yt_osc` and give the same figures on both. The margin is the distance from the
+limit, negative where the row fails, and "moved" is the extracted margin less the schematic's.
 
-| Row | Limit | Corner | Schematic | Extracted | Margin, extracted | Moved by |
-|---|---|---|---|---|---|---|
-| Ring range, lowest | at most 840 MHz | tt | 659.6 | 646.3 | 193.7 | -13.3 |
-| Ring range, lowest | at most 840 MHz | ss | 642.4 | 627.4 | 212.6 | -15.0 |
-| Ring range, lowest | at most 840 MHz | ff | 655.8 | 646.4 | 193.6 | -9.4 |
-| Ring range, highest | at least 980 MHz | tt | 1156.0 | 1159.0 | 179.0 | +2.9 |
-| Ring range, highest | at least 980 MHz | ss | 1091.9 | 1089.2 | 109.2 | -2.7 |
-| Ring range, highest | at least 980 MHz | ff | 1193.0 | 1199.9 | 219.9 | +6.8 |
-| Band overlap, least | at least 25 % | tt | 60.4 | 60.4 | 35.4 | -0.1 |
-| Band overlap, least | at least 25 % | ss | 61.6 | 61.6 | 36.6 | -0.0 |
-| Band overlap, least | at least 25 % | ff | 59.3 | 59.3 | 34.3 | -0.1 |
-| Fine step | at most 100 kHz | tt | 40.6 | 41.3 | 58.7 | +0.7 |
-| Fine step | at most 100 kHz | ss | 37.9 | 38.1 | 61.9 | +0.1 |
-| Fine step | at most 100 kHz | ff | 43.4 | 44.4 | 55.6 | +1.0 |
-| Fine-DAC step, least | at least 0 nA | tt | 5.10 | 5.10 | 5.10 | 0.00 |
-| Fine-DAC step, least | at least 0 nA | ss | 5.21 | 5.21 | 5.21 | 0.00 |
-| Fine-DAC step, least | at least 0 nA | ff | 4.78 | 4.78 | 4.78 | 0.00 |
-| Phase noise at 10 MHz | at most -85 dBc/Hz | tt | -110.8 | -110.0 | 25.0 | +0.8 |
-| Phase noise at 10 MHz | at most -85 dBc/Hz | ss | -111.1 | -110.6 | 25.6 | +0.5 |
-| Phase noise at 10 MHz | at most -85 dBc/Hz | ff | -110.1 | -108.7 | 23.7 | +1.4 |
-| Reference spur | at most -35 dBc | tt | -48.4 | -74.0 | 39.0 | -25.7 |
-| Reference spur | at most -35 dBc | ss | -38.5 | -53.6 | 18.6 | -15.1 |
-| Reference spur | at most -35 dBc | ff | -51.4 | -67.6 | 32.6 | -16.1 |
-| Lock flag | at least 1 | tt | 1 | 1 | 0 | 0 |
-| Lock flag | at least 1 | ss | 1 | 1 | 0 | 0 |
-| Lock flag | at least 1 | ff | 1 | 1 | 0 | 0 |
-| Mean error, last 3 us | at most 100 kHz | tt | 16 | 17 | 83 | +1 |
-| Mean error, last 3 us | at most 100 kHz | ss | 4 | 10 | 90 | +6 |
-| Mean error, last 3 us | at most 100 kHz | ff | 11 | 32 | 68 | +21 |
-| Analog power | at most 0.7 mW | tt | 0.500 | 0.653 | 0.047 | +0.153 |
-| Model against transistors | at most 20 % | tt | 6.1 | 2.5 | 17.5 | -3.6 |
-| Model against transistors | at most 20 % | ss | 8.2 | 8.9 | 11.1 | +0.7 |
-| Model against transistors | at most 20 % | ff | 7.5 | 12.7 | 7.3 | +5.3 |
-| Lock time | at most 80 us | tt | 42.2 | 42.7 | 37.3 | +0.5 |
-| Lock time | at most 80 us | ss | 44.2 | 44.5 | 35.5 | +0.3 |
-| Lock time | at most 80 us | ff | 43.1 | 45.8 | 34.2 | +2.7 |
-| Worst 50 us window error | at most 100 kHz | tt | 92.6 | 81.0 | 19.0 | -11.7 |
-| Worst 50 us window error | at most 100 kHz | ss | 83.0 | 92.8 | 7.2 | +9.8 |
-| Worst 50 us window error | at most 100 kHz | ff | 69.5 | 78.1 | 21.9 | +8.6 |
-| Count errors | at most 0 | tt | 0 | 0 | 0 | 0 |
-| Count errors | at most 0 | ss | 0 | 0 | 0 | 0 |
-| Count errors | at most 0 | ff | 0 | 0 | 0 | 0 |
-| First correction sign | at least 1 | tt | 1 | 1 | 0 | 0 |
-| First correction sign | at least 1 | ss | 1 | 1 | 0 | 0 |
-| First correction sign | at least 1 | ff | 1 | 1 | 0 | 0 |
+Every bench takes the trim that the sequencer chooses at its corner, and the faster schematic ring
+takes a lower one: 0, 1 and 0 at tt, ss and ff against 4, 5 and 2 on the extraction. At tt and ff
+the schematic ring runs above 920 MHz at band 15 even at trim 0, so its trim has run out. The trim
+takes up most of the speed difference at the top code, and the schematic and extracted rows
+compare rings at different DAC scales.
 
-The ring range kept its margin (109.2 MHz over 980 MHz at ss). The reference spur improved by
-15 to 26 dB, because the third tap stage took out the sampler-load modulation that the schematic
-also had, in smaller measure. The analog power lost most of its margin: 0.653 mW at tt against
-0.7 mW, and 0.694 mW at ff. The window error at ss is 7.2 kHz under its limit, 9.8 kHz closer than
-on the schematic, and the model agreement at ff 7.3 % under its limit.
+| Row | Limit | Corner | Schematic | Extracted | Margin, schematic | Margin, extracted | Moved |
+|---|---|---|---|---|---|---|---|
+| Ring range, lowest frequency (MHz) | at most 840 | tt | 661.7 | 662.6 | 178.3 | 177.4 | -0.9 |
+| Ring range, lowest frequency (MHz) | at most 840 | ss | 645.5 | 643.1 | 194.5 | 196.9 | +2.4 |
+| Ring range, lowest frequency (MHz) | at most 840 | ff | 758.4 | 655.7 | 81.6 | 184.3 | +102.7 |
+| Ring range, highest frequency (MHz) | at least 980 | tt | 1210.0 | 1184.0 | 230.0 | 204.0 | -26.0 |
+| Ring range, highest frequency (MHz) | at least 980 | ss | 1151.6 | 1113.0 | 171.6 | 133.0 | -38.6 |
+| Ring range, highest frequency (MHz) | at least 980 | ff | 1407.4 | 1211.6 | 427.4 | 231.6 | -195.8 |
+| Drawn oscillator at the top code, `osc_ring_high` (MHz) | at least 980 | tt | stopped | 1184.0 |  | 204.0 |  |
+| Drawn oscillator at the top code, `osc_ring_high` (MHz) | at least 980 | ss | 1151.6 | 1113.0 | 171.6 | 133.0 | -38.6 |
+| Drawn oscillator at the top code, `osc_ring_high` (MHz) | at least 980 | ff | 1407.4 | 1211.6 | 427.4 | 231.6 | -195.8 |
+| Adjacent band overlap, least (%) | at least 25 | tt | 59.9 | 60.4 | 34.9 | 35.4 | +0.5 |
+| Adjacent band overlap, least (%) | at least 25 | ss | 61.5 | 61.6 | 36.5 | 36.6 | +0.1 |
+| Adjacent band overlap, least (%) | at least 25 | ff | 58.1 | 59.2 | 33.1 | 34.2 | +1.1 |
+| Fine step (kHz) | at most 100 | tt | 44.2 | 42.3 | 55.8 | 57.7 | +1.9 |
+| Fine step (kHz) | at most 100 | ss | 41.6 | 39.1 | 58.4 | 60.9 | +2.5 |
+| Fine step (kHz) | at most 100 | ff | 54.4 | 44.7 | 45.6 | 55.3 | +9.7 |
+| vring at the top band, own row (V) | at most 1.45 | tt | 1.243 | 1.365 | 0.207 | 0.085 | -0.122 |
+| vring at the top band, own row (V) | at most 1.45 | ss | 1.267 | 1.405 | 0.183 | 0.045 | -0.138 |
+| vring at the top band, own row (V) | at most 1.45 | ff | 1.269 | 1.325 | 0.181 | 0.125 | -0.056 |
+| Highest probe of the walk and search, own row (MHz) | at most 1280 | tt | 1119.5 | 949.4 | 160.5 | 330.6 | +170.1 |
+| Highest probe of the walk and search, own row (MHz) | at most 1280 | ss | 979.9 | 958.1 | 300.1 | 321.9 | +21.8 |
+| Highest probe of the walk and search, own row (MHz) | at most 1280 | ff | 1302.2 | 959.8 | -22.2 | 320.2 | +342.4 |
+| Fine step of 256 LSB, ring within 5 %, own row (ns) | at most 100 | tt | 12.7 | 12.4 | 87.3 | 87.6 | +0.3 |
+| Fine step of 256 LSB, ring within 5 %, own row (ns) | at most 100 | ss | 14.6 | 13.6 | 85.4 | 86.4 | +1.0 |
+| Fine step of 256 LSB, ring within 5 %, own row (ns) | at most 100 | ff | 11.3 | 10.5 | 88.7 | 89.5 | +0.8 |
+| Phase noise at 10 MHz (dBc/Hz), estimate | at most -85 | tt | -108.7 | -109.1 | 23.7 | 24.1 | +0.4 |
+| Phase noise at 10 MHz (dBc/Hz), estimate | at most -85 | ss | -107.1 | -110.6 | 22.1 | 25.6 | +3.5 |
+| Phase noise at 10 MHz (dBc/Hz), estimate | at most -85 | ff | -107.0 | -109.1 | 22.0 | 24.1 | +2.1 |
+| Reference spur at the LO (dBc) | at most -35 | tt | stopped | -74.2 |  | 39.2 |  |
+| Reference spur at the LO (dBc) | at most -35 | ss | not run | -54.7 |  | 19.7 |  |
+| Reference spur at the LO (dBc) | at most -35 | ff | not run | -67.5 |  | 32.5 |  |
+| Lock flag reached and held 3 us | 1 | tt | stopped | 1 |  | 0 |  |
+| Lock flag reached and held 3 us | 1 | ss | not run | 1 |  | 0 |  |
+| Lock flag reached and held 3 us | 1 | ff | not run | 1 |  | 0 |  |
+| Mean error over the last 3 us (kHz) | at most 100 | tt | stopped | 1 |  | 99 |  |
+| Mean error over the last 3 us (kHz) | at most 100 | ss | not run | 17 |  | 83 |  |
+| Mean error over the last 3 us (kHz) | at most 100 | ff | not run | 12 |  | 88 |  |
+| Analog power, tracking (mW) | at most 0.7 at tt | tt | stopped | 0.666 |  | 0.034 |  |
+| Model against transistors after a ratio step (%) | at most 20 | tt | stopped | 9.56 |  | 10.44 |  |
+| Model against transistors after a ratio step (%) | at most 20 | ss | not run | 9.01 |  | 10.99 |  |
+| Model against transistors after a ratio step (%) | at most 20 | ff | not run | 2.62 |  | 17.38 |  |
+| Lock time from reset (us) | at most 80 | tt | 62.7 | 58.7 | 17.3 | 21.3 | +4.0 |
+| Lock time from reset (us) | at most 80 | ss | 68.1 | 67.3 | 11.9 | 12.7 | +0.8 |
+| Lock time from reset (us) | at most 80 | ff | not run | 53.5 |  | 26.5 |  |
+| Worst 50 us window error (kHz) | at most 100 | tt | 81.8 | 72.5 | 18.2 | 27.5 | +9.3 |
+| Worst 50 us window error (kHz) | at most 100 | ss | 79.8 | 76.1 | 20.2 | 23.9 | +3.7 |
+| Worst 50 us window error (kHz) | at most 100 | ff | not run | 70.2 |  | 29.8 |  |
+| 5 % supply step: no search, lock held, own row | 1 | tt | 1 | 1 | 0 | 0 | 0 |
+| 5 % supply step: no search, lock held, own row | 1 | ss | 1 | 1 | 0 | 0 | 0 |
+| 5 % supply step: no search, lock held, own row | 1 | ff | not run | 1 |  | 0 |  |
+| Count errors in 10 reference cycles | 0 | tt | 0 | 0 | 0 | 0 | 0 |
+| Count errors in 10 reference cycles | 0 | ss | stopped | 0 |  | 0 |  |
+| Count errors in 10 reference cycles | 0 | ff | 0 | 0 | 0 | 0 | 0 |
+| First correction toward the target | 1 | tt | 0 | 1 | -1 | 0 | +1 |
+| First correction toward the target | 1 | ss | stopped | 1 |  | 0 |  |
+| First correction toward the target | 1 | ff | 0 | 1 | -1 | 0 | +1 |
+
+The loop and cycles benches failed on the schematic, and the cause has not been found. The loop bench at tt
+stopped at its ratio-step comparison: in the transistor run of the ratio step the update strobe
+stayed low for the whole 1.1 us, so no update followed the write, and the bench printed no figure.
+The runs before that point wrote their results into its run folder: a worst reference spur of
+-65.4 dBc over the six phases (a margin of 30.4 dB against 39.2 dB extracted), the lock flag high
+over the last 3 us, a mean error of 15 kHz and 0.534 mW of analog power (a margin of 0.166 mW
+against 0.034 mW). The cycles bench at ss stopped because the fine code stayed at its preset over
+all ten instants, and at tt and ff its first correction came at the ninth instant and went the
+wrong way (-27 and -39 LSB). In all three acquisition runs on the schematic the logic failed to correct toward the
+target, where on the extraction it does (`notes/schematic-wire-loads.md`). The osc bench at tt stopped at its 10-minute time-out while the machine was heavily loaded; the ring
+bench measures the same circuit at the same top code (1210.0 MHz at trim 0). Not run: the loop
+bench at ss and ff (about 50 core minutes a corner), which would not have ended in the time
+given, and the model bench at ff, which was stopped unfinished. The ring bench ran the crossings'
+conditions at each corner as well. Of those runs the table keeps ss at -40 C (below) and ff at
+-40 C, which is the ff corner's own temperature and supply and gives its ff figures, and the others
+were stopped.
+
+At the same code the estimate misses the extraction by 36 to 38 % of frequency, the same at every
+corner and trim. The extracted points below are the trim walks at band 15 of `signoff sim
+signoff/yt_osc.toml osc --corner tt,ss,ff` at commit 8805b9c on the extraction, whose top-code
+figures are those of CI (1184.0, 1113.0 and 1211.6 MHz), and the schematic points are the ring
+bench's walks of the runs above.
+
+| Point | Corner | Trim | Schematic (MHz) | Extracted (MHz) | Estimate missed by |
+|---|---|---|---|---|---|
+| Band 15, fine 512 | tt | 3 | 1200.5 | 875.3 | +37.2 % |
+| Band 15, fine 512 | tt | 4 | 1279.3 | 934.3 | +36.9 % |
+| Band 15, fine 512 | ss | 3 | 1048.7 | 768.4 | +36.5 % |
+| Band 15, fine 512 | ss | 4 | 1116.9 | 819.7 | +36.3 % |
+| Band 15, fine 512 | ff | 1 | 1201.5 | 869.3 | +38.2 % |
+| Band 15, fine 512 | ff | 2 | 1302.2 | 943.7 | +38.0 % |
+| Top code, each at its own trim | tt | 0 and 4 | 1210.0 | 1184.0 | +2.2 % |
+| Top code, each at its own trim | ss | 1 and 5 | 1151.6 | 1113.0 | +3.5 % |
+| Top code, each at its own trim | ff | 0 and 2 | 1407.4 | 1211.6 | +16.2 % |
+| Lowest code, each at its own trim | tt | 0 and 4 | 661.7 | 662.6 | -0.1 % |
+| Lowest code, each at its own trim | ss | 1 and 5 | 645.5 | 643.1 | +0.4 % |
+| Lowest code, each at its own trim | ff | 0 and 2 | 758.4 | 655.7 | +15.7 % |
+
+At the crossing of ss with -40 C and 1.71 V, from the ring bench's run at that crossing within its
+`--corner ss` run above:
+
+| Row | Limit | Schematic (trim 1) | Extracted (trim 6) |
+|---|---|---|---|
+| Ring range, lowest frequency | at most 840 MHz | 616.9 MHz | 673.4 MHz |
+| Ring range, highest frequency | at least 980 MHz | 1157.3 MHz | 1197.1 MHz |
+| Adjacent band overlap, least | at least 25 % | 63.0 % | 63.3 % |
+| Fine step | at most 100 kHz | 46.0 kHz | 47.5 kHz |
+| vring at the top band (own row) | at most 1.45 V | 1.366 V | 1.504 V, open |
+| Highest probe of the walk and search (own row) | at most 1280 MHz | 973.7 MHz | 965.0 MHz |
+
+The layout took margin where the ring's load sets it. The top frequency lost 26.0, 38.6 and 195.8
+MHz of margin at tt, ss and ff and keeps 133.0 MHz at ss, and vring at the top band lost 0.06 to
+0.14 V of headroom, so that at ss, -40 C only the extraction crosses 1.45 V. The rows read at the
+bottom of the trim range gained. On the schematic the ring runs out of trim at tt and ff, the
+walk's first probe at ff reads 1302.2 MHz, over the counter's 1280 MHz, and the lowest frequency at
+ff lies 81.6 MHz under its limit against 184.3 MHz on the extraction. Band overlap moved by at most
+1.1 %, the fine step by 1.9 to 9.7 kHz of margin, the DAC step's settling by at most 1.0 ns, and
+the phase noise at 10 MHz is 0.4 to 3.5 dB lower on the extraction. The lock time and the window
+error of the model, fitted to each run, are 0.8 to 4.0 us and 3.7 to 9.3 kHz better on the
+extraction at tt and ss.
 
 ### Area
 

@@ -56,8 +56,10 @@ ring of `ring-resize.md` and the sampler taps' third stages of 2.0 over 1.0 um
 1094.9 and 1207.0 MHz. The first layout, with the ring of
 w=5 and 1.5 um at l=0.3, ran at 829.6, 793.5 and 842.9 MHz. The schematic of the first ring with
 the estimated wire loads gave 1156.0, 1091.9 and 1193.0 MHz. The schematic of the present block,
-with no wire loads, runs at 2446.1 MHz at tt and 2269.3 MHz at ss (`signoff sim
-signoff/yt_osc.toml osc --schematic`), far past the counter, so none of its figures means much.
+with no wire loads, ran at 2446.1 MHz at tt and 2269.3 MHz at ss (`signoff sim
+signoff/yt_osc.toml osc --schematic`), far past the counter, so none of its figures meant much.
+A schematic run now adds the wire loads estimated from the drawn metal (`schematic-wire-loads.md`),
+and the datasheet compares every row on that schematic and on the extraction.
 
 | Corner | f_high_mhz | vring_high_v | Limit (MHz) |
 |---|---|---|---|
