@@ -110,6 +110,7 @@ make sweep        # lock time and window error of the model over every 16th rati
 make dac-mismatch # the dac bench with 300 mismatch samples at tt
 make -j 2 crossings  # each block's shortest bench at slow and cold, fast and hot at 1.71 V, and each passive corner against the opposite transistors, outside CI (doc/notes/crossings.md)
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
+make schematic-runs  # every bench that includes yt_osc on its schematic with the estimated wire loads, tt, ss and ff (make -j2)
 make flow     # the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), with slack, routing, power and area, in build/flow
 make plots    # redraws the tuning, settling and phase-noise plots in doc/img from the run folders that make test leaves
 ```
