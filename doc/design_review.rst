@@ -544,10 +544,12 @@ release found the faults below. The fixes of DR28, DR29 and DR30 are planned and
        cycle; the same runs read 55 and 64 kHz with the model's aperture at 30 ps in place of
        the 60 ps measured at ss.
      - serious
-     - A long sweep of the design as it stands is the baseline. The target is a sweep worst of
-       at most 85 kHz, by a sampler aperture of at most 30 ps at every corner or a detector that
-       does not take a lone difference near ±3 sextants at face value, and every later change
-       to Acquire, Track or the samplers is judged on the sweep.
+     - The detector takes a difference within a quarter sextant of ±3 as its midpoint and
+       corrects it by half a cycle one edge later when both neighbours lean the other way
+       (``doc/notes/detector-wraps.md``). On the same fits the sweep's worst window falls from
+       82 to 103 kHz to 71 to 73 kHz over 60 seeds at 21.5, 23.0 and 24.0, and lies at 80 to 94
+       kHz over every 16th word with 8 seeds, no run over 100 kHz; the 85 kHz target is missed
+       at both crossings (``doc/notes/long-sweeps.md``).
      - ``make sweep-fit`` and ``make sweep``: lock time and window error over every 16th ratio
        word with many seeds at each corner and crossing, with their distribution.
    * - DR26
@@ -555,9 +557,9 @@ release found the faults below. The fixes of DR28, DR29 and DR30 are planned and
        N + 1 with the fine code at a rail, "settled" never comes, and neither the integer check
        nor its time-out runs (two generated cold starts and 135 preset starts).
      - serious
-     - At a rail for 8 updates, or with a counter error above about 10 MHz, the band moves by
-       the counter's error or the search restarts from the present band; after an integer-check
-       time-out the search restarts near the present band.
+     - At a rail for 8 updates, when most of 8 counter pairs read a whole cycle off, or after
+       an integer-check time-out, the search restarts from the present band and steps one band
+       at a time by the counter's reading (``doc/notes/every-mode-ends.md``).
      - Logic bench cases for the rail starts; the count of runs in ``make sweep`` that end in
        neither Track with the lock flag nor the failed-search flag, which must be 0.
    * - DR27
@@ -565,9 +567,10 @@ release found the faults below. The fixes of DR28, DR29 and DR30 are planned and
        count pair at a held phase, adds 11 to 43 kHz to a 50 us mean if it slides the phase as
        Acquire does, and drops the lock flag on a single wrapped difference.
      - serious
-     - The check moves the phase by a zero-mean code offset (+k then -k) or reads a second
-       count a few sextants later, and declares a slip only when most pairs disagree by the
-       same ±1.
+     - Every 4096 cycles the check reads the counter at the held phase; only when a slip is
+       suspected does it sweep the code by +12, 0, -12 and 0 LSB for equal times, and it
+       declares a slip when more than half of at least four pairs read the same ±1
+       (``doc/notes/every-mode-ends.md``).
      - A model case of a ring step of more than 20 MHz in Track, which ends at N with the flag
        dropped and raised again; false slips over ``make sweep`` (0), with the window error
        judged while the check runs.
@@ -602,7 +605,8 @@ release found the faults below. The fixes of DR28, DR29 and DR30 are planned and
        DAC with an older ring, because the present ``yt_osc`` schematic has no wire loads. The
        margins of this design from schematic to layout are not shown.
      - moderate
-     - The schematic of the present block with its estimated wire loads, in a file that the
-       schematic run adds, runs once at tt, ss and ff outside CI, and the datasheet tables every
-       row on both.
+     - ``ip/yt_osc_wires.spice`` holds wire loads estimated from the drawn metal of each net,
+       which a schematic run adds. The estimate is 50 to 71 % of the extraction on every net,
+       and the schematic ring runs 36 to 38 % faster at the same codes; acquisition on that
+       schematic makes no correction, which stays listed (``doc/notes/schematic-wire-loads.md``).
      - ``make schematic-runs``, named in the datasheet.
