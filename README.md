@@ -11,7 +11,11 @@ narrow IF filter needs. The technique is the one described in "A 1.8 GHz 50 uW f
 LO-generator for OOK receivers in 22 nm FDSOI CMOS" (Akbar, Kasri, Marin and Sjöland), section II.
 The DAC's bias is flat in temperature, and after start-up the sequencer sets a 3-bit PVT trim of
 the DAC's scale with the counter, so that the target lands in the middle bands at every corner from
--40 to 85 C (`doc/notes/pvt-trim.md`).
+-40 to 85 C (`doc/notes/pvt-trim.md`). A sample difference at the detector's wrap point, half a
+ring cycle either way, is taken as its midpoint until its neighbours show which way it went
+(`doc/notes/detector-wraps.md`). Every mode ends: Acquire searches again from the present band when
+its code sits at a rail or the counter reads a whole cycle off, and a short integer check in Track
+catches a ring that has slipped to N + 1 or N - 1 (`doc/notes/every-mode-ends.md`).
 
 ```
  ref 40 MHz ─────────────┬─────────────────────┬──────────────┐
