@@ -494,6 +494,24 @@ about 10 dB above the ring devices, mostly the thermal noise of the plain and co
 was made by `doc/plots.py` from the pn bench's ff folder of the `.ci/run` of 28e71b6, whose pn
 bench is that of the run above.
 
+## Release
+
+A release is a commit whose `.ci/run` is green in a clean clone and whose `signoff/pending` holds
+only rows that three recorded attempts show out of reach. This commit is not one. Besides
+`vring_top_slow_cold`, which carries its three attempts as `out_of_reach` and stands as unmet at
+1.504 V, the pending list holds the two crossing misses of `make crossings`
+(`osc_vring_high_slow_cold`, the same top-band point, and `correction_sign_fast_hot`), the
+acquisition on the schematic with estimated wire loads, the integer check's power given as a duty
+only, a finding in the plan's notes, and the CI time and bench budgets.
+
+`signoff run signoff/yt_osc.toml --release` at commit 60c23d3 ended SIGNOFF PASS in 255 s: DRC, LVS,
+extraction, `osc_ring_high` and `osc_vring_high` met at tt, ss and ff. `signoff run
+signoff/yamtick.toml --release` was started twice, at 2d7c910 and at 5b2a166, and both were stopped
+before their verdict, the first because two whole sign-offs side by side took 19 of the machine's
+23 GB, the second to free the machine for `.ci/run`, so what it says of this configuration is not
+recorded. It compares the lock and then runs every bench as `signoff run` does, so its verdict
+follows the pending list above.
+
 ## Known limits of this release
 
 - Only `yt_osc` is drawn; the bias, DAC, counter and buffer are schematics with floorplan wire
