@@ -509,8 +509,7 @@ extraction, `osc_ring_high` and `osc_vring_high` met at tt, ss and ff. `signoff 
 signoff/yamtick.toml --release` was started twice, at 2d7c910 and at 5b2a166, and both were stopped
 before their verdict, the first because two whole sign-offs side by side took 19 of the machine's
 23 GB, the second to free the machine for `.ci/run`, so what it says of this configuration is not
-recorded. It compares the lock and then runs every bench as `signoff run` does, so its verdict
-follows the pending list above.
+recorded.
 
 ## Known limits of this release
 
