@@ -34,12 +34,14 @@ catches a ring that has slipped to N + 1 or N - 1 (`doc/notes/every-mode-ends.md
 
 ## Results
 
-The figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit 3cfd8f0,
-with an empty HOME and `../shared` beside it (`yamtick` SIGNOFF OPEN with the four flow rows and
+The analog figures below come from the `signoff run`s of `.ci/run` in a fresh clone of commit
+3cfd8f0, with an empty HOME and `../shared` beside it (`yamtick` SIGNOFF OPEN with the four flow rows and
 `vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault
-caught), except the flow rows. Those come from the flow bench, which joined later. The `.ci/run` of
-commit b547e40 gave the same figures as its `make flow` (3154 s, `yamtick` SIGNOFF OPEN with only
-`vring_top_slow_cold` open). `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
+caught). No analog block has changed since, and the `.ci/run` of commit 5a5597d gave the same
+figures wherever it was read. The rows that the logic sets (the model's window error, the logic
+bench and the flow) come from that run of 5a5597d, whose benches all ran but whose `yamtick`
+sign-off ended in ERROR on the format of the row `vring_top_slow_cold`'s out-of-reach records,
+since mended. `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
 every bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics
 with junction areas and floorplan wire loads. Every bench that runs the ring takes the PVT trim
 that the sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 1 at ff,
@@ -72,20 +74,20 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | Mean error over the last 3 us | at most 100 kHz | 1 kHz | 17 kHz | 12 kHz | loop, settling run |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.666 mW |  |  | loop, tracking run (transistors, extracted `yt_osc`) |
 | Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model, 12 runs a corner, phase noise of the pn estimate |
-| Worst 50 us window error after lock | at most 100 kHz | 72.5 kHz | 76.1 kHz | 70.2 kHz | model, about 290000 windows a corner |
+| Worst 50 us window error after lock | at most 100 kHz | 58.5 kHz | 57.3 kHz | 54.0 kHz | model, 6 runs a corner (`.ci/run` of 5a5597d); 71 to 94 kHz over the long sweeps (`doc/notes/long-sweeps.md`) |
 | 5 % supply step: no search, lock flag held (own row) | 1 | 1 | 1 | 1 | model, pushing measured at the corner |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |
-| Logic bench failures | 0 | 0 of 85 cases, 2 listed misses | | | logic, model around the Verilated logic (the same on 109cda4) |
+| Logic bench failures | 0 | 0 of 133 cases, 3 listed misses | | | logic, model around the Verilated logic (`.ci/run` of 5a5597d) |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | Model against transistors after a ratio step, every period | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
-| Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 1.13 ns (ss, 100 C, 1.60 V; 3.44 ns at ff) | | | flow, routed logic, `make flow` of b547e40 |
-| Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns (ff, -40 C, 1.95 V; 0.29 ns at ss) | | | flow, the same run |
+| Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.984 ns | | | flow, routed logic, `.ci/run` of 5a5597d |
+| Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.118 ns | | | flow, the same run |
 | Violations after detailed routing | 0 | 0 | | | flow, the same run |
 | Routed netlist against the RTL, replay of a cold start (own row) | 0 | 0 of 11998 edges | | | flow, the same run, Icarus |
-| Logic power, ratio 23.0 in Track | reported | 1617 uW (clock tree 484, registers 964, gates 169) | | | flow, tt, every pin's switching from the replay |
-| Logic core area | reported | 112653 um2, 5114 cells | | | flow, the same run |
+| Logic power, ratio 23.0 in Track | reported | 1920 uW (clock tree 591, registers 1100, gates 231) | | | flow, tt, every pin's switching from the replay |
+| Logic core area | reported | 128339 um2, 6043 cells | | | flow, the same run |
 
 The analog power at ss and ff is 0.614 and 0.721 mW; the limit is judged at tt, where it stands
 5 % under it, and at ff it is over the 0.7 mW by 3 %. The logic bench's listed misses are a RATIO
