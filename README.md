@@ -85,7 +85,7 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.984 ns | | | flow, routed logic, `.ci/run` of 5a5597d |
 | Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.118 ns | | | flow, the same run |
 | Violations after detailed routing | 0 | 0 | | | flow, the same run |
-| Routed netlist against the RTL, replay of a cold start (own row) | 0 | 0 of 11998 edges | | | flow, the same run, Icarus |
+| Routed netlist against the RTL, replay of a cold start (own row) | 0 | 0 | | | flow, the same run, Icarus |
 | Logic power, ratio 23.0 in Track | reported | 1920 uW (clock tree 591, registers 1100, gates 231) | | | flow, tt, every pin's switching from the replay |
 | Logic core area | reported | 128339 um2, 6043 cells | | | flow, the same run |
 
@@ -94,12 +94,13 @@ The analog power at ss and ff is 0.614 and 0.721 mW; the limit is judged at tt, 
 step of 0.25 taken from a cold start, where the trim leaves the locked code too high for the step
 to stay in the band, so the logic correctly restarts the search where the case expected it not
 to, and a generated table whose probe runs 16 MHz under the counter's 1.28 GHz wrap, where the
-walk's reading turns on the ring's phase (`doc/model.md`). A 5 % supply step leaves the loop a
+walk's reading turns on the ring's phase (`doc/model.md`), and a drift past the bottom of a band
+whose hop lands 24 codes off, leaving the 1 us mean at the 1 MHz false-lock limit in 5 of 12 seeds
+(`doc/notes/every-mode-ends.md`). A 5 % supply step leaves the loop a
 slip of 5.9 to 8.2 ring cycles and a worst 50 us window of 126 to 169 kHz; a supply that slews by
-no more than 1.2 mV/us keeps every window within 100 kHz (datasheet, Supply). The `.ci/run` took
-3687 s (61 minutes) with the counter bench study of `make counter` running beside it for its first
-40 minutes, and that of 28e71b6, the same code but for the loop bench's model comparison, 3082 s
-(51 minutes) with little beside it, against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and
+no more than 1.2 mV/us keeps every window within 100 kHz (datasheet, Supply). The `yamtick` sign-off of the `.ci/run` of 5a5597d took 4220 s, with an unfinished release run of
+the whole IP beside it for its first 22 minutes, against the 45 minutes that CI is held to
+(`doc/notes/ci-wall-time.md`). The rows and
 parts that are not met or not built stand in `signoff/pending` with their reasons, and `make
 test` prints that list after the verdicts.
 
