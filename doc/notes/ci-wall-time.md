@@ -195,6 +195,20 @@ The `.ci/run` of commit 7284ebb, the code of 3cfd8f0 with the logic bench's stal
 sextants and notes, took 3193 s (53 minutes) with little beside it: `yamtick` SIGNOFF OPEN with
 the same open rows and 3 of 3 faults caught (356 s), `yt_osc` SIGNOFF PASS.
 
+## The `.ci/run`s of commits 5a5597d and 6d8ea13
+
+The `.ci/run` of commit 5a5597d, in a fresh clone with an empty HOME and `../shared` beside it, ran
+beside a release run of the whole IP (`signoff run signoff/yamtick.toml --release` on 2d7c910) for
+its first 22 minutes, which was then stopped because the two took 19 of the machine's 23 GB. Its
+`yamtick` spec check took 4220 s and ended in ERROR: every bench ran, but the row
+`vring_top_slow_cold` named its three out-of-reach records as sentences, where signoff reads them as
+files, and the faults did not run. The logic fault's patch would not have applied either, since the
+band search had changed under it. Both were mended (commits 3e082fd and 6d8ea13). The bench core
+minutes of that run at tt, ss and ff were 15.9, 16.0 and 18.1 for the model bench (with the longer
+logic bench cases and the integer check in its runs), 63.4 and 57.8 for the loop bench at tt and
+ss, and 29.7 for the flow bench, whose logic grew from 5114 to 6043 cells. The `.ci/run` of
+6d8ea13 was started alone at 07:22 UTC, and its figures and time are not recorded here.
+
 ## Attempts at the 45-minute limit
 
 | Attempt | Commit | What changed | CI wall time |
