@@ -105,7 +105,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | Model against transistors after a ratio step of 0.25, every period after the write | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors) against the model |
 | Final fine code after the ratio step, transistors and model | | 809 and 809 | 832 and 848 | 612 and 612 | loop, ratio-step run against the model |
 | Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
-| Worst 50 us window error after lock | at most 100 kHz | 72.5 kHz (14.4 kHz rms) | 76.1 kHz (14.6 kHz rms) | 70.2 kHz (14.5 kHz rms) | model (seeds 11 and 12, -85 dBc/Hz) |
+| Worst 50 us window error after lock | at most 100 kHz | 58.5 kHz | 57.3 kHz | 54.0 kHz | model (seeds 11 and 12, -85 dBc/Hz, release logic, `.ci/run` of 5a5597d); Long sweeps below |
 | 5 % step of vdda and of vddb: no search, lock flag held | 1 (own row) | 1 | 1 | 1 | model (seeds 21 and 22, see Supply) |
 | Sampler aperture | | 54.0 ps | 59.8 ps | 47.3 ps | model bench, one ref edge of the whole IP |
 | Hold node lag behind its tap | | 42.8 ps | 64.3 ps | 30.4 ps | model bench, the same run |
@@ -115,7 +115,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | Start-up, bias enable to DAC current within 0.2 % | | 11.3 us | 10.0 us | 11.7 us | model bench, start-up run (transistors, trim 4) |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
-| Logic bench failures | 0 | 0 of 85 cases, 2 listed misses | | | logic, model around the Verilated logic |
+| Logic bench failures | 0 | 0 of 133 cases, 3 listed misses | | | logic, model around the Verilated logic (`.ci/run` of 5a5597d) |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row `logic_search`) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | ngspice seconds per simulated us, whole IP | | 1217 | 1014 | 1208 | loop, ratio-step run, with the whole sign-off and the counter bench study sharing eight cores |
@@ -136,14 +136,14 @@ corner from its own Liberty file.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners | at least 0 ns | 1.13 ns (ss, 100 C, 1.60 V); 3.44 ns at ff, -40 C, 1.95 V | flow |
-| Worst hold slack, slow and fast corners | at least 0 ns | 0.12 ns (ff); 0.29 ns at ss | flow |
+| Worst setup slack, slow and fast corners | at least 0 ns | 0.984 ns (`.ci/run` of 5a5597d); 1.13 ns at ss and 3.44 ns at ff before the release logic | flow |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.118 ns (`.ci/run` of 5a5597d); 0.12 ns at ff and 0.29 ns at ss before | flow |
 | Derate in the timing | at least 5 % | 5.0 % early and late, cells and nets | flow, the flow's final constraints |
 | Violations after detailed routing | 0 | 0 | flow, the router's last iteration |
 | Routed netlist against the RTL (own row) | 0 mismatches | 0 of 11998 edges | flow, Icarus replay of a cold start at 23.0 |
-| Logic power, ratio 23.0 in Track | reported | 1617 uW: clock tree 484, registers 964, gates 169 | flow, tt, 25 C, 1.80 V, the replay's last 100 us |
-| Core area | reported | 112653 um2 (336.7 by 334.6 um at 40 % utilisation) | flow |
-| Cells | | 5114 cells, 49487 um2, 574 flip-flops, and 1500 tap cells | flow |
+| Logic power, ratio 23.0 in Track | reported | 1920 uW: clock tree 591, registers 1100, gates 231 (`.ci/run` of 5a5597d); 1617 uW before the release logic | flow, tt, 25 C, 1.80 V, the replay's last 100 us |
+| Core area | reported | 128339 um2 (`.ci/run` of 5a5597d); 112653 um2 before | flow |
+| Cells | | 6043 cells (`.ci/run` of 5a5597d); 5114 cells and 574 flip-flops before | flow |
 
 The power takes the switching of every pin of the routed netlist from an Icarus replay of the
 logic's ports, which the loop model records over a cold start at ratio 23.0 on the tt band table
