@@ -525,7 +525,7 @@ recorded.
   the limit does not judge).
 - The logic takes 1.92 mW at tt in Track (`.ci/run` of 5a5597d), nearly three times the analog
   blocks, most of it in the clock. Its blocks that sit idle in Track are not clock gated.
-- The logic's setup slack is 0.984 ns of 25 ns at the slow corner (`.ci/run` of 5a5597d).
+- The logic's worst setup slack over the slow and fast corners is 0.984 ns of 25 ns (`.ci/run` of 5a5597d).
 - A 5 % supply step costs the window-error row for the 50 us windows that hold it (126 to 169 kHz);
   a supply slew of at most 1.2 mV/us keeps it (see Supply).
 - In Track the counter is off but for a short integer check every 102.4 us, so a ring step past
