@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter power-blocks test tool-tests model-tests flow-tests signoff clean plots sweep-fit sweep sweep-lock sweep-window sweep-table dac-mismatch crossings crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high schematic-wires schematic-runs schematic-loop schematic-short
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter power-blocks test tool-tests model-tests bench-tests flow-tests signoff clean plots sweep-fit sweep sweep-lock sweep-window sweep-table dac-mismatch crossings crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high schematic-wires schematic-runs schematic-loop schematic-short
 
 all: loop
 
@@ -196,14 +196,27 @@ tool-tests:
 model-tests:
 	$(MAKE) -C model BUILD=$(BUILD)/model test
 
+# the bench library's shared runs and ngspice slots, on small RC decks
+bench-tests:
+	benches/tests/run.sh $(BUILD)/bench-tests
+
 # the replay testbench of the flow bench, on the RTL
 flow-tests: model
 	flow/tests/replay_test.sh $(BUILD)/flow-tests
 
-# the tool tests, then every sign-off configuration; the pending list is printed whatever the verdict
-test: tools cosim model layout tool-tests model-tests flow-tests
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		signoff run $$config || status=$$?; \
+# the tool tests, then every sign-off configuration; the pending list is printed whatever the verdict.
+# The other configurations run beside $(CONFIG), whose fault runs leave most cores idle, each into
+# its log, which is printed when $(CONFIG) has ended.
+test: tools cosim model layout tool-tests model-tests bench-tests flow-tests
+	@mkdir -p $(BUILD)/test; others=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -vx '$(CONFIG)'); \
+	for config in $$others; do \
+		log=$(BUILD)/test/$$(basename $$config .toml); \
+		{ signoff run $$config > $$log.log 2>&1; echo $$? > $$log.status; } & \
+	done; \
+	status=0; signoff run $(CONFIG) || status=$$?; wait; \
+	for config in $$others; do \
+		log=$(BUILD)/test/$$(basename $$config .toml); cat $$log.log; \
+		code=$$(cat $$log.status 2> /dev/null || echo 1); [ "$$code" = 0 ] || status=$$code; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -23,12 +23,14 @@ yt_setup() {
     done
     VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
     JOBS=${YT_JOBS:-2}
+    # runs shared by the benches of one sign-off run (yt_spice_shared), beside their run folders,
+    # which signoff empties at the start of each run; a bench run by another keeps its caller's
+    export YT_SHARED=${YT_SHARED:-$(dirname "$(dirname "$SIGNOFF_DIR")")/shared_runs}
+    mkdir -p "$YT_SHARED"
     yt_wire_loads
     yt_export
-    if [ -z "${YT_BENCH_SHELL:-}" ]; then
-        export YT_BENCH_SHELL=$$
-        trap yt_core_minutes EXIT
-    fi
+    [ -n "${YT_BENCH_SHELL:-}" ] || export YT_BENCH_SHELL=$$
+    trap yt_exit EXIT
     cd "$SIGNOFF_DIR"
     cat > .spiceinit <<'INIT'
 set ngbehavior=hsa
@@ -47,6 +49,34 @@ INIT
 # reads' end 3.16 after.
 YT_LOGIC_OPTIONS=(--aperture-ps 134 --delay-ps 97.8 --counter-edge 4 --count-delay 1.22 --ripple-end 3.16
     --start-delay-us 2 --start-tau-us 0.5 --pn-dbc -100)
+
+# Runs that a bench starts side by side with yt_background. It waits for each with yt_wait before
+# it reads them, and a bench that exits early stops those not yet waited for, with their children.
+YT_BACKGROUND=()
+yt_background() {
+    "$@" &
+    YT_BACKGROUND+=($!)
+}
+
+yt_wait() {
+    local pid status=0 kept=()
+    wait "$1" || status=$?
+    for pid in "${YT_BACKGROUND[@]}"; do [ "$pid" = "$1" ] || kept+=("$pid"); done
+    YT_BACKGROUND=("${kept[@]}")
+    return $status
+}
+
+yt_stop_runs() {
+    local child
+    for child in $(pgrep -P "$1"); do yt_stop_runs "$child"; done
+    kill "$1" 2> /dev/null || true
+}
+
+yt_exit() {
+    local pid
+    for pid in "${YT_BACKGROUND[@]}"; do yt_stop_runs "$pid"; done
+    [ "$YT_BENCH_SHELL" != $$ ] || yt_core_minutes
+}
 
 # Core minutes of the bench: the user and system time of every process that it ran and waited for,
 # printed as it exits, by the outermost bench only when one bench runs another
@@ -99,17 +129,116 @@ DECK
 
 # One ngspice batch run; a log with an error voids the run. It runs at the niceness YT_NICE
 # (default 5), so that the loop bench's longest runs, at 0, keep their cores while the sign-off's
-# other jobs share the rest.
+# other jobs share the rest. Each run first takes one of YT_SPICE_SLOTS slots on the machine and
+# holds it while ngspice runs: an ngspice run of the IP takes 0.5 to 0.85 GB, almost all of it the
+# kit's device data (ci-memory.md), so the default of one slot for each 0.9 GB of the machine's
+# memory beyond 4 GB keeps the sign-off's benches side by side out of the kernel's memory killer.
 yt_spice() {
-    local deck=$1 log=${1%.sp}.log
+    local deck=$1 log=${1%.sp}.log slot slot_fd
+    yt_spice_slot
     if ! nice -n "${YT_NICE:-5}" ngspice -b "$deck" > "$log" 2>&1; then
         tail -n 20 "$log" >&2
         fail "ngspice failed on $deck"
     fi
+    exec {slot_fd}>&-
     if grep -q -E "^Error|Simulation interrupted|Timestep too small|singular matrix|could not find" "$log"; then
         grep -E "^Error|Simulation interrupted|Timestep too small|singular matrix|could not find" "$log" | head -5 >&2
         fail "ngspice reported an error in $deck"
     fi
+}
+
+# Takes a free slot for yt_spice into slot_fd, waiting while every slot is taken; the lock goes
+# with the descriptor, so a run that dies frees its slot.
+yt_spice_slot() {
+    local dir=${TMPDIR:-/tmp}/yamtick_ngspice_slots count=${YT_SPICE_SLOTS:-}
+    [ -n "$count" ] || count=$(awk '/^MemTotal:/ { n = int(($2 / 1048576 - 4) / 0.9); print (n < 2 ? 2 : n) }' /proc/meminfo)
+    mkdir -p "$dir"
+    while true; do
+        for slot in $(seq 1 "$count"); do
+            exec {slot_fd}> "$dir/$slot"
+            flock -n "$slot_fd" && return 0
+            exec {slot_fd}>&-
+        done
+        sleep 2
+    done
+}
+
+# The key of a run: the .spiceinit and the deck, each .include line replaced by the included
+# file's content without its comment lines (signoff's copies of the netlist for each bench differ
+# only in their first comment line), and the deck's own comment lines left out. The files that
+# those files include in turn are the kit's and the project's, which do not change within a run.
+yt_run_key() {
+    local line file
+    [ -f .spiceinit ] || fail "no .spiceinit beside $1"
+    {
+        cat .spiceinit
+        while IFS= read -r line; do
+            case $line in
+                '*'*) ;;
+                .include\ *)
+                    file=${line#.include }
+                    [ -f "$file" ] || fail "$1 includes $file, which is missing"
+                    echo ".include $(grep -v '^\*' "$file" | md5sum | cut -d' ' -f1)" ;;
+                *) printf '%s\n' "$line" ;;
+            esac
+        done < "$1"
+    } | md5sum | cut -d' ' -f1
+}
+
+# yt_spice for a deck that other benches of the same sign-off run may run too, at the same corner
+# and codes: the first to take the run's key runs it and keeps its log and the output files named
+# after the deck, and any other waits for it and copies them, with a line in NAME.shared naming
+# the folder that ran it. A run that failed keeps nothing, so the next bench runs it again.
+yt_spice_shared() {
+    local deck=$1 store
+    shift
+    store=$YT_SHARED/$(yt_run_key "$deck") || exit 1
+    mkdir -p "$store"
+    (
+        flock 9
+        if [ -f "$store/done" ]; then
+            for file in "${deck%.sp}.log" "$@"; do cp "$store/$file" "$file" || exit 1; done
+            echo "run by $(cat "$store/source")" > "${deck%.sp}.shared"
+        else
+            yt_spice "$deck"
+            for file in "${deck%.sp}.log" "$@"; do cp "$file" "$store/" || exit 1; done
+            pwd > "$store/source"
+            touch "$store/done"
+        fi
+    ) 9> "$store/lock" || exit 1
+}
+
+# A bench whose whole run another bench of the same sign-off run repeats at the same corner (the
+# model bench runs the pn bench), called right after yt_setup with the bench's name: the first of
+# the two to take the key runs the bench's body and keeps what it printed, and the other waits for
+# it and prints that, after a comment naming the folder that ran it. The key is the bench's name,
+# the corner's settings, the .spiceinit, the models and the netlist without its comment lines.
+yt_bench_shared() {
+    local name=$1 store
+    [ -z "${YT_SHARED_BODY:-}" ] || return 0
+    store=$YT_SHARED/${name}_$( {
+        echo "$name"
+        cat .spiceinit
+        env | grep '^SIGNOFF_' | grep -v -E '^SIGNOFF_(DIR|HEADER|NETLIST)=' | sort
+        grep -v '^\*' "$SIGNOFF_HEADER"
+        grep -v '^\*' "$SIGNOFF_NETLIST"
+    } | md5sum | cut -d' ' -f1)
+    mkdir -p "$store"
+    exec 9> "$store/lock"
+    flock 9
+    if [ -f "$store/done" ]; then
+        echo "# the figures of the run in $(cat "$store/source")"
+    else
+        if ! (cd "$ROOT" && YT_SHARED_BODY=1 "benches/$name.sh") > "$store/stdout.part"; then
+            cat "$store/stdout.part"
+            exit 1
+        fi
+        mv "$store/stdout.part" "$store/stdout"
+        pwd > "$store/source"
+        touch "$store/done"
+    fi
+    cat "$store/stdout"
+    exit 0
 }
 
 # Static enables and codes, decoded by the fixture's code file, at the PVT trim in PVT. A fifth
@@ -180,7 +309,7 @@ wrdata $name.wave v(lo)
 .end
 DECK
         } > $name.sp
-        yt_spice $name.sp
+        yt_spice_shared $name.sp $name.meas $name.wave
         "$TOOLS/edges" $name.wave --col "v(lo)" --level $(calc "$VDD / 2") --from 16e-9 --to 26e-9 > $name.freq.part
         mv $name.freq.part $name.freq
     fi
@@ -403,13 +532,16 @@ yt_level() {
 }
 
 # DAC step responses at a band and fine code into the given ring load, run by
-# benches/dac_response.sh in the folder dac_response; prints its figures into dac_response.meas and
-# sets dac_tables to the loop model's options for the four tables
+# benches/dac_response.sh in the folder dac_response; prints its figures into dac_response.meas.
+# yt_dac_tables then sets dac_tables to the loop model's options for the four tables.
 yt_dac_response() {
-    local kind
     mkdir -p dac_response
     (cd "$ROOT" && SIGNOFF_DIR="$SIGNOFF_DIR/dac_response" YT_RING_LOAD="$3" benches/dac_response.sh "$1" "$2") \
         > dac_response.meas 2> dac_response.err || fail "the DAC response runs failed: $(tail -n 1 dac_response.err)"
+}
+
+yt_dac_tables() {
+    local kind
     dac_tables=()
     for kind in fine-small fine-large coarse trim; do
         [ -s "dac_response/dac_response_${kind#fine-}.txt" ] || fail "no DAC response table for the ${kind#fine-} step"
@@ -491,34 +623,46 @@ yt_current_at() {
 # Counter timing at one ring current (benches/counter_timing.spice): the oscillator, counter and
 # buffer with vring fed by the current in the first argument and started at the vring in the
 # second, ref at 4 1/15 periods of the frequency in the third, so that 64 ref edges from 20 ns walk
-# the sampled position through the counter's pattern in steps of 0.4 sextant. Writes
-# counter_timing.meas (the cycles figures) and sets the loop model's counter options in
-# counter_options: the counter's clocking edge a whole sextant before the measured step, the
-# count delay to the step and the ripple end, both after that edge.
+# the sampled position through the counter's pattern in steps of 0.4 sextant. Runs in the folder
+# counter_timing, so that other runs may go beside it, and copies its counter_timing.meas (the
+# cycles figures) here; yt_counter_options then reads the loop model's counter options from it.
 yt_counter_timing() {
     [ "$#" -eq 3 ] || fail "yt_counter_timing takes a current, a vring and a frequency"
-    local current=$1 vring=$2 freq=$3 edges=64 period stop step ripple
+    local current=$1 vring=$2 freq=$3 edges=64 period stop
     period=$(awk -v f="$freq" 'BEGIN { printf "%.4e", (4 + 1 / 15) / f }')
     stop=$(awk -v p="$period" -v n="$edges" 'BEGIN { printf "%.4e", 20e-9 + (n + 0.6) * p }')
-    {
-        echo "* counter timing with the ring at $current A"
-        yt_includes
-        echo ".param ref_delay=0 i_ring=$current ref_period=$period stop_time=$stop"
-        echo ".include $ROOT/benches/clock.spice"
-        echo ".ic v(xosc.n1)=0 v(vring)=$vring"
-        cat "$ROOT/benches/counter_timing.spice"
-    } > counter_timing.sp
-    yt_spice counter_timing.sp
-    yt_aperture_edges counter_timing.wave 20e-9 "$(calc "$stop - $period")" "$(calc "$stop - $period")" xosc
-    "$TOOLS/cycles" counter_timing.wave --ref starts_refn.txt,starts_refp.txt --ref-end ends_refn.txt,ends_refp.txt \
-        --level "$(calc "$VDD / 2")" --delay 2e-9 \
-        --ring "v(xosc.sample3),v(xosc.sample2),v(xosc.sample1)" --state "v(state2),v(state1),v(state0)" \
-        --hold "v(xosc.hold3),v(xosc.hold2),v(xosc.hold1)" \
-        --count "v(count4),v(count3),v(count2),v(count1),v(count0)" --out counter_timing.txt > counter_timing.meas ||
-        fail "the counter timing run could not be read: $(tail -n 1 counter_timing.meas)"
-    "$TOOLS/edges" counter_timing.wave --col "v(lo)" --level "$(calc "$VDD / 2")" --from 20e-9 --to "$stop" \
-        > counter_timing_lo.meas
-    echo "counter_ring_hz = $(yt_value counter_timing_lo.meas freq_hz)" >> counter_timing.meas
+    mkdir -p counter_timing
+    cp .spiceinit counter_timing/
+    (
+        cd counter_timing
+        {
+            echo "* counter timing with the ring at $current A"
+            yt_includes
+            echo ".param ref_delay=0 i_ring=$current ref_period=$period stop_time=$stop"
+            echo ".include $ROOT/benches/clock.spice"
+            echo ".ic v(xosc.n1)=0 v(vring)=$vring"
+            cat "$ROOT/benches/counter_timing.spice"
+        } > counter_timing.sp
+        yt_spice counter_timing.sp
+        yt_aperture_edges counter_timing.wave 20e-9 "$(calc "$stop - $period")" "$(calc "$stop - $period")" xosc
+        "$TOOLS/cycles" counter_timing.wave --ref starts_refn.txt,starts_refp.txt --ref-end ends_refn.txt,ends_refp.txt \
+            --level "$(calc "$VDD / 2")" --delay 2e-9 \
+            --ring "v(xosc.sample3),v(xosc.sample2),v(xosc.sample1)" --state "v(state2),v(state1),v(state0)" \
+            --hold "v(xosc.hold3),v(xosc.hold2),v(xosc.hold1)" \
+            --count "v(count4),v(count3),v(count2),v(count1),v(count0)" --out counter_timing.txt > counter_timing.meas ||
+            fail "the counter timing run could not be read: $(tail -n 1 counter_timing.meas)"
+        "$TOOLS/edges" counter_timing.wave --col "v(lo)" --level "$(calc "$VDD / 2")" --from 20e-9 --to "$stop" \
+            > counter_timing_lo.meas
+        echo "counter_ring_hz = $(yt_value counter_timing_lo.meas freq_hz)" >> counter_timing.meas
+    ) || exit 1
+    cp counter_timing/counter_timing.meas .
+}
+
+# The loop model's counter options from counter_timing.meas, into counter_options: the counter's
+# clocking edge a whole sextant before the measured step, the count delay to the step and the
+# ripple end, both after that edge.
+yt_counter_options() {
+    local step ripple
     step=$(yt_value counter_timing.meas count_step)
     ripple=$(yt_value counter_timing.meas ripple_end)
     counter_options=($(awk -v s="$step" -v r="$ripple" 'BEGIN { w = int(s)
@@ -588,7 +732,7 @@ yt_vring_decap() {
 
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
-    export -f fail calc yt_value yt_spice yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
+    export -f fail calc yt_value yt_spice yt_spice_slot yt_run_key yt_spice_shared yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
     export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST YT_BLOCKS PVT
 }
 

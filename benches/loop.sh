@@ -81,18 +81,12 @@ DECK
 } > ratio_step/run.sp
 
 # The whole-IP runs need only the codes, so they start now, side by side, while the behavioural
-# ring is fitted and the settling run goes.
-# A failure before they end must not leave them running.
-stop_runs() {
-    local child
-    for child in $(pgrep -P "$1"); do stop_runs "$child"; done
-    kill "$1" 2> /dev/null || true
+# ring is fitted and the settling run goes; the longest run first.
+whole_ip_runs() {
+    { echo ratio_step; for phase in $SPUR_PHASES_PS; do echo "spur_$phase"; done; } |
+        xargs -P "$JOBS" -I{} bash -c 'cd {} && { [ {} = ratio_step ] || export YT_NICE=10; } && yt_spice run.sp'
 }
-trap '[ -z "${whole_ip:-}" ] || stop_runs "$whole_ip"; yt_core_minutes' EXIT
-export -f yt_spice
-# the longest run first
-{ echo ratio_step; for phase in $SPUR_PHASES_PS; do echo "spur_$phase"; done; } |
-    xargs -P "$JOBS" -I{} bash -c 'cd {} && { [ {} = ratio_step ] || export YT_NICE=10; } && yt_spice run.sp' &
+yt_background whole_ip_runs
 whole_ip=$!
 
 # ring against current around the target, for the behavioural ring
@@ -109,6 +103,22 @@ lsb_hz=$(awk -v b="$BAND" '$1 == b && $2 == 0 { low = $4 } $1 == b && $2 == 1023
 # The ring points run with the counter off, and the ratio step runs in acquisition with it on.
 count_shift_ppm=$(yt_ring_shift_ppm "$BAND" "$FINE" YT_COUNT=1) && [ -n "$count_shift_ppm" ] ||
     fail "no counter-on shift at band $BAND fine $FINE"
+
+# Counter timing at the target, the ring's current there from this run's ring points
+# (benches/counter_timing.spice), and the DAC step responses at the found code into the ring load
+# fitted to these points. Both need only the ring points, so they go beside the settling and
+# whole-IP runs, at the niceness of the other benches.
+awk '{ print $3, $4, $5 }' fit.out | yt_current_at "$TARGET_HZ" > counter_point.txt
+read -r counter_current counter_vring counter_hz < counter_point.txt
+awk '{ print $4, $3 }' fit.out > ring_load.txt
+ring_load=$(yt_ring_load_fit ring_load.txt)
+beside_runs() {
+    export YT_NICE=5
+    yt_counter_timing "$counter_current" "$counter_vring" "$counter_hz"
+    yt_dac_response "$BAND" "$FINE" "$ring_load"
+}
+yt_background beside_runs
+beside=$!
 
 # Settling run: bias and DAC on transistors, ring and counter behavioural, logic cosimulated,
 # started in tracking 2 MHz below the target. The behavioural ring draws the fitted current from
@@ -180,8 +190,10 @@ done > band_dac_in.txt
 yt_dac_points band_dac_in.txt band_dac > band_currents.txt
 
 (cd settling && yt_spice run.sp) || fail "the settling run failed; see settling/run.log"
-wait $whole_ip || fail "a whole-IP run failed; see the run.log in its folder"
-whole_ip=
+yt_wait $whole_ip || fail "a whole-IP run failed; see the run.log in its folder"
+yt_wait $beside || fail "the counter timing or the DAC step responses failed; see counter_timing and dac_response"
+yt_counter_options
+yt_dac_tables
 
 # spur and power of each tracking run
 for phase in $SPUR_PHASES_PS; do
@@ -200,16 +212,6 @@ done > spur_phases.txt
 # sampler aperture at the ratio-step run's 25 ns ref edge, and the samplers' tracking lag over the run
 aperture_ps=$(yt_aperture_ps ratio_step/step.wave)
 hold_lag_ps=$(yt_hold_lag_ps ratio_step/step.wave)
-
-# Counter timing at the target, the ring's current there from this run's ring points
-# (benches/counter_timing.spice)
-awk '{ print $3, $4, $5 }' fit.out | yt_current_at "$TARGET_HZ" > counter_point.txt
-read -r counter_current counter_vring counter_hz < counter_point.txt
-yt_counter_timing "$counter_current" "$counter_vring" "$counter_hz"
-
-# DAC step responses at the found code, into the ring load fitted to this run's ring points
-awk '{ print $4, $3 }' fit.out > ring_load.txt
-yt_dac_response "$BAND" "$FINE" "$(yt_ring_load_fit ring_load.txt)"
 
 # The model at the same codes, its band table from the ring points and band-end currents of this
 # run. The model releases reset one ref edge later than the cosimulated logic, whose reset input is

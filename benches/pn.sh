@@ -2,6 +2,7 @@
 # Ring phase noise at 10 MHz offset, estimated from the impulse sensitivity and .noise.
 source "$(dirname "$0")/lib.sh"
 yt_setup
+yt_bench_shared pn
 [ -x "$TOOLS/isf" ] || fail "$TOOLS/isf is not built; run make first"
 
 TARGET_HZ=920e6

@@ -1,8 +1,9 @@
 * Bias and DAC started from discharged nodes into a behavioural ring load on vring.
-* The deck sets the supply ramp (t_ramp), the enable instants (t_bias, t_dac), the band, the fine
-* code, the PVT trim (pvt), the ring load's fit (ring_a, ring_vt, ring_b), the ring's vring capacitor
-* (decap_w by decap_l) and start, the share of the final supply and enable levels at time 0 (0 for a
-* start-up, 1 for the settled operating point).
+* The deck sets the supply ramp (t_ramp), the enable instants (t_bias, t_dac), the instant at which
+* CONTROL drops both enables (t_off) and those at which they rise again in the sequencer's order
+* (t_bias2, t_dac2), the band, the fine code, the PVT trim (pvt), the ring load's fit (ring_a,
+* ring_vt, ring_b), the ring's vring capacitor (decap_w by decap_l) and start, the share of the final
+* supply and enable levels at time 0 (0 for a start-up, 1 for the settled operating point).
 
 * supplies, ramped from 0 through their source resistance
 Vdda_src vdda_src 0 PWL(0 {start * vdd} {t_ramp} {vdd})
@@ -10,10 +11,12 @@ Rdda vdda_src vdda 1
 Vddd_src vddd_src 0 PWL(0 {start * vdd} {t_ramp} {vdd})
 Rddd vddd_src vddd 1
 
-* enables from the logic's sequencer, 200 ps edges on vddd
-Ven_bias en_bias_src 0 PWL(0 {start * vdd} {t_bias} {start * vdd} {t_bias + 200p} {vdd})
+* enables from the logic's sequencer, 200 ps edges on vddd: on, off for a CONTROL write, on again
+Ven_bias en_bias_src 0 PWL(0 {start * vdd} {t_bias} {start * vdd} {t_bias + 200p} {vdd} {t_off} {vdd}
++ {t_off + 200p} 0 {t_bias2} 0 {t_bias2 + 200p} {vdd})
 Ren_bias en_bias_src en_bias 200
-Ven_dac en_dac_src 0 PWL(0 {start * vdd} {t_dac} {start * vdd} {t_dac + 200p} {vdd})
+Ven_dac en_dac_src 0 PWL(0 {start * vdd} {t_dac} {start * vdd} {t_dac + 200p} {vdd} {t_off} {vdd}
++ {t_off + 200p} 0 {t_dac2} 0 {t_dac2 + 200p} {vdd})
 Ren_dac en_dac_src en_dac 200
 
 * codes preset in reset, at logic levels on vddd
@@ -114,6 +117,10 @@ Xdac vdda 0 vbp en_dac pvt0 pvt1 pvt2 coarse0 coarse1 coarse2 coarse3 coarse4 th
 + therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17
 + therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29
 + therm30 lsb0 lsb1 lsb2 lsb3 lsb4 vring yt_dac
+
+* wire loads of yt_analog between the blocks
+Cw_vbp vbp 0 4f
+Cw_vring vring 0 4f
 
 * ring load: its current against vring as fitted at the corner, through a sense source
 Vring_sense vring ring 0

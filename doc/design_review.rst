@@ -483,7 +483,7 @@ below were put into the design; DR21 to DR23 are in the section above.
      - The load is fitted to the vring and DAC current of the model bench's own ring points
        (``yt_ring_load_fit``).
      - ``ring_load_*`` and ``startup_*`` of the ``model`` bench at each corner; the fault
-       ``bias_startup_missing`` still fails ``lock_time``.
+       ``bias_startup_missing`` fails ``startup_current``.
    * - DR18
      - The DAC filter bypass's error after a coarse step (up to 34 nA at ff) was left out of
        the model.
@@ -610,3 +610,8 @@ release found the faults below. The fixes of DR28, DR29 and DR30 are planned and
        and the schematic ring runs 36 to 38 % faster at the same codes; acquisition on that
        schematic makes no correction, which stays listed (``doc/notes/schematic-wire-loads.md``).
      - ``make schematic-runs``, named in the datasheet.
+   * - DR32
+     - Each enable left the divider bias high, so the DAC current moved 0.4 to 1.0 % late.
+     - serious
+     - A timed clear holds vgdiv low after enable.
+     - Start-up row ``startup_current``, two ramps and a CONTROL cycle.

@@ -80,13 +80,28 @@ double Loop::frequency(int trim, int coarse, int fine, double t) const
     return table_frequency(trim, coarse, fine) * drift_factor(t) * (1 + 1e-6 * supply_ppm_.at(t));
 }
 
-// The DAC current starts start_delay after bias_en and settles with start_tau; the ring follows
-// it as I^beta.
+// The DAC current starts start_delay after bias_en and settles with start_tau, or follows the
+// measured start-up wave, held at its last share after its end; the ring follows it as I^beta.
 double Loop::start_scale(double t) const
 {
     if (!ring_ || !bias_)
         return 0;
-    double since = t - bias_time_ - settings_.start_delay;
+    double since = t - bias_time_;
+    const auto& time = settings_.start_wave_time;
+    if (!time.empty()) {
+        const auto& share = settings_.start_wave_share;
+        double now;
+        if (since <= time.front())
+            now = share.front();
+        else if (since >= time.back())
+            now = share.back();
+        else {
+            auto k = std::size_t(std::upper_bound(time.begin(), time.end(), since) - time.begin()) - 1;
+            now = share[k] + (share[k + 1] - share[k]) * (since - time[k]) / (time[k + 1] - time[k]);
+        }
+        return now > 0 ? std::pow(now, settings_.beta) : 0;
+    }
+    since -= settings_.start_delay;
     if (since <= 0)
         return 0;
     double scale = settings_.start_tau > 0 ? 1 - std::exp(-since / settings_.start_tau) : 1;

@@ -31,6 +31,9 @@ struct LoopSettings {
     double ripple_end = 0;       // sextants from that edge to the top counter bit settling
     double start_delay = 0;      // s from bias_en to the first DAC current
     double start_tau = 0;        // s, DAC current settling after that
+    // DAC current as a share of its operating point against time from bias_en, measured on
+    // transistors; when given it stands in place of start_delay and start_tau
+    std::vector<double> start_wave_time, start_wave_share;
     double beta = 0.7;           // f against I exponent, for the start-up ramp
     double pvt_gain = 1.083;     // frequency factor a trim code, for a table without trim codes
     int pvt_reference = 4;       // trim code of such a table

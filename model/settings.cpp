@@ -9,7 +9,7 @@ const std::vector<std::string> LOOP_OPTIONS = {
     "aperture-ps", "delay-ps", "counter-edge", "count-delay", "ripple-end", "start-delay-us",
     "start-tau-us", "beta", "pn-dbc", "flicker-corner", "pvt-gain", "pvt-ref", "register", "dac-fine-small",
     "dac-fine-large", "dac-coarse", "dac-trim", "vdda-ppm-mv", "vddb-ppm-mv", "supply-step", "supply-ramp",
-    "count-shift-ppm", "ports", "ring-step"};
+    "count-shift-ppm", "ports", "ring-step", "start-wave"};
 
 namespace {
 
@@ -39,6 +39,24 @@ std::string response_text(const std::optional<ResponseTable>& table, const char*
     return text;
 }
 
+// "time_from_bias_en_s share" rows from time 0, increasing, each share between 0 and 2
+void read_start_wave(const std::string& path, LoopSettings& settings)
+{
+    if (settings.start_delay > 0 || settings.start_tau > 0)
+        throw UsageError("--start-wave stands in place of --start-delay-us and --start-tau-us");
+    for (const auto& row : read_table(path, 2)) {
+        if (!settings.start_wave_time.empty() && !(row[0] > settings.start_wave_time.back()))
+            throw Failure(path + ": time " + format_number(row[0]) + " does not increase");
+        if (!(row[1] >= 0 && row[1] <= 2))
+            throw Failure(path + ": share " + format_number(row[1]) + " at " + format_number(row[0]) +
+                          " s lies outside 0 .. 2");
+        settings.start_wave_time.push_back(row[0]);
+        settings.start_wave_share.push_back(row[1]);
+    }
+    if (settings.start_wave_time.size() < 2 || settings.start_wave_time.front() != 0)
+        throw Failure(path + ": needs at least two rows, the first at time 0");
+}
+
 }  // namespace
 
 void apply_options(const Options& options, LoopSettings& settings)
@@ -50,6 +68,8 @@ void apply_options(const Options& options, LoopSettings& settings)
     settings.ripple_end = options.number("ripple-end", settings.count_delay);
     settings.start_delay = options.number("start-delay-us", 0) * 1e-6;
     settings.start_tau = options.number("start-tau-us", 0) * 1e-6;
+    if (options.has("start-wave"))
+        read_start_wave(options.required("start-wave"), settings);
     settings.beta = options.number("beta", 0.7);
     settings.noise.level_dbc = options.number("pn-dbc", -200);
     settings.noise.flicker_corner = options.number("flicker-corner", 0);
@@ -123,13 +143,19 @@ BandTable reference_bands(const LoopSettings& settings)
 
 std::string describe(const LoopSettings& s)
 {
-    char text[512];
+    char start[160];
+    if (s.start_wave_time.empty())
+        std::snprintf(start, sizeof start, "start %.2f us + tau %.2f us", s.start_delay * 1e6, s.start_tau * 1e6);
+    else
+        std::snprintf(start, sizeof start, "start as the measured wave of %zu samples over %.1f us, last share %.5f",
+                      s.start_wave_time.size(), s.start_wave_time.back() * 1e6, s.start_wave_share.back());
+    char text[640];
     std::snprintf(text, sizeof text,
                   "aperture %.0f ps, sampler delay %.1f ps, counter edge %d, count delay %.2f and ripple end %.2f "
-                  "sextants, start %.2f us + tau %.2f us, beta %.3f, noise %.1f dBc/Hz at 10 MHz with flicker "
+                  "sextants, %s, beta %.3f, noise %.1f dBc/Hz at 10 MHz with flicker "
                   "corner %.3g Hz, trim gain %.3f a code from code %d",
                   s.aperture * 1e12, s.sampler_delay * 1e12, s.counter_edge, s.count_delay, s.ripple_end,
-                  s.start_delay * 1e6, s.start_tau * 1e6, s.beta, s.noise.level_dbc, s.noise.flicker_corner,
+                  start, s.beta, s.noise.level_dbc, s.noise.flicker_corner,
                   s.pvt_gain, s.pvt_reference);
     std::string line = text;
     line += s.dac_fine_small ? ", fine changes settle as " + response_text(s.dac_fine_small, "LSB") + " to " +

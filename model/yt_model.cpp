@@ -69,6 +69,8 @@ trim code --pvt-ref.
 
 Loop options: --aperture-ps --delay-ps --counter-edge --count-delay --ripple-end (sextants)
   --start-delay-us --start-tau-us --beta --pn-dbc (1/f^2 part at 10 MHz) --flicker-corner (Hz)
+  --start-wave FILE: the DAC current as a share of its operating point against time from bias_en,
+  rows "time_s share" from 0, held at the last share after its end, in place of the start delay and tau
   --pvt-gain --pvt-ref --register ADDRESS=DATA (written after reset, repeatable, e.g.
   --register 0x3=0x6b41 for GAIN)
   --dac-fine-small FILE --dac-fine-large FILE --dac-coarse FILE --dac-trim FILE: DAC responses,
@@ -315,6 +317,8 @@ LoopSettings preset_settings(const Options& options, int mode)
         throw UsageError("--band or --fine lies outside the codes");
     settings.start_delay = 0;
     settings.start_tau = 0;
+    settings.start_wave_time.clear();
+    settings.start_wave_share.clear();
     return settings;
 }
 
@@ -433,6 +437,8 @@ LoopSettings track_settings(LoopSettings settings, unsigned seed, const StartCod
     settings.preset.fine = code.fine;
     settings.start_delay = 0;
     settings.start_tau = 0;
+    settings.start_wave_time.clear();
+    settings.start_wave_share.clear();
     return settings;
 }
 

@@ -203,6 +203,33 @@ refuse dac_no_tail "no_tail.txt: needs both '# step = X' and '# tail_tau_ns = T'
     "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --dac-coarse "$work/no_tail.txt"
 refuse dac_late_start "late_start.txt: the first row must be at time 0" \
     "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --dac-trim "$work/late_start.txt"
+# Start-up wave: a share that steps to 1 at 5 us locks as --start-delay-us 5 does, and a 1 % step of
+# the current from 100 to 140 us, the shape of a late turn-on in the DAC, holds the lock past its end
+printf '0 0\n4.99e-6 0\n5e-6 1\n' > "$work/start_step.txt"
+printf '0 0\n4.99e-6 0\n5e-6 1\n100e-6 1\n100.01e-6 1.01\n140e-6 1.01\n140.01e-6 1\n' > "$work/start_late.txt"
+printf '0 0\n5e-6 1\n5e-6 1\n' > "$work/start_repeat.txt"
+printf '1e-6 0\n5e-6 1\n' > "$work/start_late_first.txt"
+wave_lock=$("$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 400 --start-wave "$work/start_step.txt" 2>&1 |
+    grep '^lock_time_us = ')
+delay_lock=$("$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 400 --start-delay-us 5 2>&1 |
+    grep '^lock_time_us = ')
+if [ -n "$wave_lock" ] && [ "$wave_lock" = "$delay_lock" ]; then
+    pass start_wave_step
+else
+    fail start_wave_step "'$wave_lock' against '$delay_lock'"
+fi
+out=$("$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 400 --start-wave "$work/start_late.txt" 2>&1)
+if awk '$1 == "lock_time_us" { t = $3 } END { exit !(t > 140 && t < 400) }' <<<"$out"; then
+    pass start_wave_late_step
+else
+    fail start_wave_late_step "$(grep lock_time <<<"$out")"
+fi
+refuse start_wave_with_tau "--start-wave stands in place of --start-delay-us and --start-tau-us" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --start-tau-us 1 --start-wave "$work/start_step.txt"
+refuse start_wave_repeat "start_repeat.txt: time 5e-06 does not increase" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --start-wave "$work/start_repeat.txt"
+refuse start_wave_first "start_late_first.txt: needs at least two rows, the first at time 0" \
+    "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --start-wave "$work/start_late_first.txt"
 refuse supply_step_fields "--supply-step 'vdda:90:10:1' needs five fields" \
     "$model" lock "$cases/bands_even.txt" --ratios 5888 --seeds 1 --run-us 10 --supply-step vdda:90:10:1
 refuse supply_unknown "supply 'vddc' is neither vdda nor vddb" \

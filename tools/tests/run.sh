@@ -640,6 +640,21 @@ refuse settle_missing_column "settle_rise.txt: no column 'v\(y\)'" \
     "$settle" "$cases/settle_rise.txt" --col 'v(y)' --target 1
 refuse settle_garbled "wave_garbled.txt: line 4: not a number" \
     "$settle" "$cases/wave_garbled.txt" --col lo --target 1
+# a rise that settles, then a step of +0.8 % from 25 to 28 us, the shape of a late turn-on, written
+# here: the window to 20 us settles before it, the whole data only after it
+awk 'BEGIN { print " time v(x)"
+    for (k = 0; k <= 200; k++) { t = k * 2e-7; v = 1 - exp(-t / 1e-6); if (k >= 125 && k < 140) v += 0.008
+        printf " %.10e %.10e\n", t, v } }' > "$work/settle_late.txt"
+check settle_window "settle_s:6.2146e-6:0.2%" \
+    "$settle" "$work/settle_late.txt" --col 'v(x)' --target 1 --tol 0.002 --to 20e-6
+check settle_late_step "settle_s:27.95e-6:1e-9" \
+    "$settle" "$work/settle_late.txt" --col 'v(x)' --target 1 --tol 0.002
+check settle_worst "worst_error_pct:0.8:1e-6 worst_at_s:25e-6:1e-9" \
+    "$settle" "$work/settle_late.txt" --col 'v(x)' --target 1 --worst-from 10e-6
+check settle_worst_window "worst_error_pct:-4.53999e-3:1e-7 worst_at_s:10e-6:1e-12" \
+    "$settle" "$work/settle_late.txt" --col 'v(x)' --target 1 --worst-from 10e-6 --to 20e-6
+refuse settle_to_outside "settle_late.txt: --to 5e-05 s lies outside the data" \
+    "$settle" "$work/settle_late.txt" --col 'v(x)' --target 1 --to 50e-6
 
 # stepsettle: a step from 1 GHz to 1.1 GHz at 10 ns through 1.12, 1.09 and 1.104 GHz, read by the
 # cycle and over two cycles, the step taken the wrong way, and files that must fail

@@ -1,0 +1,98 @@
+#!/usr/bin/env bash
+# Tests of the bench library's shared runs and ngspice slots (benches/lib.sh), on the RC decks of
+# tests/cases/benches, each under two seconds of ngspice
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+cases=$root/tests/cases/benches
+work=${1:-$root/build/bench-tests}
+passed=0
+failed=0
+
+pass() { passed=$((passed + 1)); echo "ok    $1"; }
+miss() { failed=$((failed + 1)); echo "FAIL  $1: $2"; }
+
+rm -rf "$work"
+mkdir -p "$work"
+
+# a run folder NAME under spec/ with the RC step deck, its load from the case file LOAD
+folder() {
+    mkdir -p "$work/spec/$1"
+    printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$work/spec/$1/.spiceinit"
+    sed "1s/^\* /* Folder $1: /" "$cases/$2" > "$work/spec/$1/load.spice"
+    sed "s#^\.include LOAD\$#.include $work/spec/$1/load.spice#" "$cases/rc_step.sp" > "$work/spec/$1/rc_step.sp"
+    cp "$cases/rc_broken.sp" "$work/spec/$1/"
+}
+
+# runs a bench library function in a folder, as a bench's run would, with the slots in $work
+in_folder() {
+    local name=$1
+    shift
+    (cd "$work/spec/$name" && TMPDIR=$work YT_SHARED=$work/spec/shared_runs \
+        bash -c "source '$root/benches/lib.sh'; $*") > "$work/$name.out" 2>&1
+}
+
+# Two folders with the same deck, whose loads differ only in their comment line, and a third with
+# another load. One of the first two runs the deck and the other copies its files; the third runs.
+folder a rc_load.spice
+folder b rc_load.spice
+folder c rc_load_other.spice
+for name in a b c; do in_folder $name yt_spice_shared rc_step.sp rc_step.meas rc_step.wave & done
+wait
+shared=$(cd "$work/spec" && ls a/rc_step.shared b/rc_step.shared 2> /dev/null | wc -l)
+if [ "$shared" != 1 ]; then
+    miss shared_run "$shared of the two folders with the same deck copied the other's run, expected 1"
+elif ! cmp -s "$work/spec/a/rc_step.meas" "$work/spec/b/rc_step.meas" ||
+     ! cmp -s "$work/spec/a/rc_step.wave" "$work/spec/b/rc_step.wave"; then
+    miss shared_run "the copied run's files differ from the run's"
+else
+    pass shared_run
+fi
+if [ -e "$work/spec/c/rc_step.shared" ]; then
+    miss shared_key "the deck with another load copied a run"
+elif [ "$(cat "$work/spec/c/rc_step.meas" 2> /dev/null)" = "$(cat "$work/spec/a/rc_step.meas")" ]; then
+    miss shared_key "the deck with twice the capacitance gave the same figure"
+else
+    pass shared_key
+fi
+
+# A deck that fails in one folder fails in the other too, each running it, and nothing is kept.
+folder d rc_load.spice
+folder e rc_load.spice
+in_folder d yt_spice_shared rc_broken.sp rc_broken.meas; status_d=$?
+in_folder e yt_spice_shared rc_broken.sp rc_broken.meas; status_e=$?
+if [ $status_d = 0 ] || [ $status_e = 0 ]; then
+    miss shared_failure "a run with a singular matrix passed (exit $status_d and $status_e)"
+elif [ -e "$work/spec/e/rc_broken.shared" ] || [ ! -s "$work/spec/e/rc_broken.log" ]; then
+    miss shared_failure "the second folder took the failed run in place of running it"
+else
+    pass shared_failure
+fi
+
+# With one slot, a run waits while another holds it: its log appears only when the first ends.
+folder f rc_load.spice
+folder g rc_load.spice
+YT_SPICE_SLOTS=1 in_folder f yt_spice rc_step.sp &
+first=$!
+for _ in $(seq 1 100); do [ -e "$work/spec/f/rc_step.log" ] && break; sleep 0.1; done
+YT_SPICE_SLOTS=1 in_folder g yt_spice rc_step.sp &
+second=$!
+sleep 0.5
+if ! [ -e "$work/spec/f/rc_step.log" ]; then
+    miss slots "the first run had not started after 10 s"
+elif [ -e "$work/spec/g/rc_step.log" ] && kill -0 $first 2> /dev/null; then
+    miss slots "the second run started while the first held the only slot"
+else
+    wait $first; status_f=$?
+    wait $second; status_g=$?
+    if [ $status_f != 0 ] || [ $status_g != 0 ] || [ ! -s "$work/spec/g/rc_step.meas" ]; then
+        miss slots "a run failed (exit $status_f and $status_g)"
+    else
+        pass slots
+    fi
+fi
+wait
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

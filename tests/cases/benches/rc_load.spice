@@ -1,0 +1,2 @@
+* load of the RC step deck
+C1 b 0 1p

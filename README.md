@@ -67,14 +67,15 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | Drawn oscillator at the top code (`osc_ring_high`) | at least 980 MHz | 1184.0 MHz | 1113.0 MHz | 1211.6 MHz | osc, `signoff/yt_osc.toml`, extracted |
 | Fine-DAC step, least | at least 0 nA | 5.27 nA | 4.81 nA | 5.78 nA | dac, schematic |
 | Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 4.38 nA (tt sample 25) | | | dac, schematic |
-| Fine step of 256 LSB, ring within 5 % (own row) | at most 100 ns | 12.4 ns | 13.6 ns | 10.5 ns | dac_step, extracted `yt_osc` |
+| Fine step of 256 LSB from code 384 to 640 (binary bits 0), ring within 5 % (own row) | at most 100 ns | 12.4 ns | 13.6 ns | 10.5 ns | dac_step, extracted `yt_osc` |
 | Phase noise at 10 MHz | at most -85 dBc/Hz (stretch -90) | -109.1 dBc/Hz | -110.6 dBc/Hz | -109.1 dBc/Hz | pn, extracted `yt_osc`, estimate |
 | Reference spur at the LO, worst of six phases | at most -35 dBc | -74.2 dBc | -54.7 dBc | -67.5 dBc | loop, tracking runs (transistors, extracted `yt_osc`) |
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
 | Mean error over the last 3 us | at most 100 kHz | 1 kHz | 17 kHz | 12 kHz | loop, settling run |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.666 mW |  |  | loop, tracking run (transistors, extracted `yt_osc`) |
-| Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model, 12 runs a corner, phase noise of the pn estimate |
-| Worst 50 us window error after lock | at most 100 kHz | 58.5 kHz | 57.3 kHz | 54.0 kHz | model, 6 runs a corner (`.ci/run` of 5a5597d); 71 to 94 kHz over the long sweeps (`doc/notes/long-sweeps.md`) |
+| Lock time from reset | at most 80 us | 59.8 us | 300 us, open: 1 of 12 runs holds no lock (the other 11 by 67.9 us) | 53.1 us | model, 12 runs a corner, phase noise of the pn estimate, start-up from the measured DAC current (model bench at commit d59a6f7; `doc/datasheet.md`, Known limits) |
+| DAC current after SETTLE_CYCLES from a start-up or a CONTROL enable cycle (own row) | at most 0.2 % | 0.066 % | 0.082 % | 0.038 % | model bench, start-up run (bias and DAC on transistors), the same run |
+| Worst 50 us window error after lock | at most 100 kHz | 59.8 kHz | 61.0 kHz | 56.9 kHz | model, 6 runs a corner (model bench at commit d59a6f7); 71 to 94 kHz over the long sweeps of the former start-up (`doc/notes/long-sweeps.md`) |
 | 5 % supply step: no search, lock flag held (own row) | 1 | 1 | 1 | 1 | model, pushing measured at the corner |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |
@@ -98,9 +99,8 @@ walk's reading turns on the ring's phase (`doc/model.md`), and a drift past the 
 whose hop lands 24 codes off, leaving the 1 us mean at the 1 MHz false-lock limit in 5 of 12 seeds
 (`doc/notes/every-mode-ends.md`). A 5 % supply step leaves the loop a
 slip of 5.9 to 8.2 ring cycles and a worst 50 us window of 126 to 169 kHz; a supply that slews by
-no more than 1.2 mV/us keeps every window within 100 kHz (datasheet, Supply). The `yamtick` sign-off of the `.ci/run` of 5a5597d took 4220 s, with an unfinished release run of
-the whole IP beside it for its first 22 minutes, against the 45 minutes that CI is held to
-(`doc/notes/ci-wall-time.md`). The rows and
+no more than 1.2 mV/us keeps every window within 100 kHz (datasheet, Supply). The `.ci/run` of 6da51af took 5787 s (`yamtick` spec 4907 s and faults 719 s, with `yt_osc`
+beside it), against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and
 parts that are not met or not built stand in `signoff/pending` with their reasons, and `make
 test` prints that list after the verdicts.
 
@@ -108,8 +108,9 @@ test` prints that list after the verdicts.
 
 ```
 make          # builds the tools, the cosimulation libraries and the drawn yt_osc, then runs the loop bench at tt
-make test     # builds everything, runs the tool tests and every sign-off configuration, and prints signoff/pending
+make test     # builds everything, runs the tool, model and bench tests and every sign-off configuration (yt_osc beside yamtick, its log printed after), and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
+make bench-tests  # tests the bench library's shared runs and ngspice slots on small RC decks
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
 make power-blocks # analog power by block at tt, the loop bench's tracking run with every block's supply read apart
 make sweep-fit    # the model bench at tt, ss, ff, ss at -40 C and ff at 85 C and 1.71 V, into build/sweep/fit_NAME

@@ -94,7 +94,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | Highest probe of the trim walk and band search | at most 1280 MHz (own row) | 949.4 MHz | 958.1 MHz | 959.8 MHz | ring, extracted |
 | Fine-DAC step, least | at least 0 nA | 5.27 nA | 4.81 nA | 5.78 nA | dac, schematic, trim 4 |
 | Fine-DAC step, least over 30 mismatch samples | at least 0 nA | 4.38 nA (sample 25) | | | dac, schematic, trim 4 |
-| Fine-DAC step of 256 LSB, ring frequency within 5 % | at most 100 ns (own row) | 12.4 ns (3.2 % overshoot) | 13.6 ns (4.2 %) | 10.5 ns (3.4 %) | dac_step, extracted ring |
+| Fine-DAC step of 256 LSB from code 384 to 640 (binary bits 0), ring frequency within 5 % | at most 100 ns (own row) | 12.4 ns (3.2 % overshoot) | 13.6 ns (4.2 %) | 10.5 ns (3.4 %) | dac_step, extracted ring |
 | Phase noise at 10 MHz | at most -85 dBc/Hz | -109.1 dBc/Hz | -110.6 dBc/Hz | -109.1 dBc/Hz | pn, extracted, estimate |
 | Phase noise at 100 kHz and 1 MHz | | -63.1, -86.9 dBc/Hz | -63.0, -87.1 dBc/Hz | -62.9, -86.6 dBc/Hz | pn, extracted, estimate |
 | Reference spur at the LO, worst of six phases | at most -35 dBc | -74.2 dBc (spread 4.3 dB) | -54.7 dBc (0.6 dB) | -67.5 dBc (3.6 dB) | loop, tracking runs (transistors) |
@@ -104,21 +104,27 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | LO duty cycle at the mixer gates, share of each cycle above half of vddb (`lo_duty_pct`) | printed | 62.94 % | 59.81 % | | loop, tracking run at phase 0 (transistors); not yet in a `.ci/run`, so tt and ss are read by the power study on the same deck (`make power-blocks` and its ss run at commit 76ea7fb) |
 | Model against transistors after a ratio step of 0.25, every period after the write | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors) against the model |
 | Final fine code after the ratio step, transistors and model | | 809 and 809 | 832 and 848 | 612 and 612 | loop, ratio-step run against the model |
-| Lock time from reset | at most 80 us | 58.7 us | 67.3 us | 53.5 us | model (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile) |
-| Worst 50 us window error after lock | at most 100 kHz | 58.5 kHz | 57.3 kHz | 54.0 kHz | model (seeds 11 and 12, -85 dBc/Hz, release logic, `.ci/run` of 5a5597d); Long sweeps below |
+| Lock time from reset | at most 80 us | 59.8 us | 300 us (run length): 1 of 12 runs holds no lock, the other 11 lock by 67.9 us | 53.1 us | model bench at commit d59a6f7 (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile, start-up from the measured current); see Known limits |
+| Worst 50 us window error after lock | at most 100 kHz | 59.8 kHz | 61.0 kHz | 56.9 kHz | model bench at commit d59a6f7 (seeds 11 and 12, -85 dBc/Hz); Long sweeps below |
 | 5 % step of vdda and of vddb: no search, lock flag held | 1 (own row) | 1 | 1 | 1 | model (seeds 21 and 22, see Supply) |
 | Sampler aperture | | 54.0 ps | 59.8 ps | 47.3 ps | model bench, one ref edge of the whole IP |
 | Hold node lag behind its tap | | 42.8 ps | 64.3 ps | 30.4 ps | model bench, the same run |
 | Sampler aperture, worst of the ten cycles | | 48.4 ps | 60.8 ps | 37.8 ps | cycles, transistors |
 | Samples with a tap in flight, of ten | | 4 | 5 | 4 | cycles, transistors |
 | Count step and end of the stale reads, sextants after entry into sampled sextant 0 | | 4.61, 6.08 | 4.91, 6.90 | 4.42, 4.77 | model bench, counter timing run at 920 MHz |
-| Start-up, bias enable to DAC current within 0.2 % | | 11.3 us | 10.0 us | 11.7 us | model bench, start-up run (transistors, trim 4) |
+| Start-up, bias enable to DAC current within 0.2 %, longest of four starts | | 8.25 us | 9.38 us | 7.48 us | model bench at commit d59a6f7, start-up run (bias and DAC on transistors, trim 4, band 14, fine 547; supply from 0 V in 1 us and in 100 us, each with a CONTROL enable cycle) |
+| DAC current error from SETTLE_CYCLES after en_dac to the next drop or the end (own row `startup_current`) | at most 0.2 % | 0.066 % | 0.082 % | 0.038 % | the same run |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
 | Logic bench failures | 0 | 0 of 133 cases, 3 listed misses | | | logic, model around the Verilated logic (`.ci/run` of 5a5597d) |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row `logic_search`) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | ngspice seconds per simulated us, whole IP | | 1217 | 1014 | 1208 | loop, ratio-step run, with the whole sign-off and the counter bench study sharing eight cores |
+
+A fine step at codes with binary bits set settles more slowly than the 256 LSB row's step from 384
+to 640: the DAC response runs that the model takes its step responses from give 30.3, 30.3 and
+31.3 ns and 9.4, 8.8 and 17.2 % overshoot at tt, ss and ff for a 222 LSB step at the loop bench's
+codes 530, 494 and 640 (`notes/dac-response.md`).
 
 The logic bench and the search testbench were rerun on commit 109cda4, which takes the counter
 bench's last stale read at ss, 7.16 sextants, in place of 6.90, with the same result (85 cases, no
@@ -194,7 +200,7 @@ model runs at the two temperature crossings those of `make sweep-fit` at ae40796
 | Drawn oscillator at the top code | at least 980 MHz | 1197.1 MHz | 1115.5 MHz | 1156.1 MHz | 1167.6 MHz |
 | vring at the top code (`osc_vring_high`) | at most 1.45 V | 1.504 V, missed | 1.200 V | 1.428 V | 1.312 V |
 | Phase noise at 10 MHz, estimate | at most -85 dBc/Hz | -109.6 dBc/Hz | -110.4 dBc/Hz | -109.7 dBc/Hz | -108.6 dBc/Hz |
-| Fine step of 256 LSB, ring within 5 % | at most 100 ns | 15.6 ns | 12.7 ns | 13.8 ns | 11.1 ns |
+| Fine step of 256 LSB from code 384 to 640, ring within 5 % | at most 100 ns | 15.6 ns | 12.7 ns | 13.8 ns | 11.1 ns |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | 0 |
 | First correction toward the target | 1 | 1 | 0, missed | 1 | 1 |
 | Lock time from reset | at most 80 us | 55.0 us | 61.6 us | 60.8 us | 57.3 us |
@@ -278,9 +284,9 @@ compare rings at different DAC scales.
 | Highest probe of the walk and search, own row (MHz) | at most 1280 | tt | 1119.5 | 949.4 | 160.5 | 330.6 | +170.1 |
 | Highest probe of the walk and search, own row (MHz) | at most 1280 | ss | 979.9 | 958.1 | 300.1 | 321.9 | +21.8 |
 | Highest probe of the walk and search, own row (MHz) | at most 1280 | ff | 1302.2 | 959.8 | -22.2 | 320.2 | +342.4 |
-| Fine step of 256 LSB, ring within 5 %, own row (ns) | at most 100 | tt | 12.7 | 12.4 | 87.3 | 87.6 | +0.3 |
-| Fine step of 256 LSB, ring within 5 %, own row (ns) | at most 100 | ss | 14.6 | 13.6 | 85.4 | 86.4 | +1.0 |
-| Fine step of 256 LSB, ring within 5 %, own row (ns) | at most 100 | ff | 11.3 | 10.5 | 88.7 | 89.5 | +0.8 |
+| Fine step of 256 LSB from code 384 to 640, ring within 5 %, own row (ns) | at most 100 | tt | 12.7 | 12.4 | 87.3 | 87.6 | +0.3 |
+| Fine step of 256 LSB from code 384 to 640, ring within 5 %, own row (ns) | at most 100 | ss | 14.6 | 13.6 | 85.4 | 86.4 | +1.0 |
+| Fine step of 256 LSB from code 384 to 640, ring within 5 %, own row (ns) | at most 100 | ff | 11.3 | 10.5 | 88.7 | 89.5 | +0.8 |
 | Phase noise at 10 MHz (dBc/Hz), estimate | at most -85 | tt | -108.7 | -109.1 | 23.7 | 24.1 | +0.4 |
 | Phase noise at 10 MHz (dBc/Hz), estimate | at most -85 | ss | -107.1 | -110.6 | 22.1 | 25.6 | +3.5 |
 | Phase noise at 10 MHz (dBc/Hz), estimate | at most -85 | ff | -107.0 | -109.1 | 22.0 | 24.1 | +2.1 |
@@ -536,4 +542,11 @@ recorded.
   every corner and crossing is 949 to 965 MHz.
 - The model's band table is fitted through ring points read 16 to 26 ns after their start, and at
   ss its first period after a ratio step lies 0.9 MHz from the transistors' (`notes/step-comparison.md`).
-- The whole sign-off takes longer than the 45 minutes that CI is held to.
+- At ss the lock-time row is missed in 2 of 180 model runs (24.0, seeds 2 and 18; 60 seeds at 21.5,
+  23.0 and 24.0 on the model bench's folder at commit d59a6f7), one of them a CI seed, and in 1 of
+  180 with the former delay-and-time-constant start-up. In each, a Track integer check that
+  suspects a slip sweeps the fine code by +12, 0, -12 and 0 LSB with the counter on (+245 kHz at
+  ss), and one 10 us mean crosses 100 kHz, so no lock holds for 100 us within the 300 us run. tt
+  and ff hold in all 180 runs (59.8 and 54.1 us).
+- The whole sign-off takes longer than the 45 minutes that CI is held to: 96.5 minutes for the
+  `.ci/run` of 6da51af (`doc/notes/ci-wall-time.md`).

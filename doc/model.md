@@ -22,7 +22,7 @@ changes add; without them a code change is a step and f is constant between even
 | Ring against code | f(band, fine) = f_low(band) + (f_high(band) − f_low(band))·fine/1023, from a table of both fine ends of every band |
 | PVT trim | a table for each trim code, or one table at the reference code r that trim code p scales by g^(p − r) |
 | Band table at a corner | f(I) interpolated in log f against log I through six ring points, applied to the DAC current at both fine ends of every band |
-| Start-up | no current until `start-delay` after bias_en, then 1 − exp(−t/τ), and f follows I^β with β from the fit |
+| Start-up | I/I₀ against time from bias_en as measured on transistors (`--start-wave`), held at its last value after the table's end, or else no current until `start-delay` after bias_en and then 1 − exp(−t/τ); f follows (I/I₀)^β with β from the fit |
 | Supply | f·(1 + k·ΔV), with k and ΔV given |
 | Phase noise | white FM and flicker FM, constant over one reference period |
 | Samplers | state = sextant of the phase at the hold instant. A tap edge within half the aperture of it resolves either way, by a seeded coin |
@@ -154,10 +154,14 @@ times the reference. A case may set its own sampler aperture with `aperture_ps`,
 The ring and DAC are measured at every corner, and so are the samplers, the start-up, the supply
 sensitivity and the phase noise. The start-up run (`benches/startup.sh`) starts bias and DAC from
 discharged nodes into a behavioural ring load, I = a (vring - vt)^b, that the bench fits to the
-vring and DAC current of its own ring points (`yt_ring_load_fit`). The model's DAC current starts
-at the measured DAC enable delay after bias_en and settles with a time constant of the measured
-0.2 % settling time over ln 500, so its 0.2 % point falls where the transient put it. A bias or
-DAC that never settles ends the bench with the run length as its lock time. The counter timing
+vring and DAC current of its own ring points (`yt_ring_load_fit`), after a supply ramp of 1 us and
+one of 100 us, each followed by a CONTROL write that drops both enables for 5 us. The model's DAC
+current follows the measured current of the start with the largest error after SETTLE_CYCLES
+(`startup_wave.txt`, from its en_bias), so a late step in the DAC reaches the lock time and window
+rows (`notes/dac-divider-bias-start.md`). A bias
+that never starts ends the bench with the run length as its lock time, and when no run of the
+lock sweep holds a lock the bench ends before the window and supply runs, which are judged from
+the lock flag, so those rows get no figure and fail. The counter timing
 comes from a short run of the oscillator, counter and buffer fed the ring's current at 920 MHz
 (`yt_counter_timing`, `notes/counter-edge-drawn-block.md`): the model's counter is clocked on
 entry into the sextant before the measured step's, with the count delay and ripple end after it.

@@ -269,7 +269,7 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | Parameter | Default | Function |
 |---|---|---|
 | BIAS_CYCLES | 200 (5 us) | bias alone before DAC, ring and counter are enabled |
-| SETTLE_CYCLES | 400 (10 us) | DAC settling to 0.2% before the search, set from the start-up transient |
+| SETTLE_CYCLES | 400 (10 us) | DAC settling to 0.2% before the search: in the start-up run the DAC current stays within 0.2 % from 2.5 to 4.4 us after en_dac (ff to ss) and within 0.082 % from 10 us on (model bench at commit d59a6f7) |
 | COARSE_CYCLES | 64 (1.6 us) | DAC settling after each band change in the search |
 | PVT_CYCLES | 64 (1.6 us) | DAC settling after each trim change in the PVT step |
 | PVT_START | 2 | trim at which the PVT step's walk starts |
@@ -351,7 +351,7 @@ clock, with 5 % early and late derates on every cell and net.
 |---|---|---|
 | clk | 25 ns period, 0.25 ns setup and 0.05 ns hold uncertainty, 0.15 ns input edge | the 40 MHz reference from the reference buffer, its edge and jitter |
 | state[2:0], count[4:0] | input delay 0.25 ns min, 2.0 ns max | the retiming flip-flops in `yt_osc` and `yt_counter` clock on ref, 0.25 to 0.43 ns after the sampler's aperture (ff to ss, `doc/notes/sampler-aperture.md`), so their bits change no sooner than 0.25 ns after the edge at clk and, with clock-to-Q and wire, within 2 ns. Clock-to-Q of those flip-flops was not measured apart, so 2 ns is a bound with margin, not a figure |
-| coarse, therm, lsb, fine, pvt, bias_en, ring_en, count_en | output delay 20 ns max, 0 min; 20 fF load | each comes straight from a flip-flop and must be at the analog pins 5 ns after the edge at clk, a twentieth of the 100 ns that the DAC has to settle (the `dac_settle` row gives 10.5 to 13.6 ns for a 256 LSB step), so that all bits of a code change start within 5 ns of each other and settle within the same update. The loop updates every 4 cycles in Acquire and every 20 in Track |
+| coarse, therm, lsb, fine, pvt, bias_en, ring_en, count_en | output delay 20 ns max, 0 min; 20 fF load | each comes straight from a flip-flop and must be at the analog pins 5 ns after the edge at clk, a twentieth of the 100 ns that the DAC has to settle (the `dac_settle` row gives 10.5 to 13.6 ns for a 256 LSB step from code 384 to 640, whose binary bits are 0; a 222 LSB step at codes with binary bits set takes 30.3 to 31.3 ns), so that all bits of a code change start within 5 ns of each other and settle within the same update. The loop updates every 4 cycles in Acquire and every 20 in Track |
 | reg_*, preset_* | input delay 10 ns max, 0 min | a host on the same reference: 40 % of the period for its flip-flops and wires, and no hold credit |
 | reg_rdata, mode, locked, lock_lost, search_failed, update | output delay 10 ns max, 0 min; 10 fF load | the same host's set-up time and wires |
 | rst_n | false path, input delay 0 | asynchronous; it reaches only the clears of the two flip-flops of the reset synchroniser (`rtl/yt_reset_sync.sv`), whose output, which clears every other register, is timed as data (recovery and removal) |

@@ -34,7 +34,8 @@ The tests build `make_waves`, which writes synthetic waveforms with known answer
 | `dacsteps` | `dacsteps dac_codes.txt --codes 1024 --unit 32` | `fine_codes`, `fine_lsb_na`, `fine_range_ua`, `fine_step_min_na`, `fine_step_min_code`, `fine_step_max_na`, `carries`, `carry_step_min_lsb`, `carry_step_min_code`, `carry_step_max_lsb` |
 | `dacbasis codes` | `dacbasis codes --codes 1024 --unit 32` | the basis codes, one a line |
 | `dacbasis table` | `dacbasis table dac_points.txt --out dac_codes.txt --limit 0.1` | `basis_codes`, `check_codes`, `share_all`, `share_drift`, `basis_check_err_lsb`, `basis_check_err_code`, and the table `dac_codes.txt` |
-| `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
+| `settle` | `settle startup.wave --col v(vbp) --target 0.7216 --tol 0.002 --from 3e-6 --to 203e-6` | `settle_s`, `settle_final`, `settle_error_pct` |
+| `settle` (worst) | `settle startup.wave --col i(vring_sense) --target 98.3e-6 --worst-from 18e-6 --to 203e-6` | `worst_error_pct`, `worst_at_s` |
 | `stepsettle` | `stepsettle up_edges.txt --step 26e-9 --start 907.7e6 --final 917.5e6 --tol 0.05 --cycles 8` | `step_hz`, `windows_after`, `overshoot_pct`, `settle_s` |
 | `dacresponse` | `dacresponse --fast large_fast.wave --slow large_slow.wave --col i(vring_sense) --start 2.13e-9 --final 98.1e-6 --step 222 --run TEXT --fit-from 10e-6 --out dac_response_large.txt` | `step_na`, `x_before_a`, `final_a`, `settle_s`, `overshoot_pct`, `wrong_way_pct`, `remaining_end`, `end_s`, `tail_tau_s`, `tail_fit_rms`, with `--at` `remaining_at`, with `--bypass` `bypass_open_s`, `bypass_peak_s`, `bypass_error_na`, `bypass_error_frac`, `bypass_decay_s`, and the table |
 | `stepcompare` | `stepcompare step.wave --lo v(lo) --ref v(ref) --update v(pupdate) --fine v(pfine9),...,v(pfine0) --level 0.9 --write-after 87.5e-9 --model model_step.txt --step-hz 10e6` | `step_dev_pct`, `step_worst_cycle`, `step_periods`, `step_skipped_periods`, `step_update_dev_pct`, `step_updates`, `step_model_updates`, `step_unmatched_updates`, `step_final_code`, `step_final_mhz`, `model_final_code`, `model_final_mhz` |

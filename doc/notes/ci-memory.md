@@ -15,3 +15,16 @@ Every transient deck now saves only the vectors that it writes or measures, and 
 takes about 0.75 GB (`ngspice-speed.md`). In the `.ci/run` of commit 850c018 the memory in use read 8 to
 13 GB each of the four times that it was read (`free`) while the loop benches ran their whole-IP
 runs beside the other benches.
+
+## Slots for ngspice runs
+
+The model bench now runs its phase-noise, aperture, supply, DAC-response and counter runs beside
+its ring points, and the loop bench its counter timing and DAC responses beside its whole-IP runs
+(`ci-wall-time.md`), so more ngspice runs can meet than the counts above. Every ngspice run of the
+benches goes through `yt_spice`, which first takes one of `YT_SPICE_SLOTS` slots, lock files under
+`$TMPDIR/yamtick_ngspice_slots` that every checkout and sign-off run on the machine shares, and
+holds it while ngspice runs. A ring point of the IP took 833 MB (`ps`, RSS, at tt), and a run of
+bias and DAC alone still loads the kit's device data, so the default is one slot for each 0.9 GB
+of the machine's memory beyond 4 GB: 21 slots on this machine's 23 GB. The slots change which run
+waits, never what a run computes. `make bench-tests` checks that with one slot a second run waits
+for the first.

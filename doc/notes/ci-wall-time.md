@@ -12,7 +12,7 @@ transient cost about 745 s of one core per simulated microsecond. The IP now cos
 | ring | 4 | 9.4 core minutes (5.5 min wall) at ff | `signoff sim ... ring --corner ff` at 0b3a4a2, load 6 to 9 |
 | pn | 5 | 4 to 5 min wall | `signoff sim ... pn` at each corner on the filtered DAC, load 5 to 8 |
 | cycles | 5 | 15.9 core minutes (23 min wall) at ss | `signoff sim ... cycles --corner ss` at 3096cef, load about 10 |
-| model | 6 | 10.9 core minutes (14.6 min wall) at tt, its phase-noise run included | `signoff sim ... model --corner tt` at 3e31aae, load about 9 |
+| model | 6 | 25.4 core minutes (6.0 min wall) at tt with its runs side by side, its phase-noise run and its start-up run included, against 25.1 core minutes and 16.5 min wall at 57170ed; the start-up run alone 2.1 core minutes (two transients of 312 and 411 us side by side, about 1.2 min wall) | `signoff sim ... model --corner tt` on the working tree that became 6da51af, before its ngspice slots, with nothing beside it (all 148 figures equal to those of the `.ci/run` of 485750f at tt); the start-up run by hand at tt at 57170ed |
 | loop | 35, its runs side by side | 94 core minutes (5654 s user time, 37.9 min wall) at tt, with the ratio step | `signoff sim ... loop --corner tt` at e946621, layout checks running beside it, load 2 to 5 |
 | logic | 5 | under 10 s | |
 | flow | 15 | 18.1 core minutes (7.3 min wall; the flow itself 424 s on 4 threads) | `make flow` at b547e40 with nothing beside it; 16.3 core minutes and 387 s of flow in the `.ci/run` of 5ede86a, before the replay and the smaller clock buffers |
@@ -30,6 +30,150 @@ and every other ngspice run at 5 (the loop's spur runs at 10), so that the three
 the longest single runs of the sign-off, keep a core each while the other jobs share the rest.
 The planted circuit fault that needed three reruns of the cycles bench after every other bench
 was moved to the dac bench.
+
+## Runs shared between benches, and runs side by side
+
+In the `.ci/run` of 485750f, 58 ring points ran at tt, 67 at ss and 66 at ff, and 20, 28 and 28 of
+them ran a deck that another bench at the same corner also ran: the same text, models and netlist,
+but for the netlist's first comment line, which names the bench. The trim walk's points at band 15
+ran in five benches (ring, loop, cycles, model, dac_step), the code search's band and fine points in
+both loop and cycles, and five of the model's spread points in the ring bench too. The model bench
+also ran the whole pn bench again at each corner (4.0 to 6.6 core minutes in the pn job). A ring
+point takes 37 to 47 s of wall time two at a time on an idle machine (file times of a model run at
+tt), so the 76 repeats and the three pn runs took about 60 to 75 of the run's 739 core minutes, more
+under load.
+
+- `yt_ring_point` runs its deck through `yt_spice_shared`: the key is the deck with each included
+  file's content in place of its path, comment lines left out, and the `.spiceinit`. The first
+  bench to take a key runs the deck and keeps its log and files in `shared_runs` beside the run
+  folders (which signoff empties at each run); any other waits on the key's lock and copies them,
+  with a `.shared` file naming the folder that ran it. The edges tool then reads the copied wave
+  in each bench as before. A failed run keeps nothing, and the next bench runs the deck itself.
+- The pn bench calls `yt_bench_shared`: of the pn job and the model bench's pn run at a corner,
+  the first runs the bench and the other prints its figures.
+- A bench that copies a run counts only the copy in `bench_core_min`, so the core minutes of each
+  bench now depend on which bench ran a point first; their sum is the run's.
+- The model bench runs its phase noise from the start, its aperture run once the trim is chosen,
+  its trim and spread ring points in one batch, and its supply points, DAC responses and counter
+  timing beside the start-up run, four ring points at a time (`YT_JOBS=4`). Alone at tt it took 6.0
+  minutes of wall time, against 16.5, with every figure as before. In the fault check, where the
+  model bench runs at each corner with little beside it, this sets the time of
+  `bias_startup_missing` (963 s in the `.ci/run` of 485750f, its ss run 16 minutes).
+- The loop bench runs its counter timing and DAC step responses beside the settling and whole-IP
+  runs, and four of its seven whole-IP runs at a time (`YT_JOBS=4`).
+- Every ngspice run takes one of the machine's slots first (`ci-memory.md`), so the extra runs
+  side by side cannot take more memory than the machine has.
+
+## The `.ci/run` of commit 6da51af
+
+The `.ci/run` of commit 6da51af, the first with the shared runs, in a fresh clone with an empty HOME
+and `../shared` beside it and nothing else running, took 5787 s (96.5 minutes) and 705 minutes of
+user time, against 6629 s and 739 for 485750f: `yamtick` SIGNOFF OPEN with `lock_time` and
+`vring_top_slow_cold` open (spec 4907 s, 44 of 46 items; faults 719 s, 3 of 3 caught), and
+`yt_osc` SIGNOFF PASS (spec 557 s, faults 529 s). Each bench's core minutes and the time its corner
+ended, from 06:50 when the spec check started:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 105.7, 08:10 | 97.8, 08:09 | 120.5, 08:12 |
+| model | 21.2, 07:43 | 20.4, 07:46 | 20.7, 07:52 |
+| cycles | 13.6, 08:01 | 12.3, 08:00 | 14.2, 08:10 |
+| dac_step | 8.0, 08:01 | 7.5, 08:06 | 10.3, 08:08 |
+| ring | 11.4, 07:03 | 12.5, 07:05 | 15.3, 07:11 |
+| pn | 4.0, 07:15 | 3.9, 07:15 | 6.5, 07:19 |
+| flow | 48.0, 08:05 | | |
+
+- These benches took 554 core minutes, against 626 in the run of 485750f. The model and cycles
+  benches took 30 to 46 % less: 76 ring points were copied (31 in the cycles benches, 25 in model,
+  10 in loop, 10 in dac_step), and each model bench printed the pn job's figures. The ring bench,
+  which runs first and copies nothing, took 21 to 28 % more, at a higher load.
+- The figures that the two runs' reports share are the same: `ref_spur` -75.09, -54.66 and
+  -67.21 dBc, `window_error` 59.8, 61.0 and 56.9 kHz, `lock_time` 59.8, 300 and 53.1 us and
+  `startup_current` 0.066, 0.082 and 0.038 % at tt, ss and ff, as in the datasheet.
+- The spec check's last bench ended at 08:12, the loop at ff. From 06:51 to 08:05 the one-minute
+  load read 11.5 to 23.3, with 11 to 21 ngspice runs and 7.0 to 16.7 GB of memory in use (`free`,
+  read each minute); the slots held the runs at 21.
+- The fault check took 719 s, against 965. Signoff ran two of the three corners of
+  `bias_startup_missing` at a time: tt (5.5 minutes) and ss (7.9), then ff (6.4) once tt ended.
+- A ring point of the IP took 31.1 s of user time alone, 41.9 s with eight running at once and
+  44.8 s with twenty (the same deck copied into separate folders, `/usr/bin/time`, after this run).
+  On this host a full machine costs each run a third more core time, and running more runs than
+  cores adds about 7 %.
+
+## CI's run of commit ed9ea76
+
+CI's run of commit ed9ea76, whose benches are those of 485750f, did not finish within its 7200 s.
+Its output ended after `yamtick`'s spec check, while the fault check ran, where the `.ci/run` of
+485750f here had ended after 6629 s. That host was therefore at least 9 % slower than this one,
+and the runs before (`The .ci/run of commit 8e0bb03` below) show hosts whose benches differ in
+core time by a factor of two.
+
+## The `.ci/run` of commit 485750f
+
+The `.ci/run` of commit 485750f, in a fresh clone with an empty HOME and `../shared` beside it and
+nothing else running, took 6629 s (110.5 minutes) and 739 minutes of user time: `yamtick` SIGNOFF
+OPEN with `lock_time` and `vring_top_slow_cold` open (spec 5548 s, 44 of 46 items; faults 965 s,
+3 of 3 caught), and `yt_osc` SIGNOFF PASS (spec 432 s, faults 341 s), whose whole run ended within
+the first 20 minutes of `yamtick`'s spec check. Each bench's core minutes (`bench_core_min`) and
+the time its corner ended, from 02:09 when the spec check started:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 106.6, 03:37 | 102.0, 03:35 | 124.0, 03:40 |
+| model | 30.2, 03:09 | 31.0, 03:12 | 34.9, 03:19 |
+| cycles | 22.0, 03:11 | 22.6, 03:13 | 23.5, 03:36 |
+| dac_step | 9.5, 03:23 | 10.5, 03:25 | 12.8, 03:31 |
+| ring | 8.9, 02:18 | 10.2, 02:20 | 12.6, 02:22 |
+| pn | 4.2, 02:29 | 4.0, 02:28 | 6.6, 02:33 |
+| flow | 49.5, 03:31 | | |
+
+From about 03:32 the one-minute load fell below 7 and from 03:37 below 3, while the loop bench at
+ff ran its last tracking run alone (spur_150, 03:33 to 03:38) and then its DAC step responses. The
+loop runs three of its seven whole-IP runs at a time, so the seventh starts only when one of the
+first six ends. Two cuts that leave every figure as it is are not yet made: four whole-IP runs
+at a time, within the memory of `ci-memory.md`, and the DAC step responses and counter timing
+started beside the whole-IP runs, since they need only the code search and the ring points.
+
+## CI's run of commit 1b1a515
+
+CI's run of commit 1b1a515 failed after 7049 s (117.5 minutes), 2.5 minutes short of the 120 at
+which CI fails. `yamtick` ended in SIGNOFF FAIL on its faults (946 s): with `bias_startup_missing`
+planted, the bias at ss crept up through leakage in 86 us, no run of the lock sweep held a lock,
+and the window run stopped the model bench with exit 1, so `startup_current` got no value. Commit
+4dcc5a4 ends the model bench before its window and supply runs when no run of the lock sweep holds a
+lock. On the patched copy, `signoff sim signoff/yamtick.toml model --corner ss` then gave
+`startup_current` 100 % (missed) in 19.7 core minutes and 13.7 minutes of wall time with nothing
+beside it, against 27.1 core minutes for the same run in CI's fault check.
+
+The same commit runs `yt_osc`'s sign-off (spec 241 s and faults 203 s in that CI run) beside
+`yamtick`'s, into `build/test`, and prints its log when `yamtick`'s has ended. Signoff's copy of
+the project for a fault (read in its `checks/project.py`) skips files that another build removes
+while it lists them, and takes only the report of a run folder, so each run's fault copies can
+be made while the other writes its folders.
+
+## The `.ci/run` of commit 8e0bb03
+
+The `.ci/run` of commit 8e0bb03 in a fresh clone, with an empty HOME and `../shared` beside it and
+nothing else running, took 133.4 minutes of wall time and 832 minutes of user time, over the 120
+minutes at which CI fails. The spec check took 6104 s (44 of 46 items, the two open rows listed),
+the faults 1119 s, and `yamtick` ended in SIGNOFF FAIL on its faults: `bias_startup_missing` was
+judged on `lock_time`, which is open at ss, so signoff refused it. Commit c2acded judges it on
+`startup_current`. `yt_osc` gave SIGNOFF PASS. On this host every bench took about twice the core
+time that its benches took in the last session's records (the loop bench 57.8 to 63.4 core minutes a
+corner in the `.ci/run` of 5a5597d):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop, core minutes (wall) | 117.3 (84 min) | 109.5 (82 min) | 137.6 (89 min) |
+| model | 32.0 (49 min) | 31.7 (48 min) | 35.7 (52 min) |
+| cycles | 23.1 (43 min) | 22.5 (40 min) | 27.9 (32 min) |
+| dac_step | 10.8 (11 min) | 12.0 (13 min) | 16.2 (15 min) |
+| ring | 12.0 (10 min) | 13.7 (12 min) | 17.0 (18 min) |
+| pn | 4.8 (9 min) | 4.6 (9 min) | 7.4 (13 min) |
+| flow | 59.1 (22 min) | | |
+
+The model bench alone at tt took 25.1 core minutes on the same host, where the `.ci/run` of
+5a5597d gave 15.9 in CI; the start-up run adds 2.1 of them.
 
 ## The `.ci/run` of commit 850c018
 
@@ -217,6 +361,8 @@ ss, and 29.7 for the flow bench, whose logic grew from 5114 to 6043 cells. The `
 | 2 | e449337, 850c018 | Transients save only their vectors, the code search in rounds side by side, the loop's whole-IP runs straight after the search at niceness 0, the circuit fault moved to the dac bench | 69 minutes here, 66 minutes (3988 s) in the CI of that landing |
 | 3 | none kept | Solver options on the whole IP: `bypass=1`, `method=gear`, `reltol=2e-3`, and a step limit of 30 and 40 ps (`ngspice-speed.md`) | no saving without moving the figures |
 | 4 | e946621 to 7ce223d | Tracking runs of 191 ns (spur and power over the same 6 cycles after 41 ns of settling), the ratio step written on cycle 4, DAC currents at points three times faster | 79 minutes (4749 s) with layout work beside it, 489 core minutes of user time; 67 minutes (4020 s, 446 core minutes of user time) for c067c27 with the drawn block and little beside it |
+| 5 | 4dcc5a4 | `yt_osc`'s sign-off beside `yamtick`'s | 110.5 minutes (6629 s, 739 core minutes of user time) for 485750f, against 133.4 (832 core minutes) for 8e0bb03, with the same benches taking 0 to 26 % less core time (the loop bench 7 to 10 %) |
+| 6 | 6da51af | Ring points and the pn bench run once for all the benches of a sign-off run that repeat them; the model bench's runs side by side; the loop's counter timing and DAC responses beside its whole-IP runs, four at a time; ngspice slots by memory | 96.5 minutes (5787 s, 705 core minutes of user time), spec 4907 s and faults 719 s, against 110.5 minutes for 485750f on the same host |
 
 The tracking runs of attempt 4 settle for 41 ns in place of 91 ns before the same 6 reference
 cycles of spur and power. On the 18 tracking waves of the `.ci/run` of 850c018, `tools/spur` over

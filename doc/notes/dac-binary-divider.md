@@ -23,6 +23,9 @@ that density, so vdiv sits n·Ut·ln(8) above vdump and the divider stays in sat
 few mV between vring and vdump do not move its shares. vdiv was 65 mV above vdump at tt and 58 mV
 at ff (operating points of the `dac` deck at code 512, band 16, vring 1.30 V and 1.22 V).
 
+While en is low and for 8 to 18 us after it rises, Xdivclra and Xdivclrb hold vgdiv low, so that
+the enable cannot leave it above vdump with the divider off (`dac-divider-bias-start.md`).
+
 The fine range and the LSB are unchanged: the unit current sets both, and full scale is 31 units
 and 31/32 of the next. The fine bank grew from 336 to 477 devices in `yt_dac`.
 

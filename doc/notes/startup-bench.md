@@ -1,38 +1,37 @@
 # Start-up of bias and DAC
 
-`benches/startup.sh` starts the bias and the DAC on transistors from discharged nodes and prints
-how long vbp and the ring current take to settle, for the model and for the sequencer's counted
-delays. Another bench's script can call it from its own run folder.
+`benches/startup.sh` starts the bias and the DAC on transistors from discharged nodes, prints how
+long vbp and the ring current take to settle and how far the current strays after SETTLE_CYCLES,
+and writes the measured current for the model. The model bench runs it at trim 4.
 
 ## Bench
 
-The deck (`benches/startup_fixture.spice`) ramps vdda and vddd from 0 to the corner's supply in
-2 us through 1 ohm each, and starts every node at 0 V. The sequencer's enables follow with 200 ps
-edges through 200 ohm: en_bias 1 us after the ramp ends (3 us), and en_dac 5 us later (8 us). The
-codes are those preset for the band search, band 0 and fine code 512, at trim 4. vring carries the
-MIM decoupling capacitor that `yt_vring_decap` finds in `yt_osc` of the netlist (w=10 l=10) and a
-behavioural ring load I = a (vring - vt)^b. The script takes that load as its argument and fails
-without one. The model bench fits it with `yt_ring_load_fit` to the vring and DAC current of its
-own ring points, the six spread over the bands and band 15 at mid-scale at the other trims. Fitted
-to the ring points of the CI model bench of commit 115e581, the loads are:
-
-| Corner | a (A) | vt (V) | b | Points | rms error |
-|---|---|---|---|---|---|
-| tt | 3.4072e-4 | 0.823 | 1.4876 | 12 | 0.11 % |
-| ss | 2.59949e-4 | 0.757 | 1.5492 | 13 | 0.12 % |
-| ff | 4.71137e-4 | 0.902 | 1.4536 | 9 | 0.083 % |
-
-Before, the script held one load for each corner, fitted by hand to four ring transients of an
-earlier ring. At tt it drew 55 uA at 1.25 V where the present ring draws about 100 uA.
+The deck (`benches/startup_fixture.spice`) ramps vdda and vddd from 0 to the corner's supply
+through 1 ohm each, in 1 us in one run and in 100 us in a second, and starts every node at 0 V.
+The sequencer's enables follow with 200 ps edges through 200 ohm: en_bias 1 us after the ramp ends,
+and en_dac BIAS_CYCLES (5 us) later. 200 us after en_bias a CONTROL write drops both enables for
+5 us and raises them again in the same order, and the run goes on 100 us after the second en_dac:
+312 and 411 us in all. The delays come from the parameters in `rtl/yt_logic.sv`. The code is band
+14, fine code 547, where three of the divider's shares go to vring. vbp and vring carry the wire
+loads of `yt_analog` (4 fF each), and vring the MIM decoupling capacitor that `yt_vring_decap` finds
+in `yt_osc` of the netlist (w=10 l=10), and a behavioural ring load I = a (vring - vt)^b. The script
+takes that load as its argument and fails without one. The model bench fits it with
+`yt_ring_load_fit` to the vring and DAC current of its own ring points, the six spread over the
+bands and band 15 at mid-scale at the other trims. The transients integrate with Gear: with the
+trapezoidal rule the 50 ns steps rang from sample to sample after the re-enable at ff.
 
 The settled values come from an operating point of the same deck with every supply and enable at
-its final level. vbp and the ring current each settle against their own value at the end of the
-60 us transient, which must agree with the operating point within 1 %. A bias whose operating
-point leaves vbp within 0.5 V of vdda carries no current and fails, as does a node still outside
-0.2 % at the end; the figure then reads `failed` and the script exits with 1. With the bias's
-start-up path (Xsup and Xkick) taken out, a scratch run at tt found the operating point at
-vbp = 0.7216 V while the transient held vbp at 1.80 V and the ring current at 0, and the bench
-printed `startup_bias_us = failed` and `startup_dac_us = failed` and exited with 1.
+its final level. Each of the four starts (two ramps, first start and start after the CONTROL write)
+is judged in its own window, from its en_bias (vbp) or en_dac (ring current) to the next drop or
+the end: the settling time is the last entry into 0.2 % of the operating point, and
+`startup_error_pct` the largest error of the ring current from SETTLE_CYCLES after en_dac to the
+window's end, the figure of the row `startup_current` (at most 0.2 %). `startup_bias_us`,
+`startup_dac_us` and `startup_total_us` are the longest over the four starts, and read `failed`
+when any start is outside 0.2 % at its window's end; the script then exits with 1 after printing
+every figure. A bias whose operating point leaves vbp within 0.5 V of vdda carries no current and
+fails at once. The ring current of the start with the largest error, as a share of the operating
+point against time from its en_bias, goes to `startup_wave.txt`, which the model takes in place of
+a delay and a time constant (`dac-divider-bias-start.md`).
 
 ## Code levels
 
@@ -49,17 +48,15 @@ fine 512 gives 67.95 uA with vbp at 0.7194 V, as the sweep deck's 0.7194 V.
 
 ## Results
 
-| Corner | startup_bias_us (from en_bias) | startup_dac_us (from en_dac) | startup_total_us | vbp (V) | Ring current (uA) | End against operating point |
+| Corner | startup_bias_us | startup_dac_us | startup_total_us | startup_error_pct | vbp (V) | Ring current (uA) |
 |---|---|---|---|---|---|---|
-| tt | 7.03 | 6.29 | 11.29 | 0.7194 | 67.95 | vbp +0.008 %, current +0.17 % |
-| ss | 7.73 | 4.94 | 9.94 | 0.7192 | 59.25 | vbp -0.007 %, current +0.13 % |
-| ff | 6.53 | 6.90 | 11.90 | 0.7071 | 79.67 | vbp +0.006 %, current +0.08 % |
+| tt | 7.14 | 3.25 | 8.25 | 0.066 | 0.7194 | 98.30 |
+| ss | 7.86 | 4.38 | 9.38 | 0.082 | 0.7194 | 85.37 |
+| ff | 6.62 | 2.48 | 7.48 | 0.038 | 0.7072 | 115.24 |
 
-Each row is one run of `benches/startup.sh` of commit f93f074 by hand at its corner, on the header
-and netlist of the CI model bench of commit 115e581 and with the load fitted above. With the old
-code levels and the old loads the same CI run gave 14.10, 10.12 and 15.59 us of startup_total_us at
-tt, ss and ff. The bias settles before the DAC is enabled at every corner, so startup_total_us is
-the DAC's settling plus the 5 us delay.
+Each row is the start-up run of the model bench at commit d59a6f7
+(`signoff sim signoff/yamtick.toml model --corner tt,ss,ff`, schematic bias and DAC, extracted
+`yt_osc` for the ring points). The bias settles before the DAC is enabled at every corner.
 
 With the bias's start-up device Xkick left out (`tests/faults/bias_startup_missing.patch`), the
 run at tt on the same netlist without Xkick held vbp at 1.798 V and the ring current at 0 while the
