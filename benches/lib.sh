@@ -32,14 +32,24 @@ yt_setup() {
     [ -n "${YT_BENCH_SHELL:-}" ] || export YT_BENCH_SHELL=$$
     trap yt_exit EXIT
     cd "$SIGNOFF_DIR"
-    cat > .spiceinit <<'INIT'
-set ngbehavior=hsa
+    yt_spiceinit
+}
+
+# ngspice's settings for the run folder. A bench that another runs in its caller's folder (the model
+# bench's start-up run) writes it while its caller's runs start ngspice there, so it is written only
+# when it differs, and then whole under another name and renamed into place: a run that read it
+# empty wrote its waves without names (doc/notes/spiceinit-race.md).
+yt_spiceinit() {
+    local init
+    init='set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
-INIT
+option noinit'
+    [ -f .spiceinit ] && [ "$(cat .spiceinit)" = "$init" ] && return 0
+    printf '%s\n' "$init" > .spiceinit.$$
+    mv -f .spiceinit.$$ .spiceinit
 }
 
 # The fixed loop figures of the logic bench and of the flow's activity run, each at the hard end of

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the bench library's shared runs and ngspice slots (benches/lib.sh), on the RC decks of
+# Tests of the bench library's shared runs, ngspice slots and .spiceinit (benches/lib.sh), on the RC decks of
 # tests/cases/benches, each under two seconds of ngspice
 set -u
 
@@ -93,6 +93,43 @@ else
     fi
 fi
 wait
+
+# The run folder's .spiceinit: left as it is when it holds the settings, and otherwise replaced
+# whole, so that a reader beside the writer never finds it empty or cut off.
+mkdir -p "$work/init"
+in_init() { (cd "$work/init" && bash -c "source '$root/benches/lib.sh'; $*"); }
+in_init yt_spiceinit
+lines=$(wc -l < "$work/init/.spiceinit")
+before=$(stat -c '%i %Y' "$work/init/.spiceinit")
+sleep 1.1
+in_init yt_spiceinit
+if [ "$lines" != 6 ]; then
+    miss spiceinit_kept "the written .spiceinit has $lines lines, expected 6"
+elif [ "$(stat -c '%i %Y' "$work/init/.spiceinit")" != "$before" ]; then
+    miss spiceinit_kept "a .spiceinit that held the settings was written again"
+else
+    pass spiceinit_kept
+fi
+# 200 rewrites of an outdated .spiceinit against a reader that reads it 2000 times
+(
+    cd "$work/init"
+    for _ in $(seq 1 200); do
+        echo "set ngbehavior=hs" > old.$$ && mv -f old.$$ .spiceinit
+        bash -c "source '$root/benches/lib.sh'; yt_spiceinit"
+    done
+) &
+writer=$!
+short=0
+for _ in $(seq 1 2000); do
+    n=$(wc -l < "$work/init/.spiceinit")
+    [ "$n" = 1 ] || [ "$n" = 6 ] || short=$((short + 1))
+done
+wait $writer
+if [ $short != 0 ]; then
+    miss spiceinit_whole "$short of 2000 reads found .spiceinit neither old nor new in full"
+else
+    pass spiceinit_whole
+fi
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -100,6 +100,21 @@ ended, from 06:50 when the spec check started:
   On this host a full machine costs each run a third more core time, and running more runs than
   cores adds about 7 %.
 
+## CI's run of commit 3142826
+
+CI's run of commit 3142826, whose benches are those of 6da51af, failed after 5963 s, against 5787
+s for the `.ci/run` of 6da51af here: `yamtick`'s spec check failed with `startup_current` among
+its failed rows, which a model bench that stopped at a corner explains (`spiceinit-race.md`, mended
+in `yt_spiceinit`). The time-outs of two benches were close to their wall times under the
+sign-off's load, and were raised so that a slower host does not stop a bench that is still working:
+
+- cycles, 45 to 60 minutes (times patience 2): its corners ended 70 to 80 minutes after the spec
+  check began in the `.ci/run` of 6da51af (08:00 to 08:10 from 06:50), against 90;
+- model, 30 to 45 minutes: its corners took 48 to 52 minutes of wall time in the `.ci/run` of
+  8e0bb03, against 60.
+
+No bench reads its own wall time; a time-out is signoff's bound for a run that hangs.
+
 ## CI's run of commit ed9ea76
 
 CI's run of commit ed9ea76, whose benches are those of 485750f, did not finish within its 7200 s.
