@@ -100,7 +100,7 @@ whose hop lands 24 codes off, leaving the 1 us mean at the 1 MHz false-lock limi
 (`doc/notes/every-mode-ends.md`). A 5 % supply step leaves the loop a
 slip of 5.9 to 8.2 ring cycles and a worst 50 us window of 126 to 169 kHz; a supply that slews by
 no more than 1.2 mV/us keeps every window within 100 kHz (datasheet, Supply). The `.ci/run` of 6da51af took 5787 s (`yamtick` spec 4907 s and faults 719 s, with `yt_osc`
-beside it), against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and
+beside it), and that of 969bbca 3484 s on a host about 1.7 times faster, against the 45 minutes that CI is held to (`doc/notes/ci-wall-time.md`). The rows and
 parts that are not met or not built stand in `signoff/pending` with their reasons, and `make
 test` prints that list after the verdicts.
 

@@ -549,4 +549,5 @@ recorded.
   ss), and one 10 us mean crosses 100 kHz, so no lock holds for 100 us within the 300 us run. tt
   and ff hold in all 180 runs (59.8 and 54.1 us).
 - The whole sign-off takes longer than the 45 minutes that CI is held to: 96.5 minutes for the
-  `.ci/run` of 6da51af (`doc/notes/ci-wall-time.md`).
+  `.ci/run` of 6da51af, and 58 minutes for that of 969bbca on a host about 1.7 times faster
+  (`doc/notes/ci-wall-time.md`).

@@ -105,15 +105,40 @@ ended, from 06:50 when the spec check started:
 CI's run of commit 3142826, whose benches are those of 6da51af, failed after 5963 s, against 5787
 s for the `.ci/run` of 6da51af here: `yamtick`'s spec check failed with `startup_current` among
 its failed rows, which a model bench that stopped at a corner explains (`spiceinit-race.md`, mended
-in `yt_spiceinit`). The time-outs of two benches were close to their wall times under the
-sign-off's load, and were raised so that a slower host does not stop a bench that is still working:
+in `yt_spiceinit`). The model bench's time-out went from 30 to 45 minutes (times patience 2):
+its corners took 48 to 52 minutes of wall time on the slower host of the `.ci/run` of 8e0bb03,
+against 60. No bench reads its own wall time; a time-out is signoff's bound for a run that hangs.
 
-- cycles, 45 to 60 minutes (times patience 2): its corners ended 70 to 80 minutes after the spec
-  check began in the `.ci/run` of 6da51af (08:00 to 08:10 from 06:50), against 90;
-- model, 30 to 45 minutes: its corners took 48 to 52 minutes of wall time in the `.ci/run` of
-  8e0bb03, against 60.
+## The `.ci/run` of commit 969bbca
 
-No bench reads its own wall time; a time-out is signoff's bound for a run that hangs.
+The `.ci/run` of commit 969bbca, with `yt_spiceinit` and the model bench's longer time-out, in a
+fresh clone with an empty HOME and `../shared` beside it and nothing else running, took 3484 s
+(58 minutes) and 416 minutes of user time on this session's host: `yamtick` SIGNOFF OPEN with
+`lock_time` and `vring_top_slow_cold` open (spec 2972 s, 44 of 46 items; faults 391 s, 3 of 3
+caught), and `yt_osc` SIGNOFF PASS (spec 333 s, faults 280 s). Its cycles bench then had the
+time-out of 45 minutes. Each bench's core minutes, and its start and end from the birth and last
+write of its `command.log`:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 64.2, 11:38 to 12:17 | 57.9, 11:38 to 12:16 | 72.4, 11:38 to 12:18 |
+| model | 11.8, 11:39 to 12:01 | 11.4, 11:40 to 11:52 | 12.2, 11:44 to 12:04 |
+| cycles | 8.7, 11:44 to 12:10 | 7.8, 11:46 to 12:10 | 10.0, 11:52 to 12:16 |
+| dac_step | 5.7, 12:04 to 12:11 | 5.1, 12:10 to 12:14 | 6.8, 12:10 to 12:15 |
+| ring | 6.5, 11:29 to 11:36 | 7.4, 11:29 to 11:37 | 9.0, 11:29 to 11:40 |
+| pn | 2.6, 11:38 to 11:44 | 2.4, 11:38 to 11:44 | 3.9, 11:38 to 11:46 |
+| flow | 27.3, 12:02 to 12:13 | | |
+
+- Every bench took 0.56 to 0.71 of its core minutes in the `.ci/run` of 6da51af (the whole run
+  416 of 705), so this host is about 1.7 times faster, and the run's 58 minutes say nothing of a slower one.
+- The longest job was a loop corner at 40 minutes; the model corners took 12 to 22 minutes and
+  the cycles corners 24 to 26, well inside their time-outs.
+- The figures in the report are those of the `.ci/run` of 6da51af: `ref_spur` -75.09, -54.66 and
+  -67.21 dBc, `window_error` 59.8, 61.0 and 56.9 kHz, `lock_time` 59.8, 300 and 53.1 us and
+  `startup_current` 0.066, 0.082 and 0.038 % at tt, ss and ff.
+- The one-minute load read up to 22.5, with up to 21 ngspice runs and 17202 MiB in use (`free -m`,
+  read each minute).
+
 
 ## CI's run of commit ed9ea76
 
