@@ -115,8 +115,8 @@ The `.ci/run` of commit 969bbca, with `yt_spiceinit` and the model bench's longe
 fresh clone with an empty HOME and `../shared` beside it and nothing else running, took 3484 s
 (58 minutes) and 416 minutes of user time on this session's host: `yamtick` SIGNOFF OPEN with
 `lock_time` and `vring_top_slow_cold` open (spec 2972 s, 44 of 46 items; faults 391 s, 3 of 3
-caught), and `yt_osc` SIGNOFF PASS (spec 333 s, faults 280 s). Its cycles bench then had the
-time-out of 45 minutes. Each bench's core minutes, and its start and end from the birth and last
+caught), and `yt_osc` SIGNOFF PASS (spec 333 s, faults 280 s). Its cycles bench had a time-out
+of 60 minutes, since set back to 45, with which the `.ci/run` of 6da51af passed. Each bench's core minutes, and its start and end from the birth and last
 write of its `command.log`:
 
 | Bench | tt | ss | ff |
@@ -132,7 +132,7 @@ write of its `command.log`:
 - Every bench took 0.56 to 0.71 of its core minutes in the `.ci/run` of 6da51af (the whole run
   416 of 705), so this host is about 1.7 times faster, and the run's 58 minutes say nothing of a slower one.
 - The longest job was a loop corner at 40 minutes; the model corners took 12 to 22 minutes and
-  the cycles corners 24 to 26, well inside their time-outs.
+  the cycles corners 24 to 26, well inside their time-outs and inside 90 minutes.
 - The figures in the report are those of the `.ci/run` of 6da51af: `ref_spur` -75.09, -54.66 and
   -67.21 dBc, `window_error` 59.8, 61.0 and 56.9 kHz, `lock_time` 59.8, 300 and 53.1 us and
   `startup_current` 0.066, 0.082 and 0.038 % at tt, ss and ff.
