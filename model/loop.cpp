@@ -87,18 +87,8 @@ double Loop::start_scale(double t) const
     if (!ring_ || !bias_)
         return 0;
     double since = t - bias_time_;
-    const auto& time = settings_.start_wave_time;
-    if (!time.empty()) {
-        const auto& share = settings_.start_wave_share;
-        double now;
-        if (since <= time.front())
-            now = share.front();
-        else if (since >= time.back())
-            now = share.back();
-        else {
-            auto k = std::size_t(std::upper_bound(time.begin(), time.end(), since) - time.begin()) - 1;
-            now = share[k] + (share[k + 1] - share[k]) * (since - time[k]) / (time[k + 1] - time[k]);
-        }
+    if (!settings_.start_wave.empty()) {
+        double now = settings_.start_wave.at(since);
         return now > 0 ? std::pow(now, settings_.beta) : 0;
     }
     since -= settings_.start_delay;

@@ -33,7 +33,7 @@ struct LoopSettings {
     double start_tau = 0;        // s, DAC current settling after that
     // DAC current as a share of its operating point against time from bias_en, measured on
     // transistors; when given it stands in place of start_delay and start_tau
-    std::vector<double> start_wave_time, start_wave_share;
+    Profile start_wave;
     double beta = 0.7;           // f against I exponent, for the start-up ramp
     double pvt_gain = 1.083;     // frequency factor a trim code, for a table without trim codes
     int pvt_reference = 4;       // trim code of such a table

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <utility>
 
 namespace yt {
 
@@ -44,17 +45,19 @@ void read_start_wave(const std::string& path, LoopSettings& settings)
 {
     if (settings.start_delay > 0 || settings.start_tau > 0)
         throw UsageError("--start-wave stands in place of --start-delay-us and --start-tau-us");
+    std::vector<double> time, share;
     for (const auto& row : read_table(path, 2)) {
-        if (!settings.start_wave_time.empty() && !(row[0] > settings.start_wave_time.back()))
+        if (!time.empty() && !(row[0] > time.back()))
             throw Failure(path + ": time " + format_number(row[0]) + " does not increase");
         if (!(row[1] >= 0 && row[1] <= 2))
             throw Failure(path + ": share " + format_number(row[1]) + " at " + format_number(row[0]) +
                           " s lies outside 0 .. 2");
-        settings.start_wave_time.push_back(row[0]);
-        settings.start_wave_share.push_back(row[1]);
+        time.push_back(row[0]);
+        share.push_back(row[1]);
     }
-    if (settings.start_wave_time.size() < 2 || settings.start_wave_time.front() != 0)
+    if (time.size() < 2 || time.front() != 0)
         throw Failure(path + ": needs at least two rows, the first at time 0");
+    settings.start_wave = Profile(std::move(time), std::move(share));
 }
 
 }  // namespace
@@ -144,11 +147,12 @@ BandTable reference_bands(const LoopSettings& settings)
 std::string describe(const LoopSettings& s)
 {
     char start[160];
-    if (s.start_wave_time.empty())
+    if (s.start_wave.empty())
         std::snprintf(start, sizeof start, "start %.2f us + tau %.2f us", s.start_delay * 1e6, s.start_tau * 1e6);
     else
         std::snprintf(start, sizeof start, "start as the measured wave of %zu samples over %.1f us, last share %.5f",
-                      s.start_wave_time.size(), s.start_wave_time.back() * 1e6, s.start_wave_share.back());
+                      s.start_wave.corners().size(), s.start_wave.corners().back() * 1e6,
+                      s.start_wave.at(s.start_wave.corners().back()));
     char text[640];
     std::snprintf(text, sizeof text,
                   "aperture %.0f ps, sampler delay %.1f ps, counter edge %d, count delay %.2f and ripple end %.2f "

@@ -317,8 +317,7 @@ LoopSettings preset_settings(const Options& options, int mode)
         throw UsageError("--band or --fine lies outside the codes");
     settings.start_delay = 0;
     settings.start_tau = 0;
-    settings.start_wave_time.clear();
-    settings.start_wave_share.clear();
+    settings.start_wave = Profile();
     return settings;
 }
 
@@ -437,8 +436,7 @@ LoopSettings track_settings(LoopSettings settings, unsigned seed, const StartCod
     settings.preset.fine = code.fine;
     settings.start_delay = 0;
     settings.start_tau = 0;
-    settings.start_wave_time.clear();
-    settings.start_wave_share.clear();
+    settings.start_wave = Profile();
     return settings;
 }
 
