@@ -121,6 +121,7 @@ cat startup.meas
 if ! grep -q "^startup_bias_us = [0-9]" startup.meas || [ ! -s startup_wave.txt ]; then
     echo "# start-up: the bias did not settle in every start of the start-up run, so the loop never locks ($(head -n 1 startup.err))"
     echo "lock_time_us = $RUN_US"
+    echo "lock_sweep_time_us = $RUN_US"
     exit 0
 fi
 if [ -s startup.err ]; then echo "# start-up: $(head -n 1 startup.err)"; fi
@@ -209,6 +210,15 @@ common=(--aperture-ps "$aperture_ps" --delay-ps "$hold_lag_ps" "${counter_option
 "$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5504,5888,6144 --seeds 1,2,3,4 \
     --run-us "$RUN_US" > lock.meas
 cat lock.meas
+
+# The same lock time over seeds 1 to 60 at each ratio, 180 runs, so that a rare late run shows at
+# every corner; its figures take the prefix lock_sweep_.
+"$MODEL" lock bands.txt "${common[@]}" --pn-dbc "$pn_dbc" --flicker-corner "$flicker_hz" --ratios 5504,5888,6144 \
+    --seeds "$(seq -s, 1 60)" --run-us "$RUN_US" > lock_sweep.meas
+echo "# lock sweep: seeds 1 to 60 at each ratio, the runs that hold no lock and the three latest locks"
+grep '^# run.*no lock' lock_sweep.meas || true
+grep '^# run.*: lock ' lock_sweep.meas | sort -t' ' -k8,8g | tail -n 3
+sed -n 's/^lock_\(time_us\|ratio\|seed\|runs\|unheld_runs\|err_rms_khz\|err_worst_khz\) = /lock_sweep_\1 = /p' lock_sweep.meas
 
 # A window or a supply step is judged only from a lock flag, so when no run above holds a lock the
 # bench ends here, and the rows on window error and supply steps get no figure, which fails them.

@@ -1,5 +1,6 @@
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace yt {
@@ -42,6 +43,8 @@ LockResult lock_time(const std::vector<double>& cycles, double reference_hz, dou
     for (std::size_t e = lock_end; e <= n; ++e) {
         double error = (sum[e] - sum[e - window]) / double(window) * reference_hz - target_hz;
         total += error * error;
+        if (e >= lock_end + window)
+            result.worst = std::max(result.worst, std::fabs(error));
         ++result.windows;
     }
     result.rms = std::sqrt(total / double(result.windows));

@@ -11,6 +11,7 @@ struct LockResult {
     double time = 0;          // s from the first period, end of the first window that stays inside
     std::size_t windows = 0;  // windows judged after that time
     double rms = 0;           // rms error of those windows, Hz
+    double worst = 0;         // largest |error| of the windows that start at or after that time, Hz
 };
 
 // cycles[k]: ring cycles in reference period k. A window of `window` periods is inside when

@@ -21,7 +21,8 @@ const char* HELP = R"(yt_model COMMAND ...
   yt_model lock BANDS --ratios 5504,5888,6144 --seeds 1,2 --run-us 300 [loop options]
       From reset, the time until the 10 us mean frequency stays within 100 kHz, worst over the
       runs: lock_time_us, lock_ratio, lock_seed, lock_runs, lock_unheld_runs, and over the runs
-      that hold their lock lock_windows (10 us windows judged) and lock_err_rms_khz (largest rms).
+      that hold their lock lock_windows (10 us windows judged), lock_err_rms_khz (largest rms) and
+      lock_err_worst_khz (largest mean error of a window that starts at or after the lock time).
       Then unended_runs (runs whose last period is in neither Track with the lock flag nor Failed),
       slips (Track left for Acquire with no RATIO write, a slip that the integer check declared)
       and false_slips (those declared while the ring's mean over the 176 periods before lay within
@@ -170,7 +171,7 @@ void command_lock(const Options& options)
     double run = options.required_number("run-us") * 1e-6;
     print_start(settings);
 
-    double worst = -1, worst_rms = 0;
+    double worst = -1, worst_rms = 0, worst_err = 0;
     int worst_ratio = 0, worst_seed = 0, runs = 0, unheld = 0;
     std::size_t windows = 0;
     Endings endings;
@@ -182,10 +183,11 @@ void command_lock(const Options& options)
                                     LOCK_HOLD);
             double time = result.locked ? result.time : run;
             if (result.locked) {
-                std::printf("# run ratio %d seed %d: lock %.2f us, then %zu windows of 10 us, %.1f kHz rms\n", ratio,
-                            seed, time * 1e6, result.windows, result.rms / 1e3);
+                std::printf("# run ratio %d seed %d: lock %.2f us, then %zu windows of 10 us, %.1f kHz rms, %.1f kHz worst\n",
+                            ratio, seed, time * 1e6, result.windows, result.rms / 1e3, result.worst / 1e3);
                 windows += result.windows;
                 worst_rms = std::max(worst_rms, result.rms);
+                worst_err = std::max(worst_err, result.worst);
             } else {
                 std::printf("# run ratio %d seed %d: no lock that holds 100 us within %.0f us\n", ratio, seed,
                             run * 1e6);
@@ -210,6 +212,7 @@ void command_lock(const Options& options)
     if (windows) {
         print_count("lock_windows", (long long)windows);
         print_value("lock_err_rms_khz", worst_rms / 1e3);
+        print_value("lock_err_worst_khz", worst_err / 1e3);
     }
 }
 
