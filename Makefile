@@ -3,7 +3,7 @@
 BUILD := $(CURDIR)/build
 CONFIG := signoff/yamtick.toml
 
-.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter power-blocks test tool-tests model-tests bench-tests flow-tests signoff clean plots sweep-fit sweep sweep-lock sweep-window sweep-table dac-mismatch crossings crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high schematic-wires schematic-runs schematic-loop schematic-short
+.PHONY: all tools cosim model layout layout-image flow flow-image loop bias-sweep pushing counter power-blocks test tool-tests model-tests bench-tests flow-tests signoff clean plots sweep-fit sweep sweep-lock sweep-window sweep-table dac-mismatch ring-steps crossings crossings-slow-cold crossings-fast-hot crossings-ss-rc-low crossings-ff-rc-high schematic-wires schematic-runs schematic-loop schematic-short
 
 all: loop
 
@@ -130,6 +130,15 @@ sweep:
 DAC_MISMATCH_OUT ?= $(BUILD)/dac-mismatch
 dac-mismatch: tools
 	signoff sim $(CONFIG) dac --corner tt --samples 300 -j $(SWEEP_JOBS) --out $(DAC_MISMATCH_OUT)
+
+# The logic bench's ring-step case over 144 seeds, corners and ratios, outside CI: every step must
+# be called as a slip by the integer check in Track and lock again (doc/notes/track-check-slide.md)
+RING_STEPS_OUT ?= $(BUILD)/ring-steps
+ring-steps: model
+	@mkdir -p $(RING_STEPS_OUT)
+	bash -c 'source benches/lib.sh && build/model/yt_logic_bench tests/cases/logic/ring_steps.txt \
+		"$${YT_LOGIC_OPTIONS[@]}"' > $(RING_STEPS_OUT)/logic.out
+	@grep -E '^(cases|failures|listed_misses) = ' $(RING_STEPS_OUT)/logic.out
 
 # Each block's shortest bench once at the crossings that the specification's ranges allow, outside
 # CI: slow process at -40 C, fast process at 85 C and 1.71 V, and each passive corner against the

@@ -223,7 +223,7 @@ sed -n 's/^lock_\(time_us\|ratio\|seed\|runs\|unheld_runs\|err_rms_khz\|err_wors
 # A window or a supply step is judged only from a lock flag, so when no run above holds a lock the
 # bench ends here, and the rows on window error and supply steps get no figure, which fails them.
 if [ "$(yt_value lock.meas lock_unheld_runs)" = "$(yt_value lock.meas lock_runs)" ]; then
-    echo "# window and supply runs not run: no run of the lock sweep holds a lock within $RUN_US us"
+    echo "# window and supply runs not run: no run of the four-seed lock runs holds a lock within $RUN_US us"
     exit 0
 fi
 

@@ -2,7 +2,6 @@
 //
 // Lock is flagged after RUN_LENGTH monitor updates in a row below the entry limit and cleared
 // after EXIT_RUN in a row above the exit limit; LOSS_RUN in a row above it is a loss of lock.
-// Each judgement above the exit limit is also given out, for the integer check in Track.
 `timescale 1ns / 1ps
 
 module yt_lock_monitor #(
@@ -22,8 +21,7 @@ module yt_lock_monitor #(
     input  logic [15:0]        lock_exit,
     output logic               settled,
     output logic               locked,
-    output logic               lost,
-    output logic               excess_window
+    output logic               lost
 );
 
   localparam int RUN_WIDTH = $clog2((RUN_LENGTH > EXIT_RUN ? RUN_LENGTH : EXIT_RUN) + 1);
@@ -78,8 +76,7 @@ module yt_lock_monitor #(
   localparam int LOSS_WIDTH = $clog2(LOSS_RUN + 1);
   logic [LOSS_WIDTH-1:0] excess_run;
   logic                  excess;
-  assign excess        = window_magnitude > 19'(lock_exit);
-  assign excess_window = track_update && excess;
+  assign excess = window_magnitude > 19'(lock_exit);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

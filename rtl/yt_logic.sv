@@ -36,9 +36,8 @@ module yt_logic #(
     parameter int CHECK_INTERVAL = 4096,
     parameter int CHECK_LEAD    = 8,
     parameter int CHECK_PLAIN   = 24,
-    parameter int SWEEP_CYCLES  = 32,
-    parameter int SWEEP_OFFSET  = 12,
-    parameter int UNDECIDED_RUN = 3
+    parameter int SLIDE_UPDATES = 64,
+    parameter int SLIDE_STEP    = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -201,8 +200,8 @@ module yt_logic #(
   logic [2:0]             next_mode;
   logic [TIMER_WIDTH-1:0] timer;
   logic                   go_search, go_local, go_trim, retarget_acquire, change, restart, clear;
-  logic                   escape, slip_found, check_reading, track_count, sweep_up, sweep_down;
-  logic                   acq_update, track_update, window_update, excess_window;
+  logic                   escape, slip_found, check_reading, track_count, slide;
+  logic                   acq_update, track_update, window_update;
   logic                   trimmed, probing;
   logic                   settled, lost, out_of_range, loss;
   logic                   checking, next_checking, check_timeout;
@@ -221,14 +220,12 @@ module yt_logic #(
   // Band hop. A tracking update that takes the fine code out of its window moves the band by one
   // and the fine code back by BAND_HOP on the next edge, and the detector and lock monitor run on
   // without a clear. The reload drops the accumulator's fraction, under one LSB against a band step
-  // mismatch of up to 27. Past band 0 or 31, or with a manual band, it is a loss of lock. While the
-  // integer check sweeps, the loop moves the code against each offset, so the window is not judged
-  // until the check ends.
-  logic leaving_low, leaving_high, hop_up, hop_down, hop, sweeping;
+  // mismatch of up to 27. Past band 0 or 31, or with a manual band, it is a loss of lock.
+  logic leaving_low, leaving_high, hop_up, hop_down, hop;
   logic [9:0] code, hop_code;
 
-  assign leaving_low  = update_delay[2] && !sweeping && code < FINE_LOW;
-  assign leaving_high = update_delay[2] && !sweeping && code > FINE_HIGH;
+  assign leaving_low  = update_delay[2] && code < FINE_LOW;
+  assign leaving_high = update_delay[2] && code > FINE_HIGH;
   assign hop_up       = leaving_high && coarse != 5'd31;
   assign hop_down     = leaving_low && coarse != 5'd0;
   assign hop          = (mode == MODE_TRACK) && (hop_up || hop_down) && enable && !coarse_manual &&
@@ -409,7 +406,7 @@ module yt_logic #(
 
   // Whole-cycle slips and aliasing seen by the counter. In Acquire the pairs are judged in blocks
   // of WATCH_PAIRS, in Track over the reading part of each check.
-  localparam int SLIP_WIDTH = $clog2(CHECK_PLAIN + 4 * SWEEP_CYCLES + 1);
+  localparam int SLIP_WIDTH = $clog2(CHECK_PLAIN + 1);
   logic [SLIP_WIDTH-1:0] slip_pairs;
   logic                  slip, watch_judge, check_judge;
 
@@ -448,68 +445,46 @@ module yt_logic #(
   assign escape = (mode == MODE_ACQUIRE) && !coarse_manual && !fine_manual &&
                   ((rail_run == RAIL_WIDTH'(RAIL_RUN)) || (watch_judge && slip));
 
-  // Integer check in Track. The counter runs for the last CHECK_WINDOW cycles of every
-  // CHECK_INTERVAL (a power of two), and its pairs are read from CHECK_LEAD cycles later. When the
-  // first CHECK_PLAIN cycles give SLIP_PAIRS pairs, the check is judged there and the counter goes
-  // off. Otherwise the held phase sits where the counter cannot be read. A slip nearly always
-  // leaves the lock monitor's window above LOCK_EXIT for microseconds, so only after such a window,
-  // or after UNDECIDED_RUN plain reads in a row that decided nothing, does the check go on to
-  // sweep: the fine code is offset by +SWEEP_OFFSET, nothing, -SWEEP_OFFSET and nothing again for
-  // SWEEP_CYCLES each. The loop turns each offset into a phase shift, which walks the
-  // phase either way and back with no net change of the mean frequency. A sweep that still reads
-  // too few pairs makes the next ones twice as wide, until a check decides.
-  localparam int CHECK_WINDOW = CHECK_LEAD + CHECK_PLAIN + 4 * SWEEP_CYCLES;
+  // Integer check in Track. The counter runs for CHECK_LEAD + CHECK_PLAIN cycles at the end of every
+  // CHECK_INTERVAL (a power of two), and its pairs are read from CHECK_LEAD cycles on. When that
+  // plain read gives SLIP_PAIRS pairs, the check is judged there and the counter goes off.
+  // Otherwise the held phase sits where the counter cannot be read. The counter then goes off and
+  // the check slides the loop's phase: SLIDE_STEP q8 sixths are added to the loop's sum at each of
+  // SLIDE_UPDATES updates, so the loop retards the ring by two sextants (32 us at the defaults) and
+  // holds it there, which moves no 10 us mean by more than 10.4 kHz. The counter then reads again
+  // for CHECK_LEAD + CHECK_PLAIN cycles, and the check is judged at the end of the interval. A read
+  // after the slide that still decides nothing leaves the next interval to slide two sextants more.
+  localparam int SLIDE_CYCLES = SLIDE_UPDATES * TRACK_BLOCK;
+  localparam int CHECK_WINDOW = 2 * (CHECK_LEAD + CHECK_PLAIN) + SLIDE_CYCLES;
   localparam int INTERVAL_WIDTH = $clog2(CHECK_INTERVAL);
-  localparam logic [INTERVAL_WIDTH-1:0] COUNT_FROM = INTERVAL_WIDTH'(CHECK_INTERVAL - CHECK_WINDOW);
-  localparam logic [INTERVAL_WIDTH-1:0] READ_FROM  = COUNT_FROM + INTERVAL_WIDTH'(CHECK_LEAD);
-  localparam logic [INTERVAL_WIDTH-1:0] SWEEP_FROM = READ_FROM + INTERVAL_WIDTH'(CHECK_PLAIN);
-  localparam logic [INTERVAL_WIDTH-1:0] UP_END     = SWEEP_FROM + INTERVAL_WIDTH'(SWEEP_CYCLES);
-  localparam logic [INTERVAL_WIDTH-1:0] DOWN_FROM  = UP_END + INTERVAL_WIDTH'(SWEEP_CYCLES);
-  localparam logic [INTERVAL_WIDTH-1:0] DOWN_END   = DOWN_FROM + INTERVAL_WIDTH'(SWEEP_CYCLES);
+  localparam logic [INTERVAL_WIDTH-1:0] COUNT_FROM   = INTERVAL_WIDTH'(CHECK_INTERVAL - CHECK_WINDOW);
+  localparam logic [INTERVAL_WIDTH-1:0] READ_FROM    = COUNT_FROM + INTERVAL_WIDTH'(CHECK_LEAD);
+  localparam logic [INTERVAL_WIDTH-1:0] SLIDE_FROM   = READ_FROM + INTERVAL_WIDTH'(CHECK_PLAIN);
+  localparam logic [INTERVAL_WIDTH-1:0] RECOUNT_FROM = SLIDE_FROM + INTERVAL_WIDTH'(SLIDE_CYCLES);
+  localparam logic [INTERVAL_WIDTH-1:0] REREAD_FROM  = RECOUNT_FROM + INTERVAL_WIDTH'(CHECK_LEAD);
 
   logic [INTERVAL_WIDTH-1:0] track_timer, track_next;
-  logic                      tracking, checked, plain_end, plain_judge, decided, suspect, wide;
-  logic [1:0]                undecided;
+  logic                      tracking, checked, plain_end, plain_judge;
 
   assign tracking      = (mode == MODE_TRACK) && !fine_manual;
   assign track_next    = (tracking && next_mode == MODE_TRACK && !change) ? track_timer + 1'b1 : '0;
-  assign check_reading = tracking && track_timer >= READ_FROM && !checked;
-  assign plain_end     = check_reading && track_timer == SWEEP_FROM - 1'b1;
+  assign check_reading = tracking && !checked &&
+                         ((track_timer >= READ_FROM && track_timer < SLIDE_FROM) || track_timer >= REREAD_FROM);
+  assign plain_end     = check_reading && track_timer == SLIDE_FROM - 1'b1;
   assign plain_judge   = plain_end && slip_pairs >= SLIP_WIDTH'(SLIP_PAIRS);
-  assign track_count   = track_next >= COUNT_FROM && !checked && !(plain_end && (plain_judge || !suspect));
+  assign track_count   = !checked &&
+                         ((track_next >= COUNT_FROM && track_next < SLIDE_FROM) || track_next >= RECOUNT_FROM);
   assign check_judge   = plain_judge || (check_reading && track_timer == '1);
-  assign decided       = check_judge && slip_pairs >= SLIP_WIDTH'(SLIP_PAIRS);
   assign slip_found    = check_judge && slip;
-  assign sweeping      = check_reading && track_timer >= SWEEP_FROM;
-  assign sweep_up      = check_reading && track_timer >= SWEEP_FROM && track_timer < UP_END;
-  assign sweep_down    = check_reading && track_timer >= DOWN_FROM && track_timer < DOWN_END;
+  assign slide         = tracking && !checked && track_timer >= SLIDE_FROM && track_timer < RECOUNT_FROM;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       track_timer <= '0;
       checked     <= 1'b0;
-      suspect     <= 1'b0;
-      wide        <= 1'b0;
-      undecided   <= '0;
     end else begin
       track_timer <= track_next;
-      checked     <= (checked || (plain_end && (plain_judge || !suspect))) && track_next != '0;
-      if (!tracking || change) begin
-        suspect   <= 1'b0;
-        wide      <= 1'b0;
-        undecided <= '0;
-      end else if (excess_window) begin
-        suspect <= 1'b1;
-      end else if (decided) begin
-        suspect   <= 1'b0;
-        wide      <= 1'b0;
-        undecided <= '0;
-      end else if (check_judge) begin
-        wide <= 1'b1;
-      end else if (plain_end && !suspect) begin
-        undecided <= undecided + 1'b1;
-        suspect   <= undecided == 2'(UNDECIDED_RUN - 1);
-      end
+      checked     <= (checked || plain_judge) && track_next != '0;
     end
   end
 
@@ -597,7 +572,7 @@ module yt_logic #(
       .FRACTION_BITS(FRACTION_BITS),
       .CHECK_OFFSET (CHECK_OFFSET),
       .NUDGE_OFFSET (NUDGE_OFFSET),
-      .SWEEP_OFFSET (SWEEP_OFFSET)
+      .SLIDE_STEP   (SLIDE_STEP)
   ) loop_filter (
       .clk             (clk),
       .load            (load),
@@ -613,9 +588,7 @@ module yt_logic #(
       .check_offset    (checking),
       .nudge_offset    (nudge),
       .nudge_more      (nudge_more),
-      .sweep_up        (sweep_up),
-      .sweep_down      (sweep_down),
-      .sweep_wide      (wide),
+      .slide           (slide),
       .code            (code),
       .fine            (fine),
       .therm           (therm)
@@ -656,8 +629,7 @@ module yt_logic #(
       .lock_exit   (lock_exit),
       .settled     (settled),
       .locked      (locked),
-      .lost        (lost),
-      .excess_window(excess_window)
+      .lost        (lost)
   );
 
   always_ff @(posedge clk or negedge reset_n) begin

@@ -17,7 +17,7 @@ module yt_loop_filter #(
     parameter int FRACTION_BITS = 10,
     parameter int CHECK_OFFSET  = 8,
     parameter int NUDGE_OFFSET  = 16,
-    parameter int SWEEP_OFFSET  = 24
+    parameter int SLIDE_STEP    = 8
 ) (
     input  logic               clk,
     input  logic               load,
@@ -33,9 +33,7 @@ module yt_loop_filter #(
     input  logic               check_offset,
     input  logic               nudge_offset,
     input  logic               nudge_more,
-    input  logic               sweep_up,
-    input  logic               sweep_down,
-    input  logic               sweep_wide,
+    input  logic               slide,
     output logic [9:0]         code,
     output logic [9:0]         fine,
     output logic [30:0]        therm
@@ -45,7 +43,8 @@ module yt_loop_filter #(
   localparam int STEP_WIDTH = 24 + FRACTION_BITS;
   localparam logic signed [STEP_WIDTH:0] TOP = (STEP_WIDTH + 1)'((1 << WIDTH) - 1);
 
-  // Detector sums
+  // Detector sums. While the integer check slides the phase, each tracking sum carries SLIDE_STEP
+  // more, so the loop holds the ring that much further behind at every update.
   logic               acq_ready, track_ready;
   logic signed [12:0] acq_held;
   logic signed [15:0] block_held;
@@ -54,7 +53,7 @@ module yt_loop_filter #(
     acq_ready   <= !load && acq_update;
     track_ready <= !load && track_update;
     acq_held    <= acq_sum;
-    block_held  <= loop_sum;
+    block_held  <= slide ? loop_sum + 16'(SLIDE_STEP) : loop_sum;
   end
 
   // Gain step, K*sum in accumulator units, K = NUM / 2^SHIFT fine LSB per q8 sixth
@@ -79,7 +78,7 @@ module yt_loop_filter #(
 
   assign code = accumulator[WIDTH-1 -: 10];
 
-  // DAC code with the check, nudge and sweep offsets, held inside the code range
+  // DAC code with the check and nudge offsets, held inside the code range
   logic [11:0] offset_code;
   logic [9:0]  next_code;
   logic [30:0] next_therm;
@@ -89,8 +88,6 @@ module yt_loop_filter #(
     if (check_offset) offset_code = offset_code + 12'(CHECK_OFFSET);
     if (nudge_offset) offset_code = offset_code + 12'(NUDGE_OFFSET);
     if (nudge_more)   offset_code = offset_code + 12'(NUDGE_OFFSET);
-    if (sweep_up)     offset_code = offset_code + (sweep_wide ? 12'(2 * SWEEP_OFFSET) : 12'(SWEEP_OFFSET));
-    if (sweep_down)   offset_code = offset_code - (sweep_wide ? 12'(2 * SWEEP_OFFSET) : 12'(SWEEP_OFFSET));
     next_code = offset_code[11] ? 10'h000 : offset_code[10] ? 10'h3ff : offset_code[9:0];
     for (int i = 0; i < 31; i++) next_therm[i] = (next_code[9:5] > 5'(i));
   end
