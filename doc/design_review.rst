@@ -567,13 +567,13 @@ release found the faults below. The fixes of DR28, DR29 and DR30 are planned and
        count pair at a held phase, adds 11 to 43 kHz to a 50 us mean if it slides the phase as
        Acquire does, and drops the lock flag on a single wrapped difference.
      - serious
-     - Every 4096 cycles the check reads the counter at the held phase; only when a slip is
-       suspected does it sweep the code by +12, 0, -12 and 0 LSB for equal times, and it
-       declares a slip when more than half of at least four pairs read the same ±1
-       (``doc/notes/every-mode-ends.md``).
-     - A model case of a ring step of more than 20 MHz in Track, which ends at N with the flag
-       dropped and raised again; false slips over ``make sweep`` (0), with the window error
-       judged while the check runs.
+     - Every 4096 cycles the check reads the counter at the held phase. After a read with too
+       few pairs the loop's phase slides two sextants in 32 us, 10.4 kHz, and the counter reads
+       again. A slip needs over half of at least four pairs alike
+       (``doc/notes/track-check-slide.md``).
+     - Model cases of a ring step of more than 20 MHz in Track, which end at N with the flag
+       dropped and raised again, and ``make ring-steps`` (180 steps); false slips over ``make
+       sweep`` (0); row ``lock_time_seeds``, 180 runs a corner.
    * - DR28
      - Duty-cycling the samplers moves the sampling instant and aperture on which thin margins
        rest: the count step lies 0.33 sextant from a used sextant at ff, and the stale reads

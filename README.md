@@ -38,10 +38,9 @@ The analog figures below come from the `signoff run`s of `.ci/run` in a fresh cl
 3cfd8f0, with an empty HOME and `../shared` beside it (`yamtick` SIGNOFF OPEN with the four flow rows and
 `vring_top_slow_cold` open and 3 of 3 faults caught, `yt_osc` SIGNOFF PASS with its layout fault
 caught). No analog block has changed since, and the `.ci/run` of commit 5a5597d gave the same
-figures wherever it was read. The rows that the logic sets (the model's window error, the logic
-bench and the flow) come from that run of 5a5597d, whose benches all ran but whose `yamtick`
-sign-off ended in ERROR on the format of the row `vring_top_slow_cold`'s out-of-reach records,
-since mended. `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
+figures wherever it was read. The rows that the logic sets (the model's lock time and window error, the logic bench and the
+flow) come from `signoff sim signoff/yamtick.toml model --corner tt,ss,ff`, `... logic` and `...
+flow` at commit 66a1311, which changed the integer check in Track. `yt_osc`, the ring with its taps and samplers, is drawn (`make layout`, 2849.7 um2), and
 every bench simulates its capacitance extraction; the bias, DAC, counter and buffer are schematics
 with junction areas and floorplan wire loads. Every bench that runs the ring takes the PVT trim
 that the sequencer chooses at its corner (4, 5 and 2 at tt, ss and ff; 6 at ss, -40 C and 1 at ff,
@@ -73,22 +72,23 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | Lock flag reached and held 3 us | 1 | 1 | 1 | 1 | loop, settling run (behavioural ring fitted to the extracted block) |
 | Mean error over the last 3 us | at most 100 kHz | 1 kHz | 17 kHz | 12 kHz | loop, settling run |
 | Analog power, tracking, ratio 23.0 | at most 0.7 mW (stretch 0.4) | 0.666 mW |  |  | loop, tracking run (transistors, extracted `yt_osc`) |
-| Lock time from reset | at most 80 us | 59.8 us | 300 us, open: 1 of 12 runs holds no lock (the other 11 by 67.9 us) | 53.1 us | model, 12 runs a corner, phase noise of the pn estimate, start-up from the measured DAC current (model bench at commit d59a6f7; `doc/datasheet.md`, Known limits) |
+| Lock time from reset | at most 80 us | 59.8 us | 67.9 us | 53.1 us | model, 12 runs a corner, phase noise of the pn estimate, start-up from the measured DAC current (model bench at commit 66a1311) |
+| Lock time from reset, 180 runs (own row) | at most 80 us | 59.8 us | 68.7 us | 54.1 us | model, seeds 1 to 60 at 21.5, 23.0 and 24.0, the same run; no run unheld |
 | DAC current after SETTLE_CYCLES from a start-up or a CONTROL enable cycle (own row) | at most 0.2 % | 0.066 % | 0.082 % | 0.038 % | model bench, start-up run (bias and DAC on transistors), the same run |
-| Worst 50 us window error after lock | at most 100 kHz | 59.8 kHz | 61.0 kHz | 56.9 kHz | model, 6 runs a corner (model bench at commit d59a6f7); 71 to 94 kHz over the long sweeps of the former start-up (`doc/notes/long-sweeps.md`) |
+| Worst 50 us window error after lock | at most 100 kHz | 62.2 kHz | 67.7 kHz | 55.8 kHz | model, 6 runs a corner (model bench at commit 66a1311); 71 to 94 kHz over the long sweeps of the former start-up (`doc/notes/long-sweeps.md`) |
 | 5 % supply step: no search, lock flag held (own row) | 1 | 1 | 1 | 1 | model, pushing measured at the corner |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |
-| Logic bench failures | 0 | 0 of 133 cases, 3 listed misses | | | logic, model around the Verilated logic (`.ci/run` of 5a5597d) |
+| Logic bench failures | 0 | 0 of 133 cases, 3 listed misses | | | logic, model around the Verilated logic (logic bench at commit 66a1311) |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | Model against transistors after a ratio step, every period | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors, extracted `yt_osc`) against the model |
-| Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.984 ns | | | flow, routed logic, `.ci/run` of 5a5597d |
-| Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.118 ns | | | flow, the same run |
+| Setup slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.78 ns | | | flow, routed logic, flow bench at commit 66a1311 |
+| Hold slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.108 ns | | | flow, the same run |
 | Violations after detailed routing | 0 | 0 | | | flow, the same run |
 | Routed netlist against the RTL, replay of a cold start (own row) | 0 | 0 | | | flow, the same run, Icarus |
-| Logic power, ratio 23.0 in Track | reported | 1920 uW (clock tree 591, registers 1100, gates 231) | | | flow, tt, every pin's switching from the replay |
-| Logic core area | reported | 128339 um2, 6043 cells | | | flow, the same run |
+| Logic power, ratio 23.0 in Track | reported | 1933 uW (clock tree 623, registers 1080, gates 233) | | | flow, tt, every pin's switching from the replay |
+| Logic core area | reported | 127684 um2, 6017 cells | | | flow, the same run |
 
 The analog power at ss and ff is 0.614 and 0.721 mW; the limit is judged at tt, where it stands
 5 % under it, and at ff it is over the 0.7 mW by 3 %. The logic bench's listed misses are a RATIO
@@ -116,6 +116,7 @@ make power-blocks # analog power by block at tt, the loop bench's tracking run w
 make sweep-fit    # the model bench at tt, ss, ff, ss at -40 C and ff at 85 C and 1.71 V, into build/sweep/fit_NAME
 make sweep        # lock time and window error of the model over every 16th ratio word and many seeds on those fits
 make dac-mismatch # the dac bench with 300 mismatch samples at tt
+make ring-steps   # the logic bench's ring steps in Track over seeds, corners and ratios: each must be called as a slip and lock again
 make -j 2 crossings  # each block's shortest bench at slow and cold, fast and hot at 1.71 V, and each passive corner against the opposite transistors, outside CI (doc/notes/crossings.md)
 make layout   # draws yt_osc into build/layout/yt_osc.gds (Magic and the kit's device generators)
 make schematic-runs  # every bench that includes yt_osc on its schematic with the estimated wire loads, tt, ss and ff (make -j2)

@@ -104,8 +104,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | LO duty cycle at the mixer gates, share of each cycle above half of vddb (`lo_duty_pct`) | printed | 62.94 % | 59.81 % | | loop, tracking run at phase 0 (transistors); not yet in a `.ci/run`, so tt and ss are read by the power study on the same deck (`make power-blocks` and its ss run at commit 76ea7fb) |
 | Model against transistors after a ratio step of 0.25, every period after the write | at most 20 % | 9.56 % | 9.01 % | 2.62 % | loop, ratio-step run (transistors) against the model |
 | Final fine code after the ratio step, transistors and model | | 809 and 809 | 832 and 848 | 612 and 612 | loop, ratio-step run against the model |
-| Lock time from reset | at most 80 us | 59.8 us | 300 us (run length): 1 of 12 runs holds no lock, the other 11 lock by 67.9 us | 53.1 us | model bench at commit d59a6f7 (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile, start-up from the measured current); see Known limits |
-| Worst 50 us window error after lock | at most 100 kHz | 59.8 kHz | 61.0 kHz | 56.9 kHz | model bench at commit d59a6f7 (seeds 11 and 12, -85 dBc/Hz); Long sweeps below |
+| Lock time from reset | at most 80 us | 59.8 us | 67.9 us | 53.1 us | model bench at commit 66a1311 (12 runs: 21.5, 23.0, 24.0, seeds 1 to 4, pn profile, start-up from the measured current) |
+| Lock time from reset, 180 runs (own row `lock_time_seeds`) | at most 80 us | 59.8 us | 68.7 us | 54.1 us | the same run, seeds 1 to 60 at each ratio; no run unheld |
+| Worst 50 us window error after lock | at most 100 kHz | 62.2 kHz | 67.7 kHz | 55.8 kHz | model bench at commit 66a1311 (seeds 11 and 12, -85 dBc/Hz); Long sweeps below |
 | 5 % step of vdda and of vddb: no search, lock flag held | 1 (own row) | 1 | 1 | 1 | model (seeds 21 and 22, see Supply) |
 | Sampler aperture | | 54.0 ps | 59.8 ps | 47.3 ps | model bench, one ref edge of the whole IP |
 | Hold node lag behind its tap | | 42.8 ps | 64.3 ps | 30.4 ps | model bench, the same run |
@@ -116,7 +117,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | DAC current error from SETTLE_CYCLES after en_dac to the next drop or the end (own row `startup_current`) | at most 0.2 % | 0.066 % | 0.082 % | 0.038 % | the same run |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors |
-| Logic bench failures | 0 | 0 of 133 cases, 3 listed misses | | | logic, model around the Verilated logic (`.ci/run` of 5a5597d) |
+| Logic bench failures | 0 | 0 of 133 cases, 3 listed misses | | | logic, model around the Verilated logic (logic bench at commit 66a1311) |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Search testbench failures (own row `logic_search`) | 0 | 0 of 34 cases | | | logic, Icarus around a behavioural ring table |
 | ngspice seconds per simulated us, whole IP | | 1217 | 1014 | 1208 | loop, ratio-step run, with the whole sign-off and the counter bench study sharing eight cores |
@@ -142,14 +143,14 @@ corner from its own Liberty file.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners | at least 0 ns | 0.984 ns (`.ci/run` of 5a5597d); 1.13 ns at ss and 3.44 ns at ff before the release logic | flow |
-| Worst hold slack, slow and fast corners | at least 0 ns | 0.118 ns (`.ci/run` of 5a5597d); 0.12 ns at ff and 0.29 ns at ss before | flow |
+| Worst setup slack, slow and fast corners | at least 0 ns | 0.78 ns (flow bench at commit 66a1311), 0.984 ns before its integer check (`.ci/run` of 5a5597d); 1.13 ns at ss and 3.44 ns at ff before the release logic | flow |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.108 ns (flow bench at commit 66a1311), 0.118 ns before its integer check; 0.12 ns at ff and 0.29 ns at ss before | flow |
 | Derate in the timing | at least 5 % | 5.0 % early and late, cells and nets | flow, the flow's final constraints |
 | Violations after detailed routing | 0 | 0 | flow, the router's last iteration |
 | Routed netlist against the RTL (own row) | 0 mismatches | 0 of 11998 edges | flow, Icarus replay of a cold start at 23.0 |
-| Logic power, ratio 23.0 in Track | reported | 1920 uW: clock tree 591, registers 1100, gates 231 (`.ci/run` of 5a5597d); 1617 uW before the release logic | flow, tt, 25 C, 1.80 V, the replay's last 100 us |
-| Core area | reported | 128339 um2 (`.ci/run` of 5a5597d); 112653 um2 before | flow |
-| Cells | | 6043 cells (`.ci/run` of 5a5597d); 5114 cells and 574 flip-flops before | flow |
+| Logic power, ratio 23.0 in Track | reported | 1933 uW: clock tree 623, registers 1080, gates 233 (flow bench at commit 66a1311); 1920 uW before its integer check; 1617 uW before the release logic | flow, tt, 25 C, 1.80 V, the replay's last 100 us |
+| Core area | reported | 127684 um2 (flow bench at commit 66a1311); 128339 um2 before its integer check; 112653 um2 before the release logic | flow |
+| Cells | | 6017 cells (flow bench at commit 66a1311); 6043 before its integer check; 5114 cells and 574 flip-flops before | flow |
 
 The power takes the switching of every pin of the routed netlist from an Icarus replay of the
 logic's ports, which the loop model records over a cold start at ratio 23.0 on the tt band table
@@ -529,25 +530,22 @@ recorded.
   cost is given as that duty only.
 - The analog power has 5 % of margin at tt (0.666 mW) and is 3 % over at ff (0.721 mW, a corner
   the limit does not judge).
-- The logic takes 1.92 mW at tt in Track (`.ci/run` of 5a5597d), nearly three times the analog
+- The logic takes 1.93 mW at tt in Track (flow bench at commit 66a1311), nearly three times the analog
   blocks, most of it in the clock. Its blocks that sit idle in Track are not clock gated.
-- The logic's worst setup slack over the slow and fast corners is 0.984 ns of 25 ns (`.ci/run` of 5a5597d).
+- The logic's worst setup slack over the slow and fast corners is 0.78 ns of 25 ns (flow bench at
+  commit 66a1311).
 - A 5 % supply step costs the window-error row for the 50 us windows that hold it (126 to 169 kHz);
   a supply slew of at most 1.2 mV/us keeps it (see Supply).
 - In Track the counter is off but for a short integer check every 102.4 us, so a ring step past
-  half the reference frequency leaves the loop at N ± 1 with the lock flag high until the next check
-  finds the slip; near a step of 40 MHz that can take several checks (`notes/every-mode-ends.md`).
+  half the reference frequency leaves the loop at N ± 1 with the lock flag high until a check finds
+  the slip, the next one or, when the phase is held where the counter cannot read, the one after. In
+  `make ring-steps` at 66a1311 every one of 180 steps of 30 MHz and of 38 to 41 MHz was called, and
+  the loop locked at N again 69 to 212 us after the step (`notes/track-check-slide.md`).
 - The walk reads a probe unambiguously to about 1.26 GHz, not the counter's 1.28 GHz, where the
   count step lies near the samples (a generated case of the logic bench); the highest probe at
   every corner and crossing is 949 to 965 MHz.
 - The model's band table is fitted through ring points read 16 to 26 ns after their start, and at
   ss its first period after a ratio step lies 0.9 MHz from the transistors' (`notes/step-comparison.md`).
-- At ss the lock-time row is missed in 2 of 180 model runs (24.0, seeds 2 and 18; 60 seeds at 21.5,
-  23.0 and 24.0 on the model bench's folder at commit d59a6f7), one of them a CI seed, and in 1 of
-  180 with the former delay-and-time-constant start-up. In each, a Track integer check that
-  suspects a slip sweeps the fine code by +12, 0, -12 and 0 LSB with the counter on (+245 kHz at
-  ss), and one 10 us mean crosses 100 kHz, so no lock holds for 100 us within the 300 us run. tt
-  and ff hold in all 180 runs (59.8 and 54.1 us).
 - The whole sign-off takes longer than the 45 minutes that CI is held to: 96.5 minutes for the
   `.ci/run` of 6da51af, and 58 minutes for that of 969bbca on a host about 1.7 times faster
   (`doc/notes/ci-wall-time.md`).

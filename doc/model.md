@@ -159,9 +159,10 @@ one of 100 us, each followed by a CONTROL write that drops both enables for 5 us
 current follows the measured current of the start with the largest error after SETTLE_CYCLES
 (`startup_wave.txt`, from its en_bias), so a late step in the DAC reaches the lock time and window
 rows (`notes/dac-divider-bias-start.md`). A bias
-that never starts ends the bench with the run length as its lock time, and when no run of the
-lock sweep holds a lock the bench ends before the window and supply runs, which are judged from
-the lock flag, so those rows get no figure and fail. The counter timing
+that never starts ends the bench with the run length as both lock times, and when none of the
+12 lock runs (seeds 1 to 4 at each ratio) holds a lock the bench ends before the window and supply
+runs, which are judged from the lock flag, so those rows get no figure and fail. The bench runs the
+lock time a second time over seeds 1 to 60 at each ratio for the row `lock_time_seeds`. The counter timing
 comes from a short run of the oscillator, counter and buffer fed the ring's current at 920 MHz
 (`yt_counter_timing`, `notes/counter-edge-drawn-block.md`): the model's counter is clocked on
 entry into the sextant before the measured step's, with the count delay and ripple end after it.

@@ -196,44 +196,42 @@ in `notes/loop-margins.md`.
 When an update takes the fine code above 895 (below 128), the band moves up (down) by one and the
 fine code down (up) by `BAND_HOP` on the next edge, without clearing the detector or the lock
 monitor, so tracking follows slow drift across band edges (`notes/track-band-hop.md`). With
-coarse_manual set no hop is made. The window is judged on the loop's own code, without the integer
-check's offsets, and not while the check sweeps, since the loop then moves the code against each
-offset.
+coarse_manual set no hop is made. The window is judged on the loop's own code, without the offsets
+of the DAC code.
 
 ### Integer check in Track
 
 In Track the counter is off and the detector sees only the fraction of N, so a ring step of more
 than 20 MHz would leave the loop at N + 1 or N - 1 with the lock flag up. The integer check turns
-the counter on for the last cycles of every `CHECK_INTERVAL` (4096 cycles, 102.4 us), counted from
-the entry into Track. The tracking loop keeps running through it.
+the counter on near the end of every `CHECK_INTERVAL` (4096 cycles, 102.4 us), counted from the
+entry into Track. The tracking loop keeps running through it.
 
-| Cycles of the check | Counter | Fine code | Pairs |
+| Cycles of the check | Counter | Loop | Pairs |
 |---|---|---|---|
-| `CHECK_LEAD` (8) | on | loop | not read, the counter starts |
-| `CHECK_PLAIN` (24) | on | loop | read; with `SLIP_PAIRS` (4) or more the check is judged here, and with fewer it ends here undecided unless a slip is suspected; the counter then goes off |
-| `SWEEP_CYCLES` (32) | on | loop + `SWEEP_OFFSET` (12) | read |
-| `SWEEP_CYCLES` | on | loop | read |
-| `SWEEP_CYCLES` | on | loop - `SWEEP_OFFSET` | read |
-| `SWEEP_CYCLES` | on | loop | read, then judged |
+| `CHECK_LEAD` (8) | on | tracks | not read, the counter starts |
+| `CHECK_PLAIN` (24) | on | tracks | read; with `SLIP_PAIRS` (4) or more the check is judged here and ends |
+| `SLIDE_UPDATES` (64) updates, 1280 cycles (32 us) | off | each update's sum carries `SLIDE_STEP` (8) more | none |
+| `CHECK_LEAD` | on | tracks | not read |
+| `CHECK_PLAIN` | on | tracks | read, then judged at the end of the interval |
+
+The last three rows run only after a plain read with fewer than `SLIP_PAIRS` pairs. The plain read
+starts 1344 cycles (33.6 us) before the end of the interval, so that they fit in it.
 
 A held phase can sit where no count pair is readable: the edge guard drops two of six positions,
-and with the ripple window up to four. The sweep moves such a phase without moving the mean
-frequency. It runs only when a slip is suspected, because its phase swing moves a 10 us mean by up
-to about 25 kHz, which the lock-time row's 10 us windows feel. While the loop pulls the ring across
-the detector's alias point, a slip lifts the lock monitor's 120-difference window above LOCK_EXIT
-for a few microseconds, so any judgement above LOCK_EXIT in Track raises the suspicion until a
-check decides. A step that lands the ring close to N + 1 or N - 1 may not (steps of 38 to 41 MHz
-at 23.0 in the model, `notes/every-mode-ends.md`), so `UNDECIDED_RUN` (3) plain reads in a row that decide nothing raise it too. A sweep that still reads
-fewer than `SLIP_PAIRS` pairs doubles the offset of the following sweeps until a check decides, so a
-phase held in the middle of the widest unreadable stretch, two sextants from a readable position
-either way, is read within a few intervals.
+and with the ripple window up to four. At an integer ratio the sampled phase repeats every cycle,
+so a plain read finds no pair there for as long as the loop holds that phase. The slide moves the
+held phase. With `SLIDE_STEP` q8 sixths added to each update's sum, the loop settles with the ring
+that much further behind at each update, so over the 64 updates the phase moves by 512/256 = two
+sextants and stays there. That is 2/6 of a ring cycle in 32 us, a mean frequency 10.4 kHz low, so
+no 10 us mean moves by more than 10.4 kHz and no 50 us mean by more than 6.7 kHz. Two sextants
+reach a readable position from anywhere in an unreadable stretch of two, and the next interval's
+slide does so from a stretch of four. Since the phase stays where the slide leaves it, the plain
+reads that follow at that ratio decide with no slide.
 
-The loop turns each offset into a phase shift that approaches the offset's frequency times the
-loop's time constant of 0.84 us. After 32 cycles of 12 LSB at the fitted tables' 37 to 45 kHz that
-is 0.23 to 0.28 ring cycles, so the phase swings about one and a half sextants either way and back,
-which reaches a readable position from the middle of an unreadable stretch of two. With the fine
-step at its 100 kHz limit, 12 LSB moves the 1 us mean by at most about 0.7 MHz, inside the logic
-bench's 1 MHz false-lock limit; 16 LSB crossed it on a table 2.06 times the tt table's spread.
+The counter itself moves the ring 52 to 256 ppm fast at ff to ss while it runs (`count_shift_ppm`,
+about 245 kHz at ss). The loop takes that out with its time constant of 0.84 us, so over the 32
+cycles of a read the phase moves ahead by at most about 0.13 ring cycles at ss and back after it,
+which moves a 10 us mean by at most about 13 kHz.
 
 A pair that reads one ring cycle more (less) than the detector implies counts as over (under). A
 slip is called only when at least `SLIP_PAIRS` pairs were read and more than half of them are over,
@@ -241,17 +239,21 @@ or more than half under. At N a single difference that wraps by a whole cycle ma
 pair disagree, so one pair never calls a slip. A slip clears the lock flag, sets lock_lost and
 returns to Acquire with the counter on, where the counter's pairs read the ring past the detector's
 range and acquisition searches again from the present band. A check with fewer than `SLIP_PAIRS`
-pairs decides nothing, and the next interval checks again.
+pairs decides nothing, and the next interval checks again. `make ring-steps` steps the ring by 30
+MHz at 150 us, up at 23.0 and 24.0 and down at 23.0 and 21.5, at tt, ss and ff with seeds 1 to 12:
+all 144 are called as slips and lock again, 219 to 362 us from reset. Steps of 38 to 41 MHz up
+and 39 and 40 MHz down at 23.0 on the tt table, which leave the ring so near N ± 1 that the lock
+monitor's window barely moves, are called in all 36 runs of seeds 1 to 6, locking again 223 to 326
+us from reset (`make ring-steps` at 66a1311).
 
 The counter's cost is its duty: on for 32 cycles in a check that ends after the plain read and for
-160 in one that sweeps, 0.8 % and 3.9 % of the interval. Averaged over Track from the lock flag on,
-the model gives a counter duty of 1.06, 0.91 and 0.94 % at tt, ss and ff with the fitted noise, and
-1.17, 1.07 and 1.12 % with the noise raised to -85 dBc/Hz, where the lock monitor suspects a slip
-more often (`yt_model window` on the model bench's fitted tables, 24 and 90 runs of 1 ms a corner,
-`notes/every-mode-ends.md`). The counter's average power in Track is its power while counting
-times that duty, which the power row, judged with the counter off, leaves out. With the counter on
-the ring runs 52 to 256 ppm fast at ff to ss (`count_shift_ppm`), which the loop takes out as it
-does the sweep.
+64 in one that slides, 0.8 % and 1.6 % of the interval. Averaged over Track from the lock flag on, the model gives a
+counter duty of 0.96, 0.96 and 0.98 % at tt, ss and ff with the fitted noise (24 runs of 1 ms a
+corner at 21.5, 23.0 and 24.0, seeds 11 to 18) and 0.91, 0.92 and 0.91 % with the noise raised to
+-85 dBc/Hz (90 runs, seeds 11 to 40), with no slip and no unended run (`yt_model window` on the
+tables of the model bench at 66a1311). The counter's average power in
+Track is its power while counting times that duty, which the power row, judged with the counter
+off, leaves out.
 
 The lock monitor judges the 120-difference window at the end of every 40 differences (1 us), apart
 from the loop's updates. Lock is flagged after four judgements in a row below LOCK_ENTER and cleared
@@ -292,10 +294,9 @@ there, while at -100 dBc/Hz (about 56 kHz rms) LOCK_ENTER still lies near four s
 | SLIP_PAIRS | 4 | fewest count pairs on which a slip is called |
 | CHECK_INTERVAL | 4096 (102.4 us) | cycles from one integer check in Track to the next, a power of two |
 | CHECK_LEAD | 8 | cycles of counter before its pairs are read |
-| CHECK_PLAIN | 24 | cycles of pairs read without an offset |
-| SWEEP_CYCLES | 32 | cycles of each of the four parts of the sweep |
-| SWEEP_OFFSET | 12 | fine LSB of the sweep's offsets, doubled after a sweep that decided nothing |
-| UNDECIDED_RUN | 3 | plain reads in a row that decide nothing before the check sweeps without a window above LOCK_EXIT |
+| CHECK_PLAIN | 24 | cycles of pairs read in each read of the check |
+| SLIDE_UPDATES | 64 | tracking updates of the slide after a plain read that decides nothing |
+| SLIDE_STEP | 8 | q8 sixths added to each tracking sum during the slide, two sextants over SLIDE_UPDATES |
 
 ## Registers
 

@@ -12,7 +12,7 @@ transient cost about 745 s of one core per simulated microsecond. The IP now cos
 | ring | 4 | 9.4 core minutes (5.5 min wall) at ff | `signoff sim ... ring --corner ff` at 0b3a4a2, load 6 to 9 |
 | pn | 5 | 4 to 5 min wall | `signoff sim ... pn` at each corner on the filtered DAC, load 5 to 8 |
 | cycles | 5 | 15.9 core minutes (23 min wall) at ss | `signoff sim ... cycles --corner ss` at 3096cef, load about 10 |
-| model | 6 | 25.4 core minutes (6.0 min wall) at tt with its runs side by side, its phase-noise run and its start-up run included, against 25.1 core minutes and 16.5 min wall at 57170ed; the start-up run alone 2.1 core minutes (two transients of 312 and 411 us side by side, about 1.2 min wall) | `signoff sim ... model --corner tt` on the working tree that became 6da51af, before its ngspice slots, with nothing beside it (all 148 figures equal to those of the `.ci/run` of 485750f at tt); the start-up run by hand at tt at 57170ed |
+| model | 6 | 25.4 core minutes (6.0 min wall) at tt with its runs side by side, its phase-noise run and its start-up run included, against 25.1 core minutes and 16.5 min wall at 57170ed; 14.9 core minutes (4.6 min wall) at ss at 6d0cd97 on a host about 1.7 times faster, with the lock runs over 60 seeds, which take 21 s of one core (`yt_model lock` alone at tt and ss); the start-up run alone 2.1 core minutes (two transients of 312 and 411 us side by side, about 1.2 min wall) | `signoff sim ... model --corner tt` on the working tree that became 6da51af, before its ngspice slots, with nothing beside it (all 148 figures equal to those of the `.ci/run` of 485750f at tt); the start-up run by hand at tt at 57170ed |
 | loop | 35, its runs side by side | 94 core minutes (5654 s user time, 37.9 min wall) at tt, with the ratio step | `signoff sim ... loop --corner tt` at e946621, layout checks running beside it, load 2 to 5 |
 | logic | 5 | under 10 s | |
 | flow | 15 | 18.1 core minutes (7.3 min wall; the flow itself 424 s on 4 threads) | `make flow` at b547e40 with nothing beside it; 16.3 core minutes and 387 s of flow in the `.ci/run` of 5ede86a, before the replay and the smaller clock buffers |

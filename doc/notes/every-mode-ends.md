@@ -36,16 +36,17 @@ The review (DR26) names an error above about 10 MHz; we judge the pairs instead,
 and 20 MHz the detector reads the error with the right sign and the loop pulls it in, while a
 threshold on the summed advance fired on acquisition's own first microseconds.
 
-Tracking runs an integer check every 4096 cycles (102.4 us). The counter runs for 8 cycles before
-its pairs are read and then for 24 cycles of plain reading. Four or more usable pairs decide the
-check there. With fewer, the held phase sits where the counter cannot be read, and the check sweeps
-the fine code by +12, 0, -12 and 0 LSB for 32 cycles each, reading on, but only when a slip is
-suspected: after a lock monitor window above LOCK_EXIT in Track, or after three plain reads in a row
-that decided nothing. A sweep that decides nothing doubles the offset of the next sweeps until a
-check decides. A slip is called when more than half of the pairs read one cycle more, or one less,
-than expected; it clears the lock flag, sets lock_lost and returns to Acquire, where the counter's
-pairs send the loop to the local search. Band hops wait while the check sweeps. The registers,
-parameters and timing are in `doc/registers.md`.
+Tracking runs an integer check every 4096 cycles (102.4 us). (The sweep described in this paragraph
+was replaced at 66a1311 by a slide of the loop's phase, `track-check-slide.md`.) The counter runs
+for 8 cycles before its pairs are read and then for 24 cycles of plain reading. Four or more usable
+pairs decide the check there. With fewer, the held phase sits where the counter cannot be read, and
+the check sweeps the fine code by +12, 0, -12 and 0 LSB for 32 cycles each, reading on, but only
+when a slip is suspected: after a lock monitor window above LOCK_EXIT in Track, or after three plain
+reads in a row that decided nothing. A sweep that decides nothing doubles the offset of the next
+sweeps until a check decides. A slip is called when more than half of the pairs read one cycle more,
+or one less, than expected; it clears the lock flag, sets lock_lost and returns to Acquire, where
+the counter's pairs send the loop to the local search. Band hops wait while the check sweeps. The
+registers, parameters and timing are in `doc/registers.md`.
 
 The logic grows from 574 to 622 flip-flops and from 5662 to 6180 generic cells in a plain Yosys
 synthesis (`synth -flatten` after `read_slang`, of ae40796 and of 28e7ac1); the flow bench was not run.
@@ -125,7 +126,9 @@ ss and ff with the fitted noise and 1.17, 1.07 and 1.12 % at -85 dBc/Hz.
   only after three undecided reads and a sweep. Steps of 38 to 41 MHz up and of 39 and 40 MHz down
   at 23.0 on the tt table of every trim, six seeds each (scratch runs of the logic bench at
   28e7ac1), all ended at N, but 11 of 36 kept the flag up more than 210 us after the step and
-  relocked 310 to 410 us after it.
+  relocked 310 to 410 us after it. With the slide of 66a1311 the check slides after the first
+  undecided read, and `make ring-steps` calls all 36 such steps, locking again 223 to 326 us from
+  reset (`track-check-slide.md`).
 - The flow's power replay covers 200 to 300 us, which is not a whole number of check intervals.
 - The counter restarts from its gated state for each check; the model counts from the first edge
   and the check skips 8 cycles, but no transistor run has measured the restart.
