@@ -75,7 +75,7 @@ extracted ring's simulated sensitivities and device noise (ngspice has no period
 | Lock time from reset | at most 80 us | 59.8 us | 67.9 us | 53.1 us | model, 12 runs a corner, phase noise of the pn estimate, start-up from the measured DAC current (model bench at commit 66a1311) |
 | Lock time from reset, 180 runs (own row) | at most 80 us | 59.8 us | 68.7 us | 54.1 us | model, seeds 1 to 60 at 21.5, 23.0 and 24.0, the same run; no run unheld |
 | DAC current after SETTLE_CYCLES from a start-up or a CONTROL enable cycle (own row) | at most 0.2 % | 0.066 % | 0.082 % | 0.038 % | model bench, start-up run (bias and DAC on transistors), the same run |
-| Worst 50 us window error after lock | at most 100 kHz | 62.2 kHz | 67.7 kHz | 55.8 kHz | model, 6 runs a corner (model bench at commit 66a1311); 71 to 94 kHz over the long sweeps of the former start-up (`doc/notes/long-sweeps.md`) |
+| Worst 50 us window error after lock | at most 100 kHz | 62.2 kHz | 67.7 kHz | 55.8 kHz | model, 6 runs a corner (model bench at commit 66a1311); 68 to 91 kHz over the long sweeps at 66a1311 (`doc/datasheet.md`, Long sweeps) |
 | 5 % supply step: no search, lock flag held (own row) | 1 | 1 | 1 | 1 | model, pushing measured at the corner |
 | Count errors in 10 reference cycles | 0 | 0 | 0 | 0 | cycles, transistors, extracted `yt_osc` |
 | First correction toward the target | 1 | 1 | 1 | 1 | cycles, transistors, extracted `yt_osc` |

@@ -216,27 +216,26 @@ locks in all 12 of its runs there.
 
 ### Long sweeps of the model
 
-CI judges lock time on 12 runs and the window error on 6 runs a corner. The long sweeps (`make
-sweep-fit`, `make sweep`, `notes/long-sweeps.md`) rerun the model on the tables that the model
-bench fits at tt, ss, ff and both temperature crossings, over every 16th ratio word from 21.5 to
-24.0 with new seeds. The figures are those of the logic of commit 3ba0d31 on the fits of `make
-sweep-fit` at ae40796 (no analog block has changed since).
+CI judges lock time on 12 runs and on 180 (`lock_time_seeds`) and the window error on 6 runs a
+corner. The long sweeps (`make sweep-fit`, `make sweep`, `notes/long-sweeps.md`) rerun the model on
+the tables that the model bench fits at tt, ss, ff and both temperature crossings, over every 16th
+ratio word from 21.5 to 24.0 with new seeds. The figures are those of the logic of commit 66a1311
+on fits of the model bench at 66a1311 (tt, ss, ff) and 646a619 (the crossings, the same bench):
+`make sweep-lock`, `make sweep-window SWEEP_WINDOW_RATIOS=5504,5888,6144` and `make sweep-window
+SWEEP_WINDOW_SEEDS=201,...,208`, each with `SWEEP_JOBS=8` and followed by `make sweep-table`.
 
 | Condition | Lock time, 41 words and 8 seeds: worst, mean | Window error, 21.5, 23.0 and 24.0 with 60 seeds: worst, 99th percentile | Window error, 41 words and 8 seeds: worst, 99th percentile |
 |---|---|---|---|
-| tt | 59.4 us, 54.1 us | 72.2 kHz, 70.6 kHz | 83.8 kHz, 77.6 kHz |
-| ss | 70.1 us, 59.8 us | 72.4 kHz, 70.1 kHz | 80.2 kHz, 77.8 kHz |
-| ff | 53.3 us, 50.4 us | 71.2 kHz, 69.5 kHz | 81.5 kHz, 76.2 kHz |
-| ss, -40 C, 1.71 V | 56.1 us, 50.7 us | 72.4 kHz, 70.2 kHz | 93.8 kHz, 88.7 kHz |
-| ff, 85 C, 1.71 V | 64.3 us, 57.8 us | 72.9 kHz, 71.4 kHz | 88.0 kHz, 79.4 kHz |
+| tt | 59.5 us, 54.1 us | 80.1 kHz, 70.8 kHz | 83.8 kHz, 77.6 kHz |
+| ss | 70.3 us, 59.1 us | 71.2 kHz, 70.9 kHz | 82.8 kHz, 77.2 kHz |
+| ff | 53.3 us, 50.5 us | 73.1 kHz, 71.0 kHz | 90.6 kHz, 77.8 kHz |
+| ss, -40 C, 1.71 V | 55.9 us, 50.9 us | 68.1 kHz, 66.4 kHz | 78.4 kHz, 73.8 kHz |
+| ff, 85 C, 1.71 V | 64.0 us, 58.0 us | 79.8 kHz, 70.9 kHz | 81.1 kHz, 76.7 kHz |
 
 All 4180 runs lock and hold, none crosses 80 us or 100 kHz, and none ends outside Track with the
-lock flag or Failed, with no slip declared while the ring was at N. The same sweeps on the logic of
-ae40796 put 3 of 3360 window runs over 100 kHz (103.4 kHz at ff and 21.5, 108.0 and 101.7 kHz at
-ss, -40 C), from single differences at the detector's wrap point, which the detector now takes as
-their midpoint (`notes/detector-wraps.md`). The design target of a sweep worst of 85 kHz is met at
-tt, ss and ff and missed at both crossings (93.8 and 88.0 kHz). The 60-seed sweep over all 41 words
-was not run.
+lock flag or Failed, with no slip declared while the ring was at N. The design target of a sweep
+worst of 85 kHz is met at tt, ss and both crossings and missed at ff (90.6 kHz, 21.875, seed 208).
+The 60-seed sweep over all 41 words was not run.
 
 The DAC bench over 300 mismatch samples at tt (`make dac-mismatch` at ae40796) gives a least fine
 step of 3.50 nA (sample 41), a mean of 4.88 nA and a sigma of 0.34 nA, so every sample is

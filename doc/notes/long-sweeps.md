@@ -180,6 +180,30 @@ and the trajectories part after the first one, so a single run can lose as well 
 60-seed sweep over all 41 words (12300 window runs, about 4 core hours) was not run on either
 design.
 
+## The integer check's slide (66a1311)
+
+The logic of 66a1311 replaces the integer check's sweep in Track by a slide of the loop's phase
+(`track-check-slide.md`), and the model bench's start-up follows the measured DAC current since
+d59a6f7. The sweeps ran on new fits: the model bench at 66a1311 at tt, ss and ff (`signoff sim
+signoff/yamtick.toml model --corner tt,ss,ff`, its folders copied to `build/sweep/fit_NAME`) and
+at 646a619 at ss, -40 C and ff, 85 C, 1.71 V (`signoff sim ... model` with the `--at` of
+`sweep-fit`, the same bench), with `make sweep-lock`, `make sweep-window
+SWEEP_WINDOW_RATIOS=5504,5888,6144` and `make sweep-window SWEEP_WINDOW_SEEDS=201,...,208`, each
+with `SWEEP_JOBS=8` and followed by `make sweep-table`.
+
+| Condition | Lock time, 328 runs: worst (ratio, seed) / p99 / mean | Window, 60 seeds at 21.5, 23.0, 24.0: worst (ratio, seed) / p99 / mean | Window, 41 words, seeds 201 to 208: worst (ratio, seed) / p99 / mean |
+|---|---|---|---|
+| tt | 59.48 us (6128, 108) / 59.25 / 54.12 | 80.10 kHz (6144, 238) / 70.84 / 56.36 | 83.77 kHz (5936, 207) / 77.60 / 59.02 |
+| ss | 70.25 us (6128, 104) / 68.80 / 59.07 | 71.22 kHz (6144, 217) / 70.88 / 57.17 | 82.83 kHz (5856, 207) / 77.18 / 59.79 |
+| ff | 53.33 us (5504, 108) / 53.23 / 50.53 | 73.07 kHz (5504, 243) / 71.02 / 56.44 | 90.60 kHz (5600, 208) / 77.78 / 58.33 |
+| ss, -40 C | 55.88 us (5760, 103) / 55.52 / 50.90 | 68.09 kHz (5504, 244) / 66.43 / 55.06 | 78.40 kHz (5664, 206) / 73.83 / 58.11 |
+| ff, 85 C, 1.71 V | 63.95 us (5664, 108) / 63.62 / 58.03 | 79.77 kHz (6144, 252) / 70.91 / 58.10 | 81.13 kHz (6048, 203) / 76.72 / 60.37 |
+
+All 4180 runs lock and hold, none crosses 80 us or 100 kHz, and every run prints `unended_runs 0`
+and `false_slips 0`. The design target of a sweep worst of 85 kHz is met at tt, ss and both
+crossings and missed at ff (90.60 kHz, 21.875, seed 208). The fits differ from those above (start-up
+and logic), so these figures are not compared run for run with the earlier ones.
+
 ## DAC mismatch
 
 `make dac-mismatch` runs the dac bench at tt with 300 mismatch samples,
