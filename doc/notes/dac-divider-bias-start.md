@@ -83,4 +83,4 @@ no lock for 100 us within the run. Its start-up is within 0.04 % of the operatin
 after en_dac; a Track integer check that suspects a slip sweeps the fine code with the counter on
 and moves one 10 us mean past 100 kHz. Over 60 seeds at the three ratios on that folder, 2 of 180
 runs at ss miss so, and 1 of 180 with the former delay-and-time-constant start-up, so the miss is
-the check's and stays listed in `signoff/pending`.
+the check's. The slide of 66a1311 mends it (`track-check-slide.md`).
