@@ -217,7 +217,7 @@ cat lock.meas
     --seeds "$(seq -s, 1 60)" --run-us "$RUN_US" > lock_sweep.meas
 echo "# lock sweep: seeds 1 to 60 at each ratio, the runs that hold no lock and the three latest locks"
 grep '^# run.*no lock' lock_sweep.meas || true
-grep '^# run.*: lock ' lock_sweep.meas | sort -t' ' -k8,8g | tail -n 3
+{ grep '^# run.*: lock ' lock_sweep.meas || true; } | sort -t' ' -k8,8g | tail -n 3
 sed -n 's/^lock_\(time_us\|ratio\|seed\|runs\|unheld_runs\|err_rms_khz\|err_worst_khz\) = /lock_sweep_\1 = /p' lock_sweep.meas
 
 # A window or a supply step is judged only from a lock flag, so when no run above holds a lock the

@@ -567,10 +567,9 @@ release found the faults below. The fixes of DR28, DR29 and DR30 are planned and
        count pair at a held phase, adds 11 to 43 kHz to a 50 us mean if it slides the phase as
        Acquire does, and drops the lock flag on a single wrapped difference.
      - serious
-     - Every 4096 cycles the check reads the counter at the held phase. After a read with too
-       few pairs the loop's phase slides two sextants in 32 us, 10.4 kHz, and the counter reads
-       again. A slip needs over half of at least four pairs alike
-       (``doc/notes/track-check-slide.md``).
+     - Every 4096 cycles the check reads the counter at the held phase; after too few pairs
+       the loop's phase slides two sextants in 32 us and the counter reads again. A slip needs
+       a majority of four or more pairs (``doc/notes/track-check-slide.md``).
      - Model cases of a ring step of more than 20 MHz in Track, which end at N with the flag
        dropped and raised again, and ``make ring-steps`` (180 steps); false slips over ``make
        sweep`` (0); row ``lock_time_seeds``, 180 runs a corner.

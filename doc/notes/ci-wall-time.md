@@ -454,3 +454,30 @@ The `.ci/run` of commit 558c293, the code of b547e40 with a `.ci/run` that no lo
 took 2933 s (49 minutes, 316 core minutes of user time) with little beside it: `yamtick` SIGNOFF
 OPEN with only `vring_top_slow_cold` open, spec 2376 s, faults 274 s, `yt_osc` SIGNOFF PASS. Its
 flow bench gave the same figures in 17.7 core minutes, the flow 423 s of wall time.
+
+## The `.ci/run` of commit 5749a03
+
+The `.ci/run` of commit 5749a03 (the integer check's slide and the row `lock_time_seeds`), in a
+fresh clone with an empty HOME and `../shared` beside it and nothing else running, took 3775 s (63
+minutes) and 448 minutes of user time on the host of the run of 969bbca. It failed: `yamtick`
+spec 3132 s, 46 of 47 items, only `vring_top_slow_cold` open; faults 518 s, 2 of 3, because
+under `bias_startup_missing` the model bench at ss, whose bias starts late there and whose 180
+lock runs all hold no lock, exited with 1 at the listing of its latest locks, a `grep` with no
+match under `pipefail` (mended after it). `yt_osc` SIGNOFF PASS. Each bench's core minutes, and
+its start and end from the birth and last write of its `command.log`:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 66.1, 20:35 to 21:16 | 60.4, 20:35 to 21:15 | 74.2, 20:35 to 21:17 |
+| model | 13.5, 20:36 to 21:01 | 12.0, 20:39 to 21:00 | 12.8, 20:42 to 21:01 |
+| cycles | 9.5, 20:42 to 21:12 | 7.8, 20:44 to 21:06 | 11.1, 21:00 to 21:16 |
+| dac_step | 5.6, 21:01 to 21:07 | 6.9, 21:06 to 21:12 | 8.6, 21:07 to 21:14 |
+| ring | 7.5, 20:25 to 20:33 | 8.5, 20:25 to 20:34 | 10.7, 20:25 to 20:39 |
+| pn | 2.8, 20:35 to 20:42 | 2.8, 20:35 to 20:42 | 4.1, 20:35 to 20:44 |
+| flow | 25.5, 21:01 to 21:12 | | |
+
+- The model bench took 0.6 to 1.7 core minutes more a corner than in the run of 969bbca, of which
+  the 180 lock runs are about 0.35.
+- The figures of the model rows are those of `signoff sim ... model --corner tt,ss,ff` at
+  66a1311: `lock_time` 59.8, 67.85 and 53.1 us, `lock_time_seeds` 59.8, 68.7 and 54.1 us,
+  `window_error` 62.2, 67.7 and 55.8 kHz.
