@@ -247,13 +247,12 @@ monitor's window barely moves, are called in all 36 runs of seeds 1 to 6, lockin
 us from reset (`make ring-steps` at 66a1311).
 
 The counter's cost is its duty: on for 32 cycles in a check that ends after the plain read and for
-64 in one that slides, 0.8 % and 1.6 % of the interval. Averaged over Track from the lock flag on, the model gives a
-counter duty of 0.96, 0.96 and 0.98 % at tt, ss and ff with the fitted noise (24 runs of 1 ms a
-corner at 21.5, 23.0 and 24.0, seeds 11 to 18) and 0.91, 0.92 and 0.91 % with the noise raised to
--85 dBc/Hz (90 runs, seeds 11 to 40), with no slip and no unended run (`yt_model window` on the
-tables of the model bench at 66a1311). The counter's average power in
-Track is its power while counting times that duty, which the power row, judged with the counter
-off, leaves out.
+64 in one that slides, 0.8 % and 1.6 % of the interval. Averaged over Track from the lock flag on,
+the model gives a counter duty of 0.96, 0.96 and 0.98 % at tt, ss and ff with the fitted noise (24
+runs of 1 ms a corner at 21.5, 23.0 and 24.0, seeds 11 to 18) and 0.91, 0.92 and 0.91 % with the
+noise raised to -85 dBc/Hz (90 runs, seeds 11 to 40), with no slip and no unended run (`yt_model
+window` on the tables of the model bench at 66a1311). The counter's average power in Track is its
+power while counting times that duty, which the power row, judged with the counter off, leaves out.
 
 The lock monitor judges the 120-difference window at the end of every 40 differences (1 us), apart
 from the loop's updates. Lock is flagged after four judgements in a row below LOCK_ENTER and cleared

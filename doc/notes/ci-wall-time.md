@@ -481,3 +481,10 @@ its start and end from the birth and last write of its `command.log`:
 - The figures of the model rows are those of `signoff sim ... model --corner tt,ss,ff` at
   66a1311: `lock_time` 59.8, 67.85 and 53.1 us, `lock_time_seeds` 59.8, 68.7 and 54.1 us,
   `window_error` 62.2, 67.7 and 55.8 kHz.
+
+## The `.ci/run` of commit e4ecf3a
+
+The same, with the mended listing of the model bench: 3659 s (61 minutes) and 433 minutes of user
+time, on the same host with nothing else running. `yamtick` SIGNOFF OPEN, with spec 3011 s, 46 of
+47 items and only `vring_top_slow_cold` open, and faults 530 s, 3 of 3 caught; `yt_osc` SIGNOFF
+PASS. The model rows' figures equal those of the run of 5749a03.
