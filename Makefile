@@ -131,8 +131,9 @@ DAC_MISMATCH_OUT ?= $(BUILD)/dac-mismatch
 dac-mismatch: tools
 	signoff sim $(CONFIG) dac --corner tt --samples 300 -j $(SWEEP_JOBS) --out $(DAC_MISMATCH_OUT)
 
-# The logic bench's ring-step case over 144 seeds, corners and ratios, outside CI: every step must
-# be called as a slip by the integer check in Track and lock again (doc/notes/track-check-slide.md)
+# The logic bench's ring-step cases over seeds, corners, ratios and step sizes (180 cases, written
+# by tests/cases/logic/ring_steps.sh), outside CI: every step must be called as a slip by the
+# integer check in Track and lock again (doc/notes/track-check-slide.md)
 RING_STEPS_OUT ?= $(BUILD)/ring-steps
 ring-steps: model
 	@mkdir -p $(RING_STEPS_OUT)
