@@ -206,7 +206,7 @@ tool-tests:
 model-tests:
 	$(MAKE) -C model BUILD=$(BUILD)/model test
 
-# the bench library's shared runs and ngspice slots, on small RC decks
+# the bench library's shared runs, ngspice slots and memory wait, on small RC decks
 bench-tests:
 	benches/tests/run.sh $(BUILD)/bench-tests
 
@@ -216,19 +216,26 @@ flow-tests: model
 
 # the tool tests, then every sign-off configuration; the pending list is printed whatever the verdict.
 # The other configurations run beside $(CONFIG), whose fault runs leave most cores idle, each into
-# its log, which is printed when $(CONFIG) has ended.
+# its log, which is printed when $(CONFIG) has ended. When a sign-off fails, the lines of its failed
+# checks and items are printed again last, so that the end of the output names the cause.
 test: tools cosim model layout tool-tests model-tests bench-tests flow-tests
 	@mkdir -p $(BUILD)/test; others=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -vx '$(CONFIG)'); \
 	for config in $$others; do \
 		log=$(BUILD)/test/$$(basename $$config .toml); \
 		{ signoff run $$config > $$log.log 2>&1; echo $$? > $$log.status; } & \
 	done; \
-	status=0; signoff run $(CONFIG) || status=$$?; wait; \
+	main=$(BUILD)/test/$$(basename $(CONFIG) .toml); \
+	{ signoff run $(CONFIG) 2>&1; echo $$? > $$main.status; } | tee $$main.log; wait; \
+	status=$$(cat $$main.status 2> /dev/null || echo 1); \
 	for config in $$others; do \
 		log=$(BUILD)/test/$$(basename $$config .toml); cat $$log.log; \
 		code=$$(cat $$log.status 2> /dev/null || echo 1); [ "$$code" = 0 ] || status=$$code; \
 	done; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	if [ "$$status" != 0 ]; then \
+		echo; echo "failed checks and items, again:"; \
+		grep -h -E '^(FAIL|ERROR) |^SIGNOFF (FAIL|ERROR)|^ +fail ' $(BUILD)/test/*.log | cut -c 1-400; \
+	fi; exit $$status
 
 clean:
 	rm -rf $(BUILD)

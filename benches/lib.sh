@@ -143,34 +143,56 @@ DECK
 # holds it while ngspice runs: an ngspice run of the IP takes 0.5 to 0.85 GB, almost all of it the
 # kit's device data (ci-memory.md), so the default of one slot for each 0.9 GB of the machine's
 # memory beyond 4 GB keeps the sign-off's benches side by side out of the kernel's memory killer.
+# A run that a signal stopped (9 from that killer) says so, with the memory left at that moment.
 yt_spice() {
-    local deck=$1 log=${1%.sp}.log slot slot_fd
+    local deck=$1 log=${1%.sp}.log slot slot_fd status=0
     yt_spice_slot
-    if ! nice -n "${YT_NICE:-5}" ngspice -b "$deck" > "$log" 2>&1; then
+    nice -n "${YT_NICE:-5}" ngspice -b "$deck" > "$log" 2>&1 || status=$?
+    exec {slot_fd}>&-
+    if [ $status -gt 128 ]; then
+        tail -n 5 "$log" >&2
+        fail "ngspice was stopped by signal $((status - 128)) on $deck; $(yt_memory_state)"
+    elif [ $status != 0 ]; then
         tail -n 20 "$log" >&2
         fail "ngspice failed on $deck"
     fi
-    exec {slot_fd}>&-
     if grep -q -E "^Error|Simulation interrupted|Timestep too small|singular matrix|could not find" "$log"; then
         grep -E "^Error|Simulation interrupted|Timestep too small|singular matrix|could not find" "$log" | head -5 >&2
         fail "ngspice reported an error in $deck"
     fi
 }
 
-# Takes a free slot for yt_spice into slot_fd, waiting while every slot is taken; the lock goes
-# with the descriptor, so a run that dies frees its slot.
+# Takes a free slot for yt_spice into slot_fd, waiting while every slot is taken or the machine
+# lacks the memory for another run; the lock goes with the descriptor, so a run that dies frees its
+# slot.
 yt_spice_slot() {
     local dir=${TMPDIR:-/tmp}/yamtick_ngspice_slots count=${YT_SPICE_SLOTS:-}
     [ -n "$count" ] || count=$(awk '/^MemTotal:/ { n = int(($2 / 1048576 - 4) / 0.9); print (n < 2 ? 2 : n) }' /proc/meminfo)
     mkdir -p "$dir"
     while true; do
-        for slot in $(seq 1 "$count"); do
-            exec {slot_fd}> "$dir/$slot"
-            flock -n "$slot_fd" && return 0
-            exec {slot_fd}>&-
-        done
+        if yt_memory_room; then
+            for slot in $(seq 1 "$count"); do
+                exec {slot_fd}> "$dir/$slot"
+                flock -n "$slot_fd" && return 0
+                exec {slot_fd}>&-
+            done
+        fi
         sleep 2
     done
+}
+
+# Room for one more ngspice run: at least YT_SPICE_FREE_MB (default 1500, about two runs of the IP)
+# of available memory, or no ngspice run on the machine, so that a machine that is short of memory
+# for other reasons (the flow's router, a second sign-off run) runs one at a time instead of none.
+# The slots bound the runs by the memory that the machine has, and this by the memory still free.
+yt_memory_room() {
+    pgrep -x ngspice > /dev/null || return 0
+    awk -v need="${YT_SPICE_FREE_MB:-1500}" '/^MemAvailable:/ { room = $2 / 1024 >= need } END { exit !room }' /proc/meminfo
+}
+
+# the machine's available memory and its ngspice runs, for a message
+yt_memory_state() {
+    echo "$(awk '/^MemAvailable:/ { printf "%.0f", $2 / 1024 }' /proc/meminfo) MB available, $(pgrep -c -x ngspice || true) ngspice runs"
 }
 
 # The key of a run: the .spiceinit and the deck, each .include line replaced by the included
@@ -742,7 +764,7 @@ yt_vring_decap() {
 
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
-    export -f fail calc yt_value yt_spice yt_spice_slot yt_run_key yt_spice_shared yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
+    export -f fail calc yt_value yt_spice yt_spice_slot yt_memory_room yt_memory_state yt_run_key yt_spice_shared yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
     export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST YT_BLOCKS PVT
 }
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the bench library's shared runs, ngspice slots and .spiceinit (benches/lib.sh), on the RC decks of
+# Tests of the bench library's shared runs, ngspice slots, memory wait and .spiceinit (benches/lib.sh), on the RC decks of
 # tests/cases/benches, each under two seconds of ngspice
 set -u
 
@@ -90,6 +90,31 @@ else
         miss slots "a run failed (exit $status_f and $status_g)"
     else
         pass slots
+    fi
+fi
+wait
+
+# With less memory free than a run asks for, a run waits while another ngspice runs, and starts
+# once none does.
+folder h rc_load.spice
+folder i rc_load.spice
+in_folder h yt_spice rc_step.sp &
+first=$!
+for _ in $(seq 1 100); do [ -e "$work/spec/h/rc_step.log" ] && break; sleep 0.1; done
+YT_SPICE_FREE_MB=100000000 in_folder i yt_spice rc_step.sp &
+second=$!
+sleep 0.5
+if ! [ -e "$work/spec/h/rc_step.log" ]; then
+    miss memory_room "the first run had not started after 10 s"
+elif [ -e "$work/spec/i/rc_step.log" ] && kill -0 $first 2> /dev/null; then
+    miss memory_room "the second run started beside the first with no memory to spare"
+else
+    wait $first; status_h=$?
+    wait $second; status_i=$?
+    if [ $status_h != 0 ] || [ $status_i != 0 ] || [ ! -s "$work/spec/i/rc_step.meas" ]; then
+        miss memory_room "a run failed (exit $status_h and $status_i)"
+    else
+        pass memory_room
     fi
 fi
 wait

@@ -28,3 +28,16 @@ bias and DAC alone still loads the kit's device data, so the default is one slot
 of the machine's memory beyond 4 GB: 21 slots on this machine's 23 GB. The slots change which run
 waits, never what a run computes. `make bench-tests` checks that with one slot a second run waits
 for the first.
+
+## Memory still free
+
+The slots count the memory that the machine has, not what other processes hold at the moment a
+run starts: the flow's router, the layout checks of `yt_osc` and a second sign-off run on the same
+machine take memory outside the slots. A run now also waits while less than `YT_SPICE_FREE_MB`
+(default 1500 MB, about two runs of the IP) is available (`MemAvailable`), unless no ngspice run is
+on the machine, so that a machine short of memory runs one at a time rather than none. A run that a
+signal stops says so, with the memory then available and the number of ngspice runs, since the
+kernel's memory killer stops with signal 9. `make bench-tests` checks that a run that asks for more
+memory than is free waits while another ngspice runs (`memory_room`). `.ci/run` reads the available
+memory and the ngspice runs every 5 s and prints the least memory it saw at the end, with any
+memory-killer lines of the kernel's log.
