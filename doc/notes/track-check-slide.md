@@ -106,6 +106,11 @@ The flow bench (`signoff sim signoff/yamtick.toml flow`) gives setup slack 0.78 
 0.108 ns over both corners, replay mismatches 0, 1933 uW and 127684 um2, against 0.984 ns, 0.118
 ns, 1.92 mW and 128339 um2 in the `.ci/run` of 5a5597d.
 
+At the supply's top end, `signoff sim signoff/yamtick.toml model --corner tt --at vdd=1.89` at
+b135ecb (the logic of 66a1311) gives `lock_time` 60.875 us, `lock_time_seeds` 62.05 us with no
+unheld run, `window_error` 60.2 kHz, `startup_current` 0.066 % and `supply_step` 1, with the counter
+on for 0.90 % of Track.
+
 ## Open
 
 - At ss and 24.0 the loop undershoots after the lock flag: a 10 us window that starts at the lock
