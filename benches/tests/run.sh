@@ -70,54 +70,43 @@ else
     pass shared_failure
 fi
 
+# Two runs, the second started once the first has started, with the settings (NAME=VALUE, or
+# empty) of the fourth and fifth arguments: the second must not start while the first runs, and
+# both must end with their figures. The sixth argument says what a second run that started did.
+second_waits() {
+    local name=$1 one=$2 two=$3 first second status_one status_two
+    (if [ -n "$4" ]; then export "$4"; fi; in_folder "$one" yt_spice rc_step.sp) &
+    first=$!
+    for _ in $(seq 1 100); do [ -e "$work/spec/$one/rc_step.log" ] && break; sleep 0.1; done
+    (if [ -n "$5" ]; then export "$5"; fi; in_folder "$two" yt_spice rc_step.sp) &
+    second=$!
+    sleep 0.5
+    if ! [ -e "$work/spec/$one/rc_step.log" ]; then
+        miss "$name" "the first run had not started after 10 s"
+    elif [ -e "$work/spec/$two/rc_step.log" ] && kill -0 $first 2> /dev/null; then
+        miss "$name" "$6"
+    else
+        wait $first; status_one=$?
+        wait $second; status_two=$?
+        if [ $status_one != 0 ] || [ $status_two != 0 ] || [ ! -s "$work/spec/$two/rc_step.meas" ]; then
+            miss "$name" "a run failed (exit $status_one and $status_two)"
+        else
+            pass "$name"
+        fi
+    fi
+    wait
+}
+
 # With one slot, a run waits while another holds it: its log appears only when the first ends.
 folder f rc_load.spice
 folder g rc_load.spice
-YT_SPICE_SLOTS=1 in_folder f yt_spice rc_step.sp &
-first=$!
-for _ in $(seq 1 100); do [ -e "$work/spec/f/rc_step.log" ] && break; sleep 0.1; done
-YT_SPICE_SLOTS=1 in_folder g yt_spice rc_step.sp &
-second=$!
-sleep 0.5
-if ! [ -e "$work/spec/f/rc_step.log" ]; then
-    miss slots "the first run had not started after 10 s"
-elif [ -e "$work/spec/g/rc_step.log" ] && kill -0 $first 2> /dev/null; then
-    miss slots "the second run started while the first held the only slot"
-else
-    wait $first; status_f=$?
-    wait $second; status_g=$?
-    if [ $status_f != 0 ] || [ $status_g != 0 ] || [ ! -s "$work/spec/g/rc_step.meas" ]; then
-        miss slots "a run failed (exit $status_f and $status_g)"
-    else
-        pass slots
-    fi
-fi
-wait
+second_waits slots f g YT_SPICE_SLOTS=1 YT_SPICE_SLOTS=1 "the second run started while the first held the only slot"
 
 # With less memory free than a run asks for, a run waits while another ngspice runs, and starts
 # once none does.
 folder h rc_load.spice
 folder i rc_load.spice
-in_folder h yt_spice rc_step.sp &
-first=$!
-for _ in $(seq 1 100); do [ -e "$work/spec/h/rc_step.log" ] && break; sleep 0.1; done
-YT_SPICE_FREE_MB=100000000 in_folder i yt_spice rc_step.sp &
-second=$!
-sleep 0.5
-if ! [ -e "$work/spec/h/rc_step.log" ]; then
-    miss memory_room "the first run had not started after 10 s"
-elif [ -e "$work/spec/i/rc_step.log" ] && kill -0 $first 2> /dev/null; then
-    miss memory_room "the second run started beside the first with no memory to spare"
-else
-    wait $first; status_h=$?
-    wait $second; status_i=$?
-    if [ $status_h != 0 ] || [ $status_i != 0 ] || [ ! -s "$work/spec/i/rc_step.meas" ]; then
-        miss memory_room "a run failed (exit $status_h and $status_i)"
-    else
-        pass memory_room
-    fi
-fi
-wait
+second_waits memory_room h i "" YT_SPICE_FREE_MB=100000000 "the second run started beside the first with no memory to spare"
 
 # The run folder's .spiceinit: left as it is when it holds the settings, and otherwise replaced
 # whole, so that a reader beside the writer never finds it empty or cut off.
