@@ -32,3 +32,6 @@ The cause of the failed run is not known.
   memory it saw, with any memory-killer lines of the kernel's log (`ci-memory.md`).
 - `yt_spice` names the signal that stopped an ngspice run, with the memory then available, and a
   run waits while less than 1.5 GB is free and another ngspice runs (`ci-memory.md`).
+
+The `.ci/run` of 84b7ad6 here, with these changes, was green, with the same model figures; the
+least memory available was 6983 MB, beside 21 ngspice runs (`ci-wall-time.md`).

@@ -488,3 +488,12 @@ The same, with the mended listing of the model bench: 3659 s (61 minutes) and 43
 time, on the same host with nothing else running. `yamtick` SIGNOFF OPEN, with spec 3011 s, 46 of
 47 items and only `vring_top_slow_cold` open, and faults 530 s, 3 of 3 caught; `yt_osc` SIGNOFF
 PASS. The model rows' figures equal those of the run of 5749a03.
+
+## The `.ci/run` of commit 84b7ad6
+
+With the memory wait and the memory readings of `ci-memory.md`: 3523 s (59 minutes) and 417
+minutes of user time, on the same host with nothing else running. `yamtick` SIGNOFF OPEN, with spec
+2966 s, 46 of 47 items and only `vring_top_slow_cold` open, and faults 418 s, 3 of 3 caught;
+`yt_osc` SIGNOFF PASS. The model benches took 12.6, 24.3 and 21.2 minutes of wall time at tt, ss
+and ff, and their rows' figures equal those of the run of e4ecf3a. The least memory available was
+6983 MB, 2108 s in, beside 21 ngspice runs, the most that ran at once; no run waited for memory.
