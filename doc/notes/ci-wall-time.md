@@ -496,4 +496,5 @@ minutes of user time, on the same host with nothing else running. `yamtick` SIGN
 2966 s, 46 of 47 items and only `vring_top_slow_cold` open, and faults 418 s, 3 of 3 caught;
 `yt_osc` SIGNOFF PASS. The model benches took 12.6, 24.3 and 21.2 minutes of wall time at tt, ss
 and ff, and their rows' figures equal those of the run of e4ecf3a. The least memory available was
-6983 MB, 2108 s in, beside 21 ngspice runs, the most that ran at once; no run waited for memory.
+6983 MB, 2108 s in, beside 21 ngspice runs, the most that ran at once; no reading came near the
+1500 MB below which a run waits.
