@@ -187,12 +187,17 @@ yt_spice_slot() {
 # The slots bound the runs by the memory that the machine has, and this by the memory still free.
 yt_memory_room() {
     pgrep -x ngspice > /dev/null || return 0
-    awk -v need="${YT_SPICE_FREE_MB:-1500}" '/^MemAvailable:/ { room = $2 / 1024 >= need } END { exit !room }' /proc/meminfo
+    [ "$(yt_available_mb)" -ge "${YT_SPICE_FREE_MB:-1500}" ]
+}
+
+# the machine's available memory in whole MB
+yt_available_mb() {
+    awk '/^MemAvailable:/ { print int($2 / 1024) }' /proc/meminfo
 }
 
 # the machine's available memory and its ngspice runs, for a message
 yt_memory_state() {
-    echo "$(awk '/^MemAvailable:/ { printf "%.0f", $2 / 1024 }' /proc/meminfo) MB available, $(pgrep -c -x ngspice || true) ngspice runs"
+    echo "$(yt_available_mb) MB available, $(pgrep -c -x ngspice || true) ngspice runs"
 }
 
 # The key of a run: the .spiceinit and the deck, each .include line replaced by the included
@@ -764,7 +769,7 @@ yt_vring_decap() {
 
 # functions and settings for the ring points that xargs runs in parallel shells
 yt_export() {
-    export -f fail calc yt_value yt_spice yt_spice_slot yt_memory_room yt_memory_state yt_run_key yt_spice_shared yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
+    export -f fail calc yt_value yt_spice yt_spice_slot yt_memory_room yt_available_mb yt_memory_state yt_run_key yt_spice_shared yt_includes yt_fixture yt_levels yt_vring_estimate yt_ring_point yt_level
     export ROOT TOOLS CELLS VDD JOBS SIGNOFF_HEADER SIGNOFF_NETLIST YT_BLOCKS PVT
 }
 
