@@ -206,7 +206,7 @@ tool-tests:
 model-tests:
 	$(MAKE) -C model BUILD=$(BUILD)/model test
 
-# the bench library's shared runs, ngspice slots and memory wait, on small RC decks
+# the bench library's shared runs, ngspice slots, memory wait and run statuses, on small RC decks
 bench-tests:
 	benches/tests/run.sh $(BUILD)/bench-tests
 
@@ -234,7 +234,7 @@ test: tools cosim model layout tool-tests model-tests bench-tests flow-tests
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	if [ "$$status" != 0 ]; then \
 		echo; echo "failed checks and items, again:"; \
-		grep -h -E '^(FAIL|ERROR) |^SIGNOFF (FAIL|ERROR)|^ +fail ' $(BUILD)/test/*.log | cut -c 1-400; \
+		grep -h -E '^(FAIL|ERROR) |^SIGNOFF (FAIL|ERROR)|^ +(fail|error) ' $(BUILD)/test/*.log | cut -c 1-400; \
 	fi; exit $$status
 
 clean:

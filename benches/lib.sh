@@ -61,19 +61,36 @@ YT_LOGIC_OPTIONS=(--aperture-ps 134 --delay-ps 97.8 --counter-edge 4 --count-del
     --start-delay-us 2 --start-tau-us 0.5 --pn-dbc -100)
 
 # Runs that a bench starts side by side with yt_background. It waits for each with yt_wait before
-# it reads them, and a bench that exits early stops those not yet waited for, with their children.
+# it reads them, and a bench that exits early stops those still running, with their children. Each
+# run writes its exit status to a file of its own as it ends, and yt_wait takes the status from
+# there: bash forgets the status of an ended background job once a later child takes its pid, and
+# on a busy machine the pids wrap within a bench, so that wait then fails a run that passed
+# (doc/notes/ci-output-tail.md).
 YT_BACKGROUND=()
+declare -gA YT_JOB_STATUS=()
+YT_JOB_COUNT=0
 yt_background() {
-    "$@" &
+    local file=$PWD/.yt_job_$$_$YT_JOB_COUNT
+    YT_JOB_COUNT=$((YT_JOB_COUNT + 1))
+    rm -f "$file"
+    ( trap 'echo $? > "$file"' EXIT; "$@" ) &
     YT_BACKGROUND+=($!)
+    YT_JOB_STATUS[$!]=$file
 }
 
 yt_wait() {
-    local pid status=0 kept=()
-    wait "$1" || status=$?
+    local pid file=${YT_JOB_STATUS[$1]:-} status kept=()
+    [ -n "$file" ] || fail "yt_wait: $1 is not a run of yt_background"
+    wait "$1" 2> /dev/null || true
+    if ! status=$(cat "$file" 2> /dev/null); then
+        echo "error: the run $1 ended without writing its status" >&2
+        status=1
+    fi
+    rm -f "$file"
+    unset "YT_JOB_STATUS[$1]"
     for pid in "${YT_BACKGROUND[@]}"; do [ "$pid" = "$1" ] || kept+=("$pid"); done
     YT_BACKGROUND=("${kept[@]}")
-    return $status
+    return "$status"
 }
 
 yt_stop_runs() {
@@ -84,7 +101,11 @@ yt_stop_runs() {
 
 yt_exit() {
     local pid
-    for pid in "${YT_BACKGROUND[@]}"; do yt_stop_runs "$pid"; done
+    for pid in "${YT_BACKGROUND[@]}"; do
+        # a run that has written its status has ended, and its pid may be another process's now
+        [ -e "${YT_JOB_STATUS[$pid]}" ] || yt_stop_runs "$pid"
+        rm -f "${YT_JOB_STATUS[$pid]}"
+    done
     [ "$YT_BENCH_SHELL" != $$ ] || yt_core_minutes
 }
 

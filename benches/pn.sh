@@ -250,10 +250,10 @@ pn_frozen_points() {
     pn_spice frozen.sp
 }
 rm -f noise_points.txt
-pn_frozen_points &
+yt_background pn_frozen_points
 frozen_job=$!
 pn_spice isf.sp
-wait "$frozen_job" || fail "the frozen ring points failed"
+yt_wait "$frozen_job" || fail "the frozen ring points failed"
 
 # impulse sensitivity of n1, then the phase noise from it and the noise currents
 "$TOOLS/isf" kicks isf.wave --ref "v(xref.xosc.n1)" --kicked "v(xkick.xosc.n1)" --kicks kicks.txt \

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the bench library's shared runs, ngspice slots, memory wait and .spiceinit (benches/lib.sh), on the RC decks of
+# Tests of the bench library's shared runs, ngspice slots, memory wait, side-by-side run statuses and .spiceinit (benches/lib.sh), on the RC decks of
 # tests/cases/benches, each under two seconds of ngspice
 set -u
 
@@ -107,6 +107,22 @@ second_waits slots f g YT_SPICE_SLOTS=1 YT_SPICE_SLOTS=1 "the second run started
 folder h rc_load.spice
 folder i rc_load.spice
 second_waits memory_room h i "" YT_SPICE_FREE_MB=100000000 "the second run started beside the first with no memory to spare"
+
+# A side-by-side run's status comes from the run itself, not from bash's memory of the job, which
+# a later child that takes the same pid erases: in a subshell, where bash holds no status for the
+# job at all, yt_wait still returns 0 for a run that passed and 1 for one that failed.
+mkdir -p "$work/jobs"
+statuses=$(cd "$work/jobs" && bash -c "source '$root/benches/lib.sh'
+    yt_background true; good=\$!
+    yt_background fail 'a failing run'; bad=\$!
+    sleep 1
+    ( yt_wait \$good ) && echo 0 || echo \$?
+    ( yt_wait \$bad ) && echo 0 || echo \$?" 2> /dev/null | paste -s -d' ')
+if [ "$statuses" != "0 1" ]; then
+    miss wait_status "yt_wait in a subshell returned \"$statuses\" for a run that passed and one that failed, expected \"0 1\""
+else
+    pass wait_status
+fi
 
 # The run folder's .spiceinit: left as it is when it holds the settings, and otherwise replaced
 # whole, so that a reader beside the writer never finds it empty or cut off.

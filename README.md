@@ -110,7 +110,7 @@ test` prints that list after the verdicts.
 make          # builds the tools, the cosimulation libraries and the drawn yt_osc, then runs the loop bench at tt
 make test     # builds everything, runs the tool, model and bench tests and every sign-off configuration (yt_osc beside yamtick, its log printed after), and prints signoff/pending
 make model-tests  # builds the loop model and runs its known-answer tests
-make bench-tests  # tests the bench library's shared runs, ngspice slots, memory wait and .spiceinit writes on small RC decks
+make bench-tests  # tests the bench library's shared runs, ngspice slots, memory wait, side-by-side run statuses and .spiceinit writes on small RC decks
 make bias-sweep   # DC sweep of bias and DAC over tt, ss, ff, -40 to 85 C and both supplies, with the scale ratio
 make power-blocks # analog power by block at tt, the loop bench's tracking run with every block's supply read apart
 make sweep-fit    # the model bench at tt, ss, ff, ss at -40 C and ff at 85 C and 1.71 V, into build/sweep/fit_NAME
