@@ -48,3 +48,6 @@ both. The hand run above with `yt_background` and `yt_wait` returns 1.
 Also from this failure: `yt_spice` names the signal that stopped an ngspice run, with the memory
 then available, and a run waits while less than 1.5 GB is available and another ngspice runs
 (`ci-memory.md`).
+
+The `.ci/run` of f063907 here, with the fix, was green in 3491 s, with the same model figures
+(`ci-wall-time.md`).

@@ -498,3 +498,13 @@ minutes of user time, on the same host with nothing else running. `yamtick` SIGN
 and ff, and their rows' figures equal those of the run of e4ecf3a. The least memory available was
 6983 MB, 2108 s in, beside 21 ngspice runs, the most that ran at once; no reading came near the
 1500 MB below which a run waits.
+
+## The `.ci/run`s of commits 16ddd91 and f063907
+
+16ddd91 failed in 3700 s (436 minutes of user time): the model bench at ss lost the status of its
+supply ring points to a reused pid (`ci-output-tail.md`). f063907, with each side-by-side run
+writing its own status, was green in 3491 s (58 minutes) and 410 minutes of user time, on the same
+host with nothing else running. `yamtick` SIGNOFF OPEN, with spec 2958 s, 46 of 47 items and only
+`vring_top_slow_cold` open, and faults 423 s, 3 of 3 caught; `yt_osc` SIGNOFF PASS. The model rows'
+figures equal those of the run of e4ecf3a. The least memory available was 7198 MB, beside 21
+ngspice runs.
